@@ -1,0 +1,36 @@
+# ruftxsynth: the main job and the tests.
+#   make          the typical-corner lock: the whole transistor loop at tt (the `loop` bench)
+#   make test     the project's own tests, the pending list, then the whole sign-off run
+#   make plots    the committed PNGs from the last runs (needs matplotlib)
+# `signoff` (on PATH) is the project's sign-off tool; only its SIGNOFF PASS is signed off.
+
+CONFIG  := signoff/ruftxsynth.toml
+PYTHON  ?= python3
+
+.PHONY: all lock-tt test unit signoff pending plots clean
+
+all: lock-tt
+
+lock-tt:
+	signoff sim $(CONFIG) loop --corner tt
+
+unit:
+	bash tests/run.sh
+
+pending:
+	@echo "== signoff/pending: what is not met or not built yet =="
+	@cat signoff/pending
+
+signoff:
+	@start=$$(date +%s); \
+	signoff run $(CONFIG); rc=$$?; \
+	echo "signoff run wall time: $$(( $$(date +%s) - start )) s"; exit $$rc
+
+test: unit pending signoff
+
+plots:
+	$(PYTHON) benches/plot_ring.py
+	$(PYTHON) benches/plot_lock.py
+
+clean:
+	rm -rf build

@@ -1,0 +1,41 @@
+"""Reads an ngspice raw file (binary or ascii, real data) into a dict of NumPy arrays."""
+import numpy as np
+
+
+def read(path):
+    with open(path, "rb") as f:
+        blob = f.read()
+    names, npts, nvars, binary, pos = [], None, None, None, 0
+    lines = iter(blob.split(b"\n"))
+    for raw in lines:
+        pos += len(raw) + 1
+        line = raw.decode("latin-1").strip()
+        if line.startswith("No. Variables:"):
+            nvars = int(line.split(":")[1])
+        elif line.startswith("No. Points:"):
+            npts = int(line.split(":")[1])
+        elif line.startswith("Flags:") and "complex" in line:
+            raise ValueError(f"{path}: complex data is not read here")
+        elif line.startswith("Variables:"):
+            for _ in range(nvars):
+                parts = next(lines)
+                pos += len(parts) + 1
+                names.append(parts.decode("latin-1").split()[1].lower())
+        elif line.startswith("Binary:"):
+            binary = True
+            break
+        elif line.startswith("Values:"):
+            binary = False
+            break
+    if nvars is None or npts is None or binary is None:
+        raise ValueError(f"{path}: not an ngspice raw file")
+    if binary:
+        data = np.frombuffer(blob, dtype="<f8", count=npts * nvars, offset=pos)
+        data = data.reshape(npts, nvars)
+    else:
+        vals = blob[pos:].decode("latin-1").split()
+        nums = [float(v) for i, v in enumerate(vals) if i % (nvars + 1) != 0]
+        data = np.array(nums).reshape(npts, nvars)
+    if len(data) != npts:
+        raise ValueError(f"{path}: {len(data)} of {npts} points")
+    return {n: data[:, i].copy() for i, n in enumerate(names)}
