@@ -34,6 +34,7 @@ import numpy as np
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
+import phase  # noqa: E402
 import rawfile  # noqa: E402
 
 FREF = 312.5e6
@@ -51,10 +52,6 @@ W_CAL = 8192
 RCAL_OVER_RZ = 48.0
 LOOP_GAIN_HZ = 2 * math.pi * 3.7e6 * 1.05   # icp*iu*Rz*Kvco/N at the target crossover
 K_CAL = LOOP_GAIN_HZ * W_CAL * RCAL_OVER_RZ / FREF
-# Lock (the specification's rows tran_lock and static_phase_error).
-LOCK_PS = 20.0
-LOCK_CYCLES = 64
-WINDOW_CYCLES = 256
 T_REL = 12e-9          # clamp released here: band-search end
 T_MAX_STEP = 2e-12     # ~50 steps a cycle at 7.5 GHz (the known traps, ngspice)
 
@@ -137,7 +134,8 @@ echo "vctrl_hold = $&v(vctrl)"
 
 def ring_table(c, volts):
     """f(band, v) in Hz for the 16 bands at each control voltage, the ring loaded as in the loop
-    (÷2 and output buffer with 20 fF on ck)."""
+    (÷2 and output buffer with 20 fF on clkout), each run from the operating point (the
+    oscillator's header bias settles slowly, so it must start settled)."""
     lines = []
     for band in range(16):
         for j, v in enumerate(volts):
@@ -146,10 +144,10 @@ def ring_table(c, volts):
             lines.append(f"alter vb2 dc = {c.vdd * (band >> 2 & 1)}")
             lines.append(f"alter vb3 dc = {c.vdd * (band >> 3 & 1)}")
             lines.append(f"alter vc dc = {v}")
-            lines.append("tran 1p 3n 0.6n 2p uic")
-            lines.append("meas tran ta when v(ck)={vdd/2} rise=2")
-            lines.append("meas tran tb when v(ck)={vdd/2} rise=8")
-            lines.append("let fr = 6/(tb-ta)")
+            lines.append("tran 1p 6n 0.6n 2p")
+            lines.append(f"meas tran ta when v(ck)={c.vdd / 2} rise=3")
+            lines.append(f"meas tran tb when v(ck)={c.vdd / 2} rise=8")
+            lines.append("let fr = 5/(tb-ta)")
             lines.append(f'echo "f_{band}_{j} = $&fr"')
             lines.append("destroy all")
     body = f"""
@@ -163,6 +161,8 @@ xv vctrl band0 band1 band2 band3 ck vdd 0 vco
 xo ck clkout vdd 0 outbuf
 Cl clkout 0 20f
 xd ck ck2 vdd 0 div2
+* start-up kick: one ring node held low at the operating point, then released
+.ic v(xv.a)=0
 .options method=trap
 .control
 set noaskquit
@@ -184,7 +184,6 @@ def dtc_lsb(c):
     """The DTC's LSB from its delay at codes 0 and 255 (rising edges of ref to ref_d)."""
     out = {}
     for code in (0, 255):
-        bits = " ".join(f"{c.vdd * (code >> i & 1)}" for i in range(8))
         srcs = "\n".join(f"vd{i} d{i} 0 {c.vdd * (code >> i & 1)}" for i in range(8))
         body = f"""
 Vdd vdd 0 {{vdd}}
@@ -192,10 +191,9 @@ vr ref 0 pulse(0 {{vdd}} 200p 20p 20p 1.58n 3.2n)
 {srcs}
 xd ref ref_d d0 d1 d2 d3 d4 d5 d6 d7 vdd 0 dtc
 Cl ref_d 0 0.5f
-.tran 1p 4n
-.meas tran dl trig v(ref) val={{vdd/2}} rise=2 targ v(ref_d) val={{vdd/2}} rise=2
 .control
-run
+tran 1p 7n
+meas tran dl trig v(ref) val={c.vdd / 2} rise=2 targ v(ref_d) val={c.vdd / 2} rise=2
 echo "delay = $&dl"
 .endc
 """
@@ -268,7 +266,8 @@ def main():
 
     cosim = build_cosim(c, g_fix)
     t_end = T_REL + float(os.environ.get("LOOP_SIM_US", "1.6")) * 1e-6
-    deck = whole_deck(c, band=kept, icp=icp, vbs=vbs, cosim=cosim, t_end=t_end)
+    ics = start_state(c, kept, icp, cosim)
+    deck = whole_deck(c, band=kept, icp=icp, cosim=cosim, t_end=t_end, ics=ics)
     raw = os.path.join(c.dir, "loop.raw")
     print(f"loop: whole deck {deck}, {(t_end - T_REL) * 1e6:.2f} us after release")
     ngspice(deck, os.path.join(c.dir, "loop_tran.log"), 3 * 3600)
@@ -289,15 +288,17 @@ def build_cosim(c, g_fix):
     return os.path.join(d, so[0])
 
 
-def whole_deck(c, band, icp, vbs, cosim, t_end):
+def loop_body(c, band, icp, cosim, pll_file):
+    """The whole loop: pll over every leaf, the reference, the static band and pump codes, the
+    clamp released at T_REL and the accumulator link."""
     vdd = c.vdd
     bands = "\n".join(f"Vband{i} band{i} 0 {vdd * (band >> i & 1)}" for i in range(4))
     icps = "\n".join(f"Vicp{i} icp{i} 0 {vdd * (icp >> i & 1)}" for i in range(8))
     rel = f"pwl(0 {{vdd}} {T_REL:.4e} {{vdd}} {T_REL + 20e-12:.4e} 0)"
-    body = f"""
+    return f"""
 .include {ROOT}/analog/mmd.sp
-.include {ROOT}/analog/pll.sp
-Vdd vdd 0 pwl(0 0 100p {{vdd}})
+.include {pll_file}
+Vdd vdd 0 {{vdd}}
 * reference: 312.5 MHz, 20 ps edges; its first edge after release at T_REL + 1 ns
 Vref ref 0 pulse(0 {{vdd}} {T_REL + 1e-9 - 3 * TREF:.4e} 20p 20p {TREF / 2 - 20e-12:.4e} {TREF:.4e})
 Cload clkout 0 20f
@@ -311,27 +312,60 @@ xpll ref clkout fb ref_d up dn vctrl early fired outwin p0 p1 p2
 + dtc0 dtc1 dtc2 dtc3 dtc4 dtc5 dtc6 dtc7 band0 band1 band2 band3
 + icp0 icp1 icp2 icp3 icp4 icp5 icp6 icp7 hold kmid kcal vdd 0 pll
 {digital_link(c, cosim)}
-.ic v(vctrl)={vbs:.4f} {lpf_ic(vbs)}
 .options method=trap
+"""
+
+
+def start_state(c, band, icp, cosim):
+    """Node voltages to start the transient from. The divider's TSPC nodes hold dynamically and
+    have no unique DC solution (analog/mmd.sp), so the whole deck's operating point does not
+    converge; it is solved with the MMD cut out (fb held low), and the transient then starts
+    (uic) from those voltages, the MMD's nodes from 0 V and one ring node low as the kick. Every
+    slow bias node (the oscillator's header bias, the bias block, the pump's loops, the filter)
+    so starts settled, as it is at the end of band search."""
+    pll = open(os.path.join(ROOT, "analog", "pll.sp")).read()
+    cut = re.sub(r"(?m)^Xmmd .*$", "Rmmd_cut fb vss 1k", pll)
+    if cut == pll:
+        sys.exit("loop: analog/pll.sp has no Xmmd line to cut for the operating point")
+    pll_op = os.path.join(c.dir, "pll_op.sp")
+    with open(pll_op, "w") as f:
+        f.write("* analog/pll.sp with the MMD cut out, for the operating point (benches/loop.py)\n")
+        f.write(cut)
+    op_raw = os.path.join(c.dir, "loop_op.raw")
+    body = loop_body(c, band, icp, cosim, pll_op) + f"""
+.control
+set filetype=binary
+op
+write {op_raw} all
+.endc
+"""
+    path = c.deck("loop_op", body)
+    ngspice(path, os.path.join(c.dir, "loop_op.log"), 600)
+    op = rawfile.read(op_raw)
+    ics = []
+    for name, val in op.items():
+        if not name.startswith("v(") or "#" in name:
+            continue
+        node = name[2:-1]
+        if node.startswith("xpll.xmmd.") or node in ("xpll.xvco.a", "0"):
+            continue
+        ics.append(f"v({node})={float(val[0]):.6g}")
+    ics.append("v(xpll.xvco.a)=0")
+    return ics
+
+
+def whole_deck(c, band, icp, cosim, t_end, ics):
+    lines = [".ic " + " ".join(ics[i:i + 6]) for i in range(0, len(ics), 6)]
+    body = loop_body(c, band, icp, cosim, os.path.join(ROOT, "analog", "pll.sp")) + "\n".join(lines) + f"""
 .save v(ref_d) v(fb) v(up) v(dn) v(vctrl) i(Vdd)
 .control
 set filetype=binary
 tran 1p {t_end:.4e} 0 {T_MAX_STEP:.1e} uic
 write {os.path.join(c.dir, 'loop.raw')} v(ref_d) v(fb) v(up) v(dn) v(vctrl) i(Vdd)
+rusage time totiter traniter tranpoints trancuts
 .endc
 """
     return c.deck("loop_tran", body)
-
-
-def lpf_ic(vbs):
-    """Initial conditions of the filter's inner nodes (the clamp has held them at vbs)."""
-    path = os.path.join(ROOT, "analog", "lpf.sp")
-    nets = set()
-    for line in open(path):
-        t = line.split()
-        if t and t[0][0] in "RrCc" and not t[0].lower().startswith("cw"):
-            nets.update(n for n in t[1:3] if n not in ("vctrl", "vss", "0"))
-    return " ".join(f"v(xpll.xlpf.{n})={vbs:.4f}" for n in sorted(nets))
 
 
 def digital_link(c, cosim):
@@ -342,89 +376,40 @@ def digital_link(c, cosim):
             .replace("@VDD@", f"{c.vdd}"))
 
 
-def crossings(t, v, level, rising=True):
-    s = v > level
-    idx = np.nonzero((~s[:-1] & s[1:]) if rising else (s[:-1] & ~s[1:]))[0]
-    t0, t1, v0, v1 = t[idx], t[idx + 1], v[idx], v[idx + 1]
-    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
-
-
-def both_high(t, a, b, level):
-    both = (a > level) & (b > level)
-    if not both.any():
-        return 0.0
-    longest, start = 0.0, None
-    d = np.diff(both.astype(np.int8))
-    starts = list(np.nonzero(d == 1)[0] + 1)
-    ends = list(np.nonzero(d == -1)[0] + 1)
-    if both[0]:
-        starts.insert(0, 0)
-    if both[-1]:
-        ends.append(len(t) - 1)
-    for s, e in zip(starts, ends):
-        longest = max(longest, t[e] - t[s])
-    return longest
-
-
 def judge(c, raw, info):
     data = rawfile.read(raw)
     t = data["time"]
     half = c.vdd / 2
     rel = t >= T_REL
-    t_ref = crossings(t, data["v(ref_d)"], half)
-    t_fb = crossings(t, data["v(fb)"], half)
-    t_ref = t_ref[t_ref > T_REL]
-    t_fb = t_fb[t_fb > T_REL]
-    # pair each reference edge with the nearest fb edge: error > 0 when ref_d leads
-    err, t_err = [], []
-    for tr in t_ref:
-        k = np.searchsorted(t_fb, tr)
-        cand = [t_fb[j] for j in (k - 1, k) if 0 <= j < len(t_fb)]
-        if not cand:
-            continue
-        tf = min(cand, key=lambda x: abs(x - tr))
-        err.append(tf - tr)
-        t_err.append(tr)
-    err = np.array(err) * 1e12
-    t_err = np.array(t_err)
-    lock_idx = None
-    run = 0
-    for i, e in enumerate(err):
-        run = run + 1 if abs(e) <= LOCK_PS else 0
-        if run >= LOCK_CYCLES:
-            lock_idx = i
-            break
-    overlap = both_high(t[rel], data["v(up)"][rel], data["v(dn)"][rel], half)
-    summary = dict(info, corner=c.name, t_rel=T_REL, t_err=t_err.tolist(), err_ps=err.tolist())
+    t_ref = phase.crossings(t, data["v(ref_d)"], half)
+    t_fb = phase.crossings(t, data["v(fb)"], half)
+    t_err, err = phase.errors(t_ref[t_ref > T_REL], t_fb[t_fb > T_REL])
+    lk = phase.lock(t_err, err)
+    overlap = phase.both_high(t[rel], data["v(up)"][rel], data["v(dn)"][rel], half)
     dec = max(1, len(t) // 4000)
-    summary["t"] = t[::dec].tolist()
-    summary["vctrl"] = data["v(vctrl)"][::dec].tolist()
+    summary = dict(info, corner=c.name, t_rel=T_REL, t_err=t_err.tolist(), err_ps=err.tolist(),
+                   t=t[::dec].tolist(), vctrl=data["v(vctrl)"][::dec].tolist(),
+                   overlap_ps=overlap * 1e12, locked=lk["index"] is not None)
     print(f"overlap_ps = {overlap * 1e12:.3f}")
-    if lock_idx is None:
+    if lk["index"] is None:
         t_sim = (t[-1] - T_REL) * 1e6
         print(f"loop: NOT LOCKED within the {t_sim:.3f} us simulated; lock_us below is that lower bound")
         print(f"lock_us = {t_sim:.4f}")
-        summary["locked"] = False
     else:
-        t_lock = t_err[lock_idx]
-        lock_us = (t_lock - T_REL) * 1e6
+        lock_us = (lk["t_lock"] - T_REL) * 1e6
         print(f"lock_us = {lock_us:.4f}")
-        win = err[lock_idx + 1: lock_idx + 1 + WINDOW_CYCLES]
-        if len(win) < WINDOW_CYCLES:
-            print(f"loop: only {len(win)} of the {WINDOW_CYCLES} window cycles were simulated")
-        if len(win) == 0:
+        if lk["n"] < phase.WINDOW_CYCLES:
+            print(f"loop: only {lk['n']} of the {phase.WINDOW_CYCLES} window cycles were simulated")
+        if lk["n"] == 0:
             sys.exit("loop: no cycle after lock was simulated")
-        t0, t1 = t_err[lock_idx], t_err[min(lock_idx + len(win), len(t_err) - 1)]
-        sel = (t >= t0) & (t <= t1)
-        ivdd = data["i(vdd)"][sel]
-        power = -np.trapz(ivdd, t[sel]) / (t1 - t0) * c.vdd
-        print(f"spe_ps = {abs(win.mean()):.3f}")
-        print(f"loop: window error mean {win.mean():+.3f} ps, rms {win.std():.3f} ps, "
-              f"peak {np.abs(win).max():.3f} ps over {len(win)} cycles")
+        sel = (t >= lk["t_lock"]) & (t <= lk["t_end"])
+        power = -np.trapz(data["i(vdd)"][sel], t[sel]) / (lk["t_end"] - lk["t_lock"]) * c.vdd
+        print(f"spe_ps = {abs(lk['mean_ps']):.3f}")
+        print(f"loop: window error mean {lk['mean_ps']:+.3f} ps, rms {lk['rms_ps']:.3f} ps, "
+              f"peak {lk['peak_ps']:.3f} ps over {lk['n']} cycles")
         print(f"power_mw = {power * 1e3:.3f}")
-        summary.update(locked=True, lock_us=lock_us, spe_ps=float(abs(win.mean())),
-                       power_mw=float(power * 1e3))
-    summary["overlap_ps"] = overlap * 1e12
+        summary.update(lock_us=lock_us, t_lock=lk["t_lock"], spe_ps=abs(lk["mean_ps"]),
+                       power_mw=power * 1e3)
     with open(os.path.join(c.dir, "loop_summary.json"), "w") as f:
         json.dump(summary, f)
 

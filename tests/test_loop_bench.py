@@ -9,6 +9,7 @@ import numpy as np
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 import loop  # noqa: E402
+import phase  # noqa: E402
 import rawfile  # noqa: E402
 
 failures = []
@@ -42,15 +43,25 @@ check(d == 0 and icp == 0, "no gain gives no code")
 t = np.linspace(0, 1e-9, 1001)
 v = 0.7 * (np.sin(2 * np.pi * 5e9 * t) > 0)
 v = np.convolve(v, np.ones(5) / 5, mode="same")
-x = loop.crossings(t, v, 0.35)
+x = phase.crossings(t, v, 0.35)
 check(len(x) == 5 and np.allclose(np.diff(x), 200e-12, atol=2e-12), f"crossings {x}")
 
 # both-high: two pulses overlapping for 3 ps, and none
 tt = np.arange(0, 100e-12, 0.5e-12)
 a = ((tt > 10e-12) & (tt < 30e-12)) * 0.7
 b = ((tt > 27e-12) & (tt < 50e-12)) * 0.7
-check(abs(loop.both_high(tt, a, b, 0.35) - 2.5e-12) < 1e-12, "overlap of 3 ps pulses")
-check(loop.both_high(tt, a, a * 0, 0.35) == 0.0, "no overlap")
+check(abs(phase.both_high(tt, a, b, 0.35) - 2.5e-12) < 1e-12, "overlap of 3 ps pulses")
+check(phase.both_high(tt, a, a * 0, 0.35) == 0.0, "no overlap")
+
+# pairing and lock: fb 5 ps late for 100 cycles after 10 cycles 100 ps early
+t_ref = np.arange(120) * 3.2e-9
+t_fb = t_ref + np.where(np.arange(120) < 10, -100e-12, 5e-12)
+te, e = phase.errors(t_ref, t_fb)
+check(np.allclose(e[:10], -100) and np.allclose(e[10:], 5), "error sign: positive when ref_d leads")
+lk = phase.lock(te, e)
+check(lk["index"] == 10 + 63 and abs(lk["mean_ps"] - 5) < 1e-9 and lk["n"] == 120 - 74,
+      f"lock after 64 clean cycles {lk}")
+check(phase.lock(te, e * 10)["index"] is None, "no lock at 50 ps")
 
 # the raw reader takes an ascii raw file written by ngspice (tests/cases/tiny.raw)
 d = rawfile.read(os.path.join(ROOT, "tests", "cases", "tiny.raw"))

@@ -1,0 +1,134 @@
+# Design notes: failures met, their causes and fixes
+
+Each note names the run that showed the failure. "Scratch" runs were plain ngspice decks run
+outside the sign-off configuration while designing; their decks are not kept.
+
+## Oscillator (`vco`, `outbuf`)
+
+- **Level restorer measured nothing.** Scratch runs with 2 fF coupling and 20 kΩ feedback gave
+  no `ck` edges at the slow bands: the high-pass corner sat near 4 GHz. Fix: 10 fF and 50 kΩ
+  (corner near 0.3 GHz).
+- **Corner spread too wide with an ideal base capacitor.** With a 1 fF ideal capacitor per
+  ring node the fastest band ran 2.34:1 faster at ff −40 °C than at ss 125 °C, and the bands
+  could not cover the range: the ideal capacitor scales with cap_scale on top of the devices'
+  ~2.3:1 current ratio. Fix: the ring devices' own capacitance is the base load (1.8:1).
+- **Gap at the fast end at ss.** With 0.5 fF unit capacitors and a 1.19:1 band span, bands 0
+  and 1 did not overlap at ss −40 and 125 °C: the first binary step (20 %) exceeded the span.
+  Fix: a smaller unit (21 fF at the final device size) and a larger tuning share (span
+  1.25–1.35:1).
+- **Narrowed window failed with an lvt tuning header.** Over 0.25 … vdd−0.25 at ss −40 °C the
+  top band reached only 7.29 GHz with 14 % overlap: the header sat in weak inversion over the
+  upper half of the window. Fix: slvt, 49 fins (7.70 GHz, 27.8 %); overlap over the full window
+  at ss 125 °C fell from 32.7 to 26.4 % with it.
+- **Output buffer short of the rail.** A 16-fin last stage reached 0.617 V of 0.665 V at ss
+  125 °C, band 0, 8.75 GHz (scratch). Fix: 24 fins (0.662 V).
+- **Open: oscillator gain above its budget.** The ring bench's tuning points give 3.5–12.5
+  GHz/V at the 7.5 GHz lock points against the architecture's 1–4 GHz/V. Cause: the corners
+  force bands 0–15 to span about 3.4:1, and binary weights make the first step at ss about
+  17 %, so each band must span 1.25–1.35:1 over a 0.27–0.30 V window. The calibration keeps
+  the loop's bandwidth, but the reference spur (R14) and pump-code resolution suffer. Paths
+  for the next attempt: a segmented top band bit or a fifth bit, or band-dependent trimming
+  of the fixed header.
+
+## Dividers (`div2`, `div23`, `mmd`)
+
+- **Charge sharing in the TSPC first stage.** The first cut divided by 5.6, 4.3, 12.2, 13.3 and
+  9.1 instead of 16…24 at tt, 7.5 GHz (scratch), and by 15.3 instead of 16 after a first fix:
+  with the clock PMOS at the rail, charge stored in the PMOS stack and coupling from mo's
+  NMOS lifted the first-stage output to 0.18–0.26 V while ckin was high, the slvt evaluate
+  device partly discharged its node and runts appeared on c1. Fix: clock PMOS next to the
+  output node, mo's NMOS at the foot of the stack, lvt evaluate devices.
+- **slvt leakage at ss, 125 °C.** All-slvt cells divided N = 24 as 16 at 2 GHz input and as 8
+  at 1 GHz (scratch): the last cell's dynamic nodes hold for up to 2 ns. Fix: lvt throughout
+  (correct at 1 GHz, still 28 GHz at ss).
+- **Unbuffered clock between cells.** Driving ckout straight from the dynamic q (26 devices)
+  gave N = 8.4, 10.4, 15.0, 16.4 for p = 0…3 at tt (scratch); the cause was not analysed. Fix:
+  the two-inverter buffer stays (30 devices a cell).
+- **No operating point with the MMD in a deck.** gmin stepping, source stepping and the
+  transient operating point all fail: the TSPC nodes that hold dynamically have no unique DC
+  state. The divider bench starts with `uic`; the `loop` bench solves the operating point with
+  the MMD cut out and starts the transient from it (see the loop notes).
+
+## DTC (`dtc`)
+
+- **Ramp cut short at ss.** ss is about 2.9× slower than ff, so the full-scale ramp
+  (1.2–1.5 ns) did not fit inside ref's 1.6 ns high time (hand arithmetic from the measured
+  current per fin). Fix: the ramp runs on g = ref OR (ref with a delayed fall).
+- **Ramp node not fully recharged.** With 24, then 48 PMOS fins the ramp node was left 1 mV
+  short at ss and the next edge moved by 3.8 ps (scratch step test: code 0, then two cycles
+  of 255). Fix: unit capacitor 2.5 → 1.2 fF and 64 fins.
+- **INL of 4.1 ps at ff and 8.4 ps at ss (a bow).** The threshold stage's delay followed the
+  ramp's slope, which varied 10:1 over the codes, and its pull-up had two devices in series
+  (scratch full-code runs). Fix: one 4-fin pull-up with the enable moved to a 3-fin
+  pull-down, and a 70 fF fixed load: INL 0.73 / 0.72 / 0.68 ps at ff / tt / ss (`dtc` bench).
+- **"Timestep too small" aborts hidden behind exit code 0.** Code sources switched at the same
+  instant as each other or as ref's edges. Fix: bit k skewed by 2k ps in the bench.
+- **ngspice crashed on a vector slice** `d[1,nc-1]` in the bench's control code. Fix:
+  `d[1,$&nm1]`.
+- **Open: INL with doubled wire loads** is 1.2–1.9 ps (`dtc` bench with wire_cap_dtc = 3e-16):
+  each bit plate's wire capacitance is not scaled with its weight. Sizing against
+  {wire_cap_dtc} would hide what the doubled-load row is there to show, so it stays open.
+- **Code changes must avoid the ramp.** A code that changes while the ramp runs moves that
+  one edge by up to −540 ps, and one that changes while the ramp node is high before ref
+  rises delays the next edge by up to +233 ps (scratch toggling runs at tt); changes after
+  ref_d has risen and before the ramp node recharges are exact. The accumulator's DTC code is
+  therefore retimed into the reference domain (see the accumulator notes).
+
+## PFD (`pfd`, `signflop`, `lockwin`): first attempt
+
+- **Runts moving charge against a clean zero.** On a stand-in ideal pump, kill inverters
+  that were too slow let both zero-error runts reach 0.43 V (5 ps of overlap); too fast gave a
+  ±3 ps dead zone (scratch). Cause: the runt height is the kill delay over the output's rise
+  time, and the pump ignores runts below its switch threshold. Fix: kill inverters sized for
+  0.30–0.33 V runt peaks.
+- **Runt height depends on load.** On the real pump the zero-error peak fell from 0.31 to
+  0.11 V and a ±10 ps dead zone opened (first `pfd` bench run on `cp` at tt): the pump's
+  steering gates are 16–24 fins. Fix: gating NOR and complement inverters scaled 3–4×, kill
+  inverters retuned to 3 fins.
+- **Open after the first attempt:** the pump's UP side hardly answered runts (R7
+  small-signal ratio 0.24 at tt), `fired` missed pulses under 4–7 ps (6 sign errors at tt, 12
+  at ss), the lock window was 8 ps at tt (floor 10), the zero-error runt reached 0.343 V with
+  doubled wire load, and the ff transient's operating point failed on the PFD's floating
+  dynamic nodes at −40 °C. A second attempt took these on (below).
+
+## Pump, filter, bias (`cp`, `lpf`, `bias`)
+
+- **slvt steering switches leaked 4–7 nA** at the window top (ss DC sweeps, scratch): the off
+  switch sees only 0.15–0.2 V of |Vgs|. Fix: lvt NMOS and rvt PMOS switches (0.79 nA at ss).
+- **DAC current depended on the code** (+20 / +8 / −1.5 % at icp 40 / 128 / 250, `cp` bench at
+  ss): off slvt bit switches leaked about 0.8 µA and the DAC drains sat at code-dependent
+  voltages. Fix: rvt bit switches and a replica loop holding the DAC node at vctrl (0.5 %).
+- **Hold did not stop the NMOS source** (vctrl clamped near 0.06 V, ss clamp run): the replica
+  amplifier lost its input range with both replica devices off. Fix: hold switches the core's
+  gates only, the DAC and loops keep running.
+- **Weak clamp.** An lvt output switch had kΩ of on-resistance. Fix: slvt switch, stronger
+  buffer.
+- **Clamp buffer offset moved with the common mode** (+10 mV at vbs_lo, −0.3 mV at vbs_hi: an
+  8.6 % error in ΔV at ss). Fix: a two-stage buffer (0.87 mV).
+- **Slow pump recovery after hold:** with the reference off during hold, UP stayed 2 % low for
+  210 ns after release (scratch at tt). Fix: switch only the core's gates (< 1 ns).
+- **Bias at ff stopped ngspice** ("timestep too small" at 2.14 µs of a 5 µs ramp): the nodes
+  carried only wire capacitance at the regenerative jump. Fix: 200 fF gate decoupling.
+- **Bench traps:** a pulse of width 0 takes ngspice's default width (the 2 ps case read
+  138 fC); a 2 ps transient that aborted left its `.meas` values from the previous run. Fix:
+  1 ps edges, width w − 1 ps, 0.25 ps step.
+- **Clamp settling is set by Rz·C1, not by the switch.** vctrl reaches its level in a few ns,
+  but the filter's C1 follows through Rz in 0.6–1.2 µs (to 2 mV; `cp` bench). The gain step's
+  counting windows must start after that settling; the review's "pull-in ~50 ns" concerns
+  release, not the clamp.
+
+## Whole loop (`loop` bench)
+
+- **The ring ran 1.6–2× fast at the start of the first whole-deck runs.** The first loop bench
+  started its ring measurement and the whole deck with `uic` from 0 V: the oscillator's
+  fixed-header bias sits behind a ~0.3 µs RC (1 MΩ ∥ 458 kΩ, 1 pF) and the bias block takes
+  ~150 ns to start, so the ring began with its header fully on, ran far faster than the ring
+  bench's tuning curves (band 8 at 7.44 GHz against 4.39 GHz at vbs, tt) and drifted through
+  the transient; band search then chose band 8 instead of band 2. Fix: the ring table is
+  measured from the operating point (a ring node held low as the kick, as the ring bench does),
+  and the whole deck starts (`uic`) from the operating point of the same deck with the MMD cut
+  out (fb held low), so every slow bias node starts settled, as at the end of band search.
+- **Whole-deck pilot (R11).** 50 ns after release (62 ns simulated, 2 ps maximum step, tt):
+  31,266 time points, 113,384 iterations, 39 s of analysis on one core, with 302 devices.
+  The loop run is sized from it: 1.6 µs after release, about 800,000 time points, about 17
+  minutes a corner; the bench's own time-out (3 h) only guards against a hung process.
