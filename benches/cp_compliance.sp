@@ -236,6 +236,12 @@ echo "window_hi_v = $whi"
 echo "mismatch_max_pct = $mmmax"
 echo "leak_na = $lkmax"
 echo "current_error_max_pct = $accmax"
+* margins of the measured window over the planned one (R12): both >= 0 when the pump holds
+* its current and match over 0.20 .. vdd-0.20 V
+let wlo_margin = 0.2 - $wlo
+let whi_margin = $whi - ($vsup - 0.2)
+echo "window_lo_margin_v = $&wlo_margin"
+echo "window_hi_margin_v = $&whi_margin"
 * ---- 2. narrow pulses (the DC pumps idle at icp = 128)
 foreach k 0 1 2 3 4 5 6
   alter vb$k = 0
@@ -299,5 +305,8 @@ echo "clamp_err_mv_mid = $&em_mid"
 echo "clamp_err_mv_hi = $&em_hi"
 echo "clamp_err_mv_lo = $&em_lo"
 echo "clamp_dv_err_mv = $&dv_err"
+* the middle clamp state (band search at vbs; second review, case 3) as a magnitude
+let em_mid_abs = abs(em_mid)
+echo "clamp_err_abs_mv_mid = $&em_mid_abs"
 .endc
 .end

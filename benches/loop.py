@@ -53,6 +53,9 @@ RCAL_OVER_RZ = 48.0
 LOOP_GAIN_HZ = 2 * math.pi * 3.7e6 * 1.05   # icp*iu*Rz*Kvco/N at the target crossover
 K_CAL = LOOP_GAIN_HZ * W_CAL * RCAL_OVER_RZ / FREF
 T_REL = 12e-9          # clamp released here: band-search end
+# Simulated time after release: the 2 us that the lock rows allow, the 256-cycle window after
+# a lock at that limit, and a few cycles of margin. LOOP_SIM_US shortens it for a pilot.
+SIM_US = 2.0 + (256 + 8) * 3.2e-3
 T_MAX_STEP = 2e-12     # ~50 steps a cycle at 7.5 GHz (the known traps, ngspice)
 
 
@@ -265,7 +268,7 @@ def main():
         sys.exit(f"loop: g = {g:.1f} codes exceeds the DTC's range at {c.name}")
 
     cosim = build_cosim(c, g_fix)
-    t_end = T_REL + float(os.environ.get("LOOP_SIM_US", "1.6")) * 1e-6
+    t_end = T_REL + float(os.environ.get("LOOP_SIM_US", SIM_US)) * 1e-6
     ics = start_state(c, kept, icp, cosim)
     deck = whole_deck(c, band=kept, icp=icp, cosim=cosim, t_end=t_end, ics=ics)
     raw = os.path.join(c.dir, "loop.raw")
@@ -403,7 +406,7 @@ def judge(c, raw, info):
         if lk["n"] == 0:
             sys.exit("loop: no cycle after lock was simulated")
         sel = (t >= lk["t_lock"]) & (t <= lk["t_end"])
-        power = -np.trapz(data["i(vdd)"][sel], t[sel]) / (lk["t_end"] - lk["t_lock"]) * c.vdd
+        power = -np.trapezoid(data["i(vdd)"][sel], t[sel]) / (lk["t_end"] - lk["t_lock"]) * c.vdd
         print(f"spe_ps = {abs(lk['mean_ps']):.3f}")
         print(f"loop: window error mean {lk['mean_ps']:+.3f} ps, rms {lk['rms_ps']:.3f} ps, "
               f"peak {lk['peak_ps']:.3f} ps over {lk['n']} cycles")

@@ -91,6 +91,29 @@ outside the sign-off configuration while designing; their decks are not kept.
   doubled wire load, and the ff transient's operating point failed on the PFD's floating
   dynamic nodes at −40 °C. A second attempt took these on (below).
 
+## PFD: second attempt
+
+- **The ff failure had another cause than the first attempt named.** The whole circuit went
+  NaN and the PFD's node was only the first listed. Operating points of the blocks alone at
+  ff, −40 °C (scratch) showed the PFD solving in all four static input states; signflop and
+  lockwin failed on nodes tied only to drains of off devices (their gate-latched outputs
+  with fb low). Fix: static or keeper storage there; the `pfd` bench then runs at ff.
+- **A plain weak keeper froze lockwin** (`outwin` stuck at 1, scratch): the discharge node's
+  1-fin path could not overpower a static keeper through the gate. Fix: a clocked keeper,
+  active only while fb is low. Open: its middle node still floats with fb held high.
+- **Amplifying the UP output turned the PFD bang-bang** (scratch): a runt held above the
+  threshold became a full 15 ps pulse, charge jumping from 0.001 fC at +2 ps to 1.14 fC. Not
+  kept.
+- **The UP side is dead on small errors, and this is structural** (waveforms at tt, scratch):
+  at +3 ps `up` peaks at 0.43 V and upb falls to 0, yet only 0.043 fC moves (0.24 expected).
+  The pump's NMOS steering pair shares a source node about 0.33 V above ground behind a large
+  current source; the vctrl switch driven by `up` conducts only above ~0.6 V, and otherwise the
+  node slews at 64 µA into tens of fF. On the PMOS side the switch is driven by dnb, which
+  swings fully on a runt, so the DN side answers runts and the UP side does not. With the pump
+  of that time the `pfd` bench gave least_slope_ratio 0.011 / 0.093 / 0.017 at tt / ss / ff
+  (row ≥ 0.05), 2–5 sign errors, a 4–10 ps window. No sizing inside a gated PFD fixes it; a
+  third attempt designs the PFD's outputs and the pump's steering core together.
+
 ## Pump, filter, bias (`cp`, `lpf`, `bias`)
 
 - **slvt steering switches leaked 4–7 nA** at the window top (ss DC sweeps, scratch): the off
