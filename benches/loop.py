@@ -396,8 +396,8 @@ def judge(c, raw, info):
     print(f"overlap_ps = {overlap * 1e12:.3f}")
     if lk["index"] is None:
         t_sim = (t[-1] - T_REL) * 1e6
-        print(f"loop: NOT LOCKED within the {t_sim:.3f} us simulated; lock_us below is that lower bound")
-        print(f"lock_us = {t_sim:.4f}")
+        # no lock_us line: a row that reads it then fails as not measured, however short the run
+        print(f"loop: NOT LOCKED within the {t_sim:.3f} us simulated; no lock_us, spe_ps or power_mw")
     else:
         lock_us = (lk["t_lock"] - T_REL) * 1e6
         print(f"lock_us = {lock_us:.4f}")

@@ -1,15 +1,20 @@
 * pfd bench: the no-spike PFD into the pump, with the sign flop and the lock-window detector.
 * Rows pfd_no_overlap, pfd_monotonic, pfd_gain_ratio, sign_flop, lock_window (and their _2x).
 *
-* Ideal ref_d (15 ps edges, 312.5 MHz) and fb (a 120 ps pulse, the narrow end of the MMD's)
+* Ideal ref_d (18 ps edges, 312.5 MHz) and fb (a 120 ps pulse, the narrow end of the MMD's)
 * drive pfd; up/upb/dn/dnb drive the library pump cp at icp = 128 (64 uA, iu = 0.5 uA from an
 * ideal source), whose vctrl is held at vdd/2 by an ideal source; signflop and lockwin sit on
 * up/dn/fb. The phase error err (ps, ref_d earlier = positive) is swept from -100 to +100 ps,
 * 1 ps steps within +-12 ps. Each point runs two reference cycles: the first settles the
 * PFD's states, the second is measured. q = charge pulled OUT of vctrl in that cycle (UP's
-* sense, so that the curve rises with err); overlap = time with UP and DN both above vdd/2
-* in that cycle (at least the longest such time); early/fired/outwin are read 100 ps before
-* the next fb rise. signoff supplies the models, .temp, .params and the cells.
+* sense, so that the curve rises with err); q_up, q_dn = the charge each pump half steers
+* into vctrl in that cycle (channel currents of the pump's two vctrl switches, Nmsu and Nmsd,
+* so that a cycle where both halves conduct shows as min(q_up, q_dn) > 0); overlap = time
+* with UP and DN both above vdd/2; both_peak = the highest level both reach together;
+* width = the widest UP or DN pulse above vdd/2; early/fired/outwin are read 100 ps before the
+* next fb rise. window_ps = the widest pulse that lockwin still counts as in lock (the row's
+* definition), window_err_ps = the widest |error| so counted.
+* signoff supplies the models, .temp, .params and the cells.
 .param tref=3.2n t0=0.5n err=0 tedge=18p fbw=120p
 
 Vdd vdd 0 {vdd}
@@ -35,6 +40,11 @@ Vhold vctrl 0 {vdd/2}
 * both-above-vdd/2 indicator and the common level of the two outputs
 Bov ov 0 V = (v(up) > vdd/2) && (v(dn) > vdd/2) ? 1 : 0
 Bmn mn 0 V = min(v(up), v(dn))
+* pulse-width indicators
+Bupw upw 0 V = v(up) > vdd/2 ? 1 : 0
+Bdnw dnw 0 V = v(dn) > vdd/2 ? 1 : 0
+* channel currents of the pump's vctrl switches (UP: Nmsu pulls out of vctrl; DN: Nmsd pushes in)
+.save all @n.xcp.nmsu[ids] @n.xcp.nmsd[ids]
 
 .options method=trap
 .control
@@ -49,6 +59,9 @@ let pkv = errs * 0
 let eav = errs * 0
 let fiv = errs * 0
 let owv = errs * 0
+let qupv = errs * 0
+let qdnv = errs * 0
+let wdv = errs * 0
 let i = 0
 while i < n
   let e = errs[i]
@@ -62,6 +75,18 @@ while i < n
   meas tran ea find v(early) at=6.8n
   meas tran fi find v(fired) at=6.8n
   meas tran ow find v(outwin) at=6.8n
+  meas tran wu integ v(upw) from=3.4n to=6.6n
+  meas tran wd integ v(dnw) from=3.4n to=6.6n
+  let iun = @n.xcp.nmsu[ids]
+  let idp = @n.xcp.nmsd[ids]
+  meas tran qa integ iun from=3.4n to=6.6n
+  meas tran qb integ idp from=3.4n to=6.6n
+  let qupv[i] = abs(qa) * 1e15
+  let qdnv[i] = abs(qb) * 1e15
+  let wdv[i] = wu * 1e12
+  if wd > wu
+    let wdv[i] = wd * 1e12
+  end
   let qv[i] = -q * 1e15
   let ovv[i] = ovt * 1e12
   let pkv[i] = pk
@@ -73,7 +98,10 @@ while i < n
   let wf = owv[i] gt vh
   let qq = qv[i]
   let oo = ovv[i]
-  echo "point err_ps $&e q_fc $&qq overlap_ps $&oo both_peak_v $&pk early $&ef fired $&ff outwin $&wf"
+  let qa1 = qupv[i]
+  let qb1 = qdnv[i]
+  let ww1 = wdv[i]
+  echo "point err_ps $&e q_fc $&qq q_up_fc $&qa1 q_dn_fc $&qb1 width_ps $&ww1 overlap_ps $&oo both_peak_v $&pk early $&ef fired $&ff outwin $&wf"
   let i = i + 1
 end
 * ---- figures
@@ -172,7 +200,15 @@ while i < n
   end
   let i = i + 1
 end
-let pkmax = pkv[i0]
+let pk0 = pkv[i0]
+let i = 0
+while i < n
+  if pkv[i] > pkmax
+    let pkmax = pkv[i]
+  end
+  let i = i + 1
+end
+let pkmargin = vh - pkmax
 * window: widest |err| reached from 0 on each side with outwin low at every point on the way
 let wp = 0
 let i = i0
@@ -200,22 +236,58 @@ while i >= 0
   end
   let i = i - 1
 end
-let window = wp
-if wm > window
-  let window = wm
+let window_err = wp
+if wm > window_err
+  let window_err = wm
 end
+* the widest pulse among the points counted in lock (contiguous from zero, outwin low)
+let window = 0
+let i = i0
+while i < n
+  if errs[i] <= wp
+    if wdv[i] > window
+      let window = wdv[i]
+    end
+  end
+  let i = i + 1
+end
+let i = i0
+while i >= 0
+  if errs[i] >= -wm
+    if wdv[i] > window
+      let window = wdv[i]
+    end
+  end
+  let i = i - 1
+end
+* charge each half steers at zero error; the both-on share against the +-10 ps charge
+let qu0 = qupv[i0]
+let qd0 = qdnv[i0]
+let both0 = qu0
+if qd0 < both0
+  let both0 = qd0
+end
+let q10 = (abs(qv[ip10] - q0) + abs(qv[im10] - q0)) / 2
+let both_ratio = both0 / q10
 let gain_ua = gmax50 * 1000 / (2 * 3.14159265)
 echo "overlap_ps = $&ovmax"
 echo "least_slope_ratio = $&least"
 echo "gain_ratio = $&gain_ratio"
 echo "sign_errors = $&serr"
 echo "window_ps = $&window"
-echo "window_up_ps = $&wp"
-echo "window_dn_ps = $&wm"
+echo "window_err_ps = $&window_err"
+echo "window_up_err_ps = $&wp"
+echo "window_dn_err_ps = $&wm"
 echo "gain_ua_per_rad = $&gain_ua"
 echo "small_signal_ratio = $&ssmin"
 echo "small_signal_ratio_max = $&ssmax"
 echo "q0_fc = $&q0"
-echo "both_peak_at_zero_v = $&pkmax"
+echo "both_peak_at_zero_v = $&pk0"
+echo "both_peak_max_v = $&pkmax"
+echo "both_peak_margin_v = $&pkmargin"
+echo "q_up_zero_fc = $&qu0"
+echo "q_dn_zero_fc = $&qd0"
+echo "both_on_zero_fc = $&both0"
+echo "both_on_ratio = $&both_ratio"
 .endc
 .end

@@ -155,3 +155,70 @@ outside the sign-off configuration while designing; their decks are not kept.
   31,266 time points, 113,384 iterations, 39 s of analysis on one core, with 302 devices.
   The loop run is sized from it: 1.6 µs after release, about 800,000 time points, about 17
   minutes a corner; the bench's own time-out (3 h) only guards against a hung process.
+- **No lock at ss: the PFD's frequency detection fails when fb is fast.** At ss band search
+  kept band 0, 4.9 % fast at vbs (the `loop` bench at ss, 2.84 µs). fb ran at 2.95–3.04 ns
+  against the reference's 3.2 ns, yet UP was high 19.6 % of the time and DN 9.7 %, so vctrl
+  walked down (faster) through the whole run and the error slipped cycles. At tt band search
+  had left the ring 1.1 % slow, where the same fault pushes the right way, so tt locked. A
+  scratch check of PFD + pump alone (vctrl held, ref_d 312.5 MHz at 50 % duty, fb a 1.07 ns
+  pulse) gave UP dominant both with fb 5 % fast (−4.1 µA mean, the wrong sign) and 6 % slow
+  (−7.7 µA, right), at tt and at ss. The `pfd` bench sweeps phase within one cycle only, so
+  it could not see this; frequency detection needs a figure of its own in that bench.
+  Cause, from the waveforms of that check at tt (fb 5 % fast): each state cell's output is
+  NAND(input, x), so a state holds only while its input is high. fb set DN at 24.95 ns and DN
+  fell at 26.07 ns, when fb fell, with no reference edge and no reset. Once fb leads by more
+  than its 1.07 ns high time the DN state is lost, the next reference edge sets UP, and UP
+  wins. Fix: a state that holds until reset (a true edge-triggered cell), and a
+  frequency-detection figure in the `pfd` bench.
+
+## PFD: third attempt, and the state hold
+
+- **Pump steering cores tried and rejected** (scratch): weaker dump switches added ~2 fC of
+  charge sharing per pulse on the common source node, which took over 100 ps to settle; slvt
+  switches and replicas moved the per-pulse current from 64 to over 100 µA. `cp`'s core stays
+  as it was: it needs about 0.5 V on a runt before it steers any charge.
+- **Output stage sized by strength ratio.** A 1-fin first stage after the gating NOR filtered
+  every runt (a ±3 ps dead zone, scratch); a 1-fin kill inverter let the zero-error runt follow
+  the wire load (0.24 V at tt to 0.41 V doubled, 0.35 V at ff). Fix: a 2-fin kill inverter and
+  a 1-lvt / 6-slvt first stage, which keeps zero-error runts out of the pump (both-high peak
+  0.05–0.20 V at every corner and load) and turns a leading runt into a full-swing pulse from
+  about ±1 ps. The pump then sees only full-swing pulses derived from the non-overlapping
+  gated states, on matched paths, and delivers ~3·10⁻⁸ fC from each half at zero error.
+- **Open: the pulse stretch.** A full-swing path has a least pulse width: every UP or DN pulse
+  is |error| plus 10–22 ps (by corner and load), so the charge per cycle jumps by 0.35–0.5 fC
+  between 0 and ±1 ps (`pfd` bench at tt: small-signal gain 1.5–3.8 × the ±50 ps gain). The
+  rows hold, but the gain near zero is far from R7's and the bandwidth budget's ±5 %, and
+  `lockwin`, which measures pulse width, flags nearly every cycle: its "window" of 4–20 ps of
+  pulse is an error window of only ±0–2 ps. A fourth attempt must remove the stretch (or
+  measure the error rather than the pulse in `lockwin`, which may need a ref_d port).
+- **A MOS-capacitor lockwin** gave a 14–18 ps window alone but, in the circuit, never flagged
+  DN and made UP depend on the previous cycle (scratch); not kept.
+- **The state hold (frequency detection).** Added two devices a cell so that the state holds
+  until the reset (see the loop note above): `pfdfreq` at tt then gave +34.5 / +36.4 µA with
+  fb 5 / 10 % fast and −34.3 / −37.1 µA with it 5 / 10 % slow, against −6.4 / −5.5 / −7.9 /
+  −10.9 µA before (two wrong signs). The `pfd` bench's rows held at tt with the hold in.
+
+## Swap record: behavioural blocks to transistors, at tt
+
+`benches/behavioural/swap.py` builds the `loop` bench's deck with the behavioural stand-ins
+and swaps in transistor leaves cumulatively (channel 7.498 GHz, 1.6 µs after release, 2 ps
+maximum step, before the PFD's third attempt). The loop locked after every swap:
+
+| step | transistor leaves added | band | icp | g (codes) | lock_us | spe_ps (window cycles) |
+|---|---|---|---|---|---|---|
+| 0 | none | 4 | 112 | 156.9 | 0.798 | 1.43 (250) |
+| 1 | vco + outbuf | 2 | 29 | 156.9 | 1.220 | 6.13 (118) |
+| 2 | + div2 + mmd | 2 | 29 | 156.9 | 1.243 | 6.89 (111) |
+| 3 | + dtc | 2 | 29 | 89.39 | 1.288 | 6.21 (97) |
+| 4 | + cp + bias + lpf | 2 | 28 | 89.39 | 1.310 | 8.10 (90) |
+| 5 | + pfd + signflop + lockwin | 2 | 28 | 89.39 | 1.198 | 8.05 (125) |
+
+The spe figures are not settled (windows of 90–250 cycles, the mean still shrinking); the
+transistor ring starts ~1.4 % slow at vbs and the loop recovers from its overshoot slowly.
+
+- **Steps 3 and 4 first stopped with "timestep too small", not a loss of lock.** One stop
+  fell on the ideal reference pulse's corner 13 ps after an fb edge (moving the pulse 5 ps
+  removed it); the later ones 18–27 ps after an fb falling edge, where the behavioural
+  signflop and lockwin sample. Fix in the swap deck only: those two as transistors from
+  step 3 on, and for step 3 a reference without corners (same crossing times; step 2 gave the
+  same lock with either). The cause of the event collisions was not isolated.
