@@ -1,0 +1,80 @@
+#!/usr/bin/env python3
+"""Generator of the README's results table, from one `signoff run` (or `signoff sim`).
+
+Reads the run's spec/values.csv (every measured value, by row and where), the rows' limits
+from the configuration (the locked limits file and the project's own rows), and
+signoff/pending. For each row it prints the worst value at each corner (over its temperatures
+and other `at` points), the limit, and whether the row was met, unmet (with its pending
+reason) or not measured. Stretch rows are marked.
+
+    python3 benches/results_table.py RUN_FOLDER "name of the run" > table.md
+"""
+import csv
+import os
+import sys
+import tomllib
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+
+
+def rows():
+    out = []
+    for path in ("signoff/ruftxsynth.limits.toml", "signoff/ruftxsynth.toml"):
+        with open(os.path.join(ROOT, path), "rb") as f:
+            out += tomllib.load(f).get("spec", [])
+    return out
+
+
+def pending():
+    out = {}
+    for line in open(os.path.join(ROOT, "signoff", "pending")):
+        if line.strip() and not line.startswith("#"):
+            key, _, reason = line.strip().partition(" ")
+            out[key] = reason.strip()
+    return out
+
+
+def main():
+    if len(sys.argv) != 3:
+        sys.exit(__doc__)
+    run, label = sys.argv[1], sys.argv[2]
+    values = {}
+    with open(os.path.join(run, "spec", "values.csv")) as f:
+        for r in csv.DictReader(f):
+            corner = r["where"].split()[0]
+            values.setdefault(r["row"], {}).setdefault(corner, []).append(float(r["value"]))
+    pend = pending()
+    print(f"From {label}. Worst value at each corner over the row's temperatures and points.\n")
+    print("| row | limit | tt | ss | ff | status |")
+    print("|---|---|---|---|---|---|")
+    for s in rows():
+        name = s["name"]
+        lo, hi = s.get("min"), s.get("max")
+        unit = s.get("unit", "")
+        limit = " ".join(p for p in (f"≥ {lo}" if lo is not None else "",
+                                      f"≤ {hi}" if hi is not None else "") if p) + f" {unit}"
+        cells, ok_all, seen = [], True, False
+        for corner in ("tt", "ss", "ff"):
+            vs = values.get(name, {}).get(corner)
+            if not vs:
+                cells.append("–")
+                continue
+            seen = True
+            worst = min(vs) if lo is not None else max(vs)
+            ok = (lo is None or worst >= lo) and (hi is None or worst <= hi)
+            ok_all &= ok
+            cells.append(f"{worst:.4g}" + ("" if ok else " ✗"))
+        reason = pend.get(f"ruftxsynth:spec:{name}")
+        if not seen:
+            status = "not measured" + (f": {reason}" if reason else "")
+        elif ok_all:
+            status = "met"
+        else:
+            status = "unmet" + (f": {reason}" if reason else "")
+        if s.get("stretch"):
+            status += " (stretch)"
+        print(f"| {name} | {limit.strip()} | " + " | ".join(cells) + f" | {status} |")
+
+
+if __name__ == "__main__":
+    main()

@@ -197,6 +197,15 @@ outside the sign-off configuration while designing; their decks are not kept.
   until the reset (see the loop note above): `pfdfreq` at tt then gave +34.5 / +36.4 µA with
   fb 5 / 10 % fast and −34.3 / −37.1 µA with it 5 / 10 % slow, against −6.4 / −5.5 / −7.9 /
   −10.9 µA before (two wrong signs). The `pfd` bench's rows held at tt with the hold in.
+- **The hold, first driven from the kill inverter, brought the overlap back at ss and ff.**
+  Its two gates loaded the kill inverter, whose delay sets the zero-error runt: the both-high
+  peak reached 0.366 V at ss (6.75 ps of overlap) and 0.374 V at ff (0.75 ps), and at ff with
+  doubled loads the charge curve broke (least slope −125, two sign errors) (`pfd` bench at ss
+  and ff). Fix: the hold is driven by a 1-fin inverter of its own from the state node, so the
+  kill path keeps its load: overlap 0 at tt, ss and ff with and without doubled loads, the
+  both-high peak at least 114 mV below vdd/2, least slope 0.17–0.75, no sign errors, and
+  `pfdfreq` right in all four cases at every corner (`signoff sim … pfd pfdfreq --corner
+  tt,ss,ff`, 56-device PFD).
 
 ## Swap record: behavioural blocks to transistors, at tt
 
