@@ -47,10 +47,11 @@ that failed is on `signoff/pending`.
 
 - **Main job:** `make` — the whole transistor loop at the typical corner (`signoff sim
   signoff/ruftxsynth.toml loop --corner tt`): band search and the pump code from the measured
-  ring, release at band-search end, the lock, static phase error, UP/DN overlap and power.
+  ring, release at band-search end, the lock, static phase error, UP/DN overlap and power
+  (about 25–40 minutes on one core: 2.84 µs of a 300-device transistor deck at a 2 ps step).
 - **Tests:** `make test` — the project's own tests (`tests/run.sh`), the pending list, then the
-  whole `signoff run signoff/ruftxsynth.toml` with its wall time. `.ci/run` installs what is
-  missing and calls it.
+  whole `signoff run signoff/ruftxsynth.toml` with its wall time (about 40 minutes on 8
+  cores). `.ci/run` installs what is missing and calls it.
 
 ## Results
 
