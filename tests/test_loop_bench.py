@@ -63,7 +63,7 @@ check(lk["index"] == 10 + 63 and abs(lk["mean_ps"] - 5) < 1e-9 and lk["n"] == 12
       f"lock after 64 clean cycles {lk}")
 check(phase.lock(te, e * 10)["index"] is None, "no lock at 50 ps")
 
-# the raw reader takes an ascii raw file written by ngspice (tests/cases/tiny-raw.txt)
+# the raw reader takes a hand-written file in ngspice's ascii raw form (tests/cases/tiny-raw.txt)
 d = rawfile.read(os.path.join(ROOT, "tests", "cases", "tiny-raw.txt"))
 check(set(d) >= {"time", "v(a)"} and len(d["time"]) == 3 and d["v(a)"][2] == 0.5, f"raw {d}")
 
