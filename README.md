@@ -50,8 +50,9 @@ that failed is on `signoff/pending`.
   ring, release at band-search end, the lock, static phase error, UP/DN overlap and power
   (about 25–40 minutes on one core: 2.84 µs of a 300-device transistor deck at a 2 ps step).
 - **Tests:** `make test` — the project's own tests (`tests/run.sh`), the pending list, then the
-  whole `signoff run signoff/ruftxsynth.toml` with its wall time (about 40 minutes on 8
-  cores). `.ci/run` installs what is missing and calls it.
+  whole `signoff run signoff/ruftxsynth.toml` with its wall time (39 minutes on 8 cores with
+  the faster ngspice build of the design sessions; the stock build that CI runs takes about
+  twice as long in the `loop` bench). `.ci/run` installs what is missing and calls it.
 
 ## Results
 

@@ -231,3 +231,9 @@ transistor ring starts ~1.4 % slow at vbs and the loop recovers from its oversho
   signflop and lockwin sample. Fix in the swap deck only: those two as transistors from
   step 3 on, and for step 3 a reference without corners (same crossing times; step 2 gave the
   same lock with either). The cause of the event collisions was not isolated.
+- **The clean-clone CI run timed out in the `loop` bench.** This machine's `ngspice` is a
+  wrapper: with FARM_NGSPICE=1, as in the design sessions, it runs a faster build, and CI runs
+  the stock one. The clean-clone run, made with a stripped environment (so on the stock
+  build), ran the tt and ss transients for more than 56 CPU-minutes (33 with the faster build)
+  and signoff stopped them at the bench's 60-minute limit. Fix: the limit is now 110 minutes.
+  A full run on the stock build was not repeated before the session ended.
