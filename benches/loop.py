@@ -56,7 +56,11 @@ T_REL = 12e-9          # clamp released here: band-search end
 # Simulated time after release: the 2 us that the lock rows allow, the 256-cycle window after
 # a lock at that limit, and a few cycles of margin. LOOP_SIM_US shortens it for a pilot.
 SIM_US = 2.0 + (256 + 8) * 3.2e-3
-T_MAX_STEP = 2e-12     # ~50 steps a cycle at 7.5 GHz (the known traps, ngspice)
+# Largest time step: ~44 steps a cycle at 7.5 GHz, the error control refining the edges. The
+# results of the README were made at 2 ps with the sessions' faster ngspice build; the stock
+# build that CI runs is 3.3 times slower (a 50 ns pilot: 128 s against 39 s), so 2 ps would
+# not finish inside CI's 120 minutes. 3 ps was set without a full run to compare (design notes).
+T_MAX_STEP = 3e-12
 
 
 def env(name, default=None):

@@ -237,3 +237,10 @@ transistor ring starts ~1.4 % slow at vbs and the loop recovers from its oversho
   build), ran the tt and ss transients for more than 56 CPU-minutes (33 with the faster build)
   and signoff stopped them at the bench's 60-minute limit. Fix: the limit is now 110 minutes.
   A full run on the stock build was not repeated before the session ended.
+- **The stock build is 3.3 times slower.** The same 50 ns pilot deck took 128 s of analysis
+  on the stock build against 39 s on the faster one (31,266 time points each), so the 2.84 µs
+  transient would take ~110 minutes a corner under CI. The loop bench's largest step was
+  raised from 2 to 3 ps (about 44 points a cycle at 7.5 GHz) to fit, with no full run at 3 ps
+  made before the session ended; the README's loop figures are from the 2 ps run they name.
+  KLU (`.options klu`) would be faster but refused the deck's `.ic` on nodes that have no
+  matrix element ("KLU mode cannot create a new element"); left for the next session.
