@@ -242,5 +242,9 @@ transistor ring starts ~1.4 % slow at vbs and the loop recovers from its oversho
   transient would take ~110 minutes a corner under CI. The loop bench's largest step was
   raised from 2 to 3 ps (about 44 points a cycle at 7.5 GHz) to fit, with no full run at 3 ps
   made before the session ended; the README's loop figures are from the 2 ps run they name.
+  A 50 ns pilot at 3 ps (`LOOP_SIM_US=0.05 signoff sim … loop --corner tt`, faster build)
+  took 20,996 time points and 21 s of analysis (2 ps: 31,266 and 39 s), and its first 15
+  cycles' phase error followed the 2 ps run's within 5–9 ps during acquisition (−609 … +403 ps
+  against −613 … +394 ps). Estimated stock-build transient at 3 ps: ~73 minutes a corner.
   KLU (`.options klu`) would be faster but refused the deck's `.ic` on nodes that have no
   matrix element ("KLU mode cannot create a new element"); left for the next session.
