@@ -55,7 +55,7 @@ K_CAL = LOOP_GAIN_HZ * W_CAL * RCAL_OVER_RZ / FREF
 T_REL = 12e-9          # clamp released here: band-search end
 # Simulated time after release: the 2 us that the lock rows allow, the 256-cycle window after
 # a lock at that limit, and a few cycles of margin. LOOP_SIM_US shortens it for a pilot.
-SIM_US = 2.0 + (256 + 8) * 3.2e-3
+SIM_US = 2.0 + (256 + 8) * TREF * 1e6
 # Largest time step: ~44 steps a cycle at 7.5 GHz, the error control refining the edges. The
 # results of the README were made at 2 ps with the sessions' faster ngspice build; the stock
 # build that CI runs is 3.3 times slower (a 50 ns pilot: 128 s against 39 s), so 2 ps would
