@@ -328,7 +328,11 @@ xpll ref clkout fb ref_d up dn vctrl early fired outwin p0 p1 p2
 + dtc0 dtc1 dtc2 dtc3 dtc4 dtc5 dtc6 dtc7 band0 band1 band2 band3
 + icp0 icp1 icp2 icp3 icp4 icp5 icp6 icp7 hold kmid kcal vdd 0 pll
 {digital_link(c, cosim)}
-.options method=trap
+* abstol 100 pA (default 1 pA): the sources that drive only gates (kcal, the band and pump
+* codes) carry pA of gate leakage, and at ss, 125 C the Newton test on one such branch current
+* failed at a reference edge ("timestep too small", vkcal#branch, 3 ps step). 100 pA for a
+* 3.2 ns cycle is 0.3 fC, against ~12 fC a ps of phase error from the pump at icp = 25.
+.options method=trap abstol=1e-10
 """
 
 

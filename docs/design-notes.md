@@ -248,3 +248,55 @@ transistor ring starts ~1.4 % slow at vbs and the loop recovers from its oversho
   against −613 … +394 ps). Estimated stock-build transient at 3 ps: ~73 minutes a corner.
   KLU (`.options klu`) would be faster but refused the deck's `.ic` on nodes that have no
   matrix element ("KLU mode cannot create a new element"); left for the next session.
+
+## CI's time: the whole deck on the stock ngspice
+
+- **The hand-in of commit 9f24bdf failed in CI: the `loop` bench ran into its 110-minute
+  limit.** CI's sign-off run took 7073 s and ended SIGNOFF FAIL on the spec group (CI's log).
+  In this session `ngspice` on PATH is itself the stock build, as in CI (the FARM_NGSPICE
+  switch that the previous sessions saw is gone). A 50 ns pilot of the whole deck at tt, 3 ps
+  (`LOOP_SIM_US=0.05 signoff sim … loop --corner tt`) took 140 s of analysis: 20,996 time
+  points, 84,358 iterations, so 6.7 ms and 4.0 iterations a point, or 2.8 s of one core a
+  simulated ns. The 2.84 µs run needed about 133 minutes, so the estimate of ~73 minutes
+  in the note above was wrong by the whole ratio of the two builds.
+- **Where the time goes** (`perf record` on a 3 ns piece of the same deck): 56 % in the
+  BSIM-CMG evaluation of the kit's OSDI model, 22 % in libm's pow, log and exp that it calls,
+  5 % in its Jacobian load; the matrix solution and XSPICE are a few per cent. The cost is
+  the evaluation of the deck's ~330 devices at every iteration.
+- **Tried on a 10 ns piece of the deck (scratch decks, each one core):**
+  - KLU: 0–9 % faster. Its refusal of `.ic` came from nodes that only a voltage source or an
+    XSPICE bridge drives (rstn has no element on its diagonal); dropping those `.ic` entries
+    let it run.
+  - reltol 2e-3, vntol 1e-5, abstol 1e-10: 5–10 % fewer iterations.
+  - A 4 ps largest step: as many points as 3 ps. The error control holds the step there:
+    ngspice forces trtol to 1 once the deck has XSPICE devices. With `set xtrtol=7`, 4 ps
+    took 25 % fewer points, but fb's edges moved by 5 ps within 10 ns.
+  - 5 and 6 ps: the ring stopped oscillating after two fb edges. Newton failures cut the step
+    and fall back to backward Euler, which damps the ring.
+  - Without the accumulator's d_cosim (static p and DTC codes): the same iterations a point.
+  None of these is worth the accuracy it costs; the deck stays at 3 ps with default tolerances.
+- **Fix: the run's length is a count sized by CI's time.** The transient now runs a fixed
+  1.70 µs after release, about 80–88 minutes a corner with the corners in parallel. spe_ps
+  and power_mw are taken over the cycles after lock, at least 128 and up to 256.
+  - At ss the lock came at 1.58 µs in the 2 ps run, which leaves too few cycles for the
+    window there, so static_phase_error stays on signoff/pending for ss.
+  - The architecture's 40 minutes a corner and 75 minutes for the sign-off run are not met;
+    this is the pending row ci-time. What would meet them: a faster acquisition (at ss the
+    kept band is 4.9 % off at vbs), fewer devices in the deck, or a faster simulator.
+- **The oscillator alone drifts slowly after a vctrl step** (scratch: vco, outbuf and div2
+  at tt, band 2, vctrl 0.3456 → 0.3356 V at 20 ns, 0.8 µs). The frequency stepped from
+  7.4587 to 7.5009 GHz within 40 ns, then crept on to 7.5022 GHz with a time constant of a
+  few hundred ns: a slow part of about 3 % of the step.
+  - vbf and the virtual supply vr stayed flat to 0.1 mV, and the kit's model has no
+    self-heating (shmod = 0), so the cause is not found yet.
+  - The part is too small to explain the lock transient's slow tail alone; the tail stays
+    open for the loop model.
+- **At ss the 3 ps deck stopped with "timestep too small" 23 ns after release.** The first
+  clean-clone run of commit 6fbd672 stopped the ss transient at 35.4 ns, on a reference
+  rising edge, with ngspice naming node vkcal#branch. That branch is a 0 V source that drives
+  only gates, and it carries pA of gate leakage against the default abstol of 1 pA. The 2 ps
+  runs had passed.
+  - The same deck cut at 40 ns (scratch) stopped at the same point.
+  - It passed with abstol = 1e-10, with a 2.5 ps step, and with a 2 ps step.
+  - Fix: abstol = 100 pA in the whole deck. For a 3.2 ns cycle that is 0.3 fC, against
+    ~12 fC a ps of phase error from the pump at icp = 25.

@@ -16,8 +16,8 @@ results; "open" means the covering run is not built yet (its key on `signoff/pen
 | R7 | PFD small-signal gain at ±2–10 ps ≥ 0.9 × gain at ±50 ps | the `pfd` bench prints `small_signal_ratio` beside `gain_ratio` | printed by the pfd bench: 1.4–1.6 at ±10 ps and 3.1–3.6 within ±2 ps at tt/ss/ff with the third-cut PFD, i.e. the gain near zero is too HIGH (the pulse stretch): open (`pfd-stretch`) |
 | R8 | band search keeps the nearer of the band and its neighbour; ≥ 30 % overlap | `benches/loop.py` `choose_band` (tested in `tests/test_loop_bench.py`); `band_overlap` row from the ring bench | covered in the bench; the logic is open (`logic-band-search`) |
 | R9 | DTC INL ≤ 1 ps; the DTC code's fraction noise-shaped | the `dtc` bench prints `inl_ps`; `rtl/accum.sv` shapes the fraction (first order) | INL 0.68–0.73 ps at the plain loads (`dtc` bench, tt/ss/ff), 1.2–1.9 ps with doubled wire loads (open, `dtc-inl-2x`); the code's fraction is shaped; `frac_spur` waits for the model |
-| R10 | whole deck split into `loop` and `step`; faults aim at block benches | `loop` bench exists; `step` is open (`bench-step`); no fault yet (`faults`) | partly covered: the `loop` bench runs at every corner (38.6 min for the whole sign-off run on 8 cores) and the CI log shows the run's wall time; `step` and the faults are open |
-| R11 | time a pilot of the whole deck; budget runs by time points | the pilot is recorded in the design notes (section Whole-deck pilot); the loop run is sized by simulated time and a fixed maximum step | covered |
+| R10 | whole deck split into `loop` and `step`; faults aim at block benches | `loop` bench exists; `step` is open (`bench-step`); no fault yet (`faults`) | partly covered: the `loop` bench runs at every corner and the CI log shows the sign-off run's wall time; the run's length (1.70 µs) is sized by CI's stock ngspice, whose time is over the architecture's 40 minutes a corner (`ci-time`); `step` and the faults are open |
+| R11 | time a pilot of the whole deck; budget runs by time points | the pilots are recorded in the design notes (the whole-deck pilot, and the stock-build pilot in the section on CI's time); the loop run is sized by simulated time (1.70 µs) and a fixed maximum step (3 ps) | covered; the time budget itself is not met (`ci-time`) |
 | R12 | design the pump first; its compliance at ss fixes the window | the `cp` bench (`benches/cp_compliance.sp`) measures the window at ss; README records it beside the window | covered: the measured window contains 0.20 … vdd − 0.20 V at tt, ss and ff (README, Control window), held by the project's rows `pump_window_lo` and `pump_window_hi` |
 | R13 | P = 12 with a fraction refused by the register block | the accumulator forces c = 0 at P = 12; the register block's refusal is open | open (`logic-registers`) |
 | R14 | reference-spur ripple ≤ 2.5 mV at the largest Kvco | `ref_spur` row | open (`bench-refspur`) |
