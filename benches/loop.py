@@ -21,7 +21,7 @@ between power-up and lock, then judges the lock:
        spe_ps      |mean error| over the window that follows: every cycle after lock to the
                    end of the run, at most 256, and printed only if there are at least 128
        overlap_ps  longest time UP and DN are both above vdd/2, release to end
-       power_mw    supply power over that window (printed with spe_ps)
+       power_mw    supply power over the cycles after lock (at least 16, at most 256)
 Figures are printed as `name = number`; a simulation that fails makes the script exit non-zero.
 A lock or a window that the run's length does not reach prints no figure, so its row fails as
 not measured.
@@ -56,16 +56,18 @@ RCAL_OVER_RZ = 48.0
 LOOP_GAIN_HZ = 2 * math.pi * 3.7e6 * 1.05   # icp*iu*Rz*Kvco/N at the target crossover
 K_CAL = LOOP_GAIN_HZ * W_CAL * RCAL_OVER_RZ / FREF
 T_REL = 12e-9          # clamp released here: band-search end
-# Simulated time after release, a fixed count sized by CI's time (R11). CI's ngspice (the stock
-# build) takes ~2.8 s of one core per simulated ns of the whole deck: ~420 time points a ns at
-# 6.7 ms a point, 85 % of it in the BSIM-CMG evaluation of the deck's ~330 devices (a 50 ns
-# pilot and a profile; the design notes). 1.70 us is ~80-88 minutes a corner, the corners in
-# parallel, so the whole of CI stays near 95 of its 120 minutes. It reaches a lock up to
-# 1.70 us and, after a lock up to 1.29 us, a window of at least WINDOW_MIN cycles; a later
-# lock (ss: 1.58 us in the 2 ps run of the README) leaves its figures unmeasured, and that row
-# stays on signoff/pending. LOOP_SIM_US shortens it for a pilot.
-SIM_US = 1.70
-WINDOW_MIN = 128       # fewest window cycles for spe_ps and power_mw (the window holds up to 256)
+# Simulated time after release, a fixed count sized by CI's 120 minutes (R11). CI's ngspice (the
+# stock build) takes 2.8 s of one core per simulated ns of the whole deck alone, and about
+# 3.4 s with the block benches beside it: ~420 time points a ns at 6.7 ms a point, 85 % of it
+# in the BSIM-CMG evaluation of the deck's ~330 devices (a 50 ns pilot and a profile; the
+# design notes). The loop's runs start only after the block benches' (about 25 minutes in), and
+# 1.70 us did not finish within 97 minutes; 1.30 us is about 75 minutes, so CI ends near 103.
+# It reaches a lock up to 1.30 us (tt: 1.13 us in the 2 ps run of the README), not ss's (1.58
+# us there), and no window of WINDOW_MIN cycles after a lock later than 0.89 us; rows left
+# unmeasured stay on signoff/pending. LOOP_SIM_US sets another length (a pilot, a longer run).
+SIM_US = 1.30
+WINDOW_MIN = 128       # fewest window cycles for spe_ps (the window holds up to 256)
+POWER_MIN = 16         # fewest cycles after lock for power_mw (an average over whole cycles)
 # Largest time step: ~44 steps a cycle at 7.5 GHz. The step is set by the error control at
 # 3-4 ps (4 ps gave as many points: trtol is forced to 1 with XSPICE devices in the deck); at
 # 5-6 ps Newton failures fall back to backward Euler and the ring's oscillation dies.
@@ -419,17 +421,19 @@ def judge(c, raw, info):
         lock_us = (lk["t_lock"] - T_REL) * 1e6
         print(f"lock_us = {lock_us:.4f}")
         summary.update(lock_us=lock_us, t_lock=lk["t_lock"], window_cycles=lk["n"])
-        if lk["n"] < WINDOW_MIN:
-            print(f"loop: only {lk['n']} cycles after lock were simulated, fewer than the window's "
-                  f"{WINDOW_MIN}; no spe_ps or power_mw")
-        else:
+        if lk["n"] >= POWER_MIN:
             sel = (t >= lk["t_lock"]) & (t <= lk["t_end"])
             power = -np.trapezoid(data["i(vdd)"][sel], t[sel]) / (lk["t_end"] - lk["t_lock"]) * c.vdd
-            print(f"spe_ps = {abs(lk['mean_ps']):.3f}")
-            print(f"loop: window of {lk['n']} cycles: error mean {lk['mean_ps']:+.3f} ps, "
-                  f"rms {lk['rms_ps']:.3f} ps, peak {lk['peak_ps']:.3f} ps")
             print(f"power_mw = {power * 1e3:.3f}")
-            summary.update(spe_ps=abs(lk["mean_ps"]), power_mw=power * 1e3)
+            summary.update(power_mw=power * 1e3)
+        print(f"loop: {lk['n']} cycles after lock: error mean {lk.get('mean_ps', float('nan')):+.3f} ps, "
+              f"rms {lk.get('rms_ps', float('nan')):.3f} ps, peak {lk.get('peak_ps', float('nan')):.3f} ps")
+        if lk["n"] < WINDOW_MIN:
+            print(f"loop: only {lk['n']} cycles after lock were simulated, fewer than the window's "
+                  f"{WINDOW_MIN}; no spe_ps")
+        else:
+            print(f"spe_ps = {abs(lk['mean_ps']):.3f}")
+            summary.update(spe_ps=abs(lk["mean_ps"]))
     with open(os.path.join(c.dir, "loop_summary.json"), "w") as f:
         json.dump(summary, f)
 

@@ -48,7 +48,8 @@ that failed is on `signoff/pending`.
 - **Main job:** `make` — the whole transistor loop at the typical corner (`signoff sim
   signoff/ruftxsynth.toml loop --corner tt`): band search and the pump code from the measured
   ring, release at band-search end, the lock, static phase error, UP/DN overlap and power
-  (about 25–40 minutes on one core: 2.84 µs of a 300-device transistor deck at a 2 ps step).
+  (about 85 minutes on one core: 1.70 µs of a ~330-device transistor deck at a 3 ps largest
+  step, at 2.8 s of the stock ngspice a simulated ns).
 - **Tests:** `make test` — the project's own tests (`tests/run.sh`), the pending list, then the
   whole `signoff run signoff/ruftxsynth.toml` with its wall time (39 minutes on 8 cores with
   the faster ngspice build of the design sessions; the stock build that CI runs takes about
