@@ -57,15 +57,16 @@ LOOP_GAIN_HZ = 2 * math.pi * 3.7e6 * 1.05   # icp*iu*Rz*Kvco/N at the target cro
 K_CAL = LOOP_GAIN_HZ * W_CAL * RCAL_OVER_RZ / FREF
 T_REL = 12e-9          # clamp released here: band-search end
 # Simulated time after release, a fixed count sized by CI's 120 minutes (R11). CI's ngspice (the
-# stock build) takes 2.8 s of one core per simulated ns of the whole deck alone, and about
-# 3.4 s with the block benches beside it: ~420 time points a ns at 6.7 ms a point, 85 % of it
-# in the BSIM-CMG evaluation of the deck's ~330 devices (a 50 ns pilot and a profile; the
-# design notes). The loop's runs start only after the block benches' (about 25 minutes in), and
-# 1.70 us did not finish within 97 minutes; 1.30 us is about 75 minutes, so CI ends near 103.
-# It reaches a lock up to 1.30 us (tt: 1.13 us in the 2 ps run of the README), not ss's (1.58
-# us there), and no window of WINDOW_MIN cycles after a lock later than 0.89 us; rows left
-# unmeasured stay on signoff/pending. LOOP_SIM_US sets another length (a pilot, a longer run).
+# stock build) took 2.8 s of one core a simulated ns in a 50 ns pilot of the whole deck alone,
+# but 3.9 s over a whole run beside the block benches: 1.30 us at ss took 84 minutes, and tt's
+# 1.30 us passed the bench's 90-minute limit (a clean-clone run of commit 3a01194; the design
+# notes). The loop's runs start only after the block benches' (20-30 minutes in), so CI's 120
+# minutes hold one whole run: at tt, the corner of typical_lock and power. At ss and ff the
+# bench runs SIM_US_OTHER, which covers the acquisition (loop_no_overlap) but not the lock; their
+# tran_lock and every static_phase_error stay on signoff/pending with the longer run's figures.
+# LOOP_SIM_US sets one length for every corner (a pilot, or the full run while designing).
 SIM_US = 1.30
+SIM_US_OTHER = 0.30
 WINDOW_MIN = 128       # fewest window cycles for spe_ps (the window holds up to 256)
 POWER_MIN = 16         # fewest cycles after lock for power_mw (an average over whole cycles)
 # Largest time step: ~44 steps a cycle at 7.5 GHz. The step is set by the error control at
@@ -283,7 +284,7 @@ def main():
         sys.exit(f"loop: g = {g:.1f} codes exceeds the DTC's range at {c.name}")
 
     cosim = build_cosim(c, g_fix)
-    t_end = T_REL + float(os.environ.get("LOOP_SIM_US", SIM_US)) * 1e-6
+    t_end = T_REL + float(os.environ.get("LOOP_SIM_US", SIM_US if c.name == "tt" else SIM_US_OTHER)) * 1e-6
     ics = start_state(c, kept, icp, cosim)
     deck = whole_deck(c, band=kept, icp=icp, cosim=cosim, t_end=t_end, ics=ics)
     raw = os.path.join(c.dir, "loop.raw")

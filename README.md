@@ -48,15 +48,24 @@ that failed is on `signoff/pending`.
 - **Main job:** `make` — the whole transistor loop at the typical corner (`signoff sim
   signoff/ruftxsynth.toml loop --corner tt`): band search and the pump code from the measured
   ring, release at band-search end, the lock, static phase error, UP/DN overlap and power
-  (about 85 minutes on one core: 1.70 µs of a ~330-device transistor deck at a 3 ps largest
-  step, at 2.8 s of the stock ngspice a simulated ns).
+  (about 65–85 minutes on one core: 1.30 µs of a ~330-device transistor deck at a 3 ps
+  largest step, at 2.8–3.9 s of the stock ngspice a simulated ns; at ss and ff the bench runs
+  only 0.30 µs unless `LOOP_SIM_US` is set; with `LOOP_SIM_US=2.84` set, `make` or
+  `signoff sim signoff/ruftxsynth.toml loop --corner ss` runs the longer transient that
+  reaches the ss lock and the 128-cycle window after it, in over two hours).
 - **Tests:** `make test` — the project's own tests (`tests/run.sh`), the pending list, then the
   whole `signoff run signoff/ruftxsynth.toml` with its wall time (39 minutes on 8 cores with
-  the faster ngspice build of the design sessions; the stock build that CI runs takes about
-  twice as long in the `loop` bench). `.ci/run` installs what is missing and calls it.
+  the faster ngspice build of earlier design sessions; on the stock build that CI runs, the
+  block benches take 20–30 minutes before the loop's runs start, and tt's whole-deck run about
+  85 more). `.ci/run` installs what is missing and calls it.
 
 ## Results
 
+
+CI's `loop` bench runs 1.30 µs at tt and 0.30 µs at ss and ff, sized by CI's 120 minutes on
+the stock ngspice (design notes, section on CI's time). The loop figures below come from the
+longer 2.84 µs run at a 2 ps step with the faster ngspice build of an earlier session. CI's
+own figures stand in its log.
 
 From the whole sign-off run of commit 1d2e1c9 (signoff run signoff/ruftxsynth.toml, 2026-12-21, SIGNOFF OPEN, 2314 s on 8 cores). Worst value at each corner over the row's temperatures and points.
 

@@ -275,14 +275,38 @@ transistor ring starts ~1.4 % slow at vbs and the loop recovers from its oversho
     and fall back to backward Euler, which damps the ring.
   - Without the accumulator's d_cosim (static p and DTC codes): the same iterations a point.
   None of these is worth the accuracy it costs; the deck stays at 3 ps with default tolerances.
-- **Fix: the run's length is a count sized by CI's time.** The transient now runs a fixed
-  1.70 µs after release, about 80–88 minutes a corner with the corners in parallel. spe_ps
-  and power_mw are taken over the cycles after lock, at least 128 and up to 256.
-  - At ss the lock came at 1.58 µs in the 2 ps run, which leaves too few cycles for the
-    window there, so static_phase_error stays on signoff/pending for ss.
+- **Fix: the run's length is a count sized by CI's time.** The transient runs a fixed
+  length after release; spe_ps is taken over the cycles after lock (at least 128, at most
+  256), and power_mw over at least 16 of them.
+  - First try, 1.70 µs (commit 6dced8d, a clean-clone run of `.ci/run` with an empty HOME): tt's
+    transient was still running after 97 minutes, and signoff stopped it at the bench's
+    100-minute limit with nothing written; ss's and ff's, still running after 97 and 90
+    minutes, were ended with the run. With the block benches beside them the deck took more
+    than 3.4 s of a core a simulated ns, not 2.8.
+  - The loop's runs also start late. signoff queues a run for each row in the order of the
+    locked rows, so the ring, divider, pfd and dtc runs go first. The last loop corner started
+    25 minutes into the sign-off run. That run's block benches took, a corner on CI's
+    ngspice: ring 5–7 minutes a temperature, divider 28–29, pfd 16–19 (the same with doubled
+    wire loads), dtc 3–4, cp 6–8, pfdfreq about 30 (against the architecture's 10).
+  - CI's limit is 120 minutes for the whole of `.ci/run`, and a run past it does not land.
+    Second try, 1.30 µs (commit 3a01194): about 78 minutes a corner, so the sign-off run
+    takes about 100.
+  - That second try (a clean-clone run of `.ci/run` with an empty HOME) failed too. ss ran
+    its 1.30 µs in 84 minutes and had not locked (overlap 0 ps). tt's transient passed the
+    bench's 90-minute limit and was stopped with nothing written. ff's transient started 30
+    minutes into the run, behind the pfd runs. Over the whole run the deck took about 3.9 s a
+    simulated ns, against the 50 ns pilot's 2.8 s alone.
+  - Third setting (not run in full before the hand-in): the whole 1.30 µs only at tt, the
+    corner of typical_lock and power, and 0.30 µs at ss and ff, which covers the acquisition
+    and loop_no_overlap but not the lock. The bench's limit is 100 minutes.
+  - tran_lock (ss, ff) and static_phase_error stay on signoff/pending, with the 2 ps run's
+    figures as the best so far.
   - The architecture's 40 minutes a corner and 75 minutes for the sign-off run are not met;
-    this is the pending row ci-time. What would meet them: a faster acquisition (at ss the
-    kept band is 4.9 % off at vbs), fewer devices in the deck, or a faster simulator.
+    this is the pending row ci-time. What would meet them: a faster acquisition and settling
+    (at ss the kept band is 4.9 % off at vbs, and every corner shows a slow tail after the
+    overshoot), fewer devices in the deck, shorter block benches, or a faster simulator. A
+    later session's machine may have 2 cores, not 8 (the workplace's limits), and then the
+    three corners could not run side by side at all.
 - **The oscillator alone drifts slowly after a vctrl step** (scratch: vco, outbuf and div2
   at tt, band 2, vctrl 0.3456 → 0.3356 V at 20 ns, 0.8 µs). The frequency stepped from
   7.4587 to 7.5009 GHz within 40 ns, then crept on to 7.5022 GHz with a time constant of a
