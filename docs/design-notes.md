@@ -324,3 +324,7 @@ transistor ring starts ~1.4 % slow at vbs and the loop recovers from its oversho
   - It passed with abstol = 1e-10, with a 2.5 ps step, and with a 2 ps step.
   - Fix: abstol = 100 pA in the whole deck. For a 3.2 ns cycle that is 0.3 fC, against
     ~12 fC a ps of phase error from the pump at icp = 25.
+- **The same run stopped block benches at signoff's default limit of 30 minutes.** Two runs
+  hit it: divider at ss, and pfdfreq at tt, ss and ff. Both take 28–30 minutes a corner on
+  the stock ngspice. Fix: the benches' own limits (divider 50, pfd 40, pfdfreq 50 minutes);
+  not yet run in full.
