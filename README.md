@@ -49,15 +49,16 @@ that failed is on `signoff/pending`.
   signoff/ruftxsynth.toml loop --corner tt`): band search and the pump code from the measured
   ring, release at band-search end, the lock, static phase error, UP/DN overlap and power
   (about 65–85 minutes on one core: 1.30 µs of a ~330-device transistor deck at a 3 ps
-  largest step, at 2.8–3.9 s of the stock ngspice a simulated ns; at ss and ff the bench runs
+  largest step, at 2.8 s of the stock ngspice a simulated ns in a 50 ns pilot at tt alone and
+  3.9 s in the clean-clone run of commit 3a01194; at ss and ff the bench runs
   only 0.30 µs unless `LOOP_SIM_US` is set; with `LOOP_SIM_US=2.84` set, `make` or
   `signoff sim signoff/ruftxsynth.toml loop --corner ss` runs the longer transient that
   reaches the ss lock and the 128-cycle window after it, in over two hours).
 - **Tests:** `make test` — the project's own tests (`tests/run.sh`), the pending list, then the
   whole `signoff run signoff/ruftxsynth.toml` with its wall time (39 minutes on 8 cores with
   the faster ngspice build of earlier design sessions; on the stock build that CI runs, the
-  block benches take 20–30 minutes before the loop's runs start, and tt's whole-deck run about
-  85 more). `.ci/run` installs what is missing and calls it.
+  block benches took 20–30 minutes before the loop's runs started in the clean-clone run of
+  commit 3a01194, and a 1.30 µs whole-deck run took 84 minutes at ss there). `.ci/run` installs what is missing and calls it.
 
 ## Results
 
