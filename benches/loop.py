@@ -316,6 +316,7 @@ def loop_body(c, band, icp, cosim, pll_file):
     rel = f"pwl(0 {{vdd}} {T_REL:.4e} {{vdd}} {T_REL + 20e-12:.4e} 0)"
     return f"""
 .include {ROOT}/analog/mmd.sp
+.include {ROOT}/analog/pdcp.sp
 .include {pll_file}
 Vdd vdd 0 {{vdd}}
 * reference: 312.5 MHz, 20 ps edges; its first edge after release at T_REL + 1 ns
@@ -326,14 +327,14 @@ Cload clkout 0 20f
 * band search ends at T_REL: the clamp (hold, kmid) holds vctrl at vbs until then
 Vhold hold 0 {rel}
 Vkmid kmid 0 {rel}
-Vkcal kcal 0 0
+Vkstep kstep 0 0
 xpll ref clkout fb ref_d up dn vctrl early fired outwin p0 p1 p2
 + dtc0 dtc1 dtc2 dtc3 dtc4 dtc5 dtc6 dtc7 band0 band1 band2 band3
-+ icp0 icp1 icp2 icp3 icp4 icp5 icp6 icp7 hold kmid kcal vdd 0 pll
++ icp0 icp1 icp2 icp3 icp4 icp5 icp6 icp7 hold kmid kstep vdd 0 pll
 {digital_link(c, cosim)}
-* abstol 100 pA (default 1 pA): the sources that drive only gates (kcal, the band and pump
+* abstol 100 pA (default 1 pA): the sources that drive only gates (kstep, the band and pump
 * codes) carry pA of gate leakage, and at ss, 125 C the Newton test on one such branch current
-* failed at a reference edge ("timestep too small", vkcal#branch, 3 ps step). 100 pA for a
+* failed at a reference edge ("timestep too small", on the step source's branch, 3 ps step). 100 pA for a
 * 3.2 ns cycle is 0.3 fC, against ~12 fC a ps of phase error from the pump at icp = 25.
 .options method=trap abstol=1e-10
 """
