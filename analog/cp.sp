@@ -16,10 +16,10 @@
 * headroom for a separate cascode device inside the control window.
 * Clamp: hold=1 turns the core sources off at their gates (the DAC and both loops keep
 * running, ready for release) and ties vctrl to the buffer output (Mcl), whose input is switched
-* from vctrl to vbs (kmid=1), vbs_hi (kmid=0, kcal=1) or vbs_lo (kmid=0, kcal=0). The
+* from vctrl to vbs (kmid=1; kstep is not built yet and selects vbs too). The
 * complements come from PMOS pass devices on the same gates: the tree needs no inverters.
-.subckt cp up upb dn dnb icp0 icp1 icp2 icp3 icp4 icp5 icp6 icp7 iu hold kmid kcal vbs vbs_lo
-+ vbs_hi vctrl vdd vss
+.subckt cp up upb dn dnb icp0 icp1 icp2 icp3 icp4 icp5 icp6 icp7 iu hold kmid kstep vbs
++ vctrl vdd vss
 
 * ---- reference and DAC (pulls icp*iu/4 out of the replica node r2)
 * diode for iu = 0.5 uA: 0.125 uA/fin, weak inversion; 4 fins so one DAC fin is iu/4
@@ -123,8 +123,8 @@ Nmc1 ca hold vctrl vdd pmos_slvt nfin=1 l=20n
 Nmc2 ca hold cb vss nmos_slvt nfin=1 l=20n
 Nmc3 cb kmid vbs vss nmos_slvt nfin=1 l=20n
 Nmc4 cb kmid cc vdd pmos_slvt nfin=1 l=20n
-Nmc5 cc kcal vbs_hi vss nmos_slvt nfin=1 l=20n
-Nmc6 cc kcal vbs_lo vdd pmos_slvt nfin=1 l=20n
+Nmc5 cc kstep vbs vss nmos_slvt nfin=1 l=20n
+Nmc6 cc kstep vbs vdd pmos_slvt nfin=1 l=20n
 * output switch: slvt (lvt had Vgs - Vth ~ 0.05 V at ss and kOhms of Ron) so that Ron << Rz
 * and the filter settles at its own Rz*C1; off, it sees ~0 V (dump follows vctrl)
 Nmcl vctrl hold dump vss nmos_slvt nfin=32 l=20n
@@ -145,10 +145,8 @@ Cw_icp7 icp7 vss {wire_cap}
 Cw_iu iu vss {wire_cap}
 Cw_hold hold vss {wire_cap}
 Cw_kmid kmid vss {wire_cap}
-Cw_kcal kcal vss {wire_cap}
+Cw_kstep kstep vss {wire_cap}
 Cw_vbs vbs vss {wire_cap}
-Cw_vbs_lo vbs_lo vss {wire_cap}
-Cw_vbs_hi vbs_hi vss {wire_cap}
 Cw_vctrl vctrl vss {wire_cap}
 Cw_d0 d0 vss {wire_cap}
 Cw_d1 d1 vss {wire_cap}

@@ -7,7 +7,7 @@
 + icp0 icp1 icp2 icp3 icp4 icp5 icp6 icp7 hold kmid kstep vdd vss
 Xpdcp ref ref_d fb up dn vctrl early fired outwin dtc0 dtc1 dtc2 dtc3 dtc4 dtc5 dtc6 dtc7
 + icp0 icp1 icp2 icp3 icp4 icp5 icp6 icp7 hold kmid kstep vdd vss pdcp
-Xlpf vctrl vss lpf
+Xlpf vctrl hold vss lpf
 Xvco vctrl band0 band1 band2 band3 ck vdd vss vco
 Xbuf ck clkout vdd vss outbuf
 Xdiv2 ck ck2 vdd vss div2
