@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Generator of docs/plots/lock_tt.png: the whole transistor loop's lock transient at tt.
+"""Generator of doc/plots/lock_tt.png: the whole transistor loop's lock transient at tt.
 
 Data: loop_summary.json, which the `loop` bench (benches/loop.py) leaves in its run folder,
 e.g. build/signoff/ruftxsynth.sim.loop/spec/loop/tt/loop_summary.json after
@@ -18,7 +18,7 @@ import phase  # noqa: E402
 
 src = sys.argv[1] if len(sys.argv) > 1 else os.path.join(
     ROOT, "build/signoff/ruftxsynth.sim.loop/spec/loop/tt/loop_summary.json")
-png = sys.argv[2] if len(sys.argv) > 2 else os.path.join(ROOT, "docs/plots/lock_tt.png")
+png = sys.argv[2] if len(sys.argv) > 2 else os.path.join(ROOT, "doc/plots/lock_tt.png")
 if not os.path.exists(src):
     sys.exit(f"plot_lock: no {src}; run the loop bench at tt first")
 s = json.load(open(src))

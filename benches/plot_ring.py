@@ -1,10 +1,10 @@
 #!/usr/bin/env python3
-"""Generator of docs/plots/tuning_tt.png: oscillator frequency against vctrl, 16 bands, at tt.
+"""Generator of doc/plots/tuning_tt.png: oscillator frequency against vctrl, 16 bands, at tt.
 
 Data: the "tune,band,vctrl,f_ghz,p_vco_mw,p_outbuf_mw" lines that benches/ring.sp echoes.
 Give it the log of a ring run at tt, 25 C (signoff sim signoff/ruftxsynth.toml ring
 --corner tt --at temp=25; the log is build/signoff/<name>/spec/ring/tt_temp_25/run.log);
-it writes docs/plots/tuning_tt.csv (generated, from that run) and then the plot. Without
+it writes doc/plots/tuning_tt.csv (generated, from that run) and then the plot. Without
 an argument it plots the CSV already there.
 
     python3 benches/plot_ring.py [RUN_LOG]
@@ -19,8 +19,8 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
-CSV = ROOT / "docs/plots/tuning_tt.csv"
-PNG = ROOT / "docs/plots/tuning_tt.png"
+CSV = ROOT / "doc/plots/tuning_tt.csv"
+PNG = ROOT / "doc/plots/tuning_tt.png"
 
 
 def from_log(log):
