@@ -32,7 +32,8 @@ pending:
 signoff:
 	@start=$$(date +%s); \
 	signoff run $(CONFIG); rc=$$?; \
-	echo "signoff run wall time: $$(( $$(date +%s) - start )) s"; exit $$rc
+	echo "signoff run wall time: $$(( $$(date +%s) - start )) s on $$(nproc) cores"; \
+	$(PYTHON) benches/run_minutes.py build/signoff/ruftxsynth || rc=1; exit $$rc
 
 test: unit pending signoff
 
