@@ -64,7 +64,7 @@ def main():
     for bench, m in sorted(per.items(), key=lambda kv: -kv[1]):
         n = sum(1 for r in rs if r[0] == bench)
         print(f"{bench:10s} {n:2d} runs {m:7.2f} min ({m / n:.2f} a run)")
-    print(f"sign-off run cost: {sum(per.values()):.1f} core-minutes over {len(rs)} runs")
+    print(f"sign-off run cost: {sum(per.values()):.2f} core-minutes over {len(rs)} runs")
     return 0
 
 
