@@ -1,11 +1,17 @@
 // lms: sign-data LMS of the DTC gain g against the residue filtered through a model of the loop's error transfer.
 //
-//   u  = 1/2 - r                  (residue of the cycle the sign belongs to, 12 bits of r)
-//   lp = lp + (u - lp) 2^-hp      (the loop tracks the slow part of u ...)
-//   x  = u - lp                   (... so the PFD sees the high-passed part: multi-bit, zero-mean)
-//   g  = g + 2^-mu s x            (s = +1 when UP fired, -1 when DN fired; only when fired)
+//   u = 1/2 - r                     residue of the cycle the sign belongs to (12 bits of r)
+//   x = u - y                       the part of u the loop does not follow: what the PFD sees
+//   y = y + 2^-a x + i,  i = i + 2^-(2a+2) x
+//                                   a type-II loop with its crossover near 2^-a of the
+//                                   reference rate and its zero a quarter of that below
+//   g = g + 2^-mu s x               s = +1 when UP fired, -1 when DN fired; only when fired
 //
-// mu starts at mu_start and rises by one every 2^gear fired cycles up to mu_end (gear shift).
+// x is multi-bit and zero-mean; on a slow residue (a fraction near 0 or 1) it is the loop's
+// error, not the residue, so the sign and x agree in sign where the PFD's error does. mu
+// starts at mu_start and rises by one every 2^gear fired cycles inside the lock window, up
+// to mu_end (gear shift): while g is far off the error leaves the window and the step stays
+// large, whatever the acquisition took.
 // g is 8.8 fixed point (codes per modulus step); it is kept with 16 more fraction bits.
 
 module lms #(
@@ -18,38 +24,44 @@ module lms #(
     input  logic [11:0] rs,         // r[19:8] of the residue matched to the sign
     input  logic        early_s,    // UP fired
     input  logic        fired_s,    // UP or DN fired
+    input  logic        outwin_s,   // the error left the lock window
     input  logic        g_wr,       // register write of g
     input  logic [15:0] g_wdata,
     input  logic [3:0]  mu_start,
     input  logic [3:0]  mu_end,
     input  logic [3:0]  gear_log,
-    input  logic [3:0]  hp_sh,
+    input  logic [3:0]  hp_sh,      // a: the model loop's proportional shift
     output logic [15:0] g,
     output logic [3:0]  mu          // current step shift
 );
     logic signed [12:0] u;
-    logic signed [21:0] lp;         // lp with 8 more fraction bits
-    logic signed [21:0] lp_nx;
-    logic signed [13:0] x;
+    logic signed [27:0] y;          // the model loop's output, 8 more fraction bits
+    logic signed [27:0] yi;         // its integral path
+    logic signed [15:0] x;
+    logic signed [27:0] xe;         // x with 8 fraction bits
+    logic        [4:0]  b_sh;
     logic signed [33:0] step;
     logic signed [33:0] acc_nx;
     logic        [31:0] acc;        // g with 24 fraction bits
     logic        [15:0] gcnt;       // fired cycles in this gear
 
     assign u     = 13'sd2048 - $signed({1'b0, rs});
-    assign lp_nx = lp + (((22'(u) <<< 8) - lp) >>> hp_sh);
-    assign x     = 14'(u) - 14'(lp >>> 8);
+    assign x     = 16'(u) - 16'(y >>> 8);
+    assign xe    = 28'(x) <<< 8;
+    assign b_sh  = {hp_sh, 1'b0} + 5'd2;
     assign step  = ($signed(34'(x)) <<< 12) >>> mu;
     assign acc_nx = early_s ? $signed({2'b00, acc}) + step : $signed({2'b00, acc}) - step;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            lp   <= '0;
+            y    <= '0;
+            yi   <= '0;
             acc  <= {G_RESET, 16'h0000};
             mu   <= 4'd0;
             gcnt <= '0;
         end else begin
-            lp <= lp_nx;
+            y  <= y + (xe >>> hp_sh) + yi;
+            yi <= yi + (xe >>> b_sh);
             if (g_wr) begin
                 acc <= {g_wdata, 16'h0000};
             end else if (en && fired_s) begin
@@ -60,7 +72,7 @@ module lms #(
             if (gear_rst) begin
                 mu   <= mu_start;
                 gcnt <= '0;
-            end else if (en && fired_s && mu < mu_end) begin
+            end else if (en && fired_s && !outwin_s && mu < mu_end) begin
                 if (gcnt == (16'd1 << gear_log) - 16'd1) begin
                     mu   <= mu + 4'd1;
                     gcnt <= '0;

@@ -97,6 +97,17 @@ module seq #(
                                                      : {1'b0, CW'(W_NEAR) - meas_count};
     assign tbl_rdata   = tbl[tbl_ridx];
 
+    logic [3:0]    kept;           // binary step: the trial band kept while still fast
+    logic [3:0]    b_kept;         // neighbour step: the nearer band (a tie keeps the first)
+    logic [CW:0]   e_kept;
+    logic [7:0]    knew;           // gain step: the trial bit kept while the drop is <= K
+    logic          knew_short;     // the drop at the last trial falls short of K
+    assign kept       = (meas_count > CW'(W_BIN)) ? band : bacc;
+    assign b_kept     = (err_b < err_a) ? nb : bacc;
+    assign e_kept     = (err_b < err_a) ? err_b : err_a;
+    assign knew_short = (dcount < $signed({{(CW-9){1'b0}}, kt}));
+    assign knew       = (dcount <= $signed({{(CW-9){1'b0}}, kt})) ? icp : kacc;
+
     assign hold    = !(state == S_ACQ || state == S_LOCK || state == S_RACQ);
     assign run     = !hold;
     assign kmid    = hold && !kstep;
@@ -185,8 +196,6 @@ module seq #(
                         end
                     end
                     S_BIN: if (busy && meas_done) begin
-                        logic [3:0] kept;
-                        kept = (meas_count > CW'(W_BIN)) ? band : bacc;
                         if (bi == 2'd0) begin
                             nb          <= (kept == 4'd15) ? 4'd14 : kept + 4'd1;
                             band        <= kept;
@@ -208,16 +217,6 @@ module seq #(
                             nphase     <= 1'b1;
                             meas_start <= 1'b1;
                         end else begin
-                            // keep the nearer to W_NEAR; a tie keeps the first
-                            logic [CW:0] e_kept;
-                            logic [3:0]  b_kept;
-                            if (err_b < err_a) begin
-                                b_kept = nb;
-                                e_kept = err_b;
-                            end else begin
-                                b_kept = bacc;
-                                e_kept = err_a;
-                            end
                             band <= b_kept;
                             busy <= 1'b0;
                             if (e_kept > (CW+1)'(tol)) begin
@@ -243,13 +242,11 @@ module seq #(
                             kstep   <= 1'b1;
                             meas_start <= 1'b1;
                         end else begin
-                            logic [7:0] knew;
-                            knew  = (dcount <= $signed({{(CW-9){1'b0}}, kt})) ? icp : kacc;
                             kacc  <= knew;
                             if (gbit == 3'd0) begin
                                 kstep  <= 1'b0;
                                 busy   <= 1'b0;
-                                if ((knew == 8'd255 && dcount < $signed({{(CW-9){1'b0}}, kt})) ||
+                                if ((knew == 8'd255 && knew_short) ||
                                     knew == 8'd0) begin
                                     icp   <= tbl[band];
                                     state <= S_ERR;      // a band with no gain, or too much

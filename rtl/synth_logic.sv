@@ -160,7 +160,7 @@ module synth_logic #(
 
     lms #(.G_RESET(G_RESET)) u_lms (
         .clk(ref_clk), .rst_n(rst_ref_n), .en(run && mode == 2'd1), .gear_rst(gear_rst),
-        .rs(smp[11:0]), .early_s(smp[14]), .fired_s(smp[13]),
+        .rs(smp[11:0]), .early_s(smp[14]), .fired_s(smp[13]), .outwin_s(smp[12]),
         .g_wr(g_wr), .g_wdata(reg_wdata[15:0]),
         .mu_start(mu_start), .mu_end(mu_end), .gear_log(gear_log), .hp_sh(hp_sh),
         .g(g), .mu(mu_unused)
