@@ -9,9 +9,11 @@
 //
 // x is multi-bit and zero-mean; on a slow residue (a fraction near 0 or 1) it is the loop's
 // error, not the residue, so the sign and x agree in sign where the PFD's error does. mu
-// starts at mu_start and rises by one every 2^gear fired cycles inside the lock window, up
-// to mu_end (gear shift): while g is far off the error leaves the window and the step stays
-// large, whatever the acquisition took.
+// starts at mu_start and rises by one every 2^gear fired cycles that carry information (|x|
+// at least an eighth of the residue's range) and stay inside the lock window, up to mu_end
+// (gear shift): while g is far off such cycles leave the window and the step stays large,
+// however long the acquisition took; on a fraction near 0 or 1 only the cycles after a wrap
+// carry information, and the gear waits for them.
 // g is 8.8 fixed point (codes per modulus step); it is kept with 16 more fraction bits.
 
 module lms #(
@@ -40,6 +42,7 @@ module lms #(
     logic signed [15:0] x;
     logic signed [27:0] xe;         // x with 8 fraction bits
     logic        [4:0]  b_sh;
+    logic               big;        // x carries information
     logic signed [33:0] step;
     logic signed [33:0] acc_nx;
     logic        [31:0] acc;        // g with 24 fraction bits
@@ -49,6 +52,7 @@ module lms #(
     assign x     = 16'(u) - 16'(y >>> 8);
     assign xe    = 28'(x) <<< 8;
     assign b_sh  = {hp_sh, 1'b0} + 5'd2;
+    assign big   = (x >= 16'sd512) || (x <= -16'sd512);
     assign step  = ($signed(34'(x)) <<< 12) >>> mu;
     assign acc_nx = early_s ? $signed({2'b00, acc}) + step : $signed({2'b00, acc}) - step;
 
@@ -72,7 +76,7 @@ module lms #(
             if (gear_rst) begin
                 mu   <= mu_start;
                 gcnt <= '0;
-            end else if (en && fired_s && !outwin_s && mu < mu_end) begin
+            end else if (en && fired_s && big && !outwin_s && mu < mu_end) begin
                 if (gcnt == (16'd1 << gear_log) - 16'd1) begin
                     mu   <= mu + 4'd1;
                     gcnt <= '0;

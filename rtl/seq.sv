@@ -12,8 +12,10 @@
 //      band with no gain) or k = 0 is an error. The code goes to the band's table entry.
 // Each count starts after a settle wait; band search ends once the clamp has brought vctrl
 // back to vbs (a settle wait), and the release drops hold.
-// Loss of lock with auto_relock relocks with the stored band and table entry; no lock within
-// RELOCK_TO cycles of that release reruns band search and the gain step. A channel change
+// Loss of lock with auto_relock relocks with the stored band and table entry, the loop left
+// released (LMS goes on: a loss from a DTC gain still far off clears as g converges); no lock
+// within RELOCK_TO cycles reruns band search and the gain step (a drift that the stored band
+// cannot follow). Without auto_relock the loop is left to lock again by itself. A channel change
 // reruns band search. In calibration-frozen mode nothing is calibrated: band and icp are
 // the registers' and the loop is released as it stands. An error holds vctrl at vbs with the
 // last band and its table entry until the channel or the mode is written again.
@@ -65,7 +67,7 @@ module seq #(
 );
     localparam logic [3:0] S_BIAS = 4'd0, S_HOLD = 4'd1, S_BIN = 4'd2, S_NEAR = 4'd3,
                            S_GAIN = 4'd4, S_END = 4'd5, S_ACQ = 4'd6, S_LOCK = 4'd7,
-                           S_RELOCK = 4'd8, S_RACQ = 4'd9, S_ERR = 4'd10;
+                           S_RACQ = 4'd8, S_ERR = 4'd9;
 
     logic [7:0]    tbl [16];
     logic [23:0]   chan_q;         // channel of the last band search
@@ -274,19 +276,11 @@ module seq #(
                     S_ACQ: if (lock_det) state <= S_LOCK;
                     S_LOCK: if (loss) begin
                         if (auto_relock) begin
-                            icp      <= frozen ? icp : tbl[band];
-                            wait_n   <= settle_n;
-                            state    <= S_RELOCK;
+                            icp   <= frozen ? icp : tbl[band];
+                            rto   <= '0;
+                            state <= S_RACQ;
                         end else begin
                             state <= S_ACQ;
-                        end
-                    end
-                    S_RELOCK: begin // the stored entry, clamped at vbs, then release
-                        if (wait_n != 16'd0) begin
-                            wait_n <= wait_n - 16'd1;
-                        end else begin
-                            rto      <= '0;
-                            state    <= S_RACQ;
                         end
                     end
                     S_RACQ: begin

@@ -202,6 +202,12 @@ module loop_model (
                     fb = 1'b1;
                     n_fb = n_fb + 1;
                     cyc_up = 0.0; cyc_dn = 0.0;
+                    // the next cycle's count starts here; an UP pulse ending on this edge
+                    // kicks that next cycle
+                    loading = 1'b1;
+                    ph_rem = 0.0;
+                    t_load = tn + LOAD_DLY;
+                    t_fbf = tn + FB_HIGH;
                     if (up_on) begin
                         up_on = 1'b0;
                         cyc_up = tn - t_up;
@@ -210,10 +216,6 @@ module loop_model (
                         dn_on = 1'b1;
                         t_dn = tn;
                     end
-                    loading = 1'b1;
-                    ph_rem = 0.0;
-                    t_load = tn + LOAD_DLY;
-                    t_fbf = tn + FB_HIGH;
                 end
                 5: begin
                     t_load = -1.0;

@@ -12,7 +12,7 @@ module tb_logic;
                            A_MU = 5'h04, A_CAL = 5'h05, A_BIASW = 5'h06, A_STATUS = 5'h07,
                            A_TBL = 5'h10;
     localparam int S_BIAS = 0, S_HOLD = 1, S_BIN = 2, S_NEAR = 3, S_GAIN = 4, S_END = 5,
-                   S_ACQ = 6, S_LOCK = 7, S_RELOCK = 8, S_RACQ = 9, S_ERR = 10;
+                   S_ACQ = 6, S_LOCK = 7, S_RACQ = 8, S_ERR = 9;
     localparam real TREF = 3200.0;
     localparam int  CYC_US = 312;          // reference cycles a microsecond (312.5)
 
@@ -404,7 +404,7 @@ module tb_logic;
 
     task automatic case_relock();
         bit ok;
-        int w, b0, seen_search;
+        int w, b0, seen_search, n_racq, band_racq, prev;
         logic [31:0] d;
         // a drift that the stored band cannot follow: relock, time-out, band search again
         begin_case("relock_after_drift");
@@ -412,17 +412,26 @@ module tb_logic;
         lock_channel(10, 0.0, 0, ok);
         b0 = int'(band);
         cycles(2 * CYC_US);
-        for (int k = 0; k < 2 * CYC_US; k++) begin          // oscillator 15 % slower in 2 us
+        n_racq = 0; band_racq = -1; seen_search = 0; prev = st();
+        // the oscillator slows by up to 15 % over 10 us; the temperature stays where it is
+        // once band search starts again
+        for (int k = 0; k < 10 * CYC_US; k++) begin
             @(posedge ref_clk);
-            m.fscale = 1.0 - 0.15 * real'(k + 1) / real'(2 * CYC_US);
+            if (seen_search == 0) m.fscale = 1.0 - 0.15 * real'(k + 1) / real'(10 * CYC_US);
+            if (st() == S_RACQ && prev != S_RACQ) begin
+                n_racq++;
+                band_racq = int'(band);
+            end
+            if (st() == S_HOLD && prev == S_RACQ) seen_search++;
+            prev = st();
         end
-        wait_state(S_RELOCK, 20 * CYC_US, w);
-        check(w >= 0, "no loss of lock after the drift");
-        wait_state(S_RACQ, 2000, w);
-        check(w >= 0, "no relock with the stored entry");
-        check(int'(band) == b0, "relock did not use the stored band");
-        wait_state(S_HOLD, 700, w);
-        check(w >= 0, "no band search after the relock failed for 2 us");
+        check(n_racq > 0 || st() == S_RACQ, "no loss of lock during the drift");
+        if (st() == S_RACQ && n_racq == 0) band_racq = int'(band);
+        check(band_racq == b0, "relock did not use the stored band");
+        if (seen_search == 0) begin
+            wait_state(S_HOLD, 700, w);
+            check(w >= 0, "no band search after the relock failed for 2 us");
+        end
         f_target = 2.0 * 10.0 * 312.5e6;
         expect_release(1'b1);
         check(int'(band) < b0, $sformatf("band %0d after the drift, not faster than %0d", band, b0));
@@ -438,7 +447,7 @@ module tb_logic;
         lock_channel(9, 0.5, 1, ok);
         cycles(20 * CYC_US);
         m.v = m.v + 0.08;                                 // a hit on vctrl
-        wait_state(S_RELOCK, 3 * CYC_US, w);
+        wait_state(S_RACQ, 3 * CYC_US, w);
         check(w >= 0, "no loss of lock after the hit");
         seen_search = 0;
         for (int k = 0; k < 4 * CYC_US && st() != S_LOCK; k++) begin
@@ -492,6 +501,7 @@ module tb_logic;
         expect_release(1'b0);
         expect_lock(4 * CYC_US, w);
         check(w >= 0, "no lock with a constant sign");
+        cycles(10 * CYC_US);
         begin
             int ups;
             ups = 0;
