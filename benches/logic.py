@@ -1,8 +1,3 @@
-"""The logic's bench: the closed-loop Verilator bench of rtl/ with line coverage, and the reset
-test in Icarus (mk/logic.mk). Prints failures (the bench's failed checks plus the reset test's)
-and line_coverage_pct over the RTL in rtl/ that the bench compiles. Exits non-zero when a
-build or a run fails or a figure is missing: a figure is printed only when it was measured."""
-
 import os
 import re
 import subprocess
@@ -51,6 +46,10 @@ def rtl_coverage(info):
 
 
 def main():
+    """The closed-loop Verilator bench of rtl/ with line coverage, and the reset test in Icarus
+    (mk/logic.mk). Prints failures (the bench's failed checks plus the reset test's) and
+    line_coverage_pct over the RTL in rtl/ that the bench compiles. Exits non-zero when a build
+    or a run fails or a figure is missing: a figure is printed only when it was measured."""
     work = os.path.join(os.environ.get("SIGNOFF_DIR", os.path.join(ROOT, "build")), "logic")
     os.makedirs(work, exist_ok=True)
     t0 = time.time()

@@ -1,11 +1,4 @@
-# mk/logic.mk: the logic's bench (Verilator, closed loop around a behavioural model, line
-# coverage) and its reset test (Icarus).
-#
-#   make -f mk/logic.mk logic-bench LOGIC_DIR=<dir>   builds and runs tb_logic, writes
-#                                                     <dir>/run.log and <dir>/coverage.info
-#   make -f mk/logic.mk logic-reset LOGIC_DIR=<dir>   the reset test in Icarus
-#
-# Builds use two jobs and no -march=native.
+# The logic's bench (Verilator, line coverage) and its reset test (Icarus); two build jobs.
 
 LOGIC_ROOT := $(abspath $(dir $(lastword $(MAKEFILE_LIST)))/..)
 LOGIC_DIR  ?= $(LOGIC_ROOT)/build/logic
@@ -24,6 +17,7 @@ $(LOGIC_DIR)/obj_dir/tb_logic: $(LOGIC_RTL) $(LOGIC_TB)
 	    -Wno-fatal -Wno-lint -Wno-style --top-module tb_logic -o tb_logic \
 	    $(LOGIC_RTL) $(LOGIC_TB) > build.log 2>&1 || { tail -30 build.log; exit 1; }
 
+# make -f mk/logic.mk logic-bench LOGIC_DIR=<dir>: <dir>/run.log and <dir>/coverage.info
 logic-bench: logic-build
 	rm -f $(LOGIC_DIR)/coverage.dat $(LOGIC_DIR)/coverage.info
 	cd $(LOGIC_DIR) && ./obj_dir/tb_logic +verilator+coverage+file+coverage.dat > run.log 2>&1 \
@@ -31,6 +25,7 @@ logic-bench: logic-build
 	cd $(LOGIC_DIR) && verilator_coverage --write-info coverage.info coverage.dat > cov.log 2>&1 \
 	    || { cat cov.log; exit 1; }
 
+# make -f mk/logic.mk logic-reset LOGIC_DIR=<dir>: <dir>/reset.log
 logic-reset:
 	@mkdir -p $(LOGIC_DIR)
 	cd $(LOGIC_DIR) && iverilog -g2012 -o tb_reset.vvp -s tb_reset $(LOGIC_RTL) \

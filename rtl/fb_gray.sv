@@ -1,4 +1,4 @@
-// fb_gray: a free-running count of fb edges, kept in Gray code so that the reference domain can sample it.
+// fb_gray: a free-running Gray count of fb edges.
 
 module fb_gray #(
     parameter int CW = 14    // count width: a 4096-cycle window at 800 MHz stays below 2^CW

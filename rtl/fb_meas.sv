@@ -1,4 +1,4 @@
-// fb_meas: counts fb edges over a window of reference cycles that starts after a settle wait.
+// fb_meas: counts fb edges over a window of reference cycles after a settle wait.
 
 module fb_meas #(
     parameter int CW = 14

@@ -1,4 +1,4 @@
-// fb_sync: brings the Gray count of fb edges into the reference domain and turns it into binary.
+// fb_sync: brings the Gray count of fb edges into the reference domain.
 
 module fb_sync #(
     parameter int CW = 14

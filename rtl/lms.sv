@@ -1,20 +1,4 @@
-// lms: sign-data LMS of the DTC gain g against the residue filtered through a model of the loop's error transfer.
-//
-//   u = 1/2 - r                     residue of the cycle the sign belongs to (12 bits of r)
-//   x = u - y                       the part of u the loop does not follow: what the PFD sees
-//   y = y + 2^-a x + i,  i = i + 2^-(2a+2) x
-//                                   a type-II loop with its crossover near 2^-a of the
-//                                   reference rate and its zero a quarter of that below
-//   g = g + 2^-mu s x               s = +1 when UP fired, -1 when DN fired; only when fired
-//
-// x is multi-bit and zero-mean; on a slow residue (a fraction near 0 or 1) it is the loop's
-// error, not the residue, so the sign and x agree in sign where the PFD's error does. mu
-// starts at mu_start and rises by one every 2^gear fired cycles that carry information (|x|
-// at least an eighth of the residue's range) and stay inside the lock window, up to mu_end
-// (gear shift): while g is far off such cycles leave the window and the step stays large,
-// however long the acquisition took; on a fraction near 0 or 1 only the cycles after a wrap
-// carry information, and the gear waits for them.
-// g is 8.8 fixed point (codes per modulus step); it is kept with 16 more fraction bits.
+// lms: sign-data LMS calibration of the DTC gain.
 
 module lms #(
     parameter logic [15:0] G_RESET = 16'h9000   // 144 codes
@@ -36,6 +20,21 @@ module lms #(
     output logic [15:0] g,
     output logic [3:0]  mu          // current step shift
 );
+    //   u = 1/2 - r                     residue of the cycle the sign belongs to (12 bits of r)
+    //   x = u - y                       the part of u the loop does not follow: what the PFD sees
+    //   y = y + 2^-a x + i,  i = i + 2^-(2a+2) x
+    //                                   a type-II loop with its crossover near 2^-a of the
+    //                                   reference rate and its zero a quarter of that below
+    //   g = g + 2^-mu s x               s = +1 when UP fired, -1 when DN fired; only when fired
+    //
+    // x is multi-bit and zero-mean; on a slow residue (a fraction near 0 or 1) it is the loop's
+    // error, not the residue, so the sign and x agree in sign where the PFD's error does. mu
+    // starts at mu_start and rises by one every 2^gear fired cycles that carry information (|x|
+    // at least an eighth of the residue's range) and stay inside the lock window, up to mu_end
+    // (gear shift): while g is far off such cycles leave the window and the step stays large,
+    // however long the acquisition took; on a fraction near 0 or 1 only the cycles after a wrap
+    // carry information, and the gear waits for them.
+    // g is 8.8 fixed point (codes per modulus step); it is kept with 16 more fraction bits.
     logic signed [12:0] u;
     logic signed [27:0] y;          // the model loop's output, 8 more fraction bits
     logic signed [27:0] yi;         // its integral path

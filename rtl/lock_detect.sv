@@ -1,4 +1,4 @@
-// lock_detect: lock after a run of clean lock-window cycles, loss of lock on too many flags or a wrong fb count.
+// lock_detect: lock and loss-of-lock detection.
 
 module lock_detect #(
     parameter int CW       = 14,

@@ -1,19 +1,4 @@
-// regs: the register block in the reference domain; a write that would misuse the loop is refused and sets the error bit.
-//
-// Address map (32-bit data; docs/register-map.md gives it in full):
-//   0x00 CTRL    [1:0] mode (0 integer, 1 fractional, 2 calibration-frozen), [2] auto_relock
-//   0x01 CHAN    [19:0] fraction, [27:24] P
-//   0x02 LOOP    [3:0] band, [15:8] icp; written only in calibration-frozen mode
-//   0x03 G       [15:0] DTC gain g, 8.8 codes per modulus step
-//   0x04 MU      [3:0] mu_start, [7:4] mu_end, [11:8] gear_log, [15:12] hp_shift
-//   0x05 CAL     [9:0] K, [15:12] settle_log, [23:16] tol
-//   0x06 BIASW   [15:0] bias wait, reference cycles
-//   0x07 STATUS  [3:0] state, [4] lock, [5] loss of lock (sticky), [6] error (sticky),
-//                [7] calibration error; writing 1 to bit 5 or 6 clears it
-//   0x10-0x1F    pump table entry of band 0-15, [7:0]
-// Refused (error set, nothing changed): mode 3; P outside 8...12; P = 12 with a non-zero
-// fraction; LOOP outside calibration-frozen mode; mu_start above mu_end; K = 0; any other
-// address.
+// regs: the register block, which refuses a write that would misuse the loop.
 
 module regs (
     input  logic        clk,         // reference
@@ -51,6 +36,20 @@ module regs (
     input  logic [7:0]  tbl_rdata,   // pump-table entry addr[3:0]
     output logic        error
 );
+    // Address map (32-bit data; docs/register-map.md gives it in full):
+    //   0x00 CTRL    [1:0] mode (0 integer, 1 fractional, 2 calibration-frozen), [2] auto_relock
+    //   0x01 CHAN    [19:0] fraction, [27:24] P
+    //   0x02 LOOP    [3:0] band, [15:8] icp; written only in calibration-frozen mode
+    //   0x03 G       [15:0] DTC gain g, 8.8 codes per modulus step
+    //   0x04 MU      [3:0] mu_start, [7:4] mu_end, [11:8] gear_log, [15:12] hp_shift
+    //   0x05 CAL     [9:0] K, [15:12] settle_log, [23:16] tol
+    //   0x06 BIASW   [15:0] bias wait, reference cycles
+    //   0x07 STATUS  [3:0] state, [4] lock, [5] loss of lock (sticky), [6] error (sticky),
+    //                [7] calibration error; writing 1 to bit 5 or 6 clears it
+    //   0x10-0x1F    pump table entry of band 0-15, [7:0]
+    // Refused (error set, nothing changed): mode 3; P outside 8...12; P = 12 with a non-zero
+    // fraction; LOOP outside calibration-frozen mode; mu_start above mu_end; K = 0; any other
+    // address.
     localparam logic [4:0] A_CTRL = 5'h00, A_CHAN = 5'h01, A_LOOP = 5'h02, A_G = 5'h03,
                            A_MU = 5'h04, A_CAL = 5'h05, A_BIASW = 5'h06, A_STATUS = 5'h07;
 

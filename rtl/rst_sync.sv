@@ -1,4 +1,4 @@
-// rst_sync: asynchronous assertion and synchronous release of the reset in one clock domain.
+// rst_sync: asynchronous assertion, synchronous release of a reset.
 
 module rst_sync (
     input  logic clk,        // the domain's clock

@@ -1,24 +1,4 @@
-// seq: the start-up sequencer with band search, the gain step, release, lock and relock.
-//
-// reset -> bias wait -> hold (vctrl clamped at vbs, settle) -> band search -> release ->
-// acquire -> locked. Band search:
-//   1. binary, MSB first: a trial band counted over W cycles at vbs, kept while the count
-//      exceeds W (higher band code, lower frequency);
-//   2. the chosen band and its neighbour counted over WN cycles, the nearer to WN kept; more
-//      than tol counts off: no band reaches the channel, an error;
-//   3. the gain step: the count over WG cycles at vbs against the count with kstep at trial
-//      code k (vctrl at vbs + k iu Rcal), successive approximation, MSB first, keeping a bit
-//      while the drop in count stays at or below K. k = 255 that still falls short of K (a
-//      band with no gain) or k = 0 is an error. The code goes to the band's table entry.
-// Each count starts after a settle wait; band search ends once the clamp has brought vctrl
-// back to vbs (a settle wait), and the release drops hold.
-// Loss of lock with auto_relock relocks with the stored band and table entry, the loop left
-// released (LMS goes on: a loss from a DTC gain still far off clears as g converges); no lock
-// within RELOCK_TO cycles reruns band search and the gain step (a drift that the stored band
-// cannot follow). Without auto_relock the loop is left to lock again by itself. A channel change
-// reruns band search. In calibration-frozen mode nothing is calibrated: band and icp are
-// the registers' and the loop is released as it stands. An error holds vctrl at vbs with the
-// last band and its table entry until the channel or the mode is written again.
+// seq: the start-up sequencer with band search and the gain step.
 
 module seq #(
     parameter int CW        = 14,
@@ -65,6 +45,25 @@ module seq #(
     output logic          gear_rst,     // one cycle at release after band search
     output logic          cal_err
 );
+    // reset -> bias wait -> hold (vctrl clamped at vbs, settle) -> band search -> release ->
+    // acquire -> locked. Band search:
+    //   1. binary, MSB first: a trial band counted over W cycles at vbs, kept while the count
+    //      exceeds W (higher band code, lower frequency);
+    //   2. the chosen band and its neighbour counted over WN cycles, the nearer to WN kept; more
+    //      than tol counts off: no band reaches the channel, an error;
+    //   3. the gain step: the count over WG cycles at vbs against the count with kstep at trial
+    //      code k (vctrl at vbs + k iu Rcal), successive approximation, MSB first, keeping a bit
+    //      while the drop in count stays at or below K. k = 255 that still falls short of K (a
+    //      band with no gain) or k = 0 is an error. The code goes to the band's table entry.
+    // Each count starts after a settle wait; band search ends once the clamp has brought vctrl
+    // back to vbs (a settle wait), and the release drops hold.
+    // Loss of lock with auto_relock relocks with the stored band and table entry, the loop left
+    // released (LMS goes on: a loss from a DTC gain still far off clears as g converges); no lock
+    // within RELOCK_TO cycles reruns band search and the gain step (a drift that the stored band
+    // cannot follow). Without auto_relock the loop is left to lock again by itself. A channel change
+    // reruns band search. In calibration-frozen mode nothing is calibrated: band and icp are
+    // the registers' and the loop is released as it stands. An error holds vctrl at vbs with the
+    // last band and its table entry until the channel or the mode is written again.
     localparam logic [3:0] S_BIAS = 4'd0, S_HOLD = 4'd1, S_BIN = 4'd2, S_NEAR = 4'd3,
                            S_GAIN = 4'd4, S_END = 4'd5, S_ACQ = 4'd6, S_LOCK = 4'd7,
                            S_RACQ = 4'd8, S_ERR = 4'd9;

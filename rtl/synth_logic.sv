@@ -1,19 +1,4 @@
-// synth_logic: the start-up sequencer, band search, accumulator, LMS, lock detection and registers of ruftxsynth.
-//
-// Two clocks: the reference (ref_clk) runs the registers, the sequencer, LMS and the lock
-// detector; fb runs the accumulator and a Gray count of its own edges. fb is frequency-
-// locked to the reference in lock and lags its rise by the DTC delay (under 1 ns), so
-// whatever fb's flops hold is settled at ref's fall: the DTC code (dtc_sync), g on its way
-// to the accumulator and the sign-flop bundle cross there, as the DTC code does. Out of lock
-// such a sample may catch a change; it costs one wrong DTC code or one wrong LMS step, never
-// a lost state. The fb count crosses in Gray code. The channel (P, fraction) changes only
-// while the sequencer clamps vctrl for band search.
-//
-// Residue-to-sign match: the sign flop latches, at fb's fall, which of UP or DN fired around
-// fb edge k; that comparison was set by the DTC code of update k-1 (the accumulator's update
-// at edge k-1, loaded on ref's fall, delays ref edge k). At fb edge k+1 the flop's output is
-// sampled together with r of update k-1 (r delayed one fb cycle), so LMS pairs each sign
-// with the residue that made it.
+// synth_logic: the logic of the synthesiser, from start-up to lock.
 
 module synth_logic #(
     parameter logic [15:0] G_RESET   = 16'h9000,  // DTC gain after reset: 144 codes
@@ -39,6 +24,20 @@ module synth_logic #(
     output logic        lock,       // lock flag
     output logic        error       // a refused register write or a failed calibration
 );
+    // Two clocks: the reference (ref_clk) runs the registers, the sequencer, LMS and the lock
+    // detector; fb runs the accumulator and a Gray count of its own edges. fb is frequency-
+    // locked to the reference in lock and lags its rise by the DTC delay (under 1 ns), so
+    // whatever fb's flops hold is settled at ref's fall: the DTC code (dtc_sync), g on its way
+    // to the accumulator and the sign-flop bundle cross there, as the DTC code does. Out of lock
+    // such a sample may catch a change; it costs one wrong DTC code or one wrong LMS step, never
+    // a lost state. The fb count crosses in Gray code. The channel (P, fraction) changes only
+    // while the sequencer clamps vctrl for band search.
+    //
+    // Residue-to-sign match: the sign flop latches, at fb's fall, which of UP or DN fired around
+    // fb edge k; that comparison was set by the DTC code of update k-1 (the accumulator's update
+    // at edge k-1, loaded on ref's fall, delays ref edge k). At fb edge k+1 the flop's output is
+    // sampled together with r of update k-1 (r delayed one fb cycle), so LMS pairs each sign
+    // with the residue that made it.
     localparam int CW = 14;
 
     // ---------------------------------------------------------------- resets

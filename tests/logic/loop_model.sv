@@ -1,15 +1,4 @@
-// loop_model: a compact behavioural loop around the logic, in the phase domain (reals, no transistor data).
-//
-// Reference: 312.5 MHz. DTC: ref_d = ref + dtc LSB + offset + a seeded Gaussian error.
-// Oscillator: f(band, v) = fc(band) fscale (1 - kvr(band) (v - VBS)): higher vctrl, lower
-// frequency; fc falls by RATIO a band (higher code, more capacitance).
-// Divider: fb after 2 (8 + p) oscillator cycles, p taken 100 ps after the fb edge that set it.
-// PFD: three-state on ref_d and fb; a pulse of width w moves I w / C1 of charge onto C1
-// (UP lowers vctrl) and, through Rz, advances (UP) or retards (DN) the oscillator by
-// f kvr I Rz w cycles, I = icp iu. A leakage current on C1 can be set (a constant-sign lock).
-// Clamp: while hold, vctrl relaxes with TAU_CLAMP to VBS, or to VBS + icp iu RCAL with kstep.
-// Sign flop: at fb's fall, early = UP's pulse was the wider this cycle, fired = the wider
-// exceeded FIRE_PS; lock window: outwin = the wider exceeded win_ps (or a forced pattern).
+// loop_model: a behavioural loop around the logic, in the phase domain.
 
 `timescale 1ps/1fs
 
@@ -27,6 +16,16 @@ module loop_model (
     input  logic       kmid,
     input  logic       kstep
 );
+    // Reference: 312.5 MHz. DTC: ref_d = ref + dtc LSB + offset + a seeded Gaussian error.
+    // Oscillator: f(band, v) = fc(band) fscale (1 - kvr(band) (v - VBS)): higher vctrl, lower
+    // frequency; fc falls by RATIO a band (higher code, more capacitance).
+    // Divider: fb after 2 (8 + p) oscillator cycles, p taken 100 ps after the fb edge that set it.
+    // PFD: three-state on ref_d and fb; a pulse of width w moves I w / C1 of charge onto C1
+    // (UP lowers vctrl) and, through Rz, advances (UP) or retards (DN) the oscillator by
+    // f kvr I Rz w cycles, I = icp iu. A leakage current on C1 can be set (a constant-sign lock).
+    // Clamp: while hold, vctrl relaxes with TAU_CLAMP to VBS, or to VBS + icp iu RCAL with kstep.
+    // Sign flop: at fb's fall, early = UP's pulse was the wider this cycle, fired = the wider
+    // exceeded FIRE_PS; lock window: outwin = the wider exceeded win_ps (or a forced pattern).
     localparam real TREF      = 3200.0;     // ps
     localparam real VBS       = 0.35;       // V
     localparam real VMIN      = 0.05;

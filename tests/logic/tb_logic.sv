@@ -1,13 +1,12 @@
-// tb_logic: self-checking bench of the logic (synth_logic) in closed loop with loop_model.
-//
-// Each case starts from reset, programs the registers during the bias wait, and checks what
-// the logic does against the model's own figures. A check that fails prints MISS and counts
-// in failures; every case runs whatever failed before it. The last lines are
-// "cases = N", "failed_cases = N" and "failures = N".
+// tb_logic: the logic in closed loop with loop_model, self-checking.
 
 `timescale 1ps/1fs
 
 module tb_logic;
+    // Each case starts from reset, programs the registers during the bias wait, and checks what
+    // the logic does against the model's own figures. A check that fails prints MISS and counts
+    // in failures; every case runs whatever failed before it. The last lines are
+    // "cases = N", "failed_cases = N" and "failures = N".
     localparam logic [4:0] A_CTRL = 5'h00, A_CHAN = 5'h01, A_LOOP = 5'h02, A_G = 5'h03,
                            A_MU = 5'h04, A_CAL = 5'h05, A_BIASW = 5'h06, A_STATUS = 5'h07,
                            A_TBL = 5'h10;

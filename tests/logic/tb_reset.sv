@@ -1,13 +1,12 @@
-// tb_reset: the logic's outputs after reset, in Icarus: any unknown output is a failure.
-//
-// Reset falls before any clock edge; then both clocks run (fb unrelated to ref) and every
-// input is driven to a known level. The outputs are checked while reset is held (fb stopped,
-// then running), after its release, on every register address, and against their reset
-// values. Prints "reset_failures = N".
+// tb_reset: no unknown output of the logic during or after reset.
 
 `timescale 1ps/1fs
 
 module tb_reset;
+    // Reset falls before any clock edge; then both clocks run (fb unrelated to ref) and every
+    // input is driven to a known level. The outputs are checked while reset is held (fb stopped,
+    // then running), after its release, on every register address, and against their reset
+    // values. Prints "reset_failures = N".
     logic        ref_clk = 1'b0, fb = 1'b0, rst_n = 1'b1;
     logic        early = 1'b0, fired = 1'b0, outwin = 1'b0;
     logic        reg_we = 1'b0;
