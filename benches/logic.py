@@ -62,6 +62,8 @@ def main():
             print(line)
     bench_fail = figure(log, "failures", "the closed-loop bench")
     cases = figure(log, "cases", "the closed-loop bench")
+    lock_rule_fail = figure(log, "lock_rule_failures", "the closed-loop bench")
+    lms_fail = figure(log, "lms_failures", "the closed-loop bench")
     reset_fail = figure(reset_log, "reset_failures", "the reset test")
     for line in reset_log.splitlines():
         if line.startswith("FAIL"):
@@ -73,6 +75,8 @@ def main():
     print(f"lines covered: {hit} of {total}")
     print(f"cases = {cases}")
     print(f"reset_failures = {reset_fail}")
+    print(f"lock_rule_failures = {lock_rule_fail}")
+    print(f"lms_failures = {lms_fail}")
     print(f"failures = {bench_fail + reset_fail}")
     print(f"line_coverage_pct = {100.0 * hit / total:.2f}")
     print(f"bench wall time: {(time.time() - t0) / 60.0:.2f} minutes")

@@ -52,7 +52,7 @@ module lms #(
     assign xe    = 28'(x) <<< 8;
     assign b_sh  = {hp_sh, 1'b0} + 5'd2;
     assign big   = (x >= 16'sd512) || (x <= -16'sd512);
-    assign step  = ($signed(34'(x)) <<< 12) >>> mu;
+    assign step  = ($signed(34'(x)) <<< 13) >>> mu;
     assign acc_nx = early_s ? $signed({2'b00, acc}) + step : $signed({2'b00, acc}) - step;
 
     always_ff @(posedge clk or negedge rst_n) begin

@@ -95,7 +95,7 @@ module regs (
             auto_relock <= 1'b1;
             pint        <= 4'd8;
             frac        <= '0;
-            mu_start    <= 4'd1;
+            mu_start    <= 4'd0;
             mu_end      <= 4'd8;
             gear_log    <= 4'd7;
             hp_sh       <= 4'd4;

@@ -45,16 +45,29 @@ module tb_logic;
     string cname;
     string missed = "";
 
+    // failed checks of two groups are also counted apart, for rows of their own: the lock rule
+    // (lock and loss-of-lock detection) and LMS (g's convergence and holding)
+    int    lock_rule_fail = 0;
+    int    lms_fail = 0;
+    bit    in_lock_rule = 1'b0;     // the case is one of the lock rule's
+
     task automatic check(input bit ok, input string what);
         if (!ok) begin
             failures++;
             case_fail++;
+            if (in_lock_rule) lock_rule_fail++;
             $display("  MISS %s: %s", cname, what);
         end
     endtask
 
+    task automatic check_lms(input bit ok, input string what);
+        if (!ok) lms_fail++;
+        check(ok, what);
+    endtask
+
     task automatic begin_case(input string name);
         cname = name;
+        in_lock_rule = 1'b0;
         case_fail = 0;
         cases++;
     endtask
@@ -241,23 +254,29 @@ module tb_logic;
                              band, icp, real'(w) / 312.5);
         cycles(3000);
         check(st() == S_LOCK, "lock lost on a steady channel");
-        check(dut.g == g0, "g moved in integer mode");
+        check_lms(dut.g == g0, "g moved in integer mode");
         check(int'(p) == pi - 8, "p is not P - 8 on an integer channel");
         end_case();
     endtask
 
     task automatic case_fraction(input string name, input int pi, input real fr, input int run_us);
-        int w;
+        int w, n_loss;
         real gt, gr, rms;
         begin_case(name);
         model_defaults();
         reset_and_program(pi, fr, 1);
         expect_release(1'b1);
-        expect_lock(2 * CYC_US, w);
-        check(w >= 0, "no lock within 2 us of band-search end");
+        expect_lock(30 * CYC_US, w);
+        check(w >= 0 && w <= 2 * CYC_US, "no lock within 2 us of band-search end");
         if (w >= 0) $display("  %s: band %0d, icp %0d, lock %.2f us after band search", cname,
                              band, icp, real'(w) / 312.5);
-        cycles(run_us * CYC_US);
+        n_loss = 0;
+        for (int k = 0; k < run_us * CYC_US; k++) begin
+            @(posedge ref_clk);
+            if (dut.loss) n_loss++;
+        end
+        $display("  %s: lock lost %0d times while LMS converged", cname, n_loss);
+        check(n_loss == 0, $sformatf("lock declared, then lost %0d times while LMS converged", n_loss));
         m.err_sq = 0.0; m.err_n = 0;
         cycles(2000);
         gt  = 2.0 / (f_target * m.LSB_PS * 1.0e-12);         // S / LSB
@@ -265,7 +284,7 @@ module tb_logic;
         rms = $sqrt(m.err_sq / real'(m.err_n > 0 ? m.err_n : 1));
         $display("  %s: g %.2f against S/LSB %.2f (%.2f %%), error rms %.2f ps", cname, gr, gt,
                  100.0 * (gr - gt) / gt, rms);
-        check((gr - gt) / gt < 0.01 && (gt - gr) / gt < 0.01,
+        check_lms((gr - gt) / gt < 0.01 && (gt - gr) / gt < 0.01,
               $sformatf("g %.2f not within 1 %% of %.2f after %0d us", gr, gt, run_us));
         check(st() == S_LOCK, "not locked at the end");
         end_case();
@@ -293,7 +312,7 @@ module tb_logic;
         wr(A_CTRL, 32'h6);                               // frozen, auto_relock
         g0 = dut.g;
         cycles(5 * CYC_US);
-        check(dut.g == g0, "g moved in calibration-frozen mode");
+        check_lms(dut.g == g0, "g moved in calibration-frozen mode");
         check(st() == S_LOCK, "lock lost on entering calibration-frozen mode");
         wr(A_LOOP, {16'd0, icp + 8'd4, 4'd0, band});     // a write allowed when frozen
         rd(A_LOOP, d);
@@ -309,7 +328,7 @@ module tb_logic;
             if (hold) seen_hold++;
         end
         check(seen_hold == 0, "leaving calibration-frozen mode reran band search on the same channel");
-        check(dut.g != g0, "g did not move again in fractional mode");
+        check_lms(dut.g != g0, "g did not move again in fractional mode");
         end_case();
 
         // fractional -> integer: the channel changes, band search reruns, g is held
@@ -326,7 +345,7 @@ module tb_logic;
         expect_lock(2 * CYC_US, w);
         check(w >= 0, "no lock in integer mode");
         cycles(3 * CYC_US);
-        check(dut.g == g0, "g moved in integer mode");
+        check_lms(dut.g == g0, "g moved in integer mode");
         check(int'(p) == 2, "p not steady at P - 8 in integer mode");
         end_case();
 
@@ -477,6 +496,7 @@ module tb_logic;
         int w, locked;
         // a 2 ps window against 2 ps rms of error never declares lock
         begin_case("window_2ps_never_locks");
+        in_lock_rule = 1'b1;
         model_defaults();
         m.win_ps = 2.0;
         m.noise_ps = 2.0;
@@ -493,6 +513,7 @@ module tb_logic;
 
         // a leakage that makes UP fire every cycle: a constant sign, inside the window
         begin_case("constant_sign_locks");
+        in_lock_rule = 1'b1;
         model_defaults();
         m.noise_ps = 0.0;
         m.leak_a = 80.0e-9;
@@ -515,6 +536,7 @@ module tb_logic;
 
         // the lock rule, cycle by cycle (the window flag forced)
         begin_case("lock_rule_counts");
+        in_lock_rule = 1'b1;
         model_defaults();
         lock_channel(10, 0.0, 0, ok);
         wr(A_CTRL, 32'h0);                               // integer, no auto_relock
@@ -539,6 +561,7 @@ module tb_logic;
 
         // loss by the fb count alone (window flag forced clean): loop opened
         begin_case("loss_by_fb_count");
+        in_lock_rule = 1'b1;
         model_defaults();
         lock_channel(10, 0.0, 0, ok);
         wr(A_CTRL, 32'h2);                               // calibration-frozen, no auto_relock
@@ -659,6 +682,7 @@ module tb_logic;
         case_registers();
         case_reset_midway();
         begin_case("invariants");
+        in_lock_rule = 1'b1;
         check(inv_fail == 0, $sformatf("%0d cycles broke hold/kmid/kstep/lock/p invariants", inv_fail));
         check(early_lock == 0, $sformatf("lock declared %0d times after fewer than 64 clean cycles", early_lock));
         end_case();
@@ -666,6 +690,8 @@ module tb_logic;
         if (missed != "") $display("missed cases:%s", missed);
         $display("cases = %0d", cases);
         $display("failed_cases = %0d", failed_cases);
+        $display("lock_rule_failures = %0d", lock_rule_fail);
+        $display("lms_failures = %0d", lms_fail);
         $display("failures = %0d", failures);
         $finish;
     end
