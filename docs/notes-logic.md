@@ -51,7 +51,7 @@ test checks each output alone. Flops with an asynchronous reset stay unknown in 
 when reset is low from time 0 with no edge; the test drives reset high, then low.
 
 ## Runs
-`signoff sim signoff/ruftxsynth.toml logic --corner tt`: 27 cases, 0.45 minutes of wall time
-(about 0.6 core-minutes: the Verilator build with two jobs, then one run of about 4 s
+`signoff sim signoff/ruftxsynth.toml logic --corner tt`: 27 cases, 0.45 to 0.7 minutes of wall time
+(about 0.65 core-minutes: the Verilator build with two jobs, then one run of about 4 s
 simulating 4.0 ms of loop time), line coverage 99.5 % of rtl/ (accum.sv, dtc_sync.sv and the
 logic's own files; accum_cosim.sv is the ngspice wrapper and is not compiled here).
