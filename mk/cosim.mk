@@ -2,7 +2,7 @@
 #
 # Build one channel's model (Verilator, through ngspice's own vlnggen script):
 #
-#   make -f mk/cosim.mk COSIM_DIR=<dir> P=11 FRAC=1045221 G=40168 [DTC_LAG=0]
+#   make -f mk/cosim.mk COSIM_DIR=<dir> P=11 FRAC=1045221 G=40168 [DTC_LAG=0] [R_RST=0 E_RST=0]
 #
 #   COSIM_DIR  where the model is built: a run folder outside the source tree, or under its
 #              build/ (which git ignores), as signoff's run folders are.
@@ -12,6 +12,8 @@
 #   FRAC       20-bit fraction, round(f * 2^20); 0 for an integer channel
 #   G          DTC gain in codes per modulus step (S / LSB), 8.8 fixed point: round(g * 256)
 #   DTC_LAG    1 if the MMD applies a new p one fb cycle later than planned (see rtl/accum.sv)
+#   R_RST      r at reset, 0 ... 2^20 - 1 (a preset start; 0 by default)
+#   E_RST      the DTC code's error feedback at reset, 0 ... 2^12 - 1 (0 by default)
 #
 # It leaves $(COSIM_DIR)/accum.so. In a deck (d_cosim maps node lists MSB first):
 #
@@ -34,15 +36,18 @@ P       ?= 11
 FRAC    ?= 1045221
 G       ?= 40168
 DTC_LAG ?= 0
+R_RST   ?= 0
+E_RST   ?= 0
 TEST_DIR ?= /tmp/ruftxsynth-test-accum
 # Never -march=native (the project's known traps).
-COSIM_VFLAGS := -Wall --top-module accum_cosim -GP=$(P) -GFRAC=$(FRAC) -GG=$(G) -GDTC_LAG=$(DTC_LAG)
+COSIM_VFLAGS := -Wall --top-module accum_cosim -GP=$(P) -GFRAC=$(FRAC) -GG=$(G) -GDTC_LAG=$(DTC_LAG) \
+                -GR_RST=$(R_RST) -GE_RST=$(E_RST)
 
 .PHONY: cosim cosim-clean test-accum cosim-check-dir
 
 cosim: cosim-check-dir
 	@mkdir -p $(COSIM_DIR)
-	@echo "P=$(P) FRAC=$(FRAC) G=$(G) DTC_LAG=$(DTC_LAG)" > $(COSIM_DIR)/accum.params.new
+	@echo "P=$(P) FRAC=$(FRAC) G=$(G) DTC_LAG=$(DTC_LAG) R_RST=$(R_RST) E_RST=$(E_RST)" > $(COSIM_DIR)/accum.params.new
 	@if [ -f $(COSIM_DIR)/accum.so ] && cmp -s $(COSIM_DIR)/accum.params.new $(COSIM_DIR)/accum.params \
 	    && [ -z "$$(find $(COSIM_SRC) -newer $(COSIM_DIR)/accum.so)" ]; then \
 	    echo "cosim: $(COSIM_DIR)/accum.so is up to date"; rm -f $(COSIM_DIR)/accum.params.new; \

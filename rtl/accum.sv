@@ -25,6 +25,10 @@
 // P = 12 (no fractional channel, R13): the carry is forced to 0 and r is held, so r stays a
 // valid fraction; the register block refuses P = 12 with a non-zero fraction.
 //
+// Reset: r and the error-feedback residue load R_RST and E_RST (both 0 by default), so
+// that a bench can start the sequence at a chosen point, for example a few cycles before a
+// carry change.
+//
 // g is the DTC gain in codes per modulus step (S / LSB), fixed point with G_FRAC fractional
 // bits (8.8 by default). It is an input: a build parameter in the co-simulation wrapper for
 // now, driven by LMS later.
@@ -34,7 +38,9 @@ module accum #(
     parameter int  G_W     = 16,    // width of g
     parameter int  G_FRAC  = 8,     // fractional bits of g
     parameter int  EF_W    = 12,    // fractional bits kept by the DTC code's error feedback
-    parameter bit  DTC_LAG = 1'b0   // 1: DTC code and r one more fb cycle late
+    parameter bit  DTC_LAG = 1'b0,  // 1: DTC code and r one more fb cycle late
+    parameter logic [FRAC_W-1:0] R_RST = '0,  // r at reset (a preset start, as after an update)
+    parameter logic [EF_W-1:0]   E_RST = '0   // the DTC code's error feedback at reset
 ) (
     input  logic              fb,      // clock: divider output, rising edge
     input  logic              rst_n,   // asynchronous reset, active low
@@ -92,7 +98,8 @@ module accum #(
     assign y_int       = y[Y_W-1:EF_W];
     assign dtc_d       = (y_int > (Y_W-EF_W)'(255)) ? 8'd255 : y_int[7:0];
 
-    // reset state: r = 0, c = 0, so p = P - 8 and dtc = g (integer part, at most 255)
+    // shown until the first fb edge: c = 0 and r = 0, so p = P - 8 and dtc = g (integer
+    // part, at most 255), whatever R_RST (which only seeds the first update)
     logic [7:0] dtc_rst;
     logic [2:0] p_rst;
     /* verilator lint_off CMPCONST */  // constant when g has 8 integer bits
@@ -107,11 +114,11 @@ module accum #(
 
     always_ff @(posedge fb or negedge rst_n) begin
         if (!rst_n) begin
-            r_q     <= '0;
+            r_q     <= R_RST;
             c       <= 1'b0;
             p_q     <= 3'd0;
             dtc_q   <= 8'd0;
-            e_q     <= '0;
+            e_q     <= E_RST;
         end else begin
             r_q     <= r_d;
             c       <= c_d;
@@ -138,7 +145,7 @@ module accum #(
             always_ff @(posedge fb or negedge rst_n) begin
                 if (!rst_n) begin
                     dtc_lag_q <= 8'd0;
-                    r_lag_q   <= '0;
+                    r_lag_q   <= R_RST;
                     lag_seen  <= 1'b0;
                 end else begin
                     dtc_lag_q <= reset_seen ? dtc_q : dtc_rst;
