@@ -70,7 +70,8 @@ F_CROSS = 3.85e6         # loop crossover for the pump code
 F_TOL = 2e-4             # whole deck's free-running error that moves the lock voltage once
 T_RST = 30e-12           # the accumulator's reset is released here
 T_PRE = 7e-9             # length of the short run with the pump cut off
-FB1_AT = 0.85e-9         # the first fb edge of the ten-cycle run comes this long after its start
+FB1_AT = 0.85e-9         # the first fb edge of the ten-cycle run comes at least this long after
+FB1_MAX = 0.95e-9        # its start, at most this long: the MMD samples p ~2.1 ns after fb_a
 T_MAX_STEP = 3e-12       # largest step, as the loop bench (3-4 ps: the ring needs it)
 EF_W = 12                # fractional bits of the accumulator's DTC error feedback
 
@@ -462,9 +463,10 @@ def short_run_figures(data, vdd, fb1_at=None):
     the free-running oscillator frequency from 2 ns to the end, and the snapshot time t_s: fb1_at
     before an fb rising edge fb_b whose period began at an fb edge fb_a at least 0.3 ns into
     the run (the start's glitches before it), t_s at least 1.5 ns into the run (the ring
-    settled) and fb_b at least 0.2 ns before the end. With fb1_at at 0.85 ns the MMD has
-    already sampled p for the period that ends at fb_b (about 2.1 ns after fb_a)."""
-    fb1_at = FB1_AT if fb1_at is None else fb1_at
+    settled) and fb_b at least 0.2 ns before the end. fb1_at is 0.85 ns, or more where the
+    DTC's first-edge delay needs it, up to 0.95 ns: then t_s still lies after the MMD has
+    sampled p for the period that ends at fb_b (8 ck2 periods after fb_a's launching edge,
+    about 2.1 ns after fb_a at 7.5 GHz)."""
     need(data, ["time", "v(ref)", "v(ref_d)", "v(fb)", "v(ck)"] + [f"v(dtc{i})" for i in range(8)])
     t = data["time"]
     half = vdd / 2
@@ -474,6 +476,10 @@ def short_run_figures(data, vdd, fb1_at=None):
     ck = phase.crossings(t, data["v(ck)"], half)
     if len(rf) != 2 or len(rd) != 2:
         raise BenchError(f"the short run has {len(rf)} ref and {len(rd)} ref_d edges, not 2 each")
+    # the first fb edge of the ten-cycle run: late enough that ref's first edge (through the
+    # DTC's first-edge delay) comes after the start, early enough for the MMD's sampling of p
+    if fb1_at is None:
+        fb1_at = min(FB1_MAX, max(FB1_AT, rd[0] - rf[0] + E_START_PS * 1e-12 + 0.12e-9))
     code2 = sum((1 << i) for i in range(8) if np.interp(rd[1] - 10e-12, t, data[f"v(dtc{i})"]) > half)
     ckw = ck[ck >= 2e-9]
     if len(ckw) < 10:
@@ -585,6 +591,15 @@ def measure(data, vdd, p_int, n_cycles=N_CYCLES, dead_ps=DEAD_PS):
     return out
 
 
+def judge_file(path, vdd, p_int=P_INT):
+    """measure() on a raw file; a missing or unreadable file raises BenchError."""
+    try:
+        data = rawfile.read(path)
+    except (ValueError, OSError) as e:
+        raise BenchError(f"cannot read {path}: {e}")
+    return measure(data, vdd, p_int)
+
+
 def main():
     c = Corner()
     os.makedirs(c.dir, exist_ok=True)
@@ -676,9 +691,13 @@ def main():
                           t_end, cut_pump=False)
     print(f"cycles: ten-cycle run: {secs:.1f} s of analysis")
     try:
-        out = measure(rawfile.read(raw), c.vdd, P_INT)
-    except (BenchError, ValueError, OSError) as e:
+        out = judge_file(raw, c.vdd)
+    except BenchError as e:
         sys.exit(f"cycles: {e}")
+    c1 = out["cycles"][0]
+    fb_first = c1["t_ns"] * 1e-9 + c1["err_ps"] * 1e-12
+    print(f"cycles: first fb edge at {fb_first * 1e9:.4f} ns ({(fb_first - fb1) * 1e12:+.2f} ps from the "
+          f"short run's)")
     for cy in out["cycles"]:
         print(f"cycles: cycle {cy['k']:2d} at {cy['t_ns']:8.4f} ns: error {cy['err_ps']:+8.2f} ps, "
               f"pump charge {cy['q_fc']:+8.3f} fC{'' if cy['judged'] else ' (within the dead band)'}"
