@@ -21,15 +21,21 @@ large step of the DTC code occur. Steps:
     DTC code steps from near g to near 0 at the fourth reference edge;
  7. the deck: pdcp, lpf, vco, outbuf, div2 and mmd as analog/pll.sp has them, with a 0 V probe
     between the pump's output and the filter and ring node; its operating point with vctrl
-    forced to the lock voltage and the MMD cut out (its dynamic nodes have no DC solution), the
-    transient started from it (uic, the MMD from 0 V, one ring node low as the kick);
- 8. a short run with the pump cut off at the probe: the first fb edge, the DTC's delay at code
-    0 in place, and the free-running frequency of the whole deck at the lock voltage; if that
-    is off the channel by more than 0.02 %, the lock voltage is moved once by the error over
-    Kvco and the operating point and the short run are made again (printed as such);
- 9. the reference placed so that ref_d leads fb by about 30 ps at every edge, its first edge
-    (which meets the synchroniser's reset code 0) shifted by the code's delay, and the run of
-    ten reference cycles;
+    forced to the lock voltage and the MMD cut out (its dynamic nodes have no DC solution);
+ 8. a 7 ns short run with the pump cut off at the probe, from that operating point with the
+    MMD's nodes and one ring node (the kick) held at 0 V for the initial solution (.ic without
+    uic: under uic the nodes that only device capacitance holds lose their value, and the jump
+    reaches the ring's fixed header bias, which keeps it for 0.3 us). It gives the DTC's delay
+    at its first edge (code 0, from the operating point) and its second (the code the
+    accumulator set), the free-running frequency of the whole deck at the lock voltage, and an
+    fb edge; if the frequency is off the channel by more than 0.02 %, the lock voltage is
+    moved once by the error over Kvco and the operating point and the short run are made again
+    (printed as such);
+ 9. the ten-cycle run from the short run's state of the oscillator side (ring, buffer,
+    dividers, filter) on a time point 0.85-0.95 ns before an fb edge, after the MMD has sampled
+    p for that period, and the operating point's reference path and pump; the reference placed
+    so that ref_d leads fb by about 30 ps at every edge, its first edge (which meets the
+    synchroniser's reset code 0) by the DTC's first-edge delay;
 10. the figures:
        count_errors  fb periods (between fb's rising edges) whose count of ck's rising edges is
                      not 2 (P + c), c being the accumulator's carry for that period, read from
