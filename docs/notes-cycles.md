@@ -76,3 +76,6 @@ as the accumulator's carries give; the DTC code stepped from 88 / 57 / 148 (tt /
 0 at the fourth reference edge; no cycle fell within ±1 ps of zero error, so none was left out
 of the sign test. Net pump charge per cycle: −0.59 to −0.69 fC (tt), −0.80 to −1.53 fC (ss),
 −0.44 to −0.66 fC (ff). The three corners cost about 7 CPU-minutes in all.
+
+The ss corner rerun at commit ed116c3 (with `as_printed`): the same figures, power_mw 0.807 judged
+as met; 2.0 minutes wall and 2.0 CPU-minutes.
