@@ -2,9 +2,9 @@
 * First cut (pre-layout, ASAP7 predictive models); figures from benches/ring.sp.
 *
 * Tuning: the ring runs from a virtual supply vr fed by two PMOS headers in parallel.
-* Npf, gate at vbf (a fixed fraction of vdd from the divider Rb1/Rb2), carries most of the
-* current; Npv, gate at vctrl, adds the rest and fades out towards the top of the window
-* (higher vctrl = lower frequency).
+* Npf, gate at vbf (a fixed fraction of vdd from the low-impedance divider Rb1/Rb2), carries
+* most of the current; Npv, gate at vctrl, adds the rest and fades out towards the top of the
+* window (higher vctrl = lower frequency).
 * Band: band[3:0] switches binary capacitors (1, 2, 4, 8 x 21 fF) onto each ring node;
 * the base capacitance is the ring devices' own, so band 0 does not scale with cap_scale
 * and the corner spread of the fastest band stays near 1.8:1. A higher code = more
@@ -18,9 +18,11 @@
 
 * ---- fixed bias of the header: vbf = 0.314*vdd (|Vgs| of Npf about 0.48 V, close to the
 * point where its current hardly moves with temperature). A ratio, so res_scale cancels.
-Rb1 vdd vbf {1000k*res_scale}          $ 0.5 uA of static current
-Rb2 vbf vss {458k*res_scale}           $ sets the 0.314 ratio
-Cbf vbf vss {1p*cap_scale}             $ filters the divider's thermal noise (pole 0.5 MHz, inside the loop bandwidth)
+* Driven from about 500 ohm: Npf's gate-drain capacitance couples vr into vbf, and a slow pole
+* there is a doublet inside the loop bandwidth; here the pole lies near 160 MHz.
+Rb1 vdd vbf {1.6k*res_scale}           $ 502 ohm with Rb2: 2.9 nV/rtHz, near Npf's own gate-referred noise; 0.21 mW
+Rb2 vbf vss {732*res_scale}            $ sets the 0.314 ratio
+Cbf vbf vdd {2p*cap_scale}             $ to vdd: holds Npf's Vgs against vr's ripple above the pole (160 MHz)
 
 * ---- headers (L = 2x min against flicker; they set the oscillator's current)
 Npf vr vbf vdd vdd pmos_lvt nfin=138 l=40n   $ fixed part: sets the band centres; sized so band 0 at vctrl = 0.2 V stays >= 8.3 GHz at ss and band 15 at the window top <= 4.75 GHz at ff
