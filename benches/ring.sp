@@ -7,7 +7,7 @@
 * For each band 0..15 and vctrl at the control window's two ends (0.20 V and vdd-0.20 V) it
 * runs a transient from the operating point, ring node a held low there as the kick, with
 * at least 50 time steps a period (the maximum step is 1/50 of the period of the next faster
-* point already measured, and at most 1 ps), and takes the frequency of ck over periods 12
+* point already measured, and at most 2 ps), and takes the frequency of ck over periods 12
 * to 20 after the kick: an even count, as div2's load alternates from period to period, and
 * late enough that the floating band nodes and the restorer's bias have nearly settled (band
 * 0 at 0.20 V, tt: 0.27 % above its value after 8 ns, against 0.5 % over periods 4 to 8).
@@ -106,10 +106,14 @@ while k < nv
     end
     let tper = 1e-9/fest
     let tmax = tper/50
-    if tmax > 1e-12
-      let tmax = 1e-12
+    if tmax > 2e-12
+      let tmax = 2e-12
     end
-    let tstop = 21*tper*slow
+*   tstop lies 0.61 of a step off the step grid: with every step at tmax the grid sits at
+*   (k + 0.28)*tmax (the first steps double from tmax/100), and a tstop on that grid left
+*   a last step of ~1e-23 s after rounding, which stopped a run ("timestep too small")
+    let nst = floor(21*tper*slow/tmax) + 1
+    let tstop = (nst + 0.613)*tmax
     tran $&tmax $&tstop 0 $&tmax
     let t1 = -1
     let t2 = -1
