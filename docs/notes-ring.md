@@ -46,26 +46,34 @@
   overlap_min_pct keep their meaning. The ring is loaded as in the loop: div2 on ck (ck2 into
   a gate pair the size of the first 2/3 cell's clock inputs) and outbuf into 20 fF. The old
   bench had 0.3 fF on ck in place of div2.
-- **Steps.** The maximum step is the smaller of 1/50 of the period and 1 ps. The period is
+- **Steps.** The maximum step is the smaller of 1/50 of the period and 2 ps. The period is
   taken from the next faster point already measured, which is shorter. Each point runs
-  about 21 periods from the operating point and takes periods 12 to 20.
+  about 21 periods from the operating point and takes periods 12 to 20. At tt and ss −40 °C,
+  a 1 ps cap gave the same figures within 0.04 % (overlap within 0.04 points) at 1.6–1.8×
+  the time.
 - **Dropped figures.** The _w25 figures, the Kvco figures, band_7g5, power_mw_7g5 and
   monotonic_errors are gone: no row reads them. vco_power_max_mw (band 0 at 0.20 V, the
   largest header current) is printed in their place, as the vco's upper power bound.
   benches/plot_ring.py reruns a tt, 25 °C run's own deck with seven control voltages a band
   for the tuning curves.
-- **Failure: "timestep too small" with div2 in the deck.** Steps of 2–7.6 ps stopped
-  transients at random points. ngspice named xv.vbf, xv.vr or vb3#branch, but the fault
-  followed div2: without it, 4 ps ran. These were met:
-  - At tt, band 15, 0.50 V, 3 to 5 ps steps failed at the default abstol of 1 pA, and 4 ps
-    passed at 100 pA.
-  - The load gate pair's output net had no capacitance. At ff −40 °C, band 7, 0.20 V, a
-    2 ps step failed and 1.95 ps passed. The net's wire capacitance cured that point, and
-    the whole ff −40 °C run then passed at 2 ps.
-  - tt −40 °C still stopped one transient at 2 ps (7.4 ns into it, vb3#branch).
-  - Fix: abstol = 100 pA, the wire capacitance on the load's net, and a maximum step of
-    1 ps, as the old bench's fixed 1 ps step had. A transient that stops is an ngspice
-    error, and signoff voids the run, so it fails; it never passes.
+- **Failure: "timestep too small".** Transients stopped at random points. ngspice named
+  xv.vbf, xv.vr, vc#branch or vb3#branch, none of them the cause. Three causes were found:
+  - **abstol.** At tt, band 15, 0.50 V, with div2 in the deck, steps of 3–5 ps failed at
+    the default abstol of 1 pA (gate leakage is pA). 4 ps passed at 100 pA.
+  - **A net with no capacitance.** The load gate pair's output net had none. At ff −40 °C,
+    band 7, 0.20 V, a 2 ps step failed 15 ps after the kick, and 1.95 ps passed. With the
+    net's wire capacitance the point passed, and so did the whole ff −40 °C run at 2 ps.
+  - **tstop on the step grid.** At tt −40 °C the run still stopped one transient, at
+    2 ps and again at 1 ps. Both times it stopped exactly at tstop. With every step at tmax,
+    the time points sit at (k + 0.28)·tmax: the first steps double from tmax/100. The
+    tstop that the deck computed fell on that grid, and after 3188 steps the sum of the
+    steps lay 5·10⁻²³ s short of it. The last step, that small, cannot converge. A scratch
+    run of that point (tt −40 °C, band 1, 0.50 V, 1 ps) failed at tstop = 3.18828 ns, and
+    passed at 3.19 ns and at 3.188417 ns.
+  - Fix: abstol = 100 pA, the wire capacitance on the load's net, and tstop placed 0.61 of
+    a step off the grid. With the fixes, the tt −40 °C run passed at 1 ps and at 2 ps. A
+    transient that stops is an ngspice error, and signoff voids the whole run, so a point
+    that stops fails the rows; it never passes.
 - **Start-up drift and the periods measured.** At band 0, 0.20 V, tt, the frequency after
   the kick falls 0.5 % within ~5 ns: the floating band nodes and the restorer's bias
   settling. Over periods 4–8 it reads 0.5 % above its value after 8 ns, over periods 12–20
@@ -73,3 +81,54 @@
   alternate periods differ by ~0.6 ps, so the count of periods is even.
 
 ### Minutes a run and figures
+
+All runs `signoff sim signoff/ruftxsynth.toml ring --corner C --at temp=T` (with `--out` for
+two side by side), on this machine with two of my runs side by side and other helpers' runs
+loading it (load average 7–12 on 8 cores), so the times are pessimistic. Minutes are wall
+time from the run's deck to its log; each run is one ngspice process on one core.
+
+| corner, °C | minutes | fmax_ghz (≥ 7.5) | fmin_ghz (≤ 5.0) | overlap_min_pct (≥ 10) | vco_power_max_mw |
+|---|---|---|---|---|---|
+| tt −40 | 0.82 | 11.349 | 2.5488 | 65.12 | 1.592 |
+| tt 25 | 0.80 | 11.060 | 2.6313 | 59.40 | 1.519 |
+| tt 125 | 0.68 | 11.315 | 2.9583 | 47.37 | 1.496 |
+| ss −40 | 1.18 | 8.3077 | 1.4672 | 54.57 | 0.979 |
+| ss 25 | 1.08 | 8.309 | 1.5669 | 46.05 | 0.955 |
+| ss 125 | 1.03 | 8.8078 | 1.8400 | 28.37 | 0.965 |
+| ff −40 | 0.58 | 15.007 | 4.3875 | 74.27 | 2.585 |
+| ff 25 | 0.57 | 14.332 | 4.4010 | 70.61 | 2.427 |
+| ff 125 | 0.47 | 14.223 | 4.7482 | 62.77 | 2.342 |
+
+- The nine runs took 7.2 minutes in all. The old bench (112 points at a fixed 1 ps step)
+  took 3.2 minutes at tt 25 °C on this machine, and 5–7 minutes a temperature on CI's
+  ngspice (45 core-minutes for the nine).
+- Figures that moved, worst over temperature at each corner (old from the README's table,
+  new from the runs above; tt / ss / ff):
+  - range_low: 2.952 / 1.836 / 4.738 → 2.958 / 1.840 / 4.748 GHz. ff keeps 0.25 GHz of
+    margin to 5.0.
+  - range_high: 11.09 / 8.346 / 14.21 → 11.06 / 8.308 / 14.22 GHz.
+  - band_overlap: 45.95 / 26.36 / 61.9 → 47.37 / 28.37 / 62.77 %.
+  - Causes: div2's load on ck, periods 12–20 in place of 3–8, and vbf's small shift. The
+    old 314 kΩ source let Npf's gate current pull vbf by a fraction of a millivolt: at tt
+    25 °C, 219.99 mV then, 219.73 mV now.
+- The overlap at ss 125 °C, 28.4 %, is below the architecture's 30 % design aim; the locked
+  row's 10 % holds. It was 26.4 % before.
+- vco power: at most 2.59 mW at the fastest point of any run (ff −40 °C, band 0, 0.20 V,
+  15.0 GHz), so the 3 mW budget holds across the window. The divider adds 0.21 mW at tt,
+  the rest of the rise from the old 1.30 mW at band 0, 0.20 V, tt.
+- The tuning curves (docs/plots/tuning_tt.png and .csv) were made from the tt 25 °C run's
+  deck with nv = 7: 112 points, 2.7 minutes, outside CI.
+
+### Kvco at the tt lock points (band 2, tt, 25 °C)
+
+A scratch run of band 2 from 0.325 to 0.375 V in 5 mV steps, made as the bench measures
+(kick, periods 12–20, 2 ps), took 10 s. Band search keeps band 2 for both channels: band 2
+gives 7.397 GHz at vbs = 0.35 V, and band 1 gives 8.28 GHz.
+
+| f (GHz) | vctrl (V) | Kvco (GHz/V) |
+|---|---|---|
+| 7.50 | 0.338 | 8.62 (0.335–0.340 V) |
+| 7.25 | 0.368 | 7.81 (0.365–0.370 V) |
+
+The step run's 8.61 GHz/V from 7.42 to 7.51 GHz agrees. The bench no longer prints Kvco
+figures, so Kvco at ss and ff was not measured here.
