@@ -114,8 +114,8 @@ time from the run's deck to its log; each run is one ngspice process on one core
 - The overlap at ss 125 °C, 28.4 %, is below the architecture's 30 % design aim; the locked
   row's 10 % holds. It was 26.4 % before.
 - vco power: at most 2.59 mW at the fastest point of any run (ff −40 °C, band 0, 0.20 V,
-  15.0 GHz), so the 3 mW budget holds across the window. The divider adds 0.21 mW at tt,
-  the rest of the rise from the old 1.30 mW at band 0, 0.20 V, tt.
+  15.0 GHz), so the 3 mW budget holds across the window. At tt 25 °C, band 0, 0.20 V, the
+  old bench read 1.30 mW and this one 1.52 mW: the divider's 0.21 mW.
 - The tuning curves (docs/plots/tuning_tt.png and .csv) were made from the tt 25 °C run's
   deck with nv = 7: 112 points, 2.7 minutes, outside CI.
 
