@@ -20,7 +20,7 @@
 * point where its current hardly moves with temperature). A ratio, so res_scale cancels.
 * Driven from about 500 ohm: Npf's gate-drain capacitance couples vr into vbf, and a slow pole
 * there is a doublet inside the loop bandwidth; here the pole lies near 160 MHz.
-Rb1 vdd vbf {1.6k*res_scale}           $ 502 ohm with Rb2: 2.9 nV/rtHz, near Npf's own gate-referred noise; 0.21 mW
+Rb1 vdd vbf {1.6k*res_scale}           $ 502 ohm with Rb2: 2.9 nV/rtHz (Npf's own gate-referred: ~1.7); 0.21 mW
 Rb2 vbf vss {732*res_scale}            $ sets the 0.314 ratio
 Cbf vbf vdd {2p*cap_scale}             $ to vdd: holds Npf's Vgs against vr's ripple above the pole (160 MHz)
 
