@@ -13,8 +13,9 @@
   from vbf to vdd: the pole is near 160 MHz (110 MHz at ss with R and C +20 %). Its white
   noise is 2.9 nV/√Hz. Npf's own gate-referred thermal noise is about 1.7 nV/√Hz (4kT/gm,
   gm = 5.9 mS at the operating point with ring node a held low, γ = 1). The old divider
-  gave 72 nV/√Hz below 0.5 MHz, falling as 1/f above it. Weighted by 1/f² above a 6 MHz loop bandwidth, as the loop sees
-  it, the new divider's noise is about 0.7 of the old one's. This is an estimate by hand;
+  gave 72 nV/√Hz below 0.5 MHz, falling as 1/f above it. Weighted by 1/f² above a 6 MHz
+  loop bandwidth, as the loop sees it, the new divider's noise is about 0.7 of the old
+  one's. This is an estimate by hand;
   the jitter budget is not built yet. The divider draws 0.30 mA (0.21 mW at tt). The
   capacitor goes to vdd so that Npf's Vgs holds above the pole.
 - **Scratch step runs** (not committed; under build/): vco + outbuf (20 fF on clkout) + div2
