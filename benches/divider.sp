@@ -1,237 +1,314 @@
-* divider bench -- div2 then mmd: highest input frequency for every total ratio, power, and
-* the timing of p against fb
+* divider bench -- div2 then mmd as in the loop: fmax over every total ratio, power, and the
+* timing of p against fb
 *
-* Part 1, fmax.  An ideal full-swing clock (vdd swing, 10 ps edges) drives div2; div2 drives
-* mmd; fb carries 1 fF (about a PFD input and wire).  For each total ratio N = 2*(8 + p),
-* p = 0 ... 4 (N = 16, 18, 20, 22, 24: the ratios that div2 then mmd can make), the input
-* frequency is bisected by count: 7 steps between 4 and 28 GHz (188 MHz resolution; 28 GHz is
-* as far as 10 ps input edges allow, and a result at the top means "at least").  A frequency
-* passes when each of three successive fb periods, after two periods of start-up, is N input
-* periods to within a quarter of one.
-* Prints fmax_r<N>_ghz and fmax_ghz = the least of them (row divider_fmax).
+* Stages as in the loop.  rb stands for the ring's restorer output: a source with 18 ps edges
+* rail to rail (10-90 % in 14.4 ps, as the ring's 4-fin restorer gives at tt near 7.8 GHz)
+* drives an inverter sized as the ring's output stage (6 + 6 fins), whose output ck carries
+* outbuf with 20 fF on clkout, div2 and the wire.  fb carries its loads in the loop: the PFD's
+* fb input, the sign flop and the lock window (their other inputs quiet), and 1 fF for the
+* logic's clock input, whose current also counts fb's edges for the p generator.
 *
-* Part 2, power at 7.5 GHz input, N = 16 and 24, div2 and mmd on separate supplies.
+* p generator (stands for the accumulator): the count of fb rising edges indexes a cycle
+* table; after fb's k-th rise, p bit i takes the table's value for cycle k, written d_i after
+* fb crosses vdd/2 (its edge as fast as fb's own).  The write delay may differ from cycle to
+* cycle, so one transient holds every timing case.  Cycle k runs from fb's k-th rise to the next, and must last
+* 2*(8 + p) input periods within a quarter of one (p as written for cycle k).  Cycle 1 is
+* start-up (uic) and not judged.
+*   cycles  2-11  p = 0 4 1 3 2 4 0 2 3 1: every ratio 16...24 twice, steps of -4...+4 and
+*                 every bit both ways; all bits at 30 ps
+*   cycles 12-24  p alternates 4, 3 (100 <-> 011: every bit changes each cycle)
+*                 12-14 all bits at 1 ns; 15-16 skewed (1 ns, 30 ps, 0.5 ns);
+*                 17-24 all bits at 1.2, 1.4 ... 2.6 ns: the latest write that still sets its
+*                 cycle
 *
-* Part 3, p timing.  p[2:0] comes from a 3-bit counter clocked by fb (XSPICE: adc_bridge,
-* d_dff, gates, dac_bridge with 20 ps edges); bit i is written d_i after fb rises, so the
-* division ratio steps through 8, 9, ... 15, 8, ... with every kind of multi-bit change
-* (0011 -> 0100, 0111 -> 0000).  Each of 10 fb periods at 7.5 GHz input (ck2 period 267 ps,
-* the shortest in lock) is compared with 2*(8 + p), p read just before the period ends,
-* i.e. the value written after the fb edge that STARTED the period.  Cases: all bits at
-* 30 ps, all at 1 ns, skewed (1 ns, 30 ps, 0.5 ns); then the common delay is bisected
-* (3 steps, 1.0 ... 2.6 ns, 200 ps resolution) for the latest write that still governs
-* that period.
-* ptiming_errors must be 0; ptiming_margin_ns = latest delay - 1 ns.
+* Part 1, fmax (row divider_fmax).  Cycles 2-11 at 7.5 GHz must all be right.  The search
+* above runs cycles 2-6 (each ratio once): 15 GHz (twice the top of the range, the cap), and
+* if it fails three bisection steps between 7.5 and 15 GHz (0.94 GHz resolution).  fmax_ghz
+* is the highest frequency that passed; 15 means at least 15.  If 7.5 GHz fails, the same
+* search runs between 3.75 and 7.5 GHz; if 3.75 GHz fails too, fmax_ghz is not printed.
+* Part 2, power at 7.5 GHz (same run): div2 and mmd on their own supplies, over cycle 2
+* (N = 16) and cycle 3 (N = 24); mmd's includes driving fb's loads.
+* Part 3, p timing at 7.5 GHz (ck2 period 267 ps, the shortest in lock; same run):
+* ptiming_errors = wrong cycles among 12-16 (must be 0); ptiming_latest_ns = the latest common
+* delay up to which every cycle was right (1.0 ns from cycles 12-14, then the scan, 200 ps
+* resolution), ptiming_margin_ns = that less the 1 ns the architecture allows; neither is
+* printed if cycles 12-14 fail.
 *
-* Measuring without a failed .meas: edges are found on "probe", which is fb up to tlate and
-* a fast clock after it, so every rise asked for exists; a stuck or slow divider then shows
-* as a wrong period, never as a failed measurement.
+* Step: 1/50 of an input period, at most 2.67 ps.  Edges are found on "probe", which is fb up
+* to tlate and a fast clock after it, so every rise asked for exists: a stuck or slow divider
+* shows as a wrong period, never as a failed measurement.
 *
-* The models, temperature, corner parameters and the leaf cells (div2, div23) come from
-* signoff; mmd is a level above and is included here.
+* The models, temperature, corner parameters and the library cells come from signoff; mmd is
+* a level above and is included here.
 .include analog/mmd.sp
 
-.param fin=7.5g pb0=0 pb1=0 pb2=0 ptmode=0 d0=30p d1=30p d2=30p tlate=100n tlp=1n
+.param fin=7.5g tlate=100n tlp=1n
 
-Vdd  vdd  0 {vdd}
-Vdm  vdm  0 {vdd}
-Vck  ck   0 pulse(0 {vdd} 0 10p 10p {0.5/fin-10p} {1/fin})
-Xd2  ck  ck2 vdd 0 div2
+* supplies: div2 and mmd on their own (their power), the stages around them on vdd
+Vdd  vdd 0 {vdd}
+Vd2  vd2 0 {vdd}
+Vdm  vdm 0 {vdd}
+
+* ---- the ring's output stage
+Vrb  rb  0 pulse({vdd} 0 0 18p 18p {0.5/fin-18p} {1/fin})
+Nckn ck rb 0   0   nmos_lvt nfin=6 l=20n   $ as the ring's Nr2n
+Nckp ck rb vdd vdd pmos_lvt nfin=6 l=20n   $ as the ring's Nr2p
+Cw_ck ck 0 {wire_cap}
+Xbuf ck clkout vdd 0 outbuf
+Cout clkout 0 20f
+
+* ---- the dividers
+Xd2  ck ck2 vd2 0 div2
+Cw_ck2 ck2 0 {wire_cap}
 Xmmd ck2 fb p0 p1 p2 vdm 0 mmd
-Cfb  fb  0 1f
 
-* p: fixed levels (parts 1, 2) or the counter's bits (part 3)
-Bp0  p0 0 V = {ptmode} > 0.5 ? v(pd0) : {pb0*vdd}
-Bp1  p1 0 V = {ptmode} > 0.5 ? v(pd1) : {pb1*vdd}
-Bp2  p2 0 V = {ptmode} > 0.5 ? v(pd2) : {pb2*vdd}
+* ---- fb's loads; ref_d, up and dn of the loads held low
+Xpfd 0 fb up upb dn dnb vdd 0 pfd
+Xsf  0 0 fb early fired vdd 0 signflop
+Xlw  0 0 fb outwin vdd 0 lockwin
+Clg  fb lg 1f
+Vlg  lg 0 0
 
-* counter clocked by fb: q[2:0] + 1 on each fb rising edge; bit i leaves d_i after the edge
-Aadc [fb] [fbd] adcm
-.model adcm adc_bridge(in_low={0.45*vdd} in_high={0.55*vdd} rise_delay=1e-12 fall_delay=1e-12)
-Aff0 q0b fbd null null q0 q0b dff0
-Aff1 n1  fbd null null q1 q1b dff1
-Aff2 n2  fbd null null q2 q2b dff2
-Ax1  [q1 q0] n1 xorm
-Aa1  [q1 q0] c1 andm
-Ax2  [q2 c1] n2 xorm
-.model dff0 d_dff(clk_delay={d0} set_delay=1e-12 reset_delay=1e-12 ic=0 rise_delay=1e-12 fall_delay=1e-12)
-.model dff1 d_dff(clk_delay={d1} set_delay=1e-12 reset_delay=1e-12 ic=0 rise_delay=1e-12 fall_delay=1e-12)
-.model dff2 d_dff(clk_delay={d2} set_delay=1e-12 reset_delay=1e-12 ic=0 rise_delay=1e-12 fall_delay=1e-12)
-.model xorm d_xor(rise_delay=1e-12 fall_delay=1e-12)
-.model andm d_and(rise_delay=1e-12 fall_delay=1e-12)
-Adac [q0 q1 q2] [pd0 pd1 pd2] dacm
-.model dacm dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=20e-12 t_fall=20e-12)
+* ---- p generator
+* win: 1 while fb is between 25 % and 75 % of vdd, 0 below 15 % and above 85 % (so that the
+* bumps near the rails count nothing)
+Bwin win 0 V = min(max((v(fb) - 0.15*{vdd}) / (0.1*{vdd}), 0), 1) * min(max((0.85*{vdd} - v(fb)) / (0.1*{vdd}), 0), 1)
+* cnt: +1 V for each rising edge of fb (Clg's charge inside the window: 0.6*vdd*1 fF an edge);
+* outside the window it settles on the nearest integer (20 ps), so that no error builds up
+Ccnt cnt 0 1p
+Rcnt cnt 0 1t
+Bcnt 0 cnt I = max(i(Vlg), 0) * v(win) * 1e-12 / (0.6e-15 * {vdd})
++              + 1e-12 / 20e-12 * (floor(v(cnt) + 0.5) - v(cnt)) * (1 - v(win))
+* kk: the cycle index, the count rounded (it steps as fb crosses vdd/2)
+Bkk  kk 0 V = floor(v(cnt) + 0.5)
+* delayed copies of the count (matched lossless lines): c<d>(t) = cnt(t - d), d in ps; rel and
+* abs keep the lines from setting breakpoints at their corners (with them a run at 15 GHz
+* stopped on 'timestep too small')
+Bcs  cs 0 V = v(cnt)
+T30 cs 0 c30 0 z0=1k td=30p rel=1e3 abs=1e3
+Rt30 c30 0 1k
+T500 cs 0 c500 0 z0=1k td=500p rel=1e3 abs=1e3
+Rt500 c500 0 1k
+T1000 cs 0 c1000 0 z0=1k td=1000p rel=1e3 abs=1e3
+Rt1000 c1000 0 1k
+T1200 cs 0 c1200 0 z0=1k td=1200p rel=1e3 abs=1e3
+Rt1200 c1200 0 1k
+T1400 cs 0 c1400 0 z0=1k td=1400p rel=1e3 abs=1e3
+Rt1400 c1400 0 1k
+T1600 cs 0 c1600 0 z0=1k td=1600p rel=1e3 abs=1e3
+Rt1600 c1600 0 1k
+T1800 cs 0 c1800 0 z0=1k td=1800p rel=1e3 abs=1e3
+Rt1800 c1800 0 1k
+T2000 cs 0 c2000 0 z0=1k td=2000p rel=1e3 abs=1e3
+Rt2000 c2000 0 1k
+T2200 cs 0 c2200 0 z0=1k td=2200p rel=1e3 abs=1e3
+Rt2200 c2200 0 1k
+T2400 cs 0 c2400 0 z0=1k td=2400p rel=1e3 abs=1e3
+Rt2400 c2400 0 1k
+T2600 cs 0 c2600 0 z0=1k td=2600p rel=1e3 abs=1e3
+Rt2600 c2600 0 1k
+* the table: bit i of p for each cycle 0 ... 24, flat within 0.2 of each whole count (where the
+* count rests: no kink there) and linear between (p moves as the count does)
+.func pb0(c) = pwl(c, -1,0, 0.2,0, 0.8,0, 1.2,0, 1.8,0, 2.2,0, 2.8,0, 3.2,0, 3.8,1, 4.2,1,
++   4.8,1, 5.2,1, 5.8,0, 6.2,0, 6.8,0, 7.2,0, 7.8,0, 8.2,0, 8.8,0, 9.2,0, 9.8,1, 10.2,1,
++   10.8,1, 11.2,1, 11.8,0, 12.2,0, 12.8,1, 13.2,1, 13.8,0, 14.2,0, 14.8,1, 15.2,1, 15.8,0,
++   16.2,0, 16.8,1, 17.2,1, 17.8,0, 18.2,0, 18.8,1, 19.2,1, 19.8,0, 20.2,0, 20.8,1, 21.2,1,
++   21.8,0, 22.2,0, 22.8,1, 23.2,1, 23.8,0, 24.2,0, 30,0)
+.func pb1(c) = pwl(c, -1,0, 0.2,0, 0.8,0, 1.2,0, 1.8,0, 2.2,0, 2.8,0, 3.2,0, 3.8,0, 4.2,0,
++   4.8,1, 5.2,1, 5.8,1, 6.2,1, 6.8,0, 7.2,0, 7.8,0, 8.2,0, 8.8,1, 9.2,1, 9.8,1, 10.2,1,
++   10.8,0, 11.2,0, 11.8,0, 12.2,0, 12.8,1, 13.2,1, 13.8,0, 14.2,0, 14.8,1, 15.2,1, 15.8,0,
++   16.2,0, 16.8,1, 17.2,1, 17.8,0, 18.2,0, 18.8,1, 19.2,1, 19.8,0, 20.2,0, 20.8,1, 21.2,1,
++   21.8,0, 22.2,0, 22.8,1, 23.2,1, 23.8,0, 24.2,0, 30,0)
+.func pb2(c) = pwl(c, -1,0, 0.2,0, 0.8,0, 1.2,0, 1.8,0, 2.2,0, 2.8,1, 3.2,1, 3.8,0, 4.2,0,
++   4.8,0, 5.2,0, 5.8,0, 6.2,0, 6.8,1, 7.2,1, 7.8,0, 8.2,0, 8.8,0, 9.2,0, 9.8,0, 10.2,0,
++   10.8,0, 11.2,0, 11.8,1, 12.2,1, 12.8,0, 13.2,0, 13.8,1, 14.2,1, 14.8,0, 15.2,0, 15.8,1,
++   16.2,1, 16.8,0, 17.2,0, 17.8,1, 18.2,1, 18.8,0, 19.2,0, 19.8,1, 20.2,1, 20.8,0, 21.2,0,
++   21.8,1, 22.2,1, 22.8,0, 23.2,0, 23.8,1, 24.2,1, 30,1)
+* write delay of each bit by cycle: cycles 0-11 30 ps; 12-14 1 ns; 15-16 (1 ns, 30 ps, 0.5 ns);
+* 17-24 1.2, 1.4 ... 2.6 ns.  p_i is bit i of the table at the count delayed by d_i: the new
+* value arrives d_i after fb's rise (all delays are shorter than a cycle)
+.func cscan(k) = k < 17.5 ? v(c1200) : k < 18.5 ? v(c1400) : k < 19.5 ? v(c1600) : k < 20.5 ? v(c1800)
++              : k < 21.5 ? v(c2000) : k < 22.5 ? v(c2200) : k < 23.5 ? v(c2400) : v(c2600)
+Bp0  p0 0 V = {vdd} * pb0(v(kk) < 11.5 ? v(c30) : v(kk) < 16.5 ? v(c1000) : cscan(v(kk)))
+Bp1  p1 0 V = {vdd} * pb1(v(kk) < 11.5 ? v(c30) : v(kk) < 14.5 ? v(c1000) : v(kk) < 16.5 ? v(c30) : cscan(v(kk)))
+Bp2  p2 0 V = {vdd} * pb2(v(kk) < 11.5 ? v(c30) : v(kk) < 14.5 ? v(c1000) : v(kk) < 16.5 ? v(c500) : cscan(v(kk)))
 
-* probe: fb, then a fast clock after tlate (see above)
+* ---- probe: fb, then a fast clock after tlate (see above)
 Vlt  late 0 pulse(0 1 {tlate} 2p 2p {tlp/2-2p} {tlp})
 Bpr  probe 0 V = time < {tlate} ? v(fb) : v(late)*{vdd}
 
 .control
 set num_threads=1
 let vd = @vdd[dc]
+* p of each cycle 0 ... 24, as in the table above
+compose ps values 0 0 0 4 1 3 2 4 0 2 3 1 4 3 4 3 4 3 4 3 4 3 4 3 4
+* the search's state (made here, before any run, so that it outlives each run's vectors)
+let ok75 = 0
+let lo = 0
+let hi = 0
+let ftry = 0
+let found = 1
+let nstep = 0
 
-* ---------------------------------------------------------------- part 1: fmax per ratio
-let fminus = 4e9
-let fplus = 28e9
-let nsteps = 7
-let fmin_all = 1000e9
-let r = 8
-while r < 13
-  let pv = r - 8
-  let b0 = pv % 2
-  let b1 = floor(pv/2) % 2
-  let b2 = floor(pv/4) % 2
-  let nr = 2*r
-  alterparam pb0 = $&b0
-  alterparam pb1 = $&b1
-  alterparam pb2 = $&b2
-  let lo = fminus
-  let hi = fplus
-  let anyok = 0
-  let k = 0
-  while k < nsteps
-    let f = (lo + hi)/2
-    let tl = 7.2*nr/f
-    let tp = 0.1*nr/f
-    alterparam fin = $&f
-    alterparam tlate = $&tl
-    alterparam tlp = $&tp
-    reset
-    let tstop = 7.8*nr/f
-    let tmax = 1/(50*f)
-    if tmax gt 2e-12
-      let tmax = 2e-12
+* ---------------------------------------------------------------- 7.5 GHz: parts 1, 2, 3
+let f = 7.5e9
+let tl = 540/f
+let tp = 0.1*16/f
+alterparam fin = $&f
+alterparam tlate = $&tl
+alterparam tlp = $&tp
+reset
+let tstop = tl + 2e-10
+let tmax = 1/(50*f)
+tran $&tmax $&tstop 0 $&tmax uic
+let te = vector(26)
+let k = 2
+while k < 26
+  meas tran tk when v(probe)=vd/2 rise=$&k
+  let te[k] = tk
+  let k = k + 1
+end
+let bad = vector(25)
+let k = 2
+while k < 25
+  let k1 = k + 1
+  let tn = 2*(8 + ps[k])/f
+  let bad[k] = abs(te[k1] - te[k] - tn) gt 0.25/f
+  let k = k + 1
+end
+* part 1 at 7.5 GHz
+let ok75 = 1
+let k = 2
+while k < 12
+  if bad[k] = 1
+    let ok75 = 0
+    let nk = 2*(8 + ps[k])
+    echo "divider at 7.5 GHz: cycle $&k (N $&nk) wrong"
+  end
+  let k = k + 1
+end
+* part 2
+let t2 = te[2]
+let t3 = te[3]
+let t4 = te[4]
+meas tran id2a avg i(vd2) from=$&t2 to=$&t3
+meas tran imma avg i(vdm) from=$&t2 to=$&t3
+meas tran id2b avg i(vd2) from=$&t3 to=$&t4
+meas tran immb avg i(vdm) from=$&t3 to=$&t4
+let pd2 = -(id2a + id2b)/2*vd*1e6
+let pma = -imma*vd*1e6
+let pmb = -immb*vd*1e6
+let pta = -(id2a + imma)*vd*1e6
+let ptb = -(id2b + immb)*vd*1e6
+echo "power_div2_uw_7g5 = $&pd2"
+echo "power_mmd_uw_7g5_n16 = $&pma"
+echo "power_mmd_uw_7g5_n24 = $&pmb"
+echo "power_uw_7g5_n16 = $&pta"
+echo "power_uw_7g5_n24 = $&ptb"
+* part 3
+let errs = 0
+let k = 12
+while k < 17
+  let errs = errs + bad[k]
+  let k = k + 1
+end
+echo "ptiming_errors = $&errs"
+if bad[12] + bad[13] + bad[14] gt 0
+  echo "ptiming: a write at 1 ns is already late; the latest write is not measured"
+else
+  let latest = 1.0
+  let k = 17
+  let going = 1
+  while k < 25
+    if bad[k] = 1
+      let going = 0
     end
-    tran $&tmax $&tstop 0 $&tmax uic
-    meas tran e3 when v(probe)=vd/2 rise=3
-    meas tran e4 when v(probe)=vd/2 rise=4
-    meas tran e5 when v(probe)=vd/2 rise=5
-    meas tran e6 when v(probe)=vd/2 rise=6
-    let tn = nr/f
-    let tol = 0.25/f
-    let ok = 1
-    if abs(e4 - e3 - tn) gt tol
+    if going = 1
+      let latest = 1.2 + 0.2*(k - 17)
+    end
+    let k = k + 1
+  end
+  let margin = latest - 1
+  echo "ptiming_latest_ns = $&latest"
+  echo "ptiming_margin_ns = $&margin"
+end
+destroy all
+
+* ---------------------------------------------------------------- part 1: the search
+if ok75 = 1
+  let lo = 7.5e9
+  let hi = 15e9
+  let ftry = hi
+else
+  let lo = 3.75e9
+  let hi = 7.5e9
+  let ftry = lo
+end
+while nstep < 4
+  let f = ftry
+  let tl = 130/f
+  let tp = 0.1*16/f
+  alterparam fin = $&f
+  alterparam tlate = $&tl
+  alterparam tlp = $&tp
+  reset
+  let tstop = tl + 2e-10
+  let tmax = 1/(50*f)
+  if tmax gt 2.67e-12
+    let tmax = 2.67e-12
+  end
+  tran $&tmax $&tstop 0 $&tmax uic
+  let te = vector(8)
+  let k = 2
+  while k < 8
+    meas tran tk when v(probe)=vd/2 rise=$&k
+    let te[k] = tk
+    let k = k + 1
+  end
+  let ok = 1
+  let k = 2
+  while k < 7
+    let k1 = k + 1
+    let tn = 2*(8 + ps[k])/f
+    if abs(te[k1] - te[k] - tn) gt 0.25/f
       let ok = 0
     end
-    if abs(e5 - e4 - tn) gt tol
-      let ok = 0
+    let k = k + 1
+  end
+  let fg = f/1e9
+  if ok = 1
+    echo "divider at $&fg GHz: every cycle right"
+  else
+    echo "divider at $&fg GHz: wrong cycles"
+  end
+  if nstep = 0
+    if ok = 1
+      if ok75 = 1
+        let lo = f
+        let nstep = 4
+      end
+    else
+      if ok75 = 0
+        let found = 0
+        let nstep = 4
+      end
     end
-    if abs(e6 - e5 - tn) gt tol
-      let ok = 0
-    end
+  else
     if ok = 1
       let lo = f
-      let anyok = 1
     else
       let hi = f
     end
-    destroy all
-    let k = k + 1
   end
-  let fm = lo*anyok/1e9
-  if fm lt fmin_all
-    let fmin_all = fm
-  end
-  echo "fmax_r{$&nr}_ghz = $&fm"
-  let r = r + 1
-end
-echo "fmax_ghz = $&fmin_all"
-
-* ---------------------------------------------------------------- part 2: power at 7.5 GHz
-let f = 7.5e9
-alterparam fin = $&f
-alterparam tlate = 1
-foreach rr 8 12
-  let pv = $rr - 8
-  let b0 = pv % 2
-  let b1 = floor(pv/2) % 2
-  let b2 = floor(pv/4) % 2
-  let nr = 2*$rr
-  alterparam pb0 = $&b0
-  alterparam pb1 = $&b1
-  alterparam pb2 = $&b2
-  reset
-  let tstop = 7.8*nr/f
-  tran 1p $&tstop 0 1p uic
-  let t1 = 3*nr/f
-  meas tran idiv2 avg i(vdd) from=$&t1 to=$&tstop
-  meas tran immd  avg i(vdm) from=$&t1 to=$&tstop
-  let pd2 = -idiv2*vd*1e6
-  let pmm = -immd*vd*1e6
-  let pt = pd2 + pmm
-  echo "power_div2_uw_7g5 = $&pd2"
-  echo "power_mmd_uw_7g5_n{$&nr} = $&pmm"
-  echo "power_uw_7g5_n{$&nr} = $&pt"
+  let ftry = (lo + hi)/2
+  let nstep = nstep + 1
   destroy all
 end
-
-* ---------------------------------------------------------------- part 3: p timing
-alterparam ptmode = 1
-alterparam fin = 7.5e9
-alterparam tlate = 36e-9
-alterparam tlp = 0.2e-9
-let da = vector(3)
-let db = vector(3)
-let dc = vector(3)
-compose da values 30e-12 1e-9 1e-9
-compose db values 30e-12 1e-9 30e-12
-compose dc values 30e-12 1e-9 500e-12
-let errs_all = 0
-let dlo = 1e-9
-let dhi = 2.6e-9
-let latest = 0
-let ic = 0
-while ic < 6
-  if ic lt 3
-    let x0 = da[ic]
-    let x1 = db[ic]
-    let x2 = dc[ic]
-  else
-    let x0 = (dlo + dhi)/2
-    let x1 = x0
-    let x2 = x0
-  end
-  alterparam d0 = $&x0
-  alterparam d1 = $&x1
-  alterparam d2 = $&x2
-  reset
-  tran 1p 39e-9 0 1p uic
-  let errs = 0
-  let k = 2
-  while k < 12
-    let k1 = k + 1
-    meas tran ea when v(probe)=vd/2 rise=$&k
-    meas tran eb when v(probe)=vd/2 rise=$&k1
-    let ts = eb - 20e-12
-    meas tran v0 find v(p0) at=$&ts
-    meas tran v1 find v(p1) at=$&ts
-    meas tran v2 find v(p2) at=$&ts
-    let pv = (v0 gt vd/2) + 2*(v1 gt vd/2) + 4*(v2 gt vd/2)
-    let nexp = 2*(8 + pv)
-    let nmeas = (eb - ea)*7.5e9
-    let errs = errs + (abs(nmeas - nexp) gt 0.25)
-    let k = k + 1
-  end
-  let x0p = x0*1e12
-  let x1p = x1*1e12
-  let x2p = x2*1e12
-  if ic lt 3
-    echo "ptiming_case$&ic delays ps $&x0p $&x1p $&x2p : errors of 10 = $&errs"
-    let errs_all = errs_all + errs
-  else
-    if errs = 0
-      let dlo = x0
-    else
-      let dhi = x0
-    end
-  end
-  destroy all
-  let ic = ic + 1
+if found = 1
+  let fm = lo/1e9
+  echo "fmax_ghz = $&fm"
+else
+  echo "divider wrong at 3.75 GHz as well: fmax not measured"
 end
-let latest = dlo*1e9
-let margin = latest - 1
-echo "ptiming_errors = $&errs_all"
-echo "ptiming_latest_ns = $&latest"
-echo "ptiming_margin_ns = $&margin"
 .endc
 .end
