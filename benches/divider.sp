@@ -11,9 +11,9 @@
 * p generator (stands for the accumulator): the count of fb rising edges indexes a cycle
 * table; after fb's k-th rise, p bit i takes the table's value for cycle k, written d_i after
 * fb crosses vdd/2 (its edge as fast as fb's own).  The write delay may differ from cycle to
-* cycle, so one transient holds every timing case.  Cycle k runs from fb's k-th rise to the next, and must last
-* 2*(8 + p) input periods within a quarter of one (p as written for cycle k).  Cycle 1 is
-* start-up (uic) and not judged.
+* cycle, so one transient holds every timing case.  Cycle k runs from fb's k-th rise to the
+* next, and must last 2*(8 + p) input periods within a quarter of one (p as written for cycle
+* k).  Cycle 1 is start-up (uic) and not judged.
 *   cycles  2-11  p = 0 4 1 3 2 4 0 2 3 1: every ratio 16...24 twice, steps of -4...+4 and
 *                 every bit both ways; all bits at 30 ps
 *   cycles 12-24  p alternates 4, 3 (100 <-> 011: every bit changes each cycle)
@@ -34,15 +34,19 @@
 * resolution), ptiming_margin_ns = that less the 1 ns the architecture allows; neither is
 * printed if cycles 12-14 fail.
 *
-* Step: 1/50 of an input period, at most 2.67 ps.  Edges are found on "probe", which is fb up
-* to tlate and a fast clock after it, so every rise asked for exists: a stuck or slow divider
-* shows as a wrong period, never as a failed measurement.
+* Step: 1/50 of an input period, at most 2.67 ps.  fb's k-th rise is where the count passes
+* k - 1/2 (fb at vdd/2), so that a glitch at start-up counts alike for the check and the table.
+* Edges are found on "probe", the count up to tlate and a fast ramp after it, so every level
+* asked for is crossed: a stuck or slow divider shows as a wrong period, never as a failed
+* measurement.
 *
 * The models, temperature, corner parameters and the library cells come from signoff; mmd is
 * a level above and is included here.
 .include analog/mmd.sp
 
-.param fin=7.5g tlate=100n tlp=1n
+.param fin=7.5g tlate=100n
+* time since the last period began
+.func pfrac(t, per) = t - per*floor(t/per)
 
 * supplies: div2 and mmd on their own (their power), the stages around them on vdd
 Vdd  vdd 0 {vdd}
@@ -50,7 +54,10 @@ Vd2  vd2 0 {vdd}
 Vdm  vdm 0 {vdd}
 
 * ---- the ring's output stage
-Vrb  rb  0 pulse({vdd} 0 0 18p 18p {0.5/fin-18p} {1/fin})
+* rb as a B source: a pulse source's breakpoints stopped runs on 'timestep too small' (the
+* frequency detection bench); ck rises as rb falls at the start of each period
+Brb  rb  0 V = {vdd} * (1 - min(pfrac(time, 1/{fin}) / 18p, 1)
++                     + min(max((pfrac(time, 1/{fin}) - 0.5/{fin}) / 18p, 0), 1))
 Nckn ck rb 0   0   nmos_lvt nfin=6 l=20n   $ as the ring's Nr2n
 Nckp ck rb vdd vdd pmos_lvt nfin=6 l=20n   $ as the ring's Nr2p
 Cw_ck ck 0 {wire_cap}
@@ -72,7 +79,8 @@ Vlg  lg 0 0
 * ---- p generator
 * win: 1 while fb is between 25 % and 75 % of vdd, 0 below 15 % and above 85 % (so that the
 * bumps near the rails count nothing)
-Bwin win 0 V = min(max((v(fb) - 0.15*{vdd}) / (0.1*{vdd}), 0), 1) * min(max((0.85*{vdd} - v(fb)) / (0.1*{vdd}), 0), 1)
+Bwin win 0 V = min(max((v(fb) - 0.15*{vdd}) / (0.1*{vdd}), 0), 1)
++              * min(max((0.85*{vdd} - v(fb)) / (0.1*{vdd}), 0), 1)
 * cnt: +1 V for each rising edge of fb (Clg's charge inside the window: 0.6*vdd*1 fF an edge);
 * outside the window it settles on the nearest integer (20 ps), so that no error builds up
 Ccnt cnt 0 1p
@@ -133,9 +141,8 @@ Bp0  p0 0 V = {vdd} * pb0(v(kk) < 11.5 ? v(c30) : v(kk) < 16.5 ? v(c1000) : csca
 Bp1  p1 0 V = {vdd} * pb1(v(kk) < 11.5 ? v(c30) : v(kk) < 14.5 ? v(c1000) : v(kk) < 16.5 ? v(c30) : cscan(v(kk)))
 Bp2  p2 0 V = {vdd} * pb2(v(kk) < 11.5 ? v(c30) : v(kk) < 14.5 ? v(c1000) : v(kk) < 16.5 ? v(c500) : cscan(v(kk)))
 
-* ---- probe: fb, then a fast clock after tlate (see above)
-Vlt  late 0 pulse(0 1 {tlate} 2p 2p {tlp/2-2p} {tlp})
-Bpr  probe 0 V = time < {tlate} ? v(fb) : v(late)*{vdd}
+* ---- probe: the count up to tlate, then a ramp of 100 a ns (see above)
+Bpr  probe 0 V = time < {tlate} ? v(cnt) : v(cnt) + 1e11*(time - {tlate})
 
 .control
 set num_threads=1
@@ -153,10 +160,8 @@ let nstep = 0
 * ---------------------------------------------------------------- 7.5 GHz: parts 1, 2, 3
 let f = 7.5e9
 let tl = 540/f
-let tp = 0.1*16/f
 alterparam fin = $&f
 alterparam tlate = $&tl
-alterparam tlp = $&tp
 reset
 let tstop = tl + 2e-10
 let tmax = 1/(50*f)
@@ -164,7 +169,8 @@ tran $&tmax $&tstop 0 $&tmax uic
 let te = vector(26)
 let k = 2
 while k < 26
-  meas tran tk when v(probe)=vd/2 rise=$&k
+  let lev = k - 0.5
+  meas tran tk when v(probe)=$&lev rise=1
   let te[k] = tk
   let k = k + 1
 end
@@ -247,11 +253,9 @@ end
 while nstep < 4
   let f = ftry
   let tl = 130/f
-  let tp = 0.1*16/f
-  alterparam fin = $&f
+    alterparam fin = $&f
   alterparam tlate = $&tl
-  alterparam tlp = $&tp
-  reset
+    reset
   let tstop = tl + 2e-10
   let tmax = 1/(50*f)
   if tmax gt 2.67e-12
@@ -261,7 +265,8 @@ while nstep < 4
   let te = vector(8)
   let k = 2
   while k < 8
-    meas tran tk when v(probe)=vd/2 rise=$&k
+    let lev = k - 0.5
+    meas tran tk when v(probe)=$&lev rise=1
     let te[k] = tk
     let k = k + 1
   end
