@@ -34,8 +34,11 @@
 * resolution), ptiming_margin_ns = that less the 1 ns the architecture allows; neither is
 * printed if cycles 12-14 fail.
 *
-* Step: 1/50 of an input period, at most 2.67 ps.  fb's k-th rise is where the count passes
-* k - 1/2 (fb at vdd/2), so that a glitch at start-up counts alike for the check and the table.
+* Step: 1/50 of an input period, at most 2.67 ps; rb's breakpoints put time points on its
+* corners (rb from a B source, without them, left ck's edges to the error control: at ff a
+* run stopped on 'timestep too small' or misjudged a 1 ns write).  fb's k-th rise is where
+* the count passes k - 1/2 (fb at vdd/2), so that a glitch at start-up counts alike for the
+* check and the table.
 * Edges are found on "probe", the count up to tlate and a fast ramp after it, so every level
 * asked for is crossed: a stuck or slow divider shows as a wrong period, never as a failed
 * measurement.
@@ -45,8 +48,6 @@
 .include analog/mmd.sp
 
 .param fin=7.5g tlate=100n
-* time since the last period began
-.func pfrac(t, per) = t - per*floor(t/per)
 
 * supplies: div2 and mmd on their own (their power), the stages around them on vdd
 Vdd  vdd 0 {vdd}
@@ -54,10 +55,7 @@ Vd2  vd2 0 {vdd}
 Vdm  vdm 0 {vdd}
 
 * ---- the ring's output stage
-* rb as a B source: a pulse source's breakpoints stopped runs on 'timestep too small' (the
-* frequency detection bench); ck rises as rb falls at the start of each period
-Brb  rb  0 V = {vdd} * (1 - min(pfrac(time, 1/{fin}) / 18p, 1)
-+                     + min(max((pfrac(time, 1/{fin}) - 0.5/{fin}) / 18p, 0), 1))
+Vrb  rb  0 pulse({vdd} 0 0 18p 18p {0.5/fin-18p} {1/fin})
 Nckn ck rb 0   0   nmos_lvt nfin=6 l=20n   $ as the ring's Nr2n
 Nckp ck rb vdd vdd pmos_lvt nfin=6 l=20n   $ as the ring's Nr2p
 Cw_ck ck 0 {wire_cap}
