@@ -15,8 +15,10 @@
 * repeats exactly after 20 fb periods (5 %) or 10 (10 %), one beat of the two edges; after 4 ns
 * of start-up the current into vctrl is averaged over exactly one beat, so that every phase
 * of the beat counts once: 60.8, 28.8, 67.2 and 35.2 ns.  Step at most 2 ps.
-* The two drives are B sources, not pulse sources: a pulse source's breakpoints stopped the
-* slow cases on 'timestep too small' (a time point a few yoctoseconds before a breakpoint).
+* The two drives are B sources, not pulse sources: with pulse sources the slow cases stopped
+* on 'timestep too small' at a breakpoint of the fb drive (a 1.9 ps step passed, 1 ps and 2 ps
+* did not).  Without breakpoints the edges are left to the error control: the 10 % slow case
+* at tt gave the same current at a 1 ps step.
 * Prints i_fast5_ua, i_fast10_ua, i_slow5_ua, i_slow10_ua (> 0: into vctrl) and
 * wrong_sign_cases, the number of the four whose mean current has the wrong sign.
 .param tfb=3.04n
@@ -41,7 +43,7 @@ Nbp2 fb qb vdd vdd pmos_lvt nfin=4 l=20n     $ as div23's Nbp2
 Nbn2 fb qb 0   0   nmos_lvt nfin=3 l=20n     $ as div23's Nbn2
 Cw_fb fb 0 {wire_cap}
 
-* ---- PFD with its loads as in the loop: pump at icp = 128 (64 uA with iu = 0.5 uA), sign flop,
+* ---- PFD with its loads as in the loop: pump at icp = 128 (64 uA at iu = 0.5 uA), sign flop,
 * lock window, and 1 fF on fb for the logic's clock input; bias
 Xp ref_d fb up upb dn dnb vdd 0 pfd
 Xsf up dn fb early fired vdd 0 signflop
