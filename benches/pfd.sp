@@ -1,58 +1,246 @@
-* pfd bench: the no-spike PFD into the pump, with the sign flop and the lock-window detector.
+* pfd bench: the no-spike PFD between its real neighbours, swept in phase error through zero.
 * Rows pfd_no_overlap, pfd_monotonic, pfd_gain_ratio, sign_flop, lock_window (and their _2x).
 *
-* Ideal ref_d (18 ps edges, 312.5 MHz) and fb (a 120 ps pulse, the narrow end of the MMD's)
-* drive pfd; up/upb/dn/dnb drive the library pump cp at icp = 128 (64 uA, iu = 0.5 uA from an
-* ideal source), whose vctrl is held at vdd/2 by an ideal source; signflop and lockwin sit on
-* up/dn/fb. The phase error err (ps, ref_d earlier = positive) is swept from -100 to +100 ps,
-* 1 ps steps within +-12 ps. Each point runs two reference cycles: the first settles the
-* PFD's states, the second is measured. q = charge pulled OUT of vctrl in that cycle (UP's
-* sense, so that the curve rises with err); q_up, q_dn = the charge each pump half steers
-* into vctrl in that cycle (channel currents of the pump's two vctrl switches, Nmsu and Nmsd,
-* so that a cycle where both halves conduct shows as min(q_up, q_dn) > 0); overlap = time
-* with UP and DN both above vdd/2; both_peak = the highest level both reach together;
-* width = the widest UP or DN pulse above vdd/2; early/fired/outwin are read 100 ps before the
-* next fb rise. window_ps = the widest pulse that lockwin still counts as in lock (the row's
-* definition), window_err_ps = the widest |error| so counted.
+* Drive: ref (20 ps edges) passes the DTC at a fixed code (128) whose output stage makes ref_d;
+* q (15 ps edges, high 1.07 ns, the width of four ck2 periods at 7.5 GHz) passes two inverters
+* sized as the MMD's output buffer (div23: q drives fb through 2/2 and 4/3 fins) to make fb.
+* Loads: the pump cp at icp = 28 (the loop's code at tt), clamp off (hold, kmid, kstep low),
+* vctrl held at vdd/2 by Vhold; the sign flop and the lock window on up, dn and fb; iu and vbs
+* from the bias cell. fb's wire from the MMD carries {wire_cap_pfd}; ref_d carries the DTC's and
+* the PFD's own port wires inside the cells and the route between them, {wire_cap_dtc}.
+*
+* Sweep: one transient, one reference cycle a point (1 ps steps within +-6 ps, where the curve
+* bends, then sparser out to +-100 ps). Two short runs first measure the DTC's and the fb
+* buffer's delays; ref's edges are then placed so that each cycle's error at the PFD's inputs
+* comes to its target. The points run from zero outward, first up to +100 ps, then (after two
+* cycles at zero) down to -100 ps, so that each follows the smaller errors on its side, as an
+* error growing from lock does (lockwin and signflop keep state from cycle to cycle). err = fb's
+* rise minus ref_d's rise at vdd/2, measured each cycle (ref_d earlier = positive); the figures
+* use the measured errors. A cycle's window runs from 1.2 ns before q's edge to 2.0 ns after it.
+*
+* Per point: q = charge pulled OUT of vctrl (UP's sense, so that the curve rises with err);
+* q_up, q_dn = the charge each pump half steers into vctrl (channel currents of the pump's
+* vctrl switches Nmsu and Nmsd, so a cycle where both halves conduct shows as
+* min(q_up, q_dn) > 0); overlap = time with UP and DN both above vdd/2; both_peak = the highest
+* level both reach together; width = the widest UP or DN pulse above vdd/2; early, fired and
+* outwin are read 100 ps before the next fb rise.
+* Figures: overlap_ps (the most over the sweep), least_slope_ratio (least slope between
+* adjacent points over the larger +-50 ps gain), gain_ratio (gain from zero to +-10 ps over the
+* same side's gain to +-50 ps, the worse side), sign_errors (points of |err| >= 2 ps whose early
+* is wrong or whose fired is low), window_ps (the widest pulse among the points that lockwin
+* counts as in lock, contiguous from zero), window_err_ps (the widest |err| so counted, on the
+* wider side; window_up_err_ps, window_dn_err_ps each side);
+* slope_ratio_p1, _m1, _p2, _m2, _p5, _m5, _p10, _m10: the gain from zero to +-1, 2, 5, 10 ps
+* over the same side's gain to +-50 ps (information for the loop model); ref_d_rise_ps,
+* fb_rise_ps: the 20-80 % rise times at the PFD's inputs.
 * signoff supplies the models, .temp, .params and the cells.
-.param tref=3.2n t0=0.5n err=0 tedge=18p fbw=120p
+.param tref=3.2n
+.csparam vsup={vdd}
 
 Vdd vdd 0 {vdd}
 Vss vss 0 0
-Vref ref_d 0 pulse(0 {vdd} {t0-err*1e-12} {tedge} {tedge} {tref/2-tedge} {tref})
-Vfb  fb    0 pulse(0 {vdd} {t0} {tedge} {tedge} {fbw} {tref})
 
-* ref_d is the DTC's output net in the loop: its wire load (no effect behind an ideal source)
-Cw_ref_d ref_d 0 {wire_cap_dtc}
-* fb's wire from the MMD into the PFD's side (likewise no effect behind an ideal source;
-* the PFD's own nets carry {wire_cap_pfd} inside the cell)
-Cw_fb fb 0 {wire_cap_pfd}
+* reference into the DTC: its edges are written by the control block
+Vref ref 0 pwl(0 0 1n 0)
+Xdtc ref ref_d vss vss vss vss vss vss vss vdd vdd vss dtc
+* the route from the DTC's output stage to the PFD (the two cells carry their own port wires)
+Cw_ref_d ref_d vss {wire_cap_dtc}
+
+* q of the MMD's last cell: rising edge centred at 1.5075 ns, then every tref
+Vq q 0 pulse(0 {vdd} 1.5n 15p 15p 1.055n {tref})
+Nbp1 qb q  vdd vdd pmos_lvt nfin=2 l=20n   $ as div23's first buffer inverter
+Nbn1 qb q  vss vss nmos_lvt nfin=2 l=20n   $ as div23's first buffer inverter
+Nbp2 fb qb vdd vdd pmos_lvt nfin=4 l=20n   $ as div23's fb driver
+Nbn2 fb qb vss vss nmos_lvt nfin=3 l=20n   $ as div23's fb driver
+Cw_q  q  vss {wire_cap}
+Cw_qb qb vss {wire_cap}
+* fb's wire from the MMD into the PFD's side, as the PFD's net
+Cw_fb fb vss {wire_cap_pfd}
 
 Xpfd ref_d fb up upb dn dnb vdd vss pfd
 Xsf  up dn fb early fired vdd vss signflop
 Xlw  up dn fb outwin vdd vss lockwin
-* pump at icp = 128, no hold; its vctrl held at the window's middle
-Xcp up upb dn dnb vss vss vss vss vss vss vss vdd iu vss vss vss vbs vbs vbs vctrl vdd vss cp
-Iiu  vdd iu 0.5u
-Vbs  vbs 0 {vdd/2}
+* pump at icp = 28 (icp2, icp3, icp4), clamp off; vctrl held at the window's middle
+Xcp up upb dn dnb vss vss vdd vdd vdd vss vss vss iu vss vss vss vbs vctrl vdd vss cp
 Vhold vctrl 0 {vdd/2}
+Xbias iu vbs vdd vss bias
+Cw_upb upb vss {wire_cap}
+Cw_dnb dnb vss {wire_cap}
+Cw_iu  iu  vss {wire_cap}
+Cw_vbs vbs vss {wire_cap}
 
-* both-above-vdd/2 indicator and the common level of the two outputs
-Bov ov 0 V = (v(up) > vdd/2) && (v(dn) > vdd/2) ? 1 : 0
-Bmn mn 0 V = min(v(up), v(dn))
-* pulse-width indicators
-Bupw upw 0 V = v(up) > vdd/2 ? 1 : 0
-Bdnw dnw 0 V = v(dn) > vdd/2 ? 1 : 0
-* channel currents of the pump's vctrl switches (UP: Nmsu pulls out of vctrl; DN: Nmsd pushes in)
-.save all @n.xcp.nmsu[ids] @n.xcp.nmsd[ids]
+* abstol 100 pA (default 1 pA): the held vctrl's branch stopped a run with "timestep too small"
+.options method=trap abstol=1e-10
+.save v(vdd) v(ref) v(q) v(ref_d) v(fb) v(up) v(dn) v(early) v(fired) v(outwin) i(vhold)
++ @n.xcp.nmsu[ids] @n.xcp.nmsd[ids] @n.xbias.nmp3[ids]
 
-.options method=trap
 .control
 set num_threads=1
-* sweep points, ascending (ps)
-compose errs values 0 20 40 50 60 70 75 80 82 84 86 88 89 90 91 92 93 94 95 96 97 98 99 100 101 102 103 104 105 106 107 108 109 110 111 112 114 116 118 120 125 130 140 150 160 180 200
+* sweep points, ascending (ps): the targets of the error at the PFD's inputs
+compose errs values 0 30 50 60 70 75 80 84 86 88 90 92 94 95 96 97 98 99 100 101 102 103 104 105 106 108 110 112 114 116 120 125 130 140 150 170 200
 let errs = errs - 100
 let n = length(errs)
+* settling cycles before the first point; cycles a point (the last one is measured)
+let nset = 2
+let reps = 1
+* q's first rising edge (centre), the reference period, ref's edge time, the largest step
+let tq0 = 1.5075e-9
+let tref = 3.2e-9
+let tedge = 20e-12
+let tmax = 2e-12
+let vh = vsup / 2
+let v20 = vsup * 0.2
+let v80 = vsup * 0.8
+* kept across the runs' plots: the DTC's delay, the fb buffer's delay, the second run's error
+let cal = vector(3)
+let cal[2] = 0
+* each point's measured cycle
+let ci = vector(n)
+
+* ---- two short runs of two cycles each find the DTC's and the fb buffer's delays from the
+* second cycle (the DTC's first edge from the operating point is late: its floating bottom
+* plates settle in the first cycle). The first centres ref's edges on q's; the second places
+* them for zero error with those delays and corrects the DTC's delay by the error it measures.
+let pass = 0
+while pass < 2
+  let pw = vector(18)
+  let pw[0] = 0
+  let pw[1] = 0
+  let k = 0
+  while k < 2
+    let tr = tq0 + k * tref
+    if pass = 1
+      let tr = tq0 + k * tref + cal[1] - cal[0]
+    end
+    let j = 2 + 8 * k
+    let pw[j] = tr - tedge / 2
+    let pw[j+1] = 0
+    let pw[j+2] = tr + tedge / 2
+    let pw[j+3] = vsup
+    let pw[j+4] = tr + tref / 2 - tedge / 2
+    let pw[j+5] = vsup
+    let pw[j+6] = tr + tref / 2 + tedge / 2
+    let pw[j+7] = 0
+    let k = k + 1
+  end
+  alter @vref[pwl] = pw
+  let tcal = tq0 + tref + 1.3e-9
+  tran 0.5p $&tcal 0 $&tmax
+  meas tran tc_rd when v(ref_d)=$&vh rise=2
+  meas tran tc_fb when v(fb)=$&vh rise=2
+  if pass = 1
+    meas tran r20 when v(ref_d)=$&v20 rise=2
+    meas tran r80 when v(ref_d)=$&v80 rise=2
+    meas tran f20 when v(fb)=$&v20 rise=2
+    meas tran f80 when v(fb)=$&v80 rise=2
+    let rr_ps = (r80 - r20) * 1e12
+    let fr_ps = (f80 - f20) * 1e12
+    echo "ref_d_rise_ps = $&rr_ps"
+    echo "fb_rise_ps = $&fr_ps"
+  end
+  if pass = 0
+    let cal[0] = tc_rd - tq0 - tref
+    let cal[1] = tc_fb - tq0 - tref
+  else
+    let cal[2] = tc_fb - tc_rd
+    let cal[0] = cal[0] - cal[2]
+  end
+  let pass = pass + 1
+end
+let dref = cal[0]
+let dfb = cal[1]
+let dref_ps = dref * 1e12
+let dfb_ps = dfb * 1e12
+let ecal_ps = cal[2] * 1e12
+echo "dtc_delay_ps = $&dref_ps"
+echo "fb_buffer_delay_ps = $&dfb_ps"
+echo "calibration_err_ps = $&ecal_ps"
+
+* ---- the sweep: from zero outward, first up to +100 ps, then (after two more cycles at zero)
+* down to -100 ps, so that each point follows the smaller errors on its side, as an error
+* growing from lock does (lockwin keeps state from cycle to cycle). Cycle k has its ref edge
+* centred at tq0 + k*tref + dfb - dref - err_k.
+let i0 = -1
+let i = 0
+while i < n
+  if errs[i] = 0
+    let i0 = i
+  end
+  let i = i + 1
+end
+let m = 2 * nset + n * reps
+let ek = vector(m)
+let k = 0
+while k < nset
+  let ek[k] = 0
+  let k = k + 1
+end
+let i = i0
+while i < n
+  let r = 0
+  while r < reps
+    let ek[k] = errs[i]
+    let k = k + 1
+    let r = r + 1
+  end
+  let ci[i] = k - 1
+  let i = i + 1
+end
+let r = 0
+while r < nset
+  let ek[k] = 0
+  let k = k + 1
+  let r = r + 1
+end
+let i = i0 - 1
+while i >= 0
+  let r = 0
+  while r < reps
+    let ek[k] = errs[i]
+    let k = k + 1
+    let r = r + 1
+  end
+  let ci[i] = k - 1
+  let i = i - 1
+end
+let pws = vector(2 + 8 * m)
+let pws[0] = 0
+let pws[1] = 0
+let k = 0
+while k < m
+  let tr = tq0 + k * tref + dfb - dref - ek[k] * 1e-12
+  let j = 2 + 8 * k
+  let pws[j] = tr - tedge / 2
+  let pws[j+1] = 0
+  let pws[j+2] = tr + tedge / 2
+  let pws[j+3] = vsup
+  let pws[j+4] = tr + tref / 2 - tedge / 2
+  let pws[j+5] = vsup
+  let pws[j+6] = tr + tref / 2 + tedge / 2
+  let pws[j+7] = 0
+  let k = k + 1
+end
+if pws[2] < 0.1e-9
+  echo "pfd bench: the first ref edge would fall before 0.1 ns (DTC delay $&dref_ps ps): no sweep"
+  quit 1
+end
+alter @vref[pwl] = pws
+let tstop = tq0 + (m - 1) * tref + dfb + tref - 50e-12
+tran 0.5p $&tstop 0 $&tmax
+let dref = cal[0]
+let dfb = cal[1]
+let iu_ua = abs(@n.xbias.nmp3[ids][0]) * 1e6
+echo "iu_ua = $&iu_ua"
+
+* indicators: both above vdd/2, the common level of the two, each above vdd/2
+let ov = (v(up) gt vh) * (v(dn) gt vh)
+let mn = v(up) - (v(up) - v(dn)) * (v(up) gt v(dn))
+let upw = v(up) gt vh
+let dnw = v(dn) gt vh
+let iun = @n.xcp.nmsu[ids]
+let idp = @n.xcp.nmsd[ids]
+
+let emv = errs * 0
 let qv = errs * 0
 let ovv = errs * 0
 let pkv = errs * 0
@@ -64,57 +252,94 @@ let qdnv = errs * 0
 let wdv = errs * 0
 let i = 0
 while i < n
-  let e = errs[i]
-  alterparam err = $&e
-  reset
-  tran 0.5p 6.85n 0 1p
-  let vh = v(vdd)[0] / 2
-  meas tran q integ i(vhold) from=3.4n to=6.6n
-  meas tran ovt integ v(ov) from=3.4n to=6.6n
-  meas tran pk max v(mn) from=3.4n to=6.6n
-  meas tran ea find v(early) at=6.8n
-  meas tran fi find v(fired) at=6.8n
-  meas tran ow find v(outwin) at=6.8n
-  meas tran wu integ v(upw) from=3.4n to=6.6n
-  meas tran wd integ v(dnw) from=3.4n to=6.6n
-  let iun = @n.xcp.nmsu[ids]
-  let idp = @n.xcp.nmsd[ids]
-  meas tran qa integ iun from=3.4n to=6.6n
-  meas tran qb integ idp from=3.4n to=6.6n
+  let tq = tq0 + ci[i] * tref
+  let ws = tq - 1.2e-9
+  let we = ws + tref
+  let tread = tq + dfb + tref - 100e-12
+  meas tran trd when v(ref_d)=$&vh rise=1 td=$&ws
+  meas tran tfb when v(fb)=$&vh rise=1 td=$&ws
+  meas tran q integ i(vhold) from=$&ws to=$&we
+  meas tran ovt integ ov from=$&ws to=$&we
+  meas tran pk max mn from=$&ws to=$&we
+  meas tran wu integ upw from=$&ws to=$&we
+  meas tran wd integ dnw from=$&ws to=$&we
+  meas tran qa integ iun from=$&ws to=$&we
+  meas tran qb integ idp from=$&ws to=$&we
+  meas tran ea find v(early) at=$&tread
+  meas tran fi find v(fired) at=$&tread
+  meas tran ow find v(outwin) at=$&tread
+* pulse widths at vdd/2 from the crossings, where a pulse passed vdd/2
+  let wmax = 0
+  if wu > 0
+    meas tran ur when v(up)=$&vh rise=1 td=$&ws
+    meas tran uf when v(up)=$&vh fall=1 td=$&ur
+    let wmax = uf - ur
+  end
+  if wd > 0
+    meas tran dr when v(dn)=$&vh rise=1 td=$&ws
+    meas tran df when v(dn)=$&vh fall=1 td=$&dr
+    if df - dr > wmax
+      let wmax = df - dr
+    end
+  end
+  let emv[i] = (tfb - trd) * 1e12
+  let qv[i] = -q * 1e15
   let qupv[i] = abs(qa) * 1e15
   let qdnv[i] = abs(qb) * 1e15
-  let wdv[i] = wu * 1e12
-  if wd > wu
-    let wdv[i] = wd * 1e12
-  end
-  let qv[i] = -q * 1e15
+  let wdv[i] = wmax * 1e12
   let ovv[i] = ovt * 1e12
   let pkv[i] = pk
   let eav[i] = ea
   let fiv[i] = fi
   let owv[i] = ow
-  let ef = eav[i] gt vh
-  let ff = fiv[i] gt vh
-  let wf = owv[i] gt vh
+  let et = errs[i]
+  let ee = emv[i]
+  let ef = ea gt vh
+  let ff = fi gt vh
+  let wf = ow gt vh
   let qq = qv[i]
   let oo = ovv[i]
   let qa1 = qupv[i]
   let qb1 = qdnv[i]
   let ww1 = wdv[i]
-  echo "point err_ps $&e q_fc $&qq q_up_fc $&qa1 q_dn_fc $&qb1 width_ps $&ww1 overlap_ps $&oo both_peak_v $&pk early $&ef fired $&ff outwin $&wf"
+  echo "point target_ps $&et err_ps $&ee q_fc $&qq q_up_fc $&qa1 q_dn_fc $&qb1 width_ps $&ww1 overlap_ps $&oo both_peak_v $&pk early $&ef fired $&ff outwin $&wf"
   let i = i + 1
 end
+
 * ---- figures
-let vh = v(vdd)[0] / 2
-let i0 = 0
-let ip10 = 0
-let im10 = 0
-let ip50 = 0
-let im50 = 0
+let i0 = -1
+let ip1 = -1
+let im1 = -1
+let ip2 = -1
+let im2 = -1
+let ip5 = -1
+let im5 = -1
+let ip10 = -1
+let im10 = -1
+let ip50 = -1
+let im50 = -1
 let i = 0
 while i < n
   if errs[i] = 0
     let i0 = i
+  end
+  if errs[i] = 1
+    let ip1 = i
+  end
+  if errs[i] = -1
+    let im1 = i
+  end
+  if errs[i] = 2
+    let ip2 = i
+  end
+  if errs[i] = -2
+    let im2 = i
+  end
+  if errs[i] = 5
+    let ip5 = i
+  end
+  if errs[i] = -5
+    let im5 = i
   end
   if errs[i] = 10
     let ip10 = i
@@ -130,11 +355,27 @@ while i < n
   end
   let i = i + 1
 end
+* the measured errors must sit near their targets, or the sweep does not mean what it says
+let devmax = 0
+let i = 0
+while i < n
+  let d = abs(emv[i] - errs[i])
+  if d > devmax
+    let devmax = d
+  end
+  let i = i + 1
+end
+echo "err_offset_max_ps = $&devmax"
+if devmax > 0.5
+  echo "pfd bench: a point's measured error is $&devmax ps off its target (the delays moved after the short runs): no figures"
+  quit 1
+end
 let q0 = qv[i0]
-let gp50 = (qv[ip50] - q0) / 50
-let gm50 = (qv[im50] - q0) / (-50)
-let gp10 = (qv[ip10] - q0) / 10
-let gm10 = (qv[im10] - q0) / (-10)
+let e0 = emv[i0]
+let gp50 = (qv[ip50] - q0) / (emv[ip50] - e0)
+let gm50 = (qv[im50] - q0) / (emv[im50] - e0)
+let gp10 = (qv[ip10] - q0) / (emv[ip10] - e0)
+let gm10 = (qv[im10] - q0) / (emv[im10] - e0)
 let gain_ratio = gp10 / gp50
 if gm10 / gm50 < gain_ratio
   let gain_ratio = gm10 / gm50
@@ -147,24 +388,32 @@ end
 let least = 1e9
 let i = 1
 while i < n
-  let sl = (qv[i] - qv[i-1]) / (errs[i] - errs[i-1]) / gmax50
+  let sl = (qv[i] - qv[i-1]) / (emv[i] - emv[i-1]) / gmax50
   if sl < least
     let least = sl
   end
   let i = i + 1
 end
-* small-signal ratio (R7): gain at +-2..10 ps over the same side's +-50 ps gain
+* small-signal ratios: gain from zero to +-1, 2, 5, 10 ps over the same side's +-50 ps gain
+let sr_p1 = (qv[ip1] - q0) / (emv[ip1] - e0) / gp50
+let sr_m1 = (qv[im1] - q0) / (emv[im1] - e0) / gm50
+let sr_p2 = (qv[ip2] - q0) / (emv[ip2] - e0) / gp50
+let sr_m2 = (qv[im2] - q0) / (emv[im2] - e0) / gm50
+let sr_p5 = (qv[ip5] - q0) / (emv[ip5] - e0) / gp50
+let sr_m5 = (qv[im5] - q0) / (emv[im5] - e0) / gm50
+let sr_p10 = gp10 / gp50
+let sr_m10 = gm10 / gm50
+* the same over every point from 2 to 10 ps
 let ssmin = 1e9
 let ssmax = -1e9
 let i = 0
 while i < n
-  let e = errs[i]
-  if abs(e) >= 2
-    if abs(e) <= 10
-      if e > 0
-        let r = (qv[i] - q0) / e / gp50
+  if abs(errs[i]) >= 2
+    if abs(errs[i]) <= 10
+      if errs[i] > 0
+        let r = (qv[i] - q0) / (emv[i] - e0) / gp50
       else
-        let r = (qv[i] - q0) / e / gm50
+        let r = (qv[i] - q0) / (emv[i] - e0) / gm50
       end
       if r < ssmin
         let ssmin = r
@@ -176,7 +425,7 @@ while i < n
   end
   let i = i + 1
 end
-* overlap, sign errors (|err| >= 2 ps: early wrong, or nothing recorded), lock window
+* overlap; sign errors at |err| >= 2 ps (early wrong, or nothing recorded)
 let ovmax = 0
 let pkmax = 0
 let serr = 0
@@ -185,9 +434,11 @@ while i < n
   if ovv[i] > ovmax
     let ovmax = ovv[i]
   end
-  let e = errs[i]
-  if abs(e) >= 2
-    let want = e gt 0
+  if pkv[i] > pkmax
+    let pkmax = pkv[i]
+  end
+  if abs(emv[i]) >= 2
+    let want = emv[i] gt 0
     let got = eav[i] gt vh
     let fired_ok = fiv[i] gt vh
     if got ne want
@@ -201,16 +452,11 @@ while i < n
   let i = i + 1
 end
 let pk0 = pkv[i0]
-let i = 0
-while i < n
-  if pkv[i] > pkmax
-    let pkmax = pkv[i]
-  end
-  let i = i + 1
-end
 let pkmargin = vh - pkmax
-* window: widest |err| reached from 0 on each side with outwin low at every point on the way
+* lock window: the widest |err| reached from zero on each side with outwin low at every point
+* on the way, and the widest pulse among those points
 let wp = 0
+let window = 0
 let i = i0
 let go = 1
 while i < n
@@ -218,7 +464,10 @@ while i < n
     if owv[i] gt vh
       let go = 0
     else
-      let wp = errs[i]
+      let wp = emv[i]
+      if wdv[i] > window
+        let window = wdv[i]
+      end
     end
   end
   let i = i + 1
@@ -231,7 +480,10 @@ while i >= 0
     if owv[i] gt vh
       let go = 0
     else
-      let wm = -errs[i]
+      let wm = -emv[i]
+      if wdv[i] > window
+        let window = wdv[i]
+      end
     end
   end
   let i = i - 1
@@ -239,26 +491,6 @@ end
 let window_err = wp
 if wm > window_err
   let window_err = wm
-end
-* the widest pulse among the points counted in lock (contiguous from zero, outwin low)
-let window = 0
-let i = i0
-while i < n
-  if errs[i] <= wp
-    if wdv[i] > window
-      let window = wdv[i]
-    end
-  end
-  let i = i + 1
-end
-let i = i0
-while i >= 0
-  if errs[i] >= -wm
-    if wdv[i] > window
-      let window = wdv[i]
-    end
-  end
-  let i = i - 1
 end
 * charge each half steers at zero error; the both-on share against the +-10 ps charge
 let qu0 = qupv[i0]
@@ -278,9 +510,17 @@ echo "window_ps = $&window"
 echo "window_err_ps = $&window_err"
 echo "window_up_err_ps = $&wp"
 echo "window_dn_err_ps = $&wm"
-echo "gain_ua_per_rad = $&gain_ua"
+echo "slope_ratio_p1 = $&sr_p1"
+echo "slope_ratio_m1 = $&sr_m1"
+echo "slope_ratio_p2 = $&sr_p2"
+echo "slope_ratio_m2 = $&sr_m2"
+echo "slope_ratio_p5 = $&sr_p5"
+echo "slope_ratio_m5 = $&sr_m5"
+echo "slope_ratio_p10 = $&sr_p10"
+echo "slope_ratio_m10 = $&sr_m10"
 echo "small_signal_ratio = $&ssmin"
 echo "small_signal_ratio_max = $&ssmax"
+echo "gain_ua_per_rad = $&gain_ua"
 echo "q0_fc = $&q0"
 echo "both_peak_at_zero_v = $&pk0"
 echo "both_peak_max_v = $&pkmax"
@@ -289,5 +529,6 @@ echo "q_up_zero_fc = $&qu0"
 echo "q_dn_zero_fc = $&qd0"
 echo "both_on_zero_fc = $&both0"
 echo "both_on_ratio = $&both_ratio"
+rusage totaltime traniter tranpoints
 .endc
 .end
