@@ -9,14 +9,16 @@
 * from the bias cell. fb's wire from the MMD carries {wire_cap_pfd}; ref_d carries the DTC's and
 * the PFD's own port wires inside the cells and the route between them, {wire_cap_dtc}.
 *
-* Sweep: one transient, one reference cycle a point (1 ps steps within +-6 ps, where the curve
+* Sweep: one transient, one reference cycle a point (1 ps apart within +-6 ps, where the curve
 * bends, then sparser out to +-100 ps). Two short runs first measure the DTC's and the fb
 * buffer's delays; ref's edges are then placed so that each cycle's error at the PFD's inputs
-* comes to its target. The points run from zero outward, first up to +100 ps, then (after two
-* cycles at zero) down to -100 ps, so that each follows the smaller errors on its side, as an
-* error growing from lock does (lockwin and signflop keep state from cycle to cycle). err = fb's
-* rise minus ref_d's rise at vdd/2, measured each cycle (ref_d earlier = positive); the figures
-* use the measured errors. A cycle's window runs from 1.2 ns before q's edge to 2.0 ns after it.
+* comes to its target. After two settling cycles at zero the points run from zero outward,
+* first up to +100 ps, then (after two more cycles at zero) down to -100 ps, so that each
+* follows the smaller errors on its side, as an error growing from lock does (lockwin and
+* signflop keep state from cycle to cycle). err = fb's rise minus ref_d's rise at vdd/2,
+* measured each cycle (ref_d earlier = positive); the figures use the measured errors. A cycle's window runs from 1.2 ns before q's edge to 2.0 ns after it.
+* Largest step 1 ps: the step control never binds on these devices, and at 2 ps the charge per
+* cycle was off by 0.009 fC rms (up to 0.019) against a 0.5 ps run, at 1 ps by 0.0013 fC.
 *
 * Per point: q = charge pulled OUT of vctrl (UP's sense, so that the curve rises with err);
 * q_up, q_dn = the charge each pump half steers into vctrl (channel currents of the pump's
@@ -26,8 +28,8 @@
 * outwin are read 100 ps before the next fb rise.
 * Figures: overlap_ps (the most over the sweep), least_slope_ratio (least slope between
 * adjacent points over the larger +-50 ps gain), gain_ratio (gain from zero to +-10 ps over the
-* same side's gain to +-50 ps, the worse side), sign_errors (points of |err| >= 2 ps whose early
-* is wrong or whose fired is low), window_ps (the widest pulse among the points that lockwin
+* same side's gain to +-50 ps, the worse side), sign_errors (points of |err| >= 2 ps, measured or
+* targeted, whose early is wrong or whose fired is low), window_ps (the widest pulse among the points that lockwin
 * counts as in lock, contiguous from zero), window_err_ps (the widest |err| so counted, on the
 * wider side; window_up_err_ps, window_dn_err_ps each side);
 * slope_ratio_p1, _m1, _p2, _m2, _p5, _m5, _p10, _m10: the gain from zero to +-1, 2, 5, 10 ps
@@ -77,7 +79,7 @@ Cw_vbs vbs vss {wire_cap}
 .control
 set num_threads=1
 * sweep points, ascending (ps): the targets of the error at the PFD's inputs
-compose errs values 0 30 50 60 70 75 80 84 86 88 90 92 94 95 96 97 98 99 100 101 102 103 104 105 106 108 110 112 114 116 120 125 130 140 150 170 200
+compose errs values 0 50 70 80 84 86 88 90 92 94 95 96 97 98 99 100 101 102 103 104 105 106 108 110 112 114 116 120 130 150 200
 let errs = errs - 100
 let n = length(errs)
 * settling cycles before the first point; cycles a point (the last one is measured)
@@ -87,7 +89,7 @@ let reps = 1
 let tq0 = 1.5075e-9
 let tref = 3.2e-9
 let tedge = 20e-12
-let tmax = 2e-12
+let tmax = 1e-12
 let vh = vsup / 2
 let v20 = vsup * 0.2
 let v80 = vsup * 0.8
@@ -97,17 +99,19 @@ let cal[2] = 0
 * each point's measured cycle
 let ci = vector(n)
 
-* ---- two short runs of two cycles each find the DTC's and the fb buffer's delays from the
-* second cycle (the DTC's first edge from the operating point is late: its floating bottom
-* plates settle in the first cycle). The first centres ref's edges on q's; the second places
-* them for zero error with those delays and corrects the DTC's delay by the error it measures.
+* ---- two short runs find the DTC's and the fb buffer's delays from their last cycle (the
+* DTC's first edge from the operating point is 107 ps late at tt, and at ss its delay settles
+* over about five cycles). The first, of two cycles, centres ref's edges on q's; the second, of
+* six, places them for zero error with those delays and corrects the DTC's delay by the error
+* it measures.
 let pass = 0
 while pass < 2
-  let pw = vector(18)
+  let ncal = 2 + 4 * pass
+  let pw = vector(2 + 8 * ncal)
   let pw[0] = 0
   let pw[1] = 0
   let k = 0
-  while k < 2
+  while k < ncal
     let tr = tq0 + k * tref
     if pass = 1
       let tr = tq0 + k * tref + cal[1] - cal[0]
@@ -124,23 +128,23 @@ while pass < 2
     let k = k + 1
   end
   alter @vref[pwl] = pw
-  let tcal = tq0 + tref + 1.3e-9
+  let tcal = tq0 + (ncal - 1) * tref + 1.3e-9
   tran 0.5p $&tcal 0 $&tmax
-  meas tran tc_rd when v(ref_d)=$&vh rise=2
-  meas tran tc_fb when v(fb)=$&vh rise=2
+  meas tran tc_rd when v(ref_d)=$&vh rise=$&ncal
+  meas tran tc_fb when v(fb)=$&vh rise=$&ncal
   if pass = 1
-    meas tran r20 when v(ref_d)=$&v20 rise=2
-    meas tran r80 when v(ref_d)=$&v80 rise=2
-    meas tran f20 when v(fb)=$&v20 rise=2
-    meas tran f80 when v(fb)=$&v80 rise=2
+    meas tran r20 when v(ref_d)=$&v20 rise=$&ncal
+    meas tran r80 when v(ref_d)=$&v80 rise=$&ncal
+    meas tran f20 when v(fb)=$&v20 rise=$&ncal
+    meas tran f80 when v(fb)=$&v80 rise=$&ncal
     let rr_ps = (r80 - r20) * 1e12
     let fr_ps = (f80 - f20) * 1e12
     echo "ref_d_rise_ps = $&rr_ps"
     echo "fb_rise_ps = $&fr_ps"
   end
   if pass = 0
-    let cal[0] = tc_rd - tq0 - tref
-    let cal[1] = tc_fb - tq0 - tref
+    let cal[0] = tc_rd - tq0 - (ncal - 1) * tref
+    let cal[1] = tc_fb - tq0 - (ncal - 1) * tref
   else
     let cal[2] = tc_fb - tc_rd
     let cal[0] = cal[0] - cal[2]
@@ -250,12 +254,26 @@ let owv = errs * 0
 let qupv = errs * 0
 let qdnv = errs * 0
 let wdv = errs * 0
+let nbad = 0
 let i = 0
 while i < n
   let tq = tq0 + ci[i] * tref
   let ws = tq - 1.2e-9
   let we = ws + tref
   let tread = tq + dfb + tref - 100e-12
+* a failed measure keeps its old value: each starts from a mark that a success overwrites
+  let trd = -1e30
+  let tfb = -1e30
+  let q = -1e30
+  let ovt = -1e30
+  let pk = -1e30
+  let wu = -1e30
+  let wd = -1e30
+  let qa = -1e30
+  let qb = -1e30
+  let ea = -1e30
+  let fi = -1e30
+  let ow = -1e30
   meas tran trd when v(ref_d)=$&vh rise=1 td=$&ws
   meas tran tfb when v(fb)=$&vh rise=1 td=$&ws
   meas tran q integ i(vhold) from=$&ws to=$&we
@@ -269,19 +287,29 @@ while i < n
   meas tran fi find v(fired) at=$&tread
   meas tran ow find v(outwin) at=$&tread
 * pulse widths at vdd/2 from the crossings, where a pulse passed vdd/2
+  let bad = (trd eq -1e30) + (tfb eq -1e30) + (q eq -1e30) + (ovt eq -1e30) + (pk eq -1e30)
+  let bad = bad + (wu eq -1e30) + (wd eq -1e30) + (qa eq -1e30) + (qb eq -1e30)
+  let bad = bad + (ea eq -1e30) + (fi eq -1e30) + (ow eq -1e30)
   let wmax = 0
   if wu > 0
+    let ur = -1e30
+    let uf = -1e30
     meas tran ur when v(up)=$&vh rise=1 td=$&ws
     meas tran uf when v(up)=$&vh fall=1 td=$&ur
+    let bad = bad + (ur eq -1e30) + (uf eq -1e30)
     let wmax = uf - ur
   end
   if wd > 0
+    let dr = -1e30
+    let df = -1e30
     meas tran dr when v(dn)=$&vh rise=1 td=$&ws
     meas tran df when v(dn)=$&vh fall=1 td=$&dr
+    let bad = bad + (dr eq -1e30) + (df eq -1e30)
     if df - dr > wmax
       let wmax = df - dr
     end
   end
+  let nbad = nbad + bad
   let emv[i] = (tfb - trd) * 1e12
   let qv[i] = -q * 1e15
   let qupv[i] = abs(qa) * 1e15
@@ -306,7 +334,11 @@ while i < n
   let i = i + 1
 end
 
-* ---- figures
+* ---- figures, only from a sweep whose every measure succeeded
+if nbad > 0
+  echo "pfd bench: $&nbad measures of the sweep failed: no figures"
+  quit 1
+end
 let i0 = -1
 let ip1 = -1
 let im1 = -1
@@ -425,7 +457,8 @@ while i < n
   end
   let i = i + 1
 end
-* overlap; sign errors at |err| >= 2 ps (early wrong, or nothing recorded)
+* overlap; sign errors at points of 2 ps or more, measured or targeted (early wrong, or nothing
+* recorded)
 let ovmax = 0
 let pkmax = 0
 let serr = 0
@@ -437,7 +470,7 @@ while i < n
   if pkv[i] > pkmax
     let pkmax = pkv[i]
   end
-  if abs(emv[i]) >= 2
+  if abs(emv[i]) >= 2 | abs(errs[i]) >= 2
     let want = emv[i] gt 0
     let got = eav[i] gt vh
     let fired_ok = fiv[i] gt vh
@@ -529,6 +562,6 @@ echo "q_up_zero_fc = $&qu0"
 echo "q_dn_zero_fc = $&qd0"
 echo "both_on_zero_fc = $&both0"
 echo "both_on_ratio = $&both_ratio"
-rusage totaltime traniter tranpoints
+rusage time traniter tranpoints
 .endc
 .end
