@@ -46,16 +46,26 @@ PFD's inputs.
 
 ### Findings on the PFD with its real neighbours (for its redesign through zero)
 
-- **A dead zone of about 1 ps.** Neither UP nor DN moves charge between about −0.9 and 0 ps
+- **A dead zone of about 1 ps.** Neither UP nor DN moves charge between about −1 and 0 ps
   at tt, ss and ff (tt: 0.0000 fC at −0.90 and +0.09 ps in the 0.5 ps run; the next points,
-  +1.1 and −1.9 ps, carry 0.125 and −0.016 fC), so the least slope between adjacent points is
-  about zero and `pfd_monotonic` is missed at every corner. The old bench's ideal, equal
+  +1.1 and −1.9 ps, carry 0.125 and −0.016 fC; ff: 0.0006 and 0.0010 fC at −1.01 and 0.00 ps),
+  so the least slope between adjacent points is about zero (−0.015 / −0.009 / 0.021 at tt / ss
+  / ff) and `pfd_monotonic` is missed at every corner, with doubled loads too. The old bench's ideal, equal
   18 ps edges put the PFD's zero between its ±1 ps points; with the DTC's and the buffer's
   edges (20–80 % rise 4.8 / 5.4 ps at tt, 8.3 / 7.9 at ss, 3.2 / 4.1 at ff) it sits about
   0.5 ps to the DN side and the ±1 ps points fall on either side of the dead zone.
 - **The stretch and the gain near zero.** Gains from zero over the ±50 ps gain: at +1 ps
-  3.9–8.2, at ±10 ps 1.1–1.8 (plain loads), 1.3–2.0 doubled. `pfd_gain_ratio` still holds
-  (1.10–1.53 plain), but the loop budget's ±5 % is far off.
+  3.5–8.1, at ±10 ps 1.10–1.79 (plain loads), 1.29–2.01 doubled. `pfd_gain_ratio` still holds
+  (1.10–1.54 plain), but the loop budget's ±5 % is far off.
+- **The lock window** (above): walked from lock it never flags, so `lock_window` is missed at
+  every corner (window_ps 110.6–124.5, the widest pulse of the sweep) and window_err_ps is
+  only bounded by the sweep's end (≥ 100 ps).
+- **No overlap:** 0 ps everywhere; the highest level UP and DN reach together is 0.014–0.069 V
+  plain, 0.181 V at ss with doubled loads (0.15 V below vdd/2).
+- **The bench's ref_d route.** signoff refuses a deck that never names {wire_cap_dtc}, which
+  the doubled-load rows set; the DTC cell uses it inside, but the deck must too. The bench puts
+  {wire_cap_dtc} on ref_d as the route from the DTC to the PFD, one wire cap more on that net
+  than pdcp carries (the two cells' port wires only).
 
 ### Runs and minutes
 
@@ -63,3 +73,40 @@ Each `signoff sim … pfd --corner C` runs the plain and the doubled loads side 
 are wall time of that pair on this machine while other helpers loaded it (load average 5–12
 on 8 cores): pessimistic.
 
+| run (commit 2091bb9) | wall, pair | analysis, each run |
+|---|---|---|
+| `signoff sim … pfd --corner tt` | 4.1 min | 4.07 / 4.06 min (plain / doubled) |
+| `signoff sim … pfd --corner ss` | 4.3 min | 4.29 / 4.24 min |
+| `signoff sim … pfd --corner ff` | 4.0 min | 3.95 / 4.02 min |
+
+Six runs: about 25 core-minutes here (the old bench: 61 on CI's ngspice, 16–19 minutes a
+corner). Each sweep run is about 139,000 time points at the 1 ps step, 35 reference cycles and
+two short runs of 2 and 6 cycles. Earlier versions, for the record: 37 points and a two-cycle
+calibration at a 2 ps step took 2.1 min at tt alone (73,500 points); at a 1 ps step 4.1 min
+(tt), and 37 points with the six-cycle calibration 5.3 min for the tt pair. An estimate for
+CI, not a run: the old bench stepped at least 47 × 6.85 ns at 1 ps, about 2.3 times this one's
+time points, and took 16–19 minutes a corner there, so this one may take 7–8 minutes a corner
+on CI's ngspice; hence `minutes = 15` as the guard.
+
+### Figures that moved (plain loads; doubled in brackets)
+
+Old: the run of commit 1d2e1c9 (ideal 18 ps ref_d and a 120 ps fb pulse, icp = 128, iu and vbs
+ideal, 47 points of two cycles each from the operating point). New: the runs above.
+
+| figure | old tt / ss / ff | new tt / ss / ff |
+|---|---|---|
+| overlap_ps | 0 / 0 / 0 | 0 / 0 / 0 (0 / 0 / 0) |
+| least_slope_ratio | 0.260 / 0.170 / 0.733 (0.734 / 0.685 / 0.749) | −0.015 / −0.009 / 0.021 (−0.003 / −0.002 / 0.048) |
+| gain_ratio | 1.499 / 1.629 / 1.428 (1.691 / 1.88 / 1.568) | 1.245 / 1.536 / 1.099 (1.471 / 1.781 / 1.291) |
+| sign_errors | 0 / 0 / 0 | 0 / 0 / 0 (0 / 0 / 0) |
+| window_ps | 9 / 15 / 0 | 113.4 / 117.9 / 110.6 (117.6 / 124.5 / 113.2) |
+| window_err_ps | – | ≥ 100 on both sides at every corner and load (the sweep's end) |
+| slope_ratio_p1 / _m1 | – | 5.96 / −0.015, 3.53 / −0.009, 8.11 / 0.022 |
+| slope_ratio_p2 / _m2 | (3.1–3.6 within ±2 ps) | 4.94 / 0.78, 4.28 / 0.34, 4.93 / 0.82 |
+| slope_ratio_p5 / _m5 | – | 2.69 / 1.34, 2.67 / 2.00, 2.62 / 1.02 |
+| slope_ratio_p10 / _m10 | (1.4–1.6) | 1.77 / 1.24, 1.79 / 1.54, 1.77 / 1.10 |
+| both_peak_max_v | – | 0.020 / 0.069 / 0.014 (0.033 / 0.181 / 0.019) |
+
+The ±1 and ±2 ps ratios sit on the curve's steps and move by tenths with a tenth of a ps of
+measured error (tt: slope_ratio_m2 0.50 with the point at −1.90 ps and zero at +0.10 ps in an
+earlier run, 0.78 at −2.00 and −0.00 ps here).
