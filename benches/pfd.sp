@@ -16,7 +16,8 @@
 * first up to +100 ps, then (after two more cycles at zero) down to -100 ps, so that each
 * follows the smaller errors on its side, as an error growing from lock does (lockwin and
 * signflop keep state from cycle to cycle). err = fb's rise minus ref_d's rise at vdd/2,
-* measured each cycle (ref_d earlier = positive); the figures use the measured errors. A cycle's window runs from 1.2 ns before q's edge to 2.0 ns after it.
+* measured each cycle (ref_d earlier = positive); the figures use the measured errors. A
+* cycle's window runs from 1.2 ns before q's edge to 2.0 ns after it.
 * Largest step 1 ps: the step control never binds on these devices, and at 2 ps the charge per
 * cycle was off by 0.009 fC rms (up to 0.019) against a 0.5 ps run, at 1 ps by 0.0013 fC.
 *
@@ -28,10 +29,11 @@
 * outwin are read 100 ps before the next fb rise.
 * Figures: overlap_ps (the most over the sweep), least_slope_ratio (least slope between
 * adjacent points over the larger +-50 ps gain), gain_ratio (gain from zero to +-10 ps over the
-* same side's gain to +-50 ps, the worse side), sign_errors (points of |err| >= 2 ps, measured or
-* targeted, whose early is wrong or whose fired is low), window_ps (the widest pulse among the points that lockwin
-* counts as in lock, contiguous from zero), window_err_ps (the widest |err| so counted, on the
-* wider side; window_up_err_ps, window_dn_err_ps each side);
+* same side's gain to +-50 ps, the worse side), sign_errors (points of |err| >= 2 ps, measured
+* or targeted, whose early is wrong or whose fired is low), window_ps (the widest pulse among
+* the points that lockwin counts as in lock, contiguous from zero), window_err_ps (the widest
+* |err| so counted, on the wider side; window_up_err_ps, window_dn_err_ps each side; the sweep's
+* end bounds it);
 * slope_ratio_p1, _m1, _p2, _m2, _p5, _m5, _p10, _m10: the gain from zero to +-1, 2, 5, 10 ps
 * over the same side's gain to +-50 ps (information for the loop model); ref_d_rise_ps,
 * fb_rise_ps: the 20-80 % rise times at the PFD's inputs.
