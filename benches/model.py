@@ -1,0 +1,85 @@
+#!/usr/bin/env python3
+"""Command bench `model`: the loop model at one corner, from block runs at that corner.
+
+Run by signoff once per corner, in $SIGNOFF_DIR, with $SIGNOFF_HEADER and $SIGNOFF_NETLIST.
+
+ 1. Block runs (model/measure.py): iu, vbs and the pump's current over the window; f(band,
+    vctrl) of the ring; the DTC's delay(code) and INL; the PFD and pump's charge(error) table
+    with the lock window's flag; the divider's delay.
+ 2. The linear loop (model/linear.py) on every channel of the architecture's list, band search
+    and the gain step emulated in Python on the measured ring (the logic's RTL is not in this
+    tree yet): the -3 dB bandwidth of the closed-loop phase transfer and the phase margin.
+Prints, as `name = number`:
+    bw_min_mhz, bw_max_mhz   least and greatest bandwidth over the channels
+    pm_min_deg               least phase margin over the channels
+    window_err_ps            the largest |error| the lock window counts as in lock (a lower
+                             bound when it is the table's end)
+and nothing for lock_us and frac_spur_dbc, which need the time-domain model (not built yet),
+nor jitter_ps (the jitter budget is not built yet). A channel whose lock point falls outside
+the control window has no loop to judge: then no bandwidth or margin is printed at all.
+A failed simulation or a missing figure exits non-zero.
+"""
+import json
+import os
+import sys
+import time
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+sys.path.insert(0, ROOT)
+from blocks import Corner, env  # noqa: E402
+from model import measure, linear  # noqa: E402
+
+
+def figures_from(rows):
+    """(bw_min, bw_max, pm_min) over the channels, or the reason there are none."""
+    out = [r for r in rows if r.get("out_of_window")]
+    if out:
+        return None, f"{len(out)} channel(s) lock outside the control window: " + \
+            ", ".join(r["name"] for r in out)
+    bad = [r for r in rows if "bw" not in r]
+    if bad:
+        return None, "no bandwidth or crossover on " + ", ".join(r["name"] for r in bad)
+    if not rows:
+        return None, "no channel"
+    bw = [r["bw"] for r in rows]
+    pm = [r["pm"] for r in rows]
+    return (min(bw), max(bw), min(pm)), None
+
+
+def main():
+    c = Corner()
+    res_scale = float(env("SIGNOFF_RES_SCALE"))
+    cap_scale = float(env("SIGNOFF_CAP_SCALE"))
+    os.makedirs(c.dir, exist_ok=True)
+    t0 = time.time()
+    print(f"model: corner {c.name}, vdd {c.vdd} V, R x{res_scale}, C x{cap_scale}")
+    blocks = measure.all_blocks(c)
+    t1 = time.time()
+    print(f"model: block runs took {t1 - t0:.0f} s")
+    print(f"window_err_ps = {blocks['window_ps']:.3f}")
+    print("model: band search and the gain step: the Python emulation in model/linear.py "
+          "(the logic's RTL is not in this tree)")
+    rows = linear.run(blocks, res_scale, cap_scale)
+    figs, why = figures_from(rows)
+    if figs is None:
+        print(f"model: NO bandwidth or phase margin printed: {why}")
+    else:
+        bw_min, bw_max, pm_min = figs
+        worst = min(rows, key=lambda r: r["bw"])
+        best = max(rows, key=lambda r: r["bw"])
+        pmw = min(rows, key=lambda r: r["pm"])
+        print(f"model: least bandwidth on {worst['name']}, greatest on {best['name']}, "
+              f"least margin on {pmw['name']}")
+        print(f"bw_min_mhz = {bw_min / 1e6:.4f}")
+        print(f"bw_max_mhz = {bw_max / 1e6:.4f}")
+        print(f"pm_min_deg = {pm_min:.3f}")
+    print("model: the time-domain model (lock_us, frac_spur_dbc) is not built yet: not printed")
+    print("model: the model runs without noise (the jitter budget does not exist yet)")
+    with open(os.path.join(c.dir, "model_channels.json"), "w") as f:
+        json.dump(rows, f, indent=1, default=float)
+    print(f"model: linear loop took {time.time() - t1:.1f} s")
+
+
+if __name__ == "__main__":
+    main()

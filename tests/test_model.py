@@ -1,0 +1,132 @@
+"""The model bench's own measurement code: with a garbled or a missing input it must fail (exit
+non-zero), never print a figure; with a clean hand-made input it must give the loop that the
+equations give by hand. No simulator runs here: the block runs' readers are fed stand-in
+corners whose runs return hand-written figures (tests/cases/model_blocks.json)."""
+import copy
+import json
+import math
+import os
+import sys
+
+import numpy as np
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+sys.path.insert(0, ROOT)
+from model import measure, linear  # noqa: E402
+
+failures = []
+
+
+def check(cond, what):
+    if not cond:
+        failures.append(what)
+
+
+def exits(fn, what):
+    try:
+        fn()
+    except SystemExit as x:
+        check(x.code not in (None, 0), f"{what}: exit code {x.code}")
+        return
+    failures.append(f"{what}: did not fail")
+
+
+def blocks():
+    with open(os.path.join(ROOT, "tests", "cases", "model_blocks.json")) as f:
+        b = json.load(f)
+    b["ring_v"] = np.array(b["ring_v"])
+    b["ring_f"] = np.array([[np.nan if x is None else x for x in row] for row in b["ring_f"]])
+    for k in ("v", "i_up", "i_dn"):
+        b["bias"][k] = np.array(b["bias"][k])
+    for k in ("codes", "delay", "inl"):
+        b["dtc"][k] = np.array(b["dtc"][k])
+    for k in ("err_ps", "q_fc"):
+        b["pfd"][k] = np.array(b["pfd"][k])
+    return b
+
+
+quiet = lambda *a, **k: None  # noqa: E731
+
+# ---- a clean input: every channel judged, the figures those of the equations
+rows = linear.run(blocks(), 1.0, 1.0, log=quiet)
+check(all("bw" in r and "pm" in r for r in rows), "clean input: every channel has bw and pm")
+# the case's PFD is linear (slope = the pump's current at the table code): the integer channel's
+# loop gain is then A0 up to the code's rounding, so the crossover sits near FC_AIM
+r = next(r for r in rows if r["name"] == "int10")
+check(abs(r["pfd_ratio"] - 1) < 0.02, f"linear PFD: ratio {r['pfd_ratio']}")
+a = (r["icp"] * blocks()["bias"]["i_up"][0] / 128) * linear.RZ * r["kvco"] / r["n"]
+check(abs(r["fc"] / (a / (2 * math.pi)) - 1) < 0.25, f"crossover {r['fc']} against A/2pi {a / 2 / math.pi}")
+check(50 < r["pm"] < 70, f"phase margin {r['pm']}")
+check(1.3 < r["bw"] / r["fc"] < 2.0, f"bw/fc {r['bw'] / r['fc']}")
+# the closed loop of the equations, by hand at one frequency
+s = 2j * math.pi * 1e6
+z = linear.z_filter(s, 5e3, 40e-12, 2e-12)
+check(abs(z - (1 + s * 5e3 * 40e-12) / (s * 42e-12 * (1 + s * 5e3 * 40e-12 * 2e-12 / 42e-12))) < 1e-6 * abs(z),
+      "filter impedance")
+
+# ---- garbled inputs: each must fail
+for what, edit in [
+    ("PFD table unsorted", lambda b: b["pfd"].update(err_ps=b["pfd"]["err_ps"][::-1])),
+    ("PFD table too short", lambda b: b["pfd"].update(err_ps=b["pfd"]["err_ps"][:8], q_fc=b["pfd"]["q_fc"][:8])),
+    ("PFD charge NaN", lambda b: b["pfd"]["q_fc"].__setitem__(3, np.nan)),
+    ("ring rising with vctrl", lambda b: b["ring_f"].__setitem__((4, slice(None)), b["ring_f"][4, ::-1])),
+    ("ring middle missing", lambda b: b["ring_f"].__setitem__((9, 3), np.nan)),
+    ("iu negative", lambda b: b["bias"].update(iu=-5e-7)),
+    ("DTC delay falling", lambda b: b["dtc"].update(delay=b["dtc"]["delay"][::-1])),
+    ("divider delay missing", lambda b: b.pop("divider")),
+    ("pump sweep missing", lambda b: b["bias"].pop("i_dn")),
+    ("vbs off the ring's middle", lambda b: b["bias"].update(vbs=0.30)),
+]:
+    b = blocks()
+    edit(b)
+    exits(lambda: linear.run(b, 1.0, 1.0, log=quiet), what)
+
+
+# ---- the block runs' readers, fed by a stand-in corner
+class FakeCorner:
+    def __init__(self, figures, d):
+        self.figures, self.dir, self.vdd, self.name = figures, d, 0.7, "tt"
+
+    def run(self, name, body, timeout_s=0):
+        return dict(self.figures)
+
+    def deck(self, name, body):
+        return os.path.join(self.dir, name + ".sp")
+
+
+tmp = os.path.join(ROOT, "build", "test_model")
+os.makedirs(tmp, exist_ok=True)
+# a ring run that lost one point (the measure failed, so nothing was echoed)
+mid = measure.RING_POINTS // 2
+good = {f"f_{b}_{mid}": 9e9 / (1 + 0.12 * b) for b in range(16)}
+missing = dict(good)
+missing.pop(f"f_7_{mid}")
+exits(lambda: measure.ring(FakeCorner(missing, tmp)), "ring run with a point missing")
+garbled = dict(good)
+garbled[f"f_3_{mid}"] = 0.0
+exits(lambda: measure.ring(FakeCorner(garbled, tmp)), "ring run with a zero frequency")
+# the bias run printed nothing, or the pump sweep wrote no file
+exits(lambda: measure.bias_pump(FakeCorner({}, tmp)), "bias run without iu")
+for f in ("model_pump_up.raw", "model_pump_dn.raw"):
+    p = os.path.join(tmp, f)
+    if os.path.exists(p):
+        os.remove(p)
+exits(lambda: measure.bias_pump(FakeCorner({"iu": 5e-7, "vbs": 0.35}, tmp)), "pump sweep without its raw file")
+# a raw file that is not one
+with open(os.path.join(tmp, "model_pump_up.raw"), "w") as f:
+    f.write("garbage\n")
+with open(os.path.join(tmp, "model_pump_dn.raw"), "w") as f:
+    f.write("garbage\n")
+exits(lambda: measure.bias_pump(FakeCorner({"iu": 5e-7, "vbs": 0.35}, tmp)), "pump sweep with a garbled raw file")
+
+# the lock window: contiguous from zero, the smaller side
+tab = dict(err_ps=np.array([-10, -3, -1, 0, 1, 3, 10.0]), outwin=np.array([1, 1, 0, 0, 0, 0, 1], bool))
+check(measure.lock_window(tab) == 1.0, f"lock window {measure.lock_window(tab)}")
+tab["outwin"][3] = True
+check(measure.lock_window(tab) == 0.0, "a flag at zero gives no window")
+
+if failures:
+    print("\n".join(failures))
+    sys.exit(1)
+print("model's measurement code: all checks passed")
