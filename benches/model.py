@@ -9,15 +9,19 @@ Run by signoff once per corner, in $SIGNOFF_DIR, with $SIGNOFF_HEADER and $SIGNO
  2. The linear loop (model/linear.py) on every channel of the architecture's list, band search
     and the gain step emulated in Python on the measured ring (the logic's RTL is not in this
     tree yet): the -3 dB bandwidth of the closed-loop phase transfer and the phase margin.
+ 3. The time-domain model (model/pll_model.sv in Verilator, model/timedomain.py) on every
+    channel from band-search end, the loop alone with g ideal: the time each channel takes to
+    stay within +-20 ps for 64 cycles, and its assertions, in its log.
 Prints, as `name = number`:
-    bw_min_mhz, bw_max_mhz   least and greatest bandwidth over the channels
-    pm_min_deg               least phase margin over the channels
-    window_err_ps            the largest |error| the lock window counts as in lock (a lower
-                             bound when it is the table's end)
-and nothing for lock_us and frac_spur_dbc, which need the time-domain model (not built yet),
-nor jitter_ps (the jitter budget is not built yet). A channel whose lock point falls outside
-the control window has no loop to judge: then no bandwidth or margin is printed at all.
-A failed simulation or a missing figure exits non-zero.
+    bw_min_mhz, bw_max_mhz    least and greatest bandwidth over the channels
+    pm_min_deg                least phase margin over the channels
+    window_err_ps             the largest |error| the lock window counts as in lock (a lower
+                              bound when it is the table's end)
+    model_assertion_failures  assertions that failed in the time-domain model, all channels
+Nothing is printed for lock_us and frac_spur_dbc, which need the logic's lock flag and LMS (its
+RTL is not in this tree yet), nor jitter_ps (the jitter budget is not built yet). A channel
+whose lock point falls outside the control window has no loop to judge: then no bandwidth or
+margin is printed at all. A failed simulation or build, or a missing figure, exits non-zero.
 """
 import json
 import os
@@ -28,7 +32,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 sys.path.insert(0, ROOT)
 from blocks import Corner, env  # noqa: E402
-from model import measure, linear  # noqa: E402
+from model import measure, linear, timedomain  # noqa: E402
 
 
 def figures_from(rows):
@@ -57,6 +61,7 @@ def main():
     blocks = measure.all_blocks(c)
     t1 = time.time()
     print(f"model: block runs took {t1 - t0:.0f} s")
+    sys.stdout.flush()
     print(f"window_err_ps = {blocks['window_ps']:.3f}")
     print("model: band search and the gain step: the Python emulation in model/linear.py "
           "(the logic's RTL is not in this tree)")
@@ -74,11 +79,28 @@ def main():
         print(f"bw_min_mhz = {bw_min / 1e6:.4f}")
         print(f"bw_max_mhz = {bw_max / 1e6:.4f}")
         print(f"pm_min_deg = {pm_min:.3f}")
-    print("model: the time-domain model (lock_us, frac_spur_dbc) is not built yet: not printed")
-    print("model: the model runs without noise (the jitter budget does not exist yet)")
+    t2 = time.time()
+    print(f"model: linear loop took {t2 - t1:.1f} s")
+    print("model: the time-domain model runs without noise (the jitter budget does not exist yet)")
+    print("model: the logic's RTL is not in this tree: the time-domain model runs the loop alone, "
+          "g ideal, no LMS and no lock flag; lock_us and frac_spur_dbc are not printed")
+    td = timedomain.run(blocks, rows, res_scale, cap_scale, c.dir)
+    settle = [(v["settle_us"], k) for k, v in td.items()]
+    never = [k for s, k in settle if s is None]
+    if never:
+        print(f"model: time domain: {len(never)} channel(s) never settle within 3.2 us: {', '.join(never)}")
+    elif settle:
+        s, k = max(settle)
+        print(f"model: time domain: the slowest channel settles (64 cycles within +-20 ps, not the "
+              f"logic's flag) at {s:.3f} us, on {k}")
+    fails = sum(int(v["assertion_failures"]) for v in td.values())
+    print(f"model_assertion_failures = {fails}")
+    for r in rows:
+        if r["name"] in td:
+            r["time_domain"] = {k: v for k, v in td[r["name"]].items() if k != "trace"}
     with open(os.path.join(c.dir, "model_channels.json"), "w") as f:
         json.dump(rows, f, indent=1, default=float)
-    print(f"model: linear loop took {time.time() - t1:.1f} s")
+    print(f"model: time-domain model took {time.time() - t2:.1f} s (build and {len(td)} channels)")
 
 
 if __name__ == "__main__":

@@ -20,7 +20,8 @@ Per channel N = 2 (P + f):
   pump          sigma scales with the code and with the pump's current at v_lock:
                     sigma_ch = sigma (icp / ICP_TABLE) (I(v_lock) / I(vdd/2))
                     Kpd = sigma_ch / (2 pi)                         [A/rad]
-  filter        Z(s) = (1 + s Rz C1) / (s (C1 + C2) (1 + s Rz C1 C2 / (C1 + C2)))
+  filter        Z(s) = (1 + s Rz C1) / (s (C1 + C2) (1 + s Rz C1 C2 / (C1 + C2))), with Rz,
+                C1, C2 as measured at the corner
   open loop     G(s) = Kpd Z(s) (2 pi Kvco / s) (1 / N) exp(-s Td),  Td = Tref/2 + t_div
   closed loop   H(s) = N G / (1 + G); bandwidth: the highest f with |H / N| >= 1/sqrt(2);
                 phase margin: 180 deg + arg G at |G| = 1
@@ -36,7 +37,8 @@ sys.path.insert(0, os.path.join(ROOT, "benches"))
 from blocks import FREF, TREF, FRAC_BITS, W_BINARY, W_NEIGHBOUR, count, choose_band  # noqa: E402
 from model.measure import ICP_TABLE, window  # noqa: E402
 
-# filter as built (analog/lpf.sp), before the corner's scaling
+# the filter's design values (analog/lpf.sp): they set the gain step's target A0 only; the loop
+# takes Rz, C1, C2 as the filter run measures them at the corner
 RZ, C1, C2 = 5e3, 40e-12, 2e-12
 # the gain step: Rcal a scaled copy of Rz, W_CAL reference cycles a count
 RCAL = 2e3
@@ -263,10 +265,11 @@ def check(blocks):
         lsb, offset = float(dl["lsb"]), float(dl["offset"])
         e, q = np.asarray(tab["err_ps"], float), np.asarray(tab["q_fc"], float)
         t_div = float(blocks["divider"]["d75"])
+        rz, c1, c2 = (float(blocks["lpf"][k]) for k in ("rz", "c1", "c2"))
     except (KeyError, TypeError, ValueError) as x:
         fail(f"a block figure is missing or unreadable: {x!r}")
     lo, hi = window(vdd)
-    every = [vdd, iu, vbs, lsb, offset, t_div, volts, v, i_up, i_dn, codes, delay, e, q]
+    every = [vdd, iu, vbs, lsb, offset, t_div, rz, c1, c2, volts, v, i_up, i_dn, codes, delay, e, q]
     if not all(np.all(np.isfinite(x)) for x in every):
         fail("a block figure is not a number")
     if table.shape != (16, len(volts)) or len(volts) < 4 or np.any(np.diff(volts) <= 0):
@@ -289,6 +292,8 @@ def check(blocks):
     if len(e) < 15 or np.any(np.diff(e) <= 0) or e[0] > -45 or e[-1] < 45:
         fail(f"the PFD table has {len(e)} points from {e[0] if len(e) else 'none'} ps: "
              "fewer than 15, unsorted, or not covering +-45 ps")
+    if not (100 < rz < 1e6 and 0 < c2 < c1 < 1e-9):
+        fail(f"the filter's Rz {rz}, C1 {c1}, C2 {c2} out of range")
     if not 0 <= t_div < TREF:
         fail(f"the divider's delay {t_div} s out of range")
 
@@ -305,7 +310,7 @@ def run(blocks, res_scale, cap_scale, log=print):
     i_pump = (bp["i_up"] + bp["i_dn"]) / 2
     i_mid = float(np.interp(vdd / 2, bp["v"], i_pump))
     kc = k_count()
-    rz, c1, c2 = RZ * res_scale, C1 * cap_scale, C2 * cap_scale
+    rz, c1, c2 = blocks["lpf"]["rz"], blocks["lpf"]["c1"], blocks["lpf"]["c2"]
     t_div = blocks["divider"]["d75"]
     td = TREF / 2 + t_div
     log(f"model: ring fitted by a cubic a band within {ring.fit_err * 100:.3f} %; "

@@ -14,6 +14,7 @@ Corner), and each is short:
               held at the window middle, ref_d from the DTC and fb from an inverter pair sized as
               the MMD's output: one reference cycle at each of 19 phase errors (dense within
               +-10 ps): charge(error), the lock window's flag, UP/DN overlap
+  lpf         AC: Rz, C1, C2 of the filter from its admittance at 1 kHz and 100 GHz
   divider     div2 and the MMD at 7.5 GHz: delay from the ring's edge to fb, stage by stage
 
 Figures that a run cannot give make the bench exit non-zero (a missing figure is never zero).
@@ -397,6 +398,37 @@ write {raw} v(ck) v(ck2) v(xm.c1) v(xm.c2) v(fb)
     return dict(d75=total)
 
 
+def lpf(c):
+    """Rz, C1, C2 of the filter as the netlist has them at the corner, from its admittance
+    Y = j w C2 + j w C1 / (1 + j w Rz C1) (hold low): at 1 kHz Im Y / w = C1 + C2; at 100 GHz
+    Re Y = 1 / Rz and Im Y / w = C2 (to 1e-5: w Rz C1 >> 1 there)."""
+    lines = []
+    for name, f in (("lo", 1e3), ("hi", 1e11)):
+        lines += [f"ac lin 1 {f:g} {f:g}", "let y = 1 / v(vctrl)", "let yr = real(y)",
+                  "let yi = imag(y)", f'echo "y_{name}_re = $&yr"', f'echo "y_{name}_im = $&yi"',
+                  "destroy all"]
+    body = f"""
+xf vctrl hold 0 lpf
+Vh hold 0 0
+Iin 0 vctrl dc 0 ac 1
+.options rshunt=1e15
+.control
+{chr(10).join(lines)}
+.endc
+"""
+    f = c.run("model_lpf", body, 300)
+    for k in ("y_lo_re", "y_lo_im", "y_hi_re", "y_hi_im"):
+        if k not in f:
+            fail(f"the filter run printed no {k}")
+    w_lo, w_hi = 2 * math.pi * 1e3, 2 * math.pi * 1e11
+    c_sum = f["y_lo_im"] / w_lo
+    c2 = f["y_hi_im"] / w_hi
+    rz = 1 / f["y_hi_re"] if f["y_hi_re"] > 0 else float("nan")
+    if not (c_sum > c2 > 0 and rz > 0):
+        fail(f"the filter run gave C1 + C2 = {c_sum}, C2 = {c2}, Rz = {rz}")
+    return dict(rz=rz, c1=c_sum - c2, c2=c2)
+
+
 def all_blocks(c, log=print):
     """Every block run the model needs, in order; returns one dict of parameters."""
     import time
@@ -408,6 +440,8 @@ def all_blocks(c, log=print):
 
     bp = bias_pump(c)
     lap("bias and pump")
+    lp = lpf(c)
+    log(f"model: filter Rz {lp['rz'] / 1e3:.3f} kOhm, C1 {lp['c1'] * 1e12:.3f} pF, C2 {lp['c2'] * 1e12:.4f} pF")
     log(f"model: iu = {bp['iu'] * 1e9:.1f} nA, vbs = {bp['vbs']:.4f} V; pump at code {ICP_TABLE}: "
         f"UP {np.interp(c.vdd / 2, bp['v'], bp['i_up']) * 1e6:.2f} uA, "
         f"DN {np.interp(c.vdd / 2, bp['v'], bp['i_dn']) * 1e6:.2f} uA at the window middle")
@@ -429,5 +463,5 @@ def all_blocks(c, log=print):
     dv = divider(c)
     lap("divider")
     log(f"model: divider delay {dv['d75'] * 1e12:.1f} ps from ck to fb at 7.5 GHz")
-    return dict(vdd=c.vdd, corner=c.name, bias=bp, ring_v=volts, ring_f=table, dtc=dl, pfd=tab,
+    return dict(vdd=c.vdd, corner=c.name, bias=bp, lpf=lp, ring_v=volts, ring_f=table, dtc=dl, pfd=tab,
                 window_ps=ew, divider=dv)

@@ -75,6 +75,8 @@ for what, edit in [
     ("iu negative", lambda b: b["bias"].update(iu=-5e-7)),
     ("DTC delay falling", lambda b: b["dtc"].update(delay=b["dtc"]["delay"][::-1])),
     ("divider delay missing", lambda b: b.pop("divider")),
+    ("filter missing", lambda b: b.pop("lpf")),
+    ("filter C2 above C1", lambda b: b["lpf"].update(c2=50e-12)),
     ("pump sweep missing", lambda b: b["bias"].pop("i_dn")),
     ("vbs off the ring's middle", lambda b: b["bias"].update(vbs=0.30)),
 ]:
