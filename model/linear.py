@@ -4,12 +4,13 @@ Per channel N = 2 (P + f):
 
   band search   four binary steps over W_BINARY cycles at vbs, then the band and its neighbour
                 over W_NEIGHBOUR (benches/blocks.py, choose_band), on the measured f(band, vbs)
-  gain step     vctrl clamped at vbs, then at vbs + k iu Rcal; successive approximation on the
-                8-bit code k, MSB first, for the largest k with
-                    dcount(k) = count(f(vbs)) - count(f(vbs + k iu Rcal)) <= K
-                over W_CAL cycles. K is set so that the loop gain A = icp iu Rz Kvco / N
+  gain step     vctrl clamped at vbs, then at vbs + I(k) Rcal, I(k) the pump's own PMOS core
+                current at code k (k / ICP_TABLE of the DN current measured at vbs);
+                successive approximation on the 8-bit code k, MSB first, for the largest k
+                with   dcount(k) = count(f(vbs)) - count(f(vbs + I(k) Rcal)) <= K
+                over W_CAL cycles. K is set so that the loop gain A = I(icp) Rz Kvco / N
                 becomes A0 = K fref Rz / (W_CAL Rcal), A0 giving a crossover of FC_AIM
-                with the nominal filter.
+                with the nominal filter and a PFD whose gain is the pump's current.
   lock point    v_lock where f(band, v_lock) = N fref; Kvco = |df/dv| there
   PFD gain      sigma = d Qbar / dx at the balance point x0, where Qbar(x) = mean_k Q(x + d_k)
                 is the measured charge(error) table averaged over the residual error d_k
@@ -40,9 +41,10 @@ from model.measure import ICP_TABLE, window  # noqa: E402
 # the filter's design values (analog/lpf.sp): they set the gain step's target A0 only; the loop
 # takes Rz, C1, C2 as the filter run measures them at the corner
 RZ, C1, C2 = 5e3, 40e-12, 2e-12
-# the gain step: Rcal a scaled copy of Rz, W_CAL reference cycles a count
-RCAL = 2e3
-W_CAL = 8192
+# the gain step: Rcal a scaled copy of Rz (Rz / 2, analog/cp.sp), W_CAL reference cycles a count
+# (rtl/seq.sv)
+RCAL = RZ / 2
+W_CAL = 4096
 FC_AIM = 3.85e6
 # the PFD's balance point and slope (see above)
 Q_TOL_SHARE = 0.01         # |Qbar| within 1 % of the +-10 ps charge counts as zero
@@ -55,7 +57,7 @@ def z_filter(s, rz, c1, c2):
 
 
 def design_loop_gain():
-    """A0 = icp iu Rz Kvco / N (1/s) that puts |G| = 1 at FC_AIM with the nominal filter and
+    """A0 = I(icp) Rz Kvco / N (1/s) that puts |G| = 1 at FC_AIM with the nominal filter and
     no delay: G(s) = A0 Z(s) / (Rz s)."""
     s = 2j * math.pi * FC_AIM
     return 1.0 / abs(z_filter(s, RZ, C1, C2) / (RZ * s))
@@ -113,18 +115,19 @@ class Ring:
         return best
 
 
-def gain_step(ring, band, n_total, vbs, iu, res_scale, kc):
-    """Successive approximation on the pump code, as the logic does it."""
+def gain_step(ring, band, n_total, vbs, i_unit, res_scale, kc):
+    """Successive approximation on the pump code, as the logic does it; i_unit is the pump's
+    core current a code at vbs."""
     rcal = RCAL * res_scale
     c0 = count(ring.f(band, vbs), n_total, W_CAL)
     code = 0
     for bit in range(7, -1, -1):
         trial = code | (1 << bit)
-        dc = c0 - count(ring.f(band, vbs + trial * iu * rcal), n_total, W_CAL)
+        dc = c0 - count(ring.f(band, vbs + trial * i_unit * rcal), n_total, W_CAL)
         if dc <= kc:
             code = trial
-    dc = c0 - count(ring.f(band, vbs + code * iu * rcal), n_total, W_CAL)
-    return max(code, 1), dc, code * iu * rcal
+    dc = c0 - count(ring.f(band, vbs + code * i_unit * rcal), n_total, W_CAL)
+    return max(code, 1), dc, code * i_unit * rcal
 
 
 class Pfd:
@@ -309,6 +312,7 @@ def run(blocks, res_scale, cap_scale, log=print):
     pfd = Pfd(blocks["pfd"]["err_ps"], blocks["pfd"]["q_fc"])
     i_pump = (bp["i_up"] + bp["i_dn"]) / 2
     i_mid = float(np.interp(vdd / 2, bp["v"], i_pump))
+    i_unit = float(np.interp(vbs, bp["v"], bp["i_dn"])) / ICP_TABLE
     kc = k_count()
     rz, c1, c2 = blocks["lpf"]["rz"], blocks["lpf"]["c1"], blocks["lpf"]["c2"]
     t_div = blocks["divider"]["d75"]
@@ -322,7 +326,7 @@ def run(blocks, res_scale, cap_scale, log=print):
         n = 2 * (p + fw / 2 ** FRAC_BITS)
         ft = n * FREF
         band = choose_band([ring.f(b, ring.mid) for b in range(16)], n)[2]
-        icp, dcount, dv = gain_step(ring, band, n, vbs, iu, res_scale, kc)
+        icp, dcount, dv = gain_step(ring, band, n, vbs, i_unit, res_scale, kc)
         v_lock = ring.lock_point(band, ft, lo, hi)
         row = dict(name=name, p=p, frac=fw / 2 ** FRAC_BITS, n=n, f_ghz=ft / 1e9, band=band,
                    icp=icp, dcount=dcount, dv=dv, v_lock=v_lock)
@@ -349,7 +353,7 @@ def run(blocks, res_scale, cap_scale, log=print):
         out.append(row)
         log(f"model: {name:18s} N {n:8.4f} band {band:2d} icp {icp:3d} dcount {dcount:4d} "
             f"v_lock {v_lock:.3f} V Kvco {kvco / 1e9:6.2f} GHz/V resid {row['resid_rms_ps']:5.2f} ps "
-            f"PFD x{row['pfd_ratio']:.2f} at {x0 * 1e12:+.2f} ps: "
+            f"PFD x{row['pfd_ratio']:.2f} at {x0 * 1e12:+.2f} ps, dV {dv * 1e3:.0f} mV: "
             + ("no crossing" if r is None else
                f"bw {r[0] / 1e6:5.2f} MHz pm {r[1]:5.1f} deg fc {r[2] / 1e6:5.2f} MHz"))
     return out
