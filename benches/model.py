@@ -32,7 +32,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 sys.path.insert(0, ROOT)
 from blocks import Corner, env  # noqa: E402
-from model import measure, linear, timedomain  # noqa: E402
+from model import measure, linear, timedomain, rtl_model  # noqa: E402
 
 
 def figures_from(rows):
@@ -59,13 +59,29 @@ def main():
     t0 = time.time()
     print(f"model: corner {c.name}, vdd {c.vdd} V, R x{res_scale}, C x{cap_scale}")
     blocks = measure.all_blocks(c)
+    blocks["res_scale"] = res_scale
     t1 = time.time()
     print(f"model: block runs took {t1 - t0:.0f} s")
     sys.stdout.flush()
     print(f"window_err_ps = {blocks['window_ps']:.3f}")
-    print("model: band search and the gain step: the Python emulation in model/linear.py "
-          "(the logic's RTL is not in this tree)")
-    rows = linear.run(blocks, res_scale, cap_scale)
+    rows = linear.run(blocks, res_scale, cap_scale, log=lambda *a: None)
+    rtl = {}
+    t_rtl = 0.0
+    if not rtl_model.available():
+        print(f"model: band search and the gain step: the Python emulation in model/linear.py (the "
+              f"logic's RTL, synth_logic.sv, is not in {rtl_model.rtl_dir()})")
+        rows = linear.run(blocks, res_scale, cap_scale)
+    else:
+        if "MODEL_RTL_DIR" in os.environ:
+            print(f"model: TRIAL: the logic's RTL is taken from {rtl_model.rtl_dir()}, not from this tree")
+        print("model: band search, the gain step, LMS and lock detection: the logic's RTL in Verilator "
+              "(model/loop_rtl.sv)")
+        chans = [(r["name"], r["p"], round(r["frac"] * 2 ** 20)) for r in rows if "bw" in r]
+        rtl = rtl_model.run(blocks, chans, linear.k_count(), c.dir)
+        t_rtl = time.time() - t1
+        print(f"model: RTL loop took {t_rtl:.1f} s (build and {len(rtl)} channels)")
+        rows = linear.run(blocks, res_scale, cap_scale,
+                          choice={k: (v["band"], v["icp"]) for k, v in rtl.items()})
     figs, why = figures_from(rows)
     if figs is None:
         print(f"model: NO bandwidth or phase margin printed: {why}")
@@ -80,10 +96,9 @@ def main():
         print(f"bw_max_mhz = {bw_max / 1e6:.4f}")
         print(f"pm_min_deg = {pm_min:.3f}")
     t2 = time.time()
-    print(f"model: linear loop took {t2 - t1:.1f} s")
+    print(f"model: linear loop took {t2 - t1 - t_rtl:.1f} s")
     print("model: the time-domain model runs without noise (the jitter budget does not exist yet)")
-    print("model: the logic's RTL is not in this tree: the time-domain model runs the loop alone, "
-          "g ideal, no LMS and no lock flag; lock_us and frac_spur_dbc are not printed")
+    print("model: the loop alone (g ideal, no logic) in model/pll_model.sv:")
     td = timedomain.run(blocks, rows, res_scale, cap_scale, c.dir)
     settle = [(v["settle_us"], k) for k, v in td.items()]
     never = [k for s, k in settle if s is None]
@@ -94,13 +109,43 @@ def main():
         print(f"model: time domain: the slowest channel settles (64 cycles within +-20 ps, not the "
               f"logic's flag) at {s:.3f} us, on {k}")
     fails = sum(int(v["assertion_failures"]) for v in td.values())
+    t3 = time.time()
+    print(f"model: loop-alone model took {t3 - t2:.1f} s (build and {len(td)} channels)")
+    sys.stdout.flush()
+    if not rtl:
+        print("model: no logic in the time domain: lock_us and frac_spur_dbc are not printed")
+    else:
+        fails += sum(int(v["assertion_failures"]) for v in rtl.values())
+        lock = {k: v["lock_us"] for k, v in rtl.items()}
+        early = [k for k, v in rtl.items() if any("lock flag after only" in a for a in v["asserts"])]
+        never = [k for k, v in lock.items() if v is None]
+        if early:
+            print(f"model: the lock flag rose before 64 cycles within +-20 ps on {len(early)} channel(s) "
+                  f"({', '.join(early)}): no lock_us (the flag does not mean what the row reads)")
+        elif never:
+            print(f"model: no lock within 5 us of band-search end on {', '.join(never)}: no lock_us")
+        else:
+            k = max(lock, key=lambda x: lock[x])
+            print(f"model: slowest lock on {k}")
+            print(f"lock_us = {lock[k]:.4f}")
+        spur = {k: v.get("spur_dbc") for k, v in rtl.items() if v.get("spur_channel")}
+        if spur and all(v is not None for v in spur.values()):
+            k = max(spur, key=lambda x: spur[x])
+            print(f"model: largest 1 MHz spur on {k}, {rtl_model.SPUR_AFTER_US} us after lock")
+            print(f"frac_spur_dbc = {spur[k]:.3f}")
+        else:
+            print("model: no 1 MHz spur channel locked with a long enough trace: no frac_spur_dbc")
     print(f"model_assertion_failures = {fails}")
     for r in rows:
         if r["name"] in td:
             r["time_domain"] = {k: v for k, v in td[r["name"]].items() if k != "trace"}
+        if r["name"] in rtl:
+            r["rtl_loop"] = rtl[r["name"]]
     with open(os.path.join(c.dir, "model_channels.json"), "w") as f:
         json.dump(rows, f, indent=1, default=float)
-    print(f"model: time-domain model took {time.time() - t2:.1f} s (build and {len(td)} channels)")
+    with open(os.path.join(c.dir, "model_blocks.json"), "w") as f:
+        json.dump(blocks, f, indent=1, default=lambda x: x.tolist() if hasattr(x, "tolist") else float(x))
+
 
 
 if __name__ == "__main__":

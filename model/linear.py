@@ -301,8 +301,9 @@ def check(blocks):
         fail(f"the divider's delay {t_div} s out of range")
 
 
-def run(blocks, res_scale, cap_scale, log=print):
-    """Every channel at the corner: a list of dicts, one a channel."""
+def run(blocks, res_scale, cap_scale, log=print, choice=None):
+    """Every channel at the corner: a list of dicts, one a channel. choice: {name: (band, icp)}
+    as the logic's band search and gain step chose them (else the emulation here chooses)."""
     check(blocks)
     vdd = blocks["vdd"]
     lo, hi = window(vdd)
@@ -327,6 +328,12 @@ def run(blocks, res_scale, cap_scale, log=print):
         ft = n * FREF
         band = choose_band([ring.f(b, ring.mid) for b in range(16)], n)[2]
         icp, dcount, dv = gain_step(ring, band, n, vbs, i_unit, res_scale, kc)
+        if choice and name in choice:
+            band, icp = choice[name]
+            if not ring.full(band):
+                fail(f"the logic chose band {band} on {name}, which the ring run measured at vbs only")
+            dcount = None
+            dv = icp * i_unit * RCAL * res_scale
         v_lock = ring.lock_point(band, ft, lo, hi)
         row = dict(name=name, p=p, frac=fw / 2 ** FRAC_BITS, n=n, f_ghz=ft / 1e9, band=band,
                    icp=icp, dcount=dcount, dv=dv, v_lock=v_lock)
@@ -351,7 +358,7 @@ def run(blocks, res_scale, cap_scale, log=print):
         else:
             row.update(bw=r[0], pm=r[1], fc=r[2])
         out.append(row)
-        log(f"model: {name:18s} N {n:8.4f} band {band:2d} icp {icp:3d} dcount {dcount:4d} "
+        log(f"model: {name:18s} N {n:8.4f} band {band:2d} icp {icp:3d} dcount {'logic' if dcount is None else dcount:>5} "
             f"v_lock {v_lock:.3f} V Kvco {kvco / 1e9:6.2f} GHz/V resid {row['resid_rms_ps']:5.2f} ps "
             f"PFD x{row['pfd_ratio']:.2f} at {x0 * 1e12:+.2f} ps, dV {dv * 1e3:.0f} mV: "
             + ("no crossing" if r is None else

@@ -25,6 +25,7 @@
 module pll_model;
   localparam int SUB = 32;              // integration steps a reference cycle
   localparam int MAXP = 64;             // largest table
+  localparam int SPW = 3125;            // cycles of the spur's window (10 us)
   localparam real TREF = 3.2e-9;
 
   real fc[4];                           // f(v) = fc[0] v^3 + fc[1] v^2 + fc[2] v + fc[3]
@@ -122,7 +123,7 @@ module pll_model;
     longint acc;
     int c, code, k, j, run, settle_k, n_k, out_win;
     real r, y, shaped, vctrl, v1, ph, t_fb, t_refd, t_ref, e, q, dt, tau, f, vtot, w;
-    real rms, worst_id;
+    real rms, worst_id, sp_re, sp_im, sp_w, sp_m, sp_c, sp_s, fspur, amp, fvco;
     if (!$value$plusargs("params=%s", pfile)) begin $display("MODEL-ERROR no +params"); $finish; end
     read_params();
     if (overlap_ps != 0.0) fail($sformatf("the pump's table carries %f ps of UP/DN overlap", overlap_ps));
@@ -141,6 +142,9 @@ module pll_model;
     // closed loop from band-search end: both capacitors at v0, the first fb on the first ref_d
     tau = rz * c1 * c2 / (c1 + c2);
     vctrl = v0; v1 = v0; acc = 0; shaped = 0.0; run = 0; settle_k = -1; out_win = 0;
+    sp_re = 0.0; sp_im = 0.0; sp_w = 0.0; sp_m = 0.0; sp_c = 0.0; sp_s = 0.0;
+    fspur = real'(frac) / 1048576.0;
+    if (fspur > 0.5) fspur = 1.0 - fspur;
     ph = 0.0; t_fb = 0.0; rms = 0.0;
     dt = TREF / real'(SUB);
     for (k = 0; k < cycles; k++) begin
@@ -197,6 +201,20 @@ module pll_model;
         if (k < 63) fail("settle flag before 64 cycles");
       end
       if (settle_k >= 0 && k > settle_k) rms = rms + e * e;
+      // the fractional spur: fb's time against its ideal (fb comes r S early), over the last
+      // SPW cycles with a Hann window; its tone at the fractional offset is the output's
+      if (k >= cycles - SPW) begin
+        real dev, wn, ph_k;
+        dev = t_fb - (real'(k) * TREF - r * TREF / (real'(p_int) + real'(frac) / 1048576.0));
+        wn = 0.5 - 0.5 * $cos(2.0 * 3.141592653589793 * real'(k - (cycles - SPW)) / real'(SPW - 1));
+        ph_k = 2.0 * 3.141592653589793 * fspur * real'(k);
+        sp_re = sp_re + wn * dev * $cos(ph_k);
+        sp_im = sp_im + wn * dev * $sin(ph_k);
+        sp_w = sp_w + wn;
+        sp_m = sp_m + wn * dev;
+        sp_c = sp_c + wn * $cos(ph_k);
+        sp_s = sp_s + wn * $sin(ph_k);
+      end
       if (k % 16 == 0) $display("MODEL trace %f %f %f", t_ref * 1e6, e * 1e12, vctrl);
     end
     if (settle_k >= 0) begin
@@ -206,6 +224,14 @@ module pll_model;
     end else
       $display("MODEL settle_us none");
     $display("MODEL cycles_outside_window %0d", out_win);
+    if (frac != 0 && settle_k >= 0 && settle_k < cycles - SPW) begin
+      // the window's mean removed: a static offset would leak through the window's side lobes
+      sp_re = sp_re - sp_m / sp_w * sp_c;
+      sp_im = sp_im - sp_m / sp_w * sp_s;
+      amp = 2.0 * $sqrt(sp_re * sp_re + sp_im * sp_im) / sp_w;
+      fvco = 2.0 * (real'(p_int) + real'(frac) / 1048576.0) / TREF;
+      $display("MODEL spur_ideal_g_dbc %f", 20.0 * $log10(3.141592653589793 * fvco * amp + 1e-30));
+    end
     $display("MODEL assertion_failures %0d", fails);
     $finish;
   end

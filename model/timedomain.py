@@ -16,7 +16,7 @@ import numpy as np
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SRC = os.path.join(ROOT, "model", "pll_model.sv")
-CYCLES = 1000            # 3.2 us from band-search end
+CYCLES = 4200            # 13.4 us from band-search end: 3.2 us to settle, then the spur's 10 us
 
 
 def fail(msg):
@@ -76,11 +76,17 @@ def run_channel(exe, pfile):
             continue
         key, val = m.group(1), m.group(2)
         if key == "trace":
-            out["trace"].append([float(x) for x in val.split()])
+            try:
+                out["trace"].append([float(x) for x in val.split()])
+            except ValueError:
+                fail(f"the model printed an unreadable trace line on {pfile}: {line!r}")
         elif val.strip() == "none":
             out[key] = None
         else:
-            out[key] = float(val)
+            try:
+                out[key] = float(val)
+            except ValueError:
+                fail(f"the model printed an unreadable line on {pfile}: {line!r}")
     out["asserts"] = [l for l in text.splitlines() if l.startswith("MODEL-ASSERT")]
     for k in ("assertion_failures", "settle_us", "dtc_identity_0.5_ps"):
         if k not in out:
@@ -107,6 +113,8 @@ def run(blocks, rows, res_scale, cap_scale, workdir, log=print):
             f"rms after {out.get('settled_rms_ps', float('nan')):.2f} ps; cycles outside the "
             f"lock window {int(out['cycles_outside_window'])}; DTC identity "
             f"{out['dtc_identity_0.0032_ps']:.2f} / {out['dtc_identity_0.5_ps']:.2f} / "
-            f"{out['dtc_identity_0.9968_ps']:.2f} ps; assertion failures {int(out['assertion_failures'])}"
+            f"{out['dtc_identity_0.9968_ps']:.2f} ps"
+            + (f"; spur {out['spur_ideal_g_dbc']:.1f} dBc" if out.get("spur_ideal_g_dbc") is not None else "")
+            + f"; assertion failures {int(out['assertion_failures'])}"
             + (f": {out['asserts'][0]}" if out["asserts"] else ""))
     return res

@@ -128,6 +128,28 @@ check(measure.lock_window(tab) == 1.0, f"lock window {measure.lock_window(tab)}"
 tab["outwin"][3] = True
 check(measure.lock_window(tab) == 0.0, "a flag at zero gives no window")
 
+# ---- the RTL loop's readers: the spur of a known tone, and garbled or missing output
+from model import rtl_model, timedomain  # noqa: E402
+k = np.arange(4000)
+fw = 3355
+amp = 1e-3                       # periods, peak
+phi = 2 * (10 + fw / 2 ** 20) * k + amp * np.sin(2 * math.pi * (fw / 2 ** 20) * k + 0.3)
+trace = np.column_stack([1600.0 + 3200.0 * k, phi, np.full(len(k), 106.0), np.ones(len(k)), np.zeros(len(k))])
+sp = rtl_model.spur_dbc(trace, 10, fw)
+check(sp is not None and abs(sp - 20 * math.log10(math.pi * amp)) < 0.2, f"spur of a known tone: {sp}")
+check(rtl_model.spur_dbc(trace[:100], 10, fw) is None, "a short trace gives no spur")
+unlocked = trace.copy()
+unlocked[-10, 3] = 0
+check(rtl_model.spur_dbc(unlocked, 10, fw) is None, "a window with the lock flag low gives no spur")
+fake = os.path.join(tmp, "fake_model.sh")
+for name, text in [("garbled", "echo 'MODEL release_us twelve'"), ("missing", "echo 'MODEL lock_us 0.5'; echo 'MODEL release_us 1 band 3 icp 4'"),
+                   ("error", "echo 'MODEL-ERROR cannot open'; exit 0"), ("crash", "exit 3")]:
+    with open(fake, "w") as f:
+        f.write("#!/bin/sh\n" + text + "\n")
+    os.chmod(fake, 0o755)
+    exits(lambda: rtl_model.run_channel(fake, "p", "t"), f"RTL loop output {name}")
+    exits(lambda: timedomain.run_channel(fake, "p"), f"loop-alone model output {name}")
+
 if failures:
     print("\n".join(failures))
     sys.exit(1)

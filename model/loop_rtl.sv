@@ -1,0 +1,292 @@
+`timescale 1ps/1fs
+// Real-number loop around the logic's RTL (synth_logic), event by event, in Verilator with
+// timing: the start-up sequencer, band search, the gain step, LMS and lock detection run as
+// built, on block models whose parameters the block runs measured at the corner.
+//
+//   ring       phase integrator: dphi/dt = f(band, vctrl), f a cubic in vctrl a band
+//              (bands measured only at vbs: the nearest measured band's cubic, scaled)
+//   divider    fb rises when the phase has advanced 2 (8 + p) periods since the last fb, plus
+//              the divider's delay; p is taken 0.9 ns after fb rises (the MMD's timing); fb is
+//              high 1.07 ns
+//   DTC        ref_d rises delay(dtc) after ref, delay(code) the measured table (its INL between
+//              the measured codes, linear)
+//   PFD, pump  three-state pairing of ref_d and fb edges: the first unpaired edge of each is
+//              kept, and when both came the charge Q(t_fb - t_refd) (the measured table at its
+//              code) times icp / ICP_TABLE leaves vctrl at once; none while hold
+//   sign flop  early = the charge was UP's, fired = |Q| above 1 % of the 10 ps charge, set at
+//              fb's fall; lockwin: outwin = the measured flag at that error (nearest table
+//              point), set at fb's fall
+//   filter     C2 takes the charge; between events C2 and Rz-C1 share it:
+//              d(vctrl - v1)/dt = -(vctrl - v1)/tau, tau = Rz C1 C2 / (C1 + C2); while hold the
+//              clamp sets both to vbs (kmid) or vbs + icp i_unit Rcal (kstep) at once
+// The model runs without noise. Prints MODEL lines: release (band-search end), lock, the times
+// the lock flag fell after, the assertions; and after lock, each reference cycle, the ring's
+// phase, g, lock and hold to a file (+trace=FILE) for the spur.
+// Assertions: no UP/DN overlap (the measured table's); P + c <= 12 (p <= 4 at every fb);
+// vctrl in the window while released; the lock flag only after 64 cycles within +-20 ps.
+module loop_rtl;
+  localparam real TREF = 3200.0;        // ps
+  localparam real DT = 100.0;           // ps, the analog step (32 a reference cycle)
+  localparam real DT_HOLD = 1600.0;     // ps, while the clamp holds vctrl (f constant)
+  localparam int MAXP = 64;
+
+  real fc[16][4];
+  int  npfd;
+  real pe[MAXP], pq[MAXP];
+  int  pw[MAXP];
+  real pscale0, rz, c1, c2, vlo, vhi, vbs, i_unit, rcal, tdiv, overlap_ps;
+  int  ndtc;
+  real dcode[MAXP], ddel[MAXP];
+  int  p_int, frac, kt, t_after_us, icp_table;
+  real qtol;
+  string pfile, tfile;
+
+  function automatic real fabs(real x);
+    return x < 0.0 ? -x : x;
+  endfunction
+
+  function automatic real fring(int b, real v);
+    return ((fc[b][0] * v + fc[b][1]) * v + fc[b][2]) * v + fc[b][3];
+  endfunction
+
+  function automatic real qpfd(real e);   // e in ps, Q in C
+    int i;
+    if (e <= pe[0]) return pq[0] + (e - pe[0]) * (pq[1] - pq[0]) / (pe[1] - pe[0]);
+    if (e >= pe[npfd-1])
+      return pq[npfd-1] + (e - pe[npfd-1]) * (pq[npfd-1] - pq[npfd-2]) / (pe[npfd-1] - pe[npfd-2]);
+    for (i = 1; i < npfd; i++)
+      if (e <= pe[i]) return pq[i-1] + (e - pe[i-1]) * (pq[i] - pq[i-1]) / (pe[i] - pe[i-1]);
+    return pq[npfd-1];
+  endfunction
+
+  function automatic int flag(real e);
+    int i, best;
+    best = 0;
+    for (i = 1; i < npfd; i++) if (fabs(pe[i] - e) < fabs(pe[best] - e)) best = i;
+    return pw[best];
+  endfunction
+
+  function automatic real dtc_delay(int code);   // ps
+    int i;
+    for (i = 1; i < ndtc; i++)
+      if (real'(code) <= dcode[i])
+        return ddel[i-1] + (real'(code) - dcode[i-1]) * (ddel[i] - ddel[i-1]) / (dcode[i] - dcode[i-1]);
+    return ddel[ndtc-1];
+  endfunction
+
+  task automatic read_params();
+    int fd, n, i, b;
+    fd = $fopen(pfile, "r");
+    if (fd == 0) begin $display("MODEL-ERROR cannot open %s", pfile); $finish; end
+    n = 0;
+    for (b = 0; b < 16; b++) n += $fscanf(fd, "%e %e %e %e\n", fc[b][0], fc[b][1], fc[b][2], fc[b][3]);
+    n += $fscanf(fd, "%d\n", npfd);
+    for (i = 0; i < npfd; i++) n += $fscanf(fd, "%e %e %d\n", pe[i], pq[i], pw[i]);
+    n += $fscanf(fd, "%e %e %e %e %e %e %e %e %e %e %e\n", pscale0, rz, c1, c2, vlo, vhi, vbs,
+                 i_unit, rcal, tdiv, overlap_ps);
+    n += $fscanf(fd, "%d\n", ndtc);
+    for (i = 0; i < ndtc; i++) n += $fscanf(fd, "%e %e\n", dcode[i], ddel[i]);
+    n += $fscanf(fd, "%d %d %d %d %d\n", p_int, frac, kt, t_after_us, icp_table);
+    $fclose(fd);
+    if (n != 64 + 1 + 3 * npfd + 11 + 1 + 2 * ndtc + 5 || npfd < 4 || npfd > MAXP || ndtc < 2 || ndtc > MAXP) begin
+      $display("MODEL-ERROR %s: %0d fields read", pfile, n);
+      $finish;
+    end
+    qtol = 0.01 * (fabs(qpfd(10.0)) + fabs(qpfd(-10.0))) / 2.0;
+  endtask
+
+  // ---------------------------------------------------------------- the logic
+  logic ref_clk = 1'b0, fb = 1'b0, rst_n = 1'b0;
+  logic early = 1'b0, fired = 1'b0, outwin = 1'b0;
+  logic reg_we = 1'b0;
+  logic [4:0] reg_addr = '0;
+  logic [31:0] reg_wdata = '0;
+  wire [31:0] reg_rdata;
+  wire [2:0] p;
+  wire [7:0] dtc, icp;
+  wire [3:0] band;
+  wire hold, kmid, kstep, lock, error;
+
+  synth_logic dut (.ref_clk(ref_clk), .fb(fb), .rst_n(rst_n), .early(early), .fired(fired),
+                   .outwin(outwin), .reg_we(reg_we), .reg_addr(reg_addr), .reg_wdata(reg_wdata),
+                   .reg_rdata(reg_rdata), .p(p), .dtc(dtc), .band(band), .icp(icp), .hold(hold),
+                   .kmid(kmid), .kstep(kstep), .lock(lock), .error(error));
+
+  // ---------------------------------------------------------------- analog state
+  real vctrl, v1, phi, next_fb, t_refd, t_fbe;
+  bit  r_seen = 0, f_seen = 0;
+  int  fails = 0, fb_pending = 0;
+  int  win_run = 0;
+  real t_release = -1.0, t_lock = -1.0;
+  real last_err = 0.0;
+  int  fd_trace = 0;
+  int  drops = 0;
+  longint kref = 0;
+
+  task automatic fail(string what);
+    fails++;
+    if (fails <= 5) $display("MODEL-ASSERT %s at %f us", what, $realtime / 1e6);
+  endtask
+
+  // PFD: the first unpaired edge of each input waits for the other
+  task automatic pfd_pair();
+    real e, q;
+    e = t_fbe - t_refd;
+    r_seen = 0; f_seen = 0;
+    last_err = e;
+    if (!hold) begin
+      q = pscale0 * (real'(icp) / real'(icp_table)) * qpfd(e);
+      vctrl = vctrl - q / c2;
+      if (fabs(e) <= 20.0) win_run++; else win_run = 0;
+      // sign flop and lock window: their levels from fb's fall (fb is high 1.07 ns)
+      fork
+        begin
+          automatic logic ea = (q > 0.0);
+          automatic logic fi = (fabs(q) > qtol);
+          automatic logic ow = (flag(e) != 0);
+          // fb falls 1.07 ns after it rose; a pairing after that sets them at once
+          if (t_fbe + 1070.0 > $realtime) #(t_fbe + 1070.0 - $realtime);
+          early = ea; fired = fi; outwin = ow;
+        end
+      join_none
+    end
+  endtask
+
+  always @(posedge ref_clk) begin
+    // ref_d: the DTC's delay at the code that ref's fall retimed (the PFD idles while hold)
+    automatic real td = dtc_delay(int'(dtc));
+    kref++;
+    if (!hold) fork
+      begin
+        #(td);
+        if (!r_seen) begin
+          t_refd = $realtime; r_seen = 1;
+          if (f_seen) pfd_pair();
+        end
+      end
+    join_none
+  end
+
+  task automatic fb_edge(real t_vco);
+    // fb rises tdiv after the ring's edge; p is taken 0.9 ns later for the next period
+    fork
+      begin
+        #(t_vco + tdiv - $realtime);
+        fb = 1'b1;
+        if (!f_seen && !hold) begin
+          t_fbe = $realtime; f_seen = 1;
+          if (r_seen) pfd_pair();
+        end
+        #900.0;
+        if (p > 3'd4) fail($sformatf("P + c = %0d", 8 + p));
+        next_fb = next_fb + 2.0 * real'(8 + p);
+        fb_pending = 0;
+        #170.0;
+        fb = 1'b0;
+      end
+    join_none
+  endtask
+
+  // the analog step: filter and ring between events
+  initial begin : analog
+    real tau, vt, w, f, need, dt;
+    if (!$value$plusargs("params=%s", pfile)) begin $display("MODEL-ERROR no +params"); $finish; end
+    if (!$value$plusargs("trace=%s", tfile)) begin $display("MODEL-ERROR no +trace"); $finish; end
+    read_params();
+    if (overlap_ps != 0.0) fail($sformatf("the pump's table carries %f ps of UP/DN overlap", overlap_ps));
+    tau = rz * c1 * c2 / (c1 + c2) * 1e12;       // ps
+    vctrl = vbs; v1 = vbs; phi = 0.0; next_fb = 16.0;
+    forever begin
+      // the ring's phase at each reference rising edge (1600 ps + k TREF), after lock
+      if (fd_trace != 0 && (longint'($realtime) - 1600) % 3200 == 0)
+        $fwrite(fd_trace, "%.6f %.9e %.6f %0d %0d\n", $realtime, phi, real'(dut.g) / 256.0, lock, hold);
+      dt = (hold && (longint'($realtime) % 1600 == 0)) ? DT_HOLD : DT;
+      if (hold) begin
+        vctrl = kstep ? vbs + real'(icp) * i_unit * rcal : vbs;
+        v1 = vctrl;
+      end else begin
+        vt = (c1 * v1 + c2 * vctrl) / (c1 + c2);
+        w = (vctrl - v1) * $exp(-dt / tau);
+        vctrl = vt + w * c1 / (c1 + c2);
+        v1 = vt - w * c2 / (c1 + c2);
+        if (vctrl < vlo || vctrl > vhi) fail($sformatf("vctrl %f V outside the window", vctrl));
+      end
+      f = fring(int'(band), vctrl) * 1e-12;       // periods a ps
+      need = next_fb - phi;
+      if (fb_pending == 0 && f * dt >= need) begin
+        fb_pending = 1;
+        fb_edge($realtime + need / f);
+      end
+      phi = phi + f * dt;
+      #(dt);
+    end
+  end
+
+  // the sequence: reset, the channel, then run to lock and on
+  initial begin : setup
+    if (!$value$plusargs("params=%s", pfile)) $finish;
+    #1.0;
+    rst_n = 1'b0;
+    #(5.0 * TREF);
+    rst_n = 1'b1;
+    #(2.0 * TREF);
+    write(5'h01, {4'd0, 4'(p_int), 4'd0, 20'(frac)});
+    write(5'h05, {8'd0, 8'd32, 4'd8, 2'd0, 10'(kt)});
+    write(5'h00, {29'd0, 1'b1, (frac != 0) ? 2'd1 : 2'd0});
+  end
+
+  task automatic write(input logic [4:0] a, input logic [31:0] d);
+    @(negedge ref_clk);
+    reg_addr = a; reg_wdata = d; reg_we = 1'b1;
+    @(negedge ref_clk);
+    reg_we = 1'b0;
+    if (error) $display("MODEL-ERROR register write %h refused", a);
+  endtask
+
+  always #(TREF / 2.0) ref_clk = ~ref_clk;
+
+  always @(negedge hold) begin
+    r_seen = 0; f_seen = 0;
+    if (t_release < 0.0) begin
+      t_release = $realtime;
+      $display("MODEL release_us %f band %0d icp %0d", t_release / 1e6, band, icp);
+    end
+  end
+
+  always @(negedge lock) if (t_lock >= 0.0) drops++;
+
+  always @(posedge lock) begin
+    if (t_lock < 0.0 && t_release >= 0.0) begin
+      t_lock = $realtime;
+      $display("MODEL lock_us %f", (t_lock - t_release) / 1e6);
+      if (win_run < 64) fail($sformatf("lock flag after only %0d cycles within +-20 ps (last error %f ps)",
+                                       win_run, last_err));
+      fd_trace = $fopen(tfile, "w");
+    end
+  end
+
+
+  initial begin : finish_run
+    real t_end;
+    #1.0;
+    // band search takes about 0.13 ms; the run ends t_after_us after lock, or 5 us after
+    // release without a lock, or at 1 ms
+    forever begin
+      #(100.0 * TREF);
+      if (t_lock >= 0.0 && $realtime > t_lock + real'(t_after_us) * 1e6) break;
+      if (t_lock < 0.0 && t_release >= 0.0 && $realtime > t_release + 5e6) begin
+        $display("MODEL lock_us none");
+        break;
+      end
+      if ($realtime > 1e9) begin
+        $display("MODEL-ERROR no release within 1 ms (state %0d)", dut.state);
+        break;
+      end
+    end
+    if (fd_trace != 0) $fclose(fd_trace);
+    $display("MODEL g_final %f", real'(dut.g) / 256.0);
+    $display("MODEL lock_drops %0d", drops);
+    $display("MODEL assertion_failures %0d", fails);
+    $finish;
+  end
+endmodule

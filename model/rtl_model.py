@@ -1,0 +1,176 @@
+"""The loop around the logic's RTL (model/loop_rtl.sv) in Verilator: band search, the gain step,
+LMS and lock detection as built, on the block models measured at the corner.
+
+Per channel it gives the time from band-search end (hold falls) to the lock flag, and on the
+channels whose fractional spur falls at 1 MHz (fractions 0.0032 and 0.9968) the spur after
+LMS has run SPUR_AFTER_US past lock:
+
+  delta_k = phi_k - N k            the ring's phase at reference edge k, in periods, against
+                                   the channel's ideal ramp (N = 2 (P + fraction))
+  A       = 2 |sum w_k delta_k exp(-j 2 pi fs k / fref)| / sum w_k    (Hann window w, detrended)
+            over the last SPUR_WINDOW cycles, all with the lock flag high and the clamp open
+            (else no spur: the channel did not stay locked)
+  spur    = 20 log10(2 pi A / 2)   dBc: a phase tone of peak 2 pi A radians puts A pi in each
+                                   sideband
+
+The RTL comes from rtl/ (every rtl/*.sv but the co-simulation wrappers); MODEL_RTL_DIR names
+another folder while the logic is not merged (a trial, said so in the log).
+"""
+import glob
+import math
+import os
+import re
+import subprocess
+import sys
+
+import numpy as np
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+SRC = os.path.join(ROOT, "model", "loop_rtl.sv")
+SPUR_AFTER_US = 10      # LMS runs this long after lock before the spur is taken
+SPUR_WINDOW = 3125      # reference cycles of the spur's window (10 us)
+FREF = 312.5e6
+
+
+def fail(msg):
+    sys.exit(f"model: {msg}")
+
+
+def rtl_dir():
+    return os.environ.get("MODEL_RTL_DIR", os.path.join(ROOT, "rtl"))
+
+
+def available():
+    return os.path.exists(os.path.join(rtl_dir(), "synth_logic.sv"))
+
+
+def build(workdir):
+    files = sorted(f for f in glob.glob(os.path.join(rtl_dir(), "*.sv")) if not f.endswith("_cosim.sv"))
+    obj = os.path.join(workdir, "loop_rtl_obj")
+    cmd = ["verilator", "--binary", "--timing", "-j", "2", "-O2", "-Wno-fatal", "--top-module",
+           "loop_rtl", SRC] + files + ["-Mdir", obj]
+    try:
+        r = subprocess.run(cmd, cwd=workdir, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                           text=True, timeout=900)
+    except (OSError, subprocess.TimeoutExpired) as x:
+        fail(f"the Verilator build of the RTL loop did not run: {x}")
+    exe = os.path.join(obj, "Vloop_rtl")
+    if r.returncode != 0 or not os.path.exists(exe):
+        fail("the Verilator build of the RTL loop failed:\n" + r.stdout[-3000:])
+    return exe
+
+
+def ring_coefs(ring):
+    """A cubic for every band: its own where measured in full, else the nearest measured band's
+    scaled to this band's frequency at vbs (bands differ by capacitance: f scales)."""
+    full = [b for b in range(16) if ring.full(b)]
+    out, scaled = [], []
+    for b in range(16):
+        if ring.full(b):
+            out.append(np.array(ring.coef[b], float))
+        else:
+            m = min(full, key=lambda x: abs(x - b))
+            out.append(np.array(ring.coef[m], float) * ring.f(b, ring.mid) / ring.f(m, ring.mid))
+            scaled.append(b)
+    return out, scaled
+
+
+def params(path, blocks, ring, lin, p_int, frac_word, kt, after_us):
+    bp, dl, tab, lp = blocks["bias"], blocks["dtc"], blocks["pfd"], blocks["lpf"]
+    lo, hi = lin.window(blocks["vdd"])
+    coefs, _ = ring_coefs(ring)
+    i_unit = float(np.interp(bp["vbs"], bp["v"], bp["i_dn"])) / lin.ICP_TABLE
+    lines = [" ".join(f"{x:.9e}" for x in c) for c in coefs]
+    lines.append(f"{len(tab['err_ps'])}")
+    lines += [f"{e:.6f} {q * 1e-15:.9e} {int(w)}" for e, q, w in zip(tab["err_ps"], tab["q_fc"], tab["outwin"])]
+    lines.append(" ".join(f"{x:.9e}" for x in (1.0, lp["rz"], lp["c1"], lp["c2"], lo, hi, bp["vbs"], i_unit,
+                                                 lin.RCAL * blocks["res_scale"],
+                                                 blocks["divider"]["d75"] * 1e12, tab["overlap_ps"])))
+    lines.append(f"{len(dl['codes'])}")
+    lines += [f"{c:.6f} {d * 1e12:.6f}" for c, d in zip(dl["codes"], dl["delay"])]
+    lines.append(f"{p_int} {frac_word} {kt} {after_us} {lin.ICP_TABLE}")
+    with open(path, "w") as f:
+        f.write("\n".join(lines) + "\n")
+
+
+def spur_dbc(trace, p_int, frac_word):
+    """The 1 MHz spur from the ring's phase trace (see the module's text)."""
+    fr = frac_word / 2 ** 20
+    fs = min(fr, 1 - fr) * FREF
+    t, phi = trace[:, 0], trace[:, 1]
+    if len(phi) < SPUR_WINDOW + 10:
+        return None
+    k = np.round((t - t[0]) / 3200.0)
+    k, phi = k[-SPUR_WINDOW:], phi[-SPUR_WINDOW:]
+    if trace.shape[1] >= 5 and not (np.all(trace[-SPUR_WINDOW:, 3] == 1) and np.all(trace[-SPUR_WINDOW:, 4] == 0)):
+        return None                      # the lock flag fell or the clamp held in the window
+    if np.any(np.diff(k) != 1):
+        return None
+    delta = phi - 2 * (p_int + fr) * k
+    a, b = np.polyfit(k, delta, 1)
+    delta = delta - (a * k + b)
+    w = np.hanning(len(k))
+    amp = 2 * abs(np.sum(w * delta * np.exp(-2j * math.pi * fs / FREF * k))) / np.sum(w)
+    return 20 * math.log10(max(2 * math.pi * amp / 2, 1e-12))
+
+
+def run_channel(exe, pfile, tfile, timeout=600):
+    try:
+        r = subprocess.run([exe, f"+params={pfile}", f"+trace={tfile}"], stdout=subprocess.PIPE,
+                           stderr=subprocess.STDOUT, text=True, timeout=timeout)
+    except (OSError, subprocess.TimeoutExpired) as x:
+        fail(f"the RTL loop did not run on {pfile}: {x}")
+    text = r.stdout
+    if r.returncode != 0 or "MODEL-ERROR" in text:
+        fail(f"the RTL loop failed on {pfile}: {text[-1500:]}")
+    out = {"asserts": [l for l in text.splitlines() if l.startswith("MODEL-ASSERT")]}
+    for line in text.splitlines():
+        m = re.match(r"MODEL (\S+) (\S+)(.*)$", line)
+        if m:
+            try:
+                out[m.group(1)] = None if m.group(2) == "none" else float(m.group(2))
+            except ValueError:
+                fail(f"the RTL loop printed an unreadable line on {pfile}: {line!r}")
+            if m.group(1) == "release_us":
+                out["release_info"] = m.group(3).strip()
+    for k in ("release_us", "lock_us", "assertion_failures", "g_final", "lock_drops"):
+        if k not in out:
+            fail(f"the RTL loop printed no {k} on {pfile}")
+    return out
+
+
+def run(blocks, channels, kt, workdir, log=print):
+    """channels: (name, P, fraction word); returns {name: result}."""
+    from model import linear as lin
+    exe = build(workdir)
+    ring = lin.Ring(blocks["ring_v"], blocks["ring_f"])
+    _, scaled = ring_coefs(ring)
+    if scaled:
+        log(f"model: RTL loop: bands {scaled} measured at vbs only take the nearest measured band's curve, scaled")
+    res = {}
+    for name, p_int, fw in channels:
+        safe = re.sub(r"[^A-Za-z0-9_.]", "_", name)
+        pfile = os.path.join(workdir, f"model_rtl_{safe}.txt")
+        tfile = os.path.join(workdir, f"model_rtl_{safe}_phase.txt")
+        spur_ch = fw in (3355, 1045221)
+        params(pfile, blocks, ring, lin, p_int, fw, kt, SPUR_AFTER_US + 11 if spur_ch else 1)
+        out = run_channel(exe, pfile, tfile)
+        out["spur_channel"] = spur_ch
+        m = re.match(r"band (\d+) icp (\d+)", out.get("release_info", ""))
+        if not m:
+            fail(f"the RTL loop gave no band and code at release on {name}")
+        out["band"], out["icp"] = int(m.group(1)), int(m.group(2))
+        if spur_ch:
+            out["spur_dbc"] = None
+            if out["lock_us"] is not None and os.path.exists(tfile):
+                tr = np.loadtxt(tfile, ndmin=2)
+                out["spur_dbc"] = spur_dbc(tr, p_int, fw) if len(tr) else None
+        res[name] = out
+        lk = "none within 5 us" if out["lock_us"] is None else "%.3f us after" % out["lock_us"]
+        log(f"model: RTL loop {name:18s} release at {out['release_us']:.1f} us ({out.get('release_info', '')}), "
+            f"lock {lk}, "
+            f"g {out['g_final']:.2f}, lock flag fell {int(out['lock_drops'])} times after"
+            + (f", spur {out['spur_dbc']:.1f} dBc" if out.get("spur_dbc") is not None else "")
+            + f"; assertion failures {int(out['assertion_failures'])}"
+            + (f": {out['asserts'][0]}" if out["asserts"] else ""))
+    return res
