@@ -131,13 +131,13 @@ op
 echo "iu = $&i(viu)"
 echo "vbs = $&v(vbs)"
 set filetype=binary
-dc Vhold {lo:.4f} {hi:.4f} 0.01
+dc Vhold {lo - 0.005:.4f} {hi + 0.005:.4f} 0.005
 write {raw_u} i(vhold)
 alter Vup dc = 0
 alter Vupb dc = {c.vdd}
 alter Vdn dc = {c.vdd}
 alter Vdnb dc = 0
-dc Vhold {lo:.4f} {hi:.4f} 0.01
+dc Vhold {lo - 0.005:.4f} {hi + 0.005:.4f} 0.005
 write {raw_d} i(vhold)
 .endc
 """
