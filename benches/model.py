@@ -3,25 +3,32 @@
 
 Run by signoff once per corner, in $SIGNOFF_DIR, with $SIGNOFF_HEADER and $SIGNOFF_NETLIST.
 
- 1. Block runs (model/measure.py): iu, vbs and the pump's current over the window; f(band,
-    vctrl) of the ring; the DTC's delay(code) and INL; the PFD and pump's charge(error) table
-    with the lock window's flag; the divider's delay.
- 2. The linear loop (model/linear.py) on every channel of the architecture's list, band search
-    and the gain step emulated in Python on the measured ring (the logic's RTL is not in this
-    tree yet): the -3 dB bandwidth of the closed-loop phase transfer and the phase margin.
- 3. The time-domain model (model/pll_model.sv in Verilator, model/timedomain.py) on every
-    channel from band-search end, the loop alone with g ideal: the time each channel takes to
-    stay within +-20 ps for 64 cycles, and its assertions, in its log.
+ 1. Block runs (model/measure.py): iu, vbs and the pump's current over the window; the
+    filter's Rz, C1, C2; f(band, vctrl) of the ring; the DTC's delay(code) and INL; the PFD
+    and pump's charge(error) table with the lock window's flag; the divider's delay.
+ 2. Where the logic's RTL is present (rtl/synth_logic.sv), the loop around it in Verilator
+    (model/loop_rtl.sv, model/rtl_model.py) on every channel, from reset through band search
+    and the gain step to lock and, on the 1 MHz spur channels, 10 us of LMS after it.
+ 3. The linear loop (model/linear.py) on every channel of the architecture's list, with the
+    band and pump code that the logic chose (else band search and the gain step emulated in
+    Python, said so): the -3 dB bandwidth of the closed-loop phase transfer and the margin.
+ 4. The loop alone with g ideal (model/pll_model.sv in Verilator, model/timedomain.py): the
+    time each channel takes to stay within +-20 ps for 64 cycles, the spur with g ideal and
+    the DTC identity, in its log.
 Prints, as `name = number`:
     bw_min_mhz, bw_max_mhz    least and greatest bandwidth over the channels
     pm_min_deg                least phase margin over the channels
-    window_err_ps             the largest |error| the lock window counts as in lock (a lower
-                              bound when it is the table's end)
-    model_assertion_failures  assertions that failed in the time-domain model, all channels
-Nothing is printed for lock_us and frac_spur_dbc, which need the logic's lock flag and LMS (its
-RTL is not in this tree yet), nor jitter_ps (the jitter budget is not built yet). A channel
-whose lock point falls outside the control window has no loop to judge: then no bandwidth or
-margin is printed at all. A failed simulation or build, or a missing figure, exits non-zero.
+    lock_us                   band-search end to the lock flag, slowest channel: only when
+                              every channel locked and no flag rose before 64 cycles within
+                              +-20 ps (else the flag is not what the row reads)
+    frac_spur_dbc             largest 1 MHz spur over the channels at fractions 0.0032 and
+                              0.9968: only when each stayed locked through its window
+    window_err_ps             the largest |error| the lock window counts as in lock
+    model_assertion_failures  assertions that failed in the time-domain models, all channels
+Nothing is printed for jitter_ps (the jitter budget is not built yet), nor for lock_us and
+frac_spur_dbc without the RTL. A channel whose lock point falls outside the control window
+has no loop to judge: then no bandwidth or margin is printed at all. A failed simulation or
+build, or a missing or unreadable figure, exits non-zero. The model runs without noise.
 """
 import json
 import os
@@ -60,6 +67,8 @@ def main():
     print(f"model: corner {c.name}, vdd {c.vdd} V, R x{res_scale}, C x{cap_scale}")
     blocks = measure.all_blocks(c)
     blocks["res_scale"] = res_scale
+    with open(os.path.join(c.dir, "model_blocks.json"), "w") as f:
+        json.dump(blocks, f, indent=1, default=lambda x: x.tolist() if hasattr(x, "tolist") else float(x))
     t1 = time.time()
     print(f"model: block runs took {t1 - t0:.0f} s")
     sys.stdout.flush()
@@ -80,8 +89,12 @@ def main():
         rtl = rtl_model.run(blocks, chans, linear.k_count(), c.dir)
         t_rtl = time.time() - t1
         print(f"model: RTL loop took {t_rtl:.1f} s (build and {len(rtl)} channels)")
+        norel = [k for k, v in rtl.items() if v["release_us"] is None]
+        if norel:
+            print(f"model: the logic's band search ended in an error on {', '.join(norel)}: the linear "
+                  "loop takes the emulation's band and code there")
         rows = linear.run(blocks, res_scale, cap_scale,
-                          choice={k: (v["band"], v["icp"]) for k, v in rtl.items()})
+                          choice={k: (v["band"], v["icp"]) for k, v in rtl.items() if v["release_us"] is not None})
     figs, why = figures_from(rows)
     if figs is None:
         print(f"model: NO bandwidth or phase margin printed: {why}")
@@ -119,7 +132,10 @@ def main():
         lock = {k: v["lock_us"] for k, v in rtl.items()}
         early = [k for k, v in rtl.items() if any("lock flag after only" in a for a in v["asserts"])]
         never = [k for k, v in lock.items() if v is None]
-        if early:
+        norel = [k for k, v in rtl.items() if v["release_us"] is None]
+        if norel:
+            print(f"model: band search did not end on {', '.join(norel)}: no lock_us")
+        elif early:
             print(f"model: the lock flag rose before 64 cycles within +-20 ps on {len(early)} channel(s) "
                   f"({', '.join(early)}): no lock_us (the flag does not mean what the row reads)")
         elif never:
@@ -143,9 +159,6 @@ def main():
             r["rtl_loop"] = rtl[r["name"]]
     with open(os.path.join(c.dir, "model_channels.json"), "w") as f:
         json.dump(rows, f, indent=1, default=float)
-    with open(os.path.join(c.dir, "model_blocks.json"), "w") as f:
-        json.dump(blocks, f, indent=1, default=lambda x: x.tolist() if hasattr(x, "tolist") else float(x))
-
 
 
 if __name__ == "__main__":

@@ -1,4 +1,3 @@
-`timescale 1ps/1fs
 // Real-number loop around the logic's RTL (synth_logic), event by event, in Verilator with
 // timing: the start-up sequencer, band search, the gain step, LMS and lock detection run as
 // built, on block models whose parameters the block runs measured at the corner.
@@ -12,7 +11,8 @@
 //              the measured codes, linear)
 //   PFD, pump  three-state pairing of ref_d and fb edges: the first unpaired edge of each is
 //              kept, and when both came the charge Q(t_fb - t_refd) (the measured table at its
-//              code) times icp / ICP_TABLE leaves vctrl at once; none while hold
+//              code) times icp / ICP_TABLE leaves vctrl at once; none while hold. Errors past
+//              the table's ends take its end slopes and its end points' lock-window flags
 //   sign flop  early = the charge was UP's, fired = |Q| above 1 % of the 10 ps charge, set at
 //              fb's fall; lockwin: outwin = the measured flag at that error (nearest table
 //              point), set at fb's fall
@@ -24,6 +24,7 @@
 // phase, g, lock and hold to a file (+trace=FILE) for the spur.
 // Assertions: no UP/DN overlap (the measured table's); P + c <= 12 (p <= 4 at every fb);
 // vctrl in the window while released; the lock flag only after 64 cycles within +-20 ps.
+`timescale 1ps/1fs
 module loop_rtl;
   localparam real TREF = 3200.0;        // ps
   localparam real DT = 100.0;           // ps, the analog step (32 a reference cycle)
@@ -212,7 +213,12 @@ module loop_rtl;
         if (vctrl < vlo || vctrl > vhi) fail($sformatf("vctrl %f V outside the window", vctrl));
       end
       f = fring(int'(band), vctrl) * 1e-12;       // periods a ps
+      if (f <= 0.0) begin
+        fail($sformatf("the ring's cubic gives no frequency at %f V in band %0d", vctrl, band));
+        f = 1e-6;
+      end
       need = next_fb - phi;
+      if (need < 0.0) need = 0.0;
       if (fb_pending == 0 && f * dt >= need) begin
         fb_pending = 1;
         fb_edge($realtime + need / f);
@@ -270,7 +276,7 @@ module loop_rtl;
     real t_end;
     #1.0;
     // band search takes about 0.13 ms; the run ends t_after_us after lock, or 5 us after
-    // release without a lock, or at 1 ms
+    // release without a lock, or at 1 ms without a release
     forever begin
       #(100.0 * TREF);
       if (t_lock >= 0.0 && $realtime > t_lock + real'(t_after_us) * 1e6) break;
@@ -279,7 +285,9 @@ module loop_rtl;
         break;
       end
       if ($realtime > 1e9) begin
-        $display("MODEL-ERROR no release within 1 ms (state %0d)", dut.state);
+        // band search ended in its error state, or never ended
+        $display("MODEL release_us none state %0d band %0d icp %0d error %0d", dut.state, band, icp, error);
+        $display("MODEL lock_us none");
         break;
       end
     end

@@ -156,9 +156,9 @@ def run(blocks, channels, kt, workdir, log=print):
         params(pfile, blocks, ring, lin, p_int, fw, kt, SPUR_AFTER_US + 11 if spur_ch else 1)
         out = run_channel(exe, pfile, tfile)
         out["spur_channel"] = spur_ch
-        m = re.match(r"band (\d+) icp (\d+)", out.get("release_info", ""))
+        m = re.search(r"band (\d+) icp (\d+)", out.get("release_info", ""))
         if not m:
-            fail(f"the RTL loop gave no band and code at release on {name}")
+            fail(f"the RTL loop gave no band and code on {name}")
         out["band"], out["icp"] = int(m.group(1)), int(m.group(2))
         if spur_ch:
             out["spur_dbc"] = None
@@ -167,6 +167,10 @@ def run(blocks, channels, kt, workdir, log=print):
                 out["spur_dbc"] = spur_dbc(tr, p_int, fw) if len(tr) else None
         res[name] = out
         lk = "none within 5 us" if out["lock_us"] is None else "%.3f us after" % out["lock_us"]
+        if out["release_us"] is None:
+            log(f"model: RTL loop {name:18s} NO RELEASE within 1 ms: band search ended in "
+                f"{out.get('release_info', '')} (state 9 is its error state)")
+            continue
         log(f"model: RTL loop {name:18s} release at {out['release_us']:.1f} us ({out.get('release_info', '')}), "
             f"lock {lk}, "
             f"g {out['g_final']:.2f}, lock flag fell {int(out['lock_drops'])} times after"
