@@ -1,11 +1,11 @@
-"""The time-domain model (model/pll_model.sv) in Verilator: built once a run, then run on each
-channel from band-search end, with the parameters that the block runs measured at the corner
-and the band and pump code that band search and the gain step chose (model/linear.py).
+"""The loop alone (model/pll_model.sv) in Verilator: built once a run, then run on each channel
+from band-search end, with the parameters that the block runs measured at the corner and the
+band and pump code of the linear loop's row (model/linear.py).
 
-The logic's RTL (sequencer, band search, LMS, lock detection) is not in this tree yet, so the
-model runs the loop alone: g is set to its ideal value S / LSB, and the settle time it prints
-is the model's own (64 cycles within +-20 ps from band-search end), not the logic's lock
-flag. It runs without noise.
+No logic runs here (the loop around the logic's RTL is model/loop_rtl.sv): g is set to its
+ideal value S / LSB, and the settle time it prints is the model's own (64 cycles within
++-20 ps from band-search end), not the logic's lock flag. It gives the spur that the DTC's
+INL leaves with g ideal, and checks the DTC identity. It runs without noise.
 """
 import os
 import re
