@@ -42,7 +42,8 @@ by the loop bench's notes.
 - **A 5 ps largest step falsifies the PFD table.** With 5 ps the charge at +0.8 ps fell from
   0.33 to 0.12 fC and at +4.7 ps moved by 10 %, and ngspice stopped on the DTC's ref_late node
   ("timestep too small"). The runs keep 2 ps. Against 1 ps (the pfd bench's step; the same
-  table at tt, commit dcddbf2, run alone with build/pilot/p1.py: 64 s at 2 ps, 112 s at 1 ps)
+  table at tt, commit dcddbf2, model/measure.py's DTC and PFD runs alone at each step: 64 s at
+  2 ps, 112 s at 1 ps)
   every point outside +-2 ps agrees within 1.5 %; at -2.0 ps the charge is -0.19 against
   -0.27 fC, on the DN side's jump. The PFD's small-signal gain over the pump's current then
   reads 1.86 / 2.42 (integer / fractional at 0.0032) at 2 ps against 2.07 / 2.53 at 1 ps: the
