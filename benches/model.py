@@ -1,0 +1,165 @@
+#!/usr/bin/env python3
+"""Command bench `model`: the loop model at one corner, from block runs at that corner.
+
+Run by signoff once per corner, in $SIGNOFF_DIR, with $SIGNOFF_HEADER and $SIGNOFF_NETLIST.
+
+ 1. Block runs (model/measure.py): iu, vbs and the pump's current over the window; the
+    filter's Rz, C1, C2; f(band, vctrl) of the ring; the DTC's delay(code) and INL; the PFD
+    and pump's charge(error) table with the lock window's flag; the divider's delay.
+ 2. Where the logic's RTL is present (rtl/synth_logic.sv), the loop around it in Verilator
+    (model/loop_rtl.sv, model/rtl_model.py) on every channel, from reset through band search
+    and the gain step to lock and, on the 1 MHz spur channels, 10 us of LMS after it.
+ 3. The linear loop (model/linear.py) on every channel of the architecture's list, with the
+    band and pump code that the logic chose (else band search and the gain step emulated in
+    Python, said so): the -3 dB bandwidth of the closed-loop phase transfer and the margin.
+ 4. The loop alone with g ideal (model/pll_model.sv in Verilator, model/timedomain.py): the
+    time each channel takes to stay within +-20 ps for 64 cycles, the spur with g ideal and
+    the DTC identity, in its log.
+Prints, as `name = number`:
+    bw_min_mhz, bw_max_mhz    least and greatest bandwidth over the channels
+    pm_min_deg                least phase margin over the channels
+    lock_us                   band-search end to the lock flag, slowest channel: only when
+                              every channel locked and no flag rose before 64 cycles within
+                              +-20 ps (else the flag is not what the row reads)
+    frac_spur_dbc             largest 1 MHz spur over the channels at fractions 0.0032 and
+                              0.9968: only when each stayed locked through its window
+    window_err_ps             the largest |error| the lock window counts as in lock
+    model_assertion_failures  assertions that failed in the time-domain models, all channels
+Nothing is printed for jitter_ps (the jitter budget is not built yet), nor for lock_us and
+frac_spur_dbc without the RTL. A channel whose lock point falls outside the control window
+has no loop to judge: then no bandwidth or margin is printed at all. A failed simulation or
+build, or a missing or unreadable figure, exits non-zero. The model runs without noise.
+"""
+import json
+import os
+import sys
+import time
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+sys.path.insert(0, ROOT)
+from blocks import Corner, env  # noqa: E402
+from model import measure, linear, timedomain, rtl_model  # noqa: E402
+
+
+def figures_from(rows):
+    """(bw_min, bw_max, pm_min) over the channels, or the reason there are none."""
+    out = [r for r in rows if r.get("out_of_window")]
+    if out:
+        return None, f"{len(out)} channel(s) lock outside the control window: " + \
+            ", ".join(r["name"] for r in out)
+    bad = [r for r in rows if "bw" not in r]
+    if bad:
+        return None, "no bandwidth or crossover on " + ", ".join(r["name"] for r in bad)
+    if not rows:
+        return None, "no channel"
+    bw = [r["bw"] for r in rows]
+    pm = [r["pm"] for r in rows]
+    return (min(bw), max(bw), min(pm)), None
+
+
+def main():
+    c = Corner()
+    res_scale = float(env("SIGNOFF_RES_SCALE"))
+    cap_scale = float(env("SIGNOFF_CAP_SCALE"))
+    os.makedirs(c.dir, exist_ok=True)
+    t0 = time.time()
+    print(f"model: corner {c.name}, vdd {c.vdd} V, R x{res_scale}, C x{cap_scale}")
+    blocks = measure.all_blocks(c)
+    blocks["res_scale"] = res_scale
+    with open(os.path.join(c.dir, "model_blocks.json"), "w") as f:
+        json.dump(blocks, f, indent=1, default=lambda x: x.tolist() if hasattr(x, "tolist") else float(x))
+    t1 = time.time()
+    print(f"model: block runs took {t1 - t0:.0f} s")
+    sys.stdout.flush()
+    print(f"window_err_ps = {blocks['window_ps']:.3f}")
+    rows = linear.run(blocks, res_scale, cap_scale, log=lambda *a: None)
+    rtl = {}
+    t_rtl = 0.0
+    if not rtl_model.available():
+        print(f"model: band search and the gain step: the Python emulation in model/linear.py (the "
+              f"logic's RTL, synth_logic.sv, is not in {rtl_model.rtl_dir()})")
+        rows = linear.run(blocks, res_scale, cap_scale)
+    else:
+        if "MODEL_RTL_DIR" in os.environ:
+            print(f"model: TRIAL: the logic's RTL is taken from {rtl_model.rtl_dir()}, not from this tree")
+        print("model: band search, the gain step, LMS and lock detection: the logic's RTL in Verilator "
+              "(model/loop_rtl.sv)")
+        chans = [(r["name"], r["p"], round(r["frac"] * 2 ** 20)) for r in rows if "bw" in r]
+        rtl = rtl_model.run(blocks, chans, linear.k_count(), c.dir)
+        t_rtl = time.time() - t1
+        print(f"model: RTL loop took {t_rtl:.1f} s (build and {len(rtl)} channels)")
+        norel = [k for k, v in rtl.items() if v["release_us"] is None]
+        if norel:
+            print(f"model: the logic's band search ended in an error on {', '.join(norel)}: the linear "
+                  "loop takes the emulation's band and code there")
+        rows = linear.run(blocks, res_scale, cap_scale,
+                          choice={k: (v["band"], v["icp"]) for k, v in rtl.items() if v["release_us"] is not None})
+    figs, why = figures_from(rows)
+    if figs is None:
+        print(f"model: NO bandwidth or phase margin printed: {why}")
+    else:
+        bw_min, bw_max, pm_min = figs
+        worst = min(rows, key=lambda r: r["bw"])
+        best = max(rows, key=lambda r: r["bw"])
+        pmw = min(rows, key=lambda r: r["pm"])
+        print(f"model: least bandwidth on {worst['name']}, greatest on {best['name']}, "
+              f"least margin on {pmw['name']}")
+        print(f"bw_min_mhz = {bw_min / 1e6:.4f}")
+        print(f"bw_max_mhz = {bw_max / 1e6:.4f}")
+        print(f"pm_min_deg = {pm_min:.3f}")
+    t2 = time.time()
+    print(f"model: linear loop took {t2 - t1 - t_rtl:.1f} s")
+    print("model: the time-domain model runs without noise (the jitter budget does not exist yet)")
+    print("model: the loop alone (g ideal, no logic) in model/pll_model.sv:")
+    td = timedomain.run(blocks, rows, res_scale, cap_scale, c.dir)
+    settle = [(v["settle_us"], k) for k, v in td.items()]
+    never = [k for s, k in settle if s is None]
+    if never:
+        print(f"model: time domain: {len(never)} channel(s) never settle within 3.2 us: {', '.join(never)}")
+    elif settle:
+        s, k = max(settle)
+        print(f"model: time domain: the slowest channel settles (64 cycles within +-20 ps, not the "
+              f"logic's flag) at {s:.3f} us, on {k}")
+    fails = sum(int(v["assertion_failures"]) for v in td.values())
+    t3 = time.time()
+    print(f"model: loop-alone model took {t3 - t2:.1f} s (build and {len(td)} channels)")
+    sys.stdout.flush()
+    if not rtl:
+        print("model: no logic in the time domain: lock_us and frac_spur_dbc are not printed")
+    else:
+        fails += sum(int(v["assertion_failures"]) for v in rtl.values())
+        lock = {k: v["lock_us"] for k, v in rtl.items()}
+        early = [k for k, v in rtl.items() if any("lock flag after only" in a for a in v["asserts"])]
+        never = [k for k, v in lock.items() if v is None]
+        norel = [k for k, v in rtl.items() if v["release_us"] is None]
+        if norel:
+            print(f"model: band search did not end on {', '.join(norel)}: no lock_us")
+        elif early:
+            print(f"model: the lock flag rose before 64 cycles within +-20 ps on {len(early)} channel(s) "
+                  f"({', '.join(early)}): no lock_us (the flag does not mean what the row reads)")
+        elif never:
+            print(f"model: no lock within 5 us of band-search end on {', '.join(never)}: no lock_us")
+        else:
+            k = max(lock, key=lambda x: lock[x])
+            print(f"model: slowest lock on {k}")
+            print(f"lock_us = {lock[k]:.4f}")
+        spur = {k: v.get("spur_dbc") for k, v in rtl.items() if v.get("spur_channel")}
+        if spur and all(v is not None for v in spur.values()):
+            k = max(spur, key=lambda x: spur[x])
+            print(f"model: largest 1 MHz spur on {k}, {rtl_model.SPUR_AFTER_US} us after lock")
+            print(f"frac_spur_dbc = {spur[k]:.3f}")
+        else:
+            print("model: no 1 MHz spur channel locked with a long enough trace: no frac_spur_dbc")
+    print(f"model_assertion_failures = {fails}")
+    for r in rows:
+        if r["name"] in td:
+            r["time_domain"] = {k: v for k, v in td[r["name"]].items() if k != "trace"}
+        if r["name"] in rtl:
+            r["rtl_loop"] = rtl[r["name"]]
+    with open(os.path.join(c.dir, "model_channels.json"), "w") as f:
+        json.dump(rows, f, indent=1, default=float)
+
+
+if __name__ == "__main__":
+    main()
