@@ -99,9 +99,9 @@ module regs (
             mu_end      <= 4'd8;
             gear_log    <= 4'd7;
             hp_sh       <= 4'd4;
-            kt          <= 10'd105;
+            kt          <= 10'd167;
             settle_log  <= 4'd8;
-            tol         <= 8'd32;
+            tol         <= 8'd64;
             bias_wait   <= 16'd1024;
             loss_q      <= 1'b0;
             err_q       <= 1'b0;

@@ -23,9 +23,9 @@ mu_start above mu_end; K = 0; any address not in the table.
 | | | [7:4] mu_end | rw | 8 | smallest step 2^-mu_end |
 | | | [11:8] gear_log | rw | 7 | the step halves after 2^gear_log informative cycles inside the lock window |
 | | | [15:12] hp_shift | rw | 4 | LMS's model of the loop: proportional gain 2^-hp_shift a cycle, integral 2^-(2 hp_shift + 2) |
-| 0x05 | CAL | [9:0] K | rw | 105 | gain-step target: drop in fb count over 4096 cycles between vbs and vbs + icp·iu·Rcal |
+| 0x05 | CAL | [9:0] K | rw | 167 | gain-step target: drop in fb count over 4096 cycles between vbs and vbs + icp·iu·Rcal; 167 sets a 3.85 MHz crossover with Rcal = Rz/2 |
 | | | [15:12] settle_log | rw | 8 | clamp settle wait 2^settle_log reference cycles, before each gain-step count and at band-search end |
-| | | [23:16] tol | rw | 32 | the kept band's count over 512 cycles may be this far from 512; further is a calibration error (no band reaches the channel) |
+| | | [23:16] tol | rw | 64 | the kept band's count over 512 cycles may be this far from 512; further is a calibration error (no band reaches the channel) |
 | 0x06 | BIASW | [15:0] bias_wait | rw | 1024 | reference cycles from reset to the first clamp (bias start-up) |
 | 0x07 | STATUS | [3:0] state | r | 0 | 0 bias wait, 1 hold (clamp settles at vbs), 2 binary band search, 3 band and neighbour, 4 gain step, 5 band-search end (vctrl back at vbs), 6 acquire, 7 locked, 8 relock with the stored entry, 9 calibration error |
 | | | [4] lock | r | 0 | lock declared (the `lock` pin) |
