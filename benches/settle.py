@@ -1,0 +1,495 @@
+#!/usr/bin/env python3
+"""Command bench `settle`: the loop's settling from band-search end, at one corner.
+
+The reference path, phase detector and pump are the corner's transistors (analog/pdcp.sp:
+DTC, PFD, sign flop, lock window, pump, bias) with the filter (lpf); the oscillator and the
+dividers are a behavioural stand-in (behavioural/vcodiv.sp) that makes fb straight from the
+ring's phase integral, with no GHz edges, fitted at this corner to this bench's own ring and
+divider runs. Run by signoff once a corner in $SIGNOFF_DIR with $SIGNOFF_HEADER and
+$SIGNOFF_NETLIST (every leaf block). Steps:
+
+ 1. the bias point: vbs, and iu as the bias block sources it into the pump (DC);
+ 2. band search emulated on the ring at vbs (blocks.choose_band: four binary steps, then the
+    neighbour), every band measured on the corner's transistors (blocks.ring_table);
+ 3. the kept band measured at SWEEP_POINTS control voltages over the window and a little
+    beyond; f(vctrl) fitted (a quartic) for the stand-in, with the ring's supply level for
+    its header load; Kvco at vbs from the fit;
+ 4. the pump code for a crossover of F_CROSS with the measured Kvco, iu and the corner's Rz
+    (the gain step in logic is not built; this stands in for it and says so);
+ 5. the DTC gain g = S / LSB from the DTC's measured range (blocks.dtc_lsb), S = 2 Tvco;
+ 6. the divider's delay from ck rising to the last 2/3 cell's q rising, and that edge's rise
+    time, from a short run of div2 and the 2/3 chain at the channel's frequency;
+ 7. the accumulator (rtl/accum.sv through d_cosim) for the channel; the deck starts from its
+    operating point with vctrl clamped at vbs, releases the clamp at T_REL (band-search end)
+    and runs SIM_US after release, a fixed length sized from a timed pilot;
+ 8. judges the lock from the phase error at the PFD inputs (benches/phase.py) and prints
+       lock_us     time from release until the error has stayed within +-20 ps for 64 cycles
+       spe_ps      |mean error| over the window after lock (at least 128 cycles, at most 256)
+       overlap_ps  longest time UP and DN are both above vdd/2, release to end
+A figure that the run does not reach is not printed, so its row fails as not measured; a
+simulation or a measurement that fails makes the script exit non-zero.
+"""
+import json
+import math
+import os
+import re
+import subprocess
+import sys
+import time
+
+import numpy as np
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+import phase  # noqa: E402
+import rawfile  # noqa: E402
+from blocks import (FREF, TREF, FRAC_BITS, Corner, ngspice, ring_table, dtc_lsb,  # noqa: E402
+                    choose_band)
+
+# The channel: near 7.25 GHz, with a fraction that carries often and moves the DTC code over
+# its whole range every few cycles (0.618: N = 23.236, 7.2613 GHz).
+P_INT = 11
+FRAC = round(0.618 * 2 ** FRAC_BITS)
+# Crossover of the open loop for the pump code, with the filter's C1 / (C1 + C2) (the
+# architecture's budget: 3.85 MHz for a -3 dB bandwidth of 6.0 MHz).
+F_CROSS = 3.85e6
+# The kept band is measured at these control voltages: the window 0.20 ... vdd - 0.20 V and
+# 50 mV beyond each end.
+SWEEP_MARGIN = 0.15
+SWEEP_POINTS = 9
+T_REL = 10e-9          # clamp released here: band-search end
+T_REF0 = T_REL + 1e-9  # first reference edge (none before: the PFD starts idle)
+# fb's first edge: a quarter reference period from ref_d's, on the side the band's own
+# frequency error then drives it further (a fast ring starts early).
+PHASE0 = TREF / 4
+# Simulated time after release (a fixed length, sized from a timed pilot; see the design
+# notes). SETTLE_SIM_US overrides it for a pilot.
+SIM_US = 2.45
+WINDOW_MIN = 128       # fewest window cycles for spe_ps (the window holds up to 256)
+# Largest time step, between edges (step_gate forces short steps at them). vctrl moves
+# smoothly there and the stand-in's phase integral is exact to the trapezoidal rule; its
+# track-and-hold settles in 20 ps, at least half of this (no trapezoidal ringing).
+T_MAX_STEP = 40e-12
+GATE_TOGGLE = 6e-12    # breakpoint interval while the step gate is high (step_gate)
+BENCH = "settle"
+
+
+def say(msg):
+    print(f"{BENCH}: {msg}", flush=True)
+
+
+def fail(msg):
+    sys.exit(f"{BENCH}: {msg}")
+
+
+def main():
+    c = Corner()
+    os.makedirs(c.dir, exist_ok=True)
+    n_total = 2 * (P_INT + FRAC / 2 ** FRAC_BITS)
+    f_target = n_total * FREF
+    say(f"corner {c.name}, channel P = {P_INT}, fraction {FRAC}/2^{FRAC_BITS}, "
+        f"N = {n_total:.6f}, target {f_target / 1e9:.4f} GHz")
+
+    vbs, iu = bias_point(c)
+    say(f"vbs = {vbs:.4f} V, iu = {iu * 1e6:.4f} uA")
+
+    f_vbs = ring_table(c, [vbs])[:, 0]
+    band, nb, kept = choose_band(f_vbs, n_total)
+    say(f"band search at vbs: binary kept band {band}, neighbour {nb}; band {kept} chosen, "
+        f"f(vbs) = {f_vbs[kept] / 1e9:.4f} GHz ({(f_vbs[kept] / f_target - 1) * 100:+.2f} %)")
+
+    volts = np.linspace(SWEEP_MARGIN, c.vdd - SWEEP_MARGIN, SWEEP_POINTS)
+    f_sw, vr_sw = ring_sweep(c, kept, volts)
+    fit = fit_tuning(volts, f_sw)
+    for v, f, vr in zip(volts, f_sw, vr_sw):
+        say(f"band {kept} at {v:.4f} V: {f / 1e9:.4f} GHz (fit {fit['f'](v) / 1e9:.4f}), vr = {vr:.4f} V")
+    say(f"fit: largest residual {fit['resid_max'] / 1e6:.2f} MHz")
+    kvco = -fit["df"](vbs)
+    if not kvco > 0:
+        fail(f"band {kept} shows no tuning gain at vbs (Kvco {kvco / 1e9:.3f} GHz/V)")
+    v_lock = lock_voltage(fit, f_target, volts)
+    vr = float(np.interp(vbs, volts, vr_sw))
+    say(f"Kvco = {kvco / 1e9:.3f} GHz/V at vbs; the channel needs vctrl = {v_lock:.4f} V "
+        f"(Kvco there {-fit['df'](v_lock) / 1e9:.3f} GHz/V); ring supply {vr:.4f} V")
+
+    rz, c1, c2 = filter_values(c)
+    icp = crossover_code(kvco, iu, rz, c1, c2, n_total)
+    say(f"icp = {icp}: crossover code for {F_CROSS / 1e6:.2f} MHz from the measured Kvco, iu and "
+        f"Rz = {rz / 1e3:.3f} kOhm (the gain step in logic is not built; this stands in for it)")
+
+    lsb, dly = dtc_lsb(c)
+    s_step = 2.0 / f_target
+    g = s_step / lsb
+    say(f"DTC delay(0) = {dly[0] * 1e12:.1f} ps, range = {(dly[255] - dly[0]) * 1e12:.1f} ps, "
+        f"LSB = {lsb * 1e12:.3f} ps; S = {s_step * 1e12:.1f} ps, g = {g:.3f} codes")
+    if not 0 < g < 255:
+        fail(f"g = {g:.1f} codes lies outside the DTC's range at {c.name}")
+
+    td, tr = divider_delay(c, f_target)
+    say(f"divider: ck rising to the last cell's q rising {td * 1e12:.2f} ps, q's rise (10-90 %) "
+        f"{tr * 1e12:.2f} ps")
+
+    cosim = build_cosim(c, round(g * 256))
+    sim_us = float(os.environ.get("SETTLE_SIM_US", SIM_US))
+    t_end = T_REL + sim_us * 1e-6
+    # fb's first edge: a quarter period from ref_d's first (code 0 until the first ref fall)
+    sign = -1.0 if f_vbs[kept] > f_target else 1.0
+    t_fb1 = T_REF0 + dly[0] + sign * PHASE0
+    x0 = fit["f"](vbs) * (t_fb1 - td)
+    deck = settle_deck(c, icp=icp, cosim=cosim, fit=fit, vr=vr, td=td, tr=tr, x0=x0, t_end=t_end)
+    raw = os.path.join(c.dir, "settle.raw")
+    say(f"deck {deck}: {sim_us:.3f} us after release, largest step {T_MAX_STEP * 1e12:.0f} ps")
+    t0 = time.time()
+    log = ngspice(deck, os.path.join(c.dir, "settle_tran.log"), 3600)
+    say(f"transient: {time.time() - t0:.1f} s of wall time; {rusage(log)}")
+    judge(raw, c.vdd, dict(corner=c.name, band=kept, icp=icp, g=g, kvco=kvco, iu=iu, vbs=vbs,
+                           v_lock=v_lock, td=td, tr=tr, f_target=f_target),
+          os.path.join(c.dir, "settle_summary.json"))
+
+
+def bias_point(c):
+    """vbs, and iu as the bias block sources it into the pump's diode (a DC run of bias + cp,
+    the pump clamped as in band search)."""
+    body = f"""
+Vdd vdd 0 {{vdd}}
+xb iub vbs vdd 0 bias
+Viu iub iu 0
+xc 0 vdd 0 vdd 0 0 0 0 0 0 0 0 iu vdd vdd 0 vbs vctrl vdd 0 cp
+Cf vctrl 0 40p
+.control
+op
+echo "vbs = $&v(vbs)"
+echo "iu = $&i(Viu)"
+.endc
+"""
+    f = c.run("settle_bias", body, 300)
+    for k in ("vbs", "iu"):
+        if k not in f:
+            fail(f"the bias run printed no {k}")
+    if not f["iu"] > 0:
+        fail(f"the bias run gave iu = {f['iu']} A")
+    return f["vbs"], f["iu"]
+
+
+def ring_sweep(c, band, volts):
+    """The ring at one band: f(vctrl) and the mean of its supply node vr at each voltage, loaded
+    as in the loop (÷2, output buffer with 20 fF), each run from the operating point."""
+    lines = [f"alter vb{i} dc = {c.vdd * (band >> i & 1)}" for i in range(4)]
+    for j, v in enumerate(volts):
+        lines += [f"alter vc dc = {v}",
+                  "tran 1p 6n 0.6n 2p",
+                  f"meas tran ta when v(ck)={c.vdd / 2} rise=3",
+                  f"meas tran tb when v(ck)={c.vdd / 2} rise=8",
+                  "meas tran vra avg v(xv.vr) from=3n to=6n",
+                  "let fr = 5/(tb-ta)",
+                  f'echo "f_{j} = $&fr"',
+                  f'echo "vr_{j} = $&vra"',
+                  "destroy all"]
+    body = f"""
+Vdd vdd 0 {{vdd}}
+vc vctrl 0 0.35
+vb0 band0 0 0
+vb1 band1 0 0
+vb2 band2 0 0
+vb3 band3 0 0
+xv vctrl band0 band1 band2 band3 ck vdd 0 vco
+xo ck clkout vdd 0 outbuf
+Cl clkout 0 20f
+xd ck ck2 vdd 0 div2
+* start-up kick: one ring node held low at the operating point, then released
+.ic v(xv.a)=0
+.options method=trap
+.control
+set noaskquit
+{chr(10).join(lines)}
+.endc
+"""
+    f = c.run("settle_ring", body, 1800)
+    fr, vr = [], []
+    for j, v in enumerate(volts):
+        if not f.get(f"f_{j}", 0) > 0 or not f.get(f"vr_{j}", 0) > 0:
+            fail(f"the ring run gave no frequency or supply level for band {band} at {v:.3f} V")
+        fr.append(f[f"f_{j}"])
+        vr.append(f[f"vr_{j}"])
+    return np.array(fr), np.array(vr)
+
+
+def fit_tuning(volts, freqs, degree=4):
+    """A polynomial f(v) about the sweep's middle, with its derivative, the stand-in's
+    coefficients (c0 ... c4 in Hz, vm) and its straight continuations past the sweep."""
+    volts, freqs = np.asarray(volts, float), np.asarray(freqs, float)
+    if len(volts) < degree + 2 or not np.all(np.isfinite(freqs)) or np.any(freqs <= 0):
+        raise ValueError("the tuning fit needs more finite, positive points than its degree + 1")
+    vm = float(volts.mean())
+    coef = np.polynomial.polynomial.polyfit(volts - vm, freqs, degree)
+    dcoef = np.polynomial.polynomial.polyder(coef)
+
+    def f(v):
+        return float(np.polynomial.polynomial.polyval(v - vm, coef))
+
+    def df(v):
+        return float(np.polynomial.polynomial.polyval(v - vm, dcoef))
+
+    resid = freqs - np.polynomial.polynomial.polyval(volts - vm, coef)
+    vlo, vhi = float(volts.min()), float(volts.max())
+    c = list(coef) + [0.0] * (5 - len(coef))
+    return dict(f=f, df=df, vm=vm, vlo=vlo, vhi=vhi, coef=c, resid_max=float(np.abs(resid).max()),
+                params=dict(c0=c[0], c1=c[1], c2=c[2], c3=c[3], c4=c[4], vm=vm, vlo=vlo, vhi=vhi,
+                            f_lo=f(vlo), f_hi=f(vhi), s_lo=df(vlo), s_hi=df(vhi)))
+
+
+def lock_voltage(fit, f_target, volts):
+    """The control voltage at which the fitted ring runs at the target (bisection over the
+    sweep); outside the sweep the channel cannot lock in this band."""
+    lo, hi = float(min(volts)), float(max(volts))
+    g_lo, g_hi = fit["f"](lo) - f_target, fit["f"](hi) - f_target
+    if g_lo * g_hi > 0:
+        fail(f"the kept band does not reach {f_target / 1e9:.4f} GHz between {lo:.3f} and {hi:.3f} V")
+    for _ in range(60):
+        mid = 0.5 * (lo + hi)
+        if (fit["f"](mid) - f_target) * g_lo > 0:
+            lo = mid
+        else:
+            hi = mid
+    return 0.5 * (lo + hi)
+
+
+def filter_values(c):
+    """Rz, C1, C2 of the filter at this corner: the lpf cell's own values, scaled."""
+    text = open(os.path.join(ROOT, "analog", "lpf.sp")).read()
+    m = re.search(r"(?m)^\.subckt\s+lpf\b(.*)$", text)
+    vals = dict(re.findall(r"(\w+)=([0-9.]+[a-z]*)", m.group(1) if m else ""))
+    if not {"rz", "c1", "c2"} <= set(vals):
+        fail("analog/lpf.sp's .subckt line gives no rz, c1 and c2")
+    rs = float(os.environ.get("SIGNOFF_RES_SCALE", "nan"))
+    cs = float(os.environ.get("SIGNOFF_CAP_SCALE", "nan"))
+    if not (rs > 0 and cs > 0):
+        fail("SIGNOFF_RES_SCALE or SIGNOFF_CAP_SCALE is not set")
+    return spice_number(vals["rz"]) * rs, spice_number(vals["c1"]) * cs, spice_number(vals["c2"]) * cs
+
+
+def spice_number(s):
+    m = re.fullmatch(r"([0-9.]+(?:e[-+]?\d+)?)(meg|[fpnumk]?)", s.lower())
+    if not m:
+        raise ValueError(f"not a SPICE number: {s}")
+    scale = dict(f=1e-15, p=1e-12, n=1e-9, u=1e-6, m=1e-3, k=1e3, meg=1e6)
+    return float(m.group(1)) * scale.get(m.group(2), 1.0)
+
+
+def crossover_code(kvco, iu, rz, c1, c2, n_total):
+    """Pump code for the open-loop crossover F_CROSS: icp iu Rz Kvco C1 / ((C1 + C2) N) =
+    2 pi F_CROSS, with the PFD's gain taken as 1 (the gain step calibrates without it)."""
+    icp = 2 * math.pi * F_CROSS * (c1 + c2) / c1 * n_total / (iu * rz * kvco)
+    return min(255, max(1, round(icp)))
+
+
+def divider_delay(c, f_ck):
+    """div2 and the 2/3 chain at the channel's frequency, ratio 22 (p = 3), clocked through
+    an inverter sized as the ring's output stage and loaded as in the loop: the delay from ck
+    rising to the last cell's q rising (each stage's edge traced back to the input edge that
+    launched it) and that q edge's 10-90 % rise time."""
+    t_ck = 1.0 / f_ck
+    body = f"""
+.include {ROOT}/analog/mmd.sp
+Vdd vdd 0 {{vdd}}
+Vin ckin 0 pulse({{vdd}} 0 100p 15p 15p {t_ck / 2 - 15e-12:.4e} {t_ck:.4e})
+* ck through an inverter sized as the ring's output stage (its Nr2: 6 fins each)
+Nip ck ckin vdd vdd pmos_lvt nfin=6 l=20n
+Nin ck ckin 0 0 nmos_lvt nfin=6 l=20n
+xo ck clkout vdd 0 outbuf
+Cl clkout 0 20f
+xd ck ck2 vdd 0 div2
+xm ck2 fb p0 p1 p2 vdd 0 mmd
+Vp0 p0 0 {{vdd}}
+Vp1 p1 0 {{vdd}}
+Vp2 p2 0 0
+Cfb fb 0 2f
+.options method=trap
+.save v(ck) v(ck2) v(xm.c1) v(xm.c2) v(xm.x3.q)
+.control
+set filetype=binary
+tran 1p 11n 0 2p uic
+write {os.path.join(c.dir, 'settle_div.raw')} v(ck) v(ck2) v(xm.c1) v(xm.c2) v(xm.x3.q)
+.endc
+"""
+    path = c.deck("settle_div", body)
+    ngspice(path, os.path.join(c.dir, "settle_div.log"), 900)
+    d = rawfile.read(os.path.join(c.dir, "settle_div.raw"))
+    return chain_delay(d["time"], [d["v(ck)"], d["v(ck2)"], d["v(xm.c1)"], d["v(xm.c2)"],
+                                   d["v(xm.x3.q)"]], c.vdd, t_after=5e-9)
+
+
+def chain_delay(t, stages, vdd, t_after):
+    """Delay through a ripple chain: the last stage's last rising edge after t_after, traced
+    back stage by stage to the latest rising edge of the stage before it; and that last edge's
+    10-90 % rise time."""
+    half = vdd / 2
+    t_out = phase.crossings(t, stages[-1], half)
+    t_out = t_out[t_out > t_after]
+    if len(t_out) == 0:
+        raise ValueError(f"the chain's last stage has no rising edge after {t_after * 1e9:.1f} ns")
+    edge = t_out[-1]
+    t_last = edge
+    for v in reversed(stages[:-1]):
+        ts = phase.crossings(t, v, half)
+        ts = ts[ts < edge]
+        if len(ts) == 0:
+            raise ValueError("a stage of the chain has no rising edge before the next stage's")
+        edge = ts[-1]
+    t10 = phase.crossings(t, stages[-1], 0.1 * vdd)
+    t90 = phase.crossings(t, stages[-1], 0.9 * vdd)
+    t10, t90 = t10[t10 <= t_last], t90[t90 >= t_last]
+    if len(t10) == 0 or len(t90) == 0:
+        raise ValueError("the chain's last edge does not swing from 10 % to 90 % of vdd")
+    return t_last - edge, t90[0] - t10[-1]
+
+
+def build_cosim(c, g_fix):
+    d = os.path.join(c.dir, "cosim")
+    os.makedirs(d, exist_ok=True)
+    cmd = ["make", "-s", "-f", os.path.join(ROOT, "mk", "cosim.mk"), f"COSIM_DIR={d}",
+           f"P={P_INT}", f"FRAC={FRAC}", f"G={g_fix}"]
+    r = subprocess.run(cmd, cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    so = os.path.join(d, "accum.so")
+    if r.returncode != 0 or not os.path.isfile(so):
+        fail("building the accumulator model failed:\n" + r.stdout[-3000:])
+    return so
+
+
+def settle_deck(c, icp, cosim, fit, vr, td, tr, x0, t_end):
+    vdd = c.vdd
+    icps = "\n".join(f"Vicp{i} icp{i} 0 {vdd * (icp >> i & 1)}" for i in range(8))
+    rel = f"pwl(0 {{vdd}} {T_REL:.4e} {{vdd}} {T_REL + 20e-12:.4e} 0)"
+    p = fit["params"]
+    params = " ".join(f"{k}={v:.12g}" for k, v in p.items())
+    link = (open(os.path.join(ROOT, "benches", "accum_link.sp")).read()
+            .replace("@COSIM@", cosim).replace("@TREL@", f"{T_REL:.4e}").replace("@VDD@", f"{vdd}"))
+    saved = "v(ref_d) v(fb) v(up) v(dn) v(vctrl)"
+    body = f"""
+.include {ROOT}/analog/pdcp.sp
+.include {ROOT}/behavioural/vcodiv.sp
+Vdd vdd 0 {{vdd}}
+* reference: 312.5 MHz, 20 ps edges, the first 1 ns after release
+Vref ref 0 pulse(0 {{vdd}} {T_REF0:.4e} 20p 20p {TREF / 2 - 20e-12:.4e} {TREF:.4e})
+{icps}
+* band search ends at T_REL: the clamp (hold, kmid) holds vctrl at vbs until then
+Vhold hold 0 {rel}
+Vkmid kmid 0 {rel}
+Vkstep kstep 0 0
+Xpdcp ref ref_d fb up dn vctrl early fired outwin dtc0 dtc1 dtc2 dtc3 dtc4 dtc5 dtc6 dtc7
++ icp0 icp1 icp2 icp3 icp4 icp5 icp6 icp7 hold kmid kstep vdd 0 pdcp
+Xlpf vctrl hold 0 lpf
+Xvd vctrl p0 p1 p2 fb vdd 0 vcodiv {params}
++ vr={vr:.6g} td={td:.6g} tr={tr:.6g}
+{link}
+{step_gate(vdd)}
+* the stand-in's phase and edge counts at the start; everything else from the operating point,
+* where the sign flop's comparator is held decided: with fb low its inputs a and b are equal,
+* a balance no chip holds, and at the bench's largest step the trapezoidal rule makes that
+* balance ring until the run stops
+.ic v(xvd.ph)=0 v(xvd.x)={x0:.9g} v(xvd.y)={x0:.9g}
+.ic v(xpdcp.xsign.so1)=0 v(xpdcp.xsign.so2)={{vdd}}
+* abstol 100 pA: the sources that drive only gates carry pA of gate leakage (as in the loop bench)
+.options method=trap abstol=1e-10
+.save {saved}
+.control
+set filetype=binary
+tran 1p {t_end:.4e} 0 {T_MAX_STEP:.1e}
+write {os.path.join(c.dir, 'settle.raw')} {saved}
+rusage time totiter traniter tranpoints trancuts
+.endc
+"""
+    return c.deck("settle_tran", body)
+
+
+def step_gate(vdd):
+    """Short time steps where something switches, long ones between. The BSIM-CMG devices give
+    ngspice's step control no error estimate (an edge is crossed in steps that double each
+    time), so the step is forced: while the gate is high a digital loop toggles every
+    GATE_TOGGLE and each toggle, through a dac bridge, is a breakpoint, which ngspice meets
+    with steps of 0.1 ... 0.4 of the interval (about 2.4 ps at most). Elsewhere the step grows
+    to T_MAX_STEP. The gate is high
+      - from 0.45 cycles before each rising edge of the stand-in's q to 0.25 after, and 0.3
+        either side of each falling edge (its edges are a function of the phase integral, so
+        they are foreseen; at 40 ps steps the gate is seen at least 20 ps before the edge);
+      - while the DTC's threshold stage has begun to rise and ref_d is not yet up (its ramp
+        crosses the threshold there: the timed edge);
+      - while UP or DN is between its rails (the pulses, their reset and the pump's switches);
+      - for 50 ps after each edge of ref (the DTC's front end and its restore)."""
+    return f"""* step gate (benches/settle.py, step_gate)
+Vgref gref 0 pulse(0 1 {T_REF0 - 1e-12:.6e} 1p 1p 50p {TREF / 2:.6e})
+* the sum of the conditions: above 0.5 when any of them holds
+Bgate gate 0 V = u(v(xvd.zr) + 0.45)*u(0.25 - v(xvd.zr))*(1 - v(xvd.m)) + u(0.3 - abs(v(xvd.zf)))
++ + u(v(xpdcp.xdtc.n2) - 0.08)*u({0.95 * vdd:.4f} - v(ref_d))
++ + u(v(up) - 0.03)*u({vdd - 0.03:.4f} - v(up)) + u(v(dn) - 0.03)*u({vdd - 0.03:.4f} - v(dn)) + v(gref)
+agate_a [gate] [gate_d] gate_adc
+.model gate_adc adc_bridge in_low=0.5 in_high=0.5 rise_delay=1e-12 fall_delay=1e-12
+agate_o [gate_d gate_o] gate_o gate_nand
+.model gate_nand d_nand rise_delay={GATE_TOGGLE:.3e} fall_delay={GATE_TOGGLE:.3e}
+agate_b [gate_o] [gate_v] gate_dac
+.model gate_dac dac_bridge out_low=0 out_high=1 t_rise=1e-12 t_fall=1e-12
+Rgate gate_v 0 1k
+"""
+
+
+def rusage(log):
+    keys = ("Total analysis time", "Transient time", "Transient timepoints", "Transient iterations",
+            "Transient rejected timepoints")
+    out = []
+    for k in keys:
+        m = re.search(rf"{k}\s*=\s*([0-9.eE+-]+)", log)
+        if m:
+            out.append(f"{k.lower()} {m.group(1)}")
+    return ", ".join(out) if out else "no rusage in the log"
+
+
+def judge(raw, vdd, info, summary_path=None):
+    """Reads the run's waveforms and prints the figures. A missing or unreadable file, or one
+    without the waveforms, raises: the bench then exits non-zero."""
+    data = rawfile.read(raw)
+    for k in ("time", "v(ref_d)", "v(fb)", "v(up)", "v(dn)", "v(vctrl)"):
+        if k not in data:
+            raise ValueError(f"{raw} holds no {k}")
+    t = data["time"]
+    if len(t) < 2 or not np.all(np.isfinite(t)) or np.any(np.diff(t) < 0):
+        raise ValueError(f"{raw}: its time axis is not a simulation's")
+    half = vdd / 2
+    rel = t >= T_REL
+    t_ref = phase.crossings(t, data["v(ref_d)"], half)
+    t_fb = phase.crossings(t, data["v(fb)"], half)
+    t_err, err = phase.errors(t_ref[t_ref > T_REL], t_fb[t_fb > T_REL])
+    if len(err) == 0:
+        raise ValueError(f"{raw}: no ref_d or fb edge after release")
+    lk = phase.lock(t_err, err)
+    overlap = phase.both_high(t[rel], data["v(up)"][rel], data["v(dn)"][rel], half)
+    out = dict(overlap_ps=overlap * 1e12)
+    print(f"overlap_ps = {overlap * 1e12:.3f}")
+    t_sim = (t[-1] - T_REL) * 1e6
+    if lk["index"] is None:
+        say(f"NOT LOCKED within the {t_sim:.3f} us simulated; no lock_us or spe_ps")
+    else:
+        lock_us = (lk["t_lock"] - T_REL) * 1e6
+        print(f"lock_us = {lock_us:.4f}")
+        out.update(lock_us=lock_us, window_cycles=lk["n"])
+        say(f"{lk['n']} cycles after lock: error mean {lk.get('mean_ps', float('nan')):+.3f} ps, "
+            f"rms {lk.get('rms_ps', float('nan')):.3f} ps, peak {lk.get('peak_ps', float('nan')):.3f} ps")
+        if lk["n"] < WINDOW_MIN:
+            say(f"only {lk['n']} cycles after lock were simulated, fewer than the window's "
+                f"{WINDOW_MIN}; no spe_ps")
+        else:
+            print(f"spe_ps = {abs(lk['mean_ps']):.3f}")
+            out.update(spe_ps=abs(lk["mean_ps"]), rms_ps=lk["rms_ps"], peak_ps=lk["peak_ps"])
+    if summary_path:
+        dec = max(1, len(t) // 4000)
+        summary = dict(info, **out, t_rel=T_REL, sim_us=t_sim, t_err=t_err.tolist(),
+                       err_ps=err.tolist(), t=t[::dec].tolist(), vctrl=data["v(vctrl)"][::dec].tolist())
+        with open(summary_path, "w") as f:
+            json.dump(summary, f)
+    return out
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (ValueError, OSError) as e:
+        fail(str(e))
