@@ -68,8 +68,9 @@ SIM_US = 2.45
 WINDOW_MIN = 128       # fewest window cycles for spe_ps (the window holds up to 256)
 # Largest time step, between edges (step_gate forces short steps at them). vctrl moves
 # smoothly there and the stand-in's phase integral is exact to the trapezoidal rule; its
-# track-and-hold settles in 20 ps, at least half of this (no trapezoidal ringing).
-T_MAX_STEP = 40e-12
+# track-and-hold settles in 20 ps, no shorter than this (no trapezoidal ringing). At 40 ps
+# a latch tipped over by a slow input between two gated stretches stopped the run at tt.
+T_MAX_STEP = 20e-12
 GATE_TOGGLE = 6e-12    # breakpoint interval while the step gate is high (step_gate)
 BENCH = "settle"
 
@@ -364,7 +365,7 @@ def settle_deck(c, icp, cosim, fit, vr, td, tr, x0, t_end):
     params = " ".join(f"{k}={v:.12g}" for k, v in p.items())
     link = (open(os.path.join(ROOT, "benches", "accum_link.sp")).read()
             .replace("@COSIM@", cosim).replace("@TREL@", f"{T_REL:.4e}").replace("@VDD@", f"{vdd}"))
-    saved = "v(ref_d) v(fb) v(up) v(dn) v(vctrl)"
+    saved = "v(ref_d) v(fb) v(up) v(dn) v(vctrl) v(gate)"
     body = f"""
 .include {ROOT}/analog/pdcp.sp
 .include {ROOT}/behavioural/vcodiv.sp
@@ -402,26 +403,37 @@ rusage time totiter traniter tranpoints trancuts
     return c.deck("settle_tran", body)
 
 
+# Nodes whose swing between the rails opens the step gate: the timed edges and every fast node
+# that a slow one drives (a latch, a comparator, an inverter after a weak or ramped stage).
+GATE_NODES = ["ref_d", "up", "dn", "early", "fired", "outwin",
+              "xpdcp.xdtc.g", "xpdcp.xdtc.gb", "xpdcp.xdtc.xlb", "xpdcp.xdtc.n3",
+              "xpdcp.xpfd.qbu", "xpdcp.xpfd.qbd", "xpdcp.xpfd.rst", "xpdcp.xpfd.nu", "xpdcp.xpfd.nd",
+              "xpdcp.xsign.fbn", "xpdcp.xsign.fbd", "xpdcp.xsign.so1", "xpdcp.xsign.so2",
+              "xpdcp.xsign.eb", "xpdcp.xsign.fl", "xpdcp.xsign.flb",
+              "xpdcp.xwin.fbn", "xpdcp.xwin.fbd", "xpdcp.xwin.wl", "xvd.qb", "fb"]
+
+
 def step_gate(vdd):
     """Short time steps where something switches, long ones between. The BSIM-CMG devices give
     ngspice's step control no error estimate (an edge is crossed in steps that double each
-    time), so the step is forced: while the gate is high a digital loop toggles every
+    time, and a latch that a slow input tips over is stepped across at tens of ps until Newton
+    fails), so the step is forced: while the gate is high a digital loop toggles every
     GATE_TOGGLE and each toggle, through a dac bridge, is a breakpoint, which ngspice meets
     with steps of 0.1 ... 0.4 of the interval (about 2.4 ps at most). Elsewhere the step grows
     to T_MAX_STEP. The gate is high
       - from 0.45 cycles before each rising edge of the stand-in's q to 0.25 after, and 0.3
         either side of each falling edge (its edges are a function of the phase integral, so
-        they are foreseen; at 40 ps steps the gate is seen at least 20 ps before the edge);
+        they are foreseen; at the largest step the gate is seen before the edge);
       - while the DTC's threshold stage has begun to rise and ref_d is not yet up (its ramp
         crosses the threshold there: the timed edge);
-      - while UP or DN is between its rails (the pulses, their reset and the pump's switches);
-      - for 50 ps after each edge of ref (the DTC's front end and its restore)."""
-    return f"""* step gate (benches/settle.py, step_gate)
-Vgref gref 0 pulse(0 1 {T_REF0 - 1e-12:.6e} 1p 1p 50p {TREF / 2:.6e})
-* the sum of the conditions: above 0.5 when any of them holds
+      - while any node of GATE_NODES lies between 5 % and 95 % of vdd."""
+    lo, hi = 0.05 * vdd, 0.95 * vdd
+    terms = [f"u(v({n}) - {lo:.4f})*u({hi:.4f} - v({n}))" for n in GATE_NODES]
+    lines = ["+ + " + " + ".join(terms[i:i + 2]) for i in range(0, len(terms), 2)]
+    return f"""* step gate (benches/settle.py, step_gate): the sum of the conditions, above 0.5 when any holds
 Bgate gate 0 V = u(v(xvd.zr) + 0.45)*u(0.25 - v(xvd.zr))*(1 - v(xvd.m)) + u(0.3 - abs(v(xvd.zf)))
 + + u(v(xpdcp.xdtc.n2) - 0.08)*u({0.95 * vdd:.4f} - v(ref_d))
-+ + u(v(up) - 0.03)*u({vdd - 0.03:.4f} - v(up)) + u(v(dn) - 0.03)*u({vdd - 0.03:.4f} - v(dn)) + v(gref)
+{chr(10).join(lines)}
 agate_a [gate] [gate_d] gate_adc
 .model gate_adc adc_bridge in_low=0.5 in_high=0.5 rise_delay=1e-12 fall_delay=1e-12
 agate_o [gate_d gate_o] gate_o gate_nand
