@@ -62,16 +62,17 @@ T_REF0 = T_REL + 1e-9  # first reference edge (none before: the PFD starts idle)
 # fb's first edge: a quarter reference period from ref_d's, on the side the band's own
 # frequency error then drives it further (a fast ring starts early).
 PHASE0 = TREF / 4
-# Simulated time after release (a fixed length, sized from a timed pilot; see the design
-# notes). SETTLE_SIM_US overrides it for a pilot.
-SIM_US = 2.45
+# Simulated time after release, one fixed length for every corner, sized from timed pilots
+# (docs/notes-settle.md): the slowest lock seen, 1.43 us at ss, plus the 128-cycle window
+# (0.41 us) and 50 cycles to spare. SETTLE_SIM_US overrides it for a pilot.
+SIM_US = 2.0
 WINDOW_MIN = 128       # fewest window cycles for spe_ps (the window holds up to 256)
 # Largest time step, between edges (step_gate forces short steps at them). vctrl moves
 # smoothly there and the stand-in's phase integral is exact to the trapezoidal rule; its
 # track-and-hold settles in 20 ps, no shorter than this (no trapezoidal ringing). At 40 ps
 # a latch tipped over by a slow input between two gated stretches stopped the run at tt.
 T_MAX_STEP = 20e-12
-GATE_TOGGLE = 6e-12    # breakpoint interval while the step gate is high (step_gate)
+GATE_TOGGLE = 10e-12   # breakpoint interval while the step gate is high (step_gate)
 BENCH = "settle"
 
 
@@ -404,13 +405,14 @@ rusage time totiter traniter tranpoints trancuts
 
 
 # Nodes whose swing between the rails opens the step gate: the timed edges and every fast node
-# that a slow one drives (a latch, a comparator, an inverter after a weak or ramped stage).
-GATE_NODES = ["ref_d", "up", "dn", "early", "fired", "outwin",
-              "xpdcp.xdtc.g", "xpdcp.xdtc.gb", "xpdcp.xdtc.xlb", "xpdcp.xdtc.n3",
+# that a slow one tips over (a latch, a comparator, the PFD's states). The slow nodes
+# themselves (the DTC's restore path, the sign flop's and lock window's clock buffers, slow by
+# design) are left out: gating them cost a fifth of the points and moved no edge by more
+# than 0.5 ps over the first 0.3 us at ss.
+GATE_NODES = ["ref_d", "up", "dn", "early", "fired", "outwin", "xpdcp.xdtc.n3",
               "xpdcp.xpfd.qbu", "xpdcp.xpfd.qbd", "xpdcp.xpfd.rst", "xpdcp.xpfd.nu", "xpdcp.xpfd.nd",
-              "xpdcp.xsign.fbn", "xpdcp.xsign.fbd", "xpdcp.xsign.so1", "xpdcp.xsign.so2",
-              "xpdcp.xsign.eb", "xpdcp.xsign.fl", "xpdcp.xsign.flb",
-              "xpdcp.xwin.fbn", "xpdcp.xwin.fbd", "xpdcp.xwin.wl", "xvd.qb", "fb"]
+              "xpdcp.xsign.so1", "xpdcp.xsign.so2", "xpdcp.xsign.eb", "xpdcp.xsign.fl", "xpdcp.xsign.flb",
+              "xpdcp.xwin.wl", "xvd.qb", "fb"]
 
 
 def step_gate(vdd):
@@ -419,8 +421,8 @@ def step_gate(vdd):
     time, and a latch that a slow input tips over is stepped across at tens of ps until Newton
     fails), so the step is forced: while the gate is high a digital loop toggles every
     GATE_TOGGLE and each toggle, through a dac bridge, is a breakpoint, which ngspice meets
-    with steps of 0.1 ... 0.4 of the interval (about 2.4 ps at most). Elsewhere the step grows
-    to T_MAX_STEP. The gate is high
+    with a short step and then one or two that fill the interval (at most about 6 ps).
+    Elsewhere the step grows to T_MAX_STEP. The gate is high
       - from 0.45 cycles before each rising edge of the stand-in's q to 0.25 after, and 0.3
         either side of each falling edge (its edges are a function of the phase integral, so
         they are foreseen; at the largest step the gate is seen before the edge);
