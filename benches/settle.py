@@ -72,7 +72,7 @@ WINDOW_MIN = 128       # fewest window cycles for spe_ps (the window holds up to
 # track-and-hold settles in 20 ps, no shorter than this (no trapezoidal ringing). At 40 ps
 # a latch tipped over by a slow input between two gated stretches stopped the run at tt.
 T_MAX_STEP = 20e-12
-GATE_TOGGLE = 10e-12   # breakpoint interval while the step gate is high (step_gate)
+GATE_TOGGLE = 6e-12    # breakpoint interval while the step gate is high (step_gate)
 BENCH = "settle"
 
 
@@ -405,11 +405,13 @@ rusage time totiter traniter tranpoints trancuts
 
 
 # Nodes whose swing between the rails opens the step gate: the timed edges and every fast node
-# that a slow one tips over (a latch, a comparator, the PFD's states). The slow nodes
-# themselves (the DTC's restore path, the sign flop's and lock window's clock buffers, slow by
-# design) are left out: gating them cost a fifth of the points and moved no edge by more
-# than 0.5 ps over the first 0.3 us at ss.
+# that a slow one tips over (a latch, a comparator, the PFD's states, the DTC's window gate at
+# its restore). The sign flop's and lock window's clock buffers, slow by design, are left
+# out: with them out the points fell by a fifth and no edge moved by more than 0.5 ps over
+# the first 0.3 us at ss; with the DTC's restore path out as well the run stopped at a
+# restore (131 ns at tt).
 GATE_NODES = ["ref_d", "up", "dn", "early", "fired", "outwin", "xpdcp.xdtc.n3",
+              "xpdcp.xdtc.g", "xpdcp.xdtc.gb", "xpdcp.xdtc.xlb",
               "xpdcp.xpfd.qbu", "xpdcp.xpfd.qbd", "xpdcp.xpfd.rst", "xpdcp.xpfd.nu", "xpdcp.xpfd.nd",
               "xpdcp.xsign.so1", "xpdcp.xsign.so2", "xpdcp.xsign.eb", "xpdcp.xsign.fl", "xpdcp.xsign.flb",
               "xpdcp.xwin.wl", "xvd.qb", "fb"]
@@ -421,7 +423,8 @@ def step_gate(vdd):
     time, and a latch that a slow input tips over is stepped across at tens of ps until Newton
     fails), so the step is forced: while the gate is high a digital loop toggles every
     GATE_TOGGLE and each toggle, through a dac bridge, is a breakpoint, which ngspice meets
-    with a short step and then one or two that fill the interval (at most about 6 ps).
+    with a short step and then one or two that fill the interval (at most about 4 ps; at a
+    10 ps interval a PFD reset was stepped across at 4-5 ps and the run stopped at tt).
     Elsewhere the step grows to T_MAX_STEP. The gate is high
       - from 0.45 cycles before each rising edge of the stand-in's q to 0.25 after, and 0.3
         either side of each falling edge (its edges are a function of the phase integral, so
