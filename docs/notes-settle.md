@@ -53,7 +53,10 @@ band's frequency error then drives it further. The block runs take about 1 minut
   ref_d is up, and while any of the fast nodes that a slow one tips over (PFD states and
   reset, sign flop comparator and latches, lock window latch, the DTC's output stage, fb and
   its buffer) lies between 5 % and 95 % of vdd. With the gate the stand-in alone at a fixed
-  vctrl gives fb periods within ±0.1 ps of 22 / f (scratch, tt, 6 ps interval).
+  vctrl gives fb periods within ±0.1 ps of 22 / f (scratch, tt, 6 ps interval), and the same
+  started at a count of 15,000 cycles (beyond the 2 µs run's 14,600) held x at exactly
+  15,020 + 22 k and gave periods within ±0.09 ps of 22 / f: the large node values carry no
+  rounding into the edges (q crossed vdd/2 within 8·10⁻⁵ cycles of its count).
   The largest step between gated stretches is 20 ps: at 40 ps a latch still stopped the run
   at 36.8 ns (tt).
 
@@ -91,3 +94,27 @@ settling run alone, the block runs add about 1 minute.
 | same | ff | 1.60 µs | 10.4 min (626 s), 239,113 points | lock_us 0.3854, spe_ps 0.842 (256 cycles; rms 0.98, peak 3.2 ps), overlap_ps 0.000; band 7 (+1.36 % at vbs), Kvco 8.80 GHz/V at vbs, icp 33, g 153.90 |
 | `signoff sim … settle --corner tt,ss -j 2`, commit 8ea38e6 (final gate) | tt | 2.00 µs | 13.5 min (807 s), 301,263 points; whole bench 14.6 min | lock_us 0.7215, spe_ps 1.738 (256 cycles; rms 1.42, peak 6.2 ps), overlap_ps 0.000; band 2, icp 28, g 92.30 |
 | same | ss | 2.00 µs | 16.3 min (980 s), 373,539 points; whole bench 17.4 min | lock_us 1.4288, spe_ps 2.679 (178 cycles; rms 2.16, peak 8.0 ps), overlap_ps 0.000; band 0, icp 25, g 59.87 |
+| `signoff sim … settle --corner ff`, commit 8ea38e6 | ff | 2.00 µs | 12.2 min (731 s), 293,193 points; whole bench 13.2 min | lock_us 0.3854, spe_ps 0.845 (256 cycles; rms 0.97, peak 3.2 ps), overlap_ps 0.000; band 7, icp 33, g 153.90 |
+
+Block figures of the final runs (the same at each corner in every run above):
+
+| corner | vbs | iu | band (f at vbs) | Kvco at vbs / at lock | lock vctrl | fit residual | Rz | icp | DTC LSB, range | g | divider delay, q rise |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 0.3500 V | 0.509 µA | 2 (7.3895 GHz, +1.77 %) | 8.18 / 7.68 GHz/V | 0.3661 V | 6.5 MHz | 5.0 kΩ | 28 | 2.984 ps, 760.9 ps | 92.30 | 68.9 ps, 10.0 ps |
+| ss | 0.3325 V | 0.580 µA | 0 (7.8357 GHz, +7.91 %) | 6.80 / 4.55 GHz/V | 0.4319 V | 2.2 MHz | 6.0 kΩ | 25 | 4.600 ps, 1173.1 ps | 59.87 | 90.9 ps, 14.3 ps |
+| ff | 0.3675 V | 0.509 µA | 7 (7.3600 GHz, +1.36 %) | 8.80 / 8.34 GHz/V | 0.3790 V | 14.1 MHz | 4.0 kΩ | 33 | 1.790 ps, 456.4 ps | 153.90 | 54.2 ps, 8.0 ps |
+
+## Open
+
+- The pump code is the crossover code above (3.85 MHz from the measured Kvco at vbs, iu and
+  Rz, the PFD's gain taken as 1), not the gain step's: the gain step in logic is not built.
+  Switch `crossover_code` for it once the shared block runs carry it.
+- The bench costs 13–17 minutes a corner (whole bench, loaded machine), above the 10-minute
+  aim, within the 20-minute limit; about 45 core-minutes for the three corners.
+- The stand-in's f(vctrl) is static: the ring's fixed-header bias and its supply node are
+  taken settled (no doublet, no slow drift), and the header load sits at the supply level
+  measured at vbs.
+- At ff the quartic misses the ring by up to 14 MHz (0.2 %) where the band flattens at the
+  top of the sweep; near the lock point it follows the ring within a few MHz.
+- No lock plot: matplotlib is not installed here; the run leaves `settle_summary.json`
+  (phase error per cycle and vctrl) in its folder.
