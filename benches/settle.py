@@ -63,7 +63,7 @@ T_REF0 = T_REL + 1e-9  # first reference edge (none before: the PFD starts idle)
 # frequency error then drives it further (a fast ring starts early).
 PHASE0 = TREF / 4
 # Simulated time after release, one fixed length for every corner, sized from timed pilots
-# (docs/notes-settle.md): the slowest lock seen, 1.43 us at ss, plus the 128-cycle window
+# (the design notes, settling bench): the slowest lock seen, 1.43 us at ss, plus the 128-cycle window
 # (0.41 us) and 50 cycles to spare. SETTLE_SIM_US overrides it for a pilot.
 SIM_US = 2.0
 WINDOW_MIN = 128       # fewest window cycles for spe_ps (the window holds up to 256)

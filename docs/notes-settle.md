@@ -114,7 +114,9 @@ Block figures of the final runs (the same at each corner in every run above):
 - The stand-in's f(vctrl) is static: the ring's fixed-header bias and its supply node are
   taken settled (no doublet, no slow drift), and the header load sits at the supply level
   measured at vbs.
-- At ff the quartic misses the ring by up to 14 MHz (0.2 %) where the band flattens at the
-  top of the sweep; near the lock point it follows the ring within a few MHz.
+- At ff the quartic misses the ring by up to 14 MHz (0.2 %), where the band flattens over
+  the upper half of the sweep; at the sweep points either side of the lock point (0.3675 and
+  0.4219 V) it is 0.3 and 14 MHz off, so Kvco there may be a few per cent off the ring's.
+  A finer sweep or a spline would tighten it.
 - No lock plot: matplotlib is not installed here; the run leaves `settle_summary.json`
   (phase error per cycle and vctrl) in its folder.
