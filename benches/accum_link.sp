@@ -4,7 +4,8 @@
 * rtl/accum.sv + rtl/dtc_sync.sv + rtl/accum_cosim.sv, built by mk/cosim.mk for the channel.
 * The reset is released at the band-search end (@TREL@); the outputs change 150 ps after
 * fb's edge (the flop and the small logic after it), the DTC code on ref's falling edge.
-Vrstn rstn 0 pwl(0 0 @TREL@ 0 {@TREL@+20p} @VDD@)
+* rstn starts high and falls at once: the accumulator's asynchronous reset acts on that edge
+Vrstn rstn 0 pwl(0 @VDD@ 5p @VDD@ 15p 0 @TREL@ 0 {@TREL@+20p} @VDD@)
 aabr [fb rstn ref] [fb_d rstn_d ref_dg] abr_acc
 .model abr_acc adc_bridge in_low={@VDD@/2} in_high={@VDD@/2} rise_delay=1e-12 fall_delay=1e-12
 aacc [fb_d rstn_d ref_dg] [p2_d p1_d p0_d dtc7_d dtc6_d dtc5_d dtc4_d dtc3_d dtc2_d dtc1_d dtc0_d]
