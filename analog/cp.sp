@@ -1,5 +1,5 @@
-* cp: cascoded current-steering charge pump with replica loops and the band-search clamp.
-* First cut (pre-layout, predictive ASAP7 models); 55 transistors.
+* cp: cascoded current-steering charge pump with replica loops, the band-search clamp and the
+* gain step. First cut (pre-layout, predictive ASAP7 models); 60 transistors.
 *
 * Current: icp[7:0] x iu. The bias sources iu (0.5 uA) into the diode Mniu; a binary DAC of
 * nfin-weighted mirrors (bit k: nfin 2^k) pulls icp*iu/4 out of node r2.
@@ -14,10 +14,17 @@
 * a few ps wide sees no charge sharing (x and y stay put when the steering flips). The on
 * switch is the cascode of its source (common gate when saturated); at 0.665 V there is no
 * headroom for a separate cascode device inside the control window.
-* Clamp: hold=1 turns the core sources off at their gates (the DAC and both loops keep
-* running, ready for release) and ties vctrl to the buffer output (Mcl), whose input is switched
-* from vctrl to vbs (kmid=1; kstep is not built yet and selects vbs too). The
-* complements come from PMOS pass devices on the same gates: the tree needs no inverters.
+* Clamp (hold=1): the core sources are off at their gates (the DAC and both loops keep
+* running, ready for release), the buffer's input is switched from vctrl to vbs and its output
+* ties vctrl to vbs through dump (Mcl). kmid is not used inside the pump: hold alone sets the
+* clamp at vbs.
+* Gain step (hold=1, kstep=1): the PMOS core source is on at the trial code, the same device,
+* DAC and loop P that pump DN in the loop, so iu and the DAC's mismatch cancel in the loop gain.
+* Its current reaches vctrl, straight (dn=1) or from dump through Mcl (dn=0): whichever way the
+* PFD steers it, it leaves vctrl only through Rcal (a copy of Rz scaled by res_scale) into kq,
+* which the buffer holds at vbs (its feedback is taken at kq, so Mr's drop is inside the loop).
+* So vctrl = vbs + icp*iu*Rcal: the step raises vctrl (lowers the frequency). The buffer's
+* output bq reaches dump through Mdq only while kstep=0.
 .subckt cp up upb dn dnb icp0 icp1 icp2 icp3 icp4 icp5 icp6 icp7 iu hold kmid kstep vbs
 + vctrl vdd vss
 
@@ -27,6 +34,9 @@ Nmniu iu iu vss vss nmos_lvt nfin=4 l=40n
 * holdb for the core gate switches (minimum inverter, static)
 Nmhi1 holdb hold vdd vdd pmos_lvt nfin=1 l=20n
 Nmhi2 holdb hold vss vss nmos_lvt nfin=1 l=20n
+* kstepb for the gain-step switches (minimum inverter, static)
+Nmki1 kstepb kstep vdd vdd pmos_lvt nfin=1 l=20n
+Nmki2 kstepb kstep vss vss nmos_lvt nfin=1 l=20n
 * DAC bit k: nfin 2^k at the diode's density and length = 2^k * iu/4; the sum is icp*iu/4.
 * Its drains sit at r2 = vctrl (loop P), the same voltage for every code: no code-dependent
 * drain error (the first cut pulled from a PMOS diode at 0.40-0.59 V: +20 % at icp = 40)
@@ -74,7 +84,10 @@ Nmns x vnc vss vss nmos_lvt nfin=128 l=40n
 Nmgn vnc holdb vn vss nmos_lvt nfin=1 l=20n
 Nmgnh vnc hold vss vss nmos_lvt nfin=1 l=20n
 Nmgp vpc hold vp vdd pmos_lvt nfin=1 l=20n
-Nmgph vpc holdb vdd vdd pmos_lvt nfin=1 l=20n
+* gain step: the PMOS core's gate back on vp (kstep=1), and its pull-up opened
+Nmgpk vpc kstepb vp vdd pmos_lvt nfin=1 l=20n
+Nmgph vpc holdb gph vdd pmos_lvt nfin=1 l=20n
+Nmgph2 gph kstep vdd vdd pmos_lvt nfin=1 l=20n
 * switches: the off switch of a pair sees |Vgs| of only ~0.15-0.2 V near the window ends, with
 * the on switch's drop across it. NMOS lvt nfin 16 (on-drop ~50 mV at 125 uA, ss). PMOS rvt
 * nfin 24: lvt leaked 5 nA at the top of the window at icp = 250 (ss), rvt 0.7 nA
@@ -97,37 +110,48 @@ Nma4 vn am vss vss nmos_lvt nfin=2 l=40n
 * dominant pole of loop N at vn
 Cvn vn vss {2p*cap_scale}
 
-* ---- dump buffer / clamp driver: two-stage unity-gain follower, out = dump.
+* ---- dump buffer / clamp driver: two-stage unity-gain follower, out bq, feedback fbn.
 * A one-stage 5T follower had a systematic offset that moved with the common mode (its
-* mirror's drains sat at different voltages): +10 mV at vbs_lo, -0.3 mV at vbs_hi at ss, a
-* 9 % error in the calibration step. Here the first stage's output sits at the PMOS gate
-* voltage of its own mirror (it drives the gate of Mbo at about the same density), so the
+* mirror's drains sat at different voltages). Here the first stage's output sits at the PMOS
+* gate voltage of its own mirror (it drives the gate of Mbo at about the same density), so the
 * offset is small and nearly independent of the common mode.
 * first stage: ~20 uA tail (resistor: works down to vctrl ~ 0.15 V); feedback on Mb1
 Rtb tb vss {6k*res_scale}
-Nmb1 bm dump tb vss nmos_slvt nfin=8 l=40n
+Nmb1 bm fbn tb vss nmos_slvt nfin=8 l=40n
 Nmb2 bo ca tb vss nmos_slvt nfin=8 l=40n
 Nmb3 bm bm vdd vdd pmos_lvt nfin=8 l=40n
 Nmb4 bo bm vdd vdd pmos_lvt nfin=8 l=40n
-* second stage: PMOS common source at ~1.3x the mirror's density (~35 uA), resistor load
-* that sinks up to ~35 uA (the filter draws at most the step / Rz ~ 25 uA)
-Nmbo dump bo vdd vdd pmos_lvt nfin=16 l=40n
-Rbo dump vss {10k*res_scale}
+* second stage: PMOS common source at about the mirror's density (~230 uA at vbs), resistor
+* load. In the gain step it also sinks the core current (12-35 uA at the table's codes): at
+* 40 fins and 4 kOhm that halved Mbo's current and moved bo by 68 mV, a 3 mV offset at ss
+* (3 % of the step); at ~7x the step current the offset moves by <= 0.5 mV
+Nmbo bq bo vdd vdd pmos_lvt nfin=128 l=40n
+Rbo bq vss {1.5k*res_scale}
 * Miller compensation: unity gain ~16 MHz, below the output pole with the filter attached
-Cbc bo dump {2p*cap_scale}
+Cbc bo bq {2p*cap_scale}
+* bq to dump while kstep=0: transmission gate (dump spans the whole window)
+Nmdqn bq kstepb dump vss nmos_slvt nfin=8 l=20n
+Nmdqp bq kstep dump vdd pmos_slvt nfin=8 l=20n
 * dump reservoir: a 10 ps, 125 uA pulse moves dump by ~1 mV
 Cdump dump vss {1p*cap_scale}
+* feedback select: dump (kstep=0; dump spans the window, PMOS passes it, a gate node) or kq
+* (kstep=1; kq sits at vbs)
+Nmf1 fbn kstep dump vdd pmos_slvt nfin=1 l=20n
+Nmf2 fbn kstep kq vss nmos_slvt nfin=1 l=20n
 
-* ---- clamp: buffer input select (capacitive node: one small pass device per branch)
+* ---- clamp: buffer input select (capacitive node: one small pass device per level)
 Nmc1 ca hold vctrl vdd pmos_slvt nfin=1 l=20n
-Nmc2 ca hold cb vss nmos_slvt nfin=1 l=20n
-Nmc3 cb kmid vbs vss nmos_slvt nfin=1 l=20n
-Nmc4 cb kmid cc vdd pmos_slvt nfin=1 l=20n
-Nmc5 cc kstep vbs vss nmos_slvt nfin=1 l=20n
-Nmc6 cc kstep vbs vdd pmos_slvt nfin=1 l=20n
-* output switch: slvt (lvt had Vgs - Vth ~ 0.05 V at ss and kOhms of Ron) so that Ron << Rz
-* and the filter settles at its own Rz*C1; off, it sees ~0 V (dump follows vctrl)
+Nmc2 ca hold vbs vss nmos_slvt nfin=1 l=20n
+* output switch: slvt (lvt had Vgs - Vth ~ 0.05 V at ss and kOhms of Ron); off, it sees ~0 V
+* (dump follows vctrl). In the gain step it carries the core current when the PFD steers it to
+* dump: its ~0.6 kOhm at ss lowers the PMOS source's drop by ~16 mV there (-1 % of current).
 Nmcl vctrl hold dump vss nmos_slvt nfin=32 l=20n
+* ---- gain step: Rcal from vctrl to kq, kq to the buffer's output (kstep=1). Rcal = Rz/2:
+* the step is 31-75 mV at icp 25-60, inside the window, and K = 158 counts over 4096 cycles
+Rcal vctrl kq {2.5k*res_scale}
+* carries up to ~70 uA (a trial at icp=128, ss) with Vgs ~ vdd - vbs; its drop is inside the
+* loop (feedback at kq); off (kstep=0) it sees bq - vctrl ~ 0 V
+Nmr bq kstep kq vss nmos_slvt nfin=8 l=20n
 
 * ---- wire load on every signal net
 Cw_up up vss {wire_cap}
@@ -177,6 +201,9 @@ Cw_tb tb vss {wire_cap}
 Cw_bm bm vss {wire_cap}
 Cw_bo bo vss {wire_cap}
 Cw_ca ca vss {wire_cap}
-Cw_cb cb vss {wire_cap}
-Cw_cc cc vss {wire_cap}
+Cw_kstepb kstepb vss {wire_cap}
+Cw_gph gph vss {wire_cap}
+Cw_bq bq vss {wire_cap}
+Cw_fbn fbn vss {wire_cap}
+Cw_kq kq vss {wire_cap}
 .ends cp
