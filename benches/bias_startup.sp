@@ -2,8 +2,8 @@
 * Signoff supplies the models, .temp, the corner's .params and the library cells (bias).
 * Two copies: one supply ramps from 0 to vdd in 20 ns, the other in 5 us (a slow ramp is
 * where a start-up circuit without margin fails). Each iu output feeds a diode like the
-* pump's reference (nmos_lvt, 2 fins, l = 40n). After 8 us the bench reads the unit current,
-* vbs, dV = vbs_hi - vbs_lo, the bias's supply current and the time to reach 90 % of iu.
+* pump's reference (nmos_lvt, 4 fins, l = 40n). After 8 us the bench reads the unit current,
+* vbs, the bias's supply current and the time to reach 90 % of iu.
 * start_ok = 1 when both copies settle to the same iu within 2 % and iu lies in 0.25..1 uA.
 * Prints name = number lines.
 
@@ -11,10 +11,10 @@ Vf vddf 0 pwl(0 0 20n {vdd})
 Vs vdds 0 pwl(0 0 5u {vdd})
 Vmf iuf iuf_d 0
 Vms ius ius_d 0
-Ndf iuf_d iuf_d 0 0 nmos_lvt nfin=2 l=40n
-Nds ius_d ius_d 0 0 nmos_lvt nfin=2 l=40n
-Xf iuf vbsf vbs_lof vbs_hif vddf 0 bias
-Xs ius vbss vbs_los vbs_his vdds 0 bias
+Ndf iuf_d iuf_d 0 0 nmos_lvt nfin=4 l=40n
+Nds ius_d ius_d 0 0 nmos_lvt nfin=4 l=40n
+Xf iuf vbsf vddf 0 bias
+Xs ius vbss vdds 0 bias
 
 .control
 set noaskquit
@@ -22,10 +22,7 @@ tran 2n 8u 0 2n
 meas tran iu_f find i(vmf) at=7.9u
 meas tran iu_s find i(vms) at=7.9u
 meas tran vbs_f find v(vbsf) at=7.9u
-let dvf = v(vbs_hif) - v(vbs_lof)
-meas tran dv_f find dvf at=7.9u
-let dvs = v(vbs_his) - v(vbs_los)
-meas tran dv_s find dvs at=7.9u
+meas tran vbs_s find v(vbss) at=7.9u
 meas tran idd_f find i(vf) at=7.9u
 let i90 = 0.9*iu_f
 meas tran t_f when i(vmf)=i90 cross=1
@@ -34,8 +31,6 @@ meas tran t_s when i(vms)=i90s cross=1
 let iu_ua = iu_f*1e6
 let iu_slow_ua = iu_s*1e6
 let vbs_v = vbs_f
-let dv_mv = dv_f*1e3
-let dv_slow_mv = dv_s*1e3
 let idd_ua = -idd_f*1e6
 let tstart_ns = t_f*1e9
 let tstart_slow_us = t_s*1e6
@@ -46,8 +41,7 @@ end
 echo "iu_ua = $&iu_ua"
 echo "iu_slow_ua = $&iu_slow_ua"
 echo "vbs_v = $&vbs_v"
-echo "dv_mv = $&dv_mv"
-echo "dv_slow_mv = $&dv_slow_mv"
+echo "vbs_slow_v = $&vbs_s"
 echo "idd_ua = $&idd_ua"
 echo "tstart_ns = $&tstart_ns"
 echo "tstart_slow_us = $&tstart_slow_us"

@@ -1,6 +1,6 @@
 """Block runs that the loop's command benches share: the corner's environment, one ngspice run,
-and the measured blocks (bias levels, the ring's f(band, vctrl), the DTC's LSB), with the
-band search's arithmetic on them (counts, binary search and neighbour, the pump code).
+and the measured blocks (the clamp's levels, the ring's f(band, vctrl), the DTC's LSB), with the
+band search's arithmetic on them (counts, binary search and neighbour, the gain step).
 Each command bench (`loop`, `settle`, `cycles`, `model`) measures its own blocks at its
 corner: signoff's benches share no results."""
 import math
@@ -16,10 +16,37 @@ TREF = 1.0 / FREF
 FRAC_BITS = 20
 W_BINARY = 64
 W_NEIGHBOUR = 512
-W_CAL = 8192
-RCAL_OVER_RZ = 48.0
-LOOP_GAIN_HZ = 2 * math.pi * 3.7e6 * 1.05
-K_CAL = LOOP_GAIN_HZ * W_CAL * RCAL_OVER_RZ / FREF
+# The gain step (band search step 3): W_CAL reference cycles a count; Rcal in analog/cp.sp is
+# RCAL_OVER_RZ times Rz in analog/lpf.sp (both ideal, both scaled by res_scale).
+W_CAL = 4096
+CAL_TRIALS = 8
+RCAL_OVER_RZ = 0.5
+# The filter as analog/lpf.sp builds it (nominal values) and the crossover that gives a -3 dB
+# bandwidth of 6.0 MHz (the architecture's bandwidth budget).
+RZ = 5e3
+C1 = 40e-12
+C2 = 2e-12
+CROSSOVER_HZ = 3.85e6
+
+
+def loop_gain_for_crossover(fc=CROSSOVER_HZ, pfd_gain=1.0):
+    """G = pfd_gain * icp*iu * Kvco * Rz / N (1/s, Kvco in Hz/V) such that the open loop
+    L(s) = pfd_gain * icp*iu * Kvco * Z(s) / (s N), Z = (Rz + 1/sC1) || 1/sC2, crosses unity
+    at fc. Returned without pfd_gain: the gain that the gain step must set."""
+    s = 2j * math.pi * fc
+    z = 1.0 / (1.0 / (RZ + 1.0 / (s * C1)) + s * C2)
+    return 2 * math.pi * fc * RZ / abs(z) / pfd_gain
+
+
+def k_for_crossover(fc=CROSSOVER_HZ, pfd_gain=1.0, w=W_CAL):
+    """The count difference K that the gain step aims at. The step raises vctrl by
+    icp*iu*Rcal, so dcount = w * Kvco * icp*iu * Rcal / (N * fref), and the loop gain
+    icp*iu*Kvco*Rz/N becomes dcount * fref * Rz / (w * Rcal): K = G * w * (Rcal/Rz) / fref."""
+    return loop_gain_for_crossover(fc, pfd_gain) * w * RCAL_OVER_RZ / FREF
+
+
+# 167 at 3.85 MHz (G = 2.553e7 /s) with the PFD's small-signal gain taken as 1
+K_CAL = round(k_for_crossover())
 BENCH = os.path.splitext(os.path.basename(sys.argv[0]))[0] or "bench"
 
 
@@ -77,34 +104,64 @@ class Corner:
         return figures(ngspice(path, os.path.join(self.dir, name + ".log"), timeout_s))
 
 
-def bias_levels(c):
-    """vbs, vbs_lo, vbs_hi as the bias block makes them, loaded by the pump (DC)."""
+def clamp_levels(c, codes):
+    """The clamp's levels as the loop makes them: a DC operating point of bias + cp + lpf (iu and
+    vbs from the bias block, the PFD idle), hold = 1. Returns (vbs, v_ref, levels): the bias's
+    vbs, vctrl with kstep = 0 (the reference count's level) and {code: vctrl} with kstep = 1 at
+    each code (vbs + icp*iu*Rcal: the step raises vctrl)."""
+    codes = sorted(set(int(k) for k in codes))
+    if not codes or codes[0] < 1 or codes[-1] > 255:
+        sys.exit(f"{BENCH}: clamp_levels takes codes 1..255, not {codes}")
+    lo, hi = codes[0], codes[-1]
+    # the code as one swept source, its bits from B-sources: a DC sweep carries each solution on
+    # to the next code (255 separate operating points took ~70 s and restarted gmin stepping)
+    bits = "\n".join(f"Bicp{i} icp{i} 0 v = {{vdd}} * (floor((v(code) + 0.5) / {2 ** i}) - "
+                      f"2 * floor((v(code) + 0.5) / {2 ** (i + 1)}))" for i in range(8))
     body = f"""
 Vdd vdd 0 {{vdd}}
+Vhold hold 0 {{vdd}}
+Vkstep kstep 0 0
+* the first operating point at code 40: with no DAC current the pump's loops have no unique
+* operating point (ff, -40 C failed there)
+Vcode code 0 40
+{bits}
 xb iu vbs vdd 0 bias
-xc 0 vdd 0 vdd 0 0 0 0 0 0 0 0 iu vdd vdd 0 vbs vctrl vdd 0 cp
-Cf vctrl 0 40p
+xc 0 vdd 0 vdd icp0 icp1 icp2 icp3 icp4 icp5 icp6 icp7 iu hold vdd kstep vbs vctrl vdd 0 cp
+xl vctrl hold 0 lpf
 .control
+set noaskquit
 op
 echo "vbs = $&v(vbs)"
-echo "vbs_lo = $&v(vbs_lo)"
-echo "vbs_hi = $&v(vbs_hi)"
-echo "vctrl_hold = $&v(vctrl)"
+echo "vctrl_ref = $&v(vctrl)"
+alter vkstep dc = {c.vdd}
+dc vcode {lo} {hi} 1
+let vv = v(vctrl)
+let cv = v(code)
+let n = length(vv)
+let j = 0
+while j < n
+  let kk = floor(cv[j] + 0.5)
+  let x = vv[j]
+  echo "vctrl_$&kk = $&x"
+  let j = j + 1
+end
 .endc
 """
-    f = c.run("bias_op", body, 300)
-    for k in ("vbs", "vbs_lo", "vbs_hi"):
+    f = c.run("clamp_levels", body, 900)
+    for k in ["vbs", "vctrl_ref"] + [f"vctrl_{k}" for k in codes]:
         if k not in f:
-            sys.exit(f"{BENCH}: the bias run printed no {k}")
-    return f["vbs"], f["vbs_lo"], f["vbs_hi"]
+            sys.exit(f"{BENCH}: the clamp run printed no {k}")
+    return f["vbs"], f["vctrl_ref"], {k: f[f"vctrl_{k}"] for k in codes}
 
 
-def ring_table(c, volts):
-    """f(band, v) in Hz for the 16 bands at each control voltage, the ring loaded as in the loop
-    (÷2 and output buffer with 20 fF on clkout), each run from the operating point (the
-    oscillator's header bias settles slowly, so it must start settled)."""
+def ring_table(c, volts, bands=range(16), name="ring_char"):
+    """f(band, v) in Hz for the given bands (rows of a 16-row table; rows not asked for are NaN)
+    at each control voltage, the ring loaded as in the loop (÷2 and output buffer with 20 fF on
+    clkout), each run from the operating point (the oscillator's header bias settles slowly, so
+    it must start settled)."""
+    bands = list(bands)
     lines = []
-    for band in range(16):
+    for band in bands:
         for j, v in enumerate(volts):
             lines.append(f"alter vb0 dc = {c.vdd * (band >> 0 & 1)}")
             lines.append(f"alter vb1 dc = {c.vdd * (band >> 1 & 1)}")
@@ -136,9 +193,9 @@ set noaskquit
 {chr(10).join(lines)}
 .endc
 """
-    f = c.run("ring_char", body, 1800)
-    table = np.zeros((16, len(volts)))
-    for band in range(16):
+    f = c.run(name, body, 1800)
+    table = np.full((16, len(volts)), np.nan)
+    for band in bands:
         for j in range(len(volts)):
             k = f"f_{band}_{j}"
             if k not in f or not f[k] > 0:
@@ -190,12 +247,35 @@ def choose_band(f_vbs, n_total):
     return band, nb, kept
 
 
-def pump_code(f_lo, f_hi, n_total):
-    """Band search step 3 (R5): the kept band counted at vbs_lo and vbs_hi over W_CAL cycles;
-    icp = round(K / dcount), within the 8-bit code."""
-    dcount = count(f_lo, n_total, W_CAL) - count(f_hi, n_total, W_CAL)
-    if dcount <= 0:
-        return dcount, 0
-    return dcount, min(255, max(1, round(K_CAL / dcount)))
+def interp_cubic(xs, ys, x):
+    """y(x) from the four table points nearest x, through a cubic (the ring's f(vctrl) bends:
+    straight lines between points 20 mV apart were off by ~0.6 % of the step)."""
+    xs = np.asarray(xs, float)
+    ys = np.asarray(ys, float)
+    if not xs[0] - 1e-9 <= x <= xs[-1] + 1e-9:
+        sys.exit(f"{BENCH}: {x:.4f} V lies outside the ring table ({xs[0]:.4f} .. {xs[-1]:.4f} V)")
+    idx = np.argsort(np.abs(xs - x))[:4]
+    p = np.polyfit(xs[idx] - x, ys[idx], min(3, len(idx) - 1))
+    return float(p[-1])
 
 
+def gain_step(f_at, v_ref, levels, n_total, k=K_CAL, w=W_CAL):
+    """Band search step 3: successive approximation on the pump code, MSB first, CAL_TRIALS
+    trials. The reference count c0 is taken once with the clamp at v_ref (kstep = 0); each trial
+    counts w cycles with kstep = 1 at code t, vctrl = levels[t]; dcount = c0 - count. A bit is
+    kept when dcount * (2t - 1) <= 2 K t, that is when dcount scaled to code t - 1/2 is at most
+    K, so the code ends at round(K / dcount-per-code) rather than below it.
+    f_at(v) gives the oscillator's frequency at vctrl = v. Returns (code, dcount at that code,
+    trials as [(t, vctrl, dcount, kept)])."""
+    c0 = count(f_at(v_ref), n_total, w)
+    code = 0
+    trials = []
+    for bit in range(CAL_TRIALS - 1, -1, -1):
+        t = code | (1 << bit)
+        d = c0 - count(f_at(levels[t]), n_total, w)
+        kept = d * (2 * t - 1) <= 2 * k * t
+        trials.append((t, levels[t], d, kept))
+        if kept:
+            code = t
+    d_code = c0 - count(f_at(levels[code]), n_total, w) if code > 0 else 0
+    return code, d_code, trials

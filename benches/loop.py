@@ -5,13 +5,16 @@ Run by signoff once per corner, in $SIGNOFF_DIR, with $SIGNOFF_HEADER (models, .
 corner's .params) and $SIGNOFF_NETLIST (every leaf block's netlist). It does what the chip does
 between power-up and lock, then judges the lock:
 
- 1. measures the oscillator f(band, vctrl) on the corner's transistors, at the band-search
-    voltage vbs and at vbs_lo / vbs_hi, as the bias block makes them (a DC run of bias + cp);
+ 1. measures the clamp's levels as the loop makes them (a DC run of bias + cp + lpf with hold:
+    vctrl with kstep = 0, and with kstep = 1 at every code) and the oscillator f(band, vctrl) on
+    the corner's transistors at the clamp's level;
  2. chooses the band as band search does (the architecture, section Logic, band search;
     R8): four binary steps, MSB first, over W = 64 reference cycles, then the chosen band and
     its neighbour counted over 512 cycles, keeping the one nearer the target count;
- 3. chooses the pump code as step 3 of band search does (R5): the kept band counted with
-    vctrl at vbs_lo and at vbs_hi over WCAL cycles, icp = round(K / dcount);
+ 3. chooses the pump code as step 3 of band search does, the gain step: the kept band's
+    f(vctrl) measured from the clamp's level up to the highest step, and a successive
+    approximation on the code (8 trials of W_CAL cycles, the count with the step against the
+    count at the clamp's level, for dcount = K);
  4. takes the DTC gain g = S / LSB from the DTC's measured range (S = 2 Tvco);
  5. builds the accumulator (rtl/accum.sv through d_cosim) for the channel, writes the whole
     deck (analog/pll.sp over every leaf), holds vctrl clamped at vbs while the supply and bias
@@ -39,16 +42,18 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 import phase  # noqa: E402
 import rawfile  # noqa: E402
-from blocks import (FREF, TREF, FRAC_BITS, W_BINARY, W_NEIGHBOUR, W_CAL, RCAL_OVER_RZ,  # noqa: E402
-                    K_CAL, env, ngspice, figures, Corner, bias_levels, ring_table, dtc_lsb,
-                    count, choose_band, pump_code)
+from blocks import (FREF, TREF, FRAC_BITS, W_BINARY, W_NEIGHBOUR, W_CAL, RCAL_OVER_RZ,  # noqa: E402,F401
+                    K_CAL, env, ngspice, figures, Corner, clamp_levels, ring_table, dtc_lsb,
+                    count, choose_band, interp_cubic, gain_step)
 
 # The channel of the first transistor proof: N = 2 * 11.9968, 7.498 GHz (R1).
 P_INT = 11
 FRAC = round(0.9968 * 2 ** FRAC_BITS)
-# Band search (the architecture, section Logic, band search).
-# Gain-calibration constant: loop gain icp*iu*Rz*Kvco/N becomes K*fref*Rz/(W_CAL*Rcal); K is
-# chosen for a crossover near 3.7 MHz (R6) with Rcal/Rz = RCAL_OVER_RZ (analog/bias.sp).
+# Band search (the architecture, section Logic, band search). The gain step's K (benches/blocks.py)
+# makes the loop gain icp*iu*Rz*Kvco/N equal to K*fref*Rz/(W_CAL*Rcal), a 3.85 MHz crossover.
+# The kept band's f(vctrl) for the gain step: points CAL_GRID_V apart from the clamp's level up
+# to the highest step, read through a cubic.
+CAL_GRID_V = 0.015
 T_REL = 12e-9          # clamp released here: band-search end
 # Simulated time after release, a fixed count sized by CI's 120 minutes (R11). CI's ngspice (the
 # stock build) took 2.8 s of one core a simulated ns in a 50 ns pilot of the whole deck alone,
@@ -76,21 +81,28 @@ def main():
     f_target = n_total * FREF
     print(f"loop: corner {c.name}, channel N = {n_total:.6f}, target {f_target / 1e9:.4f} GHz")
 
-    vbs, vlo, vhi = bias_levels(c)
-    print(f"loop: vbs = {vbs:.4f} V, vbs_lo = {vlo:.4f} V, vbs_hi = {vhi:.4f} V")
-    table = ring_table(c, [vbs, vlo, vhi])
+    vbs, v_ref, levels = clamp_levels(c, range(1, 256))
+    print(f"loop: vbs = {vbs:.4f} V, clamp (kstep = 0) at {v_ref:.4f} V; with kstep = 1: "
+          + ", ".join(f"icp {k}: {levels[k]:.4f} V" for k in (16, 32, 64, 128)))
+    table = ring_table(c, [v_ref])
     for b in range(16):
-        print(f"loop: band {b:2d}: f(vbs) = {table[b, 0] / 1e9:.4f} GHz, "
-              f"Kvco = {(table[b, 1] - table[b, 2]) / (vhi - vlo) / 1e9:.3f} GHz/V")
+        print(f"loop: band {b:2d}: f(clamp) = {table[b, 0] / 1e9:.4f} GHz")
 
     band, nb, kept = choose_band(table[:, 0], n_total)
-    dcount, icp = pump_code(table[kept, 1], table[kept, 2], n_total)
-    if dcount <= 0:
-        sys.exit(f"loop: band {kept} shows no gain between vbs_lo and vbs_hi (dcount {dcount})")
-    kvco = (table[kept, 1] - table[kept, 2]) / (vhi - vlo)
+    v_top = max(levels.values())
+    grid = v_ref + CAL_GRID_V * np.arange(int(math.ceil((v_top - v_ref) / CAL_GRID_V)) + 1)
+    curve = ring_table(c, list(grid), bands=[kept], name="ring_cal")[kept]
+    icp, dcount, trials = gain_step(lambda v: interp_cubic(grid, curve, v), v_ref, levels, n_total)
+    for t, v, d, kept_bit in trials:
+        print(f"loop: gain step trial icp = {t:3d}: vctrl = {v:.4f} V, dcount = {d:5d} "
+              f"({'kept' if kept_bit else 'dropped'})")
+    if icp <= 0 or dcount <= 0:
+        sys.exit(f"loop: the gain step found no code on band {kept} (dcount {dcount})")
+    kvco = (curve[0] - curve[1]) / CAL_GRID_V
     print(f"loop: binary search kept band {band}, neighbour {nb}; band {kept} chosen, "
-          f"f(vbs) = {table[kept, 0] / 1e9:.4f} GHz ({(table[kept, 0] / f_target - 1) * 100:+.2f} %)")
-    print(f"loop: dcount = {dcount} over {W_CAL} cycles, icp = {icp}, Kvco = {kvco / 1e9:.3f} GHz/V")
+          f"f(clamp) = {table[kept, 0] / 1e9:.4f} GHz ({(table[kept, 0] / f_target - 1) * 100:+.2f} %)")
+    print(f"loop: gain step: icp = {icp}, dcount = {dcount} over {W_CAL} cycles (K = {K_CAL}), "
+          f"step {(levels[icp] - v_ref) * 1e3:.1f} mV; Kvco at the clamp = {kvco / 1e9:.3f} GHz/V")
 
     lsb, dly = dtc_lsb(c)
     s_step = 2.0 / f_target
@@ -108,7 +120,8 @@ def main():
     raw = os.path.join(c.dir, "loop.raw")
     print(f"loop: whole deck {deck}, {(t_end - T_REL) * 1e6:.2f} us after release")
     ngspice(deck, os.path.join(c.dir, "loop_tran.log"), 3 * 3600)
-    judge(c, raw, dict(band=kept, icp=icp, g=g, kvco=kvco, dcount=dcount, vbs=vbs, f_target=f_target))
+    judge(c, raw, dict(band=kept, icp=icp, g=g, kvco=kvco, dcount=dcount, vbs=vbs, v_ref=v_ref,
+                       f_target=f_target))
 
 
 def build_cosim(c, g_fix):

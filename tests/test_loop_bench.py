@@ -32,12 +32,25 @@ check(kept == best, f"the nearer of band and neighbour is kept ({kept} vs {best}
 band, nb, kept = loop.choose_band(f_vbs * 0.5, n)
 check(band == 0 and kept in (0, 1), "all bands slow: band 0")
 
-# pump code: dcount from the counts at vbs_lo and vbs_hi, icp = round(K/dcount)
-d, icp = loop.pump_code(target * 1.02, target * 0.98, n)
-expect = math.floor(loop.W_CAL * 1.02 * target / n / loop.FREF) - math.floor(loop.W_CAL * 0.98 * target / n / loop.FREF)
-check(d == expect and icp == min(255, round(loop.K_CAL / d)), f"pump code {d} {icp}")
-d, icp = loop.pump_code(target, target, n)
-check(d == 0 and icp == 0, "no gain gives no code")
+# gain step: the clamp's level rises by 1 mV a code, the ring loses 8 GHz/V; successive
+# approximation ends at the code whose dcount is nearest K (rounded, not truncated)
+v_ref = 0.35
+levels = {k: v_ref + 1e-3 * k for k in range(1, 256)}
+f_at = lambda v: target * 1.01 - 8e9 * (v - v_ref)
+icp, d, trials = loop.gain_step(f_at, v_ref, levels, n)
+c0 = loop.count(f_at(v_ref), n, loop.W_CAL)
+dk = {k: c0 - loop.count(f_at(levels[k]), n, loop.W_CAL) for k in range(1, 256)}
+best = min(range(1, 256), key=lambda k: (abs(dk[k] - loop.K_CAL), k))
+check(len(trials) == 8 and [t[0] for t in trials][:2] == [128, 64], f"gain step trial order {trials}")
+check(abs(icp - best) <= 1 and d == dk[icp], f"gain step code {icp} (nearest {best}), dcount {d}")
+check(abs(dk[icp] - loop.K_CAL) <= abs(dk[icp - 1] - loop.K_CAL) + 1
+      and abs(dk[icp] - loop.K_CAL) <= abs(dk[icp + 1] - loop.K_CAL) + 1, "gain step rounds to nearest")
+# K follows the crossover: a 3.85 MHz crossover of the nominal filter with Rcal = Rz/2
+check(150 <= loop.K_CAL <= 185 and loop.W_CAL >= 4096, f"K = {loop.K_CAL}, W = {loop.W_CAL}")
+# the cubic reads a cubic exactly
+xs = [0.30 + 0.015 * j for j in range(8)]
+ys = [1 + 2 * x - 3 * x ** 3 for x in xs]
+check(abs(loop.interp_cubic(xs, ys, 0.3333) - (1 + 2 * 0.3333 - 3 * 0.3333 ** 3)) < 1e-9, "cubic interpolation")
 
 # rising crossings interpolate linearly
 t = np.linspace(0, 1e-9, 1001)
