@@ -6,7 +6,7 @@
 Rz vctrl nz {rz*res_scale}          $ zero fz = 1/(2 pi Rz C1) ~ 0.8 MHz, below the crossover
 C1 nz vss {c1*cap_scale}
 C2 vctrl vss {c2*cap_scale}         $ pole ~ 21 fz, above the crossover; C2 <= C1/20
-Nbyp vctrl hold nz vss nmos_slvt nfin=32 l=20n  $ Rz bypass while hold: slvt, Vgs ~ vdd/2 at vbs; Ron << Rz
+Nbyp vctrl hold nz vss nmos_slvt nfin=64 l=20n  $ Rz bypass while hold; 32 fins had 0.4-1.5 kOhm at ss
 Cw_vctrl vctrl vss {wire_cap}
 Cw_nz nz vss {wire_cap}
 Cw_hold hold vss {wire_cap}

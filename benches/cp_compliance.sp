@@ -1,113 +1,152 @@
-* cp_compliance: the charge pump's compliance, current, leakage, narrow-pulse charge and clamp.
+* cp_compliance: the charge pump's compliance, current, leakage, DAC, narrow-pulse charge, clamp
+* and gain step, and the filter's Rz bypass.
 * Signoff supplies the models, .temp, the corner's .params and the library cells (cp, lpf).
 *
 * 1. DC: vctrl forced by one source and swept 0.05 .. 0.65 V; three pumps (UP on, DN on,
-*    both idle) share the icp bits, set in turn to 40, 128 and 250. The window is the
-*    contiguous vctrl range about vdd/2 where, at each code, UP and DN each stay within
-*    +-10 % of their value at vdd/2 and differ by at most 3 % of their mean; the mismatch
-*    and the leakage (both sources steered to the dump) are the worst inside it, over the
-*    three codes. The current error is the mean of UP and DN at vdd/2 against icp * 0.5 uA.
-*    The same figures over the planned window 0.20 .. vdd-0.20 V are printed as plan_*.
-* 2. Transient into vctrl held at vdd/2, icp = 128: the charge of one UP and one DN pulse
-*    2 .. 50 ps wide (50 %-50 %, 1 ps edges); the small-pulse gain (2..10 ps) against the
-*    20..50 ps gain.
-* 3. Transient of the clamp into the filter (lpf, 40 pF) from vctrl = 0.20 V: hold=1 with
-*    kmid=1 (to vbs), then kcal=1 (vbs_hi), then kcal=0 (vbs_lo), while 1 ns UP pulses
-*    arrive every 32 ns at icp = 250 (the pump must stay off); times for C1's node (behind
-*    Rz, so bounded below by Rz*C1) to settle within 2 mV,
-*    the clamped errors and the error of the step vbs_hi - vbs_lo that the gain
-*    measurement uses (vbs_hi - vbs_lo = 120 mV here, from ideal sources).
+*    both idle) share the icp code (Vcode, bits from B-sources), set in turn to 40, 128 and
+*    250. The window is the contiguous vctrl range about vdd/2 where, at each code, UP and DN
+*    each stay within +-10 % of their value at vdd/2 and differ by at most 3 % of their mean;
+*    the mismatch and the leakage (both sources steered to the dump) are the worst inside it,
+*    over the three codes. The current error is the mean of UP and DN at vdd/2 against
+*    icp * 0.5 uA. The same figures over the planned window 0.20 .. vdd-0.20 V are plan_*.
+* 2. DAC, as the gain step sees it: the clamped pump's step (kstep = 1, on the filter) over
+*    codes 1 .. 255; monotonic while the step stays inside the window (least step, in the LSB
+*    of codes 1 .. 64; the highest such code), and the largest step
+*    relative to the step at codes 25 .. 60 (the codes the gain step picks with today's
+*    oscillator gain).
+* 3. Gain step (DC): a pump with hold = 1 on the filter, at codes 25, 40 and 60: vctrl with
+*    kstep = 0 and with kstep = 1; the step's error against the DN current of the same code
+*    at the same vctrl times Rcal (2.5 kOhm * res_scale, Rref here):
+*    (vctrl1 - vctrl0) / (I_dn(vctrl1) * Rcal) - 1.
+* 4. Transient of the clamp into the filter (icp = 40) from vctrl = 0.20 V: hold = 1 (kmid =
+*    1) at 0.1 us, kstep = 1 at 1.1 us, kstep = 0 at 2.1 us, hold = 0 at 3.1 us; during hold
+*    1 ns UP pulses every 32 ns and DN high half of every 32 ns (the pump must stay off, and
+*    the step must not depend on where the PFD steers the current). Times for C1's node to
+*    stay within 1 mV of its final value after each change; the clamp's error at vbs; the
+*    step against the DC step and vctrl's ripple in it; vctrl's move over the 0.5 us after
+*    release.
+* 5. Narrow pulses into vctrl held at vdd/2, icp = 128: the charge of one UP and one DN pulse
+*    2 .. 50 ps wide (50 %-50 %, 1 ps edges, 0.5 ps steps), over 1.2 ns after the pulse; the
+*    small-pulse gain (2..10 ps) against the 20..50 ps gain.
+* 6. The filter's Rz bypass: with hold = 1, Rz parallel to the switch at vctrl = 0.20 V, vdd/2
+*    and vdd/2 + 0.10 V (the clamp's levels: vbs and the gain step at the table's codes; 1 uA
+*    into C1's node); with hold = 0, the filter's DC leakage at the same levels.
 * Prints name = number lines.
 
 Vdd vdd 0 {vdd}
 Vhi hi 0 {vdd}
 Vlo lo 0 0
 Vbs vbs 0 {vdd/2}
-Vbsl vbs_lo 0 {vdd/2-0.06}
-Vbsh vbs_hi 0 {vdd/2+0.06}
 Vc vc 0 {vdd/2}
-* icp bits of the DC pumps (set by the control block)
-Vb0 b0 0 0
-Vb1 b1 0 0
-Vb2 b2 0 0
-Vb3 b3 0 0
-Vb4 b4 0 0
-Vb5 b5 0 0
-Vb6 b6 0 0
-Vb7 b7 0 {vdd}
+Rref rref 0 {2.5k*res_scale}
+* icp code of the DC pumps and the gain-step pump
+Vcode code 0 128
+Bb0 b0 0 v = {vdd} * (floor((v(code) + 0.5) / 1) - 2 * floor((v(code) + 0.5) / 2))
+Bb1 b1 0 v = {vdd} * (floor((v(code) + 0.5) / 2) - 2 * floor((v(code) + 0.5) / 4))
+Bb2 b2 0 v = {vdd} * (floor((v(code) + 0.5) / 4) - 2 * floor((v(code) + 0.5) / 8))
+Bb3 b3 0 v = {vdd} * (floor((v(code) + 0.5) / 8) - 2 * floor((v(code) + 0.5) / 16))
+Bb4 b4 0 v = {vdd} * (floor((v(code) + 0.5) / 16) - 2 * floor((v(code) + 0.5) / 32))
+Bb5 b5 0 v = {vdd} * (floor((v(code) + 0.5) / 32) - 2 * floor((v(code) + 0.5) / 64))
+Bb6 b6 0 v = {vdd} * (floor((v(code) + 0.5) / 64) - 2 * floor((v(code) + 0.5) / 128))
+Bb7 b7 0 v = {vdd} * (floor((v(code) + 0.5) / 128) - 2 * floor((v(code) + 0.5) / 256))
 
 * ---------------------------------------------------------------- DC pumps
 Iu_u 0 iu_u 0.5u
 Vm_u vc vc_u 0
-Xu hi lo lo hi b0 b1 b2 b3 b4 b5 b6 b7 iu_u lo lo lo vbs vbs_lo vbs_hi vc_u vdd 0 cp
+Xu hi lo lo hi b0 b1 b2 b3 b4 b5 b6 b7 iu_u lo lo lo vbs vc_u vdd 0 cp
 Iu_d 0 iu_d 0.5u
 Vm_d vc vc_d 0
-Xd lo hi hi lo b0 b1 b2 b3 b4 b5 b6 b7 iu_d lo lo lo vbs vbs_lo vbs_hi vc_d vdd 0 cp
+Xd lo hi hi lo b0 b1 b2 b3 b4 b5 b6 b7 iu_d lo lo lo vbs vc_d vdd 0 cp
 Iu_o 0 iu_o 0.5u
 Vm_o vc vc_o 0
-Xo lo hi lo hi b0 b1 b2 b3 b4 b5 b6 b7 iu_o lo lo lo vbs vbs_lo vbs_hi vc_o vdd 0 cp
+Xo lo hi lo hi b0 b1 b2 b3 b4 b5 b6 b7 iu_o lo lo lo vbs vc_o vdd 0 cp
+
+* ---------------------------------------------------------------- gain step (DC), PFD idle
+* its own code source: a code sweep then moves only this pump (with the DC pumps' code in the
+* sweep, every point fell back to gmin stepping: 190 s against a few)
+Vcodes codes 0 40
+Bc0 c0 0 v = {vdd} * (floor((v(codes) + 0.5) / 1) - 2 * floor((v(codes) + 0.5) / 2))
+Bc1 c1 0 v = {vdd} * (floor((v(codes) + 0.5) / 2) - 2 * floor((v(codes) + 0.5) / 4))
+Bc2 c2 0 v = {vdd} * (floor((v(codes) + 0.5) / 4) - 2 * floor((v(codes) + 0.5) / 8))
+Bc3 c3 0 v = {vdd} * (floor((v(codes) + 0.5) / 8) - 2 * floor((v(codes) + 0.5) / 16))
+Bc4 c4 0 v = {vdd} * (floor((v(codes) + 0.5) / 16) - 2 * floor((v(codes) + 0.5) / 32))
+Bc5 c5 0 v = {vdd} * (floor((v(codes) + 0.5) / 32) - 2 * floor((v(codes) + 0.5) / 64))
+Bc6 c6 0 v = {vdd} * (floor((v(codes) + 0.5) / 64) - 2 * floor((v(codes) + 0.5) / 128))
+Bc7 c7 0 v = {vdd} * (floor((v(codes) + 0.5) / 128) - 2 * floor((v(codes) + 0.5) / 256))
+Iu_s 0 iu_s 0.5u
+Vks ks 0 0
+Xs lo hi lo hi c0 c1 c2 c3 c4 c5 c6 c7 iu_s hi hi ks vbs vc_s vdd 0 cp
+XLs vc_s hi 0 lpf
+
+* ---------------------------------------------------------------- clamp transient, icp = 40
+Iu_k 0 iu_k 0.5u
+Vupp upp 0 pulse(0 {vdd} 100n 20p 20p 1n 32n)
+Vdnp dnp 0 pulse(0 {vdd} 116n 20p 20p 16n 32n)
+* pulses only while hold is high, none after 3.05 us
+Bupk upk 0 v = time < 3.05e-6 ? v(upp) : 0
+Bdnk dnk 0 v = time < 3.05e-6 ? v(dnp) : 0
+Bupbk upbk 0 v = {vdd} - v(upk)
+Bdnbk dnbk 0 v = {vdd} - v(dnk)
+Vholdk holdk 0 pwl(0 0 100n 0 100.02n {vdd} 3.1u {vdd} 3.10002u 0)
+Vkstk kstk 0 pwl(0 0 1.1u 0 1.10002u {vdd} 2.1u {vdd} 2.10002u 0)
+Xk upk upbk dnk dnbk lo lo lo hi lo hi lo lo iu_k holdk holdk kstk vbs vck vdd 0 cp
+XLk vck holdk 0 lpf
+.ic v(vck)=0.2 v(xlk.nz)=0.2
 
 * ---------------------------------------------------------------- pulse pumps, icp = 128
 Iu_pu 0 iu_pu 0.5u
 Vm_pu vc vc_pu 0
 Vs_pu s_pu 0 pulse(0 {vdd} 1n 2p 2p 8p 1)
 Vsb_pu sb_pu 0 pulse({vdd} 0 1n 2p 2p 8p 1)
-Xpu s_pu sb_pu lo hi lo lo lo lo lo lo lo hi iu_pu lo lo lo vbs vbs_lo vbs_hi vc_pu vdd 0 cp
+Xpu s_pu sb_pu lo hi lo lo lo lo lo lo lo hi iu_pu lo lo lo vbs vc_pu vdd 0 cp
 Iu_pd 0 iu_pd 0.5u
 Vm_pd vc vc_pd 0
 Vs_pd s_pd 0 pulse(0 {vdd} 1n 2p 2p 8p 1)
 Vsb_pd sb_pd 0 pulse({vdd} 0 1n 2p 2p 8p 1)
-Xpd lo hi s_pd sb_pd lo lo lo lo lo lo lo hi iu_pd lo lo lo vbs vbs_lo vbs_hi vc_pd vdd 0 cp
+Xpd lo hi s_pd sb_pd lo lo lo lo lo lo lo hi iu_pd lo lo lo vbs vc_pd vdd 0 cp
 
-* ---------------------------------------------------------------- clamp pump, icp = 250
-Iu2 0 iu2 0.5u
-Vup2 up2 0 pulse(0 {vdd} 100n 20p 20p 1n 32n)
-Vupb2 upb2 0 pulse({vdd} 0 100n 20p 20p 1n 32n)
-* hold from 100 ns to 4.6 us; kmid until 1.6 us; kcal from 1.6 us to 3.1 us
-Vhold hold2 0 pwl(0 0 100n 0 100.02n {vdd} 4.6u {vdd} 4.60002u 0)
-Vkmid kmid2 0 pwl(0 {vdd} 1.6u {vdd} 1.60002u 0)
-Vkcal kcal2 0 pwl(0 0 1.6u 0 1.60002u {vdd} 3.1u {vdd} 3.10002u 0)
-X2 up2 upb2 lo hi lo hi lo hi hi hi hi hi iu2 hold2 kmid2 kcal2 vbs vbs_lo vbs_hi vc2 vdd 0 cp
-XL vc2 0 lpf
-.ic v(vc2)=0.2 v(xl.nz)=0.2
+* ---------------------------------------------------------------- Rz bypass
+Vr vr 0 {vdd/2}
+XLr vr hi 0 lpf
+Ir 0 xlr.nz 1u
+Vl vl 0 {vdd/2}
+XLl vl lo 0 lpf
 
 .control
 set noaskquit
 op
 let vs = v(vdd)
 set vsup = "$&vs"
-* ---- 1. DC, first pass: per-code windows
+let vm = $vsup/2
+set vmid = "$&vm"
+let ptop = $vsup - 0.2
+set ptop = "$&ptop"
+* ---- 1. DC: one sweep a code; the window, then mismatch, leakage and spread inside it and
+* inside the planned window, all from the same sweep
 set wlo = 0
 set whi = 1
 set accmax = 0
+set mmmax = 0
+set lkmax = 0
+set pmm = 0
+set plk = 0
+set pdev = 0
 foreach c 40 128 250
-  let cv = $c
-  let k = 0
-  while k < 8
-    let bit = floor(cv/2)
-    let bv = cv - 2*bit
-    let cv = bit
-    if bv > 0.5
-      alter vb$&k = $vsup
-    else
-      alter vb$&k = 0
-    end
-    let k = k + 1
-  end
+  alter vcode dc = $c
   dc vc 0.05 0.65 0.005
-  let vmid = $vsup/2
   let vcv = v(vc)
   let n = length(vcv)
   let im = 0
   let k = 0
   while k < n
-    if abs(vcv[k] - vmid) < abs(vcv[im] - vmid)
+    if abs(vcv[k] - $vmid) < abs(vcv[im] - $vmid)
       let im = k
     end
     let k = k + 1
   end
   let iupv = i(vm_u)
   let idnv = -i(vm_d)
+  let lkv = abs(i(vm_o))*1e9
   let iu_mid = iupv[im]
   let id_mid = idnv[im]
   let imid = 1e6*(iu_mid+id_mid)/2
@@ -118,30 +157,29 @@ foreach c 40 128 250
     let aa = abs(acc)
     set accmax = "$&aa"
   end
+  let eu = abs(iupv/iu_mid - 1)
+  let ed = abs(idnv/id_mid - 1)
+  let em = abs(idnv-iupv)/((idnv+iupv)/2)
   let k = im
-  let lo_ok = vcv[im]
+  let klo = im
   while k >= 0
-    let eu = abs(iupv[k]/iu_mid - 1)
-    let ed = abs(idnv[k]/id_mid - 1)
-    let em = abs(idnv[k]-iupv[k])/((idnv[k]+iupv[k])/2)
-    if eu > 0.10 | ed > 0.10 | em > 0.03
+    if eu[k] > 0.10 | ed[k] > 0.10 | em[k] > 0.03
       break
     end
-    let lo_ok = vcv[k]
+    let klo = k
     let k = k - 1
   end
   let k = im
-  let hi_ok = vcv[im]
+  let khi = im
   while k < n
-    let eu = abs(iupv[k]/iu_mid - 1)
-    let ed = abs(idnv[k]/id_mid - 1)
-    let em = abs(idnv[k]-iupv[k])/((idnv[k]+iupv[k])/2)
-    if eu > 0.10 | ed > 0.10 | em > 0.03
+    if eu[k] > 0.10 | ed[k] > 0.10 | em[k] > 0.03
       break
     end
-    let hi_ok = vcv[k]
+    let khi = k
     let k = k + 1
   end
+  let lo_ok = vcv[klo]
+  let hi_ok = vcv[khi]
   echo "window_lo_v_$c = $&lo_ok"
   echo "window_hi_v_$c = $&hi_ok"
   if lo_ok > $wlo
@@ -150,82 +188,40 @@ foreach c 40 128 250
   if hi_ok < $whi
     set whi = "$&hi_ok"
   end
-end
-* ---- 1. DC, second pass: mismatch and leakage inside the common window
-set mmmax = 0
-set lkmax = 0
-foreach c 40 128 250
-  let cv = $c
-  let k = 0
-  while k < 8
-    let bit = floor(cv/2)
-    let bv = cv - 2*bit
-    let cv = bit
-    if bv > 0.5
-      alter vb$&k = $vsup
-    else
-      alter vb$&k = 0
+  * inside this code's window and inside the planned one
+  let k = klo
+  while k <= khi
+    if 100*em[k] > $mmmax
+      let x = 100*em[k]
+      set mmmax = "$&x"
+    end
+    if lkv[k] > $lkmax
+      let x = lkv[k]
+      set lkmax = "$&x"
     end
     let k = k + 1
   end
-  dc vc $wlo $whi 0.005
-  let iupv = i(vm_u)
-  let idnv = -i(vm_d)
-  let mmv = 100*abs(idnv-iupv)/((idnv+iupv)/2)
-  let lkv = abs(i(vm_o))*1e9
-  let m1 = vecmax(mmv)
-  let l1 = vecmax(lkv)
-  if m1 > $mmmax
-    set mmmax = "$&m1"
-  end
-  if l1 > $lkmax
-    set lkmax = "$&l1"
-  end
-end
-* ---- 1. DC, third pass: the planned window 0.20 .. vdd - 0.20 V
-set pmm = 0
-set plk = 0
-set pdev = 0
-let ptop = $vsup - 0.2
-set ptop = "$&ptop"
-foreach c 40 128 250
-  let cv = $c
   let k = 0
-  while k < 8
-    let bit = floor(cv/2)
-    let bv = cv - 2*bit
-    let cv = bit
-    if bv > 0.5
-      alter vb$&k = $vsup
-    else
-      alter vb$&k = 0
+  while k < n
+    if vcv[k] > 0.2 - 1e-6 & vcv[k] < $ptop + 1e-6
+      if 100*em[k] > $pmm
+        let x = 100*em[k]
+        set pmm = "$&x"
+      end
+      if lkv[k] > $plk
+        let x = lkv[k]
+        set plk = "$&x"
+      end
+      if 100*eu[k] > $pdev
+        let x = 100*eu[k]
+        set pdev = "$&x"
+      end
+      if 100*ed[k] > $pdev
+        let x = 100*ed[k]
+        set pdev = "$&x"
+      end
     end
     let k = k + 1
-  end
-  dc vc 0.2 $ptop 0.005
-  let iupv = i(vm_u)
-  let idnv = -i(vm_d)
-  let n = length(iupv)
-  let im = floor(n/2)
-  let dev = 100*abs(iupv/iupv[im] - 1)
-  let dev2 = 100*abs(idnv/idnv[im] - 1)
-  let d1 = vecmax(dev)
-  let d2 = vecmax(dev2)
-  let mmv = 100*abs(idnv-iupv)/((idnv+iupv)/2)
-  let lkv = abs(i(vm_o))*1e9
-  let m1 = vecmax(mmv)
-  let l1 = vecmax(lkv)
-  if m1 > $pmm
-    set pmm = "$&m1"
-  end
-  if l1 > $plk
-    set plk = "$&l1"
-  end
-  if d1 > $pdev
-    set pdev = "$&d1"
-  end
-  if d2 > $pdev
-    set pdev = "$&d2"
   end
 end
 echo "plan_mismatch_max_pct = $pmm"
@@ -236,30 +232,176 @@ echo "window_hi_v = $whi"
 echo "mismatch_max_pct = $mmmax"
 echo "leak_na = $lkmax"
 echo "current_error_max_pct = $accmax"
-* margins of the measured window over the planned one (R12): both >= 0 when the pump holds
-* its current and match over 0.20 .. vdd-0.20 V
+* margins of the measured window over the planned one: both >= 0 when the pump holds its
+* current and match over 0.20 .. vdd-0.20 V
 let wlo_margin = 0.2 - $wlo
-let whi_margin = $whi - ($vsup - 0.2)
+let whi_margin = $whi - $ptop
 echo "window_lo_margin_v = $&wlo_margin"
 echo "window_hi_margin_v = $&whi_margin"
-* ---- 2. narrow pulses (the DC pumps idle at icp = 128)
-foreach k 0 1 2 3 4 5 6
-  alter vb$k = 0
+* ---- 2. DAC, as the gain step sees it: vctrl of the clamped pump with kstep = 1 over the codes
+alter vks dc = 0
+op
+set vref = "$&v(vc_s)"
+alter vks dc = $vsup
+dc vcodes 1 255 1
+let vsv = v(vc_s)
+let stv = vsv - $vref
+let cdv = v(codes)
+let n = length(stv)
+let lsb = (stv[63] - stv[0])/63
+let minstep = 1e9
+let maxrel = 0
+let topcode = 0
+let k = 0
+while k < n - 1
+  if vsv[k+1] <= $ptop
+    let topcode = cdv[k+1]
+    let st = (stv[k+1] - stv[k])/lsb
+    if st < minstep
+      let minstep = st
+    end
+  end
+  if cdv[k] > 24.5 & cdv[k] < 59.5
+    let rel = 100*(stv[k+1] - stv[k])/stv[k]
+    if rel > maxrel
+      let maxrel = rel
+    end
+  end
+  let k = k + 1
 end
-alter vb7 = $vsup
+* least step (in the LSB of codes 1..64) over the codes whose level stays inside the window
+* (above it the pump runs out of headroom and the step flattens): > 0 when monotonic there
+echo "dac_min_step_lsb = $&minstep"
+echo "dac_top_code_in_window = $&topcode"
+echo "dac_step_max_pct_25_60 = $&maxrel"
+* ---- 3. gain step (DC)
+let rc = @rref[resistance]
+set rcal = "$&rc"
+set gsmax = 0
+foreach c 25 40 60
+  alter vcode dc = $c
+  alter vcodes dc = $c
+  alter vks dc = 0
+  op
+  set v0 = "$&v(vc_s)"
+  alter vks dc = $vsup
+  op
+  set v1 = "$&v(vc_s)"
+  alter vc dc = $v1
+  op
+  let idn1 = -i(vm_d)
+  let iup1 = i(vm_u)
+  set idn1 = "$&idn1"
+  let dv = $v1 - $v0
+  let gse = 100*(dv/(idn1*$rcal) - 1)
+  let gsm = 100*(dv/((idn1+iup1)/2*$rcal) - 1)
+  let dvm = 1000*dv
+  let off0 = 1000*($v0 - v(vbs))
+  echo "step_mv_$c = $&dvm"
+  echo "gain_step_err_pct_$c = $&gse"
+  echo "gain_step_err_updn_pct_$c = $&gsm"
+  echo "clamp_off_mv_$c = $&off0"
+  if abs(gse) > $gsmax
+    let x = abs(gse)
+    set gsmax = "$&x"
+  end
+  alter vc dc = $vmid
+  op
+  let idn0 = -i(vm_d)
+  let ich = 100*($idn1/idn0 - 1)
+  echo "i_at_step_vs_vbs_pct_$c = $&ich"
+end
+echo "gain_step_err_max_pct = $gsmax"
+* the DC step at code 40 for the transient's comparison
+alter vcodes dc = 40
+alter vks dc = $vsup
+op
+set vs40 = "$&v(vc_s)"
+alter vks dc = 0
+op
+let x = $vs40 - v(vc_s)
+set dcstep40 = "$&x"
+alter vcode dc = 128
+* ---- 4. clamp transient
+tran 1n 3.6u 0 1n
+let e1 = v(vck) - v(vbs)
+meas tran vs_mid find e1 at=1.09u
+meas tran vk_mid find v(vck) at=1.09u
+meas tran vk_step find v(vck) at=2.09u
+meas tran vk_back find v(vck) at=3.09u
+meas tran vk_end find v(vck) at=3.59u
+meas tran nz_mid find v(xlk.nz) at=1.09u
+meas tran nz_step find v(xlk.nz) at=2.09u
+meas tran nz_back find v(xlk.nz) at=3.09u
+meas tran nz_end find v(xlk.nz) at=3.59u
+meas tran rip_max max v(vck) from=1.6u to=2.1u
+meas tran rip_min min v(vck) from=1.6u to=2.1u
+* settling on C1's node (the filter's state; vctrl itself carries the steering's ripple): the
+* last time it lies 1 mV or more from its value at the end of the phase; 0 when it never does
+let d1 = abs(v(xlk.nz) - nz_mid) * (time gt 0.1u) * (time lt 1.1u)
+let d2 = abs(v(xlk.nz) - nz_step) * (time gt 1.1u) * (time lt 2.1u)
+let d3 = abs(v(xlk.nz) - nz_back) * (time gt 2.1u) * (time lt 3.1u)
+let d4 = abs(v(xlk.nz) - nz_end) * (time gt 3.1u)
+meas tran dmax1 max d1
+let ts1 = 0
+if dmax1 > 1e-3
+  meas tran tl1 when d1=1e-3 cross=last
+  let ts1 = (tl1 - 1.0e-07)*1e9
+end
+set ts1 = "$&ts1"
+meas tran dmax2 max d2
+let ts2 = 0
+if dmax2 > 1e-3
+  meas tran tl2 when d2=1e-3 cross=last
+  let ts2 = (tl2 - 1.1e-06)*1e9
+end
+set ts2 = "$&ts2"
+meas tran dmax3 max d3
+let ts3 = 0
+if dmax3 > 1e-3
+  meas tran tl3 when d3=1e-3 cross=last
+  let ts3 = (tl3 - 2.1e-06)*1e9
+end
+set ts3 = "$&ts3"
+meas tran dmax4 max d4
+let ts4 = 0
+if dmax4 > 1e-3
+  meas tran tl4 when d4=1e-3 cross=last
+  let ts4 = (tl4 - 3.1e-06)*1e9
+end
+set ts4 = "$&ts4"
+echo "clamp_settle_ns_mid = $ts1"
+echo "step_settle_ns_on = $ts2"
+echo "step_settle_ns_off = $ts3"
+echo "release_settle_ns = $ts4"
+let em_mid = vs_mid*1e3
+let em_mid_abs = abs(em_mid)
+echo "clamp_err_mv_mid = $&em_mid"
+echo "clamp_err_abs_mv_mid = $&em_mid_abs"
+let stp = (vk_step - vk_mid)*1e3
+let stp_vs_dc = 100*((vk_step - vk_mid)/$dcstep40 - 1)
+let c1_lag = (vk_step - nz_step)*1e3
+let rel_mv = (vk_end - vk_back)*1e3
+let rip = (rip_max - rip_min)*1e3
+echo "step_tran_mv_40 = $&stp"
+echo "step_tran_vs_dc_pct = $&stp_vs_dc"
+echo "step_c1_lag_mv = $&c1_lag"
+echo "step_ripple_mv = $&rip"
+echo "release_move_mv = $&rel_mv"
+* ---- 5. narrow pulses (the DC pumps idle at icp = 128)
 foreach w 2 5 10 20 50
   let pw = ($w - 1)*1e-12
   alter @vs_pu[pulse] = [ 0 $vsup 1n 1p 1p $&pw 1 ]
   alter @vsb_pu[pulse] = [ $vsup 0 1n 1p 1p $&pw 1 ]
   alter @vs_pd[pulse] = [ 0 $vsup 1n 1p 1p $&pw 1 ]
   alter @vsb_pd[pulse] = [ $vsup 0 1n 1p 1p $&pw 1 ]
-  tran 0.25p 3n
-  meas tran qu integ i(vm_pu) from=0.7n to=3n
-  meas tran qd integ i(vm_pd) from=0.7n to=3n
+  tran 0.5p 2.2n
+  meas tran qu integ i(vm_pu) from=0.7n to=2.2n
+  meas tran qd integ i(vm_pd) from=0.7n to=2.2n
   meas tran bu integ i(vm_pu) from=0.1n to=0.7n
   meas tran bd integ i(vm_pd) from=0.1n to=0.7n
-  let qufc = 1e15*(qu - bu*2.3/0.6)
-  let qdfc = -1e15*(qd - bd*2.3/0.6)
+  let qufc = 1e15*(qu - bu*1.5/0.6)
+  let qdfc = -1e15*(qd - bd*1.5/0.6)
   set qu$w = "$&qufc"
   set qd$w = "$&qdfc"
   echo "q_up_fc_$w = $&qufc"
@@ -273,40 +415,31 @@ echo "gain_ratio_up = $&gu"
 echo "gain_ratio_dn = $&gd"
 echo "q5_vs_q50_up_pct = $&lin_up"
 echo "q5_vs_q50_dn_pct = $&lin_dn"
-* ---- 3. clamp into the filter: settle times of C1's node (behind Rz), to 2 mV of the
-* value it holds at the end of each phase; errors of vctrl against the target
-tran 1n 5u 0 1n
-let e1 = v(vc2) - v(vbs)
-let e2 = v(vc2) - v(vbs_hi)
-let e3 = v(vc2) - v(vbs_lo)
-meas tran vs_mid find e1 at=1.59u
-meas tran vs_hi find e2 at=3.09u
-meas tran vs_lo find e3 at=4.59u
-meas tran f_mid find v(xl.nz) at=1.59u
-meas tran f_hi find v(xl.nz) at=3.09u
-meas tran f_lo find v(xl.nz) at=4.59u
-let s1 = v(xl.nz) - f_mid
-let s2 = v(xl.nz) - f_hi
-let s3 = v(xl.nz) - f_lo
-meas tran t_mid when s1=-0.002 cross=1 td=100n
-meas tran t_hi when s2=-0.002 cross=1 td=1.6u
-meas tran t_lo when s3=0.002 cross=1 td=3.1u
-let ts_mid = (t_mid-100e-9)*1e9
-let ts_hi = (t_hi-1.6e-6)*1e9
-let ts_lo = (t_lo-3.1e-6)*1e9
-let em_mid = vs_mid*1e3
-let em_hi = vs_hi*1e3
-let em_lo = vs_lo*1e3
-let dv_err = (vs_hi-vs_lo)*1e3
-echo "clamp_settle_ns_mid = $&ts_mid"
-echo "clamp_settle_ns_hi = $&ts_hi"
-echo "clamp_settle_ns_lo = $&ts_lo"
-echo "clamp_err_mv_mid = $&em_mid"
-echo "clamp_err_mv_hi = $&em_hi"
-echo "clamp_err_mv_lo = $&em_lo"
-echo "clamp_dv_err_mv = $&dv_err"
-* the middle clamp state (band search at vbs; second review, case 3) as a magnitude
-let em_mid_abs = abs(em_mid)
-echo "clamp_err_abs_mv_mid = $&em_mid_abs"
+* ---- 6. Rz bypass: on-resistance (Rz parallel to the switch, and the switch alone) and
+* the filter's leakage with hold low
+let rz = 5e3*$rcal/2.5e3
+set rz = "$&rz"
+set ronmax = 0
+set lkfmax = 0
+let vtop = $vmid + 0.1
+foreach vv 0.2 $vmid $&vtop
+  alter vr dc = $vv
+  alter vl dc = $vv
+  op
+  let rpar = (v(xlr.nz) - v(vr))/1e-6
+  let lkf = abs(i(vl))*1e9
+  if rpar > $ronmax
+    set ronmax = "$&rpar"
+  end
+  if lkf > $lkfmax
+    set lkfmax = "$&lkf"
+  end
+end
+let rsw = 1/(1/$ronmax - 1/$rz)
+let rsw_rz = rsw/$rz
+echo "bypass_rpar_max_ohm = $ronmax"
+echo "bypass_ron_max_ohm = $&rsw"
+echo "bypass_ron_over_rz = $&rsw_rz"
+echo "filter_leak_na = $lkfmax"
 .endc
 .end
