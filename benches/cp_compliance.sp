@@ -10,8 +10,8 @@
 *    over the three codes. The current error is the mean of UP and DN at vdd/2 against
 *    icp * 0.5 uA. The same figures over the planned window 0.20 .. vdd-0.20 V are plan_*.
 * 2. DAC, as the gain step sees it: the clamped pump's step (kstep = 1, on the filter) over
-*    codes 1 .. 255; monotonic while the step stays inside the window (least step, in the LSB
-*    of codes 1 .. 64; the highest such code), and the largest step
+*    codes 1 .. 255; monotonic while the step stays within 0.10 V (least step, in the LSB of
+*    codes 1 .. 64; the highest such code), and the largest step
 *    relative to the step at codes 25 .. 60 (the codes the gain step picks with today's
 *    oscillator gain).
 * 3. Gain step (DC): a pump with hold = 1 on the filter, at codes 25, 40 and 60: vctrl with
@@ -243,37 +243,71 @@ alter vks dc = 0
 op
 set vref = "$&v(vc_s)"
 alter vks dc = $vsup
-dc vcodes 1 255 1
-let vsv = v(vc_s)
-let stv = vsv - $vref
-let cdv = v(codes)
-let n = length(stv)
-let lsb = (stv[63] - stv[0])/63
-let minstep = 1e9
-let maxrel = 0
-let topcode = 0
-let k = 0
-while k < n - 1
-  if vsv[k+1] <= $ptop
-    let topcode = cdv[k+1]
-    let st = (stv[k+1] - stv[k])/lsb
-    if st < minstep
-      let minstep = st
-    end
+* two sweeps from code 40 (a sweep's first point is a fresh operating point, and at code 1 it
+* failed at ff, -40 C): 40 .. 255, then 40 .. 1
+set minstep = 1e9
+set maxrel = 0
+set topcode = 0
+set lsb = 0
+foreach sw 1 2
+  if $sw = 1
+    dc vcodes 40 255 1
+  else
+    dc vcodes 40 1 -1
   end
-  if cdv[k] > 24.5 & cdv[k] < 59.5
-    let rel = 100*(stv[k+1] - stv[k])/stv[k]
-    if rel > maxrel
-      let maxrel = rel
-    end
+  let vsv = v(vc_s)
+  let stv = abs(vsv - $vref)
+  let cdv = v(codes)
+  let n = length(stv)
+  if $sw = 1
+    let lsb = (stv[24] - stv[0])/24
+    set lsb = "$&lsb"
   end
-  let k = k + 1
+  let k = 0
+  while k < n - 1
+    let st = abs(stv[k+1] - stv[k])/$lsb
+    let lo = stv[k]
+    let clo = cdv[k]
+    if stv[k+1] < stv[k]
+      let lo = stv[k+1]
+      let clo = cdv[k+1]
+    end
+    if stv[k+1] < 0.1 & stv[k] < 0.1
+      if cdv[k+1] > $topcode & $sw = 1
+        let tc = cdv[k+1]
+        set topcode = "$&tc"
+      end
+      if $sw = 1
+        if st < $minstep & stv[k+1] > stv[k]
+          set minstep = "$&st"
+        end
+        if stv[k+1] <= stv[k]
+          set minstep = 0
+        end
+      else
+        if st < $minstep & stv[k+1] < stv[k]
+          set minstep = "$&st"
+        end
+        if stv[k+1] >= stv[k]
+          set minstep = 0
+        end
+      end
+    end
+    if clo > 24.5 & clo < 59.5
+      let rel = 100*abs(stv[k+1] - stv[k])/lo
+      if rel > $maxrel
+        set maxrel = "$&rel"
+      end
+    end
+    let k = k + 1
+  end
 end
-* least step (in the LSB of codes 1..64) over the codes whose level stays inside the window
-* (above it the pump runs out of headroom and the step flattens): > 0 when monotonic there
-echo "dac_min_step_lsb = $&minstep"
-echo "dac_top_code_in_window = $&topcode"
-echo "dac_step_max_pct_25_60 = $&maxrel"
+* least step (in the LSB of codes 1..64) over the codes whose step stays within 0.10 V (the
+* table's codes; higher the pump runs out of headroom and the step flattens): > 0 when
+* monotonic there
+echo "dac_min_step_lsb = $minstep"
+echo "dac_top_code_100mv = $topcode"
+echo "dac_step_max_pct_25_60 = $maxrel"
 * ---- 3. gain step (DC)
 let rc = @rref[resistance]
 set rcal = "$&rc"

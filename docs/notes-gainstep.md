@@ -65,6 +65,13 @@ with `signoff sim ... --corner X` while the other helpers loaded the machine (lo
 - **Narrow pulses took 214 s** (five 3 ns transients at 0.25 ps with seven pumps in the deck).
   Fix: 0.5 ps and 2.2 ns; q at 2 ps moved from 0.111 to 0.105 fC, the 20–50 ps charges by
   under 1 %.
+- **Operating points failed in the DAC sweep, differently by run** ("timestep too small",
+  trouble reported on an idle pump's iu node): at ff at the sweep's first point (code 1, a
+  fresh operating point with almost no DAC current); with `.options rshunt=1e12` ff passed and
+  tt failed at code 14; itl2 = 400 did not help; with the clamp-transient pump holding from
+  t = 0 (its vctrl otherwise has no DC path) ff passed and tt and ss failed at later codes and
+  in the gain step's operating points. Kept: the transient pump as before, and the DAC swept
+  in two runs that both start at code 40 (40 .. 255, 40 .. 1).
 - ngspice control variables: `$v1-$v0` reads a variable named "v1-"; a vector made before an
   `op` is not visible after it (new plot). Both gave stale or missing figures in the first
   runs; the bench keeps values in `set` variables with spaces around operators.
