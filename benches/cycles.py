@@ -12,9 +12,9 @@ large step of the DTC code occur. Steps:
  3. the lock voltage: the kept band's f(vctrl) near vbs from the bench's own ring runs (ring,
     output buffer and divide-by-2, loaded as in the loop), vctrl where f equals the channel,
     and Kvco there;
- 4. the pump code for a crossover of 3.85 MHz from the measured Kvco and iu and the filter's
-    impedance at that frequency (Rz, C1, C2 at the corner's scales), printed as such: the
-    gain step that sets it on the chip is not in blocks.py yet;
+ 4. the pump code from the gain step (blocks.gain_step on the clamp's levels from a DC run of
+    bias, pump and filter, counted on the kept band's f(vctrl) through the ring runs); the code
+    for a 3.85 MHz crossover from the measured Kvco, iu and filter is printed beside it;
  5. the DTC gain g = S / LSB from the DTC's codes 0 and 255;
  6. the accumulator (rtl/accum.sv through d_cosim) preset so that its third update after the
     start has c = 0: fb periods 1 and 2 are 24 oscillator periods, period 3 is 22, and the
@@ -64,7 +64,7 @@ sys.path.insert(0, os.path.join(ROOT, "benches"))
 import phase  # noqa: E402
 import rawfile  # noqa: E402
 from blocks import (FREF, TREF, FRAC_BITS, env, ngspice, figures, Corner, ring_table,  # noqa: E402
-                    dtc_lsb, choose_band)
+                    dtc_lsb, choose_band, clamp_levels, gain_step, K_CAL, W_CAL)
 
 P_INT = 11
 FRAC = round(0.9968 * 2 ** FRAC_BITS)
@@ -624,10 +624,18 @@ def main():
           + ", ".join(f"{f / 1e9:.4f} GHz at {v:.4f} V" for v, f in zip(list(v3) + list(v2), list(f3) + list(f2))))
     print(f"cycles: lock voltage from the ring runs {v_ring:.4f} V, Kvco there {kvco / 1e9:.3f} GHz/V")
     rz, c1, c2 = filter_values(c)
-    icp, icp_a, zmag = pump_code(kvco, iu, rz, c1, c2, n_total)
-    print(f"cycles: pump code icp = {icp} from the measured Kvco and iu for a {F_CROSS / 1e6:.2f} MHz "
-          f"crossover (Rz = {rz / 1e3:.2f} kohm, C1 = {c1 * 1e12:.1f} pF, C2 = {c2 * 1e12:.2f} pF, "
-          f"|Z| = {zmag / 1e3:.3f} kohm, Icp = {icp_a * 1e6:.2f} uA); not the gain step's code")
+    icp_x, icp_a, zmag = pump_code(kvco, iu, rz, c1, c2, n_total)
+    # band search step 3, the gain step: the clamp's levels as the pump makes them (its own core
+    # current at each code through Rcal), counted on the band's parabola through the ring runs
+    _, v_ref, levels = clamp_levels(c, range(1, 256))
+    f_par = np.poly1d(np.polyfit(v3, f3, 2))
+    icp, dcount, _ = gain_step(f_par, v_ref, levels, n_total)
+    if icp < 1:
+        sys.exit(f"cycles: the gain step found no code in band {kept}")
+    print(f"cycles: gain step: icp = {icp}, dcount = {dcount} over {W_CAL} cycles against "
+          f"K = {K_CAL} (vctrl {v_ref:.4f} -> {levels[icp]:.4f} V); the {F_CROSS / 1e6:.2f} MHz "
+          f"crossover formula gives {icp_x} (Rz = {rz / 1e3:.2f} kohm, C1 = {c1 * 1e12:.1f} pF, "
+          f"C2 = {c2 * 1e12:.2f} pF, |Z| = {zmag / 1e3:.3f} kohm, Icp = {icp_a * 1e6:.2f} uA)")
 
     lsb, dly = dtc_lsb(c)
     s_step = 2.0 / f_target

@@ -14,8 +14,10 @@ $SIGNOFF_NETLIST (every leaf block). Steps:
  3. the kept band measured at SWEEP_POINTS control voltages over the window and a little
     beyond; f(vctrl) fitted (a quartic) for the stand-in, with the ring's supply level for
     its header load; Kvco at vbs from the fit;
- 4. the pump code for a crossover of F_CROSS with the measured Kvco, iu and the corner's Rz
-    (the gain step in logic is not built; this stands in for it and says so);
+ 4. the pump code from the gain step (blocks.gain_step: successive approximation on the code,
+    the fb count with the clamp at vbs against the count with the pump's own core current at
+    the trial code through Rcal, the clamp's levels from a DC run of bias, pump and filter),
+    emulated in Python as the logic runs it;
  5. the DTC gain g = S / LSB from the DTC's measured range (blocks.dtc_lsb), S = 2 Tvco;
  6. the divider's delay from ck rising to the last 2/3 cell's q rising, and that edge's rise
     time, from a short run of div2 and the 2/3 chain at the channel's frequency;
@@ -44,7 +46,7 @@ sys.path.insert(0, os.path.join(ROOT, "benches"))
 import phase  # noqa: E402
 import rawfile  # noqa: E402
 from blocks import (FREF, TREF, FRAC_BITS, Corner, ngspice, ring_table, dtc_lsb,  # noqa: E402
-                    choose_band)
+                    choose_band, clamp_levels, gain_step, K_CAL, W_CAL)
 
 # The channel: near 7.25 GHz, with a fraction that carries often and moves the DTC code over
 # its whole range every few cycles (0.618: N = 23.236, 7.2613 GHz).
@@ -115,9 +117,15 @@ def main():
         f"(Kvco there {-fit['df'](v_lock) / 1e9:.3f} GHz/V); ring supply {vr:.4f} V")
 
     rz, c1, c2 = filter_values(c)
-    icp = crossover_code(kvco, iu, rz, c1, c2, n_total)
-    say(f"icp = {icp}: crossover code for {F_CROSS / 1e6:.2f} MHz from the measured Kvco, iu and "
-        f"Rz = {rz / 1e3:.3f} kOhm (the gain step in logic is not built; this stands in for it)")
+    # band search step 3, the gain step: the clamp's levels as the pump makes them at this
+    # corner (its own core current at each code through Rcal), counted on the fitted band
+    _, v_ref, levels = clamp_levels(c, range(1, 256))
+    icp, dcount, trials = gain_step(fit["f"], v_ref, levels, n_total)
+    if icp < 1:
+        fail(f"the gain step found no code: band {kept} shows too little gain (trials {trials})")
+    say(f"gain step: icp = {icp}, dcount = {dcount} over {W_CAL} cycles against K = {K_CAL} "
+        f"(vctrl {v_ref:.4f} -> {levels[icp]:.4f} V); the crossover formula would give "
+        f"{crossover_code(kvco, iu, rz, c1, c2, n_total)}")
 
     lsb, dly = dtc_lsb(c)
     s_step = 2.0 / f_target
