@@ -28,13 +28,14 @@
 .include behavioural/lpf.sp
 .include behavioural/dtc.sp
 .include behavioural/bias.sp
+.include analog/pdcp.sp
 .include analog/pll.sp
 
 Vdd vdd 0 {vdd}
 * ideal 312.5 MHz reference, 20 ps edges
 Vref ref 0 PULSE(0 {vdd} 1n 20p 20p 1.58n 3.2n)
 
-* static controls: band, pump code, hold = 0 (released at t = 0), kmid = 1, kcal = 0
+* static controls: band, pump code, hold = 0 (released at t = 0), kmid = 1, kstep = 0
 Vb0 band0 0 {vdd*(band_code - 2*floor(band_code/2))}
 Vb1 band1 0 {vdd*(floor(band_code/2) - 2*floor(band_code/4))}
 Vb2 band2 0 {vdd*(floor(band_code/4) - 2*floor(band_code/8))}
@@ -49,17 +50,17 @@ Vi6 icp6 0 {vdd*(floor(icp_code/64) - 2*floor(icp_code/128))}
 Vi7 icp7 0 {vdd*(floor(icp_code/128) - 2*floor(icp_code/256))}
 Vhold hold 0 0
 Vkmid kmid 0 {vdd}
-Vkcal kcal 0 0
+Vkstep kstep 0 0
 
 Xpll ref clkout fb ref_d up dn vctrl early fired outwin p0 p1 p2
 + dtc0 dtc1 dtc2 dtc3 dtc4 dtc5 dtc6 dtc7 band0 band1 band2 band3
-+ icp0 icp1 icp2 icp3 icp4 icp5 icp6 icp7 hold kmid kcal vdd 0 pll
++ icp0 icp1 icp2 icp3 icp4 icp5 icp6 icp7 hold kmid kstep vdd 0 pll
 Cload clkout 0 20f
 
 * ---- the accumulator (rtl/accum.sv through rtl/accum_cosim.sv), clocked by fb ----
 * reset released at 0.2 ns; outputs change 150 ps after fb's edge (flop and small logic);
 * the DTC code is retimed on ref's falling edge (rtl/dtc_sync.sv)
-Vrstn rstn 0 PWL(0 0 0.2n 0 0.22n {vdd})
+Vrstn rstn 0 PWL(0 {vdd} 5p {vdd} 15p 0 0.2n 0 0.22n {vdd})
 aabr [fb rstn ref] [fb_d rstn_d ref_dg] abr_acc
 .model abr_acc adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1e-12 fall_delay=1e-12
 aacc [fb_d rstn_d ref_dg] [p2_d p1_d p0_d dtc7_d dtc6_d dtc5_d dtc4_d dtc3_d dtc2_d dtc1_d dtc0_d]

@@ -209,14 +209,13 @@ outside the sign-off configuration while designing; their decks are not kept.
 
 ## Swap record: behavioural blocks to transistors, at tt
 
-`benches/behavioural/swap.py` built the `loop` bench's deck with the behavioural stand-ins and
+A swap runner (since removed: it predates the gain step) built the `loop` bench's deck with the behavioural stand-ins and
 swapped in transistor leaves cumulatively (channel 7.498 GHz, 1.6 µs after release, 2 ps
 largest step, before the PFD's third attempt). The loop locked after every swap (lock_us
 0.80, 1.22, 1.24, 1.29, 1.31, 1.20 µs for none, vco + outbuf, + div2 + mmd, + dtc,
 + cp + bias + lpf, + pfd + signflop + lockwin). Two steps first stopped with "timestep too
 small" at sampling instants of the behavioural sign flop and lock window; the cause of those
-event collisions was not isolated. The runner predates the gain step and the pdcp level and
-is kept as a record; it is not run by any test.
+event collisions was not isolated.
 
 ## Run time of the whole deck, and why CI runs `settle` and `cycles`
 
