@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
-"""Minutes of each run in a sign-off run's folder, from its run logs: from the log's creation
-(the run's start) to its last write (the run's end). Prints one line a run, the minutes of
+"""Minutes of each run in a sign-off run's folder, from its run logs (a deck's run.log, a
+command bench's command.log): from the log's creation (the run's start) to its last write
+(the run's end). Prints one line a run, the minutes of
 each bench summed over its runs, and the sum over every run (the run's cost in
 core-minutes: every run is one ngspice thread or one command).
 
@@ -38,9 +39,12 @@ def runs(top):
         if not os.path.isdir(bdir):
             continue
         for point in sorted(os.listdir(bdir)):
-            log = os.path.join(bdir, point, "run.log")
-            if not os.path.isfile(log):
-                raise FileNotFoundError(f"{log} is missing: the run's time is unknown")
+            logs = [os.path.join(bdir, point, n) for n in ("run.log", "command.log")]
+            logs = [p for p in logs if os.path.isfile(p)]
+            if not logs:
+                raise FileNotFoundError(f"{os.path.join(bdir, point)} has no run.log or command.log: "
+                                        "the run's time is unknown")
+            log = logs[0]
             start = birth(log)
             end = os.stat(log).st_mtime
             out.append((bench, point, max(0.0, end - start) / 60.0))
