@@ -2,173 +2,121 @@
 
 A fractional-N transmit clock for a serial-link PHY on ASAP7 predictive FinFETs: 5.0 to
 7.5 GHz from a 312.5 MHz reference, 0.70 V ±5 %, −40 to 125 °C, pre-layout. A ring loop's
-gain spreads severalfold over corners; this loop measures its own oscillator gain during band
-search and loads a pump current that keeps its bandwidth and damping. Its no-spike PFD never
-asserts UP and DN together, so pump mismatch injects no spike at the reference rate. A DTC in
-the reference path cancels the fractional divider's phase steps.
+gain spreads severalfold over corners; this loop measures its own gain during band search
+(the gain step: the pump's own core current at a trial code through Rcal, a scaled copy of
+the filter's Rz) and loads the pump code that keeps its bandwidth and damping. Its no-spike
+PFD never asserts UP and DN together, so pump mismatch injects no spike at the reference
+rate. A DTC in the reference path cancels the fractional divider's phase steps, its gain
+trained by LMS.
 
-This is a first cut: every analog block is a transistor circuit, and the whole transistor
-loop locks at the typical corner on the fractional channel 7.498 GHz. The sequencer, band
-search, LMS, lock detection and register block, the loop model, and several benches are not
-built yet; `signoff/pending` lists everything not met or not built, and CI prints it.
+Every analog block is a transistor circuit; the logic (sequencer, band search with the gain
+step, accumulator, LMS, lock detection, register block) is synthesisable SystemVerilog; the
+model wraps that logic in real-number block models measured at each corner. What is not met
+or not built yet stands on `signoff/pending`, and CI prints it.
 
 ## Block diagram
 
 ```
  ref 312.5 MHz ─► DTC ─ref_d─► PFD ─up/upb, dn/dnb─► CP ─vctrl─┬─► VCO ─ck─► OUTBUF ─► clkout (20 fF)
                   ▲ dtc[7:0]   ▲      │ │               ▲ icp[7:0]│    ▲ band[3:0] │
-                  │            fb     │ └► LOCKWIN ─outwin  │ hold, kmid, kcal   ▼
-                  │            │      └──► SIGNFLOP ─early,fired │ LPF (Rz C1 ∥ C2)  DIV2 ─ck2─► MMD (3×DIV23) ─► fb
-                  └──────── accumulator (SystemVerilog; clocked by fb, DTC code retimed on ref) ◄─┘ p[2:0]
- BIAS ─► iu (pump unit current); vbs, vbs_lo, vbs_hi (band-search clamp levels) to CP
+                  │            fb     │ └► LOCKWIN ─outwin  │ hold,kmid,kstep       ▼
+                  │            │      └──► SIGNFLOP ─early,fired │ LPF (Rz C1 ∥ C2, Rz    DIV2 ─ck2─► MMD (3×DIV23) ─► fb
+                  └──────── LOGIC (SystemVerilog; clocks ref, fb) ◄──┘   bypassed on hold)  p[2:0]
+ BIAS ─► iu (pump unit current), vbs (window middle) to CP
 ```
 
 N = 2·(P + c) = 16…24; fout = N·312.5 MHz. Higher vctrl lowers the frequency, so UP
-discharges vctrl. The DTC delays ref by (1 − r)·S, S = 2 oscillator periods, so the
-fractional divider's early fb edges meet a reference edge moved by the same amount.
+discharges vctrl. The DTC delays ref by (1 − r)·S, S = 2 oscillator periods.
 
 | where | what |
 |---|---|
-| `analog/` | one leaf block a file (`vco`, `outbuf`, `div2`, `div23`, `pfd`, `signflop`, `lockwin`, `cp`, `lpf`, `dtc`, `bias`), and the levels above, `mmd.sp` and `pll.sp` |
-| `behavioural/` | stand-ins with the same names and ports, for the behavioural loop |
-| `rtl/` | the accumulator (`accum.sv`), the DTC code's retiming into the reference domain (`dtc_sync.sv`), the d_cosim wrapper |
-| `benches/` | plain ngspice decks (`ring`, `divider`, `pfd`, `dtc`, `cp`, `bias`), the `loop` command bench (`loop.py`) and the behavioural loop |
+| `analog/` | one leaf block a file (`vco`, `outbuf`, `div2`, `div23`, `pfd`, `signflop`, `lockwin`, `cp`, `lpf`, `dtc`, `bias`) and the levels above: `mmd.sp`, `pdcp.sp` (reference path, detector, pump, bias), `pll.sp` (the whole loop) |
+| `rtl/` | the logic, one module a file; top `synth_logic.sv` |
+| `model/` | the block measurements at a corner, the linear loop (Python), the real-number loop around the RTL (Verilator) |
+| `behavioural/` | stand-ins with the leaves' names and ports; `vcodiv.sp`, the oscillator and divider from the phase integral for `settle` |
+| `benches/` | plain ngspice decks (`ring`, `divider`, `pfd`, `pfd_freq`, `dtc`, `cp_compliance`, `bias_startup`) and command benches (`settle`, `cycles`, `model`, `logic`, `loop`) |
 | `signoff/` | the locked limits, the project's configuration, the pending list |
-| `docs/` | design notes (failures, causes, fixes), the review table R1–R15, plots |
-| `doc/design_review.rst` | the cases of the second review of the plan and their state |
+| `tests/` | the project's own tests (`tests/run.sh`), the logic's bench sources, planted faults |
+| `doc/` | design notes (each failure, its cause and fix, each bench's minutes a corner), the review table, the register map, plots |
 
 ## Commands
 
-The tools the project needs: ngspice 45 (with XSPICE d_cosim and OpenVAF's BSIM-CMG), Verilator,
-Python 3 with NumPy, GNU make, the ASAP7 kit under `$PDK_ROOT`, and **`signoff`**, the
-sign-off command of this machine, which judges every row of the specification. Its last line
-is the verdict, and only **SIGNOFF PASS** is signed off; SIGNOFF OPEN means that everything
-that failed is on `signoff/pending`.
+The tools the project needs: ngspice 45 (with XSPICE d_cosim and the kit's OSDI BSIM-CMG),
+Verilator 5 (with `--timing` and `verilator_coverage`), Icarus Verilog, Python 3 with NumPy,
+GNU make, the ASAP7 kit under `$PDK_ROOT`, and **`signoff`**, the sign-off command of this
+machine, which judges every row of the specification. Its last line is the verdict, and only
+**SIGNOFF PASS** is signed off; SIGNOFF OPEN means that everything that failed is on
+`signoff/pending`.
 
-- **Main job:** `make` — the whole transistor loop at the typical corner (`signoff sim
-  signoff/ruftxsynth.toml loop --corner tt`): band search and the pump code from the measured
-  ring, release at band-search end, the lock, static phase error, UP/DN overlap and power
-  (about 65–85 minutes on one core: 1.30 µs of a ~330-device transistor deck at a 3 ps
-  largest step, at 2.8 s of the stock ngspice a simulated ns in a 50 ns pilot at tt alone and
-  3.9 s in the clean-clone run of commit 3a01194; at ss and ff the bench runs
-  only 0.30 µs unless `LOOP_SIM_US` is set; with `LOOP_SIM_US=2.84` set, `make` or
-  `signoff sim signoff/ruftxsynth.toml loop --corner ss` runs the longer transient that
-  reaches the ss lock and the 128-cycle window after it, in over two hours).
+- **Main job:** `make` — the loop at the typical corner: the `settle` run (from band-search
+  end to lock and a 128-cycle window, transistor reference path, detector, pump and filter
+  with a behavioural oscillator and divider fitted to the corner's ring) and the `cycles` run
+  (ten reference cycles of the whole transistor deck from lock across a carry change).
+  `make lock-full` runs the whole transistor deck from band-search end at tt (`loop`, over an
+  hour on one core, outside CI).
 - **Tests:** `make test` — the project's own tests (`tests/run.sh`), the pending list, then the
-  whole `signoff run signoff/ruftxsynth.toml` with its wall time (39 minutes on 8 cores with
-  the faster ngspice build of earlier design sessions; on the stock build that CI runs, the
-  block benches took 20–30 minutes before the loop's runs started in the clean-clone run of
-  commit 3a01194, and a 1.30 µs whole-deck run took 84 minutes at ss there). `.ci/run` installs what is missing and calls it.
+  whole `signoff run signoff/ruftxsynth.toml`, its wall time and its cost in core-minutes
+  (`benches/run_minutes.py`, from the run logs). `.ci/run` installs what is missing and calls
+  it.
+
+## Register map
+
+The register block runs in the reference domain (312.5 MHz). A write takes one reference
+cycle: `reg_we` high with `reg_addr` and `reg_wdata` set up before ref's rising edge.
+`reg_rdata` shows the register at `reg_addr` without a clock (a read has no side effect).
+Data are 32 bits; bits not listed read 0 and are ignored on a write.
+
+A write that would misuse the loop is **refused**: nothing changes, and the sticky error bit
+(STATUS[6], the `error` pin) is set. Refused are: mode 3; P outside 8…12; P = 12 with a
+non-zero fraction (the carry would pass 12); a LOOP write outside calibration-frozen mode;
+mu_start above mu_end; K = 0; any address not in the table.
+
+| address | name | bits | access | reset | meaning |
+|---|---|---|---|---|---|
+| 0x00 | CTRL | [1:0] mode | rw | 1 | 0 integer (fraction not used, g held), 1 fractional (LMS runs), 2 calibration-frozen (no band search, gain step or LMS; band and icp writable), 3 refused |
+| | | [2] auto_relock | rw | 1 | on loss of lock, relock with the stored band and table entry; no lock within 2 µs reruns band search and the gain step |
+| 0x01 | CHAN | [19:0] fraction | rw | 0 | fraction of the channel, f = value / 2^20 |
+| | | [27:24] P | rw | 8 | integer part, 8…12; fout = 2 (P + f) · 312.5 MHz |
+| 0x02 | LOOP | [3:0] band | r; w when frozen | 8 | oscillator band in use (a higher code is a lower frequency) |
+| | | [15:8] icp | r; w when frozen | 64 | pump code in use |
+| 0x03 | G | [15:0] g | rw | 0x9000 | DTC gain in codes per modulus step (S / LSB), 8.8 fixed point; LMS moves it in fractional mode; a write sets LMS's starting value |
+| 0x04 | MU | [3:0] mu_start | rw | 0 | LMS step 2^-mu_start at release after band search |
+| | | [7:4] mu_end | rw | 8 | smallest step 2^-mu_end |
+| | | [11:8] gear_log | rw | 7 | the step halves after 2^gear_log informative cycles inside the lock window |
+| | | [15:12] hp_shift | rw | 4 | LMS's model of the loop: proportional gain 2^-hp_shift a cycle, integral 2^-(2 hp_shift + 2) |
+| 0x05 | CAL | [9:0] K | rw | 167 | gain-step target: drop in fb count over 4096 cycles between vbs and vbs + icp·iu·Rcal; 167 sets a 3.85 MHz crossover with Rcal = Rz/2 |
+| | | [15:12] settle_log | rw | 8 | clamp settle wait 2^settle_log reference cycles, before each gain-step count and at band-search end |
+| | | [23:16] tol | rw | 64 | the kept band's count over 512 cycles may be this far from 512; further is a calibration error (no band reaches the channel) |
+| 0x06 | BIASW | [15:0] bias_wait | rw | 1024 | reference cycles from reset to the first clamp (bias start-up) |
+| 0x07 | STATUS | [3:0] state | r | 0 | 0 bias wait, 1 hold (clamp settles at vbs), 2 binary band search, 3 band and neighbour, 4 gain step, 5 band-search end (vctrl back at vbs), 6 acquire, 7 locked, 8 relock with the stored entry, 9 calibration error |
+| | | [4] lock | r | 0 | lock declared (the `lock` pin) |
+| | | [5] loss | r, write 1 clears | 0 | sticky: lock was lost since last cleared |
+| | | [6] error | r, write 1 clears | 0 | sticky: a refused write or a calibration error (the `error` pin) |
+| | | [7] cal_error | r | 0 | band search stopped: no band reaches the channel, or the band's gain step found no gain (code 255 still short of K) or too much (code 0); vctrl stays clamped at vbs; cleared by the next accepted CTRL or CHAN write, which reruns band search |
+| 0x10–0x1F | TABLE[0…15] | [7:0] | rw | 64 | pump-table entry of band 0…15; the gain step writes the entry of the band it calibrated; relock loads the entry of the band in use |
+
+A channel change (an accepted CHAN write, or a CTRL write between integer and fractional mode
+that changes the fraction in use) reruns band search from the clamp, except in
+calibration-frozen mode, which keeps the band and code and runs band search only when it is
+left for another mode after the channel changed. Entering calibration-frozen mode during
+band search stops it and releases the loop with the band and code as they stand.
 
 ## Results
 
-
-CI's `loop` bench runs 1.30 µs at tt and 0.30 µs at ss and ff, sized by CI's 120 minutes on
-the stock ngspice (design notes, section on CI's time). The loop figures below come from the
-longer 2.84 µs run at a 2 ps step with the faster ngspice build of an earlier session. CI's
-own figures stand in its log.
-
-From the whole sign-off run of commit 1d2e1c9 (signoff run signoff/ruftxsynth.toml, 2026-12-21, SIGNOFF OPEN, 2314 s on 8 cores). Worst value at each corner over the row's temperatures and points.
-
-| row | limit | tt | ss | ff | status |
-|---|---|---|---|---|---|
-| range_low | ≤ 5.0 GHz | 2.952 | 1.836 | 4.738 | met |
-| range_high | ≥ 7.5 GHz | 11.09 | 8.346 | 14.21 | met |
-| band_overlap | ≥ 10 % | 45.95 | 26.36 | 61.9 | met |
-| divider_fmax | ≥ 7.5 GHz | 27.81 | 27.81 | 27.81 | met |
-| pfd_no_overlap | ≤ 0 ps | 0 | 0 | 0 | met |
-| pfd_monotonic | ≥ 0.05 | 0.2598 | 0.1701 | 0.7329 | met |
-| pfd_gain_ratio | ≥ 0.5 | 1.499 | 1.629 | 1.428 | met |
-| sign_flop | ≤ 0 | 0 | 0 | 0 | met |
-| lock_window | ≤ 20 ps | 9 | 15 | 0 | met |
-| dtc_range | ≥ 400 ps | 761.2 | 1174 | 456.4 | met |
-| ref_spur | ≤ -35 dBc | – | – | – | not measured: the refspur bench (PFD, pump and filter in lock with the largest oscillator gain) is not built yet |
-| spe_mismatch | ≤ 8 ps | – | – | – | not measured: the offset bench (lock point over 20 fixed delvtrand seeds) is not built yet |
-| tran_lock | ≤ 2 us | 1.128 | 1.576 | 0.923 | met |
-| typical_lock | ≤ 2 us | 1.128 | – | – | met |
-| static_phase_error | ≤ 8 ps | 4.001 | 4.126 | 2.219 | met |
-| loop_no_overlap | ≤ 0 ps | 0 | 0 | 0 | met |
-| step_agreement | ≤ 20 % | – | – | – | not measured: the step bench and the loop model it compares with are not built yet |
-| power | ≤ 30 mW | 1.239 | – | – | met |
-| bw_low | ≥ 4.5 MHz | – | – | – | not measured: the loop model (model bench) is not built yet |
-| bw_high | ≤ 7.5 MHz | – | – | – | not measured: the loop model (model bench) is not built yet |
-| phase_margin | ≥ 55 deg | – | – | – | not measured: the loop model (model bench) is not built yet |
-| lock_time | ≤ 2 us | – | – | – | not measured: the loop model with the sequencer, band search and LMS is not built yet |
-| jitter | ≤ 5 ps | – | – | – | not measured: the jitter budget (.noise and impulse sensitivity) is not built yet |
-| jitter_stretch | ≤ 4 ps | – | – | – | not measured (stretch) |
-| frac_spur | ≤ -35 dBc | – | – | – | not measured: the loop model with LMS calibration is not built yet |
-| logic_failures | ≤ 0 | – | – | – | not measured: the logic's bench is not built yet; only the accumulator exists |
-| logic_coverage | ≥ 90 % | – | – | – | not measured: the logic's bench is not built yet; only the accumulator exists |
-| flow_setup | ≥ 0 ns | – | – | – | not measured: the logic's OpenROAD flow is not built yet |
-| flow_hold | ≥ 0 ns | – | – | – | not measured: the logic's OpenROAD flow is not built yet |
-| flow_drc | ≤ 0 | – | – | – | not measured: the logic's OpenROAD flow is not built yet |
-| dtc_range_2x | ≥ 400 ps | 762.9 | 1177 | 457.2 | met (stretch) |
-| pfd_monotonic_2x | ≥ 0.05 | 0.7341 | 0.6849 | 0.7491 | met (stretch) |
-| pfd_gain_ratio_2x | ≥ 0.5 | 1.691 | 1.88 | 1.568 | met (stretch) |
-| ref_spur_2x | ≤ -35 dBc | – | – | – | not measured (stretch) |
-| spe_mismatch_2x | ≤ 8 ps | – | – | – | not measured (stretch) |
-| bw_low_2x | ≥ 4.5 MHz | – | – | – | not measured (stretch) |
-| bw_high_2x | ≤ 7.5 MHz | – | – | – | not measured (stretch) |
-| phase_margin_2x | ≥ 55 deg | – | – | – | not measured (stretch) |
-| lock_time_2x | ≤ 2 us | – | – | – | not measured (stretch) |
-| jitter_2x | ≤ 5 ps | – | – | – | not measured (stretch) |
-| frac_spur_2x | ≤ -35 dBc | – | – | – | not measured (stretch) |
-| pump_window_lo | ≥ 0 V | 0.07 | 0.03 | 0.07 | met |
-| pump_window_hi | ≥ 0 V | 0.065 | 0.055 | 0.065 | met |
-| clamp_mid | ≤ 5 mV | 1.002 | 1.716 | 0.6923 | met |
-| pfd_freq_detect | ≤ 0 | 0 | 0 | 0 | met |
-
-The table is generated by `benches/results_table.py` from that run's `spec/values.csv`; "–"
-is a corner where the row was not measured. Every row whose bench exists is met at every
-corner; every row not measured stands on `signoff/pending` with its reason, and so do the
-project's own open items (below). Further figures of that run, from the `loop` bench's log:
-
-| corner | band kept (f at vbs) | Kvco of the band | icp | g (codes) | lock_us | window error mean / rms / peak (ps) | power |
-|---|---|---|---|---|---|---|---|
-| tt | 2 (7.418 GHz, −1.06 %) | 8.31 GHz/V | 28 | 89.39 | 1.128 | −4.00 / 2.54 / 11.5 | 1.24 mW |
-| ss | 0 (7.866 GHz, +4.91 %) | 6.76 GHz/V | 25 | 57.98 | 1.576 | −4.13 / 2.60 / 11.9 | 0.81 mW |
-| ff | 7 (7.391 GHz, −1.43 %) | 9.17 GHz/V | 32 | 149.0 | 0.923 | −2.22 / 1.53 / 6.78 | 1.99 mW |
-
-Not met, though no locked row reads them yet (all on `signoff/pending`): the oscillator's gain
-is 2–3 × the architecture's 1–4 GHz/V, so icp falls to 25–32 codes (3–4 % a step against the
-1 % budget); every PFD pulse carries a 10–22 ps stretch, so the PFD's gain near zero is
-1.4–1.6 × its ±50 ps gain at ±10 ps and 3.1–3.6 × within ±2 ps (up to 5.2 × with doubled
-wire loads; R7 asks ≈ 1), and
-`lockwin` flags nearly every cycle; the DTC's INL with doubled wire loads is 1.2–1.9 ps (R9:
-1 ps). The lock transient shows a slow tail after a −30 ps overshoot, which the loop model
-(not built yet) must explain. The gain-step clamp settles through Rz·C1 in 0.5–1.2 µs, which
-band search's counting windows must wait out.
-
-
-## Control window and pump compliance (R12)
-
-The pump was designed first. The `cp` bench measures, at each corner, the vctrl range over
-which UP and DN each stay within ±10 % of their mid-window value and match within ±3 %, at
-icp = 40, 128 and 250:
-
-| corner | measured window (V) | over 0.20 … vdd − 0.20 V: worst UP/DN mismatch | worst current deviation | leakage |
-|---|---|---|---|---|
-| tt (0.70 V, 25 °C) | 0.13 … 0.565 | 0.20 % | 4.98 % | 0.08 nA |
-| ss (0.665 V, 125 °C) | 0.17 … 0.52 | 0.99 % | 4.73 % | 0.79 nA |
-| ff (0.735 V, −40 °C) | 0.13 … 0.60 | 0.11 % | 5.89 % | 0.14 nA |
-
-(The `cp` bench within the same sign-off run; the project's rows `pump_window_lo` and
-`pump_window_hi` hold the margins.)
-
-The planned window, 0.20 V to vdd − 0.20 V, lies inside the measured one at every corner, so
-it stands, and the ring's bands were sized to it.
+@RESULTS@
 
 ## Plots
 
-- `docs/plots/tuning_tt.png`: the ring's tuning curves at tt, 25 °C (generator
-  `benches/plot_ring.py`, data `docs/plots/tuning_tt.csv` from a `ring` bench run at tt,
-  25 °C of the same `analog/vco.sp`).
-- `docs/plots/lock_tt.png`: the whole transistor loop's lock at tt (generator
-  `benches/plot_lock.py`, data from the `loop` bench at tt within the sign-off run of
-  commit 1d2e1c9 named above).
+- `doc/plots/tuning_tt.png`: the ring's tuning curves at tt, 25 °C (generator
+  `benches/plot_ring.py`, from a `ring` run's deck at tt, 25 °C with seven control voltages a
+  band; data `doc/plots/tuning_tt.csv`).
+- `doc/plots/lock_tt.png`: the whole transistor loop's lock at tt (generator
+  `benches/plot_lock.py`, from a `loop` run before the gain step and the oscillator's bias
+  repair; `make lock-full` remakes its data).
 
 ## Design documents
 
-The specification, the architecture and the design review of the plan are the project's
-inputs. `docs/design-notes.md` keeps each design failure met, with its cause and fix, and the
-whole-deck pilot (R11). `docs/review.md` maps R1–R15 to the runs that cover them.
+The specification, the architecture and the design review are the project's inputs.
+`doc/design-notes.md` keeps each design failure met, with its cause and fix, and each bench's
+minutes a corner; `doc/design_review.rst` is the table of every review finding and case with
+the run that covers it and its state; `doc/register-map.md` is the register map above.
