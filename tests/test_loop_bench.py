@@ -80,6 +80,21 @@ check(phase.lock(te, e * 10)["index"] is None, "no lock at 50 ps")
 d = rawfile.read(os.path.join(ROOT, "tests", "cases", "tiny-raw.txt"))
 check(set(d) >= {"time", "v(a)"} and len(d["time"]) == 3 and d["v(a)"][2] == 0.5, f"raw {d}")
 
+# a missing raw file and a garbled one (the header cut off, the values cut short) must fail
+import tempfile  # noqa: E402
+for name, text in (("missing", None), ("no header", "Values:\n0 0 1\n"),
+                   ("cut short", open(os.path.join(ROOT, "tests", "cases", "tiny-raw.txt")).read()[:-40])):
+    with tempfile.TemporaryDirectory() as d:
+        path = os.path.join(d, "x.raw")
+        if text is not None:
+            with open(path, "w") as f:
+                f.write(text)
+        try:
+            rawfile.read(path)
+            failures.append(f"the raw reader took a {name} file")
+        except (OSError, ValueError, StopIteration):
+            pass
+
 if failures:
     print("\n".join("failed: " + f for f in failures))
     sys.exit(1)
