@@ -23,196 +23,196 @@ that shows it; "open" items stand on ``signoff/pending`` under the key given.
      - high
      - the DTC delays ref by (1 − r)·S, dtc = g·(1 − r) from the carry's own update
      - ``tests/test_accum``; ``settle`` on P = 11, fraction 0.618; the model's DTC assertion
-     - @R1@
+     - fixed: ``settle`` locks on P = 11, fraction 0.618 and ``cycles`` holds count and sign across a carry change at tt, ss, ff; the model's ±1 LSB assertion fails at 0.0032 and 0.9968 from the DTC's INL (open, ``model-dtc-identity``)
    * - R2
      - lock from sign runs never declares lock with a static offset, or declares it falsely
      - high
      - a lock-window detector; lock after 64 clean cycles; loss on 16 in 64 or a count off by 2
      - ``lock_window`` row; the logic bench's constant-sign case
-     - @R2@
+     - logic fixed: the logic bench's lock-rule cases (64 and 63 clean cycles, 16 in 64, constant sign) pass; the transistor lock window under repair, ``lock_window`` open
    * - R3
      - LMS fed by a separate arbiter rests in a dead band
      - medium
      - the sign is which of UP and DN fired (``signflop``)
      - ``sign_flop`` row; ``offset`` bench
-     - @R3@
+     - fixed in circuit: ``sign_flop`` met at every corner; the offset bench is open (``bench-offset``)
    * - R4
      - gain calibration after band search overruns the 2 µs lock
      - high
      - the gain step is the last step of band search; relock reuses the stored entry
      - ``lock_time``, ``tran_lock``
-     - @R4@
+     - fixed: the gain step ends band search in the logic; ``settle`` counts lock from band-search end; ``lock_time`` open (the lock window)
    * - R5
      - Δcount of 7–20 counts gives ±5–30 % gain error
      - high
      - ≥ 4096-cycle windows, Δcount ≥ 100, 8-bit pump code
      - the logic's gain step; ``bw_low``, ``bw_high``
-     - @R5@
+     - fixed: 4096-cycle counts, K = 167, Δcount 164–169 at tt, ss, ff (``cycles``, the gain-step runs)
    * - R6
      - C2 = C1/12 leaves < 55° of margin
      - high
      - C2 ≤ C1/20; crossover 3.85 MHz
      - ``phase_margin``, ``bw_*``
-     - @R6@
+     - sized: C2 = C1/20, crossover 3.85 MHz; ``phase_margin`` measured 40–50° and open for the PFD's gain near zero (R20)
    * - R7
      - the PFD's small-signal gain sets the bandwidth, not its ±50 ps gain
      - medium
      - the model uses the measured charge(error) curve at the lock point
      - ``pfd`` bench slope ratios; ``bw_low``
-     - @R7@
+     - measured: the ``pfd`` bench prints slope ratios at ±1, ±2, ±5, ±10 ps, and the model uses the measured table; open with R20
    * - R8
      - a comparison-only band search leaves the target a band step off
      - medium
      - the band and its neighbour counted over 512 cycles, the nearer kept; ≥ 30 % overlap
      - ``band_overlap``; the logic bench's band search; the model's band-edge channels
-     - @R8@
+     - fixed: ``band_overlap`` met (28.4 % least, at ss 125 °C); the logic bench checks the nearer band; the model runs band-edge channels
    * - R9
      - a 1.5 ps DTC bow misses the fractional spur
      - medium
      - INL ≤ 1 ps; the code's fraction noise-shaped
      - ``dtc`` bench INL; ``frac_spur``
-     - @R9@
+     - INL 0.68–0.73 ps at the plain loads (``dtc``); 1.2–1.9 ps doubled (open, ``dtc-inl-2x``); the code's fraction is shaped
    * - R10
      - the whole-deck run is too long for CI
      - high
      - split runs; faults aim at short benches
      - CI log's wall time and cost
-     - @R10@
+     - fixed by R16 and R27: no whole-deck run in CI beyond ``cycles``; the logic's faults aim at its bench
    * - R11
      - run lengths in minutes can't be trusted on a shared machine
      - low
      - timed pilots; runs sized by simulated time; limits by count
      - the design notes' pilots and each bench's minutes a corner
-     - @R11@
+     - fixed: every run sized by simulated time or count; each bench's minutes a corner in the design notes
    * - R12
      - the pump may lose compliance at the window's ends at ss
      - high
      - the pump designed first; its window fixes the bands
      - ``pump_window_lo``, ``pump_window_hi``
-     - @R12@
+     - fixed: ``pump_window_lo``, ``pump_window_hi`` met at tt, ss, ff
    * - R13
      - P = 12 with a fraction silently drops the carry
      - medium
      - the register block refuses it (error bit, nothing changed)
      - the logic bench's register-misuse case
-     - @R13@
+     - fixed: the logic bench's register-misuse case (P = 12 with a fraction refused, error bit set, nothing changed)
    * - R14
      - the reference spur at the largest Kvco
      - high
      - ripple ≤ 2.5 mV at the largest Kvco
      - ``ref_spur`` (``refspur`` bench)
-     - @R14@
+     - open: ``refspur`` not built (``bench-refspur``)
    * - R15
      - g starts up to ±45 % off; LMS too slow for the lock budget
      - medium
      - gear-shifted μ
      - ``lock_time`` at ss and ff on fractional channels
-     - @R15@
+     - gear-shifted μ built and checked in the logic bench; ``lock_time`` at ss and ff open (the lock window)
    * - R16
      - the whole deck cannot reach lock at every corner in CI
      - high
      - ``settle`` and ``cycles`` at every corner; ``loop`` a make target
      - ``tran_lock``, ``static_phase_error``, ``lock_cycles_count``, ``lock_cycles_sign``, ``power``
-     - @R16@
+     - fixed: ``settle`` and ``cycles`` at every corner; ``loop`` is ``make lock-full``
    * - R17
      - block benches take 16–30 minutes a corner
      - high
      - search only what a row needs; fewer points away from zero
      - each bench's minutes a corner in the design notes
-     - @R17@
+     - fixed: divider 2–3, pfdfreq 3, pfd 4, ring 0.5–1.2, cp 4–5 minutes a corner (design notes)
    * - R18
      - blocks driven by ideal sources with wrong edges and loads
      - medium
      - real previous stages, real next stages, bias from ``bias``
      - the ``pfd``, ``pfdfreq``, ``divider`` benches
-     - @R18@
+     - fixed: ``pfd``, ``pfdfreq`` and ``divider`` drive and load their blocks through real stages with the bias cell; the moved figures are in the design notes (the PFD's dead zone and the lock window's fault came out of it)
    * - R19
      - the oscillator's fixed-header bias is a slow doublet inside the loop bandwidth
      - high
      - vbf from a low impedance
      - the oscillator-alone step run in the design notes; ``lock_time``
-     - @R19@
+     - fixed: vbf from a 502 Ω divider (pole 110–250 MHz); the step run shows no slow part (design notes)
    * - R20
      - the PFD's stretch makes its gain near zero 1.4–3.6 × its ±50 ps gain
      - high
      - the model takes the measured charge(error) table; the PFD made linear through zero
      - ``bw_high``, ``phase_margin`` with the measured table; ``pfd`` slope ratios
-     - @R20@
+     - open: the model takes the measured table and shows ``bw_high`` 17.7–23.4 MHz and ``phase_margin`` 40–50° from it; the PFD's linearity through zero is the next issue's (``pfd-stretch``)
    * - R21
      - the lock window is an error window of ±0–2 ps and never declares lock
      - high
      - the window set on the phase error, 12–20 ps
      - ``pfd`` bench's window_err_ps; the logic bench's 2 ps case; ``lock_time``
-     - @R21@
+     - open: the logic bench's 2 ps case never locks (met); the lock window is under repair (``lock_window``)
    * - R22
      - Kvco of 3.5–12.5 GHz/V puts the pump code at 25–32 (3–4 % a step)
      - medium
      - a finer pump LSB or a smaller Kvco per band
      - ``bw_*`` with code quantisation; ``ref_spur``
-     - @R22@
+     - open: codes 25–34, 4 % a step (``vco-gain``, ``dac-step``)
    * - R23
      - the gain step's ΔV from a separate copy of iu, and one-device DAC bits
      - high
      - the pump's own core current at the trial code through Rcal; SAR on the code
      - the ``cp`` bench's gain-step rows; ``offset`` bench
-     - @R23@
+     - fixed in circuit: the pump's own PMOS core current at the trial code through Rcal; ``gain_step_error`` ≤ 0.47 %; DAC mismatch not simulated (``dac-mismatch``, ``bench-offset``)
    * - R24
      - the bandwidth split had no PFD term; integer channels sit at the PFD's zero
      - high
      - PFD linear through zero; crossover 3.85 MHz; integer channels in the model
      - ``bw_low``, ``bw_high`` on integer and fractional channels
-     - @R24@
+     - open: integer and fractional channels in the model, crossover 3.85 MHz; the PFD's linearity through zero is the next issue's
    * - R25
      - p and the DTC code one cycle late; neither run sees a wrap
      - high
      - constrained paths; ``settle`` at fraction 0.618; ``cycles`` across a carry change
      - ``lock_cycles_count``; ``static_phase_error``; ``flow_setup``
-     - @R25@
+     - fixed in the runs: ``settle`` at 0.618 and ``cycles`` across a carry change at every corner; the flow's constraints wait for the flow (``accum-p-path``)
    * - R26
      - noise at the PFD makes the lock flag wait or loss of lock trip
      - high
      - window 12–20 ps; per-cycle error budgeted; seeded noise in the model
      - ``lock_time`` with noise; window_err_ps
-     - @R26@
+     - open: the window on the phase error and seeded noise come with the next issue (``model-budget``)
    * - R27
      - the runs' budget did not close
      - high
      - deck ≤ 400 devices; ``cycles`` judges the sign of each cycle's charge; ≤ 180 core-minutes
      - CI's wall time and cost; ``lock_cycles_sign``
-     - @R27@
+     - fixed: ``cycles`` judges the sign of each cycle's charge; the deck is 333 devices; the sign-off run's cost is printed after it (README, Results)
    * - R28
      - the filter settles through (Rz + Rcal)·C1 between gain-step trials and after them
      - high
      - a switch bypasses Rz while hold is high; counts wait for the clamp
      - the ``cp`` bench's settling; the logic bench's band-search timing; ``settle``
-     - @R28@
+     - fixed: the Rz bypass (``rz_bypass_ron`` ≤ 0.065 of Rz) and the logic's settle waits; C1 within 1 mV in 167–617 ns after a kstep change (``cp`` bench)
    * - case 1
      - LMS on the 1 MHz spur channels can drive g the wrong way
      - high
      - the regressor is the residue through the loop's error transfer, multi-bit, zero-mean; g held in integer mode
      - the logic bench's LMS cases; ``frac_spur``
-     - @C1@
+     - built: LMS's regressor is the residue through a model of the loop's error transfer; g held in integer and frozen modes; the logic bench's LMS rows met; ``frac_spur`` open
    * - case 2
      - a relock after temperature drift retries a band that can't reach the channel
      - high
      - a failed relock reruns band search and the gain step
      - the logic bench's drift case
-     - @C2@
+     - fixed: a failed relock reruns band search and the gain step; the logic bench's drift case passes
    * - case 3
      - bands chosen at vbs_lo, not at the window's middle
      - high
      - the clamp's middle state (kmid) at vbs for band search and release
      - ``clamp_mid``
-     - @C3@
+     - fixed: ``clamp_mid`` met at tt, ss, ff
    * - case 4
      - the model's channels test only five frequencies
      - medium
      - both ends of every band's selection range at each corner
      - the ``model`` bench's channel list
-     - @C4@
+     - built: the model's channel list holds both ends of every band's selection range at each corner
    * - case 5
      - the gain step relies on two copies of iu matching
      - high
      - the pump's own core current through Rcal
      - the ``cp`` bench's gain step; ``offset``
-     - @C5@
+     - fixed: the gain step uses the pump's own core current; the UP side is not calibrated (``gain-step-up-side``)
