@@ -1,44 +1,67 @@
-* lockwin: the lock-window detector (the architecture, row lockwin; review finding R2).
-* First cut, pre-layout.
+* lockwin: the lock-window detector. Pre-layout.
 *
-* A pulse-width discriminator: node w is precharged while fb is low; in the pulse window
-* (fb high) UP or DN discharges it through a weak device, so that w only passes the output
-* inverter's threshold when a pulse is wider than the window (a full-swing pulse of about
-* the window plus the PFD's own stretch). A transmission gate open while fb is high latches
-* w at fb's fall; outwin = NOT w held from fb's fall to the next fb rise (one level a cycle).
-* The window is a device-current-over-device-capacitance time, so it tracks the PFD's own
-* gate delays over the corners.
-* Second cut: wl is held by a clocked keeper while fb is low and w by a half keeper while fb
-* is high, so that the -40 C operating point has a DC path on every node (the first cut failed
-* there). Status: the window is still too narrow (4-6 ps against the 10-20 ps plan).
-* Devices: 16.
+* Flags each reference cycle whose UP or DN pulse is wider than the window, one level a cycle,
+* every cycle decided afresh.
+* Pulse: pb = NOR(up, dn) falls at once when either pulse starts; pt = NOT pb rises slowly
+* through a single weak pull-up and falls at once when the pulse ends, so pt only reaches the
+* set device's threshold when the pulse outlasts the window. The window is a gate delay plus
+* a ramp of one device's current into its load, so it follows the PFD's own delays over the
+* corners.
+* Flag: g is set low by pt and reset high by a weak pull-up while fb is low; the set device
+* outweighs the reset, so a pulse that starts before fb rises (ref_d leading) is still
+* counted. g has a weak half keeper through gb while fb is high.
+* Output: a clocked-inverter latch (gb -> o), transparent while fb is high and held by a
+* clocked keeper while fb is low, so outwin = NOT o is one level from fb's fall to the next
+* fb rise; the latch drives only gates of g's side, so it never shares charge with g.
+* Every node is driven or statically held at the operating point.
+* Devices: 23.
 .subckt lockwin up dn fb outwin vdd vss
 
-Npc1  fbn  fb    vdd vdd pmos_lvt nfin=1 l=20n   $ fb inverter (clock for the gate and the precharge)
-Nnc1  fbn  fb    vss vss nmos_lvt nfin=2 l=20n   $ fast fall: precharge released within a few ps of fb rise
-Npc2  fbd  fbn   vdd vdd pmos_lvt nfin=2 l=20n   $ fast rise of fbd
-Nnc2  fbd  fbn   vss vss nmos_rvt nfin=1 l=40n   $ slow fall: the gate has closed before w is precharged
-Npw   w    fbd   vdd vdd pmos_lvt nfin=1 l=20n   $ precharge of w while fb low
-Nwu   w    up    vss vss nmos_rvt nfin=1 l=40n   $ UP discharges w: rvt, long: weak, sets the window
-Nwd   w    dn    vss vss nmos_rvt nfin=1 l=40n   $ DN discharges w: matched to Nwu
-Ntn   wl   fb    w   vss nmos_lvt nfin=1 l=20n   $ transmission gate w -> wl, open while fb high
-Ntp   wl   fbn   w   vdd pmos_lvt nfin=1 l=20n   $ transmission gate
-Npo   outwin wl  vdd vdd pmos_lvt nfin=1 l=20n   $ output inverter: its threshold is the window's
-Nno   outwin wl  vss vss nmos_lvt nfin=1 l=20n   $ output inverter
-Nkw   w    outwin vdd vdd pmos_lvt nfin=1 l=20n  $ half keeper: holds w high while fb is high and no pulse came (a DC path); lost once outwin rises
-Nkp1  kp   outwin vdd vdd pmos_lvt nfin=1 l=20n  $ clocked keeper outwin -> wl while fb is low (the gate is shut): static storage
-Nkp2  wl   fb    kp  vdd pmos_lvt nfin=1 l=20n  $ clocked keeper, off while fb is high (no fight with the gate)
-Nkn2  wl   fbn   kn  vss nmos_lvt nfin=1 l=20n  $ clocked keeper
+* ---- clock
+Npf   fbn  fb    vdd vdd pmos_lvt nfin=1 l=20n   $ fb inverter: clocks the latch; minimum
+Nnf   fbn  fb    vss vss nmos_lvt nfin=1 l=20n   $ fb inverter, minimum
+
+* ---- pulse and window
+Npn1  mn   up    vdd vdd pmos_lvt nfin=2 l=20n   $ NOR series pull-up, 2 fins: pb back high soon after the pulse ends
+Npn2  pb   dn    mn  vdd pmos_lvt nfin=2 l=20n   $ NOR series pull-up
+Nnn1  pb   up    vss vss nmos_lvt nfin=1 l=20n   $ NOR pull-down: starts the window at UP's rise
+Nnn2  pb   dn    vss vss nmos_lvt nfin=1 l=20n   $ NOR pull-down, matched for DN
+Npt   pt   pb    vdd vdd pmos_lvt nfin=1 l=20n   $ the window's ramp: one weak fin charging pt and Nset's gate
+Nnt   pt   pb    vss vss nmos_lvt nfin=2 l=20n   $ ends the ramp at once when the pulse ends
+
+* ---- flag
+Nset  g    pt    vss vss nmos_lvt nfin=3 l=20n   $ sets the flag; 3 fins: outweighs reset and keeper, so UP before fb rises counts too
+Nrst  g    fb    vdd vdd pmos_rvt nfin=1 l=40n   $ reset while fb is low; weak, slow: the latch has closed before g moves
+Ngp   gb   g     vdd vdd pmos_lvt nfin=1 l=20n   $ g inverter, minimum
+Ngn   gb   g     vss vss nmos_lvt nfin=1 l=20n   $ g inverter, minimum
+Nkg   g    gb    vdd vdd pmos_rvt nfin=1 l=40n   $ half keeper of a clear g while fb is high; weak, so the window stays the ramp's
+
+* ---- output latch: clocked inverter gb -> o while fb is high, clocked keeper while fb is low
+Nc1   cp   gb    vdd vdd pmos_lvt nfin=1 l=20n   $ clocked inverter, minimum
+Nc2   o    fbn   cp  vdd pmos_lvt nfin=1 l=20n   $ clocked inverter, on while fb is high
+Nc3   o    fb    cn  vss nmos_lvt nfin=1 l=20n   $ clocked inverter, on while fb is high
+Nc4   cn   gb    vss vss nmos_lvt nfin=1 l=20n   $ clocked inverter, minimum
+Nop   outwin o   vdd vdd pmos_lvt nfin=1 l=20n   $ output inverter, minimum
+Nno   outwin o   vss vss nmos_lvt nfin=1 l=20n   $ output inverter, minimum
+Nkp1  kp   outwin vdd vdd pmos_lvt nfin=1 l=20n  $ clocked keeper outwin -> o: static storage while fb is low
+Nkp2  o    fb    kp  vdd pmos_lvt nfin=1 l=20n   $ clocked keeper, off while fb is high (no fight with the clocked inverter)
+Nkn2  o    fbn   kn  vss nmos_lvt nfin=1 l=20n   $ clocked keeper
 Nkn1  kn   outwin vss vss nmos_lvt nfin=1 l=20n  $ clocked keeper
 
-Cw_kp     kp     vss {wire_cap}
-Cw_kn     kn     vss {wire_cap}
+* ---- wire load on every net
 Cw_up     up     vss {wire_cap}
 Cw_dn     dn     vss {wire_cap}
 Cw_fb     fb     vss {wire_cap}
 Cw_outwin outwin vss {wire_cap}
 Cw_fbn    fbn    vss {wire_cap}
-Cw_fbd    fbd    vss {wire_cap}
-Cw_w      w      vss {wire_cap}
-Cw_wl     wl     vss {wire_cap}
+Cw_mn     mn     vss {wire_cap}
+Cw_pb     pb     vss {wire_cap}
+Cw_pt     pt     vss {wire_cap}
+Cw_g      g      vss {wire_cap}
+Cw_gb     gb     vss {wire_cap}
+Cw_cp     cp     vss {wire_cap}
+Cw_cn     cn     vss {wire_cap}
+Cw_o      o      vss {wire_cap}
+Cw_kp     kp     vss {wire_cap}
+Cw_kn     kn     vss {wire_cap}
 .ends lockwin
