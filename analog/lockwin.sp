@@ -10,11 +10,12 @@
 * Flag: g is set low by pt and reset high by a weak pull-up while fb is low; the set device
 * outweighs the reset, so a pulse that starts before fb rises (ref_d leading) is still
 * counted. g has a weak half keeper through gb while fb is high.
-* Output: a clocked-inverter latch (gb -> o), transparent while fb is high and held by a
-* clocked keeper while fb is low, so outwin = NOT o is one level from fb's fall to the next
-* fb rise; the latch drives only gates of g's side, so it never shares charge with g.
+* Output: a transmission gate passes gb (driven by g's inverter, so the latch never shares
+* charge with g) to outwin while fb is high; a clocked keeper holds outwin while fb is low,
+* so outwin is one level from fb's fall to the next fb rise. Reset starts as fb falls, but
+* through a weak device: g moves only after the gate has closed.
 * Every node is driven or statically held at the operating point.
-* Devices: 23.
+* Devices: 21.
 .subckt lockwin up dn fb outwin vdd vss
 
 * ---- clock
@@ -36,17 +37,15 @@ Ngp   gb   g     vdd vdd pmos_lvt nfin=1 l=20n   $ g inverter, minimum
 Ngn   gb   g     vss vss nmos_lvt nfin=1 l=20n   $ g inverter, minimum
 Nkg   g    gb    vdd vdd pmos_rvt nfin=1 l=40n   $ half keeper of a clear g while fb is high; weak, so the window stays the ramp's
 
-* ---- output latch: clocked inverter gb -> o while fb is high, clocked keeper while fb is low
-Nc1   cp   gb    vdd vdd pmos_lvt nfin=1 l=20n   $ clocked inverter, minimum
-Nc2   o    fbn   cp  vdd pmos_lvt nfin=1 l=20n   $ clocked inverter, on while fb is high
-Nc3   o    fb    cn  vss nmos_lvt nfin=1 l=20n   $ clocked inverter, on while fb is high
-Nc4   cn   gb    vss vss nmos_lvt nfin=1 l=20n   $ clocked inverter, minimum
-Nop   outwin o   vdd vdd pmos_lvt nfin=1 l=20n   $ output inverter, minimum
-Nno   outwin o   vss vss nmos_lvt nfin=1 l=20n   $ output inverter, minimum
-Nkp1  kp   outwin vdd vdd pmos_lvt nfin=1 l=20n  $ clocked keeper outwin -> o: static storage while fb is low
-Nkp2  o    fb    kp  vdd pmos_lvt nfin=1 l=20n   $ clocked keeper, off while fb is high (no fight with the clocked inverter)
-Nkn2  o    fbn   kn  vss nmos_lvt nfin=1 l=20n   $ clocked keeper
-Nkn1  kn   outwin vss vss nmos_lvt nfin=1 l=20n  $ clocked keeper
+* ---- output latch: transmission gate gb -> outwin while fb is high, clocked keeper while fb is low
+Ntn   outwin fb  gb  vss nmos_lvt nfin=1 l=20n   $ transmission gate, open while fb is high
+Ntp   outwin fbn gb  vdd pmos_lvt nfin=1 l=20n   $ transmission gate
+Nop   ob   outwin vdd vdd pmos_lvt nfin=1 l=20n  $ keeper's inverter, minimum
+Nno   ob   outwin vss vss nmos_lvt nfin=1 l=20n  $ keeper's inverter, minimum
+Nkp1  kp   ob    vdd vdd pmos_lvt nfin=1 l=20n   $ clocked keeper ob -> outwin: static storage while fb is low
+Nkp2  outwin fb  kp  vdd pmos_lvt nfin=1 l=20n   $ clocked keeper, off while fb is high (no fight with the gate)
+Nkn2  outwin fbn kn  vss nmos_lvt nfin=1 l=20n   $ clocked keeper
+Nkn1  kn   ob    vss vss nmos_lvt nfin=1 l=20n   $ clocked keeper
 
 * ---- wire load on every net
 Cw_up     up     vss {wire_cap}
@@ -59,9 +58,7 @@ Cw_pb     pb     vss {wire_cap}
 Cw_pt     pt     vss {wire_cap}
 Cw_g      g      vss {wire_cap}
 Cw_gb     gb     vss {wire_cap}
-Cw_cp     cp     vss {wire_cap}
-Cw_cn     cn     vss {wire_cap}
-Cw_o      o      vss {wire_cap}
+Cw_ob     ob     vss {wire_cap}
 Cw_kp     kp     vss {wire_cap}
 Cw_kn     kn     vss {wire_cap}
 .ends lockwin
