@@ -84,7 +84,7 @@ the window on each side to the sweep's end, and no point inside is flagged.
 
 - **The error window is 1–3 ps, not the 12–20 ps that the lock detector needs.** The PFD's
   pulses carry a stretch of 10–22 ps (pulse width ≈ |error| + stretch), and the row caps the
-  widest counted pulse at 20 ps; at ss with doubled loads the stretch alone is ~18 ps, so no
+  widest counted pulse at 20 ps; at ss with doubled loads a 1 ps error already gives an 18 ps pulse, so no
   window on pulse width can pass more than about 1 ps of error there. The window is sized at
   ss, the slowest corner (its threshold there lies between the widest counted pulse, 18.65 ps,
   and the narrowest flagged UP pulse, 20.11 ps, at the bench's 1 ps grid: about 1 ps of
