@@ -154,6 +154,54 @@ end
     return f["vbs"], f["vctrl_ref"], {k: f[f"vctrl_{k}"] for k in codes}
 
 
+
+def ring_deck(lines, v0=0.35):
+    """The ring loaded as in the loop (÷2, output buffer into 20 fF), its control and band bits
+    as sources that the control lines alter, and one ring node held low at the operating point
+    as the start-up kick; lines is the list of control lines to run."""
+    return f"""
+Vdd vdd 0 {{vdd}}
+vc vctrl 0 {v0}
+vb0 band0 0 0
+vb1 band1 0 0
+vb2 band2 0 0
+vb3 band3 0 0
+xv vctrl band0 band1 band2 band3 ck vdd 0 vco
+xo ck clkout vdd 0 outbuf
+Cl clkout 0 20f
+xd ck ck2 vdd 0 div2
+.ic v(xv.a)=0
+.options method=trap
+.control
+set noaskquit
+{chr(10).join(lines)}
+.endc
+"""
+
+
+def bias_point(c, name="bias_op"):
+    """vbs, and iu as the bias block sources it into the pump's diode: a DC run of bias and
+    pump, the pump clamped as in band search."""
+    body = f"""
+Vdd vdd 0 {{vdd}}
+xb iub vbs vdd 0 bias
+Viu iub iu 0
+xc 0 vdd 0 vdd 0 0 0 0 0 0 0 0 iu vdd vdd 0 vbs vctrl vdd 0 cp
+Cf vctrl 0 40p
+.control
+op
+echo "vbs = $&v(vbs)"
+echo "iu = $&i(viu)"
+.endc
+"""
+    f = c.run(name, body, 300)
+    for k in ("vbs", "iu"):
+        if k not in f:
+            sys.exit(f"{BENCH}: the bias run printed no {k}")
+    if not f["iu"] > 0:
+        sys.exit(f"{BENCH}: the bias run gave iu = {f['iu']} A")
+    return f["vbs"], f["iu"]
+
 def ring_table(c, volts, bands=range(16), name="ring_char"):
     """f(band, v) in Hz for the given bands (rows of a 16-row table; rows not asked for are NaN)
     at each control voltage, the ring loaded as in the loop (÷2 and output buffer with 20 fF on
@@ -174,25 +222,7 @@ def ring_table(c, volts, bands=range(16), name="ring_char"):
             lines.append("let fr = 5/(tb-ta)")
             lines.append(f'echo "f_{band}_{j} = $&fr"')
             lines.append("destroy all")
-    body = f"""
-Vdd vdd 0 {{vdd}}
-vc vctrl 0 0.35
-vb0 band0 0 0
-vb1 band1 0 0
-vb2 band2 0 0
-vb3 band3 0 0
-xv vctrl band0 band1 band2 band3 ck vdd 0 vco
-xo ck clkout vdd 0 outbuf
-Cl clkout 0 20f
-xd ck ck2 vdd 0 div2
-* start-up kick: one ring node held low at the operating point, then released
-.ic v(xv.a)=0
-.options method=trap
-.control
-set noaskquit
-{chr(10).join(lines)}
-.endc
-"""
+    body = ring_deck(lines)
     f = c.run(name, body, 1800)
     table = np.full((16, len(volts)), np.nan)
     for band in bands:

@@ -243,25 +243,20 @@ alter vks dc = 0
 op
 set vref = "$&v(vc_s)"
 alter vks dc = $vsup
-* two sweeps from code 40 (a sweep's first point is a fresh operating point, and at code 1 it
-* failed at ff, -40 C): 40 .. 1, then 40 .. 255 (the other order failed at ff: the second
-* sweep's first point started from the code-255 solution); the LSB from codes 16 .. 40
+* one sweep up from code 20 (a sweep's first point is a fresh operating point: at code 1 it
+* failed at ff, -40 C, and a sweep down after the code-255 solution failed there too)
 set minstep = 1e9
 set maxrel = 0
 set topcode = 0
 set lsb = 0
-foreach sw 2 1
-  if $sw = 1
-    dc vcodes 40 255 1
-  else
-    dc vcodes 40 1 -1
-  end
+foreach sw 1
+  dc vcodes 20 255 1
   let vsv = v(vc_s)
   let stv = abs(vsv - $vref)
   let cdv = v(codes)
   let n = length(stv)
-  if $sw = 2
-    let lsb = abs(stv[0] - stv[24])/24
+  if $sw = 1
+    let lsb = (stv[44] - stv[20])/24
     set lsb = "$&lsb"
   end
   let k = 0

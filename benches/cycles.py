@@ -64,7 +64,7 @@ sys.path.insert(0, os.path.join(ROOT, "benches"))
 import phase  # noqa: E402
 import rawfile  # noqa: E402
 from blocks import (FREF, TREF, FRAC_BITS, env, ngspice, figures, Corner, ring_table,  # noqa: E402
-                    dtc_lsb, choose_band, clamp_levels, gain_step, K_CAL, W_CAL)
+                    dtc_lsb, choose_band, clamp_levels, gain_step, K_CAL, W_CAL, bias_point)
 
 P_INT = 11
 FRAC = round(0.9968 * 2 ** FRAC_BITS)
@@ -138,30 +138,6 @@ def filter_values(c):
     cs = float(env("SIGNOFF_CAP_SCALE"))
     return (spice_number(params["rz"]) * rs, spice_number(params["c1"]) * cs,
             spice_number(params["c2"]) * cs)
-
-
-def bias_point(c):
-    """vbs and iu (the bias block's unit current into the pump's diode), DC, the pump loaded
-    as in the loop."""
-    body = f"""
-Vdd vdd 0 {{vdd}}
-xb iub vbs vdd 0 bias
-Viu iub iu 0
-xc 0 vdd 0 vdd 0 0 0 0 0 0 0 0 iu vdd vdd 0 vbs vctrl vdd 0 cp
-Cf vctrl 0 40p
-.control
-op
-echo "vbs = $&v(vbs)"
-echo "iu = $&i(viu)"
-.endc
-"""
-    f = c.run("bias_op", body, 300)
-    for k in ("vbs", "iu"):
-        if k not in f:
-            sys.exit(f"cycles: the bias run printed no {k}")
-    if not f["iu"] > 0:
-        sys.exit(f"cycles: the bias run gave iu = {f['iu']}")
-    return f["vbs"], f["iu"]
 
 
 def ring_at(c, band, volts, name):

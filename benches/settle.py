@@ -46,7 +46,7 @@ sys.path.insert(0, os.path.join(ROOT, "benches"))
 import phase  # noqa: E402
 import rawfile  # noqa: E402
 from blocks import (FREF, TREF, FRAC_BITS, Corner, ngspice, ring_table, dtc_lsb,  # noqa: E402
-                    choose_band, clamp_levels, gain_step, K_CAL, W_CAL)
+                    choose_band, clamp_levels, gain_step, K_CAL, W_CAL, ring_deck, bias_point)
 
 # The channel: near 7.25 GHz, with a fraction that carries often and moves the DTC code over
 # its whole range every few cycles (0.618: N = 23.236, 7.2613 GHz).
@@ -94,7 +94,7 @@ def main():
     say(f"corner {c.name}, channel P = {P_INT}, fraction {FRAC}/2^{FRAC_BITS}, "
         f"N = {n_total:.6f}, target {f_target / 1e9:.4f} GHz")
 
-    vbs, iu = bias_point(c)
+    vbs, iu = bias_point(c, "settle_bias")
     say(f"vbs = {vbs:.4f} V, iu = {iu * 1e6:.4f} uA")
 
     f_vbs = ring_table(c, [vbs])[:, 0]
@@ -157,30 +157,6 @@ def main():
           os.path.join(c.dir, "settle_summary.json"))
 
 
-def bias_point(c):
-    """vbs, and iu as the bias block sources it into the pump's diode (a DC run of bias + cp,
-    the pump clamped as in band search)."""
-    body = f"""
-Vdd vdd 0 {{vdd}}
-xb iub vbs vdd 0 bias
-Viu iub iu 0
-xc 0 vdd 0 vdd 0 0 0 0 0 0 0 0 iu vdd vdd 0 vbs vctrl vdd 0 cp
-Cf vctrl 0 40p
-.control
-op
-echo "vbs = $&v(vbs)"
-echo "iu = $&i(Viu)"
-.endc
-"""
-    f = c.run("settle_bias", body, 300)
-    for k in ("vbs", "iu"):
-        if k not in f:
-            fail(f"the bias run printed no {k}")
-    if not f["iu"] > 0:
-        fail(f"the bias run gave iu = {f['iu']} A")
-    return f["vbs"], f["iu"]
-
-
 def ring_sweep(c, band, volts):
     """The ring at one band: f(vctrl) and the mean of its supply node vr at each voltage, loaded
     as in the loop (÷2, output buffer with 20 fF), each run from the operating point."""
@@ -195,25 +171,7 @@ def ring_sweep(c, band, volts):
                   f'echo "f_{j} = $&fr"',
                   f'echo "vr_{j} = $&vra"',
                   "destroy all"]
-    body = f"""
-Vdd vdd 0 {{vdd}}
-vc vctrl 0 0.35
-vb0 band0 0 0
-vb1 band1 0 0
-vb2 band2 0 0
-vb3 band3 0 0
-xv vctrl band0 band1 band2 band3 ck vdd 0 vco
-xo ck clkout vdd 0 outbuf
-Cl clkout 0 20f
-xd ck ck2 vdd 0 div2
-* start-up kick: one ring node held low at the operating point, then released
-.ic v(xv.a)=0
-.options method=trap
-.control
-set noaskquit
-{chr(10).join(lines)}
-.endc
-"""
+    body = ring_deck(lines)
     f = c.run("settle_ring", body, 1800)
     fr, vr = [], []
     for j, v in enumerate(volts):

@@ -29,7 +29,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 import phase  # noqa: E402
 import rawfile  # noqa: E402
-from blocks import FREF, TREF, BENCH, ngspice, choose_band  # noqa: E402
+from blocks import FREF, TREF, BENCH, ngspice, choose_band, ring_deck  # noqa: E402
 
 ICP_TABLE = 128            # pump code of the PFD and pump runs: the middle of the 8-bit code
 DTC_CODES = (0, 32, 64, 96, 128, 160, 192, 224, 255)
@@ -185,25 +185,7 @@ def _ring_points(c, name, volts, points, table, t_run, r0, r1):
         lines.append(f"let fr = {r1 - r0}/(tb-ta)")
         lines.append(f'echo "f_{band}_{j} = $&fr"')
         lines.append("destroy all")
-    body = f"""
-Vdd vdd 0 {{vdd}}
-vc vctrl 0 {c.vdd / 2}
-vb0 band0 0 0
-vb1 band1 0 0
-vb2 band2 0 0
-vb3 band3 0 0
-xv vctrl band0 band1 band2 band3 ck vdd 0 vco
-xo ck clkout vdd 0 outbuf
-Cl clkout 0 20f
-xd ck ck2 vdd 0 div2
-* start-up kick: one ring node held low at the operating point, then released
-.ic v(xv.a)=0
-.options method=trap
-.control
-set noaskquit
-{chr(10).join(lines)}
-.endc
-"""
+    body = ring_deck(lines, v0=c.vdd / 2)
     f = c.run(name, body, 1800)
     for band, j in points:
         k = f"f_{band}_{j}"
