@@ -243,20 +243,21 @@ alter vks dc = 0
 op
 set vref = "$&v(vc_s)"
 alter vks dc = $vsup
-* one sweep up from code 20 (a sweep's first point is a fresh operating point: at code 1 it
-* failed at ff, -40 C, and a sweep down after the code-255 solution failed there too)
+* one sweep up from code 40 (a sweep's first point is a fresh operating point: at codes 1 and
+* 20 it failed at ff, -40 C, and so did a sweep down after the code-255 solution); codes below
+* 40 are not swept
 set minstep = 1e9
 set maxrel = 0
 set topcode = 0
 set lsb = 0
 foreach sw 1
-  dc vcodes 20 255 1
+  dc vcodes 40 255 1
   let vsv = v(vc_s)
   let stv = abs(vsv - $vref)
   let cdv = v(codes)
   let n = length(stv)
   if $sw = 1
-    let lsb = (stv[44] - stv[20])/24
+    let lsb = (stv[24] - stv[0])/24
     set lsb = "$&lsb"
   end
   let k = 0
