@@ -380,7 +380,7 @@ GATE_NODES = ["ref_d", "up", "dn", "early", "fired", "outwin", "xpdcp.xdtc.n3",
               "xpdcp.xdtc.g", "xpdcp.xdtc.gb", "xpdcp.xdtc.xlb",
               "xpdcp.xpfd.qbu", "xpdcp.xpfd.qbd", "xpdcp.xpfd.rst", "xpdcp.xpfd.nu", "xpdcp.xpfd.nd",
               "xpdcp.xsign.so1", "xpdcp.xsign.so2", "xpdcp.xsign.eb", "xpdcp.xsign.fl", "xpdcp.xsign.flb",
-              "xpdcp.xwin.wl", "xvd.qb", "fb"]
+              "xpdcp.xwin.g", "xpdcp.xwin.gb", "xvd.qb", "fb"]
 
 
 def step_gate(vdd):
