@@ -1,5 +1,4 @@
-* dtc: digital-to-time converter in the reference path (the architecture, row dtc; review
-* findings R1, R9). First cut, pre-layout.
+* dtc: digital-to-time converter in the reference path. First cut, pre-layout.
 *
 * ref rises -> g rises -> stage A discharges n1 with a constant current into a load of
 * Cfix plus eight binary capacitors Cs0..Cs7 whose bottom plates the code bits ground

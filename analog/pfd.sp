@@ -1,4 +1,4 @@
-* pfd: no-spike phase-frequency detector (the architecture, row pfd; review findings R3, R7).
+* pfd: no-spike phase-frequency detector.
 * Third cut, pre-layout (predictive models). 56 devices.
 *
 * A three-state core of two dynamic edge-triggered set/reset cells (state high on the rising

@@ -1,4 +1,4 @@
-* signflop: the sign flop (the architecture, row signflop; review finding R3). First cut, pre-layout.
+* signflop: the sign flop. First cut, pre-layout.
 *
 * Which of UP or DN moved more charge in a cycle, taken from the PFD's own outputs so that its
 * threshold is the PFD's own zero. Two dynamic integrating nodes a and b are precharged while fb

@@ -264,7 +264,7 @@ def count(f_osc, n_total, w):
 
 
 def choose_band(f_vbs, n_total):
-    """Band search at vbs (R8): four binary steps, MSB first, over W_BINARY cycles (higher code
+    """Band search at vbs: four binary steps, MSB first, over W_BINARY cycles (higher code
     = lower frequency, so a bit is kept while the count is still at or above W), then the kept
     band and its slower neighbour counted over W_NEIGHBOUR cycles, the nearer count kept."""
     band = 0

@@ -1,5 +1,5 @@
-* dtc bench: delay of the DTC for every code 0..255 (the architecture, row dtc; review
-* finding R9). One transient of 256 reference cycles: the code counts up once per cycle,
+* dtc bench: delay of the DTC for every code 0..255, and its INL against a straight line.
+* One transient of 256 reference cycles: the code counts up once per cycle,
 * switched 1.7 ns after each ref rising edge (after the timed edge, while the loaded node is
 * low, as the loop's code changes come shortly after fb). Delay = ref rising (vdd/2) to
 * ref_d rising (vdd/2), cycle by cycle.

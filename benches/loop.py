@@ -8,8 +8,7 @@ between power-up and lock, then judges the lock:
  1. measures the clamp's levels as the loop makes them (a DC run of bias + cp + lpf with hold:
     vctrl with kstep = 0, and with kstep = 1 at every code) and the oscillator f(band, vctrl) on
     the corner's transistors at the clamp's level;
- 2. chooses the band as band search does (the architecture, section Logic, band search;
-    R8): four binary steps, MSB first, over W = 64 reference cycles, then the chosen band and
+ 2. chooses the band as band search does (the logic's band search): four binary steps, MSB first, over W = 64 reference cycles, then the chosen band and
     its neighbour counted over 512 cycles, keeping the one nearer the target count;
  3. chooses the pump code as step 3 of band search does, the gain step: the kept band's
     f(vctrl) measured from the clamp's level up to the highest step, and a successive
@@ -46,16 +45,16 @@ from blocks import (FREF, TREF, FRAC_BITS, W_BINARY, W_NEIGHBOUR, W_CAL, RCAL_OV
                     K_CAL, env, ngspice, figures, Corner, clamp_levels, ring_table, dtc_lsb,
                     count, choose_band, interp_cubic, gain_step)
 
-# The channel of the first transistor proof: N = 2 * 11.9968, 7.498 GHz (R1).
+# The channel of the first transistor proof: N = 2 * 11.9968, 7.498 GHz.
 P_INT = 11
 FRAC = round(0.9968 * 2 ** FRAC_BITS)
-# Band search (the architecture, section Logic, band search). The gain step's K (benches/blocks.py)
+# Band search, as the logic runs it. The gain step's K (benches/blocks.py)
 # makes the loop gain icp*iu*Rz*Kvco/N equal to K*fref*Rz/(W_CAL*Rcal), a 3.85 MHz crossover.
 # The kept band's f(vctrl) for the gain step: points CAL_GRID_V apart from the clamp's level up
 # to the highest step, read through a cubic.
 CAL_GRID_V = 0.015
 T_REL = 12e-9          # clamp released here: band-search end
-# Simulated time after release, a fixed count sized by CI's 120 minutes (R11). CI's ngspice (the
+# Simulated time after release, a fixed count sized by CI's 120 minutes. CI's ngspice (the
 # stock build) took 2.8 s of one core a simulated ns in a 50 ns pilot of the whole deck alone,
 # but 3.9 s over a whole run beside the block benches: 1.30 us at ss took 84 minutes, and tt's
 # 1.30 us passed the bench's 90-minute limit (a clean-clone run of commit 3a01194; the design

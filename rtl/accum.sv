@@ -1,7 +1,6 @@
-// accum: the fractional-N accumulator of ruftxsynth (the architecture, section Logic,
-// "accumulator"; design review findings R1 and R13).
+// accum: the fractional-N accumulator, clocked by fb.
 //
-// Clocked by fb's rising edge. Each edge makes one update:
+// Each rising edge of fb makes one update:
 //
 //   s     = r + frac                      (21 bits)
 //   c     = s[20]               if P < 12,  else 0   (P + c never passes 12)
@@ -12,7 +11,7 @@
 //   dtc   = min(floor(y), 255),  e' = frac(y)
 //
 // p, dtc, c and r are registers, all loaded by the same fb edge from the same update, so
-// that the DTC code belongs to the carry it compensates (R1): the cycle that ends at the
+// that the DTC code belongs to the carry it compensates: the cycle that ends at the
 // next fb edge is 2 (P + c) oscillator periods long and that fb edge is early by r' S
 // (S = 2 Tvco), so the DTC must delay the matching ref edge by (1 - r') S.
 //
@@ -22,7 +21,7 @@
 // code (and r, which LMS compares with it) then passes through one more fb register, so
 // that it still meets the fb edge that its carry moves.
 //
-// P = 12 (no fractional channel, R13): the carry is forced to 0 and r is held, so r stays a
+// P = 12 (no fractional channel): the carry is forced to 0 and r is held, so r stays a
 // valid fraction; the register block refuses P = 12 with a non-zero fraction.
 //
 // Reset: r and the error-feedback residue load R_RST and E_RST (both 0 by default), so

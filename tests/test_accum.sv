@@ -8,7 +8,7 @@
 //     running sum of (dtc - g (1 - r')) bounded by one code (first-order shaping: the
 //     error is the difference of a bounded residue, so its sum cannot drift, apart from
 //     the 2^-12-code truncation of the product before shaping);
-//   - the DTC identity (R1): with fb's edges 2 (P + c) Tvco apart and ref's edges 2 (P + f)
+//   - the DTC identity: with fb's edges 2 (P + c) Tvco apart and ref's edges 2 (P + f)
 //     Tvco apart, ref delayed by dtc LSB with g = S / LSB, the phase error ref_d - fb stays
 //     within +-1.5 LSB of its mean (one LSB of code rounding, half an LSB of shaping);
 //   - the DTC_LAG = 1 variant gives the same codes one fb cycle later.
@@ -126,7 +126,7 @@ module test_accum;
         run_case(9,  300001,  59000, 1000);   // g = 230.5, odd fraction
         run_case(10, 0,       40168, 50);     // integer channel: c = 0, dtc = g
         run_case(12, 0,       40168, 50);     // P = 12, integer: ratio 24
-        run_case(12, 700000,  40168, 50);     // P = 12 with a fraction: carry suppressed (R13)
+        run_case(12, 700000,  40168, 50);     // P = 12 with a fraction: carry suppressed
         run_case(11, 1048575, 65535, 300);    // g beyond 255 codes: clamp
         // asynchronous reset in the middle of a cycle
         pint = 4'd11; frac = 20'd1045221; g = 16'd40168;
