@@ -78,7 +78,7 @@ T_RST = 30e-12           # the accumulator's reset is released here
 T_PRE = 7e-9             # length of the short run with the pump cut off
 FB1_AT = 0.85e-9         # the first fb edge of the ten-cycle run comes at least this long after
 FB1_MAX = 0.95e-9        # its start, at most this long: the MMD samples p ~2.1 ns after fb_a
-T_MAX_STEP = 3e-12       # largest step, as the loop bench (3-4 ps: the ring needs it)
+T_MAX_STEP = 2e-12       # largest step: at 3 ps the ss deck stopped on "timestep too small" 32.25 ns in (the design notes, ten cycles)
 EF_W = 12                # fractional bits of the accumulator's DTC error feedback
 
 

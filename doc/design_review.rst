@@ -113,13 +113,13 @@ that shows it; "open" items stand on ``signoff/pending`` under the key given.
      - high
      - ``settle`` and ``cycles`` at every corner; ``loop`` a make target
      - ``tran_lock``, ``static_phase_error``, ``lock_cycles_count``, ``lock_cycles_sign``, ``power``
-     - fixed: ``settle`` and ``cycles`` at every corner; ``loop`` is ``make lock-full``
+     - fixed: ``settle`` meets ``tran_lock`` (0.72 / 1.43 / 0.40 µs) and ``static_phase_error`` (1.8 / 2.6 / 0.8 ps) at tt / ss / ff; ``cycles`` meets count, sign and power (see README, Results); ``loop`` is ``make lock-full``
    * - R17
      - block benches take 16–30 minutes a corner
      - high
      - search only what a row needs; fewer points away from zero
      - each bench's minutes a corner in the design notes
-     - fixed: divider 2–3, pfdfreq 3, pfd 4, ring 0.5–1.2, cp 4–5 minutes a corner (design notes)
+     - fixed: divider 2.6–2.7, pfdfreq 3.2–3.7, pfd 4.6–4.9, ring 0.6–1.4, dtc 1.8–2.2, cp 3.3–4.5 minutes a run in the clean-clone run of commit 56f1aa6 (design notes)
    * - R18
      - blocks driven by ideal sources with wrong edges and loads
      - medium
@@ -179,7 +179,7 @@ that shows it; "open" items stand on ``signoff/pending`` under the key given.
      - high
      - deck ≤ 400 devices; ``cycles`` judges the sign of each cycle's charge; ≤ 180 core-minutes
      - CI's wall time and cost; ``lock_cycles_sign``
-     - fixed: ``cycles`` judges the sign of each cycle's charge; the deck is 333 devices; the sign-off run's cost is printed after it (README, Results)
+     - fixed: ``cycles`` judges the sign of each cycle's charge; the deck is 333 devices; the clean-clone run of commit 56f1aa6 cost 158 core-minutes and 1411 s on 8 cores; ``settle`` runs 17–20 minutes a corner, at the 20-minute limit (open, ``settle-time``)
    * - R28
      - the filter settles through (Rz + Rcal)·C1 between gain-step trials and after them
      - high

@@ -238,6 +238,32 @@ event collisions was not isolated.
   abstol = 1e-10 cured it (0.3 fC a 3.2 ns cycle, against ~12 fC a ps of phase error from the
   pump at icp = 25); the benches built since use it too.
 
+## Cost of the sign-off run, each bench's minutes a corner
+
+From the clean-clone run of `.ci/run` of commit 56f1aa6 (empty HOME, CI=true, 8 cores, eight
+runs side by side): `signoff run` took 1411 s of wall time and 157.9 core-minutes over 43 runs
+(`benches/run_minutes.py`, from the run logs), plus 25 s for the two planted faults. Minutes a
+run, tt / ss / ff (the `_2x` runs with doubled DTC and PFD wire loads beside them):
+
+| bench | runs | minutes a run | sum |
+|---|---|---|---|
+| settle | 3 | 17.2 / 19.7 / 16.7 | 53.6 |
+| pfd | 6 | 4.6 / 4.7 / 4.6 (2x: 4.7 / 4.9 / 4.7) | 28.1 |
+| model | 6 | 2.9 / 2.8 / 3.1 (2x: 3.0 / 2.8 / 3.4) | 17.9 |
+| dtc | 6 | 2.1 / 2.1 / 1.8 (2x: 2.1 / 2.2 / 2.0) | 12.4 |
+| cp | 3 | 3.7 / 3.3 / 4.5 | 11.6 |
+| pfdfreq | 3 | 3.2 / 3.6 / 3.7 | 10.4 |
+| divider | 3 | 2.6 / 2.7 / 2.7 | 8.0 |
+| ring | 9 | 0.7-0.8 / 1.1-1.4 / 0.6 (−40, 25, 125 °C) | 7.8 |
+| cycles | 3 | 2.2 / 2.3 (stopped, see the ten-cycle notes) / 3.2 | 7.8 |
+| logic | 1 | 0.4 | 0.4 |
+
+Against the first loop's clean-clone run (about 320 core-minutes: loop 83, pfd 61, pfdfreq 57,
+divider 52, ring 45, dtc 13, cp 12) the block benches fell from about 240 to 86 core-minutes.
+The architecture's 180 core-minutes holds; its aim of 120 does not, and `settle` is the run to
+cut (signoff/pending, settle-time). On a 2-core machine the same runs take about 80 minutes
+of wall time, the longest run 20.
+
 ## Oscillator bias and the `ring` bench
 
 ### The slow tail after a vctrl step: the header's gate bias
@@ -854,6 +880,13 @@ of the sign test. Net pump charge per cycle: −0.59 to −0.69 fC (tt), −0.80
 
 The ss corner rerun at commit ed116c3 (with `as_printed`): the same figures, power_mw 0.807 judged
 as met; 2.0 minutes wall and 2.0 CPU-minutes.
+
+- **"Timestep too small" at ss after the gain step and the new lock window.** The clean-clone
+  run of commit 56f1aa6 stopped the ss ten-cycle run 32.25 ns in (step 3.75e-24 s, ngspice
+  naming the kstep source's branch), with the pump code from the gain step (26) and the
+  repaired lock window in the deck. The same deck with itl4 = 100 stopped at the same point;
+  with a 2.5 ps or a 2 ps largest step it ran through (80 and 104 s of analysis, scratch). Fix:
+  a 2 ps largest step.
 
 ## Logic
 
