@@ -179,7 +179,7 @@ that shows it; "open" items stand on ``signoff/pending`` under the key given.
      - high
      - deck ≤ 400 devices; ``cycles`` judges the sign of each cycle's charge; ≤ 180 core-minutes
      - CI's wall time and cost; ``lock_cycles_sign``
-     - fixed: ``cycles`` judges the sign of each cycle's charge; the deck is 333 devices; the clean-clone runs of commits 56f1aa6 and 4f29518 cost 158 and 172 core-minutes, 1411 and 1513 s on 8 cores (within 180 and 60 minutes; the aim of 120 is not met); ``settle`` runs 17–21 minutes a corner, ss past the 20-minute limit in the second (open, ``settle-time``)
+     - fixed: ``cycles`` judges the sign of each cycle's charge; the deck is 333 devices; the clean-clone runs of commits 56f1aa6, 4f29518 and a9c7b56 cost 158, 172 and 186 core-minutes, 1411, 1513 and 1612 s on 8 cores: 180 missed in the last; ``settle`` runs 17–23 minutes a corner, ss past the 20-minute limit (open, ``settle-time``)
    * - R28
      - the filter settles through (Rz + Rcal)·C1 between gain-step trials and after them
      - high

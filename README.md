@@ -172,7 +172,8 @@ figures of the same run, from the benches' logs:
 | ss | band 0 (7.842 GHz, +8.00 %), icp 25 (Δcount 167), 1.4288 µs, 2.649 ps | band 0, icp 26, 0.384 V (5.78 GHz/V), 1.082 mW |
 | ff | band 7 (7.368 GHz, +1.47 %), icp 34 (Δcount 166), 0.3950 µs, 0.821 ps | band 7, icp 36, 0.354 V (9.64 GHz/V), 2.459 mW |
 
-Cost of the run: settle 59, pfd 32, model 20, dtc 13, cp 13, pfdfreq 10, cycles 10, ring 9,
+The next clean-clone run, of commit a9c7b56 (the same benches and figures), took 1612 s and
+186.3 core-minutes, over the architecture's 180 (signoff/pending, settle-time). Cost of the run: settle 59, pfd 32, model 20, dtc 13, cp 13, pfdfreq 10, cycles 10, ring 9,
 divider 7, logic 0.5 core-minutes (each bench's minutes a corner in the design notes). The
 whole-deck `loop` bench (`make lock-full`) was not rerun after the gain step and the
 oscillator's bias repair; its last run (tt, 2 ps step, before them) locked in 1.128 µs.

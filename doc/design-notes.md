@@ -258,14 +258,16 @@ run, tt / ss / ff (the `_2x` runs with doubled DTC and PFD wire loads beside the
 | cycles | 3 | 2.2 / 2.3 (stopped, see the ten-cycle notes) / 3.2 | 7.8 |
 | logic | 1 | 0.4 | 0.4 |
 
-The clean-clone run of commit 4f29518 (cycles at a 2 ps step) took 1513 s and 172.5
+The clean-clone run of commit a9c7b56 (the same benches) took 1612 s and 186.3 core-minutes,
+over the architecture's 180: settle 19.3 / 22.6 / 19.9 minutes. The clean-clone run of commit 4f29518 (cycles at a 2 ps step) took 1513 s and 172.5
 core-minutes: settle 18.8 / 21.4 / 18.4, pfd 4.6-5.9, model 3.1-3.6, cp 3.8-4.9, cycles
 3.1-3.3 minutes a run; the rest within 0.5 minutes of the table.
 
 Against the first loop's clean-clone run (about 320 core-minutes: loop 83, pfd 61, pfdfreq 57,
 divider 52, ring 45, dtc 13, cp 12) the block benches fell from about 240 to 86 core-minutes.
-The architecture's 180 core-minutes holds; its aim of 120 does not, and `settle` is the run to
-cut (signoff/pending, settle-time). On a 2-core machine the same runs take about 80 minutes
+The architecture's 180 core-minutes held in two of the three runs and was missed in the third
+(186); its aim of 120 is missed in all, and `settle` is the run to cut (signoff/pending,
+settle-time). On a 2-core machine the same runs take about 80 minutes
 of wall time, the longest run 20.
 
 ## Oscillator bias and the `ring` bench
