@@ -202,6 +202,7 @@ echo "iu = $&i(viu)"
         sys.exit(f"{BENCH}: the bias run gave iu = {f['iu']} A")
     return f["vbs"], f["iu"]
 
+
 def ring_table(c, volts, bands=range(16), name="ring_char"):
     """f(band, v) in Hz for the given bands (rows of a 16-row table; rows not asked for are NaN)
     at each control voltage, the ring loaded as in the loop (÷2 and output buffer with 20 fF on

@@ -233,13 +233,7 @@ def digital_link(c, cosim):
 def judge(c, raw, info):
     data = rawfile.read(raw)
     t = data["time"]
-    half = c.vdd / 2
-    rel = t >= T_REL
-    t_ref = phase.crossings(t, data["v(ref_d)"], half)
-    t_fb = phase.crossings(t, data["v(fb)"], half)
-    t_err, err = phase.errors(t_ref[t_ref > T_REL], t_fb[t_fb > T_REL])
-    lk = phase.lock(t_err, err)
-    overlap = phase.both_high(t[rel], data["v(up)"][rel], data["v(dn)"][rel], half)
+    t_err, err, lk, overlap = phase.loop_run(data, c.vdd, T_REL)
     dec = max(1, len(t) // 4000)
     summary = dict(info, corner=c.name, t_rel=T_REL, t_err=t_err.tolist(), err_ps=err.tolist(),
                    t=t[::dec].tolist(), vctrl=data["v(vctrl)"][::dec].tolist(),
@@ -250,22 +244,13 @@ def judge(c, raw, info):
         # no lock_us line: a row that reads it then fails as not measured, however short the run
         print(f"loop: NOT LOCKED within the {t_sim:.3f} us simulated; no lock_us, spe_ps or power_mw")
     else:
-        lock_us = (lk["t_lock"] - T_REL) * 1e6
-        print(f"lock_us = {lock_us:.4f}")
-        summary.update(lock_us=lock_us, t_lock=lk["t_lock"], window_cycles=lk["n"])
+        summary.update(phase.print_lock(lk, T_REL, WINDOW_MIN, lambda m: print("loop: " + m)),
+                       t_lock=lk["t_lock"], window_cycles=lk["n"])
         if lk["n"] >= POWER_MIN:
             sel = (t >= lk["t_lock"]) & (t <= lk["t_end"])
             power = -np.trapezoid(data["i(vdd)"][sel], t[sel]) / (lk["t_end"] - lk["t_lock"]) * c.vdd
             print(f"power_mw = {power * 1e3:.3f}")
             summary.update(power_mw=power * 1e3)
-        print(f"loop: {lk['n']} cycles after lock: error mean {lk.get('mean_ps', float('nan')):+.3f} ps, "
-              f"rms {lk.get('rms_ps', float('nan')):.3f} ps, peak {lk.get('peak_ps', float('nan')):.3f} ps")
-        if lk["n"] < WINDOW_MIN:
-            print(f"loop: only {lk['n']} cycles after lock were simulated, fewer than the window's "
-                  f"{WINDOW_MIN}; no spe_ps")
-        else:
-            print(f"spe_ps = {abs(lk['mean_ps']):.3f}")
-            summary.update(spe_ps=abs(lk["mean_ps"]))
     with open(os.path.join(c.dir, "loop_summary.json"), "w") as f:
         json.dump(summary, f)
 

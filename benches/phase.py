@@ -75,6 +75,41 @@ def lock(t_err, err_ps):
     return out
 
 
+def loop_run(data, vdd, t_rel):
+    """A loop run's waveforms (time, v(ref_d), v(fb), v(up), v(dn)) judged after the release at
+    t_rel: the per-cycle errors, the lock and the longest UP/DN overlap in s."""
+    t = data["time"]
+    half = vdd / 2
+    rel = t >= t_rel
+    t_ref = crossings(t, data["v(ref_d)"], half)
+    t_fb = crossings(t, data["v(fb)"], half)
+    t_err, err = errors(t_ref[t_ref > t_rel], t_fb[t_fb > t_rel])
+    lk = lock(t_err, err)
+    overlap = both_high(t[rel], data["v(up)"][rel], data["v(dn)"][rel], half)
+    return t_err, err, lk, overlap
+
+
+def print_lock(lk, t_rel, window_min, say):
+    """Prints lock_us, and spe_ps when the window after lock holds at least window_min cycles
+    (`name = number` lines); the window's statistics and what was not printed go through say.
+    Returns the figures printed. A run that did not lock prints nothing: a row that reads it
+    then fails as not measured."""
+    out = {}
+    if lk["index"] is None:
+        return out
+    out["lock_us"] = (lk["t_lock"] - t_rel) * 1e6
+    print(f"lock_us = {out['lock_us']:.4f}")
+    say(f"{lk['n']} cycles after lock: error mean {lk.get('mean_ps', float('nan')):+.3f} ps, "
+        f"rms {lk.get('rms_ps', float('nan')):.3f} ps, peak {lk.get('peak_ps', float('nan')):.3f} ps")
+    if lk["n"] < window_min:
+        say(f"only {lk['n']} cycles after lock were simulated, fewer than the window's "
+            f"{window_min}; no spe_ps")
+    else:
+        out["spe_ps"] = abs(lk["mean_ps"])
+        print(f"spe_ps = {out['spe_ps']:.3f}")
+    return out
+
+
 def plot_lock(png, t_err, err_ps, t, vctrl, title, t0=0.0, t_lock=None):
     """Phase error per cycle and vctrl against time from release (a small PNG)."""
     import matplotlib

@@ -436,32 +436,18 @@ def judge(raw, vdd, info, summary_path=None):
     t = data["time"]
     if len(t) < 2 or not np.all(np.isfinite(t)) or np.any(np.diff(t) < 0):
         raise ValueError(f"{raw}: its time axis is not a simulation's")
-    half = vdd / 2
-    rel = t >= T_REL
-    t_ref = phase.crossings(t, data["v(ref_d)"], half)
-    t_fb = phase.crossings(t, data["v(fb)"], half)
-    t_err, err = phase.errors(t_ref[t_ref > T_REL], t_fb[t_fb > T_REL])
+    t_err, err, lk, overlap = phase.loop_run(data, vdd, T_REL)
     if len(err) == 0:
         raise ValueError(f"{raw}: no ref_d or fb edge after release")
-    lk = phase.lock(t_err, err)
-    overlap = phase.both_high(t[rel], data["v(up)"][rel], data["v(dn)"][rel], half)
     out = dict(overlap_ps=overlap * 1e12)
     print(f"overlap_ps = {overlap * 1e12:.3f}")
     t_sim = (t[-1] - T_REL) * 1e6
     if lk["index"] is None:
         say(f"NOT LOCKED within the {t_sim:.3f} us simulated; no lock_us or spe_ps")
     else:
-        lock_us = (lk["t_lock"] - T_REL) * 1e6
-        print(f"lock_us = {lock_us:.4f}")
-        out.update(lock_us=lock_us, window_cycles=lk["n"])
-        say(f"{lk['n']} cycles after lock: error mean {lk.get('mean_ps', float('nan')):+.3f} ps, "
-            f"rms {lk.get('rms_ps', float('nan')):.3f} ps, peak {lk.get('peak_ps', float('nan')):.3f} ps")
-        if lk["n"] < WINDOW_MIN:
-            say(f"only {lk['n']} cycles after lock were simulated, fewer than the window's "
-                f"{WINDOW_MIN}; no spe_ps")
-        else:
-            print(f"spe_ps = {abs(lk['mean_ps']):.3f}")
-            out.update(spe_ps=abs(lk["mean_ps"]), rms_ps=lk["rms_ps"], peak_ps=lk["peak_ps"])
+        out.update(phase.print_lock(lk, T_REL, WINDOW_MIN, say), window_cycles=lk["n"])
+        if "spe_ps" in out:
+            out.update(rms_ps=lk["rms_ps"], peak_ps=lk["peak_ps"])
     if summary_path:
         dec = max(1, len(t) // 4000)
         summary = dict(info, **out, t_rel=T_REL, sim_us=t_sim, t_err=t_err.tolist(),
