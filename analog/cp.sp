@@ -147,7 +147,7 @@ Nmc2 ca hold vbs vss nmos_slvt nfin=1 l=20n
 * dump: its ~0.6 kOhm at ss lowers the PMOS source's drop by ~16 mV there (-1 % of current).
 Nmcl vctrl hold dump vss nmos_slvt nfin=32 l=20n
 * ---- gain step: Rcal from vctrl to kq, kq to the buffer's output (kstep=1). Rcal = Rz/2:
-* the step is 31-75 mV at icp 25-60, inside the window, and K = 158 counts over 4096 cycles
+* the step is 31-75 mV at icp 25-60, inside the window, and K = 167 counts over 4096 cycles
 Rcal vctrl kq {2.5k*res_scale}
 * carries up to ~70 uA (a trial at icp=128, ss) with Vgs ~ vdd - vbs; its drop is inside the
 * loop (feedback at kq); off (kstep=0) it sees bq - vctrl ~ 0 V
