@@ -22,7 +22,8 @@ Prints, as `name = number`:
                               every channel locked and no flag rose before 64 cycles within
                               +-20 ps (else the flag is not what the row reads)
     frac_spur_dbc             largest 1 MHz spur over the channels at fractions 0.0032 and
-                              0.9968: only when each stayed locked through its window
+                              0.9968, over the last 10 us of 30 us after band-search end: only
+                              when LMS had converged on each (the lock flag is not required)
     window_err_ps             the largest |error| the lock window counts as in lock
     model_assertion_failures  assertions that failed in the time-domain models, all channels
 Nothing is printed for jitter_ps (the jitter budget is not built yet), nor for lock_us and
@@ -139,7 +140,9 @@ def main():
             print(f"model: the lock flag rose before 64 cycles within +-20 ps on {len(early)} channel(s) "
                   f"({', '.join(early)}): no lock_us (the flag does not mean what the row reads)")
         elif never:
-            print(f"model: no lock within 5 us of band-search end on {', '.join(never)}: no lock_us")
+            print(f"model: no lock flag within the run ({rtl_model.LOCK_RUN_US} us after band-search end, "
+                  f"{rtl_model.SPUR_RUN_US} us on the spur channels) on {len(never)} channel(s): "
+                  f"{', '.join(never)}: no lock_us")
         else:
             k = max(lock, key=lambda x: lock[x])
             print(f"model: slowest lock on {k}")
@@ -147,10 +150,14 @@ def main():
         spur = {k: v.get("spur_dbc") for k, v in rtl.items() if v.get("spur_channel")}
         if spur and all(v is not None for v in spur.values()):
             k = max(spur, key=lambda x: spur[x])
-            print(f"model: largest 1 MHz spur on {k}, {rtl_model.SPUR_AFTER_US} us after lock")
+            print(f"model: largest 1 MHz spur on {k}, over the last 10 us of {rtl_model.SPUR_RUN_US} us "
+                  f"after band-search end")
             print(f"frac_spur_dbc = {spur[k]:.3f}")
+        elif not spur:
+            print("model: no 1 MHz spur channel in the list: no frac_spur_dbc")
         else:
-            print("model: no 1 MHz spur channel locked with a long enough trace: no frac_spur_dbc")
+            why = [f"{k} ({rtl[k].get('spur_why')})" for k, v in spur.items() if v is None]
+            print(f"model: no spur on {', '.join(why)}: no frac_spur_dbc")
     print(f"model_assertion_failures = {fails}")
     for r in rows:
         if r["name"] in td:

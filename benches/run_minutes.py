@@ -1,8 +1,8 @@
 #!/usr/bin/env python3
 """Minutes of each run in a sign-off run's folder, from its run logs (a deck's run.log, a
 command bench's command.log): from the log's creation (the run's start) to its last write
-(the run's end). Prints one line a run, the minutes of
-each bench summed over its runs, and the sum over every run (the run's cost in
+(the run's end), for the sign-off's runs and each fault's rerun. Prints one line a run, the
+minutes of each bench summed over its runs, and the sum over every run (the run's cost in
 core-minutes: every run is one ngspice thread or one command).
 
     python3 benches/run_minutes.py [build/signoff/ruftxsynth]
@@ -30,9 +30,22 @@ def birth(path):
 
 
 def runs(top):
+    """(bench, point, minutes) of every run: the sign-off's own under spec/, and each fault's
+    rerun under faults/NAME/run/spec/ (its bench named 'fault NAME: BENCH')."""
     spec = os.path.join(top, "spec")
     if not os.path.isdir(spec):
         raise FileNotFoundError(f"no spec folder under {top}: no sign-off run there")
+    out = spec_runs(spec, "")
+    fdir = os.path.join(top, "faults")
+    if os.path.isdir(fdir):
+        for name in sorted(os.listdir(fdir)):
+            fspec = os.path.join(fdir, name, "run", "spec")
+            if os.path.isdir(fspec):
+                out += spec_runs(fspec, f"fault {name}: ", empty_ok=True)
+    return out
+
+
+def spec_runs(spec, prefix, empty_ok=False):
     out = []
     for bench in sorted(os.listdir(spec)):
         bdir = os.path.join(spec, bench)
@@ -47,8 +60,8 @@ def runs(top):
             log = logs[0]
             start = birth(log)
             end = os.stat(log).st_mtime
-            out.append((bench, point, max(0.0, end - start) / 60.0))
-    if not out:
+            out.append((prefix + bench, point, max(0.0, end - start) / 60.0))
+    if not out and not empty_ok:
         raise FileNotFoundError(f"no run folders under {spec}")
     return out
 

@@ -20,7 +20,7 @@
 //              d(vctrl - v1)/dt = -(vctrl - v1)/tau, tau = Rz C1 C2 / (C1 + C2); while hold the
 //              clamp sets both to vbs (kmid) or vbs + icp i_unit Rcal (kstep) at once
 // The model runs without noise. Prints MODEL lines: release (band-search end), lock, the times
-// the lock flag fell after, the assertions; and after lock, each reference cycle, the ring's
+// the lock flag fell after, the assertions; and from release, each reference cycle, the ring's
 // phase, g, lock and hold to a file (+trace=FILE) for the spur.
 // Assertions: no UP/DN overlap (the measured table's); P + c <= 12 (p <= 4 at every fb);
 // vctrl in the window while released; the lock flag only after 64 cycles within +-20 ps.
@@ -38,7 +38,7 @@ module loop_rtl;
   real pscale0, rz, c1, c2, vlo, vhi, vbs, i_unit, rcal, tdiv, overlap_ps;
   int  ndtc;
   real dcode[MAXP], ddel[MAXP];
-  int  p_int, frac, kt, t_after_us, icp_table;
+  int  p_int, frac, kt, t_after_us, icp_table, relock;
   real qtol;
   string pfile, tfile;
 
@@ -87,9 +87,9 @@ module loop_rtl;
                  i_unit, rcal, tdiv, overlap_ps);
     n += $fscanf(fd, "%d\n", ndtc);
     for (i = 0; i < ndtc; i++) n += $fscanf(fd, "%e %e\n", dcode[i], ddel[i]);
-    n += $fscanf(fd, "%d %d %d %d %d\n", p_int, frac, kt, t_after_us, icp_table);
+    n += $fscanf(fd, "%d %d %d %d %d %d\n", p_int, frac, kt, t_after_us, icp_table, relock);
     $fclose(fd);
-    if (n != 64 + 1 + 3 * npfd + 11 + 1 + 2 * ndtc + 5 || npfd < 4 || npfd > MAXP || ndtc < 2 || ndtc > MAXP) begin
+    if (n != 64 + 1 + 3 * npfd + 11 + 1 + 2 * ndtc + 6 || npfd < 4 || npfd > MAXP || ndtc < 2 || ndtc > MAXP) begin
       $display("MODEL-ERROR %s: %0d fields read", pfile, n);
       $finish;
     end
@@ -198,7 +198,7 @@ module loop_rtl;
     tau = rz * c1 * c2 / (c1 + c2) * 1e12;       // ps
     vctrl = vbs; v1 = vbs; phi = 0.0; next_fb = 16.0;
     forever begin
-      // the ring's phase at each reference rising edge (1600 ps + k TREF), after lock
+      // the ring's phase at each reference rising edge (1600 ps + k TREF), from release
       if (fd_trace != 0 && (longint'($realtime) - 1600) % 3200 == 0)
         $fwrite(fd_trace, "%.6f %.9e %.6f %0d %0d\n", $realtime, phi, real'(dut.g) / 256.0, lock, hold);
       dt = (hold && (longint'($realtime) % 1600 == 0)) ? DT_HOLD : DT;
@@ -237,8 +237,9 @@ module loop_rtl;
     rst_n = 1'b1;
     #(2.0 * TREF);
     write(5'h01, {4'd0, 4'(p_int), 4'd0, 20'(frac)});
-    write(5'h05, {8'd0, 8'd32, 4'd8, 2'd0, 10'(kt)});
-    write(5'h00, {29'd0, 1'b1, (frac != 0) ? 2'd1 : 2'd0});
+    // K, settle 2^8 cycles, tol at its reset value (64 of 512: bands at ss lie 16 % apart)
+    write(5'h05, {8'd0, 8'd64, 4'd8, 2'd0, 10'(kt)});
+    write(5'h00, {29'd0, 1'(relock), (frac != 0) ? 2'd1 : 2'd0});
   end
 
   task automatic write(input logic [4:0] a, input logic [31:0] d);
@@ -256,6 +257,7 @@ module loop_rtl;
     if (t_release < 0.0) begin
       t_release = $realtime;
       $display("MODEL release_us %f band %0d icp %0d", t_release / 1e6, band, icp);
+      fd_trace = $fopen(tfile, "w");
     end
   end
 
@@ -267,7 +269,6 @@ module loop_rtl;
       $display("MODEL lock_us %f", (t_lock - t_release) / 1e6);
       if (win_run < 64) fail($sformatf("lock flag after only %0d cycles within +-20 ps (last error %f ps)",
                                        win_run, last_err));
-      fd_trace = $fopen(tfile, "w");
     end
   end
 
@@ -275,13 +276,14 @@ module loop_rtl;
   initial begin : finish_run
     real t_end;
     #1.0;
-    // band search takes about 0.13 ms; the run ends t_after_us after lock, or 5 us after
-    // release without a lock, or at 1 ms without a release
+    // band search takes about 0.13 ms; the run ends t_after_us after release (at least 1 us
+    // after lock: the flag's drops), or at 1 ms without a release; lock_us is none without a
+    // lock flag within the run
     forever begin
       #(100.0 * TREF);
-      if (t_lock >= 0.0 && $realtime > t_lock + real'(t_after_us) * 1e6) break;
-      if (t_lock < 0.0 && t_release >= 0.0 && $realtime > t_release + 5e6) begin
-        $display("MODEL lock_us none");
+      if (t_release >= 0.0 && $realtime > t_release + real'(t_after_us) * 1e6 &&
+          (t_lock < 0.0 || $realtime > t_lock + 1e6)) begin
+        if (t_lock < 0.0) $display("MODEL lock_us none");
         break;
       end
       if ($realtime > 1e9) begin

@@ -1,15 +1,20 @@
 """The loop around the logic's RTL (model/loop_rtl.sv) in Verilator: band search, the gain step,
 LMS and lock detection as built, on the block models measured at the corner.
 
-Per channel it gives the time from band-search end (hold falls) to the lock flag, and on the
-channels whose fractional spur falls at 1 MHz (fractions 0.0032 and 0.9968) the spur after
-LMS has run SPUR_AFTER_US past lock:
+Per channel it gives the time from band-search end (hold falls) to the lock flag (none when the
+flag does not rise within LOCK_RUN_US), and on the channels whose fractional spur falls at 1 MHz
+(fractions 0.0032 and 0.9968) the spur once LMS has converged: the run goes on SPUR_RUN_US past
+release, and the spur's window is its last SPUR_WINDOW cycles, whether the lock flag is high or
+not (the flag is the lock window's, whose error window is narrower than the residue on some
+channels: how often it is high in the window is logged). The spur channels run with auto_relock
+off, the other channels with it on (the register's reset): a flag that drops would otherwise
+rerun band search inside the spur's window, which measures the relock and not the spur.
 
   delta_k = phi_k - N k            the ring's phase at reference edge k, in periods, against
                                    the channel's ideal ramp (N = 2 (P + fraction))
   A       = 2 |sum w_k delta_k exp(-j 2 pi fs k / fref)| / sum w_k    (Hann window w, detrended)
-            over the last SPUR_WINDOW cycles, all with the lock flag high and the clamp open
-            (else no spur: the channel did not stay locked)
+            over the last SPUR_WINDOW cycles, all with the clamp open, and LMS converged: g
+            over the window's two halves differs by less than G_SETTLED (else no spur)
   spur    = 20 log10(2 pi A / 2)   dBc: a phase tone of peak 2 pi A radians puts A pi in each
                                    sideband
 
@@ -27,8 +32,11 @@ import numpy as np
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SRC = os.path.join(ROOT, "model", "loop_rtl.sv")
-SPUR_AFTER_US = 10      # LMS runs this long after lock before the spur is taken
-SPUR_WINDOW = 3125      # reference cycles of the spur's window (10 us)
+LOCK_RUN_US = 5         # a channel without a spur to take runs this long after release
+SPUR_RUN_US = 30        # a spur channel runs this long after release; LMS converges in 20 us
+SPUR_WINDOW = 3125      # reference cycles of the spur's window (10 us), the run's last
+G_SETTLED = 0.02        # the means of g over the window's two halves differ by less than this
+                        # share (g wanders by about 1 % about its mean once LMS has converged)
 FREF = 312.5e6
 
 
@@ -75,7 +83,7 @@ def ring_coefs(ring):
     return out, scaled
 
 
-def params(path, blocks, ring, lin, p_int, frac_word, kt, after_us):
+def params(path, blocks, ring, lin, p_int, frac_word, kt, after_us, relock):
     bp, dl, tab, lp = blocks["bias"], blocks["dtc"], blocks["pfd"], blocks["lpf"]
     lo, hi = lin.window(blocks["vdd"])
     coefs, _ = ring_coefs(ring)
@@ -88,30 +96,36 @@ def params(path, blocks, ring, lin, p_int, frac_word, kt, after_us):
                                                  blocks["divider"]["d75"] * 1e12, tab["overlap_ps"])))
     lines.append(f"{len(dl['codes'])}")
     lines += [f"{c:.6f} {d * 1e12:.6f}" for c, d in zip(dl["codes"], dl["delay"])]
-    lines.append(f"{p_int} {frac_word} {kt} {after_us} {lin.ICP_TABLE}")
+    lines.append(f"{p_int} {frac_word} {kt} {after_us} {lin.ICP_TABLE} {int(relock)}")
     with open(path, "w") as f:
         f.write("\n".join(lines) + "\n")
 
 
 def spur_dbc(trace, p_int, frac_word):
-    """The 1 MHz spur from the ring's phase trace (see the module's text)."""
+    """The 1 MHz spur from the ring's phase trace (see the module's text): (dBc or None, why,
+    the share of the window's cycles with the lock flag high)."""
     fr = frac_word / 2 ** 20
     fs = min(fr, 1 - fr) * FREF
-    t, phi = trace[:, 0], trace[:, 1]
-    if len(phi) < SPUR_WINDOW + 10:
-        return None
+    if trace.ndim != 2 or trace.shape[1] < 5 or len(trace) < SPUR_WINDOW + 10:
+        return None, f"a trace of {len(trace)} cycles, fewer than the window's {SPUR_WINDOW}", None
+    t, phi = trace[-SPUR_WINDOW:, 0], trace[-SPUR_WINDOW:, 1]
+    g, lock, hold = trace[-SPUR_WINDOW:, 2], trace[-SPUR_WINDOW:, 3], trace[-SPUR_WINDOW:, 4]
+    locked = float(np.mean(lock == 1))
+    if np.any(hold != 0):
+        return None, "the clamp held in the window", locked
+    g1, g2 = g[:len(g) // 2].mean(), g[len(g) // 2:].mean()
+    if abs(g2 - g1) > G_SETTLED * abs(g2):
+        return None, (f"LMS had not converged: g's mean moved from {g1:.2f} to {g2:.2f} over the "
+                      "window's halves"), locked
     k = np.round((t - t[0]) / 3200.0)
-    k, phi = k[-SPUR_WINDOW:], phi[-SPUR_WINDOW:]
-    if trace.shape[1] >= 5 and not (np.all(trace[-SPUR_WINDOW:, 3] == 1) and np.all(trace[-SPUR_WINDOW:, 4] == 0)):
-        return None                      # the lock flag fell or the clamp held in the window
     if np.any(np.diff(k) != 1):
-        return None
+        return None, "the trace skips cycles", locked
     delta = phi - 2 * (p_int + fr) * k
     a, b = np.polyfit(k, delta, 1)
     delta = delta - (a * k + b)
     w = np.hanning(len(k))
     amp = 2 * abs(np.sum(w * delta * np.exp(-2j * math.pi * fs / FREF * k))) / np.sum(w)
-    return 20 * math.log10(max(2 * math.pi * amp / 2, 1e-12))
+    return 20 * math.log10(max(2 * math.pi * amp / 2, 1e-12)), None, locked
 
 
 def run_channel(exe, pfile, tfile, timeout=600):
@@ -153,7 +167,8 @@ def run(blocks, channels, kt, workdir, log=print):
         pfile = os.path.join(workdir, f"model_rtl_{safe}.txt")
         tfile = os.path.join(workdir, f"model_rtl_{safe}_phase.txt")
         spur_ch = fw in (3355, 1045221)
-        params(pfile, blocks, ring, lin, p_int, fw, kt, SPUR_AFTER_US + 11 if spur_ch else 1)
+        params(pfile, blocks, ring, lin, p_int, fw, kt, SPUR_RUN_US if spur_ch else LOCK_RUN_US,
+               relock=not spur_ch)
         out = run_channel(exe, pfile, tfile)
         out["spur_channel"] = spur_ch
         m = re.search(r"band (\d+) icp (\d+)", out.get("release_info", ""))
@@ -161,12 +176,15 @@ def run(blocks, channels, kt, workdir, log=print):
             fail(f"the RTL loop gave no band and code on {name}")
         out["band"], out["icp"] = int(m.group(1)), int(m.group(2))
         if spur_ch:
-            out["spur_dbc"] = None
-            if out["lock_us"] is not None and os.path.exists(tfile):
+            out["spur_dbc"], out["spur_why"], out["spur_locked"] = None, "no release", None
+            if out["release_us"] is not None:
+                if not os.path.exists(tfile):
+                    fail(f"the RTL loop wrote no trace on {name}")
                 tr = np.loadtxt(tfile, ndmin=2)
-                out["spur_dbc"] = spur_dbc(tr, p_int, fw) if len(tr) else None
+                out["spur_dbc"], out["spur_why"], out["spur_locked"] = spur_dbc(tr, p_int, fw)
         res[name] = out
-        lk = "none within 5 us" if out["lock_us"] is None else "%.3f us after" % out["lock_us"]
+        run_us = SPUR_RUN_US if spur_ch else LOCK_RUN_US
+        lk = f"none within {run_us} us" if out["lock_us"] is None else "%.3f us after" % out["lock_us"]
         if out["release_us"] is None:
             log(f"model: RTL loop {name:18s} NO RELEASE within 1 ms: band search ended in "
                 f"{out.get('release_info', '')} (state 9 is its error state)")
@@ -174,7 +192,9 @@ def run(blocks, channels, kt, workdir, log=print):
         log(f"model: RTL loop {name:18s} release at {out['release_us']:.1f} us ({out.get('release_info', '')}), "
             f"lock {lk}, "
             f"g {out['g_final']:.2f}, lock flag fell {int(out['lock_drops'])} times after"
-            + (f", spur {out['spur_dbc']:.1f} dBc" if out.get("spur_dbc") is not None else "")
+            + (f", spur {out['spur_dbc']:.1f} dBc (lock flag high in {100 * out['spur_locked']:.0f} % "
+               f"of its window)" if out.get("spur_dbc") is not None else "")
+            + (f", no spur: {out['spur_why']}" if spur_ch and out.get("spur_dbc") is None else "")
             + f"; assertion failures {int(out['assertion_failures'])}"
             + (f": {out['asserts'][0]}" if out["asserts"] else ""))
     return res

@@ -135,12 +135,22 @@ fw = 3355
 amp = 1e-3                       # periods, peak
 phi = 2 * (10 + fw / 2 ** 20) * k + amp * np.sin(2 * math.pi * (fw / 2 ** 20) * k + 0.3)
 trace = np.column_stack([1600.0 + 3200.0 * k, phi, np.full(len(k), 106.0), np.ones(len(k)), np.zeros(len(k))])
-sp = rtl_model.spur_dbc(trace, 10, fw)
-check(sp is not None and abs(sp - 20 * math.log10(math.pi * amp)) < 0.2, f"spur of a known tone: {sp}")
-check(rtl_model.spur_dbc(trace[:100], 10, fw) is None, "a short trace gives no spur")
+sp, why, locked = rtl_model.spur_dbc(trace, 10, fw)
+check(sp is not None and abs(sp - 20 * math.log10(math.pi * amp)) < 0.2 and locked == 1.0,
+      f"spur of a known tone: {sp} ({why}), lock share {locked}")
+check(rtl_model.spur_dbc(trace[:100], 10, fw)[0] is None, "a short trace gives no spur")
+held = trace.copy()
+held[-10, 4] = 1
+check(rtl_model.spur_dbc(held, 10, fw)[0] is None, "a window with the clamp holding gives no spur")
+drift = trace.copy()
+drift[:, 2] = np.linspace(90.0, 110.0, len(k))
+check(rtl_model.spur_dbc(drift, 10, fw)[0] is None, "a window in which g still moves gives no spur")
 unlocked = trace.copy()
-unlocked[-10, 3] = 0
-check(rtl_model.spur_dbc(unlocked, 10, fw) is None, "a window with the lock flag low gives no spur")
+unlocked[-1000:, 3] = 0
+sp2, _, locked2 = rtl_model.spur_dbc(unlocked, 10, fw)
+check(sp2 is not None and abs(sp2 - sp) < 1e-9 and abs(locked2 - (1 - 1000 / rtl_model.SPUR_WINDOW)) < 1e-9,
+      f"the lock flag's share is counted, and does not gate the spur: {sp2}, {locked2}")
+check(rtl_model.spur_dbc(np.zeros((10,)), 10, fw)[0] is None, "a garbled (one-column) trace gives no spur")
 fake = os.path.join(tmp, "fake_model.sh")
 for name, text in [("garbled", "echo 'MODEL release_us twelve'"), ("missing", "echo 'MODEL lock_us 0.5'; echo 'MODEL release_us 1 band 3 icp 4'"),
                    ("error", "echo 'MODEL-ERROR cannot open'; exit 0"), ("crash", "exit 3")]:

@@ -30,6 +30,14 @@ with tempfile.TemporaryDirectory() as d:
         m = float(r.stdout.split("sign-off run cost:")[1].split()[0])
         if not 0.0 < m < 1.0:
             failures.append(f"a 1.2 s run counted as {m} minutes")
+    # a fault's rerun counts too
+    frun = os.path.join(d, "good", "faults", "lpf_rz_half", "run", "spec", "model", "tt")
+    os.makedirs(frun)
+    with open(os.path.join(frun, "command.log"), "w") as f:
+        f.write("x\n")
+    r = run(os.path.join(d, "good"))
+    if r.returncode != 0 or "over 2 runs" not in r.stdout or "fault lpf_rz_half: model" not in r.stdout:
+        failures.append(f"a fault's rerun was not counted: {r.stdout!r} {r.stderr!r}")
     # missing input: no such folder
     if run(os.path.join(d, "absent")).returncode == 0:
         failures.append("a missing folder passed")
