@@ -155,21 +155,21 @@ end
 
 
 
-def ring_deck(lines, v0=0.35):
-    """The ring loaded as in the loop (÷2, output buffer into 20 fF), its control and band bits
-    as sources that the control lines alter, and one ring node held low at the operating point
-    as the start-up kick; lines is the list of control lines to run."""
+def ring_deck(lines, v0=0.35, band_v=(0, 0, 0, 0), wires=False):
+    """The ring loaded as in the loop (÷2, output buffer into 20 fF; with wires, the wire loads
+    on ck and ck2 as well), its control and band bits as sources (at v0 and band_v) that the
+    control lines may alter, and one ring node held low at the operating point as the start-up
+    kick; lines is the list of control lines to run."""
+    bands = "\n".join(f"vb{i} band{i} 0 {band_v[i]}" for i in range(4))
+    wire = "\nCw_ck ck 0 {wire_cap}\nCw_ck2 ck2 0 {wire_cap}" if wires else ""
     return f"""
 Vdd vdd 0 {{vdd}}
 vc vctrl 0 {v0}
-vb0 band0 0 0
-vb1 band1 0 0
-vb2 band2 0 0
-vb3 band3 0 0
+{bands}
 xv vctrl band0 band1 band2 band3 ck vdd 0 vco
 xo ck clkout vdd 0 outbuf
 Cl clkout 0 20f
-xd ck ck2 vdd 0 div2
+xd ck ck2 vdd 0 div2{wire}
 .ic v(xv.a)=0
 .options method=trap
 .control

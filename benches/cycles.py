@@ -63,7 +63,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 import phase  # noqa: E402
 import rawfile  # noqa: E402
-from blocks import (FREF, TREF, FRAC_BITS, env, ngspice, figures, Corner, ring_table,  # noqa: E402
+from blocks import (FREF, TREF, FRAC_BITS, env, ngspice, figures, Corner, ring_table, ring_deck,  # noqa: E402
                     dtc_lsb, choose_band, clamp_levels, gain_step, K_CAL, W_CAL, bias_point)
 
 P_INT = 11
@@ -153,24 +153,7 @@ def ring_at(c, band, volts, name):
                   "let fr = 30/(tb-ta)",
                   f'echo "f_{j} = $&fr"',
                   "destroy all"]
-    bands = "\n".join(f"vb{i} band{i} 0 {c.vdd * (band >> i & 1)}" for i in range(4))
-    body = f"""
-Vdd vdd 0 {{vdd}}
-vc vctrl 0 0.35
-{bands}
-xv vctrl band0 band1 band2 band3 ck vdd 0 vco
-xo ck clkout vdd 0 outbuf
-Cl clkout 0 20f
-xd ck ck2 vdd 0 div2
-Cw_ck ck 0 {{wire_cap}}
-Cw_ck2 ck2 0 {{wire_cap}}
-.ic v(xv.a)=0
-.options method=trap
-.control
-set noaskquit
-{chr(10).join(lines)}
-.endc
-"""
+    body = ring_deck(lines, band_v=[c.vdd * (band >> i & 1) for i in range(4)], wires=True)
     f = c.run(name, body, 900)
     out = []
     for j, v in enumerate(volts):

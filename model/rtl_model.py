@@ -30,6 +30,8 @@ import sys
 
 import numpy as np
 
+from model import verilate
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SRC = os.path.join(ROOT, "model", "loop_rtl.sv")
 LOCK_RUN_US = 5         # a channel without a spur to take runs this long after release
@@ -54,18 +56,7 @@ def available():
 
 def build(workdir):
     files = sorted(f for f in glob.glob(os.path.join(rtl_dir(), "*.sv")) if not f.endswith("_cosim.sv"))
-    obj = os.path.join(workdir, "loop_rtl_obj")
-    cmd = ["verilator", "--binary", "--timing", "-j", "2", "-O2", "-Wno-fatal", "--top-module",
-           "loop_rtl", SRC] + files + ["-Mdir", obj]
-    try:
-        r = subprocess.run(cmd, cwd=workdir, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
-                           text=True, timeout=900)
-    except (OSError, subprocess.TimeoutExpired) as x:
-        fail(f"the Verilator build of the RTL loop did not run: {x}")
-    exe = os.path.join(obj, "Vloop_rtl")
-    if r.returncode != 0 or not os.path.exists(exe):
-        fail("the Verilator build of the RTL loop failed:\n" + r.stdout[-3000:])
-    return exe
+    return verilate.build(workdir, "loop_rtl", [SRC] + files, "the RTL loop", timing=True)
 
 
 def ring_coefs(ring):

@@ -14,6 +14,8 @@ import sys
 
 import numpy as np
 
+from model import verilate
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SRC = os.path.join(ROOT, "model", "pll_model.sv")
 CYCLES = 4200            # 13.4 us from band-search end: 3.2 us to settle, then the spur's 10 us
@@ -24,17 +26,7 @@ def fail(msg):
 
 
 def build(workdir):
-    obj = os.path.join(workdir, "pll_model_obj")
-    cmd = ["verilator", "--binary", "-j", "2", "-O2", "--top-module", "pll_model", SRC, "-Mdir", obj]
-    try:
-        r = subprocess.run(cmd, cwd=workdir, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
-                           text=True, timeout=600)
-    except (OSError, subprocess.TimeoutExpired) as x:
-        fail(f"the Verilator build of the model did not run: {x}")
-    exe = os.path.join(obj, "Vpll_model")
-    if r.returncode != 0 or not os.path.exists(exe):
-        fail("the Verilator build of the model failed:\n" + r.stdout[-2000:])
-    return exe
+    return verilate.build(workdir, "pll_model", [SRC], "the model", timeout=600)
 
 
 def params(path, blocks, ring, row, res_scale, cap_scale, lin):

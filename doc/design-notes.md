@@ -1017,6 +1017,24 @@ times are pessimistic; CI runs the same ngspice.
   flag stayed high and the clamp open; otherwise none.
 - **The model's unreadable lines.** A garbled MODEL line raised a Python error instead of the
   bench's own failure (found by tests/test_model.py). Fix: every line parsed or a failure.
+- **Band search in its error state at ss on 7 channels.** The model's loop wrote the
+  calibration register with tol = 32 counts of 512 (6.25 %), not the register's reset of 64.
+  At ss the bands at vbs lie 16 % apart at the fast end (band 1 6.691 GHz, band 2 5.789 GHz),
+  so a channel between them (int10, 6.25 GHz: counts 548 and 474, 36 and 38 off) was refused
+  as out of reach. A trace of the sequencer's counts in a scratch build of the loop showed it.
+  Fix: the model writes tol = 64, the reset value that a user gets; all 21 channels at ss then
+  end band search (scratch run of the loop on the block tables of the clean-clone run of
+  6587cfb).
+- **No spur where the lock flag drops.** The spur was taken only from a window in which the
+  lock flag stayed high; with the lock window's error window of +-1-3 ps the flag drops on
+  fractional channels, and with auto_relock on, band search reruns inside the window (tt: 6 of
+  8 spur channels showed the clamp holding in it), so frac_spur was printed only at ff. The
+  specification's row reads the spur after LMS converges, not the lock flag. Fix: the spur
+  channels run 30 us after band-search end with auto_relock off (the loop left to itself, as a
+  user may run it), and the spur is taken over the last 10 us once the clamp stayed open and g's
+  mean over the window's two halves moved by less than 2 % (g wanders by about 1 % about its
+  mean once converged at tt); the share of the window with the flag high is logged. The other
+  channels keep auto_relock on.
 
 ### Findings on blocks and logic (for their owners)
 
