@@ -19,8 +19,8 @@ Prints, as `name = number`:
     bw_min_mhz, bw_max_mhz    least and greatest bandwidth over the channels
     pm_min_deg                least phase margin over the channels
     lock_us                   band-search end to the lock flag, slowest channel: only when
-                              every channel locked and no flag rose before 64 cycles within
-                              +-20 ps (else the flag is not what the row reads)
+                              every channel locked within 30 us and no flag rose before 64
+                              cycles within +-20 ps (else the flag is not what the row reads)
     frac_spur_dbc             largest 1 MHz spur over the channels at fractions 0.0032 and
                               0.9968, over the last 10 us of 30 us after band-search end: only
                               when LMS had converged on each (the lock flag is not required)
@@ -140,9 +140,8 @@ def main():
             print(f"model: the lock flag rose before 64 cycles within +-20 ps on {len(early)} channel(s) "
                   f"({', '.join(early)}): no lock_us (the flag does not mean what the row reads)")
         elif never:
-            print(f"model: no lock flag within the run ({rtl_model.LOCK_RUN_US} us after band-search end, "
-                  f"{rtl_model.SPUR_RUN_US} us on the spur channels) on {len(never)} channel(s): "
-                  f"{', '.join(never)}: no lock_us")
+            print(f"model: no lock flag within {rtl_model.RUN_US} us of band-search end on {len(never)} "
+                  f"channel(s): {', '.join(never)}: no lock_us")
         else:
             k = max(lock, key=lambda x: lock[x])
             print(f"model: slowest lock on {k}")
@@ -150,7 +149,7 @@ def main():
         spur = {k: v.get("spur_dbc") for k, v in rtl.items() if v.get("spur_channel")}
         if spur and all(v is not None for v in spur.values()):
             k = max(spur, key=lambda x: spur[x])
-            print(f"model: largest 1 MHz spur on {k}, over the last 10 us of {rtl_model.SPUR_RUN_US} us "
+            print(f"model: largest 1 MHz spur on {k}, over the last 10 us of {rtl_model.RUN_US} us "
                   f"after band-search end")
             print(f"frac_spur_dbc = {spur[k]:.3f}")
         elif not spur:

@@ -2,11 +2,11 @@
 LMS and lock detection as built, on the block models measured at the corner.
 
 Per channel it gives the time from band-search end (hold falls) to the lock flag (none when the
-flag does not rise within LOCK_RUN_US), and on the channels whose fractional spur falls at 1 MHz
-(fractions 0.0032 and 0.9968) the spur once LMS has converged: the run goes on SPUR_RUN_US past
-release, and the spur's window is its last SPUR_WINDOW cycles, whether the lock flag is high or
-not (the flag is the lock window's, whose error window is narrower than the residue on some
-channels: how often it is high in the window is logged). The spur channels run with auto_relock
+flag does not rise within RUN_US of release), and on the channels whose fractional spur falls at
+1 MHz (fractions 0.0032 and 0.9968) the spur once LMS has converged: the spur's window is the
+run's last SPUR_WINDOW cycles, whether the lock flag is high or not (the flag is the lock
+window's, whose error window is narrower than the residue on some channels: how often it is
+high in the window is logged). The spur channels run with auto_relock
 off, the other channels with it on (the register's reset): a flag that drops would otherwise
 rerun band search inside the spur's window, which measures the relock and not the spur.
 
@@ -34,8 +34,7 @@ from model import verilate
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SRC = os.path.join(ROOT, "model", "loop_rtl.sv")
-LOCK_RUN_US = 5         # a channel without a spur to take runs this long after release
-SPUR_RUN_US = 30        # a spur channel runs this long after release; LMS converges in 20 us
+RUN_US = 30             # every channel runs this long after release; LMS converges in 20 us
 SPUR_WINDOW = 3125      # reference cycles of the spur's window (10 us), the run's last
 G_SETTLED = 0.02        # the means of g over the window's two halves differ by less than this
                         # share (g wanders by about 1 % about its mean once LMS has converged)
@@ -158,8 +157,7 @@ def run(blocks, channels, kt, workdir, log=print):
         pfile = os.path.join(workdir, f"model_rtl_{safe}.txt")
         tfile = os.path.join(workdir, f"model_rtl_{safe}_phase.txt")
         spur_ch = fw in (3355, 1045221)
-        params(pfile, blocks, ring, lin, p_int, fw, kt, SPUR_RUN_US if spur_ch else LOCK_RUN_US,
-               relock=not spur_ch)
+        params(pfile, blocks, ring, lin, p_int, fw, kt, RUN_US, relock=not spur_ch)
         out = run_channel(exe, pfile, tfile)
         out["spur_channel"] = spur_ch
         m = re.search(r"band (\d+) icp (\d+)", out.get("release_info", ""))
@@ -174,8 +172,7 @@ def run(blocks, channels, kt, workdir, log=print):
                 tr = np.loadtxt(tfile, ndmin=2)
                 out["spur_dbc"], out["spur_why"], out["spur_locked"] = spur_dbc(tr, p_int, fw)
         res[name] = out
-        run_us = SPUR_RUN_US if spur_ch else LOCK_RUN_US
-        lk = f"none within {run_us} us" if out["lock_us"] is None else "%.3f us after" % out["lock_us"]
+        lk = f"none within {RUN_US} us" if out["lock_us"] is None else "%.3f us after" % out["lock_us"]
         if out["release_us"] is None:
             log(f"model: RTL loop {name:18s} NO RELEASE within 1 ms: band search ended in "
                 f"{out.get('release_info', '')} (state 9 is its error state)")
