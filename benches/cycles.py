@@ -12,9 +12,13 @@ large step of the DTC code occur. Steps:
  3. the lock voltage: the kept band's f(vctrl) near vbs from the bench's own ring runs (ring,
     output buffer and divide-by-2, loaded as in the loop), vctrl where f equals the channel,
     and Kvco there;
- 4. the pump code from the gain step (blocks.gain_step on the clamp's levels from a DC run of
-    bias, pump and filter, counted on the kept band's f(vctrl) through the ring runs); the code
-    for a 3.85 MHz crossover from the measured Kvco, iu and filter is printed beside it;
+ 4. the pump code from the gain step emulated (blocks.gain_step on the clamp's levels from a
+    DC run of bias, pump and filter, counted on the kept band's f(vctrl) through the ring runs),
+    and the code for a 3.85 MHz crossover from the measured Kvco, iu and filter, both printed;
+    then the band and code that the deck runs with: the logic's RTL (band search and the gain
+    step) in the model's loop (model/rtl_model.py, calibrate) on the ring at vbs, the ring runs
+    and the clamp's measured step a code; a band other than the emulation's is measured (step
+    3) and the gain step run again on it;
  5. the DTC gain g = S / LSB from the DTC's codes 0 and 255;
  6. the accumulator (rtl/accum.sv through d_cosim) preset so that its third update after the
     start has c = 0: fb periods 1 and 2 are 24 oscillator periods, period 3 is 22, and the
@@ -61,8 +65,10 @@ import numpy as np
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
+sys.path.insert(0, ROOT)
 import phase  # noqa: E402
 import rawfile  # noqa: E402
+from model import rtl_model  # noqa: E402
 from blocks import (FREF, TREF, FRAC_BITS, env, ngspice, figures, Corner, ring_table, ring_deck,  # noqa: E402
                     dtc_lsb, choose_band, clamp_levels, gain_step, K_CAL, W_CAL, bias_point)
 
@@ -588,13 +594,35 @@ def main():
     # current at each code through Rcal), counted on the band's parabola through the ring runs
     _, v_ref, levels = clamp_levels(c, range(1, 256))
     f_par = np.poly1d(np.polyfit(v3, f3, 2))
-    icp, dcount, _ = gain_step(f_par, v_ref, levels, n_total)
-    if icp < 1:
-        sys.exit(f"cycles: the gain step found no code in band {kept}")
-    print(f"cycles: gain step: icp = {icp}, dcount = {dcount} over {W_CAL} cycles against "
-          f"K = {K_CAL} (vctrl {v_ref:.4f} -> {levels[icp]:.4f} V); the {F_CROSS / 1e6:.2f} MHz "
-          f"crossover formula gives {icp_x} (Rz = {rz / 1e3:.2f} kohm, C1 = {c1 * 1e12:.1f} pF, "
-          f"C2 = {c2 * 1e12:.2f} pF, |Z| = {zmag / 1e3:.3f} kohm, Icp = {icp_a * 1e6:.2f} uA)")
+    icp_e, dcount, _ = gain_step(f_par, v_ref, levels, n_total)
+    print(f"cycles: gain step (Python emulation): icp = {icp_e}, dcount = {dcount} over {W_CAL} cycles "
+          f"against K = {K_CAL} (vctrl {v_ref:.4f} -> {levels[max(icp_e, 1)]:.4f} V); the "
+          f"{F_CROSS / 1e6:.2f} MHz crossover formula gives {icp_x} (Rz = {rz / 1e3:.2f} kohm, "
+          f"C1 = {c1 * 1e12:.1f} pF, C2 = {c2 * 1e12:.2f} pF, |Z| = {zmag / 1e3:.3f} kohm, "
+          f"Icp = {icp_a * 1e6:.2f} uA)")
+    # the band and code the deck runs with: the logic's RTL (band search and the gain step) in
+    # the model's loop, on these ring runs and the clamp's measured step a code
+    # (the step from codes 8-40, where the gain step lands: past about 60 the clamp bends into its
+    # ceiling, 0.47 V at ss)
+    codes = np.arange(8, 41)
+    step = float(np.polyfit(codes, [levels[k] - v_ref for k in codes], 1)[0])
+    curves = {kept: (list(v3) + list(v2), list(f3) + list(f2))}
+    band_r, icp, info = rtl_model.calibrate(c.dir, rtl_model.BandCurves(vbs, table[:, 0], curves), c.vdd,
+                                            vbs, step, rz, c1, c2, P_INT, FRAC, K_CAL, name="cycles")
+    if band_r != kept:
+        print(f"cycles: the logic's band search kept band {band_r}, the emulation band {kept}: "
+              f"band {band_r} measured and the gain step run again")
+        v_ring, kvco, (v3, f3, v2, f2) = lock_voltage(c, band_r, f_target, vbs)
+        curves[band_r] = (list(v3) + list(v2), list(f3) + list(f2))
+        band_r, icp, info = rtl_model.calibrate(c.dir, rtl_model.BandCurves(vbs, table[:, 0], curves),
+                                                c.vdd, vbs, step, rz, c1, c2, P_INT, FRAC, K_CAL,
+                                                name="cycles")
+        if band_r not in curves:
+            sys.exit(f"cycles: the logic's band search moved again, to band {band_r}")
+        kept = band_r
+        print(f"cycles: lock voltage in band {kept} {v_ring:.4f} V, Kvco there {kvco / 1e9:.3f} GHz/V")
+    print(f"cycles: the logic's RTL at release: {info} (clamp step {step * 1e3:.3f} mV a code); "
+          f"the deck runs band {kept} at icp = {icp}")
 
     lsb, dly = dtc_lsb(c)
     s_step = 2.0 / f_target

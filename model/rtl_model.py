@@ -143,6 +143,63 @@ def run_channel(exe, pfile, tfile, timeout=600):
     return out
 
 
+class BandCurves:
+    """The ring as a bench measures it for band search: every band's f at vbs, and a few bands'
+    f(v) at some control voltages (a polynomial of degree up to three through them); the shape
+    that ring_coefs reads (full, coef, f, mid)."""
+
+    def __init__(self, vbs, f_vbs, curves):
+        self.mid, self.f_vbs = vbs, np.asarray(f_vbs, float)
+        self.coef = [None] * 16
+        for b, (v, f) in curves.items():
+            v, f = np.asarray(v, float), np.asarray(f, float)
+            if len(v) < 2:
+                fail(f"band {b}: {len(v)} point(s) are no curve")
+            c = np.polyfit(v, f, min(3, len(v) - 1))
+            self.coef[b] = np.concatenate([np.zeros(4 - len(c)), c])
+
+    def full(self, band):
+        return self.coef[band] is not None
+
+    def f(self, band, v):
+        if self.coef[band] is None:
+            if abs(v - self.mid) > 1e-9:
+                fail(f"band {band} was measured at vbs only, not at {v:.3f} V")
+            return float(self.f_vbs[band])
+        return float(np.polyval(self.coef[band], v))
+
+
+def calibrate(workdir, ring, vdd, vbs, step_per_code, rz, c1, c2, p_int, frac_word, kt, name="cal"):
+    """Band search and the gain step as the logic's RTL runs them, alone: the loop of
+    model/loop_rtl.sv from reset to band-search end, on the ring f(band, v) given (a
+    linear.Ring: bands measured at vbs only take the nearest fully measured band's curve,
+    scaled; a linear.Ring or a BandCurves) and the clamp's gain-step level vbs + code * step_per_code (V). The run stops at
+    release, so the PFD, pump and DTC tables it reads are stand-ins that nothing uses before
+    it (the PFD idles while the clamp holds). Returns (band, icp, release line); band search
+    ending in its error state exits."""
+    from model import linear as lin
+    exe = build(workdir)
+    rcal = lin.RCAL
+    i128 = step_per_code * lin.ICP_TABLE / rcal          # the pump's current at the table's code
+    stand_in = dict(
+        vdd=vdd, res_scale=1.0,
+        bias=dict(vbs=vbs, v=np.array([vbs - 0.1, vbs + 0.1]), i_dn=np.array([i128, i128])),
+        dtc=dict(codes=np.array([0.0, 255.0]), delay=np.array([400e-12, 1160e-12])),
+        pfd=dict(err_ps=np.array([-50.0, -10.0, 10.0, 50.0]), q_fc=np.array([-4.0, -0.8, 0.8, 4.0]),
+                 outwin=np.array([1, 1, 1, 1]), overlap_ps=0.0),
+        lpf=dict(rz=rz, c1=c1, c2=c2), divider=dict(d75=80e-12))
+    pfile = os.path.join(workdir, f"{name}_rtl_params.txt")
+    tfile = os.path.join(workdir, f"{name}_rtl_phase.txt")
+    params(pfile, stand_in, ring, lin, p_int, frac_word, kt, 0, relock=True)
+    out = run_channel(exe, pfile, tfile)
+    if out["release_us"] is None:
+        fail(f"the logic's band search ended without a release: {out.get('release_info', '')}")
+    m = re.search(r"band (\d+) icp (\d+)", out.get("release_info", ""))
+    if not m:
+        fail("the RTL loop gave no band and code at release")
+    return int(m.group(1)), int(m.group(2)), out["release_info"]
+
+
 def run(blocks, channels, kt, workdir, log=print):
     """channels: (name, P, fraction word); returns {name: result}."""
     from model import linear as lin
