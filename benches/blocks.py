@@ -310,3 +310,28 @@ def gain_step(f_at, v_ref, levels, n_total, k=K_CAL, w=W_CAL):
             code = t
     d_code = c0 - count(f_at(levels[code]), n_total, w) if code > 0 else 0
     return code, d_code, trials
+
+
+def rtl_calibration(c, vbs, f_vbs, curves, v_ref, levels, rz, c1, c2, p_int, frac_word, measure):
+    """The band and pump code as the logic's RTL chooses them (band search and the gain step in
+    the model's loop, model/rtl_model.calibrate) on a bench's own runs: the ring's f at vbs in
+    every band (f_vbs), curves {band: (volts, freqs)} of the bands measured further, and the
+    clamp's levels {code: vctrl} against v_ref from clamp_levels. The clamp's step a code is the
+    slope over codes 8-40, where the gain step lands (past about 60 it bends into its ceiling,
+    0.47 V at ss). A band the RTL keeps that has no curve yet is measured with measure(band) ->
+    (volts, freqs) and the gain step run again on it. Returns (band, icp, the RTL's release
+    line, step in V a code); curves gains the bands measured here."""
+    sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+    from model import rtl_model
+    codes = np.arange(8, 41)
+    step = float(np.polyfit(codes, [levels[k] - v_ref for k in codes], 1)[0])
+    for _ in range(2):
+        band, icp, info = rtl_model.calibrate(c.dir, rtl_model.BandCurves(vbs, f_vbs, curves), c.vdd,
+                                              vbs, step, rz, c1, c2, p_int, frac_word, K_CAL,
+                                              name=BENCH)
+        if band in curves:
+            return band, icp, info, step
+        print(f"{BENCH}: the logic's band search kept band {band}, which had no curve: measured, and "
+              "the gain step run again")
+        curves[band] = measure(band)
+    sys.exit(f"{BENCH}: the logic's band search moved again, to band {band}")

@@ -68,9 +68,9 @@ sys.path.insert(0, os.path.join(ROOT, "benches"))
 sys.path.insert(0, ROOT)
 import phase  # noqa: E402
 import rawfile  # noqa: E402
-from model import rtl_model  # noqa: E402
 from blocks import (FREF, TREF, FRAC_BITS, env, ngspice, figures, Corner, ring_table, ring_deck,  # noqa: E402
-                    dtc_lsb, choose_band, clamp_levels, gain_step, K_CAL, W_CAL, bias_point)
+                    dtc_lsb, choose_band, clamp_levels, gain_step, K_CAL, W_CAL, bias_point,
+                    rtl_calibration)
 
 P_INT = 11
 FRAC = round(0.9968 * 2 ** FRAC_BITS)
@@ -601,25 +601,20 @@ def main():
           f"C1 = {c1 * 1e12:.1f} pF, C2 = {c2 * 1e12:.2f} pF, |Z| = {zmag / 1e3:.3f} kohm, "
           f"Icp = {icp_a * 1e6:.2f} uA)")
     # the band and code the deck runs with: the logic's RTL (band search and the gain step) in
-    # the model's loop, on these ring runs and the clamp's measured step a code
-    # (the step from codes 8-40, where the gain step lands: past about 60 the clamp bends into its
-    # ceiling, 0.47 V at ss)
-    codes = np.arange(8, 41)
-    step = float(np.polyfit(codes, [levels[k] - v_ref for k in codes], 1)[0])
+    # the model's loop, on these ring runs and the clamp's measured levels
     curves = {kept: (list(v3) + list(v2), list(f3) + list(f2))}
-    band_r, icp, info = rtl_model.calibrate(c.dir, rtl_model.BandCurves(vbs, table[:, 0], curves), c.vdd,
-                                            vbs, step, rz, c1, c2, P_INT, FRAC, K_CAL, name="cycles")
-    if band_r != kept:
-        print(f"cycles: the logic's band search kept band {band_r}, the emulation band {kept}: "
-              f"band {band_r} measured and the gain step run again")
-        v_ring, kvco, (v3, f3, v2, f2) = lock_voltage(c, band_r, f_target, vbs)
-        curves[band_r] = (list(v3) + list(v2), list(f3) + list(f2))
-        band_r, icp, info = rtl_model.calibrate(c.dir, rtl_model.BandCurves(vbs, table[:, 0], curves),
-                                                c.vdd, vbs, step, rz, c1, c2, P_INT, FRAC, K_CAL,
-                                                name="cycles")
-        if band_r not in curves:
-            sys.exit(f"cycles: the logic's band search moved again, to band {band_r}")
-        kept = band_r
+    locks = {kept: (v_ring, kvco)}
+
+    def measure(b):
+        v_b, k_b, (v3b, f3b, v2b, f2b) = lock_voltage(c, b, f_target, vbs)
+        locks[b] = (v_b, k_b)
+        return list(v3b) + list(v2b), list(f3b) + list(f2b)
+
+    band_e = kept
+    kept, icp, info, step = rtl_calibration(c, vbs, table[:, 0], curves, v_ref, levels, rz, c1, c2,
+                                            P_INT, FRAC, measure)
+    if kept != band_e:
+        v_ring, kvco = locks[kept]
         print(f"cycles: lock voltage in band {kept} {v_ring:.4f} V, Kvco there {kvco / 1e9:.3f} GHz/V")
     print(f"cycles: the logic's RTL at release: {info} (clamp step {step * 1e3:.3f} mV a code); "
           f"the deck runs band {kept} at icp = {icp}")
