@@ -23,7 +23,9 @@ $SIGNOFF_NETLIST (every leaf block). Steps:
     time, from a short run of div2 and the 2/3 chain at the channel's frequency;
  7. the accumulator (rtl/accum.sv through d_cosim) for the channel; the deck starts from its
     operating point with vctrl clamped at vbs, releases the clamp at T_REL (band-search end)
-    and runs SIM_US after release, a fixed length sized from a timed pilot;
+    and runs until the window after lock has been simulated, at most SIM_US after release:
+    every WATCH_CYCLES reference cycles the transient pauses, writes its waveforms and runs
+    this script's own judge on them (watch), which names the next pause or ends the run;
  8. judges the lock from the phase error at the PFD inputs (benches/phase.py) and prints
        lock_us     time from release until the error has stayed within +-20 ps for 64 cycles
        spe_ps      |mean error| over the window after lock (at least 128 cycles, at most 256)
@@ -32,7 +34,6 @@ A figure that the run does not reach is not printed, so its row fails as not mea
 simulation or a measurement that fails makes the script exit non-zero.
 """
 import json
-import math
 import os
 import re
 import subprocess
@@ -46,15 +47,13 @@ sys.path.insert(0, os.path.join(ROOT, "benches"))
 import phase  # noqa: E402
 import rawfile  # noqa: E402
 from blocks import (FREF, TREF, FRAC_BITS, Corner, ngspice, ring_table, dtc_lsb,  # noqa: E402
-                    choose_band, clamp_levels, gain_step, K_CAL, W_CAL, ring_deck, bias_point)
+                    choose_band, clamp_levels, gain_step, K_CAL, W_CAL, ring_deck, bias_point,
+                    loop_gain_for_crossover)
 
 # The channel: near 7.25 GHz, with a fraction that carries often and moves the DTC code over
 # its whole range every few cycles (0.618: N = 23.236, 7.2613 GHz).
 P_INT = 11
 FRAC = round(0.618 * 2 ** FRAC_BITS)
-# Crossover of the open loop for the pump code, with the filter's C1 / (C1 + C2) (the
-# architecture's budget: 3.85 MHz for a -3 dB bandwidth of 6.0 MHz).
-F_CROSS = 3.85e6
 # The kept band is measured at these control voltages: the window 0.20 ... vdd - 0.20 V and
 # 50 mV beyond each end.
 SWEEP_MARGIN = 0.15
@@ -64,11 +63,29 @@ T_REF0 = T_REL + 1e-9  # first reference edge (none before: the PFD starts idle)
 # fb's first edge: a quarter reference period from ref_d's, on the side the band's own
 # frequency error then drives it further (a fast ring starts early).
 PHASE0 = TREF / 4
-# Simulated time after release, one fixed length for every corner, sized from timed pilots
-# (the design notes, settling bench): the slowest lock seen, 1.43 us at ss, plus the 128-cycle window
-# (0.41 us) and 50 cycles to spare. SETTLE_SIM_US overrides it for a pilot.
+# The run ends once the lock point and WINDOW_MIN + WINDOW_SPARE cycles after it have been
+# simulated, and at SIM_US after release at the latest (a loop that never locks): the slowest
+# lock seen, 1.43 us at ss, plus the 128-cycle window (0.41 us) and 50 cycles to spare.
+# SETTLE_SIM_US overrides the bound for a pilot.
+#   How the end is found: the transient pauses (ngspice's `stop when`) every WATCH_CYCLES
+# reference cycles until lock, then at the window's end; at each pause the control block writes
+# the saved waveforms and runs `settle.py --watch` on them, which judges them with the same code
+# as the final judge (phase.loop_run, phase.lock) and names the next pause, or 0 to end the run;
+# `resume` goes on. The pause is set on the stand-in's phase integral (v(xvd.ph) > cycles, the
+# watch turns its time into cycles at the ring's present frequency), not on time: ngspice makes
+# `stop when time > t` a breakpoint, whose short steps after it moved the edges by up to 0.4 ps
+# in a 0.12 us run at tt, while a stop on a node is only checked at the accepted points (same
+# steps to 0.4 fs, same errors to 1e-5 ps in that run; the design notes, settling bench).
+# A watcher inside the deck was not used: every event of an XSPICE gate or bridge is a time
+# point of the analog solution, and a capacitor's state takes part in the step control, so
+# either would move the steps at the judged edges; and its count would be a second lock
+# definition beside phase.py's.
 SIM_US = 2.0
 WINDOW_MIN = 128       # fewest window cycles for spe_ps (the window holds up to 256)
+WINDOW_SPARE = 4       # cycles simulated beyond the window's 128
+WATCH_CYCLES = 64      # reference cycles between pauses before lock (0.2 us)
+WATCH_SPAN = 20e-9     # the ring's frequency for the next pause: its mean over the last 20 ns
+WATCH_MAX = 24         # most pauses in a run (2.0 us takes at most 12): a stuck watcher still ends
 # Largest time step, between edges (step_gate forces short steps at them). vctrl moves
 # smoothly there and the stand-in's phase integral is exact to the trapezoidal rule; its
 # track-and-hold settles in 20 ps, no shorter than this (no trapezoidal ringing). At 40 ps
@@ -116,7 +133,7 @@ def main():
     say(f"Kvco = {kvco / 1e9:.3f} GHz/V at vbs; the channel needs vctrl = {v_lock:.4f} V "
         f"(Kvco there {-fit['df'](v_lock) / 1e9:.3f} GHz/V); ring supply {vr:.4f} V")
 
-    rz, c1, c2 = filter_values(c)
+    rz = filter_values(c)[0]
     # band search step 3, the gain step: the clamp's levels as the pump makes them at this
     # corner (its own core current at each code through Rcal), counted on the fitted band
     _, v_ref, levels = clamp_levels(c, range(1, 256))
@@ -124,8 +141,8 @@ def main():
     if icp < 1:
         fail(f"the gain step found no code: band {kept} shows too little gain (trials {trials})")
     say(f"gain step: icp = {icp}, dcount = {dcount} over {W_CAL} cycles against K = {K_CAL} "
-        f"(vctrl {v_ref:.4f} -> {levels[icp]:.4f} V); the crossover formula would give "
-        f"{crossover_code(kvco, iu, rz, c1, c2, n_total)}")
+        f"(vctrl {v_ref:.4f} -> {levels[icp]:.4f} V); the loop gain the step aims at gives "
+        f"{crossover_code(kvco, iu, rz, n_total)} with Kvco at vbs")
 
     lsb, dly = dtc_lsb(c)
     s_step = 2.0 / f_target
@@ -146,15 +163,20 @@ def main():
     sign = -1.0 if f_vbs[kept] > f_target else 1.0
     t_fb1 = T_REF0 + dly[0] + sign * PHASE0
     x0 = fit["f"](vbs) * (t_fb1 - td)
-    deck = settle_deck(c, icp=icp, cosim=cosim, fit=fit, vr=vr, td=td, tr=tr, x0=x0, t_end=t_end)
+    deck = settle_deck(c, icp=icp, cosim=cosim, fit=fit, vr=vr, td=td, tr=tr, x0=x0, t_end=t_end,
+                       f0=fit["f"](vbs))
     raw = os.path.join(c.dir, "settle.raw")
-    say(f"deck {deck}: {sim_us:.3f} us after release, largest step {T_MAX_STEP * 1e12:.0f} ps")
+    say(f"deck {deck}: until {WINDOW_MIN} + {WINDOW_SPARE} cycles after lock, at most "
+        f"{sim_us:.3f} us after release, largest step {T_MAX_STEP * 1e12:.0f} ps")
     t0 = time.time()
     log = ngspice(deck, os.path.join(c.dir, "settle_tran.log"), 3600)
     say(f"transient: {time.time() - t0:.1f} s of wall time; {rusage(log)}")
+    pauses = re.findall(r"(?m)^settle watch: .*$", log)
+    for line in pauses:
+        say(line[len("settle watch: "):])
     judge(raw, c.vdd, dict(corner=c.name, band=kept, icp=icp, g=g, kvco=kvco, iu=iu, vbs=vbs,
-                           v_lock=v_lock, td=td, tr=tr, f_target=f_target),
-          os.path.join(c.dir, "settle_summary.json"))
+                           v_lock=v_lock, td=td, tr=tr, f_target=f_target, pauses=len(pauses)),
+          os.path.join(c.dir, "settle_summary.json"), t_end=t_end)
 
 
 def ring_sweep(c, band, volts):
@@ -244,10 +266,11 @@ def spice_number(s):
     return float(m.group(1)) * scale.get(m.group(2), 1.0)
 
 
-def crossover_code(kvco, iu, rz, c1, c2, n_total):
-    """Pump code for the open-loop crossover F_CROSS: icp iu Rz Kvco C1 / ((C1 + C2) N) =
-    2 pi F_CROSS, with the PFD's gain taken as 1 (the gain step calibrates without it)."""
-    icp = 2 * math.pi * F_CROSS * (c1 + c2) / c1 * n_total / (iu * rz * kvco)
+def crossover_code(kvco, iu, rz, n_total):
+    """Pump code that gives the loop gain icp iu Kvco Rz / N that the gain step aims at
+    (blocks.loop_gain_for_crossover: the open loop crosses unity at the architecture's 3.85 MHz
+    with the filter's own values, the PFD's gain taken as 1), Rz the corner's."""
+    icp = loop_gain_for_crossover() * n_total / (iu * rz * kvco)
     return min(255, max(1, round(icp)))
 
 
@@ -324,7 +347,7 @@ def build_cosim(c, g_fix):
     return so
 
 
-def settle_deck(c, icp, cosim, fit, vr, td, tr, x0, t_end):
+def settle_deck(c, icp, cosim, fit, vr, td, tr, x0, t_end, f0):
     vdd = c.vdd
     icps = "\n".join(f"Vicp{i} icp{i} 0 {vdd * (icp >> i & 1)}" for i in range(8))
     rel = f"pwl(0 {{vdd}} {T_REL:.4e} {{vdd}} {T_REL + 20e-12:.4e} 0)"
@@ -332,7 +355,11 @@ def settle_deck(c, icp, cosim, fit, vr, td, tr, x0, t_end):
     params = " ".join(f"{k}={v:.12g}" for k, v in p.items())
     link = (open(os.path.join(ROOT, "benches", "accum_link.sp")).read()
             .replace("@COSIM@", cosim).replace("@TREL@", f"{T_REL:.4e}").replace("@VDD@", f"{vdd}"))
-    saved = "v(ref_d) v(fb) v(up) v(dn) v(vctrl) v(gate)"
+    saved = "v(ref_d) v(fb) v(up) v(dn) v(vctrl) v(gate) v(xvd.ph)"
+    raw = os.path.join(c.dir, "settle.raw")
+    # the first pause: WATCH_CYCLES after release, the ring at its clamped frequency till then
+    ph1 = f0 * (T_REL + WATCH_CYCLES * TREF)
+    watch_cmd = f"{sys.executable} {os.path.abspath(__file__)} --watch {raw} {t_end:.6e} {vdd}"
     body = f"""
 .include {ROOT}/analog/pdcp.sp
 .include {ROOT}/behavioural/vcodiv.sp
@@ -360,10 +387,31 @@ Xvd vctrl p0 p1 p2 fb vdd 0 vcodiv {params}
 * abstol 100 pA: the sources that drive only gates carry pA of gate leakage (as in the loop bench)
 .options method=trap abstol=1e-10
 .save {saved}
+* the run pauses where settle.py's watch says (the ring's phase in cycles; see WATCH_CYCLES
+* there) and ends when it prints 0
 .control
 set filetype=binary
+stop when v(xvd.ph) > {ph1:.1f}
 tran 1p {t_end:.4e} 0 {T_MAX_STEP:.1e}
-write {os.path.join(c.dir, 'settle.raw')} {saved}
+let go = 1
+let k = 0
+while go > 0
+  write {raw} {saved}
+  let tn = 0
+  let tn = `{watch_cmd}`
+  let k = k + 1
+  if tn > 0
+    if k < {WATCH_MAX}
+      delete all
+      stop when v(xvd.ph) > $&tn
+      resume
+    else
+      let go = 0
+    end
+  else
+    let go = 0
+  end
+end
 rusage time totiter traniter tranpoints trancuts
 .endc
 """
@@ -426,10 +474,78 @@ def rusage(log):
     return ", ".join(out) if out else "no rusage in the log"
 
 
-def judge(raw, vdd, info, summary_path=None):
+def read_raw(raw):
+    """rawfile.read, with a header cut inside its list of variables (which it meets as
+    StopIteration or IndexError) raised as the ValueError of any other garbled file."""
+    try:
+        return rawfile.read(raw)
+    except (StopIteration, IndexError) as e:
+        raise ValueError(f"{raw}: not a whole ngspice raw file ({type(e).__name__})") from None
+
+
+def watch(raw, t_end, vdd):
+    """At a pause of the transient: the time of the next pause, or 0 to end the run. The saved
+    waveforms are judged as judge() does: before lock the next pause is WATCH_CYCLES later; after
+    it, half a cycle past the WINDOW_MIN + WINDOW_SPARE cycles after lock (fb's edge of the last
+    one then lies inside the run); 0 once those are simulated or the run has reached t_end.
+    Returns (time, what was seen)."""
+    data = read_raw(raw)
+    t = data["time"]
+    if len(t) < 2:
+        raise ValueError(f"{raw}: fewer than two points")
+    t_now = float(t[-1])
+    at = f"at {(t_now - T_REL) * 1e6:.4f} us"
+    if t_now >= t_end - 1e-12:
+        return 0.0, f"{at}: the bound, end"
+    _, _, lk, _ = phase.loop_run(data, vdd, T_REL)
+    if lk["index"] is None:
+        return t_now + WATCH_CYCLES * TREF, f"{at}: no lock yet"
+    need = WINDOW_MIN + WINDOW_SPARE
+    seen = f"{at}: lock at {(lk['t_lock'] - T_REL) * 1e6:.4f} us, {lk['n']} cycles after it"
+    if lk["n"] >= need:
+        return 0.0, seen + ", end"
+    t_next = lk["t_lock"] + (need + 0.5) * TREF
+    if t_next <= t_now:
+        # the cycles are not all there although their time is: go on to the bound
+        t_next = t_now + WATCH_CYCLES * TREF
+    return t_next, seen
+
+
+def watch_main(args):
+    """`settle.py --watch RAW T_END VDD`, run by the deck's control block at each pause: prints
+    the next pause's time (0: end) on stdout, what it saw on stderr (the transient's log). A
+    failure prints the bound, so the run goes on to it, and says so."""
+    try:
+        raw, t_end, vdd = args[0], float(args[1]), float(args[2])
+        t_next, seen = watch(raw, t_end, vdd)
+        ph_next = 0.0 if t_next == 0 else phase_at(read_raw(raw), t_next)
+        print(f"settle watch: {seen}; next pause "
+              f"{'none' if t_next == 0 else f'{(t_next - T_REL) * 1e6:.4f} us'}", file=sys.stderr)
+    except Exception as e:  # noqa: BLE001 - any failure: the run goes on to its bound
+        ph_next = 1e15
+        print(f"settle watch: FAILED ({type(e).__name__}: {e}); the run goes on to its bound",
+              file=sys.stderr)
+    print(f"{ph_next:.6f}", flush=True)
+
+
+def phase_at(data, t_next):
+    """The ring's phase (cycles, v(xvd.ph)) foreseen at t_next: its last value and its mean
+    frequency over the last WATCH_SPAN of the run."""
+    t, ph = data["time"], data.get("v(xvd.ph)")
+    if ph is None:
+        raise ValueError("the run holds no v(xvd.ph)")
+    j = min(int(np.searchsorted(t, t[-1] - WATCH_SPAN)), len(t) - 2)
+    f = (ph[-1] - ph[j]) / (t[-1] - t[j])
+    if not f > 0:
+        raise ValueError(f"the ring's phase does not advance ({f:.4g} Hz)")
+    return float(ph[-1] + f * (t_next - t[-1]))
+
+
+def judge(raw, vdd, info, summary_path=None, t_end=None):
     """Reads the run's waveforms and prints the figures. A missing or unreadable file, or one
-    without the waveforms, raises: the bench then exits non-zero."""
-    data = rawfile.read(raw)
+    without the waveforms, raises: the bench then exits non-zero. With t_end (the run's bound),
+    a run that ended before it without the whole window says that it stopped early."""
+    data = read_raw(raw)
     for k in ("time", "v(ref_d)", "v(fb)", "v(up)", "v(dn)", "v(vctrl)"):
         if k not in data:
             raise ValueError(f"{raw} holds no {k}")
@@ -442,12 +558,23 @@ def judge(raw, vdd, info, summary_path=None):
     out = dict(overlap_ps=overlap * 1e12)
     print(f"overlap_ps = {overlap * 1e12:.3f}")
     t_sim = (t[-1] - T_REL) * 1e6
+    early = t_end is not None and t[-1] < t_end - 1e-12
     if lk["index"] is None:
         say(f"NOT LOCKED within the {t_sim:.3f} us simulated; no lock_us or spe_ps")
+        if early:
+            say(f"the run STOPPED EARLY, {t_sim:.4f} us after release, before its bound of "
+                f"{(t_end - T_REL) * 1e6:.3f} us")
     else:
         out.update(phase.print_lock(lk, T_REL, WINDOW_MIN, say), window_cycles=lk["n"])
         if "spe_ps" in out:
             out.update(rms_ps=lk["rms_ps"], peak_ps=lk["peak_ps"])
+        elif early:
+            say(f"the run STOPPED EARLY, {t_sim:.4f} us after release, before its bound of "
+                f"{(t_end - T_REL) * 1e6:.3f} us: the watch's count of the window disagrees "
+                f"with this judge's ({lk['n']} cycles)")
+        if t_end is not None:
+            say(f"run ended {t_sim:.4f} us after release ({(t_end - T_REL) * 1e6:.3f} us the bound), "
+                f"{lk['n']} cycles after lock")
     if summary_path:
         dec = max(1, len(t) // 4000)
         summary = dict(info, **out, t_rel=T_REL, sim_us=t_sim, t_err=t_err.tolist(),
@@ -458,6 +585,9 @@ def judge(raw, vdd, info, summary_path=None):
 
 
 if __name__ == "__main__":
+    if sys.argv[1:2] == ["--watch"]:
+        watch_main(sys.argv[2:])
+        sys.exit(0)
     try:
         main()
     except (ValueError, OSError) as e:

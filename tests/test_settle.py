@@ -43,9 +43,11 @@ check(abs(settle.lock_voltage(fit, 7.3e9, v) - 0.35) < 1e-9, "lock voltage by bi
 check(raises(settle.fit_tuning, v[:4], f[:4]), "too few points for the fit")
 check(raises(settle.fit_tuning, v, np.where(v > 0.4, np.nan, f)), "a missing ring figure fails the fit")
 
-# pump code: icp iu Rz Kvco C1 / ((C1 + C2) N) = 2 pi F_CROSS
-icp = settle.crossover_code(8e9, 0.5e-6, 5e3, 40e-12, 2e-12, 23.236)
-expect = 2 * math.pi * settle.F_CROSS * 42 / 40 * 23.236 / (0.5e-6 * 5e3 * 8e9)
+# pump code: icp iu Rz Kvco / N = the loop gain that puts the crossover at 3.85 MHz
+icp = settle.crossover_code(8e9, 0.5e-6, 5e3, 23.236)
+s_x = 2j * math.pi * 3.85e6
+z_x = 1 / (1 / (5e3 + 1 / (s_x * 40e-12)) + s_x * 2e-12)
+expect = 2 * math.pi * 3.85e6 * 5e3 / abs(z_x) * 23.236 / (0.5e-6 * 5e3 * 8e9)
 check(icp == round(expect), f"crossover code {icp} against {expect:.2f}")
 check(settle.spice_number("5k") == 5e3 and settle.spice_number("40p") == 40e-12, "SPICE numbers")
 
@@ -108,7 +110,7 @@ tt = axis(settle.T_REL + (n_cyc + 2) * T, e_ref, e_ref + 1e-9, e_fb, e_fb + 1e-9
           e_ref + 30e-12, e_ref + 60e-12, e_ref + 80e-12, e_ref + 100e-12, e_ref + 1.1e-9)
 cols = {"v(ref_d)": pulses(e_ref, 1e-9, tt), "v(fb)": pulses(e_fb, 1e-9, tt),
         "v(up)": pulses(e_ref, 40e-12, tt), "v(dn)": pulses(e_ref + 60e-12, 20e-12, tt),
-        "v(vctrl)": np.full_like(tt, 0.35)}
+        "v(vctrl)": np.full_like(tt, 0.35), "v(xvd.ph)": 7.26e9 * tt}
 with tempfile.TemporaryDirectory() as d:
     good = os.path.join(d, "good.raw")
     write_raw(good, tt, cols)
@@ -135,6 +137,41 @@ with tempfile.TemporaryDirectory() as d:
     with contextlib.redirect_stdout(io.StringIO()):
         out = settle.judge(ovl, 0.7, {})
     check(abs(out["overlap_ps"] - 10.0) < 0.1, f"overlap of 10 ps {out}")
+    # the watch at a pause: the window complete ends the run; before lock the next pause is
+    # WATCH_CYCLES later; a lock without its window pauses half a cycle past the window's end
+    t_lock = e_ref[20 + 63]
+    t_next, _ = settle.watch(good, 1.0, 0.7)
+    check(t_next == 0.0, f"window complete: end ({t_next})")
+    cut = tt <= t_lock + 50 * T
+    short = os.path.join(d, "short.raw")
+    write_raw(short, tt[cut], {k: c[cut] for k, c in cols.items()})
+    t_next, seen = settle.watch(short, 1.0, 0.7)
+    want = t_lock + (settle.WINDOW_MIN + settle.WINDOW_SPARE + 0.5) * T
+    check(abs(t_next - want) < 1e-15, f"after lock: next pause {t_next} against {want} ({seen})")
+    t_next, _ = settle.watch(nolock, 1.0, 0.7)
+    check(abs(t_next - (tt[-1] + settle.WATCH_CYCLES * T)) < 1e-15, f"no lock: next pause {t_next}")
+    t_next, _ = settle.watch(short, tt[cut][-1], 0.7)
+    check(t_next == 0.0, f"the bound reached: end ({t_next})")
+    buf, err_buf = io.StringIO(), io.StringIO()
+    with contextlib.redirect_stdout(buf), contextlib.redirect_stderr(err_buf):
+        settle.watch_main([os.path.join(d, "absent.raw"), "3e-6", "0.7"])
+    check(float(buf.getvalue()) >= 1e15 and "FAILED" in err_buf.getvalue(),
+          f"a watch that fails lets the run go on to its bound ({buf.getvalue()!r})")
+    # the next pause as the ring's phase: its cycles at the pause's time
+    buf = io.StringIO()
+    with contextlib.redirect_stdout(buf), contextlib.redirect_stderr(io.StringIO()):
+        settle.watch_main([short, "1.0", "0.7"])
+    check(abs(float(buf.getvalue()) - 7.26e9 * want) < 1e-3, f"next pause in cycles {buf.getvalue()!r}")
+    buf = io.StringIO()
+    with contextlib.redirect_stdout(buf), contextlib.redirect_stderr(io.StringIO()):
+        settle.watch_main([good, "1.0", "0.7"])
+    check(float(buf.getvalue()) == 0.0, f"window complete: 0 ({buf.getvalue()!r})")
+    # a run that stopped before its window was complete: lock_us, no spe_ps, and it says so
+    buf = io.StringIO()
+    with contextlib.redirect_stdout(buf):
+        out = settle.judge(short, 0.7, {}, t_end=1.0)
+    check("lock_us" in out and "spe_ps" not in out and "spe_ps =" not in buf.getvalue()
+          and "STOPPED EARLY" in buf.getvalue(), f"stopped early: no spe_ps, said so {out}")
     # missing file
     check(raises(settle.judge, os.path.join(d, "absent.raw"), 0.7, {}), "a missing file fails")
     # garbled file: header cut short, then the points truncated, then noise
