@@ -74,8 +74,9 @@ PHASE0 = TREF / 4
 # `resume` goes on. The pause is set on the stand-in's phase integral (v(xvd.ph) > cycles, the
 # watch turns its time into cycles at the ring's present frequency), not on time: ngspice makes
 # `stop when time > t` a breakpoint, whose short steps after it moved the edges by up to 0.4 ps
-# in a 0.12 us run at tt, while a stop on a node is only checked at the accepted points (same
-# steps to 0.4 fs, same errors to 1e-5 ps in that run; the design notes, settling bench).
+# in a 0.12 us run at tt, while a stop on a node is only checked at the accepted points (in a
+# 0.05 us run at tt the same steps to 0.4 fs and the same errors to 1e-5 ps as unpaused; the
+# design notes, settling bench).
 # A watcher inside the deck was not used: every event of an XSPICE gate or bridge is a time
 # point of the analog solution, and a capacitor's state takes part in the step control, so
 # either would move the steps at the judged edges; and its count would be a second lock
@@ -269,7 +270,7 @@ def spice_number(s):
 def crossover_code(kvco, iu, rz, n_total):
     """Pump code that gives the loop gain icp iu Kvco Rz / N that the gain step aims at
     (blocks.loop_gain_for_crossover: the open loop crosses unity at the architecture's 3.85 MHz
-    with the filter's own values, the PFD's gain taken as 1), Rz the corner's."""
+    with the filter's nominal values, the PFD's gain taken as 1), Rz the corner's."""
     icp = loop_gain_for_crossover() * n_total / (iu * rz * kvco)
     return min(255, max(1, round(icp)))
 

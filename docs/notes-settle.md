@@ -19,8 +19,8 @@ restarts with short steps (2, 4, 8, 16 ps), so every step after a pause moves. I
 of the tt deck paused at 40 and 81 ns, against the same run unpaused: 19558 points against
 19536, and the per-cycle errors differed by up to 0.39 ps (rms 0.10 ps) during acquisition.
 Fix: the pause is set on the stand-in's phase integral, `stop when v(xvd.ph) > cycles`, which
-ngspice only checks at the accepted points. In a 0.06 us run paused at 40.6 ns against the
-unpaused run: the same points to 0.4 fs over the first 55 ns, the per-cycle errors the same to
+ngspice only checks at the accepted points. In a run of the tt deck to 60 ns (0.05 us after release) paused at 40.6 ns,
+against the unpaused run: the same points to 0.4 fs over the first 55 ns, the per-cycle errors the same to
 1.2e-5 ps (14 cycles, 4 after the pause). The watch turns the next pause's time into cycles at
 the ring's mean frequency over the last 20 ns.
 
