@@ -17,10 +17,15 @@ def read(path):
         elif line.startswith("Flags:") and "complex" in line:
             raise ValueError(f"{path}: complex data is not read here")
         elif line.startswith("Variables:"):
+            if nvars is None:
+                raise ValueError(f"{path}: variables listed before their number")
             for _ in range(nvars):
-                parts = next(lines)
+                parts = next(lines, None)
+                fields = parts.decode("latin-1").split() if parts is not None else []
+                if len(fields) < 2:
+                    raise ValueError(f"{path}: the header's list of variables is cut short")
                 pos += len(parts) + 1
-                names.append(parts.decode("latin-1").split()[1].lower())
+                names.append(fields[1].lower())
         elif line.startswith("Binary:"):
             binary = True
             break
@@ -30,6 +35,8 @@ def read(path):
     if nvars is None or npts is None or binary is None:
         raise ValueError(f"{path}: not an ngspice raw file")
     if binary:
+        if len(blob) - pos < 8 * npts * nvars:
+            raise ValueError(f"{path}: {len(blob) - pos} bytes of data for {npts} points of {nvars} variables")
         data = np.frombuffer(blob, dtype="<f8", count=npts * nvars, offset=pos)
         data = data.reshape(npts, nvars)
     else:

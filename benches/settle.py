@@ -14,10 +14,13 @@ $SIGNOFF_NETLIST (every leaf block). Steps:
  3. the kept band measured at SWEEP_POINTS control voltages over the window and a little
     beyond; f(vctrl) fitted (a quartic) for the stand-in, with the ring's supply level for
     its header load; Kvco at vbs from the fit;
- 4. the pump code from the gain step (blocks.gain_step: successive approximation on the code,
-    the fb count with the clamp at vbs against the count with the pump's own core current at
-    the trial code through Rcal, the clamp's levels from a DC run of bias, pump and filter),
-    emulated in Python as the logic runs it;
+ 4. the pump code from the gain step (successive approximation on the code, the fb count with
+    the clamp at vbs against the count with the pump's own core current at the trial code
+    through Rcal, the clamp's levels from a DC run of bias, pump and filter), emulated in Python
+    (blocks.gain_step) and printed; then the band and code the run takes, from the logic's RTL
+    (band search and the gain step) in the model's loop (blocks.rtl_calibration) on the ring at
+    vbs, the kept band's sweep and the clamp's step a code; a band other than the emulation's
+    is swept (step 3) and the gain step run again on it;
  5. the DTC gain g = S / LSB from the DTC's measured range (blocks.dtc_lsb), S = 2 Tvco;
  6. the divider's delay from ck rising to the last 2/3 cell's q rising, and that edge's rise
     time, from a short run of div2 and the 2/3 chain at the channel's frequency;
@@ -48,7 +51,7 @@ import phase  # noqa: E402
 import rawfile  # noqa: E402
 from blocks import (FREF, TREF, FRAC_BITS, Corner, ngspice, ring_table, dtc_lsb,  # noqa: E402
                     choose_band, clamp_levels, gain_step, K_CAL, W_CAL, ring_deck, bias_point,
-                    loop_gain_for_crossover)
+                    loop_gain_for_crossover, rtl_calibration)
 
 # The channel: near 7.25 GHz, with a fraction that carries often and moves the DTC code over
 # its whole range every few cycles (0.618: N = 23.236, 7.2613 GHz).
@@ -134,16 +137,37 @@ def main():
     say(f"Kvco = {kvco / 1e9:.3f} GHz/V at vbs; the channel needs vctrl = {v_lock:.4f} V "
         f"(Kvco there {-fit['df'](v_lock) / 1e9:.3f} GHz/V); ring supply {vr:.4f} V")
 
-    rz = filter_values(c)[0]
+    rz, c1, c2 = filter_values(c)
     # band search step 3, the gain step: the clamp's levels as the pump makes them at this
     # corner (its own core current at each code through Rcal), counted on the fitted band
     _, v_ref, levels = clamp_levels(c, range(1, 256))
-    icp, dcount, trials = gain_step(fit["f"], v_ref, levels, n_total)
-    if icp < 1:
-        fail(f"the gain step found no code: band {kept} shows too little gain (trials {trials})")
-    say(f"gain step: icp = {icp}, dcount = {dcount} over {W_CAL} cycles against K = {K_CAL} "
-        f"(vctrl {v_ref:.4f} -> {levels[icp]:.4f} V); the loop gain the step aims at gives "
-        f"{crossover_code(kvco, iu, rz, n_total)} with Kvco at vbs")
+    icp_e, dcount, trials = gain_step(fit["f"], v_ref, levels, n_total)
+    say(f"gain step (Python emulation): icp = {icp_e}, dcount = {dcount} over {W_CAL} cycles against "
+        f"K = {K_CAL} (vctrl {v_ref:.4f} -> {levels[max(icp_e, 1)]:.4f} V); the loop gain the step "
+        f"aims at gives {crossover_code(kvco, iu, rz, n_total)} with Kvco at vbs")
+    # the band and code the run takes: the logic's RTL (band search and the gain step) in the
+    # model's loop, on this bench's ring runs and the clamp's measured levels
+    sweeps = {kept: (f_sw, vr_sw, fit)}
+
+    def measure(b):
+        f_b, vr_b = ring_sweep(c, b, volts)
+        sweeps[b] = (f_b, vr_b, fit_tuning(volts, f_b))
+        return volts, f_b
+
+    band_e = kept
+    kept, icp, info, step = rtl_calibration(c, vbs, f_vbs, {kept: (volts, f_sw)}, v_ref, levels,
+                                            rz, c1, c2, P_INT, FRAC, measure)
+    say(f"the logic's RTL at release: {info} (clamp step {step * 1e3:.3f} mV a code); the run takes "
+        f"band {kept} at icp = {icp}")
+    if kept != band_e:
+        f_sw, vr_sw, fit = sweeps[kept]
+        kvco = -fit["df"](vbs)
+        if not kvco > 0:
+            fail(f"band {kept} shows no tuning gain at vbs (Kvco {kvco / 1e9:.3f} GHz/V)")
+        v_lock = lock_voltage(fit, f_target, volts)
+        vr = float(np.interp(vbs, volts, vr_sw))
+        say(f"band {kept}: Kvco = {kvco / 1e9:.3f} GHz/V at vbs; the channel needs vctrl = "
+            f"{v_lock:.4f} V; ring supply {vr:.4f} V")
 
     lsb, dly = dtc_lsb(c)
     s_step = 2.0 / f_target
@@ -475,22 +499,13 @@ def rusage(log):
     return ", ".join(out) if out else "no rusage in the log"
 
 
-def read_raw(raw):
-    """rawfile.read, with a header cut inside its list of variables (which it meets as
-    StopIteration or IndexError) raised as the ValueError of any other garbled file."""
-    try:
-        return rawfile.read(raw)
-    except (StopIteration, IndexError) as e:
-        raise ValueError(f"{raw}: not a whole ngspice raw file ({type(e).__name__})") from None
-
-
 def watch(raw, t_end, vdd):
     """At a pause of the transient: the time of the next pause, or 0 to end the run. The saved
     waveforms are judged as judge() does: before lock the next pause is WATCH_CYCLES later; after
     it, half a cycle past the WINDOW_MIN + WINDOW_SPARE cycles after lock (fb's edge of the last
     one then lies inside the run); 0 once those are simulated or the run has reached t_end.
     Returns (time, what was seen)."""
-    data = read_raw(raw)
+    data = rawfile.read(raw)
     t = data["time"]
     if len(t) < 2:
         raise ValueError(f"{raw}: fewer than two points")
@@ -519,7 +534,7 @@ def watch_main(args):
     try:
         raw, t_end, vdd = args[0], float(args[1]), float(args[2])
         t_next, seen = watch(raw, t_end, vdd)
-        ph_next = 0.0 if t_next == 0 else phase_at(read_raw(raw), t_next)
+        ph_next = 0.0 if t_next == 0 else phase_at(rawfile.read(raw), t_next)
         print(f"settle watch: {seen}; next pause "
               f"{'none' if t_next == 0 else f'{(t_next - T_REL) * 1e6:.4f} us'}", file=sys.stderr)
     except Exception as e:  # noqa: BLE001 - any failure: the run goes on to its bound
@@ -546,7 +561,7 @@ def judge(raw, vdd, info, summary_path=None, t_end=None):
     """Reads the run's waveforms and prints the figures. A missing or unreadable file, or one
     without the waveforms, raises: the bench then exits non-zero. With t_end (the run's bound),
     a run that ended before it without the whole window says that it stopped early."""
-    data = read_raw(raw)
+    data = rawfile.read(raw)
     for k in ("time", "v(ref_d)", "v(fb)", "v(up)", "v(dn)", "v(vctrl)"):
         if k not in data:
             raise ValueError(f"{raw} holds no {k}")
