@@ -1,8 +1,11 @@
-"""Reads an ngspice raw file (binary or ascii, real data) into a dict of NumPy arrays."""
+"""Reads an ngspice raw file (binary or ascii, real data) into a dict of NumPy arrays; with
+partial, a binary file that a running ngspice -b -r is still writing (its header's point count
+not yet filled in): the points written so far, a last incomplete one left out (an ascii file is
+read whole either way)."""
 import numpy as np
 
 
-def read(path):
+def read(path, partial=False):
     with open(path, "rb") as f:
         blob = f.read()
     names, npts, nvars, binary, pos = [], None, None, None, 0
@@ -34,6 +37,10 @@ def read(path):
             break
     if nvars is None or npts is None or binary is None:
         raise ValueError(f"{path}: not an ngspice raw file")
+    if partial and binary:
+        npts = (len(blob) - pos) // (8 * nvars)
+    elif npts == 0:
+        raise ValueError(f"{path}: no points (a run still writing it, or one that stopped at once)")
     if binary:
         if len(blob) - pos < 8 * npts * nvars:
             raise ValueError(f"{path}: {len(blob) - pos} bytes of data for {npts} points of {nvars} variables")

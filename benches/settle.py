@@ -27,8 +27,8 @@ $SIGNOFF_NETLIST (every leaf block). Steps:
  7. the accumulator (rtl/accum.sv through d_cosim) for the channel; the deck starts from its
     operating point with vctrl clamped at vbs, releases the clamp at T_REL (band-search end)
     and runs until the window after lock has been simulated, at most SIM_US after release:
-    every WATCH_CYCLES reference cycles the transient pauses, writes its waveforms and runs
-    this script's own judge on them (watch), which names the next pause or ends the run;
+    ngspice writes each point to the raw file as it goes, and every POLL_S this script judges
+    the points so far (watch) and ends the run once the window is there;
  8. judges the lock from the phase error at the PFD inputs (benches/phase.py) and prints
        lock_us     time from release until the error has stayed within +-20 ps for 64 cycles
        spe_ps      |mean error| over the window after lock (at least 128 cycles, at most 256)
@@ -70,16 +70,12 @@ PHASE0 = TREF / 4
 # simulated, and at SIM_US after release at the latest (a loop that never locks): the slowest
 # lock seen, 1.43 us at ss, plus the 128-cycle window (0.41 us) and 50 cycles to spare.
 # SETTLE_SIM_US overrides the bound for a pilot.
-#   How the end is found: the transient pauses (ngspice's `stop when`) every WATCH_CYCLES
-# reference cycles until lock, then at the window's end; at each pause the control block writes
-# the saved waveforms and runs `settle.py --watch` on them, which judges them with the same code
-# as the final judge (phase.loop_run, phase.lock) and names the next pause, or 0 to end the run;
-# `resume` goes on. The pause is set on the stand-in's phase integral (v(xvd.ph) > cycles, the
-# watch turns its time into cycles at the ring's present frequency), not on time: ngspice makes
-# `stop when time > t` a breakpoint, whose short steps after it moved the edges by up to 0.4 ps
-# in a 0.12 us run at tt, while a stop on a node is only checked at the accepted points (in a
-# 0.05 us run at tt the same steps to 0.4 fs and the same errors to 1e-5 ps as unpaused; the
-# design notes, settling bench).
+#   How the end is found: ngspice -b -r writes each accepted point to the raw file as it goes;
+# every POLL_S the bench reads the points so far, judges them with the same code as the final
+# judge (phase.loop_run, phase.lock) and ends ngspice once the window is complete. The run's
+# steps are those of an uninterrupted run. Pausing the transient in the deck (`stop when`, then
+# `resume`) was tried and dropped: after a resume the ss run stopped 10 ns later on "timestep
+# too small", where the same deck unpaused runs on (the design notes, settling bench).
 # A watcher inside the deck was not used: every event of an XSPICE gate or bridge is a time
 # point of the analog solution, and a capacitor's state takes part in the step control, so
 # either would move the steps at the judged edges; and its count would be a second lock
@@ -87,9 +83,9 @@ PHASE0 = TREF / 4
 SIM_US = 2.0
 WINDOW_MIN = 128       # fewest window cycles for spe_ps (the window holds up to 256)
 WINDOW_SPARE = 4       # cycles simulated beyond the window's 128
-WATCH_CYCLES = 64      # reference cycles between pauses before lock (0.2 us)
-WATCH_SPAN = 20e-9     # the ring's frequency for the next pause: its mean over the last 20 ns
-WATCH_MAX = 24         # most pauses in a run (2.0 us takes at most 12): a stuck watcher still ends
+POLL_S = 20            # seconds of wall time between looks at the points so far (about 10
+                       # reference cycles of the run at tt): the run's end is judged on its
+                       # points, so the look's pace bears only on the cycles simulated past it
 # Largest time step, between edges (step_gate forces short steps at them). vctrl moves
 # smoothly there and the stand-in's phase integral is exact to the trapezoidal rule; its
 # track-and-hold settles in 20 ps, no shorter than this (no trapezoidal ringing). At 40 ps
@@ -194,13 +190,13 @@ def main():
     say(f"deck {deck}: until {WINDOW_MIN} + {WINDOW_SPARE} cycles after lock, at most "
         f"{sim_us:.3f} us after release, largest step {T_MAX_STEP * 1e12:.0f} ps")
     t0 = time.time()
-    log = ngspice(deck, os.path.join(c.dir, "settle_tran.log"), 3600)
-    say(f"transient: {time.time() - t0:.1f} s of wall time; {rusage(log)}")
-    pauses = re.findall(r"(?m)^settle watch: .*$", log)
-    for line in pauses:
-        say(line[len("settle watch: "):])
+    log, looks, ended = run_streamed(deck, raw, os.path.join(c.dir, "settle_tran.log"), t_end, c.vdd, 3600)
+    say(f"transient: {time.time() - t0:.1f} s of wall time, {len(looks)} looks at the points so far; "
+        + ("ended here once the window was complete" if ended else "ran to its bound") + f"; {rusage(log)}")
+    for what in looks[-3:]:
+        say(f"look: {what}")
     judge(raw, c.vdd, dict(corner=c.name, band=kept, icp=icp, g=g, kvco=kvco, iu=iu, vbs=vbs,
-                           v_lock=v_lock, td=td, tr=tr, f_target=f_target, pauses=len(pauses)),
+                           v_lock=v_lock, td=td, tr=tr, f_target=f_target, looks=len(looks)),
           os.path.join(c.dir, "settle_summary.json"), t_end=t_end)
 
 
@@ -381,10 +377,6 @@ def settle_deck(c, icp, cosim, fit, vr, td, tr, x0, t_end, f0):
     link = (open(os.path.join(ROOT, "benches", "accum_link.sp")).read()
             .replace("@COSIM@", cosim).replace("@TREL@", f"{T_REL:.4e}").replace("@VDD@", f"{vdd}"))
     saved = "v(ref_d) v(fb) v(up) v(dn) v(vctrl) v(gate) v(xvd.ph)"
-    raw = os.path.join(c.dir, "settle.raw")
-    # the first pause: WATCH_CYCLES after release, the ring at its clamped frequency till then
-    ph1 = f0 * (T_REL + WATCH_CYCLES * TREF)
-    watch_cmd = f"{sys.executable} {os.path.abspath(__file__)} --watch {raw} {t_end:.6e} {vdd}"
     body = f"""
 .include {ROOT}/analog/pdcp.sp
 .include {ROOT}/behavioural/vcodiv.sp
@@ -412,33 +404,9 @@ Xvd vctrl p0 p1 p2 fb vdd 0 vcodiv {params}
 * abstol 100 pA: the sources that drive only gates carry pA of gate leakage (as in the loop bench)
 .options method=trap abstol=1e-10
 .save {saved}
-* the run pauses where settle.py's watch says (the ring's phase in cycles; see WATCH_CYCLES
-* there) and ends when it prints 0
-.control
-set filetype=binary
-stop when v(xvd.ph) > {ph1:.1f}
-tran 1p {t_end:.4e} 0 {T_MAX_STEP:.1e}
-let go = 1
-let k = 0
-while go > 0
-  write {raw} {saved}
-  let tn = 0
-  let tn = `{watch_cmd}`
-  let k = k + 1
-  if tn > 0
-    if k < {WATCH_MAX}
-      delete all
-      stop when v(xvd.ph) > $&tn
-      resume
-    else
-      let go = 0
-    end
-  else
-    let go = 0
-  end
-end
-rusage time totiter traniter tranpoints trancuts
-.endc
+* ngspice -b -r streams the points to the raw file as it goes; settle.py ends the run once the
+* window after lock is there (run_streamed), at t_end at the latest
+.tran 1p {t_end:.4e} 0 {T_MAX_STEP:.1e}
 """
     return c.deck("settle_tran", body)
 
@@ -499,69 +467,67 @@ def rusage(log):
     return ", ".join(out) if out else "no rusage in the log"
 
 
-def watch(raw, t_end, vdd):
-    """At a pause of the transient: the time of the next pause, or 0 to end the run. The saved
-    waveforms are judged as judge() does: before lock the next pause is WATCH_CYCLES later; after
-    it, half a cycle past the WINDOW_MIN + WINDOW_SPARE cycles after lock (fb's edge of the last
-    one then lies inside the run); 0 once those are simulated or the run has reached t_end.
-    Returns (time, what was seen)."""
-    data = rawfile.read(raw)
+def watch(data, t_end, vdd):
+    """The run so far (the points written), judged as judge() does: (True, what was seen) once
+    the lock point and WINDOW_MIN + WINDOW_SPARE cycles after it are there, else (False, ...)."""
     t = data["time"]
     if len(t) < 2:
-        raise ValueError(f"{raw}: fewer than two points")
-    t_now = float(t[-1])
-    at = f"at {(t_now - T_REL) * 1e6:.4f} us"
-    if t_now >= t_end - 1e-12:
-        return 0.0, f"{at}: the bound, end"
+        return False, "fewer than two points yet"
+    at = f"at {(float(t[-1]) - T_REL) * 1e6:.4f} us"
+    if float(t[-1]) <= T_REL:
+        return False, f"{at}: before release"
     _, _, lk, _ = phase.loop_run(data, vdd, T_REL)
     if lk["index"] is None:
-        return t_now + WATCH_CYCLES * TREF, f"{at}: no lock yet"
-    need = WINDOW_MIN + WINDOW_SPARE
+        return False, f"{at}: no lock yet"
     seen = f"{at}: lock at {(lk['t_lock'] - T_REL) * 1e6:.4f} us, {lk['n']} cycles after it"
-    if lk["n"] >= need:
-        return 0.0, seen + ", end"
-    t_next = lk["t_lock"] + (need + 0.5) * TREF
-    if t_next <= t_now:
-        # the cycles are not all there although their time is: go on to the bound
-        t_next = t_now + WATCH_CYCLES * TREF
-    return t_next, seen
+    return lk["n"] >= WINDOW_MIN + WINDOW_SPARE, seen
 
 
-def watch_main(args):
-    """`settle.py --watch RAW T_END VDD`, run by the deck's control block at each pause: prints
-    the next pause's time (0: end) on stdout, what it saw on stderr (the transient's log). A
-    failure prints the bound, so the run goes on to it, and says so."""
-    try:
-        raw, t_end, vdd = args[0], float(args[1]), float(args[2])
-        t_next, seen = watch(raw, t_end, vdd)
-        ph_next = 0.0 if t_next == 0 else phase_at(rawfile.read(raw), t_next)
-        print(f"settle watch: {seen}; next pause "
-              f"{'none' if t_next == 0 else f'{(t_next - T_REL) * 1e6:.4f} us'}", file=sys.stderr)
-    except Exception as e:  # noqa: BLE001 - any failure: the run goes on to its bound
-        ph_next = 1e15
-        print(f"settle watch: FAILED ({type(e).__name__}: {e}); the run goes on to its bound",
-              file=sys.stderr)
-    print(f"{ph_next:.6f}", flush=True)
-
-
-def phase_at(data, t_next):
-    """The ring's phase (cycles, v(xvd.ph)) foreseen at t_next: its last value and its mean
-    frequency over the last WATCH_SPAN of the run."""
-    t, ph = data["time"], data.get("v(xvd.ph)")
-    if ph is None:
-        raise ValueError("the run holds no v(xvd.ph)")
-    j = min(int(np.searchsorted(t, t[-1] - WATCH_SPAN)), len(t) - 2)
-    f = (ph[-1] - ph[j]) / (t[-1] - t[j])
-    if not f > 0:
-        raise ValueError(f"the ring's phase does not advance ({f:.4g} Hz)")
-    return float(ph[-1] + f * (t_next - t[-1]))
+def run_streamed(deck, raw, log_path, t_end, vdd, timeout_s):
+    """ngspice -b -r RAW DECK, which writes each point to RAW as it goes; every POLL_S the
+    points so far are judged (watch) and the run is ended once its window is complete. Returns
+    (the log's text, a list of what each look saw, whether the run was ended here). An error
+    line in the log, a non-zero exit of a run that ended by itself, or the time-out fails."""
+    if os.path.exists(raw):
+        os.remove(raw)
+    seen, ended = [], False
+    t0 = time.time()
+    with open(log_path, "w") as log:
+        proc = subprocess.Popen(["ngspice", "-b", "-r", raw, deck], stdout=log, stderr=subprocess.STDOUT,
+                                cwd=os.path.dirname(deck))
+        while proc.poll() is None:
+            time.sleep(POLL_S)
+            if time.time() - t0 > timeout_s:
+                proc.kill()
+                proc.wait()
+                fail(f"ngspice timed out on {deck} (see {log_path})")
+            try:
+                done, what = watch(rawfile.read(raw, partial=True), t_end, vdd)
+            except (OSError, ValueError, KeyError) as e:
+                done, what = False, f"nothing to judge yet ({type(e).__name__}: {e})"
+            seen.append(what)
+            if done and proc.poll() is None:
+                proc.terminate()
+                try:
+                    proc.wait(timeout=60)
+                except subprocess.TimeoutExpired:
+                    proc.kill()
+                    proc.wait()
+                ended = True
+    text = open(log_path, errors="replace").read()
+    bad = [l for l in text.splitlines()
+           if re.match(r"\s*(Error|ERROR|Fatal|.*simulation\(s\) aborted|.*doAnalyses: TRAN)", l)]
+    if bad or (not ended and proc.returncode != 0):
+        fail(f"ngspice failed on {deck} (exit {proc.returncode}): {bad[:3]} (see {log_path})")
+    return text, seen, ended
 
 
 def judge(raw, vdd, info, summary_path=None, t_end=None):
     """Reads the run's waveforms and prints the figures. A missing or unreadable file, or one
     without the waveforms, raises: the bench then exits non-zero. With t_end (the run's bound),
-    a run that ended before it without the whole window says that it stopped early."""
-    data = rawfile.read(raw)
+    a run that ended before it without the whole window says that it stopped early. The file
+    may be one whose run was ended while writing (rawfile's partial read)."""
+    data = rawfile.read(raw, partial=True)
     for k in ("time", "v(ref_d)", "v(fb)", "v(up)", "v(dn)", "v(vctrl)"):
         if k not in data:
             raise ValueError(f"{raw} holds no {k}")
@@ -586,8 +552,7 @@ def judge(raw, vdd, info, summary_path=None, t_end=None):
             out.update(rms_ps=lk["rms_ps"], peak_ps=lk["peak_ps"])
         elif early:
             say(f"the run STOPPED EARLY, {t_sim:.4f} us after release, before its bound of "
-                f"{(t_end - T_REL) * 1e6:.3f} us: the watch's count of the window disagrees "
-                f"with this judge's ({lk['n']} cycles)")
+                f"{(t_end - T_REL) * 1e6:.3f} us, with {lk['n']} cycles after lock")
         if t_end is not None:
             say(f"run ended {t_sim:.4f} us after release ({(t_end - T_REL) * 1e6:.3f} us the bound), "
                 f"{lk['n']} cycles after lock")
@@ -601,9 +566,6 @@ def judge(raw, vdd, info, summary_path=None, t_end=None):
 
 
 if __name__ == "__main__":
-    if sys.argv[1:2] == ["--watch"]:
-        watch_main(sys.argv[2:])
-        sys.exit(0)
     try:
         main()
     except (ValueError, OSError) as e:

@@ -13,6 +13,7 @@ import numpy as np
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 import settle  # noqa: E402
+import rawfile  # noqa: E402
 
 failures = []
 
@@ -137,35 +138,35 @@ with tempfile.TemporaryDirectory() as d:
     with contextlib.redirect_stdout(io.StringIO()):
         out = settle.judge(ovl, 0.7, {})
     check(abs(out["overlap_ps"] - 10.0) < 0.1, f"overlap of 10 ps {out}")
-    # the watch at a pause: the window complete ends the run; before lock the next pause is
-    # WATCH_CYCLES later; a lock without its window pauses half a cycle past the window's end
+    # the look at the points so far: the window complete ends the run; before lock, or with a
+    # lock whose window is not all there, it goes on
     t_lock = e_ref[20 + 63]
-    t_next, _ = settle.watch(good, 1.0, 0.7)
-    check(t_next == 0.0, f"window complete: end ({t_next})")
+    done, seen = settle.watch(rawfile.read(good), 1.0, 0.7)
+    check(done, f"window complete: end ({seen})")
     cut = tt <= t_lock + 50 * T
     short = os.path.join(d, "short.raw")
     write_raw(short, tt[cut], {k: c[cut] for k, c in cols.items()})
-    t_next, seen = settle.watch(short, 1.0, 0.7)
-    want = t_lock + (settle.WINDOW_MIN + settle.WINDOW_SPARE + 0.5) * T
-    check(abs(t_next - want) < 1e-15, f"after lock: next pause {t_next} against {want} ({seen})")
-    t_next, _ = settle.watch(nolock, 1.0, 0.7)
-    check(abs(t_next - (tt[-1] + settle.WATCH_CYCLES * T)) < 1e-15, f"no lock: next pause {t_next}")
-    t_next, _ = settle.watch(short, tt[cut][-1], 0.7)
-    check(t_next == 0.0, f"the bound reached: end ({t_next})")
-    buf, err_buf = io.StringIO(), io.StringIO()
-    with contextlib.redirect_stdout(buf), contextlib.redirect_stderr(err_buf):
-        settle.watch_main([os.path.join(d, "absent.raw"), "3e-6", "0.7"])
-    check(float(buf.getvalue()) >= 1e15 and "FAILED" in err_buf.getvalue(),
-          f"a watch that fails lets the run go on to its bound ({buf.getvalue()!r})")
-    # the next pause as the ring's phase: its cycles at the pause's time
-    buf = io.StringIO()
-    with contextlib.redirect_stdout(buf), contextlib.redirect_stderr(io.StringIO()):
-        settle.watch_main([short, "1.0", "0.7"])
-    check(abs(float(buf.getvalue()) - 7.26e9 * want) < 1e-3, f"next pause in cycles {buf.getvalue()!r}")
-    buf = io.StringIO()
-    with contextlib.redirect_stdout(buf), contextlib.redirect_stderr(io.StringIO()):
-        settle.watch_main([good, "1.0", "0.7"])
-    check(float(buf.getvalue()) == 0.0, f"window complete: 0 ({buf.getvalue()!r})")
+    done, seen = settle.watch(rawfile.read(short), 1.0, 0.7)
+    check(not done and "lock at" in seen, f"after lock, window not complete: goes on ({seen})")
+    done, seen = settle.watch(rawfile.read(nolock), 1.0, 0.7)
+    check(not done and "no lock" in seen, f"no lock: goes on ({seen})")
+    early = {k: c[:1] for k, c in rawfile.read(good).items()}
+    done, seen = settle.watch(early, 1.0, 0.7)
+    check(not done, f"one point: goes on ({seen})")
+    # a binary file cut inside a point, as a running ngspice leaves it: the whole points read
+    binr = os.path.join(d, "part.raw")
+    names = ["time"] + list(cols)
+    with open(binr, "wb") as fh:
+        fh.write(("Title: x\nPlotname: Transient Analysis\nFlags: real\nNo. Variables: %d\n"
+                  "No. Points: 0       \nVariables:\n" % len(names)).encode())
+        for k, n in enumerate(names):
+            fh.write(f"\t{k}\t{n}\tvoltage\n".encode())
+        fh.write(b"Binary:\n")
+        arr = np.column_stack([tt] + [cols[k] for k in cols]).astype("<f8")
+        fh.write(arr[:100].tobytes() + arr[100].tobytes()[:13])
+    part = rawfile.read(binr, partial=True)
+    check(len(part["time"]) == 100 and part["time"][-1] == tt[99], f"partial read: {len(part['time'])} points")
+    check(raises(rawfile.read, binr), "the same file read whole fails (its header counts no points)")
     # a run that stopped before its window was complete: lock_us, no spe_ps, and it says so
     buf = io.StringIO()
     with contextlib.redirect_stdout(buf):

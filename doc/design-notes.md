@@ -604,6 +604,102 @@ The ±1 and ±2 ps ratios sit on the curve's steps and move by tenths with a ten
 measured error (tt: slope_ratio_m2 0.50 with the point at −1.90 ps and zero at +0.10 ps in an
 earlier run, 0.78 at −2.00 and −0.00 ps here).
 
+### Cost attempts: the `pfd` bench and the model's block runs (branch commits 28407c7, 2cd8cb9; not landed)
+
+#### The `pfd` bench: short steps only around the edges
+
+- **Cause of the cost.** The BSIM-CMG devices give ngspice's step control no error estimate,
+  so the old bench held a 1 ps largest step over all 35 reference cycles (139,326 time points
+  at tt), although the PFD and the pump are idle outside about 0.3 ns of each cycle.
+- **Attempt (passes at tt and ss, stops at ff).** A source of no load (Vstp) whose corners,
+  written by the control block, are breakpoints 3 ps apart in windows around each cycle's edges: ref's rise (to 120 ps after),
+  from 60 ps before the earlier of ref_d's and fb's rises to 180 ps after the later, ref's
+  fall (150 ps after in 28407c7; 700 ps, over the DTC's return, in 2cd8cb9) and q's fall
+  (to 150 ps after), and in 2cd8cb9 the first 0.3 ns. After each breakpoint ngspice takes a
+  tenth of the interval and doubles (0.3, 0.6, 1.2, 0.9 ps). Between the windows the step grows to 10 ps. The first calibration run, whose
+  ref_d edges are not yet known, steps at 2 ps (28407c7) or 1 ps (2cd8cb9) throughout. The
+  three runs (two calibration runs and the sweep) share one loop in that deck.
+- **Failure met, not fixed: the DTC's return at ff.** At ff (plain and doubled loads) every
+  windowed variant stopped with "timestep too small" on xdtc.xl or xdtc.xlb (the DTC's Td
+  node and its inverter) about 200 ps after a ref fall, in the DTC's return, while the first
+  calibration run at a uniform 1 ps step passed (and the old deck passes at ff):
+  - commit 28407c7 (3 ps corners, 150 ps after ref's fall, first run at 2 ps): the first run
+    stopped at 50-80 ps from the operating point;
+  - first run at 1 ps, the first 0.3 ns in a window, the window after ref's fall 700 ps: the
+    second calibration run stopped at 6.14 ns, inside the 3 ps window (ref fell at 5.94 ns);
+  - the same with method=gear: stopped at 2.94 ns (plain) and 4.91 ns (doubled);
+  - trap, corners 2 ps apart (commit 2cd8cb9): both calibration runs passed; the sweep stopped
+    at 12.54 ns (ref fell at 12.34 ns).
+  So it is not the step between the windows: inside a window the steps that restart at a tenth
+  of the interval after each breakpoint (backward Euler, then doubling) fail where uniform 1 ps
+  steps pass. Not understood in the time given. The branch's last commit restores the old
+  deck; the windowed deck stays in the history (28407c7 passes at tt and ss).
+- **Failure met: an error-controlled step.** The old deck with `chgtol=1e-18` (so that the
+  truncation error would bind) and a 10 ps largest step gave no figures at tt (the run ended
+  after 5.6 s and every measure of the sweep failed; its log was not read further). Not pursued.
+
+### Figures at tt, old deck (1 ps throughout) against the windowed deck
+
+Runs: the old deck is commit 454a296 (`signoff sim signoff/ruftxsynth.toml pfd --corner tt`, run
+from a copy of that commit); the windowed deck is commit 28407c7 (windows without the ref-fall
+extension and the first-0.3 ns window; those change only the steps after ref's fall and
+before the first edge). Each `signoff sim ... pfd --corner C` runs the plain and the
+doubled-load decks side by side.
+
+| figure | old, plain | new, plain | old, 2x | new, 2x |
+|---|---|---|---|---|
+| overlap_ps | 0 | 0 | 0 | 0 |
+| least_slope_ratio | -0.0067 | -0.0035 | -0.0006 | 0.0004 |
+| gain_ratio | 1.2386 | 1.2567 | 1.4657 | 1.4565 |
+| sign_errors | 0 | 0 | 0 | 0 |
+| window_ps | 13.52 | 13.46 | 14.32 | 14.12 |
+| window_err_ps | 2 | 2.01 | (not compared) | |
+| slope_ratio_p1 / m1 | 4.623 / -0.007 | 4.493 / -0.004 | 6.360 / -0.0006 | 6.053 / 0.0004 |
+| slope_ratio_p2 / m2 | 4.633 / 0.595 | 4.572 / 0.526 | 5.533 / 2.151 | 5.500 / 2.165 |
+| slope_ratio_p5 / m5 | 2.608 / 1.315 | 2.618 / 1.345 | 2.958 / 1.828 | 2.951 / 1.804 |
+| slope_ratio_p10 / m10 | 1.742 / 1.239 | 1.740 / 1.257 | 1.906 / 1.466 | 1.910 / 1.457 |
+| ref_d_rise_ps / fb_rise_ps | 4.82 / 5.54 | 4.81 / 5.60 | 6.43 / 6.66 | 6.45 / 6.63 |
+| dtc_delay_ps | 619.264 | 619.233 | 632.749 | 632.737 |
+| err_offset_max_ps | 0.07 | 0.10 | 0.10 | 0.09 |
+| time points | 139,326 | 55,156 | 139,329 | 55,953 |
+| ngspice analysis time | 268.8 s | 127.1 s | 275.7 s | 151.6 s |
+
+Charge per point (31 points, -100 to +100 ps), new minus old: plain 0.0020 fC rms, 0.0041 fC
+at most (at -6 ps); doubled loads 0.0022 fC rms, 0.0074 fC at most (at +1 ps, the steep edge
+of the dead zone, where 0.06 ps of edge time makes 0.007 fC). A few points, plain (fC, old /
+new): -100 ps -1.68496 / -1.68279; -10 ps -0.22180 / -0.22485; -2 ps -0.02135 / -0.01894;
++1 ps 0.08800 / 0.08495; +2 ps 0.17419 / 0.17051; +10 ps 0.32901 / 0.32930; +100 ps 1.68546 /
+1.68407. The pulses come out 0.05-0.09 ps narrower on the DN side. The charge resolution of
+the old deck itself is 0.0013 fC rms (against a 0.5 ps step), so the ratios at +-1 and +-2 ps
+resolve to about 0.05-0.1 (0.0013-0.002 fC over 1-2 ps of error over a 0.019 fC/ps gain);
+slope_ratio_p1 at doubled loads moved by 0.3, more than that. The early flag at -1 ps (inside
+the dead zone, not judged) flipped from 0 to 1.
+
+### Other corners (windowed deck of commit 28407c7, no old run to compare)
+
+| run | analysis time | time points | figures |
+|---|---|---|---|
+| ss plain | 138.8 s | 59,931 | overlap 0, least_slope -0.0029, gain_ratio 1.532, sign_errors 0, window_ps 18.62, window_err_ps 3, dtc_delay 936.4 ps, calibration_err 0.41 ps, err_offset_max 0.24 ps |
+| ss 2x | 144.0 s | 59,894 | overlap 0, least_slope 0.0028, gain_ratio 1.778, sign_errors 0, window_ps 17.97, window_err_ps 0.96 |
+| ff plain, 2x | - | - | stopped (timestep too small on xdtc.xl / xlb), see above |
+
+Timings are pessimistic: other helpers' runs loaded the machine.
+
+#### The model's block runs
+
+- **Tried: the same windows in the PFD and pump table run** (model/measure.py): breakpoints
+  5 ps apart around each cycle's edges (steps 0.5-2 ps, as the run's 2 ps largest step) and
+  10 ps between. At tt the run stopped with "timestep too small" on xb.n2 (the bias cell) at
+  12.08 ns; the doubled-load twin ran (19,858 rows against 32,777, 62 s against 71 s) but its
+  loop figures moved (bw_min 18.16 -> 18.82 MHz, bw_max 24.46 -> 24.97 MHz, pm_min 38.17 ->
+  37.42 deg, window_err_ps 0.476 -> 0.432). At a 2 ps largest step the run is already coarse,
+  and 5 ps corners cost 0.8 points a ps inside the windows against 0.5 at the uniform 2 ps
+  step: the saving is small. Not kept; model/measure.py is unchanged.
+- Model at tt before (commit 454a296, `signoff sim signoff/ruftxsynth.toml model --corner
+  tt`, 2.8 min wall for the plain run beside its doubled-load twin): block runs 148 s (ring 33,
+  DTC 40, PFD and pump 71, divider 5); window_err_ps 1.94, bw_min_mhz 6.6987, bw_max_mhz
+  17.359, pm_min_deg 48.955; doubled loads 0.476, 18.161, 24.458, 38.169.
+
 ## Gain step, the Rz bypass and their benches
 
 Runs named "scratch" were plain ngspice decks outside the sign-off configuration (models and
@@ -809,18 +905,26 @@ Block figures of the final runs (the same at each corner in every run above):
 
 #### What changed
 `settle` ran a fixed 2.0 us after release at every corner (18.5 / 21.3 / 18.5 minutes at
-tt / ss / ff in the last CI run), although its figures need only the lock point and 128 cycles
-after it. The transient now pauses every 64 reference cycles (0.2 us) until lock and then half
-a cycle past the 128 + 4 cycles after lock; at each pause the deck's control block writes the
-saved waveforms and runs `settle.py --watch` on them, which judges them with phase.py (the same
-`loop_run` and `lock` as the final judge) and names the next pause or ends the run. 2.0 us after
-release stays the bound, so a loop that never locks still ends and prints no lock_us or spe_ps.
-If the run ends before the bound without the whole window, the judge prints no spe_ps and says
-that the run stopped early; a watch that fails (an unreadable file) prints a pause that is never
-reached, so the run goes on to its bound, and says FAILED in the transient's log and the bench's
-output.
+tt / ss / ff in the clean-clone run of 6587cfb), although its figures need only the lock point
+and 128 cycles after it. The run now ends once the lock point and 128 + 4 cycles after it are
+simulated, with 2.0 us after release as the bound (a loop that never locks still ends and
+prints no lock_us or spe_ps). The first build (branch commit 10a1e09) paused the transient in
+the deck and resumed it; the one that landed lets ngspice -b -r write each point to the raw
+file as it goes, and every 20 s the bench reads the points so far, judges them with phase.py
+(the same `loop_run` and `lock` as the final judge) and ends ngspice once the window is
+complete. If the run ends before the bound without the whole window, the judge prints no
+spe_ps and says that the run stopped early.
 
-#### Design failure: a pause on time moves the steps
+#### Design failure: a resume that stops the run
+Cause: in the first build, after the first pause (`stop when v(xvd.ph) > 1437.2`, 0.19 us
+after release) and `resume`, the ss run with the RTL's pump code 28 stopped 10 ns later on
+"timestep too small" (200.097 ns). The same deck without the pause ran through 0.25 us, and the
+pause with a bare `resume` and nothing else between failed at the same time, so the resume
+itself is the cause (not found further; the step gate's XSPICE events are a suspect). The
+branch's own runs had passed with code 25. Fix: no pause at all; the run is watched from
+outside through the raw file that ngspice streams, and ended there.
+
+#### Design failure in the first build: a pause on time moves the steps
 Cause: ngspice makes `stop when time > t` a breakpoint. The transient puts a point on it and
 restarts with short steps (2, 4, 8, 16 ps), so every step after a pause moves. In a 0.12 us run
 of the tt deck paused at 40 and 81 ns, against the same run unpaused: 19558 points against
