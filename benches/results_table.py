@@ -4,8 +4,8 @@
 Reads the run's spec/values.csv (every measured value, by row and where), the rows' limits
 from the configuration (the locked limits file and the project's own rows), and
 signoff/pending. For each row it prints the worst value at each corner (over its temperatures
-and other `at` points), the limit, and whether the row was met, unmet (with its pending
-reason) or not measured. Stretch rows are marked.
+and other `at` points), the limit, and whether the row was met, unmet or not measured (and
+whether signoff/pending lists it, where its reason stands). Stretch rows are marked.
 
     python3 benches/results_table.py RUN_FOLDER "name of the run" > table.md
 """
@@ -66,11 +66,11 @@ def main():
             cells.append(f"{worst:.4g}" + ("" if ok else " ✗"))
         reason = pend.get(f"ruftxsynth:spec:{name}")
         if not seen:
-            status = "not measured" + (f": {reason}" if reason else "")
+            status = "not measured" + (" (signoff/pending)" if reason else "")
         elif ok_all:
             status = "met"
         else:
-            status = "unmet" + (f": {reason}" if reason else "")
+            status = "unmet" + (" (signoff/pending)" if reason else "")
         if s.get("stretch"):
             status += " (stretch)"
         print(f"| {name} | {limit.strip()} | " + " | ".join(cells) + f" | {status} |")

@@ -143,7 +143,7 @@ that shows it; "open" items stand on ``signoff/pending`` under the key given.
      - high
      - the window set on the phase error, 12–20 ps
      - ``pfd`` bench's window_err_ps; the logic bench's 2 ps case; ``lock_time``
-     - open: the logic bench's 2 ps case never locks (met); the lock window is under repair (``lock_window``)
+     - open: the logic bench's 2 ps case never locks (met); ``lock_window`` is met (widest counted pulse 13.5 / 18.7 / 9.7 ps), but with the PFD's 10–22 ps pulse stretch the error window is ±1.9 / 2.8 / 1.0 ps at tt / ss / ff (the model's window_err_ps), so ``lock_time`` is 7.1 µs at ss, 3.7 µs at ff and unmeasured at tt (two channels flag nothing within 30 µs) in the clean-clone run of f03efc8 (``lockwin-window``)
    * - R22
      - Kvco of 3.5–12.5 GHz/V puts the pump code at 25–32 (3–4 % a step)
      - medium
@@ -209,7 +209,7 @@ that shows it; "open" items stand on ``signoff/pending`` under the key given.
      - medium
      - both ends of every band's selection range at each corner
      - the ``model`` bench's channel list
-     - built: the model's channel list holds both ends of every band's selection range at each corner
+     - built: the model's channel list holds both ends of every band's selection range at each corner; at ss seven of them had ended band search in its error state, because the model wrote tol = 32 of 512 where the bands lie 16 % apart; with the register's reset of 64 every channel ends band search (the model's loop in the clean-clone run of f03efc8)
    * - case 5
      - the gain step relies on two copies of iu matching
      - high

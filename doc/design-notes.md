@@ -240,35 +240,35 @@ event collisions was not isolated.
 
 ## Cost of the sign-off run, each bench's minutes a corner
 
-From the clean-clone run of `.ci/run` of commit 56f1aa6 (empty HOME, CI=true, 8 cores, eight
-runs side by side): `signoff run` took 1411 s of wall time and 157.9 core-minutes over 43 runs
-(`benches/run_minutes.py`, from the run logs), plus 25 s for the two planted faults. Minutes a
-run, tt / ss / ff (the `_2x` runs with doubled DTC and PFD wire loads beside them):
+From the clean-clone run of `.ci/run` of commit f03efc8 (empty HOME, CI=true, 8 cores, eight
+runs side by side): `signoff run` took 1724 s of wall time and 161.0 core-minutes over 48 runs
+(`benches/run_minutes.py`, from the run logs, the faults' reruns included). Minutes a run,
+tt / ss / ff (the `_2x` runs with doubled DTC and PFD wire loads beside them):
 
 | bench | runs | minutes a run | sum |
 |---|---|---|---|
-| settle | 3 | 17.2 / 19.7 / 16.7 | 53.6 |
-| pfd | 6 | 4.6 / 4.7 / 4.6 (2x: 4.7 / 4.9 / 4.7) | 28.1 |
-| model | 6 | 2.9 / 2.8 / 3.1 (2x: 3.0 / 2.8 / 3.4) | 17.9 |
-| dtc | 6 | 2.1 / 2.1 / 1.8 (2x: 2.1 / 2.2 / 2.0) | 12.4 |
-| cp | 3 | 3.7 / 3.3 / 4.5 | 11.6 |
-| pfdfreq | 3 | 3.2 / 3.6 / 3.7 | 10.4 |
-| divider | 3 | 2.6 / 2.7 / 2.7 | 8.0 |
-| ring | 9 | 0.7-0.8 / 1.1-1.4 / 0.6 (−40, 25, 125 °C) | 7.8 |
-| cycles | 3 | 2.2 / 2.3 (stopped, see the ten-cycle notes) / 3.2 | 7.8 |
-| logic | 1 | 0.4 | 0.4 |
+| settle | 3 | 11.2 / 19.4 / 8.2 (ends once lock and 132 cycles are simulated) | 38.8 |
+| pfd | 6 | 4.8 / 5.0 / 4.9 (2x: 5.0 / 5.5 / 5.3) | 30.6 |
+| model | 6 | 3.6 / 3.3 / 3.6 (2x: 3.3 / 3.3 / 3.5) | 20.6 |
+| cp | 3 | 4.1 / 3.8 / 4.8 | 12.6 |
+| dtc | 6 | 2.1 / 2.1 / 2.0 (2x: 2.1 / 2.1 / 2.0) | 12.5 |
+| cycles | 3 | 3.6 / 3.5 / 3.5 | 10.6 |
+| pfdfreq | 3 | 3.3 / 3.4 / 3.3 | 10.0 |
+| fault lpf_rz_half (the model's rerun) | 3 | 3.1 / 2.8 / 3.2 | 9.2 |
+| ring | 9 | 0.8-0.9 / 1.0-1.2 / 0.5-0.6 (−40, 25, 125 °C) | 7.6 |
+| divider | 3 | 2.3 / 2.4 / 2.5 | 7.2 |
+| logic, and its two faults' reruns | 3 | 0.45 each | 1.4 |
 
-The clean-clone run of commit a9c7b56 (the same benches) took 1612 s and 186.3 core-minutes,
-over the architecture's 180: settle 19.3 / 22.6 / 19.9 minutes. The clean-clone run of commit 4f29518 (cycles at a 2 ps step) took 1513 s and 172.5
-core-minutes: settle 18.8 / 21.4 / 18.4, pfd 4.6-5.9, model 3.1-3.6, cp 3.8-4.9, cycles
-3.1-3.3 minutes a run; the rest within 0.5 minutes of the table.
+The architecture's 180 core-minutes hold; its aim of 120 does not. On a 2-core machine the
+same runs take about 81 minutes of wall time, the longest run (settle at ss) 19.4.
 
-Against the first loop's clean-clone run (about 320 core-minutes: loop 83, pfd 61, pfdfreq 57,
-divider 52, ring 45, dtc 13, cp 12) the block benches fell from about 240 to 86 core-minutes.
-The architecture's 180 core-minutes held in two of the three runs and was missed in the third
-(186); its aim of 120 is missed in all, and `settle` is the run to cut (signoff/pending,
-settle-time). On a 2-core machine the same runs take about 80 minutes
-of wall time, the longest run 20.
+Earlier clean-clone runs, with `settle` running a fixed 2.0 us at every corner: 56f1aa6 took
+1411 s and 157.9 core-minutes (settle 17.2 / 19.7 / 16.7), 4f29518 1513 s and 172.5 (settle
+18.8 / 21.4 / 18.4), a9c7b56 1612 s and 186.3 (settle 19.3 / 22.6 / 19.9), 6587cfb 1558 s and
+181.9 (settle 18.6 / 21.3 / 18.5): the same benches cost more as the runs went on, most likely
+from the machine's load (not analysed). Against the first loop's clean-clone run (about 320
+core-minutes: loop 83, pfd 61, pfdfreq 57, divider 52, ring 45, dtc 13, cp 12) the block
+benches fell from about 240 to 81 core-minutes.
 
 ## Oscillator bias and the `ring` bench
 
@@ -972,6 +972,28 @@ approximation of blocks.loop_gain_for_crossover (the open loop's exact unity cro
 the filter's nominal values): 2.540e7 against 2.553e7 /s. The bench now uses
 loop_gain_for_crossover, the gain the gain step aims at, divided by the corner's Rz; the figure is
 only a log line (29 at tt, the gain step's code 29).
+
+### Band and code from the logic's RTL (settle and cycles)
+
+Both runs now take the band and pump code from the logic's RTL (band search and the gain step
+in the model's loop, model/loop_rtl.sv, run to release by blocks.rtl_calibration) on the
+bench's own ring runs (every band at vbs, the kept band's curve) and the clamp's measured step
+a code; the Python emulation's choice is printed beside it. A band that the RTL keeps and the
+bench had not swept is swept and the gain step run again.
+
+- **A clamp step of 0.376 mV a code.** The first build fitted the clamp's level against the
+  code over codes 1-255 and gave the RTL 0.376 mV a code at ss (1.86 in truth), so its gain
+  step ran to code 128 (a cycles run at ss, 2026-12-22, which still met its rows at that
+  code). Cause: past about code 60 the clamp bends into its ceiling (0.468 V at ss, reached
+  by code 96). Fix: the slope over codes 8-40, where the gain step lands.
+- **Where the RTL and the emulation part** (the clean-clone run of f03efc8): tt both band 2,
+  code 29 against the emulation's 29 (settle) and 30 (cycles); ss settle band 1, code 28
+  against the emulation's band 0 (+8.0 % off at vbs), code 25, and it locked in 1.37 us
+  against 1.43 us; cycles at ss code 25 against 26; ff code 33 against 36 (cycles) and 33
+  against 34 (settle). The RTL keeps the nearer band by its 512-cycle counts, the emulation
+  by its own rule; the codes differ by the emulation's clamp levels per code against the
+  model's straight step and its parabola of the ring against the model's cubic (not analysed
+  further).
 
 ## Ten cycles of the whole deck (`cycles`)
 
