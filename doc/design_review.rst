@@ -77,7 +77,7 @@ that shows it; "open" items stand on ``signoff/pending`` under the key given.
      - high
      - split runs; faults aim at short benches
      - CI log's wall time and cost
-     - fixed by R16 and R27: no whole-deck run in CI beyond ``cycles``; the logic's faults aim at its bench
+     - fixed by R16 and R27: no whole-deck run in CI beyond ``cycles``; the logic's faults aim at its bench; the circuit fault (Rz at Rcal's value, caught by ``bw_low``) reruns the model, 9.2 core-minutes in the clean-clone run of f03efc8
    * - R11
      - run lengths in minutes can't be trusted on a shared machine
      - low
@@ -113,13 +113,13 @@ that shows it; "open" items stand on ``signoff/pending`` under the key given.
      - high
      - ``settle`` and ``cycles`` at every corner; ``loop`` a make target
      - ``tran_lock``, ``static_phase_error``, ``lock_cycles_count``, ``lock_cycles_sign``, ``power``
-     - fixed: ``settle`` meets ``tran_lock`` (0.72 / 1.43 / 0.40 µs) and ``static_phase_error`` (1.8 / 2.6 / 0.8 ps) at tt / ss / ff; ``cycles`` meets count, sign and power (see README, Results); ``loop`` is ``make lock-full``
+     - fixed: in the clean-clone run of f03efc8 (161.0 core-minutes, 1724 s on 8 cores) ``settle`` meets ``tran_lock`` (0.72 / 1.37 / 0.40 µs) and ``static_phase_error`` (2.2 / 0.5 / 0.6 ps) at tt / ss / ff, ending each run once its window is complete (11.2 / 19.4 / 8.2 minutes); ``cycles`` meets count, sign and power; both take band and code from the logic's RTL (see README, Results); ``loop`` is ``make lock-full``
    * - R17
      - block benches take 16–30 minutes a corner
      - high
      - search only what a row needs; fewer points away from zero
      - each bench's minutes a corner in the design notes
-     - fixed: divider 2.6–2.7, pfdfreq 3.2–3.7, pfd 4.6–4.9, ring 0.6–1.4, dtc 1.8–2.2, cp 3.3–4.5 minutes a run in the clean-clone run of commit 56f1aa6 (design notes)
+     - fixed: divider 2.3–2.5, pfdfreq 3.3–3.4, pfd 4.8–5.5, ring 0.5–1.2, dtc 2.0–2.1, cp 3.8–4.8 minutes a run in the clean-clone run of commit f03efc8 (design notes); a pfd deck with short steps only at the edges (2.1–2.5 minutes at tt and ss) stopped at ff and did not land
    * - R18
      - blocks driven by ideal sources with wrong edges and loads
      - medium
