@@ -604,7 +604,7 @@ The ±1 and ±2 ps ratios sit on the curve's steps and move by tenths with a ten
 measured error (tt: slope_ratio_m2 0.50 with the point at −1.90 ps and zero at +0.10 ps in an
 earlier run, 0.78 at −2.00 and −0.00 ps here).
 
-### Cost attempts: the `pfd` bench and the model's block runs (branch commits 28407c7, 2cd8cb9; not landed)
+### Cost attempts: the `pfd` bench and the model's block runs (two trials, A and B, not landed and not kept)
 
 #### The `pfd` bench: short steps only around the edges
 
@@ -614,26 +614,26 @@ earlier run, 0.78 at −2.00 and −0.00 ps here).
 - **Attempt (passes at tt and ss, stops at ff).** A source of no load (Vstp) whose corners,
   written by the control block, are breakpoints 3 ps apart in windows around each cycle's edges: ref's rise (to 120 ps after),
   from 60 ps before the earlier of ref_d's and fb's rises to 180 ps after the later, ref's
-  fall (150 ps after in 28407c7; 700 ps, over the DTC's return, in 2cd8cb9) and q's fall
-  (to 150 ps after), and in 2cd8cb9 the first 0.3 ns. After each breakpoint ngspice takes a
+  fall (150 ps after in trial A; 700 ps, over the DTC's return, in trial B) and q's fall
+  (to 150 ps after), and in trial B the first 0.3 ns. After each breakpoint ngspice takes a
   tenth of the interval and doubles (0.3, 0.6, 1.2, 0.9 ps). Between the windows the step grows to 10 ps. The first calibration run, whose
-  ref_d edges are not yet known, steps at 2 ps (28407c7) or 1 ps (2cd8cb9) throughout. The
+  ref_d edges are not yet known, steps at 2 ps (trial A) or 1 ps (trial B) throughout. The
   three runs (two calibration runs and the sweep) share one loop in that deck.
 - **Failure met, not fixed: the DTC's return at ff.** At ff (plain and doubled loads) every
   windowed variant stopped with "timestep too small" on xdtc.xl or xdtc.xlb (the DTC's Td
   node and its inverter) about 200 ps after a ref fall, in the DTC's return, while the first
   calibration run at a uniform 1 ps step passed (and the old deck passes at ff):
-  - commit 28407c7 (3 ps corners, 150 ps after ref's fall, first run at 2 ps): the first run
+  - trial A (3 ps corners, 150 ps after ref's fall, first run at 2 ps): the first run
     stopped at 50-80 ps from the operating point;
   - first run at 1 ps, the first 0.3 ns in a window, the window after ref's fall 700 ps: the
     second calibration run stopped at 6.14 ns, inside the 3 ps window (ref fell at 5.94 ns);
   - the same with method=gear: stopped at 2.94 ns (plain) and 4.91 ns (doubled);
-  - trap, corners 2 ps apart (commit 2cd8cb9): both calibration runs passed; the sweep stopped
+  - trap, corners 2 ps apart (trial B): both calibration runs passed; the sweep stopped
     at 12.54 ns (ref fell at 12.34 ns).
   So it is not the step between the windows: inside a window the steps that restart at a tenth
   of the interval after each breakpoint (backward Euler, then doubling) fail where uniform 1 ps
-  steps pass. Not understood in the time given. The branch's last commit restores the old
-  deck; the windowed deck stays in the history (28407c7 passes at tt and ss).
+  steps pass. Not understood in the time given. The bench keeps the old
+  deck; the windowed deck was not kept (trial A passes at tt and ss).
 - **Failure met: an error-controlled step.** The old deck with `chgtol=1e-18` (so that the
   truncation error would bind) and a 10 ps largest step gave no figures at tt (the run ended
   after 5.6 s and every measure of the sweep failed; its log was not read further). Not pursued.
@@ -641,7 +641,7 @@ earlier run, 0.78 at −2.00 and −0.00 ps here).
 ### Figures at tt, old deck (1 ps throughout) against the windowed deck
 
 Runs: the old deck is commit 454a296 (`signoff sim signoff/ruftxsynth.toml pfd --corner tt`, run
-from a copy of that commit); the windowed deck is commit 28407c7 (windows without the ref-fall
+from a copy of that commit); the windowed deck is trial A (windows without the ref-fall
 extension and the first-0.3 ns window; those change only the steps after ref's fall and
 before the first edge). Each `signoff sim ... pfd --corner C` runs the plain and the
 doubled-load decks side by side.
@@ -675,7 +675,7 @@ resolve to about 0.05-0.1 (0.0013-0.002 fC over 1-2 ps of error over a 0.019 fC/
 slope_ratio_p1 at doubled loads moved by 0.3, more than that. The early flag at -1 ps (inside
 the dead zone, not judged) flipped from 0 to 1.
 
-### Other corners (windowed deck of commit 28407c7, no old run to compare)
+### Other corners (windowed deck of trial A, no old run to compare)
 
 | run | analysis time | time points | figures |
 |---|---|---|---|
@@ -683,7 +683,7 @@ the dead zone, not judged) flipped from 0 to 1.
 | ss 2x | 144.0 s | 59,894 | overlap 0, least_slope 0.0028, gain_ratio 1.778, sign_errors 0, window_ps 17.97, window_err_ps 0.96 |
 | ff plain, 2x | - | - | stopped (timestep too small on xdtc.xl / xlb), see above |
 
-Timings are pessimistic: other helpers' runs loaded the machine.
+Timings are pessimistic: other runs loaded the machine.
 
 #### The model's block runs
 
