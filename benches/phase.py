@@ -7,7 +7,8 @@ Shared by the transistor loop bench (benches/loop.py) and the behavioural loop r
              positive when ref_d leads (the PFD bench's sign);
   lock     = the end of the first run of LOCK_CYCLES consecutive cycles with |error| <= LOCK_PS
              (the specification's rows tran_lock and lock_time);
-  window   = the WINDOW_CYCLES cycles after that run; spe = |mean error| over it.
+  window   = the WINDOW_CYCLES cycles after that run (or as many as a caller asks, so that a run
+             that ends at a wall-clock look still judges a fixed count); spe = |mean error| over it.
 """
 import numpy as np
 
@@ -52,7 +53,7 @@ def errors(t_ref, t_fb):
     return t_ref, (nearest - t_ref) * 1e12
 
 
-def lock(t_err, err_ps):
+def lock(t_err, err_ps, window=WINDOW_CYCLES):
     """The lock point and the window after it: a dict with index (of the run's last cycle, or
     None), t_lock, and over the window: n, mean_ps, rms_ps, peak_ps, pp_ps."""
     out = {"index": None}
@@ -66,7 +67,7 @@ def lock(t_err, err_ps):
         return out
     i = out["index"]
     out["t_lock"] = float(t_err[i])
-    win = np.asarray(err_ps[i + 1:i + 1 + WINDOW_CYCLES])
+    win = np.asarray(err_ps[i + 1:i + 1 + window])
     out["n"] = len(win)
     if len(win):
         out.update(mean_ps=float(win.mean()), rms_ps=float(win.std()),
@@ -75,7 +76,7 @@ def lock(t_err, err_ps):
     return out
 
 
-def loop_run(data, vdd, t_rel):
+def loop_run(data, vdd, t_rel, window=WINDOW_CYCLES):
     """A loop run's waveforms (time, v(ref_d), v(fb), v(up), v(dn)) judged after the release at
     t_rel: the per-cycle errors, the lock and the longest UP/DN overlap in s."""
     t = data["time"]
@@ -84,7 +85,7 @@ def loop_run(data, vdd, t_rel):
     t_ref = crossings(t, data["v(ref_d)"], half)
     t_fb = crossings(t, data["v(fb)"], half)
     t_err, err = errors(t_ref[t_ref > t_rel], t_fb[t_fb > t_rel])
-    lk = lock(t_err, err)
+    lk = lock(t_err, err, window)
     overlap = both_high(t[rel], data["v(up)"][rel], data["v(dn)"][rel], half)
     return t_err, err, lk, overlap
 

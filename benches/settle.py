@@ -31,7 +31,7 @@ $SIGNOFF_NETLIST (every leaf block). Steps:
     the points so far (watch) and ends the run once the window is there;
  8. judges the lock from the phase error at the PFD inputs (benches/phase.py) and prints
        lock_us     time from release until the error has stayed within +-20 ps for 64 cycles
-       spe_ps      |mean error| over the window after lock (at least 128 cycles, at most 256)
+       spe_ps      |mean error| over the window after lock (its first 132 cycles; at least 128)
        overlap_ps  longest time UP and DN are both above vdd/2, release to end
 A figure that the run does not reach is not printed, so its row fails as not measured; a
 simulation or a measurement that fails makes the script exit non-zero.
@@ -81,7 +81,7 @@ PHASE0 = TREF / 4
 # either would move the steps at the judged edges; and its count would be a second lock
 # definition beside phase.py's.
 SIM_US = 2.0
-WINDOW_MIN = 128       # fewest window cycles for spe_ps (the window holds up to 256)
+WINDOW_MIN = 128       # fewest window cycles for spe_ps (the window is its first 132 cycles)
 WINDOW_SPARE = 4       # cycles simulated beyond the window's 128
 POLL_S = 20            # seconds of wall time between looks at the points so far (about 10
                        # reference cycles of the run at tt): the run's end is judged on its
@@ -534,7 +534,9 @@ def judge(raw, vdd, info, summary_path=None, t_end=None):
     t = data["time"]
     if len(t) < 2 or not np.all(np.isfinite(t)) or np.any(np.diff(t) < 0):
         raise ValueError(f"{raw}: its time axis is not a simulation's")
-    t_err, err, lk, overlap = phase.loop_run(data, vdd, T_REL)
+    # the window is the first WINDOW_MIN + WINDOW_SPARE cycles after lock, however many more the
+    # run simulated before the look that ended it (a count, not the look's wall-clock pace)
+    t_err, err, lk, overlap = phase.loop_run(data, vdd, T_REL, window=WINDOW_MIN + WINDOW_SPARE)
     if len(err) == 0:
         raise ValueError(f"{raw}: no ref_d or fb edge after release")
     out = dict(overlap_ps=overlap * 1e12)

@@ -174,6 +174,14 @@ bench's own ring runs):
 | ss | band 1 (the emulation's band 0 lies +8.0 % off at vbs), icp 28, 1.3711 µs, 0.487 ps | band 0, icp 25, 0.386 V (5.78 GHz/V), 1.082 mW |
 | ff | band 7, icp 33, 0.3981 µs, 0.562 ps | band 7, icp 33, 0.354 V (9.64 GHz/V), 2.457 mW |
 
+In that run spe_ps was the mean over every cycle simulated after lock up to 256, and the run
+ends at a look every 20 s of wall time, so the count (140, 141 and 133 cycles at tt, ss and
+ff) hung on the machine's pace: a second clean-clone run (of fa6725f, the same code; SIGNOFF
+OPEN, 1474 s, 134.9 core-minutes) gave 2.260 / 0.498 / 0.574 ps. The bench now takes the first
+132 cycles after lock, a fixed count; judged so, the saved waveforms of both runs give the same
+2.282 / 0.511 / 0.574 ps (a re-judging of those files, not a new simulation; no whole sign-off
+run was made with this judge).
+
 Cost of the run (`benches/run_minutes.py`): settle 38.8 (11.2 / 19.4 / 8.2 minutes at tt / ss /
 ff), pfd 30.6, model 20.6, cp 12.6, dtc 12.5, cycles 10.6, pfdfreq 10.0, the circuit fault's
 rerun of the model 9.2, ring 7.6, divider 7.2, logic and its two faults 1.4 core-minutes (each

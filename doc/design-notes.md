@@ -915,6 +915,14 @@ file as it goes, and every 20 s the bench reads the points so far, judges them w
 complete. If the run ends before the bound without the whole window, the judge prints no
 spe_ps and says that the run stopped early.
 
+#### Design failure: a figure that hung on the machine's pace
+Cause: the judge took spe_ps over every cycle simulated after lock (up to 256), and the
+streamed run ends at a look every 20 s of wall time, so the window held 140 / 141 / 133 cycles
+at tt / ss / ff in the clean-clone run of f03efc8 and other counts in that of fa6725f:
+spe_ps 2.230 against 2.260 ps at tt, 0.487 against 0.498 at ss, from the same deck.
+Fix: the window is the first 132 cycles after lock (phase.loop_run's window argument); both
+runs' saved waveforms, judged again so, give 2.282 / 0.511 / 0.574 ps.
+
 #### Design failure: a resume that stops the run
 Cause: in the first build, after the first pause (`stop when v(xvd.ph) > 1437.2`, 0.19 us
 after release) and `resume`, the ss run with the RTL's pump code 28 stopped 10 ns later on
