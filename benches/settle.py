@@ -125,13 +125,7 @@ def main():
     for v, f, vr in zip(volts, f_sw, vr_sw):
         say(f"band {kept} at {v:.4f} V: {f / 1e9:.4f} GHz (fit {fit['f'](v) / 1e9:.4f}), vr = {vr:.4f} V")
     say(f"fit: largest residual {fit['resid_max'] / 1e6:.2f} MHz")
-    kvco = -fit["df"](vbs)
-    if not kvco > 0:
-        fail(f"band {kept} shows no tuning gain at vbs (Kvco {kvco / 1e9:.3f} GHz/V)")
-    v_lock = lock_voltage(fit, f_target, volts)
-    vr = float(np.interp(vbs, volts, vr_sw))
-    say(f"Kvco = {kvco / 1e9:.3f} GHz/V at vbs; the channel needs vctrl = {v_lock:.4f} V "
-        f"(Kvco there {-fit['df'](v_lock) / 1e9:.3f} GHz/V); ring supply {vr:.4f} V")
+    kvco, v_lock, vr = band_point(kept, fit, volts, vr_sw, vbs, f_target)
 
     rz, c1, c2 = filter_values(c)
     # band search step 3, the gain step: the clamp's levels as the pump makes them at this
@@ -157,13 +151,7 @@ def main():
         f"band {kept} at icp = {icp}")
     if kept != band_e:
         f_sw, vr_sw, fit = sweeps[kept]
-        kvco = -fit["df"](vbs)
-        if not kvco > 0:
-            fail(f"band {kept} shows no tuning gain at vbs (Kvco {kvco / 1e9:.3f} GHz/V)")
-        v_lock = lock_voltage(fit, f_target, volts)
-        vr = float(np.interp(vbs, volts, vr_sw))
-        say(f"band {kept}: Kvco = {kvco / 1e9:.3f} GHz/V at vbs; the channel needs vctrl = "
-            f"{v_lock:.4f} V; ring supply {vr:.4f} V")
+        kvco, v_lock, vr = band_point(kept, fit, volts, vr_sw, vbs, f_target)
 
     lsb, dly = dtc_lsb(c)
     s_step = 2.0 / f_target
@@ -198,6 +186,18 @@ def main():
     judge(raw, c.vdd, dict(corner=c.name, band=kept, icp=icp, g=g, kvco=kvco, iu=iu, vbs=vbs,
                            v_lock=v_lock, td=td, tr=tr, f_target=f_target, looks=len(looks)),
           os.path.join(c.dir, "settle_summary.json"), t_end=t_end)
+
+
+def band_point(band, fit, volts, vr_sw, vbs, f_target):
+    """The run's band: its gain at vbs, the channel's lock voltage and the ring's supply."""
+    kvco = -fit["df"](vbs)
+    if not kvco > 0:
+        fail(f"band {band} shows no tuning gain at vbs (Kvco {kvco / 1e9:.3f} GHz/V)")
+    v_lock = lock_voltage(fit, f_target, volts)
+    vr = float(np.interp(vbs, volts, vr_sw))
+    say(f"band {band}: Kvco = {kvco / 1e9:.3f} GHz/V at vbs; the channel needs vctrl = {v_lock:.4f} V "
+        f"(Kvco there {-fit['df'](v_lock) / 1e9:.3f} GHz/V); ring supply {vr:.4f} V")
+    return kvco, v_lock, vr
 
 
 def ring_sweep(c, band, volts):
