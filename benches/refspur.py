@@ -6,38 +6,46 @@ Run by signoff once a corner in $SIGNOFF_DIR with $SIGNOFF_HEADER and $SIGNOFF_N
 leaf block). Steps:
 
  1. the bias point: vbs, and iu as the bias block sources it into the pump (DC);
- 2. the ring at all 16 bands at vbs, and band search emulated on it (blocks.choose_band) for
-    each integer channel, N = 16, 18, 20, 22, 24 (5.0 ... 7.5 GHz);
- 3. each kept band at vbs and vbs -+ PARA_DV (a parabola), then, for each channel, at its
-    estimated lock voltage -+ CHORD_DV: the lock voltage, and Kvco as the chord there; the
-    ring loaded as in the loop (÷2, output buffer into 20 fF), each point a short transient
-    from the operating point; the channel with the largest Kvco is the one the bench runs;
+ 2. band search at vbs (blocks.choose_band: four binary steps, then the neighbour) for each
+    integer channel, N = 16, 18, 20, 22, 24 (5.0 ... 7.5 GHz), the ring run at vbs only in the
+    bands the searches look at, one ngspice run a round;
+ 3. each kept band at vbs -+ PARA_DV: a parabola through those and vbs, each channel's lock
+    voltage on it and the parabola's slope there; then, at the channels whose slope comes
+    within CANDIDATE of the largest, the chord over the lock voltage -+ CHORD_DV: the lock
+    voltage and Kvco. The ring is loaded as in the loop (÷2, output buffer into 20 fF), each
+    point a short transient from the operating point. The channel with the largest chord Kvco
+    (its lock voltage inside the control window) is the one the bench runs;
  4. the pump code the loop uses on that band: the gain step (successive approximation on the
     code, the fb count with the clamp at vbs against the count with the pump's own core
-    current at the trial code through Rcal) emulated in Python (blocks.gain_step) on the
+    current at the trial code through Rcal), emulated in Python (blocks.gain_step) on the
     clamp's levels from a DC run of bias, pump and filter and on the band's parabola. The
-    emulation and not the logic's RTL (blocks.rtl_calibration): the RTL costs a Verilator
-    build a run, and both make the same successive approximation on the same counts (the
-    settling bench prints both: they agree within 0-3 codes);
+    emulation and not the logic's RTL (blocks.rtl_calibration): the RTL needs a Verilator
+    build each run and the band's curve over the window, and both make the same successive
+    approximation on the same counts (the settling bench prints both: within 0-3 codes, a few
+    per cent of pump current and so of ripple);
  5. the DTC at the code the logic sets on an integer channel (r = 0: dtc = g = S / LSB, S =
-    2 / fout), its LSB and delay from its codes 0 and 255 (blocks.dtc_lsb);
+    2 / fout), its LSB from codes 0 and 255 (blocks.dtc_lsb) and its delay at that code at its
+    first three edges from the operating point;
  6. the transient: transistor pdcp (DTC at that fixed code, PFD, sign flop, lock window, pump,
     bias) and lpf, with the behavioural oscillator and divider (behavioural/vcodiv.sp) that
-    makes fb from the phase integral of f(vctrl), fitted to the chord and parabola about the
-    lock voltage; the clamp off, vctrl and C1 at the lock voltage at the operating point, the
-    first fb edge on the first ref_d edge; SETTLE_CYCLES reference cycles for the lock's own
-    steady state (the PFD's lock point, leakage), then WINDOW_CYCLES cycles of window;
+    makes fb from the phase integral of f(vctrl), f fitted about the lock voltage (the chord's
+    slope, the parabola's curvature); the clamp off, vctrl and C1 at the lock voltage at the
+    operating point; fb's first edge on ref_d's steady edge and the reference's first edge
+    early by the DTC's first-edge excess, so that the run starts near zero error;
+    SETTLE_CYCLES reference cycles for the lock's own steady state (the PFD's lock point,
+    leakage), then WINDOW_CYCLES cycles of window;
  7. vctrl's components at fref, 2 fref and 3 fref over the window: a least-squares fit of a
     straight line and the three harmonics on the simulator's points (weighted by the time
-    each point stands for), so that the slow settling left in the window is not taken for
-    ripple; the spur by narrow-band FM, beta = Kvco A / fref and a sideband of beta / 2:
+    each point stands for), so that slow settling left in the window is not taken for ripple;
+    the spur by narrow-band FM, beta = Kvco A / fref and a sideband of beta / 2:
        spur_dbc        20 log10(Kvco A1 / (2 fref))
        ripple_mv       A1 in mV
        kvco_ghz_per_v  the gain it is turned into a spur by
        band, icp       the band and pump code run
        spur2_dbc, spur3_dbc, ripple2_mv, ripple3_mv   the same at 2 fref and 3 fref, for
                        information (sideband Kvco Ak / (2 k fref))
-    and, in the log, the phase error over the window and the UP and DN pulses counted in it.
+    and, in the log, the phase error each cycle, the UP and DN pulses in the window and the
+    pump's net charge into the filter over it.
 A figure that the run does not reach is not printed, so its row fails as not measured; a
 simulation or a measurement that fails makes the script exit non-zero. A loop that is not
 locked in the window (an error beyond LOCK_PS) prints no figure.
@@ -46,6 +54,7 @@ import json
 import math
 import os
 import sys
+import time
 
 import numpy as np
 
@@ -55,7 +64,7 @@ import phase  # noqa: E402
 import rawfile  # noqa: E402
 from blocks import (FREF, TREF, Corner, ngspice, ring_table, ring_deck, dtc_lsb,  # noqa: E402
                     choose_band, clamp_levels, gain_step, K_CAL, W_CAL, bias_point)
-from settle import step_gate, filter_values, rusage, T_MAX_STEP  # noqa: E402
+from settle import step_gate, filter_values, T_MAX_STEP  # noqa: E402
 
 BENCH = "refspur"
 P_INTS = (8, 9, 10, 11, 12)   # integer channels: N = 2 P, 5.0 ... 7.5 GHz
@@ -156,8 +165,9 @@ def band_search(c, vbs, targets):
 
 
 def lock_points(c, vbs, f_vbs, kept):
-    """Band search for each integer channel, then each kept band's lock voltage and Kvco there.
-    Returns a list of dicts (p, n, f, band, v_lock, kvco, vr, para) and the parabolas by band."""
+    """Each integer channel's kept band (kept: {N: band}), its lock voltage and gain: a list of
+    dicts (p, n, f, band, v_est and kvco_para from the parabola, para; v_lock, kvco and the
+    ring's supply level vr from the chord where it was run)."""
     chans = []
     for p in P_INTS:
         n = 2 * p
@@ -265,6 +275,7 @@ def pulses(t, v, vdd, t0, t1):
 def main():
     c = Corner()
     os.makedirs(c.dir, exist_ok=True)
+    t_start = time.time()
     vbs, iu = bias_point(c, "refspur_bias")
     say(f"corner {c.name}: vbs = {vbs:.4f} V, iu = {iu * 1e6:.4f} uA")
 
@@ -321,11 +332,12 @@ def main():
     deck = spur_deck(c, band, icp, code, ch, x0, rises, t_end, raw)
     say(f"deck {deck}: {n_cyc} reference cycles ({SETTLE_CYCLES} settling, {WINDOW_CYCLES} window), "
         f"{t_end * 1e9:.1f} ns; filter Rz {rz / 1e3:.2f} kOhm, C1 {c1 * 1e12:.1f} pF, C2 {c2 * 1e12:.2f} pF")
+    t_tran = time.time()
     log = ngspice(deck, os.path.join(c.dir, "refspur_tran.log"), 3600)
-    say(f"transient: {rusage(log)}")
+    say(f"wall time: block runs {t_tran - t_start:.1f} s, transient {time.time() - t_tran:.1f} s")
 
     data = rawfile.read(raw)
-    for k in ("time", "v(vctrl)", "v(ref_d)", "v(fb)", "v(up)", "v(dn)"):
+    for k in ("time", "v(vctrl)", "v(xlpf.nz)", "v(ref_d)", "v(fb)", "v(up)", "v(dn)"):
         if k not in data:
             fail(f"{raw} holds no {k}")
     t = data["time"]
@@ -359,15 +371,19 @@ def main():
     say(f"vctrl over the window: mean {vc[sel].mean():.5f} V (lock voltage {v_lock:.5f} V), "
         f"peak to peak {(vc[sel].max() - vc[sel].min()) * 1e3:.4f} mV, slope {slope * 1e3 / 1e6:+.4f} mV/us, "
         f"rms left by the fit {resid * 1e6:.3f} uV")
-    # the pump's mean net current over the window, from vctrl's slope, and the ripple at fref
-    # that a net charge every cycle would make through the filter's impedance there
+    # the pump's net charge into the filter over the window (C2 at vctrl, C1 at its node nz),
+    # and the ripple at fref that the same charge, spread evenly over the cycles, makes through
+    # the filter's impedance there (a charge q each cycle: 2 q fref |Z(fref)|)
     w = 2 * math.pi * FREF
     z1 = rz + 1 / (1j * w * c1)
     zf = abs(z1 / (1 + 1j * w * c2 * z1))
-    i_net = slope * (c1 + c2)
-    say(f"mean net pump current over the window {i_net * 1e9:+.3f} nA (vctrl's slope times C1 + C2): "
-        f"as a charge every cycle it would make {2 * abs(i_net) * zf * 1e6:.3f} uV at fref through "
-        f"|Z(fref)| = {zf:.1f} Ohm")
+    nz = data["v(xlpf.nz)"]
+    dq = (c2 * (np.interp(t_win1, t, vc) - np.interp(t_win0, t, vc))
+          + c1 * (np.interp(t_win1, t, nz) - np.interp(t_win0, t, nz)))
+    q_cyc = dq / WINDOW_CYCLES
+    say(f"net charge into the filter over the window {dq * 1e15:+.4f} fC, {q_cyc * 1e18:+.2f} aC a cycle "
+        f"({q_cyc / (icp * iu) * 1e12:+.3f} ps of the pump's current): spread evenly it would make "
+        f"{2 * abs(q_cyc) * FREF * zf * 1e6:.3f} uV at fref through |Z(fref)| = {zf:.1f} Ohm")
     budget = 10e-3 * 1e9 / kvco
     say(f"budget: ripple at fref <= 10 mV (1 GHz/V) / Kvco = {budget * 1e3:.3f} mV")
     spurs = [20 * math.log10(kvco * a / (2 * k * FREF)) if a > 0 else -math.inf
@@ -446,10 +462,14 @@ Xvd vctrl p0 p1 p2 fb vdd 0 vcodiv {ptxt}
 {step_gate(vdd)}
 * vctrl and C1 at the lock voltage at the operating point (released at the start); the
 * stand-in's phase and edge counts so that fb's first edge meets ref_d's; the sign flop's
-* comparator held decided (benches/settle.py: a balance no chip holds)
+* comparator held decided (as benches/settle.py does: a balance no chip holds)
 .ic v(vctrl)={v_lock:.6f} v(xlpf.nz)={v_lock:.6f}
 .ic v(xvd.ph)=0 v(xvd.x)={x0:.9g} v(xvd.y)={x0:.9g}
 .ic v(xpdcp.xsign.so1)=0 v(xpdcp.xsign.so2)={{vdd}}
+* the PFD's two cells held clear (idle) at the operating point: at ff, -40 C their state-hold
+* loops found a balanced solution at mid-rail (qbu = qbd = 0.35 V), which holds the step
+* gate's toggle loop on and stops the operating point
+.ic v(xpdcp.xpfd.qbu)={{vdd}} v(xpdcp.xpfd.qbd)={{vdd}}
 * abstol 100 pA: the sources that drive only gates carry pA of gate leakage
 .options method=trap abstol=1e-10
 .save {saved}
