@@ -62,7 +62,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 import phase  # noqa: E402
 import rawfile  # noqa: E402
-from blocks import (FREF, TREF, Corner, ngspice, ring_table, ring_deck, dtc_lsb,  # noqa: E402
+from blocks import (FREF, TREF, Corner, ngspice, ring_deck, dtc_lsb,  # noqa: E402
                     choose_band, clamp_levels, gain_step, K_CAL, W_CAL, bias_point)
 from settle import step_gate, filter_values, T_MAX_STEP  # noqa: E402
 
@@ -81,8 +81,8 @@ WINDOW_LO = 0.20              # the control window: 0.20 V ... vdd - 0.20 V
 RING_T = 6e-9
 RING_R0, RING_R1 = 3, 8
 RING_F_FLOOR = 1.6e9
-F_MARGIN = 0.7
-CANDIDATE = 0.9
+F_MARGIN = 0.7                # least frequency of a parabola or chord point, as a share
+CANDIDATE = 0.9               # channels whose parabola slope is within this of the largest get a chord
 T_REF0 = 1e-9                 # first reference edge
 SETTLE_CYCLES = 12            # cycles before the window: the lock's own steady state
 WINDOW_CYCLES = 20            # cycles of window (even: an alternation at fref / 2 drops out)
@@ -130,8 +130,8 @@ def ring_points(c, points, name):
 
 def band_search(c, vbs, targets):
     """Band search at vbs (blocks.choose_band) for each target ratio, with the ring run only at
-    the bands the searches look at: one ngspice run (blocks.ring_table) a round of the binary
-    search. Returns ({ratio: kept band}, the 16-row f at vbs with NaN at the bands not run)."""
+    the bands the searches look at, measured as blocks.ring_table measures them: one ngspice
+    run a round of the binary search. Returns ({ratio: kept band}, the 16-row f at vbs with NaN at the bands not run)."""
     f_vbs = np.full(16, np.nan)
 
     class Probe:
@@ -312,7 +312,7 @@ def main():
     say(f"gain step (emulated): icp = {icp} ({icp * iu * 1e6:.2f} uA), dcount = {dcount} over {W_CAL} "
         f"cycles against K = {K_CAL}; trials " + ", ".join(f"{t}:{d}{'+' if k else '-'}" for t, _, d, k in trials))
 
-    lsb, dly = dtc_lsb(c)
+    lsb, _ = dtc_lsb(c)
     g = (2.0 / f_t) / lsb
     code = min(255, round(g * 256) >> 8)
     d1, d_code, d3 = dtc_edges(c, code)
@@ -333,7 +333,7 @@ def main():
     say(f"deck {deck}: {n_cyc} reference cycles ({SETTLE_CYCLES} settling, {WINDOW_CYCLES} window), "
         f"{t_end * 1e9:.1f} ns; filter Rz {rz / 1e3:.2f} kOhm, C1 {c1 * 1e12:.1f} pF, C2 {c2 * 1e12:.2f} pF")
     t_tran = time.time()
-    log = ngspice(deck, os.path.join(c.dir, "refspur_tran.log"), 3600)
+    ngspice(deck, os.path.join(c.dir, "refspur_tran.log"), 3600)
     say(f"wall time: block runs {t_tran - t_start:.1f} s, transient {time.time() - t_tran:.1f} s")
 
     data = rawfile.read(raw)
