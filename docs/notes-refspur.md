@@ -52,8 +52,8 @@ At its corner, in order:
   scratch copy of the deck (under build/, not kept): with the gate's output tied low the
   operating point converged and showed those nodes. Fix: `.ic` holds both cells clear (idle)
   at the operating point, as the settling bench holds the sign flop's comparator decided.
-  For the PFD's owner: any deck that starts this PFD from an operating point at ff must hold
-  its cells. A transient resolves the balance, so a chip is not affected.
+  For the PFD: any deck that starts it from an operating point at ff must hold its cells. A
+  transient resolves the balance, so a chip is not affected.
 - **The DTC edge run was too short.** At 7 ns it had no third ref_d edge, and ngspice's
   failed measure stopped the bench. It now runs 8 ns.
 - **Cost.** The first build took 3.4 minutes at tt: the ring at all 16 bands, 15 parabola and
@@ -84,6 +84,11 @@ The runs (wire loads doubled: wire_cap_dtc = wire_cap_pfd = 0.3 fF):
 | tt, doubled | 2, 7.5 GHz | 8.652 | 31 | 89 | −1.59 ps (−1.73 … −1.50) | 20 DN, 10.3–12.4 ps | +0.468 ps | 1.245 µV | **−95.28** | −105.0, −110.7 | 2.27 (48 s + 86 s) |
 | ss, doubled | 1, 6.875 GHz | 6.372 | 27 | 63 | −1.17 ps (−2.36 … −0.88) | 6 DN, 2.5–18.8 ps | +0.758 ps | 1.502 µV | **−96.30** | −105.0, −112.9 | 2.34 (38 s + 101 s) |
 | ff, doubled | 7, 7.5 GHz | 9.623 | 36 | 148 | −0.72 ps (−0.80 … −0.67) | none | −0.010 ps | 0.007 µV | **−139.30** | −144.1, −148.7 | 1.97 (49 s + 69 s) |
+
+The same bench after a clean-up of names (commit 974f172), at tt with both loads, on a less
+loaded machine: the same figures to the last digit, 1.40 minutes a run (35 s of block runs and
+47–49 s of transient). The cost of a run therefore moves with the load, from 1.4 to 2.3
+minutes.
 
 "Net charge a cycle" is the pump's charge into C1 and C2 over the window, divided by the
 cycles, in ps of the pump's current. The ripple allowed by the budget, 10 mV·(1 GHz/V)/Kvco,
