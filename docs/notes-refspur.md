@@ -131,4 +131,6 @@ is 1.16 / 1.57 / 1.04 mV at tt / ss / ff. The six runs took 12.9 core-minutes, 2
 - The oscillator stand-in is static, as in the settling bench: no header-bias dynamics. The
   tuning header loads vctrl with its DC drain, so its coupling of the ring's supply ripple
   (at fvco, not at fref) is not modelled.
-- The gain step is the Python emulation, not the RTL (above).
+- The gain step and band search are the Python emulations, not the RTL (above). On the
+  settling bench's fractional channel at ss, the RTL's band search kept band 1 where the
+  emulation kept band 0. This bench does not follow such a difference.
