@@ -6,15 +6,23 @@ Run by signoff once per corner, in $SIGNOFF_DIR, with $SIGNOFF_HEADER and $SIGNO
  1. Block runs (model/measure.py): iu, vbs and the pump's current over the window; the
     filter's Rz, C1, C2; f(band, vctrl) of the ring; the DTC's delay(code) and INL; the PFD
     and pump's charge(error) table with the lock window's flag; the divider's delay.
- 2. Where the logic's RTL is present (rtl/synth_logic.sv), the loop around it in Verilator
+ 2. The jitter budget (model/jitter.py), an ESTIMATE: the ring's impulse sensitivity from
+    one transient with 40 small charge kicks and its devices' noise from .noise at 12 bias
+    points of its cycle, the pump's, the filter's, the DTC's, the divider's and the
+    reference's noise, each through its transfer in the linear loop, on the channel with the
+    largest Kvco (band and code from the Python emulation of band search; the arithmetic is
+    redone on the logic's choice where it keeps that band).
+ 3. Where the logic's RTL is present (rtl/synth_logic.sv), the loop around it in Verilator
     (model/loop_rtl.sv, model/rtl_model.py) on every channel, from reset through band search
-    and the gain step to lock and, on the 1 MHz spur channels, 10 us of LMS after it.
- 3. The linear loop (model/linear.py) on every channel of the architecture's list, with the
+    and the gain step to lock and, on the 1 MHz spur channels, 10 us of LMS after it. Each
+    cycle's PFD error carries a Gaussian draw of the budget's pfd_noise_ps from a fixed seed
+    per channel, so that lock and loss of lock are judged with noise.
+ 4. The linear loop (model/linear.py) on every channel of the architecture's list, with the
     band and pump code that the logic chose (else band search and the gain step emulated in
     Python, said so): the -3 dB bandwidth of the closed-loop phase transfer and the margin.
- 4. The loop alone with g ideal (model/pll_model.sv in Verilator, model/timedomain.py): the
-    time each channel takes to stay within +-20 ps for 64 cycles, the spur with g ideal and
-    the DTC identity, in its log.
+ 5. The loop alone with g ideal (model/pll_model.sv in Verilator, model/timedomain.py), without
+    noise: the time each channel takes to stay within +-20 ps for 64 cycles, the spur with g
+    ideal and the DTC identity, in its log.
 Prints, as `name = number`:
     bw_min_mhz, bw_max_mhz    least and greatest bandwidth over the channels
     pm_min_deg                least phase margin over the channels
@@ -26,10 +34,14 @@ Prints, as `name = number`:
                               when LMS had converged on each (the lock flag is not required)
     window_err_ps             the largest |error| the lock window counts as in lock
     model_assertion_failures  assertions that failed in the time-domain models, all channels
-Nothing is printed for jitter_ps (the jitter budget is not built yet), nor for lock_us and
-frac_spur_dbc without the RTL. A channel whose lock point falls outside the control window
-has no loop to judge: then no bandwidth or margin is printed at all. A failed simulation or
-build, or a missing or unreadable figure, exits non-zero. The model runs without noise.
+    jitter_ps                 the jitter budget's ESTIMATE of the random jitter, 10 kHz-100 MHz,
+                              on the largest-Kvco channel (the per-source split in the log)
+    pfd_noise_ps              the budget's random per-cycle error at the PFD (sigma), which the
+                              RTL loop's runs carry
+Nothing is printed for lock_us and frac_spur_dbc without the RTL. A channel whose lock point
+falls outside the control window has no loop to judge: then no bandwidth or margin, nor a jitter
+budget, is printed at all. A failed simulation or build, or a missing or unreadable figure,
+exits non-zero.
 """
 import json
 import os
@@ -40,7 +52,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 sys.path.insert(0, ROOT)
 from blocks import Corner, env  # noqa: E402
-from model import measure, linear, timedomain, rtl_model  # noqa: E402
+from model import measure, linear, timedomain, rtl_model, jitter  # noqa: E402
 
 
 def figures_from(rows):
@@ -77,6 +89,18 @@ def main():
     rows = linear.run(blocks, res_scale, cap_scale, log=lambda *a: None)
     rtl = {}
     t_rtl = 0.0
+    sims, sigma_ps = None, None
+    early_figs, why = figures_from(rows)
+    if early_figs is None:
+        print(f"model: NO jitter budget: {why}")
+    else:
+        sims = jitter.simulate(c, rows)
+        b0 = jitter.report(c, blocks, sims, sims["row"], log=lambda *a: None)
+        sigma_ps = b0["pfd_sigma"] * 1e12
+        print(f"pfd_noise_ps = {sigma_ps:.4f}")
+        t_j = time.time()
+        print(f"model: jitter budget's runs took {t_j - t1:.1f} s")
+        t1 = t_j
     if not rtl_model.available():
         print(f"model: band search and the gain step: the Python emulation in model/linear.py (the "
               f"logic's RTL, synth_logic.sv, is not in {rtl_model.rtl_dir()})")
@@ -87,7 +111,13 @@ def main():
         print("model: band search, the gain step, LMS and lock detection: the logic's RTL in Verilator "
               "(model/loop_rtl.sv)")
         chans = [(r["name"], r["p"], round(r["frac"] * 2 ** 20)) for r in rows if "bw" in r]
-        rtl = rtl_model.run(blocks, chans, linear.k_count(), c.dir)
+        if sigma_ps is None:
+            print("model: the RTL loop runs WITHOUT noise (no jitter budget)")
+        else:
+            print(f"model: the RTL loop carries noise: each cycle's PFD error has a Gaussian draw of "
+                  f"sigma {sigma_ps:.3f} ps added (the jitter budget's random per-cycle error at the PFD), "
+                  f"from a fixed seed per channel")
+        rtl = rtl_model.run(blocks, chans, linear.k_count(), c.dir, sigma_ps=sigma_ps or 0.0)
         t_rtl = time.time() - t1
         print(f"model: RTL loop took {t_rtl:.1f} s (build and {len(rtl)} channels)")
         norel = [k for k, v in rtl.items() if v["release_us"] is None]
@@ -109,10 +139,23 @@ def main():
         print(f"bw_min_mhz = {bw_min / 1e6:.4f}")
         print(f"bw_max_mhz = {bw_max / 1e6:.4f}")
         print(f"pm_min_deg = {pm_min:.3f}")
+    if sims is not None and figs is not None:
+        w = jitter.worst_channel(rows)
+        first = sims["row"]
+        if w["band"] == first["band"] and abs(w["v_lock"] - first["v_lock"]) < 2e-3:
+            jb = jitter.report(c, blocks, sims, w)
+            print(f"jitter_ps = {jb['total'] * 1e12:.4f}")
+            print(f"model: jitter_ps is an ESTIMATE (the budget above), on {w['name']}, the channel with "
+                  "the largest Kvco")
+        else:
+            print(f"model: the logic's choice moved the largest-Kvco channel to {w['name']} in band {w['band']} "
+                  f"(the budget's runs were on {first['name']} in band {first['band']}): the budget on the runs' channel")
+            jb = jitter.report(c, blocks, sims, first)
+            print(f"jitter_ps = {jb['total'] * 1e12:.4f}")
+            print(f"model: jitter_ps is an ESTIMATE (the budget above), on {first['name']}")
     t2 = time.time()
-    print(f"model: linear loop took {t2 - t1 - t_rtl:.1f} s")
-    print("model: the time-domain model runs without noise (the jitter budget does not exist yet)")
-    print("model: the loop alone (g ideal, no logic) in model/pll_model.sv:")
+    print(f"model: linear loop and the budget's arithmetic took {t2 - t1 - t_rtl:.1f} s")
+    print("model: the loop alone (g ideal, no logic) in model/pll_model.sv, WITHOUT noise:")
     td = timedomain.run(blocks, rows, res_scale, cap_scale, c.dir)
     settle = [(v["settle_us"], k) for k, v in td.items()]
     never = [k for s, k in settle if s is None]
@@ -150,7 +193,8 @@ def main():
         if spur and all(v is not None for v in spur.values()):
             k = max(spur, key=lambda x: spur[x])
             print(f"model: largest 1 MHz spur on {k}, over the last 10 us of {rtl_model.RUN_US} us "
-                  f"after band-search end")
+                  f"after band-search end: the larger of the tone's bin ({rtl[k]['spur_tone_dbc']:.1f} dBc) and the "
+                  f"floor beside it ({rtl[k]['spur_floor_dbc']:.1f} dBc, 100 kHz bins; a tone under it cannot be told apart)")
             print(f"frac_spur_dbc = {spur[k]:.3f}")
         elif not spur:
             print("model: no 1 MHz spur channel in the list: no frac_spur_dbc")

@@ -16,10 +16,14 @@
 //   sign flop  early = the charge was UP's, fired = |Q| above 1 % of the 10 ps charge, set at
 //              fb's fall; lockwin: outwin = the measured flag at that error (nearest table
 //              point), set at fb's fall
+//   noise      each cycle's PFD error carries a zero-mean Gaussian draw of sigma_ps (the jitter
+//              budget's random per-cycle error at the PFD), from a fixed seed per channel:
+//              xorshift64* for the uniforms, Box-Muller for the normal draw; sigma_ps = 0 is a
+//              run without noise
 //   filter     C2 takes the charge; between events C2 and Rz-C1 share it:
 //              d(vctrl - v1)/dt = -(vctrl - v1)/tau, tau = Rz C1 C2 / (C1 + C2); while hold the
 //              clamp sets both to vbs (kmid) or vbs + icp i_unit Rcal (kstep) at once
-// The model runs without noise. Prints MODEL lines: release (band-search end), lock, the times
+// Prints MODEL lines: release (band-search end), lock, the times
 // the lock flag fell after, the assertions; and from release, each reference cycle, the ring's
 // phase, g, lock and hold to a file (+trace=FILE) for the spur.
 // Assertions: no UP/DN overlap (the measured table's); P + c <= 12 (p <= 4 at every fb);
@@ -39,6 +43,9 @@ module loop_rtl;
   int  ndtc;
   real dcode[MAXP], ddel[MAXP];
   int  p_int, frac, kt, t_after_us, icp_table, relock;
+  real sigma_ps;                        // the per-cycle error's sigma at the PFD
+  longint unsigned rng;                 // its generator's state (the seed, never 0)
+  longint unsigned seed_in;
   real qtol;
   string pfile, tfile;
 
@@ -88,8 +95,10 @@ module loop_rtl;
     n += $fscanf(fd, "%d\n", ndtc);
     for (i = 0; i < ndtc; i++) n += $fscanf(fd, "%e %e\n", dcode[i], ddel[i]);
     n += $fscanf(fd, "%d %d %d %d %d %d\n", p_int, frac, kt, t_after_us, icp_table, relock);
+    n += $fscanf(fd, "%e %d\n", sigma_ps, seed_in);
     $fclose(fd);
-    if (n != 64 + 1 + 3 * npfd + 11 + 1 + 2 * ndtc + 6 || npfd < 4 || npfd > MAXP || ndtc < 2 || ndtc > MAXP) begin
+    rng = (seed_in == 0) ? 64'd1 : seed_in;
+    if (n != 64 + 1 + 3 * npfd + 11 + 1 + 2 * ndtc + 6 + 2 || sigma_ps < 0.0 || npfd < 4 || npfd > MAXP || ndtc < 2 || ndtc > MAXP) begin
       $display("MODEL-ERROR %s: %0d fields read", pfile, n);
       $finish;
     end
@@ -129,10 +138,28 @@ module loop_rtl;
     if (fails <= 5) $display("MODEL-ASSERT %s at %f us", what, $realtime / 1e6);
   endtask
 
+  // the per-cycle error: uniforms in (0, 1) from xorshift64*, a normal draw by Box-Muller
+  function automatic real uniform();
+    longint unsigned x;
+    rng = rng ^ (rng >> 12);
+    rng = rng ^ (rng << 25);
+    rng = rng ^ (rng >> 27);
+    x = rng * 64'h2545F4914F6CDD1D;
+    return (real'(x >> 11) + 0.5) / 9007199254740992.0;
+  endfunction
+
+  function automatic real normal();
+    real u1, u2;
+    u1 = uniform();
+    u2 = uniform();
+    return $sqrt(-2.0 * $ln(u1)) * $cos(6.283185307179586 * u2);
+  endfunction
+
   // PFD: the first unpaired edge of each input waits for the other
   task automatic pfd_pair();
     real e, q;
     e = t_fbe - t_refd;
+    if (sigma_ps > 0.0) e = e + sigma_ps * normal();
     r_seen = 0; f_seen = 0;
     last_err = e;
     if (!hold) begin

@@ -17,6 +17,16 @@ rerun band search inside the spur's window, which measures the relock and not th
             over the window's two halves differs by less than G_SETTLED (else no spur)
   spur    = 20 log10(2 pi A / 2)   dBc: a phase tone of peak 2 pi A radians puts A pi in each
                                    sideband
+  floor   the same sum at SPUR_FLOOR_BINS bins either side of the tone (100 kHz a bin, clear
+          of the Hann window's main lobe), rms, in dBc
+
+With noise (each cycle's PFD error carries a seeded Gaussian draw of the jitter budget's sigma,
+model/loop_rtl.sv) the tone's bin holds the tone and the noise that falls in it: on average
+A^2 reads as A_tone^2 + floor^2, but one window's reading scatters about that by as much as the
+floor. A tone below the floor cannot be told from it in this window, so the spur figure is
+the larger of the tone's bin and the floor beside it (what a spectrum analyser with a 100 kHz
+resolution shows): noise never makes the figure read lower than the floor, and a floor above
+the limit fails the row rather than hiding a tone. Both are logged.
 
 The RTL comes from rtl/ (every rtl/*.sv but the co-simulation wrappers); MODEL_RTL_DIR names
 another folder while the logic is not merged (a trial, said so in the log).
@@ -27,6 +37,7 @@ import os
 import re
 import subprocess
 import sys
+import zlib
 
 import numpy as np
 
@@ -36,6 +47,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SRC = os.path.join(ROOT, "model", "loop_rtl.sv")
 RUN_US = 30             # every channel runs this long after release; LMS converges in 20 us
 SPUR_WINDOW = 3125      # reference cycles of the spur's window (10 us), the run's last
+SPUR_FLOOR_BINS = (4, 5, 6, 7, 8, 9)
 G_SETTLED = 0.02        # the means of g over the window's two halves differ by less than this
                         # share (g wanders by about 1 % about its mean once LMS has converged)
 FREF = 312.5e6
@@ -73,7 +85,7 @@ def ring_coefs(ring):
     return out, scaled
 
 
-def params(path, blocks, ring, lin, p_int, frac_word, kt, after_us, relock):
+def params(path, blocks, ring, lin, p_int, frac_word, kt, after_us, relock, sigma_ps=0.0, seed=1):
     bp, dl, tab, lp = blocks["bias"], blocks["dtc"], blocks["pfd"], blocks["lpf"]
     lo, hi = lin.window(blocks["vdd"])
     coefs, _ = ring_coefs(ring)
@@ -87,6 +99,7 @@ def params(path, blocks, ring, lin, p_int, frac_word, kt, after_us, relock):
     lines.append(f"{len(dl['codes'])}")
     lines += [f"{c:.6f} {d * 1e12:.6f}" for c, d in zip(dl["codes"], dl["delay"])]
     lines.append(f"{p_int} {frac_word} {kt} {after_us} {lin.ICP_TABLE} {int(relock)}")
+    lines.append(f"{sigma_ps:.6f} {int(seed)}")
     with open(path, "w") as f:
         f.write("\n".join(lines) + "\n")
 
@@ -116,6 +129,33 @@ def spur_dbc(trace, p_int, frac_word):
     w = np.hanning(len(k))
     amp = 2 * abs(np.sum(w * delta * np.exp(-2j * math.pi * fs / FREF * k))) / np.sum(w)
     return 20 * math.log10(max(2 * math.pi * amp / 2, 1e-12)), None, locked
+
+
+def _bin(delta, k, f):
+    w = np.hanning(len(k))
+    return 2 * abs(np.sum(w * delta * np.exp(-2j * math.pi * f / FREF * k))) / np.sum(w)
+
+
+def spur_floor_dbc(trace, p_int, frac_word):
+    """The noise floor beside the spur (see the module's text), dBc, or None without a window."""
+    fr = frac_word / 2 ** 20
+    fs = min(fr, 1 - fr) * FREF
+    if trace.ndim != 2 or trace.shape[1] < 5 or len(trace) < SPUR_WINDOW + 10:
+        return None
+    phi = trace[-SPUR_WINDOW:, 1]
+    k = np.arange(SPUR_WINDOW, dtype=float)
+    delta = phi - 2 * (p_int + fr) * k
+    a, b = np.polyfit(k, delta, 1)
+    delta = delta - (a * k + b)
+    df = FREF / SPUR_WINDOW
+    amps = [_bin(delta, k, fs + sgn * m * df) for m in SPUR_FLOOR_BINS for sgn in (-1, 1)]
+    amp = math.sqrt(np.mean(np.square(amps)))
+    return 20 * math.log10(max(2 * math.pi * amp / 2, 1e-12))
+
+
+def seed(name):
+    """The per-cycle error's fixed seed for a channel, from its name (never 0)."""
+    return (zlib.crc32(name.encode()) & 0x7FFFFFFF) | 1
 
 
 def run_channel(exe, pfile, tfile, timeout=600):
@@ -200,8 +240,9 @@ def calibrate(workdir, ring, vdd, vbs, step_per_code, rz, c1, c2, p_int, frac_wo
     return int(m.group(1)), int(m.group(2)), out["release_info"]
 
 
-def run(blocks, channels, kt, workdir, log=print):
-    """channels: (name, P, fraction word); returns {name: result}."""
+def run(blocks, channels, kt, workdir, log=print, sigma_ps=0.0):
+    """channels: (name, P, fraction word); returns {name: result}. sigma_ps: the per-cycle
+    error at the PFD (0: none), drawn from seed(name) on each channel."""
     from model import linear as lin
     exe = build(workdir)
     ring = lin.Ring(blocks["ring_v"], blocks["ring_f"])
@@ -214,7 +255,8 @@ def run(blocks, channels, kt, workdir, log=print):
         pfile = os.path.join(workdir, f"model_rtl_{safe}.txt")
         tfile = os.path.join(workdir, f"model_rtl_{safe}_phase.txt")
         spur_ch = fw in (3355, 1045221)
-        params(pfile, blocks, ring, lin, p_int, fw, kt, RUN_US, relock=not spur_ch)
+        params(pfile, blocks, ring, lin, p_int, fw, kt, RUN_US, relock=not spur_ch, sigma_ps=sigma_ps,
+               seed=seed(name))
         out = run_channel(exe, pfile, tfile)
         out["spur_channel"] = spur_ch
         m = re.search(r"band (\d+) icp (\d+)", out.get("release_info", ""))
@@ -228,6 +270,10 @@ def run(blocks, channels, kt, workdir, log=print):
                     fail(f"the RTL loop wrote no trace on {name}")
                 tr = np.loadtxt(tfile, ndmin=2)
                 out["spur_dbc"], out["spur_why"], out["spur_locked"] = spur_dbc(tr, p_int, fw)
+                out["spur_floor_dbc"] = spur_floor_dbc(tr, p_int, fw)
+                out["spur_tone_dbc"] = out["spur_dbc"]
+                if out["spur_dbc"] is not None:
+                    out["spur_dbc"] = max(out["spur_dbc"], out["spur_floor_dbc"])
         res[name] = out
         lk = f"none within {RUN_US} us" if out["lock_us"] is None else "%.3f us after" % out["lock_us"]
         if out["release_us"] is None:
@@ -237,8 +283,9 @@ def run(blocks, channels, kt, workdir, log=print):
         log(f"model: RTL loop {name:18s} release at {out['release_us']:.1f} us ({out.get('release_info', '')}), "
             f"lock {lk}, "
             f"g {out['g_final']:.2f}, lock flag fell {int(out['lock_drops'])} times after"
-            + (f", spur {out['spur_dbc']:.1f} dBc (lock flag high in {100 * out['spur_locked']:.0f} % "
-               f"of its window)" if out.get("spur_dbc") is not None else "")
+            + (f", spur {out['spur_dbc']:.1f} dBc (the tone's bin {out['spur_tone_dbc']:.1f}, the floor beside it "
+               f"{out['spur_floor_dbc']:.1f}; lock flag high in {100 * out['spur_locked']:.0f} % of its window)"
+               if out.get("spur_dbc") is not None else "")
             + (f", no spur: {out['spur_why']}" if spur_ch and out.get("spur_dbc") is None else "")
             + f"; assertion failures {int(out['assertion_failures'])}"
             + (f": {out['asserts'][0]}" if out["asserts"] else ""))
