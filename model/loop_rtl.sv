@@ -24,7 +24,7 @@
 //              d(vctrl - v1)/dt = -(vctrl - v1)/tau, tau = Rz C1 C2 / (C1 + C2); while hold the
 //              clamp sets both to vbs (kmid) or vbs + icp i_unit Rcal (kstep) at once
 // Prints MODEL lines: release (band-search end), lock, the times
-// the lock flag fell after, the assertions; and from release, each reference cycle, the ring's
+// the lock flag fell after, the rms of the noise draws, the assertions; and from release, each reference cycle, the ring's
 // phase, g, lock and hold to a file (+trace=FILE) for the spur.
 // Assertions: no UP/DN overlap (the measured table's); P + c <= 12 (p <= 4 at every fb);
 // vctrl in the window while released; the lock flag only after 64 cycles within +-20 ps.
@@ -46,6 +46,8 @@ module loop_rtl;
   real sigma_ps;                        // the per-cycle error's sigma at the PFD
   longint unsigned rng;                 // its generator's state (the seed, never 0)
   longint unsigned seed_in;
+  real noise_sq = 0.0;                  // the draws' sum of squares and count, for the log
+  longint noise_n = 0;
   real qtol;
   string pfile, tfile;
 
@@ -159,7 +161,12 @@ module loop_rtl;
   task automatic pfd_pair();
     real e, q;
     e = t_fbe - t_refd;
-    if (sigma_ps > 0.0) e = e + sigma_ps * normal();
+    if (sigma_ps > 0.0) begin
+      q = sigma_ps * normal();
+      e = e + q;
+      noise_sq = noise_sq + q * q;
+      noise_n++;
+    end
     r_seen = 0; f_seen = 0;
     last_err = e;
     if (!hold) begin
@@ -323,6 +330,8 @@ module loop_rtl;
     if (fd_trace != 0) $fclose(fd_trace);
     $display("MODEL g_final %f", real'(dut.g) / 256.0);
     $display("MODEL lock_drops %0d", drops);
+    if (noise_n > 0) $display("MODEL noise_rms_ps %f", $sqrt(noise_sq / real'(noise_n)));
+    else $display("MODEL noise_rms_ps none");
     $display("MODEL assertion_failures %0d", fails);
     $finish;
   end

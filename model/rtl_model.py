@@ -287,6 +287,7 @@ def run(blocks, channels, kt, workdir, log=print, sigma_ps=0.0):
                f"{out['spur_floor_dbc']:.1f}; lock flag high in {100 * out['spur_locked']:.0f} % of its window)"
                if out.get("spur_dbc") is not None else "")
             + (f", no spur: {out['spur_why']}" if spur_ch and out.get("spur_dbc") is None else "")
+            + (f"; noise {out['noise_rms_ps']:.3f} ps rms over its draws" if out.get("noise_rms_ps") else "; no noise")
             + f"; assertion failures {int(out['assertion_failures'])}"
             + (f": {out['asserts'][0]}" if out["asserts"] else ""))
     return res

@@ -160,6 +160,35 @@ for name, text in [("garbled", "echo 'MODEL release_us twelve'"), ("missing", "e
     exits(lambda: rtl_model.run_channel(fake, "p", "t"), f"RTL loop output {name}")
     exits(lambda: timedomain.run_channel(fake, "p"), f"loop-alone model output {name}")
 
+# ---- the jitter budget's arithmetic (model/jitter.py) on hand-made sensitivities and noise
+from model import jitter  # noqa: E402
+fgrid = np.logspace(3, 10.5, 76)
+s0, s1 = 1e-22, 4e-20                   # A^2/Hz: white, and flicker at 1 MHz
+h0 = 2e13                               # rad/C
+nb = jitter.BIAS_POINTS
+xs = list(np.arange(40) / 40)
+ring = dict(f0=7e9, x_bias=(np.arange(nb) / nb).tolist(),
+            isf={"vr": dict(x=xs, h=[h0] * 40), "a": dict(x=xs, h=[h0 * math.cos(2 * math.pi * x) for x in xs])})
+nz = dict(f=fgrid, devs=[("Nhead", "vr", "g", "vdd", "vdd", ""), ("Nring", "a", "g", "vss", "vss", "")],
+          psd={})
+for j in range(nb):
+    for dev, d, sn in (("Nhead", "vr", "vdd"), ("Nring", "a", "vss")):
+        nz["psd"][("ring", dev, d, sn, j)] = (np.full(len(fgrid), s0), s1 * 1e6 / fgrid)
+fo = np.array([1e4, 1e6, 1e8])
+th, fl, per = jitter.vco_free(ring, nz, fo)
+w2 = (2 * math.pi * fo) ** 2
+# the header: h constant, so Gamma_rms = Gamma_dc = h0; the ring device: h0 cos x, rms h0/sqrt 2, dc 0
+check(np.allclose(th, (h0 ** 2 + h0 ** 2 / 2) * s0 / w2, rtol=1e-3), f"thermal upconversion {th}")
+check(np.allclose(fl, h0 ** 2 * s1 * 1e6 / fo / w2, rtol=1e-2), f"flicker upconversion (Gamma_dc) {fl}")
+check(abs(per["Nring"][0] / (h0 / math.sqrt(2)) - 1) < 0.02 and per["Nring"][1] < 1e-3 * h0,
+      f"the ring device's rms and dc sensitivity {per['Nring']}")
+# the loop the budget takes is the linear model's: |G| = 1 at its crossover
+r = next(r for r in rows if r["name"] == "int10")
+g, f_out, n_, kpd, kvco, _ = jitter.loop_of(r, blocks())
+check(abs(abs(g(r["fc"])) - 1) < 0.01, f"|G| at the linear model's crossover {abs(g(r['fc']))}")
+check(abs(f_out - r["n"] * 312.5e6) < 1, "the output frequency")
+check(jitter.worst_channel(rows)["kvco"] == max(x["kvco"] for x in rows), "the worst channel has the largest Kvco")
+
 if failures:
     print("\n".join(failures))
     sys.exit(1)
