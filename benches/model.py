@@ -9,9 +9,10 @@ Run by signoff once per corner, in $SIGNOFF_DIR, with $SIGNOFF_HEADER and $SIGNO
  2. The jitter budget (model/jitter.py), an ESTIMATE: the ring's impulse sensitivity from
     one transient with 40 small charge kicks and its devices' noise from .noise at 12 bias
     points of its cycle, the pump's, the filter's, the DTC's, the divider's and the
-    reference's noise, each through its transfer in the linear loop, on the channel with the
-    largest Kvco (band and code from the Python emulation of band search; the arithmetic is
-    redone on the logic's choice where it keeps that band).
+    reference's noise, each through its transfer in the linear loop. The runs are at the lock
+    point of the channel with the least bandwidth; the arithmetic is done on every channel
+    of that band that locks within 20 mV of it, and the worst is taken (pfd_noise_ps on the emulation's bands and codes, before
+    the RTL runs; jitter_ps on the logic's).
  3. Where the logic's RTL is present (rtl/synth_logic.sv), the loop around it in Verilator
     (model/loop_rtl.sv, model/rtl_model.py) on every channel, from reset through band search
     and the gain step to lock and, on the 1 MHz spur channels, 10 us of LMS after it. Each
@@ -35,7 +36,7 @@ Prints, as `name = number`:
     window_err_ps             the largest |error| the lock window counts as in lock
     model_assertion_failures  assertions that failed in the time-domain models, all channels
     jitter_ps                 the jitter budget's ESTIMATE of the random jitter, 10 kHz-100 MHz,
-                              on the largest-Kvco channel (the per-source split in the log)
+                              the least-bandwidth channel's (the per-source split in the log)
     pfd_noise_ps              the budget's random per-cycle error at the PFD (sigma), which the
                               RTL loop's runs carry
 Nothing is printed for lock_us and frac_spur_dbc without the RTL. A channel whose lock point
@@ -95,8 +96,10 @@ def main():
         print(f"model: NO jitter budget: {why}")
     else:
         sims = jitter.simulate(c, rows)
-        b0 = jitter.report(c, blocks, sims, sims["row"], log=lambda *a: None)
-        sigma_ps = b0["pfd_sigma"] * 1e12
+        _, (rs, bs), _ = jitter.worst_in_band(blocks, sims, rows)
+        sigma_ps = bs["pfd_sigma"] * 1e12
+        print(f"model: jitter: the largest random per-cycle error at the PFD near the runs' lock point on "
+              f"{rs['name']} (bands and codes of the Python emulation of band search)")
         print(f"pfd_noise_ps = {sigma_ps:.4f}")
         t_j = time.time()
         print(f"model: jitter budget's runs took {t_j - t1:.1f} s")
@@ -142,17 +145,17 @@ def main():
     if sims is not None and figs is not None:
         w = jitter.worst_channel(rows)
         first = sims["row"]
-        if w["band"] == first["band"] and abs(w["v_lock"] - first["v_lock"]) < 2e-3:
-            jb = jitter.report(c, blocks, sims, w)
-            print(f"jitter_ps = {jb['total'] * 1e12:.4f}")
-            print(f"model: jitter_ps is an ESTIMATE (the budget above), on {w['name']}, the channel with "
-                  "the largest Kvco")
-        else:
-            print(f"model: the logic's choice moved the largest-Kvco channel to {w['name']} in band {w['band']} "
-                  f"(the budget's runs were on {first['name']} in band {first['band']}): the budget on the runs' channel")
-            jb = jitter.report(c, blocks, sims, first)
-            print(f"jitter_ps = {jb['total'] * 1e12:.4f}")
-            print(f"model: jitter_ps is an ESTIMATE (the budget above), on {first['name']}")
+        if w["band"] != first["band"] or abs(w["v_lock"] - first["v_lock"]) > jitter.V_NEAR:
+            print(f"model: with the logic's codes the least bandwidth is on {w['name']} (band {w['band']}, "
+                  f"{w['bw'] / 1e6:.2f} MHz), away from the budget's runs at {first['name']} (band {first['band']})")
+        (rj, _), _, span = jitter.worst_in_band(blocks, sims, rows)
+        jb = jitter.report(c, blocks, sims, rj)
+        print(f"model: jitter: the worst of the {len(jitter.band_channels(sims, rows))} channel(s) locking within "
+              f"{span * 1e3:.0f} mV of the runs' lock point ({first['name']}, band {first['band']}), with the "
+              "logic's codes")
+        print(f"jitter_ps = {jb['total'] * 1e12:.4f}")
+        print(f"model: jitter_ps is an ESTIMATE (the budget above), on {rj['name']}, not a simulation of noise "
+              "in the loop")
     t2 = time.time()
     print(f"model: linear loop and the budget's arithmetic took {t2 - t1 - t_rtl:.1f} s")
     print("model: the loop alone (g ideal, no logic) in model/pll_model.sv, WITHOUT noise:")

@@ -3,8 +3,12 @@ ring's impulse sensitivity and the devices' noise as ngspice's .noise gives it (
 OSDI gives thermal and flicker noise there), each source through its transfer in the linear loop
 (model/linear.py) at one channel's lock point. It is not a simulation of the jittering loop.
 
-Channel: the one with the largest Kvco at the corner (ties: the least bandwidth); the filter's
-and the pump's noise grow with Kvco, and it is the top of the range.
+Channel: the runs are made at the lock point of the channel with the least bandwidth at the
+corner (ties: the largest Kvco). The ring's noise is the largest source and the loop removes it
+only inside its bandwidth, while the gain step holds Icp Kvco, so that the filter's and the
+pump's share hardly moves with Kvco; an integer channel has about half a fractional one's
+bandwidth (the PFD's gain near zero). The arithmetic is then done on every channel of that band
+whose lock point lies within V_NEAR of the runs', each with its own loop, and the worst is taken.
 
 Ring (analog/vco.sp at that channel's band, vctrl held at its lock point), one transient of two
 copies side by side, one kicked and one not, so that the run's slow start drifts out:
@@ -78,6 +82,7 @@ KICK_HALF = 1e-12                          # a triangle 2 ps wide
 SPACING = 3                                # ring periods from kick to kick
 T_SETTLE = 1.5e-9                          # the ring's start before the first kick
 BIAS_POINTS = 12
+V_NEAR = 0.02                              # V: channels whose lock point shares the runs
 REF_FLOOR_DBC = -150.0                     # assumed: a buffered crystal's floor at 312.5 MHz
 GATE_FINS = (3, 4)                         # n, p: the fb driver's last stage (model/measure.py)
 # timed gate edges a cycle: the fb path (div2's three clocked stages, two in each of the three
@@ -137,9 +142,9 @@ def worst_channel(rows):
     ok = [r for r in rows if "bw" in r and "kvco" in r]
     if not ok:
         fail("no channel with a loop to take")
-    kmax = max(r["kvco"] for r in ok)
-    tie = [r for r in ok if r["kvco"] >= kmax * (1 - 1e-6)]
-    return min(tie, key=lambda r: r["bw"])
+    bmin = min(r["bw"] for r in ok)
+    tie = [r for r in ok if r["bw"] <= bmin * (1 + 1e-6)]
+    return max(tie, key=lambda r: r["kvco"])
 
 
 # ---------------------------------------------------------------- the ring's kicks
@@ -489,8 +494,9 @@ def simulate(c, rows, log=print):
     and the noise run. Returns {row, ring, noise}."""
     row = worst_channel(rows)
     netlist = env("SIGNOFF_NETLIST")
-    log(f"model: jitter budget (an ESTIMATE) on {row['name']}: the largest Kvco ({row['kvco'] / 1e9:.2f} GHz/V), "
-        f"band {row['band']}, v_lock {row['v_lock']:.3f} V, icp {row['icp']}")
+    log(f"model: jitter budget (an ESTIMATE): runs at {row['name']}'s lock point, the least bandwidth "
+        f"({row['bw'] / 1e6:.2f} MHz; Kvco {row['kvco'] / 1e9:.2f} GHz/V), band {row['band']}, "
+        f"v_lock {row['v_lock']:.3f} V, icp {row['icp']}")
     ring = ring_run(c, row["band"], row["v_lock"], row["f_ghz"] * 1e9)
     log(f"model: jitter: ring run at {ring['f0'] / 1e9:.4f} GHz, {len(NODES) * KICKS_PER_NODE} kicks of "
         f"{DQ * 1e15:.1f} fC; settled edges agree within {ring['edge_spread_fs']:.1f} fs between kicks")
@@ -501,6 +507,25 @@ def simulate(c, rows, log=print):
             f"dc {np.mean(hx) * 1e-15:+.4f} rad/fC, peak {np.max(np.abs(ring['isf'][n]['h'])) * 1e-15:.4f} rad/fC")
     nz = noise_run(c, ring, row["v_lock"], row["icp"], netlist)
     return dict(row=row, ring=ring, noise=nz)
+
+
+def band_channels(sims, rows):
+    """The channels in the runs' band whose lock point lies within V_NEAR of the runs'."""
+    b, v = sims["row"]["band"], sims["row"]["v_lock"]
+    return [r for r in rows if r.get("band") == b and "bw" in r and "kvco" in r
+            and abs(r["v_lock"] - v) <= V_NEAR]
+
+
+def worst_in_band(blocks, sims, rows):
+    """(row, budget) of the channel near the runs with the largest jitter, the same for the PFD's
+    random error, and the span of their lock points about the runs' (V)."""
+    temp_c = float(env("SIGNOFF_TEMP"))
+    cands = band_channels(sims, rows)
+    if not cands:
+        fail("no channel with a loop at the runs' lock point")
+    out = [(r, budget(blocks, sims["ring"], sims["noise"], r, temp_c)) for r in cands]
+    span = max(abs(r["v_lock"] - sims["row"]["v_lock"]) for r in cands)
+    return max(out, key=lambda x: x[1]["total"]), max(out, key=lambda x: x[1]["pfd_sigma"]), span
 
 
 def report(c, blocks, sims, row, log=print):

@@ -187,7 +187,7 @@ r = next(r for r in rows if r["name"] == "int10")
 g, f_out, n_, kpd, kvco, _ = jitter.loop_of(r, blocks())
 check(abs(abs(g(r["fc"])) - 1) < 0.01, f"|G| at the linear model's crossover {abs(g(r['fc']))}")
 check(abs(f_out - r["n"] * 312.5e6) < 1, "the output frequency")
-check(jitter.worst_channel(rows)["kvco"] == max(x["kvco"] for x in rows), "the worst channel has the largest Kvco")
+check(jitter.worst_channel(rows)["bw"] == min(x["bw"] for x in rows), "the worst channel has the least bandwidth")
 
 if failures:
     print("\n".join(failures))
