@@ -148,11 +148,17 @@ def main():
         if w["band"] != first["band"] or abs(w["v_lock"] - first["v_lock"]) > jitter.V_NEAR:
             print(f"model: with the logic's codes the least bandwidth is on {w['name']} (band {w['band']}, "
                   f"{w['bw'] / 1e6:.2f} MHz), away from the budget's runs at {first['name']} (band {first['band']})")
-        (rj, _), _, span = jitter.worst_in_band(blocks, sims, rows)
-        jb = jitter.report(c, blocks, sims, rj)
-        print(f"model: jitter: the worst of the {len(jitter.band_channels(sims, rows))} channel(s) locking within "
-              f"{span * 1e3:.0f} mV of the runs' lock point ({first['name']}, band {first['band']}), with the "
-              "logic's codes")
+        near = jitter.band_channels(sims, rows)
+        if near:
+            (rj, _), _, span = jitter.worst_in_band(blocks, sims, rows)
+            jb = jitter.report(c, blocks, sims, rj)
+            print(f"model: jitter: the worst of the {len(near)} channel(s) locking within {span * 1e3:.0f} mV of the "
+                  f"runs' lock point ({first['name']}, band {first['band']}), with the logic's codes")
+        else:
+            rj = first
+            jb = jitter.report(c, blocks, sims, rj)
+            print(f"model: jitter: no channel locks near the runs' lock point with the logic's codes: the budget "
+                  f"on {first['name']} with the Python emulation's band {first['band']} and code {first['icp']}")
         print(f"jitter_ps = {jb['total'] * 1e12:.4f}")
         print(f"model: jitter_ps is an ESTIMATE (the budget above), on {rj['name']}, not a simulation of noise "
               "in the loop")
