@@ -28,7 +28,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 f = np.asarray(b["f"])
-fig, ax = plt.subplots(figsize=(7.0, 4.5), dpi=100)
+fig, ax = plt.subplots(figsize=(8.0, 4.5), dpi=100)
 total = np.zeros(len(f))
 for name, l in b["l_dbc"].items():
     l = np.asarray(l)
@@ -38,13 +38,13 @@ ax.semilogx(f, 10 * np.log10(total), "k", lw=2.0, label=f"sum ({b['total_ps']:.2
 ax.semilogx(f, b["free_dbc"], "k:", lw=1.0, label="ring free-running")
 ax.set_xlim(f[0], f[-1])
 top = max(np.max(b["free_dbc"]), np.max(10 * np.log10(total)))
-ax.set_ylim(top - 90, top + 5)
+ax.set_ylim(top - 105, top + 5)
 ax.set_xlabel("offset from the carrier (Hz)")
 ax.set_ylabel("L(f) (dBc/Hz)")
 ax.set_title(f"phase noise by source, an estimate: {b['corner']}, {b['channel']} "
              f"({b['f_out'] / 1e9:.3f} GHz, band {b['band']}, icp {b['icp']})", fontsize=9)
 ax.grid(True, which="both", lw=0.3)
-ax.legend(fontsize=7, loc="lower left", ncol=2)
+ax.legend(fontsize=7, loc="upper left", bbox_to_anchor=(1.01, 1.0))
 fig.tight_layout()
 fig.savefig(png)
 print(f"plot_noise: wrote {png} from {src}")

@@ -73,14 +73,16 @@ from model.measure import ICP_TABLE, code_bits  # noqa: E402
 
 K_B = 1.380649e-23
 F_LO, F_HI = 1e4, 1e8                      # the jitter's integral
-F_OUT = np.logspace(4, 8, 401)
-F_PFD = np.logspace(4, math.log10(FREF / 2), 401)
+F_OUT = np.logspace(math.log10(F_LO), math.log10(F_HI), 401)
+F_PFD = np.logspace(math.log10(F_LO), math.log10(FREF / 2), 401)
 NODES = ("a", "b", "c", "vr")
 KICKS_PER_NODE = 10
 DQ = 1e-15                                 # C a kick
 KICK_HALF = 1e-12                          # a triangle 2 ps wide
 SPACING = 3                                # ring periods from kick to kick
 T_SETTLE = 1.5e-9                          # the ring's start before the first kick
+STEPS_PER_PERIOD = 100                     # the largest step a period / this (T/150: jitter_ps
+MAX_STEP = 2e-12                           # moved by 0.04 % at tt), and 2 ps at most
 BIAS_POINTS = 12
 V_NEAR = 0.02                              # V: channels whose lock point shares the runs
 REF_FLOOR_DBC = -150.0                     # assumed: a buffered crystal's floor at 312.5 MHz
@@ -162,7 +164,7 @@ def kick_times(f0):
 def ring_run(c, band, v_lock, f0):
     kicks = kick_times(f0)
     t_end = kicks[-1][1] + (SPACING + 1) / f0
-    step = min(1e-12, 1 / f0 / 150)
+    step = min(MAX_STEP, 1 / f0 / STEPS_PER_PERIOD)
     src = []
     for n in NODES:
         pts = [(0.0, 0.0)]
