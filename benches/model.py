@@ -15,7 +15,7 @@ Run by signoff once per corner, in $SIGNOFF_DIR, with $SIGNOFF_HEADER and $SIGNO
     the RTL runs; jitter_ps on the logic's).
  3. Where the logic's RTL is present (rtl/synth_logic.sv), the loop around it in Verilator
     (model/loop_rtl.sv, model/rtl_model.py) on every channel, from reset through band search
-    and the gain step to lock and, on the 1 MHz spur channels, 10 us of LMS after it. Each
+    and the gain step to lock and, on the 1 MHz spur channels, 50 us of LMS after it. Each
     cycle's PFD error carries a Gaussian draw of the budget's pfd_noise_ps from a fixed seed
     per channel, so that lock and loss of lock are judged with noise.
  4. The linear loop (model/linear.py) on every channel of the architecture's list, with the
@@ -28,11 +28,12 @@ Prints, as `name = number`:
     bw_min_mhz, bw_max_mhz    least and greatest bandwidth over the channels
     pm_min_deg                least phase margin over the channels
     lock_us                   band-search end to the lock flag, slowest channel: only when
-                              every channel locked within 30 us and no flag rose before 64
+                              every channel locked within its run (30 us; 50 on the spur channels) and no flag rose before 64
                               cycles within +-20 ps (else the flag is not what the row reads)
     frac_spur_dbc             largest 1 MHz spur over the channels at fractions 0.0032 and
-                              0.9968, over the last 10 us of 30 us after band-search end: only
-                              when LMS had converged on each (the lock flag is not required)
+                              0.9968, over the last 10 us of 50 us after band-search end: only
+                              when LMS had converged on each (the lock flag is not required);
+                              the larger of the tone's bin and the floor beside it
     window_err_ps             the largest |error| the lock window counts as in lock
     model_assertion_failures  assertions that failed in the time-domain models, all channels
     jitter_ps                 the jitter budget's ESTIMATE of the random jitter, 10 kHz-100 MHz,
@@ -201,7 +202,7 @@ def main():
         spur = {k: v.get("spur_dbc") for k, v in rtl.items() if v.get("spur_channel")}
         if spur and all(v is not None for v in spur.values()):
             k = max(spur, key=lambda x: spur[x])
-            print(f"model: largest 1 MHz spur on {k}, over the last 10 us of {rtl_model.RUN_US} us "
+            print(f"model: largest 1 MHz spur on {k}, over the last 10 us of {rtl_model.SPUR_RUN_US} us "
                   f"after band-search end: the larger of the tone's bin ({rtl[k]['spur_tone_dbc']:.1f} dBc) and the "
                   f"floor beside it ({rtl[k]['spur_floor_dbc']:.1f} dBc, 100 kHz bins; a tone under it cannot be told apart)")
             print(f"frac_spur_dbc = {spur[k]:.3f}")

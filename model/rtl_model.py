@@ -2,9 +2,9 @@
 LMS and lock detection as built, on the block models measured at the corner.
 
 Per channel it gives the time from band-search end (hold falls) to the lock flag (none when the
-flag does not rise within RUN_US of release), and on the channels whose fractional spur falls at
-1 MHz (fractions 0.0032 and 0.9968) the spur once LMS has converged: the spur's window is the
-run's last SPUR_WINDOW cycles, whether the lock flag is high or not (the flag is the lock
+flag does not rise within RUN_US of release, SPUR_RUN_US on the spur channels), and on the
+channels whose fractional spur falls at 1 MHz (fractions 0.0032 and 0.9968) the spur once LMS
+has converged: the spur's window is the run's last SPUR_WINDOW cycles, whether the lock flag is high or not (the flag is the lock
 window's, whose error window is narrower than the residue on some channels: how often it is
 high in the window is logged). The spur channels run with auto_relock
 off, the other channels with it on (the register's reset): a flag that drops would otherwise
@@ -46,6 +46,9 @@ from model import verilate
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SRC = os.path.join(ROOT, "model", "loop_rtl.sv")
 RUN_US = 30             # every channel runs this long after release; LMS converges in 20 us
+SPUR_RUN_US = 50        # the spur channels: with the per-cycle noise LMS's last gear still moves g
+                        # by 1-2 codes rms 20-25 us after release at ss (its sign is noisy), so
+                        # the window starts 40 us after release
 SPUR_WINDOW = 3125      # reference cycles of the spur's window (10 us), the run's last
 SPUR_FLOOR_BINS = (4, 5, 6, 7, 8, 9)
 G_SETTLED = 0.02        # the means of g over the window's two halves differ by less than this
@@ -255,8 +258,8 @@ def run(blocks, channels, kt, workdir, log=print, sigma_ps=0.0):
         pfile = os.path.join(workdir, f"model_rtl_{safe}.txt")
         tfile = os.path.join(workdir, f"model_rtl_{safe}_phase.txt")
         spur_ch = fw in (3355, 1045221)
-        params(pfile, blocks, ring, lin, p_int, fw, kt, RUN_US, relock=not spur_ch, sigma_ps=sigma_ps,
-               seed=seed(name))
+        params(pfile, blocks, ring, lin, p_int, fw, kt, SPUR_RUN_US if spur_ch else RUN_US,
+               relock=not spur_ch, sigma_ps=sigma_ps, seed=seed(name))
         out = run_channel(exe, pfile, tfile)
         out["spur_channel"] = spur_ch
         m = re.search(r"band (\d+) icp (\d+)", out.get("release_info", ""))
@@ -275,7 +278,8 @@ def run(blocks, channels, kt, workdir, log=print, sigma_ps=0.0):
                 if out["spur_dbc"] is not None:
                     out["spur_dbc"] = max(out["spur_dbc"], out["spur_floor_dbc"])
         res[name] = out
-        lk = f"none within {RUN_US} us" if out["lock_us"] is None else "%.3f us after" % out["lock_us"]
+        lk = f"none within {SPUR_RUN_US if spur_ch else RUN_US} us" if out["lock_us"] is None else \
+            "%.3f us after" % out["lock_us"]
         if out["release_us"] is None:
             log(f"model: RTL loop {name:18s} NO RELEASE within 1 ms: band search ended in "
                 f"{out.get('release_info', '')} (state 9 is its error state)")
