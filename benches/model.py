@@ -153,7 +153,7 @@ def main():
         if near:
             (rj, _), _, span = jitter.worst_in_band(blocks, sims, rows)
             jb = jitter.report(c, blocks, sims, rj)
-            print(f"model: jitter: the worst of the {len(near)} channel(s) locking within {span * 1e3:.0f} mV of the "
+            print(f"model: jitter: the worst of the {len(near)} channel(s) locking within {span * 1e3:.1f} mV of the "
                   f"runs' lock point ({first['name']}, band {first['band']}), with the logic's codes")
         else:
             rj = first
@@ -193,7 +193,8 @@ def main():
             print(f"model: the lock flag rose before 64 cycles within +-20 ps on {len(early)} channel(s) "
                   f"({', '.join(early)}): no lock_us (the flag does not mean what the row reads)")
         elif never:
-            print(f"model: no lock flag within {rtl_model.RUN_US} us of band-search end on {len(never)} "
+            print(f"model: no lock flag within the run ({rtl_model.RUN_US} us after band-search end, "
+                  f"{rtl_model.SPUR_RUN_US} on the spur channels) on {len(never)} "
                   f"channel(s): {', '.join(never)}: no lock_us")
         else:
             k = max(lock, key=lambda x: lock[x])

@@ -64,19 +64,56 @@ pessimistic).
   lock point and the bench exited. Fix: the budget then stays on the runs' channel with the
   emulation's band and code, and says so.
 - **With noise, the lock flag does not rise.** The lock window's error window is +-1.94 /
-  2.82 / 1.05 ps at tt / ss / ff against a per-cycle sigma of 1.76 / 2.18 / 1.00 ps: at tt
-  no channel raises the flag within 30 us, so `lock_us` is not printed. Cause: the lock
-  window (pending item lockwin-window), not the noise, which is inside the architecture's 3 ps.
-- **With noise, LMS hunts at half the spur's frequency.** On the 1 MHz spur channels the
-  noise-driven sign makes g wander (std 1.0 code in the last 10 us at tt on p11+0.9968, 4.4
-  codes at ss with doubled wire loads on p9+0.9968, where the output phase carries -9.6 dBc in
-  the 0.5 MHz bin; -28 dBc there without noise). The spur's estimate now reports the larger of
-  the tone's bin and the rms of the bins 0.4-0.9 MHz either side (100 kHz bins): a tone below
-  that floor cannot be told apart in one 10 us window, and noise never makes the figure read
-  below it. frac_spur_2x fails at ss and ff on that floor.
+  2.82 / 1.05 ps at tt / ss / ff against a per-cycle sigma of 1.79 / 2.17 / 1.00 ps: at tt no
+  channel raises the flag within its run, at ss 6 of 21 and at ff 8 of 31 do (with doubled
+  wire loads, windows of +-0.48 / 0.79 / 0.04 ps, none), so `lock_us` is printed at no corner.
+  Cause: the lock window (pending item lockwin-window), not the noise, which is inside the
+  architecture's 3 ps; with a 12 ps window a 2.2 ps sigma alone flags about 3e-8 of cycles.
+- **With noise, the spur's window caught LMS still moving.** With the per-cycle error on, the
+  sign that LMS reads is noisy, and g still moved in the window: on p11+0.9968 at ss, g's rms
+  over 2 us stretches fell 1.8, 1.2, 0.5, 0.4, 0.1 codes from 20 to 30 us after release, so
+  the 20-30 us window read a floor of -33.7 dBc (0.5 MHz bin -26.6 dBc) and the spur row
+  failed at ss by a few dB that moved with the seed's realisation (-39.6 in one run, -33.7 in
+  the next, with sigma 2.183 and 2.174 ps); at ss with doubled wire loads the floor read -18.4
+  to -20.4 dBc (g rms 4.4 codes, 0.5 MHz bin -9.6 dBc). The window's means still differed by
+  less than 2 %, so the convergence test passed. Fix: the spur channels run 50 us after
+  release and the window is 40-50 us; scratch RTL runs on the same blocks then gave a worst
+  spur of -44.3 (ss), -40.0 (ss, doubled loads) and -46.1 dBc (tt), floors -47 to -58 dBc.
+  The spur's figure is the larger of the tone's bin and the rms of the bins 0.4-0.9 MHz
+  either side (100 kHz bins): a tone below that floor cannot be told apart in one 10 us
+  window, and noise never makes the figure read below it.
 - **No matplotlib on the machine.** `pip install matplotlib` (the project's plot scripts import
   it) made `benches/plot_noise.py` run.
 
 ## Runs and figures
 
-(filled below from the runs of this branch)
+`signoff sim signoff/ruftxsynth.toml model --corner X` at commit f362248 (each corner's plain
+and wire-load-doubled runs side by side, other helpers' runs loading the machine: pessimistic).
+Minutes a run from benches/run_minutes.py; the budget's own two runs (ring with kicks, noise)
+took 18.7-24.6 s of them.
+
+| corner | minutes (plain / 2x) | jitter_ps (plain / 2x) | pfd_noise_ps | frac_spur_dbc | lock_us |
+|---|---|---|---|---|---|
+| tt | 4.09 / 4.23 | 1.683 / 1.174 | 1.792 / 1.327 | -44.6 / -41.8 | none: no channel flags lock (0 of 23) |
+| ss | 3.82 / 3.82 | 1.938 / 1.561 | 2.174 / 1.848 | -44.3 / -40.0 | none: 6 of 21 flag lock (integer channels) / 0 of 21 |
+| ff | 4.26 / 4.32 | 0.901 / 0.839 | 0.996 / 0.941 | -45.4 / -39.1 | none: 8 of 31 / 0 of 31 |
+
+The split (ps rms, 10 kHz-100 MHz) on the least-bandwidth channel:
+
+| corner, channel | VCO thermal | VCO flicker | pump | filter Rz | DTC | reference | divider+PFD | rss |
+|---|---|---|---|---|---|---|---|---|
+| tt, int8 (5.0 GHz, 6.70 MHz) | 1.108 | 0.389 | 0.656 | 0.984 | 0.216 | 0.068 | 0.024 | 1.683 |
+| ss, int10 (6.25 GHz, 7.72 MHz) | 1.680 | 0.376 | 0.393 | 0.704 | 0.367 | 0.071 | 0.040 | 1.938 |
+| ff, band7@7.156 (18.7 MHz) | 0.564 | 0.155 | 0.421 | 0.506 | 0.155 | 0.111 | 0.025 | 0.901 |
+
+At ff the logic chose band 8 where the emulation chose band 7 on band7@7.156, so the budget
+there is on the emulation's band and code (said so in the log). The architecture's split (VCO
+2, pump and filter 1.5, DTC and reference 1.5, divider and PFD 1 ps) holds at every corner;
+the free-running ring reads -87.7 / -82.8 / -86.5 dBc/Hz at 1 MHz (tt / ss / ff).
+doc/plots/phase-noise.png is from the tt run of this table (`python3 benches/plot_noise.py
+build/signoff/ruftxsynth.sim.model/spec/model/tt/jitter_budget.json`).
+
+Earlier runs of this branch, for the record: commit 66976e1 at tt (budget on int12, the
+largest Kvco: 1.645 ps, pfd 1.757 ps, 4.65 minutes a run, spur window 20-30 us: -36.2 dBc);
+c3b5435 at ss and ff (jitter 1.938 / 0.901 ps as above; spur with the 20-30 us window -33.7 /
+-44.5 dBc, -20.4 / -33.5 dBc with doubled loads: the failure above).
