@@ -37,8 +37,8 @@ Loop (G(s) of model/linear.py: Kpd Z(s) (2 pi Kvco / s) / N exp(-s Td); H = N G 
                 k T C / I^2 (the restore's kT/C), flicker S_t(f) = S_fl(f) (t_r / I)^2, and
                 its gates; (2 pi f_out)^2 |H / N|^2 S_t(f), S_t = 2 sigma_t^2 / fref (white,
                 one edge a reference cycle)
-  reference     REF_FLOOR_DBC at 312.5 MHz, flat: an assumption (the specification gives the
-                reference's noise nowhere): 2 L_ref |H|^2
+  reference     REF_FLOOR_DBC at 312.5 MHz, flat: an assumption (no noise is given for the
+                reference the IP takes in): 2 L_ref |H|^2
   divider, PFD  their gate edges as the edge-rate estimate of one gate (below), N_GATES of them
                 in the fb path and the PFD; through (2 pi f_out)^2 |H / N|^2
   gate edge     an inverter of GATE_FINS, its on device's drain noise with the output at vdd/2:
@@ -541,7 +541,7 @@ def report(c, blocks, sims, row, log=print):
     log(f"model: jitter:   {'rss':12s} {b['total'] * 1e12:6.3f} ps rms; random per-cycle error at the PFD "
         f"{b['pfd_sigma'] * 1e12:.3f} ps (10 kHz-{FREF / 2e6:.0f} MHz)")
     log(f"model: jitter: pump on {b['pulse_ps']:.1f} ps a cycle; reference floor {REF_FLOOR_DBC:.0f} dBc/Hz "
-        "assumed (the specification gives none)")
+        "assumed (no noise is given for the reference input)")
     i1 = int(np.argmin(np.abs(F_OUT - 1e6)))
     log(f"model: jitter: free-running ring at 1 MHz {dbc(b['vco_free'][i1]):.1f} dBc/Hz; "
         f"closed loop at 1 MHz {dbc(sum(v[i1] for v in b['spectra'].values())):.1f} dBc/Hz")

@@ -151,6 +151,18 @@ sp2, _, locked2 = rtl_model.spur_dbc(unlocked, 10, fw)
 check(sp2 is not None and abs(sp2 - sp) < 1e-9 and abs(locked2 - (1 - 1000 / rtl_model.SPUR_WINDOW)) < 1e-9,
       f"the lock flag's share is counted, and does not gate the spur: {sp2}, {locked2}")
 check(rtl_model.spur_dbc(np.zeros((10,)), 10, fw)[0] is None, "a garbled (one-column) trace gives no spur")
+# the floor beside the spur: far under a clean tone; on white phase noise of sigma periods a
+# cycle, the Hann-windowed bin's rms 2 sigma sqrt(sum w^2) / sum w
+fl = rtl_model.spur_floor_dbc(trace, 10, fw)
+check(fl is not None and fl < sp - 40, f"a clean tone's floor {fl} against {sp}")
+rng = np.random.default_rng(7)
+sig = 1e-3
+noisy = trace.copy()
+noisy[:, 1] = 2 * (10 + fw / 2 ** 20) * k + rng.normal(0, sig, len(k))
+w = np.hanning(rtl_model.SPUR_WINDOW)
+want = 20 * math.log10(math.pi * 2 * sig * math.sqrt(np.sum(w ** 2)) / np.sum(w))
+fn = rtl_model.spur_floor_dbc(noisy, 10, fw)
+check(fn is not None and abs(fn - want) < 2.0, f"white noise's floor {fn} against {want:.1f} dBc")
 fake = os.path.join(tmp, "fake_model.sh")
 for name, text in [("garbled", "echo 'MODEL release_us twelve'"), ("missing", "echo 'MODEL lock_us 0.5'; echo 'MODEL release_us 1 band 3 icp 4'"),
                    ("error", "echo 'MODEL-ERROR cannot open'; exit 0"), ("crash", "exit 3")]:
