@@ -542,6 +542,10 @@ def report(c, blocks, sims, row, log=print):
         f"{b['pfd_sigma'] * 1e12:.3f} ps (10 kHz-{FREF / 2e6:.0f} MHz)")
     log(f"model: jitter: pump on {b['pulse_ps']:.1f} ps a cycle; reference floor {REF_FLOOR_DBC:.0f} dBc/Hz "
         "assumed (no noise is given for the reference input)")
+    vg, _, c_l = gate_edge(nz, blocks["vdd"], float(env("SIGNOFF_WIRE_CAP", "1.5e-16")))
+    vr, _, t_r, i_r = dtc_edge(nz, blocks, blocks["vdd"])
+    log(f"model: jitter: white edge noise: a gate edge {math.sqrt(vg) * 1e15:.1f} fs rms ({c_l * 1e15:.2f} fF "
+        f"load), the DTC's ramp {math.sqrt(vr) * 1e15:.1f} fs rms ({t_r * 1e12:.0f} ps at {i_r * 1e6:.0f} uA)")
     i1 = int(np.argmin(np.abs(F_OUT - 1e6)))
     log(f"model: jitter: free-running ring at 1 MHz {dbc(b['vco_free'][i1]):.1f} dBc/Hz; "
         f"closed loop at 1 MHz {dbc(sum(v[i1] for v in b['spectra'].values())):.1f} dBc/Hz")

@@ -36,6 +36,9 @@ pessimistic).
   gate edges, each the edge-rate estimate of a 3/4-fin inverter (its on device's noise with the
   output held at vdd/2, over its transition on its own and an equal gate's capacitance).
   Reference: -150 dBc/Hz flat at 312.5 MHz, an assumption (the specification gives none).
+  At tt (int8) a gate edge comes to 25 fs rms of white noise on a 0.67 fF load and the DTC's
+  ramp to 536 fs rms (619 ps at 113 uA; its kT/C alone 254 fs), which with the ramp's flicker
+  makes the DTC's 0.22 ps at the output (scratch run of the budget on that run's blocks).
 - **Channel.** The runs are made at the lock point of the least-bandwidth channel (the ring's
   noise is the largest source, and the gain step holds Icp Kvco, so the filter's and pump's
   share hardly moves with Kvco); the arithmetic is done on every channel that locks within
