@@ -151,6 +151,18 @@ sp2, _, locked2 = rtl_model.spur_dbc(unlocked, 10, fw)
 check(sp2 is not None and abs(sp2 - sp) < 1e-9 and abs(locked2 - (1 - 1000 / rtl_model.SPUR_WINDOW)) < 1e-9,
       f"the lock flag's share is counted, and does not gate the spur: {sp2}, {locked2}")
 check(rtl_model.spur_dbc(np.zeros((10,)), 10, fw)[0] is None, "a garbled (one-column) trace gives no spur")
+# the floor beside the spur: far under a clean tone; on white phase noise of sigma periods a
+# cycle, the Hann-windowed bin's rms 2 sigma sqrt(sum w^2) / sum w
+fl = rtl_model.spur_floor_dbc(trace, 10, fw)
+check(fl is not None and fl < sp - 40, f"a clean tone's floor {fl} against {sp}")
+rng = np.random.default_rng(7)
+sig = 1e-3
+noisy = trace.copy()
+noisy[:, 1] = 2 * (10 + fw / 2 ** 20) * k + rng.normal(0, sig, len(k))
+w = np.hanning(rtl_model.SPUR_WINDOW)
+want = 20 * math.log10(math.pi * 2 * sig * math.sqrt(np.sum(w ** 2)) / np.sum(w))
+fn = rtl_model.spur_floor_dbc(noisy, 10, fw)
+check(fn is not None and abs(fn - want) < 2.0, f"white noise's floor {fn} against {want:.1f} dBc")
 fake = os.path.join(tmp, "fake_model.sh")
 for name, text in [("garbled", "echo 'MODEL release_us twelve'"), ("missing", "echo 'MODEL lock_us 0.5'; echo 'MODEL release_us 1 band 3 icp 4'"),
                    ("error", "echo 'MODEL-ERROR cannot open'; exit 0"), ("crash", "exit 3")]:
@@ -159,6 +171,35 @@ for name, text in [("garbled", "echo 'MODEL release_us twelve'"), ("missing", "e
     os.chmod(fake, 0o755)
     exits(lambda: rtl_model.run_channel(fake, "p", "t"), f"RTL loop output {name}")
     exits(lambda: timedomain.run_channel(fake, "p"), f"loop-alone model output {name}")
+
+# ---- the jitter budget's arithmetic (model/jitter.py) on hand-made sensitivities and noise
+from model import jitter  # noqa: E402
+fgrid = np.logspace(3, 10.5, 76)
+s0, s1 = 1e-22, 4e-20                   # A^2/Hz: white, and flicker at 1 MHz
+h0 = 2e13                               # rad/C
+nb = jitter.BIAS_POINTS
+xs = list(np.arange(40) / 40)
+ring = dict(f0=7e9, x_bias=(np.arange(nb) / nb).tolist(),
+            isf={"vr": dict(x=xs, h=[h0] * 40), "a": dict(x=xs, h=[h0 * math.cos(2 * math.pi * x) for x in xs])})
+nz = dict(f=fgrid, devs=[("Nhead", "vr", "g", "vdd", "vdd", ""), ("Nring", "a", "g", "vss", "vss", "")],
+          psd={})
+for j in range(nb):
+    for dev, d, sn in (("Nhead", "vr", "vdd"), ("Nring", "a", "vss")):
+        nz["psd"][("ring", dev, d, sn, j)] = (np.full(len(fgrid), s0), s1 * 1e6 / fgrid)
+fo = np.array([1e4, 1e6, 1e8])
+th, fl, per = jitter.vco_free(ring, nz, fo)
+w2 = (2 * math.pi * fo) ** 2
+# the header: h constant, so Gamma_rms = Gamma_dc = h0; the ring device: h0 cos x, rms h0/sqrt 2, dc 0
+check(np.allclose(th, (h0 ** 2 + h0 ** 2 / 2) * s0 / w2, rtol=1e-3), f"thermal upconversion {th}")
+check(np.allclose(fl, h0 ** 2 * s1 * 1e6 / fo / w2, rtol=1e-2), f"flicker upconversion (Gamma_dc) {fl}")
+check(abs(per["Nring"][0] / (h0 / math.sqrt(2)) - 1) < 0.02 and per["Nring"][1] < 1e-3 * h0,
+      f"the ring device's rms and dc sensitivity {per['Nring']}")
+# the loop the budget takes is the linear model's: |G| = 1 at its crossover
+r = next(r for r in rows if r["name"] == "int10")
+g, f_out, n_, kpd, kvco, _ = jitter.loop_of(r, blocks())
+check(abs(abs(g(r["fc"])) - 1) < 0.01, f"|G| at the linear model's crossover {abs(g(r['fc']))}")
+check(abs(f_out - r["n"] * 312.5e6) < 1, "the output frequency")
+check(jitter.worst_channel(rows)["bw"] == min(x["bw"] for x in rows), "the worst channel has the least bandwidth")
 
 if failures:
     print("\n".join(failures))
