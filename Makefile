@@ -40,6 +40,7 @@ test: unit pending signoff
 plots:
 	$(PYTHON) benches/plot_ring.py
 	$(PYTHON) benches/plot_lock.py
+	$(PYTHON) benches/plot_noise.py build/signoff/ruftxsynth/spec/model/tt/jitter_budget.json
 
 clean:
 	rm -rf build
