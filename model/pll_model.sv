@@ -7,10 +7,16 @@
 //   corner's scaling; the DTC's delay(code) at its measured codes; the divider's delay; the
 //   lock window's error window; the channel (P, 20-bit fraction), the DTC gain g (codes per
 //   modulus step) and the start state (vctrl = vbs on both capacitors at band-search end).
+// A preset start and a reference phase step, by plusargs (the step bench; none by default):
+//   +preset_vctrl=V +preset_v1=V   vctrl (C2) and C1's voltage at the first cycle
+//   +preset_e=S                    the phase error at the first cycle (fb - ref_d, s)
+//   +step_k=K +step_s=S            ref's edges from cycle K on come S later
+//   +trace_every=M                 a trace line every M cycles (16 by default)
 //
 // Each reference cycle k:
 //   accumulator   acc += frac (20 bits); c = carry; r = acc / 2^20;      N_k = 2 (P + c)
-//   DTC           code = g (1 - r), fraction noise-shaped (first order); ref_d = k Tref + delay(code)
+//   DTC           code = g (1 - r), fraction noise-shaped (first order);
+//                 ref_d = k Tref + (k >= step_k ? step_s : 0) + delay(code)
 //   ring          phase integrates f(band, vctrl(t)) over the cycle (SUB steps); fb rises when
 //                 the phase has advanced N_k periods since the last fb, plus the divider's delay
 //   PFD and pump  error e = t_fb - t_refd (ref_d leading positive); charge Q(e) out of vctrl
@@ -38,6 +44,9 @@ module pll_model;
   real g, lsb, tdiv, win_s, overlap_ps;
   int  p_int, frac, cycles;
   string pfile;
+  real pre_v = 0.0, pre_v1 = 0.0, pre_e = 0.0, step_s = 0.0;
+  int  step_k = -1, trace_every = 16;
+  bit  preset = 1'b0;
 
   function automatic real fring(real v);
     return ((fc[0] * v + fc[1]) * v + fc[2]) * v + fc[3];
@@ -126,6 +135,19 @@ module pll_model;
     real rms, worst_id, sp_re, sp_im, sp_w, sp_m, sp_c, sp_s, fspur, amp, fvco;
     if (!$value$plusargs("params=%s", pfile)) begin $display("MODEL-ERROR no +params"); $finish; end
     read_params();
+    if ($value$plusargs("preset_vctrl=%e", pre_v)) begin
+      preset = 1'b1;
+      if (!$value$plusargs("preset_v1=%e", pre_v1)) begin
+        $display("MODEL-ERROR +preset_vctrl without +preset_v1");
+        $finish;
+      end
+      if (!$value$plusargs("preset_e=%e", pre_e)) pre_e = 0.0;
+    end
+    if ($value$plusargs("step_k=%d", step_k) && !$value$plusargs("step_s=%e", step_s)) begin
+      $display("MODEL-ERROR +step_k without +step_s");
+      $finish;
+    end
+    if ($value$plusargs("trace_every=%d", trace_every) && trace_every < 1) trace_every = 1;
     if (overlap_ps != 0.0) fail($sformatf("the pump's table carries %f ps of UP/DN overlap", overlap_ps));
     if (frac != 0 && p_int > 11) fail("P = 12 with a fraction");
     // the DTC identity, on the channel's own P at three fractions
@@ -139,9 +161,10 @@ module pll_model;
     if (worst_id > lsb) fail($sformatf("DTC identity at 0.9968: %f ps", worst_id * 1e12));
     $display("MODEL dtc_identity_0.9968_ps %f", worst_id * 1e12);
 
-    // closed loop from band-search end: both capacitors at v0, the first fb on the first ref_d
+    // closed loop from band-search end: both capacitors at v0, the first fb on the first ref_d;
+    // or from the preset: vctrl, C1's voltage and the first cycle's phase error as given
     tau = rz * c1 * c2 / (c1 + c2);
-    vctrl = v0; v1 = v0; acc = 0; shaped = 0.0; run = 0; settle_k = -1; out_win = 0;
+    vctrl = preset ? pre_v : v0; v1 = preset ? pre_v1 : v0; acc = 0; shaped = 0.0; run = 0; settle_k = -1; out_win = 0;
     sp_re = 0.0; sp_im = 0.0; sp_w = 0.0; sp_m = 0.0; sp_c = 0.0; sp_s = 0.0;
     fspur = real'(frac) / 1048576.0;
     if (fspur > 0.5) fspur = 1.0 - fspur;
@@ -157,9 +180,9 @@ module pll_model;
       code = int'($floor(y));
       shaped = y - real'(code);
       if (code < 0 || code > 255) fail($sformatf("DTC code %0d out of range", code));
-      t_ref = real'(k) * TREF;
+      t_ref = real'(k) * TREF + ((step_k >= 0 && k >= step_k) ? step_s : 0.0);
       t_refd = t_ref + dtc_delay(code);
-      if (k == 0) t_fb = t_refd;
+      if (k == 0) t_fb = t_refd + pre_e;
       else begin
         // the ring advances N_k periods from the last fb: integrate f over the cycle's steps
         n_k = 2 * (p_int + c);
@@ -215,7 +238,7 @@ module pll_model;
         sp_c = sp_c + wn * $cos(ph_k);
         sp_s = sp_s + wn * $sin(ph_k);
       end
-      if (k % 16 == 0) $display("MODEL trace %f %f %f", t_ref * 1e6, e * 1e12, vctrl);
+      if (k % trace_every == 0) $display("MODEL trace %f %f %f", t_ref * 1e6, e * 1e12, vctrl);
     end
     if (settle_k >= 0) begin
       $display("MODEL settle_us %f", real'(settle_k) * TREF * 1e6);

@@ -29,8 +29,9 @@ def build(workdir):
     return verilate.build(workdir, "pll_model", [SRC], "the model", timeout=600)
 
 
-def params(path, blocks, ring, row, res_scale, cap_scale, lin):
-    """The parameter file that pll_model.sv reads (its read_params)."""
+def params(path, blocks, ring, row, res_scale, cap_scale, lin, cycles=CYCLES, g=None):
+    """The parameter file that pll_model.sv reads (its read_params); g (codes per modulus
+    step) is S / LSB unless given, cycles the run's length in reference cycles."""
     bp, dl, tab = blocks["bias"], blocks["dtc"], blocks["pfd"]
     lo, hi = lin.window(blocks["vdd"])
     coef = ring.coef[row["band"]]
@@ -38,7 +39,8 @@ def params(path, blocks, ring, row, res_scale, cap_scale, lin):
     i_mid = float(np.interp(blocks["vdd"] / 2, bp["v"], i_pump))
     pscale = (row["icp"] / lin.ICP_TABLE) * float(np.interp(row["v_lock"], bp["v"], i_pump)) / i_mid
     s_step = 2 / (row["n"] * lin.FREF)
-    g = s_step / dl["lsb"]
+    if g is None:
+        g = s_step / dl["lsb"]
     lines = [" ".join(f"{x:.9e}" for x in coef), f"{len(tab['err_ps'])}"]
     lines += [f"{e * 1e-12:.9e} {q * 1e-15:.9e}" for e, q in zip(tab["err_ps"], tab["q_fc"])]
     lp = blocks["lpf"]
@@ -47,14 +49,15 @@ def params(path, blocks, ring, row, res_scale, cap_scale, lin):
     lines += [f"{c:.9e} {d:.9e}" for c, d in zip(dl["codes"], dl["delay"])]
     lines.append(" ".join(f"{x:.9e}" for x in (g, dl["lsb"], blocks["divider"]["d75"],
                                                  blocks["window_ps"] * 1e-12, tab["overlap_ps"])))
-    lines.append(f"{row['p']} {round(row['frac'] * 2 ** 20)} {CYCLES}")
+    lines.append(f"{row['p']} {round(row['frac'] * 2 ** 20)} {cycles}")
     with open(path, "w") as f:
         f.write("\n".join(lines) + "\n")
 
 
-def run_channel(exe, pfile):
+def run_channel(exe, pfile, plusargs=()):
+    """One run of the model; plusargs as pll_model.sv reads them (a preset start, a step)."""
     try:
-        r = subprocess.run([exe, f"+params={pfile}"], stdout=subprocess.PIPE,
+        r = subprocess.run([exe, f"+params={pfile}"] + list(plusargs), stdout=subprocess.PIPE,
                            stderr=subprocess.STDOUT, text=True, timeout=300)
     except (OSError, subprocess.TimeoutExpired) as x:
         fail(f"the model did not run on {pfile}: {x}")
