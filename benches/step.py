@@ -59,12 +59,13 @@ from model import linear, measure, timedomain  # noqa: E402
 
 P_STEP = 8               # integer channel N = 16, 5.0 GHz
 STEP_PS = 100.0          # the reference phase step
-K_STEP = 4               # ref's edges from the fifth (index 4) on come STEP_PS later
+K_STEP = 6               # ref's edges from the seventh (index 6) on come STEP_PS later
 T_RUN = 0.20e-6          # simulated time of the step run
 E_START_PS = 0.0         # phase error aimed at the first cycle
 T_PRE = 7e-9             # the short run with the pump cut off (as cycles.py)
 F_TOL = 2e-4             # the deck's free-running error that moves the lock voltage once
 T_MAX_STEP = 2e-12       # largest step (cycles.py: 3 ps stopped the ss deck)
+PRESET_TOL_PS = 0.02     # the model's pre-step growth matched to the deck's within this
 SETTLE_PS = 10.0         # settled: |error| within a tenth of the step
 SETTLE_CYCLES = 8        # ... for at least this many cycles before the run ends
 SAVED = ["v(ref)", "v(ref_d)", "v(fb)", "v(up)", "v(dn)", "v(vctrl)", "v(xlpf.nz)"]
@@ -147,6 +148,23 @@ rusage time totiter traniter tranpoints trancuts
     return raw, (float(m.group(1)) if m else float("nan")), (int(n.group(1)) if n else -1)
 
 
+def settle_plates(start, band):
+    """The band capacitors' bottom plates behind open switches at their ring node's voltage: in
+    a running ring they follow the node with almost no charge (the off switch clamps each
+    plate's low swing near 0 V), while the operating point leaves them at 0 V below a node at
+    about vdd/3, and they would then charge up over hundreds of ns, slowing the ring."""
+    out = dict(start)
+    for node in "abc":
+        for i in range(4):
+            if band >> i & 1:
+                continue
+            plate = f"xvco.s{node}{i}"
+            if plate not in out or f"xvco.{node}" not in out:
+                fail(f"the start state has no {plate} or xvco.{node}")
+            out[plate] = out[f"xvco.{node}"]
+    return out
+
+
 def step_rises(fb1, e0, d0, d_code, n_cycles, k_step=K_STEP, step=STEP_PS * 1e-12):
     """ref's rising edges: the first placed by the DTC's first-edge delay d0, the rest by its
     steady delay d_code, so that ref_d's edges fall every TREF with fb's first edge e0 after
@@ -183,6 +201,33 @@ def deck_errors(path, vdd, n_cycles):
 
 # ---------------------------------------------------------------- the comparison
 
+def pre_step_drift(err_ps, k_step=K_STEP):
+    """The error's growth from cycle 2 to the last cycle before the step (ps): the preset's
+    frequency error (cycle 1's ref_d edge is the DTC's first, from the operating point)."""
+    return float(err_ps[k_step - 1] - err_ps[1])
+
+
+def preset_frequency(run, v0, target, tol_ps=PRESET_TOL_PS, dv=1e-3, tries=8):
+    """The model's preset vctrl whose error grows over the cycles before the step as the deck's
+    does: the secant from v0 (the model's ring at the deck's free-running frequency) on
+    run(v) -> growth in ps. Returns (v, growth)."""
+    va, da = v0, run(v0)
+    if abs(da - target) <= tol_ps:
+        return va, da
+    vb, db = v0 + dv, run(v0 + dv)
+    for _ in range(tries):
+        if abs(db - target) <= tol_ps:
+            return vb, db
+        if db == da:
+            break
+        va, da, vb = vb, db, vb + (target - db) * (vb - va) / (db - da)
+        db = run(vb)
+    if abs(db - target) <= tol_ps:
+        return vb, db
+    fail(f"no model preset gives the deck's growth of {target:+.3f} ps before the step "
+         f"(last {db:+.3f} ps at {vb:.5f} V)")
+
+
 def compare(e_deck, e_model, step_ps=STEP_PS):
     """Largest |deck - model| over the cycles, as a share of the step (%), and its cycle."""
     e_deck, e_model = np.asarray(e_deck, float), np.asarray(e_model, float)
@@ -218,6 +263,8 @@ def main():
     blocks = measure.all_blocks(c, log=lambda m: print(m.replace("model:", "step:", 1)))
     t1 = time.time()
     print(f"step: block runs took {t1 - t0:.0f} s")
+    with open(os.path.join(c.dir, "step_blocks.json"), "w") as f:
+        json.dump(blocks, f, indent=1, default=lambda x: x.tolist() if hasattr(x, "tolist") else float(x))
     rows = linear.run(blocks, res_scale, cap_scale, log=lambda *a: None)
     row = next((r for r in rows if r["name"] == f"int{P_STEP}"), None)
     if row is None or "bw" not in row:
@@ -241,6 +288,7 @@ def main():
         start = dict(op)
         start.update({n: 0.0 for n in mmd})
         start.update({"xvco.a": 0.0, "fb": 0.0})
+        start = settle_plates(start, band)
         raw_pre, secs, pts = transient(c, f"step_pre{attempt}", band, icp, code, cycles.ic_lines(start),
                                        cycles.ref_source(c, [0.3e-9, 3.5e-9]), T_PRE, cut_pump=True,
                                        save_all=True)
@@ -282,27 +330,38 @@ def main():
           f"({secs / (t_end * 1e9):.2f} s a simulated ns)")
     t_rd, e_deck, v_deck, _ = deck_errors(raw, c.vdd, n_cycles)
 
-    # ---- the model from the same state
+    # ---- the model from the same state: C2's and C1's voltages as the deck's, referred to the
+    # model's ring by the deck's own frequency at the start, and the first cycle's error
     ring = linear.Ring(blocks["ring_v"], blocks["ring_f"])
     lo, hi = measure.window(c.vdd)
-    v_model = ring.lock_point(band, pre["f_free"], lo, hi)
-    if v_model is None:
+    v_free = ring.lock_point(band, pre["f_free"], lo, hi)
+    if v_free is None:
         fail(f"the model's ring in band {band} does not reach {pre['f_free'] / 1e9:.4f} GHz")
-    v1_model = v_model + (state["xlpf.nz"] - state["vctrl"])
-    print(f"step: model preset: vctrl {v_model:.5f} V (the model's ring at the deck's "
-          f"{pre['f_free'] / 1e9:.4f} GHz; the deck's {state['vctrl']:.5f} V, "
-          f"{(v_model - state['vctrl']) * 1e3:+.2f} mV), C1 {v1_model:.5f} V, first error "
-          f"{e_deck[0]:+.2f} ps")
+    dv1 = state["xlpf.nz"] - state["vctrl"]
     exe = timedomain.build(c.dir)
     pfile = os.path.join(c.dir, "step_model.txt")
     timedomain.params(pfile, blocks, ring, row, res_scale, cap_scale, linear, cycles=n_cycles, g=float(code))
-    plus = [f"+preset_vctrl={v_model:.9e}", f"+preset_v1={v1_model:.9e}", f"+preset_e={e_deck[0] * 1e-12:.9e}",
-            f"+step_k={K_STEP}", f"+step_s={STEP_PS * 1e-12:.9e}", "+trace_every=1"]
-    out = timedomain.run_channel(exe, pfile, plus)
-    tr = np.array(out["trace"])
-    if tr.shape != (n_cycles, 3):
-        fail(f"the model traced {tr.shape[0] if tr.ndim == 2 else 0} cycles, not {n_cycles}")
+    runs = {}
+
+    def model_run(v):
+        plus = [f"+preset_vctrl={v:.9e}", f"+preset_v1={v + dv1:.9e}", f"+preset_e={e_deck[0] * 1e-12:.9e}",
+                f"+step_k={K_STEP}", f"+step_s={STEP_PS * 1e-12:.9e}", "+trace_every=1"]
+        out = timedomain.run_channel(exe, pfile, plus)
+        tr = np.array(out["trace"])
+        if tr.ndim != 2 or tr.shape != (n_cycles, 3):
+            fail(f"the model traced {tr.shape[0] if tr.ndim == 2 else 0} cycles, not {n_cycles}")
+        runs[v] = (tr, out)
+        return pre_step_drift(tr[:, 1])
+
+    target = pre_step_drift(e_deck)
+    v_model, d_model = preset_frequency(model_run, v_free, target)
+    tr, out = runs[v_model]
     e_model = tr[:, 1]
+    print(f"step: model preset: vctrl {v_model:.5f} V, C1 {v_model + dv1:.5f} V, first error {e_deck[0]:+.2f} ps; "
+          f"the error's growth over cycles 2-{K_STEP} (before the step) {d_model:+.3f} ps against the deck's "
+          f"{target:+.3f} ps (the model's ring at the deck's free-running {pre['f_free'] / 1e9:.4f} GHz: vctrl "
+          f"{v_free:.5f} V, growth {pre_step_drift(runs[v_free][0][:, 1]):+.3f} ps; the deck's vctrl "
+          f"{state['vctrl']:.5f} V)")
     if out["asserts"]:
         print(f"step: model assertions: {out['asserts'][:3]}")
 

@@ -1,0 +1,65 @@
+## The step bench (`step`)
+
+The bench (`benches/step.py`) runs the model bench's block runs (model/measure.py, all six:
+bias and pump, filter, ring, DTC, PFD and pump table, divider; the PFD table's run takes its
+ref_d edge and fb driver from the DTC run, so none can be left out, and the ring and divider
+runs are 40 s of about 150), then the linear loop for the band, the pump code (the gain step
+emulated in Python) and the lock voltage of the integer channel P = 8 (5.0 GHz). The whole
+transistor deck (analog/pll.sp's instances, cycles.py's top_body, operating point, short
+run, snapshot and .ic lines) then starts from a preset state near lock; ref's edges come
+100 ps later from the seventh on; the run is 0.20 µs (63 reference cycles). The model
+(model/pll_model.sv, new plusargs for a preset start and a reference step) runs the same
+channel, band, pump code and DTC code from the same state, and error_pct is the largest
+|deck − model| per cycle over the 63 cycles, as a share of the step.
+
+Choices:
+
+- **Channel 5.0 GHz.** The lowest channel has the longest ring period. The deck runs at its
+  2 ps largest step all the time (about 500 points a simulated ns at 5.0 GHz, as at 7.5 GHz),
+  so the frequency buys nothing on this deck; it is kept because it is the lowest Kvco band
+  at tt and ss. Pilot (20 ns of the step run at tt, `signoff sim … step --corner tt` with the
+  run length cut for the pilot only): 45.0 s of analysis, 8,719 points for 17.3 ns, 2.60 s a
+  simulated ns, load average about 7 on 8 cores.
+- **Fixed logic levels, no accumulator co-simulation.** On an integer channel the
+  accumulator holds p = P − 8 and the DTC code g (1 − r) = g in every cycle (r = 0), so p and
+  the code are voltage sources here; g is rounded to a whole code, so that the code's error
+  feedback stays at zero (a fractional g dithers the code by one LSB, 3 ps; tests/test_step.py
+  shows both on the accumulator's equations). The deck then has no XSPICE device.
+- **A larger largest step does not pay** (scratch, the pilot's 17.3 ns deck, tt): 3 ps gave
+  5,845 points in 41.7 s, 4 ps 4,399 points in 36.4 s, against 8,719 in 45.0 s at 2 ps; the
+  error before the step moved by 1.2 and 3.0 ps and its growth a cycle from 1.3 to 1.6 and
+  2.1 ps (the ring's frequency moves with the step size). Kept: 2 ps.
+
+Failures met while building it, each from a `signoff sim signoff/ruftxsynth.toml step --corner
+tt` run:
+
+- **The deck slowed through the run, 0.04 % at the start and about 0.1 % over 0.2 µs**
+  (first full run, error_pct 16.45 %: the deck's error grew 1.3 ps a cycle before the step,
+  and its vctrl ended 0.63 mV below its start while the model's moved 0.12 mV). Cause: the
+  band capacitors' bottom plates behind open switches on ring nodes b and c start at 0 V from
+  the operating point, under nodes at 0.25 V; in the running ring the off switch clamps each
+  plate's low swing near 0 V, so the plates charge up towards their node's mean (0.025 →
+  0.065 V over 5 ns of the short run, still moving) and the ring's load changes. The plates
+  on node a, which the start kick holds at 0 V, start with no charge and stay settled. Fix:
+  the preset puts every open-switch plate at its ring node's voltage (no charge). The short
+  run's frequency error at the ring's lock voltage fell from +0.121 % to +0.051 %. The
+  `cycles` bench's start has the same plates (its notes: the ring slows 0.2–0.9 % after a
+  start); its file is not this bench's to change.
+- **The preset's frequency error did not drop out.** The deck's free-running frequency from
+  the short run (2–7 ns) is an average over the plates' drift, so the model started at that
+  frequency grew no error before the step while the deck grew 1.3 ps a cycle. Fix: the model's
+  preset vctrl is the one whose error grows over cycles 2–6 (before the step; cycle 1's ref_d
+  edge is the DTC's first, from the operating point) as the deck's does, found by the secant
+  on the model (a few runs of a few milliseconds); the deck's own vctrl, the model's ring at
+  the deck's free-running frequency and the growth of both are printed.
+
+### Runs and figures
+
+Minutes are the whole bench (block runs, both short runs, the step run, the model) from the
+run's log, one ngspice thread, while other helpers' runs loaded the 8-core machine (load
+average 7–9): pessimistic.
+
+| run | corner | error_pct | deck peak / model peak (ps) | minutes | step run (s, points, s a ns) |
+|---|---|---|---|---|---|
+| first full run (plates unsettled, model preset at the free-running frequency) | tt | 16.454 | 95.6 / 99.8 | 12.72 | 563.6, 100,604, 2.82 |
+| second run (plates at their node, model preset from the growth before the step) | tt | 4.624 | 99.6 / 99.7 | 11.20 | 479.5, 100,604, 2.40 |
