@@ -16,19 +16,21 @@ ring's period is the longest and the deck's time points the fewest. Steps:
     S / LSB rounded to a whole code, so that its error feedback stays at zero);
  3. its operating point with vctrl forced to the lock voltage and the MMD cut out, and a 7 ns
     short run with the pump cut off (cycles.py's preset: the oscillator side's state on a time
-    point before an fb edge, the DTC's first-edge delay, the free-running frequency); if the
-    deck runs off the channel by more than F_TOL, the lock voltage moves once by the error
-    over the ring's Kvco and both runs are made again;
+    point before an fb edge, the DTC's first-edge delay, the free-running frequency), with the
+    band capacitors' bottom plates behind open switches started at their ring node's voltage,
+    as they sit in a running ring; if the deck runs off the channel by more than F_TOL, the
+    lock voltage moves once by the error over the ring's Kvco and both runs are made again;
  4. the step run from that state: ref's edges placed so that ref_d and fb coincide at the
     first edge (the first edge by the DTC's first-edge delay), every edge from K_STEP on
     STEP_PS later; T_RUN of simulated time; the phase error at the PFD each cycle
     (benches/phase.py: fb - ref_d at vdd/2, ref_d leading positive) is the response;
  5. the model (model/pll_model.sv through model/timedomain.py) on the same channel, band,
-    pump code and DTC code, started from the same state: C2's and C1's voltages as the deck's
-    at the start, referred to the model's ring so that the model starts at the deck's own
-    free-running frequency (the preset's frequency error is then the same in both and drops
-    out of the comparison), the first cycle's phase error as the deck's, the same step at the
-    same cycle, as many cycles;
+    pump code and DTC code, started from the same state: the first cycle's phase error as the
+    deck's, C1's voltage above C2's as the deck's, and C2's voltage such that the model's error
+    grows over the cycles before the step (2 to K_STEP) as the deck's does, so that the
+    preset's own phase and frequency error are the same in both and drop out of the
+    comparison (the search starts from the model's ring at the deck's free-running frequency);
+    the same step at the same cycle, as many cycles;
  6. the comparison over every cycle of the run.
 Prints, as `name = number`:
     error_pct        largest |deck - model| over the run's cycles, as a share of the step (%)
@@ -62,6 +64,7 @@ STEP_PS = 100.0          # the reference phase step
 K_STEP = 6               # ref's edges from the seventh (index 6) on come STEP_PS later
 T_RUN = 0.20e-6          # simulated time of the step run
 E_START_PS = 0.0         # phase error aimed at the first cycle
+FB1_ROOM = 0.12e-9       # ref's first edge at least this long after the step run's start
 T_PRE = 7e-9             # the short run with the pump cut off (as cycles.py)
 F_TOL = 2e-4             # the deck's free-running error that moves the lock voltage once
 T_MAX_STEP = 2e-12       # largest step (cycles.py: 3 ps stopped the ss deck)
@@ -295,6 +298,11 @@ def main():
         try:
             pre_data = rawfile.read(raw_pre)
             pre = cycles.short_run_figures(pre_data, c.vdd)
+            # p is fixed here, so fb's first edge may come later than cycles.py's 0.95 ns (its
+            # bound for the MMD's sampling of p): at ss the DTC's first edge takes about 1 ns
+            need = pre["d0"] + E_START_PS * 1e-12 + FB1_ROOM
+            if pre["fb1"] < need:
+                pre = cycles.short_run_figures(pre_data, c.vdd, fb1_at=need)
         except (cycles.BenchError, ValueError, OSError) as x:
             fail(f"short run: {x}")
         err_f = pre["f_free"] / f_target - 1

@@ -53,6 +53,13 @@ tt` run:
   on the model (a few runs of a few milliseconds); the deck's own vctrl, the model's ring at
   the deck's free-running frequency and the growth of both are printed.
 
+- **ss: no room for ref's first edge.** The DTC's first edge from the operating point took
+  1013.6 ps at ss (747.6 ps at its code in steady state), and cycles.py's choice of fb's first
+  edge stops at 0.95 ns (its bound for the MMD's sampling of p after fb), so ref's first edge
+  would have come before the run's start (the bench stopped after 2.9 minutes). Fix: p is
+  fixed in this deck, so fb's first edge moves to 0.12 ns after the DTC's first-edge delay
+  where that is later (cycles.short_run_figures with its fb1_at).
+
 ### Runs and figures
 
 Minutes are the whole bench (block runs, both short runs, the step run, the model) from the
