@@ -17,8 +17,8 @@ ring's period is the longest and the deck's time points the fewest. Steps:
  3. its operating point with vctrl forced to the lock voltage and the MMD cut out, and a 7 ns
     short run with the pump cut off (cycles.py's preset: the oscillator side's state on a time
     point before an fb edge, the DTC's first-edge delay, the free-running frequency), with the
-    band capacitors' bottom plates behind open switches started at their ring node's voltage,
-    as they sit in a running ring; if the deck runs off the channel by more than F_TOL, the
+    band capacitors' bottom plates behind open switches started with the charge they hold in a
+    running ring (from a 60 ns run of the ring alone at the band and lock voltage); if the deck runs off the channel by more than F_TOL, the
     lock voltage moves once by the error over the ring's Kvco and both runs are made again;
  4. the step run from that state: ref's edges placed so that ref_d and fb coincide at the
     first edge (the first edge by the DTC's first-edge delay), every edge from K_STEP on
@@ -56,7 +56,7 @@ sys.path.insert(0, ROOT)
 import cycles  # noqa: E402
 import phase  # noqa: E402
 import rawfile  # noqa: E402
-from blocks import TREF, Corner, env, ngspice  # noqa: E402
+from blocks import TREF, Corner, env, ngspice, ring_deck  # noqa: E402
 from model import linear, measure, timedomain  # noqa: E402
 
 P_STEP = 8               # integer channel N = 16, 5.0 GHz
@@ -65,6 +65,9 @@ K_STEP = 6               # ref's edges from the seventh (index 6) on come STEP_P
 T_RUN = 0.20e-6          # simulated time of the step run
 E_START_PS = 0.0         # phase error aimed at the first cycle
 FB1_ROOM = 0.12e-9       # ref's first edge at least this long after the step run's start
+T_PLATES = 60e-9         # the ring alone, for the open band capacitors' charge (settled by ~40 ns at ss)
+PLATE_AVG = 2e-9         # ... averaged over its last 2 ns
+PLATE_CHECK = 10e-9      # ... and compared with the same 10 ns earlier (printed)
 T_PRE = 7e-9             # the short run with the pump cut off (as cycles.py)
 F_TOL = 2e-4             # the deck's free-running error that moves the lock voltage once
 T_MAX_STEP = 2e-12       # largest step (cycles.py: 3 ps stopped the ss deck)
@@ -151,20 +154,61 @@ rusage time totiter traniter tranpoints trancuts
     return raw, (float(m.group(1)) if m else float("nan")), (int(n.group(1)) if n else -1)
 
 
-def settle_plates(start, band):
-    """The band capacitors' bottom plates behind open switches at their ring node's voltage: in
-    a running ring they follow the node with almost no charge (the off switch clamps each
-    plate's low swing near 0 V), while the operating point leaves them at 0 V below a node at
-    about vdd/3, and they would then charge up over hundreds of ns, slowing the ring."""
+def open_plates(band):
+    """(ring node, bit) of each band capacitor whose switch is open in this band."""
+    return [(node, i) for node in "abc" for i in range(4) if not band >> i & 1]
+
+
+def plate_charge(c, band, v_lock):
+    """The voltage across each open band capacitor (its ring node's mean less its bottom
+    plate's) in a running ring: the ring alone (blocks.ring_deck, loaded as in the loop) at the
+    band and the lock voltage for T_PLATES, the mean over its last PLATE_AVG. The off switch
+    clamps the plate's low swing and leaks it towards ground, so the plate settles with a
+    charge that grows with temperature (at ss about 50 mV, within about 40 ns). Returns
+    ({(node, bit): volts}, the largest change over the last PLATE_CHECK, in volts)."""
+    plates = open_plates(band)
+    if not plates:
+        return {}, 0.0
+    raw = os.path.join(c.dir, "step_plates.raw")
+    vecs = " ".join([f"v(xv.{n})" for n in "abc"] + [f"v(xv.s{n}{i})" for n, i in plates])
+    lines = [f"tran 1p {T_PLATES:.3e} 0 {T_MAX_STEP:.1e}", f"write {raw} {vecs}"]
+    body = ring_deck(lines, v0=v_lock, band_v=[c.vdd * (band >> i & 1) for i in range(4)], wires=True)
+    path = c.deck("step_plates", body)
+    ngspice(path, os.path.join(c.dir, "step_plates.log"), 900)
+    try:
+        data = rawfile.read(raw)
+    except (ValueError, OSError) as x:
+        fail(f"cannot read {raw}: {x}")
+    t = data["time"]
+    if t[-1] < T_PLATES * 0.999:
+        fail(f"the ring run for the band plates ended at {t[-1] * 1e9:.2f} ns")
+
+    def mean(v, a, b):
+        sel = (t >= a) & (t <= b)
+        return float(np.trapezoid(v[sel], t[sel]) / (t[sel][-1] - t[sel][0]))
+
+    out, moved = {}, 0.0
+    for n, i in plates:
+        node, plate = data[f"v(xv.{n})"], data[f"v(xv.s{n}{i})"]
+        late = mean(node, T_PLATES - PLATE_AVG, T_PLATES) - mean(plate, T_PLATES - PLATE_AVG, T_PLATES)
+        early = (mean(node, T_PLATES - PLATE_CHECK - PLATE_AVG, T_PLATES - PLATE_CHECK)
+                 - mean(plate, T_PLATES - PLATE_CHECK - PLATE_AVG, T_PLATES - PLATE_CHECK))
+        out[(n, i)] = late
+        moved = max(moved, abs(late - early))
+    return out, moved
+
+
+def settle_plates(start, band, charge):
+    """The band capacitors' bottom plates behind open switches at their ring node's voltage
+    less the charge they hold in a running ring (plate_charge): the operating point leaves
+    them at 0 V under nodes at about vdd/3, and from there they would charge for tens of ns
+    and move the ring's frequency through the run."""
     out = dict(start)
-    for node in "abc":
-        for i in range(4):
-            if band >> i & 1:
-                continue
-            plate = f"xvco.s{node}{i}"
-            if plate not in out or f"xvco.{node}" not in out:
-                fail(f"the start state has no {plate} or xvco.{node}")
-            out[plate] = out[f"xvco.{node}"]
+    for node, i in open_plates(band):
+        plate = f"xvco.s{node}{i}"
+        if plate not in out or f"xvco.{node}" not in out:
+            fail(f"the start state has no {plate} or xvco.{node}")
+        out[plate] = out[f"xvco.{node}"] - charge[(node, i)]
     return out
 
 
@@ -286,12 +330,19 @@ def main():
 
     # ---- preset: operating point and the short run, the lock voltage moved once if needed
     mmd = cycles.mmd_nodes(c)
+    charge, moved = plate_charge(c, band, v_lock)
+    if charge:
+        print(f"step: open band capacitors in a running ring (ring alone, {T_PLATES * 1e9:.0f} ns): "
+              + ", ".join(f"s{n}{i} {v * 1e3:.1f}" for (n, i), v in sorted(charge.items()))
+              + f" mV across; the largest change over the last {PLATE_CHECK * 1e9:.0f} ns {moved * 1e3:.2f} mV")
+    else:
+        print(f"step: band {band} has no open band capacitor")
     for attempt in (1, 2):
         op = operating_point(c, band, icp, code, v_lock)
         start = dict(op)
         start.update({n: 0.0 for n in mmd})
         start.update({"xvco.a": 0.0, "fb": 0.0})
-        start = settle_plates(start, band)
+        start = settle_plates(start, band, charge)
         raw_pre, secs, pts = transient(c, f"step_pre{attempt}", band, icp, code, cycles.ic_lines(start),
                                        cycles.ref_source(c, [0.3e-9, 3.5e-9]), T_PRE, cut_pump=True,
                                        save_all=True)

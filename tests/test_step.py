@@ -40,6 +40,16 @@ check([l.split()[:3] for l in lines[:3]] == [["Vp0", "p0", "0"], ["Vp1", "p1", "
 bits = [float(l.split()[-1]) > 0 for l in lines[3:]]
 check(bits == [bool(0b10010110 >> i & 1) for i in range(8)], f"DTC bits {lines[3:]}")
 
+# ---------------------------------------------------------------- the open band plates
+check(step.open_plates(15) == [], "band 15 has every switch closed")
+check(step.open_plates(0b0110) == [(n, i) for n in "abc" for i in (0, 3)], f"band 6: {step.open_plates(6)}")
+st = {f"xvco.{n}": v for n, v in zip("abc", (0.0, 0.25, 0.24))}
+st.update({f"xvco.s{n}{i}": 0.0 for n in "abc" for i in range(4)})
+got = step.settle_plates(st, 0b0110, {(n, i): 0.05 for n in "abc" for i in (0, 3)})
+check(abs(got["xvco.sa0"] + 0.05) < 1e-12 and abs(got["xvco.sb3"] - 0.20) < 1e-12
+      and abs(got["xvco.sc0"] - 0.19) < 1e-12, "open plates at their node less the charge")
+check(got["xvco.sa1"] == 0.0 and got["xvco.sb2"] == 0.0, "closed plates untouched")
+
 # ---------------------------------------------------------------- ref's edges
 r = step.step_rises(0.9e-9, 0.0, 0.45e-9, 0.50e-9, 10, k_step=4, step=100e-12)
 check(len(r) == 10, "ten edges")
