@@ -53,6 +53,27 @@ tt` run:
   on the model (a few runs of a few milliseconds); the deck's own vctrl, the model's ring at
   the deck's free-running frequency and the growth of both are printed.
 
+- **ss: the deck sped up through the run** (run with the plates at their node's voltage:
+  error_pct 18.01 %; before the step the deck's error went −0.07, −0.26, −0.50, −1.43, −2.85,
+  −4.60 ps, faster each cycle, and after it the deck returned more slowly than the model and
+  ended at −6.7 ps while the model ended within 1 ps). Cause: at 125 °C the off switches leak
+  each open plate towards ground, so in a running ring the plates hold a charge of about
+  51 mV (a scratch run of the ring alone, 150 ns at ss in band 3 at 0.351 V, 36.8 s: the plates
+  of nodes a and b met at 0.112 V mean under nodes at 0.163 V after about 40 ns, from above and
+  from below). Fix: a 60 ns run of the ring alone at the band and lock voltage (15 s at ss;
+  none in a band with every switch closed) gives each open plate's charge, and the preset
+  puts the plate that far below its node.
+- **Tried, not kept: the ring-alone run started with no charge on the plates** (under their
+  node's voltage at the deck's operating point). A plate gains charge only by leakage, which
+  is slow, and loses it through the off switch's clamp, which is fast while the plate swings
+  well below 0 V: in a scratch call of the bench's function at ss (band 3, 0.351 V) the
+  plates of nodes a and b reached 51.3-51.7 mV, as from the operating point's start, but
+  those of node c only 8.8 mV, still moving 33 mV over the last 10 ns. The kept run starts
+  from the operating point (plates at 0 V under nodes at about vdd/3: a large charge that the
+  clamp removes quickly; node a, held at 0 V by the start kick, starts with none). At tt it
+  leaves the plates short of settled (node b's 62.9 mV moved 3.7 mV over the last 10 ns
+  against 16-17 mV on a and c); the deck's error then grew 0.34 ps over the five cycles
+  before the step, as with no charge at all (0.32 ps).
 - **ss: no room for ref's first edge.** The DTC's first edge from the operating point took
   1013.6 ps at ss (747.6 ps at its code in steady state), and cycles.py's choice of fb's first
   edge stops at 0.95 ns (its bound for the MMD's sampling of p after fb), so ref's first edge
@@ -70,3 +91,5 @@ average 7–9): pessimistic.
 |---|---|---|---|---|---|
 | first full run (plates unsettled, model preset at the free-running frequency) | tt | 16.454 | 95.6 / 99.8 | 12.72 | 563.6, 100,604, 2.82 |
 | second run (plates at their node, model preset from the growth before the step) | tt | 4.624 | 99.6 / 99.7 | 11.20 | 479.5, 100,604, 2.40 |
+| first ss run (plates at their node) | ss | 18.008 | 106.8 / 106.4 | 10.62 | 446.3, 100,724, 2.23 |
+| third tt run (plates with the ring-alone charge, commit c24871e) | tt | 4.236 | 99.6 / 99.6 | 11.25 | 463.2, 100,604, 2.32 |
