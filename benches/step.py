@@ -74,6 +74,7 @@ T_MAX_STEP = 2e-12       # largest step (cycles.py: 3 ps stopped the ss deck)
 PRESET_TOL_PS = 0.02     # the model's pre-step growth matched to the deck's within this
 SETTLE_PS = 10.0         # settled: |error| within a tenth of the step
 SETTLE_CYCLES = 8        # ... for at least this many cycles before the run ends
+VCTRL_AFTER = 0.3e-9     # the deck's vctrl is printed this long after each ref_d edge
 SAVED = ["v(ref)", "v(ref_d)", "v(fb)", "v(up)", "v(dn)", "v(vctrl)", "v(xlpf.nz)"]
 
 
@@ -242,7 +243,8 @@ def deck_errors(path, vdd, n_cycles):
     near = np.where(np.abs(fb[j - 1] - rd[:n_cycles]) <= np.abs(fb[j] - rd[:n_cycles]), fb[j - 1], fb[j])
     if len(np.unique(near)) != n_cycles:
         fail("two ref_d edges pair with one fb edge: the deck is not near lock")
-    vctrl = np.interp(t_rd, t, data["v(vctrl)"])
+    # vctrl after the cycle's pump pulse (the model prints it after the cycle's charge)
+    vctrl = np.interp(t_rd + VCTRL_AFTER, t, data["v(vctrl)"])
     return t_rd, err, vctrl, data
 
 

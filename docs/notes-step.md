@@ -83,13 +83,37 @@ tt` run:
 
 ### Runs and figures
 
-Minutes are the whole bench (block runs, both short runs, the step run, the model) from the
-run's log, one ngspice thread, while other helpers' runs loaded the 8-core machine (load
-average 7–9): pessimistic.
+Each run is `signoff sim signoff/ruftxsynth.toml step --corner X` of this branch, one ngspice
+thread, while other helpers' runs loaded the 8-core machine (load average 7–9), so the
+minutes (the whole bench from its log: block runs, ring alone, preset, step run, model) are
+pessimistic. The bench's figures at commit c24871e are the last three rows; later commits
+changed only the notes, the configuration's comment and the time at which the deck's vctrl is
+printed beside the model's (0.3 ns after each ref_d edge, after the pump's pulse, not at the
+edge), none of which moves a figure.
 
-| run | corner | error_pct | deck peak / model peak (ps) | minutes | step run (s, points, s a ns) |
-|---|---|---|---|---|---|
-| first full run (plates unsettled, model preset at the free-running frequency) | tt | 16.454 | 95.6 / 99.8 | 12.72 | 563.6, 100,604, 2.82 |
-| second run (plates at their node, model preset from the growth before the step) | tt | 4.624 | 99.6 / 99.7 | 11.20 | 479.5, 100,604, 2.40 |
-| first ss run (plates at their node) | ss | 18.008 | 106.8 / 106.4 | 10.62 | 446.3, 100,724, 2.23 |
-| third tt run (plates with the ring-alone charge, commit c24871e) | tt | 4.236 | 99.6 / 99.6 | 11.25 | 463.2, 100,604, 2.32 |
+| run | corner | error_pct | deck / model peak (ps) | deck / model settling, ±10 ps (ns) | minutes | step run (s of analysis, points, s a simulated ns) |
+|---|---|---|---|---|---|---|
+| pilot, 20 ns step run (commit before 87f1391) | tt | 5.324 (6 cycles) | 95.6 / 99.8 | – | 4.36 | 45.0, 8,719, 2.60 |
+| first full run (plates from the operating point, model preset at the deck's free-running frequency; 87f1391) | tt | 16.454 | 95.6 / 99.8 | – / 128.0 | 12.72 | 563.6, 100,604, 2.82 |
+| plates at their node, model preset from the growth before the step (e352cfc) | tt | 4.624 | 99.6 / 99.7 | 54.4 / 128.0 | 11.20 | 479.5, 100,604, 2.40 |
+| the same (e9e0b9a) | ss | 18.008 | 106.8 / 106.4 | 115.2 / 73.6 | 10.62 | 446.3, 100,724, 2.23 |
+| plates with the ring-alone charge (c24871e) | tt | 4.236 | 99.6 / 99.6 | 54.4 / 128.0 | 11.25 | 463.2, 100,604, 2.32 |
+| the same | ss | 6.079 | 99.5 / 99.3 | 54.4 / 124.8 | 10.83 | 457.8, 100,724, 2.29 |
+| the same | ff | 4.543 | 99.5 / 99.6 | 105.6 / 150.4 | 10.93 | 456.8, 100,584, 2.29 |
+
+Channel at each corner (c24871e): tt band 6, icp 27, DTC code 134, Kvco 5.63 GHz/V, linear
+loop 6.70 MHz / 62.6°; ss band 3, icp 24, code 87, 4.57 GHz/V, 9.81 MHz / 56.2°; ff band 15,
+icp 32, code 223, 6.43 GHz/V, 22.2 MHz / 51.6°. Each needed the lock voltage moved once
+(short run 1 off by +0.054 / +0.077 / −0.053 %). The largest difference falls in the tail
+(cycles 51–58, 4–6 ps): the model overshoots by 2–5 ps more than the deck and returns more
+slowly (tt +11.2 against +8.6 ps, ff +13.6 against +10.4 ps at 116 ns); up to the zero
+crossing the two agree within 2 ps at every corner.
+
+The three corners cost 33.0 core-minutes on this loaded machine; in CI, at the `cycles`
+bench's 3.0 s a simulated ns of the clean-clone run, the step run alone would take about
+10 minutes a corner, the bench about 13.5.
+
+The model bench's use of model/pll_model.sv is unchanged: the old and the new model, built
+with Verilator from commit 0147a95 and from this branch, printed identical MODEL lines on
+the 24 parameter files of a clean-clone run's model bench (23 tt channels and ss int8),
+without the new plusargs.
