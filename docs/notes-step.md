@@ -93,7 +93,7 @@ edge), none of which moves a figure.
 
 | run | corner | error_pct | deck / model peak (ps) | deck / model settling, ±10 ps (ns) | minutes | step run (s of analysis, points, s a simulated ns) |
 |---|---|---|---|---|---|---|
-| pilot, 20 ns step run (commit before 87f1391) | tt | 5.324 (6 cycles) | 95.6 / 99.8 | – | 4.36 | 45.0, 8,719, 2.60 |
+| pilot: 87f1391's bench with the step run cut to 20 ns (not committed so), step after cycle 4 | tt | 5.324 (6 cycles) | 95.6 / 99.8 | – | 4.36 | 45.0, 8,719, 2.60 |
 | first full run (plates from the operating point, model preset at the deck's free-running frequency; 87f1391) | tt | 16.454 | 95.6 / 99.8 | – / 128.0 | 12.72 | 563.6, 100,604, 2.82 |
 | plates at their node, model preset from the growth before the step (e352cfc) | tt | 4.624 | 99.6 / 99.7 | 54.4 / 128.0 | 11.20 | 479.5, 100,604, 2.40 |
 | the same (e9e0b9a) | ss | 18.008 | 106.8 / 106.4 | 115.2 / 73.6 | 10.62 | 446.3, 100,724, 2.23 |
@@ -111,7 +111,9 @@ crossing the two agree within 2 ps at every corner.
 
 The three corners cost 33.0 core-minutes on this loaded machine; in CI, at the `cycles`
 bench's 3.0 s a simulated ns of the clean-clone run, the step run alone would take about
-10 minutes a corner, the bench about 13.5.
+10 minutes a corner, and with the model bench's block runs there (2.9–3.2 minutes) and the
+preset (about 1 minute) the bench about 14: at the edge of its 14-minute aim, and about 42
+of the sign-off run's 180 core-minutes for the three corners.
 
 The model bench's use of model/pll_model.sv is unchanged: the old and the new model, built
 with Verilator from commit 0147a95 and from this branch, printed identical MODEL lines on
