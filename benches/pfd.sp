@@ -35,7 +35,11 @@
 * |err| so counted, on the wider side; window_up_err_ps, window_dn_err_ps each side; the sweep's
 * end bounds it);
 * slope_ratio_p1, _m1, _p2, _m2, _p5, _m5, _p10, _m10: the gain from zero to +-1, 2, 5, 10 ps
-* over the same side's gain to +-50 ps (information for the loop model); ref_d_rise_ps,
+* over the same side's gain to +-50 ps (information for the loop model); jump_ps (the charge
+* between the -1 and +1 ps points beyond the mean +-50 ps gain, in ps of error: a jump across zero
+* if positive, a dead zone if negative); linear_dev_max (the worst |secant from zero over the
+* same side's +-50 ps gain - 1| over the points from 2 to 50 ps on either side); stretch_ps (the
+* widest pulse less its |err|, over the points where a pulse passed vdd/2); ref_d_rise_ps,
 * fb_rise_ps: the 20-80 % rise times at the PFD's inputs.
 * signoff supplies the models, .temp, .params and the cells.
 .param tref=3.2n
@@ -527,6 +531,35 @@ let window_err = wp
 if wm > window_err
   let window_err = wm
 end
+* linearity through zero: the charge across the smallest + and - errors beyond what the
+* mean +-50 ps gain explains, in ps of error (a jump > 0, a dead zone < 0); the worst secant from
+* zero over the same side's +-50 ps gain at every point from 2 to 50 ps on either side; the
+* pulse stretch, the widest pulse less its |err| over the points where a pulse passed vdd/2
+let gmean50 = (gp50 + gm50) / 2
+let jump = (qv[ip1] - qv[im1]) / gmean50 - (emv[ip1] - emv[im1])
+let lindev = 0
+let stretch = -1e9
+let i = 0
+while i < n
+  if abs(errs[i]) > 1
+    if abs(errs[i]) <= 50
+      if errs[i] > 0
+        let r = (qv[i] - q0) / (emv[i] - e0) / gp50
+      else
+        let r = (qv[i] - q0) / (emv[i] - e0) / gm50
+      end
+      if abs(r - 1) > lindev
+        let lindev = abs(r - 1)
+      end
+    end
+  end
+  if wdv[i] > 0
+    if wdv[i] - abs(emv[i]) > stretch
+      let stretch = wdv[i] - abs(emv[i])
+    end
+  end
+  let i = i + 1
+end
 * charge each half steers at zero error; the both-on share against the +-10 ps charge
 let qu0 = qupv[i0]
 let qd0 = qdnv[i0]
@@ -555,6 +588,13 @@ echo "slope_ratio_p10 = $&sr_p10"
 echo "slope_ratio_m10 = $&sr_m10"
 echo "small_signal_ratio = $&ssmin"
 echo "small_signal_ratio_max = $&ssmax"
+echo "jump_ps = $&jump"
+echo "linear_dev_max = $&lindev"
+if stretch > -1e8
+  echo "stretch_ps = $&stretch"
+else
+  echo "pfd bench: no pulse passed vdd/2 over the sweep: no stretch_ps"
+end
 echo "gain_ua_per_rad = $&gain_ua"
 echo "q0_fc = $&q0"
 echo "both_peak_at_zero_v = $&pk0"
