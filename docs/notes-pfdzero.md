@@ -193,8 +193,11 @@ trials to take it under 2.5 minutes a corner, in scratch copies of the bench:
   and no breakpoint inside the window. Neither a 1 pS shunt on every node (rshunt = 1e12)
   nor the default abstol (1 pA for the bench's 100 pA) moved the stop (same times, ff). The
   DTC alone at ff (ref a pulse, code 128, 1 fF on ref_d) passes at a 2, 5 and 10 ps largest
-  step, so the stop needs the bench around it. Not kept; the bench keeps its uniform 1 ps
-  step (4.9–5.9 minutes a run here, under load).
+  step, so the stop needs the bench around it. With method=gear and the truncation-error
+  windows the ff runs pass (both loads), but they save nothing: 234 s of analysis against
+  258 s for the uniform trap deck at ff (plain), and the charge per point moves by
+  0.0034 fC rms, 0.010 fC at most (at +2 ps), the measured errors by up to 0.09 ps. Not
+  kept; the bench keeps its uniform 1 ps step (4.3–6.1 minutes a run here, under load).
 
 ### Runs of the `pfd` bench on the kept PFD, with the three new figures
 
