@@ -37,6 +37,13 @@ DTC_MID = 128
 # phase errors of the charge table (ps, ref_d leading positive): dense within +-10 ps
 PFD_ERRORS_PS = (-50, -20, -10, -7, -5, -3, -2, -1, -0.5, 0, 0.5, 1, 2, 3, 5, 7, 10, 20, 50)
 RING_POINTS = 5            # control voltages from 0.20 V to vdd - 0.20 V
+# A ring transient stops RING_SPARE periods after its last measured edge would come, counted
+# from RING_LEAD (the first edge comes within a period of the start), at the previous point's
+# frequency over RING_SLOWER for each band or window step between them: neighbouring bands
+# and points lie 5-12 % apart (tt), 1.35 leaves room for the corners' larger gains
+RING_SPARE = 2
+RING_LEAD = 0.2e-9
+RING_SLOWER = 1.35
 WINDOW_MARGIN = 0.20
 T_EDGE = 20e-12            # reference source edges (the crystal buffer's)
 T_MAX = 2e-12              # largest time step of the edge runs
@@ -162,36 +169,56 @@ def ring(c):
     volts = np.linspace(lo, hi, RING_POINTS)
     table = np.full((16, RING_POINTS), np.nan)
     mid = RING_POINTS // 2
-    _ring_points(c, "model_ring", volts, [(b, mid) for b in range(16)], table, 3.0e-9, 2, 5)
+    _ring_points(c, "model_ring", volts, [[(b, mid) for b in range(16)]], table, 3.0e-9, 2, 5)
     used = sorted({choose_band(table[:, mid], ft / FREF)[2]
                    for ft in np.arange(5.0e9, 7.5e9 + 0.5e6, 1e6)})
+    # each band's first point (the window's bottom) is faster than its middle
     _ring_points(c, "model_ring_fine", volts,
-                 [(b, j) for b in used for j in range(RING_POINTS) if j != mid], table, 2.6e-9, 3, 7)
+                 [[(b, j) for j in range(RING_POINTS) if j != mid] for b in used], table, 2.6e-9, 3, 7,
+                 f_first=[table[b, mid] for b in used])
     return volts, table
 
 
-def _ring_points(c, name, volts, points, table, t_run, r0, r1):
+def _ring_points(c, name, volts, chains, table, t_run, r0, r1, f_first=None):
     """One ngspice run: a short transient from the operating point at each (band, point), the
     frequency from rising edge r0 to r1 of ck; the ring loaded as in the loop (div2, and the
-    output buffer with 20 fF)."""
+    output buffer with 20 fF). Each chain of points (bands in order at one voltage, or one
+    band up the window) runs in the order of falling frequency. A transient stops RING_SPARE
+    periods after edge r1 would come (counted from RING_LEAD) at a frequency no higher than
+    its own: the previous point's over RING_SLOWER for each band or voltage step between them;
+    the chain's first point's f_first, or else it runs t_run, as every transient at most.
+    Until it stops a shorter transient takes the same steps as the full one, so it gives the
+    same frequency."""
     lines = []
-    for band, j in points:
-        for i in range(4):
-            lines.append(f"alter vb{i} dc = {c.vdd * (band >> i & 1)}")
-        lines.append(f"alter vc dc = {volts[j]:.5f}")
-        lines.append(f"tran 1p {t_run:.2e} 0.4n 2p")
-        lines.append(f"meas tran ta when v(ck)={c.vdd / 2} rise={r0}")
-        lines.append(f"meas tran tb when v(ck)={c.vdd / 2} rise={r1}")
-        lines.append(f"let fr = {r1 - r0}/(tb-ta)")
-        lines.append(f'echo "f_{band}_{j} = $&fr"')
-        lines.append("destroy all")
+    for n, chain in enumerate(chains):
+        t_stop = t_run if f_first is None else min(t_run, RING_LEAD + (r1 + RING_SPARE) / f_first[n])
+        lines.append(f"set t_stop = {t_stop:.4e}")
+        for k, (band, j) in enumerate(chain):
+            for i in range(4):
+                lines.append(f"alter vb{i} dc = {c.vdd * (band >> i & 1)}")
+            lines.append(f"alter vc dc = {volts[j]:.5f}")
+            lines.append("tran 1p $t_stop 0.4n 2p")
+            lines.append(f"meas tran ta when v(ck)={c.vdd / 2} rise={r0}")
+            lines.append(f"meas tran tb when v(ck)={c.vdd / 2} rise={r1}")
+            lines.append(f"let fr = {r1 - r0}/(tb-ta)")
+            lines.append(f'echo "f_{band}_{j} = $&fr"')
+            if k + 1 < len(chain):
+                # the next point's stop, kept as a variable: the plot is destroyed
+                steps = abs(chain[k + 1][0] - band) + abs(chain[k + 1][1] - j)
+                lines.append(f"let ts = {RING_LEAD:.3e} + {(r1 + RING_SPARE) * RING_SLOWER ** steps:.4f}/fr")
+                lines.append(f"if ts > {t_run:.4e}")
+                lines.append(f"let ts = {t_run:.4e}")
+                lines.append("end")
+                lines.append("set t_stop = $&ts")
+            lines.append("destroy all")
     body = ring_deck(lines, v0=c.vdd / 2)
     f = c.run(name, body, 1800)
-    for band, j in points:
-        k = f"f_{band}_{j}"
-        if k not in f or not f[k] > 1e9:
-            fail(f"the ring run gave no frequency for band {band} at {volts[j]:.3f} V")
-        table[band, j] = f[k]
+    for chain in chains:
+        for band, j in chain:
+            k = f"f_{band}_{j}"
+            if k not in f or not f[k] > 1e9:
+                fail(f"the ring run gave no frequency for band {band} at {volts[j]:.3f} V")
+            table[band, j] = f[k]
 
 
 def _ref_rises(n, t0):
@@ -218,7 +245,9 @@ def dtc(c):
     # fb 600 ps after ref, mid-scale of any corner's DTC: the PFD sees a fixed load
     fbs = edge_train([t + 0.6e-9 for t in _ref_rises(n, t0)], FB_HIGH, c.vdd)
     raw = os.path.join(c.dir, "model_dtc.raw")
-    t_end = t0 + n * TREF
+    # the last cycle ends once its ref_d (at most TREF/2 after ref, else the run fails) and fb
+    # have risen: a shorter run takes the same steps up to there
+    t_end = t0 + (n - 1) * TREF + TREF / 2 + 0.1e-9
     body = pd_stage(c) + f"""
 Vref ref 0 {ref}
 {chr(10).join(srcs)}
