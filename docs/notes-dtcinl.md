@@ -45,18 +45,18 @@ Scratch runs, INL in ps; "2x" doubled wire loads. The fix is at the end.
 
 | # | change from the first cut | tt | tt 2x | ss | ss 2x | ff 2x | note |
 |---|---|---|---|---|---|---|---|
-| 1 | B 2x (Nbp2 8, Nbn1 2, Nbn2 6) | | 1.458 | | | | bow 0.98; the bits term stays |
-| 2 | B 4x | | 1.217 | | | | bow 0.51; bits term 0.33 ps/bit |
-| 3 | capacitors, Cfix, stage A and its drivers 4x; B 4x; switches unchanged | 5.26 | 5.21 | | | | failed: the switches' on-resistance times the 4x capacitors lags each set bit's plate, a 3.8 ps bend even at plain loads. Switch fins must scale with the capacitors |
+| 1 | B 2x (Nbp2 8, Nbn1 2, Nbn2 6) | | 1.458 | | | | bow -0.98; the bits term stays |
+| 2 | B 4x | | 1.217 | | | | bow -0.51; bits term -0.33 ps/bit |
+| 3 | capacitors, Cfix, stage A and its drivers 4x; B 4x; switches unchanged | 5.26 | 5.21 | | | | failed: a 3.8 ps bend even at plain loads, from the switches' on-resistance times 4x capacitors lagging each set bit's plate (attempt 4 bears it out). Switch fins must scale with the capacitors |
 | 4 | as 3 with switches 4x (lvt) | 0.274 | 0.577 | 1.973 | 1.919 | 0.514 | ff plain 0.293. Failed at ss: +2 ps at code 0, the LSB rising 1.5 % from low to high codes |
-| 5 | as 4, switches 8x (lvt) | | 0.844 | | | | bow 1.14: the bow grows with the switch fins |
+| 5 | as 4, switches 8x (lvt) | | 0.844 | | | | bow -1.14: the bow grows with the switch fins |
 | 6 | as 4, B 6x | | 0.526 | | | | |
 | 7 | as 4 with B 1x | | | 0.825 | | | the ss bend grows with B's strength: B 2x 1.568 (tt 2x 0.894), B 4x 1.973; B 4x at the first cut's capacitors 1.744 |
 | 8 | as 4, switches rvt 8x | | 0.892 | 0.328 | | | the ss bend is gone |
 | 9 | as 4, switches rvt 4x | | 0.533 | 1.325 | | | the ss bend is back: not the switches' leakage alone (rvt 4x leaks less than rvt 8x); not understood in the time given |
 | 10 | as 4, switches rvt 6x | | 0.806 | 0.328 | | | |
 | 11 | as 8 with B 6x | | 0.746 | | | | |
-| 12 | as 10 with B 6x (kept) | | 0.642 | 0.450 | | | |
+| 12 | as 10 with B 6x | | 0.642 | 0.450 | | | kept, with C's NMOS at 1 fin (below) |
 
 So the ss bend depends on the switches' type and size and on B's strength (the first cut's
 concave B lag hid part of it), and the tt bow grows with the switches' fins. rvt at 6 fins a
@@ -123,7 +123,44 @@ pending list) is what is that sensitive. Fix: C's NMOS 1 fin, so that n3 and ref
 rise at about the first cut's rate. Scratch runs of model/measure.py's DTC and PFD runs on the
 model runs' netlists with the cell swapped: lock window +-1.95 ps at tt (1.94 first cut),
 +-2.89 at ss (2.82); charge at -2.0 ps -0.111 fC at tt (-0.094), at -2.1 ps -0.149 fC at ss
-(-0.216). The model bench on the kept cell: MODEL2
+(-0.216). The model bench on the kept cell, `signoff sim signoff/ruftxsynth.toml model --corner C -j 2 --out
+build/model2-C` (this branch, plain / doubled loads; 2.72 / 2.69 min at tt, 2.60 / 2.60 at ss);
+the first cut's doubled-load runs from the copy of 0147a95 (`--at wire_cap_dtc=3e-16 --at
+wire_cap_pfd=3e-16`, its plain runs in the last section):
+
+| figure | tt first cut | tt kept | tt 2x first cut | tt 2x kept | ss first cut | ss kept | ss 2x first cut | ss 2x kept |
+|---|---|---|---|---|---|---|---|---|
+| window_err_ps | 1.940 | 1.952 | 0.476 | 0.971 | 2.821 | 2.894 | 0.793 | 0.878 |
+| bw_min_mhz | 6.6987 | 7.0843 | 18.161 | 18.45 | 7.7186 | 5.4927 | 15.657 | 15.518 |
+| bw_max_mhz | 17.359 | 17.271 | 24.458 | 24.639 | 16.3614 | 16.242 | 22.371 | 22.405 |
+| pm_min_deg | 48.955 | 49.089 | 38.169 | 37.902 | 43.788 | 44.015 | 33.092 | 33.036 |
+| lock_us | - | - | - | - | 7.1072 | 6.4032 | - | - |
+| frac_spur_dbc | -45.071 | -44.838 | -41.769 | -45.599 | -45.775 | -46.145 | -37.407 | - |
+| model_assertion_failures | 46 | 51 | 57 | 51 | 42 | 32 | 24 | 19 |
+| DTC LSB / INL (9 codes), ps | 2.983 / 0.554 | 2.956 / 0.316 | | | 4.599 / 0.851 | 4.576 / 0.331 | | |
+
+The integer channels' PFD gain at the PFD's zero is 0.98 times the pump's current at tt (0.93
+first cut) and 1.04 at ss (1.45 first cut): ss's least bandwidth (int10) falls from 7.72 to
+5.49 MHz, still above bw_low's 4.5. At ss with doubled loads frac_spur_dbc is not printed any more (-37.4 dBc in the first
+cut): on p10+0.0032 LMS had not converged (g's mean moved from 67.76 to 69.47 over the window's
+halves). The loop alone with g ideal (where the DTC's INL sets the 1 MHz spur) gives -48.7 to -49.6 dBc
+on the eight spur channels at tt (first cut -42.2 to -43.8) and -46.3 to -50.6 at ss (first cut
+-40.1 to -44.0).
+
+The `pfd` bench, whose ref_d comes from the DTC (`signoff sim signoff/ruftxsynth.toml pfd
+--corner tt -j 2 --out build/pfd-tt` on the kept cell, 4.25 / 4.25 min), against the first
+cut's figures in its design notes (commit 454a296, the same deck; plain / doubled):
+least_slope_ratio -0.0063 / 0.0002 (-0.0067 / -0.0006), gain_ratio 1.245 / 1.475 (1.239 /
+1.466), window_ps 13.42 / 13.78 (13.52 / 14.32), window_err_ps 2.01 / 1 (2 / -), sign_errors 0 /
+0, overlap 0 / 0, slope_ratio_p1 4.14 / 5.12 (4.62 / 6.36), slope_ratio_m2 0.80 / 2.31 (0.595 /
+2.15), ref_d_rise_ps 4.95 / 6.75 (4.82 / 6.43), dtc_delay_ps 610.3 / 617.4 (619.3 / 632.7). The
+ratios at +-1 and +-2 ps move by tenths with a tenth of a ps of edge, as those notes say; no
+row changes its verdict at tt. ss and ff were not run.
+
+Not run on the kept cell: the model bench at ff, the pfd bench at ss and ff, and the benches
+that carry the transistor DTC in a loop (settle, cycles, and the new refspur, offset and step);
+their figures may move as the pfd bench's and the model's did. No code-change (toggling) run
+was repeated.
 
 ## The model's block runs (model/measure.py)
 
@@ -142,6 +179,8 @@ model runs' netlists with the cell swapped: lock window +-1.95 ps at tt (1.94 fi
 - **The DTC run ends after the last cycle's edges** (ref_d at most half a period after ref,
   which the run already requires, and fb): 16,553 -> 15,800 time points (-4.5 %).
 
+The functions' names, arguments and returned keys are unchanged.
+
 ### Figures before and after
 
 Runs: `signoff sim signoff/ruftxsynth.toml model --corner C -j 1 --at wire_cap_dtc=1.5e-16
@@ -155,7 +194,7 @@ model_assertion_failures 46 / 42 / 64 at tt / ss / ff. No figure moved.
 
 A first version ran the ring points from the slowest up (so that the previous point's
 frequency is a lower bound without a margin): its frequencies differed by up to 2.7e-6
-(each transient's operating point starts from the previous one's solution), which moved the
+(probably as each transient's operating point starts from the previous one's solution), which moved the
 channels at band edges by 1 MHz and the RTL loop's lock times by microseconds (lock_us is that
 sensitive); the bench's printed figures did not move at tt. Not kept: the order is the old one.
 
