@@ -18,9 +18,9 @@ signoff once a corner in $SIGNOFF_DIR, with $SIGNOFF_HEADER (models, .temp, the 
     the drivers, PFD, sign flop, lock window, pump at ICP_LOCK with its clamp open and bias, as
     analog/pdcp.sp wires them, with vctrl held by a source at vdd/2: vbs, the window's middle,
     where band search leaves the loop, standing in for the channel's own lock voltage. n2 and q
-    are ideal 20 ps and 15 ps edges shared by all rigs; a short nominal run first measures the
-    drivers' delays, then one cycle a point steps the error at the PFD's inputs over ERRORS_PS
-    (zero first, from the operating point). The cycle is compressed to T_CYCLE, and n2 and q
+    are ideal 20 ps and 15 ps edges (q shared by all rigs, n2 a rig's own); a short run of two
+    cycles first measures every rig's drivers' delays, then one cycle a point steps the error at
+    each rig's PFD inputs over ERRORS_PS (zero first, from the operating point). The cycle is compressed to T_CYCLE, and n2 and q
     are high for T_HIGH only (the PFD has reset and the pulses have ended long before), so
     that the latches of the sign flop and the lock window resolve inside the cycle's window
     of short steps; each cycle's charge is the integral of the source's current over the
@@ -57,6 +57,10 @@ Figures (`name = number`):
    spe_locked_mean_ps, spe_locked_sigma_ps  the same over the seeds that have a lock point,
                           printed instead when some have none (information)
    seeds_without_lock_point  seeds whose charge does not cross zero once inside the sweep
+   skew_mean_ps, skew_sigma_ps  the drivers' path skew (fb's path delay less ref_d's, against
+                          the nominal's) over the seeds
+   spe_inputs_ps          |mean| + 3 sigma of the lock points referred to the drivers' inputs
+                          (lock point less skew), with spe_ps (information)
    spe_nominal_ps         the nominal rig's lock point
    leak_ps_max            the largest idle current over the seeds, as ps of its pulse current
                           over a reference period (the leakage share of the static phase error)
@@ -248,27 +252,33 @@ def corners(windows, t_end):
 # ---------------------------------------------------------------- the lock point
 
 def cycle_times(errors_ps, d_ref, d_fb):
-    """q's rising edges (vdd/2) and n2's, so that ref_d leads fb by each error."""
+    """q's rising edges (vdd/2) and a rig's n2's, so that its ref_d leads its fb by each error,
+    given its drivers' delays."""
     tq = T_FIRST + T_CYCLE * np.arange(len(errors_ps))
     tn = tq + d_fb - d_ref - np.asarray(errors_ps) * 1e-12
     return tq, tn
 
 
 def lock_deck(c, tags, errors_ps, d_ref, d_fb, raw, t_end):
-    tq, tn = cycle_times(errors_ps, d_ref, d_fb)
+    """Every rig with its own n2 source (its error placed with its own drivers' delays, dicts
+    by tag) and q shared; the windows of short steps cover every rig's edges."""
     high = T_HIGH
+    tq = cycle_times(errors_ps, 0.0, 0.0)[0]
+    tn = {t: cycle_times(errors_ps, d_ref[t], d_fb[t])[1] for t in tags}
+    d_max = max(max(d_ref.values()), max(d_fb.values()))
     wins = [(0.0, T_FIRST, T_CORNER)]
-    for a, b in zip(tq, tn):
-        lo, hi = min(a, b), max(a, b) + max(d_ref, d_fb)
+    for k, a in enumerate(tq):
+        lo = min([a] + [tn[t][k] for t in tags])
+        hi = max([a] + [tn[t][k] for t in tags]) + d_max
         wins += [(lo + t0, hi + t1, dt) for t0, t1, dt in RISE_WIN]
         wins += [(lo + high + t0, hi + high + t1, dt) for t0, t1, dt in FALL_WIN]
-    rigs = "\n".join(f"Xr_{t} n2 q vc_{t} vdd rig_{t}\nVh_{t} vc_{t} 0 {{vdd/2}}" for t in tags)
+    rigs = "\n".join(f"Vn2_{t} n2_{t} 0 {pulses(tn[t], high, T_EDGE_REF, c.vdd)}\n"
+                     f"Xr_{t} n2_{t} q vc_{t} vdd rig_{t}\nVh_{t} vc_{t} 0 {{vdd/2}}" for t in tags)
     saves = " ".join(f"v(xr_{t}.ref_d) v(xr_{t}.fb) i(vh_{t})" for t in tags)
     return f"""
 .include offset_lib.sp
 {''.join(rig(t) for t in tags)}
 Vdd vdd 0 {{vdd}}
-Vn2 n2 0 {pulses(tn, high, T_EDGE_REF, c.vdd)}
 Vq q 0 {pulses(tq, high, T_EDGE_Q, c.vdd)}
 Vstp stp 0 {corners(wins, t_end) if wins else 0}
 {rigs}
@@ -313,14 +323,18 @@ def edges(d, tag, n, vdd):
     return tr, tf
 
 
-def delays(c, tag):
-    """The drivers' delays (n2 to ref_d, q to fb, at vdd/2) of one rig, from a run of three
-    cycles with n2 and q together; the last cycle is read."""
-    errs = (0.0, 0.0, 0.0)
-    d = run_lock(c, "offset_delays", [tag], errs, 0.0, 0.0)
+def delays(c, tags):
+    """Every rig's drivers' delays (n2 to ref_d, q to fb, at vdd/2), from a run of two cycles
+    with n2 and q together; the second is read. Two dicts by tag."""
+    errs = (0.0, 0.0)
+    zero = {t: 0.0 for t in tags}
+    d = run_lock(c, "offset_delays", tags, errs, zero, zero)
     tq, tn = cycle_times(errs, 0.0, 0.0)
-    tr, tf = edges(d, tag, len(errs), c.vdd)
-    return float(tr[-1] - tn[-1]), float(tf[-1] - tq[-1])
+    d_ref, d_fb = {}, {}
+    for t in tags:
+        tr, tf = edges(d, t, len(errs), c.vdd)
+        d_ref[t], d_fb[t] = float(tr[-1] - tn[-1]), float(tf[-1] - tq[-1])
+    return d_ref, d_fb
 
 
 def cycle_charges(d, tag, tq, vdd):
@@ -479,12 +493,15 @@ def main():
         f"{counts[1]} transistors a seed given delvtrand")
 
     # ---- the lock point
-    d_ref, d_fb = delays(c, "nom")
-    say(f"nominal drivers: n2 to ref_d {d_ref * 1e12:.2f} ps, q to fb {d_fb * 1e12:.2f} ps")
+    d_ref, d_fb = delays(c, tags)
+    say(f"nominal drivers: n2 to ref_d {d_ref['nom'] * 1e12:.2f} ps, q to fb {d_fb['nom'] * 1e12:.2f} ps")
+    # a seed's path skew: its fb path's delay less its ref_d path's, against the nominal's
+    skew = {t: ((d_fb[t] - d_ref[t]) - (d_fb["nom"] - d_ref["nom"])) * 1e12 for t in tags}
+    say("driver path skew (ps): " + ", ".join(f"{t} {skew[t]:+.3f}" for t in tags if t != "nom"))
     # zero first (the cycle from the operating point), then the sweep upward
     errs = (0.0,) + tuple(e for e in ERRORS_PS if e != 0.0)
     d = run_lock(c, "offset_lock", tags, errs, d_ref, d_fb)
-    tq, _ = cycle_times(errs, d_ref, d_fb)
+    tq = cycle_times(errs, 0.0, 0.0)[0]
     curves = {t: cycle_charges(d, t, tq, c.vdd) for t in tags}
     # the threshold of the dead zone: Q_TOL_PS of the nominal curve's smaller outer slope (its
     # pulse current as the PFD passes it, fC/ps), one charge for every seed
@@ -532,6 +549,13 @@ def main():
             print(f"spe_locked_mean_ps = {float(lp.mean()):.4f}")
             print(f"spe_locked_sigma_ps = {float(lp.std(ddof=1)):.4f}")
     print(f"seeds_without_lock_point = {len(seeds) - len(locked)}")
+    sk = np.array([skew[t] for t in seeds])
+    print(f"skew_mean_ps = {float(sk.mean()):.4f}")
+    print(f"skew_sigma_ps = {float(sk.std(ddof=1)):.4f}")
+    if len(locked) == len(seeds):
+        # the lock point referred to the drivers' inputs (the DTC's n2 and the MMD's q)
+        lp_in = lp - np.array([skew[t] for t in locked])
+        print(f"spe_inputs_ps = {abs(float(lp_in.mean())) + 3 * float(lp_in.std(ddof=1)):.4f}")
     print(f"spe_nominal_ps = {lock['nom']:.4f}")
     print(f"leak_ps_max = {max(leak[t] for t in seeds):.4f}")
     print(f"gain_err_max_pct = {np.nanmax(np.abs(ge)):.4f}")
