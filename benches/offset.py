@@ -9,18 +9,19 @@ nmos_lvt's threshold by 15 mV and its current by 19 % at vdd/2 in a check by han
 signoff once a corner in $SIGNOFF_DIR, with $SIGNOFF_HEADER (models, .temp, the corner's
 .params), $SIGNOFF_NETLIST (the leaf cells) and SIGNOFF_VT_SIGMA. Steps:
 
- 1. per seed, a copy of each cell (pfd, signflop, lockwin, cp, lpf, bias, and the drivers of
+ 1. per seed, a copy of each cell (pfd, signflop, lockwin, cp, bias, and the drivers of
     the PFD's inputs) named <cell>_<tag>, every transistor with its delvtrand; the nominal copy
     (tag nom) has none. The drivers are the devices of the cells that drive the PFD's inputs in
     the loop: the DTC's output stage (its two inverters from n2 to ref_d) and the MMD's output
     buffer (the last 2/3 cell's two inverters from q to fb), with their wire loads.
- 2. the lock point, one transient for the nominal rig and all seeds side by side. Each rig is
+ 2. the lock point, one transient a rig (nominal and each seed; a deck of many rigs found no
+    operating point at ff, -40 C). Each rig is
     the drivers, PFD, sign flop, lock window, pump at ICP_LOCK with its clamp open and bias, as
     analog/pdcp.sp wires them, with vctrl held by a source at vdd/2: vbs, the window's middle,
     where band search leaves the loop, standing in for the channel's own lock voltage. n2 and q
-    are ideal 20 ps and 15 ps edges (q shared by all rigs, n2 a rig's own); a short run of two
-    cycles first measures every rig's drivers' delays, then one cycle a point steps the error at
-    each rig's PFD inputs over ERRORS_PS (zero first, from the operating point). The cycle is compressed to T_CYCLE, and n2 and q
+    are ideal 20 ps and 15 ps edges; a short run of two cycles first measures the rig's drivers'
+    delays, then one cycle a point steps the error at its PFD inputs over ERRORS_PS (zero first,
+    from the operating point). The cycle is compressed to T_CYCLE, and n2 and q
     are high for T_HIGH only (the PFD has reset and the pulses have ended long before), so
     that the latches of the sign flop and the lock window resolve inside the cycle's window
     of short steps; each cycle's charge is the integral of the source's current over the
@@ -89,7 +90,7 @@ from blocks import TREF, Corner, env, ngspice  # noqa: E402
 
 BENCH = "offset"
 SEEDS = tuple(range(1, 21))    # fixed; seed k draws with numpy.random.default_rng(k)
-CELLS = ("pfd", "signflop", "lockwin", "cp", "lpf", "bias")   # drawn in this order, then the drivers
+CELLS = ("pfd", "signflop", "lockwin", "cp", "bias")   # drawn in this order, then the drivers
 ICP_LOCK = 28                   # the pump code of the lock point: the loop's code at tt
 GAIN_CODES = (25, 60)           # the pump table's codes at its ends (the gain step lands in 25-60)
 GAIN_CODE_START = 40            # DC sweeps start here (a fresh operating point at low codes fails at ff)
@@ -283,7 +284,7 @@ Vq q 0 {pulses(tq, high, T_EDGE_Q, c.vdd)}
 Vstp stp 0 {corners(wins, t_end) if wins else 0}
 {rigs}
 * abstol 100 pA: the held vctrl's branch stopped the pfd bench with "timestep too small";
-* KLU: 142 s against Sparse's 219 s for three cycles of this 21-rig deck
+* KLU: 142 s against Sparse's 219 s for three cycles of 21 rigs in one deck
 .options method=trap abstol=1e-10 klu
 .save {saves}
 .control
@@ -328,7 +329,7 @@ def delays(c, tags):
     with n2 and q together; the second is read. Two dicts by tag."""
     errs = (0.0, 0.0)
     zero = {t: 0.0 for t in tags}
-    d = run_lock(c, "offset_delays", tags, errs, zero, zero)
+    d = run_lock(c, f"offset_delays_{'_'.join(tags)}", tags, errs, zero, zero)
     tq, tn = cycle_times(errs, 0.0, 0.0)
     d_ref, d_fb = {}, {}
     for t in tags:
@@ -493,16 +494,20 @@ def main():
         f"{counts[1]} transistors a seed given delvtrand")
 
     # ---- the lock point
-    d_ref, d_fb = delays(c, tags)
+    # one rig a run: a deck of many rigs found no operating point at ff (-40 C), where each rig
+    # alone finds one
+    d_ref, d_fb, curves = {}, {}, {}
+    errs = (0.0,) + tuple(e for e in ERRORS_PS if e != 0.0)   # zero first, from the operating point
+    tq = cycle_times(errs, 0.0, 0.0)[0]
+    for t in tags:
+        dr, df = delays(c, [t])
+        d_ref[t], d_fb[t] = dr[t], df[t]
+        d = run_lock(c, f"offset_lock_{t}", [t], errs, d_ref, d_fb)
+        curves[t] = cycle_charges(d, t, tq, c.vdd)
     say(f"nominal drivers: n2 to ref_d {d_ref['nom'] * 1e12:.2f} ps, q to fb {d_fb['nom'] * 1e12:.2f} ps")
     # a seed's path skew: its fb path's delay less its ref_d path's, against the nominal's
     skew = {t: ((d_fb[t] - d_ref[t]) - (d_fb["nom"] - d_ref["nom"])) * 1e12 for t in tags}
     say("driver path skew (ps): " + ", ".join(f"{t} {skew[t]:+.3f}" for t in tags if t != "nom"))
-    # zero first (the cycle from the operating point), then the sweep upward
-    errs = (0.0,) + tuple(e for e in ERRORS_PS if e != 0.0)
-    d = run_lock(c, "offset_lock", tags, errs, d_ref, d_fb)
-    tq = cycle_times(errs, 0.0, 0.0)[0]
-    curves = {t: cycle_charges(d, t, tq, c.vdd) for t in tags}
     # the threshold of the dead zone: Q_TOL_PS of the nominal curve's smaller outer slope (its
     # pulse current as the PFD passes it, fC/ps), one charge for every seed
     err, q, _ = curves["nom"]

@@ -92,8 +92,8 @@ Cw_qb qb vss {wire_cap}
 .ends
 """
 text, n = offset.seeded_library(NET, "s7", np.random.default_rng(7), 0.015)
-check(n == 7 + 8, f"seed copy: {n} transistors given an offset, not 15 (7 in the cells, 8 drivers)")
-check(len(re.findall(r"delvtrand=", text)) == 15, "seed copy: not every transistor carries delvtrand")
+check(n == 6 + 8, f"seed copy: {n} transistors given an offset, not 14 (6 in the cells, 8 drivers)")
+check(len(re.findall(r"delvtrand=", text)) == 14, "seed copy: not every transistor carries delvtrand")
 check(not re.search(r"(?m)^[RC].*delvtrand", text), "seed copy: a resistor or capacitor got delvtrand")
 for cell in offset.CELLS + ("drv",):
     check(re.search(rf"(?m)^\.subckt {cell}_s7 ", text) is not None, f"seed copy: no {cell}_s7")
@@ -113,7 +113,7 @@ check(not any(l.startswith(("Nbp2_dtc", "Nfp6")) for l in drv), "drivers: a devi
 draws = [float(x) for x in re.findall(r"delvtrand=(\S+)", "".join(
     offset.seeded_library(NET, f"s{k}", np.random.default_rng(k), 0.015)[0] for k in range(1, 101)))]
 sd = float(np.std(draws))
-check(0.0135 < sd < 0.0165, f"draws: standard deviation {sd * 1e3:.2f} mV over 1600, not 15 mV")
+check(0.0135 < sd < 0.0165, f"draws: {len(draws)} draws, standard deviation {sd * 1e3:.2f} mV, not 1400 with 15 mV")
 
 # ---------------------------------------------------------------- breakpoints
 src = offset.corners([(1e-10, 1.3e-10, 5e-12), (1.2e-10, 1.4e-10, 2e-12)], 1e-9)
