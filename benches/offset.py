@@ -27,7 +27,8 @@ signoff once a corner in $SIGNOFF_DIR, with $SIGNOFF_HEADER (models, .temp, the 
     of short steps; each cycle's charge is the integral of the source's current over the
     cycle, plus the idle current at its end over the rest of a reference period, so that
     leakage counts as in a 3.2 ns cycle. Time steps: at most T_MAX_STEP, and breakpoints (a
-    source with no load) at the spacings of RISE_WIN round each cycle's edges.
+    source with no load) at the spacings of RISE_WIN round each cycle's rising and falling
+    edges.
     A rig's lock point is where its charge(error) crosses zero, the error measured at the PFD's
     inputs (fb's rise minus ref_d's at vdd/2, ref_d leading positive). The PFD may have a dead
     zone (no charge over an interval), so the crossing is the middle of the interval between
@@ -108,7 +109,10 @@ T_CORNER = 3e-12                # breakpoint interval inside the edge windows
 # windows (start before the earlier source edge, end after the later edge at the PFD, corner
 # spacing): fine over the edges and the pulses, coarser over the PFD's reset and precharge
 # and the falling edges, after which the sign flop's and the lock window's latches resolve
-RISE_WIN = ((-15e-12, 60e-12, 3e-12), (60e-12, T_HIGH + 140e-12, 10e-12))
+# (at ff a 10 ps spacing over the falling edges stopped runs on the DTC stage's n3: the steps
+# that restart at a tenth of the spacing after each breakpoint fail there, 3 ps passes)
+RISE_WIN = ((-15e-12, 60e-12, 3e-12), (60e-12, T_HIGH - 20e-12, 10e-12),
+            (T_HIGH - 20e-12, T_HIGH + 60e-12, 3e-12), (T_HIGH + 60e-12, T_HIGH + 140e-12, 10e-12))
 FALL_WIN = ()
 Q_TOL_PS = 0.25                 # the dead zone's threshold, ps of pump current
 QUIET = 0.25e-9                 # the idle current is read over the last QUIET of a cycle's window
