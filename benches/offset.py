@@ -288,8 +288,9 @@ Vq q 0 {pulses(tq, high, T_EDGE_Q, c.vdd)}
 Vstp stp 0 {corners(wins, t_end) if wins else 0}
 {rigs}
 * abstol 100 pA: the held vctrl's branch stopped the pfd bench with "timestep too small";
-* KLU: 142 s against Sparse's 219 s for three cycles of 21 rigs in one deck
-.options method=trap abstol=1e-10 klu
+* KLU: 142 s against Sparse's 219 s for three cycles of 21 rigs in one deck;
+* rshunt 1 Tohm: seed 13's operating point at ff failed gmin and source stepping without it
+.options method=trap abstol=1e-10 klu rshunt=1e12
 .save {saves}
 .control
 set filetype=binary
