@@ -280,6 +280,7 @@ def lock_deck(c, tags, errors_ps, d_ref, d_fb, raw, t_end):
     rigs = "\n".join(f"Vn2_{t} n2_{t} 0 {pulses(tn[t], high, T_EDGE_REF, c.vdd)}\n"
                      f"Xr_{t} n2_{t} q vc_{t} vdd rig_{t}\nVh_{t} vc_{t} 0 {{vdd/2}}" for t in tags)
     saves = " ".join(f"v(xr_{t}.ref_d) v(xr_{t}.fb) i(vh_{t})" for t in tags)
+    ics = "\n".join(f".ic v(xr_{t}.xsf.so1)=0 v(xr_{t}.xsf.so2)={{vdd}}" for t in tags)
     return f"""
 .include offset_lib.sp
 {''.join(rig(t) for t in tags)}
@@ -290,6 +291,9 @@ Vstp stp 0 {corners(wins, t_end) if wins else 0}
 * abstol 100 pA: the held vctrl's branch stopped the pfd bench with "timestep too small";
 * KLU: 142 s against Sparse's 219 s for three cycles of 21 rigs in one deck;
 * rshunt 1 Tohm: seed 13's operating point at ff failed gmin and source stepping without it
+* the sign flop's comparator held decided at the operating point: with fb low its inputs are
+* equal, a balance no chip holds (settle.py); seed 3's operating point at ff failed on it
+{ics}
 .options method=trap abstol=1e-10 klu rshunt=1e12
 .save {saves}
 .control

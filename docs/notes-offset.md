@@ -72,7 +72,18 @@ loaded the 8 cores (load average 8-11): pessimistic.
   rshunt = 1e12; the nominal rig alone passed. Fix: one rig a transient (the cost is about the
   same: the shared deck stepped every rig at every rig's edges).
 - **Sparse against KLU.** Three cycles of 21 rigs in one deck: 219 s with Sparse 1.3, 142 s
-  with KLU (same 1,266 points). Kept KLU.
+  with KLU (same 1,266 points). Kept KLU. One rig a deck then cost 2.4 ms a time point against
+  4.2 ms a rig in the shared deck (tt, loaded): the separate runs are also the cheaper.
+- **Breakpoints 10 ps apart over the falling edges stopped ff runs** ("timestep too small" on
+  the DTC stage's n3 as n2 fell: seed 4 at 9.88 ns, the nominal rig with doubled loads at
+  7.48 ns). As in the pfd bench's windowed trials, the steps that restart at a tenth of the
+  spacing after each breakpoint fail there at ff. Fix: 3 ps apart from 20 ps before the fall
+  to 60 ps after it (seed 4 at ff passed in a scratch run; 3,899 time points for its nine
+  cycles against 2,991).
+- **Seed 13's operating point at ff** (UP 4 uA against DN 44 uA at code 25, tt) failed gmin
+  and source stepping alone. rshunt = 1e12 passed it in 2.7 s (1e10 and gminsteps = 100 did
+  not). Kept for every lock deck: 0.7 pA a node, against idle currents of 30-60 pA at the held
+  vctrl.
 - **Placing the errors with the nominal's delays.** At ss seed 1's drivers shifted its sweep
   by about +1.9 ps (measured -3.1 ... +4.9 ps for -5 ... +3), so its dead zone's DN edge fell
   outside and it had no lock point. Fix: each rig's own delays place its errors; the drivers'
