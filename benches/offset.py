@@ -79,6 +79,7 @@ printed.
 """
 import os
 import re
+import subprocess
 import sys
 
 import numpy as np
@@ -87,7 +88,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 import phase  # noqa: E402
 import rawfile  # noqa: E402
-from blocks import TREF, Corner, env, ngspice  # noqa: E402
+from blocks import TREF, Corner, env  # noqa: E402
 
 BENCH = "offset"
 SEEDS = tuple(range(1, 21))    # fixed; seed k draws with numpy.random.default_rng(k)
@@ -114,6 +115,9 @@ T_CORNER = 3e-12                # breakpoint interval inside the edge windows
 RISE_WIN = ((-15e-12, 60e-12, 3e-12), (60e-12, T_HIGH - 20e-12, 10e-12),
             (T_HIGH - 20e-12, T_HIGH + 60e-12, 3e-12), (T_HIGH + 60e-12, T_HIGH + 140e-12, 10e-12))
 FALL_WIN = ()
+# aids to the operating point, tried in turn until ngspice passes (at ff, -40 C, seeds 3, 4 and
+# 13 each failed gmin and source stepping under one set and passed under another)
+OP_AIDS = (("ic", "rshunt"), ("ic",), ("rshunt",), ())
 Q_TOL_PS = 0.25                 # the dead zone's threshold, ps of pump current
 QUIET = 0.25e-9                 # the idle current is read over the last QUIET of a cycle's window
 
@@ -264,7 +268,7 @@ def cycle_times(errors_ps, d_ref, d_fb):
     return tq, tn
 
 
-def lock_deck(c, tags, errors_ps, d_ref, d_fb, raw, t_end):
+def lock_deck(c, tags, errors_ps, d_ref, d_fb, raw, t_end, aids):
     """Every rig with its own n2 source (its error placed with its own drivers' delays, dicts
     by tag) and q shared; the windows of short steps cover every rig's edges."""
     high = T_HIGH
@@ -290,11 +294,10 @@ Vstp stp 0 {corners(wins, t_end) if wins else 0}
 {rigs}
 * abstol 100 pA: the held vctrl's branch stopped the pfd bench with "timestep too small";
 * KLU: 142 s against Sparse's 219 s for three cycles of 21 rigs in one deck;
-* rshunt 1 Tohm: seed 13's operating point at ff failed gmin and source stepping without it
-* the sign flop's comparator held decided at the operating point: with fb low its inputs are
-* equal, a balance no chip holds (settle.py); seed 3's operating point at ff failed on it
-{ics}
-.options method=trap abstol=1e-10 klu rshunt=1e12
+* the operating point's aids (OP_AIDS): rshunt 1 Tohm; the sign flop's comparator held decided
+* (with fb low its inputs are equal, a balance no chip holds; settle.py)
+{ics if "ic" in aids else ""}
+.options method=trap abstol=1e-10 klu{" rshunt=1e12" if "rshunt" in aids else ""}
 .save {saves}
 .control
 set filetype=binary
@@ -312,11 +315,37 @@ def read_raw(path):
         fail(f"cannot read {path}: {x}")
 
 
+def try_ngspice(path, log_path, timeout_s):
+    """One ngspice run, judged as blocks.ngspice judges it; returns (log text, None) or
+    (log text, the reason it failed)."""
+    with open(log_path, "w") as log:
+        try:
+            r = subprocess.run(["ngspice", "-b", path], stdout=log, stderr=subprocess.STDOUT,
+                               timeout=timeout_s, cwd=os.path.dirname(path))
+        except subprocess.TimeoutExpired:
+            fail(f"ngspice timed out on {path} (see {log_path})")
+    text = open(log_path, errors="replace").read()
+    bad = [l for l in text.splitlines()
+           if re.match(r"\s*(Error|ERROR|Fatal|.*simulation\(s\) aborted|.*doAnalyses: TRAN)", l)]
+    if r.returncode != 0 or bad:
+        return text, f"exit {r.returncode}: {bad[:3]}"
+    return text, None
+
+
 def run_lock(c, name, tags, errors_ps, d_ref, d_fb):
+    """The run with the first of OP_AIDS under which ngspice passes; each failure is printed,
+    and the bench fails when none passes."""
     raw = os.path.join(c.dir, name + ".raw")
     t_end = T_FIRST + T_CYCLE * (len(errors_ps) - 0.25)
-    path = c.deck(name, lock_deck(c, tags, errors_ps, d_ref, d_fb, raw, t_end))
-    log = ngspice(path, os.path.join(c.dir, name + ".log"), 3600)
+    for i, aids in enumerate(OP_AIDS):
+        path = c.deck(name, lock_deck(c, tags, errors_ps, d_ref, d_fb, raw, t_end, aids))
+        log, why = try_ngspice(path, os.path.join(c.dir, name + ".log"), 3600)
+        if why is None:
+            break
+        say(f"{name} failed with {' and '.join(aids) or 'no aid'} ({why})"
+            + ("; run again" if i + 1 < len(OP_AIDS) else ""))
+    else:
+        fail(f"{name}: ngspice failed with every aid of {OP_AIDS} (see {path[:-3]}.log)")
     m = re.search(r"Transient timepoints\s*=\s*(\d+)", log)
     m2 = re.search(r"Total analysis time \(seconds\)\s*=\s*([0-9.]+)", log)
     say(f"{name}: {len(tags)} rigs, {len(errors_ps)} cycles, "
