@@ -118,6 +118,7 @@ FALL_WIN = ()
 # aids to the operating point, tried in turn until ngspice passes (at ff, -40 C, seeds 3, 4 and
 # 13 each failed gmin and source stepping under one set and passed under another)
 OP_AIDS = (("ic", "rshunt"), ("ic",), ("rshunt",), ())
+GAIN_AIDS = ((), ("rshunt",))   # the same for the gain decks (seed 5 at ff)
 Q_TOL_PS = 0.25                 # the dead zone's threshold, ps of pump current
 QUIET = 0.25e-9                 # the idle current is read over the last QUIET of a cycle's window
 
@@ -422,7 +423,7 @@ def icp_bits(code):
     return " ".join("vdd" if b else "0" for b in code_bits(code))
 
 
-def gain_deck(tag):
+def gain_deck(tag, aids=()):
     """Ten pumps of one tag, each fed iu by a nominal bias cell (the same iu feeds the loop and
     the gain step, so it divides out; a bias cell, not an ideal source, as the operating point
     then converges): at each code of GAIN_CODES the pump in the loop (clamp open, vctrl held at
@@ -450,7 +451,7 @@ def gain_deck(tag):
 Vdd vdd 0 {{vdd}}
 Vbs vbs 0 {{vdd/2}}
 {chr(10).join(parts)}
-.options abstol=1e-13
+.options abstol=1e-13{" rshunt=1e12" if "rshunt" in aids else ""}
 .control
 op
 {chr(10).join(echo)}
@@ -460,7 +461,18 @@ op
 
 def gain_point(c, tag):
     """{code: (i_up, i_dn, step)} of one tag from one operating point."""
-    f = c.run(f"offset_gain_{tag}", gain_deck(tag), 600)
+    name = f"offset_gain_{tag}"
+    for i, aids in enumerate(GAIN_AIDS):
+        path = c.deck(name, gain_deck(tag, aids))
+        text, why = try_ngspice(path, os.path.join(c.dir, name + ".log"), 600)
+        if why is None:
+            break
+        say(f"{name} failed with {' and '.join(aids) or 'no aid'} ({why})"
+            + ("; run again" if i + 1 < len(GAIN_AIDS) else ""))
+    else:
+        fail(f"{name}: ngspice failed with every aid of {GAIN_AIDS} (see {path[:-3]}.log)")
+    f = {m.group(1): float(m.group(2)) for m in
+         re.finditer(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)\s*$", text, re.M)}
     out = {}
     for k in GAIN_CODES:
         keys = ("v_ref", f"i_up{k}", f"i_dn{k}", f"v_st{k}")
