@@ -80,10 +80,14 @@ loaded the 8 cores (load average 8-11): pessimistic.
   spacing after each breakpoint fail there at ff. Fix: 3 ps apart from 20 ps before the fall
   to 60 ps after it (seed 4 at ff passed in a scratch run; 3,899 time points for its nine
   cycles against 2,991).
-- **Seed 13's operating point at ff** (UP 4 uA against DN 44 uA at code 25, tt) failed gmin
-  and source stepping alone. rshunt = 1e12 passed it in 2.7 s (1e10 and gminsteps = 100 did
-  not). Kept for every lock deck: 0.7 pA a node, against idle currents of 30-60 pA at the held
-  vctrl.
+- **Operating points at ff that pass or fail by chance.** Seed 13's rig alone (UP 4 uA
+  against DN 44 uA at code 25, tt) failed gmin and source stepping at ff; rshunt = 1e12 passed
+  it in 2.7 s (1e10 and gminsteps = 100 did not). With rshunt, seed 3 failed; holding the sign
+  flop's comparator decided by .ic (with fb low its inputs are equal, a balance no chip holds,
+  as settle.py found) passed it; with both, seeds 4, 5 and 17 failed and passed without
+  rshunt. Fix: the aids are tried in turn (.ic and rshunt, .ic, rshunt, none), each failure
+  printed in the log; seed 5's gain deck at ff likewise passes with rshunt. rshunt puts 0.7 pA
+  on a node, against idle currents of 30-60 pA at the held vctrl.
 - **Placing the errors with the nominal's delays.** At ss seed 1's drivers shifted its sweep
   by about +1.9 ps (measured -3.1 ... +4.9 ps for -5 ... +3), so its dead zone's DN edge fell
   outside and it had no lock point. Fix: each rig's own delays place its errors; the drivers'
