@@ -143,7 +143,7 @@ At ff (`--out build/model2-ff`, 2.56 / 2.55 min), kept cell against the first cu
 window_err_ps 1.045 (1.046), bw_min_mhz 18.869 (18.9744), bw_max_mhz 23.214 (22.8709),
 pm_min_deg 50.509 (50.867), lock_us 3.216 (3.7248), frac_spur_dbc -50.087 (-45.766),
 model_assertion_failures 62 (64); doubled loads 0.508, 24.764, 28.762, 44.484, -, -43.4, 62
-(first cut's doubled-load run: FF2X).
+(first cut's doubled-load run: 0.039, 25.184, 32.694, 40.065, -, -37.962, 67).
 
 The integer channels' PFD gain at the PFD's zero is 0.98 times the pump's current at tt (0.93
 first cut) and 1.04 at ss (1.45 first cut): ss's least bandwidth (int10) falls from 7.72 to
@@ -161,7 +161,11 @@ least_slope_ratio -0.0063 / 0.0002 (-0.0067 / -0.0006), gain_ratio 1.245 / 1.475
 0, overlap 0 / 0, slope_ratio_p1 4.14 / 5.12 (4.62 / 6.36), slope_ratio_m2 0.80 / 2.31 (0.595 /
 2.15), ref_d_rise_ps 4.95 / 6.75 (4.82 / 6.43), dtc_delay_ps 610.3 / 617.4 (619.3 / 632.7). The
 ratios at +-1 and +-2 ps move by tenths with a tenth of a ps of edge, as those notes say; no
-row changes its verdict at tt. ss and ff were not run.
+row changes its verdict at tt. At ss (`--out build/pfd-ss`, 4.26 / 4.22 min): least_slope_ratio
+0.0004 / 0.0125, gain_ratio 1.520 / 1.767, window_ps 18.56 / 17.57, window_err_ps 2.99 / 0.98,
+sign_errors 0 / 0, overlap 0 / 0, ref_d_rise_ps 8.25 / 11.02 (the first cut's windowed-deck
+trial at ss in the design notes: -0.0029 / 0.0028, 1.532 / 1.778, 18.62 / 17.97, 3 / 0.96; a
+different deck, so only roughly comparable). ff was not run.
 
 Not run on the kept cell: the pfd bench at ff, and the benches
 that carry the transistor DTC in a loop (settle, cycles, and the new refspur, offset and step);
