@@ -144,8 +144,9 @@ Nmc1 ca hold vctrl vdd pmos_slvt nfin=1 l=20n
 Nmc2 ca hold vbs vss nmos_slvt nfin=1 l=20n
 * output switch: slvt (lvt had Vgs - Vth ~ 0.05 V at ss and kOhms of Ron); off, it sees ~0 V
 * (dump follows vctrl). In the gain step it carries the core current when the PFD steers it to
-* dump: its ~0.6 kOhm at ss lowers the PMOS source's drop by ~16 mV there (-1 % of current).
-Nmcl vctrl hold dump vss nmos_slvt nfin=32 l=20n
+* dump, and its drop comes off the PMOS source's headroom: 64 fins, since at ss devices and
+* -40 C 32 fins dropped 44 mV at code 60 and the step fell 1.07 % short (17 mV, -0.09 %)
+Nmcl vctrl hold dump vss nmos_slvt nfin=64 l=20n
 * ---- gain step: Rcal from vctrl to kq, kq to the buffer's output (kstep=1). Rcal = Rz/2:
 * the step is 31-75 mV at icp 25-60, inside the window, and K = 167 counts over 4096 cycles
 Rcal vctrl kq {2.5k*res_scale}
