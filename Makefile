@@ -7,7 +7,7 @@
 #   make test       the project's own tests, the pending list, then the whole sign-off run
 #   make plots      the committed PNGs from the last runs (needs matplotlib)
 #   make crossings  each block's shortest bench at the four crossings of the corners' conditions
-#                   (outside CI; about 100 core-minutes, two runs at a time; docs/notes-crossings.md)
+#                   (outside CI; about 120 core-minutes, two runs at a time; docs/notes-crossings.md)
 # `signoff` (on PATH) is the project's sign-off tool; only its SIGNOFF PASS is signed off.
 
 CONFIG  := signoff/ruftxsynth.toml
@@ -49,24 +49,35 @@ plots:
 #   x2 ff devices at 125 C and 0.665 V (ff's R and C -20 %)
 #   x3 ff devices (0.735 V, -40 C) with R and C +20 %
 #   x4 ss devices (0.665 V, 125 C) with R and C -20 %
-# Each crossing's runs, report.json and minutes stay in build/crossings/xN; every crossing runs
-# even if one before it failed, and the target fails if any row or run did.
+# x1 and x2 set temp and vdd with --at. signoff refuses --at res_scale and cap_scale for a deck
+# whose own text does not name them (most benches leave R and C to their cells), so x3 and x4
+# are corners of their own in build/crossings/crossings.toml, written here, which includes the
+# project's configuration. Each crossing's runs, report.json and minutes stay in
+# build/crossings/xN; every crossing runs even if one before it failed, and the target fails if
+# any row or run did. About 120 core-minutes, two runs at a time.
 CROSS_BENCHES := ring divider pfd dtc cp pfdfreq bias
+CROSS_CONFIG  := build/crossings/crossings.toml
+CROSS_WIRES   := wire_cap = 1.5e-16, wire_cap_dtc = 1.5e-16, wire_cap_pfd = 1.5e-16, vt_sigma = 0.015
 define crossing
-	mkdir -p build/crossings; \
-	echo "== crossing $(1): $(2) $(3) =="; \
-	signoff sim $(CONFIG) $(CROSS_BENCHES) -j 2 --out build/crossings/$(1) --corner $(2) $(3) \
+	echo "== crossing $(1): $(3) =="; \
+	signoff sim $(2) $(CROSS_BENCHES) -j 2 --out build/crossings/$(1) $(3) \
 	  > build/crossings/$(1).log 2>&1 || rc=1; \
-	tail -n 60 build/crossings/$(1).log; \
-	$(PYTHON) benches/run_minutes.py build/crossings/$(1) || rc=1;
+	grep -E '^(row |.*runs failed)' build/crossings/$(1).log; \
+	$(PYTHON) benches/run_minutes.py build/crossings/$(1) | tail -n 9 || rc=1;
 endef
 
 crossings:
+	@mkdir -p build/crossings
+	@printf '%s\n' 'include = "$(CONFIG)"' \
+	  '[[corner]]' 'name = "x3"' 'process = "ff"' 'vdd = 0.735' 'temp = -40' \
+	  'params = { res_scale = 1.2, cap_scale = 1.2, $(CROSS_WIRES) }' \
+	  '[[corner]]' 'name = "x4"' 'process = "ss"' 'vdd = 0.665' 'temp = 125' \
+	  'params = { res_scale = 0.8, cap_scale = 0.8, $(CROSS_WIRES) }' > $(CROSS_CONFIG)
 	@rc=0; \
-	$(call crossing,x1,ss,--at temp=-40) \
-	$(call crossing,x2,ff,--at temp=125 --at vdd=0.665) \
-	$(call crossing,x3,ff,--at res_scale=1.2 --at cap_scale=1.2) \
-	$(call crossing,x4,ss,--at res_scale=0.8 --at cap_scale=0.8) \
+	$(call crossing,x1,$(CONFIG),--corner ss --at temp=-40) \
+	$(call crossing,x2,$(CONFIG),--corner ff --at temp=125 --at vdd=0.665) \
+	$(call crossing,x3,$(CROSS_CONFIG),--corner x3) \
+	$(call crossing,x4,$(CROSS_CONFIG),--corner x4) \
 	exit $$rc
 
 clean:
