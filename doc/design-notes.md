@@ -1418,3 +1418,1221 @@ the window on each side to the sweep's end, and no point inside is flagged.
   one unbiased (the scratch deck above showed it).
 - outwin is read only 100 ps before the next fb rise; a second read just after fb's fall
   would show that it holds its level over the whole interval the logic may sample.
+
+## PFD through zero (`pfd`), and the lock window on the error (`lockwin`)
+
+Goal: the PFD with the pump linear through zero (charge per cycle within ±10 % of the ±50 ps
+slope at every error outside ±1 ps, no jump across zero over 1 ps of charge, pulse stretch
+≤ 8 ps, no overlap, monotonic ≥ 0.05, no sign errors, gain ratio ≥ 0.5, at tt, ss and ff with
+plain and doubled wire loads), then the lock window set on the phase error (12–20 ps at every
+corner, the widest pulse counted in lock ≤ 20 ps). Outcome: three attempts at the linearity,
+recorded below, none kept; `analog/pfd.sp` and `analog/lockwin.sp` are as they were. The
+lock window on the error was not built (reason below). The `pfd` bench prints three figures
+more (jump_ps, linear_dev_max, stretch_ps), and a circuit fault on the PFD is planted.
+
+### How the attempts were measured
+
+Scratch decks under build/ (not committed), run with ngspice directly on the corner's models
+and the worktree's cells, one thread each:
+
+- the `pfd` bench itself with a shorter error list (15 points: 0, ±1, ±2, ±3, ±5, ±10, ±20,
+  ±50 ps), plain wire loads, one corner;
+- a short deck ("fast deck"): ref_d and fb each from an ideal 15 ps edge through two inverters
+  sized as the MMD's fb buffer, the same loads as the bench (pump at icp = 28 with vctrl held,
+  sign flop, lock window, bias), one 3.2 ns cycle a point, 22 points from −46 to +54 ps, a
+  1 ps largest step; every node of interest saved, and each edge read at vdd/2 from the
+  waveform. Its errors sit about 2 ps off their targets (ref_d and fb are loaded differently);
+  the figures use the measured errors.
+
+The charge per cycle of the 1 ps step carries about 0.0013–0.002 fC of noise (the design
+notes, PFD bench: against a 0.5 ps step); over the ±1 and ±2 ps points that is 0.05–0.1 of
+the slope ratio, so the ±10 % test near zero is at the resolution of the bench's step there.
+
+Reference, the PFD as it stands (third attempt of the design notes), `pfd` bench, tt, plain,
+15 points: charge 0.0001 fC at −1 ps and +0.088 fC at +1 ps, +0.174 fC at +2 ps; jump about
+2.8 ps of charge across ±1 ps; slope ratios p1 / p2 / p5 / p10 = 4.63 / 4.64 / 2.61 / 1.74,
+m1 / m2 / m5 / m10 = −0.007 / 0.60 / 1.31 / 1.24; pulse width 11.4 ps at +1 ps, 13.5 ps at
++2 ps (stretch 10–13 ps); least slope −0.0068 (3.6 min).
+
+### Attempt 1: no threshold stage; each pulse ended by the gating (not kept)
+
+- **Idea.** The stretch comes from the full-swing path: stage 1 (1 PMOS fin against 6 slvt
+  NMOS fins) turns a runt into a full pulse that only the reset ends (Nn4u, Nn4d), a reset
+  NOR and two inverters after the set path. Take stage 1 back to a balanced inverter (2 / 2
+  fins) and drop the reset's pull-downs, so that each pulse ends where its gating NOR ends it
+  (the other side's state through its kill inverter): width about |error| + one kill delay,
+  and both zero-error runts alike.
+- **Runs.** Fast deck at tt (1.2 min); the `pfd` bench at tt, 15 points (3.5 min).
+- **Figures.** The gated runts at zero error peak at 0.50 V (nu) and 0.37 V (nd); after the
+  balanced stages `up` peaks at 0.17 V at +2 ps and 0.36 V at +3 ps of measured error, and
+  the pump moves 0.0001–0.0002 fC; at +4 ps (`up` 0.50 V) 0.005 fC, at +7 ps 0.18 fC. A dead
+  zone of about ±4 ps: least slope −0.0038, gain_ratio 0.81, 4 sign errors, slope ratios
+  p1 / p2 / p5 / p10 = 0.002 / −0.001 / 0.41 / 1.38, m10 0.81, no overlap, stretch about 9 ps
+  (59 ps wide at +50 ps).
+- **Why not kept.** The pump's UP half steers nothing until `up` passes about 0.5 V (its NMOS
+  pair sits on a source node about 0.33 V up, the design notes, PFD second attempt), and with
+  UP and DN never both above vdd/2 the zero-error runts cannot reach that level on both
+  sides at once. "Both zero-error runts move equal small charge" needs runts above vdd/2 on
+  `up` (overlap) or a pump drive that amplifies them (a threshold stage again, now inside
+  the pump). Cause of the failure: runts below the pump's steering level; no fix inside a
+  gated PFD.
+
+### Attempt 2: sequential pulses, the UP state delayed behind DN (not kept)
+
+- **Idea.** Linearity through zero by construction: a three-state core gives UP = error⁺ + S
+  and DN = error⁻ + S, where S is the common part (from the later edge to the reset); their
+  difference is the error exactly and continuous through zero, every pulse at least S wide,
+  so no runts near zero. The overlap (the common S, at the same time) is removed by time
+  instead of by gating: UP is its state delayed by D > S through an inverter chain, so UP's
+  pulse follows DN's, and each side is gated by the other's raw pulse for errors beyond
+  D − S. Devices: the kill inverters and threshold stages out, a delay line of 10 inverters
+  (1 fin, l = 40 nm) in, 74 devices.
+- **Runs.** Fast deck at tt (1.8 min).
+- **Figures.** Continuous, no jump. Widths at vdd/2 at zero error: UP 35 ps, DN 34 ps (S is
+  the whole set–reset–clear loop: the reset 18 ps after the later state, the states clear
+  10 ps later). D about 93 ps; the overlap begins near +48 ps. The slope near zero is 1.2–1.3
+  times the slope at 14–32 ps (0.019–0.020 against 0.0153 fC/ps): through the 10-stage line
+  UP's width grows 15.3 ps for 14 ps of error (the slow stages do not settle within a 30 ps
+  pulse, so the line's width transfer is 1.13, not 1). The reset itself comes 0.6 ps later at
+  zero error than far from it (both states set at once in the NOR's series pull-up), but
+  both pulses end at that reset and this cancels in the net.
+- **Why not kept.** The delay line's width transfer, S far over the 8 ps that the lock
+  window needs, and the overlap's onset inside ±50 ps.
+
+### Attempt 3: sequential pulses ended by a common marker, delayed alike (not kept)
+
+- **Idea.** As attempt 2, but each pulse is "state and not both-set": DN = NOR(qbd, ex),
+  UP = NOR(qbud, exd), where ex is the reset NOR's output rs0 through two inverters and qbud,
+  exd are UP's state and ex each through a 12-stage delay line (1 fin, l = 40 nm). Only
+  edges pass the lines (each line's input was still for nanoseconds before the edge), so a
+  line's delay does not depend on the pulse width; both pulses end at the same marker, so
+  the reset's 0.6–0.8 ps later arrival at zero error should cancel in the net, and S is
+  shortened to the marker's delay. 102 devices.
+- **Runs.** Fast deck at tt twice (f3: 3.0 min; f4, sharper marker and stages: 2.4 min), at ss
+  once (f4: 4.1 min); the `pfd` bench (all 31 points) at tt on f4, plain (7.2 min, with
+  load 8–12 on 8 cores).
+- **Figures (secant from zero over the same side's ±50 ps secant).** f3, tt: −1 ps 1.17,
+  −3 ps 1.17, −6 ps 1.14, −11 ps 1.08, +1 ps 0.97, +3 ps 1.13, +6 ps 1.09, +14 ps 1.05; widths
+  at zero UP 26, DN 23 ps. f4, tt: −3 ps 1.21, +2 ps 1.16, +3 ps 1.21, +6 ps 1.11, +14 ps 1.06;
+  widths 19 / 18 ps. f4, ss: 1.12–1.24 from −10 to +10 ps; widths 26 / 24 ps. The `pfd`
+  bench on f4 at tt: least_slope_ratio 0.89 (row ≥ 0.05 met), gain_ratio 1.09, jump_ps 0.39
+  (≤ 1 met), slope ratios p1 / p2 / p5 / p10 = 1.28 / 1.22 / 1.18 / 1.10 and m1 / m2 / m5 / m10
+  = 1.12 / 1.14 / 1.14 / 1.09 (linear_dev_max 0.22), stretch_ps 19.5; and failed: overlap
+  15.75 ps at +100 ps (the other-side gating of attempt 2 was left out of this deck, D − S is
+  about 76 ps at tt), 14 sign errors (early = 1 at every point: both integrators of the sign
+  flop run to the rail on pulses of 18 ps and more, so it no longer sees which moved more),
+  window_ps 0 (the lock window flags every point, zero included: every pulse is over its
+  ~14 ps window). The pump moves 0.267 fC on UP's 19.5 ps pulse and 0.168 fC on DN's 18 ps
+  at zero error (0.0137 against 0.0093 fC/ps: the halves do not deliver alike on short
+  pulses), a lock-point offset of about 6 ps of error.
+- **Cause of the residual +9 to +28 %.** The marker arrives 0.8 ps later at zero error
+  (rs0, the NOR of the two states, rises slower when both inputs fall together) and that
+  shift reaches the two pulse ends differently: 1.05 ps at DN's end, 0.20 ps at UP's end
+  (through the line and UP's output stages it shrinks: ex 0.86, exd 0.61, nu 0.46, up 0.20 ps;
+  on DN's path it grows: nd 0.89, dn 1.05 ps, tt). The net therefore gains about 0.85 ps of
+  charge over the first 4 ps of error on either side. The pulse ends would need paths that
+  pass a shift of the marker alike (the same stages and loads after one node), or a marker
+  without that shift.
+- **Why not kept.** Besides the residual: S of 18–26 ps (lock_window needs the widest pulse
+  counted in lock ≤ 20 ps, so S ≤ 8 with a 12 ps error window), the sign flop and the lock
+  window would both need a new design for two pulses each cycle, the overlap gating beyond
+  D − S must be added, and 46 more devices (the whole deck then near 380 of about 400).
+
+### What the three attempts show
+
+- A jump across zero can be removed by construction: sequential pulses (attempt 3) gave
+  jump_ps 0.39 and least slope 0.89 at tt, where the present PFD gives 2.8 ps and −0.0068.
+  Linearity within ±10 % near zero was not reached (+9 to +28 % at tt, +12 to +24 % at ss
+  within ±10 ps); its cause is known (above).
+- Within the limits as written, linearity through zero and the lock window pull against each
+  other. A pulse whose charge grows with its width at the pump's full current must be full
+  swing, which at the ports needs more width than the 8 ps that `lock_window` (≤ 20 ps)
+  leaves beside a 12 ps error window: every PFD tried has its least full pulse at 11–19 ps
+  at tt (the present one: 11.4 ps at +1 ps). A gated PFD without a full-swing stage has a
+  dead zone (attempt 1); one with it has the jump (the present one); a sequential one has
+  pulses of S at zero error on both sides (attempts 2, 3). So the alternative stands:
+  calibrate the loop gain with the PFD in it, or take the sequential PFD with a review of
+  `lock_window` against the error window.
+- The present PFD is kept: it meets the rows it met before (overlap 0, sign errors 0,
+  gain_ratio, lock_window) and misses pfd_monotonic as before.
+
+### Lock window on the error: not built
+
+With the present PFD every pulse is |error| + 10–17 ps at tt, ss and with doubled loads; a
+window of 12 ps of error then counts pulses of 22–29 ps, so `lock_window` (≤ 20 ps) would be
+missed at every corner, and a met row is not to be weakened. With the stretch left,
+the error window cannot exceed 20 ps less the stretch (3–10 ps). `lockwin.sp` and `pdcp.sp`
+are unchanged; no deck's lockwin instance moved.
+
+### Bench: three figures more
+
+The `pfd` bench prints jump_ps (the charge between the −1 and +1 ps points beyond the mean
+±50 ps gain, in ps of error: positive a jump, negative a dead zone), linear_dev_max (the worst
+|secant from zero over the same side's ±50 ps secant − 1| over the points from 2 to 50 ps on
+either side) and stretch_ps (the widest pulse less its |error| over the points where a pulse
+passed vdd/2), beside the slope ratios it printed. Nothing else in the bench changed.
+
+### Fault: the UP gating NOR on the reset (tests/faults/pfd-gate-rst.patch)
+
+The UP gating NOR takes rst where it should take qd (a slip between the reset and the kill):
+UP then runs until the reset while DN is up, both above vdd/2 for about the reset delay each
+cycle on the DN-leading side. Entry in signoff/ruftxsynth.toml, fails = "spec:pfd_no_overlap".
+Shown on a scratch copy of the worktree with the patch applied (`signoff sim
+signoff/ruftxsynth.toml pfd --corner tt`, 4.9 minutes a run): pfd_no_overlap missed, 15 ps
+(19.1 ps with doubled loads); sign_flop missed too (14 points); pfd_monotonic met there
+(0.378), gain_ratio 0.918, window_ps 0. Its rerun in the sign-off is the `pfd` bench at three
+corners, about 15 core-minutes.
+
+### Cost of the `pfd` bench: two trials, not kept
+
+The bench costs 4.9–5.2 minutes a run (139,000 time points at the 1 ps largest step; BSIM-CMG
+gives the step control no error estimate, so the step is the largest step everywhere). Two
+trials to take it under 2.5 minutes a corner, in scratch copies of the bench:
+
+- **Trial A: short steps only in windows, the DTC replaced by its output stages.** Windows of
+  breakpoints 3 ps apart (as the earlier trial A of the design notes) around each cycle's
+  input edges and pulses (from 40 ps before the earlier edge to 260 ps after the later), fb's
+  fall (1.04–1.25 ns after q's rise), ref's fall (−30 to +130 ps) and the first 0.3 ns; a
+  10 ps largest step elsewhere. ref_d from two stages sized as the DTC's stages C and D,
+  driven by an ideal 10 ps edge; the first short run at a uniform 1 ps step, the second cut
+  to three cycles (no DTC to settle).
+  At tt, plain: 2.1 minutes against 4.7 for the same deck at a uniform 1 ps step (both
+  under load 8–12), and the charge per point of the two differs by 0.0009 fC rms, 0.0020 fC
+  at most over the 31 points, within the 1 ps step's own resolution. But ref_d's edge is
+  3.3 ps (20–80 %) against 4.8 ps from the DTC, and the curve near zero moves with it: at tt
+  slope_ratio_p1 6.80 against 4.62, slope_ratio_m2 0.005 against 0.59, charge at +1 ps
+  0.128 against 0.088 fC, at ±10 ps 1.5–2 % off. That loses the bench's accuracy where its
+  figures matter; not kept.
+- **Trial B: the same windows with the DTC kept.** At ff both loads stopped with "timestep
+  too small" on xdtc.xlb or xdtc.xl, 200–230 ps after a fall of ref, in the DTC's return
+  (ref_late's slow fall): with the breakpoint windows and a 10 ps step over the return (plain:
+  at 73.3 ns in the sweep; doubled: at 6.16 ns in the second short run), and again with the
+  return itself inside a window whose step was held near 1 ps by the truncation-error control
+  (a capacitor driven by a 7 ps sine while the window is open, no breakpoints inside: at
+  2.94 ns, both loads). A uniform 1 ps step passes there. Cause not found in the time given;
+  the same failure as the earlier trials of the design notes, now with the step near 1 ps
+  and no breakpoint inside the window. Neither a 1 pS shunt on every node (rshunt = 1e12)
+  nor the default abstol (1 pA for the bench's 100 pA) moved the stop (same times, ff). The
+  DTC alone at ff (ref a pulse, code 128, 1 fF on ref_d) passes at a 2, 5 and 10 ps largest
+  step, so the stop needs the bench around it. With method=gear and the truncation-error
+  windows the ff runs pass (both loads), but they save nothing: 234 s of analysis against
+  258 s for the uniform trap deck at ff (plain), and the charge per point moves by
+  0.0034 fC rms, 0.010 fC at most (at +2 ps), the measured errors by up to 0.09 ps. Not
+  kept; the bench keeps its uniform 1 ps step (4.3–6.1 minutes a run here, under load).
+
+### Runs of the `pfd` bench on the kept PFD, with the three new figures
+
+`signoff sim signoff/ruftxsynth.toml pfd --corner C` from this worktree, each running the plain
+and the doubled-wire-load decks side by side; minutes of each run from benches/run_minutes.py,
+on 8 cores loaded by other runs (load average 8–12): pessimistic. The PFD, pump, sign flop and
+lock window are those of the design notes' last runs, so the old figures stand and only the
+new ones are news. tt and ff were run twice: the first runs counted the ±1 ps points into
+linear_dev_max when their measured error came out at 1.01 ps; the bench now takes its points
+by target (2 to 50 ps), and the figures below are from the second runs at tt and ff and the
+only run at ss (the same points in both versions there).
+
+| figure (plain / doubled) | tt | ss | ff |
+|---|---|---|---|
+| overlap_ps | 0 / 0 | 0 / 0 | 0 / 0 |
+| least_slope_ratio (row ≥ 0.05) | −0.0067 / −0.0006 | −0.0015 / 0.0029 | 0.0094 / 0.0531 |
+| gain_ratio | 1.239 / 1.466 | 1.530 / 1.779 | 1.093 / 1.280 |
+| sign_errors | 0 / 0 | 0 / 0 | 0 / 0 |
+| window_ps (row ≤ 20) | 13.52 / 14.32 | 18.65 / 18.14 | 9.66 / 7.28 |
+| window_err_ps | 2 / 1 | 3.01 / 0.96 | 1.01 / 1.01 |
+| jump_ps | 2.78 / 4.51 | 0.64 / 3.26 | 5.62 / 6.94 |
+| linear_dev_max | 3.63 / 4.53 | 2.88 / 4.28 | 3.81 / 4.53 |
+| stretch_ps | 13.27 / 17.5 | 17.8 / 24.4 | 10.52 / 13.1 |
+| slope_ratio_p1 / m1, plain (doubled) | 4.62 / −0.007 (6.36 / −0.0006) | 2.38 / −0.0015 (4.95 / 0.0029) | 7.34 / 0.010 (8.63 / 0.056) |
+| slope_ratio_p2 / m2, plain (doubled) | 4.63 / 0.59 (5.53 / 2.15) | 3.88 / 0.18 (5.28 / 3.88) | 4.81 / 0.77 (5.53 / 1.48) |
+| slope_ratio_p10 / m10, plain (doubled) | 1.74 / 1.24 (1.91 / 1.47) | 1.76 / 1.53 (1.98 / 1.78) | 1.75 / 1.09 (1.84 / 1.28) |
+| minutes, each run (second run at tt, ff) | 6.02 / 6.10 | 5.94 / 5.90 | 4.31 / 4.39 |
+
+The first runs at tt and ff took 5.12 / 5.15 and 5.23 / 5.39 minutes a run, with the same
+figures but linear_dev_max 5.36 (tt doubled), 6.34 / 7.63 (ff).
+
+At ss the step sits between +1 and +2 ps (slope_ratio_p1 2.38, p2 3.88), so jump_ps, read on
+the ±1 ps points, is only 0.64 there; linear_dev_max (2.88) shows it.
+
+Other runs: `signoff sim … pfdfreq --corner tt` (4.51 minutes): wrong_sign_cases 0; with fb 5 /
+10 % fast +33.2 / +36.6 µA, slow −35.2 / −38.2 µA. The fault (above) at tt from a scratch copy
+of the worktree with the patch applied: 4.9 minutes a run.
+
+## The DTC's INL with doubled wire loads, and the cost of the model's block runs
+
+Runs named "scratch" are benches/dtc.sp (or a short deck of its sources) on a copy of the DTC
+cell, with the models, corner parameters and start-up file as signoff writes them, run by hand
+on ngspice; their decks are under build/ and not kept. In the scratch copies the DTC's wire
+capacitors were split into three groups with their own parameters: the bottom plates (b0..b7),
+the ramp nets (xl, xlb, mg, gb, g, n1) and the rest (n2, n3, ref_d, the ports and the bench's
+load on ref_d, which follow wire_cap_dtc). Each residual after the straight-line fit was split
+by least squares into a term in the number of bits set (after its own straight-line fit) and a
+quadratic bow; "bits term" is the first in ps a bit, "bow" the second's value at the ends.
+All timings were taken on 8 cores loaded by other helpers' runs (load average 6-9): they are
+pessimistic, and the before/after timings of one corner differ by load as much as by the change.
+
+### DTC (`dtc`): INL with doubled wire loads
+
+### Cause
+
+The first cut (commit 0147a95) gave INL 0.72 / 0.68 / 0.73 ps at tt / ss / ff and 1.86 / 1.20 /
+1.50 ps with doubled wire loads (`signoff sim signoff/ruftxsynth.toml dtc --corner C`).
+Doubling one group at a time (scratch, tt):
+
+| doubled | INL, ps | bits term, ps/bit | bow, ps | DNL max, LSB |
+|---|---|---|---|---|
+| none | 0.720 | +0.014 | -1.17 | 0.04 |
+| bottom plates b0..b7 | 1.498 | -0.323 | -1.15 | 0.65 |
+| ramp nets | 0.720 | +0.011 | -1.15 | 0.04 |
+| n2, n3, ref_d, ports, load | 1.161 | +0.023 | -1.75 | 0.03 |
+| all (first cut, signoff sim) | 1.856 | | | 0.67 |
+
+Two causes, neither in the ramp:
+
+- **The bottom plates' wire is not proportional to the bit's weight.** An open bit's floating
+  plate adds its wire (in series with the bit's capacitor) to the ramp node, whatever the
+  bit's weight; Cwc in each capacitor cancels it at the plain load only. The doubled wire
+  takes about 0.13 fF (by hand) off every bit that is set, so the delay falls by the number of
+  bits set (about 3 such steps after the fit; the largest code step is 0.67 LSB off at tt and
+  0.95 LSB at ff, at 127 -> 128, where the capacitors are smallest).
+- **The threshold stage B lags behind n1 by a time that grows as the root of n1's ramp time
+  and B's load.** That is the bow of the plain loads (concave), and the doubled n2 and n3
+  wires raise it by half.
+
+### Attempts
+
+Scratch runs, INL in ps; "2x" doubled wire loads. The fix is at the end.
+
+| # | change from the first cut | tt | tt 2x | ss | ss 2x | ff 2x | note |
+|---|---|---|---|---|---|---|---|
+| 1 | B 2x (Nbp2 8, Nbn1 2, Nbn2 6) | | 1.458 | | | | bow -0.98; the bits term stays |
+| 2 | B 4x | | 1.217 | | | | bow -0.51; bits term -0.33 ps/bit |
+| 3 | capacitors, Cfix, stage A and its drivers 4x; B 4x; switches unchanged | 5.26 | 5.21 | | | | failed: a 3.8 ps bend even at plain loads, from the switches' on-resistance times 4x capacitors lagging each set bit's plate (attempt 4 bears it out). Switch fins must scale with the capacitors |
+| 4 | as 3 with switches 4x (lvt) | 0.274 | 0.577 | 1.973 | 1.919 | 0.514 | ff plain 0.293. Failed at ss: +2 ps at code 0, the LSB rising 1.5 % from low to high codes |
+| 5 | as 4, switches 8x (lvt) | | 0.844 | | | | bow -1.14: the bow grows with the switch fins |
+| 6 | as 4, B 6x | | 0.526 | | | | |
+| 7 | as 4 with B 1x | | | 0.825 | | | the ss bend grows with B's strength: B 2x 1.568 (tt 2x 0.894), B 4x 1.973; B 4x at the first cut's capacitors 1.744 |
+| 8 | as 4, switches rvt 8x | | 0.892 | 0.328 | | | the ss bend is gone |
+| 9 | as 4, switches rvt 4x | | 0.533 | 1.325 | | | the ss bend is back: not the switches' leakage alone (rvt 4x leaks less than rvt 8x); not understood in the time given |
+| 10 | as 4, switches rvt 6x | | 0.806 | 0.328 | | | |
+| 11 | as 8 with B 6x | | 0.746 | | | | |
+| 12 | as 10 with B 6x | | 0.642 | 0.450 | | | kept, with C's NMOS at 1 fin (below) |
+
+So the ss bend depends on the switches' type and size and on B's strength (the first cut's
+concave B lag hid part of it), and the tt bow grows with the switches' fins. rvt at 6 fins a
+unit with B 6x sits between the two.
+
+A bigger unit capacitor scales the plates' part down (0.09-0.11 ps a bit with 4.8 fF, from
+0.32) without a device more; a switched dummy net beside each plate, or unit-element upper
+bits, would cancel it but add 24 or more devices to every deck with the DTC. Setting Cwc from
+{wire_cap_dtc} would hide what the doubled-load rows show, so Cwc stays 0.15 fF.
+
+### Fix
+
+analog/dtc.sp: unit capacitor 1.2 -> 4.8 fF, Cfix 70 -> 280 fF, the ramp device 3 -> 12 fins,
+the restore device 64 -> 256, the g inverter 16/8 -> 64/32, the gb NOR 3/3/4/1 -> 12/12/16/4 and
+the ref_late inverter 1/1 -> 2/2 fins, so that n1's slope, the restore and the ramp's start are
+those of the first cut; the switches rvt with 6 fins a unit (6 ... 768); B 4/1/3 -> 24/6/18
+fins; C's NMOS 2 -> 1 fin (next section). Still 27 devices. Power 0.136-0.144 mW (0.036-0.038
+before), within 1 mW. The top code's delay at ss (delay0 + range) is 1.51 ns, inside ref's
+high time as before (1.52 ns).
+
+`signoff sim signoff/ruftxsynth.toml dtc --corner C -j 2 --out build/dtc2-C` on the kept cell
+(plain / doubled wire loads; minutes from benches/run_minutes.py):
+
+| corner | inl_ps | range_ps | dnl_max_lsb | power_uw | delay0_ps | minutes a run |
+|---|---|---|---|---|---|---|
+| tt | 0.392 / 0.775 | 753.9 / 755.3 | 0.019 / 0.182 | 143.6 / 144.1 | 232.7 / 239.6 | 2.02 / 2.01 |
+| ss | 0.383 / 0.590 | 1167.3 / 1169.7 | 0.039 / 0.134 | 136.3 / 136.9 | 344.8 / 354.9 | 2.00 / 1.96 |
+| ff | 0.365 / 0.629 | 451.0 / 451.7 | 0.074 / 0.242 | 137.6 / 138.0 | 149.7 / 154.3 | 1.93 / 1.92 |
+
+Before (first cut, same command): INL tt 0.720 / 1.856 (2.18 / 2.13 min), ss 0.682 / 1.202
+(2.72 / 2.76 min), ff 0.731 / 1.505 (2.44 / 2.53 min); range 761.3 / 1174.0 / 456.5 ps plain.
+No code-change test was rerun on the new sizes (the first cut's toggling runs are in its
+design notes): the cell's header says so.
+
+The rows dtc_inl (max 1 ps) and dtc_inl_2x (stretch, doubled loads) now judge the bench's
+inl_ps; they add no run.
+
+### Design failure: the mended DTC moved the PFD's charge table
+
+With C's NMOS at the first cut's 2 fins (attempt 12; `signoff sim ... dtc`, -j 1: INL tt
+0.390 / 0.642, ss 0.450 / 0.512, ff 0.347 / 0.553, range 750.7 / 1159.3 / 449.3 ps) the model
+bench (`signoff sim signoff/ruftxsynth.toml model --corner C -j 1`, both loads, model/measure.py
+of this branch) moved far:
+
+| figure | tt before | tt 2-fin C | ss before | ss 2-fin C |
+|---|---|---|---|---|
+| window_err_ps | 1.940 | 0.978 | 2.821 | 2.896 |
+| bw_min_mhz | 6.6987 | 11.909 | 7.7186 | 3.7588 (bw_low fails) |
+| bw_max_mhz | 17.359 | 17.178 | 16.3614 | 16.258 |
+| pm_min_deg | 48.955 | 49.232 | 43.788 | 43.984 |
+| lock_us | - | - | 7.1072 | 11.933 |
+| frac_spur_dbc | -45.071 | -35.296 | -45.775 | -40.981 |
+| model_assertion_failures | 46 | 29 | 42 | 29 |
+
+Doubled loads, 2-fin C: tt 0.466, 17.877, 23.817, 39.12, -, -42.76, 46; ss 0.879, 10.05,
+22.334, 33.154, -, -40.325, 15 (same order).
+
+Cause: B's n2 edge is faster, so ref_d rose faster (20-80 %: 4.3 ps against 4.7 ps in the
+model's PFD run at tt), and the PFD's charge near zero follows ref_d's edge: at ss the DN side
+at -2.1 ps fell from -0.216 to -0.033 fC, so the integer channels' PFD gain at the PFD's zero
+fell from 1.45 to 0.73 times the pump's current and their bandwidth halved (int10 3.76 MHz).
+The DTC's own delay and INL were fine; the PFD's dead zone (pfd-stretch, lockwin-window on the
+pending list) is what is that sensitive. Fix: C's NMOS 1 fin, so that n3 and ref_d fall and
+rise at about the first cut's rate. Scratch runs of model/measure.py's DTC and PFD runs on the
+model runs' netlists with the cell swapped: lock window +-1.95 ps at tt (1.94 first cut),
++-2.89 at ss (2.82); charge at -2.0 ps -0.111 fC at tt (-0.094), at -2.1 ps -0.149 fC at ss
+(-0.216). The model bench on the kept cell, `signoff sim signoff/ruftxsynth.toml model --corner C -j 2 --out
+build/model2-C` (this branch, plain / doubled loads; 2.72 / 2.69 min at tt, 2.60 / 2.60 at ss);
+the first cut's doubled-load runs from the copy of 0147a95 (`--at wire_cap_dtc=3e-16 --at
+wire_cap_pfd=3e-16`, its plain runs in the last section):
+
+| figure | tt first cut | tt kept | tt 2x first cut | tt 2x kept | ss first cut | ss kept | ss 2x first cut | ss 2x kept |
+|---|---|---|---|---|---|---|---|---|
+| window_err_ps | 1.940 | 1.952 | 0.476 | 0.971 | 2.821 | 2.894 | 0.793 | 0.878 |
+| bw_min_mhz | 6.6987 | 7.0843 | 18.161 | 18.45 | 7.7186 | 5.4927 | 15.657 | 15.518 |
+| bw_max_mhz | 17.359 | 17.271 | 24.458 | 24.639 | 16.3614 | 16.242 | 22.371 | 22.405 |
+| pm_min_deg | 48.955 | 49.089 | 38.169 | 37.902 | 43.788 | 44.015 | 33.092 | 33.036 |
+| lock_us | - | - | - | - | 7.1072 | 6.4032 | - | - |
+| frac_spur_dbc | -45.071 | -44.838 | -41.769 | -45.599 | -45.775 | -46.145 | -37.407 | - |
+| model_assertion_failures | 46 | 51 | 57 | 51 | 42 | 32 | 24 | 19 |
+| DTC LSB / INL (9 codes), ps | 2.983 / 0.554 | 2.956 / 0.316 | | | 4.599 / 0.851 | 4.576 / 0.331 | | |
+
+At ff (`--out build/model2-ff`, 2.56 / 2.55 min), kept cell against the first cut's plain run:
+window_err_ps 1.045 (1.046), bw_min_mhz 18.869 (18.9744), bw_max_mhz 23.214 (22.8709),
+pm_min_deg 50.509 (50.867), lock_us 3.216 (3.7248), frac_spur_dbc -50.087 (-45.766),
+model_assertion_failures 62 (64); doubled loads 0.508, 24.764, 28.762, 44.484, -, -43.4, 62
+(first cut's doubled-load run: 0.039, 25.184, 32.694, 40.065, -, -37.962, 67).
+
+The integer channels' PFD gain at the PFD's zero is 0.98 times the pump's current at tt (0.93
+first cut) and 1.04 at ss (1.45 first cut): ss's least bandwidth (int10) falls from 7.72 to
+5.49 MHz, still above bw_low's 4.5. At ss with doubled loads frac_spur_dbc is not printed any more (-37.4 dBc in the first
+cut): on p10+0.0032 LMS had not converged (g's mean moved from 67.76 to 69.47 over the window's
+halves). The loop alone with g ideal (where the DTC's INL sets the 1 MHz spur) gives -48.7 to -49.6 dBc
+on the eight spur channels at tt (first cut -42.2 to -43.8) and -46.3 to -50.6 at ss (first cut
+-40.1 to -44.0).
+
+The `pfd` bench, whose ref_d comes from the DTC (`signoff sim signoff/ruftxsynth.toml pfd
+--corner tt -j 2 --out build/pfd-tt` on the kept cell, 4.25 / 4.25 min), against the first
+cut's figures in its design notes (commit 454a296, the same deck; plain / doubled):
+least_slope_ratio -0.0063 / 0.0002 (-0.0067 / -0.0006), gain_ratio 1.245 / 1.475 (1.239 /
+1.466), window_ps 13.42 / 13.78 (13.52 / 14.32), window_err_ps 2.01 / 1 (2 / -), sign_errors 0 /
+0, overlap 0 / 0, slope_ratio_p1 4.14 / 5.12 (4.62 / 6.36), slope_ratio_m2 0.80 / 2.31 (0.595 /
+2.15), ref_d_rise_ps 4.95 / 6.75 (4.82 / 6.43), dtc_delay_ps 610.3 / 617.4 (619.3 / 632.7). The
+ratios at +-1 and +-2 ps move by tenths with a tenth of a ps of edge, as those notes say; no
+row changes its verdict at tt. At ss (`--out build/pfd-ss`, 4.26 / 4.22 min): least_slope_ratio
+0.0004 / 0.0125, gain_ratio 1.520 / 1.767, window_ps 18.56 / 17.57, window_err_ps 2.99 / 0.98,
+sign_errors 0 / 0, overlap 0 / 0, ref_d_rise_ps 8.25 / 11.02 (the first cut's windowed-deck
+trial at ss in the design notes: -0.0029 / 0.0028, 1.532 / 1.778, 18.62 / 17.97, 3 / 0.96; a
+different deck, so only roughly comparable). ff was not run.
+
+Not run on the kept cell: the pfd bench at ff, and the benches
+that carry the transistor DTC in a loop (settle, cycles, and the new refspur, offset and step);
+their figures may move as the pfd bench's and the model's did. No code-change (toggling) run
+was repeated.
+
+### The model's block runs (model/measure.py)
+
+### What was cut
+
+- **Ring runs stop once the measured edges are in.** Every transient ran 3.0 ns (the 16
+  bands at the window's middle) or 2.6 ns (the 4 other points of each band that band search
+  keeps), long enough for the slowest point. The points run in the same order as before,
+  in which the frequency falls (band 0 to 15; each band up the window); each transient now
+  stops 2 periods after its last measured edge would come at the previous point's frequency
+  over 1.35 for each step between them (neighbours lie at most 1.17 apart at ss, 1.13 at tt,
+  1.12 at ff), the first of each band's chain at its middle's frequency (which is lower),
+  never after 3.0 or 2.6 ns. Up to its end a shorter transient takes the same steps, so the
+  frequencies are the same to the last digit. Simulated ring time: tt 100.0 -> 77.8 ns, ss
+  89.6 -> 74.6, ff 141.6 -> 101.4 (-22 / -17 / -28 %).
+- **The DTC run ends after the last cycle's edges** (ref_d at most half a period after ref,
+  which the run already requires, and fb): 16,553 -> 15,800 time points (-4.5 %).
+
+The functions' names, arguments and returned keys are unchanged.
+
+### Figures before and after
+
+Runs: `signoff sim signoff/ruftxsynth.toml model --corner C -j 1 --at wire_cap_dtc=1.5e-16
+--at wire_cap_pfd=1.5e-16` (plain loads only) from a copy of commit 0147a95 (before) and the
+same copy with this model/measure.py (after), both with the first cut's DTC. At tt, ss and ff
+the block figures (model_blocks.json) are bit-identical before and after, and so is the whole
+bench log apart from the run times: window_err_ps 1.940 / 2.821 / 1.046, bw_min_mhz 6.6987 /
+7.7186 / 18.9744, bw_max_mhz 17.359 / 16.3614 / 22.8709, pm_min_deg 48.955 / 43.788 / 50.867,
+lock_us - / 7.1072 / 3.7248, frac_spur_dbc -45.071 / -45.775 / -45.766,
+model_assertion_failures 46 / 42 / 64 at tt / ss / ff. No figure moved.
+
+A first version ran the ring points from the slowest up (so that the previous point's
+frequency is a lower bound without a margin): its frequencies differed by up to 2.7e-6
+(probably as each transient's operating point starts from the previous one's solution), which moved the
+channels at band edges by 1 MHz and the RTL loop's lock times by microseconds (lock_us is that
+sensitive); the bench's printed figures did not move at tt. Not kept: the order is the old one.
+
+| corner | minutes before | minutes after | block runs, s, before -> after (ring, DTC, PFD and pump) |
+|---|---|---|---|
+| tt | 3.70 | 3.15 | 200 -> 167 (64 -> 30, 47 -> 35, 82 -> 95) |
+| ss | 3.04 | 3.17 | 151 -> 166 (31 -> 31, 38 -> 54, 74 -> 75) |
+| ff | 4.03 | 3.73 | 208 -> 189 (55 -> 50, 51 -> 45, 95 -> 88) |
+
+The wall times move with the machine's load more than with the change (ss's DTC run took
+longer after, with fewer points). By the simulated time and the ring deck's size (a fifth of the
+PFD run's devices), the cut is about 8-12 s of the ~150 s of block runs a corner on a lightly
+loaded machine (5-8 %): about 2 core-minutes over the ~12 runs a sign-off makes.
+
+### Not cut, and why
+
+- **The PFD and pump run (about half the block runs' time)**: 20 reference cycles at a 2 ps
+  largest step. Coarser steps away from the edges stopped on "timestep too small" (earlier
+  trials, the first cut's design notes: at ff in the DTC's ref_late node; in the model run at tt in
+  the bias cell), a 5 ps step falsifies the table, and every error point is a cycle the table
+  needs. A shorter last cycle saves under 1 %.
+- **The DTC run's stage**: the fb driver's delay must be measured with the pump, sign flop and
+  lock window on the same nets (1.7 ps otherwise, the first cut's design notes) and is a mean
+  over the nine codes (fb meets the PFD before or after ref_d as the code moves), so a cheaper
+  stage or a short run at one code would move the PFD run's points off their planned errors
+  (not tried); the whole stage runs all ten cycles.
+- **Fewer ring points**: the cubic fit over 5 points; 4 would make it an interpolation and
+  move Kvco at the lock points.
+
+## Reference-spur bench (`refspur`)
+
+The bench is `benches/refspur.py` (its own tests: `tests/test_refspur.py`, no ngspice). It
+reads rows `ref_spur` and `ref_spur_2x` (`refspur.spur_dbc` ≤ −35 dBc). Timings were taken
+with other design runs on the same 8 cores (load average 8–10), two runs of this bench side by
+side, so they are pessimistic.
+
+### What the bench runs
+
+At its corner, in order:
+
+- the bias point (vbs, iu);
+- band search at vbs, as `blocks.choose_band` makes it, for the five integer channels
+  N = 16 … 24 (5.0 … 7.5 GHz). The ring runs only at the bands the searches look at, one
+  ngspice run for each round of the binary search (8 of 16 bands at tt, 6 at ss, 10 at ff);
+- each kept band at vbs ∓ 80 mV: a parabola through those points and vbs gives each channel's
+  lock voltage and the parabola's slope there. At the channels whose slope is within 10 % of
+  the largest, the chord over the lock voltage ∓ 10 mV gives the lock voltage and Kvco. Each
+  point is a short transient of the ring, loaded as in the loop, from the operating point.
+  It runs only as long as the eighth edge needs at the lowest frequency the point can have;
+- the channel with the largest chord Kvco. Its pump code comes from the gain step, emulated
+  by `blocks.gain_step` on the clamp's measured levels and the band's parabola. The bench
+  does not use the logic's RTL (`blocks.rtl_calibration`): that needs a Verilator build each
+  run. Both make the same successive approximation, and the settling bench shows them within
+  0–3 codes;
+- the DTC at the integer-channel code, g = S / LSB (r = 0), with its delay at that code at its
+  first three edges from the operating point;
+- 32 reference cycles (103.6 ns) of transistor `pdcp` and `lpf`, with the behavioural
+  oscillator and divider `vcodiv`. The oscillator is fitted about the lock voltage (the chord's
+  slope, the parabola's curvature). vctrl and C1 start at the lock voltage and fb's first edge
+  on ref_d's. The first 12 cycles settle; vctrl's components at fref, 2 fref and 3 fref come
+  from the last 20: a weighted least-squares fit of a line plus the three harmonics on the
+  simulator's own points. The spur is 20 log10(Kvco A / (2 fref)).
+
+### Design failures met, causes and fixes
+
+- **The first cycle's 131 ps DN pulse.** In the first build the run started with a −131 ps
+  error at tt. The DN pulse that followed pushed the error to +17 ps, and it had not settled
+  after 30 cycles. In that run (`signoff sim … refspur --corner tt`, 16 + 32 cycles) the
+  window still held the tail: 5.8 µV at fref, −81.9 dBc. Cause: the DTC's first edge from
+  the operating point is late by 142 / 305 / 51 ps at tt / ss / ff (644.6 against 502.8 ps
+  at tt, code 89). At the operating point the off bits' bottom plates sit at 0 V and dip
+  below ground on the first ramp, as the DTC's header describes. Fix: the deck measures the
+  delay at its code at the first three edges and moves the reference's first edge earlier by
+  the excess. The run now starts within +1.6 / +4.9 / −0.9 ps (tt / ss / ff), and the tt
+  figure became −116.9 dBc.
+- **The operating point failed at ff.** ngspice reported "Too many iteration passes in
+  event-driven circuits", then "Too many iterations without convergence" at the step gate's
+  node gate_o. Cause: at ff, −40 °C the PFD's two cells found a balanced DC solution at
+  mid-rail (qbu = qbd = 0.35 V, qu = qd = 0.353 V). That held the step gate high at the
+  operating point, and its XSPICE toggle loop oscillated there. The cause was found with a
+  scratch copy of the deck (under build/, not kept): with the gate's output tied low the
+  operating point converged and showed those nodes. Fix: `.ic` holds both cells clear (idle)
+  at the operating point, as the settling bench holds the sign flop's comparator decided.
+  For the PFD: any deck that starts it from an operating point at ff must hold its cells. A
+  transient resolves the balance, so a chip is not affected.
+- **The DTC edge run was too short.** At 7 ns it had no third ref_d edge, and ngspice's
+  failed measure stopped the bench. It now runs 8 ns.
+- **Cost.** The first build took 3.4 minutes at tt: the ring at all 16 bands, 15 parabola and
+  10 chord points at 6 ns each (85 s), and 48 cycles (105 s). The ring runs now take
+  25–57 s and the transient 68–101 s.
+
+### Runs of commit 8f7b98d
+
+`signoff sim signoff/ruftxsynth.toml refspur --corner tt,ss,ff -j 2` (six runs, two at a time,
+load average 8–10). Minutes come from `benches/run_minutes.py`.
+
+Kvco at each integer channel's lock point (GHz/V; parabola slope, with the chord where it
+was run):
+
+| corner | 5.0 GHz | 5.625 | 6.25 | 6.875 | 7.5 |
+|---|---|---|---|---|---|
+| tt, 25 °C | b6 0.366 V 5.41 | b5 0.334 V 6.54 | b4 0.319 V 7.43 | b3 0.322 V 8.06 / 8.23 | **b2 0.337 V 8.39 / 8.65** |
+| ss, 125 °C | b3 0.351 V 4.44 | b2 0.363 V 4.81 | b1 0.415 V 4.75 | **b1 0.302 V 6.29 / 6.37** | b0 0.391 V 5.76 / 5.63 |
+| ff, −40 °C | b15 0.359 V 6.25 | b12 0.369 V 6.75 | b10 0.363 V 7.57 | b8 0.374 V 7.98 | **b7 0.352 V 9.25 / 9.62** |
+
+The runs (wire loads doubled: wire_cap_dtc = wire_cap_pfd = 0.3 fF):
+
+| run | band, channel | Kvco | icp | DTC code | error in window | pulses in window | net charge a cycle | A1 | spur_dbc | 2 fref, 3 fref | minutes (rings + tran) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 2, 7.5 GHz | 8.652 | 31 | 89 | −1.59 ps (−2.02 … −1.08) | 10 DN, 0.1–8.8 ps | −0.001 ps | 0.104 µV | **−116.87** | −124.5, −129.5 | 2.15 (30 s + 98 s) |
+| ss | 1, 6.875 GHz | 6.372 | 27 | 63 | −2.39 ps (−3.13 … −1.96) | 20 DN, 13.7–15.2 ps | +1.893 ps | 3.958 µV | **−87.88** | −97.0, −104.8 | 2.08 (25 s + 99 s) |
+| ff | 7, 7.5 GHz | 9.623 | 36 | 149 | −0.88 ps (−1.02 … −0.75) | none | −0.010 ps | 0.002 µV | **−149.63** | −162.1, −159.9 | 2.10 (57 s + 68 s) |
+| tt, doubled | 2, 7.5 GHz | 8.652 | 31 | 89 | −1.59 ps (−1.73 … −1.50) | 20 DN, 10.3–12.4 ps | +0.468 ps | 1.245 µV | **−95.28** | −105.0, −110.7 | 2.27 (48 s + 86 s) |
+| ss, doubled | 1, 6.875 GHz | 6.372 | 27 | 63 | −1.17 ps (−2.36 … −0.88) | 6 DN, 2.5–18.8 ps | +0.758 ps | 1.502 µV | **−96.30** | −105.0, −112.9 | 2.34 (38 s + 101 s) |
+| ff, doubled | 7, 7.5 GHz | 9.623 | 36 | 148 | −0.72 ps (−0.80 … −0.67) | none | −0.010 ps | 0.007 µV | **−139.30** | −144.1, −148.7 | 1.97 (49 s + 69 s) |
+
+The same bench after a clean-up of names (commit 974f172), at tt with both loads, on a less
+loaded machine: the same figures to the last digit, 1.40 minutes a run (35 s of block runs and
+47–49 s of transient). The cost of a run therefore moves with the load, from 1.4 to 2.3
+minutes.
+
+"Net charge a cycle" is the pump's charge into C1 and C2 over the window, divided by the
+cycles, in ps of the pump's current. The ripple allowed by the budget, 10 mV·(1 GHz/V)/Kvco,
+is 1.16 / 1.57 / 1.04 mV at tt / ss / ff. The six runs took 12.9 core-minutes, 2.15 a run.
+
+### What the figures say
+
+- UP and DN never overlap (0 ps in every run), and UP never fired in a window. The loop
+  settles on the DN side of the PFD's dead zone, 0.7–2.4 ps early. The fref component is the
+  pump's net charge each cycle through |Z(fref)| = 212–317 Ω. At ss, 2 q fref |Z| from the
+  net charge gives 3.93 µV against the fitted 3.96 µV. It is not a mismatch spike: with this
+  PFD there is none to make.
+- Every window is still settling. At ss the error moves from −3.1 to −2.0 ps, and DN fires
+  every cycle, +1.9 ps of current net. In the loop's steady state the net charge is only the
+  leakage, so these figures bound the steady-state spur from above. A scratch run of the same
+  bench at ss checked this: the same code with 100 window cycles in place of 20, in
+  build/scratch/ss_long (not kept), 2.7 minutes of transient. Its 20-cycle windows give:
+
+  | cycles | 12–32 (the bench's) | 22–42 | 32–52 | 42–62 | 52–72 | 62–82 | 72–92 | 82–102 | 92–112 |
+  |---|---|---|---|---|---|---|---|---|---|
+  | A1 (µV) | 3.958 | 0.336 | 1.105 | 1.382 | 1.110 | 1.416 | 1.043 | 0.376 | 0.552 |
+  | spur (dBc) | −87.88 | −109.30 | −98.97 | −97.02 | −98.93 | −96.81 | −99.47 | −108.32 | −104.99 |
+  | net charge a cycle (ps) | +1.89 | +0.16 | +0.52 | +0.66 | +0.53 | +0.67 | +0.50 | +0.15 | +0.25 |
+
+  From cycle 45 the error stays at −2.4 ps (−2.5 … −2.1) and DN fires every cycle, 14–15 ps
+  wide at vdd/2, while the net charge falls towards the leakage's. The bench's early window
+  is the worst of them.
+- The ff figures (2–7 nV, no pulse in the window) are at the run's resolution. The fit leaves
+  0.15–0.23 µV rms of other content in the window. A spur_dbc below about −120 dBc means
+  only that the pump moved no charge in the window.
+- The margin is 53 dB at the worst run (ss, −87.9 dBc). The pump's code resolution does not
+  stand in the way, so no finer LSB is needed for this row.
+
+### Not covered
+
+- Only the integer channels at each corner's own temperature. Fractional channels are not
+  run: there the PFD fires every cycle over the DTC's residue, which the fractional-spur
+  row covers. Lock points at band edges, where the architecture gives Kvco up to 12.5 GHz/V,
+  are not run either. The spur scales as 20 log10 Kvco: 12.5 against 9.6 GHz/V is +2.3 dB.
+- The oscillator stand-in is static, as in the settling bench: no header-bias dynamics. The
+  tuning header loads vctrl with its DC drain, so its coupling of the ring's supply ripple
+  (at fvco, not at fref) is not modelled.
+- The gain step and band search are the Python emulations, not the RTL (above). On the
+  settling bench's fractional channel at ss, the RTL's band search kept band 1 where the
+  emulation kept band 0. This bench does not follow such a difference.
+
+## Mismatch bench (`offset`)
+
+The bench is `benches/offset.py`, with its own test `tests/test_offset.py` (no ngspice). It
+reads the rows `spe_mismatch` and `spe_mismatch_2x` (offset.spe_ps) and gives the loop-gain
+error after the gain step under mismatch, a number for the model's bandwidth budget.
+"Scratch" runs are the bench's own decks rerun by hand in a folder under /tmp with one
+setting changed; they are not kept. Every timing below was taken while other design runs
+loaded the 8 cores (load average 8-11): pessimistic.
+
+### What the bench runs
+
+- **Mismatch.** ASAP7 has no mismatch models. Each of the 20 fixed seeds (1 to 20) draws one
+  delvtrand a transistor from N(0, vt_sigma) with numpy's default_rng(seed), in netlist
+  order, over copies of pfd, signflop, lockwin, cp, bias and the PFD's input drivers (190
+  transistors a seed); the nominal copy has none. BSIM-CMG through OSDI takes delvtrand as an
+  instance parameter: by hand, +15 mV on an nmos_lvt (nfin 2, vgs = vdd/2, tt) moved its
+  threshold from 0.2873 to 0.2723 V and its current from 13.20 to 15.75 uA.
+- **Drivers.** The devices and wires of the DTC that drive n3 and ref_d (its two output
+  inverters) and of the 2/3 cell that drive qb and ckout (the MMD's output buffer, ckout as fb),
+  taken from the cells' netlists, driven by ideal 20 ps (n2) and 15 ps (q) edges. The whole
+  DTC was not used: its ramp, return and first-edge settling cost steps and stopped windowed
+  runs at ff (the pfd bench's cost trials).
+- **Lock point.** One transient a rig: drivers, PFD, sign flop, lock window, pump at code 28
+  (clamp open) and bias, vctrl held at vdd/2 (vbs, where band search leaves the loop, standing
+  in for the channel's lock voltage). Two cycles measure the rig's drivers' delays, then nine
+  cycles step the error at its PFD inputs over -5 ... +3 ps, 1 ps apart, zero first. The cycle
+  is compressed to 1.2 ns and n2 and q are high for 150 ps; a cycle's charge is the integral of
+  the held source's current plus the idle current over the rest of a 3.2 ns period. Steps:
+  breakpoints 3 ps apart from 15 ps before the earlier source edge to 60 ps after the later
+  PFD edge, 10 ps apart to 290 ps, at most 20 ps between. The lock point is the middle of the
+  dead zone: between the last crossing of -q_tol and the first of +q_tol, q_tol = 0.25 ps of
+  the nominal curve's smaller outer slope.
+- **Gain step's ratio.** One operating point a seed of seven pumps (iu from nominal bias
+  cells): at codes 25 and 60 the loop's UP and DN currents (vctrl held at vdd/2) and the gain
+  step's rise of vctrl (hold, kstep high) above the clamp's reference level (kstep low). The
+  loop gain after the gain step goes as (UP + DN) / 2 over the step; a seed's error is its
+  ratio over the nominal's, minus 1, at the same code. A point whose step lies outside
+  0.8 x the nominal's step at 25 ... 1.25 x that at 60, or is clipped (DN over step more than
+  10 % off the nominal's), is one where the gain step would pick another code: it is counted
+  and left out of gain_err_*, and its UP/DN part, (1 + UP/DN) / 2 over the nominal's, is kept
+  in gain_err_updn_*.
+
+### Failures met, causes and fixes
+
+- **"Timestep too small" in a quiet stretch with a 10 ps largest step** (80 ps into the
+  drivers' delay run, on the DTC stage's n3, nothing switching; scratch). 20 ps passed with
+  trap and with gear, 10 ps failed with trap. Not understood; kept 20 ps between windows.
+- **Windows that ended before the PFD settled.** From the operating point the first cycle's
+  reset ran on past the window's end and the run stopped at 329 ps (rst). Fix: a window over
+  the first 0.1 ns and a longer tail after each cycle's edges.
+- **The sign flop's fired latch resolving slowly while fb is high.** With n2 and q high for
+  0.8 ns, a zero-error cycle leaves fired's latch (fo, fl, flb) at mid-level for the whole
+  high time, transparent through its gate; stepped at 20 ps, the six-rig run stopped at 335 ps
+  (trap and gear alike, 20 and 25 ps). Fix: n2 and q high for 150 ps (the PFD has reset and
+  the pulses have ended well before), so that both latches close and resolve inside the
+  window of short steps.
+- **Cost of the 1 ps step.** One rig, 22 cycles of 1.6 ns: 35,569 time points at a uniform
+  1 ps step (61 s), 7,426 with windows of 2.5 ps corners over the edges and 8 ps after (17 s),
+  charges within 0.002 fC and errors within 0.03 ps of the 1 ps run. 5 ps corners put the
+  measured errors up to 0.14 ps off (the crossing interpolated over ~2 ps steps) and the +0.4 ps
+  point's charge 0.025 fC off: not kept.
+- **DC operating points of many pumps in one deck.** 60 pumps (six seeds, ten each) took
+  108 s; the same with .nodeset from the nominal solution and ideal iu sources never converged
+  (stopped by hand after 10-20 minutes); a code sweep of loop-mode pumps fell back to gmin
+  stepping at every code and stopped at code 52 (bias n1); a gain-step code sweep after
+  switching kstep stopped at its first point with six pumps; ideal iu current sources into the
+  pump's diode failed a seed's operating point ("trouble with node iu0") where a bias cell
+  passed. Fix: one small deck a seed, one operating point, every pump's iu from a nominal bias
+  cell, no sweeps (codes 25 and 60 only).
+- **A deck of many rigs has no operating point at ff.** 21 rigs (and ten) failed gmin and
+  source stepping at ff, -40 C, with or without .nodeset from the nominal rig's solution and
+  rshunt = 1e12; the nominal rig alone passed. Fix: one rig a transient (the cost is about the
+  same: the shared deck stepped every rig at every rig's edges).
+- **Sparse against KLU.** Three cycles of 21 rigs in one deck: 219 s with Sparse 1.3, 142 s
+  with KLU (same 1,266 points). Kept KLU. One rig a deck then cost 2.4 ms a time point against
+  4.2 ms a rig in the shared deck (tt, loaded): the separate runs are also the cheaper.
+- **Breakpoints 10 ps apart over the falling edges stopped ff runs** ("timestep too small" on
+  the DTC stage's n3 as n2 fell: seed 4 at 9.88 ns, the nominal rig with doubled loads at
+  7.48 ns). As in the pfd bench's windowed trials, the steps that restart at a tenth of the
+  spacing after each breakpoint fail there at ff. Fix: 3 ps apart from 20 ps before the fall
+  to 60 ps after it (seed 4 at ff passed in a scratch run; 3,899 time points for its nine
+  cycles against 2,991).
+- **Operating points at ff that pass or fail by chance.** Seed 13's rig alone (UP 4 uA
+  against DN 44 uA at code 25, tt) failed gmin and source stepping at ff; rshunt = 1e12 passed
+  it in 2.7 s (1e10 and gminsteps = 100 did not). With rshunt, seed 3 failed; holding the sign
+  flop's comparator decided by .ic (with fb low its inputs are equal, a balance no chip holds,
+  as settle.py found) passed it; with both, seeds 4, 5 and 17 failed and passed without
+  rshunt. Fix: the aids are tried in turn (.ic and rshunt, .ic, rshunt, none), each failure
+  printed in the log; seed 5's gain deck at ff likewise passes with rshunt. rshunt puts 0.7 pA
+  on a node, against idle currents of 30-60 pA at the held vctrl.
+- **Placing the errors with the nominal's delays.** At ss seed 1's drivers shifted its sweep
+  by about +1.9 ps (measured -3.1 ... +4.9 ps for -5 ... +3), so its dead zone's DN edge fell
+  outside and it had no lock point. Fix: each rig's own delays place its errors; the drivers'
+  skew is printed.
+- **q_tol from a seed's own outer slope** failed on the seeds whose DN side moves charge the
+  wrong way (slope -0.0007 fC/ps). Fix: one q_tol from the nominal curve.
+- **A seed's step clipped inside the table's range.** Seed 10 at tt, code 60: DN 67 uA
+  should give a 169 mV step; the clamp gave 91.7 mV, inside the range test, and read as an
+  86 % error of the step. Fix: a step more than 10 % off the DN current is counted as clipped.
+
+### Findings (for the PFD's and the pump's owners)
+
+- **No lock point for some seeds.** At tt seeds 7, 9 and 20 (plain and doubled loads) move
+  positive charge (UP's sense) at every negative error down to -5.5 ps (seed 7: +0.036 fC at
+  -5.5 ps), so the charge never crosses zero inside the sweep: such a loop is pushed further
+  from lock on the DN side. At code 25 seed 7's pump gives UP 7.4 uA against DN 2.5 uA, seed 20
+  UP 23.3 against DN 8.4; seed 9's DN side moves almost nothing. So `spe_mismatch` is not
+  measured (the bench prints no spe_ps) until the PFD and the pump lock on every seed.
+- **The rest sit near the dead zone's middle, about 1.3 ps to the DN side.** tt: mean
+  -1.33 ps, sigma 0.66 ps over the 17 seeds that lock (nominal -1.10); doubled loads -1.00 /
+  0.66 (nominal -0.63). The dead zone is 2.0-2.5 ps wide in this rig (about 1 ps in the pfd
+  bench with the whole DTC), up to 4.6 ps on seed 18. |mean| + 3 sigma over those 17 would be
+  about 3.3 ps at tt against 8 (not a figure: three seeds are left out).
+- **Leakage** is negligible: the largest idle current over a period is 0.01-0.02 ps of the
+  nominal pulse current.
+- **The pump's UP/DN match under mismatch sets the loop gain after the gain step.** The gain
+  step itself follows the DN current within 0.1 % where its step is in range (DN over step,
+  seed against nominal), as designed; but the loop also pumps with UP, whose current the
+  1:8 replica and loop N set in weak inversion: at code 25 UP/DN runs from 0.09 (seed 13) to
+  2.9 (seed 7) at tt, and the DAC's current from 0.2 to 6 times the nominal. The loop-gain
+  error after the gain step: tt worst +86.5 %, sigma 45 % (UP/DN part worst 101 %); ss worst
+  54 %, sigma 30 %. The architecture's budget is +-5 % at 3 sigma. Segmenting or larger devices
+  do not help under a 15 mV sigma a device whatever its size; the UP side needs calibrating
+  (a gain step on UP as well, or a UP/DN balance loop in strong inversion), and the DAC's
+  spread (up to 9 times at code 25) pushes many seeds' gain-step codes below 25, where its
+  step is coarser still.
+
+### Runs and minutes
+
+| run | commit | minutes (plain / doubled, side by side) | figures (plain; doubled) |
+|---|---|---|---|
+| `signoff sim ... offset --corner tt` | 385f51c less its clipping test (21 rigs in one deck, nominal delays) | about 6 / 6 | seeds_without_lock_point 3 (s7, s9, s20); 3; spe_locked_mean_ps -1.334; -0.998; spe_locked_sigma_ps 0.659; 0.657; spe_nominal_ps -1.101; -0.632; leak_ps_max 0.012; 0.019; gain_err_max_pct 86.5 (one clipped point in it); gain_err_updn_max_pct 101.3 |
+| `signoff sim ... offset --corner ss` | 385f51c | 3.87 / 3.90 | seeds_without_lock_point 2 (s1 from its drivers' skew, s19); 1 (s19); spe_locked_mean_ps -1.498; -1.241; spe_locked_sigma_ps 0.663; 0.793; spe_nominal_ps -1.541; -1.430; leak_ps_max 0.005; 0.007; gain_err_max_pct 54.2; 54.2; gain_err_sigma_pct 29.6; gain_err_updn_max_pct 65.4; gain_err_dn_max_pct 4.74; points out of range 20, clipped 4 |
+
+## The jitter budget and the model's seeded noise
+
+The jitter budget (`model/jitter.py`) is an estimate: the ring's impulse sensitivity from one
+transient with charge kicks, every noise source's spectrum from ngspice's `.noise`, each source
+through its transfer in the linear loop of `model/linear.py`, integrated 10 kHz-100 MHz. The
+`model` bench prints it as `jitter_ps` and the random per-cycle error at the PFD that it implies
+as `pfd_noise_ps`; the RTL loop's runs (`model/loop_rtl.sv`) add a seeded Gaussian draw of that
+sigma to each cycle's PFD error. Figures below are from `signoff sim signoff/ruftxsynth.toml
+model --corner X` runs of this branch on a machine loaded by other helpers' runs (timing is
+pessimistic).
+
+### How it is built
+
+- **BSIM-CMG through OSDI gives noise in ngspice 45.** A scratch `.noise` of one 10-fin nmos_lvt
+  gave 194 nV/rtHz at 1 kHz and 5.4 nV/rtHz at 1 GHz into 1 kOhm, with per-device vectors
+  `onoise_<device>`, `..._id` (channel), `..._1overf` (flicker). The kit's model cards set no
+  noise parameter, so the model's default flicker coefficients stand (flicker corner of the
+  138-fin header about 3 MHz at tt). The bench's spinit uses SPARSE, not KLU, so `.noise` runs.
+- **Impulse sensitivity.** 40 kicks of 1 fC (a 2 ps triangle), 10 on each of the ring nodes a,
+  b, c and the virtual supply vr, 3 periods apart, at phases spread over the cycle. A ring node
+  carries about 250 fF (896-fin devices and the band capacitors), so a kick moves it by about
+  4 mV of a 0.4 V swing: linear. h_n(x) = 2 pi dt / (T DQ) in rad/C from the lasting edge
+  advance dt; the nodes' h joined linearly round the cycle.
+- **Noise sources at the cycle's bias points.** 12 instants of the ring's period; each ring and
+  header transistor copied from the netlist's vco subcircuit with its terminals held at those
+  voltages (the fixed header's gate through its own divider, so Rb1 and Rb2 count), its drain
+  current read by a 0 V source and summed through 1-ohm CCVSs into one output: one `.noise`
+  run gives every device's thermal and flicker current at every bias point. A device between
+  nodes d and s acts through h_d - h_s. Thermal: sum < h_eff^2 S_th >; flicker:
+  sum < h_eff sqrt(S_fl) >^2 (Hajimiri and Lee's Gamma_rms and Gamma_dc, cyclostationary).
+- **The loop's other sources.** Pump: its current noise (bias included) with UP on and with DN
+  on at the lock point and the channel's code, reaching vctrl only for the pulse's equivalent
+  width (5.7-8.4 ps a cycle: the PFD's stretch): white times d, flicker times d^2. Filter: Rz's
+  4kTR. DTC: the ramp device's noise over its run and the restore's kT/C (the whole delay at
+  the middle code taken as the ramp: an upper bound) plus five gate edges. Divider and PFD: 16
+  gate edges, each the edge-rate estimate of a 3/4-fin inverter (its on device's noise with the
+  output held at vdd/2, over its transition on its own and an equal gate's capacitance).
+  Reference: -150 dBc/Hz flat at 312.5 MHz, an assumption (the specification gives none).
+  At tt (int8) a gate edge comes to 25 fs rms of white noise on a 0.67 fF load and the DTC's
+  ramp to 536 fs rms (619 ps at 113 uA; its kT/C alone 254 fs), which with the ramp's flicker
+  makes the DTC's 0.22 ps at the output (scratch run of the budget on that run's blocks).
+- **Channel.** The runs are made at the lock point of the least-bandwidth channel (the ring's
+  noise is the largest source, and the gain step holds Icp Kvco, so the filter's and pump's
+  share hardly moves with Kvco); the arithmetic is done on every channel that locks within
+  20 mV of it in the same band, and the worst is taken.
+- **The seeded per-cycle error.** `loop_rtl.sv` adds sigma * N(0, 1) to each cycle's error
+  (charge, sign flop and lock window all see it), xorshift64* and Box-Muller from a seed made
+  from the channel's name; the run logs the rms of its draws (1.749 and 1.763 ps for a sigma
+  of 1.757 ps at tt in a scratch run of two channels). The loop alone (`pll_model.sv`) stays
+  without noise and says so.
+
+### Failures met
+
+- **A single kicked transient cannot separate the kick from the ring's drift.** In a scratch run
+  of one kick at tt (band 2, 0.338 V) the ring's period still crept by 0.2 ps over 10 ns after
+  start-up, and the fitted step of one 0.5 fC kick read 0.20, 0.03, 0.07 or 0.06 ps with a
+  drift polynomial of degree 3, 5, 7 or 9; a second run without the kick gave 0.065 ps. Also the
+  divide-by-2 load alternates the ring's period by +-0.23 ps. Fix: the kicked ring and an
+  unkicked twin in the same transient (same time steps); the edge difference holds steady
+  between kicks within 4-8 fs (at a 1 ps step) against steps of tens to hundreds of fs.
+- **The worst channel by largest Kvco was a fractional channel.** At ss the largest-Kvco
+  channel (band1@7.257) has the PFD's doubled gain near zero and 16 MHz of bandwidth, and gave
+  1.40 ps while int10 in the same band (7.7 MHz) gives 1.95 ps (scratch run on the same blocks).
+  Fix: the runs at the least-bandwidth channel, the arithmetic on its neighbours.
+- **At ff the logic chose another band than the emulation** on the least-bandwidth channel
+  (band7@7.156: band 8 against 7), so no channel with the logic's codes locked near the runs'
+  lock point and the bench exited. Fix: the budget then stays on the runs' channel with the
+  emulation's band and code, and says so.
+- **With noise, the lock flag does not rise.** The lock window's error window is +-1.94 /
+  2.82 / 1.05 ps at tt / ss / ff against a per-cycle sigma of 1.79 / 2.17 / 1.00 ps: at tt no
+  channel raises the flag within its run, at ss 6 of 21 and at ff 8 of 31 do (with doubled
+  wire loads, windows of +-0.48 / 0.79 / 0.04 ps, none), so `lock_us` is printed at no corner.
+  Cause: the lock window (pending item lockwin-window), not the noise, which is inside the
+  architecture's 3 ps; with a 12 ps window a 2.2 ps sigma alone flags about 3e-8 of cycles.
+- **With noise, the spur's window caught LMS still moving.** With the per-cycle error on, the
+  sign that LMS reads is noisy, and g still moved in the window: on p11+0.9968 at ss, g's rms
+  over 2 us stretches fell 1.8, 1.2, 0.5, 0.4, 0.1 codes from 20 to 30 us after release, so
+  the 20-30 us window read a floor of -33.7 dBc (0.5 MHz bin -26.6 dBc) and the spur row
+  failed at ss by a few dB that moved with the seed's realisation (-39.6 in one run, -33.7 in
+  the next, with sigma 2.183 and 2.174 ps); at ss with doubled wire loads the floor read -18.4
+  to -20.4 dBc (g rms 4.4 codes, 0.5 MHz bin -9.6 dBc). The window's means still differed by
+  less than 2 %, so the convergence test passed. Fix: the spur channels run 50 us after
+  release and the window is 40-50 us; scratch RTL runs on the same blocks then gave a worst
+  spur of -44.3 (ss), -40.0 (ss, doubled loads) and -46.1 dBc (tt), floors -47 to -58 dBc.
+  The spur's figure is the larger of the tone's bin and the rms of the bins 0.4-0.9 MHz
+  either side (100 kHz bins): a tone below that floor cannot be told apart in one 10 us
+  window, and noise never makes the figure read below it.
+- **No matplotlib on the machine.** `pip install matplotlib` (the project's plot scripts import
+  it) made `benches/plot_noise.py` run.
+
+### Runs and figures
+
+`signoff sim signoff/ruftxsynth.toml model --corner X` at commit f362248 (each corner's plain
+and wire-load-doubled runs side by side, other helpers' runs loading the machine: pessimistic).
+Minutes a run from benches/run_minutes.py; the budget's own two runs (ring with kicks, noise)
+took 18.7-24.6 s of them.
+
+| corner | minutes (plain / 2x) | jitter_ps (plain / 2x) | pfd_noise_ps | frac_spur_dbc | lock_us |
+|---|---|---|---|---|---|
+| tt | 4.09 / 4.23 | 1.683 / 1.174 | 1.792 / 1.327 | -44.6 / -41.8 | none: no channel flags lock (0 of 23) |
+| ss | 3.82 / 3.82 | 1.938 / 1.561 | 2.174 / 1.848 | -44.3 / -40.0 | none: 6 of 21 flag lock (integer channels) / 0 of 21 |
+| ff | 4.26 / 4.32 | 0.901 / 0.839 | 0.996 / 0.941 | -45.4 / -39.1 | none: 8 of 31 / 0 of 31 |
+
+The split (ps rms, 10 kHz-100 MHz) on the least-bandwidth channel:
+
+| corner, channel | VCO thermal | VCO flicker | pump | filter Rz | DTC | reference | divider+PFD | rss |
+|---|---|---|---|---|---|---|---|---|
+| tt, int8 (5.0 GHz, 6.70 MHz) | 1.108 | 0.389 | 0.656 | 0.984 | 0.216 | 0.068 | 0.024 | 1.683 |
+| ss, int10 (6.25 GHz, 7.72 MHz) | 1.680 | 0.376 | 0.393 | 0.704 | 0.367 | 0.071 | 0.040 | 1.938 |
+| ff, band7@7.156 (18.7 MHz) | 0.564 | 0.155 | 0.421 | 0.506 | 0.155 | 0.111 | 0.025 | 0.901 |
+
+At ff the logic chose band 8 where the emulation chose band 7 on band7@7.156, so the budget
+there is on the emulation's band and code (said so in the log). The architecture's split (VCO
+2, pump and filter 1.5, DTC and reference 1.5, divider and PFD 1 ps) holds at every corner;
+the free-running ring reads -87.7 / -82.8 / -86.5 dBc/Hz at 1 MHz (tt / ss / ff).
+doc/plots/phase-noise.png is from the tt run of this table (`python3 benches/plot_noise.py
+build/signoff/ruftxsynth.sim.model/spec/model/tt/jitter_budget.json`).
+
+Earlier runs of this branch, for the record: commit 66976e1 at tt (budget on int12, the
+largest Kvco: 1.645 ps, pfd 1.757 ps, 4.65 minutes a run, spur window 20-30 us: -36.2 dBc);
+c3b5435 at ss and ff (jitter 1.938 / 0.901 ps as above; spur with the 20-30 us window -33.7 /
+-44.5 dBc, -20.4 / -33.5 dBc with doubled loads: the failure above).
+
+## The step bench (`step`)
+
+The bench (`benches/step.py`) runs the model bench's block runs (model/measure.py, all six:
+bias and pump, filter, ring, DTC, PFD and pump table, divider; the PFD table's run takes its
+ref_d edge and fb driver from the DTC run, so none can be left out, and the ring and divider
+runs are 40 s of about 150), then the linear loop for the band, the pump code (the gain step
+emulated in Python) and the lock voltage of the integer channel P = 8 (5.0 GHz). The whole
+transistor deck (analog/pll.sp's instances, cycles.py's top_body, operating point, short
+run, snapshot and .ic lines) then starts from a preset state near lock; ref's edges come
+100 ps later from the seventh on; the run is 0.20 µs (63 reference cycles). The model
+(model/pll_model.sv, new plusargs for a preset start and a reference step) runs the same
+channel, band, pump code and DTC code from the same state, and error_pct is the largest
+|deck − model| per cycle over the 63 cycles, as a share of the step.
+
+Choices:
+
+- **Channel 5.0 GHz.** The lowest channel has the longest ring period. The deck runs at its
+  2 ps largest step all the time (about 500 points a simulated ns at 5.0 GHz, as at 7.5 GHz),
+  so the frequency buys nothing on this deck; it is kept because it is the lowest Kvco band
+  at tt and ss. Pilot (20 ns of the step run at tt, `signoff sim … step --corner tt` with the
+  run length cut for the pilot only): 45.0 s of analysis, 8,719 points for 17.3 ns, 2.60 s a
+  simulated ns, load average about 7 on 8 cores.
+- **Fixed logic levels, no accumulator co-simulation.** On an integer channel the
+  accumulator holds p = P − 8 and the DTC code g (1 − r) = g in every cycle (r = 0), so p and
+  the code are voltage sources here; g is rounded to a whole code, so that the code's error
+  feedback stays at zero (a fractional g dithers the code by one LSB, 3 ps; tests/test_step.py
+  shows both on the accumulator's equations). The deck then has no XSPICE device.
+- **A larger largest step does not pay** (scratch, the pilot's 17.3 ns deck, tt): 3 ps gave
+  5,845 points in 41.7 s, 4 ps 4,399 points in 36.4 s, against 8,719 in 45.0 s at 2 ps; the
+  error before the step moved by 1.2 and 3.0 ps and its growth a cycle from 1.3 to 1.6 and
+  2.1 ps (the ring's frequency moves with the step size). Kept: 2 ps.
+
+Failures met while building it, each from a `signoff sim signoff/ruftxsynth.toml step --corner
+tt` run:
+
+- **The deck slowed through the run, 0.04 % at the start and about 0.1 % over 0.2 µs**
+  (first full run, error_pct 16.45 %: the deck's error grew 1.3 ps a cycle before the step,
+  and its vctrl ended 0.63 mV below its start while the model's moved 0.12 mV). Cause: the
+  band capacitors' bottom plates behind open switches on ring nodes b and c start at 0 V from
+  the operating point, under nodes at 0.25 V; in the running ring the off switch clamps each
+  plate's low swing near 0 V, so the plates charge up towards their node's mean (0.025 →
+  0.065 V over 5 ns of the short run, still moving) and the ring's load changes. The plates
+  on node a, which the start kick holds at 0 V, start with no charge and stay settled. Fix:
+  the preset puts every open-switch plate at its ring node's voltage (no charge). The short
+  run's frequency error at the ring's lock voltage fell from +0.121 % to +0.051 %. The
+  `cycles` bench's start has the same plates (its notes: the ring slows 0.2–0.9 % after a
+  start); its file is not this bench's to change.
+- **The preset's frequency error did not drop out.** The deck's free-running frequency from
+  the short run (2–7 ns) is an average over the plates' drift, so the model started at that
+  frequency grew no error before the step while the deck grew 1.3 ps a cycle. Fix: the model's
+  preset vctrl is the one whose error grows over cycles 2–6 (before the step; cycle 1's ref_d
+  edge is the DTC's first, from the operating point) as the deck's does, found by the secant
+  on the model (a few runs of a few milliseconds); the deck's own vctrl, the model's ring at
+  the deck's free-running frequency and the growth of both are printed.
+
+- **ss: the deck sped up through the run** (run with the plates at their node's voltage:
+  error_pct 18.01 %; before the step the deck's error went −0.07, −0.26, −0.50, −1.43, −2.85,
+  −4.60 ps, faster each cycle, and after it the deck returned more slowly than the model and
+  ended at −6.7 ps while the model ended within 1 ps). Cause: at 125 °C the off switches leak
+  each open plate towards ground, so in a running ring the plates hold a charge of about
+  51 mV (a scratch run of the ring alone, 150 ns at ss in band 3 at 0.351 V, 36.8 s: the plates
+  of nodes a and b met at 0.112 V mean under nodes at 0.163 V after about 40 ns, from above and
+  from below). Fix: a 60 ns run of the ring alone at the band and lock voltage (15 s at ss;
+  none in a band with every switch closed) gives each open plate's charge, and the preset
+  puts the plate that far below its node.
+- **Tried, not kept: the ring-alone run started with no charge on the plates** (under their
+  node's voltage at the deck's operating point). A plate gains charge only by leakage, which
+  is slow, and loses it through the off switch's clamp, which is fast while the plate swings
+  well below 0 V: in a scratch call of the bench's function at ss (band 3, 0.351 V) the
+  plates of nodes a and b reached 51.3-51.7 mV, as from the operating point's start, but
+  those of node c only 8.8 mV, still moving 33 mV over the last 10 ns. The kept run starts
+  from the operating point (plates at 0 V under nodes at about vdd/3: a large charge that the
+  clamp removes quickly; node a, held at 0 V by the start kick, starts with none). At tt it
+  leaves the plates short of settled (node b's 62.9 mV moved 3.7 mV over the last 10 ns
+  against 16-17 mV on a and c); the deck's error then grew 0.34 ps over the five cycles
+  before the step, as with no charge at all (0.32 ps).
+- **ss: no room for ref's first edge.** The DTC's first edge from the operating point took
+  1013.6 ps at ss (747.6 ps at its code in steady state), and cycles.py's choice of fb's first
+  edge stops at 0.95 ns (its bound for the MMD's sampling of p after fb), so ref's first edge
+  would have come before the run's start (the bench stopped after 2.9 minutes). Fix: p is
+  fixed in this deck, so fb's first edge moves to 0.12 ns after the DTC's first-edge delay
+  where that is later (cycles.short_run_figures with its fb1_at).
+
+### Runs and figures
+
+Each run is `signoff sim signoff/ruftxsynth.toml step --corner X` of this branch, one ngspice
+thread, while other helpers' runs loaded the 8-core machine (load average 7–9), so the
+minutes (the whole bench from its log: block runs, ring alone, preset, step run, model) are
+pessimistic. The bench's figures at commit c24871e are the last three rows; later commits
+changed only the notes, the configuration's comment and the time at which the deck's vctrl is
+printed beside the model's (0.3 ns after each ref_d edge, after the pump's pulse, not at the
+edge), none of which moves a figure.
+
+| run | corner | error_pct | deck / model peak (ps) | deck / model settling, ±10 ps (ns) | minutes | step run (s of analysis, points, s a simulated ns) |
+|---|---|---|---|---|---|---|
+| pilot: 87f1391's bench with the step run cut to 20 ns (not committed so), step after cycle 4 | tt | 5.324 (6 cycles) | 95.6 / 99.8 | – | 4.36 | 45.0, 8,719, 2.60 |
+| first full run (plates from the operating point, model preset at the deck's free-running frequency; 87f1391) | tt | 16.454 | 95.6 / 99.8 | – / 128.0 | 12.72 | 563.6, 100,604, 2.82 |
+| plates at their node, model preset from the growth before the step (e352cfc) | tt | 4.624 | 99.6 / 99.7 | 54.4 / 128.0 | 11.20 | 479.5, 100,604, 2.40 |
+| the same (e9e0b9a) | ss | 18.008 | 106.8 / 106.4 | 115.2 / 73.6 | 10.62 | 446.3, 100,724, 2.23 |
+| plates with the ring-alone charge (c24871e) | tt | 4.236 | 99.6 / 99.6 | 54.4 / 128.0 | 11.25 | 463.2, 100,604, 2.32 |
+| the same | ss | 6.079 | 99.5 / 99.3 | 54.4 / 124.8 | 10.83 | 457.8, 100,724, 2.29 |
+| the same | ff | 4.543 | 99.5 / 99.6 | 105.6 / 150.4 | 10.93 | 456.8, 100,584, 2.29 |
+
+Channel at each corner (c24871e): tt band 6, icp 27, DTC code 134, Kvco 5.63 GHz/V, linear
+loop 6.70 MHz / 62.6°; ss band 3, icp 24, code 87, 4.57 GHz/V, 9.81 MHz / 56.2°; ff band 15,
+icp 32, code 223, 6.43 GHz/V, 22.2 MHz / 51.6°. Each needed the lock voltage moved once
+(short run 1 off by +0.054 / +0.077 / −0.053 %). The largest difference falls in the tail
+(cycles 51–58, 4–6 ps): the model overshoots by 2–5 ps more than the deck and returns more
+slowly (tt +11.2 against +8.6 ps, ff +13.6 against +10.4 ps at 116 ns); up to the zero
+crossing the two agree within 2 ps at every corner.
+
+The three corners cost 33.0 core-minutes on this loaded machine; in CI, at the `cycles`
+bench's 3.0 s a simulated ns of the clean-clone run, the step run alone would take about
+10 minutes a corner, and with the model bench's block runs there (2.9–3.2 minutes) and the
+preset (about 1 minute) the bench about 14: at the edge of its 14-minute aim, and about 42
+of the sign-off run's 180 core-minutes for the three corners.
+
+The model bench's use of model/pll_model.sv is unchanged: the old and the new model, built
+with Verilator from commit 0147a95 and from this branch, printed identical MODEL lines on
+the 24 parameter files of a clean-clone run's model bench (23 tt channels and ss int8),
+without the new plusargs.
+
+## Crossings of the corners' conditions
+
+The three corners pair slow devices with a hot, low supply and R and C high, fast devices with
+a cold, high supply and R and C low. The specification's ranges allow every other pairing too.
+Each block's shortest bench was run once at four crossings, judged against the same rows:
+
+| crossing | devices | vdd | temp | R, C |
+|---|---|---|---|---|
+| x1 | ss | 0.665 V | −40 °C | +20 % |
+| x2 | ff | 0.665 V | 125 °C | −20 % |
+| x3 | ff | 0.735 V | −40 °C | +20 % |
+| x4 | ss | 0.665 V | 125 °C | −20 % |
+
+Benches: `ring` (vco, outbuf), `divider` (div2, div23), `pfd` (pfd, signflop, lockwin with the
+pump, and its doubled-wire-load twin), `dtc` (and its twin), `cp` (cp, lpf, bias), `pfdfreq`
+and `bias` (its start-up deck; no row reads it, so its figures are judged here by its own
+`start_ok`). `make crossings` reproduces every run (outside CI). x1 and x2 are
+`signoff sim … --corner ss --at temp=-40` and `--corner ff --at temp=125 --at vdd=0.665`; the
+ring rows' own temperature sweep is then replaced by the crossing's temperature, so x1's ring
+run is the same point as the ss corner's −40 °C run. x3 and x4 are corners of a configuration
+that `make crossings` writes into build/ (it includes the project's): signoff refuses
+`--at res_scale=… --at cap_scale=…` for a deck whose own text does not name the parameter
+("the deck of bench ring never uses {cap_scale}"), and only `dtc` and the pump's bench name
+them, though the cells of every bench but `divider` use them. At x3 and x4 the ring rows keep
+their sweep over −40, 25 and 125 °C.
+
+### Outcome
+
+- Met at every crossing: the ring, divider, DTC range, pfd_no_overlap, pfd_gain_ratio,
+  lock_window, pfd_freq_detect and divider_ptiming rows, and the bias's start-up.
+- Mended here (cp, its bench): the pump's operating points at x1 and x2, the gain step at x1
+  (1.075 %) and at x4 (1.67 %); now met at x1, x3, x4 and tt, ss, ff.
+- Not met: x2's pump rows (the last x2 run voided by one failed operating point); clamp_mid
+  reported as not measured wherever the offset is under 0.158 mV (needs `as_printed` in the
+  project's configuration); sign_flop at x1 (15, for the sign flop's owner); pfd_monotonic
+  everywhere (pending already; worst −0.208 at x3).
+
+### Rows at each crossing
+
+Worst value of each row over the run's points (x3 and x4: over the ring's three temperatures),
+from each run's spec/table.md; ✗ misses the limit. The nominal corners' figures are those of
+the last clean-clone sign-off run (of f03efc8) for comparison. The pump's rows at the
+crossings are from the runs after its two fixes below (`cp2-*` folders; the bench's first
+runs at x1 and x2 were voided, see below), and its tt, ss and ff columns are the reruns of the
+same commit.
+
+| row | limit | tt | ss | ff | x1 | x2 | x3 | x4 |
+|---|---|---|---|---|---|---|---|---|
+| range_low (GHz) | ≤ 5.0 | 2.958 | 1.84 | 4.748 | 1.467 | 3.908 | 3.616 | 2.472 |
+| range_high (GHz) | ≥ 7.5 | 11.06 | 8.308 | 14.22 | 8.308 | 11.98 | 14.21 | 8.307 |
+| band_overlap (%) | ≥ 10 | 47.37 | 28.37 | 62.77 | 54.57 | 59.64 | 44.88 | 52.11 |
+| divider_fmax (GHz) | ≥ 7.5 | 15 | 15 | 15 | 15 | 15 | 15 | 15 |
+| divider_ptiming | ≤ 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| pfd_no_overlap (ps) | ≤ 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| pfd_monotonic | ≥ 0.05 | −0.0067 ✗ | −0.0015 ✗ | 0.0094 ✗ | −0.0026 ✗ | 0.0285 ✗ | −0.2077 ✗ | 0.0017 ✗ |
+| pfd_gain_ratio | ≥ 0.5 | 1.239 | 1.53 | 1.093 | 1.152 | 1.461 | 0.882 | 1.585 |
+| sign_flop | ≤ 0 | 0 | 0 | 0 | **15 ✗** | 0 | 0 | 0 |
+| lock_window (ps) | ≤ 20 | 13.52 | 18.65 | 9.66 | 14.77 | 11.97 | 9.51 | 18.92 |
+| dtc_range (ps) | ≥ 400 | 761.2 | 1174 | 456.4 | 1203 | 494.6 | 683.3 | 784.9 |
+| dtc_range_2x (ps, stretch) | ≥ 400 | 762.9 | 1177 | 457.2 | 1207 | 495.6 | 684.4 | 787.0 |
+| pfd_monotonic_2x (stretch) | ≥ 0.05 | −0.0006 ✗ | 0.0029 ✗ | 0.0531 | 0.0033 ✗ | 0.752 | 0.0697 | 0.0105 ✗ |
+| pfd_gain_ratio_2x (stretch) | ≥ 0.5 | 1.466 | 1.779 | 1.28 | 1.380 | 1.653 | 1.111 | 1.819 |
+| pfd_freq_detect | ≤ 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| pump_window_lo (V) | ≥ 0 | 0.07 | 0.03 | 0.07 | 0.085 | (0.035) | 0.07 | 0.02 |
+| pump_window_hi (V) | ≥ 0 | 0.065 | 0.055 | 0.065 | 0.08 | (0.05) | 0.075 | 0.045 |
+| clamp_mid (mV) | ≤ 5 | 0.099 (a) | 0.518 | 0.053 (a) | 0.197 | (0.80) | 0.125 (a) | 0.037 (a) |
+| gain_step_error (%) | ≤ 1 | 0.258 | 0.210 | 0.158 | 0.281 | (0.954) | 0.074 | 0.869 |
+| rz_bypass_ron | ≤ 0.1 | 0.0551 | 0.0651 | 0.0448 | 0.0939 | (0.0583) | 0.0299 | 0.0977 |
+
+The pump's tt, ss and ff columns are this branch's reruns (commit 3fdeeb1), not the sign-off
+run's (which gave clamp_mid 0.62 / 0.89 / 0.44 mV and gain_step_error 0.43 / 0.465 / 0.25 %;
+the windows and the bypass did not move). In brackets: x2's final run was voided (see below,
+not met); the figures it printed before the failure are given for information only.
+(a) signoff reports the row as not measured: a value under 0.158 mV against the 5 mV limit
+"seems not to be printed in mV". The clamp's systematic offset now lies near zero at tt, ff,
+x3 and x4, so the row needs `as_printed = ["clamp_err_abs_mv_mid"]` on the `cp` bench in
+signoff/ruftxsynth.toml (not a file of this branch: for the lead). Until then CI's clamp_mid
+fails at tt and ff on this branch.
+
+Other figures that moved (not rows):
+
+- `pfd.window_err_ps` (the widest phase error the lock window counts as in lock; the
+  architecture asks 12–20 ps, known open at every corner): 3 / 1.99 / 1.01 / 3 ps at x1–x4
+  (plain), 2 / 0.98 / 1.01 / 0.97 with doubled loads; nominal 2 / 3.01 / 1.01.
+- `dtc.inl_ps` (architecture: ≤ 1 ps; no row): x1 1.71 ps (doubled loads 2.68), x2 0.31
+  (1.03), x3 0.49 (1.22), x4 0.42 (1.87); nominal 0.72 / 0.68 / 0.73 ps at tt / ss / ff
+  (plain, from the DTC's design notes).
+- `bias`: iu 0.317 / 0.886 / 0.341 / 0.878 µA at x1–x4 (0.5 µA nominal at tt): at 125 °C
+  with R −20 % it is 1.77 times nominal, 12 % under the bench's own 1 µA bound of `start_ok`;
+  start_ok = 1 at every crossing (both supply ramps settle to the same iu within 2 %; start
+  0.10–0.24 µs on the fast ramp, 3.5–4.0 µs into the 5 µs one).
+- `pfdfreq`: the mean currents follow iu (±20–23 µA at x1 and x3, ±57–68 µA at x2 and x4,
+  against ±33–44 µA nominal); the sign is right in every case.
+- `ring`: x1's point is the ss corner's own −40 °C run (8.308 GHz fastest, as in the
+  sign-off run); the slowest band's top moves most with the supply (x2: 3.91 GHz at 0.665 V
+  against 4.75 at ff's 0.735 V) and the band caps (x3 3.62, x4 2.47 GHz). vco power at most
+  2.49 mW (x3, −40 °C).
+
+### Design failures met at the crossings
+
+### The pump's bench lost its operating points at x1 and x2
+
+- **Symptom.** At x1 and x2 the `cp` run was voided by ngspice errors, so all five of the
+  pump's rows went unmeasured: "Transient op failed, timestep too small", trouble on an idle
+  pump's `iu_u` or `xu.holdb`, NaN in every branch. x1: the code-128 compliance sweep stopped
+  at vctrl = 0.31 V (its window then read 0.305 V at the top), the DAC sweep's first
+  operating point failed, and the gain step's operating point at code 25 failed (the clamp
+  read −332.5 mV from the stale vector). x2: the DAC sweep's first point and the transient's
+  reference step failed.
+- **Cause.** Operating points solved from scratch after an `alter` (the bench makes about 20):
+  Newton's 100 iterations, dynamic and true gmin stepping, source stepping and then the
+  pseudo-transient at its default 100 ns steps all failed. A scratch copy of the x2 deck
+  (section 2 alone) failed the same way in 80 s; with `.options rshunt=1e12` x2 passed and
+  x1's very first operating point failed (as rshunt moved the failures in the bench's earlier
+  history).
+- **Fix.** `.options itl1=1000` (more iterations a gmin step) and `optran 1 1 1 1n 2u 0`
+  (pseudo-transient at 1 ns steps): each alone cured the scratch case; the bench has both.
+  x1, x3, x4 and tt, ss, ff then ran clean (3.7–5.1 minutes; the windows and the bypass at tt, ss,
+  ff the same as in the sign-off run).
+- **Not met: x2 still fails once.** The final x2 run (after the buffer fix below) lost the
+  DAC sweep at code 68 ("Transient op failed, timestep too small", trouble on `xu.d2`), so
+  ngspice's error voids it and x2's pump rows stand unmeasured; the run before the buffer fix
+  passed at x2 (all five rows met, 13.2 minutes, 44 pseudo-transients). A finer optran step
+  or a DAC sweep that continues from the previous code's solution are the next tries (not
+  made: time).
+- **Open: the bench prints figures it did not measure when an analysis fails** (signoff
+  voids such a run, so none passed): the window from a sweep that stopped (x1's 0.305 V),
+  dac_min_step_lsb = 1e9 and dac_top_code_100mv = 0 from a DAC sweep that never ran, the DAC
+  figures of x2's sweep cut at code 68, gain_step_err_max_pct over the codes that did run, and
+  clamp_off_mv_25 = −332.5 mV from a stale vector. Each should be printed only when its
+  analysis completed.
+
+### The gain step fell 1.07 % short at x1
+
+- **Symptom.** With the operating points found, x1 gave `gain_step_err_max_pct` = 1.075 %
+  (code 60: −1.075 %; 25: +0.25 %, 40: +0.06 %) against the row's 1 % (`gain_step_error`),
+  and the DAC check's step never passed 0.1 V (`dac_top_code_100mv` = 255, least step 0.0005
+  LSB: the step flattened near 0.1 V).
+- **Cause.** With the PFD idle (dn low) the gain step's current reaches vctrl from dump
+  through the clamp switch Mcl (slvt, 32 fins), whose gate drive is only vdd − vctrl =
+  0.24 V: cold ss slvt devices made it 1.5 kΩ, 44 mV at code 60 (scratch operating points
+  at x1: dump 0.4664 V against vctrl 0.4224 V), and that drop comes off the PMOS source's
+  headroom (its drain at 0.488 V against 0.451 V in the DC pump at the same vctrl), so it
+  gave 1.5 % less current than the DN current the step is compared with.
+- **Fix.** Mcl 64 fins: 17 mV at code 60, step error −0.09 % (scratch; 96 fins gave 10.5 mV,
+  +0.11 %). The bench at x1: gain_step_err_max_pct 0.339 %, the DAC monotonic again (least
+  step 0.906 LSB, steps within 0.1 V up to code 65). Off, Mcl sees only the buffer's offset
+  (< 1 mV): the leakage inside the window moved from 0.098 to 0.149 nA at x1.
+- **But it made x4 fail.** The drop had partly cancelled the clamp buffer's own error: at x4
+  (ss devices, 125 °C, R −20 %) the step was 1.67 % long (codes 25 / 40 / 60: +1.40 /
+  +1.64 / +1.67 %; 1.49 % with 32 fins, so x4 failed before the change too).
+
+### The gain step 1.67 % long at x4: the clamp buffer's offset moved with the step current
+
+- **Cause.** In the gain step the buffer's output bq also sinks the core current, which
+  takes that current off Mbo and moves its gate bo; the offset at kq moves by the current over
+  gm(Mbo) times the first stage's gain. Scratch operating points at x4: bo moved 18.6 mV at
+  code 40 (gm(Mbo) about 1.1 mS at 275 µA), the offset from −1.89 to −0.91 mV, +0.61 /
+  +0.98 / +1.48 mV at codes 25 / 40 / 60: 2.3 % of every step, against Rcal = 2.0 kΩ. The
+  current term was −0.65 to −0.9 %.
+- **Fix.** Mbo 384 fins (128) and Rbo 0.75 kΩ (1.5 kΩ) × res_scale: scratch at x4, ss and x1
+  (the bench's own sums): 0.87 / 0.21 / 0.28 % worst; 192 fins gave 1.33 % at x4, 256 fins
+  1.23 %, 256 with 1.0 kΩ 1.08 %, 384 with 1.0 kΩ 0.93 %. The bench then: x4 0.869 %, x1
+  0.281, x3 0.074, tt 0.258, ss 0.210, ff 0.158 % (table above). The buffer draws about
+  0.47 mA at tt, about 0.16 mW more than before (an estimate from vbs / Rbo, not measured);
+  `cycles`' power row and the loop benches that include the pump (settle, cycles, model)
+  were not rerun. The clamp transient at tt: settling 203 ns (216 before), ripple 1.99 mV
+  (1.97), release move −0.049 mV (same). The offset at vbs now lies near zero at several
+  points, which signoff takes for a missing prefix (note (a) above).
+- **Moved against us: the off-leakage at hot corners.** leak_na (the pump's leakage inside
+  its window, architecture ≤ 1 nA, no row) is 2.52 nA at ss (2.61 with Mcl 64 alone), 2.76
+  at x4 (2.00 before the buffer change) and 4.28 at x2 (2.56 in the first x2 run, 2.82 with
+  Mcl 64); 0.15–0.51 nA at tt, ff, x1, x3. Not analysed; the sign-off run did not print it
+  in the README.
+
+### Found at the crossings in blocks of other owners (reported, not mended here)
+
+- **Sign flop at x1 (`signflop`): `sign_flop` = 15 (8 with doubled loads), 0 at every
+  other crossing and corner.** `early` is right at every point of the sweep; `fired` stays
+  low (nothing recorded) from +2 to +10 ps (7 points, UP pulses 14.8–24.9 ps wide at vdd/2)
+  and from −2 to −12 ps (8 points, DN pulses up to 25.6 ps), and rises from ±12 ps (pulses of
+  27 ps and more). In the loop LMS updates only in cycles where `fired` is high, so with ss
+  devices at −40 °C it would starve once the residue falls under about 10 ps. Likely cause,
+  not simulated: `fired` is NAND(a, b) of the integrating nodes, which a pulse must pull
+  through the NAND's threshold, and with ss devices at −40 °C and 0.665 V the 3-fin slvt
+  integrators discharge them too slowly for pulses under about 26 ps. A scratch copy of the
+  x1 deck with a, b, fo and fl saved (build/scratch/sf_x1, six sweep points, about 2 minutes)
+  was made and not run, for want of a free core.
+- **PFD through zero (`pfd`; `pfd_monotonic` is on signoff/pending at every corner).** It is
+  worst at x3 (ff devices, −40 °C, R and C +20 %): −0.208, where the charge at −2.02 ps is
+  +0.0028 fC, the wrong sign (DN's pulse 9.6 ps wide steers 0.029 fC, yet vctrl gains), between
+  −0.0043 fC at −2.94 ps and +0.00005 fC at −1.01 ps; the small-signal ratio there is −0.114.
+  At x1 the dead zone spans −2 to +1 ps (0.00005 fC at −2 ps, 0.0011 fC at +1 ps; small-signal
+  ratio 0.0055). With doubled loads x2 and x3 pass (0.752, 0.070).
+- **Lock window (`lockwin`).** The error window is 1–3 ps at every crossing (x4: 3 ps with a
+  widest counted pulse of 18.92 ps, 1.1 ps under the row's 20), as at the corners: known.
+- **DTC (`dtc`).** The range holds everywhere (least 494.6 ps at x2, where ff devices at
+  0.665 V and 125 °C have C −20 %). The INL is 1.71 ps at x1 (2.68 with doubled loads)
+  against the architecture's 1 ps, which no row reads; the fractional spur's budget assumes it.
+
+### Runs and minutes (crossings)
+
+Minutes a run from each run folder's log (`benches/run_minutes.py build/crossings/DIR`),
+two runs at a time while other helpers loaded the machine (pessimistic). Folders under
+build/crossings (not committed).
+
+| run | ring | divider | pfd (2x) | dtc (2x) | cp | pfdfreq | bias | sum |
+|---|---|---|---|---|---|---|---|---|
+| x1 (first pass) | 1.24 | 2.60 | 5.36 (5.47) | 2.46 (2.38) | 11.54 voided | 4.01 | 0.02 | 35.1 |
+| x2 (first pass) | 0.96 | 3.67 | 5.63 (4.99) | 2.45 (2.34) | 6.57 voided | 4.38 | 0.02 | 31.0 |
+| x3 | 0.71 / 0.81 / 0.59 (−40 / 25 / 125 °C) | 2.45 | 4.88 (5.51) | 2.29 (2.00) | – | 3.75 | 0.03 | 23.0 |
+| x4 | 1.16 / 1.24 / 0.94 | 2.19 | 5.96 (4.34) | 2.12 (2.39) | – | 2.80 | 0.02 | 23.2 |
+
+| pump runs | x1 | x2 | x3 | x4 | tt | ss | ff | sum |
+|---|---|---|---|---|---|---|---|---|
+| after the operating-point fix and Mcl 64 (commit 2175c50) | 5.08 | 13.18 | 4.75 | 7.80 | 4.61 | 4.14 | 5.05 | 44.6 |
+| after the buffer fix (commit 3fdeeb1) | 4.04 | 10.30 voided | 4.02 | 4.54 | 3.94 | 3.67 | 4.71 | 35.2 |
+
+In all 192.1 core-minutes of benches, and about 10 more of scratch decks (operating points of
+seconds each, four 1.3-minute DC reproducers, one 8.5-minute whole pump deck at x1 and one of
+rshunt stopped after 2 minutes), against the 80 budgeted: the pump was run 16 times for its
+two fixes, and `pfd`'s doubled-load twin adds 5 minutes a crossing. The first x3 and x4
+attempts with `--at res_scale --at cap_scale` stopped at once (signoff's refusal, above).
+The pump's bench costs 3.7–5.1 minutes at tt, ss, ff as before (the sign-off run: 4.1 / 3.8 /
+4.8), and 10–13 at x2, where 40 operating points go through the pseudo-transient.
+`make crossings` (not run as a whole: the runs above are its commands, split because of the
+fixes) should cost about 120 core-minutes.
