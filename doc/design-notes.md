@@ -1062,7 +1062,7 @@ the bench judges the sign of each cycle's charge, which was right in every cycle
 
 ### Runs and figures
 
-Each corner's run is `signoff sim signoff/ruftxsynth.toml cycles --corner X` of this branch
+Each corner's run is `signoff sim signoff/ruftxsynth.toml cycles --corner X` of its commit
 (commit 59d3035; the bench's `as_printed` and `minutes` lines came after, so the ss run
 reported power_mw as "seems not to be printed in mW", a row that is judged at tt only), one
 ngspice thread, with other design runs loading
@@ -1433,7 +1433,7 @@ more (jump_ps, linear_dev_max, stretch_ps), and a circuit fault on the PFD is pl
 ### How the attempts were measured
 
 Scratch decks under build/ (not committed), run with ngspice directly on the corner's models
-and the worktree's cells, one thread each:
+and the cells of that commit, one thread each:
 
 - the `pfd` bench itself with a shorter error list (15 points: 0, ±1, ±2, ±3, ±5, ±10, ±20,
   ±50 ps), plain wire loads, one corner;
@@ -1577,7 +1577,7 @@ passed vdd/2), beside the slope ratios it printed. Nothing else in the bench cha
 The UP gating NOR takes rst where it should take qd (a slip between the reset and the kill):
 UP then runs until the reset while DN is up, both above vdd/2 for about the reset delay each
 cycle on the DN-leading side. Entry in signoff/ruftxsynth.toml, fails = "spec:pfd_no_overlap".
-Shown on a scratch copy of the worktree with the patch applied (`signoff sim
+Shown on a scratch copy of the tree with the patch applied (`signoff sim
 signoff/ruftxsynth.toml pfd --corner tt`, 4.9 minutes a run): pfd_no_overlap missed, 15 ps
 (19.1 ps with doubled loads); sign_flop missed too (14 points); pfd_monotonic met there
 (0.378), gain_ratio 0.918, window_ps 0. Its rerun in the sign-off is the `pfd` bench at three
@@ -1622,7 +1622,7 @@ trials to take it under 2.5 minutes a corner, in scratch copies of the bench:
 
 ### Runs of the `pfd` bench on the kept PFD, with the three new figures
 
-`signoff sim signoff/ruftxsynth.toml pfd --corner C` from this worktree, each running the plain
+`signoff sim signoff/ruftxsynth.toml pfd --corner C` from its commit, each running the plain
 and the doubled-wire-load decks side by side; minutes of each run from benches/run_minutes.py,
 on 8 cores loaded by other runs (load average 8–12): pessimistic. The PFD, pump, sign flop and
 lock window are those of the design notes' last runs, so the old figures stand and only the
@@ -1667,7 +1667,7 @@ the ramp nets (xl, xlb, mg, gb, g, n1) and the rest (n2, n3, ref_d, the ports an
 load on ref_d, which follow wire_cap_dtc). Each residual after the straight-line fit was split
 by least squares into a term in the number of bits set (after its own straight-line fit) and a
 quadratic bow; "bits term" is the first in ps a bit, "bow" the second's value at the ends.
-All timings were taken on 8 cores loaded by other helpers' runs (load average 6-9): they are
+All timings were taken on 8 cores loaded by other runs (load average 6-9): they are
 pessimistic, and the before/after timings of one corner differ by load as much as by the change.
 
 ### DTC (`dtc`): INL with doubled wire loads
@@ -1758,7 +1758,7 @@ inl_ps; they add no run.
 With C's NMOS at the first cut's 2 fins (attempt 12; `signoff sim ... dtc`, -j 1: INL tt
 0.390 / 0.642, ss 0.450 / 0.512, ff 0.347 / 0.553, range 750.7 / 1159.3 / 449.3 ps) the model
 bench (`signoff sim signoff/ruftxsynth.toml model --corner C -j 1`, both loads, model/measure.py
-of this branch) moved far:
+of its commit) moved far:
 
 | figure | tt before | tt 2-fin C | ss before | ss 2-fin C |
 |---|---|---|---|---|
@@ -1783,7 +1783,7 @@ rise at about the first cut's rate. Scratch runs of model/measure.py's DTC and P
 model runs' netlists with the cell swapped: lock window +-1.95 ps at tt (1.94 first cut),
 +-2.89 at ss (2.82); charge at -2.0 ps -0.111 fC at tt (-0.094), at -2.1 ps -0.149 fC at ss
 (-0.216). The model bench on the kept cell, `signoff sim signoff/ruftxsynth.toml model --corner C -j 2 --out
-build/model2-C` (this branch, plain / doubled loads; 2.72 / 2.69 min at tt, 2.60 / 2.60 at ss);
+build/model2-C` (plain / doubled loads; 2.72 / 2.69 min at tt, 2.60 / 2.60 at ss);
 the first cut's doubled-load runs from the copy of 0147a95 (`--at wire_cap_dtc=3e-16 --at
 wire_cap_pfd=3e-16`, its plain runs in the last section):
 
@@ -2172,7 +2172,7 @@ through its transfer in the linear loop of `model/linear.py`, integrated 10 kHz-
 `model` bench prints it as `jitter_ps` and the random per-cycle error at the PFD that it implies
 as `pfd_noise_ps`; the RTL loop's runs (`model/loop_rtl.sv`) add a seeded Gaussian draw of that
 sigma to each cycle's PFD error. Figures below are from `signoff sim signoff/ruftxsynth.toml
-model --corner X` runs of this branch on a machine loaded by other helpers' runs (timing is
+model --corner X` runs of its commit on a machine loaded by other runs (timing is
 pessimistic).
 
 ### How it is built
@@ -2257,7 +2257,7 @@ pessimistic).
 ### Runs and figures
 
 `signoff sim signoff/ruftxsynth.toml model --corner X` at commit f362248 (each corner's plain
-and wire-load-doubled runs side by side, other helpers' runs loading the machine: pessimistic).
+and wire-load-doubled runs side by side, other runs loading the machine: pessimistic).
 Minutes a run from benches/run_minutes.py; the budget's own two runs (ring with kicks, noise)
 took 18.7-24.6 s of them.
 
@@ -2282,7 +2282,7 @@ the free-running ring reads -87.7 / -82.8 / -86.5 dBc/Hz at 1 MHz (tt / ss / ff)
 doc/plots/phase-noise.png is from the tt run of this table (`python3 benches/plot_noise.py
 build/signoff/ruftxsynth.sim.model/spec/model/tt/jitter_budget.json`).
 
-Earlier runs of this branch, for the record: commit 66976e1 at tt (budget on int12, the
+Earlier runs of its commit, for the record: commit 66976e1 at tt (budget on int12, the
 largest Kvco: 1.645 ps, pfd 1.757 ps, 4.65 minutes a run, spur window 20-30 us: -36.2 dBc);
 c3b5435 at ss and ff (jitter 1.938 / 0.901 ps as above; spur with the 20-30 us window -33.7 /
 -44.5 dBc, -20.4 / -33.5 dBc with doubled loads: the failure above).
@@ -2372,8 +2372,8 @@ tt` run:
 
 ### Runs and figures
 
-Each run is `signoff sim signoff/ruftxsynth.toml step --corner X` of this branch, one ngspice
-thread, while other helpers' runs loaded the 8-core machine (load average 7–9), so the
+Each run is `signoff sim signoff/ruftxsynth.toml step --corner X` of its commit, one ngspice
+thread, while other runs loaded the 8-core machine (load average 7–9), so the
 minutes (the whole bench from its log: block runs, ring alone, preset, step run, model) are
 pessimistic. The bench's figures at commit c24871e are the last three rows; later commits
 changed only the notes, the configuration's comment and the time at which the deck's vctrl is
@@ -2405,7 +2405,7 @@ preset (about 1 minute) the bench about 14: at the edge of its 14-minute aim, an
 of the sign-off run's 180 core-minutes for the three corners.
 
 The model bench's use of model/pll_model.sv is unchanged: the old and the new model, built
-with Verilator from commit 0147a95 and from this branch, printed identical MODEL lines on
+with Verilator from commit 0147a95 and from the new code, printed identical MODEL lines on
 the 24 parameter files of a clean-clone run's model bench (23 tt channels and ss int8),
 without the new plusargs.
 
@@ -2478,15 +2478,14 @@ same commit.
 | gain_step_error (%) | ≤ 1 | 0.258 | 0.210 | 0.158 | 0.281 | (0.954) | 0.074 | 0.869 |
 | rz_bypass_ron | ≤ 0.1 | 0.0551 | 0.0651 | 0.0448 | 0.0939 | (0.0583) | 0.0299 | 0.0977 |
 
-The pump's tt, ss and ff columns are this branch's reruns (commit 3fdeeb1), not the sign-off
+The pump's tt, ss and ff columns are reruns (commit 3fdeeb1), not the sign-off
 run's (which gave clamp_mid 0.62 / 0.89 / 0.44 mV and gain_step_error 0.43 / 0.465 / 0.25 %;
 the windows and the bypass did not move). In brackets: x2's final run was voided (see below,
 not met); the figures it printed before the failure are given for information only.
 (a) signoff reports the row as not measured: a value under 0.158 mV against the 5 mV limit
 "seems not to be printed in mV". The clamp's systematic offset now lies near zero at tt, ff,
-x3 and x4, so the row needs `as_printed = ["clamp_err_abs_mv_mid"]` on the `cp` bench in
-signoff/ruftxsynth.toml (not a file of this branch: for the lead). Until then CI's clamp_mid
-fails at tt and ff on this branch.
+x3 and x4, so the `cp` bench now carries `as_printed = ["clamp_err_abs_mv_mid"]` in
+signoff/ruftxsynth.toml.
 
 Other figures that moved (not rows):
 
@@ -2612,7 +2611,7 @@ Other figures that moved (not rows):
 ### Runs and minutes (crossings)
 
 Minutes a run from each run folder's log (`benches/run_minutes.py build/crossings/DIR`),
-two runs at a time while other helpers loaded the machine (pessimistic). Folders under
+two runs at a time while other runs loaded the machine (pessimistic). Folders under
 build/crossings (not committed).
 
 | run | ring | divider | pfd (2x) | dtc (2x) | cp | pfdfreq | bias | sum |
