@@ -1655,7 +1655,7 @@ the ±1 ps points, is only 0.64 there; linear_dev_max (2.88) shows it.
 
 Other runs: `signoff sim … pfdfreq --corner tt` (4.51 minutes): wrong_sign_cases 0; with fb 5 /
 10 % fast +33.2 / +36.6 µA, slow −35.2 / −38.2 µA. The fault (above) at tt from a scratch copy
-of the worktree with the patch applied: 4.9 minutes a run.
+of the tree with the patch applied: 4.9 minutes a run.
 
 ## The DTC's INL with doubled wire loads, and the cost of the model's block runs
 
