@@ -101,7 +101,7 @@ that shows it; "open" items stand on ``signoff/pending`` under the key given.
      - high
      - ripple ≤ 2.5 mV at the largest Kvco
      - ``ref_spur`` (``refspur`` bench)
-     - open: ``refspur`` not built (``bench-refspur``)
+     - fixed: the ``refspur`` bench (transistor reference path and filter in lock at the largest measured Kvco on an integer channel, behavioural oscillator and divider) gives −116.9 / −87.9 / −149.6 dBc at tt / ss / ff (−95.3 / −96.3 / −139.3 with doubled loads) in its single-corner runs of commit 8f7b98d; the ripple at fref is the pump's net charge while the loop still settles, not a mismatch spike (design notes, reference-spur bench)
    * - R15
      - g starts up to ±45 % off; LMS too slow for the lock budget
      - medium
@@ -137,31 +137,31 @@ that shows it; "open" items stand on ``signoff/pending`` under the key given.
      - high
      - the model takes the measured charge(error) table; the PFD made linear through zero
      - ``bw_high``, ``phase_margin`` with the measured table; ``pfd`` slope ratios
-     - open: the model takes the measured table and shows ``bw_high`` 17.7–23.4 MHz and ``phase_margin`` 40–50° from it; the PFD's linearity through zero is the next issue's (``pfd-stretch``)
+     - open: three recorded attempts at a PFD linear through zero kept none (design notes, PFD through zero): without a full-swing stage a ±4 ps dead zone; with it a 10–18 ps stretch and the jump (jump_ps 2.78 / 0.64 / 5.62, linear_dev_max 3.6 / 2.9 / 3.8 at tt / ss / ff); sequential pulses remove the jump (0.39 ps) but carry 18–35 ps pulses on both sides; the loop-gain calibration with the PFD in it is not built (``pfd-stretch``, ``pfd-gain-cal``)
    * - R21
      - the lock window is an error window of ±0–2 ps and never declares lock
      - high
      - the window set on the phase error, 12–20 ps
      - ``pfd`` bench's window_err_ps; the logic bench's 2 ps case; ``lock_time``
-     - open: the logic bench's 2 ps case never locks (met); ``lock_window`` is met (widest counted pulse 13.5 / 18.7 / 9.7 ps), but with the PFD's 10–22 ps pulse stretch the error window is ±1.9 / 2.8 / 1.0 ps at tt / ss / ff (the model's window_err_ps), so ``lock_time`` is 7.1 µs at ss, 3.7 µs at ff and unmeasured at tt (two channels flag nothing within 30 µs) in the clean-clone run of f03efc8 (``lockwin-window``)
+     - open: the logic bench's 2 ps case never locks (met); ``lock_window`` is met, but the error window is ±1.9 / 2.8 / 1.0 ps; with the PFD's stretch a 12 ps error window would count pulses of 22–30 ps, so it and ``lock_window`` cannot both hold until the stretch is ≤ 8 ps (``lockwin-window``)
    * - R22
      - Kvco of 3.5–12.5 GHz/V puts the pump code at 25–32 (3–4 % a step)
      - medium
      - a finer pump LSB or a smaller Kvco per band
      - ``bw_*`` with code quantisation; ``ref_spur``
-     - open: codes 25–34, 4 % a step (``vco-gain``, ``dac-step``)
+     - open: codes 25–36, 3–4 % a step (``vco-gain``, ``dac-step``); the reference spur does not need a finer LSB: ``ref_spur`` is met by over 50 dB (``refspur`` bench)
    * - R23
      - the gain step's ΔV from a separate copy of iu, and one-device DAC bits
      - high
      - the pump's own core current at the trial code through Rcal; SAR on the code
      - the ``cp`` bench's gain-step rows; ``offset`` bench
-     - fixed in circuit: the pump's own PMOS core current at the trial code through Rcal; ``gain_step_error`` ≤ 0.47 %; DAC mismatch not simulated (``dac-mismatch``, ``bench-offset``)
+     - fixed in circuit for the DN side; open under mismatch: the ``offset`` bench over 20 delvtrand seeds finds the loop-gain error after the gain step 86.5 % worst at tt and 54 % at ss, from the UP source's mismatch, which the gain step does not see (``gain-step-up-side``, ``dac-mismatch``)
    * - R24
      - the bandwidth split had no PFD term; integer channels sit at the PFD's zero
      - high
      - PFD linear through zero; crossover 3.85 MHz; integer channels in the model
      - ``bw_low``, ``bw_high`` on integer and fractional channels
-     - open: integer and fractional channels in the model, crossover 3.85 MHz; the PFD's linearity through zero is the next issue's
+     - open: integer and fractional channels in the model, crossover 3.85 MHz; the PFD's gain near zero stays 1–2.8 × the pump's current after three attempts (``pfd-gain-cal``)
    * - R25
      - p and the DTC code one cycle late; neither run sees a wrap
      - high
@@ -173,7 +173,7 @@ that shows it; "open" items stand on ``signoff/pending`` under the key given.
      - high
      - window 12–20 ps; per-cycle error budgeted; seeded noise in the model
      - ``lock_time`` with noise; window_err_ps
-     - open: the window on the phase error and seeded noise come with the next issue (``model-budget``)
+     - built, open in its outcome: the jitter budget sizes the PFD-referred random error (σ 1.79 / 2.17 / 1.00 ps at tt / ss / ff) and the model's loop around the RTL carries it as a seeded per-cycle error; with it the lock flag rises on no channel at tt and on few at ss and ff, because the lock window's error window is ±1–3 ps (``lockwin-window``, ``ruftxsynth:spec:lock_time``)
    * - R27
      - the runs' budget did not close
      - high
