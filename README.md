@@ -53,7 +53,8 @@ machine, which judges every row of the specification. Its last line is the verdi
   with a behavioural oscillator and divider fitted to the corner's ring) and the `cycles` run
   (ten reference cycles of the whole transistor deck from lock across a carry change).
   `make lock-full` runs the whole transistor deck from band-search end at tt (`loop`, over an
-  hour on one core, outside CI).
+  hour on one core, outside CI). `make crossings` runs each block's shortest bench at the four
+  crossings of the corners' conditions (outside CI, about 120 core-minutes).
 - **Tests:** `make test` — the project's own tests (`tests/run.sh`), the pending list, then the
   whole `signoff run signoff/ruftxsynth.toml`, its wall time and its cost in core-minutes
   (`benches/run_minutes.py`, from the run logs). `.ci/run` installs what is missing and calls
@@ -197,6 +198,9 @@ step, before them) locked in 1.128 µs.
 - `doc/plots/lock_tt.png`: the whole transistor loop's lock at tt (generator
   `benches/plot_lock.py`, from a `loop` run before the gain step and the oscillator's bias
   repair; `make lock-full` remakes its data).
+- `doc/plots/phase-noise.png`: phase noise by source on the least-bandwidth channel at tt, an
+  estimate (generator `benches/plot_noise.py`, from the `model` bench's `jitter_budget.json`
+  of a `signoff sim … model --corner tt` run of commit f362248).
 
 ## Design documents
 
