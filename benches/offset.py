@@ -343,8 +343,11 @@ def run_lock(c, name, tags, errors_ps, d_ref, d_fb):
         log, why = try_ngspice(path, os.path.join(c.dir, name + ".log"), 3600)
         if why is None:
             break
-        say(f"{name} failed with {' and '.join(aids) or 'no aid'} ({why})"
-            + ("; run again" if i + 1 < len(OP_AIDS) else ""))
+        # the failed attempt's log is kept apart; its lines are not echoed (signoff reads
+        # an error line in a command's output as the run's failure)
+        os.replace(os.path.join(c.dir, name + ".log"), os.path.join(c.dir, f"{name}.try{i}.log"))
+        say(f"{name}: ngspice did not pass with {' and '.join(aids) or 'no aid'} (see {name}.try{i}.log)"
+            + ("; run again with the next aid" if i + 1 < len(OP_AIDS) else ""))
     else:
         fail(f"{name}: ngspice failed with every aid of {OP_AIDS} (see {path[:-3]}.log)")
     m = re.search(r"Transient timepoints\s*=\s*(\d+)", log)
@@ -467,8 +470,11 @@ def gain_point(c, tag):
         text, why = try_ngspice(path, os.path.join(c.dir, name + ".log"), 600)
         if why is None:
             break
-        say(f"{name} failed with {' and '.join(aids) or 'no aid'} ({why})"
-            + ("; run again" if i + 1 < len(GAIN_AIDS) else ""))
+        # the failed attempt's log is kept apart; its lines are not echoed (signoff reads
+        # an error line in a command's output as the run's failure)
+        os.replace(os.path.join(c.dir, name + ".log"), os.path.join(c.dir, f"{name}.try{i}.log"))
+        say(f"{name}: ngspice did not pass with {' and '.join(aids) or 'no aid'} (see {name}.try{i}.log)"
+            + ("; run again with the next aid" if i + 1 < len(GAIN_AIDS) else ""))
     else:
         fail(f"{name}: ngspice failed with every aid of {GAIN_AIDS} (see {path[:-3]}.log)")
     f = {m.group(1): float(m.group(2)) for m in

@@ -2163,6 +2163,11 @@ loaded the 8 cores (load average 8-11): pessimistic.
 |---|---|---|---|
 | `signoff sim ... offset --corner tt` | 385f51c less its clipping test (21 rigs in one deck, nominal delays) | about 6 / 6 | seeds_without_lock_point 3 (s7, s9, s20); 3; spe_locked_mean_ps -1.334; -0.998; spe_locked_sigma_ps 0.659; 0.657; spe_nominal_ps -1.101; -0.632; leak_ps_max 0.012; 0.019; gain_err_max_pct 86.5 (one clipped point in it); gain_err_updn_max_pct 101.3 |
 | `signoff sim ... offset --corner ss` | 385f51c | 3.87 / 3.90 | seeds_without_lock_point 2 (s1 from its drivers' skew, s19); 1 (s19); spe_locked_mean_ps -1.498; -1.241; spe_locked_sigma_ps 0.663; 0.793; spe_nominal_ps -1.541; -1.430; leak_ps_max 0.005; 0.007; gain_err_max_pct 54.2; 54.2; gain_err_sigma_pct 29.6; gain_err_updn_max_pct 65.4; gain_err_dn_max_pct 4.74; points out of range 20, clipped 4 |
+| `signoff sim ... offset --corner ff` | one rig a run, aids to the operating point, before the commit that keeps failed attempts' lines out of the output; signoff refused the run for the echoed ngspice error lines of the retried attempts, the figures are from its logs | 5.47 / 5.50 | seeds_without_lock_point 7 (s7, s9, s11, s14, s15, s18, s20); 6; spe_locked_mean_ps -1.093; -1.020; spe_locked_sigma_ps 0.803; 1.010; spe_nominal_ps -0.731; -0.514; skew_sigma_ps 0.548; 0.583; leak_ps_max 0.597; 0.636; gain_err_max_pct 127.3; gain_err_sigma_pct 56.4; gain_err_updn_max_pct 151.8; gain_err_dn_max_pct 0.93; points out of range 28, clipped 0 |
+
+The tt and ss runs above used 21 rigs in one deck and the nominal's delays for every rig; the
+bench's last form (one rig a run, each rig's own delays) runs first in the clean-clone sign-off
+run (README, Results).
 
 ## The jitter budget and the model's seeded noise
 
