@@ -121,13 +121,12 @@ Nmb1 bm fbn tb vss nmos_slvt nfin=8 l=40n
 Nmb2 bo ca tb vss nmos_slvt nfin=8 l=40n
 Nmb3 bm bm vdd vdd pmos_lvt nfin=8 l=40n
 Nmb4 bo bm vdd vdd pmos_lvt nfin=8 l=40n
-* second stage: PMOS common source, resistor load (~0.47 mA at vbs, tt). In the gain step it
-* also sinks the core current (12-35 uA at the table's codes), and the offset moves with it by
-* that current over gm(Mbo) times the first stage's gain: at 128 fins and 1.5 kOhm it moved
-* 1.5 mV at code 60 with ss devices, 125 C and R -20 % (the step 1.67 % long); 384 fins and
-* 0.75 kOhm (about the mirror's density still) leave 0.87 % there (scratch operating points)
-Nmbo bq bo vdd vdd pmos_lvt nfin=384 l=40n
-Rbo bq vss {0.75k*res_scale}
+* second stage: PMOS common source at about the mirror's density (~230 uA at vbs), resistor
+* load. In the gain step it also sinks the core current (12-35 uA at the table's codes): at
+* 40 fins and 4 kOhm that halved Mbo's current and moved bo by 68 mV, a 3 mV offset at ss
+* (3 % of the step); at ~7x the step current the offset moves by <= 0.5 mV
+Nmbo bq bo vdd vdd pmos_lvt nfin=128 l=40n
+Rbo bq vss {1.5k*res_scale}
 * Miller compensation: unity gain ~16 MHz, below the output pole with the filter attached
 Cbc bo bq {2p*cap_scale}
 * bq to dump while kstep=0: transmission gate (dump spans the whole window)
@@ -145,9 +144,8 @@ Nmc1 ca hold vctrl vdd pmos_slvt nfin=1 l=20n
 Nmc2 ca hold vbs vss nmos_slvt nfin=1 l=20n
 * output switch: slvt (lvt had Vgs - Vth ~ 0.05 V at ss and kOhms of Ron); off, it sees ~0 V
 * (dump follows vctrl). In the gain step it carries the core current when the PFD steers it to
-* dump, and its drop comes off the PMOS source's headroom: 64 fins, since at ss devices and
-* -40 C 32 fins dropped 44 mV at code 60 and the step fell 1.07 % short (17 mV, -0.09 %)
-Nmcl vctrl hold dump vss nmos_slvt nfin=64 l=20n
+* dump: its ~0.6 kOhm at ss lowers the PMOS source's drop by ~16 mV there (-1 % of current).
+Nmcl vctrl hold dump vss nmos_slvt nfin=32 l=20n
 * ---- gain step: Rcal from vctrl to kq, kq to the buffer's output (kstep=1). Rcal = Rz/2:
 * the step is 31-75 mV at icp 25-60, inside the window, and K = 167 counts over 4096 cycles
 Rcal vctrl kq {2.5k*res_scale}

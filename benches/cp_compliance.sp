@@ -50,12 +50,6 @@ Bb5 b5 0 v = {vdd} * (floor((v(code) + 0.5) / 32) - 2 * floor((v(code) + 0.5) / 
 Bb6 b6 0 v = {vdd} * (floor((v(code) + 0.5) / 64) - 2 * floor((v(code) + 0.5) / 128))
 Bb7 b7 0 v = {vdd} * (floor((v(code) + 0.5) / 128) - 2 * floor((v(code) + 0.5) / 256))
 
-* Operating points from scratch failed at ss devices and -40 C and at ff devices, 125 C and
-* 0.665 V (gmin and source stepping, then the pseudo-transient at its default 100 ns steps,
-* ended in NaN): more Newton iterations a gmin step and a pseudo-transient at 1 ns steps
-* (optran, below) find them
-.options itl1=1000
-
 * ---------------------------------------------------------------- DC pumps
 Iu_u 0 iu_u 0.5u
 Vm_u vc vc_u 0
@@ -120,7 +114,6 @@ XLl vl lo 0 lpf
 
 .control
 set noaskquit
-optran 1 1 1 1n 2u 0
 op
 let vs = v(vdd)
 set vsup = "$&vs"
