@@ -2613,6 +2613,20 @@ Other figures that moved (not rows):
   0.665 V and 125 °C have C −20 %). The INL is 1.71 ps at x1 (2.68 with doubled loads)
   against the architecture's 1 ps, which no row reads; the fractional spur's budget assumes it.
 
+### The pump's mends taken out again
+
+The clean-clone sign-off run of commit ffd2aab (the first with the pump's mends above, the
+mended DTC and this issue's benches; SIGNOFF FAIL, 2109 s on 8 cores, 213.0 core-minutes) ended
+in errors: the clamp's DC sweep of the loop benches (benches/blocks.py clamp_levels, a `dc`
+sweep of the code from an operating point at code 40, without the cp bench's new options)
+found no operating point at ss in `settle`, `cycles` and `refspur`, and `settle` at ff stopped
+36.7 ns into its transient ("timestep too small", a singular matrix at the sign flop). Two
+scratch runs of `settle` at ff with the pump of commit 0147a95, one with the mended DTC and one
+with the old, both locked (0.395 / 0.398 µs, spe 0.535 / 0.574 ps), and `cycles` at ss with
+that pump met its rows: the pump's mends were the cause. Cause inside the pump not found in
+the time left. The pump and its bench are back as they were (signoff/pending, crossing-cp),
+and the crossings' pump findings stand open.
+
 ### Runs and minutes (crossings)
 
 Minutes a run from each run folder's log (`benches/run_minutes.py build/crossings/DIR`),
