@@ -104,7 +104,7 @@ band search stops it and releases the loop with the band and code as they stand.
 
 ## Results
 
-From the clean-clone run of .ci/run of commit f03efc8 (signoff run signoff/ruftxsynth.toml, 2026-12-22, SIGNOFF OPEN, 1724 s on 8 cores, 161.0 core-minutes over 48 runs with the faults' reruns). Worst value at each corner over the row's temperatures and points.
+From the clean-clone run of .ci/run of commit 187148e. Worst value at each corner over the row's temperatures and points.
 
 | row | limit | tt | ss | ff | status |
 |---|---|---|---|---|---|
@@ -113,44 +113,46 @@ From the clean-clone run of .ci/run of commit f03efc8 (signoff run signoff/ruftx
 | band_overlap | ≥ 10 % | 47.37 | 28.37 | 62.77 | met |
 | divider_fmax | ≥ 7.5 GHz | 15 | 15 | 15 | met |
 | pfd_no_overlap | ≤ 0 ps | 0 | 0 | 0 | met |
-| pfd_monotonic | ≥ 0.05 | -0.006708 ✗ | -0.001499 ✗ | 0.009363 ✗ | unmet (signoff/pending) |
-| pfd_gain_ratio | ≥ 0.5 | 1.239 | 1.53 | 1.093 | met |
+| pfd_monotonic | ≥ 0.05 | -0.006304 ✗ | 0.0004163 ✗ | 0.02482 ✗ | unmet (signoff/pending) |
+| pfd_gain_ratio | ≥ 0.5 | 1.245 | 1.52 | 1.096 | met |
 | sign_flop | ≤ 0 | 0 | 0 | 0 | met |
-| lock_window | ≤ 20 ps | 13.52 | 18.65 | 9.66 | met |
-| dtc_range | ≥ 400 ps | 761.2 | 1174 | 456.4 | met |
-| ref_spur | ≤ -35 dBc | – | – | – | not measured (signoff/pending) |
+| lock_window | ≤ 20 ps | 13.42 | 18.56 | 9.51 | met |
+| dtc_range | ≥ 400 ps | 753.9 | 1167 | 451 | met |
+| ref_spur | ≤ -35 dBc | -124.2 | -89.75 | -114.9 | met |
 | spe_mismatch | ≤ 8 ps | – | – | – | not measured (signoff/pending) |
-| tran_lock | ≤ 2 us | 0.7215 | 1.371 | 0.3981 | met |
-| typical_lock | ≤ 2 us | 0.7215 | – | – | met |
-| static_phase_error | ≤ 8 ps | 2.23 | 0.487 | 0.562 | met |
+| tran_lock | ≤ 2 us | 0.7245 | 1.374 | 0.395 | met |
+| typical_lock | ≤ 2 us | 0.7245 | – | – | met |
+| static_phase_error | ≤ 8 ps | 2.242 | 0.511 | 0.535 | met |
 | loop_no_overlap | ≤ 0 ps | 0 | 0 | 0 | met |
 | lock_cycles_count | ≤ 0 | 0 | 0 | 0 | met |
 | lock_cycles_sign | ≤ 0 | 0 | 0 | 0 | met |
-| step_agreement | ≤ 20 % | – | – | – | not measured (signoff/pending) |
-| power | ≤ 30 mW | 1.576 | – | – | met |
-| bw_low | ≥ 4.5 MHz | 6.699 | 7.719 | 18.97 | met |
-| bw_high | ≤ 7.5 MHz | 17.36 ✗ | 16.36 ✗ | 22.87 ✗ | unmet (signoff/pending) |
-| phase_margin | ≥ 55 deg | 48.95 ✗ | 43.79 ✗ | 50.87 ✗ | unmet (signoff/pending) |
+| step_agreement | ≤ 20 % | 4.137 | 5.21 | 4.611 | met |
+| power | ≤ 30 mW | 1.623 | – | – | met |
+| bw_low | ≥ 4.5 MHz | 7.084 | 5.493 | 18.87 | met |
+| bw_high | ≤ 7.5 MHz | 17.27 ✗ | 16.24 ✗ | 23.21 ✗ | unmet (signoff/pending) |
+| phase_margin | ≥ 55 deg | 49.09 ✗ | 44.02 ✗ | 50.51 ✗ | unmet (signoff/pending) |
 | lock_time | ≤ 2 us | – | – | – | not measured (signoff/pending) |
-| jitter | ≤ 5 ps | – | – | – | not measured (signoff/pending) |
-| jitter_stretch | ≤ 4 ps | – | – | – | not measured (stretch) |
-| frac_spur | ≤ -35 dBc | -45.07 | -45.77 | -45.77 | met |
+| jitter | ≤ 5 ps | 1.634 | 2.175 | 0.8956 | met |
+| jitter_stretch | ≤ 4 ps | 1.634 | 2.175 | 0.8956 | met (stretch) |
+| frac_spur | ≤ -35 dBc | -46.79 | -45.12 | -48.7 | met |
 | logic_failures | ≤ 0 | 0 | – | – | met |
 | logic_coverage | ≥ 90 % | 99.49 | – | – | met |
 | flow_setup | ≥ 0 ns | – | – | – | not measured (signoff/pending) |
 | flow_hold | ≥ 0 ns | – | – | – | not measured (signoff/pending) |
 | flow_drc | ≤ 0 | – | – | – | not measured (signoff/pending) |
-| dtc_range_2x | ≥ 400 ps | 762.9 | 1177 | 457.2 | met (stretch) |
-| pfd_monotonic_2x | ≥ 0.05 | -0.0005995 ✗ | 0.002866 ✗ | 0.05311 | unmet (stretch) |
-| pfd_gain_ratio_2x | ≥ 0.5 | 1.466 | 1.779 | 1.28 | met (stretch) |
-| ref_spur_2x | ≤ -35 dBc | – | – | – | not measured (stretch) |
+| dtc_range_2x | ≥ 400 ps | 755.2 | 1170 | 451.7 | met (stretch) |
+| pfd_monotonic_2x | ≥ 0.05 | 0.0001635 ✗ | 0.01247 ✗ | 0.03889 ✗ | unmet (stretch) |
+| pfd_gain_ratio_2x | ≥ 0.5 | 1.475 | 1.767 | 1.283 | met (stretch) |
+| ref_spur_2x | ≤ -35 dBc | -127.2 | -99.57 | -134 | met (stretch) |
 | spe_mismatch_2x | ≤ 8 ps | – | – | – | not measured (stretch) |
-| bw_low_2x | ≥ 4.5 MHz | 18.16 | 15.66 | 25.18 | met (stretch) |
-| bw_high_2x | ≤ 7.5 MHz | 24.46 ✗ | 22.37 ✗ | 32.69 ✗ | unmet (stretch) |
-| phase_margin_2x | ≥ 55 deg | 38.17 ✗ | 33.09 ✗ | 40.06 ✗ | unmet (stretch) |
+| bw_low_2x | ≥ 4.5 MHz | 18.45 | 15.52 | 24.76 | met (stretch) |
+| bw_high_2x | ≤ 7.5 MHz | 24.64 ✗ | 22.4 ✗ | 28.76 ✗ | unmet (stretch) |
+| phase_margin_2x | ≥ 55 deg | 37.9 ✗ | 33.04 ✗ | 44.48 ✗ | unmet (stretch) |
 | lock_time_2x | ≤ 2 us | – | – | – | not measured (stretch) |
-| jitter_2x | ≤ 5 ps | – | – | – | not measured (stretch) |
-| frac_spur_2x | ≤ -35 dBc | -41.77 | -37.41 | -37.96 | met (stretch) |
+| jitter_2x | ≤ 5 ps | 1.142 | 1.511 | 0.8302 | met (stretch) |
+| frac_spur_2x | ≤ -35 dBc | -50.01 | -43.99 | -46.1 | met (stretch) |
+| dtc_inl | ≤ 1 ps | 0.392 | 0.3827 | 0.3645 | met |
+| dtc_inl_2x | ≤ 1 ps | 0.7745 | 0.5901 | 0.6289 | met (stretch) |
 | pump_window_lo | ≥ 0 V | 0.07 | 0.03 | 0.07 | met |
 | pump_window_hi | ≥ 0 V | 0.065 | 0.055 | 0.065 | met |
 | clamp_mid | ≤ 5 mV | 0.6239 | 0.8859 | 0.4405 | met |
@@ -162,33 +164,60 @@ From the clean-clone run of .ci/run of commit f03efc8 (signoff run signoff/ruftx
 | divider_ptiming | ≤ 0 | 0 | 0 | 0 | met |
 
 The table is generated by `benches/results_table.py` from that run's `spec/values.csv`; "–" is
-a corner where the row was not measured, ✗ a value that misses its limit. The model printed
-lock_us = 7.11 µs at ss and 3.72 µs at ff and none at tt; signoff records no value for a row
-that a corner left unmeasured, so the row shows "–". Every row that is missed or not measured
-stands on `signoff/pending` with its reason and best figure. Further figures of the same run,
-from the benches' logs (band and pump code from the logic's RTL in the model's loop, on each
-bench's own ring runs):
+a corner where the row was not measured, ✗ a value that misses its limit. signoff records no
+value for a row that any corner left unmeasured, so such a row shows "–" at every corner.
+Every row that is missed or not measured stands on `signoff/pending` with its reason and best
+figure. Further figures of the same run, from the benches' logs:
 
-| corner | settle: band, icp, lock_us, spe_ps | cycles: band, icp, vctrl at lock (Kvco), power |
-|---|---|---|
-| tt | band 2, icp 29, 0.7215 µs, 2.230 ps | band 2, icp 29, 0.338 V (8.70 GHz/V), 1.576 mW |
-| ss | band 1 (the emulation's band 0 lies +8.0 % off at vbs), icp 28, 1.3711 µs, 0.487 ps | band 0, icp 25, 0.386 V (5.78 GHz/V), 1.082 mW |
-| ff | band 7, icp 33, 0.3981 µs, 0.562 ps | band 7, icp 33, 0.354 V (9.64 GHz/V), 2.457 mW |
+| corner | settle: lock_us, spe_ps | cycles: power | refspur: band, icp, Kvco, spur | step: error, peaks deck / model | model: jitter (estimate), PFD noise σ, lock window's error window |
+|---|---|---|---|---|---|
+| tt | 0.7245 µs, 2.242 ps | 1.623 mW | band 2, 31, 8.65 GHz/V, −124.2 dBc | 4.14 %, 99.6 / 99.5 ps | 1.63 ps, 1.69 ps, ±1.95 ps |
+| ss | 1.3744 µs, 0.511 ps | 1.128 mW | band 1, 27, 6.37 GHz/V, −89.7 dBc | 5.21 %, 99.9 / 99.8 ps | 2.17 ps, 2.25 ps, ±2.89 ps |
+| ff | 0.3950 µs, 0.535 ps | 2.507 mW | band 7, 36, 9.62 GHz/V, −114.9 dBc | 4.61 %, 99.5 / 99.6 ps | 0.90 ps, 0.96 ps, ±1.05 ps |
 
-In that run spe_ps was the mean over every cycle simulated after lock up to 256, and the run
-ends at a look every 20 s of wall time, so the count (140, 141 and 133 cycles at tt, ss and
-ff) hung on the machine's pace: a second clean-clone run (of fa6725f, the same code; SIGNOFF
-OPEN, 1474 s, 134.9 core-minutes) gave 2.260 / 0.498 / 0.574 ps. The bench now takes the first
-132 cycles after lock, a fixed count; judged so, the saved waveforms of both runs give the same
-2.282 / 0.511 / 0.574 ps (a re-judging of those files, not a new simulation; no whole sign-off
-run was made with this judge).
+- **Mismatch (`offset`, 20 fixed delvtrand seeds, σ = 15 mV):** spe_ps is printed only when
+  every seed's PFD and pump have a lock point. At tt 5 seeds (4 with doubled loads) have none
+  inside the sweep, at ss 1 (0 doubled: spe_ps 3.38 ps), and at ff the run stopped on seed
+  14's operating point; so `spe_mismatch` is not measured. Over the seeds with a lock point:
+  mean −1.12 / −1.38 ps, σ 0.46 / 0.69 ps at tt / ss. The loop-gain error after the gain step
+  is 86.5 % worst at tt and 54.2 % at ss, from the pump's UP side, which the gain step does not
+  see (`gain-step-up-side`).
+- **Lock time with noise:** the model's loop around the logic's RTL carries the jitter
+  budget's PFD-referred error as a seeded per-cycle draw; with the lock window's error window
+  of ±1–3 ps no corner prints lock_us (`lock_time`, `lockwin-window`).
+- **The PFD through zero:** three recorded attempts kept none (design notes, PFD through
+  zero); `bw_high` and `phase_margin` stay missed for the PFD's gain near zero.
 
-Cost of the run (`benches/run_minutes.py`): settle 38.8 (11.2 / 19.4 / 8.2 minutes at tt / ss /
-ff), pfd 30.6, model 20.6, cp 12.6, dtc 12.5, cycles 10.6, pfdfreq 10.0, the circuit fault's
-rerun of the model 9.2, ring 7.6, divider 7.2, logic and its two faults 1.4 core-minutes (each
-bench's minutes a corner in the design notes). The whole-deck `loop` bench (`make lock-full`)
-was not rerun after the gain step and the oscillator's bias repair; its last run (tt, 2 ps
-step, before them) locked in 1.128 µs.
+Wire-load margins (the specification's doubled-load rows beside their plain twins):
+
+Generated by benches/margins.py from the clean-clone run of .ci/run of commit 187148e. Margin to the limit (positive: met), plain wire loads / every DTC and PFD wire load doubled, and the move.
+
+| row | limit | tt plain / 2x (move) | ss plain / 2x (move) | ff plain / 2x (move) |
+|---|---|---|---|---|
+| dtc_range | ≥ 400 ps | +354 / +355 (+1.33) | +767 / +770 (+2.43) | +51 / +51.7 (+0.69) |
+| pfd_monotonic | ≥ 0.05 | -0.0563 / -0.0498 (+0.00647) | -0.0496 / -0.0375 (+0.0121) | -0.0252 / -0.0111 (+0.0141) |
+| pfd_gain_ratio | ≥ 0.5 | +0.745 / +0.975 (+0.23) | +1.02 / +1.27 (+0.248) | +0.596 / +0.783 (+0.187) |
+| ref_spur | ≤ -35 dBc | +89.2 / +92.2 (+2.91) | +54.7 / +64.6 (+9.82) | +79.9 / +99 (+19) |
+| spe_mismatch | ≤ 8 ps | – / – (–) | – / – (–) | – / – (–) |
+| bw_low | ≥ 4.5 MHz | +2.58 / +13.9 (+11.4) | +0.993 / +11 (+10) | +14.4 / +20.3 (+5.9) |
+| bw_high | ≤ 7.5 MHz | -9.77 / -17.1 (-7.37) | -8.74 / -14.9 (-6.16) | -15.7 / -21.3 (-5.55) |
+| phase_margin | ≥ 55 deg | -5.91 / -17.1 (-11.2) | -11 / -22 (-11) | -4.49 / -10.5 (-6.02) |
+| lock_time | ≤ 2 us | – / – (–) | – / – (–) | – / – (–) |
+| jitter | ≤ 5 ps | +3.37 / +3.86 (+0.492) | +2.83 / +3.49 (+0.663) | +4.1 / +4.17 (+0.0654) |
+| frac_spur | ≤ -35 dBc | +11.8 / +15 (+3.23) | +10.1 / +8.99 (-1.13) | +13.7 / +11.1 (-2.6) |
+
+Rows with "–" were not measured at some corner (above). The DTC's INL, a project row, is
+0.39 / 0.38 / 0.36 ps plain and 0.77 / 0.59 / 0.63 ps doubled against 1 ps.
+
+Cost of the run (`benches/run_minutes.py`): 225.8 core-minutes over 66 runs, 2164 s of
+`signoff run` on 8 cores (36.8 minutes for the whole `.ci/run`): settle 35.2 (10.3 / 17.2 / 7.7
+minutes at tt / ss / ff), step 32.5 (10.9 / 10.7 / 10.9), pfd 27.0, offset 24.3, model 18.0,
+the PFD fault's rerun of pfd 14.4, dtc 11.5, cp 11.3, the filter fault's rerun of the model 9.5,
+pfdfreq 9.2, cycles 8.9, refspur 8.5, ring 7.3, divider 7.0, logic and its two faults 1.2. This
+is over the architecture's 180 core-minutes (on a 2-core machine about 113 minutes of runs):
+`ci-cost` on `signoff/pending`. The whole-deck `loop` bench (`make lock-full`) was not rerun
+after the gain step and the oscillator's bias repair; its last run (tt, 2 ps step, before
+them) locked in 1.128 µs.
 
 ## Plots
 

@@ -240,36 +240,39 @@ event collisions was not isolated.
 
 ## Cost of the sign-off run, each bench's minutes a corner
 
-From the clean-clone run of `.ci/run` of commit f03efc8 (empty HOME, CI=true, 8 cores, eight
-runs side by side): `signoff run` took 1724 s of wall time and 161.0 core-minutes over 48 runs
+From the clean-clone run of `.ci/run` of commit 187148e (empty HOME, CI=true, 8 cores, eight
+runs side by side): `signoff run` took 2164 s of wall time and 225.8 core-minutes over 66 runs
 (`benches/run_minutes.py`, from the run logs, the faults' reruns included). Minutes a run,
 tt / ss / ff (the `_2x` runs with doubled DTC and PFD wire loads beside them):
 
 | bench | runs | minutes a run | sum |
 |---|---|---|---|
-| settle | 3 | 11.2 / 19.4 / 8.2 (ends once lock and 132 cycles are simulated) | 38.8 |
-| pfd | 6 | 4.8 / 5.0 / 4.9 (2x: 5.0 / 5.5 / 5.3) | 30.6 |
-| model | 6 | 3.6 / 3.3 / 3.6 (2x: 3.3 / 3.3 / 3.5) | 20.6 |
-| cp | 3 | 4.1 / 3.8 / 4.8 | 12.6 |
-| dtc | 6 | 2.1 / 2.1 / 2.0 (2x: 2.1 / 2.1 / 2.0) | 12.5 |
-| cycles | 3 | 3.6 / 3.5 / 3.5 | 10.6 |
-| pfdfreq | 3 | 3.3 / 3.4 / 3.3 | 10.0 |
-| fault lpf_rz_half (the model's rerun) | 3 | 3.1 / 2.8 / 3.2 | 9.2 |
-| ring | 9 | 0.8-0.9 / 1.0-1.2 / 0.5-0.6 (−40, 25, 125 °C) | 7.6 |
-| divider | 3 | 2.3 / 2.4 / 2.5 | 7.2 |
-| logic, and its two faults' reruns | 3 | 0.45 each | 1.4 |
+| settle | 3 | 10.3 / 17.2 / 7.7 (ends once lock and 132 cycles are simulated) | 35.2 |
+| step | 3 | 10.9 / 10.7 / 10.9 (0.20 µs of the whole deck) | 32.5 |
+| pfd | 6 | about 4.5 each | 27.0 |
+| offset | 6 | 4.5 / 4.2 / 2.8 (2x: 5.1 / 4.8 / 2.9; ff stopped on seed 14's operating point) | 24.3 |
+| model | 6 | 2.9 / 2.8 / 3.1 (2x: 3.0 / 2.9 / 3.2) | 18.0 |
+| fault pfd_gate_rst (the pfd bench's rerun) | 3 | about 4.8 each | 14.4 |
+| dtc | 6 | about 1.9 each | 11.5 |
+| cp | 3 | about 3.8 each | 11.3 |
+| fault lpf_rz_half (the model's rerun) | 3 | about 3.2 each | 9.5 |
+| pfdfreq | 3 | about 3.1 each | 9.2 |
+| cycles | 3 | about 3.0 each | 8.9 |
+| refspur | 6 | 1.3 / 1.3 / 1.4 (2x: 1.4 / 1.5 / 1.6) | 8.5 |
+| ring | 9 | about 0.8 each | 7.3 |
+| divider | 3 | about 2.3 each | 7.0 |
+| logic, and its two faults' reruns | 3 | about 0.4 each | 1.2 |
 
-The architecture's 180 core-minutes hold; its aim of 120 does not. On a 2-core machine the
-same runs take about 81 minutes of wall time, the longest run (settle at ss) 19.4.
+The architecture's 180 core-minutes are missed by 46 (`ci-cost` on the pending list); on a
+2-core machine the same runs take about 113 minutes, the longest run (settle at ss) 17.2. This
+issue's benches add 79.7 core-minutes (step 32.5, offset 24.3, the PFD fault 14.4, refspur
+8.5); the jitter budget's runs are inside the model's minutes. What would cut it, not done:
+the pfd bench's windowed steps (two trials stopped at ff, above), an offset bench of fewer
+cycles a rig, and the step bench's block runs only for its one channel.
 
-Earlier clean-clone runs, with `settle` running a fixed 2.0 us at every corner: 56f1aa6 took
-1411 s and 157.9 core-minutes (settle 17.2 / 19.7 / 16.7), 4f29518 1513 s and 172.5 (settle
-18.8 / 21.4 / 18.4), a9c7b56 1612 s and 186.3 (settle 19.3 / 22.6 / 19.9), 6587cfb 1558 s and
-181.9 (settle 18.6 / 21.3 / 18.5): the same benches cost more as the runs went on, most likely
-from the machine's load (not analysed). Against the first loop's clean-clone run (about 320
-core-minutes: loop 83, pfd 61, pfdfreq 57, divider 52, ring 45, dtc 13, cp 12) the block
-benches fell from about 240 to 81 core-minutes.
-
+Earlier clean-clone runs, for the record: f03efc8 161.0 core-minutes and 1724 s; 0147a95
+145.3 and 1569 s; ffd2aab (this issue's benches with the pump's crossing mends) 213.0 and 2109
+s, SIGNOFF FAIL (design notes, crossings).
 ## Oscillator bias and the `ring` bench
 
 ### The slow tail after a vctrl step: the header's gate bias
