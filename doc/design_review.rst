@@ -77,7 +77,7 @@ that shows it; "open" items stand on ``signoff/pending`` under the key given.
      - high
      - split runs; faults aim at short benches
      - CI log's wall time and cost
-     - fixed by R16 and R27: no whole-deck run in CI beyond ``cycles``; the logic's faults aim at its bench; the circuit fault (Rz at Rcal's value, caught by ``bw_low``) reruns the model, 9.2 core-minutes in the clean-clone run of f03efc8
+     - fixed by R16 and R27: the whole deck runs in CI only as ``cycles`` and ``step`` (0.20 µs, 10.7–10.9 minutes a corner); the faults aim at block benches or the model: the PFD fault reruns ``pfd`` (14.4 core-minutes), the filter fault the model (9.5), in the clean-clone run of 187148e
    * - R11
      - run lengths in minutes can't be trusted on a shared machine
      - low
@@ -179,7 +179,7 @@ that shows it; "open" items stand on ``signoff/pending`` under the key given.
      - high
      - deck ≤ 400 devices; ``cycles`` judges the sign of each cycle's charge; ≤ 180 core-minutes
      - CI's wall time and cost; ``lock_cycles_sign``
-     - fixed: ``cycles`` judges the sign of each cycle's charge; the deck is 333 devices; the clean-clone runs of commits 56f1aa6, 4f29518 and a9c7b56 cost 158, 172 and 186 core-minutes, 1411, 1513 and 1612 s on 8 cores: 180 missed in the last; ``settle`` runs 17–23 minutes a corner, ss past the 20-minute limit (open, ``settle-time``)
+     - fixed in part: ``cycles`` judges the sign of each cycle's charge; the deck is 333 devices; the clean-clone run of 187148e, with this issue's ``step``, ``offset``, ``refspur`` and the PFD fault, cost 225.8 core-minutes and 2164 s on 8 cores against 180 (open, ``ci-cost``); no run over 20 minutes (``settle`` at ss 17.2)
    * - R28
      - the filter settles through (Rz + Rcal)·C1 between gain-step trials and after them
      - high
