@@ -101,7 +101,7 @@ that shows it; "open" items stand on ``signoff/pending`` under the key given.
      - high
      - ripple ≤ 2.5 mV at the largest Kvco
      - ``ref_spur`` (``refspur`` bench)
-     - fixed: the ``refspur`` bench (transistor reference path and filter in lock at the largest measured Kvco on an integer channel, behavioural oscillator and divider) gives −116.9 / −87.9 / −149.6 dBc at tt / ss / ff (−95.3 / −96.3 / −139.3 with doubled loads) in its single-corner runs of commit 8f7b98d; the ripple at fref is the pump's net charge while the loop still settles, not a mismatch spike (design notes, reference-spur bench)
+     - fixed: the ``refspur`` bench (transistor reference path and filter in lock at the largest measured Kvco on an integer channel, behavioural oscillator and divider) gives −124.2 / −89.7 / −114.9 dBc at tt / ss / ff (−127.2 / −99.6 / −134.0 with doubled loads) in the clean-clone run of 187148e; the ripple at fref is the pump's net charge while the loop still settles, not a mismatch spike (design notes, reference-spur bench)
    * - R15
      - g starts up to ±45 % off; LMS too slow for the lock budget
      - medium
