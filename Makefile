@@ -7,7 +7,8 @@
 #   make test       the project's own tests, the pending list, then the whole sign-off run
 #   make plots      the committed PNGs from the last runs (needs matplotlib)
 #   make crossings  each block's shortest bench at the four crossings of the corners' conditions
-#                   (outside CI; about 120 core-minutes, two runs at a time; docs/notes-crossings.md)
+#                   (outside CI; about 120 core-minutes, two runs at a time; the design notes,
+#                   Crossings of the corners' conditions)
 # `signoff` (on PATH) is the project's sign-off tool; only its SIGNOFF PASS is signed off.
 
 CONFIG  := signoff/ruftxsynth.toml
@@ -64,7 +65,8 @@ define crossing
 	signoff sim $(2) $(CROSS_BENCHES) -j 2 --out build/crossings/$(1) $(3) \
 	  > build/crossings/$(1).log 2>&1 || rc=1; \
 	grep -E '^(row |.*runs failed)' build/crossings/$(1).log; \
-	$(PYTHON) benches/run_minutes.py build/crossings/$(1) | tail -n 9 || rc=1;
+	$(PYTHON) benches/run_minutes.py build/crossings/$(1) --log build/crossings/$(1).log \
+	  | tail -n 11 || rc=1;
 endef
 
 crossings:

@@ -392,7 +392,7 @@ time from the run's deck to its log; each run is one ngspice process on one core
 - vco power: at most 2.59 mW at the fastest point of any run (ff −40 °C, band 0, 0.20 V,
   15.0 GHz), so the 3 mW budget holds across the window. At tt 25 °C, band 0, 0.20 V, the
   old bench read 1.30 mW and this one 1.52 mW: the divider's 0.21 mW.
-- The tuning curves (docs/plots/tuning_tt.png and .csv) were made from the tt 25 °C run's
+- The tuning curves (doc/plots/tuning_tt.png and .csv) were made from the tt 25 °C run's
   deck with nv = 7: 112 points, 2.7 minutes, outside CI.
 
 ### Kvco at the tt lock points (band 2, tt, 25 °C)
