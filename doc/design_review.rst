@@ -186,6 +186,36 @@ that shows it; "open" items stand on ``signoff/pending`` under the key given.
      - a switch bypasses Rz while hold is high; counts wait for the clamp
      - the ``cp`` bench's settling; the logic bench's band-search timing; ``settle``
      - fixed: the Rz bypass (``rz_bypass_ron`` ≤ 0.065 of Rz) and the logic's settle waits; C1 within 1 mV in 167–617 ns after a kstep change (``cp`` bench)
+   * - R29
+     - near zero the PFD with the pump is a relay, so the loop's gain in lock is about twice the gain step's aim and a noise-free slope at the balance point is no bandwidth
+     - high
+     - the bandwidth rows read from the model's time-domain loop with its noise (a small reference phase modulation, lock-in, −3 dB); the linear loop with the PFD's effective gain over the error in lock, within 15 %
+     - ``bw_low``, ``bw_high``, ``phase_margin`` from the model at tt, ss, ff
+     - open (``model-bw-noise``): the rows are still read from the linear loop's noise-free secant; ``bw_high`` and ``phase_margin`` missed
+   * - R30
+     - a tracking code computed from the gain step's code uses other DAC bits and is divided again at every relock
+     - high
+     - two calibrated codes a band (acquisition at K, tracking at the tracking target), both in the pump table; every entry into acquisition loads the one, every lock the other
+     - the logic bench's loss-and-relock cases; ``cp`` at the tracking codes; ``offset`` at the tracking code
+     - open (``two-codes``): one code a band
+   * - R31
+     - the relay's factor spreads ±14 % over corners and noise, so no constant tracking target closes the bandwidth budget's worst product
+     - high
+     - a constant target for the nominal corners, the product kept open; a closed-loop calibration of the loop gain with the PFD in it, in the background after lock
+     - the model's ``bw_*`` with the noise ±30 % and with the ``offset`` bench's PFD tables
+     - open (``pfd-gain-cal``)
+   * - R32
+     - the model draws the budget's noise as white error at the PFD, though 99 % of its variance enters inside the loop
+     - high
+     - each source where it enters, seeded: the ring's as oscillator phase, the pump's and Rz's at vctrl, the rest at the PFD
+     - the model's error autocorrelation and block-count histogram at each corner; ``bw_*`` and ``lock_time`` from those runs
+     - open (``model-noise-entry``): the model's loop carries the budget's per-cycle error as white error at the PFD
+   * - R33
+     - a lock rule on one block of M in-window cycles flags lock in acquisition, and a loss threshold at 3σ of the count gives thousands of false losses a second
+     - high
+     - lock after two qualifying blocks in a row; L from a false-loss rate of at most one a day; M and L checked with doubled loads and over the ``offset`` bench's seeds
+     - ≥ 100 seeded acquisitions a corner in the model; the locked block histogram over ≥ 10⁵ blocks; ``lock_time``
+     - open (``lock-rule-count``): the logic declares lock after 64 clean cycles in a row
    * - case 1
      - LMS on the 1 MHz spur channels can drive g the wrong way
      - high
