@@ -34,7 +34,7 @@ discharges vctrl. The DTC delays ref by (1 − r)·S, S = 2 oscillator periods.
 | `rtl/` | the logic, one module a file; top `synth_logic.sv` |
 | `model/` | the block measurements at a corner, the linear loop (Python), the real-number loop around the RTL (Verilator) |
 | `behavioural/` | stand-ins with the leaves' names and ports; `vcodiv.sp`, the oscillator and divider from the phase integral for `settle` |
-| `benches/` | plain ngspice decks (`ring`, `divider`, `pfd`, `pfd_freq`, `dtc`, `cp_compliance`, `bias_startup`) and command benches (`settle`, `cycles`, `model`, `logic`, `loop`) |
+| `benches/` | plain ngspice decks (`ring`, `divider`, `pfd`, `pfd_zero`, `pfd_freq`, `dtc`, `cp_compliance`, `bias_startup`) and command benches (`settle`, `cycles`, `model`, `logic`, `loop`) |
 | `signoff/` | the locked limits, the project's configuration, the pending list |
 | `tests/` | the project's own tests (`tests/run.sh`), the logic's bench sources, planted faults |
 | `doc/` | design notes (each failure, its cause and fix, each bench's minutes a corner), the review table, the register map, plots |

@@ -1579,12 +1579,82 @@ passed vdd/2), beside the slope ratios it printed. Nothing else in the bench cha
 
 The UP gating NOR takes rst where it should take qd (a slip between the reset and the kill):
 UP then runs until the reset while DN is up, both above vdd/2 for about the reset delay each
-cycle on the DN-leading side. Entry in signoff/ruftxsynth.toml, fails = "spec:pfd_no_overlap".
-Shown on a scratch copy of the tree with the patch applied (`signoff sim
-signoff/ruftxsynth.toml pfd --corner tt`, 4.9 minutes a run): pfd_no_overlap missed, 15 ps
-(19.1 ps with doubled loads); sign_flop missed too (14 points); pfd_monotonic met there
-(0.378), gain_ratio 0.918, window_ps 0. Its rerun in the sign-off is the `pfd` bench at three
-corners, about 15 core-minutes.
+cycle on the DN-leading side. First shown on the `pfd` bench (a scratch copy of the tree with
+the patch applied, `signoff sim signoff/ruftxsynth.toml pfd --corner tt`, 4.9 minutes a run):
+pfd_no_overlap missed, 15 ps (19.1 ps with doubled loads); sign_flop missed too (14 points);
+pfd_monotonic met there (0.378), gain_ratio 0.918, window_ps 0. Its rerun in the sign-off was
+then the `pfd` bench at three corners, about 4.8 minutes each, 14.4 core-minutes.
+
+#### The fault on a short bench of its own (`pfdzero`, benches/pfd_zero.sp)
+
+The fault now fails the project's row `pfd_zero_overlap` (max 0 ps; fails =
+"spec:pfd_zero_overlap"), which the `pfdzero` bench alone measures: its rerun is three runs of
+about half a minute.
+
+What the bench runs. The PFD between the `pfd` bench's neighbours: fb from q through two
+inverters sized as div23's output buffer, the pump at icp = 28 with the clamp off and vctrl
+held at vdd/2, the sign flop, the lock window, iu and vbs from the bias block, the same wire
+loads. ref_d comes from an inverter sized as the DTC's output stage D (4-fin PMOS, 2-fin
+NMOS), its input n3 a source with a 20 ps timed fall (the DTC's stage C) and a 30 ps rise; the
+DTC's port wire and the route make 2 × wire_cap_dtc on ref_d. A short run (to 0.15 ns past the
+first edges) measures the two drives' delays; one transient of 11 reference cycles then runs
+a settling cycle at zero, 0, +1, +2, +5, +20 ps, a settling cycle at zero, −1, −2, −5, −20 ps
+(err = fb's rise less ref_d's, both at vdd/2). Per judged cycle it prints the measured error,
+the overlap (time within the cycle with UP and DN both above vdd/2) and the sign flop's early
+and fired, read 100 ps before the next fb rise as in the `pfd` bench; then overlap_ps (the
+most over the points), sign_errors (the `pfd` bench's rule: points of |err| ≥ 2 ps, measured
+or targeted, whose early is wrong or whose fired is low), err_offset_max_ps (it gives no
+figures past 0.5 ps) and ref_d_rise_ps. Largest step 2 ps.
+
+Why a stage and not the DTC: the DTC's first edge from the operating point is 107 ps late at
+tt and its delay settles over about five cycles at ss, so the `pfd` bench spends two short
+runs of 2 and 6 cycles on it; a stage sized as its output settles at once, and one run of a
+fraction of a cycle calibrates both drives (measured errors within 0.17 ps of their targets
+at every corner, plain and faulted). n3's fall was set so that ref_d's edge matches the DTC's:
+at tt (1 ps step) a 15 ps fall gave 4.22 ps (20–80 %), 22 ps gave 5.03 ps, against 4.8 ps
+from the DTC in the `pfd` bench; 20 ps is kept (4.91 ps at tt at the bench's 2 ps step).
+
+Why 2 ps: at tt the same deck (15 ps fall) at 1 ps and 2 ps gave the same early, fired and
+zero overlap at every point and errors within 0.06 ps; 18,458 time points against 36,615, and
+28.7 s of analysis against 55.9 s for the 1 ps run beside it (scratch runs of the bench's
+run.sp, load 6–7). Overlap is read to about a step; the design's is 0 and the fault's
+10–20 ps.
+
+Design failures met while building it:
+
+- **The delays vanished between the runs.** The drives' delays, computed from the short
+  run's measures, lived in that run's plot, and the sweep's plot could not see them
+  ("vector dfb is not available"): every read time was invalid and 18 measures failed (first
+  run at tt). Fix: they are kept in a vector made before the first run, as the `pfd` bench
+  keeps its calibration.
+- **compose with negative numbers, again.** A sign vector `compose sgn values 1 … -1 -1`
+  came out short and the DN side's targets became −15 and −60 ps (same run). Fix: the DN
+  side's targets are set by index.
+
+Runs. `signoff sim signoff/ruftxsynth.toml pfdzero --corner C` of the bench as committed in
+2c2711d (the plain tree: build/sim/z3_*; the fault: the same files in a scratch copy of the
+tree under build/ with `patch -p1 < tests/faults/pfd-gate-rst.patch` applied:
+build/fcopy/build/sim/f3_*), two runs side by side on 8 cores shared with other runs; minutes
+from benches/run_minutes.py, load average from `uptime` at each run's start and end.
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| overlap_ps, plain (row ≤ 0) | 0 | 0 | 0 |
+| sign_errors, plain | 0 | 0 | 0 |
+| overlap_ps at −2 / −5 / −20 ps, fault | 9.75 / 12 / 13.5 | 3.75 / 18 / 19.5 | 8.25 / 10.5 / 10.5 |
+| overlap_ps, fault (row missed) | 13.5 | 19.5 | 10.5 |
+| sign_errors, fault (early wrong at −2, −5, −20 ps) | 3 | 3 | 3 |
+| err_offset_max_ps, plain / fault | 0.16 / 0.17 | 0.13 / 0.13 | 0.08 / 0.10 |
+| ref_d_rise_ps (20–80 %) | 4.91 | 6.36 | 4.23 |
+| time points (the sweep) | 18,483 | 18,490 | 18,493 |
+| minutes a run, plain | 0.49 (load 8.6–9.2) | 0.63 (load 7.3–9.0) | 0.68 (load 7.3–9.0) |
+| minutes a run, fault | 0.53 (load 8.8–9.2) | 0.54 (load 8.8–9.2) | 0.51 (load 8.6–9.2) |
+
+The fault's rerun: 3 runs of 0.51–0.54 minutes, about 1.6 core-minutes, against 3 of about
+4.8 (14.4) on the `pfd` bench; the bench's own three runs in the sign-off add about 1.8. The
+[[bench]] block's time-out is 5 minutes: 3 × the longest run (0.68) is 2.0, twice that for
+the machines' spread 4.1. The `pfd` bench still judges pfd_no_overlap over its whole sweep;
+with the patch it misses there as well (the run above).
 
 ### Cost of the `pfd` bench: two trials, not kept
 
