@@ -1,26 +1,10 @@
-* pfd_freq: the PFD's frequency detection, with the pump, into a held vctrl.
+* pfd_freq bench: the PFD's frequency detection, with the pump, into a held vctrl.
+* Row pfd_freq_detect. fb 5 % and 10 % fast and slow against ref_d, the current into vctrl
+* averaged over one beat of the two edges after 4 ns of start-up; prints i_fast5_ua,
+* i_fast10_ua, i_slow5_ua, i_slow10_ua (> 0: into vctrl) and wrong_sign_cases, the number of
+* the four whose mean current has the wrong sign. Short steps only in windows around the
+* drives' edges (the source Bts below).
 * Signoff supplies the models, .temp, the corner's .params and the library cells.
-*
-* Stages as in the loop.  ref_d comes through an inverter sized as the DTC's output stage
-* (4-fin PMOS, 2-fin NMOS), fed with the DTC's inner edge (15 ps timed fall, 30 ps rise), at
-* 312.5 MHz with a 50 % duty cycle.  fb comes through two inverters sized as the MMD's output
-* buffer (2 + 2 fins, then 4-fin PMOS and 3-fin NMOS), fed with 20 ps edges: a pulse 1.07 ns
-* high (four ck2 periods at 7.5 GHz, as the MMD's output is) at a period 5 % and 10 % shorter
-* and longer than the reference's.  up/upb/dn/dnb drive the pump at icp = 128, clamp off, and
-* up, dn and fb the sign flop and the lock window, as in the loop; bias gives the pump's iu
-* and vbs; vctrl is held at the window's middle by a source that measures the pump's current.
-*
-* A three-state PFD's mean output must push the oscillator toward the reference: DN (current
-* into vctrl) while fb is fast, UP (out of vctrl) while it is slow.  Each case's edge pattern
-* repeats exactly after 20 fb periods (5 %) or 10 (10 %), one beat of the two edges; after 4 ns
-* of start-up the current into vctrl is averaged over exactly one beat, so that every phase
-* of the beat counts once: 60.8, 28.8, 67.2 and 35.2 ns.  Step at most 2 ps.
-* The two drives are B sources, not pulse sources: with pulse sources the slow cases stopped
-* on 'timestep too small' at a breakpoint of the fb drive (a 1.9 ps step passed, 1 ps and 2 ps
-* did not).  Without breakpoints the edges are left to the error control: the 10 % slow case
-* at tt gave the same current at a 1 ps step.
-* Prints i_fast5_ua, i_fast10_ua, i_slow5_ua, i_slow10_ua (> 0: into vctrl) and
-* wrong_sign_cases, the number of the four whose mean current has the wrong sign.
 .param tfb=3.04n
 * time since the last period began (negative before the first)
 .func pfrac(t, td, per) = t < td ? td - 1 : (t - td) - per*floor((t - td)/per)
@@ -57,6 +41,26 @@ Xb iu vbs vdd 0 bias
 Cw_iu iu 0 {wire_cap}
 Cw_vbs vbs 0 {wire_cap}
 Vc vctrl 0 {vdd/2}
+
+* ---- time points: inside a window around each edge of the drives, a sine burst of period
+* 13 ps on 100 fF, whose truncation error holds the step at 0.6-1.9 ps; the largest step, 20 ps,
+* holds it elsewhere. Each window starts and ends on a breakpoint of Vwr or Vwq, which cuts the
+* step there (a larger step would alias the burst and never see it). Windows, from the start
+* of each edge of n3 and q: ref_d's rise -20..+169 ps, its fall -20..+110 ps; fb's rise
+* -20..+149 ps, its fall -20..+123 ps; and the start-up up to the first window
+.func burst(x, len) = x >= 0 ? (x < len ? sin(6.283185307*x/13p) : 0) : 0
+Bts ts 0 V = burst(time, 474.5p) + burst(pfrac(time, 0.48n, 3.2n), 188.5p)
++          + burst(pfrac(time, 0.48n, 3.2n) - 1.6n, 130p)
++          + burst(pfrac(time, 0.68n, {tfb}), 169p) + burst(pfrac(time, 0.68n, {tfb}) - 1.07n, 143p)
+Cts ts 0 100f
+Vwr wr 0 pulse(0 1 0.48n 188.5p 130p {1.6n - 188.5p} 3.2n)
+Vwq wq 0 pulse(0 1 0.68n 169p 143p {1.07n - 169p} {tfb})
+Rwr wr 0 1k
+Rwq wq 0 1k
+
+* gear: with trap, steps of 5-10 ps between the windows stopped ff runs ("timestep too small"
+* at ref_d while it was quiet)
+.options method=gear
 .save i(vc)
 
 .control
@@ -71,8 +75,9 @@ while n < 4
   let tstop = 4e-9 + tw
   alterparam tfb = $&tf
   reset
-  tran 2p $&tstop 0 2p
+  tran 2p $&tstop 0 20p
   meas tran iin avg i(vc) from=4e-9 to=$&tstop
+  rusage time traniter tranpoints
   let iua = iin*1e6
   if n = 0
     echo "i_fast5_ua = $&iua"
