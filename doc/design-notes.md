@@ -494,6 +494,95 @@ was measured at tt only (scratch run of the ring at about 7.85 GHz); the source 
 every corner. The divider's true maximum above 15 GHz is not searched. The p-timing figures
 have no row of their own.
 
+### pfdfreq: short steps only where the edges are
+
+The bench's stages, as its deck had them in its opening comment: ref_d from an inverter sized
+as the DTC's output stage (4-fin PMOS, 2-fin NMOS), fed with the DTC's inner edge (a 15 ps
+timed fall, a 30 ps rise) at 312.5 MHz, 50 % duty; fb from q (20 ps edges, high 1.07 ns, four
+ck2 periods at 7.5 GHz) through two inverters sized as the MMD's output buffer (2 + 2 fins,
+then a 4-fin PMOS and a 3-fin NMOS), at a period 5 % and 10 % shorter and longer than the
+reference's; up, upb, dn, dnb into the pump at icp = 128 with the clamp off; up, dn and fb into
+the sign flop and the lock window; 1 fF on fb for the logic's clock input; iu and vbs from the
+bias; vctrl held at vdd/2 by the source that measures the pump's current. Each case is one beat
+after 4 ns (above); none of that changed.
+
+What changed: the deck ran every case at a uniform 2 ps step (about 104,000 time points over
+its 208 ns, counted from the step, not read from a run; 2.7–3.4 minutes a corner here). It now
+takes short steps only in windows around the edges of its two drives and a 20 ps largest step
+between them, integrating with gear: 52,778 time points over the same 208 ns (ngspice's count,
+at every corner).
+
+- A window opens 20 ps before each edge of n3 and q and stays open over the switching that
+  follows: ref_d's rise to +169 ps, its fall to +110, fb's rise to +149, its fall to +123, and
+  the start-up up to the first window. The ends come from a scratch run of the old deck at ss
+  (5 % fast, 66 ns, every node saved): activity above 1 mV/ps on any node ended 151, 85, 123
+  and 109 ps after those edges.
+- Inside a window a sine burst of period 13 ps on 100 fF (Bts, Cts: an isolated node) holds
+  the step at 0.6–1.9 ps through its truncation error; BSIM-CMG gives the step control no
+  error estimate of its own. Each window opens and closes on a breakpoint (Vwr, Vwq), which
+  cuts the step there, so that the burst is seen at all (below).
+- The truncation error rejects many steps inside a burst: in a linear scratch deck (the burst
+  alone, gear, a 200 ps window) 13 ps gave about 140 points and 44 rejected steps where a
+  uniform 2 ps step takes 100; and the new deck takes 2.6 Newton iterations a time point (the
+  old deck's count was not read). The saving comes from the 80 % of each period between the
+  windows, and a run costs about two thirds of the old deck's, not half.
+
+Design failures met (scratch runs of the deck at the corner named, unless said):
+
+- **A burst on 1 fF set no step.** Its charge stays under the charge tolerance's floor
+  (chgtol), so steps stayed at 9–10 ps through the windows and the first ref_d edge stopped
+  the run ("timestep too small", trouble with node ref_d, 0.53 ns, tt). Fix: 100 fF.
+- **The burst aliased.** With a 10 ps largest step a burst of period 10 or 12 ps is sampled
+  at nearly the same phase every step and never seen: the same stop at 0.51 ns (tt). Fix: a
+  breakpoint at each window's start and end, after which ngspice restarts from a short step.
+- **Steps over 2 ps at ref_d's edge.** A 16 ps burst (steps up to about 2.4 ps with gear,
+  3 ps with trap and a 1 − cos burst) stopped at ref_d's second rise (3.73 ns, tt) with either
+  method. Fix: 13 ps (at most 1.9 ps).
+- **Windows too short for the reset.** Windows to +120 / +80 ps with a 20 ps largest step
+  (trap) stopped 156 ps after a q rise at 64.68 ns (5 % fast, tt), where the two edges came
+  20 ps apart. Fix: the windows above, from the measured switching.
+- **trap between the windows.** With trap, a 10 ps largest step stopped at ff before any edge
+  (0.11 ns) and a 5 ps one at 6.8 ns, both on ref_d while it was quiet; a 20 ps one stopped at
+  tt at 64.70 ns with the wider windows. gear passed at ff; then gear stopped at tt at 0.19 ns,
+  before any edge, until the start-up too ran at the windows' steps. Fix: gear, and the
+  start-up inside a window.
+- **The wire capacitors' own truncation error.** Lowering chgtol to 1e-19, so that the wire
+  capacitors on the switching nodes would set the steps at the edges by themselves, stopped at
+  80 ps (tt) on the truncation error of Newton noise at ref_d; with trtol = 1 as well it ran
+  (10 % fast, tt: +36.61 µA) but took 16,471 time points for 32.8 ns, as many as a uniform
+  2 ps step. Not kept.
+
+Old deck (commit b8f7d87, in a scratch copy of the tree) and new deck (commit cede1c9),
+`signoff sim signoff/ruftxsynth.toml pfdfreq --corner C`, on 8 cores shared with other runs;
+minutes from benches/run_minutes.py, load average from `uptime` at each run's start and end.
+The old tt run "side by side" ran beside the new tt run of the same minute (n6_tt).
+
+| figure | tt old / new | ss old / new | ff old / new |
+|---|---|---|---|
+| i_fast5_ua | +33.237 / +33.241 | +37.956 / +37.964 | +33.335 / +33.346 |
+| i_fast10_ua | +36.605 / +36.600 | +41.809 / +41.808 | +36.727 / +36.731 |
+| i_slow5_ua | −35.226 / −35.225 | −40.422 / −40.417 | −35.278 / −35.271 |
+| i_slow10_ua | −38.224 / −38.219 | −43.830 / −43.821 | −38.307 / −38.296 |
+| wrong_sign_cases (row ≤ 0) | 0 / 0 | 0 / 0 | 0 / 0 |
+| time points, the four cases | about 104,000 / 52,778 | about 104,000 / 52,778 | about 104,000 / 52,778 |
+| minutes a run, old | 2.65 (load 0.3–8.4); 3.02 side by side (load 10.3–11.6) | 3.21 (load 6.6–8.2) | 3.38 (load 8.8–10.1) |
+| minutes a run, new | 2.01 (load 9.6–11.7) | 2.11 (load 10.3–10.9) | 2.31 (load 10.9–12.1) |
+
+The four currents move by at most 0.011 µA (ff, i_slow10), well inside the spread recorded
+before (the old deck's tt currents moved by 0.2–0.3 µA between the pump's revisions, above). New runs:
+tt build/sim/n6_tt (and n5_tt, the same figures, 2.31 minutes at load 10.9–12.1), ss n7_ss, ff
+n5_ff; old: old_pfdfreq_tt, and old2_tt, old_ss, old_ff in the scratch copy.
+
+Not met: the aim of at most 1.5 minutes a run. At the same load the new deck takes 0.67 of
+the old deck's minutes (2.01 against 3.02 at tt), so about 2.1 minutes where the sign-off run
+gave the old one 3.1. Attempts that did not get there are the failures above; a third, windows
+cut to the switching above 5 mV/ps (to +136 / +84 / +117 / +110 ps), took 11 % fewer time
+points at ss but 3 % less analysis time, with i_fast10_ua 0.025 µA off, and was not kept; a
+fourth, a 20 ps burst after the first 40 ps of each window and a 40 ps largest step between
+them, stopped at tt (26.2 ns) and ff (14.0 ns) on "timestep too small" at ref_d. The windowed
+deck is also near the edge of what this ngspice passes (the failures above came and went with
+the step's grid): a change to the PFD or the pump may need its windows or steps reviewed.
+
 ## PFD bench (`pfd`): real neighbours, one transient
 
 The bench now drives the PFD through the DTC at code 128 (ref with 20 ps edges) and fb through
