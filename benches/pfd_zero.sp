@@ -1,10 +1,10 @@
 * pfd_zero bench: the PFD's overlap and sign at a few phase errors each side of zero.
-* Row pfd_zero_overlap. Drives and loads as in the pfd bench, but ref_d from a stage sized as the
-* DTC's output stage (design notes, PFD bench through zero). Prints, per point, the measured
-* error, overlap (time with UP and DN both above vdd/2) and the sign flop's early and fired;
-* then overlap_ps (the most over the points), sign_errors (points of |err| >= 2 ps, measured or
-* targeted, whose early is wrong or whose fired is low), err_offset_max_ps, ref_d_rise_ps.
-* signoff supplies the models, .temp, .params and the cells.
+* Row pfd_zero_overlap. Drives and loads as in the pfd bench, but ref_d from a stage sized as
+* the DTC's output stage (design notes, the PFD fault on a short bench). Prints, per point, the
+* measured error, overlap (time with UP and DN both above vdd/2) and the sign flop's early and
+* fired; then overlap_ps (the most over the points), sign_errors (points of |err| >= 2 ps,
+* measured or targeted, whose early is wrong or whose fired is low), err_offset_max_ps and
+* ref_d_rise_ps. signoff supplies the models, .temp, .params and the cells.
 .param tref=3.2n
 .csparam vsup={vdd}
 

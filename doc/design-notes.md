@@ -1674,7 +1674,7 @@ pfd_no_overlap missed, 15 ps (19.1 ps with doubled loads); sign_flop missed too 
 pfd_monotonic met there (0.378), gain_ratio 0.918, window_ps 0. Its rerun in the sign-off was
 then the `pfd` bench at three corners, about 4.8 minutes each, 14.4 core-minutes.
 
-#### The fault on a short bench of its own (`pfdzero`, benches/pfd_zero.sp)
+#### The PFD fault on a short bench (`pfdzero`, benches/pfd_zero.sp)
 
 The fault now fails the project's row `pfd_zero_overlap` (max 0 ps; fails =
 "spec:pfd_zero_overlap"), which the `pfdzero` bench alone measures: its rerun is three runs of
