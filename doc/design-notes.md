@@ -1739,6 +1739,10 @@ from benches/run_minutes.py, load average from `uptime` at each run's start and 
 | minutes a run, plain | 0.49 (load 8.6–9.2) | 0.63 (load 7.3–9.0) | 0.68 (load 7.3–9.0) |
 | minutes a run, fault | 0.53 (load 8.8–9.2) | 0.54 (load 8.8–9.2) | 0.51 (load 8.6–9.2) |
 
+The same runs of the plain tree from commit ebdd2e7 (the deck's comments edited since 2c2711d;
+build/sim/h_*, tt and ss side by side, then ff) gave the same figures in 0.52 / 0.51 / 0.54
+minutes (load 7.8–9.4).
+
 The fault's rerun: 3 runs of 0.51–0.54 minutes, about 1.6 core-minutes, against 3 of about
 4.8 (14.4) on the `pfd` bench; the bench's own three runs in the sign-off add about 1.8. The
 [[bench]] block's time-out is 5 minutes: 3 × the longest run (0.68) is 2.0, twice that for
