@@ -579,7 +579,11 @@ gave the old one 3.1. Attempts that did not get there are the failures above; a 
 cut to the switching above 5 mV/ps (to +136 / +84 / +117 / +110 ps), took 11 % fewer time
 points at ss but 3 % less analysis time, with i_fast10_ua 0.025 µA off, and was not kept; a
 fourth, a 20 ps burst after the first 40 ps of each window and a 40 ps largest step between
-them, stopped at tt (26.2 ns) and ff (14.0 ns) on "timestep too small" at ref_d. The windowed
+them, stopped at tt (26.2 ns) and ff (14.0 ns) on "timestep too small" at ref_d; a fifth, two
+20 ps bursts in quadrature on two capacitors (steps 1.6–1.9 ps in the linear scratch deck,
+against 0.6–1.9 for one 13 ps burst), stopped in every case at the same times at tt and ff
+(5.3–26.1 ns, where windows of the two drives overlapped), so the bursts, not the circuit,
+stopped it; not kept. The windowed
 deck is also near the edge of what this ngspice passes (the failures above came and went with
 the step's grid): a change to the PFD or the pump may need its windows or steps reviewed.
 
