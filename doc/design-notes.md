@@ -580,8 +580,8 @@ cut to the switching above 5 mV/ps (to +136 / +84 / +117 / +110 ps), took 11 % f
 points at ss but 3 % less analysis time, with i_fast10_ua 0.025 µA off, and was not kept; a
 fourth, a 20 ps burst after the first 40 ps of each window and a 40 ps largest step between
 them, stopped at tt (26.2 ns) and ff (14.0 ns) on "timestep too small" at ref_d; a fifth, two
-20 ps bursts in quadrature on two capacitors (steps 1.6–1.9 ps in the linear scratch deck,
-against 0.6–1.9 for one 13 ps burst), stopped in every case at the same times at tt and ff
+20 ps bursts in quadrature on two capacitors (steps of 1.6 ps on average, at most 1.9, in the
+linear scratch deck under gear, against 1.3 for one 13 ps burst), stopped in every case at the same times at tt and ff
 (5.3–26.1 ns, where windows of the two drives overlapped), so the bursts, not the circuit,
 stopped it; not kept. The windowed
 deck is also near the edge of what this ngspice passes (the failures above came and went with
