@@ -569,23 +569,28 @@ The old tt run "side by side" ran beside the new tt run of the same minute (n6_t
 | minutes a run, new | 2.01 (load 9.6–11.7) | 2.11 (load 10.3–10.9) | 2.31 (load 10.9–12.1) |
 
 The four currents move by at most 0.011 µA (ff, i_slow10), well inside the spread recorded
-before (the old deck's tt currents moved by 0.2–0.3 µA between the pump's revisions, above). New runs:
-tt build/sim/n6_tt (and n5_tt, the same figures, 2.31 minutes at load 10.9–12.1), ss n7_ss, ff
+before (the old deck's tt currents moved by 0.2–0.3 µA between the pump's revisions, above).
+New runs: tt build/sim/n6_tt (and n5_tt, the same figures, 2.31 minutes at load 10.9–12.1), ss n7_ss, ff
 n5_ff; old: old_pfdfreq_tt, and old2_tt, old_ss, old_ff in the scratch copy.
 
 Not met: the aim of at most 1.5 minutes a run. At the same load the new deck takes 0.67 of
 the old deck's minutes (2.01 against 3.02 at tt), so about 2.1 minutes where the sign-off run
-gave the old one 3.1. Attempts that did not get there are the failures above; a third, windows
-cut to the switching above 5 mV/ps (to +136 / +84 / +117 / +110 ps), took 11 % fewer time
-points at ss but 3 % less analysis time, with i_fast10_ua 0.025 µA off, and was not kept; a
-fourth, a 20 ps burst after the first 40 ps of each window and a 40 ps largest step between
-them, stopped at tt (26.2 ns) and ff (14.0 ns) on "timestep too small" at ref_d; a fifth, two
-20 ps bursts in quadrature on two capacitors (steps of 1.6 ps on average, at most 1.9, in the
-linear scratch deck under gear, against 1.3 for one 13 ps burst), stopped in every case at the same times at tt and ff
-(5.3–26.1 ns, where windows of the two drives overlapped), so the bursts, not the circuit,
-stopped it; not kept. The windowed
-deck is also near the edge of what this ngspice passes (the failures above came and went with
-the step's grid): a change to the PFD or the pump may need its windows or steps reviewed.
+gave the old one 3.1. Besides the failures above, three recorded attempts to go further, none
+kept:
+
+- Windows cut to the switching above 5 mV/ps (to +136 / +84 / +117 / +110 ps): 11 % fewer
+  time points at ss but 3 % less analysis time, and i_fast10_ua 0.025 µA off (run beside the
+  kept deck's, build/vt).
+- A 20 ps burst after the first 40 ps of each window, and a 40 ps largest step between the
+  windows: stopped at tt (26.2 ns) and ff (14.0 ns) on "timestep too small" at ref_d.
+- Two 20 ps bursts in quadrature on two capacitors (1.6 ps steps on average, at most 1.9, in
+  the linear scratch deck under gear, against 1.3 for one 13 ps burst): stopped in every case
+  at the same times at tt and ff (5.3–26.1 ns, where the windows of the two drives overlap),
+  so the bursts, not the circuit, stopped it.
+
+The windowed deck is also near the edge of what this ngspice passes (the failures above came
+and went with the step's grid): a change to the PFD, the pump or their drives may need its
+windows or steps reviewed, and a stop shows as "timestep too small" at ref_d.
 
 ## PFD bench (`pfd`): real neighbours, one transient
 
