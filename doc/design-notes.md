@@ -494,6 +494,104 @@ was measured at tt only (scratch run of the ring at about 7.85 GHz); the source 
 every corner. The divider's true maximum above 15 GHz is not searched. The p-timing figures
 have no row of their own.
 
+### pfdfreq: short steps only where the edges are
+
+The bench's stages, as its deck had them in its opening comment: ref_d from an inverter sized
+as the DTC's output stage (4-fin PMOS, 2-fin NMOS), fed with the DTC's inner edge (a 15 ps
+timed fall, a 30 ps rise) at 312.5 MHz, 50 % duty; fb from q (20 ps edges, high 1.07 ns, four
+ck2 periods at 7.5 GHz) through two inverters sized as the MMD's output buffer (2 + 2 fins,
+then a 4-fin PMOS and a 3-fin NMOS), at a period 5 % and 10 % shorter and longer than the
+reference's; up, upb, dn, dnb into the pump at icp = 128 with the clamp off; up, dn and fb into
+the sign flop and the lock window; 1 fF on fb for the logic's clock input; iu and vbs from the
+bias; vctrl held at vdd/2 by the source that measures the pump's current. Each case is one beat
+after 4 ns (above); none of that changed.
+
+What changed: the deck ran every case at a uniform 2 ps step (about 104,000 time points over
+its 208 ns, counted from the step, not read from a run; 2.7–3.4 minutes a corner here). It now
+takes short steps only in windows around the edges of its two drives and a 20 ps largest step
+between them, integrating with gear: 52,778 time points over the same 208 ns (ngspice's count,
+at every corner).
+
+- A window opens 20 ps before each edge of n3 and q and stays open over the switching that
+  follows: ref_d's rise to +169 ps, its fall to +110, fb's rise to +149, its fall to +123, and
+  the start-up up to the first window. The ends come from a scratch run of the old deck at ss
+  (5 % fast, 66 ns, every node saved): activity above 1 mV/ps on any node ended 151, 85, 123
+  and 109 ps after those edges.
+- Inside a window a sine burst of period 13 ps on 100 fF (Bts, Cts: an isolated node) holds
+  the step at 0.6–1.9 ps through its truncation error; BSIM-CMG gives the step control no
+  error estimate of its own. Each window opens and closes on a breakpoint (Vwr, Vwq), which
+  cuts the step there, so that the burst is seen at all (below).
+- The truncation error rejects many steps inside a burst: in a linear scratch deck (the burst
+  alone, gear, a 200 ps window) 13 ps gave about 140 points and 44 rejected steps where a
+  uniform 2 ps step takes 100; and the new deck takes 2.6 Newton iterations a time point (the
+  old deck's count was not read). The saving comes from the 80 % of each period between the
+  windows, and a run costs about two thirds of the old deck's, not half.
+
+Design failures met (scratch runs of the deck at the corner named, unless said):
+
+- **A burst on 1 fF set no step.** Its charge stays under the charge tolerance's floor
+  (chgtol), so steps stayed at 9–10 ps through the windows and the first ref_d edge stopped
+  the run ("timestep too small", trouble with node ref_d, 0.53 ns, tt). Fix: 100 fF.
+- **The burst aliased.** With a 10 ps largest step a burst of period 10 or 12 ps is sampled
+  at nearly the same phase every step and never seen: the same stop at 0.51 ns (tt). Fix: a
+  breakpoint at each window's start and end, after which ngspice restarts from a short step.
+- **Steps over 2 ps at ref_d's edge.** A 16 ps burst (steps up to about 2.4 ps with gear,
+  3 ps with trap and a 1 − cos burst) stopped at ref_d's second rise (3.73 ns, tt) with either
+  method. Fix: 13 ps (at most 1.9 ps).
+- **Windows too short for the reset.** Windows to +120 / +80 ps with a 20 ps largest step
+  (trap) stopped 156 ps after a q rise at 64.68 ns (5 % fast, tt), where the two edges came
+  20 ps apart. Fix: the windows above, from the measured switching.
+- **trap between the windows.** With trap, a 10 ps largest step stopped at ff before any edge
+  (0.11 ns) and a 5 ps one at 6.8 ns, both on ref_d while it was quiet; a 20 ps one stopped at
+  tt at 64.70 ns with the wider windows. gear passed at ff; then gear stopped at tt at 0.19 ns,
+  before any edge, until the start-up too ran at the windows' steps. Fix: gear, and the
+  start-up inside a window.
+- **The wire capacitors' own truncation error.** Lowering chgtol to 1e-19, so that the wire
+  capacitors on the switching nodes would set the steps at the edges by themselves, stopped at
+  80 ps (tt) on the truncation error of Newton noise at ref_d; with trtol = 1 as well it ran
+  (10 % fast, tt: +36.61 µA) but took 16,471 time points for 32.8 ns, as many as a uniform
+  2 ps step. Not kept.
+
+Old deck (commit b8f7d87, in a scratch copy of the tree) and new deck (commit cede1c9),
+`signoff sim signoff/ruftxsynth.toml pfdfreq --corner C`, on 8 cores shared with other runs;
+minutes from benches/run_minutes.py, load average from `uptime` at each run's start and end.
+The old tt run "side by side" ran beside the new tt run of the same minute (n6_tt).
+
+| figure | tt old / new | ss old / new | ff old / new |
+|---|---|---|---|
+| i_fast5_ua | +33.237 / +33.241 | +37.956 / +37.964 | +33.335 / +33.346 |
+| i_fast10_ua | +36.605 / +36.600 | +41.809 / +41.808 | +36.727 / +36.731 |
+| i_slow5_ua | −35.226 / −35.225 | −40.422 / −40.417 | −35.278 / −35.271 |
+| i_slow10_ua | −38.224 / −38.219 | −43.830 / −43.821 | −38.307 / −38.296 |
+| wrong_sign_cases (row ≤ 0) | 0 / 0 | 0 / 0 | 0 / 0 |
+| time points, the four cases | about 104,000 / 52,778 | about 104,000 / 52,778 | about 104,000 / 52,778 |
+| minutes a run, old | 2.65 (load 0.3–8.4); 3.02 side by side (load 10.3–11.6) | 3.21 (load 6.6–8.2) | 3.38 (load 8.8–10.1) |
+| minutes a run, new | 2.01 (load 9.6–11.7) | 2.11 (load 10.3–10.9) | 2.31 (load 10.9–12.1) |
+
+The four currents move by at most 0.011 µA (ff, i_slow10), well inside the spread recorded
+before (the old deck's tt currents moved by 0.2–0.3 µA between the pump's revisions, above).
+New runs: tt build/sim/n6_tt (and n5_tt, the same figures, 2.31 minutes at load 10.9–12.1), ss n7_ss, ff
+n5_ff; old: old_pfdfreq_tt, and old2_tt, old_ss, old_ff in the scratch copy.
+
+Not met: the aim of at most 1.5 minutes a run. At the same load the new deck takes 0.67 of
+the old deck's minutes (2.01 against 3.02 at tt), so about 2.1 minutes where the sign-off run
+gave the old one 3.1. Besides the failures above, three recorded attempts to go further, none
+kept:
+
+- Windows cut to the switching above 5 mV/ps (to +136 / +84 / +117 / +110 ps): 11 % fewer
+  time points at ss but 3 % less analysis time, and i_fast10_ua 0.025 µA off (run beside the
+  kept deck's, build/vt).
+- A 20 ps burst after the first 40 ps of each window, and a 40 ps largest step between the
+  windows: stopped at tt (26.2 ns) and ff (14.0 ns) on "timestep too small" at ref_d.
+- Two 20 ps bursts in quadrature on two capacitors (1.6 ps steps on average, at most 1.9, in
+  the linear scratch deck under gear, against 1.3 for one 13 ps burst): stopped in every case
+  at the same times at tt and ff (5.3–26.1 ns, where the windows of the two drives overlap),
+  so the bursts, not the circuit, stopped it.
+
+The windowed deck is also near the edge of what this ngspice passes (the failures above came
+and went with the step's grid): a change to the PFD, the pump or their drives may need its
+windows or steps reviewed, and a stop shows as "timestep too small" at ref_d.
+
 ## PFD bench (`pfd`): real neighbours, one transient
 
 The bench now drives the PFD through the DTC at code 128 (ref with 20 ps edges) and fb through
@@ -1579,12 +1677,86 @@ passed vdd/2), beside the slope ratios it printed. Nothing else in the bench cha
 
 The UP gating NOR takes rst where it should take qd (a slip between the reset and the kill):
 UP then runs until the reset while DN is up, both above vdd/2 for about the reset delay each
-cycle on the DN-leading side. Entry in signoff/ruftxsynth.toml, fails = "spec:pfd_no_overlap".
-Shown on a scratch copy of the tree with the patch applied (`signoff sim
-signoff/ruftxsynth.toml pfd --corner tt`, 4.9 minutes a run): pfd_no_overlap missed, 15 ps
-(19.1 ps with doubled loads); sign_flop missed too (14 points); pfd_monotonic met there
-(0.378), gain_ratio 0.918, window_ps 0. Its rerun in the sign-off is the `pfd` bench at three
-corners, about 15 core-minutes.
+cycle on the DN-leading side. First shown on the `pfd` bench (a scratch copy of the tree with
+the patch applied, `signoff sim signoff/ruftxsynth.toml pfd --corner tt`, 4.9 minutes a run):
+pfd_no_overlap missed, 15 ps (19.1 ps with doubled loads); sign_flop missed too (14 points);
+pfd_monotonic met there (0.378), gain_ratio 0.918, window_ps 0. Its rerun in the sign-off was
+then the `pfd` bench at three corners, about 4.8 minutes each, 14.4 core-minutes.
+
+#### The PFD fault on a short bench (`pfdzero`, benches/pfd_zero.sp)
+
+The fault now fails the project's row `pfd_zero_overlap` (max 0 ps; fails =
+"spec:pfd_zero_overlap"), which the `pfdzero` bench alone measures: its rerun is three runs of
+about half a minute.
+
+What the bench runs. The PFD between the `pfd` bench's neighbours: fb from q through two
+inverters sized as div23's output buffer, the pump at icp = 28 with the clamp off and vctrl
+held at vdd/2, the sign flop, the lock window, iu and vbs from the bias block, the same wire
+loads. ref_d comes from an inverter sized as the DTC's output stage D (4-fin PMOS, 2-fin
+NMOS), its input n3 a source with a 20 ps timed fall (the DTC's stage C) and a 30 ps rise; the
+DTC's port wire and the route make 2 × wire_cap_dtc on ref_d. A short run (to 0.15 ns past the
+first edges) measures the two drives' delays; one transient of 11 reference cycles then runs
+a settling cycle at zero, 0, +1, +2, +5, +20 ps, a settling cycle at zero, −1, −2, −5, −20 ps
+(err = fb's rise less ref_d's, both at vdd/2). Per judged cycle it prints the measured error,
+the overlap (time within the cycle with UP and DN both above vdd/2) and the sign flop's early
+and fired, read 100 ps before the next fb rise as in the `pfd` bench; then overlap_ps (the
+most over the points), sign_errors (the `pfd` bench's rule: points of |err| ≥ 2 ps, measured
+or targeted, whose early is wrong or whose fired is low), err_offset_max_ps (it gives no
+figures past 0.5 ps) and ref_d_rise_ps. Largest step 2 ps.
+
+Why a stage and not the DTC: the DTC's first edge from the operating point is 107 ps late at
+tt and its delay settles over about five cycles at ss, so the `pfd` bench spends two short
+runs of 2 and 6 cycles on it; a stage sized as its output settles at once, and one run of a
+fraction of a cycle calibrates both drives (measured errors within 0.17 ps of their targets
+at every corner, plain and faulted). n3's fall was set so that ref_d's edge matches the DTC's:
+at tt (1 ps step) a 15 ps fall gave 4.22 ps (20–80 %), 22 ps gave 5.03 ps, against 4.8 ps
+from the DTC in the `pfd` bench; 20 ps is kept (4.91 ps at tt at the bench's 2 ps step).
+
+Why 2 ps: at tt the same deck (15 ps fall) at 1 ps and 2 ps gave the same early, fired and
+zero overlap at every point and errors within 0.06 ps; 18,458 time points against 36,615, and
+28.7 s of analysis against 55.9 s for the 1 ps run beside it (scratch runs of the bench's
+run.sp, load 6–7). Overlap is read to about a step; the design's is 0 and the fault's
+10–20 ps.
+
+Design failures met while building it:
+
+- **The delays vanished between the runs.** The drives' delays, computed from the short
+  run's measures, lived in that run's plot, and the sweep's plot could not see them
+  ("vector dfb is not available"): every read time was invalid and 18 measures failed (first
+  run at tt). Fix: they are kept in a vector made before the first run, as the `pfd` bench
+  keeps its calibration.
+- **compose with negative numbers, again.** A sign vector `compose sgn values 1 … -1 -1`
+  came out short and the DN side's targets became −15 and −60 ps (same run). Fix: the DN
+  side's targets are set by index.
+
+Runs. `signoff sim signoff/ruftxsynth.toml pfdzero --corner C` of the bench as committed in
+2c2711d (the plain tree: build/sim/z3_*; the fault: the same files in a scratch copy of the
+tree under build/ with `patch -p1 < tests/faults/pfd-gate-rst.patch` applied:
+build/fcopy/build/sim/f3_*), two runs side by side on 8 cores shared with other runs; minutes
+from benches/run_minutes.py, load average from `uptime` at each run's start and end.
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| overlap_ps, plain (row ≤ 0) | 0 | 0 | 0 |
+| sign_errors, plain | 0 | 0 | 0 |
+| overlap_ps at −2 / −5 / −20 ps, fault | 9.75 / 12 / 13.5 | 3.75 / 18 / 19.5 | 8.25 / 10.5 / 10.5 |
+| overlap_ps, fault (row missed) | 13.5 | 19.5 | 10.5 |
+| sign_errors, fault (early wrong at −2, −5, −20 ps) | 3 | 3 | 3 |
+| err_offset_max_ps, plain / fault | 0.16 / 0.17 | 0.13 / 0.13 | 0.08 / 0.10 |
+| ref_d_rise_ps (20–80 %) | 4.91 | 6.36 | 4.23 |
+| time points (the sweep) | 18,483 | 18,490 | 18,493 |
+| minutes a run, plain | 0.49 (load 8.6–9.2) | 0.63 (load 7.3–9.0) | 0.68 (load 7.3–9.0) |
+| minutes a run, fault | 0.53 (load 8.8–9.2) | 0.54 (load 8.8–9.2) | 0.51 (load 8.6–9.2) |
+
+The same runs of the plain tree from commit ebdd2e7 (the deck's comments edited since 2c2711d;
+build/sim/h_*, tt and ss side by side, then ff) gave the same figures in 0.52 / 0.51 / 0.54
+minutes (load 7.8–9.4).
+
+The fault's rerun: 3 runs of 0.51–0.54 minutes, about 1.6 core-minutes, against 3 of about
+4.8 (14.4) on the `pfd` bench; the bench's own three runs in the sign-off add about 1.8. The
+[[bench]] block's time-out is 5 minutes: 3 × the longest run (0.68) is 2.0, twice that for
+the machines' spread 4.1. The `pfd` bench still judges pfd_no_overlap over its whole sweep;
+with the patch it misses there as well (the run above).
 
 ### Cost of the `pfd` bench: two trials, not kept
 
