@@ -57,7 +57,7 @@ plots:
 # project's configuration. Each crossing's runs, report.json and minutes stay in
 # build/crossings/xN; every crossing runs even if one before it failed, and the target fails if
 # any row or run did. About 120 core-minutes, two runs at a time.
-CROSS_BENCHES := ring divider pfd dtc cp pfdfreq bias
+CROSS_BENCHES := ring divider pfd pfdzero dtc cp pfdfreq bias
 CROSS_CONFIG  := build/crossings/crossings.toml
 CROSS_WIRES   := wire_cap = 1.5e-16, wire_cap_dtc = 1.5e-16, wire_cap_pfd = 1.5e-16, vt_sigma = 0.015
 define crossing
