@@ -1,37 +1,8 @@
 * cp_compliance: the charge pump's compliance, current, leakage, DAC, narrow-pulse charge, clamp
-* and gain step, and the filter's Rz bypass.
-* Signoff supplies the models, .temp, the corner's .params and the library cells (cp, lpf).
-*
-* 1. DC: vctrl forced by one source and swept 0.05 .. 0.65 V; three pumps (UP on, DN on,
-*    both idle) share the icp code (Vcode, bits from B-sources), set in turn to 40, 128 and
-*    250. The window is the contiguous vctrl range about vdd/2 where, at each code, UP and DN
-*    each stay within +-10 % of their value at vdd/2 and differ by at most 3 % of their mean;
-*    the mismatch and the leakage (both sources steered to the dump) are the worst inside it,
-*    over the three codes. The current error is the mean of UP and DN at vdd/2 against
-*    icp * 0.5 uA. The same figures over the planned window 0.20 .. vdd-0.20 V are plan_*.
-* 2. DAC, as the gain step sees it: the clamped pump's step (kstep = 1, on the filter) over
-*    codes 1 .. 255; monotonic while the step stays within 0.10 V (least step, in the LSB of
-*    codes 1 .. 64; the highest such code), and the largest step
-*    relative to the step at codes 25 .. 60 (the codes the gain step picks with today's
-*    oscillator gain).
-* 3. Gain step (DC): a pump with hold = 1 on the filter, at codes 25, 40 and 60: vctrl with
-*    kstep = 0 and with kstep = 1; the step's error against the DN current of the same code
-*    at the same vctrl times Rcal (2.5 kOhm * res_scale, Rref here):
-*    (vctrl1 - vctrl0) / (I_dn(vctrl1) * Rcal) - 1.
-* 4. Transient of the clamp into the filter (icp = 40) from vctrl = 0.20 V: hold = 1 (kmid =
-*    1) at 0.1 us, kstep = 1 at 1.1 us, kstep = 0 at 2.1 us, hold = 0 at 3.1 us; during hold
-*    1 ns UP pulses every 32 ns and DN high half of every 32 ns (the pump must stay off, and
-*    the step must not depend on where the PFD steers the current). Times for C1's node to
-*    stay within 1 mV of its final value after each change; the clamp's error at vbs; the
-*    step against the DC step and vctrl's ripple in it; vctrl's move over the 0.5 us after
-*    release.
-* 5. Narrow pulses into vctrl held at vdd/2, icp = 128: the charge of one UP and one DN pulse
-*    2 .. 50 ps wide (50 %-50 %, 1 ps edges, 0.5 ps steps), over 1.2 ns after the pulse; the
-*    small-pulse gain (2..10 ps) against the 20..50 ps gain.
-* 6. The filter's Rz bypass: with hold = 1, Rz parallel to the switch at vctrl = 0.20 V, vdd/2
-*    and vdd/2 + 0.10 V (the clamp's levels: vbs and the gain step at the table's codes; 1 uA
-*    into C1's node); with hold = 0, the filter's DC leakage at the same levels.
-* Prints name = number lines.
+* and gain step, and the filter's Rz bypass (what each part measures: design notes, the pump's
+* bench). Signoff supplies the models, .temp, the corner's .params and the cells cp and lpf.
+* Four pumps: Xu, Xd, Xo on vc for the DC figures (Xu and Xd also take the narrow pulses), and
+* Xs on a filter for the DAC, the gain step and the clamp transient. Prints name = number lines.
 
 Vdd vdd 0 {vdd}
 Vhi hi 0 {vdd}
@@ -39,7 +10,7 @@ Vlo lo 0 0
 Vbs vbs 0 {vdd/2}
 Vc vc 0 {vdd/2}
 Rref rref 0 {2.5k*res_scale}
-* icp code of the DC pumps and the gain-step pump
+* icp code of the DC pumps
 Vcode code 0 128
 Bb0 b0 0 v = {vdd} * (floor((v(code) + 0.5) / 1) - 2 * floor((v(code) + 0.5) / 2))
 Bb1 b1 0 v = {vdd} * (floor((v(code) + 0.5) / 2) - 2 * floor((v(code) + 0.5) / 4))
@@ -51,18 +22,25 @@ Bb6 b6 0 v = {vdd} * (floor((v(code) + 0.5) / 64) - 2 * floor((v(code) + 0.5) / 
 Bb7 b7 0 v = {vdd} * (floor((v(code) + 0.5) / 128) - 2 * floor((v(code) + 0.5) / 256))
 
 * ---------------------------------------------------------------- DC pumps
+* Xu's UP and Xd's DN are pulse sources held on (v1 = v2 = vdd) until the narrow-pulse runs,
+* which set their pulses: those runs need no pumps of their own
+Vsu su 0 pulse({vdd} {vdd} 10u 1p 1p 1p 1)
+Vsub sub 0 pulse(0 0 10u 1p 1p 1p 1)
 Iu_u 0 iu_u 0.5u
 Vm_u vc vc_u 0
-Xu hi lo lo hi b0 b1 b2 b3 b4 b5 b6 b7 iu_u lo lo lo vbs vc_u vdd 0 cp
+Xu su sub lo hi b0 b1 b2 b3 b4 b5 b6 b7 iu_u lo lo lo vbs vc_u vdd 0 cp
+Vsd sd 0 pulse({vdd} {vdd} 10u 1p 1p 1p 1)
+Vsdb sdb 0 pulse(0 0 10u 1p 1p 1p 1)
 Iu_d 0 iu_d 0.5u
 Vm_d vc vc_d 0
-Xd lo hi hi lo b0 b1 b2 b3 b4 b5 b6 b7 iu_d lo lo lo vbs vc_d vdd 0 cp
+Xd lo hi sd sdb b0 b1 b2 b3 b4 b5 b6 b7 iu_d lo lo lo vbs vc_d vdd 0 cp
 Iu_o 0 iu_o 0.5u
 Vm_o vc vc_o 0
 Xo lo hi lo hi b0 b1 b2 b3 b4 b5 b6 b7 iu_o lo lo lo vbs vc_o vdd 0 cp
 
-* ---------------------------------------------------------------- gain step (DC), PFD idle
-* its own code source: a code sweep then moves only this pump (with the DC pumps' code in the
+* ---------------------------------------------------------------- gain step and clamp
+* Xs: the DAC sweep and the gain step (DC, hold = 1, PFD idle), then the clamp transient.
+* Its own code source: a code sweep then moves only this pump (with the DC pumps' code in the
 * sweep, every point fell back to gmin stepping: 190 s against a few)
 Vcodes codes 0 40
 Bc0 c0 0 v = {vdd} * (floor((v(codes) + 0.5) / 1) - 2 * floor((v(codes) + 0.5) / 2))
@@ -73,13 +51,16 @@ Bc4 c4 0 v = {vdd} * (floor((v(codes) + 0.5) / 16) - 2 * floor((v(codes) + 0.5) 
 Bc5 c5 0 v = {vdd} * (floor((v(codes) + 0.5) / 32) - 2 * floor((v(codes) + 0.5) / 64))
 Bc6 c6 0 v = {vdd} * (floor((v(codes) + 0.5) / 64) - 2 * floor((v(codes) + 0.5) / 128))
 Bc7 c7 0 v = {vdd} * (floor((v(codes) + 0.5) / 128) - 2 * floor((v(codes) + 0.5) / 256))
+* hold = holdd + holdk, kstep = ks + kstk: the DC sources hold (vdd) and step the pump in the DC
+* analyses, the PWL sources (0 at t = 0) time the clamp transient, run with holdd = ks = 0
 Iu_s 0 iu_s 0.5u
+Vholdd holdd 0 {vdd}
+Bhold hold 0 v = v(holdd) + v(holdk)
 Vks ks 0 0
-Xs lo hi lo hi c0 c1 c2 c3 c4 c5 c6 c7 iu_s hi hi ks vbs vc_s vdd 0 cp
-XLs vc_s hi 0 lpf
-
-* ---------------------------------------------------------------- clamp transient, icp = 40
-Iu_k 0 iu_k 0.5u
+Bkst kst 0 v = v(ks) + v(kstk)
+Xs upk upbk dnk dnbk c0 c1 c2 c3 c4 c5 c6 c7 iu_s hold hold kst vbs vc_s vdd 0 cp
+XLs vc_s hold 0 lpf
+* clamp transient at code 40: UP pulses and DN steering during hold
 Vupp upp 0 pulse(0 {vdd} 100n 20p 20p 1n 32n)
 Vdnp dnp 0 pulse(0 {vdd} 116n 20p 20p 16n 32n)
 * pulses only while hold is high, none after 3.05 us
@@ -89,21 +70,7 @@ Bupbk upbk 0 v = {vdd} - v(upk)
 Bdnbk dnbk 0 v = {vdd} - v(dnk)
 Vholdk holdk 0 pwl(0 0 100n 0 100.02n {vdd} 3.1u {vdd} 3.10002u 0)
 Vkstk kstk 0 pwl(0 0 1.1u 0 1.10002u {vdd} 2.1u {vdd} 2.10002u 0)
-Xk upk upbk dnk dnbk lo lo lo hi lo hi lo lo iu_k holdk holdk kstk vbs vck vdd 0 cp
-XLk vck holdk 0 lpf
-.ic v(vck)=0.2 v(xlk.nz)=0.2
-
-* ---------------------------------------------------------------- pulse pumps, icp = 128
-Iu_pu 0 iu_pu 0.5u
-Vm_pu vc vc_pu 0
-Vs_pu s_pu 0 pulse(0 {vdd} 1n 2p 2p 8p 1)
-Vsb_pu sb_pu 0 pulse({vdd} 0 1n 2p 2p 8p 1)
-Xpu s_pu sb_pu lo hi lo lo lo lo lo lo lo hi iu_pu lo lo lo vbs vc_pu vdd 0 cp
-Iu_pd 0 iu_pd 0.5u
-Vm_pd vc vc_pd 0
-Vs_pd s_pd 0 pulse(0 {vdd} 1n 2p 2p 8p 1)
-Vsb_pd sb_pd 0 pulse({vdd} 0 1n 2p 2p 8p 1)
-Xpd lo hi s_pd sb_pd lo lo lo lo lo lo lo hi iu_pd lo lo lo vbs vc_pd vdd 0 cp
+.ic v(vc_s)=0.2 v(xls.nz)=0.2
 
 * ---------------------------------------------------------------- Rz bypass
 Vr vr 0 {vdd/2}
@@ -245,17 +212,21 @@ set vref = "$&v(vc_s)"
 alter vks dc = $vsup
 * one sweep up from code 40 (a sweep's first point is a fresh operating point: at codes 1 and
 * 20 it failed at ff, -40 C, and so did a sweep down after the code-255 solution); codes below
-* 40 are not swept
+* 40 are not swept. It stops at code 140, above the step's 0.10 V at every corner (code 76 at
+* tt); a last point still under 0.10 V leaves the top code unmeasured, and it is not printed
 set minstep = 1e9
 set maxrel = 0
 set topcode = 0
 set lsb = 0
 foreach sw 1
-  dc vcodes 40 255 1
+  dc vcodes 40 140 1
   let vsv = v(vc_s)
   let stv = abs(vsv - $vref)
   let cdv = v(codes)
   let n = length(stv)
+  if stv[n-1] < 0.1
+    set topcode = -1
+  end
   if $sw = 1
     let lsb = (stv[24] - stv[0])/24
     set lsb = "$&lsb"
@@ -270,7 +241,7 @@ foreach sw 1
       let clo = cdv[k+1]
     end
     if stv[k+1] < 0.1 & stv[k] < 0.1
-      if cdv[k+1] > $topcode & $sw = 1
+      if cdv[k+1] > $topcode & $topcode > -0.5 & $sw = 1
         let tc = cdv[k+1]
         set topcode = "$&tc"
       end
@@ -303,7 +274,11 @@ end
 * table's codes; higher the pump runs out of headroom and the step flattens): > 0 when
 * monotonic there
 echo "dac_min_step_lsb = $minstep"
-echo "dac_top_code_100mv = $topcode"
+if $topcode > -0.5
+  echo "dac_top_code_100mv = $topcode"
+else
+  echo "dac: the step stays under 0.10 V up to code 140; its top code is not measured"
+end
 echo "dac_step_max_pct_25_60 = $maxrel"
 * ---- 3. gain step (DC)
 let rc = @rref[resistance]
@@ -353,26 +328,28 @@ op
 let x = $vs40 - v(vc_s)
 set dcstep40 = "$&x"
 alter vcode dc = 128
-* ---- 4. clamp transient
+* ---- 4. clamp transient: Xs follows holdk and kstk
+alter vholdd dc = 0
+alter vks dc = 0
 tran 1n 3.6u 0 1n
-let e1 = v(vck) - v(vbs)
+let e1 = v(vc_s) - v(vbs)
 meas tran vs_mid find e1 at=1.09u
-meas tran vk_mid find v(vck) at=1.09u
-meas tran vk_step find v(vck) at=2.09u
-meas tran vk_back find v(vck) at=3.09u
-meas tran vk_end find v(vck) at=3.59u
-meas tran nz_mid find v(xlk.nz) at=1.09u
-meas tran nz_step find v(xlk.nz) at=2.09u
-meas tran nz_back find v(xlk.nz) at=3.09u
-meas tran nz_end find v(xlk.nz) at=3.59u
-meas tran rip_max max v(vck) from=1.6u to=2.1u
-meas tran rip_min min v(vck) from=1.6u to=2.1u
+meas tran vk_mid find v(vc_s) at=1.09u
+meas tran vk_step find v(vc_s) at=2.09u
+meas tran vk_back find v(vc_s) at=3.09u
+meas tran vk_end find v(vc_s) at=3.59u
+meas tran nz_mid find v(xls.nz) at=1.09u
+meas tran nz_step find v(xls.nz) at=2.09u
+meas tran nz_back find v(xls.nz) at=3.09u
+meas tran nz_end find v(xls.nz) at=3.59u
+meas tran rip_max max v(vc_s) from=1.6u to=2.1u
+meas tran rip_min min v(vc_s) from=1.6u to=2.1u
 * settling on C1's node (the filter's state; vctrl itself carries the steering's ripple): the
 * last time it lies 1 mV or more from its value at the end of the phase; 0 when it never does
-let d1 = abs(v(xlk.nz) - nz_mid) * (time gt 0.1u) * (time lt 1.1u)
-let d2 = abs(v(xlk.nz) - nz_step) * (time gt 1.1u) * (time lt 2.1u)
-let d3 = abs(v(xlk.nz) - nz_back) * (time gt 2.1u) * (time lt 3.1u)
-let d4 = abs(v(xlk.nz) - nz_end) * (time gt 3.1u)
+let d1 = abs(v(xls.nz) - nz_mid) * (time gt 0.1u) * (time lt 1.1u)
+let d2 = abs(v(xls.nz) - nz_step) * (time gt 1.1u) * (time lt 2.1u)
+let d3 = abs(v(xls.nz) - nz_back) * (time gt 2.1u) * (time lt 3.1u)
+let d4 = abs(v(xls.nz) - nz_end) * (time gt 3.1u)
 meas tran dmax1 max d1
 let ts1 = 0
 if dmax1 > 1e-3
@@ -419,20 +396,21 @@ echo "step_tran_vs_dc_pct = $&stp_vs_dc"
 echo "step_c1_lag_mv = $&c1_lag"
 echo "step_ripple_mv = $&rip"
 echo "release_move_mv = $&rel_mv"
-* ---- 5. narrow pulses (the DC pumps idle at icp = 128)
+* ---- 5. narrow pulses on Xu (UP) and Xd (DN) at icp = 128, vc = vdd/2: the pulse at 0.45 ns,
+* its charge over 0.3 ns before to 1.2 ns after it, less the current before it (0.05-0.15 ns)
 foreach w 2 5 10 20 50
   let pw = ($w - 1)*1e-12
-  alter @vs_pu[pulse] = [ 0 $vsup 1n 1p 1p $&pw 1 ]
-  alter @vsb_pu[pulse] = [ $vsup 0 1n 1p 1p $&pw 1 ]
-  alter @vs_pd[pulse] = [ 0 $vsup 1n 1p 1p $&pw 1 ]
-  alter @vsb_pd[pulse] = [ $vsup 0 1n 1p 1p $&pw 1 ]
-  tran 0.5p 2.2n
-  meas tran qu integ i(vm_pu) from=0.7n to=2.2n
-  meas tran qd integ i(vm_pd) from=0.7n to=2.2n
-  meas tran bu integ i(vm_pu) from=0.1n to=0.7n
-  meas tran bd integ i(vm_pd) from=0.1n to=0.7n
-  let qufc = 1e15*(qu - bu*1.5/0.6)
-  let qdfc = -1e15*(qd - bd*1.5/0.6)
+  alter @vsu[pulse] = [ 0 $vsup 0.45n 1p 1p $&pw 1 ]
+  alter @vsub[pulse] = [ $vsup 0 0.45n 1p 1p $&pw 1 ]
+  alter @vsd[pulse] = [ 0 $vsup 0.45n 1p 1p $&pw 1 ]
+  alter @vsdb[pulse] = [ $vsup 0 0.45n 1p 1p $&pw 1 ]
+  tran 0.5p 1.65n
+  meas tran qu integ i(vm_u) from=0.15n to=1.65n
+  meas tran qd integ i(vm_d) from=0.15n to=1.65n
+  meas tran bu integ i(vm_u) from=0.05n to=0.15n
+  meas tran bd integ i(vm_d) from=0.05n to=0.15n
+  let qufc = 1e15*(qu - bu*1.5/0.1)
+  let qdfc = -1e15*(qd - bd*1.5/0.1)
   set qu$w = "$&qufc"
   set qd$w = "$&qdfc"
   echo "q_up_fc_$w = $&qufc"
@@ -447,7 +425,8 @@ echo "gain_ratio_dn = $&gd"
 echo "q5_vs_q50_up_pct = $&lin_up"
 echo "q5_vs_q50_dn_pct = $&lin_dn"
 * ---- 6. Rz bypass: on-resistance (Rz parallel to the switch, and the switch alone) and
-* the filter's leakage with hold low
+* the filter's leakage with hold low (Xs held again: no floating node in the operating points)
+alter vholdd dc = $vsup
 let rz = 5e3*$rcal/2.5e3
 set rz = "$&rz"
 set ronmax = 0
