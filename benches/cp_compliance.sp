@@ -212,14 +212,15 @@ set vref = "$&v(vc_s)"
 alter vks dc = $vsup
 * one sweep up from code 40 (a sweep's first point is a fresh operating point: at codes 1 and
 * 20 it failed at ff, -40 C, and so did a sweep down after the code-255 solution); codes below
-* 40 are not swept. It stops at code 140, above the step's 0.10 V at every corner (code 76 at
-* tt); a last point still under 0.10 V leaves the top code unmeasured, and it is not printed
+* 40 are not swept. It stops at code 110, above the step's 0.10 V at every corner (codes 62-94;
+* 100 at res_scale = 0.8); a last point still under 0.10 V leaves the top code unmeasured, and
+* it is not printed
 set minstep = 1e9
 set maxrel = 0
 set topcode = 0
 set lsb = 0
 foreach sw 1
-  dc vcodes 40 140 1
+  dc vcodes 40 110 1
   let vsv = v(vc_s)
   let stv = abs(vsv - $vref)
   let cdv = v(codes)
@@ -277,7 +278,7 @@ echo "dac_min_step_lsb = $minstep"
 if $topcode > -0.5
   echo "dac_top_code_100mv = $topcode"
 else
-  echo "dac: the step stays under 0.10 V up to code 140; its top code is not measured"
+  echo "dac: the step stays under 0.10 V up to code 110; its top code is not measured"
 end
 echo "dac_step_max_pct_25_60 = $maxrel"
 * ---- 3. gain step (DC)
@@ -396,21 +397,21 @@ echo "step_tran_vs_dc_pct = $&stp_vs_dc"
 echo "step_c1_lag_mv = $&c1_lag"
 echo "step_ripple_mv = $&rip"
 echo "release_move_mv = $&rel_mv"
-* ---- 5. narrow pulses on Xu (UP) and Xd (DN) at icp = 128, vc = vdd/2: the pulse at 0.45 ns,
-* its charge over 0.3 ns before to 1.2 ns after it, less the current before it (0.05-0.15 ns)
+* ---- 5. narrow pulses on Xu (UP) and Xd (DN) at icp = 128, vc = vdd/2: the pulse at 0.25 ns,
+* its charge over 0.1 ns before to 0.6 ns after it, less the current before it (0.05-0.15 ns)
 foreach w 2 5 10 20 50
   let pw = ($w - 1)*1e-12
-  alter @vsu[pulse] = [ 0 $vsup 0.45n 1p 1p $&pw 1 ]
-  alter @vsub[pulse] = [ $vsup 0 0.45n 1p 1p $&pw 1 ]
-  alter @vsd[pulse] = [ 0 $vsup 0.45n 1p 1p $&pw 1 ]
-  alter @vsdb[pulse] = [ $vsup 0 0.45n 1p 1p $&pw 1 ]
-  tran 0.5p 1.65n
-  meas tran qu integ i(vm_u) from=0.15n to=1.65n
-  meas tran qd integ i(vm_d) from=0.15n to=1.65n
+  alter @vsu[pulse] = [ 0 $vsup 0.25n 1p 1p $&pw 1 ]
+  alter @vsub[pulse] = [ $vsup 0 0.25n 1p 1p $&pw 1 ]
+  alter @vsd[pulse] = [ 0 $vsup 0.25n 1p 1p $&pw 1 ]
+  alter @vsdb[pulse] = [ $vsup 0 0.25n 1p 1p $&pw 1 ]
+  tran 0.5p 0.85n
+  meas tran qu integ i(vm_u) from=0.15n to=0.85n
+  meas tran qd integ i(vm_d) from=0.15n to=0.85n
   meas tran bu integ i(vm_u) from=0.05n to=0.15n
   meas tran bd integ i(vm_d) from=0.05n to=0.15n
-  let qufc = 1e15*(qu - bu*1.5/0.1)
-  let qdfc = -1e15*(qd - bd*1.5/0.1)
+  let qufc = 1e15*(qu - bu*0.7/0.1)
+  let qdfc = -1e15*(qd - bd*0.7/0.1)
   set qu$w = "$&qufc"
   set qd$w = "$&qdfc"
   echo "q_up_fc_$w = $&qufc"
