@@ -1,8 +1,8 @@
 * cp_compliance: the charge pump's compliance, current, leakage, DAC, narrow-pulse charge, clamp
 * and gain step, and the filter's Rz bypass (what each part measures: design notes, the pump's
 * bench). Signoff supplies the models, .temp, the corner's .params and the cells cp and lpf.
-* Three pumps: Xu and Xd on vc for the DC figures and the narrow pulses, and Xs on a filter for
-* the DAC, the gain step and the clamp transient. Prints name = number lines.
+* Four pumps: Xu, Xd, Xo on vc for the DC figures (Xu and Xd also take the narrow pulses), and
+* Xs on a filter for the DAC, the gain step and the clamp transient. Prints name = number lines.
 
 Vdd vdd 0 {vdd}
 Vhi hi 0 {vdd}
@@ -23,8 +23,7 @@ Bb7 b7 0 v = {vdd} * (floor((v(code) + 0.5) / 128) - 2 * floor((v(code) + 0.5) /
 
 * ---------------------------------------------------------------- DC pumps
 * Xu's UP and Xd's DN are pulse sources held on (v1 = v2 = vdd) until the narrow-pulse runs,
-* which set their pulses: those runs need no pumps of their own. Xu idle (UP low) gives the
-* leakage with both sources steered to the dump
+* which set their pulses: those runs need no pumps of their own
 Vsu su 0 pulse({vdd} {vdd} 10u 1p 1p 1p 1)
 Vsub sub 0 pulse(0 0 10u 1p 1p 1p 1)
 Iu_u 0 iu_u 0.5u
@@ -35,6 +34,9 @@ Vsdb sdb 0 pulse(0 0 10u 1p 1p 1p 1)
 Iu_d 0 iu_d 0.5u
 Vm_d vc vc_d 0
 Xd lo hi sd sdb b0 b1 b2 b3 b4 b5 b6 b7 iu_d lo lo lo vbs vc_d vdd 0 cp
+Iu_o 0 iu_o 0.5u
+Vm_o vc vc_o 0
+Xo lo hi lo hi b0 b1 b2 b3 b4 b5 b6 b7 iu_o lo lo lo vbs vc_o vdd 0 cp
 
 * ---------------------------------------------------------------- gain step and clamp
 * Xs: the DAC sweep and the gain step (DC, hold = 1, PFD idle), then the clamp transient.
@@ -86,8 +88,8 @@ let vm = $vsup/2
 set vmid = "$&vm"
 let ptop = $vsup - 0.2
 set ptop = "$&ptop"
-* ---- 1. DC: two sweeps a code, the first with Xu idle (its leakage), the second with Xu's UP
-* on; the window, then mismatch, leakage and spread inside it and inside the planned window
+* ---- 1. DC: one sweep a code; the window, then mismatch, leakage and spread inside it and
+* inside the planned window, all from the same sweep
 set wlo = 0
 set whi = 1
 set accmax = 0
@@ -98,15 +100,7 @@ set plk = 0
 set pdev = 0
 foreach c 40 128 250
   alter vcode dc = $c
-  alter @vsu[pulse] = [ 0 0 10u 1p 1p 1p 1 ]
-  alter @vsub[pulse] = [ $vsup $vsup 10u 1p 1p 1p 1 ]
   dc vc 0.05 0.65 0.005
-  let lkv = abs(i(vm_u))*1e9
-  set lkplot = "$curplot"
-  alter @vsu[pulse] = [ $vsup $vsup 10u 1p 1p 1p 1 ]
-  alter @vsub[pulse] = [ 0 0 10u 1p 1p 1p 1 ]
-  dc vc 0.05 0.65 0.005
-  let lkv = {$lkplot}.lkv
   let vcv = v(vc)
   let n = length(vcv)
   let im = 0
@@ -119,6 +113,7 @@ foreach c 40 128 250
   end
   let iupv = i(vm_u)
   let idnv = -i(vm_d)
+  let lkv = abs(i(vm_o))*1e9
   let iu_mid = iupv[im]
   let id_mid = idnv[im]
   let imid = 1e6*(iu_mid+id_mid)/2
