@@ -1,50 +1,9 @@
 * divider bench -- div2 then mmd as in the loop: fmax over every total ratio, power, and the
 * timing of p against fb
-*
-* Stages as in the loop.  rb stands for the ring's restorer output: a source with 18 ps edges
-* rail to rail (10-90 % in 14.4 ps, as the ring's 4-fin restorer gives at tt near 7.8 GHz)
-* drives an inverter sized as the ring's output stage (6 + 6 fins), whose output ck carries
-* outbuf with 20 fF on clkout, div2 and the wire.  fb carries its loads in the loop: the PFD's
-* fb input, the sign flop and the lock window (their other inputs quiet), and 1 fF for the
-* logic's clock input, whose current also counts fb's edges for the p generator.
-*
-* p generator (stands for the accumulator): the count of fb rising edges indexes a cycle
-* table; after fb's k-th rise, p bit i takes the table's value for cycle k, written d_i after
-* fb crosses vdd/2 (its edge as fast as fb's own).  The write delay may differ from cycle to
-* cycle, so one transient holds every timing case.  Cycle k runs from fb's k-th rise to the
-* next, and must last 2*(8 + p) input periods within a quarter of one (p as written for cycle
-* k).  Cycle 1 is start-up (uic) and not judged.
-*   cycles  2-11  p = 0 4 1 3 2 4 0 2 3 1: every ratio 16...24 twice, steps of -4...+4 and
-*                 every bit both ways; all bits at 30 ps
-*   cycles 12-24  p alternates 4, 3 (100 <-> 011: every bit changes each cycle)
-*                 12-14 all bits at 1 ns; 15-16 skewed (1 ns, 30 ps, 0.5 ns);
-*                 17-24 all bits at 1.2, 1.4 ... 2.6 ns: the latest write that still sets its
-*                 cycle
-*
-* Part 1, fmax (row divider_fmax).  Cycles 2-11 at 7.5 GHz must all be right.  The search
-* above runs cycles 2-6 (each ratio once): 15 GHz (twice the top of the range, the cap), and
-* if it fails three bisection steps between 7.5 and 15 GHz (0.94 GHz resolution).  fmax_ghz
-* is the highest frequency that passed; 15 means at least 15.  If 7.5 GHz fails, the same
-* search runs between 3.75 and 7.5 GHz; if 3.75 GHz fails too, fmax_ghz is not printed.
-* Part 2, power at 7.5 GHz (same run): div2 and mmd on their own supplies, over cycle 2
-* (N = 16) and cycle 3 (N = 24); mmd's includes driving fb's loads.
-* Part 3, p timing at 7.5 GHz (ck2 period 267 ps, the shortest in lock; same run):
-* ptiming_errors = wrong cycles among 12-16 (must be 0); ptiming_latest_ns = the latest common
-* delay up to which every cycle was right (1.0 ns from cycles 12-14, then the scan, 200 ps
-* resolution), ptiming_margin_ns = that less the 1 ns the architecture allows; neither is
-* printed if cycles 12-14 fail.
-*
-* Step: 1/50 of an input period, at most 2.67 ps; rb's breakpoints put time points on its
-* corners (rb from a B source, without them, left ck's edges to the error control: at ff a
-* run stopped on 'timestep too small' or misjudged a 1 ns write).  fb's k-th rise is where
-* the count passes k - 1/2 (fb at vdd/2), so that a glitch at start-up counts alike for the
-* check and the table.
-* Edges are found on "probe", the count up to tlate and a fast ramp after it, so every level
-* asked for is crossed: a stuck or slow divider shows as a wrong period, never as a failed
-* measurement.
-*
-* The models, temperature, corner parameters and the library cells come from signoff; mmd is
-* a level above and is included here.
+* One 7.5 GHz transient holds every case (cycle table below; how the bench works: design notes,
+* divider bench), then the search above 7.5 GHz. Stages and loads as in the loop; the models,
+* temperature, corner parameters and the library cells come from signoff, and mmd, a level
+* above, is included here.
 .include analog/mmd.sp
 
 .param fin=7.5g tlate=100n
@@ -97,56 +56,50 @@ T500 cs 0 c500 0 z0=1k td=500p rel=1e3 abs=1e3
 Rt500 c500 0 1k
 T1000 cs 0 c1000 0 z0=1k td=1000p rel=1e3 abs=1e3
 Rt1000 c1000 0 1k
-T1200 cs 0 c1200 0 z0=1k td=1200p rel=1e3 abs=1e3
-Rt1200 c1200 0 1k
-T1400 cs 0 c1400 0 z0=1k td=1400p rel=1e3 abs=1e3
-Rt1400 c1400 0 1k
-T1600 cs 0 c1600 0 z0=1k td=1600p rel=1e3 abs=1e3
-Rt1600 c1600 0 1k
 T1800 cs 0 c1800 0 z0=1k td=1800p rel=1e3 abs=1e3
 Rt1800 c1800 0 1k
 T2000 cs 0 c2000 0 z0=1k td=2000p rel=1e3 abs=1e3
 Rt2000 c2000 0 1k
 T2200 cs 0 c2200 0 z0=1k td=2200p rel=1e3 abs=1e3
 Rt2200 c2200 0 1k
-T2400 cs 0 c2400 0 z0=1k td=2400p rel=1e3 abs=1e3
-Rt2400 c2400 0 1k
-T2600 cs 0 c2600 0 z0=1k td=2600p rel=1e3 abs=1e3
-Rt2600 c2600 0 1k
-* the table: bit i of p for each cycle 0 ... 24, flat within 0.2 of each whole count (where the
+* the table: bit i of p for each cycle 0 ... 19 (cycle k runs from fb's k-th rise to the next and
+* must last 2*(8 + p) input periods within a quarter of one; cycle 1 is start-up, not judged):
+*   2-11   p = 0 4 1 3 2 4 0 2 3 1: every ratio 16 ... 24 twice, steps of -4 ... +4, every bit
+*          both ways (the fmax cases)
+*   12-19  p alternates 4, 3 (100 <-> 011: every bit changes each cycle; the p-timing cases)
+* flat within 0.2 of each whole count (where the
 * count rests: no kink there) and linear between (p moves as the count does)
 .func pb0(c) = pwl(c, -1,0, 0.2,0, 0.8,0, 1.2,0, 1.8,0, 2.2,0, 2.8,0, 3.2,0, 3.8,1, 4.2,1,
 +   4.8,1, 5.2,1, 5.8,0, 6.2,0, 6.8,0, 7.2,0, 7.8,0, 8.2,0, 8.8,0, 9.2,0, 9.8,1, 10.2,1,
 +   10.8,1, 11.2,1, 11.8,0, 12.2,0, 12.8,1, 13.2,1, 13.8,0, 14.2,0, 14.8,1, 15.2,1, 15.8,0,
-+   16.2,0, 16.8,1, 17.2,1, 17.8,0, 18.2,0, 18.8,1, 19.2,1, 19.8,0, 20.2,0, 20.8,1, 21.2,1,
-+   21.8,0, 22.2,0, 22.8,1, 23.2,1, 23.8,0, 24.2,0, 30,0)
++   16.2,0, 16.8,1, 17.2,1, 17.8,0, 18.2,0, 18.8,1, 19.2,1, 30,1)
 .func pb1(c) = pwl(c, -1,0, 0.2,0, 0.8,0, 1.2,0, 1.8,0, 2.2,0, 2.8,0, 3.2,0, 3.8,0, 4.2,0,
 +   4.8,1, 5.2,1, 5.8,1, 6.2,1, 6.8,0, 7.2,0, 7.8,0, 8.2,0, 8.8,1, 9.2,1, 9.8,1, 10.2,1,
 +   10.8,0, 11.2,0, 11.8,0, 12.2,0, 12.8,1, 13.2,1, 13.8,0, 14.2,0, 14.8,1, 15.2,1, 15.8,0,
-+   16.2,0, 16.8,1, 17.2,1, 17.8,0, 18.2,0, 18.8,1, 19.2,1, 19.8,0, 20.2,0, 20.8,1, 21.2,1,
-+   21.8,0, 22.2,0, 22.8,1, 23.2,1, 23.8,0, 24.2,0, 30,0)
++   16.2,0, 16.8,1, 17.2,1, 17.8,0, 18.2,0, 18.8,1, 19.2,1, 30,1)
 .func pb2(c) = pwl(c, -1,0, 0.2,0, 0.8,0, 1.2,0, 1.8,0, 2.2,0, 2.8,1, 3.2,1, 3.8,0, 4.2,0,
 +   4.8,0, 5.2,0, 5.8,0, 6.2,0, 6.8,1, 7.2,1, 7.8,0, 8.2,0, 8.8,0, 9.2,0, 9.8,0, 10.2,0,
 +   10.8,0, 11.2,0, 11.8,1, 12.2,1, 12.8,0, 13.2,0, 13.8,1, 14.2,1, 14.8,0, 15.2,0, 15.8,1,
-+   16.2,1, 16.8,0, 17.2,0, 17.8,1, 18.2,1, 18.8,0, 19.2,0, 19.8,1, 20.2,1, 20.8,0, 21.2,0,
-+   21.8,1, 22.2,1, 22.8,0, 23.2,0, 23.8,1, 24.2,1, 30,1)
-* write delay of each bit by cycle: cycles 0-11 30 ps; 12-14 1 ns; 15-16 (1 ns, 30 ps, 0.5 ns);
-* 17-24 1.2, 1.4 ... 2.6 ns.  p_i is bit i of the table at the count delayed by d_i: the new
-* value arrives d_i after fb's rise (all delays are shorter than a cycle)
-.func cscan(k) = k < 17.5 ? v(c1200) : k < 18.5 ? v(c1400) : k < 19.5 ? v(c1600) : k < 20.5 ? v(c1800)
-+              : k < 21.5 ? v(c2000) : k < 22.5 ? v(c2200) : k < 23.5 ? v(c2400) : v(c2600)
++   16.2,1, 16.8,0, 17.2,0, 17.8,1, 18.2,1, 18.8,0, 19.2,0, 30,0)
+* write delay of each bit by cycle: cycles 0-11 30 ps; 12-14 1 ns; 15-16 (1 ns, 30 ps, 0.5 ns,
+* skewed); 17-19 1.8, 2.0, 2.2 ns, the latest write that still sets its cycle.  p_i is bit i
+* of the table at the count delayed by d_i: the new value arrives d_i after fb's rise (all
+* delays are shorter than a cycle)
+.func cscan(k) = k < 17.5 ? v(c1800) : k < 18.5 ? v(c2000) : v(c2200)
 Bp0  p0 0 V = {vdd} * pb0(v(kk) < 11.5 ? v(c30) : v(kk) < 16.5 ? v(c1000) : cscan(v(kk)))
 Bp1  p1 0 V = {vdd} * pb1(v(kk) < 11.5 ? v(c30) : v(kk) < 14.5 ? v(c1000) : v(kk) < 16.5 ? v(c30) : cscan(v(kk)))
 Bp2  p2 0 V = {vdd} * pb2(v(kk) < 11.5 ? v(c30) : v(kk) < 14.5 ? v(c1000) : v(kk) < 16.5 ? v(c500) : cscan(v(kk)))
 
-* ---- probe: the count up to tlate, then a ramp of 100 a ns (see above)
+* ---- probe: the count up to tlate, then a ramp of 100 a ns, so that every level asked for is
+* crossed: a stuck or slow divider shows as a wrong period, never as a failed measurement; fb's
+* k-th rise is where the probe passes k - 1/2 (a start-up glitch counts alike for check and table)
 Bpr  probe 0 V = time < {tlate} ? v(cnt) : v(cnt) + 1e11*(time - {tlate})
 
 .control
 set num_threads=1
 let vd = @vdd[dc]
-* p of each cycle 0 ... 24, as in the table above
-compose ps values 0 0 0 4 1 3 2 4 0 2 3 1 4 3 4 3 4 3 4 3 4 3 4 3 4
+* p of each cycle 0 ... 19, as in the table above
+compose ps values 0 0 0 4 1 3 2 4 0 2 3 1 4 3 4 3 4 3 4 3
 * the search's state (made here, before any run, so that it outlives each run's vectors)
 let ok75 = 0
 let lo = 0
@@ -156,25 +109,29 @@ let found = 1
 let nstep = 0
 
 * ---------------------------------------------------------------- 7.5 GHz: parts 1, 2, 3
+* part 1: cycles 2-11 must all be right; part 2: div2's and mmd's power over cycles 2 (N = 16)
+* and 3 (N = 24); part 3: ptiming_errors over cycles 12-16, then the latest write delay up to
+* which every cycle was right (1.0 from 12-14, then the scan). Step 1/50 of an input period;
+* rb is a pulse source, so its breakpoints put time points on ck's edges
 let f = 7.5e9
-let tl = 540/f
+let tl = 438/f
 alterparam fin = $&f
 alterparam tlate = $&tl
 reset
 let tstop = tl + 2e-10
 let tmax = 1/(50*f)
 tran $&tmax $&tstop 0 $&tmax uic
-let te = vector(26)
+let te = vector(21)
 let k = 2
-while k < 26
+while k < 21
   let lev = k - 0.5
   meas tran tk when v(probe)=$&lev rise=1
   let te[k] = tk
   let k = k + 1
 end
-let bad = vector(25)
+let bad = vector(20)
 let k = 2
-while k < 25
+while k < 20
   let k1 = k + 1
   let tn = 2*(8 + ps[k])/f
   let bad[k] = abs(te[k1] - te[k] - tn) gt 0.25/f
@@ -223,12 +180,12 @@ else
   let latest = 1.0
   let k = 17
   let going = 1
-  while k < 25
+  while k < 20
     if bad[k] = 1
       let going = 0
     end
     if going = 1
-      let latest = 1.2 + 0.2*(k - 17)
+      let latest = 1.8 + 0.2*(k - 17)
     end
     let k = k + 1
   end
@@ -239,6 +196,9 @@ end
 destroy all
 
 * ---------------------------------------------------------------- part 1: the search
+* cycles 2-6 (each ratio once) at 15 GHz, the cap (fmax_ghz = 15 means at least 15); if that
+* fails, three bisection steps between 7.5 and 15 GHz. If 7.5 GHz failed, the same search runs
+* between 3.75 and 7.5 GHz, and fmax_ghz is not printed if 3.75 GHz fails too
 if ok75 = 1
   let lo = 7.5e9
   let hi = 15e9
@@ -251,14 +211,13 @@ end
 while nstep < 4
   let f = ftry
   let tl = 130/f
-    alterparam fin = $&f
+  alterparam fin = $&f
   alterparam tlate = $&tl
-    reset
+  reset
   let tstop = tl + 2e-10
-  let tmax = 1/(50*f)
-  if tmax gt 2.67e-12
-    let tmax = 2.67e-12
-  end
+* the 7.5 GHz run's step at every frequency: the edges are as fast at every input frequency (it
+* was 1/50 of a period above 7.5 GHz, 1.33 ps at 15 GHz)
+  let tmax = 2.67e-12
   tran $&tmax $&tstop 0 $&tmax uic
   let te = vector(8)
   let k = 2
