@@ -1,10 +1,6 @@
 * dtc bench: delay of the DTC for every code 0..255, and its INL against a straight line.
-* One transient of 256 reference cycles: the code counts up once per cycle,
-* switched 1.7 ns after each ref rising edge (after the timed edge, while the loaded node is
-* low, as the loop's code changes come shortly after fb). Delay = ref rising (vdd/2) to
-* ref_d rising (vdd/2), cycle by cycle.
-* Signoff supplies models, .temp, .params (vdd, res_scale, cap_scale, wire_cap_dtc, ...) and
-* the library cells.
+* One transient, one reference cycle a code; delay = ref rising to ref_d rising (vdd/2).
+* Signoff supplies the models, .temp, the corner's .params and the library cells.
 
 Vdd  vdd 0 {vdd}
 Vss  vss 0 0
@@ -38,6 +34,8 @@ Cld  ref_d 0 {0.5f*wire_cap_dtc/1.5e-16}
 
 .control
 save v(ref_d) v(vdd) i(Vdd)
+* 2 ps at most: with 3 ps the delays moved by up to 0.13 ps after a straight-line fit, with 1 ps
+* by 0.06 (design notes, DTC)
 tran 2p 829.8n 0 2p
 let vh = v(vdd)[0]/2
 let nc = 256

@@ -1,28 +1,9 @@
 * ring: the oscillator's range and band overlap, the ring loaded as in the loop.
-*
-* Run by signoff at each corner and temperature; signoff supplies the models, .temp, the
-* .params (vdd, res_scale, cap_scale, wire_cap, ...) and the cells vco, outbuf and div2.
-* The ring drives div2 (its ck2 into a gate pair the size of the first 2/3 cell's clock
-* inputs, 19 fins) and outbuf into 20 fF, as in pll.
-* For each band 0..15 and vctrl at the control window's two ends (0.20 V and vdd-0.20 V) it
-* runs a transient from the operating point, ring node a held low there as the kick, with
-* at least 50 time steps a period (the maximum step is 1/50 of the period of the next faster
-* point already measured, and at most 2 ps), and takes the frequency of ck over periods 12
-* to 20 after the kick: an even count, as div2's load alternates from period to period, and
-* late enough that the floating band nodes and the restorer's bias have nearly settled (band
-* 0 at 0.20 V, tt: 0.27 % above its value after 8 ns, against 0.5 % over periods 4 to 8).
-* Frequency falls as vctrl rises and as the band code rises, so the window's ends bound
-* each band.
-* Printed figures (name = number), each only when every point it needs was measured:
-*   fmin_ghz          band 15 at vctrl = vdd-0.20 (the slowest point of the window)
-*   fmax_ghz          band 0 at vctrl = 0.20 (the fastest point)
-*   overlap_min_pct   least overlap of adjacent bands over 0.20 .. vdd-0.20, as a share of
-*                     the narrower band's span: 100*(f(b+1, 0.20) - f(b, vdd-0.20)) over
-*                     the smaller of f(b, 0.20) - f(b, vdd-0.20) and the same for b+1
-*   vco_power_max_mw  the vco's supply power at band 0, vctrl = 0.20 (its largest current)
-*   failed_points     points whose frequency was not measured
-* Also echoes lines "tune,band,vctrl,f_ghz" for benches/plot_ring.py, which runs this deck
-* with nv = 7 (five more control voltages inside the window) for the tuning curves.
+* Each band 0..15 at vctrl = 0.20 V and vdd - 0.20 V, one transient each from the operating point;
+* prints fmin_ghz, fmax_ghz, overlap_min_pct, vco_power_max_mw and failed_points (what each
+* means and how the points are run: design notes, the ring bench), and "tune,band,vctrl,f_ghz"
+* lines for benches/plot_ring.py. Signoff supplies the models, .temp, the .params and the cells
+* vco, outbuf and div2.
 
 .csparam vd = {vdd}
 
