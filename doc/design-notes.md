@@ -73,6 +73,34 @@ outside the sign-off configuration while designing; their decks are not kept.
   rises delays the next edge by up to +233 ps (scratch toggling runs at tt); changes after
   ref_d has risen and before the ramp node recharges are exact. The accumulator's DTC code is
   therefore retimed into the reference domain (see the accumulator notes).
+- **The bench's cost: three attempts at a shorter run, none kept.** The `dtc` bench took
+  about 1.9 minutes a run in the clean-clone run of 187148e (six runs, 11.5 core-minutes; its
+  own run here: 1.90 and 2.05 minutes plain and doubled at tt, load average 3–8). Its one
+  transient is 829.8 ns at a 2 ps cap, about 415 000 time points on 29 devices, every step at
+  the cap: the run's cost is its number of points, and its 259 cycles (every code once, three
+  warm-up cycles) are what the rows judge. Each attempt below is a scratch copy of the tt run's
+  deck (`signoff sim signoff/ruftxsynth.toml dtc --corner tt`, commit b8f7d87) with only the
+  transient's cap changed and each code's delay printed, compared code by code with the 2 ps
+  deck; "after a line fit" is the largest change left once a straight line through the
+  changes is taken out (what moves the INL):
+
+  | cap | points | minutes (load) | largest change | after a line fit | mean change | inl_ps | range_ps |
+  |---|---|---|---|---|---|---|---|
+  | 2 ps (the bench) | ~415 000 | 1.9–2.1 (3–8) | – | – | – | 0.392 | 753.92 |
+  | 1 ps (reference) | 835 976 | – | 0.10 ps | 0.06 ps | −0.04 ps | 0.393 | 753.95 |
+  | 3 ps | 283 938 | 1.5 (8) | 0.20 ps | 0.13 ps | +0.11 ps | 0.399 | 753.87 |
+  | 4 ps | 214 553 | 1.0 (4–6) | 0.30 ps | 0.18 ps | +0.11 ps | 0.465 | 753.65 |
+  | 10 ps | – | – | stopped at 26.9 ns, "timestep too small" (node xdtc.xl) | | | | |
+  | 5 ps, trtol = 1 | – | – | stopped at 14.0 ns, "timestep too small" (node xdtc.xl), just after a timed edge | | | | |
+
+  Cause: the 2 ps deck is within 0.06 ps of the 1 ps one after a line fit, but every longer
+  step moves the edges by more than a tenth of a picosecond where the INL limit is 1 ps (and
+  the doubled-load INL is 0.77 ps at tt): 4 ps, the only cap near the 1-minute aim, raised the
+  INL by 0.07 ps. A step that is short only around the edges is not available: the maximum
+  step of an ngspice transient is one number, breakpoints cut the step after them to a tenth,
+  and an element built to force short steps takes part in the error control at the timed
+  edges (see the settling bench's notes). Kept: the 2 ps deck, unchanged; the `dtc` runs stay
+  at about 1.9 minutes (not met: the aim was 1).
 
 ## PFD (`pfd`, `signflop`, `lockwin`): first attempt
 
@@ -332,6 +360,20 @@ s, SIGNOFF FAIL (design notes, crossings).
   largest header current) is printed in their place, as the vco's upper power bound.
   benches/plot_ring.py reruns a tt, 25 °C run's own deck with seven control voltages a band
   for the tuning curves.
+- **Printed figures** (moved here from the deck's opening comment), each only when every point
+  it needs was measured: fmin_ghz, band 15 at vctrl = vdd − 0.20 V (the slowest point of the
+  window); fmax_ghz, band 0 at 0.20 V (the fastest); overlap_min_pct, the least overlap of
+  adjacent bands over 0.20 .. vdd − 0.20 V as a share of the narrower band's span,
+  100·(f(b+1, 0.20) − f(b, vdd − 0.20)) over the smaller of f(b, 0.20) − f(b, vdd − 0.20) and
+  the same for b+1; vco_power_max_mw, the vco's supply power at band 0, 0.20 V (its largest
+  current); failed_points, the points whose frequency was not measured. Frequency falls as
+  vctrl and the band code rise, so the window's ends bound each band. The deck also echoes
+  "tune,band,vctrl,f_ghz" lines; benches/plot_ring.py reruns it with nv = 7 for the tuning
+  curves.
+- **Not shortened in this round.** The ring bench (nine runs of about 0.8 minutes, 7.3
+  core-minutes in the clean-clone run of 187148e) was left as it is: its steps are already
+  1/50 of a period and each point runs the 21 periods its figures read. Only its opening
+  comment was cut (commit cf264c2).
 - **Failure: "timestep too small".** Transients stopped at random points. ngspice named
   xv.vbf, xv.vr, vc#branch or vb3#branch, none of them the cause. Three causes were found:
   - **abstol.** At tt, band 15, 0.50 V, with div2 in the deck, steps of 3–5 ps failed at
@@ -493,6 +535,61 @@ Not done: the ring's restorer edge (10–90 % in 14.4 ps) driving the output-sta
 was measured at tt only (scratch run of the ring at about 7.85 GHz); the source keeps 18 ps at
 every corner. The divider's true maximum above 15 GHz is not searched. The p-timing figures
 have no row of their own.
+
+### The `divider` bench made shorter (about 2.3 minutes a run to about 1.5)
+
+What the bench runs (moved here from the deck's opening comment): rb stands for the ring's
+restorer output, a source with 18 ps edges rail to rail (10–90 % in 14.4 ps, as the ring's
+4-fin restorer gives at tt near 7.8 GHz); it drives an inverter sized as the ring's output
+stage (6 + 6 fins), whose output ck carries outbuf with 20 fF on clkout, div2 and the wire.
+fb carries its loads in the loop: the PFD's fb input, the sign flop and the lock window (their
+other inputs quiet) and 1 fF for the logic's clock input, whose current also counts fb's edges
+for the p generator. The generator stands for the accumulator: after fb's k-th rise, p bit i
+takes the cycle table's value for cycle k, written d_i after fb crosses vdd/2. Part 1 (row
+divider_fmax): cycles 2–11 at 7.5 GHz must all be right, then the search above. Part 2: div2's
+and mmd's power at 7.5 GHz over cycles 2 (N = 16) and 3 (N = 24), mmd's including fb's loads.
+Part 3 (row divider_ptiming): at 7.5 GHz (ck2 period 267 ps, the shortest in lock),
+ptiming_errors over cycles 12–16, ptiming_latest_ns and ptiming_margin_ns (that less the 1 ns
+the architecture allows).
+
+The clean-clone run of 187148e took about 2.3 minutes a run (7.0 core-minutes for three). A
+scratch copy of the tt run's deck with the time points and a time stamp around each transient
+(load average 4–6): the 7.5 GHz run, 72.2 ns, 33 582 points, 97 s; the search's 15 GHz run,
+8.9 ns at 1/50 of a period (1.33 ps), 11 175 points, 30 s. Both are counted by their points:
+220 devices, about 2.8 ms a point.
+
+What changed (commit 743a4c1):
+
+- **The write-delay scan at 1.8, 2.0 and 2.2 ns** (cycles 17–19) in place of 1.2, 1.4 … 2.6 ns
+  (cycles 17–24): the run ends after cycle 19, 438 input periods in place of 540. No row reads
+  the scan (divider_ptiming counts the wrong cycles among 12–16, which are unchanged);
+  ptiming_latest_ns stays the latest common write delay up to which every cycle was right,
+  now from 1.0 ns (cycles 12–14) and the three scan points, and was 2.0 at every corner before
+  and after. The divider takes p at one instant in the cycle, so a write that is in time at
+  2.0 ns is in time at any earlier delay after 1.0 ns; a design whose latest write fell below
+  1.8 ns would now read 1.0.
+- **The search above 7.5 GHz at 2.67 ps**, the 7.5 GHz run's step, in place of 1/50 of the
+  period (1.33 ps at 15 GHz): the edges are as fast at every input frequency, and the search
+  judges each cycle's length to a quarter of an input period (17 ps at 15 GHz). Below 7.5 GHz
+  the step was already 2.67 ps.
+- The deck's opening comment is cut to what a reader needs; the cycle table and the parts are
+  described beside the code, the rest is in this section.
+
+Attempts not kept (scratch copies of the tt run's deck, figures against the bench's):
+
+- **Step 1/35 of a period in both runs** (3.8 ps at 7.5 GHz): 21 106 + 6 130 points in place
+  of 33 582 + 11 175, but power_mmd_uw_7g5_n16 / _n24 moved +0.68 / +0.80 % and
+  power_div2_uw_7g5 +0.17 % (fmax and the p timing unchanged). The earlier 1/100 check moved
+  them by under 0.4 %; a larger step moves the power figures further.
+- **The PFD as fb's load reduced to its three fb-gated devices** (Npxd1, Npqd1, Nnqd1, with
+  their drains and sources at the levels they hold with ref_d low and the DN state set: 53
+  devices fewer): power_mmd_uw_7g5_n16 / _n24 moved −0.41 / −0.19 %. The PFD's other nodes are
+  not quite static while fb toggles (coupling into nodes held only by on devices), so the
+  reduced load is not the PFD's. Not kept: fb keeps its real loads.
+
+Not met: the aim of 1.2 minutes a run; the bench runs about 1.5 (see the table). What would
+cut further changes a printed figure (the two attempts above) or a row's cases (fewer
+ratios in cycles 2–11, fewer p-timing cycles).
 
 ## PFD bench (`pfd`): real neighbours, one transient
 
@@ -780,6 +877,108 @@ with `signoff sim ... --corner X` while other design runs loaded the machine (lo
 - ngspice control variables: `$v1-$v0` reads a variable named "v1-"; a vector made before an
   `op` is not visible after it (new plot). Both gave stale or missing figures in the first
   runs; the bench keeps values in `set` variables with spaces around operators.
+
+### What the `cp` bench runs
+
+(Moved here from the deck's opening comment.) The DC pumps Xu (UP on), Xd (DN on) and Xo (both
+idle) sit on vc, forced by one source; Xs sits on a filter with hold = 1.
+
+1. DC: vc swept 0.05 .. 0.65 V in 5 mV steps at icp 40, 128 and 250. The window is the
+   contiguous vc range about vdd/2 where, at each code, UP and DN each stay within ±10 % of
+   their value at vdd/2 and differ by at most 3 % of their mean; the mismatch and the leakage
+   (Xo) are the worst inside it over the three codes. The current error is the mean of UP and
+   DN at vdd/2 against icp × 0.5 µA. The same figures over the planned window 0.20 ..
+   vdd − 0.20 V are the plan_* figures.
+2. DAC, as the gain step sees it: Xs's step (kstep = 1, on the filter) from code 40 upwards;
+   monotonic while the step stays within 0.10 V (least step in the LSB of codes 40 .. 64, the
+   highest such code), and the largest step relative to the step at codes 25 .. 60.
+3. Gain step (DC): Xs at codes 25, 40 and 60, vctrl with kstep = 0 and 1; the step against
+   the DN current of the same code at the same vctrl times Rcal (2.5 kΩ × res_scale, Rref):
+   (vctrl1 − vctrl0) / (I_dn(vctrl1) · Rcal) − 1.
+4. Clamp transient (Xs, icp = 40) from vctrl = 0.20 V: hold = 1 at 0.1 µs, kstep = 1 at
+   1.1 µs, kstep = 0 at 2.1 µs, hold = 0 at 3.1 µs; during hold 1 ns UP pulses every 32 ns
+   and DN high half of every 32 ns (the pump must stay off, and the step must not depend on
+   where the PFD steers the current). Times for C1's node to stay within 1 mV of its final
+   value after each change; the clamp's error at vbs; the step against the DC step and vctrl's
+   ripple in it; vctrl's move over the 0.5 µs after release.
+5. Narrow pulses on Xu (UP) and Xd (DN), vc = vdd/2, icp = 128: the charge of one pulse
+   2 .. 50 ps wide (50 %–50 %, 1 ps edges, 0.5 ps steps) over 0.1 ns before to 0.6 ns after
+   it, less the current before it; the small-pulse gain (2 .. 10 ps) against the 20 .. 50 ps
+   gain.
+6. The filter's Rz bypass: with hold = 1, Rz parallel to the switch at vctrl = 0.20 V, vdd/2
+   and vdd/2 + 0.10 V (1 µA into C1's node); with hold = 0, the filter's DC leakage there.
+
+### The `cp` bench made shorter (3.4–3.8 minutes a run to 1.0–1.8)
+
+The clean-clone run of 187148e took about 3.8 minutes a run (11.3 core-minutes for three).
+Every analysis solves every pump in the deck, and the deck had seven: three DC pumps, the
+gain-step pump, the clamp-transient pump and two narrow-pulse pumps. A scratch copy of the tt
+run's deck with a time stamp around each analysis (load average 6–8) spent 81.5 s in the
+narrow pulses (five 2.2 ns transients at 0.5 ps), 36 s in the DAC sweep (216 codes, many
+points falling back to gmin stepping), 36 s in the clamp transient, 21 s in the gain step's 14
+operating points and 7 s in the DC sweeps.
+
+What changed (commits d1cee28, 418666b):
+
+- **Four pumps in place of seven.** The narrow pulses run on the DC pumps Xu and Xd: their UP
+  and DN inputs are pulse sources held on (v1 = v2 = vdd) for the DC analyses and given their
+  pulse before each narrow-pulse run. The clamp transient runs on the gain-step pump Xs: its
+  hold is the sum of a DC source (vdd for the DC analyses) and the transient's PWL source (0
+  at t = 0), and the same for kstep; the DC source is set to 0 before the transient. The
+  pumps share only ideal sources, so every figure comes from the same circuit as before.
+- **DAC swept from code 40 to 110** in place of 255: the figures read only the codes up to
+  the first step above 0.10 V (62 / 76 / 94 at ss / tt / ff; about 100 at res_scale = 0.8).
+  A last point still under 0.10 V leaves the top code unmeasured: the bench then prints a
+  line saying so and no dac_top_code_100mv.
+- **Narrow-pulse runs of 0.85 ns** in place of 2.2 ns: the pulse at 0.25 ns, its charge over
+  0.1 ns before to 0.6 ns after it (it was 0.3 ns before to 1.2 ns after). A scratch run at tt
+  with the window's end at 0.3, 0.4, 0.6, 0.8 and 1.2 ns after the pulse: the charge grows by
+  at most 0.01 % from 0.3 to 1.2 ns (2 ps UP 0.100918 → 0.100924 fC, 50 ps UP 3.32297 →
+  3.32316 fC), so the last 0.6 ns carried nothing the figures read.
+
+The same stamped scratch of the new deck at ff (load 8–10): 21 s in the DAC sweep (71 codes,
+about 20 of them through gmin stepping at −40 °C), 21 s in the clamp transient (8182 points),
+21 s in the narrow pulses (5 × 1720 points), 15 s in 19 operating points, 4 s in the DC sweeps.
+
+Design failures met:
+
+- **Three pumps: an operating point failed at ss.** Xo's leakage taken from Xu idle, in a
+  second DC sweep a code, removed the fourth pump (commit a56d66c); at ss the gain step's
+  operating point at code 40 with kstep = 0 then failed through gmin stepping, source stepping
+  and the transient operating point ("timestep too small", node iu_u), and gain_step_error and
+  three more figures were not measured (`signoff sim … cp --corner ss`). The same deck had
+  passed at ff. Cause: the pumps' loops have no unique easy operating point (see the DAC sweep
+  failures above), and which analysis converges depends on the whole deck. Fix: Xo back
+  (commit 057e416), as in 418666b, which passed at all three corners.
+- **Gain step by continuation: figures moved, no time saved.** One sweep of kstep (0, vdd) and
+  one of vc (vdd/2, the step's level) a code, in place of four fresh operating points, moved
+  gain_step_error at tt from 0.42998 to 0.43186 % (code 60: 0.1227 to 0.1284 %): a fresh and
+  a continued solution differ within the solver's tolerance, and the gain step's error is a
+  difference of two such solutions. The run took 1.41 minutes against 1.43 (scratch at tt,
+  load 5–6). Not kept.
+
+Runs: new, `signoff sim signoff/ruftxsynth.toml cp --corner C -j 1 --out build/sim/…` of commit
+418666b (057e416 holds the same deck); old at tt, the same command on commit b8f7d87; old at ss
+and ff, ngspice on the old deck (b8f7d87) under the same corner's header that signoff wrote,
+run side by side. All on this machine with other helpers' runs beside them (load average in
+brackets), minutes from `benches/run_minutes.py` or the run's start and end. A run at the same
+load is the fair comparison: at ss and ff the old deck took 3.33 and 4.67 minutes at load 9–11,
+the new one 0.96 and 1.80 (load 6 and 9.7).
+
+| | tt old | tt new | ss old | ss new | ff old | ff new |
+|---|---|---|---|---|---|---|
+| minutes a run (load) | 3.41 (3–8) | 1.17 (6) | 3.33 (9–11) | 0.96 (6) | 4.67 (9–11) | 1.80 (9.7) |
+| pump_window_lo (V) | 0.07 | 0.07 | 0.03 | 0.03 | 0.07 | 0.07 |
+| pump_window_hi (V) | 0.065 | 0.065 | 0.055 | 0.055 | 0.065 | 0.065 |
+| clamp_mid (mV) | 0.623925 | 0.623924 | 0.885903 | 0.885903 | 0.440527 | 0.440527 |
+| gain_step_error (%) | 0.429977 | 0.429957 | 0.465034 | 0.465011 | 0.250594 | 0.250581 |
+| rz_bypass_ron | 0.0550618 | 0.0550618 | 0.0651058 | 0.0651058 | 0.0447847 | 0.0447847 |
+| largest move of any other printed figure | | 0.13 % (leak_na, 0.172891 → 0.172664 nA) | | 0.17 % (filter_leak_na) | | 0.11 % (plan_leak_na) |
+| narrow-pulse charges, largest move | | 0.004 % | | 0.002 % | | 0.005 % |
+
+The leakage figures are nA out of µA pumps: they move with the operating points' gmin path,
+not with the circuit. The windows, the DAC's top code, the settling times, the step and its
+ripple are unchanged at every corner.
 
 ## Settling bench (`settle`)
 
