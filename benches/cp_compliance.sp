@@ -1,6 +1,6 @@
 * cp_compliance: the charge pump's compliance, current, leakage, DAC, narrow-pulse charge, clamp
-* and gain step, and the filter's Rz bypass (what each part measures: design notes, the pump's
-* bench). Signoff supplies the models, .temp, the corner's .params and the cells cp and lpf.
+* and gain step, and the filter's Rz bypass (what each part measures: design notes, "What the
+* cp bench runs"). Signoff supplies the models, .temp, the corner's .params and the cells cp, lpf.
 * Four pumps: Xu, Xd, Xo on vc for the DC figures (Xu and Xd also take the narrow pulses), and
 * Xs on a filter for the DAC, the gain step and the clamp transient. Prints name = number lines.
 

@@ -1,9 +1,9 @@
 * divider bench -- div2 then mmd as in the loop: fmax over every total ratio, power, and the
 * timing of p against fb
 * One 7.5 GHz transient holds every case (cycle table below; how the bench works: design notes,
-* divider bench), then the search above 7.5 GHz. Stages and loads as in the loop; the models,
-* temperature, corner parameters and the library cells come from signoff, and mmd, a level
-* above, is included here.
+* "Divider and frequency-detection benches"), then the search above 7.5 GHz. Stages and loads
+* as in the loop; the models, temperature, corner parameters and the library cells come from
+* signoff, and mmd, a level above, is included here.
 .include analog/mmd.sp
 
 .param fin=7.5g tlate=100n

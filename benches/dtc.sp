@@ -35,7 +35,7 @@ Cld  ref_d 0 {0.5f*wire_cap_dtc/1.5e-16}
 .control
 save v(ref_d) v(vdd) i(Vdd)
 * 2 ps at most: with 3 ps the delays moved by up to 0.13 ps after a straight-line fit, with 1 ps
-* by 0.06 (design notes, DTC)
+* by 0.06 (design notes, "DTC")
 tran 2p 829.8n 0 2p
 let vh = v(vdd)[0]/2
 let nc = 256

@@ -1,9 +1,9 @@
 * ring: the oscillator's range and band overlap, the ring loaded as in the loop.
 * Each band 0..15 at vctrl = 0.20 V and vdd - 0.20 V, one transient each from the operating point;
 * prints fmin_ghz, fmax_ghz, overlap_min_pct, vco_power_max_mw and failed_points (what each
-* means and how the points are run: design notes, the ring bench), and "tune,band,vctrl,f_ghz"
-* lines for benches/plot_ring.py. Signoff supplies the models, .temp, the .params and the cells
-* vco, outbuf and div2.
+* means and how the points are run: design notes, "Oscillator bias and the ring bench"), and
+* "tune,band,vctrl,f_ghz" lines for benches/plot_ring.py. Signoff supplies the models, .temp,
+* the .params and the cells vco, outbuf and div2.
 
 .csparam vd = {vdd}
 
