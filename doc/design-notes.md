@@ -536,7 +536,7 @@ was measured at tt only (scratch run of the ring at about 7.85 GHz); the source 
 every corner. The divider's true maximum above 15 GHz is not searched. The p-timing figures
 have no row of their own.
 
-### The `divider` bench made shorter (about 2.3 minutes a run to about 1.5)
+### The `divider` bench made shorter (about 2.3 minutes a run to about 1.8)
 
 What the bench runs (moved here from the deck's opening comment): rb stands for the ring's
 restorer output, a source with 18 ps edges rail to rail (10–90 % in 14.4 ps, as the ring's
@@ -587,9 +587,27 @@ Attempts not kept (scratch copies of the tt run's deck, figures against the benc
   not quite static while fb toggles (coupling into nodes held only by on devices), so the
   reduced load is not the PFD's. Not kept: fb keeps its real loads.
 
-Not met: the aim of 1.2 minutes a run; the bench runs about 1.5 (see the table). What would
-cut further changes a printed figure (the two attempts above) or a row's cases (fewer
-ratios in cycles 2–11, fewer p-timing cycles).
+Runs: new, `signoff sim signoff/ruftxsynth.toml divider --corner C -j 1 --out build/sim/…` of
+commit 743a4c1; old at tt, the same command on commit b8f7d87; old at ss and ff, ngspice on the
+old deck under the same corner's header that signoff wrote. The fair comparison is the pair run
+side by side at tt (scratch copies of both runs' decks, started together, load average about
+10): old 33 582 + 11 175 points, 126.5 s of CPU, 148.8 s; new 27 258 + 5 067 points, 94.2 s
+of CPU, 119.2 s. The new deck costs about 0.75 of the old one, so about 1.7–1.8 minutes a run
+where the clean-clone run took 2.3.
+
+| | tt old | tt new | ss old | ss new | ff old | ff new |
+|---|---|---|---|---|---|---|
+| minutes a run (load) | 2.10 (4–5) | 2.01 (9) | 4.1 (11) | 2.05 (9–11) | 3.2 (11) | 2.06 (9–11) |
+| divider_fmax (GHz) | 15 | 15 | 15 | 15 | 15 | 15 |
+| divider_ptiming | 0 | 0 | 0 | 0 | 0 | 0 |
+| ptiming_latest_ns | 2 | 2 | 2 | 2 | 2 | 2 |
+| power_div2_uw_7g5 | 6.6851 | 6.6851 | 5.73263 | 5.73263 | 8.01555 | 8.01555 |
+| power_mmd_uw_7g5_n16 / _n24 | 11.588 / 11.229 | 11.588 / 11.229 | 10.2609 / 9.96378 | 10.2609 / 9.96378 | 13.8624 / 13.4301 | 13.8624 / 13.4301 |
+
+Every printed figure is unchanged to the digits printed (the runs up to cycle 16 are the same
+transient). Not met: the aim of 1.2 minutes a run. What would cut further changes a printed
+figure (the two attempts above) or a row's cases (fewer ratios in cycles 2–11, fewer p-timing
+cycles).
 
 ## PFD bench (`pfd`): real neighbours, one transient
 
