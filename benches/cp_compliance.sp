@@ -398,20 +398,20 @@ echo "step_c1_lag_mv = $&c1_lag"
 echo "step_ripple_mv = $&rip"
 echo "release_move_mv = $&rel_mv"
 * ---- 5. narrow pulses on Xu (UP) and Xd (DN) at icp = 128, vc = vdd/2: the pulse at 0.25 ns,
-* its charge over 0.1 ns before to 0.6 ns after it, less the current before it (0.05-0.15 ns)
+* its charge over 0.1 ns before to 0.3 ns after it, less the current before it (0.05-0.15 ns)
 foreach w 2 5 10 20 50
   let pw = ($w - 1)*1e-12
   alter @vsu[pulse] = [ 0 $vsup 0.25n 1p 1p $&pw 1 ]
   alter @vsub[pulse] = [ $vsup 0 0.25n 1p 1p $&pw 1 ]
   alter @vsd[pulse] = [ 0 $vsup 0.25n 1p 1p $&pw 1 ]
   alter @vsdb[pulse] = [ $vsup 0 0.25n 1p 1p $&pw 1 ]
-  tran 0.5p 0.85n
-  meas tran qu integ i(vm_u) from=0.15n to=0.85n
-  meas tran qd integ i(vm_d) from=0.15n to=0.85n
+  tran 0.5p 0.55n
+  meas tran qu integ i(vm_u) from=0.15n to=0.55n
+  meas tran qd integ i(vm_d) from=0.15n to=0.55n
   meas tran bu integ i(vm_u) from=0.05n to=0.15n
   meas tran bd integ i(vm_d) from=0.05n to=0.15n
-  let qufc = 1e15*(qu - bu*0.7/0.1)
-  let qdfc = -1e15*(qd - bd*0.7/0.1)
+  let qufc = 1e15*(qu - bu*0.4/0.1)
+  let qdfc = -1e15*(qd - bd*0.4/0.1)
   set qu$w = "$&qufc"
   set qd$w = "$&qdfc"
   echo "q_up_fc_$w = $&qufc"
