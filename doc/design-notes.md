@@ -920,13 +920,13 @@ idle) sit on vc, forced by one source; Xs sits on a filter with hold = 1.
    value after each change; the clamp's error at vbs; the step against the DC step and vctrl's
    ripple in it; vctrl's move over the 0.5 µs after release.
 5. Narrow pulses on Xu (UP) and Xd (DN), vc = vdd/2, icp = 128: the charge of one pulse
-   2 .. 50 ps wide (50 %–50 %, 1 ps edges, 0.5 ps steps) over 0.1 ns before to 0.6 ns after
+   2 .. 50 ps wide (50 %–50 %, 1 ps edges, 0.5 ps steps) over 0.1 ns before to 0.3 ns after
    it, less the current before it; the small-pulse gain (2 .. 10 ps) against the 20 .. 50 ps
    gain.
 6. The filter's Rz bypass: with hold = 1, Rz parallel to the switch at vctrl = 0.20 V, vdd/2
    and vdd/2 + 0.10 V (1 µA into C1's node); with hold = 0, the filter's DC leakage there.
 
-### The `cp` bench made shorter (3.4–3.8 minutes a run to 1.0–1.8)
+### The `cp` bench made shorter (about 3.8 minutes a run to about 1.4)
 
 The clean-clone run of 187148e took about 3.8 minutes a run (11.3 core-minutes for three).
 Every analysis solves every pump in the deck, and the deck had seven: three DC pumps, the
@@ -936,7 +936,7 @@ narrow pulses (five 2.2 ns transients at 0.5 ps), 36 s in the DAC sweep (216 cod
 points falling back to gmin stepping), 36 s in the clamp transient, 21 s in the gain step's 14
 operating points and 7 s in the DC sweeps.
 
-What changed (commits d1cee28, 418666b):
+What changed (commits d1cee28, 418666b, fdc8347):
 
 - **Four pumps in place of seven.** The narrow pulses run on the DC pumps Xu and Xd: their UP
   and DN inputs are pulse sources held on (v1 = v2 = vdd) for the DC analyses and given their
@@ -948,15 +948,19 @@ What changed (commits d1cee28, 418666b):
   the first step above 0.10 V (62 / 76 / 94 at ss / tt / ff; about 100 at res_scale = 0.8).
   A last point still under 0.10 V leaves the top code unmeasured: the bench then prints a
   line saying so and no dac_top_code_100mv.
-- **Narrow-pulse runs of 0.85 ns** in place of 2.2 ns: the pulse at 0.25 ns, its charge over
-  0.1 ns before to 0.6 ns after it (it was 0.3 ns before to 1.2 ns after). A scratch run at tt
+- **Narrow-pulse runs of 0.55 ns** in place of 2.2 ns: the pulse at 0.25 ns, its charge over
+  0.1 ns before to 0.3 ns after it (it was 0.3 ns before to 1.2 ns after). A scratch run at tt
   with the window's end at 0.3, 0.4, 0.6, 0.8 and 1.2 ns after the pulse: the charge grows by
   at most 0.01 % from 0.3 to 1.2 ns (2 ps UP 0.100918 → 0.100924 fC, 50 ps UP 3.32297 →
-  3.32316 fC), so the last 0.6 ns carried nothing the figures read.
+  3.32316 fC), so the last 0.9 ns carried nothing the figures read.
 
-The same stamped scratch of the new deck at ff (load 8–10): 21 s in the DAC sweep (71 codes,
-about 20 of them through gmin stepping at −40 °C), 21 s in the clamp transient (8182 points),
-21 s in the narrow pulses (5 × 1720 points), 15 s in 19 operating points, 4 s in the DC sweeps.
+The same stamped scratch of the 418666b deck at ff (load 8–10): 21 s in the DAC sweep (71
+codes, about 20 of them through gmin stepping at −40 °C), 21 s in the clamp transient (8182
+points), 21 s in the narrow pulses (5 × 1720 points; 5 × 1100 since fdc8347), 15 s in 19
+operating points, 4 s in the DC sweeps. The old and the 418666b deck run side by side at tt
+(scratch copies of both runs' decks, started together, load average about 10): old 185.7 s of
+CPU and 212.9 s, new 68.0 s and 87.5 s, 0.37 of the old deck's CPU time. Applied to the
+clean-clone run's 3.8 minutes that is about 1.4 a run; ff, with its slow DAC sweep, about 1.5.
 
 Design failures met:
 
@@ -974,25 +978,28 @@ Design failures met:
   a continued solution differ within the solver's tolerance, and the gain step's error is a
   difference of two such solutions. The run took 1.41 minutes against 1.43 (scratch at tt,
   load 5–6). Not kept.
+- **Smooth code bits in the DAC sweep: slower.** Each bit blended from one code to the next
+  over a quarter code, swept in quarter codes so that each point starts nearer the last (to
+  spare the gmin stepping at ff): 35.6 s against 27.2 s for the integer sweep in the same
+  scratch run at ff. Not kept.
 
 Runs: new, `signoff sim signoff/ruftxsynth.toml cp --corner C -j 1 --out build/sim/…` of commit
-418666b (057e416 holds the same deck); old at tt, the same command on commit b8f7d87; old at ss
-and ff, ngspice on the old deck (b8f7d87) under the same corner's header that signoff wrote,
-run side by side. All on this machine with other helpers' runs beside them (load average in
-brackets), minutes from `benches/run_minutes.py` or the run's start and end. A run at the same
-load is the fair comparison: at ss and ff the old deck took 3.33 and 4.67 minutes at load 9–11,
-the new one 0.96 and 1.80 (load 6 and 9.7).
+fdc8347; old at tt, the same command on commit b8f7d87; old at ss and ff, ngspice on the old
+deck (b8f7d87) under the same corner's header that signoff wrote, the two run side by side.
+All on this machine with other helpers' runs beside them (load average in brackets), minutes
+from `benches/run_minutes.py` or the run's start and end; the side-by-side pair above is the
+fair comparison.
 
 | | tt old | tt new | ss old | ss new | ff old | ff new |
 |---|---|---|---|---|---|---|
-| minutes a run (load) | 3.41 (3–8) | 1.17 (6) | 3.33 (9–11) | 0.96 (6) | 4.67 (9–11) | 1.80 (9.7) |
+| minutes a run (load) | 3.41 (3–8) | 1.20 (8–9) | 3.33 (9–11) | 1.01 (8–9) | 4.67 (9–11) | 1.55 (8–9) |
 | pump_window_lo (V) | 0.07 | 0.07 | 0.03 | 0.03 | 0.07 | 0.07 |
 | pump_window_hi (V) | 0.065 | 0.065 | 0.055 | 0.055 | 0.065 | 0.065 |
 | clamp_mid (mV) | 0.623925 | 0.623924 | 0.885903 | 0.885903 | 0.440527 | 0.440527 |
 | gain_step_error (%) | 0.429977 | 0.429957 | 0.465034 | 0.465011 | 0.250594 | 0.250581 |
 | rz_bypass_ron | 0.0550618 | 0.0550618 | 0.0651058 | 0.0651058 | 0.0447847 | 0.0447847 |
 | largest move of any other printed figure | | 0.13 % (leak_na, 0.172891 → 0.172664 nA) | | 0.17 % (filter_leak_na) | | 0.11 % (plan_leak_na) |
-| narrow-pulse charges, largest move | | 0.004 % | | 0.002 % | | 0.005 % |
+| narrow-pulse charges, largest move | | 0.007 % | | 0.004 % | | 0.011 % |
 
 The leakage figures are nA out of µA pumps: they move with the operating points' gmin path,
 not with the circuit. The windows, the DAC's top code, the settling times, the step and its
