@@ -575,17 +575,19 @@ What changed (commit 743a4c1):
 - The deck's opening comment is cut to what a reader needs; the cycle table and the parts are
   described beside the code, the rest is in this section.
 
-Attempts not kept (scratch copies of the tt run's deck, figures against the bench's):
+Attempts not kept (scratch copies of the tt run's deck with the scan already cut, figures
+against that deck's):
 
 - **Step 1/35 of a period in both runs** (3.8 ps at 7.5 GHz): 21 106 + 6 130 points in place
-  of 33 582 + 11 175, but power_mmd_uw_7g5_n16 / _n24 moved +0.68 / +0.80 % and
+  of 27 258 + 11 175, but power_mmd_uw_7g5_n16 / _n24 moved +0.68 / +0.80 % and
   power_div2_uw_7g5 +0.17 % (fmax and the p timing unchanged). The earlier 1/100 check moved
   them by under 0.4 %; a larger step moves the power figures further.
 - **The PFD as fb's load reduced to its three fb-gated devices** (Npxd1, Npqd1, Nnqd1, with
   their drains and sources at the levels they hold with ref_d low and the DN state set: 53
-  devices fewer): power_mmd_uw_7g5_n16 / _n24 moved −0.41 / −0.19 %. The PFD's other nodes are
-  not quite static while fb toggles (coupling into nodes held only by on devices), so the
-  reduced load is not the PFD's. Not kept: fb keeps its real loads.
+  devices fewer): power_mmd_uw_7g5_n16 / _n24 moved −0.41 / −0.19 %, so the reduced load is
+  not the PFD's. The cause was not traced; the likely one is fb's coupling into qbd, pqd and
+  mxd, which the whole PFD holds only through devices and the reduced one ties to the rails.
+  Not kept: fb keeps its real loads.
 
 Runs: new, `signoff sim signoff/ruftxsynth.toml divider --corner C -j 1 --out build/sim/…` of
 commit 743a4c1; old at tt, the same command on commit b8f7d87; old at ss and ff, ngspice on the
@@ -604,8 +606,7 @@ where the clean-clone run took 2.3.
 | power_div2_uw_7g5 | 6.6851 | 6.6851 | 5.73263 | 5.73263 | 8.01555 | 8.01555 |
 | power_mmd_uw_7g5_n16 / _n24 | 11.588 / 11.229 | 11.588 / 11.229 | 10.2609 / 9.96378 | 10.2609 / 9.96378 | 13.8624 / 13.4301 | 13.8624 / 13.4301 |
 
-Every printed figure is unchanged to the digits printed (the runs up to cycle 16 are the same
-transient). Not met: the aim of 1.2 minutes a run. What would cut further changes a printed
+Every printed figure is unchanged to the digits printed (cycles 0–16 are driven as before). Not met: the aim of 1.2 minutes a run. What would cut further changes a printed
 figure (the two attempts above) or a row's cases (fewer ratios in cycles 2–11, fewer p-timing
 cycles).
 
