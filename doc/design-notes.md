@@ -76,8 +76,8 @@ outside the sign-off configuration while designing; their decks are not kept.
 - **The bench's cost: three attempts at a shorter run, none kept.** The `dtc` bench took
   about 1.9 minutes a run in the clean-clone run of 187148e (six runs, 11.5 core-minutes; its
   own run here: 1.90 and 2.05 minutes plain and doubled at tt, load average 3–8). Its one
-  transient is 829.8 ns at a 2 ps cap, about 415 000 time points on 29 devices, every step at
-  the cap: the run's cost is its number of points, and its 259 cycles (every code once, three
+  transient is 829.8 ns at a 2 ps cap, about 415 000 time points on 29 devices, nearly every
+  step at the cap: the run's cost is its number of points, and its 259 cycles (every code once, three
   warm-up cycles) are what the rows judge. Each attempt below is a scratch copy of the tt run's
   deck (`signoff sim signoff/ruftxsynth.toml dtc --corner tt`, commit b8f7d87) with only the
   transient's cap changed and each code's delay printed, compared code by code with the 2 ps
@@ -90,16 +90,16 @@ outside the sign-off configuration while designing; their decks are not kept.
   | 1 ps (reference) | 835 976 | – | 0.10 ps | 0.06 ps | −0.04 ps | 0.393 | 753.95 |
   | 3 ps | 283 938 | 1.5 (8) | 0.20 ps | 0.13 ps | +0.11 ps | 0.399 | 753.87 |
   | 4 ps | 214 553 | 1.0 (4–6) | 0.30 ps | 0.18 ps | +0.11 ps | 0.465 | 753.65 |
-  | 10 ps | – | – | stopped at 26.9 ns, "timestep too small" (node xdtc.xl) | | | | |
-  | 5 ps, trtol = 1 | – | – | stopped at 14.0 ns, "timestep too small" (node xdtc.xl), just after a timed edge | | | | |
+  | 10 ps | – | – | stopped at 26.85 ns, "timestep too small" (node xdtc.xl), at ref_d's edge for code 5 | | | | |
+  | 5 ps, trtol = 1 | – | – | stopped at 14.05 ns, the same, at ref_d's edge for code 1 | | | | |
 
   Cause: the 2 ps deck is within 0.06 ps of the 1 ps one after a line fit, but every longer
   step moves the edges by more than a tenth of a picosecond where the INL limit is 1 ps (and
   the doubled-load INL is 0.77 ps at tt): 4 ps, the only cap near the 1-minute aim, raised the
   INL by 0.07 ps. A step that is short only around the edges is not available: the maximum
-  step of an ngspice transient is one number, breakpoints cut the step after them to a tenth,
-  and an element built to force short steps takes part in the error control at the timed
-  edges (see the settling bench's notes). Kept: the 2 ps deck, unchanged; the `dtc` runs stay
+  step of an ngspice transient is one number, ngspice shortens the step after every
+  breakpoint, and an element built to force short steps takes part in the error control at
+  the timed edges (see the settling bench's notes). Kept: the 2 ps deck, unchanged; the `dtc` runs stay
   at about 1.9 minutes (not met: the aim was 1).
 
 ## PFD (`pfd`, `signflop`, `lockwin`): first attempt
