@@ -99,8 +99,11 @@ outside the sign-off configuration while designing; their decks are not kept.
   INL by 0.07 ps. A step that is short only around the edges is not available: the maximum
   step of an ngspice transient is one number, ngspice shortens the step after every
   breakpoint, and an element built to force short steps takes part in the error control at
-  the timed edges (see the settling bench's notes). Kept: the 2 ps deck, unchanged; the `dtc` runs stay
-  at about 1.9 minutes (not met: the aim was 1).
+  the timed edges (see the settling bench's notes). Kept: the 2 ps deck, unchanged; the `dtc`
+  runs stay at about 1.9 minutes (not met: the aim was 1). Its opening comment was cut
+  (commits cf264c2, 90e72ed); `signoff sim signoff/ruftxsynth.toml dtc --corner tt -j 1` of 90e72ed gave the
+  same figures (range 753.92 / 755.25 ps, INL 0.39195 / 0.77455 ps plain / doubled) in 2.02
+  and 2.08 minutes at load average 8–10.
 
 ## PFD (`pfd`, `signflop`, `lockwin`): first attempt
 
@@ -982,7 +985,8 @@ Design failures met:
 - **Smooth code bits in the DAC sweep: slower.** Each bit blended from one code to the next
   over a quarter code, swept in quarter codes so that each point starts nearer the last (to
   spare the gmin stepping at ff): 35.6 s against 27.2 s for the integer sweep in the same
-  scratch run at ff. Not kept.
+  scratch run at ff. Not kept. Nor a higher or lower Newton limit for the sweep (itl2 = 200:
+  49.4 s against 27.6 s in the same run; itl2 = 15: over 110 s, stopped).
 
 Runs: new, `signoff sim signoff/ruftxsynth.toml cp --corner C -j 1 --out build/sim/…` of commit
 fdc8347; old at tt, the same command on commit b8f7d87; old at ss and ff, ngspice on the old
