@@ -101,9 +101,9 @@ outside the sign-off configuration while designing; their decks are not kept.
   breakpoint, and an element built to force short steps takes part in the error control at
   the timed edges (see the settling bench's notes). Kept: the 2 ps deck, unchanged; the `dtc`
   runs stay at about 1.9 minutes (not met: the aim was 1). Its opening comment was cut
-  (commits cf264c2, 90e72ed); `signoff sim signoff/ruftxsynth.toml dtc --corner tt -j 1` of 90e72ed gave the
-  same figures (range 753.92 / 755.25 ps, INL 0.39195 / 0.77455 ps plain / doubled) in 2.02
-  and 2.08 minutes at load average 8–10.
+  (commits cf264c2, 90e72ed); `signoff sim signoff/ruftxsynth.toml dtc --corner tt -j 1` of
+  90e72ed gave the same figures (range 753.92 / 755.25 ps, INL 0.39195 / 0.77455 ps plain /
+  doubled) in 2.02 and 2.08 minutes at load average 8–10.
 
 ## PFD (`pfd`, `signflop`, `lockwin`): first attempt
 
