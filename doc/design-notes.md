@@ -609,7 +609,9 @@ where the clean-clone run took 2.3.
 | power_div2_uw_7g5 | 6.6851 | 6.6851 | 5.73263 | 5.73263 | 8.01555 | 8.01555 |
 | power_mmd_uw_7g5_n16 / _n24 | 11.588 / 11.229 | 11.588 / 11.229 | 10.2609 / 9.96378 | 10.2609 / 9.96378 | 13.8624 / 13.4301 | 13.8624 / 13.4301 |
 
-Every printed figure is unchanged to the digits printed (cycles 0–16 are driven as before). Not met: the aim of 1.2 minutes a run. What would cut further changes a printed
+Every printed figure is unchanged to the digits printed (cycles 0–16 are driven as before). The
+deck as committed (90e72ed; only its opening comment changed since 743a4c1) gave the same
+figures at tt in 1.57 minutes at load average 7–8. Not met: the aim of 1.2 minutes a run. What would cut further changes a printed
 figure (the two attempts above) or a row's cases (fewer ratios in cycles 2–11, fewer p-timing
 cycles).
 
