@@ -19,16 +19,16 @@ signoff once a corner in $SIGNOFF_DIR, with $SIGNOFF_HEADER (models, .temp, the 
     the drivers, PFD, sign flop, lock window, pump at ICP_LOCK with its clamp open and bias, as
     analog/pdcp.sp wires them, with vctrl held by a source at vdd/2: vbs, the window's middle,
     where band search leaves the loop, standing in for the channel's own lock voltage. n2 and q
-    are ideal 20 ps and 15 ps edges; a short run of two cycles first measures the rig's drivers'
-    delays, then one cycle a point steps the error at its PFD inputs over ERRORS_PS (zero first,
-    from the operating point). The cycle is compressed to T_CYCLE, and n2 and q
+    are ideal 20 ps and 15 ps edges; a short run of a cycle and the next rising edges first
+    measures the rig's drivers' delays, then one cycle a point steps the error at its PFD inputs
+    over ERRORS_PS (zero first, from the operating point). The cycle is compressed to T_CYCLE, and n2 and q
     are high for T_HIGH only (the PFD has reset and the pulses have ended long before), so
     that the latches of the sign flop and the lock window resolve inside the cycle's window
     of short steps; each cycle's charge is the integral of the source's current over the
     cycle, plus the idle current at its end over the rest of a reference period, so that
     leakage counts as in a 3.2 ns cycle. Time steps: at most T_MAX_STEP, and breakpoints (a
     source with no load) at the spacings of RISE_WIN round each cycle's rising and falling
-    edges.
+    edges; a run that stops inside its transient is run again with the safe steps of STEPS.
     A rig's lock point is where its charge(error) crosses zero, the error measured at the PFD's
     inputs (fb's rise minus ref_d's at vdd/2, ref_d leading positive). The PFD may have a dead
     zone (no charge over an interval), so the crossing is the middle of the interval between
@@ -105,15 +105,21 @@ T_FIRST = 0.1e-9                # first q edge
 T_HIGH = 0.15e-9                # n2 and q high time: the PFD has reset, and the pulses have ended, well before
 T_EDGE_REF = 20e-12             # n2's edges (the DTC's threshold stage)
 T_EDGE_Q = 15e-12               # q's edges (the last 2/3 cell)
-T_MAX_STEP = 20e-12             # largest step between edges
-T_CORNER = 3e-12                # breakpoint interval inside the edge windows
+T_MAX_STEP = 40e-12             # largest step between edges (20 ps in the safe steps below)
+T_CORNER = 3e-12                # breakpoint interval over the first T_FIRST (from the operating point)
+T_DELAYS = 60e-12               # the delay run ends this long after its second cycle's rising edges
 # windows (start before the earlier source edge, end after the later edge at the PFD, corner
-# spacing): fine over the edges and the pulses, coarser over the PFD's reset and precharge
-# and the falling edges, after which the sign flop's and the lock window's latches resolve
-# (at ff a 10 ps spacing over the falling edges stopped runs on the DTC stage's n3: the steps
-# that restart at a tenth of the spacing after each breakpoint fail there, 3 ps passes)
+# spacing): fine over the edges and the pulses, coarser over the PFD's reset and precharge,
+# and 5 ps over the falling edges, after which the sign flop's and the lock window's latches
+# resolve (no charge moves there; the falls need short steps only so that the DTC stage's n3
+# does not stop the run: 10 ps, and 8 ps with nothing after, stopped runs at ff)
 RISE_WIN = ((-15e-12, 60e-12, 3e-12), (60e-12, T_HIGH - 20e-12, 10e-12),
-            (T_HIGH - 20e-12, T_HIGH + 60e-12, 3e-12), (T_HIGH + 60e-12, T_HIGH + 140e-12, 10e-12))
+            (T_HIGH - 20e-12, T_HIGH + 60e-12, 5e-12))
+# the safe steps, taken again when a run with the ones above stops in its transient: 3 ps over
+# the falls and 10 ps after them, at most 20 ps (the same charges within 0.2 aC where both pass)
+RISE_WIN_SAFE = ((-15e-12, 60e-12, 3e-12), (60e-12, T_HIGH - 20e-12, 10e-12),
+                 (T_HIGH - 20e-12, T_HIGH + 60e-12, 3e-12), (T_HIGH + 60e-12, T_HIGH + 140e-12, 10e-12))
+STEPS = ((RISE_WIN, T_MAX_STEP), (RISE_WIN_SAFE, 20e-12))
 FALL_WIN = ()
 # aids to the operating point, tried in turn until ngspice passes (at ff, -40 C, seeds 3, 4 and
 # 13 each failed gmin and source stepping under one set and passed under another)
@@ -252,7 +258,7 @@ def corners(windows, t_end):
     grid = np.sort(np.array(grid))
     keep, last = [], -1.0
     for t in grid:
-        if t > 0 and t - last >= 1e-12:
+        if 0 < t < t_end and t - last >= 1e-12:
             keep.append(t)
             last = t
     pts = [(0.0, 0.0)] + [(t, i % 2) for i, t in enumerate(keep, 1)] + [(t_end, 0.0)]
@@ -269,7 +275,7 @@ def cycle_times(errors_ps, d_ref, d_fb):
     return tq, tn
 
 
-def lock_deck(c, tags, errors_ps, d_ref, d_fb, raw, t_end, aids):
+def lock_deck(c, tags, errors_ps, d_ref, d_fb, raw, t_end, aids, steps=STEPS[0]):
     """Every rig with its own n2 source (its error placed with its own drivers' delays, dicts
     by tag) and q shared; the windows of short steps cover every rig's edges."""
     high = T_HIGH
@@ -280,7 +286,7 @@ def lock_deck(c, tags, errors_ps, d_ref, d_fb, raw, t_end, aids):
     for k, a in enumerate(tq):
         lo = min([a] + [tn[t][k] for t in tags])
         hi = max([a] + [tn[t][k] for t in tags]) + d_max
-        wins += [(lo + t0, hi + t1, dt) for t0, t1, dt in RISE_WIN]
+        wins += [(lo + t0, hi + t1, dt) for t0, t1, dt in steps[0]]
         wins += [(lo + high + t0, hi + high + t1, dt) for t0, t1, dt in FALL_WIN]
     rigs = "\n".join(f"Vn2_{t} n2_{t} 0 {pulses(tn[t], high, T_EDGE_REF, c.vdd)}\n"
                      f"Xr_{t} n2_{t} q vc_{t} vdd rig_{t}\nVh_{t} vc_{t} 0 {{vdd/2}}" for t in tags)
@@ -302,7 +308,7 @@ Vstp stp 0 {corners(wins, t_end) if wins else 0}
 .save {saves}
 .control
 set filetype=binary
-tran 0.5p {t_end:.6e} 0 {T_MAX_STEP:.2e}
+tran 0.5p {t_end:.6e} 0 {steps[1]:.2e}
 write {raw} {saves}
 rusage time traniter tranpoints
 .endc
@@ -333,21 +339,34 @@ def try_ngspice(path, log_path, timeout_s):
     return text, None
 
 
-def run_lock(c, name, tags, errors_ps, d_ref, d_fb):
+def run_lock(c, name, tags, errors_ps, d_ref, d_fb, t_end=None):
     """The run with the first of OP_AIDS under which ngspice passes; each failure is printed,
-    and the bench fails when none passes."""
+    and the bench fails when none passes. It ends a quarter cycle before the next cycle's edges,
+    or at t_end."""
     raw = os.path.join(c.dir, name + ".raw")
-    t_end = T_FIRST + T_CYCLE * (len(errors_ps) - 0.25)
-    for i, aids in enumerate(OP_AIDS):
-        path = c.deck(name, lock_deck(c, tags, errors_ps, d_ref, d_fb, raw, t_end, aids))
+    if t_end is None:
+        t_end = T_FIRST + T_CYCLE * (len(errors_ps) - 0.25)
+    # each aid with the steps of STEPS in turn: a stop inside the transient (not at the operating
+    # point) is run again with the same aid and the safe steps, so that the same operating point
+    # gives the figures
+    tries = [(aids, k) for aids in OP_AIDS for k in range(len(STEPS))]
+    i = 0
+    while i < len(tries):
+        aids, k = tries[i]
+        path = c.deck(name, lock_deck(c, tags, errors_ps, d_ref, d_fb, raw, t_end, aids, STEPS[k]))
         log, why = try_ngspice(path, os.path.join(c.dir, name + ".log"), 3600)
         if why is None:
             break
         # the failed attempt's log is kept apart; its lines are not echoed (signoff reads
         # an error line in a command's output as the run's failure)
         os.replace(os.path.join(c.dir, name + ".log"), os.path.join(c.dir, f"{name}.try{i}.log"))
-        say(f"{name}: ngspice did not pass with {' and '.join(aids) or 'no aid'} (see {name}.try{i}.log)"
-            + ("; run again with the next aid" if i + 1 < len(OP_AIDS) else ""))
+        in_tran = re.search(r"Timestep too small; time =", log) is not None
+        nxt = i + 1 if in_tran else next((j for j in range(i + 1, len(tries)) if tries[j][0] != aids), len(tries))
+        say(f"{name}: ngspice did not pass with {' and '.join(aids) or 'no aid'}"
+            f"{' and the safe steps' if k else ''} (see {name}.try{i}.log, "
+            f"{'a stop in the transient' if in_tran else 'no operating point'})"
+            + ("; run again" if nxt < len(tries) else ""))
+        i = nxt
     else:
         fail(f"{name}: ngspice failed with every aid of {OP_AIDS} (see {path[:-3]}.log)")
     m = re.search(r"Transient timepoints\s*=\s*(\d+)", log)
@@ -368,10 +387,13 @@ def edges(d, tag, n, vdd):
 
 def delays(c, tags):
     """Every rig's drivers' delays (n2 to ref_d, q to fb, at vdd/2), from a run of two cycles
-    with n2 and q together; the second is read. Two dicts by tag."""
+    with n2 and q together that ends T_DELAYS after the second cycle's rising edges; the second
+    is read (the first, from the operating point, was up to 0.22 ps off in the skew at ff).
+    Two dicts by tag."""
     errs = (0.0, 0.0)
     zero = {t: 0.0 for t in tags}
-    d = run_lock(c, f"offset_delays_{'_'.join(tags)}", tags, errs, zero, zero)
+    d = run_lock(c, f"offset_delays_{'_'.join(tags)}", tags, errs, zero, zero,
+                 T_FIRST + T_CYCLE * (len(errs) - 1) + T_DELAYS)
     tq, tn = cycle_times(errs, 0.0, 0.0)
     d_ref, d_fb = {}, {}
     for t in tags:

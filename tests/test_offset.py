@@ -120,6 +120,15 @@ src = offset.corners([(1e-10, 1.3e-10, 5e-12), (1.2e-10, 1.4e-10, 2e-12)], 1e-9)
 ts = [float(x) for x in src[4:-1].split()[0::2]]
 check(all(b > a for a, b in zip(ts, ts[1:])), "corners: times not increasing")
 check(ts[-1] == 1e-9 and ts[0] == 0.0, "corners: the source does not span the run")
+# windows past the run's end (the delay run ends after its second rising edges): cut at the end
+src = offset.corners([(1e-10, 1.3e-10, 5e-12)], 1.17e-10)
+ts = [float(x) for x in src[4:-1].split()[0::2]]
+check(all(b > a for a, b in zip(ts, ts[1:])) and ts[-1] == 1.17e-10,
+      "corners: a window past the run's end put a corner after it")
+# the fast steps come first, the safe ones (the finer falls) after them
+check(len(offset.STEPS) == 2 and offset.STEPS[0][0] == offset.RISE_WIN
+      and min(w[2] for w in offset.STEPS[1][0]) <= min(w[2] for w in offset.STEPS[0][0])
+      and offset.STEPS[1][1] <= offset.STEPS[0][1], "steps: the safe steps are not the finer ones")
 
 if failures:
     print("\n".join(failures))
