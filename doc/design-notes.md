@@ -2057,12 +2057,16 @@ loaded the 8 cores (load average 8-11): pessimistic.
   runs at ff (the pfd bench's cost trials).
 - **Lock point.** One transient a rig: drivers, PFD, sign flop, lock window, pump at code 28
   (clamp open) and bias, vctrl held at vdd/2 (vbs, where band search leaves the loop, standing
-  in for the channel's lock voltage). Two cycles measure the rig's drivers' delays, then nine
+  in for the channel's lock voltage). A cycle and the next rising edges (to 60 ps after them)
+  measure the rig's drivers' delays in the second cycle, then nine
   cycles step the error at its PFD inputs over -5 ... +3 ps, 1 ps apart, zero first. The cycle
   is compressed to 1.2 ns and n2 and q are high for 150 ps; a cycle's charge is the integral of
   the held source's current plus the idle current over the rest of a 3.2 ns period. Steps:
-  breakpoints 3 ps apart from 15 ps before the earlier source edge to 60 ps after the later
-  PFD edge, 10 ps apart to 290 ps, at most 20 ps between. The lock point is the middle of the
+  breakpoints 3 ps apart over the first 0.1 ns and from 15 ps before the earlier source edge to
+  60 ps after the later PFD edge, 10 ps apart to 130 ps, 5 ps apart over the falling edges (130
+  to 210 ps), at most 40 ps between. A run that stops inside its transient is run again with
+  the same operating point's aid and the safe steps (3 ps over the falls, 10 ps to 290 ps, at
+  most 20 ps: the steps before the cost cut below). The lock point is the middle of the
   dead zone: between the last crossing of -q_tol and the first of +q_tol, q_tol = 0.25 ps of
   the nominal curve's smaller outer slope.
 - **Gain step's ratio.** One operating point a seed of seven pumps (iu from nominal bias
@@ -2171,6 +2175,136 @@ loaded the 8 cores (load average 8-11): pessimistic.
 The tt and ss runs above used 21 rigs in one deck and the nominal's delays for every rig; the
 bench's last form (one rig a run, each rig's own delays) runs first in the clean-clone sign-off
 run (README, Results).
+
+### Cost cut (the sign-off run within 140 core-minutes)
+
+The clean-clone run of 187148e spent 24.3 core-minutes on this bench (4.5 / 4.2 / 2.8 minutes a
+run at tt / ss / ff, 5.1 / 4.8 / 2.9 with doubled loads); the aim was 2 minutes a run with
+every printed figure kept. Every run below shared the 8 cores with other design runs (load
+average 7-11). A rig costs its delay run, its lock run and one gain operating point: at ss
+(old code, same load as below) 71 % of the time went to the lock runs, 18 % to the delay runs
+and 10 % to the gain points, nearly all of it BSIM-CMG evaluation at the short steps round the
+edges.
+
+What changed (commit 3ea3fd7; the sweep, its order, the cycle and the windows over the rising
+edges and the pulses are as they were):
+
+- **The delay run ends 60 ps after its second cycle's rising edges** instead of running two
+  whole cycles: 553 time points against 898 at tt. The second cycle is still the one read: the
+  first, from the operating point, puts the skew up to 0.22 ps off the second (ff: s7 0.22,
+  s3 0.11, s8 0.10; ss: s19 0.09), which would move those seeds' sweeps.
+- **The falling edges at 5 ps breakpoints with no 10 ps window after them, and at most 40 ps
+  between windows** (were 3 ps, 10 ps to 290 ps, at most 20 ps). No charge moves over the falls
+  (under 0.1 aC a cycle); the short steps there only keep the DTC stage's n3 from stopping the
+  run. The nominal rig's lock run at tt: 2,860 time points against 3,919.
+- **A lock or delay run that stops inside its transient is run again with the same aid and the
+  old steps** (3 ps over the falls, 10 ps after, at most 20 ps), before the next aid: the same
+  operating point then gives the figures. Seed 6 at ss with doubled loads took it (a stop on n3
+  at 0.35 ns).
+
+Same-load comparison: the old code (b8f7d87) and the new side by side, one ngspice each, each
+run as signoff runs the command, on the plain ss point (load average 7.7 to 9.2): 4.31
+minutes against 3.44 (lock runs 184 s of ngspice analysis against 144, 84,672 time points
+against 62,205; delay runs 46 s against 33; gain points about 25 s in both), a fifth off. At tt
+(load 7-10; the new side then also tried source stepping on the gain points, below) the lock
+runs took 213 s against 166 and the delay runs 58 s against 41.
+
+Failures met, causes and fixes (scratch runs of the bench's decks with one setting changed,
+compared point by point with the same rigs' old charges and errors):
+
+- **Steps left to the truncation error** (no windows, at most 20 ps): "timestep too small" on
+  the DTC stage's n3 at 120 ps (tt, nominal), and without the windows over the falls at 282 ps.
+  Trap, gear, gear of order 1, xmu 0.3-0.45, itl4 100, abstol 1e-9, reltol 1e-4, vntol 1e-5,
+  chgtol 1e-13 or 1e-15, trtol 1 or 20, gmin 1e-15 and 1 Mohm on the ideal sources all stopped
+  at the same time point, the step cut down to 2.5e-23 s (not understood). Only
+  chgtol 1e-16 (more points) and a uniform 3 ps step passed. Fix: breakpoints kept.
+- **A uniform 3 ps step** in place of the windows: 3,807 points (no cheaper) and the nominal's
+  errors 0.08 ps and charges 8 aC off a run at a 0.5 ps step, where the windows are 0.025 ps
+  and 1.4 aC off. Not kept.
+- **The step bounded by a gated sine** (a B-source sine gated to the windows, across 1 pF, its
+  period 2.7 times the breakpoint spacing, so that the truncation error of its charge sets the
+  step without the restarts at a tenth of the spacing): the nominal at tt passed with the
+  windows' accuracy on 33 % fewer accepted points, but rejected steps left only 8 % fewer
+  iterations; at 4 times the spacing it stopped on n3 at 7.4 ns under the first aid, and its
+  errors were 0.04 ps off. Not kept.
+- **Slow falls** (300 ps edges, no window over them): stopped on n3 at 437 ps (tt).
+- **Coarser falls.** 8 ps over the falls with nothing after stopped seed 7 at ff with doubled
+  loads under every aid; dropping the 10 ps window between the pulses and the falls stopped the
+  nominal at ff under every aid. Fix: 5 ps over the falls, the 10 ps window before them kept
+  (the 14 rigs that reach ff passed at both loads, each charge within 0.1 aC of the old).
+- **The first 0.1 ns at 10 ps** instead of 3: at ff seed 8's charges moved by 0.60 fC and seed
+  3's by 0.18 fC (their latches settle into another state from the operating point). Kept 3 ps.
+- **4 ps over the rising edges and 15 ps to the falls:** errors up to 0.10 ps and charges 35 aC
+  (tt) and 114 aC (ff) off the old. Not kept.
+- **Fewer sweep cycles** (points dropped from the old tt curves, offline): without -4 seed 20's
+  lock point with doubled loads moved by 2.0 ps; without -4 and +1 seed 16's by 0.44 ps;
+  without -5 and +3 lock points moved up to 0.05 ps and a fifth seed lost its lock point with
+  doubled loads. A lock point hangs on which points bracket the dead zone's edges, and each
+  cycle carries the previous one's tail current (20-50 pA 0.9 ns after a pulse), so the sweep
+  and its order were kept.
+- **A 20 ps spacing between the pulses and the falls** (was 10): the same charges within
+  0.13 aC at tt, but only 2.5 % fewer points. Not kept.
+- **Gain operating points** (1.6-1.8 s a seed, about 1,000 iterations of gmin stepping):
+  source stepping first took 0.7 s where it passed, but failed on 4 of 20 seeds at tt after
+  about a minute each; .nodeset from the nominal's solution, noopiter, gminfactor 100 and rshunt
+  were no faster, KLU 12 % faster. Kept as they were.
+
+The spread of the figures: the bench is deterministic (fixed seeds, one thread), so its own
+spread is numerical: the nominal rig's lock point at tt is -0.980 ps with the old steps, -0.985
+at a 0.5 ps uniform step and -0.984 with 1.5 ps breakpoints. Every new figure is within
+0.001 ps (lock points) or one unit of the last printed digit of the old.
+
+Lock points, old / new (ps; "none": no lock point in the sweep; ff from the runs' raw files
+through the bench's own lock_point and q_tol, as both runs stop on seed 14's operating point
+before printing them; "–": not reached). Old: the runs of b8f7d87 in the table below; new:
+those of 3ea3fd7.
+
+| seed | tt old / new | tt 2x old / new | ss old / new | ss 2x old / new | ff old / new | ff 2x old / new |
+|---|---|---|---|---|---|---|
+| nom | -0.980 / -0.980 | -0.560 / -0.560 | -1.260 / -1.260 | -0.793 / -0.793 | -0.632 / -0.632 | -0.572 / -0.572 |
+| s1 | -1.578 / -1.578 | -1.174 / -1.174 | -2.006 / -2.006 | -1.826 / -1.826 | -1.012 / -1.012 | -0.954 / -0.954 |
+| s2 | -1.538 / -1.538 | -1.447 / -1.447 | -2.043 / -2.043 | -1.636 / -1.636 | -1.451 / -1.451 | -0.970 / -0.970 |
+| s3 | -1.039 / -1.039 | -0.463 / -0.463 | -1.462 / -1.462 | -0.565 / -0.565 | -1.180 / -1.181 | -1.010 / -1.010 |
+| s4 | -0.999 / -0.999 | -1.037 / -1.037 | -1.685 / -1.685 | -1.528 / -1.528 | -0.990 / -0.990 | -0.573 / -0.573 |
+| s5 | -1.209 / -1.210 | -0.814 / -0.814 | -1.846 / -1.846 | -1.343 / -1.342 | -3.410 / -3.411 | +0.222 / +0.222 |
+| s6 | -0.901 / -0.901 | -0.423 / -0.423 | -1.015 / -1.015 | -0.672 / -0.672 | -0.881 / -0.881 | -0.096 / -0.096 |
+| s7 | none / none | none / none | -2.552 / -2.552 | -2.156 / -2.156 | none / none | none / none |
+| s8 | -1.018 / -1.018 | -1.036 / -1.036 | -1.933 / -1.933 | -1.435 / -1.435 | -1.563 / -1.563 | -0.967 / -0.967 |
+| s9 | none / none | none / none | -0.709 / -0.709 | -0.514 / -0.514 | none / none | none / none |
+| s10 | -1.355 / -1.355 | -0.989 / -0.989 | -1.520 / -1.520 | -1.162 / -1.162 | -0.920 / -0.920 | -0.965 / -0.965 |
+| s11 | -1.227 / -1.227 | -0.665 / -0.665 | -1.290 / -1.290 | -0.941 / -0.941 | none / none | -3.709 / -3.710 |
+| s12 | -0.492 / -0.492 | -0.093 / -0.093 | -0.507 / -0.507 | -0.075 / -0.075 | -0.020 / -0.020 | -0.076 / -0.076 |
+| s13 | -1.473 / -1.473 | -1.113 / -1.113 | -1.857 / -1.857 | -1.937 / -1.937 | -1.016 / -1.016 | -0.979 / -0.979 |
+| s14 | -1.332 / -1.332 | -0.726 / -0.726 | -1.383 / -1.383 | -1.074 / -1.074 | – / – | – / – |
+| s15 | none / none | none / none | -0.156 / -0.156 | +0.591 / +0.591 | – / – | – / – |
+| s16 | +0.005 / +0.005 | +0.475 / +0.475 | -0.004 / -0.004 | +0.440 / +0.440 | – / – | – / – |
+| s17 | -0.863 / -0.863 | -0.337 / -0.337 | -0.866 / -0.866 | -0.355 / -0.355 | – / – | – / – |
+| s18 | none / none | none / none | none / none | -1.902 / -1.902 | – / – | – / – |
+| s19 | -1.851 / -1.851 | -1.487 / -1.487 | -2.046 / -2.046 | -1.674 / -1.674 | – / – | – / – |
+| s20 | none / none | -3.902 / -3.901 | -1.286 / -1.286 | -0.937 / -0.937 | – / – | – / – |
+
+Printed figures, old / new, where they differ (the rest, and every seed's gain line at tt and
+ss, are the same to the last digit): tt doubled leak_ps_max 0.0135 / 0.0134; ss
+spe_nominal_ps -1.2603 / -1.2602, leak_ps_max 0.0080 / 0.0081; ss doubled spe_nominal_ps
+-0.7934 / -0.7935. tt: spe_locked_mean_ps -1.1246, spe_locked_sigma_ps 0.4603, 5 seeds
+without a lock point, gain_err_max_pct 86.54; doubled -0.9519, 0.9362, 4. ss: -1.3772,
+0.6888, 1 (s18), gain_err_max_pct 54.20; doubled spe_ps 3.3768 (mean -1.0350, sigma 0.7806),
+0. ff: the run stops on seed 14's operating point as before, at both loads (s1 and s7 pass on
+the second aid, as before); seeds 7, 9 and 11 (plain) and 7 and 9 (doubled) of the 13 reached
+have no lock point.
+
+| run | commit | tt plain / doubled | ss plain / doubled | ff plain / doubled | load average |
+|---|---|---|---|---|---|
+| `signoff sim signoff/ruftxsynth.toml offset --corner C -j 2` (tt), `-j 1` (ss, ff) | b8f7d87 | 4.85 / 4.93 min | 4.01 / 4.16 min | 2.57 / 2.63 min (stop at s14) | 0.3 → 9.4 (tt), 9.4 → 7.5 (ss), 7.5 → 4.3 (ff) |
+| `signoff sim signoff/ruftxsynth.toml offset --corner C -j 2` | 3ea3fd7 (tt: its code before two docstring lines and the test were edited) | 4.37 / 4.38 min | 3.73 / 3.86 min | 2.49 / 2.52 min (stop at s14) | 10.4 → 9.9 (tt), 9.9 → 8.4 (ss), 8.4 → 8.8 (ff) |
+
+Minutes are `benches/run_minutes.py` of each run folder. The goal of 2 minutes a run is not
+met: the same-load comparison above gives about a fifth off, and every recorded attempt at more
+(coarser steps, sine-bounded steps, fewer cycles) moved figures or stopped runs. What is left
+is the rising edges' 3 ps breakpoints (about 150 time points a cycle for 0.02 ps of error
+accuracy), nine cycles a rig for the lock points as they are, and 21 rigs a run; a cut of the
+size asked for needs one of them given up, which this issue leaves open (a coarser or shorter
+sweep moves lock points by up to 2 ps).
 
 ## The jitter budget and the model's seeded noise
 
