@@ -2245,9 +2245,11 @@ compared point by point with the same rigs' old charges and errors):
 - **A 20 ps spacing between the pulses and the falls** (was 10): the same charges within
   0.13 aC at tt, but only 2.5 % fewer points. Not kept.
 - **Gain operating points** (1.6-1.8 s a seed, about 1,000 iterations of gmin stepping):
-  source stepping first took 0.7 s where it passed, but failed on 4 of 20 seeds at tt after
-  about a minute each; .nodeset from the nominal's solution, noopiter, gminfactor 100 and rshunt
-  were no faster, KLU 12 % faster. Kept as they were.
+  source stepping first (gminsteps 0) took 0.5-1.5 s and reached the same solution within
+  1e-5 at tt and ss, but at ff it failed on the nominal's deck and ngspice went on to its
+  transient operating point (stopped after a minute); with KLU it failed on 4 of 20 seeds at
+  tt the same way. .nodeset from the nominal's solution, noopiter, gminfactor 100 and rshunt
+  were no faster, KLU alone 12 % faster. Kept as they were.
 
 The spread of the figures: the bench is deterministic (fixed seeds, one thread), so its own
 spread is numerical: the nominal rig's lock point at tt is -0.980 ps with the old steps, -0.985
