@@ -2244,6 +2244,9 @@ compared point by point with the same rigs' old charges and errors):
   and its order were kept.
 - **A 20 ps spacing between the pulses and the falls** (was 10): the same charges within
   0.13 aC at tt, but only 2.5 % fewer points. Not kept.
+- **A narrower window over the falls** (5 ps from 10 ps before to 40 ps after them, 7 % fewer
+  points): the same charges within 0.25 aC at ff, but 3 of the 21 rigs at ss stopped in the
+  transient and took the safe steps. Not kept.
 - **Gain operating points** (1.6-1.8 s a seed, about 1,000 iterations of gmin stepping):
   source stepping first (gminsteps 0) took 0.5-1.5 s and reached the same solution within
   1e-5 at tt and ss, but at ff it failed on the nominal's deck and ngspice went on to its
