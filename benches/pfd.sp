@@ -1,47 +1,12 @@
 * pfd bench: the no-spike PFD between its real neighbours, swept in phase error through zero.
 * Rows pfd_no_overlap, pfd_monotonic, pfd_gain_ratio, sign_flop, lock_window (and their _2x).
-*
-* Drive: ref (20 ps edges) passes the DTC at a fixed code (128) whose output stage makes ref_d;
-* q (15 ps edges, high 1.07 ns, the width of four ck2 periods at 7.5 GHz) passes two inverters
-* sized as the MMD's output buffer (div23: q drives fb through 2/2 and 4/3 fins) to make fb.
-* Loads: the pump cp at icp = 28 (the loop's code at tt), clamp off (hold, kmid, kstep low),
-* vctrl held at vdd/2 by Vhold; the sign flop and the lock window on up, dn and fb; iu and vbs
-* from the bias cell. fb's wire from the MMD carries {wire_cap_pfd}; ref_d carries the DTC's and
-* the PFD's own port wires inside the cells and the route between them, {wire_cap_dtc}.
-*
-* Sweep: one transient, one reference cycle a point (1 ps apart within +-6 ps, where the curve
-* bends, then sparser out to +-100 ps). Two short runs first measure the DTC's and the fb
-* buffer's delays; ref's edges are then placed so that each cycle's error at the PFD's inputs
-* comes to its target. After two settling cycles at zero the points run from zero outward,
-* first up to +100 ps, then (after two more cycles at zero) down to -100 ps, so that each
-* follows the smaller errors on its side, as an error growing from lock does (lockwin and
-* signflop keep state from cycle to cycle). err = fb's rise minus ref_d's rise at vdd/2,
-* measured each cycle (ref_d earlier = positive); the figures use the measured errors. A
-* cycle's window runs from 1.2 ns before q's edge to 2.0 ns after it.
-* Largest step 1 ps: the step control never binds on these devices, and at 2 ps the charge per
-* cycle was off by 0.009 fC rms (up to 0.019) against a 0.5 ps run, at 1 ps by 0.0013 fC.
-*
-* Per point: q = charge pulled OUT of vctrl (UP's sense, so that the curve rises with err);
-* q_up, q_dn = the charge each pump half steers into vctrl (channel currents of the pump's
-* vctrl switches Nmsu and Nmsd, so a cycle where both halves conduct shows as
-* min(q_up, q_dn) > 0); overlap = time with UP and DN both above vdd/2; both_peak = the highest
-* level both reach together; width = the widest UP or DN pulse above vdd/2; early, fired and
-* outwin are read 100 ps before the next fb rise.
-* Figures: overlap_ps (the most over the sweep), least_slope_ratio (least slope between
-* adjacent points over the larger +-50 ps gain), gain_ratio (gain from zero to +-10 ps over the
-* same side's gain to +-50 ps, the worse side), sign_errors (points of |err| >= 2 ps, measured
-* or targeted, whose early is wrong or whose fired is low), window_ps (the widest pulse among
-* the points that lockwin counts as in lock, contiguous from zero), window_err_ps (the widest
-* |err| so counted, on the wider side; window_up_err_ps, window_dn_err_ps each side; the sweep's
-* end bounds it);
-* slope_ratio_p1, _m1, _p2, _m2, _p5, _m5, _p10, _m10: the gain from zero to +-1, 2, 5, 10 ps
-* over the same side's gain to +-50 ps (information for the loop model); jump_ps (the charge
-* between the -1 and +1 ps points beyond the mean +-50 ps gain, in ps of error: a jump across zero
-* if positive, a dead zone if negative); linear_dev_max (the worst |secant from zero over the
-* same side's +-50 ps gain - 1| over the points from 2 to 50 ps on either side); stretch_ps (the
-* widest pulse less its |err|, over the points where a pulse passed vdd/2); ref_d_rise_ps,
-* fb_rise_ps: the 20-80 % rise times at the PFD's inputs.
-* signoff supplies the models, .temp, .params and the cells.
+* ref passes the DTC (code 128) to make ref_d; q passes two inverters sized as the MMD's output
+* buffer to make fb; the pump at icp = 28 with vctrl held at vdd/2, the sign flop and the lock
+* window load up, dn and fb. One transient walks the error at the PFD's inputs from zero outward,
+* one reference cycle a point, after two short runs that measure the DTC's and the buffer's
+* delays. Short steps only in windows around each cycle's edges (corners of Vstp), 10 ps
+* between. What each figure means, and why the steps are what they are: the design notes, PFD
+* bench. signoff supplies the models, .temp, .params and the cells.
 .param tref=3.2n
 .csparam vsup={vdd}
 
@@ -77,6 +42,12 @@ Cw_dnb dnb vss {wire_cap}
 Cw_iu  iu  vss {wire_cap}
 Cw_vbs vbs vss {wire_cap}
 
+* no load: its corners, written by the control block, are the breakpoints of the step windows
+Vstp stp 0 pwl(0 0 1n 0)
+* the sign flop starts decided (early low): from its symmetric operating point (a = b, fb low)
+* its latches resolve at a rate that 10 ps trapezoidal steps turn into a growing oscillation
+.ic v(xsf.so1)=0 v(xsf.so2)={vdd} v(early)=0 v(xsf.eb)={vdd}
+
 * abstol 100 pA (default 1 pA): the held vctrl's branch stopped a run with "timestep too small"
 .options method=trap abstol=1e-10
 .save v(vdd) v(ref) v(q) v(ref_d) v(fb) v(up) v(dn) v(early) v(fired) v(outwin) i(vhold)
@@ -91,85 +62,50 @@ let n = length(errs)
 * settling cycles before the first point; cycles a point (the last one is measured)
 let nset = 2
 let reps = 1
-* q's first rising edge (centre), the reference period, ref's edge time, the largest step
+* q's first rising edge (centre), the reference period, ref's edge time, q's fall after its rise
 let tq0 = 1.5075e-9
 let tref = 3.2e-9
 let tedge = 20e-12
-let tmax = 1e-12
+let tqf = 1.07e-9
 let vh = vsup / 2
 let v20 = vsup * 0.2
 let v80 = vsup * 0.8
-* kept across the runs' plots: the DTC's delay, the fb buffer's delay, the second run's error
-let cal = vector(3)
+* largest steps: the first short run (its edges not yet known), and the later runs between the
+* step windows
+let tfine = 1e-12
+let tcoarse = 10e-12
+let tmax = tfine
+* step windows: corners of Vstp, cspi apart where the pump's charge flows and csp apart
+* elsewhere; after each corner ngspice steps a tenth of the spacing, then doubles (2 ps: 0.2,
+* 0.4, 0.8, 0.6 ps)
+let cspi = 2e-12
+let csp = 4e-12
+* the windows, from each cycle's edges (s): ref's rise, where the DTC's ramp starts; the PFD's
+* inputs, from before the earlier rise to after the later one (pulses, reset, pump: cspi), and
+* on to wi2 (csp); ref_d's fall, the DTC's return (ref_late, gb, g, n1's restore); q's fall
+* (fb's fall, the sign flop's decision). The first cycle's inputs get more: the DTC's first edge
+* from the operating point comes late.
+let wr0 = -20e-12
+let wr1 = 100e-12
+let wi0 = -20e-12
+let wi1 = 60e-12
+let wi2 = 180e-12
+let wi2first = 500e-12
+let wf0 = -80e-12
+let wf1 = 100e-12
+let wq0 = -20e-12
+let wq1 = 170e-12
+* kept across the runs' plots: the DTC's delay, the fb buffer's delay, the second run's error,
+* ref_d's fall after ref's
+let cal = vector(4)
 let cal[2] = 0
 * each point's measured cycle
 let ci = vector(n)
 
-* ---- two short runs find the DTC's and the fb buffer's delays from their last cycle (the
-* DTC's first edge from the operating point is 107 ps late at tt, and at ss its delay settles
-* over about five cycles). The first, of two cycles, centres ref's edges on q's; the second, of
-* six, places them for zero error with those delays and corrects the DTC's delay by the error
-* it measures.
-let pass = 0
-while pass < 2
-  let ncal = 2 + 4 * pass
-  let pw = vector(2 + 8 * ncal)
-  let pw[0] = 0
-  let pw[1] = 0
-  let k = 0
-  while k < ncal
-    let tr = tq0 + k * tref
-    if pass = 1
-      let tr = tq0 + k * tref + cal[1] - cal[0]
-    end
-    let j = 2 + 8 * k
-    let pw[j] = tr - tedge / 2
-    let pw[j+1] = 0
-    let pw[j+2] = tr + tedge / 2
-    let pw[j+3] = vsup
-    let pw[j+4] = tr + tref / 2 - tedge / 2
-    let pw[j+5] = vsup
-    let pw[j+6] = tr + tref / 2 + tedge / 2
-    let pw[j+7] = 0
-    let k = k + 1
-  end
-  alter @vref[pwl] = pw
-  let tcal = tq0 + (ncal - 1) * tref + 1.3e-9
-  tran 0.5p $&tcal 0 $&tmax
-  meas tran tc_rd when v(ref_d)=$&vh rise=$&ncal
-  meas tran tc_fb when v(fb)=$&vh rise=$&ncal
-  if pass = 1
-    meas tran r20 when v(ref_d)=$&v20 rise=$&ncal
-    meas tran r80 when v(ref_d)=$&v80 rise=$&ncal
-    meas tran f20 when v(fb)=$&v20 rise=$&ncal
-    meas tran f80 when v(fb)=$&v80 rise=$&ncal
-    let rr_ps = (r80 - r20) * 1e12
-    let fr_ps = (f80 - f20) * 1e12
-    echo "ref_d_rise_ps = $&rr_ps"
-    echo "fb_rise_ps = $&fr_ps"
-  end
-  if pass = 0
-    let cal[0] = tc_rd - tq0 - (ncal - 1) * tref
-    let cal[1] = tc_fb - tq0 - (ncal - 1) * tref
-  else
-    let cal[2] = tc_fb - tc_rd
-    let cal[0] = cal[0] - cal[2]
-  end
-  let pass = pass + 1
-end
-let dref = cal[0]
-let dfb = cal[1]
-let dref_ps = dref * 1e12
-let dfb_ps = dfb * 1e12
-let ecal_ps = cal[2] * 1e12
-echo "dtc_delay_ps = $&dref_ps"
-echo "fb_buffer_delay_ps = $&dfb_ps"
-echo "calibration_err_ps = $&ecal_ps"
-
-* ---- the sweep: from zero outward, first up to +100 ps, then (after two more cycles at zero)
-* down to -100 ps, so that each point follows the smaller errors on its side, as an error
-* growing from lock does (lockwin keeps state from cycle to cycle). Cycle k has its ref edge
-* centred at tq0 + k*tref + dfb - dref - err_k.
+* ---- the sweep's cycles: after two settling cycles at zero the points run from zero outward,
+* first up to +100 ps, then (after two more cycles at zero) down to -100 ps, so that each point
+* follows the smaller errors on its side, as an error growing from lock does (lockwin and
+* signflop keep state from cycle to cycle)
 let i0 = -1
 let i = 0
 while i < n
@@ -178,8 +114,8 @@ while i < n
   end
   let i = i + 1
 end
-let m = 2 * nset + n * reps
-let ek = vector(m)
+let msw = 2 * nset + n * reps
+let ek = vector(msw)
 let k = 0
 while k < nset
   let ek[k] = 0
@@ -213,30 +149,183 @@ while i >= 0
   let ci[i] = k - 1
   let i = i - 1
 end
-let pws = vector(2 + 8 * m)
-let pws[0] = 0
-let pws[1] = 0
-let k = 0
-while k < m
-  let tr = tq0 + k * tref + dfb - dref - ek[k] * 1e-12
-  let j = 2 + 8 * k
-  let pws[j] = tr - tedge / 2
-  let pws[j+1] = 0
-  let pws[j+2] = tr + tedge / 2
-  let pws[j+3] = vsup
-  let pws[j+4] = tr + tref / 2 - tedge / 2
-  let pws[j+5] = vsup
-  let pws[j+6] = tr + tref / 2 + tedge / 2
-  let pws[j+7] = 0
-  let k = k + 1
+
+* ---- three runs. Two short ones find the DTC's and the fb buffer's delays from their last
+* cycle (the DTC's first edge from the operating point is 107 ps late at tt, and at ss its delay
+* settles over about five cycles): the first, of two cycles at a uniform 1 ps step, centres
+* ref's edges on q's and times ref_d's first fall after ref's; the second, of six, places them
+* for zero error with those delays and corrects the DTC's delay by the error it measures. The third is the
+* sweep: cycle k has its ref edge centred at tq0 + k*tref + dfb - dref - err_k.
+let mrun = vector(3)
+let mrun[0] = 2
+let mrun[1] = 6
+let mrun[2] = msw
+let pass = 0
+while pass < 3
+  let m = mrun[pass]
+  let trv = vector(m)
+  let pw = vector(2 + 8 * m)
+  let pw[0] = 0
+  let pw[1] = 0
+  let k = 0
+  while k < m
+    let tr = tq0 + k * tref
+    if pass > 0
+      let tr = tr + cal[1] - cal[0]
+    end
+    if pass = 2
+      let tr = tr - ek[k] * 1e-12
+    end
+    let trv[k] = tr
+    let j = 2 + 8 * k
+    let pw[j] = tr - tedge / 2
+    let pw[j+1] = 0
+    let pw[j+2] = tr + tedge / 2
+    let pw[j+3] = vsup
+    let pw[j+4] = tr + tref / 2 - tedge / 2
+    let pw[j+5] = vsup
+    let pw[j+6] = tr + tref / 2 + tedge / 2
+    let pw[j+7] = 0
+    let k = k + 1
+  end
+  if pw[2] < 0.1e-9
+    let dref_ps = cal[0] * 1e12
+    echo "pfd bench: the first ref edge would fall before 0.1 ns (DTC delay $&dref_ps ps): no run"
+    quit 1
+  end
+  alter @vref[pwl] = pw
+  let tmax = tfine
+  if pass > 0
+* the windows' corners in time order: five windows a cycle, sorted; a window that starts
+* inside the last one goes on from its last corner
+    let tmax = tcoarse
+    let cw = vector(2 * m * 600)
+    let nc = 0
+    let lv = 0
+    let tlast = 0
+    let slast = 0
+    let ws4 = vector(5)
+    let we4 = vector(5)
+    let sp4 = vector(5)
+    let k = 0
+    while k < m
+      let tq = tq0 + k * tref
+      let e = 0
+      if pass = 2
+        let e = ek[k] * 1e-12
+      end
+      let tr = trv[k]
+      let ws4[0] = tr + wr0
+      let we4[0] = tr + wr1
+      let sp4[0] = csp
+      let ws4[1] = tq + cal[1] + wi0
+      let we4[1] = tq + cal[1] + wi1
+      let sp4[1] = cspi
+      if e > 0
+        let ws4[1] = ws4[1] - e
+      else
+        let we4[1] = we4[1] - e
+      end
+      let ws4[2] = we4[1]
+      let we4[2] = we4[1] - wi1 + wi2
+      if k = 0
+        let we4[2] = we4[1] - wi1 + wi2first
+      end
+      let sp4[2] = csp
+      let ws4[3] = tr + tref / 2 + cal[3] + wf0
+      let we4[3] = tr + tref / 2 + cal[3] + wf1
+      let sp4[3] = csp
+      let ws4[4] = tq + tqf + wq0
+      let we4[4] = tq + tqf + wq1
+      let sp4[4] = csp
+      let a = 0
+      while a < 4
+        let b = 0
+        while b < 4 - a
+          if ws4[b] > ws4[b+1]
+            let x = ws4[b]
+            let ws4[b] = ws4[b+1]
+            let ws4[b+1] = x
+            let x = we4[b]
+            let we4[b] = we4[b+1]
+            let we4[b+1] = x
+            let x = sp4[b]
+            let sp4[b] = sp4[b+1]
+            let sp4[b+1] = x
+          end
+          let b = b + 1
+        end
+        let a = a + 1
+      end
+      let a = 0
+      while a < 5
+        if ws4[a] < slast
+          echo "pfd bench: the step windows of cycle $&k start before the last cycle's: no run"
+          quit 1
+        end
+        if sp4[a] < csp
+          if ws4[a] < tlast
+            echo "pfd bench: the input window of cycle $&k starts inside another window: no run"
+            quit 1
+          end
+        end
+        let slast = ws4[a]
+        let t = ws4[a]
+        if t < tlast + sp4[a]
+          let t = tlast + sp4[a]
+        end
+        while t <= we4[a]
+          let cw[2 * nc] = t
+          let cw[2 * nc + 1] = lv
+          let lv = 1 - lv
+          let tlast = t
+          let nc = nc + 1
+          let t = t + sp4[a]
+        end
+        let a = a + 1
+      end
+      let k = k + 1
+    end
+    let cw = cw[0, 2 * nc - 1]
+    alter @vstp[pwl] = cw
+  end
+  if pass < 2
+    let tstop = tq0 + (m - 1) * tref + 1.3e-9
+  else
+    let tstop = tq0 + (m - 1) * tref + cal[1] + tref - 50e-12
+  end
+  tran 0.5p $&tstop 0 $&tmax
+  if pass < 2
+    meas tran tc_rd when v(ref_d)=$&vh rise=$&m
+    meas tran tc_fb when v(fb)=$&vh rise=$&m
+    if pass = 0
+      meas tran tc_df when v(ref_d)=$&vh fall=1
+      let cal[0] = tc_rd - tq0 - (m - 1) * tref
+      let cal[1] = tc_fb - tq0 - (m - 1) * tref
+      let cal[3] = tc_df - tq0 - tref / 2
+    else
+      meas tran r20 when v(ref_d)=$&v20 rise=$&m
+      meas tran r80 when v(ref_d)=$&v80 rise=$&m
+      meas tran f20 when v(fb)=$&v20 rise=$&m
+      meas tran f80 when v(fb)=$&v80 rise=$&m
+      let rr_ps = (r80 - r20) * 1e12
+      let fr_ps = (f80 - f20) * 1e12
+      echo "ref_d_rise_ps = $&rr_ps"
+      echo "fb_rise_ps = $&fr_ps"
+      let cal[2] = tc_fb - tc_rd
+      let cal[0] = cal[0] - cal[2]
+      let dref_ps = cal[0] * 1e12
+      let dfb_ps = cal[1] * 1e12
+      let ecal_ps = cal[2] * 1e12
+      let dfall_ps = cal[3] * 1e12
+      echo "dtc_delay_ps = $&dref_ps"
+      echo "fb_buffer_delay_ps = $&dfb_ps"
+      echo "calibration_err_ps = $&ecal_ps"
+      echo "ref_d_fall_after_ref_ps = $&dfall_ps"
+    end
+  end
+  let pass = pass + 1
 end
-if pws[2] < 0.1e-9
-  echo "pfd bench: the first ref edge would fall before 0.1 ns (DTC delay $&dref_ps ps): no sweep"
-  quit 1
-end
-alter @vref[pwl] = pws
-let tstop = tq0 + (m - 1) * tref + dfb + tref - 50e-12
-tran 0.5p $&tstop 0 $&tmax
 let dref = cal[0]
 let dfb = cal[1]
 let iu_ua = abs(@n.xbias.nmp3[ids][0]) * 1e6
