@@ -2,11 +2,12 @@
 * Rows pfd_no_overlap, pfd_monotonic, pfd_gain_ratio, sign_flop, lock_window (and their _2x).
 * ref passes the DTC (code 128) to make ref_d; q passes two inverters sized as the MMD's output
 * buffer to make fb; the pump at icp = 28 with vctrl held at vdd/2, the sign flop and the lock
-* window load up, dn and fb. One transient walks the error at the PFD's inputs from zero outward,
-* one reference cycle a point, after two short runs that measure the DTC's and the buffer's
-* delays. Short steps only in windows around each cycle's edges (corners of Vstp), 10 ps
-* between. What each figure means, and why the steps are what they are: the design notes, PFD
-* bench. signoff supplies the models, .temp, .params and the cells.
+* window load up, dn and fb. One transient walks err = fb's rise - ref_d's rise at vdd/2 (ref_d
+* earlier: positive) from zero outward, one reference cycle a point, after two short runs that
+* measure the DTC's and the buffer's delays; q per point is the charge pulled out of vctrl.
+* Short steps only in windows around each cycle's edges (corners of Vstp), 10 ps between.
+* Every figure, and why the steps are what they are: the design notes, PFD bench.
+* signoff supplies the models, .temp, .params and the cells.
 .param tref=3.2n
 .csparam vsup={vdd}
 
@@ -77,9 +78,9 @@ let tcoarse = 10e-12
 let tmax = tfine
 * step windows: corners of Vstp, cspi apart where the pump's charge flows and csp apart
 * elsewhere; after each corner ngspice steps a tenth of the spacing, then doubles (2 ps: 0.2,
-* 0.4, 0.8, 0.6 ps)
+* 0.4, 0.8, 0.6 ps; 8 ps: 0.8, 1.6, 3.2, 2.4 ps)
 let cspi = 2e-12
-let csp = 4e-12
+let csp = 8e-12
 * the windows, from each cycle's edges (s): ref's rise, where the DTC's ramp starts; the PFD's
 * inputs, from before the earlier rise to after the later one (pulses, reset, pump: cspi), and
 * on to wi2 (csp); ref_d's fall, the DTC's return (ref_late, gb, g, n1's restore); q's fall
