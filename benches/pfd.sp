@@ -76,19 +76,19 @@ let v80 = vsup * 0.8
 let tfine = 1e-12
 let tcoarse = 10e-12
 let tmax = tfine
-* step windows: corners of Vstp, cspi apart where the pump's charge flows and csp apart
-* elsewhere; after each corner ngspice steps a tenth of the spacing, then doubles (2 ps: 0.2,
-* 0.4, 0.8, 0.6 ps; 8 ps: 0.8, 1.6, 3.2, 2.4 ps)
+* step windows: corners of Vstp, cspi apart where the pump's charge flows and ref_d's last
+* stage switches, csp apart elsewhere; after each corner ngspice steps a tenth of the spacing,
+* then doubles (2 ps: 0.2, 0.4, 0.8, 0.6 ps; 8 ps: 0.8, 1.6, 3.2, 2.4 ps)
 let cspi = 2e-12
 let csp = 8e-12
 * the windows, from each cycle's edges (s): ref's rise, where the DTC's ramp starts; the PFD's
-* inputs, from before the earlier rise to after the later one (pulses, reset, pump: cspi), and
-* on to wi2 (csp); ref_d's fall, the DTC's return (ref_late, gb, g, n1's restore); q's fall
-* (fb's fall, the sign flop's decision). The first cycle's inputs get more: the DTC's first edge
-* from the operating point comes late.
+* inputs, from before the earlier rise (the DTC's output stages) to after the later one
+* (pulses, reset, pump: cspi), and on to wi2 (csp); ref_d's fall, the DTC's return (ref_late,
+* gb, g, n1's restore); q's fall (fb's fall, the sign flop's decision). The first cycle's
+* inputs get more: the DTC's first edge from the operating point comes late.
 let wr0 = -20e-12
 let wr1 = 100e-12
-let wi0 = -20e-12
+let wi0 = -60e-12
 let wi1 = 60e-12
 let wi2 = 180e-12
 let wi2first = 500e-12
@@ -264,7 +264,7 @@ while pass < 3
           echo "pfd bench: the step windows of cycle $&k start before the last cycle's: no run"
           quit 1
         end
-        if sp4[a] < csp
+        if sp4[a] <= cspi
           if ws4[a] < tlast
             echo "pfd bench: the input window of cycle $&k starts inside another window: no run"
             quit 1
