@@ -506,6 +506,43 @@ inputs (vdd/2 crossings). It prints `slope_ratio_p1`…`_m10` (gain from zero to
 over the same side's ±50 ps gain), `window_err_ps` with each side, and the rise times at the
 PFD's inputs.
 
+### What the bench prints
+
+Moved here from the deck's opening comment. Drive: ref (20 ps edges) passes the DTC at a fixed
+code (128) whose output stage makes ref_d; q (15 ps edges, high 1.07 ns, the width of four ck2
+periods at 7.5 GHz) passes two inverters sized as the MMD's output buffer (div23: q drives fb
+through 2/2 and 4/3 fins) to make fb. Loads: the pump at icp = 28 (the loop's code at tt),
+clamp off (hold, kmid, kstep low), vctrl held at vdd/2 by Vhold; the sign flop and the lock
+window on up, dn and fb; iu and vbs from the bias cell. fb's wire from the MMD carries
+{wire_cap_pfd}; ref_d carries the DTC's and the PFD's own port wires inside the cells and the
+route between them, {wire_cap_dtc}. Sweep points are 1 ps apart within ±6 ps, where the curve
+bends, then sparser out to ±100 ps; err = fb's rise minus ref_d's rise at vdd/2, measured each
+cycle (ref_d earlier = positive), and the figures use the measured errors. A cycle's window
+runs from 1.2 ns before q's edge to 2.0 ns after it.
+
+- Per point: q = charge pulled out of vctrl (UP's sense, so that the curve rises with err);
+  q_up, q_dn = the charge each pump half steers into vctrl (channel currents of the pump's
+  vctrl switches Nmsu and Nmsd, so a cycle where both halves conduct shows as
+  min(q_up, q_dn) > 0); overlap = time with UP and DN both above vdd/2; both_peak = the highest
+  level both reach together; width = the widest UP or DN pulse above vdd/2; early, fired and
+  outwin are read 100 ps before the next fb rise.
+- Figures: overlap_ps (the most over the sweep); least_slope_ratio (least slope between
+  adjacent points over the larger ±50 ps gain); gain_ratio (gain from zero to ±10 ps over the
+  same side's gain to ±50 ps, the worse side); sign_errors (points of |err| ≥ 2 ps, measured or
+  targeted, whose early is wrong or whose fired is low); window_ps (the widest pulse among the
+  points that lockwin counts as in lock, contiguous from zero); window_err_ps (the widest |err|
+  so counted, on the wider side; window_up_err_ps, window_dn_err_ps each side; the sweep's end
+  bounds it); slope_ratio_p1, _m1, _p2, _m2, _p5, _m5, _p10, _m10 (the gain from zero to ±1,
+  2, 5, 10 ps over the same side's gain to ±50 ps, information for the loop model); jump_ps
+  (the charge between the −1 and +1 ps points beyond the mean ±50 ps gain, in ps of error: a
+  jump across zero if positive, a dead zone if negative); linear_dev_max (the worst |secant
+  from zero over the same side's ±50 ps gain − 1| over the points from 2 to 50 ps on either
+  side); stretch_ps (the widest pulse less its |err|, over the points where a pulse passed
+  vdd/2); ref_d_rise_ps, fb_rise_ps (the 20–80 % rise times at the PFD's inputs);
+  dtc_delay_ps, fb_buffer_delay_ps, calibration_err_ps (the short runs' delays and the second
+  run's error at zero), ref_d_fall_after_ref_ps (the DTC's return after ref's fall, which
+  places the return's step window).
+
 ### Failures met while building it
 
 - **Negative sweep points summed into one.** `compose errs values -100 -70 …` parsed the list
@@ -607,6 +644,218 @@ The ±1 and ±2 ps ratios sit on the curve's steps and move by tenths with a ten
 measured error (tt: slope_ratio_m2 0.50 with the point at −1.90 ps and zero at +0.10 ps in an
 earlier run, 0.78 at −2.00 and −0.00 ps here).
 
+### Step windows: short steps only around the edges (kept), and the stop at ff mended
+
+**What changed (commits c1c5c4a, f7fff5d, 8e70863).** The bench no longer steps at 1 ps
+throughout. The first short run keeps a uniform 1 ps step (its ref_d edges are not known yet)
+and also times ref_d's first fall after ref's (`ref_d_fall_after_ref_ps`: 209 ps at ff, 662 at
+ss). The second short run and the sweep step at 10 ps between windows whose breakpoints are the
+corners of a source of no load (Vstp), written by the control block. After each corner ngspice
+takes a tenth of the spacing and doubles, so corners 2 ps apart give steps of 0.2, 0.4, 0.8 and
+0.6 ps, 8 ps apart 0.8, 1.6, 3.2 and 2.4 ps. Windows, from each cycle's edges: ref's rise, −20
+to +100 ps (the DTC's ramp starts); the PFD's inputs, from 60 ps before the earlier rise (the
+DTC's output stages B, C, D) to 60 ps after the later one, corners 2 ps apart (pulses, reset
+and the pump's charge), and on to 180 ps after it (500 ps in each run's first cycle, whose
+ref_d comes late from the operating point); ref_d's fall, −80 to +100 ps (the DTC's return);
+q's fall, −20 to +170 ps (fb's fall, the sign flop's decision); corners 8 ps apart outside the
+input window's core. The sign flop starts decided (`.ic`, below). The points, figures and
+checks are those of the old deck; one line more is printed (`ref_d_fall_after_ref_ps`).
+
+**Cause of the stop at ff ("timestep too small" on xdtc.xl / xlb), two of them**, found in
+scratch decks at ff (the bench's netlist, ref's edges fixed for zero error, the windows of
+trial A, a 10 ps step between):
+
+- *The sign flop's operating point.* With fb low at t = 0 the comparator evaluates two equal
+  precharged nodes (a = b), and the operating point is the symmetric, metastable one of its
+  cross-coupled pair and of the SR latch behind it (early and eb at 0.46 V, so1 and so2 at
+  0.37 V at ff). Resolving, the latch is a mode that grows with a time constant of a few ps;
+  a trapezoidal step longer than about twice that makes the step's amplification
+  (1 + hλ/2)/(1 − hλ/2) negative and larger than one. From the sixth 10 ps step on, early, eb,
+  up and dn alternated in sign every step, growing four to five times a step, and at 110 ps
+  Newton failed for good. ngspice named xdtc.xlb, which had not moved (2.4e-8 V throughout).
+  Steps of 1 ps follow the latch's resolution, which is why the uniform deck never met it. This
+  is trial A's stop at 50–80 ps from the operating point. It stopped the same way at a 10 ps
+  step with no windows, with itl4 = 50, with the default abstol, and with gear (at 650 ps);
+  5 ps and 2 ps largest steps passed (one cycle). A `.nodeset` of the four nodes did not hold (the
+  operating point went back to 0.46 V). Fix: `.ic` starts the flop decided (so1 low, so2 high,
+  early low, eb high), a state it reaches anyway at the first fb fall, long before the first
+  measured point.
+- *The DTC's return at 10 ps steps.* Td after ref's fall, xlb falls, gb rises, g falls and the
+  256-fin restore device lifts n1 from 3 mV to 0.57 V in about 30 ps while ref_d falls. A 10 ps
+  step across that was accepted; the next attempt failed Newton, and so did every retry at an
+  eighth of the step before, down to 1.25e-23 s (stops at 15.75 ns plain, with the `.ic`
+  above, and 15.77 ns doubled, 210–230 ps after ref's fall; itl4 = 40 did not move the plain
+  one). This ngspice prints neither the rejected steps nor their causes, so why the retries
+  never recover is not shown. A likely reading of ngspice's public OSDI source, not checked on
+  this build: OSDI devices take their terminal voltages from the last Newton iterate in every
+  mode, where ngspice's own devices predict them from the accepted points after a rejected
+  step, so each retry starts from the failed attempt's diverged iterate. Fix: never take that
+  step: a window over the return, placed from the first run's `ref_d_fall_after_ref_ps`. With
+  a 5 ps largest step and no return window the scratch deck passed too (ff, plain, 6 cycles).
+
+Trial B's stop inside a 3 ps window (6.14 ns) and the gear runs had neither fix; those decks
+were not kept, so they were not rerun and their stops are not explained one by one.
+
+**Failures met while building it, cause and fix** (scratch runs of the bench at one corner
+and load; the charge compared point by point with the old deck's run at that corner).
+
+- *Charge 0.0042 fC rms off the old deck at ff* (0.0044 doubled; tt 0.002) with corners 3 ps
+  apart in every window (steps up to 1.2 ps). Cause: the step in the input window. Corners
+  2 ps apart there: 0.0028 fC. Corners 1.5 or 1 ps apart moved it no further (0.0029, 0.0030),
+  nor did the input window running on to 300 ps, nor a 4 ps step between windows. The rest is
+  the old deck's own error at ff: against the old deck at a 0.5 ps largest step (ff, plain;
+  277,620 points, 591 s), the old deck is off by 0.0031 fC rms (0.0075 at most, at +2 ps), the
+  new deck by 0.0014 (0.0030 at most), and with 1 ps input corners by 0.0011. The old deck's
+  resolution at tt was 0.0013 fC rms against its 0.5 ps run (above); at ff it is 0.0031.
+- *dtc_delay_ps 0.12–0.16 ps low (tt doubled, ss plain and doubled) with the input window's fine
+  corners starting 20 ps before the earlier rise*, and the points' measured errors moved with
+  it (at ff, doubled, the −1 ps point measured −1.13 ps against −1.00, which took
+  least_slope_ratio from 0.039 to 0.240 and would have met pfd_monotonic_2x on a sampling
+  artefact). Cause: 10 ps steps while n1 approaches the threshold of stage B and n2 starts to
+  rise, just before the window. Corners 2 ps apart over the ref-rise window (617.295 ps
+  against 617.425, tt doubled) or 4 ps apart over the return window (617.305) did not mend it;
+  a 5 ps step between windows did (617.405) at 59,965 points; starting the fine corners 60 ps
+  before the earlier rise did (617.415) at 44,132 points. Kept: 60 ps.
+- *A 20 ps step between windows* (ff, plain): 36,106 points against 41,047, but the charge
+  0.0019 fC rms off the 0.5 ps run and dtc_delay_ps 0.1 ps off (the DTC's ramp runs between the
+  windows). Kept: 10 ps.
+- Corners 8 ps apart in the windows other than the input window's core (4 ps before): the
+  charge moved by 0.0002 fC rms against 55,300 points' run, at 41,047 (ff, plain). Kept.
+
+Figures at ff, plain: scratch runs of the old deck at a 0.5 ps largest step (the reference),
+the old deck, and the windowed deck with the input window's fine corners from 20 ps before the
+earlier rise (commit f7fff5d; from 60 ps, kept, the ff runs are in the table below):
+
+| figure | old at 0.5 ps | old (1 ps) | windowed (f7fff5d) |
+|---|---|---|---|
+| least_slope_ratio | 0.0067 | 0.0248 | 0.0025 |
+| gain_ratio | 1.108 | 1.096 | 1.110 |
+| window_ps | 9.61 | 9.51 | 9.60 |
+| jump_ps | 5.44 | 5.30 | 5.40 |
+| linear_dev_max | 4.00 | 3.80 | 3.93 |
+| slope_ratio_p1 / m1 | 7.18 / 0.0072 | 7.03 / 0.0266 | 7.16 / 0.0027 |
+| slope_ratio_p2 / m2 | 5.00 / 0.768 | 4.80 / 0.816 | 4.93 / 0.685 |
+| slope_ratio_p10 / m10 | 1.735 / 1.108 | 1.751 / 1.096 | 1.736 / 1.110 |
+| dtc_delay_ps | 375.644 | 375.658 | 375.608 |
+| ref_d_rise_ps / fb_rise_ps | 3.31 / 4.10 | 3.39 / 4.19 | 3.33 / 4.10 |
+| charge per point, rms off the 0.5 ps run | – | 0.0031 fC | 0.0014 fC |
+
+The ±1 and ±2 ps ratios and least_slope_ratio sit on the curve's steps, where a tenth of a ps
+of measured error moves them by tenths (above); against the 0.5 ps run the old deck is off by
+0.018 in least_slope_ratio and 0.05 in slope_ratio_m2, the windowed deck by 0.004 and 0.08.
+
+**Runs, old deck against new, at tt, ss and ff, plain and doubled wire loads.** Old: commit
+b8f7d87 (the deck before these changes), `signoff sim signoff/ruftxsynth.toml pfd --corner C
+-j 2` (tt, ff; ss from a copy of that commit with `-j 1`, the two runs one after the other).
+New: commit 8e70863, `signoff sim signoff/ruftxsynth.toml pfd --corner C -j 2`. Each `-j 2` runs
+the plain and the doubled-load deck side by side. Minutes a run from benches/run_minutes.py;
+the machine's 8 cores were shared with other helpers' runs: load average 6–7 (old tt), 8–10
+(old ss, old ff) and 8.5–10 (new, all three), so every minute here is pessimistic and the old
+and new runs were alike loaded only roughly; ngspice's time points do not hang on load.
+
+| tt | old, plain | new, plain | old, 2x | new, 2x |
+|---|---|---|---|---|
+| overlap_ps | 0 | 0 | 0 | 0 |
+| least_slope_ratio | -0.00630 | -0.00174 | 0.00016 | -0.00003 |
+| gain_ratio | 1.245 | 1.255 | 1.475 | 1.467 |
+| sign_errors | 0 | 0 | 0 | 0 |
+| window_ps | 13.42 | 13.48 | 13.78 | 13.90 |
+| window_err_ps | 2.01 | 2.01 | 1.00 | 1.00 |
+| jump_ps | 2.23 | 2.51 | 3.18 | 3.39 |
+| linear_dev_max | 3.62 | 3.57 | 4.43 | 4.49 |
+| stretch_ps | 13.21 | 13.23 | 17.60 | 17.50 |
+| slope_ratio_p1 | 4.14 | 4.36 | 5.12 | 5.37 |
+| slope_ratio_m1 | -0.00654 | -0.00181 | 0.00016 | -0.00003 |
+| slope_ratio_p2 | 4.62 | 4.57 | 5.43 | 5.49 |
+| slope_ratio_m2 | 0.800 | 0.706 | 2.310 | 2.349 |
+| slope_ratio_p5 | 2.604 | 2.599 | 2.948 | 2.941 |
+| slope_ratio_m5 | 1.339 | 1.362 | 1.877 | 1.825 |
+| slope_ratio_p10 | 1.739 | 1.743 | 1.901 | 1.900 |
+| slope_ratio_m10 | 1.245 | 1.255 | 1.475 | 1.467 |
+| dtc_delay_ps | 610.345 | 610.335 | 617.425 | 617.415 |
+| calibration_err_ps | -0.06 | -0.05 | -0.05 | -0.04 |
+| err_offset_max_ps | 0.08 | 0.10 | 0.10 | 0.09 |
+| ref_d_rise_ps | 4.95 | 4.89 | 6.75 | 6.73 |
+| fb_rise_ps | 5.54 | 5.55 | 6.66 | 6.64 |
+| charge per point, new − old | – | 0.0021 fC, max +0.0054 at -14 ps | – | 0.0017 fC, max +0.0054 at -5 ps |
+| time points | 139326 | 44089 | 139327 | 44132 |
+| ngspice analysis, s | 262 | 102 | 259 | 102 |
+| minutes a run | 4.39 | 1.75 | 4.33 | 1.75 |
+
+| ss | old, plain | new, plain | old, 2x | new, 2x |
+|---|---|---|---|---|
+| overlap_ps | 0 | 0 | 0 | 0 |
+| least_slope_ratio | 0.00042 | -0.00055 | 0.01247 | 0.00852 |
+| gain_ratio | 1.520 | 1.516 | 1.767 | 1.764 |
+| sign_errors | 0 | 0 | 0 | 0 |
+| window_ps | 18.56 | 18.59 | 17.57 | 17.81 |
+| window_err_ps | 2.99 | 2.99 | 0.98 | 1.01 |
+| jump_ps | 0.47 | 0.57 | 2.36 | 2.64 |
+| linear_dev_max | 2.96 | 2.98 | 4.30 | 4.32 |
+| stretch_ps | 17.90 | 17.90 | 24.60 | 24.60 |
+| slope_ratio_p1 | 2.43 | 2.52 | 4.37 | 4.60 |
+| slope_ratio_m1 | 0.00042 | -0.00055 | 0.01247 | 0.00852 |
+| slope_ratio_p2 | 3.96 | 3.98 | 5.30 | 5.32 |
+| slope_ratio_m2 | 0.416 | 0.370 | 3.946 | 3.914 |
+| slope_ratio_p5 | 2.617 | 2.619 | 3.098 | 3.098 |
+| slope_ratio_m5 | 1.936 | 1.925 | 2.561 | 2.553 |
+| slope_ratio_p10 | 1.774 | 1.775 | 1.991 | 1.991 |
+| slope_ratio_m10 | 1.520 | 1.516 | 1.767 | 1.764 |
+| dtc_delay_ps | 928.624 | 928.584 | 939.118 | 939.088 |
+| calibration_err_ps | 0.11 | 0.15 | 0.10 | 0.13 |
+| err_offset_max_ps | 0.20 | 0.20 | 0.20 | 0.20 |
+| ref_d_rise_ps | 8.25 | 8.23 | 11.02 | 11.03 |
+| fb_rise_ps | 7.95 | 7.95 | 9.65 | 9.56 |
+| charge per point, new − old | – | 0.0006 fC, max +0.0020 at 1 ps | – | 0.0015 fC, max +0.0071 at 1 ps |
+| time points | 139331 | 44320 | 139330 | 44161 |
+| ngspice analysis, s | 309 | 116 | 291 | 113 |
+| minutes a run | 5.16 | 1.98 | 4.86 | 1.93 |
+
+| ff | old, plain | new, plain | old, 2x | new, 2x |
+|---|---|---|---|---|
+| overlap_ps | 0 | 0 | 0 | 0 |
+| least_slope_ratio | 0.02482 | 0.00230 | 0.03889 | -0.00997 |
+| gain_ratio | 1.096 | 1.110 | 1.283 | 1.275 |
+| sign_errors | 0 | 0 | 0 | 0 |
+| window_ps | 9.51 | 9.60 | 7.85 | 7.76 |
+| window_err_ps | 1.01 | 1.00 | 1.00 | 1.00 |
+| jump_ps | 5.30 | 5.41 | 6.62 | 6.72 |
+| linear_dev_max | 3.80 | 3.93 | 4.45 | 4.41 |
+| stretch_ps | 10.45 | 10.48 | 13.10 | 13.20 |
+| slope_ratio_p1 | 7.03 | 7.18 | 8.29 | 8.42 |
+| slope_ratio_m1 | 0.02660 | 0.00247 | 0.04077 | -0.01047 |
+| slope_ratio_p2 | 4.80 | 4.93 | 5.45 | 5.41 |
+| slope_ratio_m2 | 0.816 | 0.683 | 1.588 | 1.554 |
+| slope_ratio_p5 | 2.572 | 2.552 | 2.767 | 2.795 |
+| slope_ratio_m5 | 1.010 | 1.057 | 1.407 | 1.411 |
+| slope_ratio_p10 | 1.751 | 1.736 | 1.833 | 1.836 |
+| slope_ratio_m10 | 1.096 | 1.110 | 1.283 | 1.275 |
+| dtc_delay_ps | 375.658 | 375.628 | 380.346 | 380.306 |
+| calibration_err_ps | -0.06 | -0.03 | -0.07 | -0.03 |
+| err_offset_max_ps | 0.07 | 0.10 | 0.10 | 0.10 |
+| ref_d_rise_ps | 3.39 | 3.33 | 4.63 | 4.60 |
+| fb_rise_ps | 4.19 | 4.10 | 4.93 | 4.93 |
+| charge per point, new − old | – | 0.0028 fC, max +0.0059 at -6 ps | – | 0.0024 fC, max -0.0056 at -8 ps |
+| time points | 139325 | 44529 | 139326 | 44281 |
+| ngspice analysis, s | 345 | 115 | 343 | 115 |
+| minutes a run | 5.76 | 1.95 | 5.74 | 1.95 |
+
+
+Six runs: 11.3 minutes (1.75–1.98 a run) against 30.2 (4.33–5.76 a run) for the old deck
+here, about 44,000 time points a run against 139,000. Every figure moved by less than the old
+deck's own error against its 0.5 ps run at ff (above) except where the old deck is the one
+off; the rows' verdicts are the old ones at every corner and load (pfd_monotonic and its twin
+missed, the rest met). The charge per point stays within 0.0006–0.0028 fC rms of the old deck,
+0.0021 / 0.0017 at tt and 0.0028 / 0.0024 at ff (plain / doubled), where the old deck itself is
+0.0031 off its 0.5 ps run. The ±1 ps ratios come out 0.1–0.25 higher at every corner
+(slope_ratio_p1), as at ff against the 0.5 ps run, where the windowed deck sits at 7.16–7.18
+and the old one at 7.03.
+
+The planted fault pfd-gate-rst (tests/faults), from a copy of commit 8e70863 with the patch
+applied, `signoff sim signoff/ruftxsynth.toml pfd --corner tt -j 2`: both runs ran through and
+pfd_no_overlap is missed (overlap_ps 15.02 plain, 19.74 doubled; sign_flop 14 sign errors
+too), 1.88 / 1.87 minutes a run.
+
 ### Cost attempts: the `pfd` bench and the model's block runs (two trials, A and B, not landed and not kept)
 
 #### The `pfd` bench: short steps only around the edges
@@ -637,6 +886,8 @@ earlier run, 0.78 at −2.00 and −0.00 ps here).
   of the interval after each breakpoint (backward Euler, then doubling) fail where uniform 1 ps
   steps pass. Not understood in the time given. The bench keeps the old
   deck; the windowed deck was not kept (trial A passes at tt and ss).
+  Mended later (Step windows, above): the sign flop's metastable operating point, resolved at
+  10 ps steps, and 10 ps steps over the DTC's return; the bench now has the windows.
 - **Failure met: an error-controlled step.** The old deck with `chgtol=1e-18` (so that the
   truncation error would bind) and a 10 ps largest step gave no figures at tt (the run ended
   after 5.6 s and every measure of the sweep failed; its log was not read further). Not pursued.
@@ -1622,6 +1873,10 @@ trials to take it under 2.5 minutes a corner, in scratch copies of the bench:
   258 s for the uniform trap deck at ff (plain), and the charge per point moves by
   0.0034 fC rms, 0.010 fC at most (at +2 ps), the measured errors by up to 0.09 ps. Not
   kept; the bench keeps its uniform 1 ps step (4.3–6.1 minutes a run here, under load).
+- **Mended later** (PFD bench (`pfd`), step windows): the stop at ff had two causes, the sign
+  flop's metastable operating point resolved at 10 ps trapezoidal steps and 10 ps steps over
+  the DTC's return; with the flop started decided and a window over the return the windowed
+  deck passes at ff, both loads, and the bench keeps it (1.75–1.98 minutes a run here).
 
 ### Runs of the `pfd` bench on the kept PFD, with the three new figures
 
