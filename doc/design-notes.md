@@ -842,14 +842,18 @@ and new runs were alike loaded only roughly; ngspice's time points do not hang o
 
 
 Six runs: 11.3 minutes (1.75–1.98 a run) against 30.2 (4.33–5.76 a run) for the old deck
-here, about 44,000 time points a run against 139,000. Every figure moved by less than the old
-deck's own error against its 0.5 ps run at ff (above) except where the old deck is the one
-off; the rows' verdicts are the old ones at every corner and load (pfd_monotonic and its twin
-missed, the rest met). The charge per point stays within 0.0006–0.0028 fC rms of the old deck,
-0.0021 / 0.0017 at tt and 0.0028 / 0.0024 at ff (plain / doubled), where the old deck itself is
-0.0031 off its 0.5 ps run. The ±1 ps ratios come out 0.1–0.25 higher at every corner
-(slope_ratio_p1), as at ff against the 0.5 ps run, where the windowed deck sits at 7.16–7.18
-and the old one at 7.03.
+here, about 44,000 time points a run against 139,000. The rows' verdicts are the old ones at
+every corner and load (pfd_monotonic and its twin missed, the rest met). The charge per point
+stays within 0.0006–0.0028 fC rms of the old deck (0.0021 / 0.0017 at tt, 0.0028 / 0.0024 at
+ff, plain / doubled), where at ff the old deck itself is 0.0031 off its 0.5 ps run. Figures off
+the curve's steps moved little: gain_ratio by at most 0.014, slope_ratio_p10 / m10 by 0.015,
+p5 / m5 by 0.052, linear_dev_max by 0.13, window_ps by 0.24 ps, window_err_ps by 0.03 ps,
+stretch_ps by 0.1 ps, dtc_delay_ps by 0.04 ps, the rise times by 0.09 ps. Those on the steps
+moved more: least_slope_ratio and slope_ratio_m1 by up to 0.049 (ff doubled: 0.039 to −0.010;
+a change of 0.0005 fC at the zero point moves them by 0.026), slope_ratio_m2 by 0.03–0.13,
+jump_ps by 0.1–0.28 ps, slope_ratio_p1 by 0.09–0.25, higher at every corner. At ff the old
+deck's own errors against its 0.5 ps run are of that size (least_slope_ratio 0.018, m2 0.05,
+jump_ps 0.15, p1 0.15 low), and there the windowed deck's p1 is the 0.5 ps run's.
 
 The planted fault pfd-gate-rst (tests/faults), from a copy of commit 8e70863 with the patch
 applied, `signoff sim signoff/ruftxsynth.toml pfd --corner tt -j 2`: both runs ran through and
