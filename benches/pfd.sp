@@ -155,8 +155,8 @@ end
 * cycle (the DTC's first edge from the operating point is 107 ps late at tt, and at ss its delay
 * settles over about five cycles): the first, of two cycles at a uniform 1 ps step, centres
 * ref's edges on q's and times ref_d's first fall after ref's; the second, of six, places them
-* for zero error with those delays and corrects the DTC's delay by the error it measures. The third is the
-* sweep: cycle k has its ref edge centred at tq0 + k*tref + dfb - dref - err_k.
+* for zero error with those delays and corrects the DTC's delay by the error it measures. The
+* third is the sweep: cycle k has its ref edge centred at tq0 + k*tref + dfb - dref - err_k.
 let mrun = vector(3)
 let mrun[0] = 2
 let mrun[1] = 6
@@ -284,6 +284,10 @@ while pass < 3
           let t = t + sp4[a]
         end
         let a = a + 1
+      end
+      if 2 * nc > length(cw) - 1200
+        echo "pfd bench: the step windows' corners outgrow their vector at cycle $&k: no run"
+        quit 1
       end
       let k = k + 1
     end
