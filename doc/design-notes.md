@@ -678,7 +678,7 @@ trial A, a 10 ps step between):
   step with no windows, with itl4 = 50, with the default abstol, and with gear (at 650 ps);
   5 ps and 2 ps largest steps passed (one cycle). A `.nodeset` of the four nodes did not hold (the
   operating point went back to 0.46 V). Fix: `.ic` starts the flop decided (so1 low, so2 high,
-  early low, eb high), a state it reaches anyway at the first fb fall, long before the first
+  early low, eb high); it decides anew at every fb fall, the first one long before the first
   measured point.
 - *The DTC's return at 10 ps steps.* Td after ref's fall, xlb falls, gb rises, g falls and the
   256-fin restore device lifts n1 from 3 mV to 0.57 V in about 30 ps while ref_d falls. A 10 ps
