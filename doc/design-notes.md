@@ -871,8 +871,9 @@ above with only the step changed; 277,616 and 277,619 points) is the reference a
 | dtc_delay_ps | 610.357 | 610.345 | 610.335 | 617.438 | 617.425 | 617.415 |
 | charge per point, rms off the 0.5 ps run | – | 0.0021 fC | 0.0004 fC | – | 0.0022 fC | 0.0010 fC |
 
-So at tt as at ff the figures that moved moved toward the 0.5 ps run (slope_ratio_m2 plain
-the exception, by 0.05 the other way), and the new deck's charge is the closer one.
+So at tt as at ff most figures that moved moved toward the 0.5 ps run; slope_ratio_m2 and
+linear_dev_max (plain) ended 0.05 from it on the other side or further off, least_slope_ratio
+(doubled) 0.0002 further off. The new deck's charge is the closer one at both loads.
 
 The planted fault pfd-gate-rst (tests/faults), from a copy of commit 8e70863 with the patch
 applied, `signoff sim signoff/ruftxsynth.toml pfd --corner tt -j 2`: both runs ran through and
