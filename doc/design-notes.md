@@ -875,6 +875,11 @@ So at tt as at ff most figures that moved moved toward the 0.5 ps run; slope_rat
 linear_dev_max (plain) ended 0.05 from it on the other side or further off, least_slope_ratio
 (doubled) 0.0002 further off. The new deck's charge is the closer one at both loads.
 
+Commit 2b0ccb2 (a guard on the corner vector's length, a comment) at ff, `signoff sim
+signoff/ruftxsynth.toml pfd --corner ff -j 2`: every printed figure and point as in the run of
+8e70863 above, 1.61 minutes a run (load average 5). A scratch run of the deck's netlist at tt
+printed the `.ic` values at t = 0 (so1 0, so2 0.7 V, early 0, eb 0.7 V): `{vdd}` is taken there.
+
 The planted fault pfd-gate-rst (tests/faults), from a copy of commit 8e70863 with the patch
 applied, `signoff sim signoff/ruftxsynth.toml pfd --corner tt -j 2`: both runs ran through and
 pfd_no_overlap is missed (overlap_ps 15.02 plain, 19.74 doubled; sign_flop 14 sign errors
