@@ -413,15 +413,22 @@ Xvd vctrl p0 p1 p2 fb vdd 0 vcodiv {params}
 
 # Nodes whose swing between the rails opens the step gate: the timed edges and every fast node
 # that a slow one tips over (a latch, a comparator, the PFD's states, the DTC's window gate at
-# its restore). The sign flop's and lock window's clock buffers, slow by design, are left
-# out: with them out the points fell by a fifth and no edge moved by more than 0.5 ps over
-# the first 0.3 us at ss; with the DTC's restore path out as well the run stopped at a
-# restore (131 ns at tt).
+# its restore). The sign flop's and lock window's clock buffers, slow by
+# design, are left out: with them out the points fell by a fifth and no edge moved by more
+# than 0.5 ps over the first 0.3 us at ss; with the DTC's restore path out as well the run
+# stopped at a restore (131 ns at tt).
 GATE_NODES = ["ref_d", "up", "dn", "early", "fired", "outwin", "xpdcp.xdtc.n3",
-              "xpdcp.xdtc.g", "xpdcp.xdtc.gb", "xpdcp.xdtc.xlb",
+              "xpdcp.xdtc.g", "xpdcp.xdtc.gb",
               "xpdcp.xpfd.qbu", "xpdcp.xpfd.qbd", "xpdcp.xpfd.rst", "xpdcp.xpfd.nu", "xpdcp.xpfd.nd",
               "xpdcp.xsign.so1", "xpdcp.xsign.so2", "xpdcp.xsign.eb", "xpdcp.xsign.fl", "xpdcp.xsign.flb",
               "xpdcp.xwin.g", "xpdcp.xwin.gb", "xvd.qb", "fb"]
+# The stand-in's q edges, in ring cycles from each edge's count: the rising edge from Q_BEFORE
+# before to Q_AFTER after, the falling edge Q_FALL either side (q's tanh edge is about 0.05
+# cycles wide; fb's buffer is gated by its own nodes)
+Q_BEFORE, Q_AFTER, Q_FALL = 0.3, 0.1, 0.2
+# The DTC's restore: ref_late (xlb) falling while ref is low, from 75 % of vdd down, opens the
+# gate before the window gate (gb) starts to rise; xlb's rise after ref rises moves nothing.
+XLB_HIGH = 0.75
 
 
 def step_gate(vdd):
@@ -430,26 +437,30 @@ def step_gate(vdd):
     time, and a latch that a slow input tips over is stepped across at tens of ps until Newton
     fails), so the step is forced: while the gate is high a digital loop toggles every
     GATE_TOGGLE and each toggle, through a dac bridge, is a breakpoint, which ngspice meets
-    with a short step and then one or two that fill the interval (at most about 4 ps; at a
-    10 ps interval a PFD reset was stepped across at 4-5 ps and the run stopped at tt).
+    with steps of 0.4, 0.8, 1.6 and 3.2 ps (at a 10 ps interval a PFD reset was stepped across
+    at 4-5 ps and the run stopped at tt). The loop's gate has an inertial delay, so that it
+    stops without a glitch (a pulse of a fraction of a ps, and a run of tiny steps after it).
     Elsewhere the step grows to T_MAX_STEP. The gate is high
-      - from 0.45 cycles before each rising edge of the stand-in's q to 0.25 after, and 0.3
-        either side of each falling edge (its edges are a function of the phase integral, so
-        they are foreseen; at the largest step the gate is seen before the edge);
+      - from Q_BEFORE cycles before each rising edge of the stand-in's q to Q_AFTER after, and
+        Q_FALL either side of each falling edge (its edges are a function of the phase
+        integral, so they are foreseen; at the largest step the gate is seen before the edge);
       - while the DTC's threshold stage has begun to rise and ref_d is not yet up (its ramp
         crosses the threshold there: the timed edge);
+      - while ref is low and ref_late (xlb) falls from XLB_HIGH of vdd (the restore);
       - while any node of GATE_NODES lies between 5 % and 95 % of vdd."""
     lo, hi = 0.05 * vdd, 0.95 * vdd
     terms = [f"u(v({n}) - {lo:.4f})*u({hi:.4f} - v({n}))" for n in GATE_NODES]
+    terms.append(f"u({0.5 * vdd:.4f} - v(ref))*u(v(xpdcp.xdtc.xlb) - {lo:.4f})"
+                 f"*u({XLB_HIGH * vdd:.4f} - v(xpdcp.xdtc.xlb))")
     lines = ["+ + " + " + ".join(terms[i:i + 2]) for i in range(0, len(terms), 2)]
     return f"""* step gate (benches/settle.py, step_gate): the sum of the conditions, above 0.5 when any holds
-Bgate gate 0 V = u(v(xvd.zr) + 0.45)*u(0.25 - v(xvd.zr))*(1 - v(xvd.m)) + u(0.3 - abs(v(xvd.zf)))
+Bgate gate 0 V = u(v(xvd.zr) + {Q_BEFORE})*u({Q_AFTER} - v(xvd.zr))*(1 - v(xvd.m)) + u({Q_FALL} - abs(v(xvd.zf)))
 + + u(v(xpdcp.xdtc.n2) - 0.08)*u({0.95 * vdd:.4f} - v(ref_d))
 {chr(10).join(lines)}
 agate_a [gate] [gate_d] gate_adc
 .model gate_adc adc_bridge in_low=0.5 in_high=0.5 rise_delay=1e-12 fall_delay=1e-12
 agate_o [gate_d gate_o] gate_o gate_nand
-.model gate_nand d_nand rise_delay={GATE_TOGGLE:.3e} fall_delay={GATE_TOGGLE:.3e}
+.model gate_nand d_nand rise_delay={GATE_TOGGLE:.3e} fall_delay={GATE_TOGGLE:.3e} inertial_delay=true
 agate_b [gate_o] [gate_v] gate_dac
 .model gate_dac dac_bridge out_low=0 out_high=1 t_rise=1e-12 t_fall=1e-12
 Rgate gate_v 0 1k
