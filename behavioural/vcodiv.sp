@@ -1,33 +1,7 @@
-* vcodiv (behavioural stand-in): the ring oscillator at one band, div2 and the three-cell 2/3
-* chain as one block that makes fb straight from the ring's phase integral, with no GHz edges.
-* The settling bench fits it at its corner to its own ring and divider runs.
-*
-*   fr    f(vctrl) in GHz: c0 + c1 u + c2 u^2 + c3 u^3 + c4 u^4 (Hz), u = vctrl - vm, fitted to
-*         the ring at the kept band over vlo ... vhi; outside that span straight on with the
-*         end slopes (s_lo, s_hi in Hz/V), so the loop keeps its sign of gain everywhere
-*   ph    the ring's phase in cycles, the integral of f; an integer is a rising edge of ck
-*   x     the cycle count at which this fb edge is due; y the next one, x + 2 (8 + p)
-*   q     the last 2/3 cell's q: high while x + d <= ph < x + 8 + d (fb stays high for 4 ck2
-*         periods, as in the chain), where d = f td turns the divider's measured delay td (ck
-*         rising to cell 3's q rising) into cycles; its edges are tanh in ph, tr wide (10-90 %)
-*         as the measured q
-*   fb    q through two inverters sized as the 2/3 cell's output buffer
-*
-* x and y are a ping-pong track-and-hold, so that every edge's count is exact (x carries no
-* rounding however large it grows): while q is high y tracks x + 2 (8 + p) (p as the
-* accumulator writes it after fb rises, the ratio of the cycle that ends at the next fb
-* rise) and x holds; while q is low x tracks y and y holds. The switches' thresholds do not
-* overlap (y conducts above qm = 0.6, x below 0.25, each over a width of 0.02; qm is q
-* lagged), and while x travels from y's old value to its new one (through the window just
-* left) the mask m keeps q low (from qm = 0.35 down). Each track settles through 20 ohm and 1 pF, 20 ps: at least 40 time
-* constants in its half cycle, and at least half the bench's largest time step, so that the
-* trapezoidal rule does not ring on it.
-*
-* The tuning header's load on the filter is the ring's own: a device as the vco's Npv, its
-* drain at the ring's measured supply level vr.
-*
-* Ports: vctrl p0 p1 p2 fb vdd vss. The deck sets ph, x and y at the start (.ic): ph = 0,
-* x = y = the count of the first fb edge.
+* vcodiv: behavioural ring oscillator (one band), div2 and 2/3 chain for the settling bench; fb from the ring's phase integral
+* Ports: vctrl p0 p1 p2 fb vdd vss. f(vctrl) = c0 + c1 u + c2 u^2 + c3 u^3 + c4 u^4 Hz (u = vctrl - vm) over
+* vlo ... vhi, straight on with the end slopes s_lo, s_hi past them; vr: the ring's supply level; td: the
+* divider's delay (ck rising to the last cell's q rising); tr: q's 10-90 % rise. The deck sets ph, x, y (.ic).
 .subckt vcodiv vctrl p0 p1 p2 fb vdd vss c0=7e9 c1=-8e9 c2=0 c3=0 c4=0 vm=0.35 vlo=0.15
 + vhi=0.55 s_lo=-8e9 s_hi=-8e9 f_lo=8e9 f_hi=6e9 vr=0.4 td=150p tr=15p
 

@@ -423,12 +423,16 @@ GATE_NODES = ["ref_d", "up", "dn", "early", "fired", "outwin", "xpdcp.xdtc.n3",
               "xpdcp.xsign.so1", "xpdcp.xsign.so2", "xpdcp.xsign.eb", "xpdcp.xsign.fl", "xpdcp.xsign.flb",
               "xpdcp.xwin.g", "xpdcp.xwin.gb", "xvd.qb", "fb"]
 # The stand-in's q edges, in ring cycles from each edge's count: the rising edge from Q_BEFORE
-# before to Q_AFTER after, the falling edge Q_FALL either side (q's tanh edge is about 0.05
-# cycles wide; fb's buffer is gated by its own nodes)
-Q_BEFORE, Q_AFTER, Q_FALL = 0.3, 0.1, 0.2
-# The DTC's restore: ref_late (xlb) falling while ref is low, from 75 % of vdd down, opens the
-# gate before the window gate (gb) starts to rise; xlb's rise after ref rises moves nothing.
-XLB_HIGH = 0.75
+# before to Q_AFTER after, the falling edge Q_FALL either side. q's tanh edge is about 0.07
+# cycles wide (10-90 %) and a step of T_MAX_STEP is 0.15 cycles, so the gate is seen and its
+# first breakpoint set before the edge; fb's buffer after it is gated by its own nodes.
+Q_BEFORE, Q_AFTER, Q_FALL = 0.3, 0.1, 0.3
+# ref_late (xlb): while ref is low its fall from XLB_RESTORE of vdd down is the restore, which
+# opens the gate before the window gate (gb) starts to rise; while ref is high its rise
+# tips nothing over, and only its steep middle (XLB_RISE) is gated, so that the trapezoidal
+# rule does not ring on it (stepped across at 20 ps it overshot vdd by 42 mV at ff).
+XLB_RESTORE = 0.75
+XLB_RISE = (0.2, 0.8)
 
 
 def step_gate(vdd):
@@ -438,20 +442,21 @@ def step_gate(vdd):
     fails), so the step is forced: while the gate is high a digital loop toggles every
     GATE_TOGGLE and each toggle, through a dac bridge, is a breakpoint, which ngspice meets
     with steps of 0.4, 0.8, 1.6 and 3.2 ps (at a 10 ps interval a PFD reset was stepped across
-    at 4-5 ps and the run stopped at tt). The loop's gate has an inertial delay, so that it
-    stops without a glitch (a pulse of a fraction of a ps, and a run of tiny steps after it).
-    Elsewhere the step grows to T_MAX_STEP. The gate is high
+    at 4-5 ps and the run stopped at tt). Elsewhere the step grows to T_MAX_STEP. The gate is high
       - from Q_BEFORE cycles before each rising edge of the stand-in's q to Q_AFTER after, and
         Q_FALL either side of each falling edge (its edges are a function of the phase
         integral, so they are foreseen; at the largest step the gate is seen before the edge);
       - while the DTC's threshold stage has begun to rise and ref_d is not yet up (its ramp
         crosses the threshold there: the timed edge);
-      - while ref is low and ref_late (xlb) falls from XLB_HIGH of vdd (the restore);
+      - while ref_late (xlb) falls from XLB_RESTORE of vdd with ref low (the restore), and
+        while it crosses XLB_RISE with ref high;
       - while any node of GATE_NODES lies between 5 % and 95 % of vdd."""
     lo, hi = 0.05 * vdd, 0.95 * vdd
     terms = [f"u(v({n}) - {lo:.4f})*u({hi:.4f} - v({n}))" for n in GATE_NODES]
-    terms.append(f"u({0.5 * vdd:.4f} - v(ref))*u(v(xpdcp.xdtc.xlb) - {lo:.4f})"
-                 f"*u({XLB_HIGH * vdd:.4f} - v(xpdcp.xdtc.xlb))")
+    xlb = "v(xpdcp.xdtc.xlb)"
+    terms.append(f"u({0.5 * vdd:.4f} - v(ref))*u({xlb} - {lo:.4f})*u({XLB_RESTORE * vdd:.4f} - {xlb})")
+    terms.append(f"u(v(ref) - {0.5 * vdd:.4f})*u({xlb} - {XLB_RISE[0] * vdd:.4f})"
+                 f"*u({XLB_RISE[1] * vdd:.4f} - {xlb})")
     lines = ["+ + " + " + ".join(terms[i:i + 2]) for i in range(0, len(terms), 2)]
     return f"""* step gate (benches/settle.py, step_gate): the sum of the conditions, above 0.5 when any holds
 Bgate gate 0 V = u(v(xvd.zr) + {Q_BEFORE})*u({Q_AFTER} - v(xvd.zr))*(1 - v(xvd.m)) + u({Q_FALL} - abs(v(xvd.zf)))
@@ -460,7 +465,7 @@ Bgate gate 0 V = u(v(xvd.zr) + {Q_BEFORE})*u({Q_AFTER} - v(xvd.zr))*(1 - v(xvd.m
 agate_a [gate] [gate_d] gate_adc
 .model gate_adc adc_bridge in_low=0.5 in_high=0.5 rise_delay=1e-12 fall_delay=1e-12
 agate_o [gate_d gate_o] gate_o gate_nand
-.model gate_nand d_nand rise_delay={GATE_TOGGLE:.3e} fall_delay={GATE_TOGGLE:.3e} inertial_delay=true
+.model gate_nand d_nand rise_delay={GATE_TOGGLE:.3e} fall_delay={GATE_TOGGLE:.3e}
 agate_b [gate_o] [gate_v] gate_dac
 .model gate_dac dac_bridge out_low=0 out_high=1 t_rise=1e-12 t_fall=1e-12
 Rgate gate_v 0 1k

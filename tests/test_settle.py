@@ -52,6 +52,18 @@ expect = 2 * math.pi * 3.85e6 * 5e3 / abs(z_x) * 23.236 / (0.5e-6 * 5e3 * 8e9)
 check(icp == round(expect), f"crossover code {icp} against {expect:.2f}")
 check(settle.spice_number("5k") == 5e3 and settle.spice_number("40p") == 40e-12, "SPICE numbers")
 
+# step gate: every listed node's band, the stand-in's edge windows, the DTC's timed edge and its
+# restore and ref_late's rise are terms of the gate, with the toggle loop behind it
+gate = settle.step_gate(0.7)
+bgate = gate[gate.index("Bgate"):gate.index("agate_a")]
+check(all(f"v({n})" in bgate for n in settle.GATE_NODES), "every gate node is a term")
+check("v(xvd.zr)" in bgate and "v(xvd.zf)" in bgate and "v(xpdcp.xdtc.n2)" in bgate, "edge windows and the DTC's edge")
+check("u(0.3500 - v(ref))*u(v(xpdcp.xdtc.xlb) - 0.0350)*u(0.5250 - v(xpdcp.xdtc.xlb))" in bgate,
+      "ref_late's fall gated while ref is low")
+check("u(v(ref) - 0.3500)*u(v(xpdcp.xdtc.xlb) - 0.1400)*u(0.5600 - v(xpdcp.xdtc.xlb))" in bgate,
+      "ref_late's rise gated over its steep middle while ref is high")
+check(f"d_nand rise_delay={settle.GATE_TOGGLE:.3e}" in gate and "dac_bridge" in gate, "toggle loop")
+
 # chain delay: four stages, each launched by the last rising edge of the one before
 t = np.linspace(0, 10e-9, 100001)
 
