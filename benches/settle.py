@@ -1,41 +1,4 @@
 #!/usr/bin/env python3
-"""Command bench `settle`: the loop's settling from band-search end, at one corner.
-
-The reference path, phase detector and pump are the corner's transistors (analog/pdcp.sp:
-DTC, PFD, sign flop, lock window, pump, bias) with the filter (lpf); the oscillator and the
-dividers are a behavioural stand-in (behavioural/vcodiv.sp) that makes fb straight from the
-ring's phase integral, with no GHz edges, fitted at this corner to this bench's own ring and
-divider runs. Run by signoff once a corner in $SIGNOFF_DIR with $SIGNOFF_HEADER and
-$SIGNOFF_NETLIST (every leaf block). Steps:
-
- 1. the bias point: vbs, and iu as the bias block sources it into the pump (DC);
- 2. band search emulated on the ring at vbs (blocks.choose_band: four binary steps, then the
-    neighbour), every band measured on the corner's transistors (blocks.ring_table);
- 3. the kept band measured at SWEEP_POINTS control voltages over the window and a little
-    beyond; f(vctrl) fitted (a quartic) for the stand-in, with the ring's supply level for
-    its header load; Kvco at vbs from the fit;
- 4. the pump code from the gain step (successive approximation on the code, the fb count with
-    the clamp at vbs against the count with the pump's own core current at the trial code
-    through Rcal, the clamp's levels from a DC run of bias, pump and filter), emulated in Python
-    (blocks.gain_step) and printed; then the band and code the run takes, from the logic's RTL
-    (band search and the gain step) in the model's loop (blocks.rtl_calibration) on the ring at
-    vbs, the kept band's sweep and the clamp's step a code; a band other than the emulation's
-    is swept (step 3) and the gain step run again on it;
- 5. the DTC gain g = S / LSB from the DTC's measured range (blocks.dtc_lsb), S = 2 Tvco;
- 6. the divider's delay from ck rising to the last 2/3 cell's q rising, and that edge's rise
-    time, from a short run of div2 and the 2/3 chain at the channel's frequency;
- 7. the accumulator (rtl/accum.sv through d_cosim) for the channel; the deck starts from its
-    operating point with vctrl clamped at vbs, releases the clamp at T_REL (band-search end)
-    and runs until the window after lock has been simulated, at most SIM_US after release:
-    ngspice writes each point to the raw file as it goes, and every POLL_S this script judges
-    the points so far (watch) and ends the run once the window is there;
- 8. judges the lock from the phase error at the PFD inputs (benches/phase.py) and prints
-       lock_us     time from release until the error has stayed within +-20 ps for 64 cycles
-       spe_ps      |mean error| over the window after lock (its first 132 cycles; at least 128)
-       overlap_ps  longest time UP and DN are both above vdd/2, release to end
-A figure that the run does not reach is not printed, so its row fails as not measured; a
-simulation or a measurement that fails makes the script exit non-zero.
-"""
 import json
 import os
 import re
@@ -413,26 +376,15 @@ Xvd vctrl p0 p1 p2 fb vdd 0 vcodiv {params}
 
 # Nodes whose swing between the rails opens the step gate: the timed edges and every fast node
 # that a slow one tips over (a latch, a comparator, the PFD's states, the DTC's window gate at
-# its restore). The sign flop's and lock window's clock buffers, slow by
-# design, are left out: with them out the points fell by a fifth and no edge moved by more
-# than 0.5 ps over the first 0.3 us at ss; with the DTC's restore path out as well the run
-# stopped at a restore (131 ns at tt).
+# its restore). The sign flop's and lock window's clock buffers, slow by design, are left
+# out: with them out the points fell by a fifth and no edge moved by more than 0.5 ps over
+# the first 0.3 us at ss; with the DTC's restore path out as well the run stopped at a
+# restore (131 ns at tt).
 GATE_NODES = ["ref_d", "up", "dn", "early", "fired", "outwin", "xpdcp.xdtc.n3",
-              "xpdcp.xdtc.g", "xpdcp.xdtc.gb",
+              "xpdcp.xdtc.g", "xpdcp.xdtc.gb", "xpdcp.xdtc.xlb",
               "xpdcp.xpfd.qbu", "xpdcp.xpfd.qbd", "xpdcp.xpfd.rst", "xpdcp.xpfd.nu", "xpdcp.xpfd.nd",
               "xpdcp.xsign.so1", "xpdcp.xsign.so2", "xpdcp.xsign.eb", "xpdcp.xsign.fl", "xpdcp.xsign.flb",
               "xpdcp.xwin.g", "xpdcp.xwin.gb", "xvd.qb", "fb"]
-# The stand-in's q edges, in ring cycles from each edge's count: the rising edge from Q_BEFORE
-# before to Q_AFTER after, the falling edge Q_FALL either side. q's tanh edge is about 0.07
-# cycles wide (10-90 %) and a step of T_MAX_STEP is 0.15 cycles, so the gate is seen and its
-# first breakpoint set before the edge; fb's buffer after it is gated by its own nodes.
-Q_BEFORE, Q_AFTER, Q_FALL = 0.3, 0.1, 0.3
-# ref_late (xlb): while ref is low its fall from XLB_RESTORE of vdd down is the restore, which
-# opens the gate before the window gate (gb) starts to rise; while ref is high its rise
-# tips nothing over, and only its steep middle (XLB_RISE) is gated, so that the trapezoidal
-# rule does not ring on it (stepped across at 20 ps it overshot vdd by 42 mV at ff).
-XLB_RESTORE = 0.75
-XLB_RISE = (0.2, 0.8)
 
 
 def step_gate(vdd):
@@ -441,25 +393,20 @@ def step_gate(vdd):
     time, and a latch that a slow input tips over is stepped across at tens of ps until Newton
     fails), so the step is forced: while the gate is high a digital loop toggles every
     GATE_TOGGLE and each toggle, through a dac bridge, is a breakpoint, which ngspice meets
-    with steps of 0.4, 0.8, 1.6 and 3.2 ps (at a 10 ps interval a PFD reset was stepped across
-    at 4-5 ps and the run stopped at tt). Elsewhere the step grows to T_MAX_STEP. The gate is high
-      - from Q_BEFORE cycles before each rising edge of the stand-in's q to Q_AFTER after, and
-        Q_FALL either side of each falling edge (its edges are a function of the phase
-        integral, so they are foreseen; at the largest step the gate is seen before the edge);
+    with a short step and then one or two that fill the interval (at most about 4 ps; at a
+    10 ps interval a PFD reset was stepped across at 4-5 ps and the run stopped at tt).
+    Elsewhere the step grows to T_MAX_STEP. The gate is high
+      - from 0.45 cycles before each rising edge of the stand-in's q to 0.25 after, and 0.3
+        either side of each falling edge (its edges are a function of the phase integral, so
+        they are foreseen; at the largest step the gate is seen before the edge);
       - while the DTC's threshold stage has begun to rise and ref_d is not yet up (its ramp
         crosses the threshold there: the timed edge);
-      - while ref_late (xlb) falls from XLB_RESTORE of vdd with ref low (the restore), and
-        while it crosses XLB_RISE with ref high;
       - while any node of GATE_NODES lies between 5 % and 95 % of vdd."""
     lo, hi = 0.05 * vdd, 0.95 * vdd
     terms = [f"u(v({n}) - {lo:.4f})*u({hi:.4f} - v({n}))" for n in GATE_NODES]
-    xlb = "v(xpdcp.xdtc.xlb)"
-    terms.append(f"u({0.5 * vdd:.4f} - v(ref))*u({xlb} - {lo:.4f})*u({XLB_RESTORE * vdd:.4f} - {xlb})")
-    terms.append(f"u(v(ref) - {0.5 * vdd:.4f})*u({xlb} - {XLB_RISE[0] * vdd:.4f})"
-                 f"*u({XLB_RISE[1] * vdd:.4f} - {xlb})")
     lines = ["+ + " + " + ".join(terms[i:i + 2]) for i in range(0, len(terms), 2)]
     return f"""* step gate (benches/settle.py, step_gate): the sum of the conditions, above 0.5 when any holds
-Bgate gate 0 V = u(v(xvd.zr) + {Q_BEFORE})*u({Q_AFTER} - v(xvd.zr))*(1 - v(xvd.m)) + u({Q_FALL} - abs(v(xvd.zf)))
+Bgate gate 0 V = u(v(xvd.zr) + 0.45)*u(0.25 - v(xvd.zr))*(1 - v(xvd.m)) + u(0.3 - abs(v(xvd.zf)))
 + + u(v(xpdcp.xdtc.n2) - 0.08)*u({0.95 * vdd:.4f} - v(ref_d))
 {chr(10).join(lines)}
 agate_a [gate] [gate_d] gate_adc

@@ -1,6 +1,3 @@
-"""The settling bench's own measurement code (benches/settle.py): the tuning fit, the pump
-code, the divider's chain delay and the judge of a run. A missing or garbled waveform file, and
-one without the waveforms, must fail; a lock the run does not reach must print no figure."""
 import contextlib
 import io
 import math
@@ -52,16 +49,13 @@ expect = 2 * math.pi * 3.85e6 * 5e3 / abs(z_x) * 23.236 / (0.5e-6 * 5e3 * 8e9)
 check(icp == round(expect), f"crossover code {icp} against {expect:.2f}")
 check(settle.spice_number("5k") == 5e3 and settle.spice_number("40p") == 40e-12, "SPICE numbers")
 
-# step gate: every listed node's band, the stand-in's edge windows, the DTC's timed edge and its
-# restore and ref_late's rise are terms of the gate, with the toggle loop behind it
+# step gate: every listed node's band, the stand-in's edge windows and the DTC's timed edge are
+# terms of the gate, with the toggle loop behind it
 gate = settle.step_gate(0.7)
 bgate = gate[gate.index("Bgate"):gate.index("agate_a")]
-check(all(f"v({n})" in bgate for n in settle.GATE_NODES), "every gate node is a term")
-check("v(xvd.zr)" in bgate and "v(xvd.zf)" in bgate and "v(xpdcp.xdtc.n2)" in bgate, "edge windows and the DTC's edge")
-check("u(0.3500 - v(ref))*u(v(xpdcp.xdtc.xlb) - 0.0350)*u(0.5250 - v(xpdcp.xdtc.xlb))" in bgate,
-      "ref_late's fall gated while ref is low")
-check("u(v(ref) - 0.3500)*u(v(xpdcp.xdtc.xlb) - 0.1400)*u(0.5600 - v(xpdcp.xdtc.xlb))" in bgate,
-      "ref_late's rise gated over its steep middle while ref is high")
+check(all(f"u(v({n}) - 0.0350)*u(0.6650 - v({n}))" in bgate for n in settle.GATE_NODES), "every gate node is a term")
+check("v(xvd.zr)" in bgate and "v(xvd.zf)" in bgate and "u(v(xpdcp.xdtc.n2) - 0.08)" in bgate,
+      "edge windows and the DTC's edge")
 check(f"d_nand rise_delay={settle.GATE_TOGGLE:.3e}" in gate and "dac_bridge" in gate, "toggle loop")
 
 # chain delay: four stages, each launched by the last rising edge of the one before
