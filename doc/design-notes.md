@@ -892,8 +892,8 @@ Block figures of the final runs (the same at each corner in every run above):
 - The pump code is the crossover code above (3.85 MHz from the measured Kvco at vbs, iu and
   Rz, the PFD's gain taken as 1), not the gain step's: the gain step in logic is not built.
   Switch `crossover_code` for it once the shared block runs carry it.
-- The bench costs 13–17 minutes a corner (whole bench, loaded machine), above the 10-minute
-  aim, within the 20-minute limit; about 45 core-minutes for the three corners.
+- The bench's cost a corner is above the architecture's 10 minutes a run at ss: "The run's
+  cost" below.
 - The stand-in's f(vctrl) is static: the ring's fixed-header bias and its supply node are
   taken settled (no doublet, no slow drift), and the header load sits at the supply level
   measured at vbs.
@@ -1005,6 +1005,154 @@ bench had not swept is swept and the gain step run again.
   by its own rule; the codes differ by the emulation's clamp levels per code against the
   model's straight step and its parabola of the ring against the model's cubic (not analysed
   further).
+
+### The stand-in (`vcodiv`), and the figures the bench prints
+
+The ring at one band, div2 and the three-cell 2/3 chain as one block that makes fb straight
+from the ring's phase integral, with no GHz edges; the bench fits it at its corner to its own
+ring and divider runs.
+
+- fr: f(vctrl) = c0 + c1 u + c2 u² + c3 u³ + c4 u⁴ (Hz), u = vctrl − vm, fitted to the ring
+  at the kept band over vlo … vhi; past that span straight on with the end slopes (s_lo,
+  s_hi), so that the loop keeps its sign of gain everywhere.
+- ph: the ring's phase in cycles, the integral of f; an integer is a rising edge of ck.
+- x: the cycle count at which this fb edge is due; y the next one, x + 2 (8 + p).
+- q: the last 2/3 cell's q, high while x + d ≤ ph < x + 8 + d (fb high for 4 ck2 periods,
+  as in the chain), d = f·td the divider's measured delay (ck rising to cell 3's q rising)
+  in cycles; its edges are tanh in ph, tr wide (10–90 %) as the measured q.
+- fb: q through two inverters sized as the 2/3 cell's output buffer.
+
+x and y are a ping-pong track-and-hold, so that every edge's count is exact (x carries no
+rounding however large it grows): while q is high y tracks x + 2 (8 + p) (p as the accumulator
+writes it after fb rises, the ratio of the cycle that ends at the next fb rise) and x holds;
+while q is low x tracks y and y holds. The switches' thresholds do not overlap (y conducts
+above qm = 0.6, x below 0.25, each over a width of 0.02; qm is q lagged), and while x travels
+from y's old value to its new one the mask m keeps q low (from qm = 0.35 down). Each track
+settles through 20 Ω and 1 pF (20 ps): at least 40 time constants in its half cycle, and at
+least half the bench's largest time step, so that the trapezoidal rule does not ring on it.
+The tuning header's load on the filter is the ring's own: a device as the vco's Npv, its drain
+at the ring's measured supply level vr. The deck sets ph = 0 and x = y = the count of the
+first fb edge (.ic).
+
+The bench prints lock_us (time from release until the error has stayed within ±20 ps for 64
+cycles), spe_ps (|mean error| over the window after lock, its first 132 cycles, at least 128)
+and overlap_ps (longest time UP and DN are both above vdd/2, release to end); a figure that
+the run does not reach is not printed, so its row fails as not measured, and a simulation or
+measurement that fails makes the script exit non-zero.
+
+### The run's cost: where the points go, and what was tried (no change kept)
+
+The issue: `settle` cost 10.3 / 17.2 / 7.7 minutes at tt / ss / ff in the clean-clone run of
+187148e, and every run is to stay within 10 minutes on this machine loaded (aim 6 / 7 / 5).
+Not reached: the step gate is as before (below, why), and the bench's minutes are those of
+the runs at the end of this section.
+
+#### Where the points go
+
+Measured on the ss deck of b8f7d87 (the bench's own `settle_tran.sp` from `signoff sim
+signoff/ruftxsynth.toml settle --corner ss`, rerun by hand to 0.15 µs after release with every
+gate node saved; `.options acct`): 590 points a reference cycle, 3.1 Newton iterations a point,
+94 % of the time in the device load. The gate is high 681 ps a cycle and takes 383 of the
+points: each 6 ps toggle is a breakpoint, after which ngspice steps 0.4, 0.8, 1.6 and 3.2 ps,
+four points a toggle whatever moves. The other 2519 ps take 208 points: 106 steps of 20 ps
+and about 100 in the ramps after breakpoints (the gate's close, the reference's corners, the
+accumulator's outputs). Over the whole ss run of b8f7d87 the count stays at 520–620 a cycle
+(more in lock). At tt (the same scratch to 0.15 µs): 506 a cycle, the gate high 481 ps (285
+points).
+
+Gate time at ss, ps a cycle (and ps when the term alone held the gate): ref_late (xlb) 330
+(223), the stand-in's q windows 151 (84), the DTC's threshold term (n2 above 0.08 V until
+ref_d is up) 86 (52), the DTC's window gate gb 101 (5), each PFD node 30–50 (0–10). The
+threshold term holds the gate only near B's threshold, not over the DTC's ramp: n2 passes
+0.08 V about 80 ps before ref_d rises. ref_late's slow rise after ref rises (80 ps a
+cycle) switches nothing; its slow fall before the window gate starts to rise took 140 ps a
+cycle alone. At each close of the gate the toggle NAND puts a pulse of a fraction of a ps on
+the dac (its pending toggle, then its rest level), followed by about 15 steps from 0.02 ps up.
+
+#### Tried, and why none is kept
+
+Each is a change of the step pattern; scratch runs are the bench's own decks with the gate
+changed, 40 ns after release at ss and 0.15 µs at tt and ff unless said.
+
+- **Trimmed terms, and an inertial delay on the toggle NAND (commit 798a9b5).** ref_late
+  gated only while ref is low, from 75 % of vdd down (the restore); the stand-in's rising
+  window 0.3 cycles before q's edge to 0.1 after (was 0.45 and 0.25), the falling one 0.2
+  either side (was 0.3); the NAND's inertial delay removes the pulse at the close. 450 points a
+  cycle at ss against 545, 423 at tt against 506. In the whole runs (`signoff sim
+  signoff/ruftxsynth.toml settle --corner tt,ss -j 2`) tt passed (lock_us 0.7245, spe_ps
+  2.299, overlap 0; 10.41 minutes, load 8–10), and at ss the loop stopped toggling at
+  761.97 ns while the gate was high: ngspice stepped 20 ps into a DTC edge and stopped at
+  763.57 ns ("timestep too small"). Cause: the inertial cancellation of a pending output can
+  leave the loop with no event queued. Stepped across at 20 ps, ref_late's rise also
+  overshot vdd by 42 mV at ff and 23 mV at tt (trapezoidal ringing).
+- **The same with the transport delay, ref_late's rise gated over 20–80 % of vdd, the
+  falling window back at 0.3 (commit 227c213).** 475 / 543 points a cycle at tt / ss over the
+  whole runs against 510 / 582 with the gate of b8f7d87: tt passed (0.7245 µs, 2.282 ps, 0;
+  12.13 minutes at load 9–11), ss passed (1.3744 µs, 0.515 ps, 0; 18.78 minutes at load 8–11), and ff stopped
+  at 36.747 ns: n2 went from 0.012 to 0.064 V in one 20 ps step and the next step failed down
+  to 2.5·10⁻²³ s. The same deck with only the order of the gate's terms changed ran past that
+  point; with the threshold term at 0.04 V it ran past too, but then the points at ss were 517
+  a cycle (−5 %). Against b8f7d87 the per-cycle errors at ss differed by at most 0.53 ps after
+  0.5 µs; in acquisition one reference edge moved by 173 ps (cycle 88, 0.283 µs; not traced
+  further), and lock_us was the same to 4 fs.
+- **A 10 ps toggle.** ff stopped at 11.20 ns: after the 10 ps interval's cut the doubling
+  restarted at 0.64 ps and reached 5.1 ps across ref_d's rise (the step after a breakpoint is
+  a tenth of the step that was cut, so the interval sets the largest step in the gate).
+- **Two rates: 6 ps for the PFD and latches, 12 ps for the rest.** tt stopped at 26.39 ns (the
+  lock window's latch at 3.9 ps steps, when only the PFD had the fast rate); with the latches
+  on the fast rate, at 24.25 ns (the PFD's state node xd still rising after the gate had
+  closed); with the PFD's state nodes added (rs0, rs1, xd, qu, qd, hu, hd), ff stopped at
+  14.46 ns (fb's fall and ref_d's rise together, at 3.1–3.4 ps steps). The state node xu sits
+  between the rails for half of each cycle in acquisition at tt, and at ss the other state
+  nodes held the gate high 1.4 ns a cycle (which of them was not traced).
+- **A 40 ps largest step.** tt stopped at 20.78 ns (ref_late's rise, overshooting to 0.742 V)
+  and, with that rise gated, at 27.41 ns: at 40 ps the stand-in's phase moves 0.29 cycles a
+  step, more than its edge windows allow.
+- **Uniform steps from an oscillator's temporary breakpoints** (ngspice's `triangle` code
+  model, its frequency set by the gate, in place of the toggle loop: no cut of the order at
+  each step). At a 6 ps period the steps were a uniform 6 ps and ss stopped at 11.51 ns; at
+  3 ps, 772 points a cycle (a breakpoint a rounding error after the last point, then a run of
+  tiny steps); with the PFD and latches on the toggle loop, ss stopped at 37.15 ns (a 9 ps step
+  across ref_d's rise) and tt at 46.49 ns.
+- **Error control from the wire capacitors** (chgtol 10⁻¹⁶ instead of 10⁻¹⁴, no gate): 40 ns
+  at ss with 7370 points against 7317 and 9 % more iterations; at 3·10⁻¹⁶ it stopped at 14.6 ns.
+- **`.options bypass=1`:** the same iterations and points (the OSDI devices are not bypassed).
+
+The trimmed gates cut the points by a tenth at most and each moved the run onto a numerical
+edge somewhere (one order of the gate's terms passes ff, the other stops it): a tenth of
+the minutes is not worth a sign-off run that may stop, so the gate of b8f7d87 stays.
+
+#### What would cut it (not done)
+
+A run within 10 minutes at ss needs about half the points a simulated ns, or half the cost a
+point. The gate's four points a toggle come from ngspice's cut after a breakpoint; a step
+limit that is not a breakpoint (a code model that asks for a fixed step while the gate is
+high, as `triangle` does without its rounding) would give about two. The ss run's length is
+the loop's acquisition (lock at 1.37 µs of 1.82 µs simulated), a property of the design's
+loop at ss, not of the bench. The block runs take 1.4 minutes at light load and 2–2.5 at
+load 8–11; the largest is `blocks.ring_table` (16 bands at vbs: 23 s at light load, 43 s at
+tt at load 10): each band runs 6 ns, and its frequency is read between the 3rd and the 8th
+rising edge of ck, which came by 4.5 ns at ss and 2.1 ns at ff (the ring runs of b8f7d87).
+
+#### Runs
+
+Minutes from `benches/run_minutes.py` on each run's folder (the whole bench: block runs, the
+transient and the judge), with the machine's load average over the run (8 cores shared with
+other design runs); "points" are the transient's points a reference cycle after release.
+The per-cycle errors of each run of 575cdc3 are the same as those of b8f7d87 to 0.000 ps over
+the common stretch (tt and ff: the first 94 cycles, `SETTLE_SIM_US=0.3` runs of b8f7d87; ss:
+all 562 cycles): 575cdc3 writes the deck of b8f7d87 (compared line by line).
+
+| run (command; commit) | tt | ss | ff |
+|---|---|---|---|
+| clean-clone `.ci/run` of 187148e (the bench of b8f7d87), eight runs side by side | 10.3 min; 0.7245 µs, 2.242 ps, 0 | 17.2 min; 1.3744 µs, 0.511 ps, 0 | 7.7 min; 0.3950 µs, 0.535 ps, 0 |
+| `signoff sim signoff/ruftxsynth.toml settle --corner ss`; b8f7d87 | – | 16.71 min (load 0.1 rising to 6–9); 1.3744 µs, 0.511 ps, 0; 582 points, ended 1.8176 µs | – |
+| `signoff sim … settle --corner tt,ss -j 2`; 798a9b5 (trimmed gate, inertial NAND; not kept) | 10.41 min (load 8–10); 0.7245 µs, 2.299 ps, 0; 426 points over the first 0.3 µs against 505 | stopped at 763.57 ns | – |
+| `signoff sim … settle --corner tt,ss -j 2`; 227c213 (trimmed gate; not kept) | 12.13 min (load 9–11); 0.7245 µs, 2.282 ps, 0; 475 points | 18.78 min (load 8–11); 1.3744 µs, 0.515 ps, 0; 543 points | stopped at 36.747 ns (`--corner ff`) |
+| `signoff sim … settle --corner ss,ff -j 2` and `--corner tt`; 575cdc3 (final: the gate of b8f7d87) | 9.57 min (load 4–6); 0.7245 µs, 2.242 ps, 0; 510 points, ended 1.1631 µs | 16.59 min (load 5–9); 1.3744 µs, 0.511 ps, 0; 580 points, ended 1.7994 µs | 8.13 min (load 5–9); 0.3950 µs, 0.535 ps, 0; 513 points, ended 0.8589 µs |
+
+Figures are lock_us, spe_ps, overlap_ps. The later commits change only comments, tests and
+these notes.
 
 ## Ten cycles of the whole deck (`cycles`)
 
