@@ -1,41 +1,4 @@
 #!/usr/bin/env python3
-"""Command bench `settle`: the loop's settling from band-search end, at one corner.
-
-The reference path, phase detector and pump are the corner's transistors (analog/pdcp.sp:
-DTC, PFD, sign flop, lock window, pump, bias) with the filter (lpf); the oscillator and the
-dividers are a behavioural stand-in (behavioural/vcodiv.sp) that makes fb straight from the
-ring's phase integral, with no GHz edges, fitted at this corner to this bench's own ring and
-divider runs. Run by signoff once a corner in $SIGNOFF_DIR with $SIGNOFF_HEADER and
-$SIGNOFF_NETLIST (every leaf block). Steps:
-
- 1. the bias point: vbs, and iu as the bias block sources it into the pump (DC);
- 2. band search emulated on the ring at vbs (blocks.choose_band: four binary steps, then the
-    neighbour), every band measured on the corner's transistors (blocks.ring_table);
- 3. the kept band measured at SWEEP_POINTS control voltages over the window and a little
-    beyond; f(vctrl) fitted (a quartic) for the stand-in, with the ring's supply level for
-    its header load; Kvco at vbs from the fit;
- 4. the pump code from the gain step (successive approximation on the code, the fb count with
-    the clamp at vbs against the count with the pump's own core current at the trial code
-    through Rcal, the clamp's levels from a DC run of bias, pump and filter), emulated in Python
-    (blocks.gain_step) and printed; then the band and code the run takes, from the logic's RTL
-    (band search and the gain step) in the model's loop (blocks.rtl_calibration) on the ring at
-    vbs, the kept band's sweep and the clamp's step a code; a band other than the emulation's
-    is swept (step 3) and the gain step run again on it;
- 5. the DTC gain g = S / LSB from the DTC's measured range (blocks.dtc_lsb), S = 2 Tvco;
- 6. the divider's delay from ck rising to the last 2/3 cell's q rising, and that edge's rise
-    time, from a short run of div2 and the 2/3 chain at the channel's frequency;
- 7. the accumulator (rtl/accum.sv through d_cosim) for the channel; the deck starts from its
-    operating point with vctrl clamped at vbs, releases the clamp at T_REL (band-search end)
-    and runs until the window after lock has been simulated, at most SIM_US after release:
-    ngspice writes each point to the raw file as it goes, and every POLL_S this script judges
-    the points so far (watch) and ends the run once the window is there;
- 8. judges the lock from the phase error at the PFD inputs (benches/phase.py) and prints
-       lock_us     time from release until the error has stayed within +-20 ps for 64 cycles
-       spe_ps      |mean error| over the window after lock (its first 132 cycles; at least 128)
-       overlap_ps  longest time UP and DN are both above vdd/2, release to end
-A figure that the run does not reach is not printed, so its row fails as not measured; a
-simulation or a measurement that fails makes the script exit non-zero.
-"""
 import json
 import os
 import re

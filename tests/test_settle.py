@@ -1,6 +1,3 @@
-"""The settling bench's own measurement code (benches/settle.py): the tuning fit, the pump
-code, the divider's chain delay and the judge of a run. A missing or garbled waveform file, and
-one without the waveforms, must fail; a lock the run does not reach must print no figure."""
 import contextlib
 import io
 import math
@@ -51,6 +48,15 @@ z_x = 1 / (1 / (5e3 + 1 / (s_x * 40e-12)) + s_x * 2e-12)
 expect = 2 * math.pi * 3.85e6 * 5e3 / abs(z_x) * 23.236 / (0.5e-6 * 5e3 * 8e9)
 check(icp == round(expect), f"crossover code {icp} against {expect:.2f}")
 check(settle.spice_number("5k") == 5e3 and settle.spice_number("40p") == 40e-12, "SPICE numbers")
+
+# step gate: every listed node's band, the stand-in's edge windows and the DTC's timed edge are
+# terms of the gate, with the toggle loop behind it
+gate = settle.step_gate(0.7)
+bgate = gate[gate.index("Bgate"):gate.index("agate_a")]
+check(all(f"u(v({n}) - 0.0350)*u(0.6650 - v({n}))" in bgate for n in settle.GATE_NODES), "every gate node is a term")
+check("v(xvd.zr)" in bgate and "v(xvd.zf)" in bgate and "u(v(xpdcp.xdtc.n2) - 0.08)" in bgate,
+      "edge windows and the DTC's edge")
+check(f"d_nand rise_delay={settle.GATE_TOGGLE:.3e}" in gate and "dac_bridge" in gate, "toggle loop")
 
 # chain delay: four stages, each launched by the last rising edge of the one before
 t = np.linspace(0, 10e-9, 100001)
