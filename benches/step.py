@@ -166,10 +166,12 @@ def plate_charge(c, band, v_lock):
     band and the lock voltage for T_PLATES, the mean over its last PLATE_AVG. The off switch
     clamps the plate's low swing and leaks it towards ground, so the plate settles with a
     charge that grows with temperature (at ss about 50 mV, within about 40 ns). Returns
-    ({(node, bit): volts}, the largest change over the last PLATE_CHECK, in volts)."""
+    ({(node, bit): volts}, the largest change over the last PLATE_CHECK, in volts, the ring's
+    frequency over the last PLATE_CHECK in Hz); no run and no frequency in a band with every
+    switch closed."""
     plates = open_plates(band)
     if not plates:
-        return {}, 0.0
+        return {}, 0.0, None
     raw = os.path.join(c.dir, "step_plates.raw")
     vecs = " ".join([f"v(xv.{n})" for n in "abc"] + [f"v(xv.s{n}{i})" for n, i in plates])
     lines = [f"tran 1p {T_PLATES:.3e} 0 {T_MAX_STEP:.1e}", f"write {raw} {vecs}"]
@@ -196,7 +198,12 @@ def plate_charge(c, band, v_lock):
                  - mean(plate, T_PLATES - PLATE_CHECK - PLATE_AVG, T_PLATES - PLATE_CHECK))
         out[(n, i)] = late
         moved = max(moved, abs(late - early))
-    return out, moved
+    a = data["v(xv.a)"]
+    x = phase.crossings(t, a, mean(a, T_PLATES - PLATE_CHECK, T_PLATES))
+    x = x[x >= T_PLATES - PLATE_CHECK]
+    if len(x) < 10:
+        fail(f"the ring run for the band plates has {len(x)} edges in its last {PLATE_CHECK * 1e9:.0f} ns")
+    return out, moved, (len(x) - 1) / (x[-1] - x[0])
 
 
 def settle_plates(start, band, charge):
@@ -309,12 +316,12 @@ def main():
     t0 = time.time()
     print(f"step: corner {c.name}, vdd {c.vdd} V, R x{res_scale}, C x{cap_scale}; channel P = {P_STEP} "
           f"(N = {2 * P_STEP}, {2 * P_STEP * 312.5e6 / 1e9:.4f} GHz)")
-    blocks = measure.all_blocks(c, log=lambda m: print(m.replace("model:", "step:", 1)))
+    blocks = measure.all_blocks(c, log=lambda m: print(m.replace("model:", "step:", 1)), n_total=2 * P_STEP)
     t1 = time.time()
     print(f"step: block runs took {t1 - t0:.0f} s")
     with open(os.path.join(c.dir, "step_blocks.json"), "w") as f:
         json.dump(blocks, f, indent=1, default=lambda x: x.tolist() if hasattr(x, "tolist") else float(x))
-    rows = linear.run(blocks, res_scale, cap_scale, log=lambda *a: None)
+    rows = linear.run(blocks, res_scale, cap_scale, log=lambda *a: None, only=[f"int{P_STEP}"])
     row = next((r for r in rows if r["name"] == f"int{P_STEP}"), None)
     if row is None or "bw" not in row:
         fail(f"the linear loop gives no loop on int{P_STEP}: {row}")
@@ -332,11 +339,17 @@ def main():
 
     # ---- preset: operating point and the short run, the lock voltage moved once if needed
     mmd = cycles.mmd_nodes(c)
-    charge, moved = plate_charge(c, band, v_lock)
+    charge, moved, f_alone = plate_charge(c, band, v_lock)
     if charge:
         print(f"step: open band capacitors in a running ring (ring alone, {T_PLATES * 1e9:.0f} ns): "
               + ", ".join(f"s{n}{i} {v * 1e3:.1f}" for (n, i), v in sorted(charge.items()))
               + f" mV across; the largest change over the last {PLATE_CHECK * 1e9:.0f} ns {moved * 1e3:.2f} mV")
+        # the ring alone runs within about 0.005 % of the whole deck (tt): its frequency sets the
+        # lock voltage, so that the first short run is mostly on the channel
+        err_a = f_alone / f_target - 1
+        v_lock += (f_alone - f_target) / kvco
+        print(f"step: the ring alone at the lock voltage runs at {f_alone / 1e9:.5f} GHz ({err_a * 100:+.4f} %) "
+              f"over its last {PLATE_CHECK * 1e9:.0f} ns: lock voltage moved to {v_lock:.4f} V")
     else:
         print(f"step: band {band} has no open band capacitor")
     for attempt in (1, 2):

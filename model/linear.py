@@ -301,9 +301,10 @@ def check(blocks):
         fail(f"the divider's delay {t_div} s out of range")
 
 
-def run(blocks, res_scale, cap_scale, log=print, choice=None):
-    """Every channel at the corner: a list of dicts, one a channel. choice: {name: (band, icp)}
-    as the logic's band search and gain step chose them (else the emulation here chooses)."""
+def run(blocks, res_scale, cap_scale, log=print, choice=None, only=None):
+    """Every channel at the corner (or those named in only): a list of dicts, one a channel.
+    choice: {name: (band, icp)} as the logic's band search and gain step chose them (else the
+    emulation here chooses)."""
     check(blocks)
     vdd = blocks["vdd"]
     lo, hi = window(vdd)
@@ -324,6 +325,8 @@ def run(blocks, res_scale, cap_scale, log=print, choice=None):
         f"{W_CAL} cycles, Rcal {RCAL * res_scale / 1e3:.2f} kOhm; Td = {td * 1e12:.0f} ps")
     out = []
     for name, p, fw in channels(ring, vbs, lo, hi):
+        if only is not None and name not in only:
+            continue
         n = 2 * (p + fw / 2 ** FRAC_BITS)
         ft = n * FREF
         band = choose_band([ring.f(b, ring.mid) for b in range(16)], n)[2]

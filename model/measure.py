@@ -6,8 +6,9 @@ Corner), and each is short:
   bias_pump   DC: iu and vbs as the bias block makes them; the pump's UP and DN currents at
               the mid code over the control window (vctrl held by a source)
   ring        f(band, vctrl): 16 bands at the window's middle, then the bands that band search
-              keeps for 5.0-7.5 GHz at 5 control voltages across the window; a short transient
-              from the operating point each, the ring loaded as in the loop
+              keeps for 5.0-7.5 GHz (for one channel: its band) at 5 control voltages across
+              the window; a short transient from the operating point each, the ring loaded as
+              in the loop
   dtc         one transient through the reference path at 9 codes: delay(code), LSB of the
               straight-line fit and INL; with the same deck, the fb driver's delay
   pfd         one transient of the PFD, sign flop, lock window and pump at the mid code, vctrl
@@ -161,17 +162,18 @@ write {raw_d} i(vhold)
     return dict(iu=abs(f["iu"]), vbs=f["vbs"], v=v, i_up=i_up, i_dn=i_dn)
 
 
-def ring(c):
+def ring(c, n_total=None):
     """f(band, vctrl) in Hz at RING_POINTS voltages over the window: every band at the window's
     middle (vbs, where band search counts), then the other points only in the bands that band
-    search keeps for some target from 5.0 to 7.5 GHz (1 MHz apart); the rest stay NaN."""
+    search keeps for some target from 5.0 to 7.5 GHz (1 MHz apart), or, given n_total, only in
+    the band it keeps for that one channel; the rest stay NaN."""
     lo, hi = window(c.vdd)
     volts = np.linspace(lo, hi, RING_POINTS)
     table = np.full((16, RING_POINTS), np.nan)
     mid = RING_POINTS // 2
     _ring_points(c, "model_ring", volts, [[(b, mid) for b in range(16)]], table, 3.0e-9, 2, 5)
-    used = sorted({choose_band(table[:, mid], ft / FREF)[2]
-                   for ft in np.arange(5.0e9, 7.5e9 + 0.5e6, 1e6)})
+    targets = np.arange(5.0e9, 7.5e9 + 0.5e6, 1e6) if n_total is None else [n_total * FREF]
+    used = sorted({choose_band(table[:, mid], ft / FREF)[2] for ft in targets})
     # each band's first point (the window's bottom) is faster than its middle
     _ring_points(c, "model_ring_fine", volts,
                  [[(b, j) for j in range(RING_POINTS) if j != mid] for b in used], table, 2.6e-9, 3, 7,
@@ -440,8 +442,11 @@ Iin 0 vctrl dc 0 ac 1
     return dict(rz=rz, c1=c_sum - c2, c2=c2)
 
 
-def all_blocks(c, log=print):
-    """Every block run the model needs, in order; returns one dict of parameters."""
+def all_blocks(c, log=print, n_total=None):
+    """Every block run the model needs, in order; returns one dict of parameters. Given
+    n_total (one channel's N), the ring's curve only in the band that band search keeps for it.
+    The DTC runs at all its codes even then: the PFD run places fb by its fb driver's delay,
+    and the charge table moves with 0.01 ps of it (three codes moved the charge at -2 ps by 8 %)."""
     import time
     t = [time.time()]
 
@@ -456,7 +461,7 @@ def all_blocks(c, log=print):
     log(f"model: iu = {bp['iu'] * 1e9:.1f} nA, vbs = {bp['vbs']:.4f} V; pump at code {ICP_TABLE}: "
         f"UP {np.interp(c.vdd / 2, bp['v'], bp['i_up']) * 1e6:.2f} uA, "
         f"DN {np.interp(c.vdd / 2, bp['v'], bp['i_dn']) * 1e6:.2f} uA at the window middle")
-    volts, table = ring(c)
+    volts, table = ring(c, n_total)
     lap("ring")
     dl = dtc(c)
     lap("DTC")
