@@ -6,10 +6,11 @@ Run by signoff once per corner, in $SIGNOFF_DIR, with $SIGNOFF_HEADER and $SIGNO
 The channel is the integer channel P = 8 (N = 16, 5.0 GHz): the lowest frequency, so the
 ring's period is the longest and the deck's time points the fewest. Steps:
 
- 1. the block runs of the model bench (model/measure.py, all of them: bias and pump, filter,
-    ring, DTC, PFD and pump table, divider; the PFD table's run takes its edges from the
-    DTC's), then the linear loop (model/linear.py) for the channel's band, pump code (band
-    search and the gain step emulated in Python) and lock voltage on the ring's cubic;
+ 1. the block runs of the model bench (model/measure.py: bias and pump, filter, ring, DTC, PFD
+    and pump table, divider; the PFD table's run takes its edges from the DTC's), with the
+    ring's curve measured only in the band that band search keeps for this channel, then the
+    linear loop (model/linear.py) on this channel alone for its band, pump code (band search
+    and the gain step emulated in Python) and lock voltage on the ring's cubic;
  2. the deck: analog/pll.sp's instances at the top level (benches/cycles.py, top_body), with
     the logic of an integer channel: the accumulator holds p = P - 8 and the DTC code
     g (1 - r) = g with r = 0 in every cycle, so both are fixed levels here (the code g is
@@ -18,8 +19,10 @@ ring's period is the longest and the deck's time points the fewest. Steps:
     short run with the pump cut off (cycles.py's preset: the oscillator side's state on a time
     point before an fb edge, the DTC's first-edge delay, the free-running frequency), with the
     band capacitors' bottom plates behind open switches started with the charge they hold in a
-    running ring (from a 60 ns run of the ring alone at the band and lock voltage); if the deck runs off the channel by more than F_TOL, the
-    lock voltage moves once by the error over the ring's Kvco and both runs are made again;
+    running ring (from a 60 ns run of the ring alone at the band and lock voltage, whose
+    frequency over its last 10 ns first moves the lock voltage by its error over the ring's
+    Kvco); if the deck runs off the channel by more than F_TOL, the lock voltage moves once
+    more by the deck's error and both runs are made again;
  4. the step run from that state: ref's edges placed so that ref_d and fb coincide at the
     first edge (the first edge by the DTC's first-edge delay), every edge from K_STEP on
     STEP_PS later; T_RUN of simulated time; the phase error at the PFD each cycle
@@ -67,10 +70,11 @@ E_START_PS = 0.0         # phase error aimed at the first cycle
 FB1_ROOM = 0.12e-9       # ref's first edge at least this long after the step run's start
 T_PLATES = 60e-9         # the ring alone, for the open band capacitors' charge (settled by ~40 ns at ss)
 PLATE_AVG = 2e-9         # ... averaged over its last 2 ns
-PLATE_CHECK = 10e-9      # ... and compared with the same 10 ns earlier (printed)
+PLATE_CHECK = 10e-9      # ... and compared with the same 10 ns earlier (printed); the ring's frequency over it
+T_RING_F = 20e-9         # the ring alone in a band with no open band capacitor: its frequency only
 T_PRE = 7e-9             # the short run with the pump cut off (as cycles.py)
 F_TOL = 2e-4             # the deck's free-running error that moves the lock voltage once
-T_MAX_STEP = 2e-12       # largest step (cycles.py: 3 ps stopped the ss deck)
+T_MAX_STEP = 3e-12       # largest step of the deck's runs (2 ps moved error_pct by 0.05 at tt; 3 ps stopped cycles.py's ss deck, not this one)
 PRESET_TOL_PS = 0.02     # the model's pre-step growth matched to the deck's within this
 SETTLE_PS = 10.0         # settled: |error| within a tenth of the step
 SETTLE_CYCLES = 8        # ... for at least this many cycles before the run ends
@@ -167,14 +171,13 @@ def plate_charge(c, band, v_lock):
     clamps the plate's low swing and leaks it towards ground, so the plate settles with a
     charge that grows with temperature (at ss about 50 mV, within about 40 ns). Returns
     ({(node, bit): volts}, the largest change over the last PLATE_CHECK, in volts, the ring's
-    frequency over the last PLATE_CHECK in Hz); no run and no frequency in a band with every
-    switch closed."""
+    frequency over the last PLATE_CHECK in Hz); in a band with every switch closed no charge,
+    from a run of T_RING_F."""
     plates = open_plates(band)
-    if not plates:
-        return {}, 0.0, None
+    t_run = T_PLATES if plates else T_RING_F
     raw = os.path.join(c.dir, "step_plates.raw")
     vecs = " ".join([f"v(xv.{n})" for n in "abc"] + [f"v(xv.s{n}{i})" for n, i in plates])
-    lines = [f"tran 1p {T_PLATES:.3e} 0 {T_MAX_STEP:.1e}", f"write {raw} {vecs}"]
+    lines = [f"tran 1p {t_run:.3e} 0 {T_MAX_STEP:.1e}", f"write {raw} {vecs}"]
     body = ring_deck(lines, v0=v_lock, band_v=[c.vdd * (band >> i & 1) for i in range(4)], wires=True)
     path = c.deck("step_plates", body)
     ngspice(path, os.path.join(c.dir, "step_plates.log"), 900)
@@ -183,7 +186,7 @@ def plate_charge(c, band, v_lock):
     except (ValueError, OSError) as x:
         fail(f"cannot read {raw}: {x}")
     t = data["time"]
-    if t[-1] < T_PLATES * 0.999:
+    if t[-1] < t_run * 0.999:
         fail(f"the ring run for the band plates ended at {t[-1] * 1e9:.2f} ns")
 
     def mean(v, a, b):
@@ -199,8 +202,8 @@ def plate_charge(c, band, v_lock):
         out[(n, i)] = late
         moved = max(moved, abs(late - early))
     a = data["v(xv.a)"]
-    x = phase.crossings(t, a, mean(a, T_PLATES - PLATE_CHECK, T_PLATES))
-    x = x[x >= T_PLATES - PLATE_CHECK]
+    x = phase.crossings(t, a, mean(a, t_run - PLATE_CHECK, t_run))
+    x = x[x >= t_run - PLATE_CHECK]
     if len(x) < 10:
         fail(f"the ring run for the band plates has {len(x)} edges in its last {PLATE_CHECK * 1e9:.0f} ns")
     return out, moved, (len(x) - 1) / (x[-1] - x[0])
@@ -344,14 +347,14 @@ def main():
         print(f"step: open band capacitors in a running ring (ring alone, {T_PLATES * 1e9:.0f} ns): "
               + ", ".join(f"s{n}{i} {v * 1e3:.1f}" for (n, i), v in sorted(charge.items()))
               + f" mV across; the largest change over the last {PLATE_CHECK * 1e9:.0f} ns {moved * 1e3:.2f} mV")
-        # the ring alone runs within about 0.005 % of the whole deck (tt): its frequency sets the
-        # lock voltage, so that the first short run is mostly on the channel
-        err_a = f_alone / f_target - 1
-        v_lock += (f_alone - f_target) / kvco
-        print(f"step: the ring alone at the lock voltage runs at {f_alone / 1e9:.5f} GHz ({err_a * 100:+.4f} %) "
-              f"over its last {PLATE_CHECK * 1e9:.0f} ns: lock voltage moved to {v_lock:.4f} V")
     else:
-        print(f"step: band {band} has no open band capacitor")
+        print(f"step: band {band} has no open band capacitor (ring alone, {T_RING_F * 1e9:.0f} ns)")
+    # the ring alone runs within about 0.005 % of the whole deck (tt, ss): its frequency sets the
+    # lock voltage, so that the first short run is on the channel
+    err_a = f_alone / f_target - 1
+    v_lock += (f_alone - f_target) / kvco
+    print(f"step: the ring alone at the lock voltage runs at {f_alone / 1e9:.5f} GHz ({err_a * 100:+.4f} %) "
+          f"over its last {PLATE_CHECK * 1e9:.0f} ns: lock voltage moved to {v_lock:.4f} V")
     for attempt in (1, 2):
         op = operating_point(c, band, icp, code, v_lock)
         start = dict(op)
