@@ -2417,6 +2417,74 @@ with Verilator from commit 0147a95 and from the new code, printed identical MODE
 the 24 parameter files of a clean-clone run's model bench (23 tt channels and ss int8),
 without the new plusargs.
 
+### Cost: the bench cut towards 8 minutes a run
+
+The clean-clone run of 187148e spent 10.9 / 10.7 / 10.9 minutes a run at tt / ss / ff on this
+bench (the whole of the model bench's block runs, about 2.5 minutes; the ring alone; the
+preset with two short runs, about 1 minute; 0.20 µs of the whole deck at a 2 ps largest step,
+about 460 s of analysis). What changed (commits 2cf28bc, f790fbd):
+
+- **Block runs for its one channel.** The ring's whole curve is measured only in the band that
+  band search keeps for 5.0 GHz (model/measure.py, `all_blocks(..., n_total=16)`), not in
+  the 6–8 bands that it keeps over 5.0–7.5 GHz; the 16 bands at the window's middle stay (band
+  search reads them). The linear loop runs on int8 alone (model/linear.py, `run(...,
+  only=...)`). The ring table of the kept band came out bit-identical to the model bench's
+  (tt), and the ring run fell from 25 to 14 s.
+- **One short run.** The 60 ns run of the ring alone now also gives the ring's frequency over
+  its last 10 ns, and the lock voltage moves by that error over Kvco before the first short
+  run; in band 15 (ff, no open band capacitor) a 20 ns run of the ring alone gives it. The
+  ring alone ran within 0.005 % of the deck at tt and ss (5.00248 against 5.0027 GHz at tt):
+  the first short run came out at +0.005 / +0.002 / +0.008 % at tt / ss / ff, inside F_TOL,
+  so the second short run and its operating point (about 20 s) are gone.
+- **A 3 ps largest step in the deck's runs** (ring alone, short run, step run). The run is
+  bound by the largest step (no LTE from the OSDI devices): 2 ps took 100,585 points and
+  339,860 Newton iterations at tt, 3 ps 67,392 points and 243,474 iterations (−28 %;
+  iterations a point rise from 3.4 to 3.6). A 12 ns cut of the tt step deck (scratch,
+  `rusage all`): load time 24.3 of 26.4 s (92 %), solve 0.35 s; reltol 2e-3 or vntol 1e-5 cut
+  the iterations by only 1.5 % (not kept), 2.5 ps by 17 %, 3 ps by 28 %. 2.5 ps against 2 ps
+  moved error_pct from 3.917 to 3.869 at tt (both runs with the two changes above). The
+  model's block runs keep 2 ps, as the model bench's.
+
+Design failures met:
+
+- **Three DTC codes moved the PFD table.** A first cut ran the DTC at codes 0, 128, 255
+  (13 s against 32 s at tt; its LSB within 0.01 % of the nine codes' fit, the same DTC code
+  135). The run stopped: linear.py refuses fewer than 5 DTC codes. Read offline, the three
+  codes' fb driver delay (11.573 against 11.584 ps) moved the PFD run's errors by 0.01 ps,
+  and on the DN side's jump the charge at −1.96 ps moved by 8 % (−0.1112 → −0.1024 fC):
+  int8's linear bandwidth read 6.87 against 7.08 MHz. Fix: the DTC runs at all nine codes
+  here too, so that the step bench's PFD table is the model bench's.
+- **The peaks moved by about 1 ps.** The deck now starts at +0.002 to +0.008 % off the channel
+  (the old second short run landed at +0.000 %), so its error drifts before the step by −0.2 to
+  −0.5 ps over cycles 2–6 against +0.36 ps; the model's preset follows it (as before), and
+  error_pct moved by −0.07 to −0.45, but the peaks after the step now read 100.2–101.3 ps
+  against 99.5–99.9. They are printed for information; no row reads them.
+
+Not done, and why: the 8 minutes are reached only on a lightly loaded machine (below). The
+rest is the PFD and pump table run (66–93 s, the model bench's, which the model's trace
+reads in full: the step's error crosses every point of it), the nine-code DTC run (32–40 s,
+above) and the 0.20 µs step run, the architecture's shortest.
+
+| run | corner | error_pct | deck / model peak (ps) | minutes (load average) | step run (s of analysis, points, Newton iterations) |
+|---|---|---|---|---|---|
+| clean-clone run of 187148e (`.ci/run`, 8 runs side by side) | tt | 4.137 | 99.6 / 99.5 | 10.9 | – |
+| the same | ss | 5.21 | 99.9 / 99.8 | 10.7 | – |
+| the same | ff | 4.611 | 99.5 / 99.6 | 10.9 | – |
+| b8f7d87 (benches as 187148e), `signoff sim ... step --corner tt` | tt | 4.137 | 99.552 / 99.517 | 11.26 (7–10) | 467.6, 100,585, 339,860 |
+| 2cf28bc, 2 ps | tt | 3.917 | 100.444 / 100.422 | 9.87 (3–6) | 437.2, 100,584, – |
+| 2cf28bc with a 2.5 ps step (scratch copy) | tt | 3.869 | 100.330 / 100.317 | 8.41 (3–6) | 355.7, 80,619, – |
+| 2cf28bc with a 3 ps step (scratch copy; at ss the deck of f790fbd) | ss | 4.763 | 100.383 / 100.315 | 9.36 (8–11) | 400.7, 67,435, 236,580 |
+| f790fbd | tt | 4.070 | 100.452 / 100.459 | 9.39 (8–9) | 365.2, 67,392, 243,474 |
+| f790fbd | ff | 4.463 | 100.961 / 101.293 | 9.37 (8–9) | 381.0, 67,392, 251,171 |
+
+Each run is `signoff sim signoff/ruftxsynth.toml step --corner C -j 1 --out build/sim/...`,
+one ngspice thread; minutes from `benches/run_minutes.py`; the load average is `uptime`'s over
+the run (8 cores shared with five other helpers). By the same load the cut is about a sixth:
+at tt the old run started its step run after 204 s and the new after 190 s at a higher load
+(block runs 141 → 118 s at load 3–6, 158 s at load 9), and its iterations fell by 28 %; at
+the old run's load the new bench would take about 8.2 minutes (118 s of block runs, 14 s of
+ring alone, 17 s of preset, 467.6 × 0.716 = 335 s of step run, 9 s of model).
+
 ## Crossings of the corners' conditions
 
 The three corners pair slow devices with a hot, low supply and R and C high, fast devices with
