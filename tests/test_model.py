@@ -65,6 +65,11 @@ z = linear.z_filter(s, 5e3, 40e-12, 2e-12)
 check(abs(z - (1 + s * 5e3 * 40e-12) / (s * 42e-12 * (1 + s * 5e3 * 40e-12 * 2e-12 / 42e-12))) < 1e-6 * abs(z),
       "filter impedance")
 
+# ---- one channel alone (the step bench): the same row as in the whole list, and no other
+one = linear.run(blocks(), 1.0, 1.0, log=quiet, only=["int10"])
+check([x["name"] for x in one] == ["int10"] and one[0]["bw"] == r["bw"] and one[0]["pm"] == r["pm"],
+      f"only int10: {[x['name'] for x in one]}")
+
 # ---- garbled inputs: each must fail
 for what, edit in [
     ("PFD table unsorted", lambda b: b["pfd"].update(err_ps=b["pfd"]["err_ps"][::-1])),
@@ -108,6 +113,15 @@ exits(lambda: measure.ring(FakeCorner(missing, tmp)), "ring run with a point mis
 garbled = dict(good)
 garbled[f"f_3_{mid}"] = 0.0
 exits(lambda: measure.ring(FakeCorner(garbled, tmp)), "ring run with a zero frequency")
+# one channel's ring run: the curve only in the band that band search keeps for it
+every = {f"f_{b}_{j}": 9e9 / (1 + 0.12 * b) * (1 - 0.05 * (j - mid)) for b in range(16)
+         for j in range(measure.RING_POINTS)}
+_, tab16 = measure.ring(FakeCorner(every, tmp), 16)
+kept = measure.choose_band(tab16[:, mid], 16)[2]
+full = [b for b in range(16) if np.all(np.isfinite(tab16[b]))]
+check(full == [kept] and np.all(np.isfinite(tab16[:, mid])), f"N = 16: curves in bands {full}, kept {kept}")
+_, tab_all = measure.ring(FakeCorner(every, tmp))
+check(len([b for b in range(16) if np.all(np.isfinite(tab_all[b]))]) > 1, "the model's ring run: several bands")
 # the bias run printed nothing, or the pump sweep wrote no file
 exits(lambda: measure.bias_pump(FakeCorner({}, tmp)), "bias run without iu")
 for f in ("model_pump_up.raw", "model_pump_dn.raw"):
