@@ -1896,6 +1896,52 @@ loaded machine (5-8 %): about 2 core-minutes over the ~12 runs a sign-off makes.
 - **Fewer ring points**: the cubic fit over 5 points; 4 would make it an interpolation and
   move Kvco at the lock points.
 
+### The model's run made cheaper for the sign-off run (the issue of 140 core-minutes)
+
+The model bench runs six times in the sign-off run and three more for the filter fault's
+rerun (lpf_rz_half, caught by bw_low), about 3 minutes each. At tt (b8f7d87, `signoff sim
+signoff/ruftxsynth.toml model --corner tt -j 1`, load average 7–10) the plain run took 2.85
+minutes: block runs 136 s (ring 26, DTC 32, PFD and pump 71, divider 5), the jitter budget's
+runs 17 s, the RTL loop 10 s (its Verilator build about 5 s), the linear loop 2.4 s, the loop
+alone 4.4 s (build about 4 s). Over 90 % is ngspice on runs whose every figure the model
+reads.
+
+- **Kept: nothing that moves the model bench.** model/measure.py and model/linear.py gained
+  the step bench's one-channel path (`all_blocks(..., n_total)`, `run(..., only)`); with
+  neither given they run as before. The model bench at tt with them (a copy of 725919b,
+  `signoff sim ... model --corner tt -j 1 --at wire_cap_dtc=1.5e-16 --at
+  wire_cap_pfd=1.5e-16`): model_blocks.json, model_channels.json and
+  every printed figure identical to b8f7d87's run (window_err_ps 1.952, pfd_noise_ps 1.6854,
+  bw_min_mhz 7.0843, bw_max_mhz 17.2711, pm_min_deg 49.089, jitter_ps 1.6336, frac_spur_dbc
+  −46.786, model_assertion_failures 51), 4.38 minutes at load average 10–11 (2.85 for the old
+  run at 7–10: the machine's load, not the code).
+- **Trial, not kept: the PFD and pump table at a 2.4 ns reference period.** The charge has
+  flowed within 0.2 ns of ref_d (0.8134 fC of 0.8141 at +5 ps at tt, the rest under
+  0.001 fC), and the period's last 1.2 ns are idle, so the table run could run 20 cycles of
+  2.4 ns (ref high 1.58 ns as before, low 0.82 ns; the charge window and the flag's reading
+  shortened alike): about a quarter of its 64 ns. Scratch run at tt (the PFD run of
+  model/measure.py with the period as a parameter, on the DTC figures of b8f7d87's tt run):
+  the realised errors within 0.001 ps of the old, the lock window's flags and ±1.952 ps
+  window the same, the charge 0.02–0.1 % smaller at every point outside the dead zone and
+  1.7 % smaller at −1.97 ps (−0.11122 → −0.10937 fC, on the DN side's jump); with that table
+  the linear loop (the emulation's bands and codes) reads bw_min 7.084 → 7.029 MHz (−0.8 %),
+  bw_max 17.245 → 17.219 MHz, pm_min 49.13 → 49.17°. Cause: the bias and the pump recover
+  0.8 ns less between pulses. Not kept: the loop runs at 3.2 ns, the table should too, and
+  it would move every model row (the RTL loop's lock and spur read the same table) for about
+  15 s of a 3-minute run.
+- **Not tried further:** the Verilator builds at -O0 (2.6 against 4.2 s for pll_model, but
+  the RTL loop's channel ran 2.3 against 0.25 s); the windowed steps of the earlier trials
+  (stopped at ff and at tt on the bias cell); fewer table points or DTC codes (three DTC codes
+  moved the table by 8 % at −2 ps, the step bench's notes).
+
+The filter fault, with the patch applied to a scratch copy of 725919b under build/ (`signoff
+sim signoff/ruftxsynth.toml model --corner ss,ff,tt -j 1 --at wire_cap_dtc=1.5e-16 --at
+wire_cap_pfd=1.5e-16`): bw_min_mhz 3.9763 at tt and
+3.1436 at ss, under bw_low's 4.5 MHz, so the row fails there; 9.4509 at ff, where it passes
+(the patch's own text names tt and ss). 3.58 / 3.42 / 4.04 minutes at load average 8–11. The
+model bench is unchanged, so this is the fault's state before the issue too; catching it at
+ff as well is not a cost matter and is left to the fault's owner.
+
 ## Reference-spur bench (`refspur`)
 
 The bench is `benches/refspur.py` (its own tests: `tests/test_refspur.py`, no ngspice). It
@@ -2300,7 +2346,8 @@ c3b5435 at ss and ff (jitter 1.938 / 0.901 ps as above; spur with the 20-30 us w
 The bench (`benches/step.py`) runs the model bench's block runs (model/measure.py, all six:
 bias and pump, filter, ring, DTC, PFD and pump table, divider; the PFD table's run takes its
 ref_d edge and fb driver from the DTC run, so none can be left out, and the ring and divider
-runs are 40 s of about 150), then the linear loop for the band, the pump code (the gain step
+runs are 40 s of about 150; since 2cf28bc the ring's whole curve only in the channel's band,
+below), then the linear loop for the band, the pump code (the gain step
 emulated in Python) and the lock voltage of the integer channel P = 8 (5.0 GHz). The whole
 transistor deck (analog/pll.sp's instances, cycles.py's top_body, operating point, short
 run, snapshot and .ic lines) then starts from a preset state near lock; ref's edges come
