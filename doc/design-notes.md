@@ -2520,8 +2520,9 @@ above) and the 0.20 µs step run, the architecture's shortest.
 | b8f7d87 (benches as 187148e), `signoff sim ... step --corner tt` | tt | 4.137 | 99.552 / 99.517 | 11.26 (7–10) | 467.6, 100,585, 339,860 |
 | 2cf28bc, 2 ps | tt | 3.917 | 100.444 / 100.422 | 9.87 (3–6) | 437.2, 100,584, – |
 | 2cf28bc with a 2.5 ps step (scratch copy) | tt | 3.869 | 100.330 / 100.317 | 8.41 (3–6) | 355.7, 80,619, – |
-| 2cf28bc with a 3 ps step (scratch copy; at ss the deck of f790fbd) | ss | 4.763 | 100.383 / 100.315 | 9.36 (8–11) | 400.7, 67,435, 236,580 |
+| 2cf28bc with a 3 ps step (scratch copy) | ss | 4.763 | 100.383 / 100.315 | 9.36 (8–11) | 400.7, 67,435, 236,580 |
 | f790fbd | tt | 4.070 | 100.452 / 100.459 | 9.39 (8–9) | 365.2, 67,392, 243,474 |
+| 9280f69 (the bench as f790fbd) | ss | 4.763 | 100.383 / 100.315 | 8.98 (8–9) | 345.4, 67,435, 236,580 |
 | f790fbd | ff | 4.463 | 100.961 / 101.293 | 9.37 (8–9) | 381.0, 67,392, 251,171 |
 
 Each run is `signoff sim signoff/ruftxsynth.toml step --corner C -j 1 --out build/sim/...`,
