@@ -2501,13 +2501,19 @@ Design failures met:
   and on the DN side's jump the charge at −1.96 ps moved by 8 % (−0.1112 → −0.1024 fC):
   int8's linear bandwidth read 6.87 against 7.08 MHz. Fix: the DTC runs at all nine codes
   here too, so that the step bench's PFD table is the model bench's.
+- **3.5 ps stopped the ring alone at ff** (a scratch copy of 9280f69 with T_MAX_STEP =
+  3.5 ps, the third attempt at the 8 minutes): tt error_pct 3.392 in 7.79 minutes (216,639
+  iterations, −11 % against 3 ps; load 8–9), ss 4.740 in 7.33 minutes (208,405; load 7–8), but
+  at ff the 20 ns run of the ring alone in band 15 stopped at 4.14 ns with "Timestep too
+  small" on the header's node xv.vbf. Not kept: 3 ps stays, whose runs passed at every corner.
 - **The peaks moved by about 1 ps.** The deck now starts at +0.002 to +0.008 % off the channel
   (the old second short run landed at +0.000 %), so its error drifts before the step by −0.2 to
   −0.5 ps over cycles 2–6 against +0.36 ps; the model's preset follows it (as before), and
   error_pct moved by −0.07 to −0.45, but the peaks after the step now read 100.2–101.3 ps
   against 99.5–99.9. They are printed for information; no row reads them.
 
-Not done, and why: the 8 minutes are reached only on a lightly loaded machine (below). The
+Not done, and why: the 8 minutes are reached only on a lightly loaded machine (below; three
+attempts: the one channel's block runs, the 3 ps step, the 3.5 ps step that stopped at ff). The
 rest is the PFD and pump table run (66–93 s, the model bench's, which the model's trace
 reads in full: the step's error crosses every point of it), the nine-code DTC run (32–40 s,
 above) and the 0.20 µs step run, the architecture's shortest.
