@@ -2509,12 +2509,12 @@ Design failures met:
 - **The peaks moved by about 1 ps.** The deck now starts at +0.002 to +0.008 % off the channel
   (the old second short run landed at +0.000 %), so its error drifts before the step by −0.2 to
   −0.5 ps over cycles 2–6 against +0.36 ps; the model's preset follows it (as before), and
-  error_pct moved by −0.07 to −0.45, but the peaks after the step now read 100.2–101.3 ps
-  against 99.5–99.9. They are printed for information; no row reads them.
+  error_pct moved by −0.07 / −0.45 / −0.15 at tt / ss / ff, but the peaks after the step now
+  read 100.3–101.3 ps against 99.5–99.9. They are printed for information; no row reads them.
 
-Not done, and why: the 8 minutes are reached only on a lightly loaded machine (below; three
-attempts: the one channel's block runs, the 3 ps step, the 3.5 ps step that stopped at ff). The
-rest is the PFD and pump table run (66–93 s, the model bench's, which the model's trace
+Not done, and why: the 8 minutes are not reached: 9.0–9.4 minutes a run at load average 8–9
+(below), about 8.2 by estimate at the old run's load; three attempts (the one channel's block
+runs with one short run, the 3 ps step, the 3.5 ps step that stopped at ff). The rest is the PFD and pump table run (66–93 s, the model bench's, which the model's trace
 reads in full: the step's error crosses every point of it), the nine-code DTC run (32–40 s,
 above) and the 0.20 µs step run, the architecture's shortest.
 
@@ -2524,8 +2524,8 @@ above) and the 0.20 µs step run, the architecture's shortest.
 | the same | ss | 5.21 | 99.9 / 99.8 | 10.7 | – |
 | the same | ff | 4.611 | 99.5 / 99.6 | 10.9 | – |
 | b8f7d87 (benches as 187148e), `signoff sim ... step --corner tt` | tt | 4.137 | 99.552 / 99.517 | 11.26 (7–10) | 467.6, 100,585, 339,860 |
-| 2cf28bc, 2 ps | tt | 3.917 | 100.444 / 100.422 | 9.87 (3–6) | 437.2, 100,584, – |
-| 2cf28bc with a 2.5 ps step (scratch copy) | tt | 3.869 | 100.330 / 100.317 | 8.41 (3–6) | 355.7, 80,619, – |
+| 2cf28bc, 2 ps | tt | 3.917 | 100.444 / 100.422 | 9.87 (3–6) | 437.2, 100,584, 339,667 |
+| 2cf28bc with a 2.5 ps step (scratch copy) | tt | 3.869 | 100.330 / 100.317 | 8.41 (3–6) | 355.7, 80,619, 280,214 |
 | 2cf28bc with a 3 ps step (scratch copy) | ss | 4.763 | 100.383 / 100.315 | 9.36 (8–11) | 400.7, 67,435, 236,580 |
 | f790fbd | tt | 4.070 | 100.452 / 100.459 | 9.39 (8–9) | 365.2, 67,392, 243,474 |
 | 9280f69 (the bench as f790fbd) | ss | 4.763 | 100.383 / 100.315 | 8.98 (8–9) | 345.4, 67,435, 236,580 |
