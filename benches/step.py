@@ -19,9 +19,9 @@ ring's period is the longest and the deck's time points the fewest. Steps:
     short run with the pump cut off (cycles.py's preset: the oscillator side's state on a time
     point before an fb edge, the DTC's first-edge delay, the free-running frequency), with the
     band capacitors' bottom plates behind open switches started with the charge they hold in a
-    running ring (from a 60 ns run of the ring alone at the band and lock voltage, whose
-    frequency over its last 10 ns first moves the lock voltage by its error over the ring's
-    Kvco); if the deck runs off the channel by more than F_TOL, the lock voltage moves once
+    running ring (from a 60 ns run of the ring alone at the band and lock voltage, 20 ns in a
+    band with no open band capacitor, whose frequency over its last 10 ns first moves the lock
+    voltage by its error over the ring's Kvco); if the deck runs off the channel by more than F_TOL, the lock voltage moves once
     more by the deck's error and both runs are made again;
  4. the step run from that state: ref's edges placed so that ref_d and fb coincide at the
     first edge (the first edge by the DTC's first-edge delay), every edge from K_STEP on
@@ -205,7 +205,7 @@ def plate_charge(c, band, v_lock):
     x = phase.crossings(t, a, mean(a, t_run - PLATE_CHECK, t_run))
     x = x[x >= t_run - PLATE_CHECK]
     if len(x) < 10:
-        fail(f"the ring run for the band plates has {len(x)} edges in its last {PLATE_CHECK * 1e9:.0f} ns")
+        fail(f"the ring-alone run has {len(x)} edges in its last {PLATE_CHECK * 1e9:.0f} ns")
     return out, moved, (len(x) - 1) / (x[-1] - x[0])
 
 
