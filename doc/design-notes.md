@@ -2531,8 +2531,8 @@ above) and the 0.20 µs step run, the architecture's shortest.
 | f790fbd | tt | 4.070 | 100.452 / 100.459 | 9.39 (8–9) | 365.2, 67,392, 243,474 |
 | 9280f69 (the bench as f790fbd) | ss | 4.763 | 100.383 / 100.315 | 8.98 (8–9) | 345.4, 67,435, 236,580 |
 | f790fbd | ff | 4.463 | 100.961 / 101.293 | 9.37 (8–9) | 381.0, 67,392, 251,171 |
-| 5161e2d (the bench as f790fbd) | tt | 4.070 | 100.452 / 100.459 | 7.76 (2–5) | 320.0, 67,392, – |
-| the same | ff | 4.463 | 100.961 / 101.293 | 7.62 (2–5) | 325.7, 67,392, – |
+| 5161e2d (the bench as f790fbd) | tt | 4.070 | 100.452 / 100.459 | 7.77 (2–5) | 320.0, 67,392, – |
+| the same | ff | 4.463 | 100.961 / 101.293 | 7.63 (2–5) | 325.7, 67,392, – |
 
 Each run is `signoff sim signoff/ruftxsynth.toml step --corner C -j 1 --out build/sim/...`,
 one ngspice thread; minutes from `benches/run_minutes.py`; the load average is `uptime`'s over
