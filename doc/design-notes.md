@@ -2512,8 +2512,8 @@ Design failures met:
   error_pct moved by −0.07 / −0.45 / −0.15 at tt / ss / ff, but the peaks after the step now
   read 100.3–101.3 ps against 99.5–99.9. They are printed for information; no row reads them.
 
-Not done, and why: the 8 minutes are kept only on a lighter machine: 7.6–7.8 minutes a run at
-load average 2–5, 9.0–9.4 at 8–9 (below), about 8.2 by estimate at the old run's load; three
+Not done, and why: the 8 minutes are kept only at tt and ff on a lighter machine: 7.8 / 8.4 /
+7.6 minutes at tt / ss / ff at load average 2–5, 9.0–9.4 at 8–9 (below), about 8.2 by estimate at the old run's load; three
 attempts (the one channel's block
 runs with one short run, the 3 ps step, the 3.5 ps step that stopped at ff). The rest is the PFD and pump table run (66–93 s, the model bench's, which the model's trace
 reads in full: the step's error crosses every point of it), the nine-code DTC run (32–40 s,
@@ -2533,6 +2533,7 @@ above) and the 0.20 µs step run, the architecture's shortest.
 | f790fbd | ff | 4.463 | 100.961 / 101.293 | 9.37 (8–9) | 381.0, 67,392, 251,171 |
 | 5161e2d (the bench as f790fbd) | tt | 4.070 | 100.452 / 100.459 | 7.77 (2–5) | 320.0, 67,392, – |
 | the same | ff | 4.463 | 100.961 / 101.293 | 7.63 (2–5) | 325.7, 67,392, – |
+| f52e2e9 (the bench as f790fbd) | ss | 4.763 | 100.383 / 100.315 | 8.41 (3–5) | 331.7, 67,435, – |
 
 Each run is `signoff sim signoff/ruftxsynth.toml step --corner C -j 1 --out build/sim/...`,
 one ngspice thread; minutes from `benches/run_minutes.py`; the load average is `uptime`'s over
