@@ -2512,12 +2512,13 @@ Design failures met:
   error_pct moved by −0.07 / −0.45 / −0.15 at tt / ss / ff, but the peaks after the step now
   read 100.3–101.3 ps against 99.5–99.9. They are printed for information; no row reads them.
 
-Not done, and why: the 8 minutes are kept only at tt and ff on a lighter machine: 7.8 / 8.4 /
-7.6 minutes at tt / ss / ff at load average 2–5, 9.0–9.4 at 8–9 (below), about 8.2 by estimate at the old run's load; three
-attempts (the one channel's block
-runs with one short run, the 3 ps step, the 3.5 ps step that stopped at ff). The rest is the PFD and pump table run (66–93 s, the model bench's, which the model's trace
-reads in full: the step's error crosses every point of it), the nine-code DTC run (32–40 s,
-above) and the 0.20 µs step run, the architecture's shortest.
+Not done, and why: the 8 minutes are kept only at tt and ff on a lighter machine: 7.8 / 8.4
+/ 7.6 minutes at tt / ss / ff at load average 2–5, 9.0–9.4 at 8–9 (below), about 8.2 by
+estimate at the old run's load; three attempts (the one channel's block runs with one short
+run, the 3 ps step, the 3.5 ps step that stopped at ff). The rest is the PFD and pump table
+run (66–93 s, the model bench's, which the model's trace reads in full: the step's error
+crosses every point of it), the nine-code DTC run (32–40 s, above) and the 0.20 µs step run,
+the architecture's shortest.
 
 | run | corner | error_pct | deck / model peak (ps) | minutes (load average) | step run (s of analysis, points, Newton iterations) |
 |---|---|---|---|---|---|
