@@ -2731,6 +2731,52 @@ loaded machine (5-8 %): about 2 core-minutes over the ~12 runs a sign-off makes.
 - **Fewer ring points**: the cubic fit over 5 points; 4 would make it an interpolation and
   move Kvco at the lock points.
 
+### The model's run made cheaper for the sign-off run (the issue of 140 core-minutes)
+
+The model bench runs six times in the sign-off run and three more for the filter fault's
+rerun (lpf_rz_half, caught by bw_low), about 3 minutes each. At tt (b8f7d87, `signoff sim
+signoff/ruftxsynth.toml model --corner tt -j 1`, load average 7–10) the plain run took 2.85
+minutes: block runs 136 s (ring 26, DTC 32, PFD and pump 71, divider 5), the jitter budget's
+runs 17 s, the RTL loop 10 s (its Verilator build about 5 s), the linear loop 2.4 s, the loop
+alone 4.4 s (build about 4 s). Over 90 % is ngspice on runs whose every figure the model
+reads.
+
+- **Kept: nothing that moves the model bench.** model/measure.py and model/linear.py gained
+  the step bench's one-channel path (`all_blocks(..., n_total)`, `run(..., only)`); with
+  neither given they run as before. The model bench at tt with them (a copy of 725919b,
+  `signoff sim ... model --corner tt -j 1 --at wire_cap_dtc=1.5e-16 --at
+  wire_cap_pfd=1.5e-16`): model_blocks.json, model_channels.json and
+  every printed figure identical to b8f7d87's run (window_err_ps 1.952, pfd_noise_ps 1.6854,
+  bw_min_mhz 7.0843, bw_max_mhz 17.2711, pm_min_deg 49.089, jitter_ps 1.6336, frac_spur_dbc
+  −46.786, model_assertion_failures 51), 4.38 minutes at load average 10–11 (2.85 for the old
+  run at 7–10: the machine's load, not the code).
+- **Trial, not kept: the PFD and pump table at a 2.4 ns reference period.** The charge has
+  flowed within 0.2 ns of ref_d (0.8134 fC of 0.8141 at +5 ps at tt, the rest under
+  0.001 fC), and the period's last 1.2 ns are idle, so the table run could run 20 cycles of
+  2.4 ns (ref high 1.58 ns as before, low 0.82 ns; the charge window and the flag's reading
+  shortened alike): about a quarter of its 64 ns. Scratch run at tt (the PFD run of
+  model/measure.py with the period as a parameter, on the DTC figures of b8f7d87's tt run):
+  the realised errors within 0.001 ps of the old, the lock window's flags and ±1.952 ps
+  window the same, the charge 0.02–0.1 % smaller at every point outside the dead zone and
+  1.7 % smaller at −1.97 ps (−0.11122 → −0.10937 fC, on the DN side's jump); with that table
+  the linear loop (the emulation's bands and codes) reads bw_min 7.084 → 7.029 MHz (−0.8 %),
+  bw_max 17.245 → 17.219 MHz, pm_min 49.13 → 49.17°. Cause: the bias and the pump recover
+  0.8 ns less between pulses. Not kept: the loop runs at 3.2 ns, the table should too, and
+  it would move every model row (the RTL loop's lock and spur read the same table) for about
+  15 s of a 3-minute run.
+- **Not tried further:** the Verilator builds at -O0 (2.6 against 4.2 s for pll_model, but
+  the RTL loop's channel ran 2.3 against 0.25 s); the windowed steps of the earlier trials
+  (stopped at ff and at tt on the bias cell); fewer table points or DTC codes (three DTC codes
+  moved the table by 8 % at −2 ps, the step bench's notes).
+
+The filter fault, with the patch applied to a scratch copy of 725919b under build/ (`signoff
+sim signoff/ruftxsynth.toml model --corner ss,ff,tt -j 1 --at wire_cap_dtc=1.5e-16 --at
+wire_cap_pfd=1.5e-16`): bw_min_mhz 3.9763 at tt and
+3.1436 at ss, under bw_low's 4.5 MHz, so the row fails there; 9.4509 at ff, where it passes
+(the patch's own text names tt and ss). 3.58 / 3.42 / 4.04 minutes at load average 8–11. The
+model bench is unchanged, so this is the fault's state before the issue too; catching it at
+ff as well is not a cost matter and is left to the fault's owner.
+
 ## Reference-spur bench (`refspur`)
 
 The bench is `benches/refspur.py` (its own tests: `tests/test_refspur.py`, no ngspice). It
@@ -3274,7 +3320,8 @@ c3b5435 at ss and ff (jitter 1.938 / 0.901 ps as above; spur with the 20-30 us w
 The bench (`benches/step.py`) runs the model bench's block runs (model/measure.py, all six:
 bias and pump, filter, ring, DTC, PFD and pump table, divider; the PFD table's run takes its
 ref_d edge and fb driver from the DTC run, so none can be left out, and the ring and divider
-runs are 40 s of about 150), then the linear loop for the band, the pump code (the gain step
+runs are 40 s of about 150; since 2cf28bc the ring's whole curve only in the channel's band,
+below), then the linear loop for the band, the pump code (the gain step
 emulated in Python) and the lock voltage of the integer channel P = 8 (5.0 GHz). The whole
 transistor deck (analog/pll.sp's instances, cycles.py's top_body, operating point, short
 run, snapshot and .ic lines) then starts from a preset state near lock; ref's edges come
@@ -3390,6 +3437,86 @@ The model bench's use of model/pll_model.sv is unchanged: the old and the new mo
 with Verilator from commit 0147a95 and from the new code, printed identical MODEL lines on
 the 24 parameter files of a clean-clone run's model bench (23 tt channels and ss int8),
 without the new plusargs.
+
+### Cost: the bench cut towards 8 minutes a run
+
+The clean-clone run of 187148e spent 10.9 / 10.7 / 10.9 minutes a run at tt / ss / ff on this
+bench (the whole of the model bench's block runs, about 2.5 minutes; the ring alone; the
+preset with two short runs, about 1 minute; 0.20 µs of the whole deck at a 2 ps largest step,
+about 460 s of analysis). What changed (commits 2cf28bc, f790fbd):
+
+- **Block runs for its one channel.** The ring's whole curve is measured only in the band that
+  band search keeps for 5.0 GHz (model/measure.py, `all_blocks(..., n_total=16)`), not in
+  the 6–8 bands that it keeps over 5.0–7.5 GHz; the 16 bands at the window's middle stay (band
+  search reads them). The linear loop runs on int8 alone (model/linear.py, `run(...,
+  only=...)`). The ring table of the kept band came out bit-identical to the model bench's
+  (tt), and the ring run fell from 25 to 14 s.
+- **One short run.** The 60 ns run of the ring alone now also gives the ring's frequency over
+  its last 10 ns, and the lock voltage moves by that error over Kvco before the first short
+  run; in band 15 (ff, no open band capacitor) a 20 ns run of the ring alone gives it. The
+  ring alone ran within 0.005 % of the deck at tt and ss (5.00248 against 5.0027 GHz at tt):
+  the first short run came out at +0.005 / +0.002 / +0.008 % at tt / ss / ff, inside F_TOL,
+  so the second short run and its operating point (about 20 s) are gone.
+- **A 3 ps largest step in the deck's runs** (ring alone, short run, step run). The run is
+  bound by the largest step (no LTE from the OSDI devices): 2 ps took 100,585 points and
+  339,860 Newton iterations at tt, 3 ps 67,392 points and 243,474 iterations (−28 %;
+  iterations a point rise from 3.4 to 3.6). A 12 ns cut of the tt step deck (scratch,
+  `rusage all`): load time 24.3 of 26.4 s (92 %), solve 0.35 s; reltol 2e-3 or vntol 1e-5 cut
+  the iterations by only 1.5 % (not kept), 2.5 ps by 17 %, 3 ps by 28 %. 2.5 ps against 2 ps
+  moved error_pct from 3.917 to 3.869 at tt (both runs with the two changes above). The
+  model's block runs keep 2 ps, as the model bench's.
+
+Design failures met:
+
+- **Three DTC codes moved the PFD table.** A first cut ran the DTC at codes 0, 128, 255
+  (13 s against 32 s at tt; its LSB within 0.01 % of the nine codes' fit, the same DTC code
+  135). The run stopped: linear.py refuses fewer than 5 DTC codes. Read offline, the three
+  codes' fb driver delay (11.573 against 11.584 ps) moved the PFD run's errors by 0.01 ps,
+  and on the DN side's jump the charge at −1.96 ps moved by 8 % (−0.1112 → −0.1024 fC):
+  int8's linear bandwidth read 6.87 against 7.08 MHz. Fix: the DTC runs at all nine codes
+  here too, so that the step bench's PFD table is the model bench's.
+- **3.5 ps stopped the ring alone at ff** (a scratch copy of 9280f69 with T_MAX_STEP =
+  3.5 ps, the third attempt at the 8 minutes): tt error_pct 3.392 in 7.79 minutes (216,639
+  iterations, −11 % against 3 ps; load 8–9), ss 4.740 in 7.33 minutes (208,405; load 7–8), but
+  at ff the 20 ns run of the ring alone in band 15 stopped at 4.14 ns with "Timestep too
+  small" on the header's node xv.vbf. Not kept: 3 ps stays, whose runs passed at every corner.
+- **The peaks moved by about 1 ps.** The deck now starts at +0.002 to +0.008 % off the channel
+  (the old second short run landed at +0.000 %), so its error drifts before the step by −0.2 to
+  −0.5 ps over cycles 2–6 against +0.36 ps; the model's preset follows it (as before), and
+  error_pct moved by −0.07 / −0.45 / −0.15 at tt / ss / ff, but the peaks after the step now
+  read 100.3–101.3 ps against 99.5–99.9. They are printed for information; no row reads them.
+
+Not done, and why: the 8 minutes are kept only at tt and ff on a lighter machine: 7.8 / 8.4
+/ 7.6 minutes at tt / ss / ff at load average 2–5, 9.0–9.4 at 8–9 (below), about 8.2 by
+estimate at the old run's load; three attempts (the one channel's block runs with one short
+run, the 3 ps step, the 3.5 ps step that stopped at ff). The rest is the PFD and pump table
+run (66–93 s, the model bench's, which the model's trace reads in full: the step's error
+crosses every point of it), the nine-code DTC run (32–40 s, above) and the 0.20 µs step run,
+the architecture's shortest.
+
+| run | corner | error_pct | deck / model peak (ps) | minutes (load average) | step run (s of analysis, points, Newton iterations) |
+|---|---|---|---|---|---|
+| clean-clone run of 187148e (`.ci/run`, 8 runs side by side) | tt | 4.137 | 99.6 / 99.5 | 10.9 | – |
+| the same | ss | 5.21 | 99.9 / 99.8 | 10.7 | – |
+| the same | ff | 4.611 | 99.5 / 99.6 | 10.9 | – |
+| b8f7d87 (benches as 187148e), `signoff sim ... step --corner tt` | tt | 4.137 | 99.552 / 99.517 | 11.26 (7–10) | 467.6, 100,585, 339,860 |
+| 2cf28bc, 2 ps | tt | 3.917 | 100.444 / 100.422 | 9.87 (3–6) | 437.2, 100,584, 339,667 |
+| 2cf28bc with a 2.5 ps step (scratch copy) | tt | 3.869 | 100.330 / 100.317 | 8.41 (3–6) | 355.7, 80,619, 280,214 |
+| 2cf28bc with a 3 ps step (scratch copy) | ss | 4.763 | 100.383 / 100.315 | 9.36 (8–11) | 400.7, 67,435, 236,580 |
+| f790fbd | tt | 4.070 | 100.452 / 100.459 | 9.39 (8–9) | 365.2, 67,392, 243,474 |
+| 9280f69 (the bench as f790fbd) | ss | 4.763 | 100.383 / 100.315 | 8.98 (8–9) | 345.4, 67,435, 236,580 |
+| f790fbd | ff | 4.463 | 100.961 / 101.293 | 9.37 (8–9) | 381.0, 67,392, 251,171 |
+| 5161e2d (the bench as f790fbd) | tt | 4.070 | 100.452 / 100.459 | 7.77 (2–5) | 320.0, 67,392, – |
+| the same | ff | 4.463 | 100.961 / 101.293 | 7.63 (2–5) | 325.7, 67,392, – |
+| f52e2e9 (the bench as f790fbd) | ss | 4.763 | 100.383 / 100.315 | 8.41 (3–5) | 331.7, 67,435, – |
+
+Each run is `signoff sim signoff/ruftxsynth.toml step --corner C -j 1 --out build/sim/...`,
+one ngspice thread; minutes from `benches/run_minutes.py`; the load average is `uptime`'s over
+the run (8 cores shared with five other helpers). By the same load the cut is about a sixth:
+at tt the old run started its step run after 204 s and the new after 190 s at a higher load
+(block runs 141 → 118 s at load 3–6, 158 s at load 9), and its iterations fell by 28 %; at
+the old run's load the new bench would take about 8.2 minutes (118 s of block runs, 14 s of
+ring alone, 17 s of preset, 467.6 × 0.716 = 335 s of step run, 9 s of model).
 
 ## Crossings of the corners' conditions
 
