@@ -103,6 +103,7 @@ while k < 6
   end
   let k = k + 1
 end
+set pbad = $&pbad
 let sr = (dr[5] - dr[3])/255
 let sg = (dg[5] - dg[3])/255
 
@@ -215,6 +216,7 @@ let bad_cycles = bad
 * no figures if the first run missed an edge or the transient stopped short
 let nt1 = length(time) - 1
 let tend = time[nt1]
+let pbad = $pbad
 if (pbad > 0) | (tend < 829.7e-9)
   echo "dtc: no figures: $&pbad edges missed in the first run, transient ended at $&tend s"
 else
