@@ -105,6 +105,124 @@ outside the sign-off configuration while designing; their decks are not kept.
   90e72ed gave the same figures (range 753.92 / 755.25 ps, INL 0.39195 / 0.77455 ps plain /
   doubled) in 2.02 and 2.08 minutes at load average 8–10.
 
+### The bench made short: short steps only where the DTC switches
+
+What changed (benches/dtc.sp, commits 133ea61 and 28a4495): the one transient of 259
+cycles (every code once after three warm-up cycles) is the same, but the step is no longer
+2 ps throughout (the cost attempts above found no way to shorten the step only round the
+edges; breakpoints do it).
+
+- A first run of 20.2 ns at 2 ps holds the code sources at code 0 for ref edges 0..3 (as the
+  main run) and at 255 for edges 4 and 5 (`alter`, then put back), and measures ref_d's rise
+  and gb's rise (the start of the restore) after each edge: about 10 000 time points, a tenth
+  of the main run's.
+- A source with no load (Vstp) has its PWL corners written by the control block; each corner
+  is a breakpoint. ngspice takes the step after a breakpoint as a tenth of the gap to the
+  next and doubles it from there, so a breakpoint every 4 ps gives steps of 0.4-1.6 ps (about
+  four points a breakpoint). Each cycle has three windows: ref's rise, −10..+60 ps from ref's
+  edge (g rising and the ramp's start), breakpoints every 4 ps; ref_d's expected rise,
+  −100..+40 ps (the first run's own delays for edges 0..2, a line through its codes 0 and 255
+  after), every 4 ps; gb's expected rise, −40..+120 ps, every 10 ps, where the run only has to
+  converge. Between them the step may grow to 40 ps (the ramp's quiet middle, the idle rest of
+  the cycle). The grid of every window lies half a picosecond off the whole picoseconds from
+  ref's edge, where every source corner lies.
+- Each delay is one `meas` TRIG v(ref) TARG v(ref_d) (vdd/2, the same edges as before) in place
+  of ref_d's WHEN time less the edge's computed time. `meas` hands its result on through a
+  7-digit number, so the old deck's absolute times after 100 ns (codes 28 and up) came back
+  rounded to 0.1 ps, and 0.01 ps before: that rounding alone moved the doubled-load INL at tt
+  from 0.7393 ps (the same run's delays by trigger and target) to the 0.7745 ps it printed. ref
+  is a straight line between its corners, which are time points, so its trigger is exact.
+- The deck prints no figures (the rows fail as not measured) if the first run missed an edge
+  or the main transient ended before 829.7 ns (an ASAP7 run may stop with exit code 0).
+
+Time points: 421 244 at every corner before; 113 000-122 000 now, the first run's 10 000
+included, with 0.34-0.37 of the Newton iterations (328 000-360 000 against 968 000-974 000).
+
+Design failures met (scratch copies of the deck under build/, one corner, by hand on ngspice
+with signoff's header, models and start-up file; "ps off" compares each code's delay with the
+old deck's, both measured by trigger and target):
+
+- **Windows over ref_d only, 10 ps between** (breakpoints every 4 ps from −100 to +40 ps):
+  "timestep too small" at 28.59 ns (tt), node xdtc.xl, 340 ps after ref's fall: the restore
+  (xlb falling, gb rising, g falling, the 256-fin restore device turning on) at 10 ps steps.
+  Fix: a window over gb's rise.
+- **Every delay 0.2-0.45 ps early** with windows over ref_d and the restore only (tt, mean
+  −0.28 ps, 0.08 after a line fit). Cause: ref's rise, g's and the ramp's start, taken at up
+  to 10 ps, sets where the ramp starts. Fix: the window over ref's rise (mean −0.04 ps).
+- **Two breakpoints a rounding error apart.** A window grid started at ref's corner (−10 ps),
+  so breakpoints fell on ref's own corners; a run with a 2 ps largest step stopped at
+  493.82 ns (ref's corner +10 ps) with a step of 2.5e-24 s, naming node v3#branch. Fix: the
+  half-picosecond offset above.
+- **The first edge outside its window.** Windows placed from code 0's settled delay stopped a
+  run at 1.313 ns (tt, node vdd named): ref_d's first edge after the operating point comes
+  74 ps late at tt (306.9 against 232.7 ps; 168 ps at ss, 42 ps at ff) and was taken at
+  20 ps steps. Fix: edges 0..2 from the first run's own delays.
+- **The restore's window too short at ss.** With gb's window ±40 ps (tt passed), ss stopped
+  at 25.69 ns, node xdtc.xl, 58 ps after gb's rise, 18 ps past the window: ss restores more
+  slowly. Fix: the window to +120 ps.
+
+Trials at tt (scratch; analysis time from ngspice, beside other runs; load average at the
+run's end; "w" windows ref rise / ref_d / restore in ps, breakpoint spacing 4 ps unless said;
+ps off against the old deck, largest / mean / largest after a line fit):
+
+| trial | largest step | windows | points | analysis s (load) | ps off | inl_ps | range_ps |
+|---|---|---|---|---|---|---|---|
+| old deck (2 ps) | 2 ps | – | 421 244 | 110.3 (4.5) | – | 0.3936 | 753.908 |
+| 1 ps throughout | 1 ps | – | 835 976 | 235.7 (3.7) | 0.068 / −0.039 / 0.031 | 0.3866 | 753.915 |
+| a | 10 ps | –10..60 / −100..40 / ±60 | 187 324 | 61.1 (3.9) | 0.079 / −0.037 / 0.035 | 0.381 | 753.903 |
+| b | 10 ps | as a, 6 ps spacing | 156 457 | 53.3 (4.6) | 0.156 / −0.056 / 0.071 | 0.422 | 753.795 |
+| c | 20 ps | as a | 151 332 | 54.3 (4.6) | 0.076 / −0.033 / 0.035 | 0.381 | 753.903 |
+| d | 20 ps | –10..40 / −60..30 / ±60 | 135 305 | 46.1 (3.3) | 0.092 / −0.059 / 0.039 | 0.3795 | 753.903 |
+| e | 20 ps | as d, restore ±40 | 124 583 | 43.1 (3.4) | the same delays as d | | |
+| f | 20 ps | –10..60 / −100..40 / ±40, offset grid, first run's edges | 144 672 | 58.0 (1.6) | 0.107 / −0.070 / 0.033 | 0.3772 | 753.923 |
+| g | 20 ps | as f, restore every 10 ps | 130 804 | 49.6 (3.8) | 0.106 / −0.069 / 0.033 | 0.3824 | 753.913 |
+| h | 40 ps | as g | 113 433 | 40.3 (3.6) | 0.094 / −0.055 / 0.033 | 0.3835 | 753.917 |
+
+Kept: h with the restore's window to +120 ps (the ss failure above). Against the 1 ps deck,
+h is within 0.039 ps at every code (mean −0.017, 0.030 after a line fit), the old 2 ps deck
+within 0.068 (mean +0.039): the windows' short steps are closer to the converged delays than
+the old deck was, and most of what separates them from the old deck is a common shift
+(0.03-0.08 ps, which moves neither range nor INL). The half-picosecond shift of the grid
+alone moved the mean by 0.03 ps (f against c): at these steps the delays carry a few
+hundredths of a picosecond of the steps' placement.
+
+Old and new at every corner and both wire loads. "deck" is what the old deck printed (its
+rounded delays; these are the rows' last figures); "trig" is the same old deck's delays by
+trigger and target (scratch copy of the deck at f674f32); "new" is the windowed deck. Figures:
+`signoff sim signoff/ruftxsynth.toml dtc --corner C -j 1 --out build/sim/new2_C` of the
+committed deck (the old tt: the same command of f674f32, build/sim/old_tt); ps off, trig and
+the old ss, ff figures: scratch runs of each deck with signoff's header for the corner
+(build/scr/oldq_*, f1_*), with each code's delay printed to 6 digits (0.01 ps above 1000 ps at
+ss). Minutes: signoff's runs from benches/run_minutes.py, each beside one other run of mine and
+other runs of the machine (load average 3.0-4.2); analysis seconds: ngspice's, scratch runs at
+load 3-4.5.
+
+| run | range_ps deck / trig / new | inl_ps deck / trig / new | ps off: largest / mean / after a line fit | minutes old / new | analysis s old / new |
+|---|---|---|---|---|---|
+| tt | 753.92 / 753.908 / 753.92 | 0.3920 / 0.3936 / 0.3836 | 0.094 / −0.055 / 0.033 | 1.86 / 0.72 | 110.3 / 44.9 |
+| tt, doubled | 755.25 / 755.288 / 755.28 | 0.7745 / 0.7393 / 0.7263 | 0.079 / −0.046 / 0.022 | 1.79 / 0.71 | 109.7 / 41.7 |
+| ss | 1167.31 / 1167.322 / 1167.32 | 0.3827 / 0.3782 / 0.3781 | 0.060 / −0.037 / 0.023 | – / 0.69 | 113.6 / 41.7 |
+| ss, doubled | 1169.74 / 1169.733 / 1169.70 | 0.5901 / 0.5985 / 0.5821 | 0.090 / −0.054 / 0.025 | – / 0.71 | 110.7 / 40.6 |
+| ff | 450.99 / 450.948 / 450.97 | 0.3645 / 0.3742 / 0.3645 | 0.124 / −0.083 / 0.044 | – / 0.73 | 108.1 / 49.7 |
+| ff, doubled | 451.68 / 451.721 / 451.73 | 0.6289 / 0.5926 / 0.5854 | 0.098 / −0.069 / 0.033 | – / 0.72 | 106.5 / 41.4 |
+
+Old ss and ff minutes were not rerun through signoff here; the clean-clone run of 187148e gave
+about 1.9 a run at every corner, and the section above 1.92-2.00. The rows' figures move by at
+most 0.05 ps in INL (tt doubled: 0.7745 to 0.7263, of which 0.035 is the old deck's rounding)
+and 0.04 ps in range; against the same old deck without the rounding, INL moves by 0.016 ps at
+most. power_uw moves by up to 0.12 µW (ff), delay0_ps by −0.03 to −0.10 ps, and dnl_max_lsb by
+up to 0.035 LSB (ff: 0.074 to 0.039; the old rounding of 0.1 ps is 0.06 of ff's LSB).
+
+Not met as the issue put it: every code within about 0.05 ps of the 2 ps deck. The largest
+differences are 0.06-0.12 ps, nearly all of them a shift common to every code (mean −0.04 to
+−0.08 ps; after a line fit 0.022-0.044 ps), which moves neither range nor INL; at tt, the one
+corner with a 1 ps reference, the new deck is the nearer of the two to it (0.039 ps against the
+old deck's 0.068). Not tried: steps in the windows that copy the old deck's 2 ps ones
+(breakpoints restart from a tenth of the gap, so a grid gives either finer or coarser steps).
+extra_edges counts ref_d's rises over the saved points: between the windows those are up to
+40 ps apart, so a glitch shorter than that there could pass unseen (none is expected there:
+nothing switches).
+
 ## PFD (`pfd`, `signflop`, `lockwin`): first attempt
 
 - **Runts moving charge against a clean zero.** On a stand-in ideal pump, kill inverters
