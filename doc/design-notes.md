@@ -2277,6 +2277,12 @@ design notes): the cell's header says so.
 The rows dtc_inl (max 1 ps) and dtc_inl_2x (stretch, doubled loads) now judge the bench's
 inl_ps; they add no run.
 
+These figures came from the bench's 2 ps deck, which rounded every delay from code 28 on to
+0.1 ps (its `meas` times were absolute; the DTC section, the bench made short). The same deck
+with delays by trigger and target gives INL tt 0.394 / 0.739, ss 0.378 / 0.599, ff 0.374 /
+0.593 (scratch runs of f674f32), and the windowed deck that the bench now is 0.384 / 0.726,
+0.378 / 0.582, 0.365 / 0.585.
+
 ### Design failure: the mended DTC moved the PFD's charge table
 
 With C's NMOS at the first cut's 2 fins (attempt 12; `signoff sim ... dtc`, -j 1: INL tt
