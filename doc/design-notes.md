@@ -215,9 +215,11 @@ up to 0.035 LSB (ff: 0.074 to 0.039; the old rounding of 0.1 ps is 0.06 of ff's 
 
 Not met as the issue put it: every code within about 0.05 ps of the 2 ps deck. The largest
 differences are 0.06-0.12 ps, nearly all of them a shift common to every code (mean −0.04 to
-−0.08 ps; after a line fit 0.022-0.044 ps), which moves neither range nor INL; at tt, the one
-corner with a 1 ps reference, the new deck is the nearer of the two to it (0.039 ps against the
-old deck's 0.068). Not tried: steps in the windows that copy the old deck's 2 ps ones
+−0.08 ps; after a line fit 0.022-0.044 ps), which moves neither range nor INL. Against a
+1 ps deck (the old deck at a 1 ps step, scratch, tt and ff plain) the new deck is the nearer
+of the two: within 0.039 ps at tt and 0.066 at ff (means −0.017, −0.027), where the old deck
+was within 0.068 and 0.135 (means +0.039, +0.109); the 1 ps deck's INL is 0.387 at tt and
+0.368 at ff. Not tried: steps in the windows that copy the old deck's 2 ps ones
 (breakpoints restart from a tenth of the gap, so a grid gives either finer or coarser steps).
 extra_edges counts ref_d's rises over the saved points: between the windows those are up to
 40 ps apart, so a glitch shorter than that there could pass unseen (none is expected there:
