@@ -217,7 +217,7 @@ Not met as the issue put it: every code within about 0.05 ps of the 2 ps deck. T
 differences are 0.06-0.12 ps, nearly all of them a shift common to every code (mean −0.04 to
 −0.08 ps; after a line fit 0.022-0.044 ps), which moves neither range nor INL. Against a
 1 ps deck (the old deck at a 1 ps step, scratch, tt and ff plain) the new deck is the nearer
-of the two: within 0.039 ps at tt and 0.066 at ff (means −0.017, −0.027), where the old deck
+of the two: within 0.039 ps at tt and 0.066 at ff (means −0.017, +0.027), where the old deck
 was within 0.068 and 0.135 (means +0.039, +0.109); the 1 ps deck's INL is 0.387 at tt and
 0.368 at ff. Not tried: steps in the windows that copy the old deck's 2 ps ones
 (breakpoints restart from a tenth of the gap, so a grid gives either finer or coarser steps).
