@@ -143,7 +143,7 @@ with signoff's header, models and start-up file; "ps off" compares each code's d
 old deck's, both measured by trigger and target):
 
 - **Windows over ref_d only, 10 ps between** (breakpoints every 4 ps from −100 to +40 ps):
-  "timestep too small" at 28.59 ns (tt), node xdtc.xl, 340 ps after ref's fall: the restore
+  "timestep too small" at 28.59 ns (tt), node xdtc.xl, 40 ps after gb's rise: the restore
   (xlb falling, gb rising, g falling, the 256-fin restore device turning on) at 10 ps steps.
   Fix: a window over gb's rise.
 - **Every delay 0.2-0.45 ps early** with windows over ref_d and the restore only (tt, mean
