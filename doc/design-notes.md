@@ -133,7 +133,9 @@ edges; breakpoints do it).
   from 0.7393 ps (the same run's delays by trigger and target) to the 0.7745 ps it printed. ref
   is a straight line between its corners, which are time points, so its trigger is exact.
 - The deck prints no figures (the rows fail as not measured) if the first run missed an edge
-  or the main transient ended before 829.7 ns (an ASAP7 run may stop with exit code 0).
+  or the main transient ended before 829.7 ns (an ASAP7 run may stop with exit code 0). Tried
+  on a scratch copy with the restore's window at ±40 ps at ss: it stopped at 25.69 ns and printed
+  "no figures" and no figure.
 
 Time points: 421 244 at every corner before; 113 000-122 000 now, the first run's 10 000
 included, with 0.34-0.37 of the Newton iterations (328 000-360 000 against 968 000-974 000).
