@@ -179,8 +179,12 @@ ps off against the old deck, largest / mean / largest after a line fit):
 | f | 20 ps | –10..60 / −100..40 / ±40, offset grid, first run's edges | 144 672 | 58.0 (1.6) | 0.107 / −0.070 / 0.033 | 0.3772 | 753.923 |
 | g | 20 ps | as f, restore every 10 ps | 130 804 | 49.6 (3.8) | 0.106 / −0.069 / 0.033 | 0.3824 | 753.913 |
 | h | 40 ps | as g | 113 433 | 40.3 (3.6) | 0.094 / −0.055 / 0.033 | 0.3835 | 753.917 |
+| i | 40 ps | as the kept deck, ref_d's window −60..+30 | 107 587 | 38.9 (4.2) | 0.076 / −0.041 / 0.042 | 0.3789 | 753.892 |
+| j | 80 ps | as the kept deck | 114 209 | 44.5 (4.2) | 0.077 / −0.011 / 0.070 | 0.3949 | 753.959 |
 
-Kept: h with the restore's window to +120 ps (the ss failure above). Against the 1 ps deck,
+Kept: h with the restore's window to +120 ps (the ss failure above); i and j, tried on the
+kept deck, saved at most 5 % of the iterations (j took more) and bent the delays more after a
+line fit, so neither was kept. Against the 1 ps deck,
 h is within 0.039 ps at every code (mean −0.017, 0.030 after a line fit), the old 2 ps deck
 within 0.068 (mean +0.039): the windows' short steps are closer to the converged delays than
 the old deck was, and most of what separates them from the old deck is a common shift
