@@ -188,9 +188,10 @@ line fit, so neither was kept. Against the 1 ps deck,
 h is within 0.039 ps at every code (mean −0.017, 0.030 after a line fit), the old 2 ps deck
 within 0.068 (mean +0.039): the windows' short steps are closer to the converged delays than
 the old deck was, and most of what separates them from the old deck is a common shift
-(0.03-0.08 ps, which moves neither range nor INL). The half-picosecond shift of the grid
-alone moved the mean by 0.03 ps (f against c): at these steps the delays carry a few
-hundredths of a picosecond of the steps' placement.
+(0.03-0.08 ps, which moves neither range nor INL). f moved the mean by 0.04 ps from c for
+changes that place the steps but should not move a timed edge (the grid's half-picosecond
+shift, the first three cycles' windows; the restore's window moved no delay, d against e): at
+these steps the delays carry a few hundredths of a picosecond of the steps' placement.
 
 Old and new at every corner and both wire loads. "deck" is what the old deck printed (its
 rounded delays; these are the rows' last figures); "trig" is the same old deck's delays by
