@@ -2777,6 +2777,63 @@ wire_cap_pfd=1.5e-16`): bw_min_mhz 3.9763 at tt and
 model bench is unchanged, so this is the fault's state before the issue too; catching it at
 ff as well is not a cost matter and is left to the fault's owner.
 
+### The PFD and pump table run with step windows (third trial, not kept)
+
+**What was tried.** The table run (model/measure.py, `pfd`) with the `pfd` bench's step
+windows placed in Python from the DTC run's figures: corners of a source of no load (Vstp)
+2 ps apart over the PFD's inputs (60 ps before the earlier rise to 60 ps after the later),
+8 ps apart over ref's rise (−20 to +100 ps), on to 180 ps after the inputs (500 ps in the
+first cycle), over the DTC's return (ref_d's fall after ref's, 80 ps before the shortest to
+100 ps after the longest return seen over the DTC run's nine codes: 371–380 ps at tt, 658–675
+at ss) and over fb's fall (−40 to +170 ps), and over the first 0.5 ns; a 10 ps largest step
+between; the sign flop started decided by `.ic`; abstol 100 pA. Scratch runs (build/, the
+table run alone on the DTC waveforms of the old runs below, 8 shared cores at load average
+3–10).
+
+**Runs.** Old: commit 4108693, `signoff sim signoff/ruftxsynth.toml model --corner tt -j 2`
+and `--corner ss -j 1` (load average 3–10). The table run took 67–69 s (32,739 time points at
+tt, 32,759 at ss).
+
+- **It ran through at tt (plain, doubled) and ss (plain)**, where the earlier trial stopped
+  at tt on xb.n2 at 12.08 ns: that stop is the DTC's return (ref_d fell at 12.088 ns in the
+  old tt run), now in a window. ff was not run (time).
+- **Time points 18,947 / 19,080 / 19,004** (tt, tt doubled, ss plain) against 32,739: −42 %;
+  50 / 46 / 44 s of wall time against 69 / 69 / 67 s (different loads).
+- **Failure: the charges moved far beyond 0.002 fC rms.** New − old: 0.031 fC rms (0.119 at
+  −2 ps) at tt, 0.022 (0.087) at tt doubled, 0.021 (0.060 at +0.4 ps) at ss. Cause: the
+  realised errors moved, not the PFD's charge curve: fb crosses vdd/2 0.06–0.07 ps earlier and
+  ref_d 0.04–0.09 ps later than in the old run, so every point's error lies 0.08–0.16 ps below
+  its target (tt), and the points at the dead zone's edges (−2, +0.5, +1 ps) sit on slopes of
+  0.1–1 fC/ps. Adding 8 ps corners over the DTC's ramp (ref's rise to the input window: 23,068
+  points) or a 5 ps largest step (24,624 points) moved nothing (0.0313 / 0.0308 fC rms, errors
+  off by 0.159 / 0.151 ps): the shift is not the coarse stretches.
+- **0.5 ps reference** (the old uniform-step run at a 0.5 ps largest step with the `.ic` and
+  abstol above, tt plain, 129,487 points, 232 s): its errors lie between the two (old +0.065 ps,
+  new −0.063 ps rms off it); charge off it: old 0.0210 fC rms (0.082 at most), new 0.0147 (0.040).
+  So the old run's own 2 ps step is a resolution error of 0.02 fC rms, ten times the 0.002 fC
+  goal, and neither run is within it.
+- **Finding: the model's loop figures hang on this.** The linear loop (model/linear.py, the
+  emulation's bands and codes, on each run's own blocks with only the table swapped; not the
+  RTL's choices that the bench prints):
+
+| table | bw_min MHz | bw_max MHz | pm_min deg | window ps |
+|---|---|---|---|---|
+| tt, old | 7.084 | 17.245 | 49.13 | 1.952 |
+| tt, windowed | 9.872 | 18.035 | 47.92 | 1.827 |
+| tt, 0.5 ps reference | 9.401 | 18.108 | 47.81 | 1.892 |
+| tt doubled, old | 18.450 | 24.291 | 38.42 | 0.971 |
+| tt doubled, windowed | 19.680 | 25.035 | 37.32 | 0.851 |
+| ss, old | 5.493 | 16.242 | 44.02 | 2.894 |
+| ss, windowed | 5.096 | 16.474 | 43.58 | 2.907 |
+
+  At tt the windowed table is the nearer to the 0.5 ps reference in every figure, but the
+  present table's bw_min is 25 % under the reference's: the 2 ps step of the table run makes
+  the model's least bandwidth, and so bw_low's margin. The −2 ps point (the DN side's jump)
+  carries it. Not kept: moves of 7–39 % in bw_min, with a reference at one corner and load only
+  and no run at ff; model/measure.py is unchanged. What it needs: a reference at each corner
+  and load, and probably denser table points around the dead zone's edges, so that 0.1 ps of
+  realised error does not move a point along a 1 fC/ps slope.
+
 ## Reference-spur bench (`refspur`)
 
 The bench is `benches/refspur.py` (its own tests: `tests/test_refspur.py`, no ngspice). It
