@@ -104,7 +104,7 @@ band search stops it and releases the loop with the band and code as they stand.
 
 ## Results
 
-From the clean-clone run of .ci/run of commit 187148e. Worst value at each corner over the row's temperatures and points.
+From the clean-clone run of .ci/run of commit 37b10a8. Worst value at each corner over the row's temperatures and points.
 
 | row | limit | tt | ss | ff | status |
 |---|---|---|---|---|---|
@@ -113,10 +113,10 @@ From the clean-clone run of .ci/run of commit 187148e. Worst value at each corne
 | band_overlap | ≥ 10 % | 47.37 | 28.37 | 62.77 | met |
 | divider_fmax | ≥ 7.5 GHz | 15 | 15 | 15 | met |
 | pfd_no_overlap | ≤ 0 ps | 0 | 0 | 0 | met |
-| pfd_monotonic | ≥ 0.05 | -0.006304 ✗ | 0.0004163 ✗ | 0.02482 ✗ | unmet (signoff/pending) |
-| pfd_gain_ratio | ≥ 0.5 | 1.245 | 1.52 | 1.096 | met |
+| pfd_monotonic | ≥ 0.05 | -0.001744 ✗ | -0.0005537 ✗ | 0.002296 ✗ | unmet (signoff/pending) |
+| pfd_gain_ratio | ≥ 0.5 | 1.255 | 1.516 | 1.11 | met |
 | sign_flop | ≤ 0 | 0 | 0 | 0 | met |
-| lock_window | ≤ 20 ps | 13.42 | 18.56 | 9.51 | met |
+| lock_window | ≤ 20 ps | 13.48 | 18.59 | 9.6 | met |
 | dtc_range | ≥ 400 ps | 753.9 | 1167 | 451 | met |
 | ref_spur | ≤ -35 dBc | -124.2 | -89.75 | -114.9 | met |
 | spe_mismatch | ≤ 8 ps | – | – | – | not measured (signoff/pending) |
@@ -126,7 +126,7 @@ From the clean-clone run of .ci/run of commit 187148e. Worst value at each corne
 | loop_no_overlap | ≤ 0 ps | 0 | 0 | 0 | met |
 | lock_cycles_count | ≤ 0 | 0 | 0 | 0 | met |
 | lock_cycles_sign | ≤ 0 | 0 | 0 | 0 | met |
-| step_agreement | ≤ 20 % | 4.137 | 5.21 | 4.611 | met |
+| step_agreement | ≤ 20 % | 4.07 | 4.763 | 4.463 | met |
 | power | ≤ 30 mW | 1.623 | – | – | met |
 | bw_low | ≥ 4.5 MHz | 7.084 | 5.493 | 18.87 | met |
 | bw_high | ≤ 7.5 MHz | 17.27 ✗ | 16.24 ✗ | 23.21 ✗ | unmet (signoff/pending) |
@@ -140,9 +140,9 @@ From the clean-clone run of .ci/run of commit 187148e. Worst value at each corne
 | flow_setup | ≥ 0 ns | – | – | – | not measured (signoff/pending) |
 | flow_hold | ≥ 0 ns | – | – | – | not measured (signoff/pending) |
 | flow_drc | ≤ 0 | – | – | – | not measured (signoff/pending) |
-| dtc_range_2x | ≥ 400 ps | 755.2 | 1170 | 451.7 | met (stretch) |
-| pfd_monotonic_2x | ≥ 0.05 | 0.0001635 ✗ | 0.01247 ✗ | 0.03889 ✗ | unmet (stretch) |
-| pfd_gain_ratio_2x | ≥ 0.5 | 1.475 | 1.767 | 1.283 | met (stretch) |
+| dtc_range_2x | ≥ 400 ps | 755.3 | 1170 | 451.7 | met (stretch) |
+| pfd_monotonic_2x | ≥ 0.05 | -3.354e-05 ✗ | 0.008523 ✗ | -0.00997 ✗ | unmet (stretch) |
+| pfd_gain_ratio_2x | ≥ 0.5 | 1.467 | 1.764 | 1.275 | met (stretch) |
 | ref_spur_2x | ≤ -35 dBc | -127.2 | -99.57 | -134 | met (stretch) |
 | spe_mismatch_2x | ≤ 8 ps | – | – | – | not measured (stretch) |
 | bw_low_2x | ≥ 4.5 MHz | 18.45 | 15.52 | 24.76 | met (stretch) |
@@ -151,13 +151,14 @@ From the clean-clone run of .ci/run of commit 187148e. Worst value at each corne
 | lock_time_2x | ≤ 2 us | – | – | – | not measured (stretch) |
 | jitter_2x | ≤ 5 ps | 1.142 | 1.511 | 0.8302 | met (stretch) |
 | frac_spur_2x | ≤ -35 dBc | -50.01 | -43.99 | -46.1 | met (stretch) |
-| dtc_inl | ≤ 1 ps | 0.392 | 0.3827 | 0.3645 | met |
-| dtc_inl_2x | ≤ 1 ps | 0.7745 | 0.5901 | 0.6289 | met (stretch) |
+| dtc_inl | ≤ 1 ps | 0.3836 | 0.3781 | 0.3645 | met |
+| dtc_inl_2x | ≤ 1 ps | 0.7263 | 0.5821 | 0.5854 | met (stretch) |
 | pump_window_lo | ≥ 0 V | 0.07 | 0.03 | 0.07 | met |
 | pump_window_hi | ≥ 0 V | 0.065 | 0.055 | 0.065 | met |
 | clamp_mid | ≤ 5 mV | 0.6239 | 0.8859 | 0.4405 | met |
 | gain_step_error | ≤ 1 % | 0.43 | 0.465 | 0.2506 | met |
 | rz_bypass_ron | ≤ 0.1 | 0.05506 | 0.06511 | 0.04478 | met |
+| pfd_zero_overlap | ≤ 0 ps | 0 | 0 | 0 | met |
 | pfd_freq_detect | ≤ 0 | 0 | 0 | 0 | met |
 | logic_lock_rule | ≤ 0 | 0 | – | – | met |
 | logic_lms | ≤ 0 | 0 | – | – | met |
@@ -171,9 +172,9 @@ figure. Further figures of the same run, from the benches' logs:
 
 | corner | settle: lock_us, spe_ps | cycles: power | refspur: band, icp, Kvco, spur | step: error, peaks deck / model | model: jitter (estimate), PFD noise σ, lock window's error window |
 |---|---|---|---|---|---|
-| tt | 0.7245 µs, 2.242 ps | 1.623 mW | band 2, 31, 8.65 GHz/V, −124.2 dBc | 4.14 %, 99.6 / 99.5 ps | 1.63 ps, 1.69 ps, ±1.95 ps |
-| ss | 1.3744 µs, 0.511 ps | 1.128 mW | band 1, 27, 6.37 GHz/V, −89.7 dBc | 5.21 %, 99.9 / 99.8 ps | 2.17 ps, 2.25 ps, ±2.89 ps |
-| ff | 0.3950 µs, 0.535 ps | 2.507 mW | band 7, 36, 9.62 GHz/V, −114.9 dBc | 4.61 %, 99.5 / 99.6 ps | 0.90 ps, 0.96 ps, ±1.05 ps |
+| tt | 0.7245 µs, 2.242 ps | 1.623 mW | band 2, 31, 8.65 GHz/V, −124.2 dBc | 4.07 %, 100.5 / 100.5 ps | 1.63 ps, 1.69 ps, ±1.95 ps |
+| ss | 1.3744 µs, 0.511 ps | 1.128 mW | band 1, 27, 6.37 GHz/V, −89.7 dBc | 4.76 %, 100.4 / 100.3 ps | 2.17 ps, 2.25 ps, ±2.89 ps |
+| ff | 0.3950 µs, 0.535 ps | 2.507 mW | band 7, 36, 9.62 GHz/V, −114.9 dBc | 4.46 %, 101.0 / 101.3 ps | 0.90 ps, 0.96 ps, ±1.05 ps |
 
 - **Mismatch (`offset`, 20 fixed delvtrand seeds, σ = 15 mV):** spe_ps is printed only when
   every seed's PFD and pump have a lock point. At tt 5 seeds (4 with doubled loads) have none
@@ -190,13 +191,13 @@ figure. Further figures of the same run, from the benches' logs:
 
 Wire-load margins (the specification's doubled-load rows beside their plain twins):
 
-Generated by benches/margins.py from the clean-clone run of .ci/run of commit 187148e. Margin to the limit (positive: met), plain wire loads / every DTC and PFD wire load doubled, and the move.
+Generated by benches/margins.py from the clean-clone run of .ci/run of commit 37b10a8. Margin to the limit (positive: met), plain wire loads / every DTC and PFD wire load doubled, and the move.
 
 | row | limit | tt plain / 2x (move) | ss plain / 2x (move) | ff plain / 2x (move) |
 |---|---|---|---|---|
-| dtc_range | ≥ 400 ps | +354 / +355 (+1.33) | +767 / +770 (+2.43) | +51 / +51.7 (+0.69) |
-| pfd_monotonic | ≥ 0.05 | -0.0563 / -0.0498 (+0.00647) | -0.0496 / -0.0375 (+0.0121) | -0.0252 / -0.0111 (+0.0141) |
-| pfd_gain_ratio | ≥ 0.5 | +0.745 / +0.975 (+0.23) | +1.02 / +1.27 (+0.248) | +0.596 / +0.783 (+0.187) |
+| dtc_range | ≥ 400 ps | +354 / +355 (+1.36) | +767 / +770 (+2.38) | +51 / +51.7 (+0.763) |
+| pfd_monotonic | ≥ 0.05 | -0.0517 / -0.05 (+0.00171) | -0.0506 / -0.0415 (+0.00908) | -0.0477 / -0.06 (-0.0123) |
+| pfd_gain_ratio | ≥ 0.5 | +0.755 / +0.967 (+0.212) | +1.02 / +1.26 (+0.248) | +0.61 / +0.775 (+0.165) |
 | ref_spur | ≤ -35 dBc | +89.2 / +92.2 (+2.91) | +54.7 / +64.6 (+9.82) | +79.9 / +99 (+19) |
 | spe_mismatch | ≤ 8 ps | – / – (–) | – / – (–) | – / – (–) |
 | bw_low | ≥ 4.5 MHz | +2.58 / +13.9 (+11.4) | +0.993 / +11 (+10) | +14.4 / +20.3 (+5.9) |
@@ -207,15 +208,19 @@ Generated by benches/margins.py from the clean-clone run of .ci/run of commit 18
 | frac_spur | ≤ -35 dBc | +11.8 / +15 (+3.23) | +10.1 / +8.99 (-1.13) | +13.7 / +11.1 (-2.6) |
 
 Rows with "–" were not measured at some corner (above). The DTC's INL, a project row, is
-0.39 / 0.38 / 0.36 ps plain and 0.77 / 0.59 / 0.63 ps doubled against 1 ps.
+0.38 / 0.38 / 0.36 ps plain and 0.73 / 0.58 / 0.59 ps doubled against 1 ps (the dtc bench now
+takes each delay from ref to ref_d, not from two absolute times rounded to 0.1 ps).
 
-Cost of the run (`benches/run_minutes.py`): 225.8 core-minutes over 66 runs, 2164 s of
-`signoff run` on 8 cores (36.8 minutes for the whole `.ci/run`): settle 35.2 (10.3 / 17.2 / 7.7
-minutes at tt / ss / ff), step 32.5 (10.9 / 10.7 / 10.9), pfd 27.0, offset 24.3, model 18.0,
-the PFD fault's rerun of pfd 14.4, dtc 11.5, cp 11.3, the filter fault's rerun of the model 9.5,
-pfdfreq 9.2, cycles 8.9, refspur 8.5, ring 7.3, divider 7.0, logic and its two faults 1.2. This
-is over the architecture's 180 core-minutes (on a 2-core machine about 113 minutes of runs):
-`ci-cost` on `signoff/pending`. The whole-deck `loop` bench (`make lock-full`) was not rerun
+Cost of the run (`benches/run_minutes.py`, which counts a run stopped at its time-out to its
+time-out): 188.8 core-minutes over 69 runs, 1753 s of `signoff run` on 8 cores (1801 s for the
+whole `.ci/run`), with two design runs loading the same machine for part of it: settle 39.4
+(11.5 / 19.4 / 8.5 minutes at tt / ss / ff), step 28.7 (9.6 a run), offset 20.8, model 20.3,
+pfd 13.5, ring 11.7, refspur 9.6, cycles 9.6, the filter fault's rerun of the model 8.5, divider
+7.8, dtc 5.7, pfdfreq 5.0, cp 3.9, pfdzero 1.8 and the PFD fault's rerun of it 1.5, logic and its
+two faults 1.1. The previous clean-clone run (187148e) cost 225.8. This misses the architecture's
+140 core-minutes for today's benches (and its 180 in all), and `settle` at ss (19.4 minutes)
+misses its 10 minutes a run: `ci-cost` and `settle-time` on `signoff/pending`. Every bench's
+time-out is at least three times its longest run in that run. The whole-deck `loop` bench (`make lock-full`) was not rerun
 after the gain step and the oscillator's bias repair; its last run (tt, 2 ps step, before
 them) locked in 1.128 µs.
 

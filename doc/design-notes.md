@@ -398,39 +398,47 @@ event collisions was not isolated.
 
 ## Cost of the sign-off run, each bench's minutes a corner
 
-From the clean-clone run of `.ci/run` of commit 187148e (empty HOME, CI=true, 8 cores, eight
-runs side by side): `signoff run` took 2164 s of wall time and 225.8 core-minutes over 66 runs
-(`benches/run_minutes.py`, from the run logs, the faults' reruns included). Minutes a run,
-tt / ss / ff (the `_2x` runs with doubled DTC and PFD wire loads beside them):
+From the clean-clone run of `.ci/run` of commit 37b10a8 (empty HOME, CI=true, 8 cores, eight
+runs side by side; two design runs of the `settle` and model trials below loaded the same
+machine for part of it, so the minutes are pessimistic): `signoff run` took 1753 s of wall time
+and 188.8 core-minutes over 69 runs (`benches/run_minutes.py`, from the run logs and the
+report, the faults' reruns included; no run was stopped at its time-out). SIGNOFF OPEN, 34 of
+42 spec items and 4 of 4 faults passed. Minutes a run, tt / ss / ff (the `_2x` runs with doubled
+DTC and PFD wire loads beside them), against the run of 187148e:
 
-| bench | runs | minutes a run | sum |
-|---|---|---|---|
-| settle | 3 | 10.3 / 17.2 / 7.7 (ends once lock and 132 cycles are simulated) | 35.2 |
-| step | 3 | 10.9 / 10.7 / 10.9 (0.20 µs of the whole deck) | 32.5 |
-| pfd | 6 | about 4.5 each | 27.0 |
-| offset | 6 | 4.5 / 4.2 / 2.8 (2x: 5.1 / 4.8 / 2.9; ff stopped on seed 14's operating point) | 24.3 |
-| model | 6 | 2.9 / 2.8 / 3.1 (2x: 3.0 / 2.9 / 3.2) | 18.0 |
-| fault pfd_gate_rst (the pfd bench's rerun) | 3 | about 4.8 each | 14.4 |
-| dtc | 6 | about 1.9 each | 11.5 |
-| cp | 3 | about 3.8 each | 11.3 |
-| fault lpf_rz_half (the model's rerun) | 3 | about 3.2 each | 9.5 |
-| pfdfreq | 3 | about 3.1 each | 9.2 |
-| cycles | 3 | about 3.0 each | 8.9 |
-| refspur | 6 | 1.3 / 1.3 / 1.4 (2x: 1.4 / 1.5 / 1.6) | 8.5 |
-| ring | 9 | about 0.8 each | 7.3 |
-| divider | 3 | about 2.3 each | 7.0 |
-| logic, and its two faults' reruns | 3 | about 0.4 each | 1.2 |
+| bench | runs | minutes a run, 37b10a8 | sum | sum, 187148e | what changed |
+|---|---|---|---|---|---|
+| settle | 3 | 11.5 / 19.4 / 8.5 | 39.4 | 35.2 | nothing kept (settling bench, the run's cost) |
+| step | 3 | 9.6 / 9.5 / 9.5 | 28.7 | 32.5 | block runs for its one channel, one short run, 3 ps step |
+| offset | 6 | 4.1 / 3.7 / 2.6 (2x: 4.1 / 3.9 / 2.4) | 20.8 | 24.3 | shorter delay run, coarser steps over the falls |
+| model | 6 | 3.2 / 3.3 / 4.1 (2x: 3.3 / 3.2 / 3.4) | 20.3 | 18.0 | nothing kept |
+| pfd | 6 | 2.5 / 2.3 / 2.4 (2x: 2.2 / 2.2 / 2.0) | 13.5 | 27.0 | short steps only in windows around the edges |
+| ring | 9 | 0.8–2.0 | 11.7 | 7.3 | opening comment only |
+| refspur | 6 | 1.6 / 1.6 / 1.7 (2x: 1.5 / 1.6 / 1.6) | 9.6 | 8.5 | nothing |
+| cycles | 3 | 3.4 / 3.1 / 3.0 | 9.6 | 8.9 | nothing |
+| fault lpf_rz_half (the model's rerun) | 3 | 2.9 / 2.8 / 2.9 | 8.5 | 9.5 | nothing |
+| divider | 3 | 2.6 each | 7.8 | 7.0 | shorter write-delay scan, 2.67 ps search step |
+| dtc | 6 | 0.9–1.1 | 5.7 | 11.5 | short steps only in windows |
+| pfdfreq | 3 | 1.7 each | 5.0 | 9.2 | short steps only in windows |
+| cp | 3 | 1.2 / 1.1 / 1.6 | 3.9 | 11.3 | four pumps, DAC to code 110, shorter pulse runs |
+| pfdzero (new) | 3 | 0.6 each | 1.8 | – | the PFD fault's short bench |
+| fault pfd_gate_rst | 3 | 0.5 each (pfdzero) | 1.5 | 14.4 (pfd) | aimed at pfdzero |
+| logic and its two faults | 3 | 0.3–0.4 | 1.1 | 1.2 | nothing |
 
-The architecture's 180 core-minutes are missed by 46 (`ci-cost` on the pending list); on a
-2-core machine the same runs take about 113 minutes, the longest run (settle at ss) 17.2. This
-issue's benches add 79.7 core-minutes (step 32.5, offset 24.3, the PFD fault 14.4, refspur
-8.5); the jitter budget's runs are inside the model's minutes. What would cut it, not done:
-the pfd bench's windowed steps (two trials stopped at ff, above), an offset bench of fewer
-cycles a rig, and the step bench's block runs only for its one channel.
+The architecture's 140 core-minutes for today's benches (aim 120) are missed by 49, and its
+10 minutes a run by `settle` at ss (19.4): `ci-cost` and `settle-time` on the pending list. The
+benches that were not changed (ring, refspur, cycles, model) ran 8–60 % longer here than in the
+run of 187148e with the same decks, so the load of the design runs beside this run is a share of
+the figure; a run of the final commit without other load was not made in this session. What
+the later issues may add, inside the architecture's 180 once today's benches meet 140: the
+logic's flow (one run, no corners) and the model's noise runs (inside the model's minutes).
+Every bench's time-out (`minutes`) is at least three times its longest run here (settle 60
+against 19.4, step 30 against 9.6, model 15 against 4.1).
 
-Earlier clean-clone runs, for the record: f03efc8 161.0 core-minutes and 1724 s; 0147a95
-145.3 and 1569 s; ffd2aab (this issue's benches with the pump's crossing mends) 213.0 and 2109
-s, SIGNOFF FAIL (design notes, crossings).
+Earlier clean-clone runs, for the record: 187148e 225.8 core-minutes and 2164 s; f03efc8 161.0
+and 1724 s; 0147a95 145.3 and 1569 s; ffd2aab 213.0 and 2109 s, SIGNOFF FAIL (design notes,
+crossings).
+
 ## Oscillator bias and the `ring` bench
 
 ### The slow tail after a vctrl step: the header's gate bias
@@ -1857,6 +1865,29 @@ changed, 40 ns after release at ss and 0.15 µs at tt and ff unless said.
 The trimmed gates cut the points by a tenth at most and each moved the run onto a numerical
 edge somewhere (one order of the gate's terms passes ff, the other stops it): a tenth of
 the minutes is not worth a sign-off run that may stop, so the gate of b8f7d87 stays.
+
+#### A second attempt: the step held by truncation error inside the gate (not kept)
+
+The toggle loop and its bridges taken out of the step gate; while the gate is high, two gated
+current sources a quarter period apart drive isolated 100 fF capacitors (held near 1 V through
+10 kΩ, `.options trtol=1`), a sine or arcs of a parabola, whose charge error holds the step near
+a sixth of the burst's period with no breakpoint. The tried code was not committed.
+
+- **Rejected steps.** About a fifth of all steps were rejected and rerun with either waveform
+  (977 rejected points in 40 ns at ss against 95 with the toggle loop), so 0.15 µs pilots at ss
+  took 63,780 iterations and 55 s against 89,576 and 77 s (355 points a cycle against 588).
+- **Uniform steps stop the run at fast edges.** A 26 ps burst (about 4 ps steps) stopped at ff
+  at 17.80 ns, at the PFD's reset after ref_d's rise was crossed in 3.7–4.1 ps steps; 28.6 ps
+  stopped the whole ss run at 317.63 ns at fb's fall (4.2–4.8 ps steps); a 20 ps burst with a
+  12 ps toggle stopped at ff at 36.75 ns with the gate closed, as the first attempt's stop there.
+- **Whole runs of the burst sized at twice q's rise time, at most 20 ps** (`signoff sim … settle
+  --corner C` on an uncommitted tree of b80bf79): tt 8.9 minutes, lock_us 0.7245, spe_ps 2.245;
+  ss 14.2 minutes, lock_us 1.3744, spe_ps 0.595 against 0.511 (per-cycle errors up to 0.99 ps
+  off the old deck); ff stopped at 62.36 ns, just after the gate closed. Not kept: ff stops, ss
+  moves spe_ps and still misses 10 minutes.
+- **Finding:** the gate's DTC threshold term (n2 above 0.08 V) can open late at ff, n2 climbing
+  in one 20 ps step while the gate is closed; the kept gate passes there by its step pattern.
+  A 0.04 V threshold cured it in the first attempt at 5 % more points; not made.
 
 #### What would cut it (not done)
 
