@@ -5,7 +5,8 @@
 #   make lock-full  the whole transistor deck from band-search end to lock at tt (`loop`, over
 #                   an hour on one core; outside CI)
 #   make test       the project's own tests, the pending list, then the whole sign-off run
-#   make plots      the committed PNGs from the last runs (needs matplotlib)
+#   make plots      the committed PNGs and the area table from the last sign-off run (needs
+#                   matplotlib)
 #   make crossings  each block's shortest bench at the four crossings of the corners' conditions
 #                   (outside CI; about 120 core-minutes, two runs at a time; the design notes,
 #                   Crossings of the corners' conditions)
@@ -40,10 +41,18 @@ signoff:
 
 test: unit pending signoff
 
+# PLOTS_FROM: a sign-off run's folder; PLOTS_RUN: its name in the plots' titles. The whole-deck
+# lock plot (doc/plots/lock_tt.png) needs a `loop` run: benches/plot_lock.py loop SUMMARY RUN_NAME.
+PLOTS_FROM ?= build/signoff/ruftxsynth
+PLOTS_RUN  ?= sign-off run of $(shell git rev-parse --short HEAD)
 plots:
-	$(PYTHON) benches/plot_ring.py
-	$(PYTHON) benches/plot_lock.py
-	$(PYTHON) benches/plot_noise.py build/signoff/ruftxsynth/spec/model/tt/jitter_budget.json
+	$(PYTHON) benches/plot_ring.py $(PLOTS_FROM)/spec/ring/tt_temp_25 "$(PLOTS_RUN)"
+	$(PYTHON) benches/plot_ring.py $(PLOTS_FROM)/spec/ring/ss_temp_125 "$(PLOTS_RUN)"
+	$(PYTHON) benches/plot_ring.py $(PLOTS_FROM)/spec/ring/ff_temp_-40 "$(PLOTS_RUN)"
+	$(PYTHON) benches/plot_lock.py settle "$(PLOTS_RUN)" \
+	  $(foreach c,tt ss ff,$(PLOTS_FROM)/spec/settle/$(c)/settle_summary.json)
+	$(PYTHON) benches/plot_noise.py $(PLOTS_FROM)/spec/model/tt/jitter_budget.json "$(PLOTS_RUN)"
+	$(PYTHON) benches/area.py > doc/area.md
 
 # The crossings that the specification's ranges allow beside the three corners, each bench run
 # once with the limits of the rows it feeds (outside CI: not part of `make test`):

@@ -4,10 +4,11 @@ ESTIMATE from the jitter budget (model/jitter.py), with the free-running ring be
 
 Data: jitter_budget.json, which the `model` bench leaves in its run folder, e.g.
 build/signoff/ruftxsynth.sim.model/spec/model/tt/jitter_budget.json after
-`signoff sim signoff/ruftxsynth.toml model --corner tt`. The title names the corner, channel,
-band and pump code of that run and its integrated jitter.
+`signoff sim signoff/ruftxsynth.toml model --corner tt`. The title names the run (RUN_NAME, e.g.
+"clean-clone run of 37b10a8"), the corner, channel, band and pump code of that run and its
+integrated jitter.
 
-    python3 benches/plot_noise.py [BUDGET_JSON] [PNG]
+    python3 benches/plot_noise.py BUDGET_JSON RUN_NAME [PNG]
 """
 import json
 import os
@@ -16,9 +17,10 @@ import sys
 import numpy as np
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-src = sys.argv[1] if len(sys.argv) > 1 else os.path.join(
-    ROOT, "build/signoff/ruftxsynth.sim.model/spec/model/tt/jitter_budget.json")
-png = sys.argv[2] if len(sys.argv) > 2 else os.path.join(ROOT, "doc/plots/phase-noise.png")
+if len(sys.argv) < 3:
+    sys.exit(__doc__)
+src, run_name = sys.argv[1], sys.argv[2]
+png = sys.argv[3] if len(sys.argv) > 3 else os.path.join(ROOT, "doc/plots/phase-noise.png")
 if not os.path.exists(src):
     sys.exit(f"plot_noise: no {src}; run the model bench at tt first")
 b = json.load(open(src))
@@ -42,7 +44,8 @@ ax.set_ylim(top - 105, top + 5)
 ax.set_xlabel("offset from the carrier (Hz)")
 ax.set_ylabel("L(f) (dBc/Hz)")
 ax.set_title(f"phase noise by source, an estimate: {b['corner']}, {b['channel']} "
-             f"({b['f_out'] / 1e9:.3f} GHz, band {b['band']}, icp {b['icp']})", fontsize=9)
+             f"({b['f_out'] / 1e9:.3f} GHz, band {b['band']}, icp {b['icp']})\n"
+             f"model bench's jitter budget of the {run_name}", fontsize=9)
 ax.grid(True, which="both", lw=0.3)
 ax.legend(fontsize=7, loc="upper left", bbox_to_anchor=(1.01, 1.0))
 fig.tight_layout()
