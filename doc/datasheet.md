@@ -1,0 +1,319 @@
+# ruftxsynth datasheet
+
+Fractional-N transmit clock, 5.0 to 7.5 GHz from 312.5 MHz, ASAP7 predictive FinFETs,
+0.70 V ±5 %, −40 to 125 °C. Pre-layout: every figure below comes from schematic (transistor)
+benches, from the model built on them, or from the logic's RTL bench, and each names its run.
+
+## 1 Description
+
+ruftxsynth synthesises a serial-link PHY's transmit clock from a 312.5 MHz reference: a
+three-stage current-starved ring oscillator with a 4-bit capacitor band, a divide-by-2 and a
+three-cell 2/3 multi-modulus divider (total ratio N = 16…24), a first-order accumulator for the
+fraction (20 bits: steps of 2 · 312.5 MHz / 2^20, 596 Hz), and a digital-to-time converter (DTC) in the reference path
+that cancels the accumulator's phase steps, its gain trained in the background by LMS. Its
+no-spike phase detector never asserts UP and DN together, so the pump's UP/DN mismatch injects
+no spike at the reference rate. The loop measures its own gain while it searches for the band
+(the gain step: the pump's own core current through a scaled copy of the filter's zero
+resistor, counted at the divider's output) and loads the pump code that sets its bandwidth
+regardless of the oscillator's gain. The IP is one analog macro (`pll`, hand-drawn SPICE, about
+340 FinFETs) and one synthesisable SystemVerilog block (`synth_logic`: sequencer, band search
+with the gain step, accumulator, LMS, lock detection, register block), both on 0.70 V.
+
+```
+ ref 312.5 MHz ─► DTC ─ref_d─► PFD ─up/dn─► CP ─vctrl─┬─► VCO ─ck─► OUTBUF ─► clkout (20 fF)
+                  ▲ dtc[7:0]   ▲    │ │        ▲ icp  │    ▲ band   │
+                  │            fb   │ └► LOCKWIN ─outwin   LPF       DIV2 ─► MMD (3 × 2/3) ─► fb
+                  │            │    └──► SIGNFLOP ─early, fired         p[2:0]
+                  └──── synth_logic (clocks ref, fb; register interface) ◄──┘
+ BIAS ─► iu, vbs to CP
+```
+
+fout = N · 312.5 MHz, N = 2 (P + f), P = 8…12 and f the 20-bit fraction (P + f ≤ 12).
+
+## 2 Pins
+
+The macro `pll` and the logic `synth_logic` connect to each other by the internal nets in the
+second table; the chip sees the first table.
+
+| pin | direction | domain | level, load | function |
+|---|---|---|---|---|
+| vdd | supply | – | 0.70 V ±5 % | every analog block (one rail in every bench); the logic on the chip's 0.70 V standard-cell rail |
+| vss | ground | – | 0 V | |
+| ref | in | reference | CMOS 0 to vdd; the benches drive 20 ps edges | 312.5 MHz reference; drives the DTC and the logic's ref_clk (the undelayed edge) |
+| clkout | out | output clock | CMOS, drives 20 fF (the benches' load) | the synthesised clock, 5.0–7.5 GHz |
+| rst_n | in | asynchronous, active low | CMOS | resets the logic; synchronised to ref and to fb inside |
+| reg_we | in | ref, set up before ref's rise | CMOS | register write strobe, one reference cycle |
+| reg_addr[4:0] | in | ref | CMOS | register address (section 5) |
+| reg_wdata[31:0] | in | ref | CMOS | write data |
+| reg_rdata[31:0] | out | combinational from reg_addr | CMOS | the register at reg_addr; a read has no side effect |
+| lock | out | ref | CMOS | lock declared (STATUS[4]) |
+| error | out | ref | CMOS | sticky: a refused register write or a calibration error (STATUS[6]) |
+| vctrl | test | analog | high-impedance filter node, 0.20 to vdd − 0.20 V in operation | the oscillator's control voltage; any load or leakage on it moves the loop: probe only in test, through the chip's analog test mux |
+| fb, ref_d, up, dn, early, fired, outwin | test | analog / CMOS | internal nets of minimum drive | brought out on the macro's ports for the benches; leave unconnected or buffer them in test |
+
+Internal nets between `pll` and `synth_logic` (route them short and inside the IP's area):
+
+| net | from → to | function |
+|---|---|---|
+| fb | pll → logic | divider output (312.5 MHz in lock, up to 800 MHz during band search, the logic's timing constraint); clocks the accumulator and the fb counter |
+| p[2:0] (pll: p0…p2) | logic → pll | MMD ratio 8 + p; written within 0.9 ns after fb rises (a timing constraint for the flow) |
+| dtc[7:0] (pll: dtc0…dtc7) | logic → pll | DTC code, retimed on ref's fall |
+| band[3:0] (pll: band0…band3) | logic → pll | oscillator band (a higher code is a lower frequency) |
+| icp[7:0] (pll: icp0…icp7) | logic → pll | pump code |
+| hold, kmid, kstep | logic → pll | clamp vctrl (band search); clamp at vbs; gain step (vctrl = vbs + icp · iu · Rcal) |
+| early, fired | pll → logic | sign flop: which of UP or DN moved more charge in the last cycle; whether either did |
+| outwin | pll → logic | lock window: the last cycle's pulse was wider than the window |
+
+## 3 Integration sequence
+
+Times at the reset values of the registers, in reference cycles of 3.2 ns. The release time is
+the model's RTL loop (the logic's RTL in Verilator around block models of the corner): release
+at 134.8 µs after reset on every channel at tt, ss and ff (`model` bench, clean-clone run of
+commit 37b10a8). The steps follow the sequencer's states (STATUS[3:0] in brackets).
+
+| step | what the chip does | what the IP does | duration |
+|---|---|---|---|
+| 1 supplies | ramp vdd to 0.70 V ±5 %; hold rst_n low | the bias (beta multiplier with start-up) starts by itself | iu at 90 % 0.15 / 0.19 / 0.11 µs after a 20 ns ramp starts (tt / ss / ff), 3.7 / 3.5 / 4.0 µs on a 5 µs ramp (`bias` bench, runs below) |
+| 2 reset | release rst_n once vdd is within its range | logic reset: band 8, pump code 64, every table entry 64; vctrl clamped at vbs from reset on, so the ring and fb run | two edges of ref (and of fb) to release the synchronised resets |
+| 3 bias wait (0) | write CTRL, CHAN and any other register now: a channel written here costs nothing | counts BIASW.bias_wait cycles | 1024 cycles, 3.28 µs (BIASW) |
+| 4 hold (1) | – | vctrl clamped at vbs, Rz bypassed, settles | 2^settle_log = 256 cycles, 0.82 µs |
+| 5 binary band search (2) | – | four bands tried MSB first, each counted over 64 cycles at vbs after 16 cycles of settling | 320 cycles, 1.02 µs |
+| 6 band and neighbour (3) | – | the chosen band and its neighbour counted over 512 cycles each, the nearer kept; more than CAL.tol off is a calibration error (9) | 1056 cycles, 3.38 µs |
+| 7 gain step (4) | – | the count at vbs, then eight trials of the pump code (successive approximation) for a drop of CAL.K counts over 4096 cycles, each after a 256-cycle settle; the code goes to the band's table entry | 9 × 4352 = 39168 cycles, 125.3 µs |
+| 8 band-search end (5) | – | vctrl back at vbs | 256 cycles, 0.82 µs |
+| 9 release, acquire (6) | – | hold drops; the loop acquires; LMS runs in fractional mode | release at 134.8 µs after reset (model) |
+| 10 lock (7) | wait for `lock`, or poll STATUS | lock declared after 64 cycles in a row with outwin low | 0.72 / 1.37 / 0.40 µs after release at tt / ss / ff (`settle` bench, transistor reference path, detector, pump and filter with a behavioural ring and divider, 7.261 GHz, clean-clone run of 37b10a8); 64 cycles (0.2 µs) at least |
+
+**Not met: lock with noise.** In the model with the jitter budget's per-cycle error at the
+detector, no corner declares lock within 30 µs of release (`lock_time`, section 6): the lock
+window's error window (±1–3 ps) is narrower than the per-cycle error in lock. The transistor
+`settle` runs above have no noise source. Until this is mended, `lock` is not a dependable
+ready signal: wait at least the lock time above after STATUS reaches 6.
+
+A channel change (an accepted CHAN write, or a CTRL write that changes the fraction in use)
+reruns steps 4 to 10 from the clamp: 41056 cycles, 131.4 µs, before the release. A loss of
+lock (16 flagged cycles in the last 64, or an fb count over 1024 reference cycles off by more
+than 2) with CTRL.auto_relock set relocks with the stored band and table entry (state 8); no
+lock within 625 cycles (2 µs) reruns band search and the gain step. A calibration error (9)
+leaves vctrl clamped at vbs, sets STATUS[7] and `error`, and waits for the next accepted CTRL or
+CHAN write.
+
+## 4 Modes
+
+| mode (CTRL[1:0]) | accumulator | band search, gain step | LMS (DTC gain g) |
+|---|---|---|---|
+| 0 integer | fraction 0 (CHAN's fraction kept but not used) | on every channel change | held |
+| 1 fractional (reset) | CHAN's fraction | on every channel change | runs from G after each band search, step 2^-mu_start halving down to 2^-mu_end |
+| 2 calibration-frozen | CHAN's fraction | never: band and pump code are LOOP's, writable | held |
+
+Changing modes is one CTRL write:
+
+- integer ↔ fractional: reruns band search only if the fraction in use changes (a non-zero
+  CHAN fraction);
+- into calibration-frozen: stops a band search under way and releases the loop with the band
+  and code as they stand; LOOP may then be written (band and icp take effect at once);
+- out of calibration-frozen: band search runs only if the channel changed while frozen.
+
+Writes that would misuse the loop are refused with nothing changed and `error` set (mode 3;
+P outside 8…12; P = 12 with a fraction; LOOP outside calibration-frozen mode; mu_start above
+mu_end; K = 0; an address not in the map).
+
+## 5 Register map
+
+This section repeats the document "Register map". The register block runs in the reference
+domain (312.5 MHz). A write takes one reference cycle: `reg_we` high with `reg_addr` and
+`reg_wdata` set up before ref's rising edge. `reg_rdata` shows the register at `reg_addr`
+without a clock. Data are 32 bits; bits not listed read 0 and are ignored on a write.
+
+| address | name | bits | access | reset | meaning |
+|---|---|---|---|---|---|
+| 0x00 | CTRL | [1:0] mode | rw | 1 | 0 integer (fraction not used, g held), 1 fractional (LMS runs), 2 calibration-frozen (no band search, gain step or LMS; band and icp writable), 3 refused |
+| | | [2] auto_relock | rw | 1 | on loss of lock, relock with the stored band and table entry; no lock within 2 µs reruns band search and the gain step |
+| 0x01 | CHAN | [19:0] fraction | rw | 0 | fraction of the channel, f = value / 2^20 |
+| | | [27:24] P | rw | 8 | integer part, 8…12; fout = 2 (P + f) · 312.5 MHz |
+| 0x02 | LOOP | [3:0] band | r; w when frozen | 8 | oscillator band in use (a higher code is a lower frequency) |
+| | | [15:8] icp | r; w when frozen | 64 | pump code in use |
+| 0x03 | G | [15:0] g | rw | 0x9000 | DTC gain in codes per modulus step (S / LSB), 8.8 fixed point; LMS moves it in fractional mode; a write sets LMS's starting value |
+| 0x04 | MU | [3:0] mu_start | rw | 0 | LMS step 2^-mu_start at release after band search |
+| | | [7:4] mu_end | rw | 8 | smallest step 2^-mu_end |
+| | | [11:8] gear_log | rw | 7 | the step halves after 2^gear_log informative cycles inside the lock window |
+| | | [15:12] hp_shift | rw | 4 | LMS's model of the loop: proportional gain 2^-hp_shift a cycle, integral 2^-(2 hp_shift + 2) |
+| 0x05 | CAL | [9:0] K | rw | 167 | gain-step target: drop in fb count over 4096 cycles between vbs and vbs + icp·iu·Rcal; 167 sets a 3.85 MHz crossover with Rcal = Rz/2 |
+| | | [15:12] settle_log | rw | 8 | clamp settle wait 2^settle_log reference cycles, before each gain-step count and at band-search end |
+| | | [23:16] tol | rw | 64 | the kept band's count over 512 cycles may be this far from 512; further is a calibration error (no band reaches the channel) |
+| 0x06 | BIASW | [15:0] bias_wait | rw | 1024 | reference cycles from reset to the first clamp (bias start-up) |
+| 0x07 | STATUS | [3:0] state | r | 0 | 0 bias wait, 1 hold (clamp settles at vbs), 2 binary band search, 3 band and neighbour, 4 gain step, 5 band-search end (vctrl back at vbs), 6 acquire, 7 locked, 8 relock with the stored entry, 9 calibration error |
+| | | [4] lock | r | 0 | lock declared (the `lock` pin) |
+| | | [5] loss | r, write 1 clears | 0 | sticky: lock was lost since last cleared |
+| | | [6] error | r, write 1 clears | 0 | sticky: a refused write or a calibration error (the `error` pin) |
+| | | [7] cal_error | r | 0 | band search stopped: no band reaches the channel, or the band's gain step found no gain (code 255 still short of K) or too much (code 0); vctrl stays clamped at vbs; cleared by the next accepted CTRL or CHAN write, which reruns band search |
+| 0x10–0x1F | TABLE[0…15] | [7:0] | rw | 64 | pump-table entry of band 0…15; the gain step writes the entry of the band it calibrated; relock loads the entry of the band in use |
+
+## 6 Characteristics
+
+Corners: tt (0.70 V, 25 °C, R and C nominal), ss (0.665 V, 125 °C, R and C +20 %), ff (0.735 V,
+−40 °C, R and C −20 %); every local net 0.15 fF; the oscillator's rows over −40, 25 and 125 °C
+at each corner's devices and supply. Worst value at each corner over the row's temperatures and
+points. Source of every figure: the clean-clone run of `.ci/run` of commit 37b10a8 (its
+`signoff` report), bench named in the last column. "Schematic" is a transistor bench; "model"
+is the loop model built on that corner's block runs; ✗ marks a figure that misses its limit,
+"–" a corner where the row is not measured.
+
+| row | limit | tt | ss | ff | status | source |
+|---|---|---|---|---|---|---|
+| range_low | ≤ 5.0 GHz | 2.958 | 1.84 | 4.748 | met | ring: schematic |
+| range_high | ≥ 7.5 GHz | 11.06 | 8.308 | 14.22 | met | ring: schematic |
+| band_overlap | ≥ 10 % | 47.37 | 28.37 | 62.77 | met | ring: schematic |
+| divider_fmax | ≥ 7.5 GHz | 15 | 15 | 15 | met | divider: schematic |
+| pfd_no_overlap | ≤ 0 ps | 0 | 0 | 0 | met | pfd: schematic |
+| pfd_monotonic | ≥ 0.05 | −0.001744 ✗ | −0.0005537 ✗ | 0.002296 ✗ | not met (a) | pfd: schematic |
+| pfd_gain_ratio | ≥ 0.5 | 1.255 | 1.516 | 1.11 | met | pfd: schematic |
+| sign_flop | ≤ 0 | 0 | 0 | 0 | met | pfd: schematic |
+| lock_window | ≤ 20 ps | 13.48 | 18.59 | 9.6 | met | pfd: schematic |
+| dtc_range | ≥ 400 ps | 753.9 | 1167 | 451 | met | dtc: schematic |
+| dtc_inl | ≤ 1 ps | 0.3836 | 0.3781 | 0.3645 | met | dtc: schematic |
+| ref_spur | ≤ −35 dBc | −124.2 | −89.75 | −114.9 | met | refspur: schematic (PFD, pump, filter at the largest measured Kvco) |
+| static_phase_error | ≤ 8 ps | 2.242 | 0.511 | 0.535 | met | settle: schematic, behavioural ring and divider |
+| spe_mismatch | ≤ 8 ps | – | – | – | not measured (b) | offset: schematic, 20 mismatch seeds |
+| tran_lock | ≤ 2 µs | 0.7245 | 1.374 | 0.395 | met | settle: schematic, behavioural ring and divider |
+| typical_lock | ≤ 2 µs | 0.7245 | – | – | met | settle: schematic, behavioural ring and divider |
+| loop_no_overlap | ≤ 0 ps | 0 | 0 | 0 | met | settle: schematic, behavioural ring and divider |
+| lock_cycles_count | ≤ 0 | 0 | 0 | 0 | met | cycles: schematic, whole loop |
+| lock_cycles_sign | ≤ 0 | 0 | 0 | 0 | met | cycles: schematic, whole loop |
+| power | ≤ 30 mW | 1.623 | – | – | met | cycles: schematic, whole loop, 7.498 GHz |
+| step_agreement | ≤ 20 % | 4.07 | 4.763 | 4.463 | met | step: whole transistor loop against the model |
+| bw_low | ≥ 4.5 MHz | 7.084 | 5.493 | 18.87 | met | model |
+| bw_high | ≤ 7.5 MHz | 17.27 ✗ | 16.24 ✗ | 23.21 ✗ | not met (c) | model |
+| phase_margin | ≥ 55 deg | 49.09 ✗ | 44.02 ✗ | 50.51 ✗ | not met (c) | model |
+| lock_time | ≤ 2 µs | – | – | – | not measured (d) | model |
+| jitter | ≤ 5 ps rms | 1.634 | 2.175 | 0.8956 | met; an estimate | model (jitter budget, 10 kHz–100 MHz) |
+| jitter_stretch | ≤ 4 ps rms | 1.634 | 2.175 | 0.8956 | met (stretch); an estimate | model |
+| frac_spur | ≤ −35 dBc | −46.79 | −45.12 | −48.7 | met | model, after LMS |
+| pump_window_lo, _hi | ≥ 0 V | 0.07, 0.065 | 0.03, 0.055 | 0.07, 0.065 | met | cp: schematic |
+| clamp_mid | ≤ 5 mV | 0.6239 | 0.8859 | 0.4405 | met | cp: schematic |
+| gain_step_error | ≤ 1 % | 0.43 | 0.465 | 0.2506 | met | cp: schematic |
+| rz_bypass_ron | ≤ 0.1 | 0.05506 | 0.06511 | 0.04478 | met | cp: schematic |
+| pfd_zero_overlap | ≤ 0 ps | 0 | 0 | 0 | met | pfdzero: schematic |
+| pfd_freq_detect | ≤ 0 | 0 | 0 | 0 | met | pfdfreq: schematic |
+| divider_ptiming | ≤ 0 | 0 | 0 | 0 | met | divider: schematic |
+| logic_failures, logic_lock_rule, logic_lms | ≤ 0 | 0 | – | – | met | logic: RTL bench |
+| logic_coverage | ≥ 90 % | 99.49 | – | – | met | logic: RTL bench |
+| flow_setup, flow_hold, flow_drc | ≥ 0 ns, ≥ 0 ns, ≤ 0 | – | – | – | not measured (e) | the logic's flow |
+
+Why a row is not met or not measured (each stands on the project's pending list):
+
+- (a) The detector has a dead zone of about 1 ps just below zero error: its full-swing outputs
+  stretch every pulse by 10.5–17.8 ps, and its charge steps across zero. Three recorded
+  attempts at a detector linear through zero kept none.
+- (b) Some seeds' detector and pump have no lock point inside the sweep (5 of 20 at tt, 1 at
+  ss), and at ff the run stopped on seed 14's operating point. Over the seeds with a lock
+  point: mean −1.12 / −1.38 ps, σ 0.46 / 0.69 ps at tt / ss.
+- (c) The detector's small-signal gain near zero is 2–2.8 times the pump's on fractional
+  channels, and the gain step calibrates the oscillator and pump, not the detector; the loop-gain
+  calibration with the detector in it is not built.
+- (d) With the jitter budget's per-cycle error at the detector, the model's lock flag does not
+  rise: the lock window's error window is ±1.95 / 2.89 / 1.05 ps at tt / ss / ff against a
+  detector-referred per-cycle error σ of 1.69 / 2.25 / 0.96 ps.
+- (e) The logic's OpenROAD flow is not built yet.
+
+Further figures of the same run, from the benches' logs:
+
+| corner | Kvco at the lock point (refspur) | band, pump code | DTC | jitter budget (model, int8) |
+|---|---|---|---|---|
+| tt | 8.65 GHz/V | band 2, code 31 (refspur); 29 (settle, cycles) | LSB 2.956 ps, S 266.7 ps at 7.498 GHz (cycles) | 1.63 ps rms, detector-referred σ 1.69 ps |
+| ss | 6.37 GHz/V | band 1, code 27 (refspur) | range 1167 ps | 2.17 ps rms, σ 2.25 ps |
+| ff | 9.62 GHz/V | band 7, code 36 (refspur) | range 451 ps | 0.90 ps rms, σ 0.96 ps |
+
+### Wire-load margins
+
+The DTC's and the detector's wire loads doubled (every local net 0.30 fF) stand where a drawn
+layout would. Margin to the limit (positive: met), plain / doubled and the move; from the same
+run (generated by the project's margins script):
+
+| row | limit | tt plain / 2x (move) | ss plain / 2x (move) | ff plain / 2x (move) |
+|---|---|---|---|---|
+| dtc_range | ≥ 400 ps | +354 / +355 (+1.36) | +767 / +770 (+2.38) | +51 / +51.7 (+0.763) |
+| pfd_monotonic | ≥ 0.05 | −0.0517 / −0.05 (+0.00171) | −0.0506 / −0.0415 (+0.00908) | −0.0477 / −0.06 (−0.0123) |
+| pfd_gain_ratio | ≥ 0.5 | +0.755 / +0.967 (+0.212) | +1.02 / +1.26 (+0.248) | +0.61 / +0.775 (+0.165) |
+| ref_spur | ≤ −35 dBc | +89.2 / +92.2 (+2.91) | +54.7 / +64.6 (+9.82) | +79.9 / +99 (+19) |
+| bw_low | ≥ 4.5 MHz | +2.58 / +13.9 (+11.4) | +0.993 / +11 (+10) | +14.4 / +20.3 (+5.9) |
+| bw_high | ≤ 7.5 MHz | −9.77 / −17.1 (−7.37) | −8.74 / −14.9 (−6.16) | −15.7 / −21.3 (−5.55) |
+| phase_margin | ≥ 55 deg | −5.91 / −17.1 (−11.2) | −11 / −22 (−11) | −4.49 / −10.5 (−6.02) |
+| jitter | ≤ 5 ps | +3.37 / +3.86 (+0.492) | +2.83 / +3.49 (+0.663) | +4.1 / +4.17 (+0.0654) |
+| frac_spur | ≤ −35 dBc | +11.8 / +15 (+3.23) | +10.1 / +8.99 (−1.13) | +13.7 / +11.1 (−2.6) |
+| dtc_inl (project row) | ≤ 1 ps | +0.62 / +0.27 | +0.62 / +0.42 | +0.64 / +0.41 |
+
+spe_mismatch and lock_time are not measured with either load, as above.
+
+## 7 Power
+
+| block | tt | ss | ff | conditions | source |
+|---|---|---|---|---|---|
+| whole macro (`pll`) | 1.623 mW | 1.128 mW | 2.507 mW | in lock at 7.498 GHz, clkout into 20 fF, ten reference cycles | schematic: `cycles` bench, clean-clone run of 37b10a8 |
+| vco (with its header bias, 0.21 mW at tt) | ≤ 1.519 mW | ≤ 0.965 mW | ≤ 2.585 mW | upper bound: band 0 at vctrl 0.20 V (11–15 GHz), the largest header current | schematic: `ring` bench, same run (vco_power_max_mw) |
+| div2 + mmd | 18.3 µW | 16.0 µW | 21.9 µW | ck at 7.5 GHz, N = 16 | schematic: `divider` bench, same run |
+| dtc | 143.7 µW | 136.3 µW | 137.7 µW | ref at 312.5 MHz over the code sweep | schematic: `dtc` bench, same run |
+| bias | 2.7 µW | 2.4 µW | 3.4 µW | 8 µs after the supply ramp | schematic: `bias` bench, `signoff sim signoff/ruftxsynth.toml bias --corner C` of commit 96f27f4 (the analog blocks as in 37b10a8) |
+| outbuf's load | 74 µW | 66 µW | 81 µW | C·vdd²·f of 20 fF at 7.5 GHz; the buffer's own stages not included | estimate by hand |
+| pfd, signflop, lockwin, cp, lpf | – | – | – | not measured alone; inside the whole macro's figure | – |
+| logic | from the flow's run | | | | to fill |
+
+The whole macro's figure is the only measured sum; the vco row is an upper bound at a faster
+point than the lock point, so the rows do not add up to it.
+
+## 8 Area, for information
+
+No analog layout is drawn. The analog blocks' area is an estimate from their devices, made by a
+script that reads every leaf netlist, counts its FinFETs and fins, and draws each device in
+fingers of at most 8 fins at the kit's fin pitch (27 nm, FIN.S.1) and gate pitch (54 nm,
+GATE.S.1; every gate 20 nm long, GATE.W.1, so a 40 nm device is two gates in series), plus a
+diffusion break each side and one fin pitch above and below, times 2 for wells, taps and local
+routing (an assumption). The kit has no resistor or capacitor device, so the ideal capacitors
+are given at an assumed 10 fF/µm² and the resistors only by their value. Generated output
+(doc/area.md, from benches/area.py):
+
+| block | in the loop | FinFETs | fins | device area (µm²) | capacitors (pF) | capacitor area (µm²) | resistors (count, kΩ in all) |
+|---|---|---|---|---|---|---|---|
+| vco | 1 | 24 | 8463 | 52.51 | 2.96 | 295.5 | 3, 52.33 |
+| outbuf | 1 | 4 | 60 | 0.43 | 0 | 0.0 | – |
+| div2 | 1 | 11 | 30 | 0.45 | 0 | 0.0 | – |
+| div23 | 3 | 30 | 72 | 1.15 | 0 | 0.0 | – |
+| pfd | 1 | 56 | 148 | 2.27 | 0 | 0.0 | – |
+| signflop | 1 | 37 | 46 | 1.08 | 0 | 0.0 | – |
+| lockwin | 1 | 21 | 26 | 0.61 | 0 | 0.0 | – |
+| cp | 1 | 60 | 958 | 8.75 | 7 | 700.0 | 5, 130 |
+| lpf | 1 | 1 | 64 | 0.29 | 42 | 4200.0 | 1, 5 |
+| dtc | 1 | 27 | 2001 | 8.54 | 1.53 | 152.5 | – |
+| bias | 1 | 7 | 33 | 0.50 | 0.4 | 40.0 | 4, 1530 |
+| loop (pll) | | 338 | 12045 | 78.9 | 53.88 | 5388 | |
+
+Analog area in all, estimated: about 5470 µm² (0.0055 mm²), 99 % of it capacitors, most of it
+the filter's 40 pF C1; the resistors (1.7 MΩ in all, most of it in the bias) come on top.
+
+The logic's area: from the flow's run (to fill).
+
+## 9 Plots
+
+Each plot's title names the run that made it.
+
+- Tuning curves at tt (25 °C), ss (125 °C) and ff (−40 °C): doc/plots/tuning_tt.png,
+  tuning_ss.png, tuning_ff.png (the `ring` deck of the clean-clone run of 37b10a8 with seven
+  control voltages a band).
+- Lock from band-search end at tt, ss and ff: doc/plots/lock_settle.png (`settle` bench, same
+  run). The whole transistor loop's lock at tt, doc/plots/lock_tt.png, is older: the `loop`
+  bench at tt within the sign-off run of commit 1d2e1c9, before the gain step and the
+  oscillator's bias repair (1.128 µs).
+- Phase noise by source at tt on the least-bandwidth channel, an estimate:
+  doc/plots/phase-noise.png (the `model` bench's jitter budget, same run).
+- The logic's layout: from the flow's run (to fill).
+
+## 10 Not built
+
+- **Two pump codes a band.** One pump code a band today (the acquisition code at K); the
+  tracking code with a gear shift at lock, and the pump's finer unit current, are not built.
+- **Counting lock rule.** Lock is declared after 64 clean cycles in a row; the rule of two
+  blocks of at least M of 64 in-window cycles, with loss below L, is not built.
+- **Jitter under supply ripple** (the specification, Later): not built.
+- The loop-gain calibration with the detector in it (for bw_high and phase_margin), the UP
+  side of the pump in the gain step, and the pump DAC under mismatch are not built (section 6).
+- The logic's flow (timing, DRC, area, layout) is not built yet.
