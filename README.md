@@ -226,15 +226,24 @@ them) locked in 1.128 µs.
 
 ## Plots
 
-- `doc/plots/tuning_tt.png`: the ring's tuning curves at tt, 25 °C (generator
-  `benches/plot_ring.py`, from a `ring` run's deck at tt, 25 °C with seven control voltages a
-  band; data `doc/plots/tuning_tt.csv`).
+Each plot's title names the run that made it; `make plots` remakes them from a sign-off run's
+folder (PLOTS_FROM, PLOTS_RUN).
+
+- `doc/plots/tuning_tt.png`, `tuning_ss.png`, `tuning_ff.png`: the ring's tuning curves at tt
+  25 °C, ss 125 °C and ff −40 °C (generator `benches/plot_ring.py`, which reruns a `ring` run's
+  deck with seven control voltages a band; from the clean-clone run of 37b10a8; data
+  `doc/plots/tuning_*.csv`, generated, as their first lines say).
+- `doc/plots/lock_settle.png`: lock from band-search end at tt, ss and ff, the `settle` bench
+  (generator `benches/plot_lock.py settle`, from the settle_summary.json of the clean-clone run
+  of 37b10a8).
 - `doc/plots/lock_tt.png`: the whole transistor loop's lock at tt (generator
-  `benches/plot_lock.py`, from a `loop` run before the gain step and the oscillator's bias
-  repair; `make lock-full` remakes its data).
+  `benches/plot_lock.py loop`, from the `loop` bench at tt within the sign-off run of commit
+  1d2e1c9, before the gain step and the oscillator's bias repair; its title predates the run
+  name; `make lock-full` remakes its data).
 - `doc/plots/phase-noise.png`: phase noise by source on the least-bandwidth channel at tt, an
-  estimate (generator `benches/plot_noise.py`, from the `model` bench's `jitter_budget.json`
-  of a `signoff sim … model --corner tt` run of commit f362248).
+  estimate (generator `benches/plot_noise.py`, from the `model` bench's `jitter_budget.json` of
+  the clean-clone run of 37b10a8).
+- The logic's layout: waits for the flow (`plots-layout`).
 
 ## Design documents
 
@@ -242,3 +251,4 @@ The specification, the architecture and the design review are the project's inpu
 `doc/design-notes.md` keeps each design failure met, with its cause and fix, and each bench's
 minutes a corner; `doc/design_review.rst` is the table of every review finding and case with
 the run that covers it and its state; `doc/register-map.md` is the register map above.
+`doc/datasheet.md` is the datasheet for a chip team integrating the IP.

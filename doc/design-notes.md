@@ -574,6 +574,12 @@ time from the run's deck to its log; each run is one ngspice process on one core
   old bench read 1.30 mW and this one 1.52 mW: the divider's 0.21 mW.
 - The tuning curves (doc/plots/tuning_tt.png and .csv) were made from the tt 25 °C run's
   deck with nv = 7: 112 points, 2.7 minutes, outside CI.
+- The tuning curves at every corner (doc/plots/tuning_tt, _ss, _ff .png and .csv) are now
+  made from the clean-clone run of 37b10a8's decks, tt 25 °C, ss 125 °C and ff −40 °C (each
+  corner's own conditions), copied to build/plots and run with nv = 7 (benches/plot_ring.py
+  RUN_DIR RUN_NAME): 2.6 / 3.4 / 1.9 minutes at tt / ss / ff, tt and ss side by side, load
+  average 1.1–3.0 on 8 cores. The tt points equal the old CSV's to the last digit; the ring's
+  deck and cells are unchanged since 37b10a8. The old CSV's first line did not name its run.
 
 ### Kvco at the tt lock points (band 2, tt, 25 °C)
 
@@ -2998,6 +3004,41 @@ tt, 32,759 at ss).
   and load, and probably denser table points around the dead zone's edges, so that 0.1 ps of
   realised error does not move a point along a 1 fC/ps slope.
 
+## Datasheet, plots and the area estimate
+
+The datasheet (doc/datasheet.md) takes its figures from the clean-clone run of 37b10a8 (its
+report and the benches' logs in that run's folders), the release time from that run's model
+bench (134.8 µs after reset on all 52 RTL-loop channels at tt, ss and ff), and the state
+durations from the sequencer's parameters and the registers' reset values (1024 + 256 + 320 +
+1056 + 39168 + 256 = 42080 reference cycles, 134.66 µs, and a few cycles of handshakes).
+
+- **Bias start-up and power.** The `bias` bench has no row in the sign-off run, so it was run
+  here: `signoff sim signoff/ruftxsynth.toml bias --corner C --out build/sim/bias_C` at commit
+  96f27f4 (the analog blocks as in 37b10a8), 0.01–0.02 minutes a run (run_minutes.py), load
+  average 2.8. iu 0.509 / 0.580 / 0.509 µA, vbs 0.350 / 0.3325 / 0.3675 V, supply current
+  3.92 / 3.62 / 4.68 µA, iu at 90 % 150 / 193 / 105 ns after a 20 ns ramp starts and 3.71 /
+  3.49 / 3.98 µs on a 5 µs ramp, start_ok 1 at tt / ss / ff.
+- **Power by block.** No bench measures the PFD, sign flop, lock window, pump or filter alone;
+  the datasheet gives the whole macro (cycles), the vco's upper bound (ring), the dividers,
+  the DTC and the bias from their benches, and the output load by hand (C·vdd²·f).
+- **Area.** benches/area.py counts each leaf's FinFETs and fins and draws each device in
+  fingers of at most 8 fins at the kit's fin and gate pitches (the kit's design rule manual,
+  FIN.S.1 27 nm, GATE.S.1 54 nm, GATE.W.1 20 nm), times 2 for wells, taps and routing; the
+  ideal capacitors at an assumed 10 fF/µm². 338 FinFETs, 12045 fins, 79 µm² of devices and
+  5388 µm² of capacitors (42 pF of it the filter's). Its output is doc/area.md.
+- **Lock plot.** The whole-loop plot (lock_tt.png) cannot be remade without a `loop` run (over
+  an hour on one core), so the lock from band-search end at each corner is plotted from the
+  `settle` runs of 37b10a8 (lock_settle.png), and the README names the older plot's run.
+
+Failures met:
+
+- **The plots did not run: no matplotlib.** The machine's Python had none, so `make plots`
+  could not have run. Fix: installed with pip for these runs; the Makefile's plots target says
+  it needs it (CI does not make plots).
+- **The area's capacitor density printed as 1e-05 fF/µm².** A unit slip in the printout
+  (F/m² to fF/µm² is ×1000, not ×0.001); the areas were right. Fix: the factor.
+- **The lock plot's title ran off the figure** with the run's name in one line. Fix: two lines.
+
 ## Reference-spur bench (`refspur`)
 
 The bench is `benches/refspur.py` (its own tests: `tests/test_refspur.py`, no ngspice). It
@@ -3528,8 +3569,10 @@ At ff the logic chose band 8 where the emulation chose band 7 on band7@7.156, so
 there is on the emulation's band and code (said so in the log). The architecture's split (VCO
 2, pump and filter 1.5, DTC and reference 1.5, divider and PFD 1 ps) holds at every corner;
 the free-running ring reads -87.7 / -82.8 / -86.5 dBc/Hz at 1 MHz (tt / ss / ff).
-doc/plots/phase-noise.png is from the tt run of this table (`python3 benches/plot_noise.py
-build/signoff/ruftxsynth.sim.model/spec/model/tt/jitter_budget.json`).
+doc/plots/phase-noise.png was from the tt run of this table (`python3 benches/plot_noise.py
+build/signoff/ruftxsynth.sim.model/spec/model/tt/jitter_budget.json`); it is now from the
+clean-clone run of 37b10a8 (1.63 ps at tt on int8, as the README's results), and its title
+names that run (benches/plot_noise.py BUDGET_JSON RUN_NAME).
 
 Earlier runs of its commit, for the record: commit 66976e1 at tt (budget on int12, the
 largest Kvco: 1.645 ps, pfd 1.757 ps, 4.65 minutes a run, spur window 20-30 us: -36.2 dBc);
