@@ -218,7 +218,7 @@ Why a row is not met or not measured (each stands on the project's pending list)
 
 Further figures of the same run, from the benches' logs:
 
-| corner | Kvco at the lock point (refspur) | band, pump code | DTC | jitter budget (model, int8) |
+| corner | Kvco at the lock point (refspur) | band, pump code | DTC | jitter, an estimate, and the detector-referred per-cycle σ (model) |
 |---|---|---|---|---|
 | tt | 8.65 GHz/V | band 2, code 31 (refspur); 29 (settle, cycles) | LSB 2.956 ps, S 266.7 ps at 7.498 GHz (cycles) | 1.63 ps rms, detector-referred σ 1.69 ps |
 | ss | 6.37 GHz/V | band 1, code 27 (refspur) | range 1167 ps | 2.17 ps rms, σ 2.25 ps |

@@ -3008,7 +3008,7 @@ tt, 32,759 at ss).
 
 The datasheet (doc/datasheet.md) takes its figures from the clean-clone run of 37b10a8 (its
 report and the benches' logs in that run's folders), the release time from that run's model
-bench (134.8 µs after reset on all 52 RTL-loop channels at tt, ss and ff), and the state
+bench (134.8 µs after reset on each of the 23 / 21 / 31 RTL-loop channels at tt / ss / ff), and the state
 durations from the sequencer's parameters and the registers' reset values (1024 + 256 + 320 +
 1056 + 39168 + 256 = 42080 reference cycles, 134.66 µs, and a few cycles of handshakes).
 
