@@ -85,9 +85,11 @@ commit 37b10a8). The steps follow the sequencer's states (STATUS[3:0] in bracket
 | 10 lock (7) | wait for `lock`, or poll STATUS | lock declared after 64 cycles in a row with outwin low | 0.72 / 1.37 / 0.40 µs after release at tt / ss / ff (`settle` bench, transistor reference path, detector, pump and filter with a behavioural ring and divider, 7.261 GHz, clean-clone run of 37b10a8); 64 cycles (0.2 µs) at least |
 
 **Not met: lock with noise.** In the model with the jitter budget's per-cycle error at the
-detector, no corner declares lock within 30 µs of release (`lock_time`, section 6): the lock
-window's error window (±1–3 ps) is narrower than the per-cycle error in lock. The transistor
-`settle` runs above have no noise source. Until this is mended, `lock` is not a dependable
+detector, the lock flag rises within 30 µs of release (50 µs on the spur channels) on 0 of 23
+channels at tt, 2 of 21 at ss and 9 of 31 at ff (`model` bench, same run), so `lock_time` is not
+measured (section 6): the lock window's error window (±1.0–2.9 ps) is about the per-cycle
+error's σ (1.0–2.3 ps), and too many cycles in lock fall outside it. The transistor `settle`
+runs above have no noise source. Until this is mended, `lock` is not a dependable
 ready signal: wait at least the lock time above after STATUS reaches 6.
 
 A channel change (an accepted CHAN write, or a CTRL write that changes the fraction in use)
