@@ -9,14 +9,15 @@ benches, from the model built on them, or from the logic's RTL bench, and each n
 ruftxsynth synthesises a serial-link PHY's transmit clock from a 312.5 MHz reference: a
 three-stage current-starved ring oscillator with a 4-bit capacitor band, a divide-by-2 and a
 three-cell 2/3 multi-modulus divider (total ratio N = 16…24), a first-order accumulator for the
-fraction (20 bits: steps of 2 · 312.5 MHz / 2^20, 596 Hz), and a digital-to-time converter (DTC) in the reference path
-that cancels the accumulator's phase steps, its gain trained in the background by LMS. Its
+fraction (20 bits: steps of 2 · 312.5 MHz / 2^20, 596 Hz), and a digital-to-time converter
+(DTC) in the reference path that cancels the accumulator's phase steps, its gain trained in the
+background by LMS. Its
 no-spike phase detector never asserts UP and DN together, so the pump's UP/DN mismatch injects
 no spike at the reference rate. The loop measures its own gain while it searches for the band
 (the gain step: the pump's own core current through a scaled copy of the filter's zero
 resistor, counted at the divider's output) and loads the pump code that sets its bandwidth
-regardless of the oscillator's gain. The IP is one analog macro (`pll`, hand-drawn SPICE, about
-340 FinFETs) and one synthesisable SystemVerilog block (`synth_logic`: sequencer, band search
+regardless of the oscillator's gain. The IP is one analog macro (`pll`, hand-written SPICE, 338
+FinFETs) and one synthesisable SystemVerilog block (`synth_logic`: sequencer, band search
 with the gain step, accumulator, LMS, lock detection, register block), both on 0.70 V.
 
 ```
@@ -213,8 +214,8 @@ Why a row is not met or not measured (each stands on the project's pending list)
 - (c) The detector's small-signal gain near zero is 2–2.8 times the pump's on fractional
   channels, and the gain step calibrates the oscillator and pump, not the detector; the loop-gain
   calibration with the detector in it is not built.
-- (d) With the jitter budget's per-cycle error at the detector, the model's lock flag does not
-  rise: the lock window's error window is ±1.95 / 2.89 / 1.05 ps at tt / ss / ff against a
+- (d) With the jitter budget's per-cycle error at the detector, the model's lock flag rises on
+  0 of 23 / 2 of 21 / 9 of 31 channels at tt / ss / ff: the lock window's error window is ±1.95 / 2.89 / 1.05 ps at tt / ss / ff against a
   detector-referred per-cycle error σ of 1.69 / 2.25 / 0.96 ps.
 - (e) The logic's OpenROAD flow is not built yet.
 
@@ -252,7 +253,7 @@ spe_mismatch and lock_time are not measured with either load, as above.
 | block | tt | ss | ff | conditions | source |
 |---|---|---|---|---|---|
 | whole macro (`pll`) | 1.623 mW | 1.128 mW | 2.507 mW | in lock at 7.498 GHz, clkout into 20 fF, ten reference cycles | schematic: `cycles` bench, clean-clone run of 37b10a8 |
-| vco (with its header bias, 0.21 mW at tt) | ≤ 1.519 mW | ≤ 0.965 mW | ≤ 2.585 mW | upper bound: band 0 at vctrl 0.20 V (11–15 GHz), the largest header current | schematic: `ring` bench, same run (vco_power_max_mw) |
+| vco (with its header bias, 0.21 mW at tt) | ≤ 1.519 mW | ≤ 0.965 mW | ≤ 2.585 mW | upper bound: band 0 at vctrl 0.20 V (8.8–15 GHz), the largest header current | schematic: `ring` bench, same run (vco_power_max_mw) |
 | div2 + mmd | 18.3 µW | 16.0 µW | 21.9 µW | ck at 7.5 GHz, N = 16 | schematic: `divider` bench, same run |
 | dtc | 143.7 µW | 136.3 µW | 137.7 µW | ref at 312.5 MHz over the code sweep | schematic: `dtc` bench, same run |
 | bias | 2.7 µW | 2.4 µW | 3.4 µW | 8 µs after the supply ramp | schematic: `bias` bench, `signoff sim signoff/ruftxsynth.toml bias --corner C` of commit 96f27f4 (the analog blocks as in 37b10a8) |
