@@ -85,6 +85,11 @@ commit 37b10a8). The steps follow the sequencer's states (STATUS[3:0] in bracket
 | 9 release, acquire (6) | – | hold drops; the loop acquires; LMS runs in fractional mode | release at 134.8 µs after reset (model) |
 | 10 lock (7) | wait for `lock`, or poll STATUS | lock declared after 64 cycles in a row with outwin low | 0.72 / 1.37 / 0.40 µs after release at tt / ss / ff (`settle` bench, transistor reference path, detector, pump and filter with a behavioural ring and divider, 7.261 GHz, clean-clone run of 37b10a8); 64 cycles (0.2 µs) at least |
 
+**Power-up to lock**, at the reset values with the channel written during the bias wait: the
+release at 134.8 µs after reset (model) and lock 0.72 / 1.37 / 0.40 µs after it (settle), about
+135.5 / 136.2 / 135.2 µs at tt / ss / ff, plus the time the chip holds rst_n after the supply;
+without noise in the loop (next paragraph).
+
 **Not met: lock with noise.** In the model with the jitter budget's per-cycle error at the
 detector, the lock flag rises within 30 µs of release (50 µs on the spur channels) on 0 of 23
 channels at tt, 2 of 21 at ss and 9 of 31 at ff (`model` bench, same run), so `lock_time` is not
