@@ -3026,6 +3026,10 @@ durations from the sequencer's parameters and the registers' reset values (1024 
   FIN.S.1 27 nm, GATE.S.1 54 nm, GATE.W.1 20 nm), times 2 for wells, taps and routing; the
   ideal capacitors at an assumed 10 fF/µm². 338 FinFETs, 12045 fins, 79 µm² of devices and
   5388 µm² of capacitors (42 pF of it the filter's). Its output is doc/area.md.
+- **make plots.** `make plots PLOTS_FROM=<the clean-clone run's folder> PLOTS_RUN="clean-clone
+  run of 37b10a8"` at commit f07bad3 remade every plot and doc/area.md identical to the
+  committed files, in about 8 minutes (three ring decks one after another), load average
+  3.7–5.6.
 - **Lock plot.** The whole-loop plot (lock_tt.png) cannot be remade without a `loop` run (over
   an hour on one core), so the lock from band-search end at each corner is plotted from the
   `settle` runs of 37b10a8 (lock_settle.png), and the README names the older plot's run.
