@@ -3027,7 +3027,7 @@ durations from the sequencer's parameters and the registers' reset values (1024 
   ideal capacitors at an assumed 10 fF/µm². 338 FinFETs, 12045 fins, 79 µm² of devices and
   5388 µm² of capacitors (42 pF of it the filter's). Its output is doc/area.md.
 - **make plots.** `make plots PLOTS_FROM=<the clean-clone run's folder> PLOTS_RUN="clean-clone
-  run of 37b10a8"` at commit f07bad3 remade every plot and doc/area.md identical to the
+  run of 37b10a8"` at commit ca731ae remade every plot and doc/area.md identical to the
   committed files, in about 8 minutes (three ring decks one after another), load average
   3.7–5.6.
 - **Lock plot.** The whole-loop plot (lock_tt.png) cannot be remade without a `loop` run (over
