@@ -46,6 +46,7 @@ test: unit pending signoff
 PLOTS_FROM ?= build/signoff/ruftxsynth
 PLOTS_RUN  ?= sign-off run of $(shell git rev-parse --short HEAD)
 plots:
+	@$(PYTHON) -c 'import matplotlib' 2>/dev/null || { echo 'plots: this target needs matplotlib for $(PYTHON) (pip install matplotlib)' >&2; exit 1; }
 	$(PYTHON) benches/plot_ring.py $(PLOTS_FROM)/spec/ring/tt_temp_25 "$(PLOTS_RUN)"
 	$(PYTHON) benches/plot_ring.py $(PLOTS_FROM)/spec/ring/ss_temp_125 "$(PLOTS_RUN)"
 	$(PYTHON) benches/plot_ring.py $(PLOTS_FROM)/spec/ring/ff_temp_-40 "$(PLOTS_RUN)"
