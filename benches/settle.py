@@ -364,8 +364,9 @@ Xvd vctrl p0 p1 p2 fb vdd 0 vcodiv {params}
 * balance ring until the run stops
 .ic v(xvd.ph)=0 v(xvd.x)={x0:.9g} v(xvd.y)={x0:.9g}
 .ic v(xpdcp.xsign.so1)=0 v(xpdcp.xsign.so2)={{vdd}}
-* abstol 100 pA: the sources that drive only gates carry pA of gate leakage (as in the loop bench)
-.options method=trap abstol=1e-10
+* abstol 100 pA: the sources that drive only gates carry pA of gate leakage (as in the loop bench);
+* acct prints the run's points, iterations and times at its end (no bearing on the steps)
+.options method=trap abstol=1e-10 acct
 .save {saved}
 * ngspice -b -r streams the points to the raw file as it goes; settle.py ends the run once the
 * window after lock is there (run_streamed), at t_end at the latest
@@ -420,14 +421,16 @@ Rgate gate_v 0 1k
 
 
 def rusage(log):
-    keys = ("Total analysis time", "Transient time", "Transient timepoints", "Transient iterations",
-            "Transient rejected timepoints")
+    """ngspice's account of the transient (.options acct), printed when the run reaches its
+    bound; a run ended at a look prints none."""
+    keys = ("Transient analysis time", "Transient load time", "Transient timepoints",
+            "Rejected timepoints", "Transient iterations")
     out = []
     for k in keys:
-        m = re.search(rf"{k}\s*=\s*([0-9.eE+-]+)", log)
+        m = re.search(rf"^{k}(?: \(seconds\))?\s*=\s*([0-9.eE+-]+)", log, re.M)
         if m:
             out.append(f"{k.lower()} {m.group(1)}")
-    return ", ".join(out) if out else "no rusage in the log"
+    return ", ".join(out) if out else "no rusage in the log (a run ended at a look prints none)"
 
 
 def watch(data, t_end, vdd):
@@ -505,6 +508,9 @@ def judge(raw, vdd, info, summary_path=None, t_end=None):
     out = dict(overlap_ps=overlap * 1e12)
     print(f"overlap_ps = {overlap * 1e12:.3f}")
     t_sim = (t[-1] - T_REL) * 1e6
+    n_rel = int(np.sum(t > T_REL))
+    say(f"{len(t)} points, {n_rel} after release: {n_rel / max(t_sim * 1e-6 / TREF, 1e-9):.0f} a "
+        f"reference cycle over the {t_sim:.4f} us simulated")
     early = t_end is not None and t[-1] < t_end - 1e-12
     if lk["index"] is None:
         say(f"NOT LOCKED within the {t_sim:.3f} us simulated; no lock_us or spe_ps")
