@@ -1892,8 +1892,8 @@ a sixth of the burst's period with no breakpoint. The tried code was not committ
 #### What would cut it (not done)
 
 A run within 10 minutes at ss needs about half the points a simulated ns, or half the cost a
-point. The gate's four points a toggle come from ngspice's cut after a breakpoint; a step
-limit that is not a breakpoint (a code model that asks for a fixed step while the gate is
+point. The gate's points a toggle (two in most toggles, four or five in the rest: the third
+attempt below) come from ngspice's cut after a breakpoint; a step limit that is not a breakpoint (a code model that asks for a fixed step while the gate is
 high, as `triangle` does without its rounding) would give about two. The ss run's length is
 the loop's acquisition (lock at 1.37 µs of 1.82 µs simulated), a property of the design's
 loop at ss, not of the bench. The block runs take 1.4 minutes at light load and 2–2.5 at
@@ -1920,6 +1920,91 @@ all 562 cycles): 575cdc3 writes the deck of b8f7d87 (compared line by line).
 
 Figures are lock_us, spe_ps, overlap_ps. The later commits change only comments, tests and
 these notes.
+
+#### A third attempt: the cost of a point (measured; one reporting change kept)
+
+What a point costs and where it goes, measured on the bench's own ss deck (`settle_tran.sp`
+from `SETTLE_SIM_US=0.15 signoff sim signoff/ruftxsynth.toml settle --corner ss` on 80c3eda),
+rerun by hand to 40 ns (30 ns after release; the counts a cycle below are over the 8.75
+reference cycles from 12 ns) with one change each and `.options acct`; 8 shared cores at load
+average 2–4 (the same deck took 15.1 to 19.4 s of transient from run to run, so changes are
+judged by points, iterations and instruction counts, not seconds).
+
+- **The devices.** The 40 ns deck: 5655 points (68 rejected), 17,576 iterations (3.11 a
+  point), 15.1 s of transient, 13.6 of them in the device load (90 %), 0.61 s factor, 0.17 s
+  solve, 0.43 s truncation. `perf record` of that run: the BSIM-CMG model 61.8 % (its eval
+  55.7 %), libm 20.6 % (pow, log and exp, called by the model), ngspice's own code 15.6 % (B
+  sources, XSPICE, KLU, truncation), libgomp 0.9 %. Under callgrind (a 14 ns run, 1181
+  points): the model's eval 60.0 % of 22.83·10⁹ instructions, libm 18 %.
+- **The step gate's B source.** The same 14 ns deck with a second copy of Bgate (the same
+  expression into its own 1 kΩ) took 22.92·10⁹ instructions with the same points and
+  iterations: one gate source costs about 27,000 instructions an iteration, about two
+  evaluations of one of the deck's ~210 transistors, 0.4 % of the run. Per-block gate sources,
+  or each block's gate from its own outputs, cannot save more than that: not built.
+- **Newton iterations.** reltol 10⁻² (ten times the default): 2.93 iterations a point and 10 %
+  fewer points, per-cycle errors moved by up to 0.36 ps; vntol 10⁻⁵: 3.08 and 2 % fewer points,
+  errors moved by up to 0.29 ps; abstol 10⁻⁹: the same points and iterations as 10⁻¹⁰. The
+  model has no `$limit` (the kit's bsimcmg.va), so no point iterates for limiting: the third
+  iteration is Newton's own, a solution still moving by more than the tolerance after the
+  second. No option was found that cuts iterations and leaves the solution alone (itl4 only
+  caps them; bypass does not reach the OSDI devices, first attempt above); the tolerances
+  move the errors, so none is kept.
+- **The looks.** Reading the pilot's 28,068 points (`rawfile.read`) takes 3.4 ms and judging
+  them (`watch`) 0.2 ms (process time, mean of 10): about 45 ms a look at the 333,568 points of
+  a whole ss run, about 3 s over the ~60 looks of a 20-minute run, in the bench's Python process
+  beside ngspice. Nothing to cut there; not changed.
+- **Saved vectors.** The deck saving 20 vectors instead of 7 gave the same 5655 points and the
+  same errors: the raw file's 64 bytes a point cost nothing measurable.
+- **Points per toggle: ngspice's two regimes.** Over the 8.75 cycles, 551 points a cycle: 354
+  while the gate is high (680 ps a cycle, 1.92 ps a step) and 196 outside it (107 of them
+  20 ps steps). Of the gate's points, 166 a cycle are steps of 2 and 4 ps; the steps under
+  1.5 ps (170 a cycle) follow a toggle of the gate's dac in all but 10 a cycle (the reference's
+  corners 5, the accumulator's dac 2.5, the gate's opening and closing 1.9). ngspice's rule: at
+  a breakpoint the step is at most a tenth of min(saveDelta, the gap to the next breakpoint
+  posted), where saveDelta is the step that was wanted when a step was last cut to land on a
+  breakpoint; otherwise the step at most doubles. While no step is cut saveDelta stays at the
+  largest step (20 ps): each toggle is followed by 2 ps, then 4 ps, which lands on the next
+  toggle uncut, two points a toggle (the stretches 11.15–11.22 and 11.35–11.49 ns at ss). Once
+  a step inside the gate is cut (after another breakpoint, or at the gate's opening), saveDelta
+  is a few ps, the first step a tenth of it, and the doubling reaches the next toggle in 4 or 5
+  points and is cut again: the toggle over the first step stays between about 9.5 and 20
+  whatever the toggle's length, so this regime holds until the gate closes (0.4, 0.8, 1.6,
+  3.2 ps in the first attempt; 0.11, 0.22, 0.44, 0.89, 1.77 ps at 11.02 ns here). About 30 of
+  the 113 toggles a cycle are in it, with about 190 points. With every toggle at two points
+  the gate would take about 227 points a cycle, the run 423 instead of 551 (−23 %): ss at about
+  15 minutes loaded, still over 10.
+- **Tried in scratch to hold the two-point regime** (40 ns at ss): the gate's dac ramps at 1 and
+  2 fs instead of 1 ps: the same 5655 points and errors (the ramp is stepped over and posts no
+  breakpoint of its own); a 3 ps toggle with a 30 ps largest step (a first step of 3 ps, one
+  point a toggle while uncut): 7343 points (+30 %), errors moved by up to 1.87 ps; a 2 ps toggle
+  with 20 ps: 10,735 points (+90 %). In both the cut regime takes over, as the rule says. Not
+  kept.
+- **Design failure: the run's account was never printed.** Every settle log said "no rusage in
+  the log": without `.options acct` ngspice 45 prints no points or iterations, and its "Total
+  analysis time (seconds) =" did not match the bench's pattern. Fix (kept, commit f31c4cf):
+  `acct` in the deck (no bearing on the steps: the 0.15 µs ss pilot gives the same 28,068 points
+  with it as without), the pattern reads "(seconds)", and since a run ended at a look is
+  stopped before ngspice prints its account, the judge also prints the points a reference cycle
+  from the raw file.
+
+Conclusion: within the deck, the cost of a point is the transistors' evaluation (82 % with
+libm) times 3.1 iterations; the gate's source, the looks and the saved vectors are under 1 %
+together. The one count cut found, holding two points a toggle, needs a step limit that is
+not an ngspice breakpoint (a code model that posts a temporary breakpoint one toggle after the
+last point while the gate is high); ngspice's code-model compiler and headers are not on this
+machine, so it is not built, and at −23 % it would still leave ss over 10 minutes. The deck's
+steps are unchanged, so its figures and minutes stand as in the clean-clone run of 37b10a8:
+
+| corner | minutes, clean-clone run of 37b10a8 (was) | minutes, this attempt (now) | lock_us | spe_ps | overlap_ps |
+|---|---|---|---|---|---|
+| tt | 11.5 | not rerun: the deck's steps are unchanged | 0.7245 | 2.242 | 0 |
+| ss | 19.4 | not rerun; pilots below | 1.3744 | 0.511 | 0 |
+| ff | 8.5 | not rerun | 0.3950 | 0.535 | 0 |
+
+Pilot runs of this attempt (`SETTLE_SIM_US=0.15 signoff sim signoff/ruftxsynth.toml settle
+--corner ss --out build/sim/NAME`, minutes of the whole bench from run_minutes.py): 80c3eda,
+3.29 minutes at load 0.7–2.9, transient 100 s, 28,068 points (588 a reference cycle), not
+locked at 0.15 µs (as expected); f31c4cf: 3.68 minutes at load 4.7–6.1, transient 120 s (107.4 s of analysis), the same 28,068 points written (28,419 with the 351 rejected), 89,576 iterations (3.15 a point, the count of the second attempt's pilot of the same deck).
 
 ## Ten cycles of the whole deck (`cycles`)
 
