@@ -1948,11 +1948,14 @@ judged by points, iterations and instruction counts, not seconds).
   iteration is Newton's own, a solution still moving by more than the tolerance after the
   second. No option was found that cuts iterations and leaves the solution alone (itl4 only
   caps them; bypass does not reach the OSDI devices, first attempt above); the tolerances
-  move the errors, so none is kept.
+  move the errors, so none is kept. (The step bench found the same: reltol 2e-3 or vntol 1e-5
+  cut its iterations by 1.5 %.)
 - **The looks.** Reading the pilot's 28,068 points (`rawfile.read`) takes 3.4 ms and judging
   them (`watch`) 0.2 ms (process time, mean of 10): about 45 ms a look at the 333,568 points of
   a whole ss run, about 3 s over the ~60 looks of a 20-minute run, in the bench's Python process
-  beside ngspice. Nothing to cut there; not changed.
+  beside ngspice. The run ends at the first look after its window is complete, on average half
+  a look (10 s of wall time, about 6 reference cycles at ss) past it: looks every 5 s would save
+  about 7 s of a 17–19-minute run. Nothing worth cutting there; not changed.
 - **Saved vectors.** The deck saving 20 vectors instead of 7 gave the same 5655 points and the
   same errors: the raw file's 64 bytes a point cost nothing measurable.
 - **Points per toggle: ngspice's two regimes.** Over the 8.75 cycles, 551 points a cycle: 354
