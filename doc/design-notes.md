@@ -1954,7 +1954,7 @@ judged by points, iterations and instruction counts, not seconds).
   them (`watch`) 0.2 ms (process time, mean of 10): about 45 ms a look at the 333,568 points of
   a whole ss run, about 3 s over the ~60 looks of a 20-minute run, in the bench's Python process
   beside ngspice. The run ends at the first look after its window is complete, on average half
-  a look (10 s of wall time, about 6 reference cycles at ss) past it: looks every 5 s would save
+  a look (10 s of wall time, about 5 reference cycles at ss) past it: looks every 5 s would save
   about 7 s of a 17–19-minute run. Nothing worth cutting there; not changed.
 - **Saved vectors.** The deck saving 20 vectors instead of 7 gave the same 5655 points and the
   same errors: the raw file's 64 bytes a point cost nothing measurable.
