@@ -1996,18 +1996,23 @@ together. The one count cut found, holding two points a toggle, needs a step lim
 not an ngspice breakpoint (a code model that posts a temporary breakpoint one toggle after the
 last point while the gate is high); ngspice's code-model compiler and headers are not on this
 machine, so it is not built, and at −23 % it would still leave ss over 10 minutes. The deck's
-steps are unchanged, so its figures and minutes stand as in the clean-clone run of 37b10a8:
+steps are unchanged (`acct` only), and the whole runs of 797bd60 give the same figures as the
+clean-clone run of 37b10a8 (`signoff sim signoff/ruftxsynth.toml settle --corner tt,ss -j 2`
+and `--corner ff`, the ff run beside the ss run; minutes of the whole bench from
+run_minutes.py, 8 shared cores):
 
-| corner | minutes, clean-clone run of 37b10a8 (was) | minutes, this attempt (now) | lock_us | spe_ps | overlap_ps |
-|---|---|---|---|---|---|
-| tt | 11.5 | not rerun: the deck's steps are unchanged | 0.7245 | 2.242 | 0 |
-| ss | 19.4 | not rerun; pilots below | 1.3744 | 0.511 | 0 |
-| ff | 8.5 | not rerun | 0.3950 | 0.535 | 0 |
+| corner | minutes, clean-clone run of 37b10a8 (was) | minutes, 797bd60 (now) | lock_us (was / now) | spe_ps (was / now) | overlap_ps | points a reference cycle, run ended |
+|---|---|---|---|---|---|---|
+| tt | 11.5 | 12.20 (load 4.9–6.0) | 0.7245 / 0.7245 | 2.242 / 2.242 | 0 / 0 | 508, 1.1833 µs |
+| ss | 19.4 | 19.08 (load 2.3–6.1) | 1.3744 / 1.3744 | 0.511 / 0.511 | 0 / 0 | 580, 1.8164 µs |
+| ff | 8.5 | 7.82 (load 2.3–3.7) | 0.3950 / 0.3950 | 0.535 / 0.535 | 0 / 0 | 511, 0.8538 µs |
 
 Pilot runs of this attempt (`SETTLE_SIM_US=0.15 signoff sim signoff/ruftxsynth.toml settle
 --corner ss --out build/sim/NAME`, minutes of the whole bench from run_minutes.py): 80c3eda,
 3.29 minutes at load 0.7–2.9, transient 100 s, 28,068 points (588 a reference cycle), not
-locked at 0.15 µs (as expected); f31c4cf: 3.68 minutes at load 4.7–6.1, transient 120 s (107.4 s of analysis), the same 28,068 points written (28,419 with the 351 rejected), 89,576 iterations (3.15 a point, the count of the second attempt's pilot of the same deck).
+locked at 0.15 µs (as expected); f31c4cf: 3.68 minutes at load 4.7–6.1, transient 120 s (107.4
+s of analysis), the same 28,068 points written (28,419 with the 351 rejected), 89,576
+iterations (3.15 a point, the count of the second attempt's pilot of the same deck).
 
 ## Ten cycles of the whole deck (`cycles`)
 
