@@ -155,13 +155,16 @@ end
 
 
 
-def ring_deck(lines, v0=0.35, band_v=(0, 0, 0, 0), wires=False):
+def ring_deck(lines, v0=0.35, band_v=(0, 0, 0, 0), wires=False, save=None):
     """The ring loaded as in the loop (÷2, output buffer into 20 fF; with wires, the wire loads
     on ck and ck2 as well), its control and band bits as sources (at v0 and band_v) that the
     control lines may alter, and one ring node held low at the operating point as the start-up
-    kick; lines is the list of control lines to run."""
+    kick; lines is the list of control lines to run. Given save (the vectors the lines read),
+    only those are kept: the same steps and values, about a sixth less time."""
     bands = "\n".join(f"vb{i} band{i} 0 {band_v[i]}" for i in range(4))
     wire = "\nCw_ck ck 0 {wire_cap}\nCw_ck2 ck2 0 {wire_cap}" if wires else ""
+    if save:
+        wire += f"\n.save {save}"
     return f"""
 Vdd vdd 0 {{vdd}}
 vc vctrl 0 {v0}

@@ -178,7 +178,8 @@ def plate_charge(c, band, v_lock):
     raw = os.path.join(c.dir, "step_plates.raw")
     vecs = " ".join([f"v(xv.{n})" for n in "abc"] + [f"v(xv.s{n}{i})" for n, i in plates])
     lines = [f"tran 1p {t_run:.3e} 0 {T_MAX_STEP:.1e}", f"write {raw} {vecs}"]
-    body = ring_deck(lines, v0=v_lock, band_v=[c.vdd * (band >> i & 1) for i in range(4)], wires=True)
+    body = ring_deck(lines, v0=v_lock, band_v=[c.vdd * (band >> i & 1) for i in range(4)], wires=True,
+                     save=vecs)
     path = c.deck("step_plates", body)
     ngspice(path, os.path.join(c.dir, "step_plates.log"), 900)
     try:

@@ -191,6 +191,7 @@ xwd wck wck2 vdd 0 div2
 {chr(10).join(src)}
 .ic v(xv.a)=0 v(xw.a)=0
 .options method=trap
+.save {keep}
 .control
 set noaskquit
 set filetype=binary

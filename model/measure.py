@@ -213,7 +213,7 @@ def _ring_points(c, name, volts, chains, table, t_run, r0, r1, f_first=None):
                 lines.append("end")
                 lines.append("set t_stop = $&ts")
             lines.append("destroy all")
-    body = ring_deck(lines, v0=c.vdd / 2)
+    body = ring_deck(lines, v0=c.vdd / 2, save="v(ck)")
     f = c.run(name, body, 1800)
     for chain in chains:
         for band, j in chain:
@@ -384,6 +384,7 @@ Cfb fb 0 1f
 Cw_ck ck 0 {{wire_cap}}
 Cw_ck2 ck2 0 {{wire_cap}}
 .options method=trap
+.save v(ck) v(ck2) v(xm.c1) v(xm.c2) v(fb)
 .control
 set filetype=binary
 tran 1p {t_end:.4e} 0 {T_MAX:.1e} uic
