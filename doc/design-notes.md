@@ -2998,6 +2998,88 @@ tt, 32,759 at ss).
   and load, and probably denser table points around the dead zone's edges, so that 0.1 ps of
   realised error does not move a point along a 1 fC/ps slope.
 
+### Second pass for the 140 core-minutes: kept vectors only (kept), the DTC run with step windows (not kept)
+
+**What changed (commit 6f40e81).** The block runs that keep every vector now keep only what
+they read: the ring runs of model/measure.py (`ring`: `.save v(ck)`, through a `save`
+argument of benches/blocks.py `ring_deck`, whose other callers are unchanged), the divider
+run (its five vectors), the jitter budget's ring run (the vectors it writes) and the step
+bench's ring alone (the same). A `.save` moves no step and no value: the model's
+model_blocks.json, model_channels.json, jitter_budget.json and its whole log apart from run
+times came out byte-identical to the old code's at tt, ss and ff, plain and doubled (runs
+below). The DTC and the PFD and pump runs already kept four and six vectors.
+
+Same-load timing, one deck only (scratch copy of the tt run's model_ring_fine deck, run old then
+new back to back at load average 3.5): 17.07 s without the `.save`, 14.53 s with it (−15 %), the
+same ta, tb and frequencies to every printed digit. The other decks were not timed one against
+the other (no time left): the divider, the jitter ring and the step bench's ring alone are
+expected to save a few seconds between them, not measured.
+
+**Runs.** Old: commit 80c3eda (a copy under build/), `signoff sim signoff/ruftxsynth.toml model
+--corner tt -j 2` (load average 1-3), `--corner ss -j 1` (2.5-3.5), `--corner ff -j 1`
+(3-4). New: commit 6f40e81, `signoff sim ... model --corner tt -j 2` (3.6-5.5) and `--corner
+ss,ff -j 2` (5-6). Minutes a run from benches/run_minutes.py, 8 cores shared with three other
+helpers; the figures are the same in every run (they are those of the clean-clone run of
+37b10a8), plain and, in brackets, doubled wire loads:
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| bw_min_mhz | 7.0843 (18.45) | 5.4927 (15.518) | 18.869 (24.764) |
+| bw_max_mhz | 17.271 (24.639) | 16.242 (22.405) | 23.214 (28.762) |
+| pm_min_deg | 49.089 (37.902) | 44.015 (33.036) | 50.509 (44.484) |
+| jitter_ps | 1.6336 (1.142) | 2.1747 (1.5112) | 0.8956 (0.8302) |
+| frac_spur_dbc | −46.786 (−50.013) | −45.116 (−43.988) | −48.702 (−46.099) |
+| pfd_noise_ps | 1.6854 (1.215) | 2.2526 (1.6209) | 0.9572 (0.8966) |
+| window_err_ps | 1.952 (0.971) | 2.894 (0.878) | 1.045 (0.508) |
+| DTC LSB / INL, ps | 2.956 / 0.316 (2.962 / 0.694) | 4.576 / 0.331 (4.585 / 0.505) | 1.768 / 0.317 (1.772 / 0.589) |
+| minutes, old | 3.04 (3.06) | 3.09 (2.91) | 3.29 (3.26) |
+| minutes, new | 2.95 (3.02) | 3.12 (3.43) | 3.35 (3.66) |
+
+The new runs ran at a higher load, and the cut is a few seconds of about 180: the minutes
+do not show it; the deck timings above do.
+
+**Tried, not kept: the DTC run with step windows as the dtc bench's** (scratch copies under
+build/, the old tt run's header and netlist, `measure.dtc` alone and then the unchanged PFD
+and pump run on its figures). A first run of the DTC alone on the same sources (2 ps) finds
+ref_d's rises and the restores; the run of the whole stage then has breakpoints (corners of a
+source of no load, half a picosecond off the sources' corners) 4 ps apart over ref's rise
+(−10..+70 ps), ref_d's rise (−100..+40) and fb's rise (−10..+80), 10 ps apart over the PFD's
+pulses after the later input (+40..+200), ref's fall, the restore (−40..+120), fb's fall
+(−20..+170) and the code's change, 20 ps between; the sign flop started decided (`.ic`) and
+abstol 100 pA, as the pfd bench.
+
+- It ran at tt: 7,704 time points against 15,800, 23 s (4.4 s of them the first run) against
+  35 s at load average about 2. The DTC's figures held: LSB 2.95556 against 2.95560 ps, span
+  753.581 against 753.586 ps, INL 0.312 against 0.316 ps, every code's delay within 0.052 ps
+  (the code-128 delay 0.007 ps shorter).
+- **Failure: the fb driver's delay 0.056 ps shorter** (11.528 against 11.584 ps), by the same
+  amount in every cycle. Cause: its edge is taken at 0.4-1.6 ps steps in the window, and at the
+  2 ps steps after the source's corner in the old run; the PFD and pump run, which places fb
+  by this delay, takes 2 ps steps, so with the old figure its placement error cancels. With
+  the new one its realised errors all moved by +0.04 to +0.05 ps, the point on the DN side's
+  jump from −1.967 to −1.917 ps and its charge from −0.1112 to −0.0693 fC. The model at tt
+  (`signoff sim ... model --corner tt -j 1 --at wire_cap_dtc=1.5e-16 --at
+  wire_cap_pfd=1.5e-16` on that code): bw_min_mhz 7.0843 → 6.5599 (−7.4 %), bw_max_mhz
+  17.271 → 17.312, pm_min_deg 49.089 → 49.027, window_err_ps 1.952 → 1.917, pfd_noise_ps
+  1.6854 → 1.7378, jitter_ps 1.6336 → 1.6875, frac_spur_dbc −46.786 → −46.142. Not kept.
+- Attempts 2 and 3 (no window over fb's rise; fb's window at 2 ps corners) were prepared as
+  scratch copies but not run (time); the reasoning below says why neither can give the old
+  delay exactly.
+- Why no fix: after every breakpoint ngspice steps a tenth of the spacing and doubles, so a
+  window cannot give the 2 ps steps of the PFD run at fb's edge; the two runs would have to
+  change together, and a windowed PFD run moves the table (the third trial above). The
+  model's figures hang on 0.05 ps of where the table's points fall; that is the table's own
+  finding (above), and its fix (denser points round the dead zone's edges) is a change of
+  the model's figures for the model's owner, not a cost cut.
+
+**Not done.** The ring run with fewer points or shorter transients (target 2 of the issue's
+brief): every change of the measured edges moves the ring's frequencies, and the RTL loop's
+lock times and the channels at band edges move with 1e-6 of them (the first cut's notes
+above); no such change was run. The spare of the transients' stops (2 periods) was not cut:
+the old runs' least margin between a transient's last measured edge and its stop was 1.01
+periods at ss (band chain at the window's middle), 1.78-2.18 elsewhere. The PFD and pump run
+(about half the block runs) is unchanged.
+
 ## Reference-spur bench (`refspur`)
 
 The bench is `benches/refspur.py` (its own tests: `tests/test_refspur.py`, no ngspice). It
@@ -3738,6 +3820,18 @@ at tt the old run started its step run after 204 s and the new after 190 s at a 
 (block runs 141 → 118 s at load 3–6, 158 s at load 9), and its iterations fell by 28 %; at
 the old run's load the new bench would take about 8.2 minutes (118 s of block runs, 14 s of
 ring alone, 17 s of preset, 467.6 × 0.716 = 335 s of step run, 9 s of model).
+
+### Kept vectors only (second pass for the 140 core-minutes)
+
+The step bench shares the model's block runs, now keeping only the vectors they read, and its
+own 60 ns ring alone keeps only the vectors it writes (commit 6f40e81; the model's block runs'
+notes, second pass). At tt, `signoff sim signoff/ruftxsynth.toml step --corner tt -j 1` of
+80c3eda (a copy under build/) and of 6f40e81 side by side (load average 5-6): step_blocks.json
+byte-identical, error_pct 4.070 in both (the clean-clone run of 37b10a8: 4.07 / 4.763 / 4.463
+at tt / ss / ff), every line of the log the same apart from run times; 10.02 minutes old,
+10.22 new (the step run's analysis 384.9 against 397.5 s on the same 67,392 points: the load,
+not the code). ss and ff were not run with the new code (time); the block runs there are
+those of the model bench, byte-identical at ss and ff in its runs.
 
 ## Crossings of the corners' conditions
 
