@@ -5,7 +5,9 @@
 #   make lock-full  the whole transistor deck from band-search end to lock at tt (`loop`, over
 #                   an hour on one core; outside CI)
 #   make test       the project's own tests, the pending list, then the whole sign-off run
-#   make plots      the committed PNGs from the last runs (needs matplotlib)
+#   make plots      the committed PNGs from the last runs (needs matplotlib; the layout plot
+#                   needs $(PYTHON_EXE) with the klayout module and a `make flow` run)
+#   make flow       the logic through the stock ORFS asap7 flow (the `flow` bench, one thread)
 #   make crossings  each block's shortest bench at the four crossings of the corners' conditions
 #                   (outside CI; about 120 core-minutes, two runs at a time; the design notes,
 #                   Crossings of the corners' conditions)
@@ -14,7 +16,7 @@
 CONFIG  := signoff/ruftxsynth.toml
 PYTHON  ?= python3
 
-.PHONY: all lock-tt lock-full test unit signoff pending plots clean crossings
+.PHONY: all lock-tt lock-full test unit signoff pending plots clean crossings flow layout-plot
 
 all: lock-tt
 
@@ -24,6 +26,14 @@ lock-tt:
 
 lock-full:
 	signoff sim $(CONFIG) loop --corner tt
+
+flow:
+	signoff sim $(CONFIG) flow --out build/sim/flow
+
+# doc/plots/logic-layout.png from the routed GDS of the last `make flow`
+PYTHON_EXE ?= python3
+layout-plot:
+	$(PYTHON_EXE) flow/plot_layout.py build/sim/flow doc/plots/logic-layout.png
 
 unit:
 	bash tests/run.sh
@@ -44,6 +54,7 @@ plots:
 	$(PYTHON) benches/plot_ring.py
 	$(PYTHON) benches/plot_lock.py
 	$(PYTHON) benches/plot_noise.py build/signoff/ruftxsynth/spec/model/tt/jitter_budget.json
+	$(PYTHON_EXE) flow/plot_layout.py build/signoff/ruftxsynth doc/plots/logic-layout.png
 
 # The crossings that the specification's ranges allow beside the three corners, each bench run
 # once with the limits of the rows it feeds (outside CI: not part of `make test`):

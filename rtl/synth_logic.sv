@@ -84,8 +84,17 @@ module synth_logic #(
     logic        c_unused;
     logic [19:0] r;
 
+    // g taken again on fb's rise, so that the DTC code's multiplier starts from a register of
+    // its own clock: a sample of g_fall that catches an LMS step costs one g a cycle late, never
+    // a product of mixed bits (the design notes, the logic's flow)
+    logic [15:0] g_fb;
+    always_ff @(posedge fb or negedge rst_fb_n) begin
+        if (!rst_fb_n) g_fb <= G_RESET;
+        else           g_fb <= g_fall;
+    end
+
     accum u_accum (
-        .fb(fb), .rst_n(rst_fb_n), .pint(pint), .frac(frac_use), .g(g_fall),
+        .fb(fb), .rst_n(rst_fb_n), .pint(pint), .frac(frac_use), .g(g_fb),
         .p(p), .dtc(dtc_fb), .c(c_unused), .r(r)
     );
 
