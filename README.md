@@ -55,6 +55,12 @@ machine, which judges every row of the specification. Its last line is the verdi
   `make lock-full` runs the whole transistor deck from band-search end at tt (`loop`, over an
   hour on one core, outside CI). `make crossings` runs each block's shortest bench at the four
   crossings of the corners' conditions (outside CI, about 120 core-minutes).
+- **The logic's layout:** `make flow` — the logic (`rtl/`, top `synth_logic`) through the stock
+  ORFS asap7 flow in `$FLOW_HOME` on one thread (`flow/config.mk`, `flow/constraint.sdc`),
+  KLayout's DRC deck of the platform on the final GDS, and the judge (`flow/judge.tcl`) at the
+  slow and fast Liberty corners with 5 % derates: the `flow` bench, every output in its run
+  folder (`build/sim/flow`). LVS is not run: the flow's `make lvs` fails as installed.
+  `make layout-plot` then draws `doc/plots/logic-layout.png` from that run's GDS.
 - **Tests:** `make test` — the project's own tests (`tests/run.sh`), the pending list, then the
   whole `signoff run signoff/ruftxsynth.toml`, its wall time and its cost in core-minutes
   (`benches/run_minutes.py`, from the run logs). `.ci/run` installs what is missing and calls

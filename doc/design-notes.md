@@ -396,6 +396,32 @@ event collisions was not isolated.
   abstol = 1e-10 cured it (0.3 fC a 3.2 ns cycle, against ~12 fC a ps of phase error from the
   pump at icp = 25); the benches built since use it too.
 
+## The logic's flow
+
+`benches/flow.py` runs the logic through the stock ORFS asap7 flow ($FLOW_HOME, one thread,
+every output under the run folder), KLayout's DRC of the platform, then `flow/judge.tcl` at the
+slow and fast Liberty corners with 5 % derates. Constraints (`flow/constraint.sdc`): ref 3.2 ns,
+fb 1.25 ns; R25's p output within 0.9 ns of fb and the fb-to-ref-fall crossing (DTC code,
+sign-flop bundle) within 0.9 ns; the Gray count and the ref-to-fb crossings within 1.25 ns; the
+DTC code's arithmetic bounded by two fb periods (needed only in lock, where fb's period is at
+least 2.7 ns).
+
+Runs (python3 benches/flow.py on copies of the tree; load average 3-6 on 8 cores):
+- Attempt 1 (stock adder mapping, one-cycle DTC arithmetic): setup -1.81 ns at the slow corner
+  on u_accum.dtc_q (r + frac, 1 - r, a 16x21 ripple multiplier and the feedback add, 3.09 ns).
+  Cause: full-adder cells mapped ahead of ABC fix ripple chains. Stopped in routing after 14 min.
+- Attempt 2 (no full-adder map, Booth, ABC at 1.25 ns): -1.05 ns at the tree; stopped.
+- Attempt 3 (commit cc10673: g retimed into fb before the multiplier, the DTC arithmetic over two
+  fb periods, place density 0.5): routed with 0 detailed-router violations; judge: setup slack
+  0.094 / 0.332 ns, hold 0.063 / 0.018 ns at slow / fast; p path slack 0.332 / 0.620 ns, DTC code
+  path 1.204 / 1.379 ns; 10,935 cells. `make finish` took 39 minutes on one thread at load 5-6
+  (routing about 25), far over the 10 minutes aimed at; KLayout's DRC did not finish before the
+  run's 40-minute limit, so drc_errors and the area are not measured.
+- Fault (tests/faults/flow-no-hold-repair.patch, repair after the tree and global routing
+  skipped): hold slack -0.132 / -0.090 ns at slow / fast, setup 0.018 ns: flow_hold catches it.
+
+Open: the run's time (39 minutes against 10), KLayout DRC, the areas, the layout plot.
+
 ## Cost of the sign-off run, each bench's minutes a corner
 
 From the clean-clone run of `.ci/run` of commit 37b10a8 (empty HOME, CI=true, 8 cores, eight
