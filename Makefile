@@ -7,6 +7,7 @@
 #   make test       the project's own tests, the pending list, then the whole sign-off run
 #   make plots      the committed PNGs and the area table from the last sign-off run (needs
 #                   matplotlib)
+#   make flow       the logic through the stock ORFS asap7 flow (the `flow` bench, one thread)
 #   make crossings  each block's shortest bench at the four crossings of the corners' conditions
 #                   (outside CI; about 120 core-minutes, two runs at a time; the design notes,
 #                   Crossings of the corners' conditions)
@@ -15,7 +16,7 @@
 CONFIG  := signoff/ruftxsynth.toml
 PYTHON  ?= python3
 
-.PHONY: all lock-tt lock-full test unit signoff pending plots clean crossings
+.PHONY: all lock-tt lock-full test unit signoff pending plots clean crossings flow layout-plot
 
 all: lock-tt
 
@@ -25,6 +26,14 @@ lock-tt:
 
 lock-full:
 	signoff sim $(CONFIG) loop --corner tt
+
+flow:
+	signoff sim signoff/flow.toml flow --out build/sim/flow
+
+# doc/plots/logic-layout.png from the routed GDS of the last `make flow`
+PYTHON_EXE ?= python3
+layout-plot:
+	$(PYTHON_EXE) flow/plot_layout.py build/sim/flow doc/plots/logic-layout.png
 
 unit:
 	bash tests/run.sh
