@@ -264,7 +264,7 @@ spe_mismatch and lock_time are not measured with either load, as above.
 | bias | 2.7 µW | 2.4 µW | 3.4 µW | 8 µs after the supply ramp | schematic: `bias` bench, `signoff sim signoff/ruftxsynth.toml bias --corner C` of commit 96f27f4 (the analog blocks as in 37b10a8) |
 | outbuf's load | 74 µW | 66 µW | 81 µW | C·vdd²·f of 20 fF at 7.5 GHz; the buffer's own stages not included | estimate by hand |
 | pfd, signflop, lockwin, cp, lpf | – | – | – | not measured alone; inside the whole macro's figure | – |
-| logic | from the flow's run | | | | to fill |
+| logic (`synth_logic`) | – | 21.7 mW (slow Liberty) | 34.4 mW (fast Liberty) | vectorless: the flow's default switching activity with fb at its 1.25 ns band-search constraint, not an operating point; an upper estimate, not a measurement | the flow's run of commit cc10673 (ORFS asap7 on one thread, outside the sign-off run; its report read by hand) |
 
 The whole macro's figure is the only measured sum; the vco row is an upper bound at a faster
 point than the lock point, so the rows do not add up to it.
@@ -298,7 +298,7 @@ are given at an assumed 10 fF/µm² and the resistors only by their value. Gener
 Analog area in all, estimated: about 5470 µm² (0.0055 mm²), 99 % of it capacitors, most of it
 the filter's 40 pF C1; the resistors (1.7 MΩ in all, most of it in the bias) come on top.
 
-The logic's area: from the flow's run (to fill).
+The logic's area: 1335 µm² of standard cells at 44 % utilisation of its core (about 3030 µm²), 10935 cells with the tree and the repair buffers, from the flow's run of commit cc10673 (ORFS asap7 on one thread, outside the sign-off run; its report read by hand). Its figures stand beside the pending rows flow_setup, flow_hold and flow_drc: the flow's run is not yet inside the sign-off run.
 
 ## 9 Plots
 
@@ -313,7 +313,7 @@ Each plot's title names the run that made it.
   oscillator's bias repair (1.128 µs).
 - Phase noise by source at tt on the least-bandwidth channel, an estimate:
   doc/plots/phase-noise.png (the `model` bench's jitter budget, same run).
-- The logic's layout: from the flow's run (to fill).
+- The logic's layout: not drawn yet (the generator flow/plot_layout.py drew a blank image from the flow's run of commit cc10673; pending row plots-layout).
 
 ## 10 Not built
 

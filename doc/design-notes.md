@@ -420,7 +420,15 @@ Runs (python3 benches/flow.py on copies of the tree; load average 3-6 on 8 cores
 - Fault (tests/faults/flow-no-hold-repair.patch, repair after the tree and global routing
   skipped): hold slack -0.132 / -0.090 ns at slow / fast, setup 0.018 ns: flow_hold catches it.
 
-Open: the run's time (39 minutes against 10), KLayout DRC, the areas, the layout plot.
+Open: the run's time (39 minutes against 10), KLayout DRC, the areas, the layout plot. With a
+run over the architecture's 10 minutes and its fault's rerun another 40 minutes, the bench and
+its fault are kept out of the sign-off run of `make test`: they stand in `signoff/flow.toml`,
+which includes the project's configuration, and `make flow` runs them. flow_setup, flow_hold
+and flow_drc stay on the pending list with the hand-judged figures above. The judge's 0.018 ns
+of hold slack at the fast corner is the least margin; the hold repair's 20 ps margin bounds it.
+What would cut the run: the detailed router on more threads (its core-minutes count the same),
+a smaller logic (811 registers, 814 tie cells and about 540 hold buffers in attempt 3), or
+routing layers and pin access set for a block of this size; none was tried.
 
 ## Cost of the sign-off run, each bench's minutes a corner
 
