@@ -264,7 +264,7 @@ spe_mismatch and lock_time are not measured with either load, as above.
 | bias | 2.7 µW | 2.4 µW | 3.4 µW | 8 µs after the supply ramp | schematic: `bias` bench, `signoff sim signoff/ruftxsynth.toml bias --corner C` of commit 96f27f4 (the analog blocks as in 37b10a8) |
 | outbuf's load | 74 µW | 66 µW | 81 µW | C·vdd²·f of 20 fF at 7.5 GHz; the buffer's own stages not included | estimate by hand |
 | pfd, signflop, lockwin, cp, lpf | – | – | – | not measured alone; inside the whole macro's figure | – |
-| logic (`synth_logic`) | – | 21.7 mW (slow Liberty) | 34.4 mW (fast Liberty) | vectorless: the flow's default switching activity with fb at its 1.25 ns band-search constraint, not an operating point; an upper estimate, not a measurement | the flow's run of commit cc10673 (ORFS asap7 on one thread, outside the sign-off run; its report read by hand) |
+| logic (`synth_logic`) | – | 21.7 mW (slow Liberty) | 36.2 mW (fast Liberty) | vectorless: the flow's default switching activity with fb at its 1.25 ns band-search constraint, not an operating point; an upper estimate, not a measurement | the flow's run of commit cc10673 (ORFS asap7 on one thread, outside the sign-off run; its report read by hand) |
 
 The whole macro's figure is the only measured sum; the vco row is an upper bound at a faster
 point than the lock point, so the rows do not add up to it.
