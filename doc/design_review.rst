@@ -41,7 +41,7 @@ that shows it; "open" items stand on ``signoff/pending`` under the key given.
      - high
      - the gain step is the last step of band search; relock reuses the stored entry
      - ``lock_time``, ``tran_lock``
-     - fixed: the gain step ends band search in the logic; ``settle`` counts lock from band-search end; ``lock_time`` open (the lock window)
+     - fixed: the gain step ends band search in the logic; ``settle`` counts lock from band-search end; the datasheet's integration sequence gives power-up to lock without noise (135.5 / 136.2 / 135.2 µs at tt / ss / ff: the model's release in the clean-clone run of 37b10a8 plus the ``settle`` lock); ``lock_time`` open (the lock window)
    * - R5
      - Δcount of 7–20 counts gives ±5–30 % gain error
      - high
@@ -167,7 +167,7 @@ that shows it; "open" items stand on ``signoff/pending`` under the key given.
      - high
      - constrained paths; ``settle`` at fraction 0.618; ``cycles`` across a carry change
      - ``lock_cycles_count``; ``static_phase_error``; ``flow_setup``
-     - fixed in the runs: ``settle`` at 0.618 and ``cycles`` across a carry change at every corner; the flow's constraints wait for the flow (``accum-p-path``)
+     - fixed in the runs: ``settle`` at 0.618 and ``cycles`` across a carry change at every corner; the flow constrains p within 0.9 ns after fb and the fb-to-ref-fall path within 0.9 ns; its judge, by hand on the routed result of commit cc10673, gave +0.332 / +0.620 ns for p and +1.204 / +1.379 ns for the DTC code at the slow / fast Liberty corners, setup +0.094 ns and hold +0.018 ns worst; the flow's run (39 minutes) is outside the sign-off run, so ``flow_setup`` is open (``ruftxsynth:spec:flow_setup``, ``accum-p-path``)
    * - R26
      - noise at the PFD makes the lock flag wait or loss of lock trip
      - high
