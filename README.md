@@ -60,7 +60,11 @@ machine, which judges every row of the specification. Its last line is the verdi
   KLayout's DRC deck of the platform on the final GDS, and the judge (`flow/judge.tcl`) at the
   slow and fast Liberty corners with 5 % derates: the `flow` bench, every output in its run
   folder (`build/sim/flow`). LVS is not run: the flow's `make lvs` fails as installed.
-  `make layout-plot` then draws `doc/plots/logic-layout.png` from that run's GDS.
+  `make layout-plot` then draws `doc/plots/logic-layout.png` from that run's GDS. It needs
+  OpenROAD, Yosys and KLayout on PATH, `$FLOW_HOME` and `$PDK_ROOT`. The bench and its layout
+  fault stand in `signoff/flow.toml`, outside `make test`'s sign-off run: one run took 39
+  minutes on one thread (the design notes, the logic's flow), over the 10 minutes a run, so
+  flow_setup, flow_hold and flow_drc are on the pending list.
 - **Tests:** `make test` — the project's own tests (`tests/run.sh`), the pending list, then the
   whole `signoff run signoff/ruftxsynth.toml`, its wall time and its cost in core-minutes
   (`benches/run_minutes.py`, from the run logs). `.ci/run` installs what is missing and calls
