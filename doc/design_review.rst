@@ -77,7 +77,7 @@ that shows it; "open" items stand on ``signoff/pending`` under the key given.
      - high
      - split runs; faults aim at short benches
      - CI log's wall time and cost
-     - fixed by R16 and R27: the whole deck runs in CI only as ``cycles`` and ``step`` (0.20 µs, 9.5–9.6 minutes a corner in the clean-clone run of 37b10a8); the faults aim at block benches or the model: the PFD fault reruns the short ``pfdzero`` bench (1.5 core-minutes), the filter fault the model (8.5), in the clean-clone run of 37b10a8
+     - fixed by R16 and R27: the whole deck runs in CI only as ``cycles`` and ``step`` (0.20 µs, 10.2 minutes a corner in the clean-clone run of e8c0aa2); the faults aim at block benches or the model: the PFD fault reruns the short ``pfdzero`` bench (1.8 core-minutes), the filter fault the model (9.9), in the clean-clone run of e8c0aa2
    * - R11
      - run lengths in minutes can't be trusted on a shared machine
      - low
@@ -179,7 +179,7 @@ that shows it; "open" items stand on ``signoff/pending`` under the key given.
      - high
      - deck ≤ 400 devices; ``cycles`` judges the sign of each cycle's charge; ≤ 180 core-minutes
      - CI's wall time and cost; ``lock_cycles_sign``
-     - fixed in part: ``cycles`` judges the sign of each cycle's charge; the deck is 333 devices; the PFD fault moved to the short ``pfdzero`` bench (1.5 core-minutes for its rerun against 14.4); the clean-clone run of 37b10a8 cost 188.8 core-minutes and 1753 s on 8 cores against 140 for today's benches (open, ``ci-cost``); ``settle`` at ss 19.4 minutes against 10 a run (open, ``settle-time``); every bench's time-out at least three times its longest run
+     - fixed in part: ``cycles`` judges the sign of each cycle's charge; the deck is 333 devices; the PFD fault moved to the short ``pfdzero`` bench (1.5 core-minutes for its rerun against 14.4); the clean-clone run of e8c0aa2 cost 193.5 core-minutes and 1803 s on 8 cores against 140 for today's benches (open, ``ci-cost``; 188.8 in that of 37b10a8); ``settle`` at ss 20.6 minutes and ``step`` 10.2 a run against 10 (open, ``settle-time``, three recorded attempts each); every bench's time-out at least three times its longest run (settle 65, step 35)
    * - R28
      - the filter settles through (Rz + Rcal)·C1 between gain-step trials and after them
      - high

@@ -432,46 +432,53 @@ routing layers and pin access set for a block of this size; none was tried.
 
 ## Cost of the sign-off run, each bench's minutes a corner
 
-From the clean-clone run of `.ci/run` of commit 37b10a8 (empty HOME, CI=true, 8 cores, eight
-runs side by side; two design runs of the `settle` and model trials below loaded the same
-machine for part of it, so the minutes are pessimistic): `signoff run` took 1753 s of wall time
-and 188.8 core-minutes over 69 runs (`benches/run_minutes.py`, from the run logs and the
-report, the faults' reruns included; no run was stopped at its time-out). SIGNOFF OPEN, 34 of
-42 spec items and 4 of 4 faults passed. Minutes a run, tt / ss / ff (the `_2x` runs with doubled
-DTC and PFD wire loads beside them), against the run of 187148e:
+From the clean-clone run of `.ci/run` of commit e8c0aa2 (empty HOME, CI=true, 8 cores, eight
+runs side by side, nothing else on the machine): `signoff run` took 1803 s of wall time (1850 s
+for the whole `.ci/run`) and 193.5 core-minutes over 69 runs (`benches/run_minutes.py`, from the
+run logs and the report, the faults' reruns included; no run was stopped at its time-out).
+SIGNOFF OPEN, 34 of 42 spec items and 4 of 4 faults passed. Beside it the run of 37b10a8 (two
+design runs of the `settle` and model trials loaded the same machine for part of that run) and
+that of 187148e. The benches' decks did not change between 37b10a8 and e8c0aa2 (the logic's g
+was taken again on fb, which moved frac_spur by up to 1.4 dB and nothing else), so the two runs
+give the spread of one machine's cost from run to run: eight runs side by side cost about the
+same with or without the design runs beside them.
 
-| bench | runs | minutes a run, 37b10a8 | sum | sum, 187148e | what changed |
-|---|---|---|---|---|---|
-| settle | 3 | 11.5 / 19.4 / 8.5 | 39.4 | 35.2 | nothing kept (settling bench, the run's cost) |
-| step | 3 | 9.6 / 9.5 / 9.5 | 28.7 | 32.5 | block runs for its one channel, one short run, 3 ps step |
-| offset | 6 | 4.1 / 3.7 / 2.6 (2x: 4.1 / 3.9 / 2.4) | 20.8 | 24.3 | shorter delay run, coarser steps over the falls |
-| model | 6 | 3.2 / 3.3 / 4.1 (2x: 3.3 / 3.2 / 3.4) | 20.3 | 18.0 | nothing kept |
-| pfd | 6 | 2.5 / 2.3 / 2.4 (2x: 2.2 / 2.2 / 2.0) | 13.5 | 27.0 | short steps only in windows around the edges |
-| ring | 9 | 0.8–2.0 | 11.7 | 7.3 | opening comment only |
-| refspur | 6 | 1.6 / 1.6 / 1.7 (2x: 1.5 / 1.6 / 1.6) | 9.6 | 8.5 | nothing |
-| cycles | 3 | 3.4 / 3.1 / 3.0 | 9.6 | 8.9 | nothing |
-| fault lpf_rz_half (the model's rerun) | 3 | 2.9 / 2.8 / 2.9 | 8.5 | 9.5 | nothing |
-| divider | 3 | 2.6 each | 7.8 | 7.0 | shorter write-delay scan, 2.67 ps search step |
-| dtc | 6 | 0.9–1.1 | 5.7 | 11.5 | short steps only in windows |
-| pfdfreq | 3 | 1.7 each | 5.0 | 9.2 | short steps only in windows |
-| cp | 3 | 1.2 / 1.1 / 1.6 | 3.9 | 11.3 | four pumps, DAC to code 110, shorter pulse runs |
-| pfdzero (new) | 3 | 0.6 each | 1.8 | – | the PFD fault's short bench |
-| fault pfd_gate_rst | 3 | 0.5 each (pfdzero) | 1.5 | 14.4 (pfd) | aimed at pfdzero |
-| logic and its two faults | 3 | 0.3–0.4 | 1.1 | 1.2 | nothing |
+| bench | runs | sum, e8c0aa2 | sum, 37b10a8 | minutes a run, 37b10a8 (2x beside) | sum, 187148e | what changed after 187148e |
+|---|---|---|---|---|---|---|
+| settle | 3 | 42.9 (ss 20.6) | 39.4 | 11.5 / 19.4 / 8.5 | 35.2 | nothing kept (settling bench, the run's cost) |
+| step | 3 | 30.5 (10.2 a run) | 28.7 | 9.6 / 9.5 / 9.5 | 32.5 | block runs for its one channel, one short run, 3 ps step |
+| offset | 6 | 23.0 | 20.8 | 4.1 / 3.7 / 2.6 (4.1 / 3.9 / 2.4) | 24.3 | shorter delay run, coarser steps over the falls |
+| model | 6 | 21.9 | 20.3 | 3.2 / 3.3 / 4.1 (3.3 / 3.2 / 3.4) | 18.0 | kept vectors only |
+| pfd | 6 | 11.7 | 13.5 | 2.5 / 2.3 / 2.4 (2.2 / 2.2 / 2.0) | 27.0 | short steps only in windows around the edges |
+| cycles | 3 | 11.0 | 9.6 | 3.4 / 3.1 / 3.0 | 8.9 | nothing |
+| fault lpf_rz_half (the model's rerun) | 3 | 9.9 | 8.5 | 2.9 / 2.8 / 2.9 | 9.5 | kept vectors only |
+| refspur | 6 | 9.8 | 9.6 | 1.6 / 1.6 / 1.7 (1.5 / 1.6 / 1.6) | 8.5 | nothing |
+| ring | 9 | 7.7 | 11.7 | 0.8-2.0 | 7.3 | opening comment only |
+| pfdfreq | 3 | 5.6 | 5.0 | 1.7 each | 9.2 | short steps only in windows |
+| divider | 3 | 5.2 | 7.8 | 2.6 each | 7.0 | shorter write-delay scan, 2.67 ps search step |
+| dtc | 6 | 5.1 | 5.7 | 0.9-1.1 | 11.5 | short steps only in windows |
+| cp | 3 | 4.1 | 3.9 | 1.2 / 1.1 / 1.6 | 11.3 | four pumps, DAC to code 110, shorter pulse runs |
+| pfdzero (new) | 3 | 2.1 | 1.8 | 0.6 each | – | the PFD fault's short bench |
+| fault pfd_gate_rst | 3 | 1.8 | 1.5 | 0.5 each (pfdzero) | 14.4 (pfd) | aimed at pfdzero |
+| logic and its two faults | 3 | 1.3 | 1.1 | 0.3-0.4 | 1.2 | nothing |
+| whole run | 69 | 193.5 | 188.8 | | 225.8 | |
 
-The architecture's 140 core-minutes for today's benches (aim 120) are missed by 49, and its
-10 minutes a run by `settle` at ss (19.4): `ci-cost` and `settle-time` on the pending list. The
-benches that were not changed (ring, refspur, cycles, model) ran 8–60 % longer here than in the
-run of 187148e with the same decks, so the load of the design runs beside this run is a share of
-the figure; a run of the final commit without other load was not made in this session. What
-the later issues may add, inside the architecture's 180 once today's benches meet 140: the
-logic's flow (one run, no corners) and the model's noise runs (inside the model's minutes).
-Every bench's time-out (`minutes`) is at least three times its longest run here (settle 60
-against 19.4, step 30 against 9.6, model 15 against 4.1).
+The architecture's 140 core-minutes for today's benches (aim 120) are missed by 53.5, and its
+10 minutes a run by `settle` at ss (20.6) and by `step` (10.2 a run): `ci-cost` and
+`settle-time` on the pending list. `settle` and `step` alone take 73.4 of the 140; the rest of
+the run (120.1) would have to fall to 66.6 to close the budget with them as they stand. The
+step bench's three attempts (the step bench, cost) and settle's three (settling bench, the
+run's cost) are recorded; none cut them within 10 minutes a run. What the later issues may add,
+inside the architecture's 180 once today's benches meet 140: the logic's flow (one run, no
+corners; 39 minutes on one thread today, so outside the run: the logic's flow) and the model's
+noise runs (inside the model's minutes). Every bench's time-out (`minutes`) is at least three
+times its longest run in the run of e8c0aa2: settle 65 against 20.6, step 35 against 10.2,
+offset 30, model 15 against about 4.5 (the per-run minutes of e8c0aa2's block benches were not
+kept with the run's folder; their sums are within 15 % of 37b10a8's above).
 
-Earlier clean-clone runs, for the record: 187148e 225.8 core-minutes and 2164 s; f03efc8 161.0
-and 1724 s; 0147a95 145.3 and 1569 s; ffd2aab 213.0 and 2109 s, SIGNOFF FAIL (design notes,
-crossings).
+Earlier clean-clone runs, for the record: 37b10a8 188.8 core-minutes and 1753 s; 187148e 225.8
+and 2164 s; f03efc8 161.0 and 1724 s; 0147a95 145.3 and 1569 s; ffd2aab 213.0 and 2109 s,
+SIGNOFF FAIL (design notes, crossings).
 
 ## Oscillator bias and the `ring` bench
 
