@@ -233,7 +233,7 @@ pfdzero 2.1 and the PFD fault's rerun of it 1.8, logic and its two faults 1.3. T
 about this long with or without other load. This misses the architecture's 140 core-minutes
 for today's benches (and its 180 in all), and `settle` at ss and `step` miss its 10 minutes a
 run: `ci-cost` and `settle-time` on `signoff/pending`. Every bench's time-out is at least three
-times its longest run in that run (settle 60 against 20.6, step 30 against 10.2). The logic's
+times its longest run in that run (settle 65 against 20.6, step 35 against 10.2). The logic's
 flow is not in this run (`signoff/flow.toml`, 39 minutes a run). The whole-deck `loop` bench (`make lock-full`) was not rerun
 after the gain step and the oscillator's bias repair; its last run (tt, 2 ps step, before
 them) locked in 1.128 µs.
