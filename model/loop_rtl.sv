@@ -46,6 +46,27 @@ module loop_rtl;
   real sigma_ps;                        // the per-cycle error's sigma at the PFD
   longint unsigned rng;                 // its generator's state (the seed, never 0)
   longint unsigned seed_in;
+  // the jitter budget's sources where they enter (all zero: none), each its own generator so
+  // that a run with the reference modulated draws the same noise as the run without
+  localparam int MAXFL = 16;
+  localparam int S_RING = 0, S_FL = 1, S_PUMP = 2, S_RZ = 3, S_PFD = 4;
+  real ring_w;                          // ring, white FM: phase variance, periods^2 a ps
+  real pump_q;                          // pump: charge sigma (C) a cycle it fires, at code pump_icp
+  real pump_icp;
+  real rz_v;                            // Rz: its 4kTRz as a voltage sigma (V) held one DT step
+  real pfd_ps;                          // DTC, reference, divider and PFD: per-cycle sigma (ps)
+  longint unsigned seed_entry;
+  longint unsigned st[5];               // the sources' generator states
+  int  nfl;                             // ring, flicker FM: a sum of nfl first-order processes
+  real fl_a[MAXFL], fl_b[MAXFL], fl_x[MAXFL];   // x <- a x + b n each DT step (periods a ps)
+  real fl_tau[MAXFL], fl_sd[MAXFL];
+  // the reference's phase modulation (the bandwidth's runs): mod_ps peak, tone i from cycle
+  // tk0[i] to tk1[i] after release (counted in reference cycles), at tf[i] Hz
+  localparam int MAXT = 32;
+  real mod_ps;
+  int  ntone;
+  real tf[MAXT];
+  longint tk0[MAXT], tk1[MAXT];
   real noise_sq = 0.0;                  // the draws' sum of squares and count, for the log
   longint noise_n = 0;
   real qtol;
@@ -98,9 +119,23 @@ module loop_rtl;
     for (i = 0; i < ndtc; i++) n += $fscanf(fd, "%e %e\n", dcode[i], ddel[i]);
     n += $fscanf(fd, "%d %d %d %d %d %d\n", p_int, frac, kt, t_after_us, icp_table, relock);
     n += $fscanf(fd, "%e %d\n", sigma_ps, seed_in);
+    n += $fscanf(fd, "%e %e %e %e %e %d %d\n", ring_w, pump_q, pump_icp, rz_v, pfd_ps, seed_entry, nfl);
+    if (nfl < 0 || nfl > MAXFL) begin $display("MODEL-ERROR %s: %0d flicker processes", pfile, nfl); $finish; end
+    for (i = 0; i < nfl; i++) n += $fscanf(fd, "%e %e\n", fl_tau[i], fl_sd[i]);
+    n += $fscanf(fd, "%e %d\n", mod_ps, ntone);
+    if (ntone < 0 || ntone > MAXT) begin $display("MODEL-ERROR %s: %0d tones", pfile, ntone); $finish; end
+    for (i = 0; i < ntone; i++) n += $fscanf(fd, "%e %d %d\n", tf[i], tk0[i], tk1[i]);
     $fclose(fd);
     rng = (seed_in == 0) ? 64'd1 : seed_in;
-    if (n != 64 + 1 + 3 * npfd + 11 + 1 + 2 * ndtc + 6 + 2 || sigma_ps < 0.0 || npfd < 4 || npfd > MAXP || ndtc < 2 || ndtc > MAXP) begin
+    for (i = 0; i < 5; i++) st[i] = (seed_entry ^ (64'h9E3779B97F4A7C15 * longint'(i + 1))) | 64'd1;
+    for (i = 0; i < nfl; i++) begin
+      fl_a[i] = $exp(-DT / fl_tau[i]);
+      fl_b[i] = fl_sd[i] * $sqrt(1.0 - fl_a[i] * fl_a[i]);
+      fl_x[i] = fl_sd[i] * gauss(S_FL);      // each process starts from its stationary spread
+    end
+    if (n != 64 + 1 + 3 * npfd + 11 + 1 + 2 * ndtc + 6 + 2 + 7 + 2 * nfl + 2 + 3 * ntone || sigma_ps < 0.0 ||
+        ring_w < 0.0 || pump_q < 0.0 || rz_v < 0.0 || pfd_ps < 0.0 || (pump_q > 0.0 && pump_icp <= 0.0) ||
+        npfd < 4 || npfd > MAXP || ndtc < 2 || ndtc > MAXP) begin
       $display("MODEL-ERROR %s: %0d fields read", pfile, n);
       $finish;
     end
@@ -131,6 +166,10 @@ module loop_rtl;
   int  win_run = 0;
   real t_release = -1.0, t_lock = -1.0;
   real last_err = 0.0;
+  longint n_pair = 0;                   // pairings so far, and the last one's lock-window flag
+  int  last_ow = 0;
+  longint k_rel = -1;                   // ref's edge count at release
+  real m_now = 0.0;                     // the reference's phase modulation at the last edge, ps
   int  fd_trace = 0;
   int  drops = 0;
   longint kref = 0;
@@ -157,9 +196,26 @@ module loop_rtl;
     return $sqrt(-2.0 * $ln(u1)) * $cos(6.283185307179586 * u2);
   endfunction
 
+  // a source's own normal draw: xorshift64* on its state st[i], Box-Muller
+  function automatic real gauss(int i);
+    longint unsigned x;
+    real u1, u2;
+    st[i] = st[i] ^ (st[i] >> 12);
+    st[i] = st[i] ^ (st[i] << 25);
+    st[i] = st[i] ^ (st[i] >> 27);
+    x = st[i] * 64'h2545F4914F6CDD1D;
+    u1 = (real'(x >> 11) + 0.5) / 9007199254740992.0;
+    st[i] = st[i] ^ (st[i] >> 12);
+    st[i] = st[i] ^ (st[i] << 25);
+    st[i] = st[i] ^ (st[i] >> 27);
+    x = st[i] * 64'h2545F4914F6CDD1D;
+    u2 = (real'(x >> 11) + 0.5) / 9007199254740992.0;
+    return $sqrt(-2.0 * $ln(u1)) * $cos(6.283185307179586 * u2);
+  endfunction
+
   // PFD: the first unpaired edge of each input waits for the other
   task automatic pfd_pair();
-    real e, q;
+    real e, q, qn;
     e = t_fbe - t_refd;
     if (sigma_ps > 0.0) begin
       q = sigma_ps * normal();
@@ -167,10 +223,18 @@ module loop_rtl;
       noise_sq = noise_sq + q * q;
       noise_n++;
     end
+    // the DTC's, reference's, divider's and PFD's edge noise, at the PFD's input
+    if (pfd_ps > 0.0) e = e + pfd_ps * gauss(S_PFD);
+    // the pump's current noise over its pulse: drawn every cycle (the streams stay aligned),
+    // spent only in a cycle where the pump fires
+    qn = (pump_q > 0.0 && !hold) ? pump_q * $sqrt(real'(icp) / pump_icp) * gauss(S_PUMP) : 0.0;
     r_seen = 0; f_seen = 0;
     last_err = e;
+    n_pair++;
     if (!hold) begin
       q = pscale0 * (real'(icp) / real'(icp_table)) * qpfd(e);
+      last_ow = flag(e);
+      if (fabs(q) > qtol) vctrl = vctrl - qn / c2;
       vctrl = vctrl - q / c2;
       if (fabs(e) <= 20.0) win_run++; else win_run = 0;
       // sign flop and lock window: their levels from fb's fall (fb is high 1.07 ns)
@@ -191,6 +255,12 @@ module loop_rtl;
     // ref_d: the DTC's delay at the code that ref's fall retimed (the PFD idles while hold)
     automatic real td = dtc_delay(int'(dtc));
     kref++;
+    m_now = 0.0;
+    if (k_rel >= 0)
+      for (int i = 0; i < ntone; i++)
+        if (kref - k_rel >= tk0[i] && kref - k_rel < tk1[i])
+          m_now = mod_ps * $sin(6.283185307179586 * tf[i] * real'(kref - k_rel - tk0[i]) * TREF * 1e-12);
+    td = td + m_now;
     if (!hold) fork
       begin
         #(td);
@@ -224,7 +294,7 @@ module loop_rtl;
 
   // the analog step: filter and ring between events
   initial begin : analog
-    real tau, vt, w, f, need, dt;
+    real tau, vt, w, f, need, dt, vn;
     if (!$value$plusargs("params=%s", pfile)) begin $display("MODEL-ERROR no +params"); $finish; end
     if (!$value$plusargs("trace=%s", tfile)) begin $display("MODEL-ERROR no +trace"); $finish; end
     read_params();
@@ -234,14 +304,20 @@ module loop_rtl;
     forever begin
       // the ring's phase at each reference rising edge (1600 ps + k TREF), from release
       if (fd_trace != 0 && (longint'($realtime) - 1600) % 3200 == 0)
-        $fwrite(fd_trace, "%.6f %.9e %.6f %0d %0d\n", $realtime, phi, real'(dut.g) / 256.0, lock, hold);
+        $fwrite(fd_trace, "%.6f %.9e %.6f %0d %0d %.5f %0d %0d %.6f\n", $realtime, phi, real'(dut.g) / 256.0,
+                lock, hold, last_err, n_pair, last_ow, m_now);
       dt = (hold && (longint'($realtime) % 1600 == 0)) ? DT_HOLD : DT;
       if (hold) begin
         vctrl = kstep ? vbs + real'(icp) * i_unit * rcal : vbs;
         v1 = vctrl;
       end else begin
         vt = (c1 * v1 + c2 * vctrl) / (c1 + c2);
-        w = (vctrl - v1) * $exp(-dt / tau);
+        if (rz_v > 0.0) begin
+          // Rz's thermal noise vn in series with it, held over the step: vctrl - v1 relaxes to vn
+          vn = rz_v * gauss(S_RZ);
+          w = vn + (vctrl - v1 - vn) * $exp(-dt / tau);
+        end else
+          w = (vctrl - v1) * $exp(-dt / tau);
         vctrl = vt + w * c1 / (c1 + c2);
         v1 = vt - w * c2 / (c1 + c2);
         if (vctrl < vlo || vctrl > vhi) fail($sformatf("vctrl %f V outside the window", vctrl));
@@ -258,6 +334,16 @@ module loop_rtl;
         fb_edge($realtime + need / f);
       end
       phi = phi + f * dt;
+      if (!hold && (ring_w > 0.0 || nfl > 0)) begin
+        // the ring's own noise as its phase: white FM (a random walk of the phase) and flicker
+        // FM (a sum of first-order processes in frequency); off while the clamp holds, so that
+        // band search and the gain step count as in the noise-free run
+        if (ring_w > 0.0) phi = phi + $sqrt(ring_w * dt) * gauss(S_RING);
+        for (int i = 0; i < nfl; i++) begin
+          fl_x[i] = fl_a[i] * fl_x[i] + fl_b[i] * gauss(S_FL);
+          phi = phi + fl_x[i] * dt;
+        end
+      end
       #(dt);
     end
   end
@@ -290,6 +376,7 @@ module loop_rtl;
     r_seen = 0; f_seen = 0;
     if (t_release < 0.0) begin
       t_release = $realtime;
+      k_rel = kref;
       $display("MODEL release_us %f band %0d icp %0d", t_release / 1e6, band, icp);
       fd_trace = $fopen(tfile, "w");
     end

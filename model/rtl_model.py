@@ -88,7 +88,12 @@ def ring_coefs(ring):
     return out, scaled
 
 
-def params(path, blocks, ring, lin, p_int, frac_word, kt, after_us, relock, sigma_ps=0.0, seed=1):
+def params(path, blocks, ring, lin, p_int, frac_word, kt, after_us, relock, sigma_ps=0.0, seed=1,
+           entry=None, tones=None):
+    """The parameter file of loop_rtl.sv. sigma_ps: the white per-cycle error at the PFD (the
+    rows' runs); entry: the budget's sources where they enter (model/entry.py, entry_line), none
+    by default; tones: (peak ps, [(f Hz, first cycle, end cycle after release)]), none by
+    default."""
     bp, dl, tab, lp = blocks["bias"], blocks["dtc"], blocks["pfd"], blocks["lpf"]
     lo, hi = lin.window(blocks["vdd"])
     coefs, _ = ring_coefs(ring)
@@ -103,6 +108,19 @@ def params(path, blocks, ring, lin, p_int, frac_word, kt, after_us, relock, sigm
     lines += [f"{c:.6f} {d * 1e12:.6f}" for c, d in zip(dl["codes"], dl["delay"])]
     lines.append(f"{p_int} {frac_word} {kt} {after_us} {lin.ICP_TABLE} {int(relock)}")
     lines.append(f"{sigma_ps:.6f} {int(seed)}")
+    if entry is None:
+        lines.append("0 0 1 0 0 1 0")
+    else:
+        fl = entry["flicker"]
+        lines.append(f"{entry['ring_w']:.9e} {entry['pump_q']:.9e} {entry['pump_icp']:.6f} {entry['rz_v']:.9e} "
+                     f"{entry['pfd_ps']:.9e} {int(entry['seed'])} {len(fl)}")
+        lines += [f"{tau:.9e} {sd:.9e}" for tau, sd in fl]
+    if tones is None:
+        lines.append("0 0")
+    else:
+        peak, ts = tones
+        lines.append(f"{peak:.6f} {len(ts)}")
+        lines += [f"{f:.9e} {int(k0)} {int(k1)}" for f, k0, k1 in ts]
     with open(path, "w") as f:
         f.write("\n".join(lines) + "\n")
 
