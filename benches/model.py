@@ -54,7 +54,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 sys.path.insert(0, ROOT)
 from blocks import Corner, env  # noqa: E402
-from model import measure, linear, timedomain, rtl_model, jitter  # noqa: E402
+from model import measure, linear, timedomain, rtl_model, jitter, entry, bandwidth  # noqa: E402
 
 
 def figures_from(rows):
@@ -91,7 +91,7 @@ def main():
     rows = linear.run(blocks, res_scale, cap_scale, log=lambda *a: None)
     rtl = {}
     t_rtl = 0.0
-    sims, sigma_ps = None, None
+    sims, sigma_ps, lv = None, None, None
     early_figs, why = figures_from(rows)
     if early_figs is None:
         print(f"model: NO jitter budget: {why}")
@@ -163,8 +163,22 @@ def main():
         print(f"jitter_ps = {jb['total'] * 1e12:.4f}")
         print(f"model: jitter_ps is an ESTIMATE (the budget above), on {rj['name']}, not a simulation of noise "
               "in the loop")
+        lv = entry.levels(blocks, rj, jb, float(env("SIGNOFF_TEMP")))
+        entry.log_levels(lv)
     t2 = time.time()
     print(f"model: linear loop and the budget's arithmetic took {t2 - t1 - t_rtl:.1f} s")
+    sys.stdout.flush()
+    bw_res = None
+    if rtl and figs is not None:
+        # R29, R32: information beside the rows, which keep their secant and their white noise
+        tb = time.time()
+        bw_res, _ = bandwidth.run(blocks, rows, rtl, lv, linear.k_count(), c.dir, noise=lv is not None)
+        bandwidth.corner_figures(blocks, rows, bw_res, linear.k_count())
+        print(f"model: the bandwidth's runs (noise where it enters, reference modulation) took {time.time() - tb:.1f} s")
+        sys.stdout.flush()
+        t2 = time.time()
+    elif not rtl:
+        print("model: no logic in the time domain: no bandwidth by reference modulation")
     print("model: the loop alone (g ideal, no logic) in model/pll_model.sv, WITHOUT noise:")
     td = timedomain.run(blocks, rows, res_scale, cap_scale, c.dir)
     settle = [(v["settle_us"], k) for k, v in td.items()]
@@ -218,6 +232,8 @@ def main():
             r["time_domain"] = {k: v for k, v in td[r["name"]].items() if k != "trace"}
         if r["name"] in rtl:
             r["rtl_loop"] = rtl[r["name"]]
+        if bw_res and r["name"] in bw_res:
+            r["bandwidth"] = {k: v for k, v in bw_res[r["name"]].items() if k not in ("err", "row")}
     with open(os.path.join(c.dir, "model_channels.json"), "w") as f:
         json.dump(rows, f, indent=1, default=float)
 

@@ -68,7 +68,18 @@ def available():
     return os.path.exists(os.path.join(rtl_dir(), "synth_logic.sv"))
 
 
+_BUILT = {}
+
+
 def build(workdir):
+    """The loop's binary in workdir, built once a run."""
+    if workdir in _BUILT and os.path.exists(_BUILT[workdir]):
+        return _BUILT[workdir]
+    _BUILT[workdir] = _build(workdir)
+    return _BUILT[workdir]
+
+
+def _build(workdir):
     files = sorted(f for f in glob.glob(os.path.join(rtl_dir(), "*.sv")) if not f.endswith("_cosim.sv"))
     return verilate.build(workdir, "loop_rtl", [SRC] + files, "the RTL loop", timing=True)
 
