@@ -24,6 +24,14 @@ Run by signoff once per corner, in $SIGNOFF_DIR, with $SIGNOFF_HEADER and $SIGNO
  5. The loop alone with g ideal (model/pll_model.sv in Verilator, model/timedomain.py), without
     noise: the time each channel takes to stay within +-20 ps for 64 cycles, the spur with g
     ideal and the DTC identity, in its log.
+ 6. Beside the rows (information; the rows keep the secant of step 4 and the white noise of
+    step 3): the jitter budget's sources where they enter the RTL loop, each sized to its share
+    through the budget's loop (model/entry.py), and on the channels of least and greatest
+    linear-loop gain, one integer and one 1 MHz spur channel, a quiet and a reference-modulated
+    run on the same seeds (model/bandwidth.py): the time-domain -3 dB point and peak, the
+    linear loop on the PFD's effective gain beside it, the error's rms and autocorrelation in
+    lock, the in-window share, the 64-cycle block counts, the relay factor and K_t for 6.0 MHz.
+    Without a budget they run without noise and say so.
 Prints, as `name = number`:
     bw_min_mhz, bw_max_mhz    least and greatest bandwidth over the channels
     pm_min_deg                least phase margin over the channels

@@ -24,9 +24,13 @@ the lock window counts in window, and the 64-cycle blocks' in-window counts.
 
 The linear loop on the effective gain (model/linear.py's loop with another Kpd):
   Qbar(x) = mean_k Q(x + e_k - mean e),  x0 where Qbar = 0, sigma_eff = dQbar/dx there
-            (linear.Pfd.effective on the measured errors: the DTC residue, the noise and the
-            loop's own wander as they are in lock)
+            (the secant over x0 +- 0.5 ps, linear.H_EDGE; on the measured errors: the DTC
+            residue, the noise and the loop's own wander as they are in lock)
   Kpd_eff = sigma_eff (icp / ICP_TABLE) (I(v_lock) / I(vdd / 2)) / (2 pi)
+  Td      = the divider's delay alone: the pump's charge leaves at the pairing, one impulse a
+            cycle, and the time-domain loop's |H| follows the loop without the rows' Tref/2
+            within 0.1 dB up to 10 MHz on a linear table (tests/test_model_bw.py), while the
+            rows' Td = Tref/2 + t_div reads its -3 dB point 6 % higher there
 On the channels not run in the time domain, e_k is the DTC residue with g ideal
 (linear.dtc_residual) plus a normal draw of the corner's noise part sigma_n (the runs' error
 variance less their residue's, the mean over the runs), from a fixed seed.
@@ -125,22 +129,67 @@ def lock_stats(tr, k0, k1):
                 counts=counts.tolist(), skips=skips, err=d)
 
 
-def effective(blocks, row, d_ps, icp=None):
-    """(bw, pm, fc, x0 ps, sigma_eff / slope50) of the linear loop on the effective gain over the
-    error deviations d_ps (ps) at the channel's lock point (row of model/linear.py)."""
+def effective_gain(blocks, d_ps):
+    """(x0 s, sigma_eff C/s) at the table's code: Qbar(x) = mean Q(x + d) over the deviations
+    d_ps (ps); x0 where Qbar = 0 (bisection: Qbar does not fall), sigma_eff its secant over
+    x0 +- linear.H_EDGE."""
+    check_table(blocks["pfd"])
+    d_ps = np.asarray(d_ps, float)
+    if len(d_ps) < 64 or not np.all(np.isfinite(d_ps)):
+        fail(f"the error in lock has {len(d_ps)} samples or one that is not a number")
     pfd = linear.Pfd(blocks["pfd"]["err_ps"], blocks["pfd"]["q_fc"])
-    x0, sigma = pfd.effective(np.asarray(d_ps, float) * 1e-12)
+    d = d_ps * 1e-12
+    qbar = lambda x: float(np.mean(pfd.Q(x + d)))  # noqa: E731
+    lo, hi = -50e-12, 50e-12
+    if not qbar(lo) < 0 < qbar(hi):
+        fail("the averaged charge does not change sign within +-50 ps")
+    for _ in range(50):
+        mid = (lo + hi) / 2
+        lo, hi = (mid, hi) if qbar(mid) < 0 else (lo, mid)
+    x0 = (lo + hi) / 2
+    h = linear.H_EDGE
+    return x0, (qbar(x0 + h) - qbar(x0 - h)) / (2 * h)
+
+
+def loop_at(blocks, row, sigma, icp=None):
+    """(bw, pm, fc) of the linear loop with the PFD's gain sigma (C/s at the table's code)."""
     bp = blocks["bias"]
     i_pump = (np.asarray(bp["i_up"]) + np.asarray(bp["i_dn"])) / 2
     i_mid = float(np.interp(blocks["vdd"] / 2, bp["v"], i_pump))
     i_lock = float(np.interp(row["v_lock"], bp["v"], i_pump))
     kpd = sigma * ((row["icp"] if icp is None else icp) / ICP_TABLE) * (i_lock / i_mid) / (2 * math.pi)
     rz, c1, c2 = (blocks["lpf"][k] for k in ("rz", "c1", "c2"))
-    td = linear.TREF / 2 + blocks["divider"]["d75"]
-    r = linear.response(kpd, rz, c1, c2, row["kvco"], row["n"], td)
+    td = blocks["divider"]["d75"]             # the time-domain loop's delay (see above)
+    return linear.response(kpd, rz, c1, c2, row["kvco"], row["n"], td)
+
+
+def effective(blocks, row, d_ps, icp=None):
+    """(bw, pm, fc, x0 ps, sigma_eff / slope50) of the linear loop on the effective gain over the
+    error deviations d_ps (ps) at the channel's lock point (row of model/linear.py), or None."""
+    x0, sigma = effective_gain(blocks, d_ps)
+    r = loop_at(blocks, row, sigma, icp)
     if r is None:
         return None
+    pfd = linear.Pfd(blocks["pfd"]["err_ps"], blocks["pfd"]["q_fc"])
     return r[0], r[1], r[2], x0 * 1e12, sigma / pfd.slope50()
+
+
+def check_table(tab):
+    """The charge table as the effective gain needs it: numbers, sorted errors over +-45 ps,
+    a charge that changes sign and nowhere falls with the error by more than 5 % of its +-10 ps
+    charge (the measured tables dip by less near zero); else the bench fails."""
+    try:
+        e, q = np.asarray(tab["err_ps"], float), np.asarray(tab["q_fc"], float)
+    except (KeyError, TypeError, ValueError) as x:
+        fail(f"the PFD table is unreadable: {x!r}")
+    if len(e) != len(q) or len(e) < 15 or not (np.all(np.isfinite(e)) and np.all(np.isfinite(q))):
+        fail(f"the PFD table has {len(e)} errors and {len(q)} charges, or one that is not a number")
+    if np.any(np.diff(e) <= 0) or e[0] > -45 or e[-1] < 45:
+        fail("the PFD table's errors are unsorted or do not cover +-45 ps")
+    q10 = (abs(np.interp(10, e, q)) + abs(np.interp(-10, e, q))) / 2
+    if np.any(np.diff(q) < -0.05 * q10) or not q[0] < 0 < q[-1]:
+        fail("the PFD table's charge falls with the error by more than 5 % of its +-10 ps charge, or does "
+             "not change sign")
 
 
 def linear_pfd(blocks, row):
@@ -151,19 +200,20 @@ def linear_pfd(blocks, row):
     i_mid = float(np.interp(blocks["vdd"] / 2, bp["v"], i_pump))
     kpd = pfd.slope50() * (row["icp"] / ICP_TABLE) * row["i_ratio"] / (2 * math.pi)
     rz, c1, c2 = (blocks["lpf"][k] for k in ("rz", "c1", "c2"))
-    td = linear.TREF / 2 + blocks["divider"]["d75"]
+    td = blocks["divider"]["d75"]             # the time-domain loop's delay (see above)
     r = linear.response(kpd, rz, c1, c2, row["kvco"], row["n"], td)
     return None if r is None else r[0]
 
 
 def gain_for(blocks, row, d_ps, target):
     """The pump-code scale s (a real number) that puts the effective-gain loop's -3 dB point at
-    target Hz, the error deviations held: bisection in log s."""
+    target Hz, the error deviations (and so the effective gain a unit of current) held:
+    bisection in log s."""
+    _, sigma = effective_gain(blocks, d_ps)
     lo, hi = 0.05, 20.0
-    f = lambda s: effective(blocks, row, d_ps, icp=row["icp"] * s)  # noqa: E731
-    for _ in range(60):
+    for _ in range(40):
         mid = math.sqrt(lo * hi)
-        r = f(mid)
+        r = loop_at(blocks, row, sigma, icp=row["icp"] * mid)
         if r is None or r[0] > target:
             hi = mid
         else:
@@ -196,15 +246,21 @@ def pick(rows):
     return [next(r for r in ok if r["name"] == n) for n in names], (lo["name"], hi["name"])
 
 
-def run(blocks, rows, rtl, lv, kt, workdir, log=print, noise=True):
-    """The reading on the channels of pick(rows) that the logic released; returns a dict of
-    per-channel results and the corner's figures. noise=False runs without the sources (said)."""
+def run(blocks, rows, rtl, lv, kt, workdir, log=print, noise=True, only=None):
+    """The reading on the channels of pick(rows) (or those named in only) that the logic
+    released; returns ({name: result}, the bounding channels' names). noise=False runs without
+    the sources (said so)."""
     exe = rtl_model.build(workdir)
     ring = linear.Ring(blocks["ring_v"], blocks["ring_f"])
     tones, after_us = schedule()
     k_lock0 = int(round(LOCK_FROM_US * 1e-6 * FREF))
     k_lock1 = int(round(SETTLE_US * 1e-6 * FREF))
-    chans, bounds = pick(rows)
+    if only is None:
+        chans, bounds = pick(rows)
+    else:
+        chans, bounds = [r for r in rows if r["name"] in only and "bw" in r], ("", "")
+        if not chans:
+            fail(f"no channel with a loop among {only}")
     log(f"model: bandwidth by reference phase modulation, {MOD_PS:.1f} ps peak at {len(TONES_HZ)} tones "
         f"{TONES_HZ[0] / 1e6:g}-{TONES_HZ[-1] / 1e6:g} MHz, {LOCKIN_US:.0f} us of lock-in each after "
         f"{DISCARD_CYCLES} cycles, from {SETTLE_US:.0f} us after release; a quiet and a modulated run a channel "

@@ -19,13 +19,24 @@
 //   noise      each cycle's PFD error carries a zero-mean Gaussian draw of sigma_ps (the jitter
 //              budget's random per-cycle error at the PFD), from a fixed seed per channel:
 //              xorshift64* for the uniforms, Box-Muller for the normal draw; sigma_ps = 0 is a
-//              run without noise
+//              run without noise (the rows' runs)
+//   noise where it enters (R32; model/entry.py sizes each; all zero by default), each source
+//              its own generator from seed_entry, drawn alike with or without the modulation:
+//              ring   phi += sqrt(ring_w dt) n (white FM) + sum_i x_i dt, x_i <- a_i x_i + b_i n
+//                     (flicker FM, first-order processes), every analog step once released
+//              pump   a charge pump_q sqrt(icp / pump_icp) n leaves vctrl each cycle
+//              Rz     vn = rz_v n in series with Rz over each step: vctrl - v1 relaxes to vn
+//              PFD    a time error pfd_ps n on each cycle's error (DTC, reference, divider, PFD)
+//              The clamp's hold draws none, so band search and the gain step count as before.
+//   modulation ref_d's edge k cycles after release moves by mod_ps sin(2 pi tf_i (k - tk0_i) Tref)
+//              while tk0_i <= k < tk1_i (the bandwidth's runs, model/bandwidth.py)
 //   filter     C2 takes the charge; between events C2 and Rz-C1 share it:
 //              d(vctrl - v1)/dt = -(vctrl - v1)/tau, tau = Rz C1 C2 / (C1 + C2); while hold the
 //              clamp sets both to vbs (kmid) or vbs + icp i_unit Rcal (kstep) at once
 // Prints MODEL lines: release (band-search end), lock, the times
 // the lock flag fell after, the rms of the noise draws, the assertions; and from release, each reference cycle, the ring's
-// phase, g, lock and hold to a file (+trace=FILE) for the spur.
+// phase, g, lock, hold, the last PFD error (ps), the pairings' count, the last lock-window flag
+// and the reference's modulation (ps) to a file (+trace=FILE).
 // Assertions: no UP/DN overlap (the measured table's); P + c <= 12 (p <= 4 at every fb);
 // vctrl in the window while released; the lock flag only after 64 cycles within +-20 ps.
 `timescale 1ps/1fs
