@@ -30,7 +30,9 @@ Run by signoff once per corner, in $SIGNOFF_DIR, with $SIGNOFF_HEADER and $SIGNO
     linear-loop gain, one integer and one 1 MHz spur channel, a quiet and a reference-modulated
     run on the same seeds (model/bandwidth.py): the time-domain -3 dB point and peak, the
     linear loop on the PFD's effective gain beside it, the error's rms and autocorrelation in
-    lock, the in-window share, the 64-cycle block counts, the relay factor and K_t for 6.0 MHz.
+    lock, the in-window share, the 64-cycle block counts, the relay factor and K_t for 6.0 MHz;
+    and 26 seeded acquisitions on each of those channels from the gain step's code, each 64-cycle
+    block's in-window count and largest error, judged for the counting rule's M (model/acquire.py).
     Without a budget they run without noise and say so.
 Prints, as `name = number`:
     bw_min_mhz, bw_max_mhz    least and greatest bandwidth over the channels
@@ -62,7 +64,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 sys.path.insert(0, ROOT)
 from blocks import Corner, env  # noqa: E402
-from model import measure, linear, timedomain, rtl_model, jitter, entry, bandwidth  # noqa: E402
+from model import measure, linear, timedomain, rtl_model, jitter, entry, bandwidth, acquire  # noqa: E402
 
 
 def figures_from(rows):
@@ -183,6 +185,11 @@ def main():
         bw_res, _ = bandwidth.run(blocks, rows, rtl, lv, linear.k_count(), c.dir, noise=lv is not None)
         bandwidth.corner_figures(blocks, rows, bw_res, linear.k_count())
         print(f"model: the bandwidth's runs (noise where it enters, reference modulation) took {time.time() - tb:.1f} s")
+        ta = time.time()
+        chans, _ = bandwidth.pick(rows)
+        acquire.report(acquire.run(blocks, [r for r in chans if r["name"] in bw_res], lv, linear.k_count(), c.dir,
+                                   noise=lv is not None))
+        print(f"model: the seeded acquisitions took {time.time() - ta:.1f} s")
         sys.stdout.flush()
         t2 = time.time()
     elif not rtl:
