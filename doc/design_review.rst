@@ -190,8 +190,8 @@ that shows it; "open" items stand on ``signoff/pending`` under the key given.
      - near zero the PFD with the pump is a relay, so the loop's gain in lock is about twice the gain step's aim and a noise-free slope at the balance point is no bandwidth
      - high
      - the bandwidth rows read from the model's time-domain loop with its noise (a small reference phase modulation, lock-in, −3 dB); the linear loop with the PFD's effective gain over the error in lock, within 15 %
-     - ``bw_low``, ``bw_high``, ``phase_margin`` from the model at tt, ss, ff
-     - open (``model-bw-noise``): the rows are still read from the linear loop's noise-free secant; ``bw_high`` and ``phase_margin`` missed
+     - ``bw_low``, ``bw_high``, ``phase_margin`` from the model at tt, ss, ff; the model's reference-modulation runs (``signoff sim signoff/ruftxsynth.toml model --corner C`` at 8a141bd, tt, ss, ff with doubled-load twins)
+     - open (``model-bw-noise``): the time-domain reading with the noise where it enters is built and printed beside the rows: 14.1–17.4 / 10.9–15.5 / 16.8–19.2 MHz at tt / ss / ff on the four channels read (lock-in spread 0.6–2.6 %), the effective-gain linear loop within −5.0 to +4.8 % of it (relay factor 1.96–2.62); the rows still read the noise-free secant, as issue 14 keeps them; ``bw_high`` and ``phase_margin`` missed
    * - R30
      - a tracking code computed from the gain step's code uses other DAC bits and is divided again at every relock
      - high
@@ -208,14 +208,14 @@ that shows it; "open" items stand on ``signoff/pending`` under the key given.
      - the model draws the budget's noise as white error at the PFD, though 99 % of its variance enters inside the loop
      - high
      - each source where it enters, seeded: the ring's as oscillator phase, the pump's and Rz's at vctrl, the rest at the PFD
-     - the model's error autocorrelation and block-count histogram at each corner; ``bw_*`` and ``lock_time`` from those runs
-     - open (``model-noise-entry``): the model's loop carries the budget's per-cycle error as white error at the PFD
+     - the model's error autocorrelation and block-count histogram at each corner; ``bw_*`` and ``lock_time`` from those runs (model runs at 8a141bd, tt, ss, ff)
+     - open (``model-noise-entry``, ``lock-block-histogram``): each source enters where it does in the bandwidth's runs and the acquisitions, each sized to its budget share (equal through the budget's loop at every corner); in lock the error's autocorrelation at lag 1 is 0.68–0.76 on integer channels, 0.5 on the mean of the channels, and the block count's sd 3.9–7.6 over 192 blocks a corner; the rows' own runs (``lock_us``, ``frac_spur_dbc``) still carry the white error, and the 10⁵-block histogram is not run
    * - R33
      - a lock rule on one block of M in-window cycles flags lock in acquisition, and a loss threshold at 3σ of the count gives thousands of false losses a second
      - high
      - lock after two qualifying blocks in a row; L from a false-loss rate of at most one a day; M and L checked with doubled loads and over the ``offset`` bench's seeds
      - ≥ 100 seeded acquisitions a corner in the model; the locked block histogram over ≥ 10⁵ blocks; ``lock_time``
-     - open (``lock-rule-count``): the logic declares lock after 64 clean cycles in a row
+     - open (``lock-rule-count``, ``lock-acq-wrap``, ``lock-block-histogram``, ``pfd-window-bisect``): the logic declares lock after 64 clean cycles in a row; the model's 104 seeded acquisitions a corner (8a141bd) give the block counts and largest errors for M: two qualifying blocks in a row flag early in 0 of 104 at M = 48 at every corner, and at M = 16–32 in 26 of 104 at tt, all on p10+0.0032 between wraps before LMS has settled
    * - case 1
      - LMS on the 1 MHz spur channels can drive g the wrong way
      - high

@@ -3792,6 +3792,155 @@ largest Kvco: 1.645 ps, pfd 1.757 ps, 4.65 minutes a run, spur window 20-30 us: 
 c3b5435 at ss and ff (jitter 1.938 / 0.901 ps as above; spur with the 20-30 us window -33.7 /
 -44.5 dBc, -20.4 / -33.5 dBc with doubled loads: the failure above).
 
+## The noise where it enters, and the bandwidth read with it (R29, R32)
+
+The `model` bench now runs, beside its rows and without changing them, the jitter budget's
+sources where they enter the loop around the logic's RTL, the bandwidth read from that loop by
+a reference phase modulation, the linear loop on the PFD's effective gain, and seeded
+acquisitions for the counting lock rule (model/entry.py, model/bandwidth.py,
+model/acquire.py; model/loop_rtl.sv takes the sources and the modulation, both off by default).
+The rows keep today's definitions: `bw_min_mhz`, `bw_max_mhz` and `pm_min_deg` from the linear
+loop's noise-free secant, `lock_us` and `frac_spur_dbc` from the RTL runs with the budget's
+white per-cycle error at the PFD. The next issue moves them.
+
+### The relay
+
+Near zero the PFD with the pump is a relay: at tt the measured table (model bench, PFD and pump
+at code 128) gives no charge from -1.0 to 0 ps, +0.06 fC at +0.5 ps, +0.31 fC at +1.0 ps and
++0.53 fC at +2.0 ps, -0.11 fC at -2.0 ps, against 0.082 fC/ps over +-50 ps. A pulse that
+reaches the pump is full swing and 11-19 ps wide (PFD through zero). A relay's gain depends on
+the error it sees: with the error in lock spread by the noise (1-3 ps rms), the averaged charge
+Qbar(x) = mean Q(x + e) is smooth and its slope at its zero is 2.1-2.2 times the +-50 ps slope
+at tt (3.0-3.1 with doubled loads). The noise-free secant of the rows reads 0.98 of that slope
+on integer channels (across the dead zone) and about 2.1 on fractional ones (across the DTC
+residue): the rows' integer channels therefore read half the bandwidth that the loop has.
+
+### Where each source enters, and its size
+
+Each source has its own generator (xorshift64* and Box-Muller, a seed a channel and run), drawn
+alike whether the reference is modulated or not, and nothing is drawn while the clamp holds
+(band search and the gain step count as in the noise-free run, so the logic chooses the same
+band and code: the rows' runs were checked byte-identical, trace for trace, on int8 and
+p9+0.9968 at tt).
+
+| source | where | shape | size (tt, on int8's budget loop) |
+|---|---|---|---|
+| ring, white | the ring's phase | a random walk: each 100 ps step a normal draw of variance c dt | c = 1210 periods^2/s |
+| ring, flicker | the ring's frequency | 8 first-order processes, corners 10 kHz-31.6 MHz half a decade apart | 34.8 kHz rms each |
+| pump | vctrl (C2) | a charge each cycle | 44.9 aC rms (scaled with the root of the code) |
+| Rz | in series with Rz | 4kTRz held one 100 ps step | 0.638 mV rms (physical) |
+| DTC, reference, divider, PFD | the PFD's error | a time each cycle, one draw of their root sum of squares | 0.539 ps rms |
+
+Each level is the budget's share over its shape's share through the budget's own linear loop
+(model/entry.py, 10 kHz-100 MHz): the run logs both, equal at every corner (tt: ring white
+1.087 ps, flicker 0.374, pump 0.639, DTC+reference+divider+PFD 0.131; Rz 0.960 from 4kTRz).
+The ring's white level has the budget's own shape and is the ring's own; the pump's, the
+input's and the flicker's fold each source's flicker into a white or first-order shape of equal
+share. On other channels the ring's levels scale with the output frequency (the same timing
+walk) and the pump's with the root of its code. A run without a jitter budget runs without
+these sources and says so (the bandwidth's log line: WITHOUT noise).
+
+### The bandwidth's reading
+
+On the channels of least and greatest bandwidth of the rows' linear loop, one integer and one
+1 MHz spur channel, two runs each with the same seeds: quiet, and with ref_d's edge moved by
+1.0 ps peak at one tone after the other (1.5-39.5 MHz, 14 tones half a MHz off the spur's
+harmonics; 1 us discarded and 12 us of lock-in each, from 20 us after release). The difference
+of the two runs' ring phases is the loop's response to the modulation alone, through the relay
+as the noise dithers it (common random numbers): the noise's own output phase drops out. Its
+Hann-windowed lock-in against the modulation gives |H| at each tone; the -3 dB point is the
+highest crossing of 1/sqrt 2 (linear in dB over log f), its spread from the tones' quarter
+windows. The linear loop beside it takes the PFD's effective gain, the slope at zero of the
+measured table averaged over the errors the PFD saw in the quiet run's lock window (10-20 us:
+DTC residue, noise and the loop's own wander), and on the rest of the list the DTC residue with
+g ideal plus a normal draw of the corner's noise part.
+
+### Design failures met, cause and fix
+
+- **Lock-in on the output phase alone could not reach +-2 %.** A 1 ps tone against about
+  1.7 ps of output jitter concentrated near the loop's bandwidth: a 6 us lock-in reads |H| to
+  about 25 % (by hand from the budget's spectrum). Fix: the quiet and the modulated run on the
+  same seeds, each source its own generator so that the draws stay aligned whatever the
+  modulation changes; the difference carries only the relay's response. With 6 us of lock-in
+  the -3 dB point's spread was 1.2-4.0 % at tt (dev runs on the blocks of the tt run of
+  24a5313); with 12 us it is 0.7-1.9 %, 0.6-2.6 % over the corners.
+- **The rows' sampling delay is not the time-domain loop's.** On a linear table the
+  time-domain |H| follows the loop with the divider's delay alone within 0.1 dB up to 10 MHz,
+  while the rows' Td = Tref/2 + t_div reads the -3 dB point 6 % higher (6.47 against 6.08 MHz
+  on tests/cases' int10): the charge leaves at the pairing, one impulse a cycle, with no half
+  cycle's hold. Fix: the effective-gain loop takes Td = t_div; the rows keep theirs (a finding
+  for the next issue: the half cycle costs 360 fc Tref/2 of margin, 2.5 deg at a 4.4 MHz
+  crossover and 5.7 deg at 9.9 MHz).
+- **The gain target's bisection cost two minutes.** K_t's bisection called the table's
+  averaging (2000 offsets over 4096 errors) at every step: the bandwidth's runs and figures
+  took 125.6 s at tt (commit ff86ad3). Fix: the effective gain is found once (bisection for the
+  zero of Qbar, the secant over +-0.5 ps), and the loop's gain scales with the code alone:
+  17-19 s.
+- **The run's length was written as a fraction.** The loop's reader takes the run's
+  microseconds as an integer and refused the parameter file (179 fields read). Fix: the length
+  is rounded up.
+- **A lock between wraps on a 1 MHz spur channel.** In the acquisitions at tt, on p10+0.0032
+  (one wrap every 312 cycles) the first two blocks with 16-40 in-window cycles come at
+  1.2-1.4 us, while g is still at its start (144 against about 108): at the next wrap the
+  error jumps to 106-108 ps. 26 of 26 seeds there, and none on int8, int10 or band2@7.023, at
+  M = 16-32. Not a fix of this issue: the counting rule must not qualify a block before LMS
+  has settled on such channels (the design notes of the logic's "a fractional lock declared
+  between wraps"); it is the next issue's to choose M, L and the rule with these counts.
+- **The 1e5 locked blocks are out of the bench's budget.** The RTL loop with every source
+  runs about 9 s a simulated millisecond (a 0.87 ms run: 8.2 s); 1e5 blocks are 20.5 ms, about
+  3 minutes a corner. Not run: the bench prints the histogram over the 192 locked blocks that
+  its quiet runs hold, and says so (pending `lock-block-histogram`).
+
+### Runs and figures
+
+`signoff sim signoff/ruftxsynth.toml model --corner C --out build/sim/m-C-3` at commit
+8a141bd (each with its doubled-load twin side by side, on the 8 shared cores). Rows
+(unchanged; tt against the run of 24a5313 before the change, byte-identical on every row at tt
+and tt with doubled loads): see the table of the model's rows. Minutes a run
+(benches/run_minutes.py): before, 2.97 at tt (24a5313); after, 3.97 / 3.56 / 4.16 at tt / ss /
+ff, of which the bandwidth's runs 16-19 s and the acquisitions 15-21 s (0.55-0.65 minutes a
+run). The rest of the difference at tt is the machine's load: the same ngspice block runs took
+144 s before and 163 s after.
+
+Plain loads, and in brackets doubled wire loads:
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| channels read (least, greatest, integer, spur) | int8, band2@7.023, int10, p10+0.0032 | int10, band3@5.429, int12, p10+0.0032 | band9@6.404, int12, int10, p10+0.0032 |
+| time-domain -3 dB, MHz | 14.11-17.42 (20.03-22.83) | 10.86-15.49 (15.03-20.46) | 16.80-19.20 (21.75-24.86) |
+| effective-gain linear loop on the same, MHz | 13.99-17.12 (20.31-23.01) | 10.59-15.22 (14.29-20.61) | 17.34-19.38 (22.29-24.72) |
+| agreement (linear over time domain) | -3.6 to +2.5 % (-1.7 to +1.4) | -5.0 to +4.8 % (-4.9 to +1.7) | -0.1 to +3.2 % (-1.3 to +2.5) |
+| lock-in spread of the -3 dB point | 0.7-1.9 % (0.9-1.2) | 0.9-2.2 % (0.7-1.7) | 2.1-2.6 % (0.6-1.4) |
+| peak, dB | +0.98 to +1.24 (+1.65 to +2.07) | +0.96 to +1.79 (+1.63 to +3.15) | +0.91 to +1.07 (+1.01 to +1.10) |
+| effective-gain loop over the list, MHz | 14.39-17.11 (19.73-22.71) | 10.72-14.76 (13.90-19.04) | 16.97-19.84 (21.48-24.92) |
+| its least margin, deg | 53.6 (46.9) | 50.7 (44.2) | 58.9 (54.9) |
+| rows' secant bw_min-bw_max, MHz | 7.08-17.27 (18.45-24.64) | 5.49-16.24 (15.52-22.41) | 18.87-23.21 (24.76-28.76) |
+| relay factor (time domain over a linear PFD at the +-50 ps slope) | 1.96-2.12 (2.59-2.76) | 2.02-2.21 (2.45-3.06) | 2.56-2.62 (3.12-3.22) |
+| PFD error rms in lock, ps | 1.28-2.58 (1.11-2.22) | 1.83-5.04 (1.54-5.60) | 0.91-1.28 (0.85-1.56) |
+| autocorrelation lags 1-8, mean of the channels | +0.54 +0.53 +0.43 +0.33 +0.22 +0.13 +0.05 -0.01 | +0.52 +0.54 +0.45 +0.36 +0.27 +0.18 +0.10 +0.04 | +0.51 +0.49 +0.35 +0.25 +0.15 +0.06 +0.01 -0.03 |
+| in-window share in lock (the present window, +-1.0-2.9 ps) | 0.742-0.915 (0.711-0.920) | 0.758-0.959 (0.467-0.792) | 0.867-0.965 (0.589-0.780) |
+| 64-cycle block count, 192 locked blocks: mean, sd, least | 54.0, 6.7, 23 (52.7, 7.2, 34) | 56.7, 7.6, 18 (41.6, 10.6, 13) | 59.2, 3.9, 43 (44.6, 7.2, 20) |
+| K_t for 6.0 MHz, noise part x0.7 / x1 / x1.3 (K = 167 today) | 55-80 (37-47) | 58-96 (39-73) | 51-60 (39-48) |
+
+On the integer channels the error correlates at 0.68-0.76 at lag 1 and 0.4-0.5 at lag 4 (the
+ring's walk inside the loop), on the fractional band-edge channels at 0.0-0.3 (the DTC residue
+dominates). The relay factor (about 2 at tt and ss, 2.6 at ff, 2.5-3.2 with doubled loads)
+spreads more than the architecture's +-14 %: over the three plain corners K_t for 6.0 MHz runs
+from 51 to 96 (noise x1: 51-91), so no single K_t holds the bandwidth within +-25 % at every
+corner; the closed-loop calibration (R31, `pfd-gain-cal`) is what removes it. K_t is computed
+with the error's spread held: a loop at 6 MHz has more error in lock and a lower effective gain,
+so these K_t are low bounds.
+
+The acquisitions (26 seeds on each of the four channels a corner from the gain step's code,
+4 us each; each block's in-window count and largest error in the log) give, for a flag after
+the first block with at least M in-window cycles, early flags (the block's largest error over
+20 ps) in 2 / 44 / 84 of 104 at M = 16 (tt / ss / ff), 0 / 19 / 24 at M = 32, 0 / 0 / 0 at
+M = 48; for two qualifying blocks in a row, early in 26 / 0 / 0 at M = 16-24 (all on
+p10+0.0032 at tt, above), 0 / 2 / 0 at M = 40 and none at M = 48, the flag at 1.0-1.8 us
+median after release; at M = 56, 46-50 of 104 give no two qualifying blocks within 4 us.
+With doubled loads (in-window share down to 0.47) two blocks of M = 40 are missing within 4 us
+in 25-50 of 104.
+
 ## The step bench (`step`)
 
 The bench (`benches/step.py`) runs the model bench's block runs (model/measure.py, all six:
