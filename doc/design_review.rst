@@ -215,7 +215,7 @@ that shows it; "open" items stand on ``signoff/pending`` under the key given.
      - high
      - lock after two qualifying blocks in a row; L from a false-loss rate of at most one a day; M and L checked with doubled loads and over the ``offset`` bench's seeds
      - ≥ 100 seeded acquisitions a corner in the model; the locked block histogram over ≥ 10⁵ blocks; ``lock_time``
-     - open (``lock-rule-count``, ``lock-acq-wrap``, ``lock-block-histogram``, ``pfd-window-bisect``): the logic declares lock after 64 clean cycles in a row; the model's 104 seeded acquisitions a corner (8a141bd) give the block counts and largest errors for M: two qualifying blocks in a row flag early in 0 of 104 at M = 48 at every corner, and at M = 16–32 in 26 of 104 at tt, all on p10+0.0032 between wraps before LMS has settled
+     - open (``lock-rule-count``, ``lock-acq-wrap``, ``lock-block-histogram``, ``pfd-window-bisect``): the logic declares lock after 64 clean cycles in a row; the model's 104 seeded acquisitions a corner (8a141bd) give the block counts and largest errors for M: two qualifying blocks in a row flag early in 0 of 104 at M = 48 at every corner, and at M = 16–40 in 11–26 of 104 at tt, all on p10+0.0032 between wraps before LMS has settled
    * - case 1
      - LMS on the 1 MHz spur channels can drive g the wrong way
      - high

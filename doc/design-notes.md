@@ -3882,8 +3882,8 @@ g ideal plus a normal draw of the corner's noise part.
 - **A lock between wraps on a 1 MHz spur channel.** In the acquisitions at tt, on p10+0.0032
   (one wrap every 312 cycles) the first two blocks with 16-40 in-window cycles come at
   1.2-1.4 us, while g is still at its start (144 against about 108): at the next wrap the
-  error jumps to 106-108 ps. 26 of 26 seeds there, and none on int8, int10 or band2@7.023, at
-  M = 16-32. Not a fix of this issue: the counting rule must not qualify a block before LMS
+  error jumps to 106-108 ps: 25-26 of 26 seeds there at M = 16-32 and 11 at M = 40, none on
+  int8, int10 or band2@7.023 (a scratch rerun of the tt acquisitions, channel by channel). Not a fix of this issue: the counting rule must not qualify a block before LMS
   has settled on such channels (the design notes of the logic's "a fractional lock declared
   between wraps"); it is the next issue's to choose M, L and the rule with these counts.
 - **The 1e5 locked blocks are out of the bench's budget.** The RTL loop with every source
@@ -3936,10 +3936,10 @@ The acquisitions (26 seeds on each of the four channels a corner from the gain s
 the first block with at least M in-window cycles, early flags (the block's largest error over
 20 ps) in 2 / 44 / 84 of 104 at M = 16 (tt / ss / ff), 0 / 19 / 24 at M = 32, 0 / 0 / 0 at
 M = 48; for two qualifying blocks in a row, early in 26 / 0 / 0 at M = 16-24 (all on
-p10+0.0032 at tt, above), 0 / 2 / 0 at M = 40 and none at M = 48, the flag at 1.0-1.8 us
-median after release; at M = 56, 46-50 of 104 give no two qualifying blocks within 4 us.
-With doubled loads (in-window share down to 0.47) two blocks of M = 40 are missing within 4 us
-in 25-50 of 104.
+p10+0.0032 at tt, above), 11 / 2 / 0 at M = 40 and none at M = 48, the flag at 0.8-1.8 us
+median after release; at M = 56, 50 / 46 / 1 of 104 give no two qualifying blocks within
+4 us. With doubled loads (in-window share down to 0.47) two blocks of M = 40 are missing within
+4 us in 0 / 50 / 25 of 104.
 
 ## The step bench (`step`)
 
