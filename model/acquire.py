@@ -94,7 +94,14 @@ def report(acq, log=print):
         none = sum(1 for _, _, a in j if a is None)
         at = [(a + 1) * BLOCK / bandwidth.FREF * 1e6 for _, _, a in j if a is not None]
         rows.append((m, one_e, two_e, none, at))
+        by = {}
+        for (name, _, _, _), (o, t, _) in zip(acq, j):
+            if o or t:
+                by.setdefault(name, [0, 0])
+                by[name][0] += bool(o)
+                by[name][1] += bool(t)
         log(f"model: acquisitions, M = {m:2d}: one-block rule early in {one_e} of {len(acq)}, two blocks in a row "
             f"early in {two_e}; no two qualifying blocks within {ACQ_US} us in {none}; the two-block flag at "
-            + ("none" if not at else f"{np.median(at):.2f} us median, {max(at):.2f} us at most") + " after release")
+            + ("none" if not at else f"{np.median(at):.2f} us median, {max(at):.2f} us at most") + " after release"
+            + ("" if not by else "; early (one block / two) on " + ", ".join(f"{k} {v[0]} / {v[1]}" for k, v in by.items())))
     return rows

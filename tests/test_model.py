@@ -215,6 +215,52 @@ check(abs(abs(g(r["fc"])) - 1) < 0.01, f"|G| at the linear model's crossover {ab
 check(abs(f_out - r["n"] * 312.5e6) < 1, "the output frequency")
 check(jitter.worst_channel(rows)["bw"] == min(x["bw"] for x in rows), "the worst channel has the least bandwidth")
 
+# ---- the linear loop on the PFD's effective gain (model/bandwidth.py), against the closed form
+# written here: G(s) = Kpd Z(s) 2 pi Kvco / (s N) exp(-s t_div), H = G / (1 + G), -3 dB by bisection
+from model import bandwidth  # noqa: E402
+r = next(x for x in rows if x["name"] == "int10")
+bb = blocks()
+
+
+def closed_bw(b, row, scale):
+    e, q = b["pfd"]["err_ps"], b["pfd"]["q_fc"]
+    slope = (q[-1] - q[0]) * 1e-15 / ((e[-1] - e[0]) * 1e-12)
+    bp = b["bias"]
+    i_p = (bp["i_up"] + bp["i_dn"]) / 2
+    kpd = scale * slope * row["icp"] / 128 * np.interp(row["v_lock"], bp["v"], i_p) / \
+        np.interp(b["vdd"] / 2, bp["v"], i_p) / (2 * math.pi)
+    rz, c1, c2 = b["lpf"]["rz"], b["lpf"]["c1"], b["lpf"]["c2"]
+
+    def h(f):
+        s_ = 2j * math.pi * f
+        z_ = (1 + s_ * rz * c1) / (s_ * (c1 + c2) * (1 + s_ * rz * c1 * c2 / (c1 + c2)))
+        g_ = kpd * z_ * 2 * math.pi * row["kvco"] / (s_ * row["n"]) * np.exp(-s_ * b["divider"]["d75"])
+        return abs(g_ / (1 + g_))
+    fs = np.logspace(5, 9, 2000)
+    lo = fs[int(np.argmax([h(f) for f in fs]))]
+    hi = 1e9
+    for _ in range(80):
+        mid = math.sqrt(lo * hi)
+        lo, hi = (mid, hi) if h(mid) >= 1 / math.sqrt(2) else (lo, mid)
+    return lo
+
+
+noise = np.random.default_rng(11).normal(0, 1.5, 2000)
+e1 = bandwidth.effective(bb, r, noise)
+c1_ = closed_bw(bb, r, 1.0)
+check(e1 is not None and abs(e1[0] / c1_ - 1) < 0.05, f"effective gain, linear table: {e1} against {c1_}")
+e2 = bandwidth.effective(bb, r, noise, icp=2 * r["icp"])
+check(e2 is not None and abs((e2[0] / e1[0]) / (closed_bw(bb, r, 2.0) / c1_) - 1) < 0.05,
+      f"effective gain, doubled pump: x{e2[0] / e1[0]} against the closed form's x{closed_bw(bb, r, 2.0) / c1_}")
+for what, edit in [("unsorted", lambda t: t.update(err_ps=t["err_ps"][::-1])),
+                   ("NaN", lambda t: t["q_fc"].__setitem__(4, np.nan)),
+                   ("too short", lambda t: t.update(err_ps=t["err_ps"][:8], q_fc=t["q_fc"][:8])),
+                   ("falling", lambda t: t["q_fc"].__setitem__(slice(11, 14), -t["q_fc"][11:14]))]:
+    g_ = blocks()
+    edit(g_["pfd"])
+    exits(lambda: bandwidth.effective(g_, r, noise), f"effective gain on a garbled table ({what})")
+exits(lambda: bandwidth.effective(bb, r, np.full(100, np.nan)), "effective gain over errors that are not numbers")
+
 if failures:
     print("\n".join(failures))
     sys.exit(1)
