@@ -2227,6 +2227,8 @@ times are pessimistic; CI runs the same ngspice.
 | RTL loop: Verilator build, then 23 channels from reset through band search to lock | ~0.14 ms each | 11 |
 | linear loop | Python | 2 |
 | loop alone: Verilator build, 23 channels of 4200 cycles | | 5 |
+| bandwidth (since 8a141bd, tt): a quiet and a modulated RTL run on each of four channels, 0.2 ms after release each, and the effective-gain loop | 8 runs | 17 |
+| acquisitions (since 8a141bd, tt): 26 seeded RTL runs on each of those channels, 4 us after release each | 104 runs | 19 |
 | whole bench, wall time beside its wire-load-doubled twin | | tt 162, ss 172, ff 186 |
 
 ### Failures met, cause and fix
