@@ -3885,7 +3885,7 @@ g ideal plus a normal draw of the corner's noise part.
   (one wrap every 312 cycles) the first two blocks with 16-40 in-window cycles come at
   1.2-1.4 us, while g is still at its start (144 against about 108): at the next wrap the
   error jumps to 106-108 ps: 25-26 of 26 seeds there at M = 16-32 and 11 at M = 40, none on
-  int8, int10 or band2@7.023 (a scratch rerun of the tt acquisitions, channel by channel). Not a fix of this issue: the counting rule must not qualify a block before LMS
+  int8, int10 or band2@7.023 (the runs of e558f9e, channel by channel). Not a fix of this issue: the counting rule must not qualify a block before LMS
   has settled on such channels (the design notes of the logic's "a fractional lock declared
   between wraps"); it is the next issue's to choose M, L and the rule with these counts.
 - **The 1e5 locked blocks are out of the bench's budget.** The RTL loop with every source
@@ -3896,13 +3896,16 @@ g ideal plus a normal draw of the corner's noise part.
 ### Runs and figures
 
 `signoff sim signoff/ruftxsynth.toml model --corner C --out build/sim/m-C-3` at commit
-8a141bd (each with its doubled-load twin side by side, on the 8 shared cores). Rows
+8a141bd (each with its doubled-load twin side by side, on the 8 shared cores), and again at
+e558f9e (`--out build/sim/m-C-4`), whose log also splits the acquisitions' early flags by
+channel: every row and every figure below the same at all six runs. Rows
 (unchanged; tt against the run of 24a5313 before the change, byte-identical on every row at tt
 and tt with doubled loads): see the table of the model's rows. Minutes a run
 (benches/run_minutes.py): before, 2.97 at tt (24a5313); after, 3.97 / 3.56 / 4.16 at tt / ss /
 ff, of which the bandwidth's runs 16-19 s and the acquisitions 15-21 s (0.55-0.65 minutes a
 run). The rest of the difference at tt is the machine's load: the same ngspice block runs took
-144 s before and 163 s after.
+144 s before and 163 s after. At e558f9e, under more load (block runs 176-226 s), 5.35 / 4.79 /
+4.65 minutes a run at tt / ss / ff, the bandwidth's runs 19-21 s and the acquisitions 18-22 s.
 
 Plain loads, and in brackets doubled wire loads:
 
@@ -3941,7 +3944,10 @@ M = 48; for two qualifying blocks in a row, early in 26 / 0 / 0 at M = 16-24 (al
 p10+0.0032 at tt, above), 11 / 2 / 0 at M = 40 and none at M = 48, the flag at 0.8-1.8 us
 median after release; at M = 56, 50 / 46 / 1 of 104 give no two qualifying blocks within
 4 us. With doubled loads (in-window share down to 0.47) two blocks of M = 40 are missing within
-4 us in 0 / 50 / 25 of 104.
+4 us in 0 / 50 / 25 of 104. By channel (e558f9e): the one-block rule's early flags fall on the
+fractional channels at tt and ss (band2@7.023 at M = 8-16, band3@5.429 at M = 8-40 at ss) and on
+every channel at ff, where the loop is fastest (int12 26 of 26 at M = 8-24, int10 12 at
+M = 8-32).
 
 ## The step bench (`step`)
 
