@@ -3810,7 +3810,7 @@ acquisitions for the counting lock rule (model/entry.py, model/bandwidth.py,
 model/acquire.py; model/loop_rtl.sv takes the sources and the modulation, both off by default).
 The rows keep today's definitions: `bw_min_mhz`, `bw_max_mhz` and `pm_min_deg` from the linear
 loop's noise-free secant, `lock_us` and `frac_spur_dbc` from the RTL runs with the budget's
-white per-cycle error at the PFD. The next issue moves them.
+white per-cycle error at the PFD. They move to the new reading together with the two pump codes that meet it (the architecture's revision, R30), because bw_low is met today.
 
 ### The relay
 
@@ -3878,7 +3878,7 @@ g ideal plus a normal draw of the corner's noise part.
   while the rows' Td = Tref/2 + t_div reads the -3 dB point 6 % higher (6.47 against 6.08 MHz
   on tests/cases' int10): the charge leaves at the pairing, one impulse a cycle, with no half
   cycle's hold. Fix: the effective-gain loop takes Td = t_div; the rows keep theirs (a finding
-  for the next issue: the half cycle costs 360 fc Tref/2 of margin, 2.5 deg at a 4.4 MHz
+  for the two-code revision: the half cycle costs 360 fc Tref/2 of margin, 2.5 deg at a 4.4 MHz
   crossover and 5.7 deg at 9.9 MHz).
 - **The gain target's bisection cost two minutes.** K_t's bisection called the table's
   averaging (2000 offsets over 4096 errors) at every step: the bandwidth's runs and figures
@@ -3892,9 +3892,9 @@ g ideal plus a normal draw of the corner's noise part.
   (one wrap every 312 cycles) the first two blocks with 16-40 in-window cycles come at
   1.2-1.4 us, while g is still at its start (144 against about 108): at the next wrap the
   error jumps to 106-108 ps: 25-26 of 26 seeds there at M = 16-32 and 11 at M = 40, none on
-  int8, int10 or band2@7.023 (the runs of e558f9e, channel by channel). Not a fix of this issue: the counting rule must not qualify a block before LMS
+  int8, int10 or band2@7.023 (the runs of e558f9e, channel by channel). Not mended here: the counting rule must not qualify a block before LMS
   has settled on such channels (the design notes of the logic's "a fractional lock declared
-  between wraps"); it is the next issue's to choose M, L and the rule with these counts.
+  between wraps"); M, L and the rule are chosen from these counts with the counting lock rule (R33).
 - **The 1e5 locked blocks are out of the bench's budget.** The RTL loop with every source
   runs about 9 s a simulated millisecond (a 0.87 ms run: 8.2 s); 1e5 blocks are 20.5 ms, about
   3 minutes a corner. Not run: the bench prints the histogram over the 192 locked blocks that
