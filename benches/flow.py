@@ -58,6 +58,53 @@ def drt_violations(log_dir):
     return int(m[-1])
 
 
+DRC_MINUTES = 20  # the bounded DRC run: flat mode took 6 minutes on a placed copy of the cells
+
+
+def flat_deck(deck, out):
+    """A run-time copy of the platform's KLayout deck in flat mode on one thread. As installed it
+    runs in deep (hierarchical) mode, where the latch-up rule ACTIVE.LUP.1 (active sized by 30 um
+    and back) spans the whole 59 um block, so every cell's context interacts with every other:
+    it ran past 40 minutes. The rules are left as they are; flat mode reports each violation of
+    each placed cell, not once a cell."""
+    text = open(deck, newline="").read()
+    lines = text.split("\n")
+    deep = [i for i, l in enumerate(lines) if l.strip() == "deep"]
+    threads = [i for i, l in enumerate(lines) if re.fullmatch(r"threads\(\d+\)", l.strip())]
+    if len(deep) != 1 or len(threads) != 1:
+        fail(f"{deck}: expected one 'deep' and one 'threads(N)' line, found {len(deep)} and "
+             f"{len(threads)}; the flat copy can't be made")
+    for i, new in ((deep[0], "flat"), (threads[0], "threads(1)")):
+        lines[i] = new + ("\r" if lines[i].endswith("\r") else "")
+    with open(out, "w", newline="") as f:
+        f.write("\n".join(lines))
+    return out
+
+
+def klayout_drc(flow_home, work, results, reports, logs):
+    """The platform's DRC deck (flat copy) on the final GDS, one run bounded by DRC_MINUTES."""
+    deck = os.path.join(flow_home, "platforms", "asap7", "drc", "asap7.lydrc")
+    if not os.path.isfile(deck):
+        fail(f"no DRC deck {deck}")
+    gds = os.path.join(results, "6_final.gds")
+    if not os.path.isfile(gds):
+        fail(f"no final GDS {gds}")
+    copy = flat_deck(deck, os.path.join(work, "asap7_flat.lydrc"))
+    report = os.path.join(reports, "6_drc.lyrdb")
+    log = os.path.join(logs, "6_drc.log")
+    t0 = time.time()
+    with open(log, "w") as f:
+        try:
+            p = subprocess.run(["klayout", "-b", "-rd", f"in_gds={gds}", "-rd", f"report_file={report}",
+                                "-r", copy], cwd=work, stdout=f, stderr=subprocess.STDOUT,
+                               timeout=DRC_MINUTES * 60)
+        except subprocess.TimeoutExpired:
+            fail(f"KLayout's DRC did not finish within {DRC_MINUTES} minutes; log {log}")
+    print(f"klayout drc (flat copy of the platform's deck): {time.time() - t0:.0f} s (exit {p.returncode})")
+    if p.returncode != 0:
+        fail(f"KLayout's DRC failed (exit {p.returncode}); log {log}")
+
+
 def klayout_violations(reports):
     """Items in KLayout's report of the platform's DRC deck, run on the final GDS."""
     path = os.path.join(reports, "6_drc.lyrdb")
@@ -70,8 +117,8 @@ def klayout_violations(reports):
 
 
 def main():
-    """The logic through the stock ORFS asap7 flow (synthesis to routing, fill, final GDS), KLayout's
-    DRC on the GDS, and the judge (flow/judge.tcl) on the routed block at the slow and fast Liberty
+    """The logic through the stock ORFS asap7 flow (synthesis to routing, fill, final GDS), the
+    platform's KLayout DRC deck (a flat-mode copy, one bounded run) on the GDS, and the judge (flow/judge.tcl) on the routed block at the slow and fast Liberty
     corners with 5 % derates. Prints setup_slack_ns and hold_slack_ns (worst over both corners),
     drc_errors (the detailed router's final count plus KLayout's), and the two R25 paths' slack."""
     flow_home = need_env("FLOW_HOME")
@@ -85,9 +132,10 @@ def main():
     os.makedirs(work)
     logs = os.path.join(work, "logs", "asap7", NICK, "base")
     reports = os.path.join(work, "reports", "asap7", NICK, "base")
+    results = os.path.join(work, "results", "asap7", NICK, "base")
     t0 = time.time()
     make(flow_home, work, ["finish"], "flow.log")
-    make(flow_home, work, ["drc"], "drc.log")
+    klayout_drc(flow_home, work, results, reports, logs)
     out = make(flow_home, work, ["run"], "judge.log",
                (f"RUN_SCRIPT={JUDGE}", "RUN_LOG_NAME_STEM=7_judge"))
     if "judge: done" not in out:

@@ -1,5 +1,9 @@
 """doc/plots/logic-layout.png from the routed logic's GDS in a flow run folder (run by
-$PYTHON_EXE, which has the klayout module)."""
+$PYTHON_EXE, which has the klayout module).
+
+Layers are picked by their GDS layer and datatype: the platform's layer properties name them
+"19 / 0 M1 drawing", and a pick by a name's start ("M1") hid every layer and drew a blank image
+(the design notes, the logic's flow)."""
 import os
 import sys
 
@@ -8,6 +12,19 @@ import klayout.lay as lay
 
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
 NICK = "ruftxsynth_logic"
+
+# What a chip team looks at: the routing metals M1-M7 (vias left out: at this scale they blacken
+# the plot), the cells' outlines (BOUNDARY 100/0) and the die (235/x). The cells' inner layers (fins, gates, active,
+# LIG/LISD) and the fill's cells would cover the wiring at this scale. The platform's layer
+# properties (asap7.lyp) colour them in pastels near white, unreadable on a white page, so the
+# plot draws them in its own colours: (layer, datatype, name, colour, dither pattern; 0 solid).
+SHOW = [
+    (100, 0, "BOUNDARY", 0xb0b0b0, 1), (235, 0, "die", 0x000000, 1), (235, 5, "die", 0x000000, 1),
+    (19, 0, "M1", 0x4060ff, 0), (20, 0, "M2", 0xe03030, 0), (30, 0, "M3", 0x20a040, 0),
+    (40, 0, "M4", 0xff9900, 0), (50, 0, "M5", 0x9040c0, 0), (60, 0, "M6", 0x00a0a0, 0),
+    (70, 0, "M7", 0x806040, 0),
+]
+PIXELS = 900  # a 59 um die at 900 px: 66 nm a pixel, about 230 kB as PNG
 
 
 def main():
@@ -19,30 +36,33 @@ def main():
             gds = os.path.join(base, "6_final.gds")
     if gds is None:
         sys.exit(f"plot_layout: no 6_final.gds of {NICK} under {run}")
-    lyp = os.path.join(os.environ.get("FLOW_HOME", "/opt/orfs/flow"), "platforms", "asap7",
-                       "KLayout", "asap7.lyp")
-    if not os.path.isfile(lyp):
-        sys.exit(f"plot_layout: no layer properties {lyp}")
     view = lay.LayoutView()
-    view.load_layout(gds, True)
-    view.load_layer_props(lyp)
+    view.load_layout(gds, False)
+    view.clear_layers()
+    for layer, datatype, name, colour, dither in SHOW:
+        node = lay.LayerPropertiesNode()
+        node.source = f"{name} {layer}/{datatype}@1"
+        node.fill_color = colour
+        node.frame_color = colour
+        node.dither_pattern = dither
+        node.visible = True
+        view.insert_layer(view.end_layers(), node)
     view.max_hier()
-    # Cells' inner layers and the fill hide the wiring: show the metals, vias and the outline
-    keep = ("M1", "M2", "M3", "M4", "M5", "M6", "V1", "V2", "V3", "V4", "V5", "BOUNDARY")
-    it = view.begin_layers()
-    while not it.at_end():
-        node = it.current()
-        name = node.name or node.source
-        node.visible = any(name.upper().startswith(k) for k in keep)
-        view.set_layer_properties(it, node)
-        it.next()
+    shown = len(SHOW)
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
     view.set_config("text-visible", "false")
     view.zoom_fit()
     os.makedirs(os.path.dirname(out), exist_ok=True)
-    view.save_image_with_options(out, 720, 720, 0, 0, 0, db.DBox(), True)
-    print(f"plot_layout: {out} ({os.path.getsize(out)} bytes) from {gds}")
+    # colour, not monochrome: a monochrome image of white-background layers is blank
+    view.save_image_with_options(out, PIXELS, PIXELS, 0, 0, 0, db.DBox(), False)
+    top = view.active_cellview().cell
+    box = top.dbbox()
+    size = os.path.getsize(out)
+    print(f"plot_layout: {out} ({size} bytes, {shown} layers shown) from {gds}, "
+          f"top cell {top.name} {box.width():.2f} x {box.height():.2f} um")
+    if size < 20000:
+        sys.exit(f"plot_layout: {out} is {size} bytes, too small to show a routed block")
 
 
 if __name__ == "__main__":

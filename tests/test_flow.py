@@ -1,5 +1,6 @@
 """The flow bench's checks that can't run must fail: no FLOW_HOME or PDK_ROOT, a missing
-report, a detailed-routing log with no violation count, a DRC report that is not KLayout's."""
+report, a detailed-routing log with no violation count, a DRC report that is not KLayout's, a
+DRC deck whose flat copy can't be made (and the copy changes only the mode and threads)."""
 import os
 import subprocess
 import sys
@@ -48,6 +49,18 @@ with tempfile.TemporaryDirectory() as d:
         f.write("<report-database><items><item>a</item><item>b</item></items></report-database>")
     if flow.klayout_violations(d) != 2:
         failures.append("KLayout's items are not counted")
+
+with tempfile.TemporaryDirectory() as d:
+    deck = os.path.join(d, "deck.lydrc")
+    with open(deck, "w", newline="") as f:
+        f.write("tiles(1000.um)\r\ndeep\r\nthreads(8)\r\nm1 = input(19, 0)\r\n")
+    flow.flat_deck(deck, os.path.join(d, "flat.lydrc"))
+    got = open(os.path.join(d, "flat.lydrc"), newline="").read()
+    if got != "tiles(1000.um)\r\nflat\r\nthreads(1)\r\nm1 = input(19, 0)\r\n":
+        failures.append(f"the flat copy of a deck is {got!r}")
+    with open(deck, "w") as f:
+        f.write("threads(8)\nm1 = input(19, 0)\n")
+    expect_exit("a deck with no deep line", flow.flat_deck, deck, os.path.join(d, "flat.lydrc"))
 
 expect_exit("a figure printed twice", flow.one, "x = 1\nx = 2\n", "x", "test")
 expect_exit("a figure not printed", flow.one, "y = 1\n", "x", "test")
