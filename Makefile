@@ -30,10 +30,11 @@ lock-full:
 flow:
 	signoff sim signoff/flow.toml flow --out build/sim/flow
 
-# doc/plots/logic-layout.png from the routed GDS of the last `make flow`
+# doc/plots/logic-layout.png from the routed GDS of the last `make flow` (or FLOW_RUN=folder)
 PYTHON_EXE ?= python3
+FLOW_RUN ?= build/sim/flow
 layout-plot:
-	$(PYTHON_EXE) flow/plot_layout.py build/sim/flow doc/plots/logic-layout.png
+	$(PYTHON_EXE) flow/plot_layout.py $(FLOW_RUN) doc/plots/logic-layout.png
 
 unit:
 	bash tests/run.sh

@@ -58,7 +58,7 @@ def drt_violations(log_dir):
     return int(m[-1])
 
 
-DRC_MINUTES = 20  # the bounded DRC run: flat mode took 6 minutes on a placed copy of the cells
+DRC_MINUTES = 20  # the bounded DRC run (flat mode stood over 20 minutes on V1.M1.EN.1 alone)
 
 
 def flat_deck(deck, out):
@@ -135,7 +135,7 @@ def main():
     results = os.path.join(work, "results", "asap7", NICK, "base")
     t0 = time.time()
     make(flow_home, work, ["finish"], "flow.log")
-    klayout_drc(flow_home, work, results, reports, logs)
+    # The judge before the DRC: its figures stand in the log even when the DRC fails
     out = make(flow_home, work, ["run"], "judge.log",
                (f"RUN_SCRIPT={JUDGE}", "RUN_LOG_NAME_STEM=7_judge"))
     if "judge: done" not in out:
@@ -149,6 +149,7 @@ def main():
             name = f"{key}_{corner}_ns"
             fig[name] = one(out, name, "the judge")
             print(f"{name} = {fig[name]:.4f}")
+    klayout_drc(flow_home, work, results, reports, logs)
     cells = int(one(out, "cells", "the judge"))
     std_area = one(out, "std_cell_area_um2", "the judge")
     core_area = one(out, "core_area_um2", "the judge")
