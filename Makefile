@@ -30,11 +30,13 @@ lock-full:
 flow:
 	signoff sim signoff/flow.toml flow --out build/sim/flow
 
-# doc/plots/logic-layout.png from the routed GDS of the last `make flow` (or FLOW_RUN=folder)
+# doc/plots/logic-layout.png from the routed GDS of the last `make flow` (or FLOW_RUN=folder),
+# titled with RUN_NAME (the run and its commit)
 PYTHON_EXE ?= python3
 FLOW_RUN ?= build/sim/flow
+RUN_NAME ?= $(FLOW_RUN)
 layout-plot:
-	$(PYTHON_EXE) flow/plot_layout.py $(FLOW_RUN) doc/plots/logic-layout.png
+	RUN_NAME="$(RUN_NAME)" $(PYTHON_EXE) flow/plot_layout.py $(FLOW_RUN) doc/plots/logic-layout.png
 
 unit:
 	bash tests/run.sh

@@ -30,6 +30,8 @@ PIXELS = 900  # a 59 um die at 900 px: 66 nm a pixel, about 230 kB as PNG
 def main():
     run = sys.argv[1] if len(sys.argv) > 1 else os.path.join(ROOT, "build", "sim", "flow")
     out = sys.argv[2] if len(sys.argv) > 2 else os.path.join(ROOT, "doc", "plots", "logic-layout.png")
+    # the title names the run that made the GDS, e.g. RUN_NAME="flow-a, commit 24a5313"
+    title = "synth_logic routed (ORFS asap7), " + os.environ.get("RUN_NAME", run)
     gds = None
     for base, _, files in os.walk(run):
         if "6_final.gds" in files and os.sep + NICK + os.sep in base + os.sep:
@@ -49,15 +51,29 @@ def main():
         view.insert_layer(view.end_layers(), node)
     view.max_hier()
     shown = len(SHOW)
+    # the title: a text on a layer of its own above the die, in the view only (no file is written)
+    cv = view.active_cellview()
+    die = cv.cell.dbbox()
+    tl = cv.layout().layer(db.LayerInfo(1000, 0, "title"))
+    cv.cell.shapes(tl).insert(db.DText(title, db.DTrans(db.DVector(die.left, die.top + 1.0)),
+                                       die.width() / 70, 0))
+    node = lay.LayerPropertiesNode()
+    node.source = "title 1000/0@1"
+    node.frame_color = 0x000000
+    node.fill_color = 0x000000
+    view.insert_layer(view.end_layers(), node)
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
-    view.set_config("text-visible", "false")
-    view.zoom_fit()
+    view.set_config("text-visible", "true")
+    view.set_config("text-font", "0")
+    view.set_config("default-text-size", "1")
+    view.set_config("apply-text-trans", "true")
+    view.zoom_box(db.DBox(die.left - 1, die.bottom - 1, die.right + 1, die.top + die.height() / 20 + 1.5))
     os.makedirs(os.path.dirname(out), exist_ok=True)
     # colour, not monochrome: a monochrome image of white-background layers is blank
     view.save_image_with_options(out, PIXELS, PIXELS, 0, 0, 0, db.DBox(), False)
-    top = view.active_cellview().cell
-    box = top.dbbox()
+    top = cv.cell
+    box = die
     size = os.path.getsize(out)
     print(f"plot_layout: {out} ({size} bytes, {shown} layers shown) from {gds}, "
           f"top cell {top.name} {box.width():.2f} x {box.height():.2f} um")
