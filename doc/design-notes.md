@@ -399,8 +399,10 @@ event collisions was not isolated.
 ## The logic's flow
 
 `benches/flow.py` runs the logic through the stock ORFS asap7 flow ($FLOW_HOME, one thread,
-every output under the run folder), KLayout's DRC of the platform, then `flow/judge.tcl` at the
-slow and fast Liberty corners with 5 % derates. Constraints (`flow/constraint.sdc`): ref 3.2 ns,
+every output under the run folder), then `flow/judge.tcl` at the slow and fast Liberty corners
+with 5 % derates, then the platform's KLayout DRC deck in a flat-mode copy on one thread, one run
+bounded to 20 minutes (since commit 327b676; before it, `make drc` with the deck as installed
+ran ahead of the judge). Constraints (`flow/constraint.sdc`): ref 3.2 ns,
 fb 1.25 ns; R25's p output within 0.9 ns of fb and the fb-to-ref-fall crossing (DTC code,
 sign-flop bundle) within 0.9 ns; the Gray count and the ref-to-fb crossings within 1.25 ns; the
 DTC code's arithmetic bounded by two fb periods (needed only in lock, where fb's period is at
@@ -429,6 +431,89 @@ of hold slack at the fast corner is the least margin; the hold repair's 20 ps ma
 What would cut the run: the detailed router on more threads (its core-minutes count the same),
 a smaller logic (811 registers, 814 tie cells and about 540 hold buffers in attempt 3), or
 routing layers and pin access set for a block of this size; none was tried.
+
+### Issue 8: the routed result, the layout plot, DRC and the run's time
+
+Runs (one thread each; load average 3-5 on 8 cores, with a model bench and up to three KLayout
+runs beside them; minutes from benches/run_minutes.py or the logs' own times):
+- **flow-a** (`timeout 100m signoff sim signoff/flow.toml flow --out build/sim/flow-a` on commit
+  24a5313, the flow of cc10673 unchanged): `make finish` 41.8 min: synthesis 0.7, floorplan 0.6,
+  placement 1.7, tree 0.8, global routing 3.1 (1.9 of it pin access), detailed routing 33.6
+  (pin access 2.1, then iterations of 9.7 / 12.3 / 6.3 / 2.6 min leaving 3033 / 276 / 205 / 1 / 0
+  violations), fill and report 1.0. Then `make drc` (the deck as installed) was stopped by hand
+  after 40.3 min, still in ACTIVE.LUP.1; the run's minutes 82.1, so the bench gave no figure.
+  The judge by hand on its result (`make run RUN_SCRIPT=flow/judge.tcl` in the run folder):
+  setup slack +0.0937 / +0.3322 ns and hold +0.0633 / +0.0176 ns at slow / fast, p's path
+  +0.3317 / +0.6197 ns, the DTC code's path +1.2039 / +1.3791 ns; 10,935 cells, 1316.76 um^2 of
+  standard cells (the judge's count, without tap and fill cells) in a 3048.68 um^2 core
+  (59.43 um square die); 0 detailed-router violations. Every figure is the same as cc10673's:
+  the flow is deterministic.
+- **flow-a1**, attempt 1 at cutting the time (a copy of commit c4f3a65 with CORE_UTILIZATION 60,
+  PLACE_DENSITY 0.70 and MAX_ROUTING_LAYER M5: a smaller die and the layers a small block
+  uses; global routing had put 0.1 % of its demand on M6 and M7): `make finish` 47.3 min,
+  detailed routing 38.3 (iterations 9.7 / 12.5 / 8.5 / 4.6 min, 3185 / 366 / 277 / 1 / 0
+  violations), under more load than flow-a. Judge by hand: setup +0.0817 / +0.3287 ns, hold
+  +0.0639 / +0.0178 ns, p +0.3509 / +0.6279 ns, DTC +1.0563 / +1.2896 ns; 10,898 cells,
+  1311.88 um^2 in a 2037.98 um^2 core (49.26 um die); 0 router violations. Its bench stopped at
+  the DRC's 20-minute bound. Not kept: no minute saved.
+- **flow-a2**, attempt 2 (flow-a1 plus ABC_AREA = 1, ABC's area script in place of its speed
+  script; 8,707 cells out of synthesis against 9,771): `make finish` 39.8 min, detailed routing
+  30.9 (iterations 8.0 / 10.6 / 6.2 / 2.4 min, 1913 / 278 / 226 / 4 / 0 violations), 553 + 2
+  hold buffers. Judge by hand: setup -0.1649 / +0.3312 ns, the failing path p's (-0.1649 ns at
+  the slow corner: R25's 0.9 ns after fb is missed), hold +0.0630 / +0.0186 ns, DTC +1.2227 /
+  +1.4037 ns; 10,167 cells, 1170.50 um^2 in a 1764.98 um^2 core; 0 router violations. Not kept:
+  it breaks p's path, and it saved 2 of 42 minutes. Cause: with ABC's area script the
+  path from a channel register (u_regs.mode) through the accumulator's add to p[0] is a ripple
+  carry of about 20 AOI21/OAI21 stages (1.01 ns of data arrival), which the flow's repair does
+  not shorten by 0.17 ns. The speed script stays.
+
+Design failures and what they taught:
+- **Blank layout plot.** flow/plot_layout.py showed a layer when its name began with "M1", "V1",
+  and so on, but the platform's asap7.lyp names its layers "19 / 0 M1 drawing": no layer was
+  visible, and the image, saved monochrome, was a blank 402-byte PNG. Fix (commit c4f3a65):
+  layers picked by GDS layer and datatype (M1-M7 19, 20, 30, 40, 50, 60, 70 / 0, cell outlines
+  100/0, die 235), in the plot's own colours (the .lyp's pastels vanish on white), in colour;
+  the script fails on an image under 20 kB. The GDS was not at fault: 6_final.gds holds the
+  cells merged (13.6 MB). doc/plots/logic-layout.png (224 kB, M1 blue, M2 red, M3 green, M4
+  orange, M5 purple, M6 teal, M7 brown) is drawn from flow-a's GDS by `make layout-plot
+  FLOW_RUN=build/sim/flow-a RUN_NAME="run flow-a of commit 24a5313"` (commit 314428d).
+- **DRC that never ends, deep mode.** The deck (platforms/asap7/drc/asap7.lydrc) sets `deep`
+  and `threads(8)`. Its latch-up rule ACTIVE.LUP.1 sizes every device's active by 30 um and back
+  (two checks): on a 59 um block every cell's context reaches every other cell, so the
+  hierarchical engine works on the whole block as one context, slower than flat. On flow-a's
+  GDS it sat over 40 minutes in those two checks; on a synthetic placement of the same cells
+  (build only, not kept) the first took 12 minutes and the run was cut at 15.
+- **DRC that never ends, flat mode.** Fix tried (commit c4f3a65): the bench runs a run-time copy
+  of the deck with `deep` replaced by `flat` and `threads(1)`, every rule unchanged. The
+  latch-up checks then take 1.5-2.5 min each, but V1.M1.EN.1 (V1's M1 enclosure, with
+  two-connected-sides edges on every routed via, a million edges at M1) takes 8-10 min for
+  each of its two checks. The one bounded run on flow-a's GDS (`timeout 20m klayout -b -rd
+  in_gds=... -rd report_file=... -r asap7_flat.lydrc`, build/drc-a) stood in the first of them
+  at 20 minutes and stopped at 23.1 (KLayout acts on SIGTERM only between operations), with
+  141 of the deck's 272 checks done; the bench's run in flow-a1 passed the first and stood in
+  the second at its 20-minute bound. The deck as installed cannot give this block a DRC figure
+  within a bounded run of 20 minutes, in either mode; flat, the whole deck would take an
+  estimated 40-50 minutes on one thread (not run). The bench's bound kills the process.
+- **What the DRC found, as far as it got** (the flat run on flow-a's GDS, the deck's first 141 of
+  272 checks, its log's counts): 7,621 markers, 7,358 of them inside the kit's own cells:
+  TIEHIx1 and TIELOx1 four LIG.LISD.S.7 and one V0.S.1 each (814 + 4 cells: 3,272 and 818),
+  DFFASRHQNx1 one LIG.SDT.S.8, one V0.S.1 and two V1.S.4 each (811 cells), AO211x2 one
+  GATE.ACTIVE.S.4 each (24 cells): each used cell placed alone and checked (build only) gave
+  exactly these. The other 263 come from the layout: M1.S.2 158, M1.S.6 71, M1.S.4-5 2 and 32
+  V1.S.4. So flow_drc (<= 0) cannot be met with this deck and these cells whatever the flow
+  does; the 263 layout markers are not yet read one by one.
+- **Attempt 1 saved nothing.** A die a third smaller shortened global routing's wire by 8 %, but
+  detailed routing's time follows its nets and pins (about 11,000 nets, 811 registers, 818 tie
+  cells, about 540 hold buffers), not the die: iteration 0 took 9.7 min in both.
+
+Where the run's time stands: detailed routing is 80 % of `make finish` on one thread, and its
+work follows the number of nets. Tie cells (one per tied pin, mostly the SETN of the 811
+DFFASRHQNx1, the kit's only flop with an asynchronous reset) were kept one a pin: a shared
+TIEHI net across the block on every flop's asynchronous set would carry coupled noise onto it.
+The hold buffers were kept: 366 endpoints at the fast corner with 20 ps of uncertainty and 20 ps
+of margin, among them the register port's inputs (input delay 0 against the tree's latency).
+Neither the flow nor its DRC comes near 10 minutes on one thread; more threads for the detailed
+router (the same core-minutes) are the lead's choice.
 
 ## Cost of the sign-off run, each bench's minutes a corner
 
