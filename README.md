@@ -257,7 +257,8 @@ folder (PLOTS_FROM, PLOTS_RUN).
 - `doc/plots/phase-noise.png`: phase noise by source on the least-bandwidth channel at tt, an
   estimate (generator `benches/plot_noise.py`, from the `model` bench's `jitter_budget.json` of
   the clean-clone run of 37b10a8).
-- The logic's layout: waits for the flow (`plots-layout`).
+- `doc/plots/logic-layout.png`: the logic's routed layout (generator `flow/plot_layout.py` by
+  `make layout-plot`, from the GDS of run flow-a of commit 24a5313, outside the sign-off run).
 
 ## Design documents
 

@@ -206,7 +206,7 @@ is the loop model built on that corner's block runs; ✗ marks a figure that mis
 | divider_ptiming | ≤ 0 | 0 | 0 | 0 | met | divider: schematic |
 | logic_failures, logic_lock_rule, logic_lms | ≤ 0 | 0 | – | – | met | logic: RTL bench |
 | logic_coverage | ≥ 90 % | 99.49 | – | – | met | logic: RTL bench |
-| flow_setup, flow_hold, flow_drc | ≥ 0 ns, ≥ 0 ns, ≤ 0 | – | – | – | not measured (e) | the logic's flow |
+| flow_setup, flow_hold, flow_drc | ≥ 0 ns, ≥ 0 ns, ≤ 0 | – | – | – | not measured (e) | the logic's flow (judged by hand: setup +0.0937 ns, hold +0.0176 ns, worst over the slow and fast Liberty corners; DRC not finished) |
 
 Why a row is not met or not measured (each stands on the project's pending list):
 
@@ -222,7 +222,14 @@ Why a row is not met or not measured (each stands on the project's pending list)
 - (d) With the jitter budget's per-cycle error at the detector, the model's lock flag rises on
   0 of 23 / 2 of 21 / 9 of 31 channels at tt / ss / ff: the lock window's error window is ±1.95 / 2.89 / 1.05 ps at tt / ss / ff against a
   detector-referred per-cycle error σ of 1.69 / 2.25 / 0.96 ps.
-- (e) The logic's OpenROAD flow is not built yet.
+- (e) The logic's OpenROAD flow is built but stands outside the sign-off run: `make finish` takes
+  about 42 minutes on one thread (run flow-a of commit 24a5313). Its judge, run by hand on that
+  result, gives setup slack +0.0937 / +0.3322 ns and hold +0.0633 / +0.0176 ns at the slow / fast
+  Liberty corners with 5 % derates, and the detailed router leaves 0 violations. The platform's
+  KLayout DRC deck does not finish on the block within a bounded run (deep mode: over 40 minutes;
+  flat: over 20 minutes, 141 of 272 checks done). Those checks find 7,621 markers, 7,358 of them
+  inside the kit's own TIEHI/TIELO, DFFASRHQNx1 and AO211x2 cells; 263 come from the layout.
+  LVS is not run: the flow's `make lvs` fails as installed.
 
 Further figures of the same run, from the benches' logs:
 
@@ -298,7 +305,7 @@ are given at an assumed 10 fF/µm² and the resistors only by their value. Gener
 Analog area in all, estimated: about 5470 µm² (0.0055 mm²), 99 % of it capacitors, most of it
 the filter's 40 pF C1; the resistors (1.7 MΩ in all, most of it in the bias) come on top.
 
-The logic's area: 1335 µm² of standard cells at 44 % utilisation of its core (about 3030 µm²), 10935 cells with the tree and the repair buffers, from the flow's run of commit cc10673 (ORFS asap7 on one thread, outside the sign-off run; its report read by hand). Its figures stand beside the pending rows flow_setup, flow_hold and flow_drc: the flow's run is not yet inside the sign-off run.
+The logic's area: 1316.76 µm² of standard cells (without tap and fill cells) in a 3048.68 µm² core, a 59.43 µm square die, 10,935 cells with the tree and the repair buffers: the flow's judge by hand on run flow-a of commit 24a5313 (ORFS asap7 on one thread, outside the sign-off run; the same result as commit cc10673; the flow's own report of the run gives a design area of 1335 µm², 44 %, counting cells the judge leaves out). Its figures stand beside the pending rows flow_setup, flow_hold and flow_drc: the flow's run is not yet inside the sign-off run, and its DRC has no figure (section 6, note e).
 
 ## 9 Plots
 
@@ -313,7 +320,9 @@ Each plot's title names the run that made it.
   oscillator's bias repair (1.128 µs).
 - Phase noise by source at tt on the least-bandwidth channel, an estimate:
   doc/plots/phase-noise.png (the `model` bench's jitter budget, same run).
-- The logic's layout: not drawn yet (the generator flow/plot_layout.py drew a blank image from the flow's run of commit cc10673; pending row plots-layout).
+- The logic's layout: doc/plots/logic-layout.png (routing metals M1 blue, M2 red, M3 green, M4
+  orange, M5 purple, M6 teal, M7 brown; the cells' outlines and the die), from the routed GDS of
+  run flow-a of commit 24a5313 by `make layout-plot` (flow/plot_layout.py, commit 314428d).
 
 ## 10 Not built
 
@@ -324,4 +333,5 @@ Each plot's title names the run that made it.
 - **Jitter under supply ripple** (the specification, Later): not built.
 - The loop-gain calibration with the detector in it (for bw_high and phase_margin), the UP
   side of the pump in the gain step, and the pump DAC under mismatch are not built (section 6).
-- The logic's flow (timing, DRC, area, layout) is not built yet.
+- The logic's flow inside the sign-off run, and a DRC figure of the routed block (note e of
+  section 6).
