@@ -57,14 +57,16 @@ machine, which judges every row of the specification. Its last line is the verdi
   crossings of the corners' conditions (outside CI, about 120 core-minutes).
 - **The logic's layout:** `make flow` — the logic (`rtl/`, top `synth_logic`) through the stock
   ORFS asap7 flow in `$FLOW_HOME` on one thread (`flow/config.mk`, `flow/constraint.sdc`),
-  KLayout's DRC deck of the platform on the final GDS, and the judge (`flow/judge.tcl`) at the
-  slow and fast Liberty corners with 5 % derates: the `flow` bench, every output in its run
-  folder (`build/sim/flow`). LVS is not run: the flow's `make lvs` fails as installed.
-  `make layout-plot` then draws `doc/plots/logic-layout.png` from that run's GDS. It needs
-  OpenROAD, Yosys and KLayout on PATH, `$FLOW_HOME` and `$PDK_ROOT`. The bench and its layout
-  fault stand in `signoff/flow.toml`, outside `make test`'s sign-off run: one run took 39
-  minutes on one thread (the design notes, the logic's flow), over the 10 minutes a run, so
-  flow_setup, flow_hold and flow_drc are on the pending list.
+  the judge (`flow/judge.tcl`) at the slow and fast Liberty corners with 5 % derates, and the
+  platform's KLayout DRC deck (a flat-mode copy on one thread, bounded to 20 minutes) on the
+  final GDS: the `flow` bench, every output in its run folder (`build/sim/flow`). LVS is not
+  run: the flow's `make lvs` fails as installed. `make layout-plot` then draws
+  `doc/plots/logic-layout.png` from that run's GDS (FLOW_RUN and RUN_NAME pick another run and
+  its title). It needs OpenROAD, Yosys and KLayout on PATH, `$FLOW_HOME` and `$PDK_ROOT`. The
+  bench and its layout fault stand in `signoff/flow.toml`, outside `make test`'s sign-off run:
+  `make finish` took 42 minutes on one thread (run flow-a of commit 24a5313) and the DRC deck
+  does not finish on the block within its bound (the design notes, the logic's flow), over the
+  10 minutes a run, so flow_setup, flow_hold and flow_drc are on the pending list.
 - **Tests:** `make test` — the project's own tests (`tests/run.sh`), the pending list, then the
   whole `signoff run signoff/ruftxsynth.toml`, its wall time and its cost in core-minutes
   (`benches/run_minutes.py`, from the run logs). `.ci/run` installs what is missing and calls
@@ -234,7 +236,7 @@ about this long with or without other load. This misses the architecture's 140 c
 for today's benches (and its 180 in all), and `settle` at ss and `step` miss its 10 minutes a
 run: `ci-cost` and `settle-time` on `signoff/pending`. Every bench's time-out is at least three
 times its longest run in that run (settle 60 against 20.6, step 30 against 10.2). The logic's
-flow is not in this run (`signoff/flow.toml`, 39 minutes a run). The whole-deck `loop` bench (`make lock-full`) was not rerun
+flow is not in this run (`signoff/flow.toml`, 42 minutes a run before its DRC). The whole-deck `loop` bench (`make lock-full`) was not rerun
 after the gain step and the oscillator's bias repair; its last run (tt, 2 ps step, before
 them) locked in 1.128 µs.
 
