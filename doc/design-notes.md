@@ -461,7 +461,12 @@ runs beside them; minutes from benches/run_minutes.py or the logs' own times):
   30.9 (iterations 8.0 / 10.6 / 6.2 / 2.4 min, 1913 / 278 / 226 / 4 / 0 violations), 553 + 2
   hold buffers. Judge by hand: setup -0.1649 / +0.3312 ns, the failing path p's (-0.1649 ns at
   the slow corner: R25's 0.9 ns after fb is missed), hold +0.0630 / +0.0186 ns, DTC +1.2227 /
-  +1.4037 ns; 10,167 cells, 1170.50 um^2 in a 1764.98 um^2 core; 0 router violations. Not kept:
+  +1.4037 ns; 10,167 cells, 1170.50 um^2 in a 1764.98 um^2 core; 0 router violations. Its
+  bench (the flow.py of commit c4f3a65, DRC before the judge) is the first run of the flow
+  bench that printed every figure in one pass: the flat DRC finished in 19.8 min (1189 s, inside
+  the 20-minute bound) with drc_errors = 11543 (KLayout 11,543, the router 0); the run's minutes
+  59.8 (benches/run_minutes.py); rows flow_setup missed (-0.1649 ns), flow_hold met
+  (0.0186 ns), flow_drc missed (11543). Not kept:
   it breaks p's path, and it saved 2 of 42 minutes. Cause: with ABC's area script the
   path from a channel register (u_regs.mode) through the accumulator's add to p[0] is a ripple
   carry of about 20 AOI21/OAI21 stages (1.01 ns of data arrival), which the flow's repair does
@@ -491,9 +496,11 @@ Design failures and what they taught:
   in_gds=... -rd report_file=... -r asap7_flat.lydrc`, build/drc-a) stood in the first of them
   at 20 minutes and stopped at 23.1 (KLayout acts on SIGTERM only between operations), with
   141 of the deck's 272 checks done; the bench's run in flow-a1 passed the first and stood in
-  the second at its 20-minute bound. The deck as installed cannot give this block a DRC figure
-  within a bounded run of 20 minutes, in either mode; flat, the whole deck would take an
-  estimated 40-50 minutes on one thread (not run). The bench's bound kills the process.
+  the second at its 20-minute bound; the bench's run in flow-a2 (a die of 42 um, 10,167 cells)
+  finished the whole deck in 19.8 min. So the deck as installed (deep) gives no figure within
+  a bounded run; its flat copy gives one in about 20 minutes on one thread for a die of 42 um,
+  and not within 20 for flow-a's 59 um die (its one bounded run; no longer run was made). The
+  bench's bound kills the process.
 - **What the DRC found, as far as it got** (the flat run on flow-a's GDS, the deck's first 141 of
   272 checks, its log's counts): 7,621 markers, 7,358 of them inside the kit's own cells:
   TIEHIx1 and TIELOx1 four LIG.LISD.S.7 and one V0.S.1 each (814 + 4 cells: 3,272 and 818),
@@ -502,6 +509,14 @@ Design failures and what they taught:
   exactly these. The other 263 come from the layout: M1.S.2 158, M1.S.6 71, M1.S.4-5 2 and 32
   V1.S.4. So flow_drc (<= 0) cannot be met with this deck and these cells whatever the flow
   does; the 263 layout markers are not yet read one by one.
+- **What the whole deck found on flow-a2's layout** (not kept, but the only complete DRC run):
+  11,543 markers. From the cells as above: LIG.LISD.S.7 3,272, V0.S.1 1,629, LIG.SDT.S.8 811 and
+  about 1,622 of the 1,665 V1.S.4. From the layout: V4.M5.AUX.2 2,496 and V2.M3.AUX.2 1,248 (a
+  via not as wide as the metal above it: the power grid's M4-M5 via arrays and the router's V2
+  vias, by their counts; not yet read one by one), M1.S.6 165, M4.S.5 144, M1.S.2 92 (the deck
+  names this rule's output with a blank), GATE.S.1 11, M4.S.3 5, M1.S.4-5 2, V5.M6.AUX.2 2,
+  M4.S.4 1. The checks from V2 upward, which flow-a's bounded run did not reach, add most of
+  the layout's markers.
 - **Attempt 1 saved nothing.** A die a third smaller shortened global routing's wire by 8 %, but
   detailed routing's time follows its nets and pins (about 11,000 nets, 811 registers, 818 tie
   cells, about 540 hold buffers), not the die: iteration 0 took 9.7 min in both.
