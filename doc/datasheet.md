@@ -229,6 +229,9 @@ Why a row is not met or not measured (each stands on the project's pending list)
   KLayout DRC deck does not finish on the block within a bounded run (deep mode: over 40 minutes;
   flat: over 20 minutes, 141 of 272 checks done). Those checks find 7,621 markers, 7,358 of them
   inside the kit's own TIEHI/TIELO, DFFASRHQNx1 and AO211x2 cells; 263 come from the layout.
+  The deck's one complete run, on a layout not kept (run flow-a2: a smaller die, ABC's area
+  script, which missed p's path by 0.165 ns), found 11,543 markers, most of the rest from via
+  widths (V4.M5.AUX.2, V2.M3.AUX.2).
   LVS is not run: the flow's `make lvs` fails as installed.
 
 Further figures of the same run, from the benches' logs:

@@ -512,8 +512,8 @@ Design failures and what they taught:
 - **What the whole deck found on flow-a2's layout** (not kept, but the only complete DRC run):
   11,543 markers. From the cells as above: LIG.LISD.S.7 3,272, V0.S.1 1,629, LIG.SDT.S.8 811 and
   about 1,622 of the 1,665 V1.S.4. From the layout: V4.M5.AUX.2 2,496 and V2.M3.AUX.2 1,248 (a
-  via not as wide as the metal above it: the power grid's M4-M5 via arrays and the router's V2
-  vias, by their counts; not yet read one by one), M1.S.6 165, M4.S.5 144, M1.S.2 92 (the deck
+  via not exactly as wide as the metal above it; which vias, the power grid's or the router's,
+  is not yet read), M1.S.6 165, M4.S.5 144, M1.S.2 92 (the deck
   names this rule's output with a blank), GATE.S.1 11, M4.S.3 5, M1.S.4-5 2, V5.M6.AUX.2 2,
   M4.S.4 1. The checks from V2 upward, which flow-a's bounded run did not reach, add most of
   the layout's markers.
