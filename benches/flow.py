@@ -58,7 +58,7 @@ def drt_violations(log_dir):
     return int(m[-1])
 
 
-DRC_MINUTES = 20  # the bounded DRC run (flat mode stood over 20 minutes on V1.M1.EN.1 alone)
+DRC_MINUTES = 45  # the bounded DRC run: flat, 19.8 min on a 42 um die (run flow-a2); past 20 on the 59 um die
 
 
 def flat_deck(deck, out):

@@ -58,7 +58,7 @@ machine, which judges every row of the specification. Its last line is the verdi
 - **The logic's layout:** `make flow` — the logic (`rtl/`, top `synth_logic`) through the stock
   ORFS asap7 flow in `$FLOW_HOME` on one thread (`flow/config.mk`, `flow/constraint.sdc`),
   the judge (`flow/judge.tcl`) at the slow and fast Liberty corners with 5 % derates, and the
-  platform's KLayout DRC deck (a flat-mode copy on one thread, bounded to 20 minutes) on the
+  platform's KLayout DRC deck (a flat-mode copy on one thread, bounded to 45 minutes) on the
   final GDS: the `flow` bench, every output in its run folder (`build/sim/flow`). LVS is not
   run: the flow's `make lvs` fails as installed. `make layout-plot` then draws
   `doc/plots/logic-layout.png` from that run's GDS (FLOW_RUN and RUN_NAME pick another run and

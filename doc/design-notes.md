@@ -401,7 +401,7 @@ event collisions was not isolated.
 `benches/flow.py` runs the logic through the stock ORFS asap7 flow ($FLOW_HOME, one thread,
 every output under the run folder), then `flow/judge.tcl` at the slow and fast Liberty corners
 with 5 % derates, then the platform's KLayout DRC deck in a flat-mode copy on one thread, one run
-bounded to 20 minutes (since commit 327b676; before it, `make drc` with the deck as installed
+bounded to 45 minutes (20 until the bound was raised after run flow-a2; order since commit 327b676; before it, `make drc` with the deck as installed
 ran ahead of the judge). Constraints (`flow/constraint.sdc`): ref 3.2 ns,
 fb 1.25 ns; R25's p output within 0.9 ns of fb and the fb-to-ref-fall crossing (DTC code,
 sign-flop bundle) within 0.9 ns; the Gray count and the ref-to-fb crossings within 1.25 ns; the
@@ -527,6 +527,8 @@ DFFASRHQNx1, the kit's only flop with an asynchronous reset) were kept one a pin
 TIEHI net across the block on every flop's asynchronous set would carry coupled noise onto it.
 The hold buffers were kept: 366 endpoints at the fast corner with 20 ps of uncertainty and 20 ps
 of margin, among them the register port's inputs (input delay 0 against the tree's latency).
+The bench's DRC bound is raised to 45 minutes (commit after 44b01c8; no run of it yet), so that
+a `make flow` of the kept 59 um die can finish the deck inside the flow's 120-minute budget.
 Neither the flow nor its DRC comes near 10 minutes on one thread; more threads for the detailed
 router (the same core-minutes) are the lead's choice.
 
