@@ -179,7 +179,7 @@ that shows it; "open" items stand on ``signoff/pending`` under the key given.
      - high
      - deck ≤ 400 devices; ``cycles`` judges the sign of each cycle's charge; ≤ 180 core-minutes
      - CI's wall time and cost; ``lock_cycles_sign``
-     - fixed in part: ``cycles`` judges the sign of each cycle's charge; the deck is 333 devices; the PFD fault moved to the short ``pfdzero`` bench (1.5 core-minutes for its rerun against 14.4); the clean-clone run of e8c0aa2 cost 193.5 core-minutes and 1803 s on 8 cores against 140 for today's benches (open, ``ci-cost``; 188.8 in that of 37b10a8); ``settle`` at ss 20.6 minutes and ``step`` 10.2 a run against 10 (open, ``settle-time``, three recorded attempts each); every bench's time-out at least three times its longest run (settle 65, step 35)
+     - fixed in part: ``cycles`` judges the sign of each cycle's charge; the deck is 333 devices; the PFD fault moved to the short ``pfdzero`` bench (1.5 core-minutes for its rerun against 14.4); the clean-clone run of ae02abd cost 208.7 core-minutes and 2053 s on 8 cores against 140 for today's benches (open, ``ci-cost``; 193.5 in that of e8c0aa2, before the model's bandwidth runs); ``settle`` at ss 21.4 minutes and ``step`` 10.6 a run against 10 (open, ``settle-time``, three recorded attempts each); every bench's time-out at least three times its longest run (settle 65, step 35, model 20)
    * - R28
      - the filter settles through (Rz + Rcal)·C1 between gain-step trials and after them
      - high
@@ -190,8 +190,8 @@ that shows it; "open" items stand on ``signoff/pending`` under the key given.
      - near zero the PFD with the pump is a relay, so the loop's gain in lock is about twice the gain step's aim and a noise-free slope at the balance point is no bandwidth
      - high
      - the bandwidth rows read from the model's time-domain loop with its noise (a small reference phase modulation, lock-in, −3 dB); the linear loop with the PFD's effective gain over the error in lock, within 15 %
-     - ``bw_low``, ``bw_high``, ``phase_margin`` from the model at tt, ss, ff; the model's reference-modulation runs (``signoff sim signoff/ruftxsynth.toml model --corner C`` at 8a141bd, tt, ss, ff with doubled-load twins)
-     - open (``model-bw-noise``): the time-domain reading with the noise where it enters is built and printed beside the rows: 14.1–17.4 / 10.9–15.5 / 16.8–19.2 MHz at tt / ss / ff on the four channels read (lock-in spread 0.6–2.6 %), the effective-gain linear loop within −5.0 to +4.8 % of it (relay factor 1.96–2.62); the rows still read the noise-free secant, as issue 14 keeps them; ``bw_high`` and ``phase_margin`` missed
+     - ``bw_low``, ``bw_high``, ``phase_margin`` from the model at tt, ss, ff; the model's reference-modulation runs (``signoff sim signoff/ruftxsynth.toml model --corner C`` at 8a141bd, tt, ss, ff with doubled-load twins; the same figures in the clean-clone run of ae02abd)
+     - open (``model-bw-noise``): the time-domain reading with the noise where it enters is built and printed beside the rows: 14.1–17.4 / 10.9–15.5 / 16.8–19.2 MHz at tt / ss / ff on the four channels read (lock-in spread 0.6–2.6 %), the effective-gain linear loop within −5.0 to +4.8 % of it (relay factor 1.96–2.62); the rows still read the noise-free secant, kept until the two pump codes that meet the new reading are built (R30); ``bw_high`` and ``phase_margin`` missed
    * - R30
      - a tracking code computed from the gain step's code uses other DAC bits and is divided again at every relock
      - high
@@ -208,7 +208,7 @@ that shows it; "open" items stand on ``signoff/pending`` under the key given.
      - the model draws the budget's noise as white error at the PFD, though 99 % of its variance enters inside the loop
      - high
      - each source where it enters, seeded: the ring's as oscillator phase, the pump's and Rz's at vctrl, the rest at the PFD
-     - the model's error autocorrelation and block-count histogram at each corner; ``bw_*`` and ``lock_time`` from those runs (model runs at 8a141bd, tt, ss, ff)
+     - the model's error autocorrelation and block-count histogram at each corner; ``bw_*`` and ``lock_time`` from those runs (model runs at 8a141bd, tt, ss, ff; the same figures in the clean-clone run of ae02abd)
      - open (``model-noise-entry``, ``lock-block-histogram``): each source enters where it does in the bandwidth's runs and the acquisitions, each sized to its budget share (equal through the budget's loop at every corner); in lock the error's autocorrelation at lag 1 is 0.68–0.76 on integer channels, 0.5 on the mean of the channels, and the block count's sd 3.9–7.6 over 192 blocks a corner; the rows' own runs (``lock_us``, ``frac_spur_dbc``) still carry the white error, and the 10⁵-block histogram is not run
    * - R33
      - a lock rule on one block of M in-window cycles flags lock in acquisition, and a loss threshold at 3σ of the count gives thousands of false losses a second

@@ -578,6 +578,23 @@ times its longest run in the run of e8c0aa2: settle 65 against 20.6, step 35 aga
 offset 30, model 15 against about 4.5 (the per-run minutes of e8c0aa2's block benches were not
 kept with the run's folder; their sums are within 15 % of 37b10a8's above).
 
+The clean-clone run of ae02abd (the model's bandwidth runs with the noise where it enters and
+its seeded acquisitions added, the flow's layout plot and DRC bound outside the run; empty
+HOME, CI=true, 8 cores, nothing else on the machine): exit 0, SIGNOFF OPEN, spec 34 of 42,
+faults 4 of 4, every row's value the same as in the run of e8c0aa2; `signoff run` 2053 s (1501 s
+of spec runs, 552 s of the faults' reruns; 2124 s for the whole `.ci/run`), 208.7 core-minutes
+over 69 runs. Minutes a run, tt / ss / ff (2x beside): settle 12.9 / 21.4 / 9.6 (43.9); step
+10.6 / 10.3 / 10.5 (31.3); model 4.3 / 4.9 / 4.4 (4.0 / 4.1 / 4.2), 25.9, and its rerun by the
+filter fault 4.5 / 4.4 / 4.8 (13.7): together 11.7 more than in the run of e8c0aa2, the
+bandwidth's runs and the acquisitions (about 0.6 minutes a run) and the rest spread from run to
+run; offset 4.6 / 4.2 / 2.5 (4.4 / 4.1 / 2.8), 22.6; pfd 2.0-2.4 (12.8); cycles 4.0 / 3.8 / 3.5
+(11.3); refspur 1.6-1.8 (10.0); ring 9.6; pfdfreq 6.3; divider 6.3; dtc 5.4; cp 4.5; pfdzero
+1.8 and the PFD fault's rerun 1.9; logic and its two faults 1.6. The model's time-out is now 20
+(three times 4.9 with margin for a loaded machine, where a run of the same commit beside two
+flow runs took 5.0). A run of cfc1c6d (the same sign-off benches) beside two flow runs and
+their DRC cost 266.6 core-minutes (settle at ss 26.3 minutes): the load of other work on the
+machine shows in every run's minutes.
+
 Earlier clean-clone runs, for the record: 37b10a8 188.8 core-minutes and 1753 s; 187148e 225.8
 and 2164 s; f03efc8 161.0 and 1724 s; 0147a95 145.3 and 1569 s; ffd2aab 213.0 and 2109 s,
 SIGNOFF FAIL (design notes, crossings).
