@@ -3,7 +3,6 @@ non-zero), never print a figure; with a clean hand-made input it must give the l
 equations give by hand. No simulator runs here: the block runs' readers are fed stand-in
 corners whose runs return hand-written figures (tests/cases/model_blocks.json)."""
 import copy
-import json
 import math
 import os
 import sys
@@ -14,6 +13,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 sys.path.insert(0, ROOT)
 from model import measure, linear  # noqa: E402
+import model_case  # noqa: E402
 
 failures = []
 
@@ -33,17 +33,7 @@ def exits(fn, what):
 
 
 def blocks():
-    with open(os.path.join(ROOT, "tests", "cases", "model_blocks.json")) as f:
-        b = json.load(f)
-    b["ring_v"] = np.array(b["ring_v"])
-    b["ring_f"] = np.array([[np.nan if x is None else x for x in row] for row in b["ring_f"]])
-    for k in ("v", "i_up", "i_dn"):
-        b["bias"][k] = np.array(b["bias"][k])
-    for k in ("codes", "delay", "inl"):
-        b["dtc"][k] = np.array(b["dtc"][k])
-    for k in ("err_ps", "q_fc"):
-        b["pfd"][k] = np.array(b["pfd"][k])
-    return b
+    return model_case.load_blocks()
 
 
 quiet = lambda *a, **k: None  # noqa: E731

@@ -23,6 +23,7 @@ sys.path.insert(0, os.path.join(ROOT, "benches"))
 sys.path.insert(0, ROOT)
 sys.path.insert(0, os.path.join(ROOT, "tests"))
 from model import linear, rtl_model, bandwidth  # noqa: E402
+import model_case  # noqa: E402
 
 failures = []
 quiet = lambda *a, **k: None  # noqa: E731
@@ -43,17 +44,7 @@ def exits(fn, what):
 
 
 def blocks():
-    import json
-    with open(os.path.join(ROOT, "tests", "cases", "model_blocks.json")) as f:
-        b = json.load(f)
-    b["ring_v"] = np.array(b["ring_v"])
-    b["ring_f"] = np.array([[np.nan if x is None else x for x in row] for row in b["ring_f"]])
-    for k in ("v", "i_up", "i_dn"):
-        b["bias"][k] = np.array(b["bias"][k])
-    for k in ("codes", "delay", "inl"):
-        b["dtc"][k] = np.array(b["dtc"][k])
-    for k in ("err_ps", "q_fc", "outwin"):
-        b["pfd"][k] = np.array(b["pfd"][k])
+    b = model_case.load_blocks()
     b["res_scale"] = 1.0
     return b
 
