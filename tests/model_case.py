@@ -20,3 +20,21 @@ def load_blocks():
         if k in b["pfd"]:
             b["pfd"][k] = np.array(b["pfd"][k])
     return b
+
+
+failures = []
+
+
+def check(cond, what):
+    if not cond:
+        failures.append(what)
+
+
+def exits(fn, what):
+    """fn must stop with a clear error (a non-zero exit)."""
+    try:
+        fn()
+    except SystemExit as x:
+        check(x.code not in (None, 0), f"{what}: exit code {x.code}")
+        return
+    failures.append(f"{what}: did not fail")

@@ -15,21 +15,7 @@ sys.path.insert(0, ROOT)
 from model import measure, linear  # noqa: E402
 import model_case  # noqa: E402
 
-failures = []
-
-
-def check(cond, what):
-    if not cond:
-        failures.append(what)
-
-
-def exits(fn, what):
-    try:
-        fn()
-    except SystemExit as x:
-        check(x.code not in (None, 0), f"{what}: exit code {x.code}")
-        return
-    failures.append(f"{what}: did not fail")
+from model_case import failures, check, exits  # noqa: E402
 
 
 def blocks():

@@ -25,22 +25,8 @@ sys.path.insert(0, os.path.join(ROOT, "tests"))
 from model import linear, rtl_model, bandwidth  # noqa: E402
 import model_case  # noqa: E402
 
-failures = []
+from model_case import failures, check, exits  # noqa: E402
 quiet = lambda *a, **k: None  # noqa: E731
-
-
-def check(cond, what):
-    if not cond:
-        failures.append(what)
-
-
-def exits(fn, what):
-    try:
-        fn()
-    except SystemExit as x:
-        check(x.code not in (None, 0), f"{what}: exit code {x.code}")
-        return
-    failures.append(f"{what}: did not fail")
 
 
 def blocks():
