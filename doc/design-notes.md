@@ -527,10 +527,10 @@ DFFASRHQNx1, the kit's only flop with an asynchronous reset) were kept one a pin
 TIEHI net across the block on every flop's asynchronous set would carry coupled noise onto it.
 The hold buffers were kept: 366 endpoints at the fast corner with 20 ps of uncertainty and 20 ps
 of margin, among them the register port's inputs (input delay 0 against the tree's latency).
-The bench's DRC bound is raised to 45 minutes (commit after 44b01c8; no run of it yet), so that
+The bench's DRC bound is raised to 45 minutes (commit 292ac6a; no run of it yet), so that
 a `make flow` of the kept 59 um die can finish the deck inside the flow's 120-minute budget.
 Neither the flow nor its DRC comes near 10 minutes on one thread; more threads for the detailed
-router (the same core-minutes) are the lead's choice.
+router (the same core-minutes) would cut the wall time only; not tried.
 
 ## Cost of the sign-off run, each bench's minutes a corner
 
