@@ -179,7 +179,7 @@ that shows it; "open" items stand on ``signoff/pending`` under the key given.
      - high
      - deck ≤ 400 devices; ``cycles`` judges the sign of each cycle's charge; ≤ 180 core-minutes
      - CI's wall time and cost; ``lock_cycles_sign``
-     - fixed in part: ``cycles`` judges the sign of each cycle's charge; the deck is 333 devices; the PFD fault moved to the short ``pfdzero`` bench (1.5 core-minutes for its rerun against 14.4); the clean-clone run of ae02abd cost 208.7 core-minutes and 2053 s on 8 cores against 140 for today's benches (open, ``ci-cost``; 193.5 in that of e8c0aa2, before the model's bandwidth runs); ``settle`` at ss 21.4 minutes and ``step`` 10.6 a run against 10 (open, ``settle-time``, three recorded attempts each); every bench's time-out at least three times its longest run (settle 65, step 35, model 20)
+     - fixed in part: ``cycles`` judges the sign of each cycle's charge; the deck is 333 devices; the PFD fault moved to the short ``pfdzero`` bench (1.5 core-minutes for its rerun against 14.4); the clean-clone run of ae02abd cost 208.7 core-minutes and 2053 s on 8 cores against 140 for today's benches (open, ``ci-cost``; 193.5 in that of e8c0aa2, before the model's bandwidth runs); ``settle`` at ss 21.4 minutes and ``step`` 10.6 a run against 10 (open, ``settle-time``, three recorded attempts each); every bench's time-out at least three times its longest run (settle 70, step 35, model 20; settle at ss 21.7 minutes in the clean-clone run of eed7b25)
    * - R28
      - the filter settles through (Rz + Rcal)·C1 between gain-step trials and after them
      - high

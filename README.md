@@ -243,10 +243,13 @@ machine: settle 43.9 (12.9 / 21.4 / 9.6 minutes at tt / ss / ff; the longest run
 model 13.7, pfd 12.8, cycles 11.3, refspur 10.0, ring 9.6, pfdfreq 6.3, divider 6.3, dtc 5.4,
 cp 4.5, pfdzero 1.8 and the PFD fault's rerun of it 1.9, logic and its two faults 1.6. The
 model's bandwidth runs and seeded acquisitions added about 0.6 minutes to each of its nine
-runs; the run of e8c0aa2 before them cost 193.5. This misses the architecture's 140
+runs; the run of e8c0aa2 before them cost 193.5. A further clean-clone run, of eed7b25 (after
+it only documents, pending rows, time-outs and the model tests' shared loader), gave the same
+value for every row, exit 0, 212.1 core-minutes and 2040 s for the whole `.ci/run`. This misses the architecture's 140
 core-minutes for today's benches (and its 180 in all), and `settle` at ss and `step` miss its
 10 minutes a run: `ci-cost` and `settle-time` on `signoff/pending`. Every bench's time-out is at
-least three times its longest run in that run (settle 65 against 21.4, step 35 against 10.6,
+least three times its longest run in that run and in the clean-clone run of eed7b25 (settle 70
+against 21.4 and 21.7, step 35 against 10.6 and 11.1,
 model 20 against 4.9). The logic's flow is not in this run (`signoff/flow.toml`, 42 minutes a
 run before its DRC). The whole-deck `loop` bench (`make lock-full`) was not rerun
 after the gain step and the oscillator's bias repair; its last run (tt, 2 ps step, before

@@ -574,7 +574,7 @@ run's cost) are recorded; none cut them within 10 minutes a run. What the later 
 inside the architecture's 180 once today's benches meet 140: the logic's flow (one run, no
 corners; 39 minutes on one thread today, so outside the run: the logic's flow) and the model's
 noise runs (inside the model's minutes). Every bench's time-out (`minutes`) is at least three
-times its longest run in the run of e8c0aa2: settle 65 against 20.6, step 35 against 10.2,
+times its longest run in the run of e8c0aa2: settle 70 against 20.6, step 35 against 10.2,
 offset 30, model 15 against about 4.5 (the per-run minutes of e8c0aa2's block benches were not
 kept with the run's folder; their sums are within 15 % of 37b10a8's above).
 
@@ -593,7 +593,9 @@ run; offset 4.6 / 4.2 / 2.5 (4.4 / 4.1 / 2.8), 22.6; pfd 2.0-2.4 (12.8); cycles 
 (three times 4.9 with margin for a loaded machine, where a run of the same commit beside two
 flow runs took 5.0). A run of cfc1c6d (the same sign-off benches) beside two flow runs and
 their DRC cost 266.6 core-minutes (settle at ss 26.3 minutes): the load of other work on the
-machine shows in every run's minutes.
+machine shows in every run's minutes. The clean-clone run of eed7b25 (the same benches; nothing
+else on the machine) gave every row's value as ae02abd's, 212.1 core-minutes, settle 13.4 / 21.7
+/ 10.6 and step 11.1 / 10.1 / 10.3 minutes at tt / ss / ff; settle's time-out is now 70.
 
 Earlier clean-clone runs, for the record: 37b10a8 188.8 core-minutes and 1753 s; 187148e 225.8
 and 2164 s; f03efc8 161.0 and 1724 s; 0147a95 145.3 and 1569 s; ffd2aab 213.0 and 2109 s,
