@@ -2069,6 +2069,32 @@ load 8–11; the largest is `blocks.ring_table` (16 bands at vbs: 23 s at light 
 tt at load 10): each band runs 6 ns, and its frequency is read between the 3rd and the 8th
 rising edge of ck, which came by 4.5 ns at ss and 2.1 ns at ff (the ring runs of b8f7d87).
 
+#### Why the ss run is long: half a band step and the loop's slow pole
+
+Read from each corner's `settle_summary.json` of the clean-clone run of 35f57ae (the per-cycle
+errors at the PFD after release; the decay fitted as a straight line in log |error| from the
+last cycle over 800 ps to the first under 20 ps):
+
+| corner | band, code | vbs − v_lock | last cycle over 800 ps | under 20 ps | decay's time constant | lock_us |
+|---|---|---|---|---|---|---|
+| tt | 2, 29 | −17.0 mV | 0.062 µs | 0.507 µs | 0.127 µs | 0.7245 |
+| ss | 1, 28 | +89.2 mV | 0.392 µs | 1.132 µs | 0.216 µs | 1.3744 |
+| ff | 7, 33 | −12.4 mV | 0.043 µs | 0.203 µs | 0.045 µs | 0.3950 |
+
+At ss the channel lies near the middle between two bands (band 0 at vbs is 8.0 % above the
+target), so vctrl must move 89 mV from the clamp's level, five to seven times as far as at tt and
+ff: the frequency acquisition slips cycles until 0.39 µs, and the error then decays from about
+800 ps with a time constant of 0.22 µs, the order of Rz·C1 (0.20 µs): the slow closed-loop
+pole of the overdamped type-II loop, whose residue is C1's charge still missing when frequency
+is caught. ln(800 / 20) × 0.22 µs is 0.8 µs of that tail, then 64 cycles for the lock rule
+and 128 + 4 for the static phase error. This is the architecture's lock budget read at its
+worst case (acquisition from half a band step of frequency error), not a cost of the bench: the
+channel is the same at every corner, and choosing another at ss to shorten the run would drop
+that case. A shorter run at ss needs a loop that acquires faster from half a band step (C1
+preset from the band search's counts at release, or a zero that moves with the gear shift),
+each a change of the loop with its own rows; none is built. So `settle-time` stays out of
+reach after its three recorded attempts, with this analysis.
+
 #### Runs
 
 Minutes from `benches/run_minutes.py` on each run's folder (the whole bench: block runs, the
