@@ -1,8 +1,16 @@
 """Block runs that the loop's command benches share: the corner's environment, one ngspice run,
 and the measured blocks (the clamp's levels, the ring's f(band, vctrl), the DTC's LSB), with the
 band search's arithmetic on them (counts, binary search and neighbour, the gain step).
-Each command bench (`loop`, `settle`, `cycles`, `model`) measures its own blocks at its
-corner: signoff's benches share no results."""
+Each command bench (`loop`, `settle`, `cycles`, `model`, `step`, `refspur`) measures its own
+blocks at its corner, and the block runs that are pure functions of their inputs (those called
+with cache=True: here the bias point, the clamp's levels, the ring's table and the DTC's LSB;
+the model's block runs in model/measure.py) go through the block cache (benches/blockcache.py):
+a run whose deck, reached subcircuits, header, kit files, start-up files and ngspice program
+are byte for byte those of a run already made takes that run's log and output files. It is the
+same simulation: ngspice -b on the same input, in the same program, gives the same output, and
+the key holds every input the run reads (a deck that reads anything else is simulated). So
+benches share block runs' results only where they are one and the same simulation; the benches'
+main transients are not cached."""
 import math
 import os
 import re
@@ -57,9 +65,15 @@ def env(name, default=None):
     return v
 
 
-def ngspice(deck_path, log_path, timeout_s):
+def ngspice(deck_path, log_path, timeout_s, cache=False):
     """Run one ngspice deck; a non-zero exit, an error line or an abort fails the bench.
-    The time-out is only a guard against a hung process; runs are sized by simulated time."""
+    The time-out is only a guard against a hung process; runs are sized by simulated time.
+    With cache, a block run that is a pure function of its inputs: its log and output files
+    from the block cache when it holds the same run, else simulated and kept there."""
+    if cache:
+        import blockcache
+        return blockcache.run(deck_path, log_path, lambda: ngspice(deck_path, log_path, timeout_s),
+                              say=lambda m: print(m, flush=True))
     with open(log_path, "w") as log:
         try:
             r = subprocess.run(["ngspice", "-b", deck_path], stdout=log, stderr=subprocess.STDOUT,
@@ -99,9 +113,9 @@ class Corner:
             f.write("\n.end\n")
         return path
 
-    def run(self, name, body, timeout_s=900):
+    def run(self, name, body, timeout_s=900, cache=False):
         path = self.deck(name, body)
-        return figures(ngspice(path, os.path.join(self.dir, name + ".log"), timeout_s))
+        return figures(ngspice(path, os.path.join(self.dir, name + ".log"), timeout_s, cache))
 
 
 def clamp_levels(c, codes):
@@ -147,7 +161,7 @@ while j < n
 end
 .endc
 """
-    f = c.run("clamp_levels", body, 900)
+    f = c.run("clamp_levels", body, 900, cache=True)
     for k in ["vbs", "vctrl_ref"] + [f"vctrl_{k}" for k in codes]:
         if k not in f:
             sys.exit(f"{BENCH}: the clamp run printed no {k}")
@@ -197,7 +211,7 @@ echo "vbs = $&v(vbs)"
 echo "iu = $&i(viu)"
 .endc
 """
-    f = c.run(name, body, 300)
+    f = c.run(name, body, 300, cache=True)
     for k in ("vbs", "iu"):
         if k not in f:
             sys.exit(f"{BENCH}: the bias run printed no {k}")
@@ -227,7 +241,7 @@ def ring_table(c, volts, bands=range(16), name="ring_char"):
             lines.append(f'echo "f_{band}_{j} = $&fr"')
             lines.append("destroy all")
     body = ring_deck(lines)
-    f = c.run(name, body, 1800)
+    f = c.run(name, body, 1800, cache=True)
     table = np.full((16, len(volts)), np.nan)
     for band in bands:
         for j in range(len(volts)):
@@ -255,7 +269,7 @@ meas tran dl trig v(ref) val={c.vdd / 2} rise=2 targ v(ref_d) val={c.vdd / 2} ri
 echo "delay = $&dl"
 .endc
 """
-        f = c.run(f"dtc_code{code}", body, 300)
+        f = c.run(f"dtc_code{code}", body, 300, cache=True)
         if "delay" not in f:
             sys.exit(f"{BENCH}: the DTC run at code {code} gave no delay")
         out[code] = f["delay"]
