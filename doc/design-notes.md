@@ -3343,6 +3343,127 @@ the old runs' least margin between a transient's last measured edge and its stop
 periods at ss (band chain at the window's middle), 1.78-2.18 elsewhere. The PFD and pump run
 (about half the block runs) is unchanged.
 
+### The block cache: each block run made once in a sign-off run (kept)
+
+The clean-clone run of 35f57ae cost 221.7 core-minutes against the architecture's 180. Of
+that, the same ngspice block runs were made several times: model/measure.py's `all_blocks`
+(bias and pump, filter, ring, DTC, PFD and pump, divider: about 2.9 minutes of a model run at
+tt) in the `model` bench, again in the `step` bench at tt, ss and ff (the same bias, filter,
+ring, DTC, PFD and divider decks at plain loads; only its ring's fine run, in its one
+channel's band, differs), and again in the filter fault's rerun of the model at three
+corners, where the patch changes only the filter. The `settle`, `cycles` and `refspur`
+benches make the same bias point, clamp levels, DTC LSB runs and (settle and cycles) ring
+table through benches/blocks.py.
+
+**What changed (commit 1fc19f8).** benches/blockcache.py keeps a block run's results by the
+content of everything the run reads; `blocks.ngspice(..., cache=True)` and
+`Corner.run(..., cache=True)` go through it. The key is a SHA-256 over:
+- the deck without its title line (which names the bench) and without comment lines, the
+  run's folder written as a token (the folder only says where the outputs go);
+- every file the deck reaches by `.include`, inlined where it stands: the header, the kit's
+  model file it includes, the cells' netlist, analog/mmd.sp. Their lines outside `.subckt`
+  blocks all count (parameters, models, options, the seed); of the `.subckt` blocks only
+  those the deck reaches, by X instances from its lines and then from the reached blocks' own
+  lines (every word of an X line that names a block counts, more than ngspice takes and never
+  less). A patch to the filter moves the keys of the filter run and of no other model block
+  run; a patch to a cell the deck reaches moves its key. A `.lib` file would count by its
+  bytes and those of every file it names;
+- the ngspice program by its bytes and those of every shared library `ldd` lists for it, the
+  machine's architecture and CPU flags (libm picks its code by them);
+- the start-up files by content (spinit, and .spiceinit in the run's folder, in
+  $SPICE_USERINIT_DIR, where signoff writes the BSIM-CMG osdi line and `num_threads=1`, and in
+  $HOME), with the project's root written as a token (it names only the source path, and every
+  file a keyed deck reads is named by a whole path), and the bytes of each file they load
+  (osdi, codemodel, source);
+- the environment variables that ngspice and its libraries read (SPICE*, NGSPICE*, OMP_*,
+  GOMP_*, LD_LIBRARY_PATH, LD_PRELOAD, PDK*) and any the deck names as $NAME.
+
+A deck that reads anything else is simulated and not cached, and its log says why: a relative
+or missing include, a control command that reads or writes files other than `write` and
+`wrdata` into its own folder (source, load, shell, cd, hardcopy, snsave, rusage, ...), a
+redirection, a `file=` parameter, an output outside its folder, or a random function with no
+seed set (the header sets `.option seed=1`). The key takes 10-20 ms a deck, 70 ms for a
+process's first (the program's, its libraries' and the kit's digests are then kept for the
+process by path, size, modification time and inode).
+
+**The value**: the log (the title and the run's folder written as tokens, put back on a hit)
+and every file the deck's `write` and `wrdata` commands write. An entry is a folder under
+build/blockcache/entries/, written whole under a temporary name and renamed into place, with a
+manifest of each file's size and SHA-256; an entry that does not match its manifest, or has
+none, is removed and simulated again, never trusted. Runs of one key take one lock
+(`fcntl.flock`) in build/blockcache/locks/, so a second run of it waits for the first and then
+takes its entry instead of simulating. The bench's log says which: `ngspice: model_pfd.sp from
+the block cache, key ffc61ac2c02928e0`, or `... simulated, kept in the block cache, key ...`;
+the hit's .log file opens with a line that names the key and the run that simulated it.
+
+**What uses it**: the six block runs of model/measure.py (model and step) and, in
+benches/blocks.py, the bias point, the clamp's levels, the ring's table and the DTC's LSB runs
+(settle, cycles, refspur, loop). Each is a deck whose outputs its bench reads and nothing
+else, run once start to end. The benches' main transients (settle's run, which a watcher
+ends once its window is complete; step's preset and step runs; cycles', refspur's and loop's
+whole-deck runs; the offset bench's rigs; the jitter budget's runs in model/jitter.py) are not
+cached: none is run twice with the same input in a sign-off run, and settle's end depends on
+its pace. The jitter budget's ring run would be shared by the filter fault's rerun only if its
+lock point did not move; that file is another designer's.
+
+**Why it is the same simulation.** ngspice -b is deterministic: the same program on the same
+input bytes gives the same output (the clean-clone run of eed7b25 gave every row's value as
+that of ae02abd, and m1 below every figure and block table as the run of 35f57ae). The key holds every byte the run reads, except the places that only
+name where things are (the run's folder, the project's root in the source path), which the
+entry writes as tokens and a hit writes back. Two runs with one key differ only in those names
+and in the title's comment line. The fault's copy of the project (signoff's `_Copy`, under
+/var/tmp) takes build/ with the rest, and this file's root there is the copy's, so the fault's
+runs use the copy's build/blockcache; signoff copies every file of a project up to 3 GiB (a
+clean clone with its whole sign-off run is 1.4 GB) and above that only files up to 1 MiB, so
+there an entry with model_pfd.raw (1.8 MB) would lack it and be simulated again, as any
+entry that is not whole. A build/blockcache kept from earlier runs on a workstation is used as
+it stands (`make clean-blockcache` empties it); CI starts from a clean clone.
+
+**Runs (commit 1fc19f8, on 8 cores shared with other helpers, load average 2-5; minutes from
+`python3 benches/run_minutes.py FOLDER --log OUTPUT`):**
+
+| run | command | cache | minutes | before: clean-clone run of 35f57ae |
+|---|---|---|---|---|
+| m1 | `signoff sim signoff/ruftxsynth.toml model --corner tt --out build/sim/m1` | empty: every block run simulated and kept | 3.97 (plain), 3.84 (2x) | 4.22, 4.36 |
+| s1 | `signoff sim signoff/ruftxsynth.toml step --corner tt --out build/sim/s1` | m1's: six hits, the ring's fine run simulated (3 s of block runs) | 6.45 | 9.65 |
+| f1 | the model at tt, plain loads (`--at wire_cap_dtc=1.5e-16 --at wire_cap_pfd=1.5e-16`, as the fault reruns it), in a copy of the tree with tests/faults/lpf-rz-half.patch applied and a copy of the cache | m1's and s1's: the filter run simulated (its key moved), the other six hits | 1.44 | 5.09 (the fault's rerun at tt) |
+
+Figures: m1's values.csv (11 rows at tt, both loads) and model_blocks.json, s1's values.csv,
+step_blocks.json and printed figures, and f1's printed figures (window_err_ps 1.952,
+pfd_noise_ps 1.9138, bw_min_mhz 3.9763, bw_max_mhz 9.1402, pm_min_deg 52.688, jitter_ps 1.8682,
+frac_spur_dbc −40.026, model_assertion_failures 51) and model_blocks.json are identical to
+those of the clean-clone run of 35f57ae (spec/model/tt, spec/step/tt and
+faults/lpf_rz_half/run/spec/model/tt of that run), and every line of the three bench logs is
+the same apart from run times and the cache's lines. The fault is still caught at tt
+(bw_min_mhz 3.9763 under bw_low's 4.5).
+
+**What it should save in the clean-clone run (an estimate; no clean-clone run of this branch
+was made):** the filter fault's three reruns about 3.6 minutes each (11), the step bench about
+2.5-3.2 minutes a corner (7.5-9.5) when it runs after the model at its corner, less when the
+two overlap (in the run of 35f57ae step started 1.3 minutes before the model at tt, and the
+second of the two waits on the first's lock for what is still running; a wait costs a run's
+minutes, though not a core), and in settle, cycles and refspur the second and third runs of
+the bias point, clamp levels, DTC LSB and ring table at each corner and load. Together about
+20-25 of the 221.7 core-minutes: the sign-off run near 200, still over 140 (settle and the
+step run's own transient are most of the rest).
+
+**Design failure met.** The first build wrote the run's folder as its token before reading
+the deck's includes, so every `.include` of the header and netlist (which live in the run's
+folder) named a file that does not exist, and every deck would have been refused as reading a
+missing file. Cause: the folder is a name for the outputs, but the includes must be read at
+their real paths. Fix: the includes are read and inlined first, and the folder is written as
+a token in the resulting lines; the test checks that two folders with the same deck and cells
+give one key.
+
+**Tests** (tests/test_blockcache.py, in tests/run.sh, about 2 s): on decks of three resistors
+and a source, a subcircuit's change moves the key when the deck reaches it (through another
+subcircuit, and on a continuation line) and not when it does not; the title, the cells'
+comment line and the folder do not; the kit's model file does by its bytes and not by its path.
+A second run is a hit with byte-identical outputs and figures, from another folder too, with
+that run's title and folder in its log; a truncated entry, and one without its manifest, are
+simulated again; two processes running one key at once simulate once; a deck with a shell
+command is never cached, and a relative include is refused.
+
 ## Datasheet, plots and the area estimate
 
 The datasheet (doc/datasheet.md) takes its figures from the clean-clone run of 37b10a8 (its
