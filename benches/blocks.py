@@ -2,15 +2,17 @@
 and the measured blocks (the clamp's levels, the ring's f(band, vctrl), the DTC's LSB), with the
 band search's arithmetic on them (counts, binary search and neighbour, the gain step).
 Each command bench (`loop`, `settle`, `cycles`, `model`, `step`, `refspur`) measures its own
-blocks at its corner, and the block runs that are pure functions of their inputs (those called
-with cache=True: here the bias point, the clamp's levels, the ring's table and the DTC's LSB;
-the model's block runs in model/measure.py) go through the block cache (benches/blockcache.py):
-a run whose deck, reached subcircuits, header, kit files, start-up files and ngspice program
-are byte for byte those of a run already made takes that run's log and output files. It is the
-same simulation: ngspice -b on the same input, in the same program, gives the same output, and
-the key holds every input the run reads (a deck that reads anything else is simulated). So
-benches share block runs' results only where they are one and the same simulation; the benches'
-main transients are not cached."""
+blocks at its corner. Its block runs, which are pure functions of their inputs, go through the
+block cache (benches/blockcache.py): every Corner.run (the runs that print their figures: here
+the bias point, the clamp's levels, the ring's table and the DTC's LSB; the benches' own, the
+jitter budget's among them) and ngspice(..., cache=True) (the model's DTC, PFD and divider
+runs). A run whose deck, reached subcircuits, header, kit files, start-up files and ngspice
+program are byte for byte those of a run already made takes that run's log and output files:
+it is the same simulation, since ngspice -b on the same input in the same program gives the
+same output, and the key holds every input the run reads (a deck that reads anything else is
+simulated). So the benches, their corners' runs and a fault's copy of the project share a
+block run's results only where it is one and the same simulation. The benches' main
+transients (c.deck and ngspice without cache) are not cached."""
 import math
 import os
 import re
@@ -113,7 +115,8 @@ class Corner:
             f.write("\n.end\n")
         return path
 
-    def run(self, name, body, timeout_s=900, cache=False):
+    def run(self, name, body, timeout_s=900, cache=True):
+        """A block run that prints its figures: through the block cache unless cache is False."""
         path = self.deck(name, body)
         return figures(ngspice(path, os.path.join(self.dir, name + ".log"), timeout_s, cache))
 
@@ -161,7 +164,7 @@ while j < n
 end
 .endc
 """
-    f = c.run("clamp_levels", body, 900, cache=True)
+    f = c.run("clamp_levels", body, 900)
     for k in ["vbs", "vctrl_ref"] + [f"vctrl_{k}" for k in codes]:
         if k not in f:
             sys.exit(f"{BENCH}: the clamp run printed no {k}")
@@ -211,7 +214,7 @@ echo "vbs = $&v(vbs)"
 echo "iu = $&i(viu)"
 .endc
 """
-    f = c.run(name, body, 300, cache=True)
+    f = c.run(name, body, 300)
     for k in ("vbs", "iu"):
         if k not in f:
             sys.exit(f"{BENCH}: the bias run printed no {k}")
@@ -241,7 +244,7 @@ def ring_table(c, volts, bands=range(16), name="ring_char"):
             lines.append(f'echo "f_{band}_{j} = $&fr"')
             lines.append("destroy all")
     body = ring_deck(lines)
-    f = c.run(name, body, 1800, cache=True)
+    f = c.run(name, body, 1800)
     table = np.full((16, len(volts)), np.nan)
     for band in bands:
         for j in range(len(volts)):
@@ -269,7 +272,7 @@ meas tran dl trig v(ref) val={c.vdd / 2} rise=2 targ v(ref_d) val={c.vdd / 2} ri
 echo "delay = $&dl"
 .endc
 """
-        f = c.run(f"dtc_code{code}", body, 300, cache=True)
+        f = c.run(f"dtc_code{code}", body, 300)
         if "delay" not in f:
             sys.exit(f"{BENCH}: the DTC run at code {code} gave no delay")
         out[code] = f["delay"]

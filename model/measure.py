@@ -149,7 +149,7 @@ dc Vhold {lo - 0.005:.4f} {hi + 0.005:.4f} 0.005
 write {raw_d} i(vhold)
 .endc
 """
-    f = c.run("model_bias_pump", body, 600, cache=True)
+    f = c.run("model_bias_pump", body, 600)
     for k in ("iu", "vbs"):
         if k not in f:
             fail(f"the bias and pump run printed no {k}")
@@ -214,7 +214,7 @@ def _ring_points(c, name, volts, chains, table, t_run, r0, r1, f_first=None):
                 lines.append("set t_stop = $&ts")
             lines.append("destroy all")
     body = ring_deck(lines, v0=c.vdd / 2, save="v(ck)")
-    f = c.run(name, body, 1800, cache=True)
+    f = c.run(name, body, 1800)
     for chain in chains:
         for band, j in chain:
             k = f"f_{band}_{j}"
@@ -430,7 +430,7 @@ Iin 0 vctrl dc 0 ac 1
 {chr(10).join(lines)}
 .endc
 """
-    f = c.run("model_lpf", body, 300, cache=True)
+    f = c.run("model_lpf", body, 300)
     for k in ("y_lo_re", "y_lo_im", "y_hi_re", "y_hi_im"):
         if k not in f:
             fail(f"the filter run printed no {k}")

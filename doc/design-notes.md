@@ -597,6 +597,25 @@ machine shows in every run's minutes. The clean-clone run of eed7b25 (the same b
 else on the machine) gave every row's value as ae02abd's, 212.1 core-minutes, settle 13.4 / 21.7
 / 10.6 and step 11.1 / 10.1 / 10.3 minutes at tt / ss / ff; settle's time-out is now 70.
 
+The block cache (commit 1fc19f8; the design notes of the model's block runs, the block cache)
+makes each block run once where several benches, corners' reruns or the filter fault's copy
+made the same one. Runs of 1fc19f8 on 8 cores shared with other helpers (load average 2-5),
+minutes from `python3 benches/run_minutes.py FOLDER --log OUTPUT`, against the same runs in the
+clean-clone run of 35f57ae (221.7 core-minutes); every figure of these runs is that run's:
+
+| run (command) | before (35f57ae) | after (1fc19f8) |
+|---|---|---|
+| model at tt, both loads, empty cache (`signoff sim signoff/ruftxsynth.toml model --corner tt --out build/sim/m1`) | 4.22 + 4.36 | 3.97 + 3.84 (no hits: the cache's cost is not seen) |
+| step at tt, after m1 (`signoff sim signoff/ruftxsynth.toml step --corner tt --out build/sim/s1`) | 9.65 | 6.45 (block runs 3 s: six hits, the ring's fine run simulated) |
+| the filter fault's model at tt, in a patched copy with a copy of the cache (`--at wire_cap_dtc=1.5e-16 --at wire_cap_pfd=1.5e-16 --out build/sim/f1`) | 5.09 | 1.44 (the filter's run simulated, six hits) |
+| refspur at tt, both loads, empty cache (`--out build/sim/r1`) | 2.36 + 1.49 | 1.45 + 1.44 (no hits; the machine's lighter load) |
+| cycles at tt, after r1 (`--out build/sim/c1`) | 4.63 | 3.13 (bias point, clamp levels and both DTC runs hits; its ring table simulated) |
+
+By these, the clean-clone run should fall by about 20-25 core-minutes (the filter fault's
+reruns about 11, step 7.5-9.5 when it follows the model at its corner and less where the two
+overlap, the shared runs of settle, cycles and refspur the rest): near 200, still over 140. No
+clean-clone run of 1fc19f8 was made.
+
 Earlier clean-clone runs, for the record: 37b10a8 188.8 core-minutes and 1753 s; 187148e 225.8
 and 2164 s; f03efc8 161.0 and 1724 s; 0147a95 145.3 and 1569 s; ffd2aab 213.0 and 2109 s,
 SIGNOFF FAIL (design notes, crossings).
