@@ -597,24 +597,26 @@ machine shows in every run's minutes. The clean-clone run of eed7b25 (the same b
 else on the machine) gave every row's value as ae02abd's, 212.1 core-minutes, settle 13.4 / 21.7
 / 10.6 and step 11.1 / 10.1 / 10.3 minutes at tt / ss / ff; settle's time-out is now 70.
 
-The block cache (commit 1fc19f8; the design notes of the model's block runs, the block cache)
-makes each block run once where several benches, corners' reruns or the filter fault's copy
-made the same one. Runs of 1fc19f8 on 8 cores shared with other helpers (load average 2-5),
-minutes from `python3 benches/run_minutes.py FOLDER --log OUTPUT`, against the same runs in the
-clean-clone run of 35f57ae (221.7 core-minutes); every figure of these runs is that run's:
+The block cache (commits 1fc19f8 and 51f6247; the design notes of the model's block runs, the
+block cache) makes each block run once where several benches, corners'
+reruns or the filter fault's copy made the same one. Runs on 8 cores shared with other helpers
+(load average 2-5), minutes from `python3 benches/run_minutes.py FOLDER --log OUTPUT`, against
+the same runs in the clean-clone run of 35f57ae (221.7 core-minutes); every figure of these
+runs is that run's:
 
-| run (command) | before (35f57ae) | after (1fc19f8) |
+| run | before (35f57ae) | after (1fc19f8 / 51f6247) |
 |---|---|---|
-| model at tt, both loads, empty cache (`signoff sim signoff/ruftxsynth.toml model --corner tt --out build/sim/m1`) | 4.22 + 4.36 | 3.97 + 3.84 (no hits: the cache's cost is not seen) |
-| step at tt, after m1 (`signoff sim signoff/ruftxsynth.toml step --corner tt --out build/sim/s1`) | 9.65 | 6.45 (block runs 3 s: six hits, the ring's fine run simulated) |
-| the filter fault's model at tt, in a patched copy with a copy of the cache (`--at wire_cap_dtc=1.5e-16 --at wire_cap_pfd=1.5e-16 --out build/sim/f1`) | 5.09 | 1.44 (the filter's run simulated, six hits) |
-| refspur at tt, both loads, empty cache (`--out build/sim/r1`) | 2.36 + 1.49 | 1.45 + 1.44 (no hits; the machine's lighter load) |
-| cycles at tt, after r1 (`--out build/sim/c1`) | 4.63 | 3.13 (bias point, clamp levels and both DTC runs hits; its ring table simulated) |
+| model at tt, both loads, empty cache (`signoff sim signoff/ruftxsynth.toml model --corner tt --out build/sim/m1`, m2) | 4.22 + 4.36 | 3.97 + 3.84 / 3.82 + 3.77 (no hits: the cache costs nothing seen) |
+| step at tt after the model (`signoff sim signoff/ruftxsynth.toml step --corner tt --out build/sim/s1`, s2) | 9.65 | 6.45 / 8.32 (block runs 3-4 s: six hits; the step run's analysis 352 / 446 s, the load) |
+| the filter fault's model at tt in a patched copy with a copy of the cache (`... model --corner tt --at wire_cap_dtc=1.5e-16 --at wire_cap_pfd=1.5e-16 --out build/sim/f1`, f2) | 5.09 | 1.44 / 1.20 |
+| refspur at tt: both loads, empty cache (r1); plain, after cycles (r2) | 2.36 (plain) | 1.45 / 1.81 |
+| cycles at tt: after r1 (c1); empty of its runs (c2) | 4.63 | 3.13 / 4.53 |
+| settle at tt after c2 (t2) | 13.38 | – / 12.02 (its block runs hits but its own ring run) |
 
 By these, the clean-clone run should fall by about 20-25 core-minutes (the filter fault's
 reruns about 11, step 7.5-9.5 when it follows the model at its corner and less where the two
 overlap, the shared runs of settle, cycles and refspur the rest): near 200, still over 140. No
-clean-clone run of 1fc19f8 was made.
+clean-clone run of this branch was made.
 
 Earlier clean-clone runs, for the record: 37b10a8 188.8 core-minutes and 1753 s; 187148e 225.8
 and 2164 s; f03efc8 161.0 and 1724 s; 0147a95 145.3 and 1569 s; ffd2aab 213.0 and 2109 s,
@@ -3374,9 +3376,9 @@ corners, where the patch changes only the filter. The `settle`, `cycles` and `re
 benches make the same bias point, clamp levels, DTC LSB runs and (settle and cycles) ring
 table through benches/blocks.py.
 
-**What changed (commit 1fc19f8).** benches/blockcache.py keeps a block run's results by the
-content of everything the run reads; `blocks.ngspice(..., cache=True)` and
-`Corner.run(..., cache=True)` go through it. The key is a SHA-256 over:
+**What changed (commits 1fc19f8 and 51f6247).** benches/blockcache.py keeps a block run's
+results by the content of everything the run reads; `blocks.ngspice(..., cache=True)` and
+`Corner.run` (unless given cache=False) go through it. The key is a SHA-256 over:
 - the deck without its title line (which names the bench) and without comment lines, the
   run's folder written as a token (the folder only says where the outputs go);
 - every file the deck reaches by `.include`, inlined where it stands: the header, the kit's
@@ -3415,15 +3417,20 @@ takes its entry instead of simulating. The bench's log says which: `ngspice: mod
 the block cache, key ffc61ac2c02928e0`, or `... simulated, kept in the block cache, key ...`;
 the hit's .log file opens with a line that names the key and the run that simulated it.
 
-**What uses it**: the six block runs of model/measure.py (model and step) and, in
-benches/blocks.py, the bias point, the clamp's levels, the ring's table and the DTC's LSB runs
-(settle, cycles, refspur, loop). Each is a deck whose outputs its bench reads and nothing
-else, run once start to end. The benches' main transients (settle's run, which a watcher
-ends once its window is complete; step's preset and step runs; cycles', refspur's and loop's
-whole-deck runs; the offset bench's rigs; the jitter budget's runs in model/jitter.py) are not
-cached: none is run twice with the same input in a sign-off run, and settle's end depends on
-its pace. The jitter budget's ring run would be shared by the filter fault's rerun only if its
-lock point did not move; that file is another designer's.
+**What uses it**: every `Corner.run`, the runs that print their figures (in model/measure.py
+the bias and pump, filter and ring runs; in benches/blocks.py the bias point, the clamp's
+levels, the ring's table and the DTC's LSB runs; the benches' own: cycles' ring curves,
+refspur's ring and DTC edge runs, settle's ring run, the jitter budget's ring and noise runs),
+and the model's DTC, PFD and divider runs (`ngspice(..., cache=True)` in model/measure.py).
+Each is a deck whose outputs its bench reads and nothing else, run once from start to end.
+The benches' main transients, which go through `c.deck` and `ngspice` without cache (settle's
+run, which a watcher ends once its window is complete; step's plates, preset and step runs;
+cycles', refspur's and loop's whole-deck runs; settle's divider run; the offset bench's rigs,
+through its own runner), are not cached: none is run twice with the same input in a sign-off
+run, and settle's end hangs on its pace; their owners may pass cache=True where a run is pure
+and repeated. The first build (1fc19f8) took only the runs named with cache=True; the
+model's tests stand in a corner whose `run` takes no cache argument, so 51f6247 made the cache
+`Corner.run`'s default instead, which also takes in the benches' own figure runs.
 
 **Why it is the same simulation.** ngspice -b is deterministic: the same program on the same
 input bytes gives the same output (the clean-clone run of eed7b25 gave every row's value as
@@ -3438,26 +3445,41 @@ there an entry with model_pfd.raw (1.8 MB) would lack it and be simulated again,
 entry that is not whole. A build/blockcache kept from earlier runs on a workstation is used as
 it stands (`make clean-blockcache` empties it); CI starts from a clean clone.
 
-**Runs (commit 1fc19f8, on 8 cores shared with other helpers, load average 2-5; minutes from
-`python3 benches/run_minutes.py FOLDER --log OUTPUT`):**
+**Runs** on 8 cores shared with other helpers (load average 2-5), at most two ngspice runs at
+once; minutes from `python3 benches/run_minutes.py FOLDER --log OUTPUT`; "before" is the same
+run in the clean-clone run of 35f57ae (221.7 core-minutes). Each run is `signoff sim
+signoff/ruftxsynth.toml BENCH --corner tt --out build/sim/NAME`; "plain" adds `--at
+wire_cap_dtc=1.5e-16 --at wire_cap_pfd=1.5e-16` (the plain-load run alone, as the filter
+fault reruns the model); "fault" is run in a copy of the tree (rsync, without build/sim) with
+tests/faults/lpf-rz-half.patch applied, with the copy of the cache that the copy takes.
 
-| run | command | cache | minutes | before: clean-clone run of 35f57ae |
-|---|---|---|---|---|
-| m1 | `signoff sim signoff/ruftxsynth.toml model --corner tt --out build/sim/m1` | empty: every block run simulated and kept | 3.97 (plain), 3.84 (2x) | 4.22, 4.36 |
-| s1 | `signoff sim signoff/ruftxsynth.toml step --corner tt --out build/sim/s1` | m1's: six hits, the ring's fine run simulated (3 s of block runs) | 6.45 | 9.65 |
-| f1 | the model at tt, plain loads (`--at wire_cap_dtc=1.5e-16 --at wire_cap_pfd=1.5e-16`, as the fault reruns it), in a copy of the tree with tests/faults/lpf-rz-half.patch applied and a copy of the cache | m1's and s1's: the filter run simulated (its key moved), the other six hits | 1.44 | 5.09 (the fault's rerun at tt) |
+| commit | run | bench, cache before it | block runs | minutes | before |
+|---|---|---|---|---|---|
+| 1fc19f8 | m1 | model, both loads, empty | all simulated and kept | 3.97, 3.84 | 4.22, 4.36 |
+| 1fc19f8 | s1 | step, after m1 | six hits; the ring's fine run (its channel's band) simulated: 3 s | 6.45 | 9.65 |
+| 1fc19f8 | f1 | model, plain, fault, after m1 and s1 | the filter's run simulated (its key moved), six hits | 1.44 | 5.09 |
+| 1fc19f8 | r1 | refspur, both loads, empty | all simulated | 1.45, 1.44 | 2.36, 1.49 |
+| 1fc19f8 | c1 | cycles, after r1 | bias point, clamp levels, both DTC runs hits | 3.13 | 4.63 |
+| 51f6247 | m2 | model, both loads, empty | all simulated, the jitter budget's two runs too | 3.82, 3.77 | 4.22, 4.36 |
+| 51f6247 | s2 | step, after m2 | as s1: 4 s (its step run 446 s of analysis against 371 before: the load) | 8.32 | 9.65 |
+| 51f6247 | f2 | model, plain, fault, after m2 and s2 | the filter's run simulated; the block runs and the jitter budget's ring and noise runs (whose lock point the fault leaves) hits | 1.20 | 5.09 |
+| 51f6247 | c2 | cycles, after s2 | all simulated | 4.53 | 4.63 |
+| 51f6247 | t2 | settle, after c2 | bias point, ring table, clamp levels, both DTC runs hits; its ring run simulated | 12.02 | 13.38 |
+| 51f6247 | r2 | refspur, plain, after c2 | bias point, clamp levels, both DTC runs hits; its ring and DTC edge runs simulated | 1.81 | 2.36 |
 
-Figures: m1's values.csv (11 rows at tt, both loads) and model_blocks.json, s1's values.csv,
-step_blocks.json and printed figures, and f1's printed figures (window_err_ps 1.952,
-pfd_noise_ps 1.9138, bw_min_mhz 3.9763, bw_max_mhz 9.1402, pm_min_deg 52.688, jitter_ps 1.8682,
-frac_spur_dbc −40.026, model_assertion_failures 51) and model_blocks.json are identical to
-those of the clean-clone run of 35f57ae (spec/model/tt, spec/step/tt and
-faults/lpf_rz_half/run/spec/model/tt of that run), and every line of the three bench logs is
-the same apart from run times and the cache's lines. The fault is still caught at tt
-(bw_min_mhz 3.9763 under bw_low's 4.5).
+Figures: every row of these runs' values.csv (model 11 rows at tt, step 1, cycles 3, settle
+4, refspur 2), model_blocks.json and step_blocks.json, and the fault's printed figures
+(window_err_ps 1.952, pfd_noise_ps 1.9138, bw_min_mhz 3.9763, bw_max_mhz 9.1402, pm_min_deg
+52.688, jitter_ps 1.8682, frac_spur_dbc −40.026, model_assertion_failures 51), its
+model_blocks.json and jitter_budget.json, are identical to those of the clean-clone run of
+35f57ae (spec/BENCH/tt and faults/lpf_rz_half/run/spec/model/tt of that run). Every line of
+the model, step, fault, cycles and refspur logs is the same apart from run times, folders and
+the cache's lines; settle's differs only in the looks at its running transient, which hang on
+the machine's pace (its figures are the same). The fault is still caught at tt (bw_min_mhz
+3.9763 under bw_low's 4.5).
 
 **What it should save in the clean-clone run (an estimate; no clean-clone run of this branch
-was made):** the filter fault's three reruns about 3.6 minutes each (11), the step bench about
+was made):** the filter fault's three reruns about 3.8 minutes each (11.5), the step bench about
 2.5-3.2 minutes a corner (7.5-9.5) when it runs after the model at its corner, less when the
 two overlap (in the run of 35f57ae step started 1.3 minutes before the model at tt, and the
 second of the two waits on the first's lock for what is still running; a wait costs a run's
