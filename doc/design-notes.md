@@ -3434,10 +3434,10 @@ model's tests stand in a corner whose `run` takes no cache argument, so 51f6247 
 
 **Why it is the same simulation.** ngspice -b is deterministic: the same program on the same
 input bytes gives the same output (the clean-clone run of eed7b25 gave every row's value as
-that of ae02abd, and m1 below every figure and block table as the run of 35f57ae). The key holds every byte the run reads, except the places that only
-name where things are (the run's folder, the project's root in the source path), which the
+that of ae02abd, and m1 below every figure and block table as the run of 35f57ae). The key
+holds every byte the run reads, except the places that only name where things are (the run's folder, the project's root in the source path), which the
 entry writes as tokens and a hit writes back. Two runs with one key differ only in those names
-and in the title's comment line. The fault's copy of the project (signoff's `_Copy`, under
+and in comment lines (the title's, the cells' first line that names the bench). The fault's copy of the project (signoff's `_Copy`, under
 /var/tmp) takes build/ with the rest, and this file's root there is the copy's, so the fault's
 runs use the copy's build/blockcache; signoff copies every file of a project up to 3 GiB (a
 clean clone with its whole sign-off run is 1.4 GB) and above that only files up to 1 MiB, so
@@ -3462,7 +3462,7 @@ tests/faults/lpf-rz-half.patch applied, with the copy of the cache that the copy
 | 1fc19f8 | c1 | cycles, after r1 | bias point, clamp levels, both DTC runs hits | 3.13 | 4.63 |
 | 51f6247 | m2 | model, both loads, empty | all simulated, the jitter budget's two runs too | 3.82, 3.77 | 4.22, 4.36 |
 | 51f6247 | s2 | step, after m2 | as s1: 4 s (its step run 446 s of analysis against 371 before: the load) | 8.32 | 9.65 |
-| 51f6247 | f2 | model, plain, fault, after m2 and s2 | the filter's run simulated; the block runs and the jitter budget's ring and noise runs (whose lock point the fault leaves) hits | 1.20 | 5.09 |
+| 51f6247 | f2 | model, plain, fault, after m2 and s2 | the filter's run simulated; the block runs and the jitter budget's ring and noise runs (the fault leaves their lock point at tt) hits | 1.20 | 5.09 |
 | 51f6247 | c2 | cycles, after s2 | all simulated | 4.53 | 4.63 |
 | 51f6247 | t2 | settle, after c2 | bias point, ring table, clamp levels, both DTC runs hits; its ring run simulated | 12.02 | 13.38 |
 | 51f6247 | r2 | refspur, plain, after c2 | bias point, clamp levels, both DTC runs hits; its ring and DTC edge runs simulated | 1.81 | 2.36 |
@@ -3487,6 +3487,11 @@ minutes, though not a core), and in settle, cycles and refspur the second and th
 the bias point, clamp levels, DTC LSB and ring table at each corner and load. Together about
 20-25 of the 221.7 core-minutes: the sign-off run near 200, still over 140 (settle and the
 step run's own transient are most of the rest).
+
+**Open.** The header counts by its whole text, so a block run that reads no wire load
+(refspur's ring runs, the model's ring, filter and bias runs) is still made again at doubled
+loads: a key by the parameters a deck reaches would share them, but a parameter reaches a run
+through expressions in the header, the cells and the kit, and that reach was not built.
 
 **Design failure met.** The first build wrote the run's folder as its token before reading
 the deck's includes, so every `.include` of the header and netlist (which live in the run's
