@@ -216,7 +216,7 @@ def _lib_digest(path, seen, depth=0):
     return out
 
 
-def _stream(path, text, depth, libs, run_dir):
+def _stream(path, text, depth, libs):
     """The lines ngspice reads for one file, with every .include inlined (marked) and every
     .lib named by its digest."""
     if depth > MAX_DEPTH:
@@ -230,7 +230,7 @@ def _stream(path, text, depth, libs, run_dir):
                 raise Uncacheable(f"{path}: an .include without a file")
             p = _path_word(words[1], path)
             out.append(f".include #{depth + 1}")
-            out += _stream(p, _read_text(p), depth + 1, libs, run_dir)
+            out += _stream(p, _read_text(p), depth + 1, libs)
             out.append(f".include end #{depth + 1}")
         elif w0 == ".lib" and len(words) >= 3:
             p = _path_word(words[1], path)
@@ -240,7 +240,7 @@ def _stream(path, text, depth, libs, run_dir):
     return out
 
 
-def _check_control(lines, run_dir):
+def _check_control(lines):
     """The output files of the control lines (relative to the run's folder); raises Uncacheable
     for a line that reads or writes anything else."""
     outputs, env_refs = [], set()
@@ -335,8 +335,8 @@ def deck_key(deck_path):
     run_dir = os.path.dirname(os.path.abspath(deck_path))
     text = _read_text(deck_path)
     body = text.split("\n", 1)[1] if "\n" in text else ""
-    lines = [_replace_dir(l, run_dir) for l in _stream(deck_path, body, 0, set(), run_dir)]
-    outputs, env_refs = _check_control(lines, run_dir)
+    lines = [_replace_dir(line, run_dir) for line in _stream(deck_path, body, 0, set())]
+    outputs, env_refs = _check_control(lines)
     top, defs = _subckts(lines)
     names = _reached(top, defs)
     reached = [(n, defs[n]) for n in names]
@@ -461,6 +461,9 @@ def run(deck_path, log_path, simulate, say=print, cache_dir=None):
             say(f"ngspice: {name} waits for another run of key {key[:16]}")
             fcntl.flock(lock, fcntl.LOCK_EX)
         title = _read_text(deck_path).split("\n", 1)[0].rstrip("\r")
+        if len(title.strip()) < 2:
+            say(f"ngspice: {name} simulated, not cached: its title line is empty")
+            return simulate()
         entry = entry_dir(key, cache_dir)
         if os.path.exists(entry):
             man, why = _valid(entry, key)
