@@ -3466,7 +3466,9 @@ tests/faults/lpf-rz-half.patch applied, with the copy of the cache that the copy
 | 51f6247 | c2 | cycles, after s2 | all simulated | 4.53 | 4.63 |
 | 51f6247 | t2 | settle, after c2 | bias point, ring table, clamp levels, both DTC runs hits; its ring run simulated | 12.02 | 13.38 |
 | 51f6247 | r2 | refspur, plain, after c2 | bias point, clamp levels, both DTC runs hits; its ring and DTC edge runs simulated | 1.81 | 2.36 |
+| a2a87ac | m3 | model, both loads, after m2 | all nine hits (block runs and the jitter budget's) | 0.92, 0.89 | 4.22, 4.36 |
 
+a2a87ac differs from 51f6247 only in the cache's tidying (no deck, key or entry moved).
 Figures: every row of these runs' values.csv (model 11 rows at tt, step 1, cycles 3, settle
 4, refspur 2), model_blocks.json and step_blocks.json, and the fault's printed figures
 (window_err_ps 1.952, pfd_noise_ps 1.9138, bw_min_mhz 3.9763, bw_max_mhz 9.1402, pm_min_deg
