@@ -597,6 +597,27 @@ machine shows in every run's minutes. The clean-clone run of eed7b25 (the same b
 else on the machine) gave every row's value as ae02abd's, 212.1 core-minutes, settle 13.4 / 21.7
 / 10.6 and step 11.1 / 10.1 / 10.3 minutes at tt / ss / ff; settle's time-out is now 70.
 
+The block cache (commits 1fc19f8 and 51f6247; the design notes of the model's block runs, the
+block cache) makes each block run once where several benches, corners'
+reruns or the filter fault's copy made the same one. Runs on 8 cores shared with other helpers
+(load average 2-5), minutes from `python3 benches/run_minutes.py FOLDER --log OUTPUT`, against
+the same runs in the clean-clone run of 35f57ae (221.7 core-minutes); every figure of these
+runs is that run's:
+
+| run | before (35f57ae) | after (1fc19f8 / 51f6247) |
+|---|---|---|
+| model at tt, both loads, empty cache (`signoff sim signoff/ruftxsynth.toml model --corner tt --out build/sim/m1`, m2) | 4.22 + 4.36 | 3.97 + 3.84 / 3.82 + 3.77 (no hits: the cache costs nothing seen) |
+| step at tt after the model (`signoff sim signoff/ruftxsynth.toml step --corner tt --out build/sim/s1`, s2) | 9.65 | 6.45 / 8.32 (block runs 3-4 s: six hits; the step run's analysis 352 / 446 s, the load) |
+| the filter fault's model at tt in a patched copy with a copy of the cache (`... model --corner tt --at wire_cap_dtc=1.5e-16 --at wire_cap_pfd=1.5e-16 --out build/sim/f1`, f2) | 5.09 | 1.44 / 1.20 |
+| refspur at tt: both loads, empty cache (r1); plain, after cycles (r2) | 2.36 (plain) | 1.45 / 1.81 |
+| cycles at tt: after r1 (c1); empty of its runs (c2) | 4.63 | 3.13 / 4.53 |
+| settle at tt after c2 (t2) | 13.38 | – / 12.02 (its block runs hits but its own ring run) |
+
+By these, the clean-clone run should fall by about 20-25 core-minutes (the filter fault's
+reruns about 11, step 7.5-9.5 when it follows the model at its corner and less where the two
+overlap, the shared runs of settle, cycles and refspur the rest): near 200, still over 140. No
+clean-clone run of this branch was made.
+
 Earlier clean-clone runs, for the record: 37b10a8 188.8 core-minutes and 1753 s; 187148e 225.8
 and 2164 s; f03efc8 161.0 and 1724 s; 0147a95 145.3 and 1569 s; ffd2aab 213.0 and 2109 s,
 SIGNOFF FAIL (design notes, crossings).
@@ -3368,6 +3389,154 @@ above); no such change was run. The spare of the transients' stops (2 periods) w
 the old runs' least margin between a transient's last measured edge and its stop was 1.01
 periods at ss (band chain at the window's middle), 1.78-2.18 elsewhere. The PFD and pump run
 (about half the block runs) is unchanged.
+
+### The block cache: each block run made once in a sign-off run (kept)
+
+The clean-clone run of 35f57ae cost 221.7 core-minutes against the architecture's 180. Of
+that, the same ngspice block runs were made several times: model/measure.py's `all_blocks`
+(bias and pump, filter, ring, DTC, PFD and pump, divider: about 2.9 minutes of a model run at
+tt) in the `model` bench, again in the `step` bench at tt, ss and ff (the same bias, filter,
+ring, DTC, PFD and divider decks at plain loads; only its ring's fine run, in its one
+channel's band, differs), and again in the filter fault's rerun of the model at three
+corners, where the patch changes only the filter. The `settle`, `cycles` and `refspur`
+benches make the same bias point, clamp levels, DTC LSB runs and (settle and cycles) ring
+table through benches/blocks.py.
+
+**What changed (commits 1fc19f8 and 51f6247).** benches/blockcache.py keeps a block run's
+results by the content of everything the run reads; `blocks.ngspice(..., cache=True)` and
+`Corner.run` (unless given cache=False) go through it. The key is a SHA-256 over:
+- the deck without its title line (which names the bench) and without comment lines, the
+  run's folder written as a token (the folder only says where the outputs go);
+- every file the deck reaches by `.include`, inlined where it stands: the header, the kit's
+  model file it includes, the cells' netlist, analog/mmd.sp. Their lines outside `.subckt`
+  blocks all count (parameters, models, options, the seed); of the `.subckt` blocks only
+  those the deck reaches, by X instances from its lines and then from the reached blocks' own
+  lines (every word of an X line that names a block counts, more than ngspice takes and never
+  less). A patch to the filter moves the keys of the filter run and of no other model block
+  run; a patch to a cell the deck reaches moves its key. A `.lib` file would count by its
+  bytes and those of every file it names;
+- the ngspice program by its bytes and those of every shared library `ldd` lists for it, the
+  machine's architecture and CPU flags (libm picks its code by them);
+- the start-up files by content (spinit, and .spiceinit in the run's folder, in
+  $SPICE_USERINIT_DIR, where signoff writes the BSIM-CMG osdi line and `num_threads=1`, and in
+  $HOME), with the project's root written as a token (it names only the source path, and every
+  file a keyed deck reads is named by a whole path), and the bytes of each file they load
+  (osdi, codemodel, source);
+- the environment variables that ngspice and its libraries read (SPICE*, NGSPICE*, OMP_*,
+  GOMP_*, LD_LIBRARY_PATH, LD_PRELOAD, PDK*) and any the deck names as $NAME.
+
+A deck that reads anything else is simulated and not cached, and its log says why: a relative
+or missing include, a control command that reads or writes files other than `write` and
+`wrdata` into its own folder (source, load, shell, cd, hardcopy, snsave, rusage, ...), a
+redirection, a `file=` parameter, an output outside its folder, or a random function with no
+seed set (the header sets `.option seed=1`). The key takes 10-20 ms a deck, 70 ms for a
+process's first (the program's, its libraries' and the kit's digests are then kept for the
+process by path, size, modification time and inode).
+
+**The value**: the log (the title and the run's folder written as tokens, put back on a hit)
+and every file the deck's `write` and `wrdata` commands write. An entry is a folder under
+build/blockcache/entries/, written whole under a temporary name and renamed into place, with a
+manifest of each file's size and SHA-256; an entry that does not match its manifest, or has
+none, is removed and simulated again, never trusted. Runs of one key take one lock
+(`fcntl.flock`) in build/blockcache/locks/, so a second run of it waits for the first and then
+takes its entry instead of simulating. The bench's log says which: `ngspice: model_pfd.sp from
+the block cache, key ffc61ac2c02928e0`, or `... simulated, kept in the block cache, key ...`;
+the hit's .log file opens with a line that names the key and the run that simulated it.
+
+**What uses it**: every `Corner.run`, the runs that print their figures (in model/measure.py
+the bias and pump, filter and ring runs; in benches/blocks.py the bias point, the clamp's
+levels, the ring's table and the DTC's LSB runs; the benches' own: cycles' ring curves,
+refspur's ring and DTC edge runs, settle's ring run, the jitter budget's ring and noise runs),
+and the model's DTC, PFD and divider runs (`ngspice(..., cache=True)` in model/measure.py).
+Each is a deck whose outputs its bench reads and nothing else, run once from start to end.
+The benches' main transients, which go through `c.deck` and `ngspice` without cache (settle's
+run, which a watcher ends once its window is complete; step's plates, preset and step runs;
+cycles', refspur's and loop's whole-deck runs; settle's divider run; the offset bench's rigs,
+through its own runner), are not cached: none is run twice with the same input in a sign-off
+run, and settle's end hangs on its pace; their owners may pass cache=True where a run is pure
+and repeated. The first build (1fc19f8) took only the runs named with cache=True; the
+model's tests stand in a corner whose `run` takes no cache argument, so 51f6247 made the cache
+`Corner.run`'s default instead, which also takes in the benches' own figure runs.
+
+**Why it is the same simulation.** ngspice -b is deterministic: the same program on the same
+input bytes gives the same output (the clean-clone run of eed7b25 gave every row's value as
+that of ae02abd, and m1 below every figure and block table as the run of 35f57ae). The key
+holds every byte the run reads, except the places that only name where things are (the run's folder, the project's root in the source path), which the
+entry writes as tokens and a hit writes back. Two runs with one key differ only in those names
+and in comment lines (the title's, the cells' first line that names the bench). The fault's copy of the project (signoff's `_Copy`, under
+/var/tmp) takes build/ with the rest, and this file's root there is the copy's, so the fault's
+runs use the copy's build/blockcache; signoff copies every file of a project up to 3 GiB (a
+clean clone with its whole sign-off run is 1.4 GB) and above that only files up to 1 MiB, so
+there an entry with model_pfd.raw (1.8 MB) would lack it and be simulated again, as any
+entry that is not whole. A build/blockcache kept from earlier runs on a workstation is used as
+it stands (`make clean-blockcache` empties it); CI starts from a clean clone.
+
+**Runs** on 8 cores shared with other helpers (load average 2-5), at most two ngspice runs at
+once; minutes from `python3 benches/run_minutes.py FOLDER --log OUTPUT`; "before" is the same
+run in the clean-clone run of 35f57ae (221.7 core-minutes). Each run is `signoff sim
+signoff/ruftxsynth.toml BENCH --corner tt --out build/sim/NAME`; "plain" adds `--at
+wire_cap_dtc=1.5e-16 --at wire_cap_pfd=1.5e-16` (the plain-load run alone, as the filter
+fault reruns the model); "fault" is run in a copy of the tree (rsync, without build/sim) with
+tests/faults/lpf-rz-half.patch applied, with the copy of the cache that the copy takes.
+
+| commit | run | bench, cache before it | block runs | minutes | before |
+|---|---|---|---|---|---|
+| 1fc19f8 | m1 | model, both loads, empty | all simulated and kept | 3.97, 3.84 | 4.22, 4.36 |
+| 1fc19f8 | s1 | step, after m1 | six hits; the ring's fine run (its channel's band) simulated: 3 s | 6.45 | 9.65 |
+| 1fc19f8 | f1 | model, plain, fault, after m1 and s1 | the filter's run simulated (its key moved), six hits | 1.44 | 5.09 |
+| 1fc19f8 | r1 | refspur, both loads, empty | all simulated | 1.45, 1.44 | 2.36, 1.49 |
+| 1fc19f8 | c1 | cycles, after r1 | bias point, clamp levels, both DTC runs hits | 3.13 | 4.63 |
+| 51f6247 | m2 | model, both loads, empty | all simulated, the jitter budget's two runs too | 3.82, 3.77 | 4.22, 4.36 |
+| 51f6247 | s2 | step, after m2 | as s1: 4 s (its step run 446 s of analysis against 371 before: the load) | 8.32 | 9.65 |
+| 51f6247 | f2 | model, plain, fault, after m2 and s2 | the filter's run simulated; the block runs and the jitter budget's ring and noise runs (the fault leaves their lock point at tt) hits | 1.20 | 5.09 |
+| 51f6247 | c2 | cycles, after s2 | all simulated | 4.53 | 4.63 |
+| 51f6247 | t2 | settle, after c2 | bias point, ring table, clamp levels, both DTC runs hits; its ring run simulated | 12.02 | 13.38 |
+| 51f6247 | r2 | refspur, plain, after c2 | bias point, clamp levels, both DTC runs hits; its ring and DTC edge runs simulated | 1.81 | 2.36 |
+| a2a87ac | m3 | model, both loads, after m2 | all nine hits (block runs and the jitter budget's) | 0.92, 0.89 | 4.22, 4.36 |
+
+a2a87ac differs from 51f6247 only in the cache's tidying (no deck, key or entry moved).
+Figures: every row of these runs' values.csv (model 11 rows at tt, step 1, cycles 3, settle
+4, refspur 2), model_blocks.json and step_blocks.json, and the fault's printed figures
+(window_err_ps 1.952, pfd_noise_ps 1.9138, bw_min_mhz 3.9763, bw_max_mhz 9.1402, pm_min_deg
+52.688, jitter_ps 1.8682, frac_spur_dbc −40.026, model_assertion_failures 51), its
+model_blocks.json and jitter_budget.json, are identical to those of the clean-clone run of
+35f57ae (spec/BENCH/tt and faults/lpf_rz_half/run/spec/model/tt of that run). Every line of
+the model, step, fault, cycles and refspur logs is the same apart from run times, folders and
+the cache's lines; settle's differs only in the looks at its running transient, which hang on
+the machine's pace (its figures are the same). The fault is still caught at tt (bw_min_mhz
+3.9763 under bw_low's 4.5).
+
+**What it should save in the clean-clone run (an estimate; no clean-clone run of this branch
+was made):** the filter fault's three reruns about 3.8 minutes each (11.5), the step bench about
+2.5-3.2 minutes a corner (7.5-9.5) when it runs after the model at its corner, less when the
+two overlap (in the run of 35f57ae step started 1.3 minutes before the model at tt, and the
+second of the two waits on the first's lock for what is still running; a wait costs a run's
+minutes, though not a core), and in settle, cycles and refspur the second and third runs of
+the bias point, clamp levels, DTC LSB and ring table at each corner and load. Together about
+20-25 of the 221.7 core-minutes: the sign-off run near 200, still over 140 (settle and the
+step run's own transient are most of the rest).
+
+**Open.** The header counts by its whole text, so a block run that reads no wire load
+(refspur's ring runs, the model's ring, filter and bias runs) is still made again at doubled
+loads: a key by the parameters a deck reaches would share them, but a parameter reaches a run
+through expressions in the header, the cells and the kit, and that reach was not built.
+
+**Design failure met.** The first build wrote the run's folder as its token before reading
+the deck's includes, so every `.include` of the header and netlist (which live in the run's
+folder) named a file that does not exist, and every deck would have been refused as reading a
+missing file. Cause: the folder is a name for the outputs, but the includes must be read at
+their real paths. Fix: the includes are read and inlined first, and the folder is written as
+a token in the resulting lines; the test checks that two folders with the same deck and cells
+give one key.
+
+**Tests** (tests/test_blockcache.py, in tests/run.sh, about 2 s): on decks of three resistors
+and a source, a subcircuit's change moves the key when the deck reaches it (through another
+subcircuit, and on a continuation line) and not when it does not; the title, the cells'
+comment line and the folder do not; the kit's model file does by its bytes and not by its path.
+A second run is a hit with byte-identical outputs and figures, from another folder too, with
+that run's title and folder in its log; a truncated entry, and one without its manifest, are
+simulated again; two processes running one key at once simulate once; a deck with a shell
+command is never cached, and a relative include is refused.
 
 ## Datasheet, plots and the area estimate
 
