@@ -182,12 +182,11 @@ def main():
     if rtl and figs is not None:
         # R29, R32: information beside the rows, which keep their secant and their white noise
         tb = time.time()
-        bw_res, _ = bandwidth.run(blocks, rows, rtl, lv, linear.k_count(), c.dir, noise=lv is not None)
+        bw_res, _, bw_chans = bandwidth.run(blocks, rows, rtl, lv, linear.k_count(), c.dir, noise=lv is not None)
         bandwidth.corner_figures(blocks, rows, bw_res, linear.k_count())
         print(f"model: the bandwidth's runs (noise where it enters, reference modulation) took {time.time() - tb:.1f} s")
         ta = time.time()
-        chans, _ = bandwidth.pick(rows)
-        acquire.report(acquire.run(blocks, [r for r in chans if r["name"] in bw_res], lv, linear.k_count(), c.dir,
+        acquire.report(acquire.run(blocks, [r for r in bw_chans if r["name"] in bw_res], lv, linear.k_count(), c.dir,
                                    noise=lv is not None))
         print(f"model: the seeded acquisitions took {time.time() - ta:.1f} s")
         sys.stdout.flush()

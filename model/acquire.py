@@ -12,6 +12,9 @@ For a threshold M (M_LIST):
   two blocks  the first two blocks in a row with count >= M; early when the second one's
               largest error is over 20 ps (the flag would rise at its end); the flag's time is
               that block's end
+  entry       the cycle from which |e| stays within 20 ps to the run's end; lag = the
+              two-block flag's time less the entry's, within LAG_US at every corner (the
+              budget's "two blocks of at least M come within 0.4 us of lock")
 """
 import os
 import re
@@ -23,36 +26,42 @@ from model import rtl_model, linear, entry, bandwidth
 ACQ_US = 4
 SEEDS = 26                    # a channel: 104 on the four channels read
 BLOCK = 64
-M_LIST = (8, 16, 24, 32, 40, 48, 56)
+M_LIST = (8, 16, 24, 28, 32, 36, 40, 44, 48, 52, 56)
 WIN_PS = 20.0
+LAG_US = 0.4                  # lock within this of the error entering +-20 ps (the budget's row)
 
 
-def blocks_of(tr):
-    """(counts, largest |e| ps) of the trace's whole 64-cycle blocks."""
-    nb = len(tr) // BLOCK
-    e = np.abs(tr[:nb * BLOCK, 5]).reshape(nb, BLOCK)
-    inwin = (tr[:nb * BLOCK, 7] == 0).reshape(nb, BLOCK)
-    return inwin.sum(axis=1), e.max(axis=1)
+def entry_cycle(e_ps):
+    """The cycle after release from which |e| stays within WIN_PS to the run's end (the error
+    entering +-20 ps), or None when the last cycle is outside."""
+    out = np.nonzero(np.abs(e_ps) > WIN_PS)[0]
+    if len(out) == 0:
+        return 0
+    return None if out[-1] == len(e_ps) - 1 else int(out[-1]) + 1
 
 
-def judge(counts, largest, m):
-    """(one-block early, two-block early, two-block flag's block index or None) at threshold m."""
+def judge(counts, largest, m, k_entry=None):
+    """(one-block early, two-block early, two-block flag's block index or None, the flag's lag
+    after the error entered +-20 ps in us or None) at threshold m. The flag is taken at the end
+    of the second qualifying block (the RTL's flag comes a few cycles later: its pipeline)."""
     q = counts >= m
     one = None
     for i in range(len(q)):
         if q[i]:
             one = largest[i] > WIN_PS
             break
-    two, at = None, None
+    two, at, lag = None, None, None
     for i in range(1, len(q)):
         if q[i - 1] and q[i]:
             two, at = largest[i] > WIN_PS, i
             break
-    return one, two, at
+    if at is not None and k_entry is not None:
+        lag = ((at + 1) * BLOCK - k_entry) / bandwidth.FREF * 1e6
+    return one, two, at, lag
 
 
 def run(blocks, chans, lv, kt, workdir, log=print, noise=True):
-    """chans: rows of model/linear.py; returns [(name, seed, counts, largest)]."""
+    """chans: rows of model/linear.py; returns [(name, seed, counts, largest, entry cycle)]."""
     exe = rtl_model.build(workdir)
     ring = linear.Ring(blocks["ring_v"], blocks["ring_f"])
     out = []
@@ -69,39 +78,54 @@ def run(blocks, chans, lv, kt, workdir, log=print, noise=True):
             if o["release_us"] is None:
                 log(f"model: acquisition {row['name']} seed {s}: no release")
                 continue
-            c, lg = blocks_of(bandwidth.read_trace(tfile))
-            out.append((row["name"], s, c, lg))
+            tr = bandwidth.read_trace(tfile)
+            c, lg = bandwidth.block_counts(tr)
+            out.append((row["name"], s, c, lg, entry_cycle(tr[:, 5])))
             os.remove(tfile)
     return out
 
 
-def report(acq, log=print):
+def report(acq, log=print, m_list=M_LIST):
+    """The log's lines and, for each M of m_list, (M, one-block early, two-block early, no two
+    qualifying blocks, [flag times after release, us], [lags after the error entered +-20 ps,
+    us], runs whose error never stayed within +-20 ps to the run's end)."""
     if not acq:
         log("model: acquisitions: none ran")
         return None
-    nb = min(len(c) for _, _, c, _ in acq)
+    nb = min(len(a[2]) for a in acq)
     log(f"model: acquisitions: {len(acq)} seeded runs from band-search end with the gain step's code "
         f"({', '.join(dict.fromkeys(a[0] for a in acq))}), {nb} blocks of 64 each; block counts / largest "
         f"error of the first four blocks, first seed of each channel:")
     for name in dict.fromkeys(a[0] for a in acq):
-        _, _, c, lg = next(a for a in acq if a[0] == name)
+        _, _, c, lg, _ = next(a for a in acq if a[0] == name)
         log(f"model:   {name:14s} " + "  ".join(f"{int(c[i])}/{lg[i]:.0f}ps" for i in range(min(4, len(c)))))
+    ent = [k for *_, k in acq if k is not None]
+    unset = sum(1 for *_, k in acq if k is None)
+    log(f"model: acquisitions: the error enters +-{WIN_PS:.0f} ps for good at "
+        + ("none" if not ent else f"{np.median(ent) / bandwidth.FREF * 1e6:.2f} us median, "
+           f"{max(ent) / bandwidth.FREF * 1e6:.2f} us at most")
+        + f" after release; it never stays within it to the run's end in {unset} of {len(acq)}")
     rows = []
-    for m in M_LIST:
-        j = [judge(np.asarray(c), np.asarray(lg), m) for _, _, c, lg in acq]
-        one_e = sum(1 for o, _, _ in j if o)
-        two_e = sum(1 for _, t, _ in j if t)
-        none = sum(1 for _, _, a in j if a is None)
-        at = [(a + 1) * BLOCK / bandwidth.FREF * 1e6 for _, _, a in j if a is not None]
-        rows.append((m, one_e, two_e, none, at))
+    for m in m_list:
+        j = [judge(np.asarray(c), np.asarray(lg), m, k) for _, _, c, lg, k in acq]
+        one_e = sum(1 for o, _, _, _ in j if o)
+        two_e = sum(1 for _, t, _, _ in j if t)
+        none = sum(1 for _, _, a, _ in j if a is None)
+        at = [(a + 1) * BLOCK / bandwidth.FREF * 1e6 for _, _, a, _ in j if a is not None]
+        lags = [g for *_, g in j if g is not None]
+        late = sum(1 for g in lags if g > LAG_US)
+        rows.append(dict(m=m, one_early=one_e, two_early=two_e, none=none, at=at, lags=lags, late=late,
+                         unset=unset, n=len(acq)))
         by = {}
-        for (name, _, _, _), (o, t, _) in zip(acq, j):
+        for a, (o, t, _, _) in zip(acq, j):
             if o or t:
-                by.setdefault(name, [0, 0])
-                by[name][0] += bool(o)
-                by[name][1] += bool(t)
+                by.setdefault(a[0], [0, 0])
+                by[a[0]][0] += bool(o)
+                by[a[0]][1] += bool(t)
         log(f"model: acquisitions, M = {m:2d}: one-block rule early in {one_e} of {len(acq)}, two blocks in a row "
             f"early in {two_e}; no two qualifying blocks within {ACQ_US} us in {none}; the two-block flag at "
-            + ("none" if not at else f"{np.median(at):.2f} us median, {max(at):.2f} us at most") + " after release"
+            + ("none" if not at else f"{np.median(at):.2f} us median, {max(at):.2f} us at most") + " after release, "
+            + ("" if not lags else f"{np.median(lags):+.2f} us median, {max(lags):+.2f} at most after the error entered "
+               f"+-{WIN_PS:.0f} ps ({late} later than {LAG_US} us)")
             + ("" if not by else "; early (one block / two) on " + ", ".join(f"{k} {v[0]} / {v[1]}" for k, v in by.items())))
     return rows

@@ -79,8 +79,8 @@ def read_trace(path):
     if not os.path.exists(path):
         fail(f"the RTL loop wrote no trace {path}")
     tr = np.loadtxt(path, ndmin=2)
-    if tr.ndim != 2 or tr.shape[1] < 9 or len(tr) < 100:
-        fail(f"the trace {path} is {tr.shape}, not the loop's nine columns")
+    if tr.ndim != 2 or tr.shape[1] < 10 or len(tr) < 100:
+        fail(f"the trace {path} is {tr.shape}, not the loop's ten columns")
     return tr
 
 
@@ -112,6 +112,17 @@ def minus3db(freqs, mags):
     return edge, float(np.max(db))
 
 
+def block_counts(tr):
+    """(in-window counts, largest |e| ps) of the trace's whole 64-cycle blocks from its first row:
+    a cycle is in window when the lock window's flag (the measured table's, at that cycle's
+    error) is low; e is the PFD's error as the PFD sees it. One helper for the lock statistics
+    and the acquisitions (model/acquire.py)."""
+    nb = len(tr) // BLOCK
+    e = np.abs(tr[:nb * BLOCK, 5]).reshape(nb, BLOCK)
+    inwin = (tr[:nb * BLOCK, 7] == 0).reshape(nb, BLOCK)
+    return inwin.sum(axis=1), e.max(axis=1)
+
+
 def lock_stats(tr, k0, k1):
     """In lock (trace rows k0..k1 after release): the error's mean and rms (ps), its
     autocorrelation at lags 1-8, the in-window share and the 64-cycle blocks' in-window counts."""
@@ -123,8 +134,7 @@ def lock_stats(tr, k0, k1):
     var = float(np.mean(d * d))
     rho = [float(np.mean(d[:-L] * d[L:]) / var) if var > 0 else float("nan") for L in range(1, 9)]
     inwin = seg[:, 7] == 0
-    nb = len(inwin) // BLOCK
-    counts = inwin[:nb * BLOCK].reshape(nb, BLOCK).sum(axis=1)
+    counts, _ = block_counts(seg)
     return dict(mean=float(e.mean()), rms=math.sqrt(var), rho=rho, share=float(inwin.mean()),
                 counts=counts.tolist(), skips=skips, err=d)
 
@@ -248,7 +258,8 @@ def pick(rows):
 
 def run(blocks, rows, rtl, lv, kt, workdir, log=print, noise=True, only=None):
     """The reading on the channels of pick(rows) (or those named in only) that the logic
-    released; returns ({name: result}, the bounding channels' names). noise=False runs without
+    released; returns ({name: result}, the bounding channels' names, the channels' rows).
+    noise=False runs without
     the sources (said so)."""
     exe = rtl_model.build(workdir)
     ring = linear.Ring(blocks["ring_v"], blocks["ring_f"])
@@ -318,15 +329,23 @@ def run(blocks, rows, rtl, lv, kt, workdir, log=print, noise=True, only=None):
             a, b = minus3db(TONES_HZ, lo_)[0], minus3db(TONES_HZ, hi_)[0]
             if a is not None and b is not None:
                 spread = (abs(b - a) / 2) / bw_td
+        # the pump code in use in lock (the tracking code once the flag has risen, else the
+        # acquisition code the gain step loaded at release)
+        codes = q[k_lock0:k_lock1, 9].astype(int)
+        icp_lock = int(np.bincount(codes).argmax())
+        icp_rel = int(q[0, 9])
+        row = dict(row, icp=icp_lock)
         eff = effective(blocks, row, st["err"])
         lin50 = linear_pfd(blocks, row)
         res = dict(name=name, bw_td=bw_td, peak_db=peak, spread=spread, mags=mags.tolist(), se=ses,
                    stats={k: v for k, v in st.items() if k != "err"}, err=st["err"], row=row,
                    bw_eff=None if eff is None else eff[0], pm_eff=None if eff is None else eff[1],
                    x0_eff=None if eff is None else eff[3], ratio_eff=None if eff is None else eff[4],
-                   bw_lin50=lin50, bw_secant=row["bw"])
+                   bw_lin50=lin50, bw_secant=row["bw"], icp_release=icp_rel, icp_lock=icp_lock,
+                   code_changes=int(np.sum(np.diff(codes) != 0)))
         out[name] = res
-        log(f"model: bandwidth {name:14s} (N {row['n']:.4f}, band {row['band']}, icp {row['icp']}): |H| "
+        log(f"model: bandwidth {name:14s} (N {row['n']:.4f}, band {row['band']}, code {icp_rel} at release, "
+            f"{icp_lock} in lock{'' if res['code_changes'] == 0 else ', changing %d times in lock' % res['code_changes']}): |H| "
             + " ".join(f"{f / 1e6:g}:{20 * math.log10(x):+.2f}" for f, x in zip(TONES_HZ, mags)) + " dB")
         log(f"model: bandwidth {name:14s} time domain -3 dB "
             + ("none in the tones" if bw_td is None else f"{bw_td / 1e6:.3f} MHz"
@@ -342,7 +361,7 @@ def run(blocks, rows, rtl, lv, kt, workdir, log=print, noise=True, only=None):
             + f"; in-window share {st['share']:.3f}; 64-cycle blocks' in-window count mean "
             f"{np.mean(st['counts']):.1f}, sd {np.std(st['counts']):.1f} over {len(st['counts'])} blocks"
             + (f"; {st['skips']} pairing skips" if st["skips"] else ""))
-    return out, bounds
+    return out, bounds, chans
 
 
 def corner_figures(blocks, rows, res, kc, log=print):

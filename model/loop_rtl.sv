@@ -35,8 +35,8 @@
 //              clamp sets both to vbs (kmid) or vbs + icp i_unit Rcal (kstep) at once
 // Prints MODEL lines: release (band-search end), lock, the times
 // the lock flag fell after, the rms of the noise draws, the assertions; and from release, each reference cycle, the ring's
-// phase, g, lock, hold, the last PFD error (ps), the pairings' count, the last lock-window flag
-// and the reference's modulation (ps) to a file (+trace=FILE).
+// phase, g, lock, hold, the last PFD error (ps), the pairings' count, the last lock-window flag,
+// the reference's modulation (ps) and the pump code in use to a file (+trace=FILE).
 // Assertions: no UP/DN overlap (the measured table's); P + c <= 12 (p <= 4 at every fb);
 // vctrl in the window while released; the lock flag only after 64 cycles within +-20 ps.
 `timescale 1ps/1fs
@@ -81,7 +81,13 @@ module loop_rtl;
   real noise_sq = 0.0;                  // the draws' sum of squares and count, for the log
   longint noise_n = 0;
   real qtol;
-  string pfile, tfile;
+  string pfile, tfile, bfile;
+  // +blocks=FILE (the long runs of model/lockrule.py): instead of the per-cycle trace, one line
+  // a 64-cycle block from release: in-window count (the last pairing's lock-window flag low),
+  // the largest |error| (ps), cycles with the clamp holding, the least and greatest pump code
+  // in use, cycles with the lock flag high
+  int  fd_blocks = 0, b_n = 0, b_in = 0, b_hold = 0, b_lock = 0, b_cmin = 255, b_cmax = 0;
+  real b_big = 0.0;
 
   function automatic real fabs(real x);
     return x < 0.0 ? -x : x;
@@ -307,7 +313,9 @@ module loop_rtl;
   initial begin : analog
     real tau, vt, w, f, need, dt, vn;
     if (!$value$plusargs("params=%s", pfile)) begin $display("MODEL-ERROR no +params"); $finish; end
-    if (!$value$plusargs("trace=%s", tfile)) begin $display("MODEL-ERROR no +trace"); $finish; end
+    if (!$value$plusargs("trace=%s", tfile) && !$value$plusargs("blocks=%s", bfile)) begin
+      $display("MODEL-ERROR no +trace or +blocks"); $finish;
+    end
     read_params();
     if (overlap_ps != 0.0) fail($sformatf("the pump's table carries %f ps of UP/DN overlap", overlap_ps));
     tau = rz * c1 * c2 / (c1 + c2) * 1e12;       // ps
@@ -315,8 +323,18 @@ module loop_rtl;
     forever begin
       // the ring's phase at each reference rising edge (1600 ps + k TREF), from release
       if (fd_trace != 0 && (longint'($realtime) - 1600) % 3200 == 0)
-        $fwrite(fd_trace, "%.6f %.9e %.6f %0d %0d %.5f %0d %0d %.6f\n", $realtime, phi, real'(dut.g) / 256.0,
-                lock, hold, last_err, n_pair, last_ow, m_now);
+        $fwrite(fd_trace, "%.6f %.9e %.6f %0d %0d %.5f %0d %0d %.6f %0d\n", $realtime, phi, real'(dut.g) / 256.0,
+                lock, hold, last_err, n_pair, last_ow, m_now, icp);
+      if (fd_blocks != 0 && (longint'($realtime) - 1600) % 3200 == 0) begin
+        b_in += (last_ow == 0); b_hold += hold; b_lock += lock;
+        if (fabs(last_err) > b_big) b_big = fabs(last_err);
+        if (int'(icp) < b_cmin) b_cmin = int'(icp);
+        if (int'(icp) > b_cmax) b_cmax = int'(icp);
+        if (++b_n == 64) begin
+          $fwrite(fd_blocks, "%0d %.3f %0d %0d %0d %0d\n", b_in, b_big, b_hold, b_cmin, b_cmax, b_lock);
+          b_n = 0; b_in = 0; b_hold = 0; b_lock = 0; b_big = 0.0; b_cmin = 255; b_cmax = 0;
+        end
+      end
       dt = (hold && (longint'($realtime) % 1600 == 0)) ? DT_HOLD : DT;
       if (hold) begin
         vctrl = kstep ? vbs + real'(icp) * i_unit * rcal : vbs;
@@ -389,7 +407,8 @@ module loop_rtl;
       t_release = $realtime;
       k_rel = kref;
       $display("MODEL release_us %f band %0d icp %0d", t_release / 1e6, band, icp);
-      fd_trace = $fopen(tfile, "w");
+      if (bfile != "") fd_blocks = $fopen(bfile, "w");
+      else fd_trace = $fopen(tfile, "w");
     end
   end
 
@@ -426,6 +445,7 @@ module loop_rtl;
       end
     end
     if (fd_trace != 0) $fclose(fd_trace);
+    if (fd_blocks != 0) $fclose(fd_blocks);
     $display("MODEL g_final %f", real'(dut.g) / 256.0);
     $display("MODEL lock_drops %0d", drops);
     if (noise_n > 0) $display("MODEL noise_rms_ps %f", $sqrt(noise_sq / real'(noise_n)));

@@ -190,9 +190,11 @@ def seed(name):
     return (zlib.crc32(name.encode()) & 0x7FFFFFFF) | 1
 
 
-def run_channel(exe, pfile, tfile, timeout=600):
+def run_channel(exe, pfile, tfile, timeout=600, blocks=None):
+    """One run of the loop; blocks: a file for the 64-cycle block lines instead of the trace."""
+    arg = f"+trace={tfile}" if blocks is None else f"+blocks={blocks}"
     try:
-        r = subprocess.run([exe, f"+params={pfile}", f"+trace={tfile}"], stdout=subprocess.PIPE,
+        r = subprocess.run([exe, f"+params={pfile}", arg], stdout=subprocess.PIPE,
                            stderr=subprocess.STDOUT, text=True, timeout=timeout)
     except (OSError, subprocess.TimeoutExpired) as x:
         fail(f"the RTL loop did not run on {pfile}: {x}")

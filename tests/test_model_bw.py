@@ -68,7 +68,7 @@ rows = linear.run(b, 1.0, 1.0, log=quiet, only=["int10"],
                   choice={"int10": (rtl["int10"]["band"], rtl["int10"]["icp"])})
 row = rows[0]
 cf = closed_form(b, row)
-res, _ = bandwidth.run(b, rows, rtl, None, kc, tmp, log=quiet, noise=False, only=["int10"])
+res, _, _ = bandwidth.run(b, rows, rtl, None, kc, tmp, log=quiet, noise=False, only=["int10"])
 r = res["int10"]
 check(r["bw_td"] is not None and abs(r["bw_td"] / cf - 1) < 0.05,
       f"linear table: time-domain bandwidth {r['bw_td']} against the closed form {cf}")
@@ -78,7 +78,7 @@ check(abs(r["ratio_eff"] - 1) < 0.02, f"linear table: effective gain x{r['ratio_
 
 b2 = blocks()
 b2["pfd"]["q_fc"] = b2["pfd"]["q_fc"] * 2
-res2, _ = bandwidth.run(b2, rows, rtl, None, kc, os.path.join(tmp), log=quiet, noise=False, only=["int10"])
+res2, _, _ = bandwidth.run(b2, rows, rtl, None, kc, os.path.join(tmp), log=quiet, noise=False, only=["int10"])
 want = closed_form(b, row, 2.0) / cf
 got = res2["int10"]["bw_td"] / r["bw_td"] if res2["int10"]["bw_td"] else None
 check(got is not None and abs(got / want - 1) < 0.05, f"doubled pump: bandwidth x{got} against the closed form's x{want}")
