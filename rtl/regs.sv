@@ -16,7 +16,10 @@ module regs (
     output logic [3:0]  mu_end,
     output logic [3:0]  gear_log,
     output logic [3:0]  hp_sh,
-    output logic [9:0]  kt,
+    output logic [9:0]  kt,          // gain-step target K (acquisition code)
+    output logic [9:0]  kt_trk,      // gain-step target K_t (tracking code)
+    output logic [6:0]  lock_m,      // lock rule: in-window cycles a block needs to qualify
+    output logic [6:0]  lock_l,      // lock rule: a locked block below this loses lock
     output logic [3:0]  settle_log,
     output logic [7:0]  tol,
     output logic [15:0] bias_wait,
@@ -31,27 +34,38 @@ module regs (
     input  logic        loss,        // one cycle: lock lost
     input  logic        cal_err,
     input  logic [3:0]  band,
-    input  logic [7:0]  icp,
+    input  logic [7:0]  icp,         // pump code in use
+    input  logic [7:0]  code_a,      // acquisition code of the pair in effect
+    input  logic [7:0]  code_t,      // tracking code of the pair in effect
     input  logic [15:0] g,
-    input  logic [7:0]  tbl_rdata,   // pump-table entry addr[3:0]
+    input  logic [15:0] tbl_rdata,   // pump-table entry addr[3:0]: {tracking, acquisition}
     output logic        error
 );
     // Address map (32-bit data; the register map, section Register map of the README, gives it in full):
     //   0x00 CTRL    [1:0] mode (0 integer, 1 fractional, 2 calibration-frozen), [2] auto_relock
     //   0x01 CHAN    [19:0] fraction, [27:24] P
-    //   0x02 LOOP    [3:0] band, [15:8] icp; written only in calibration-frozen mode
+    //   0x02 LOOP    [3:0] band, [15:8] acquisition code, [23:16] tracking code (written only
+    //                in calibration-frozen mode), [31:24] pump code in use (read only)
     //   0x03 G       [15:0] DTC gain g, 8.8 codes per modulus step
     //   0x04 MU      [3:0] mu_start, [7:4] mu_end, [11:8] gear_log, [15:12] hp_shift
     //   0x05 CAL     [9:0] K, [15:12] settle_log, [23:16] tol
     //   0x06 BIASW   [15:0] bias wait, reference cycles
     //   0x07 STATUS  [3:0] state, [4] lock, [5] loss of lock (sticky), [6] error (sticky),
     //                [7] calibration error; writing 1 to bit 5 or 6 clears it
-    //   0x10-0x1F    pump table entry of band 0-15, [7:0]
+    //   0x08 CALT    [9:0] K_t, the gain step's target for the tracking code
+    //   0x09 LOCKR   [6:0] M, [14:8] L: a block of 64 cycles qualifies with at least M cycles
+    //                in the lock window; a locked block with fewer than L loses lock
+    //   0x10-0x1F    pump table entry of band 0-15, [7:0] acquisition code, [15:8] tracking code
     // Refused (error set, nothing changed): mode 3; P outside 8...12; P = 12 with a non-zero
-    // fraction; LOOP outside calibration-frozen mode; mu_start above mu_end; K = 0; any other
-    // address.
+    // fraction; LOOP outside calibration-frozen mode; mu_start above mu_end; K = 0; K_t = 0;
+    // M = 0 or above 64; L above M; any other address.
     localparam logic [4:0] A_CTRL = 5'h00, A_CHAN = 5'h01, A_LOOP = 5'h02, A_G = 5'h03,
-                           A_MU = 5'h04, A_CAL = 5'h05, A_BIASW = 5'h06, A_STATUS = 5'h07;
+                           A_MU = 5'h04, A_CAL = 5'h05, A_BIASW = 5'h06, A_STATUS = 5'h07,
+                           A_CALT = 5'h08, A_LOCKR = 5'h09;
+    // placeholders until the model's acquisitions and locked block histograms set them
+    localparam logic [9:0] KT_TRK_RESET = 10'd64;
+    localparam logic [6:0] LOCK_M_RESET = 7'd40;
+    localparam logic [6:0] LOCK_L_RESET = 7'd24;
 
     logic loss_q;      // sticky loss of lock
     logic err_q;       // sticky error
@@ -77,6 +91,9 @@ module regs (
                     A_G, A_BIASW, A_STATUS: refuse = 1'b0;
                     A_MU:     refuse = (wdata[3:0] > wdata[7:4]);
                     A_CAL:    refuse = (wdata[9:0] == 10'd0);
+                    A_CALT:   refuse = (wdata[9:0] == 10'd0);
+                    A_LOCKR:  refuse = (wdata[6:0] == 7'd0) || (wdata[6:0] > 7'd64) ||
+                                       (wdata[14:8] > wdata[6:0]);
                     default:  refuse = 1'b1;
                 endcase
             end
@@ -100,6 +117,9 @@ module regs (
             gear_log    <= 4'd7;
             hp_sh       <= 4'd4;
             kt          <= 10'd167;
+            kt_trk      <= KT_TRK_RESET;
+            lock_m      <= LOCK_M_RESET;
+            lock_l      <= LOCK_L_RESET;
             settle_log  <= 4'd8;
             tol         <= 8'd64;
             bias_wait   <= 16'd1024;
@@ -130,6 +150,11 @@ module regs (
                         tol        <= wdata[23:16];
                     end
                     A_BIASW: bias_wait <= wdata[15:0];
+                    A_CALT:  kt_trk    <= wdata[9:0];
+                    A_LOCKR: begin
+                        lock_m <= wdata[6:0];
+                        lock_l <= wdata[14:8];
+                    end
                     default: ;   // LOOP, G: the owning block takes them; STATUS: below
                 endcase
             end
@@ -144,17 +169,19 @@ module regs (
     always_comb begin
         rdata = '0;
         if (is_tbl) begin
-            rdata[7:0] = tbl_rdata;
+            rdata[15:0] = tbl_rdata;
         end else begin
             case (addr)
                 A_CTRL:   rdata[2:0]  = {auto_relock, mode};
                 A_CHAN:   rdata       = {4'd0, pint, 4'd0, frac};
-                A_LOOP:   rdata[15:0] = {icp, 4'd0, band};
+                A_LOOP:   rdata       = {icp, code_t, code_a, 4'd0, band};
                 A_G:      rdata[15:0] = g;
                 A_MU:     rdata[15:0] = {hp_sh, gear_log, mu_end, mu_start};
                 A_CAL:    rdata[23:0] = {tol, settle_log, 2'd0, kt};
                 A_BIASW:  rdata[15:0] = bias_wait;
                 A_STATUS: rdata[7:0]  = {cal_err, err_q, loss_q, lock, state};
+                A_CALT:   rdata[9:0]  = kt_trk;
+                A_LOCKR:  rdata[14:0] = {lock_l, 1'b0, lock_m};
                 default:  rdata = '0;
             endcase
         end

@@ -2,7 +2,8 @@
 
 module synth_logic #(
     parameter logic [15:0] G_RESET   = 16'h9000,  // DTC gain after reset: 144 codes
-    parameter logic [7:0]  ICP_RESET = 8'd64      // pump table entries after reset
+    parameter logic [7:0]  ICP_RESET = 8'd64,     // pump table acquisition codes after reset
+    parameter logic [7:0]  ICP_T_RESET = 8'd32    // pump table tracking codes after reset
 ) (
     input  logic        ref_clk,    // 312.5 MHz reference (undelayed)
     input  logic        fb,         // divider output
@@ -17,7 +18,7 @@ module synth_logic #(
     output logic [2:0]  p,          // MMD ratio 8 + p
     output logic [7:0]  dtc,        // DTC code, retimed on ref's fall
     output logic [3:0]  band,       // oscillator band (higher code, lower frequency)
-    output logic [7:0]  icp,        // pump code
+    output logic [7:0]  icp,        // pump code in use (acquisition or tracking)
     output logic        hold,       // clamp vctrl
     output logic        kmid,       // with hold: clamp at vbs
     output logic        kstep,      // with hold: vctrl = vbs + icp iu Rcal (gain step)
@@ -51,24 +52,27 @@ module synth_logic #(
     logic [3:0]  pint;
     logic [19:0] frac;
     logic [3:0]  mu_start, mu_end, gear_log, hp_sh, settle_log;
-    logic [9:0]  kt;
+    logic [9:0]  kt, kt_trk;
+    logic [6:0]  lock_m, lock_l;
+    logic [7:0]  code_a, code_t;
     logic [7:0]  tol;
     logic [15:0] bias_wait;
     logic        restart, loop_wr, g_wr, tbl_wr;
     logic [3:0]  state;
     logic        loss, cal_err;
     logic [15:0] g;
-    logic [7:0]  tbl_rdata;
+    logic [15:0] tbl_rdata;
 
     regs u_regs (
         .clk(ref_clk), .rst_n(rst_ref_n),
         .we(reg_we), .addr(reg_addr), .wdata(reg_wdata), .rdata(reg_rdata),
         .mode(mode), .auto_relock(auto_relock), .pint(pint), .frac(frac),
         .mu_start(mu_start), .mu_end(mu_end), .gear_log(gear_log), .hp_sh(hp_sh),
-        .kt(kt), .settle_log(settle_log), .tol(tol), .bias_wait(bias_wait),
+.kt(kt), .kt_trk(kt_trk), .lock_m(lock_m), .lock_l(lock_l),
+        .settle_log(settle_log), .tol(tol), .bias_wait(bias_wait),
         .restart(restart), .loop_wr(loop_wr), .g_wr(g_wr), .tbl_wr(tbl_wr),
         .state(state), .lock(lock), .loss(loss), .cal_err(cal_err),
-        .band(band), .icp(icp), .g(g), .tbl_rdata(tbl_rdata), .error(error)
+        .band(band), .icp(icp), .code_a(code_a), .code_t(code_t), .g(g), .tbl_rdata(tbl_rdata), .error(error)
     );
 
     // integer mode runs the accumulator on fraction 0
@@ -146,22 +150,23 @@ module synth_logic #(
         .count(meas_count)
     );
 
-    seq #(.CW(CW), .ICP_RESET(ICP_RESET)) u_seq (
+    seq #(.CW(CW), .ICP_RESET(ICP_RESET), .ICP_T_RESET(ICP_T_RESET)) u_seq (
         .clk(ref_clk), .rst_n(rst_ref_n), .mode(mode), .auto_relock(auto_relock),
         .chan({pint, frac_use}), .restart(restart), .bias_wait(bias_wait),
-        .settle_log(settle_log), .tol(tol), .kt(kt),
+        .settle_log(settle_log), .tol(tol), .kt(kt), .kt_trk(kt_trk),
         .loop_wr(loop_wr), .loop_band(reg_wdata[3:0]), .loop_icp(reg_wdata[15:8]),
-        .tbl_wr(tbl_wr), .tbl_idx(reg_addr[3:0]), .tbl_wdata(reg_wdata[7:0]),
+        .loop_icp_t(reg_wdata[23:16]),
+        .tbl_wr(tbl_wr), .tbl_idx(reg_addr[3:0]), .tbl_wdata(reg_wdata[15:0]),
         .tbl_ridx(reg_addr[3:0]), .tbl_rdata(tbl_rdata),
         .lock_det(lock_det), .loss(loss),
         .meas_clear(meas_clear), .meas_start(meas_start), .meas_settle(meas_settle),
         .meas_len(meas_len), .meas_done(meas_done), .meas_count(meas_count),
-        .state(state), .band(band), .icp(icp), .hold(hold), .kmid(kmid), .kstep(kstep),
+        .state(state), .band(band), .icp(icp), .code_a(code_a), .code_t(code_t), .hold(hold), .kmid(kmid), .kstep(kstep),
         .run(run), .gear_rst(gear_rst), .cal_err(cal_err)
     );
 
     lock_detect #(.CW(CW)) u_lock (
-        .clk(ref_clk), .rst_n(rst_ref_n), .en(run), .outwin_s(smp[12]), .fbcnt(fbcnt),
+        .clk(ref_clk), .rst_n(rst_ref_n), .en(run), .m_min(lock_m), .l_min(lock_l), .outwin_s(smp[12]), .fbcnt(fbcnt),
         .lock(lock_det), .loss(loss)
     );
     assign lock = (state == 4'd7);
