@@ -9,7 +9,7 @@ module tb_logic;
     // "cases = N", "failed_cases = N" and "failures = N".
     localparam logic [4:0] A_CTRL = 5'h00, A_CHAN = 5'h01, A_LOOP = 5'h02, A_G = 5'h03,
                            A_MU = 5'h04, A_CAL = 5'h05, A_BIASW = 5'h06, A_STATUS = 5'h07,
-                           A_TBL = 5'h10;
+                           A_CALT = 5'h08, A_LOCKR = 5'h09, A_TBL = 5'h10;
     localparam int S_BIAS = 0, S_HOLD = 1, S_BIN = 2, S_NEAR = 3, S_GAIN = 4, S_END = 5,
                    S_ACQ = 6, S_LOCK = 7, S_RACQ = 8, S_ERR = 9;
     localparam real TREF = 3200.0;
@@ -84,17 +84,38 @@ module tb_logic;
 
     // ---------------------------------------------------------------- invariants, every cycle
     int     inv_fail = 0;
-    int     clean_run = 0;          // consecutive cycles with outwin low, as the model drove it
-    int     run_hist [6];           // clean_run over the last six fb cycles (the logic's latency)
+    // the lock rule: at each rise of the flag, two blocks of 64 in a row with at least M cycles
+    // with outwin low, as the model drove it, at one of the logic's latencies (0-8 cycles)
+    localparam int HN = 144;
+    bit     ow_hist [HN];           // outwin low of the last HN fb cycles, newest first
     logic   lock_q = 1'b0;
     int     early_lock = 0;
     always @(negedge fb) begin
         #1;
-        if (outwin) clean_run = 0;
-        else        clean_run++;
-        for (int i = 5; i > 0; i--) run_hist[i] = run_hist[i-1];
-        run_hist[0] = clean_run;
+        for (int i = HN - 1; i > 0; i--) ow_hist[i] = ow_hist[i-1];
+        ow_hist[0] = !outwin;
     end
+
+    function automatic bit two_blocks(input int mm);
+        int c1, c2;
+        for (int d = 0; d <= 8; d++) begin
+            c1 = 0; c2 = 0;
+            for (int i = 0; i < 64; i++) begin
+                c1 += int'(ow_hist[d + i]);
+                c2 += int'(ow_hist[d + 64 + i]);
+            end
+            if (c1 >= mm && c2 >= mm) return 1'b1;
+        end
+        return 1'b0;
+    endfunction
+
+    // the gear shift outside calibration-frozen mode: the code in use is the band's entry,
+    // the acquisition code while acquiring and the tracking code in lock (not checked once
+    // LOOP set the pair, until the next loss or band search reloads it from the table)
+    int     gear_fail = 0;
+    bit     loop_pair = 1'b0;
+    int     gain_t0 = 0, gain_cycles = 0, search_t0 = 0, search_cycles = 0;
+    int     st_q = 0;
     real    v_held = 0.35;          // vctrl in the last cycle the clamp held it
     always @(posedge ref_clk) begin
         m.meas_on = hold && (dut.u_meas.st == 2'd2);
@@ -104,14 +125,20 @@ module tb_logic;
             if (kstep && !hold)           inv_fail++;
             if (lock && hold)             inv_fail++;
             if (p > 3'd4)                 inv_fail++;
-            if (lock && !lock_q) begin
-                int mx;
-                mx = 0;
-                for (int i = 0; i < 6; i++) if (run_hist[i] > mx) mx = run_hist[i];
-                if (mx < 64) early_lock++;
+            if (lock && !lock_q && !two_blocks(int'(dut.u_regs.lock_m))) early_lock++;
+            if (dut.u_regs.mode == 2'd2 && dut.loop_wr) loop_pair = 1'b1;
+            if (hold || (dut.loss && dut.u_regs.mode != 2'd2)) loop_pair = 1'b0;
+            if (!hold && dut.u_regs.mode != 2'd2 && !loop_pair) begin
+                if (st() == S_LOCK && icp != dut.u_seq.tbl_t[band]) gear_fail++;
+                if ((st() == S_ACQ || st() == S_RACQ) && icp != dut.u_seq.tbl_a[band]) gear_fail++;
             end
+            if (st() == S_HOLD && st_q != S_HOLD) search_t0 = int'(m.n_ref);
+            if (st() == S_GAIN && st_q != S_GAIN) gain_t0 = int'(m.n_ref);
+            if (st() == S_END && st_q == S_GAIN) gain_cycles = int'(m.n_ref) - gain_t0;
+            if (st() == S_ACQ && st_q == S_END) search_cycles = int'(m.n_ref) - search_t0;
         end
         lock_q = lock;
+        st_q = st();
     end
 
     // ---------------------------------------------------------------- bus
@@ -211,8 +238,8 @@ module tb_logic;
         int w, bb, b;
         real kv, ideal, vdev;
         m.cnt_v_dev = 0.0;
-        wait_state(S_ACQ, 60000, w);
-        check(w >= 0, "no release within 60000 cycles of band search");
+        wait_state(S_ACQ, 100000, w);
+        check(w >= 0, "no release within 100000 cycles of band search");
         if (w < 0) return;
         t_rel = int'(m.n_ref);
         vdev = v_held - m.VBS;
@@ -231,13 +258,38 @@ module tb_logic;
             ideal = real'(dut.kt) * f_target / (4096.0 * kv * m.IU * m.RCAL);
             check(real'(icp) > ideal * 0.97 - 1.0 && real'(icp) < ideal * 1.03 + 1.0,
                   $sformatf("pump code %0d, the gain step wants %.1f", icp, ideal));
-            check(dut.u_seq.tbl[b] == icp, "pump table entry not written");
+            check(dut.u_seq.tbl_a[b] == icp, "pump table entry (acquisition code) not written");
+            // the tracking code: the same approximation at K_t
+            ideal = real'(dut.u_regs.kt_trk) * f_target / (4096.0 * kv * m.IU * m.RCAL);
+            check(real'(dut.u_seq.tbl_t[b]) > ideal * 0.97 - 1.0 &&
+                  real'(dut.u_seq.tbl_t[b]) < ideal * 1.03 + 1.0,
+                  $sformatf("tracking code %0d, the gain step at K_t wants %.1f", dut.u_seq.tbl_t[b], ideal));
         end
     endtask
 
     task automatic expect_lock(input int n, output int waited);
         wait_state(S_LOCK, n, waited);
     endtask
+
+    // the share of a zero-mean Gaussian error of rms sig inside +-w: erf(w / (sig sqrt 2))
+    // (Abramowitz and Stegun 7.1.26, within 1.5e-7), and the window that gives a share
+    function automatic real gshare(input real w, input real sig);
+        real x, t;
+        x = w / (sig * 1.4142135623730951);
+        t = 1.0 / (1.0 + 0.3275911 * x);
+        return 1.0 - (((((1.061405429 * t - 1.453152027) * t) + 1.421413741) * t - 0.284496736) * t
+                      + 0.254829592) * t * $exp(-x * x);
+    endfunction
+
+    function automatic real win_for_share(input real share, input real sig);
+        real lo, hi, mid;
+        lo = 0.0; hi = 8.0 * sig;
+        for (int i = 0; i < 40; i++) begin
+            mid = 0.5 * (lo + hi);
+            if (gshare(mid, sig) < share) lo = mid; else hi = mid;
+        end
+        return 0.5 * (lo + hi);
+    endfunction
 
     // ---------------------------------------------------------------- cases
     task automatic case_integer(input int pi);
@@ -250,8 +302,10 @@ module tb_logic;
         g0 = dut.g;
         expect_lock(2 * CYC_US, w);
         check(w >= 0, "no lock within 2 us of band-search end");
-        if (w >= 0) $display("  %s: band %0d, icp %0d, lock %.2f us after band search", cname,
-                             band, icp, real'(w) / 312.5);
+        if (w >= 0) $display("  %s: band %0d, codes %0d / %0d, lock %.2f us after band search", cname,
+                             band, dut.u_seq.tbl_a[band], dut.u_seq.tbl_t[band], real'(w) / 312.5);
+        $display("  %s: gain step %0d cycles, hold to release %0d cycles", cname, gain_cycles,
+                 search_cycles);
         cycles(3000);
         check(st() == S_LOCK, "lock lost on a steady channel");
         check_lms(dut.g == g0, "g moved in integer mode");
@@ -268,8 +322,8 @@ module tb_logic;
         expect_release(1'b1);
         expect_lock(30 * CYC_US, w);
         check(w >= 0 && w <= 2 * CYC_US, "no lock within 2 us of band-search end");
-        if (w >= 0) $display("  %s: band %0d, icp %0d, lock %.2f us after band search", cname,
-                             band, icp, real'(w) / 312.5);
+        if (w >= 0) $display("  %s: band %0d, codes %0d / %0d, lock %.2f us after band search", cname,
+                             band, dut.u_seq.tbl_a[band], dut.u_seq.tbl_t[band], real'(w) / 312.5);
         n_loss = 0;
         for (int k = 0; k < run_us * CYC_US; k++) begin
             @(posedge ref_clk);
@@ -314,9 +368,12 @@ module tb_logic;
         cycles(5 * CYC_US);
         check_lms(dut.g == g0, "g moved in calibration-frozen mode");
         check(st() == S_LOCK, "lock lost on entering calibration-frozen mode");
-        wr(A_LOOP, {16'd0, icp + 8'd4, 4'd0, band});     // a write allowed when frozen
+        // a write allowed when frozen: both codes moved off the table's
+        wr(A_LOOP, {8'd0, dut.u_seq.tbl_t[band] + 8'd2, dut.u_seq.tbl_a[band] + 8'd4, 4'd0, band});
         rd(A_LOOP, d);
-        check(d[15:8] == icp && icp == dut.u_seq.tbl[band] + 8'd4, "LOOP write not taken in calibration-frozen mode");
+        check(d[15:8] == dut.u_seq.tbl_a[band] + 8'd4 && d[23:16] == dut.u_seq.tbl_t[band] + 8'd2,
+              "LOOP write of both codes not taken in calibration-frozen mode");
+        check(d[31:24] == icp && icp == d[23:16], "the code in use in lock is not LOOP's tracking code");
         check(!error, "a LOOP write in calibration-frozen mode set the error bit");
         cycles(3 * CYC_US);
         check(st() == S_LOCK, "lock lost after a small pump-code change");
@@ -372,13 +429,14 @@ module tb_logic;
         wr(A_CHAN, chan_word(11, 0.0));
         f_target = 2.0 * 11.0 * 312.5e6;
         w = best_band(f_target);
-        wr(A_LOOP, {16'd0, 8'd70, 4'd0, 4'(w)});
+        wr(A_LOOP, {8'd0, 8'd35, 8'd70, 4'd0, 4'(w)});
         wait_state(S_ACQ, 2000, w);
         check(w >= 0, "calibration-frozen start not released after the bias wait");
+        check(int'(icp) == 70, "the given acquisition code not in use while acquiring");
         check(!dut.u_seq.meas_start && dut.u_meas.st == 2'd0, "a count ran in calibration-frozen mode");
         expect_lock(4 * CYC_US, w);
         check(w >= 0, "no lock with the given band and code");
-        check(int'(icp) == 70, "the given pump code was not kept");
+        check(int'(icp) == 35, "the given tracking code not in use in lock");
         end_case();
     endtask
 
@@ -389,13 +447,13 @@ module tb_logic;
         model_defaults();
         m.fscale = 0.70;                                  // every band far too slow for 7.5 GHz
         reset_and_program(12, 0.0, 0);
-        wait_state(S_ERR, 60000, w);
+        wait_state(S_ERR, 100000, w);
         check(w >= 0, "no calibration error");
         cycles(2000);
         rd(A_STATUS, d);
         check(st() == S_ERR && error && d[7] && d[6], "error not held and shown");
         check(hold && kmid && !kstep, "vctrl not held at vbs after the error");
-        check(icp == dut.u_seq.tbl[band], "pump code after the error is not the table's");
+        check(icp == dut.u_seq.tbl_a[band], "pump code after the error is not the table's");
         // recovery: the oscillator back, the channel written again
         m.fscale = 1.0;
         wr(A_STATUS, 32'h40);
@@ -412,7 +470,7 @@ module tb_logic;
         f_target = 2.0 * 10.5 * 312.5e6;
         m.kvr[best_band(f_target)] = 0.0;
         reset_and_program(10, 0.5, 1);
-        wait_state(S_ERR, 60000, w);
+        wait_state(S_ERR, 100000, w);
         check(w >= 0, "no calibration error on a band without gain");
         cycles(2);
         check(hold && kmid && !kstep, "vctrl not held at vbs after the error");
@@ -494,21 +552,55 @@ module tb_logic;
     task automatic case_lock_window();
         bit ok;
         int w, locked;
-        // a 2 ps window against 2 ps rms of error never declares lock
-        begin_case("window_2ps_never_locks");
+        int mm, n_in, n_all, n_loss;
+        real share;
+        // a window whose in-window share of the reference's error alone is a third of M / 64
+        // (the loop's own error only lowers it) never declares lock
+        begin_case("window_share_below_M_never_locks");
         in_lock_rule = 1'b1;
         model_defaults();
-        m.win_ps = 2.0;
-        m.noise_ps = 2.0;
+        mm = int'(dut.u_regs.LOCK_M_RESET);
+        m.noise_ps = 4.0;
+        m.win_ps = win_for_share(real'(mm) / 192.0, m.noise_ps);
         reset_and_program(10, 0.0, 0);
         expect_release(1'b0);
-        locked = 0;
+        locked = 0; n_in = 0; n_all = 0;
         for (int k = 0; k < 20 * CYC_US; k++) begin
             @(posedge ref_clk);
             if (lock) locked++;
+            n_all++;
+            n_in += int'(!dut.smp[12]);
         end
-        check(locked == 0, "lock declared with a 2 ps window");
+        share = real'(n_in) / real'(n_all);
+        $display("  %s: window %.2f ps against %.1f ps rms, in-window share %.3f, M = %0d of 64",
+                 cname, m.win_ps, m.noise_ps, share, mm);
+        check(locked == 0, $sformatf("lock declared at an in-window share of %.3f", share));
         check(st() == S_ACQ, "not acquiring");
+        end_case();
+
+        // a window the reference's error leaves half-way between M / 64 and 1: the error's rms
+        // is about the window, so a run of 64 clean cycles is rare, and the count locks
+        begin_case("window_share_above_M_locks");
+        in_lock_rule = 1'b1;
+        model_defaults();
+        mm = int'(dut.u_regs.LOCK_M_RESET);
+        m.noise_ps = 1.5;
+        m.win_ps = win_for_share((real'(mm) / 64.0 + 1.0) / 2.0, m.noise_ps);
+        reset_and_program(10, 0.0, 0);
+        expect_release(1'b0);
+        expect_lock(10 * CYC_US, w);
+        check(w >= 0, "no lock within 10 us");
+        n_in = 0; n_all = 0; n_loss = 0;
+        for (int k = 0; k < 20 * CYC_US; k++) begin
+            @(posedge ref_clk);
+            if (dut.loss) n_loss++;
+            n_all++;
+            n_in += int'(!dut.smp[12]);
+        end
+        share = real'(n_in) / real'(n_all);
+        $display("  %s: window %.2f ps against %.1f ps rms, in-window share %.3f, M = %0d of 64, lock %.2f us after release, %0d losses in 20 us",
+                 cname, m.win_ps, m.noise_ps, share, mm, real'(w) / 312.5, n_loss);
+        check(n_loss == 0, $sformatf("lock lost %0d times in 20 us", n_loss));
         end_case();
 
         // a leakage that makes UP fire every cycle: a constant sign, inside the window
@@ -540,23 +632,41 @@ module tb_logic;
         model_defaults();
         lock_channel(10, 0.0, 0, ok);
         wr(A_CTRL, 32'h0);                               // integer, no auto_relock
-        m.force_ow = 1'b1;
-        m.ow_per = 64; m.ow_n = 15;                      // 15 flags in every 64
-        cycles(3000);
-        check(st() == S_LOCK, "15 flags in 64 lost lock");
-        m.ow_n = 16;                                     // 16 in 64
-        wait_state(S_ACQ, 200, w);
-        check(w >= 0, "16 flags in 64 did not lose lock");
-        m.ow_per = 64; m.ow_n = 1;                       // 63 clean, one flag, again
-        locked = 0;
-        for (int k = 0; k < 3000; k++) begin
-            @(posedge ref_clk);
-            if (lock) locked++;
+        begin
+            logic [31:0] d;
+            int ml, ll;
+            rd(A_LOCKR, d);
+            ml = int'(d[6:0]);
+            ll = int'(d[14:8]);
+            $display("  %s: M = %0d, L = %0d of 64", cname, ml, ll);
+            // every window of 64 cycles holds exactly n clean cycles when n of each 64 are clean
+            m.force_ow = 1'b1;
+            m.ow_per = 64; m.ow_n = 64 - ll;             // L in window in every block
+            cycles(3000);
+            check(st() == S_LOCK, "blocks of L in-window cycles lost lock");
+            m.ow_n = 65 - ll;                            // L - 1
+            wait_state(S_ACQ, 200, w);
+            check(w >= 0, "a block of L - 1 in-window cycles did not lose lock");
+            m.ow_n = 65 - ml;                            // M - 1 in every block
+            locked = 0;
+            for (int k = 0; k < 3000; k++) begin
+                @(posedge ref_clk);
+                if (lock) locked++;
+            end
+            check(locked == 0, "lock declared on blocks of M - 1 in-window cycles");
+            // 2M - 1 clean cycles in a row every 128: of two blocks in a row one may hold M,
+            // never both
+            m.ow_per = 128; m.ow_n = 129 - 2 * ml;
+            locked = 0;
+            for (int k = 0; k < 3000; k++) begin
+                @(posedge ref_clk);
+                if (lock) locked++;
+            end
+            check(locked == 0, "lock declared on one block of M between blocks of fewer");
+            m.ow_per = 64; m.ow_n = 64 - ml;             // M in every block
+            wait_state(S_LOCK, 300, w);
+            check(w >= 0, "two blocks of M in-window cycles did not declare lock");
         end
-        check(locked == 0, "lock declared after 63 clean cycles");
-        m.ow_per = 65; m.ow_n = 1;                       // 64 clean, one flag
-        wait_state(S_LOCK, 200, w);
-        check(w >= 0, "64 clean cycles did not declare lock");
         end_case();
 
         // loss by the fb count alone (window flag forced clean): loop opened
@@ -568,9 +678,81 @@ module tb_logic;
         m.force_ow = 1'b1;
         m.ow_n = 0;
         cycles(100);
-        wr(A_LOOP, {16'd0, 8'd0, 4'd0, band + 4'd1});    // no pump current, the next band
+        wr(A_LOOP, {16'd0, 4'd0, band + 4'd1});          // no pump current, the next band
         wait_state(S_ACQ, 2100, w);
         check(w >= 0, "a wrong fb count did not lose lock");
+        end_case();
+    endtask
+
+    // three losses of lock and relocks, the code in use checked in each state: the acquisition
+    // code from every entry into acquisition, the tracking code from every lock, the same
+    // pair each time (never computed from the code in use)
+    task automatic gear_cycles(input int s_loss, input logic [7:0] ca, input logic [7:0] ct);
+        int w, b0, n_hold, n_wrong, t_acq;
+        b0 = int'(band);
+        for (int i = 0; i < 3; i++) begin
+            cycles(3 * CYC_US);
+            check(st() == S_LOCK && icp == ct,
+                  $sformatf("cycle %0d: code %0d in lock, not the tracking code %0d", i, icp, ct));
+            m.v = m.v + 0.08;                             // a hit on vctrl
+            wait_state(s_loss, 3 * CYC_US, w);
+            check(w >= 0, $sformatf("cycle %0d: no loss of lock after the hit", i));
+            // acquiring: the acquisition code in every cycle, no band search, until lock
+            n_hold = 0; n_wrong = 0; t_acq = 0;
+            while (t_acq < 6 * CYC_US && st() == s_loss) begin
+                @(negedge ref_clk);
+                t_acq++;
+                if (hold) n_hold++;
+                if (st() == s_loss && icp != ca) n_wrong++;
+            end
+            check(n_wrong == 0, $sformatf("cycle %0d: %0d cycles of acquisition not at the acquisition code %0d", i, n_wrong, ca));
+            check(n_hold == 0, $sformatf("cycle %0d: band search ran", i));
+            check(st() == S_LOCK, $sformatf("cycle %0d: no relock within 6 us", i));
+            @(negedge ref_clk);
+            check(icp == ct, $sformatf("cycle %0d: code %0d after the relock, not the tracking code %0d", i, icp, ct));
+            $display("  %s: cycle %0d: loss %.2f us after the hit, lock again %.2f us after the loss", cname, i,
+                     real'(w) / 312.5, real'(t_acq) / 312.5);
+        end
+        check(int'(band) == b0, "the band moved");
+    endtask
+
+    task automatic case_gear_shift();
+        bit ok;
+        logic [7:0] ca, ct;
+        // auto_relock on: loss, relock with the stored entry (state 8), lock
+        begin_case("gear_relock_auto");
+        model_defaults();
+        lock_channel(10, 0.0, 0, ok);
+        ca = dut.u_seq.tbl_a[band];
+        ct = dut.u_seq.tbl_t[band];
+        $display("  %s: band %0d, acquisition code %0d, tracking code %0d", cname, band, ca, ct);
+        check(ct < ca, "the tracking code is not below the acquisition code");
+        gear_cycles(S_RACQ, ca, ct);
+        end_case();
+
+        // auto_relock off: loss, acquisition (state 6), lock again by itself
+        begin_case("gear_relock_manual");
+        model_defaults();
+        lock_channel(9, 0.5, 1, ok);
+        wr(A_CTRL, 32'h1);                                // fractional, no auto_relock
+        ca = dut.u_seq.tbl_a[band];
+        ct = dut.u_seq.tbl_t[band];
+        gear_cycles(S_ACQ, ca, ct);
+        end_case();
+
+        // calibration-frozen: LOOP writes both codes, used at once and after each loss
+        begin_case("gear_relock_frozen");
+        model_defaults();
+        lock_channel(11, 0.0, 0, ok);
+        wr(A_CTRL, 32'h6);                                // frozen, auto_relock
+        ca = dut.u_seq.tbl_a[band] + 8'd6;
+        ct = dut.u_seq.tbl_t[band] - 8'd2;
+        wr(A_LOOP, {8'd0, ct, ca, 4'd0, band});
+        cycles(2);
+        check(icp == ct, "the LOOP's tracking code not in use at once in lock");
+        gear_cycles(S_RACQ, ca, ct);
+        check(dut.u_seq.tbl_a[band] == ca - 8'd6 && dut.u_seq.tbl_t[band] == ct + 8'd2,
+              "a LOOP write changed the pump table");
         end_case();
     endtask
 
@@ -618,7 +800,11 @@ module tb_logic;
         refused(A_LOOP, 32'h0000_4003, "LOOP outside calibration-frozen mode");
         refused(A_MU, 32'h0000_4539, "mu_start above mu_end");
         refused(A_CAL, 32'h0020_8000, "K = 0");
-        refused(5'h08, 32'h1, "an unmapped address");
+        refused(A_CALT, 32'h0000_0000, "K_t = 0");
+        refused(A_LOCKR, 32'h0000_0a00, "M = 0");
+        refused(A_LOCKR, 32'h0000_0a41, "M above 64");
+        refused(A_LOCKR, 32'h0000_1f1e, "L above M");
+        refused(5'h0a, 32'h1, "an unmapped address");
         rd(5'h0f, d);
         check(d == 32'd0, "an unmapped address reads non-zero");
         // accepted writes read back
@@ -632,9 +818,19 @@ module tb_logic;
         wr(A_BIASW, 32'h0000_0400);
         rd(A_BIASW, d);
         check(d == 32'h0000_0400, "BIASW does not read back");
-        wr(A_TBL + 5'd3, 32'h0000_0055);
+        wr(A_TBL + 5'd3, 32'h0000_2255);
         rd(A_TBL + 5'd3, d);
-        check(d == 32'h0000_0055, "a pump-table entry does not read back");
+        check(d == 32'h0000_2255, "a pump-table entry (both codes) does not read back");
+        wr(A_CALT, 32'h0000_0051);
+        rd(A_CALT, d);
+        check(d == 32'h0000_0051, "CALT does not read back");
+        rd(A_LOCKR, d);
+        check(d[6:0] == dut.u_regs.LOCK_M_RESET && d[14:8] == dut.u_regs.LOCK_L_RESET && d[31:15] == 0,
+              "LOCKR does not read its reset values");
+        wr(A_LOCKR, {17'd0, d[14:8], 1'b0, d[6:0]});      // the same M and L again
+        rd(A_LOOP, d);
+        check(d[3:0] == band && d[15:8] == dut.u_seq.tbl_a[band] && d[23:16] == dut.u_seq.tbl_t[band] &&
+              d[31:24] == icp, "LOOP does not read the band, both codes and the code in use");
         wr(A_G, 32'h0000_9a00);
         rd(A_G, d);
         check(d == 32'h0000_9a00, "G does not read back");
@@ -678,13 +874,17 @@ module tb_logic;
         case_cal_fail();
         case_relock();
         case_lock_window();
+        case_gear_shift();
         case_channel_change();
         case_registers();
         case_reset_midway();
         begin_case("invariants");
         in_lock_rule = 1'b1;
         check(inv_fail == 0, $sformatf("%0d cycles broke hold/kmid/kstep/lock/p invariants", inv_fail));
-        check(early_lock == 0, $sformatf("lock declared %0d times after fewer than 64 clean cycles", early_lock));
+        check(early_lock == 0, $sformatf("lock declared %0d times without two blocks of M in-window cycles", early_lock));
+        end_case();
+        begin_case("gear_invariant");
+        check(gear_fail == 0, $sformatf("%0d cycles with a code in use not the band entry's for the state", gear_fail));
         end_case();
         $display("simulated = %.1f us", ($realtime - real'(t0)) * 1.0e-6);
         if (missed != "") $display("missed cases:%s", missed);
