@@ -754,6 +754,28 @@ module tb_logic;
         check(dut.u_seq.tbl_a[band] == ca - 8'd6 && dut.u_seq.tbl_t[band] == ct + 8'd2,
               "a LOOP write changed the pump table");
         end_case();
+
+        // calibration-frozen with auto_relock, a relock that cannot come (no pump current, the
+        // next band): after 2 us the loop stays released at LOOP's acquisition code, no band search
+        begin_case("gear_frozen_relock_timeout");
+        model_defaults();
+        lock_channel(10, 0.0, 0, ok);
+        wr(A_CTRL, 32'h6);                                // frozen, auto_relock
+        wr(A_LOOP, {16'd0, 4'd0, band + 4'd1});           // both codes 0, the next band
+        begin
+            int w, n_hold;
+            wait_state(S_RACQ, 1200, w);
+            check(w >= 0, "no loss of lock by the fb count");
+            n_hold = 0;
+            for (int k = 0; k < 700 && st() == S_RACQ; k++) begin
+                @(posedge ref_clk);
+                if (hold) n_hold++;
+            end
+            cycles(2);
+            check(st() == S_ACQ && !hold && n_hold == 0 && icp == 8'd0,
+                  "a relock timed out in calibration-frozen mode did not leave the loop acquiring at LOOP's code");
+        end
+        end_case();
     endtask
 
     task automatic case_channel_change();
