@@ -75,20 +75,23 @@ commit 37b10a8). The steps follow the sequencer's states (STATUS[3:0] in bracket
 | step | what the chip does | what the IP does | duration |
 |---|---|---|---|
 | 1 supplies | ramp vdd to 0.70 V ±5 %; hold rst_n low | the bias (beta multiplier with start-up) starts by itself | iu at 90 % 0.15 / 0.19 / 0.11 µs after a 20 ns ramp starts (tt / ss / ff), 3.7 / 3.5 / 4.0 µs on a 5 µs ramp (`bias` bench, runs below) |
-| 2 reset | release rst_n once vdd is within its range | logic reset: band 8, pump code 64, every table entry 64; vctrl clamped at vbs from reset on, so the ring and fb run | two edges of ref (and of fb) to release the synchronised resets |
+| 2 reset | release rst_n once vdd is within its range | logic reset: band 8, pump code 64, every table entry 64 (acquisition) and 32 (tracking); vctrl clamped at vbs from reset on, so the ring and fb run | two edges of ref (and of fb) to release the synchronised resets |
 | 3 bias wait (0) | write CTRL, CHAN and any other register now: a channel written here costs nothing | counts BIASW.bias_wait cycles | 1024 cycles, 3.28 µs (BIASW) |
 | 4 hold (1) | – | vctrl clamped at vbs, Rz bypassed, settles | 2^settle_log = 256 cycles, 0.82 µs |
 | 5 binary band search (2) | – | four bands tried MSB first, each counted over 64 cycles at vbs after 16 cycles of settling | 320 cycles, 1.02 µs |
 | 6 band and neighbour (3) | – | the chosen band and its neighbour counted over 512 cycles each, the nearer kept; more than CAL.tol off is a calibration error (9) | 1056 cycles, 3.38 µs |
-| 7 gain step (4) | – | the count at vbs, then eight trials of the pump code (successive approximation) for a drop of CAL.K counts over 4096 cycles, each after a 256-cycle settle; the code goes to the band's table entry | 9 × 4352 = 39168 cycles, 125.3 µs |
+| 7 gain step (4) | – | the count at vbs, then eight trials of the pump code (successive approximation) for a drop of CAL.K counts over 4096 cycles, each after a 256-cycle settle: the acquisition code; then eight more trials against the same count at vbs for a drop of CALT.K_t counts: the tracking code; both go to the band's table entry | 17 × 4355 = 74035 cycles, 236.9 µs (logic bench, `signoff sim signoff/ruftxsynth.toml logic --out build/sim/logic1` of commit 4f28e48): eight counts, 34840 cycles (111.5 µs), longer than with one code |
 | 8 band-search end (5) | – | vctrl back at vbs | 256 cycles, 0.82 µs |
-| 9 release, acquire (6) | – | hold drops; the loop acquires; LMS runs in fractional mode | release at 134.8 µs after reset (model) |
-| 10 lock (7) | wait for `lock`, or poll STATUS | lock declared after 64 cycles in a row with outwin low | 0.72 / 1.37 / 0.40 µs after release at tt / ss / ff (`settle` bench, transistor reference path, detector, pump and filter with a behavioural ring and divider, 7.261 GHz, clean-clone run of 37b10a8); 64 cycles (0.2 µs) at least |
+| 9 release, acquire (6) | – | hold drops; the loop acquires at the acquisition code; LMS runs in fractional mode | release at 134.8 µs after reset in the model with one code (run above); with the second code's eight counts about 246.3 µs by the sum (134.8 + 111.5), not yet from a model run |
+| 10 lock (7) | wait for `lock`, or poll STATUS | lock declared at the end of the second block of 64 cycles in a row that qualifies: at least LOCKR.M cycles with outwin low and an fb count of 64 ± 1; the pump code drops to the tracking code at once | 0.72 / 1.37 / 0.40 µs after release at tt / ss / ff with the rule before (64 cycles in a row with outwin low; `settle` bench, transistor reference path, detector, pump and filter with a behavioural ring and divider, 7.261 GHz, clean-clone run of 37b10a8), not yet rerun with the counting rule; 128 cycles (0.41 µs) at least |
 
 **Power-up to lock**, at the reset values with the channel written during the bias wait: the
 release at 134.8 µs after reset (model) and lock 0.72 / 1.37 / 0.40 µs after it (settle), about
 135.5 / 136.2 / 135.2 µs at tt / ss / ff, plus the time the chip holds rst_n after the supply;
-without noise in the loop (next paragraph).
+without noise in the loop (next paragraph). These are figures of the logic with one pump code and
+the rule of 64 cycles in a row: the gain step's second pass (step 7) puts the release 111.5 µs
+later, about 246.3 µs after reset by the sum, and the lock rule now counts (step 10); neither
+the model nor `settle` has been rerun with them.
 
 **Not met: lock with noise.** In the model with the jitter budget's per-cycle error at the
 detector, the lock flag rises within 30 µs of release (50 µs on the spur channels) on 0 of 23
@@ -96,15 +99,20 @@ channels at tt, 2 of 21 at ss and 9 of 31 at ff (`model` bench, same run), so `l
 measured (section 6): the lock window's error window (±1.0–2.9 ps) is about the per-cycle
 error's σ (1.0–2.3 ps), and too many cycles in lock fall outside it. The transistor `settle`
 runs above have no noise source. Until this is mended, `lock` is not a dependable
-ready signal: wait at least the lock time above after STATUS reaches 6.
+ready signal: wait at least the lock time above after STATUS reaches 6. The counting rule
+(LOCKR: M in-window cycles of 64 in two blocks in a row) is built in the RTL for this; its M and
+L are placeholders until the model's runs with the noise where it enters set them.
 
 A channel change (an accepted CHAN write, or a CTRL write that changes the fraction in use)
-reruns steps 4 to 10 from the clamp: 41056 cycles, 131.4 µs, before the release. A loss of
-lock (16 flagged cycles in the last 64, or an fb count over 1024 reference cycles off by more
-than 2) with CTRL.auto_relock set relocks with the stored band and table entry (state 8); no
-lock within 625 cycles (2 µs) reruns band search and the gain step. A calibration error (9)
-leaves vctrl clamped at vbs, sets STATUS[7] and `error`, and waits for the next accepted CTRL or
-CHAN write.
+reruns steps 4 to 10 from the clamp: 75943 cycles, 243.0 µs, from the clamp to the release
+(logic bench, `signoff sim signoff/ruftxsynth.toml logic --out build/sim/logic1` of commit 4f28e48). A loss of lock (a block of 64 cycles in lock with fewer than LOCKR.L cycles
+with outwin low, or an fb count over 1024 reference cycles off by more than 2) loads the
+acquisition code of the band's table entry (LOOP's in calibration-frozen mode); with
+CTRL.auto_relock set the loop relocks with the stored band and that entry (state 8), and no lock
+within 625 cycles (2 µs) reruns band search and the gain step; without it the loop stays
+released and acquires (state 6). Every declared lock loads the tracking code; neither code is
+ever computed from the code in use. A calibration error (9) leaves vctrl clamped at vbs, sets
+STATUS[7] and `error`, and waits for the next accepted CTRL or CHAN write.
 
 ## 4 Modes
 
@@ -135,27 +143,33 @@ without a clock. Data are 32 bits; bits not listed read 0 and are ignored on a w
 
 | address | name | bits | access | reset | meaning |
 |---|---|---|---|---|---|
-| 0x00 | CTRL | [1:0] mode | rw | 1 | 0 integer (fraction not used, g held), 1 fractional (LMS runs), 2 calibration-frozen (no band search, gain step or LMS; band and icp writable), 3 refused |
-| | | [2] auto_relock | rw | 1 | on loss of lock, relock with the stored band and table entry; no lock within 2 µs reruns band search and the gain step |
+| 0x00 | CTRL | [1:0] mode | rw | 1 | 0 integer (fraction not used, g held), 1 fractional (LMS runs), 2 calibration-frozen (no band search, gain step or LMS; band and both pump codes writable through LOOP), 3 refused |
+| | | [2] auto_relock | rw | 1 | on loss of lock, relock with the stored band and table entry at its acquisition code; no lock within 2 µs reruns band search and the gain step |
 | 0x01 | CHAN | [19:0] fraction | rw | 0 | fraction of the channel, f = value / 2^20 |
 | | | [27:24] P | rw | 8 | integer part, 8…12; fout = 2 (P + f) · 312.5 MHz |
 | 0x02 | LOOP | [3:0] band | r; w when frozen | 8 | oscillator band in use (a higher code is a lower frequency) |
-| | | [15:8] icp | r; w when frozen | 64 | pump code in use |
+| | | [15:8] acquisition code | r; w when frozen | 64 | acquisition code in effect: the band's table entry, loaded at each entry into acquisition; in calibration-frozen mode the value written, in use at once while acquiring |
+| | | [23:16] tracking code | r; w when frozen | 32 | tracking code in effect, loaded with the acquisition code; in calibration-frozen mode the value written, in use at once in lock |
+| | | [31:24] icp | r | 64 | pump code in use (the `icp` pins): the acquisition code while acquiring and relocking (states 6, 8), the tracking code in lock (7) |
 | 0x03 | G | [15:0] g | rw | 0x9000 | DTC gain in codes per modulus step (S / LSB), 8.8 fixed point; LMS moves it in fractional mode; a write sets LMS's starting value |
 | 0x04 | MU | [3:0] mu_start | rw | 0 | LMS step 2^-mu_start at release after band search |
 | | | [7:4] mu_end | rw | 8 | smallest step 2^-mu_end |
 | | | [11:8] gear_log | rw | 7 | the step halves after 2^gear_log informative cycles inside the lock window |
 | | | [15:12] hp_shift | rw | 4 | LMS's model of the loop: proportional gain 2^-hp_shift a cycle, integral 2^-(2 hp_shift + 2) |
-| 0x05 | CAL | [9:0] K | rw | 167 | gain-step target: drop in fb count over 4096 cycles between vbs and vbs + icp·iu·Rcal; 167 sets a 3.85 MHz crossover with Rcal = Rz/2 |
+| 0x05 | CAL | [9:0] K | rw | 167 | gain-step target of the acquisition code: drop in fb count over 4096 cycles between vbs and vbs + icp·iu·Rcal; 167 sets a 3.85 MHz crossover with Rcal = Rz/2; 0 refused |
 | | | [15:12] settle_log | rw | 8 | clamp settle wait 2^settle_log reference cycles, before each gain-step count and at band-search end |
 | | | [23:16] tol | rw | 64 | the kept band's count over 512 cycles may be this far from 512; further is a calibration error (no band reaches the channel) |
 | 0x06 | BIASW | [15:0] bias_wait | rw | 1024 | reference cycles from reset to the first clamp (bias start-up) |
-| 0x07 | STATUS | [3:0] state | r | 0 | 0 bias wait, 1 hold (clamp settles at vbs), 2 binary band search, 3 band and neighbour, 4 gain step, 5 band-search end (vctrl back at vbs), 6 acquire, 7 locked, 8 relock with the stored entry, 9 calibration error |
+| 0x07 | STATUS | [3:0] state | r | 0 | 0 bias wait, 1 hold (clamp settles at vbs), 2 binary band search, 3 band and neighbour, 4 gain step (both codes), 5 band-search end (vctrl back at vbs), 6 acquire, 7 locked, 8 relock with the stored entry, 9 calibration error |
 | | | [4] lock | r | 0 | lock declared (the `lock` pin) |
 | | | [5] loss | r, write 1 clears | 0 | sticky: lock was lost since last cleared |
 | | | [6] error | r, write 1 clears | 0 | sticky: a refused write or a calibration error (the `error` pin) |
-| | | [7] cal_error | r | 0 | band search stopped: no band reaches the channel, or the band's gain step found no gain (code 255 still short of K) or too much (code 0); vctrl stays clamped at vbs; cleared by the next accepted CTRL or CHAN write, which reruns band search |
-| 0x10–0x1F | TABLE[0…15] | [7:0] | rw | 64 | pump-table entry of band 0…15; the gain step writes the entry of the band it calibrated; relock loads the entry of the band in use |
+| | | [7] cal_error | r | 0 | band search stopped: no band reaches the channel, or the band's gain step found no gain (code 255 still short of K or K_t) or too much (code 0); vctrl stays clamped at vbs; cleared by the next accepted CTRL or CHAN write, which reruns band search |
+| 0x08 | CALT | [9:0] K_t | rw | 64 | gain-step target of the tracking code, as CAL.K; the reset value is a placeholder until the model's time-domain bandwidths set it; 0 refused |
+| 0x09 | LOCKR | [6:0] M | rw | 40 | a block of 64 cycles qualifies with at least M cycles with outwin low (and an fb count of 64 ± 1); lock after two qualifying blocks in a row |
+| | | [14:8] L | rw | 24 | in lock, a block with fewer than L cycles with outwin low loses lock; M and L at reset are placeholders until the model's acquisitions and locked block histograms set them; M = 0, M above 64 or L above M refused |
+| 0x10–0x1F | TABLE[0…15] | [7:0] acquisition code | rw | 64 | pump-table entry of band 0…15: the gain step at K writes it for the band it calibrated; every entry into acquisition loads it (outside calibration-frozen mode) |
+| | | [15:8] tracking code | rw | 32 | the gain step at K_t writes it with the acquisition code; loaded with it, and in use from each declared lock |
 
 ## 6 Characteristics
 
