@@ -61,6 +61,7 @@ import sys
 import time
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+LOCK_RUN_US = 10        # the lock pass: the flag comes 1-4 us after release
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 sys.path.insert(0, ROOT)
 from blocks import Corner, env  # noqa: E402
@@ -148,11 +149,10 @@ def main():
         worst = min(rows, key=lambda r: r["bw"])
         best = max(rows, key=lambda r: r["bw"])
         pmw = min(rows, key=lambda r: r["pm"])
-        print(f"model: least bandwidth on {worst['name']}, greatest on {best['name']}, "
-              f"least margin on {pmw['name']}")
+        print(f"model: the noise-free secant on the acquisition codes: least bandwidth {bw_min / 1e6:.3f} MHz on "
+              f"{worst['name']}, greatest {bw_max / 1e6:.3f} MHz on {best['name']}, least margin {pm_min:.1f} deg "
+              f"on {pmw['name']}; bw_min_mhz keeps this reading (with the tracking codes it reads lower, below)")
         print(f"bw_min_mhz = {bw_min / 1e6:.4f}")
-        print(f"bw_max_mhz = {bw_max / 1e6:.4f}")
-        print(f"pm_min_deg = {pm_min:.3f}")
     if sims is not None and figs is not None:
         w = jitter.worst_channel(rows)
         first = sims["row"]
@@ -179,20 +179,42 @@ def main():
     print(f"model: linear loop and the budget's arithmetic took {t2 - t1 - t_rtl:.1f} s")
     sys.stdout.flush()
     bw_res = None
+    acq_fails = 0
     if rtl and figs is not None:
-        # R29, R32: information beside the rows, which keep their secant and their white noise
+        # R29, R30, R32: the bandwidth in lock, on the tracking codes, read with the noise where it enters
         tb = time.time()
-        bw_res, _, bw_chans = bandwidth.run(blocks, rows, rtl, lv, linear.k_count(), c.dir, noise=lv is not None)
-        bandwidth.corner_figures(blocks, rows, bw_res, linear.k_count())
+        rows_t = [dict(r, icp=rtl[r["name"]]["icp_t"], icp_acq=r["icp"]) if rtl.get(r["name"], {}).get("icp_t")
+                  else dict(r, icp_acq=r["icp"]) for r in rows]
+        print("model: the pump codes a channel, acquisition / tracking (the gain step at K = "
+              f"{linear.k_count()} and K_t = {rtl_model.KT_TRACK}): "
+              + ", ".join(f"{r['name']} {r['icp_acq']}/{r['icp']}" for r in rows_t if "bw" in r))
+        bw_res, _, bw_chans = bandwidth.run(blocks, rows_t, rtl, lv, linear.k_count(), c.dir, noise=lv is not None)
+        cf = bandwidth.corner_figures(blocks, rows_t, bw_res, rtl_model.KT_TRACK)
+        tf, twhy = bandwidth.row_figures(rows_t, bw_res, cf)
+        if tf is None:
+            print(f"model: NO bw_max_mhz or pm_min_deg: {twhy}")
+        else:
+            print(f"model: with the tracking codes (the time-domain -3 dB point on {', '.join(bw_res)}, the "
+                  f"effective-gain loop on the other channels): least bandwidth {tf['bw_min'] / 1e6:.3f} MHz on "
+                  f"{tf['bw_min_on']}, greatest {tf['bw_max'] / 1e6:.3f} MHz on {tf['bw_max_on']}, least margin "
+                  f"{tf['pm_min']:.1f} deg on {tf['pm_min_on']} (bw_max_mhz and pm_min_deg read these; bw_min_mhz "
+                  "keeps the secant above, which bw_low meets)")
+            print(f"bw_max_mhz = {tf['bw_max'] / 1e6:.4f}")
+            print(f"pm_min_deg = {tf['pm_min']:.3f}")
         print(f"model: the bandwidth's runs (noise where it enters, reference modulation) took {time.time() - tb:.1f} s")
         ta = time.time()
-        acquire.report(acquire.run(blocks, [r for r in bw_chans if r["name"] in bw_res], lv, linear.k_count(), c.dir,
-                                   noise=lv is not None))
+        acq = acquire.run(blocks, [r for r in bw_chans if r["name"] in bw_res], lv, linear.k_count(), c.dir,
+                          noise=lv is not None)
+        rep = acquire.report(acq)
+        acq_fails = acquire.flag_report(acq)
         print(f"model: the seeded acquisitions took {time.time() - ta:.1f} s")
         sys.stdout.flush()
         t2 = time.time()
     elif not rtl:
-        print("model: no logic in the time domain: no bandwidth by reference modulation")
+        print("model: no logic in the time domain: no bandwidth by reference modulation, no bw_max_mhz or "
+              "pm_min_deg (they read the time-domain loop with the tracking codes)")
+    else:
+        print("model: no bw_max_mhz or pm_min_deg: no channel's loop to read")
     print("model: the loop alone (g ideal, no logic) in model/pll_model.sv, WITHOUT noise:")
     td = timedomain.run(blocks, rows, res_scale, cap_scale, c.dir)
     settle = [(v["settle_us"], k) for k, v in td.items()]
@@ -210,23 +232,35 @@ def main():
     if not rtl:
         print("model: no logic in the time domain: lock_us and frac_spur_dbc are not printed")
     else:
-        fails += sum(int(v["assertion_failures"]) for v in rtl.values())
-        lock = {k: v["lock_us"] for k, v in rtl.items()}
-        early = [k for k, v in rtl.items() if any("lock flag after only" in a for a in v["asserts"])]
+        fails += sum(int(v["assertion_failures"]) for v in rtl.values()) + acq_fails
+        if lv is not None:
+            # lock_time with the noise where it enters: a second pass over every channel
+            tl = time.time()
+            chans = [(r["name"], r["p"], round(r["frac"] * 2 ** 20)) for r in rows if r["name"] in rtl]
+            print(f"model: the lock pass: every channel from reset to {LOCK_RUN_US} us after release with the jitter "
+                  f"budget's sources where they enter, auto_relock on, K_t {rtl_model.KT_TRACK}, M {rtl_model.LOCK_M}, "
+                  f"L {rtl_model.LOCK_L}")
+            lockp = rtl_model.run(blocks, chans, linear.k_count(), c.dir, lv=lv, run_us=LOCK_RUN_US, tag="lock")
+            fails += sum(int(v["assertion_failures"]) for v in lockp.values())
+            print(f"model: the lock pass took {time.time() - tl:.1f} s")
+        else:
+            print("model: lock_us from the RTL loop with the white per-cycle error (no budget's sources)")
+            lockp = rtl
+        lock = {k: v["lock_us"] for k, v in lockp.items()}
+        early = [k for k, v in lockp.items() if any("lock flag after only" in a for a in v["asserts"])]
         never = [k for k, v in lock.items() if v is None]
-        norel = [k for k, v in rtl.items() if v["release_us"] is None]
+        norel = [k for k, v in lockp.items() if v["release_us"] is None]
         if norel:
             print(f"model: band search did not end on {', '.join(norel)}: no lock_us")
         elif early:
             print(f"model: the lock flag rose before 64 cycles within +-20 ps on {len(early)} channel(s) "
                   f"({', '.join(early)}): no lock_us (the flag does not mean what the row reads)")
         elif never:
-            print(f"model: no lock flag within the run ({rtl_model.RUN_US} us after band-search end, "
-                  f"{rtl_model.SPUR_RUN_US} on the spur channels) on {len(never)} "
-                  f"channel(s): {', '.join(never)}: no lock_us")
+            print(f"model: no lock flag within the run ({LOCK_RUN_US if lockp is not rtl else rtl_model.RUN_US} us "
+                  f"after band-search end) on {len(never)} channel(s): {', '.join(never)}: no lock_us")
         else:
             k = max(lock, key=lambda x: lock[x])
-            print(f"model: slowest lock on {k}")
+            print(f"model: slowest lock on {k} (the counting rule's flag, M {rtl_model.LOCK_M}, two blocks in a row)")
             print(f"lock_us = {lock[k]:.4f}")
         spur = {k: v.get("spur_dbc") for k, v in rtl.items() if v.get("spur_channel")}
         if spur and all(v is not None for v in spur.values()):

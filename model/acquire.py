@@ -61,7 +61,9 @@ def judge(counts, largest, m, k_entry=None):
 
 
 def run(blocks, chans, lv, kt, workdir, log=print, noise=True):
-    """chans: rows of model/linear.py; returns [(name, seed, counts, largest, entry cycle)]."""
+    """chans: rows of model/linear.py; returns [(name, seed, counts, largest, entry cycle, the RTL
+    flag's first cycle or None, its early-flag assertions, all its assertions, the code in use
+    after the flag, the code at release)], cycles counted from release."""
     exe = rtl_model.build(workdir)
     ring = linear.Ring(blocks["ring_v"], blocks["ring_f"])
     out = []
@@ -80,7 +82,10 @@ def run(blocks, chans, lv, kt, workdir, log=print, noise=True):
                 continue
             tr = bandwidth.read_trace(tfile)
             c, lg = bandwidth.block_counts(tr)
-            out.append((row["name"], s, c, lg, entry_cycle(tr[:, 5])))
+            flag = int(np.argmax(tr[:, 3] == 1)) if np.any(tr[:, 3] == 1) else None
+            early = sum(1 for a in o["asserts"] if "lock flag after only" in a)
+            out.append((row["name"], s, c, lg, entry_cycle(tr[:, 5]), flag, early, int(o["assertion_failures"]),
+                        int(tr[flag + 1, 9]) if flag is not None and flag + 1 < len(tr) else None, int(tr[0, 9])))
             os.remove(tfile)
     return out
 
@@ -93,6 +98,7 @@ def report(acq, log=print, m_list=M_LIST):
         log("model: acquisitions: none ran")
         return None
     nb = min(len(a[2]) for a in acq)
+    acq = [a[:5] for a in acq]
     log(f"model: acquisitions: {len(acq)} seeded runs from band-search end with the gain step's code "
         f"({', '.join(dict.fromkeys(a[0] for a in acq))}), {nb} blocks of 64 each; block counts / largest "
         f"error of the first four blocks, first seed of each channel:")
@@ -129,3 +135,27 @@ def report(acq, log=print, m_list=M_LIST):
                f"+-{WIN_PS:.0f} ps ({late} later than {LAG_US} us)")
             + ("" if not by else "; early (one block / two) on " + ", ".join(f"{k} {v[0]} / {v[1]}" for k, v in by.items())))
     return rows
+
+
+def flag_report(acq, log=print):
+    """The logic's own flag in the acquisitions (the counting rule at the registers' M and L
+    that model/loop_rtl.sv writes): when it rose, its lag after the error entered +-20 ps, the
+    gear shift (the code after the flag against the code at release), and the model's
+    assertion that the flag rises only after 64 cycles within +-20 ps. Returns the
+    acquisitions' assertion failures (all kinds)."""
+    if not acq:
+        return 0
+    fl = [a for a in acq if a[5] is not None]
+    at = [a[5] / bandwidth.FREF * 1e6 for a in fl]
+    lags = [(a[5] - a[4]) / bandwidth.FREF * 1e6 for a in fl if a[4] is not None]
+    shifted = sum(1 for a in fl if a[8] is not None and a[8] != a[9])
+    early = sum(a[6] for a in acq)
+    fails = sum(a[7] for a in acq)
+    log(f"model: acquisitions, the logic's flag (M {rtl_model.LOCK_M}, L {rtl_model.LOCK_L}): rose in {len(fl)} of "
+        f"{len(acq)} within {ACQ_US} us, "
+        + ("" if not at else f"at {np.median(at):.2f} us median, {max(at):.2f} us at most after release, ")
+        + ("" if not lags else f"{np.median(lags):+.2f} us median, {max(lags):+.2f} at most after the error entered "
+           f"+-{WIN_PS:.0f} ps ({sum(1 for g in lags if g > LAG_US)} later than {LAG_US} us), ")
+        + f"the code changed at the flag in {shifted} of {len(fl)} (acquisition to tracking code); the flag before 64 "
+        f"cycles within +-{WIN_PS:.0f} ps (assertion) in {early} of {len(acq)} runs; assertion failures of all kinds {fails}")
+    return fails

@@ -256,7 +256,7 @@ def pick(rows):
     return [next(r for r in ok if r["name"] == n) for n in names], (lo["name"], hi["name"])
 
 
-def run(blocks, rows, rtl, lv, kt, workdir, log=print, noise=True, only=None):
+def run(blocks, rows, rtl, lv, kt, workdir, log=print, noise=True, only=None, kt_trk=None):
     """The reading on the channels of pick(rows) (or those named in only) that the logic
     released; returns ({name: result}, the bounding channels' names, the channels' rows).
     noise=False runs without
@@ -294,7 +294,8 @@ def run(blocks, rows, rtl, lv, kt, workdir, log=print, noise=True, only=None):
             pfile = os.path.join(workdir, f"model_bw_{safe}_{kind}.txt")
             tfile = os.path.join(workdir, f"model_bw_{safe}_{kind}_phase.txt")
             rtl_model.params(pfile, blocks, ring, linear, row["p"], fw, kt, after_us,
-                             relock=False, entry=ent, tones=tn)
+                             relock=False, entry=ent, tones=tn,
+                             **({} if kt_trk is None else dict(kt_trk=kt_trk)))
             o = rtl_model.run_channel(exe, pfile, tfile)
             if o["release_us"] is None:
                 fail(f"the bandwidth run {kind} on {name} had no release")
@@ -364,6 +365,35 @@ def run(blocks, rows, rtl, lv, kt, workdir, log=print, noise=True, only=None):
     return out, bounds, chans
 
 
+def row_figures(rows, res, cf):
+    """The rows' reading in lock (R29, R30): the time-domain -3 dB point on the channels run
+    where the loop tracked with the channel's tracking code (rows' icp), else the effective-gain
+    loop there; the effective-gain loop (residue and the corner's noise part) on every other
+    channel; the margin from the effective-gain loop (on the measured errors on the channels
+    run). Returns (dict(bw_min, bw_min_on, bw_max, bw_max_on, pm_min, pm_min_on), None) or
+    (None, why)."""
+    if not cf or not cf.get("every"):
+        return None, "no effective-gain loop over the list"
+    every = {n: (b, p) for n, b, p in cf["every"]}
+    codes = {r["name"]: r["icp"] for r in rows if "bw" in r}
+    bw, pm = {}, {}
+    for n, (b, p) in every.items():
+        bw[n], pm[n] = (b, "effective-gain loop"), p
+    for n, r in res.items():
+        if r["icp_lock"] == codes.get(n) and r["bw_td"] is not None:
+            bw[n] = (r["bw_td"], "time domain")
+        if r["pm_eff"] is not None:
+            pm[n] = r["pm_eff"]
+    missing = [r["name"] for r in rows if "bw" in r and r["name"] not in bw]
+    if missing:
+        return None, "no loop on " + ", ".join(missing)
+    lo = min(bw, key=lambda n: bw[n][0])
+    hi = max(bw, key=lambda n: bw[n][0])
+    pw = min(pm, key=lambda n: pm[n])
+    return dict(bw_min=bw[lo][0], bw_min_on=f"{lo} ({bw[lo][1]})", bw_max=bw[hi][0], bw_max_on=f"{hi} ({bw[hi][1]})",
+                pm_min=pm[pw], pm_min_on=pw), None
+
+
 def corner_figures(blocks, rows, res, kc, log=print):
     """The corner's figures from the channels read: the agreement, the relay factor, K_t for
     6.0 MHz over the list with the noise part +-30 %, and the effective-gain loop on every
@@ -416,12 +446,14 @@ def corner_figures(blocks, rows, res, kc, log=print):
             f"bw {lo[1] / 1e6:.3f} MHz ({lo[0]}) to {hi[1] / 1e6:.3f} MHz ({hi[0]}), least margin {pm[2]:.1f} deg "
             f"({pm[0]}): information beside the rows, which keep the secant")
     kts = []
+    codes = {x["name"]: x["icp"] for x in rows if "bw" in x}
     for r in res.values():
-        row = r["row"]
+        row = r["row"]                  # its icp: the code in use in lock
         for share in (0.7, 1.0, 1.3):
             d = synthetic_errors(blocks, row, sigma_n * share)
             s = gain_for(blocks, row, d, 6.0e6)
-            kts.append((r["name"], share, kc * s))
+            # the code that puts it at 6.0 MHz, over the code the gain step gives at kc
+            kts.append((r["name"], share, kc * s * row["icp"] / codes.get(r["name"], row["icp"])))
     if kts:
         log("model: K_t for a 6.0 MHz effective bandwidth (the gain step's count scaled with the code that "
             "puts the effective-gain loop there; noise part x0.7 / x1 / x1.3): "
@@ -430,5 +462,5 @@ def corner_figures(blocks, rows, res, kc, log=print):
         vals = [k for _, _, k in kts]
         mid = [k for _, s, k in kts if s == 1.0]
         log(f"model: K_t spread at this corner: {min(vals):.0f}-{max(vals):.0f} (noise x1: {min(mid):.0f}-{max(mid):.0f}; "
-            f"K = {kc} today)")
+            f"the codes in the list from the gain step at {kc})")
     return dict(sigma_n=sigma_n, every=every, kts=kts)

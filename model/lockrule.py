@@ -6,11 +6,11 @@ temperature), sizes the noise where it enters as the bench does (model/entry.py)
 loop around the logic's RTL (model/loop_rtl.sv) on the channels the bench's bandwidth reads
 (model/bandwidth.py, pick):
 
-  kt       for each K_t given: the gain step run at K_t (the code the loop tracks with), the
+  kt       for each K_t given: the gain step run at K_t for both codes (the loop tracks with it from release), the
            quiet and the modulated run on each channel (model/bandwidth.py), the effective-gain
            linear loop over the whole list with each channel's tracking code (the gain step
            at K_t as model/linear.py emulates it; the RTL's own code on the channels run)
-  hist     at one K_t, one long run a channel (the blocks' file of loop_rtl.sv, no trace),
+  hist     at one K_t (both codes the gain step's at K_t), one long run a channel (the blocks' file of loop_rtl.sv, no trace),
            auto_relock off, the first HIST_SKIP_US after release left out: the 64-cycle
            blocks' in-window counts, HIST_BLOCKS over the channels
   acq      the seeded acquisitions of model/acquire.py from the gain step's code at K, judged
@@ -27,6 +27,7 @@ against the histogram's own tail where both are read.
 
   python3 -m model.lockrule RUN_DIR OUT_DIR kt K1,K2,...
   python3 -m model.lockrule RUN_DIR OUT_DIR hist KT [BLOCKS]
+  python3 -m model.lockrule RUN_DIR OUT_DIR hist-again KT      (the arithmetic on the saved blocks)
   python3 -m model.lockrule RUN_DIR OUT_DIR acq [K]
 Each writes OUT_DIR/lockrule_<what>.json and logs to stdout.
 """
@@ -121,7 +122,7 @@ def kt_figures(blocks, rows, lv, kts, work, log=print):
     for kt in kts:
         wd = work                                 # one build; the runs' files are overwritten
         rt = tracking_rows(blocks, rows, kt)
-        res, _, chans = bandwidth.run(blocks, rt, rtl, lv, kt, wd, log=log, noise=True)
+        res, _, chans = bandwidth.run(blocks, rt, rtl, lv, kt, wd, log=log, noise=True, kt_trk=kt)
         td = {n: dict(bw_td=r["bw_td"], bw_eff=r["bw_eff"], pm_eff=r["pm_eff"], peak_db=r["peak_db"],
                       icp=r["icp_lock"], rms=r["stats"]["rms"], share=r["stats"]["share"]) for n, r in res.items()}
         for n, r in res.items():
@@ -163,7 +164,7 @@ def hist_runs(blocks, rows, lv, kt, n_blocks, work, log=print):
         pfile = os.path.join(work, f"hist_{safe}.txt")
         bfile = os.path.join(work, f"hist_{safe}_blocks.txt")
         rtl_model.params(pfile, blocks, ring, linear, row["p"], round(row["frac"] * 2 ** 20), kt, run_us,
-                         relock=False, entry=ent)
+                         relock=False, entry=ent, kt_trk=kt)
         o = rtl_model.run_channel(rtl_model.build(work), pfile, None, timeout=7200, blocks=bfile)
         if o["release_us"] is None:
             fail(f"no release on {row['name']}")
@@ -202,11 +203,20 @@ def betabinom_cdf_below(mean, var, n=BLOCK):
 
 
 def false_loss(hist, log=print):
-    """{L: (rate a day, how read)} over L = 0..64 at one corner: the worst channel's."""
+    """{L: (rate a day, how read)} over L = 0..64 at one corner: the worst channel's. A false
+    loss is a block below L whose largest error stayed within +-20 ps (the loop in lock by the
+    model's own definition); a block with a larger error is a true excursion and is left out,
+    its count logged."""
     res = {}
+    for name, b in hist.items():
+        out = int(np.sum(b[:, 1] > acquire.WIN_PS))
+        if out:
+            log(f"lockrule: {name}: {out} of {len(b)} blocks with an error over {acquire.WIN_PS:.0f} ps (not counted "
+                f"as false losses; least count among them {int(b[b[:, 1] > acquire.WIN_PS, 0].min())})")
     for L in range(0, BLOCK + 1):
         worst, how = 0.0, ""
         for name, b in hist.items():
+            b = b[b[:, 1] <= acquire.WIN_PS]
             c = b[:, 0].astype(int)
             emp_n = int(np.sum(c < L))
             fit = betabinom_cdf_below(c.mean(), c.var())[L]
@@ -249,10 +259,14 @@ def main(argv):
         res = kt_figures(blocks, rows, lv, kts, out_dir, log)
         with open(os.path.join(out_dir, "lockrule_kt.json"), "w") as f:
             json.dump(res, f, indent=1, default=float)
-    elif what == "hist":
+    elif what in ("hist", "hist-again"):
         kt = int(argv[3])
         n = int(argv[4]) if len(argv) > 4 else HIST_BLOCKS
-        h = hist_runs(blocks, rows, lv, kt, n, out_dir, log)
+        if what == "hist":
+            h = hist_runs(blocks, rows, lv, kt, n, out_dir, log)
+        else:                                   # the arithmetic again on the runs' saved blocks
+            with open(os.path.join(out_dir, "lockrule_hist.json")) as f:
+                h = {k: np.asarray(v) for k, v in json.load(f)["hist"].items()}
         allc = np.concatenate([b[:, 0] for b in h.values()]).astype(int)
         hh = np.bincount(allc, minlength=BLOCK + 1)
         log(f"lockrule: {len(allc)} blocks at K_t {kt}: count mean {allc.mean():.2f} sd {allc.std():.2f} least "
@@ -270,6 +284,7 @@ def main(argv):
         kc = int(argv[3]) if len(argv) > 3 else linear.k_count()
         chans, _ = bandwidth.pick(rows)
         acq = acquire.run(blocks, chans, lv, kc, out_dir, log)
+        acquire.flag_report(acq, log)
         rep = acquire.report(acq, log, m_list=range(8, 65))
         with open(os.path.join(out_dir, "lockrule_acq.json"), "w") as f:
             json.dump(dict(k=kc, acq=[(a[0], a[1], np.asarray(a[2]).tolist(), np.asarray(a[3]).tolist(), a[4])

@@ -54,6 +54,7 @@ module loop_rtl;
   int  ndtc;
   real dcode[MAXP], ddel[MAXP];
   int  p_int, frac, kt, t_after_us, icp_table, relock;
+  int  kt_trk, lock_m, lock_l;          // the tracking target K_t, the lock rule's M and L
   real sigma_ps;                        // the per-cycle error's sigma at the PFD
   longint unsigned rng;                 // its generator's state (the seed, never 0)
   longint unsigned seed_in;
@@ -134,7 +135,8 @@ module loop_rtl;
                  i_unit, rcal, tdiv, overlap_ps);
     n += $fscanf(fd, "%d\n", ndtc);
     for (i = 0; i < ndtc; i++) n += $fscanf(fd, "%e %e\n", dcode[i], ddel[i]);
-    n += $fscanf(fd, "%d %d %d %d %d %d\n", p_int, frac, kt, t_after_us, icp_table, relock);
+    n += $fscanf(fd, "%d %d %d %d %d %d %d %d %d\n", p_int, frac, kt, t_after_us, icp_table, relock,
+                 kt_trk, lock_m, lock_l);
     n += $fscanf(fd, "%e %d\n", sigma_ps, seed_in);
     n += $fscanf(fd, "%e %e %e %e %e %d %d\n", ring_w, pump_q, pump_icp, rz_v, pfd_ps, seed_entry, nfl);
     if (nfl < 0 || nfl > MAXFL) begin $display("MODEL-ERROR %s: %0d flicker processes", pfile, nfl); $finish; end
@@ -150,7 +152,7 @@ module loop_rtl;
       fl_b[i] = fl_sd[i] * $sqrt(1.0 - fl_a[i] * fl_a[i]);
       fl_x[i] = fl_sd[i] * gauss(S_FL);      // each process starts from its stationary spread
     end
-    if (n != 64 + 1 + 3 * npfd + 11 + 1 + 2 * ndtc + 6 + 2 + 7 + 2 * nfl + 2 + 3 * ntone || sigma_ps < 0.0 ||
+    if (n != 64 + 1 + 3 * npfd + 11 + 1 + 2 * ndtc + 9 + 2 + 7 + 2 * nfl + 2 + 3 * ntone || sigma_ps < 0.0 ||
         ring_w < 0.0 || pump_q < 0.0 || rz_v < 0.0 || pfd_ps < 0.0 || (pump_q > 0.0 && pump_icp <= 0.0) ||
         npfd < 4 || npfd > MAXP || ndtc < 2 || ndtc > MAXP) begin
       $display("MODEL-ERROR %s: %0d fields read", pfile, n);
@@ -388,6 +390,9 @@ module loop_rtl;
     write(5'h01, {4'd0, 4'(p_int), 4'd0, 20'(frac)});
     // K, settle 2^8 cycles, tol at its reset value (64 of 512: bands at ss lie 16 % apart)
     write(5'h05, {8'd0, 8'd64, 4'd8, 2'd0, 10'(kt)});
+    // the tracking target K_t (CALT), the lock rule's M and L (LOCKR)
+    write(5'h08, {22'd0, 10'(kt_trk)});
+    write(5'h09, {17'd0, 7'(lock_l), 1'b0, 7'(lock_m)});
     write(5'h00, {29'd0, 1'(relock), (frac != 0) ? 2'd1 : 2'd0});
   end
 
@@ -406,7 +411,8 @@ module loop_rtl;
     if (t_release < 0.0) begin
       t_release = $realtime;
       k_rel = kref;
-      $display("MODEL release_us %f band %0d icp %0d", t_release / 1e6, band, icp);
+      // the pump code loaded at release (the acquisition code) and the band's tracking code
+      $display("MODEL release_us %f band %0d icp %0d icp_t %0d", t_release / 1e6, band, icp, dut.u_seq.code_t);
       if (bfile != "") fd_blocks = $fopen(bfile, "w");
       else fd_trace = $fopen(tfile, "w");
     end
@@ -437,7 +443,7 @@ module loop_rtl;
         if (t_lock < 0.0) $display("MODEL lock_us none");
         break;
       end
-      if ($realtime > 1e9) begin
+      if (t_release < 0.0 && $realtime > 1e9) begin
         // band search ended in its error state, or never ended
         $display("MODEL release_us none state %0d band %0d icp %0d error %0d", dut.state, band, icp, error);
         $display("MODEL lock_us none");

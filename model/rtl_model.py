@@ -6,9 +6,14 @@ flag does not rise within RUN_US of release, SPUR_RUN_US on the spur channels), 
 channels whose fractional spur falls at 1 MHz (fractions 0.0032 and 0.9968) the spur once LMS
 has converged: the spur's window is the run's last SPUR_WINDOW cycles, whether the lock flag is high or not (the flag is the lock
 window's, whose error window is narrower than the residue on some channels: how often it is
-high in the window is logged). The spur channels run with auto_relock
-off, the other channels with it on (the register's reset): a flag that drops would otherwise
-rerun band search inside the spur's window, which measures the relock and not the spur.
+high in the window is logged). Every channel runs with auto_relock on (the register's reset):
+the counting lock rule (R33) keeps the flag in lock, and a window in which the clamp held gives
+no spur.
+
+Each channel also logs both pump codes (the gain step's at K and at K_t, from the release line)
+and the code in use after the lock flag rose (the gear shift). A second pass, with the jitter
+budget's sources where they enter (lv) in place of the white per-cycle error, gives the lock
+flag's time that lock_time reads.
 
   delta_k = phi_k - N k            the ring's phase at reference edge k, in periods, against
                                    the channel's ideal ramp (N = 2 (P + fraction))
@@ -54,6 +59,12 @@ SPUR_FLOOR_BINS = (4, 5, 6, 7, 8, 9)
 G_SETTLED = 0.02        # the means of g over the window's two halves differ by less than this
                         # share (g wanders by about 1 % about its mean once LMS has converged)
 FREF = 312.5e6
+# The tracking target and the counting lock rule (R30, R33), written to CALT and LOCKR; chosen
+# from model/lockrule.py's runs on the blocks of the clean-clone run of 35f57ae (the design
+# notes, the loop model's two codes and lock rule)
+KT_TRACK = 72           # the least spread of the effective bandwidth over tt, ss, ff, plain and doubled
+LOCK_M = 45             # the least M with no two-block flag while the error exceeds 20 ps
+LOCK_L = 0              # no L >= 1 keeps to one false loss a day at every corner (the histograms)
 
 
 def fail(msg):
@@ -100,11 +111,14 @@ def ring_coefs(ring):
 
 
 def params(path, blocks, ring, lin, p_int, frac_word, kt, after_us, relock, sigma_ps=0.0, seed=1,
-           entry=None, tones=None):
-    """The parameter file of loop_rtl.sv. sigma_ps: the white per-cycle error at the PFD (the
-    rows' runs); entry: the budget's sources where they enter (model/entry.py, entry_line), none
-    by default; tones: (peak ps, [(f Hz, first cycle, end cycle after release)]), none by
-    default."""
+           entry=None, tones=None, kt_trk=KT_TRACK, lock_m=LOCK_M, lock_l=LOCK_L):
+    """The parameter file of loop_rtl.sv. kt: the gain step's target K (the acquisition code);
+    kt_trk: K_t (the tracking code); lock_m, lock_l: the lock rule's M and L. sigma_ps: the
+    white per-cycle error at the PFD (the rows' runs); entry: the budget's sources where they
+    enter (model/entry.py, entry_line), none by default; tones: (peak ps, [(f Hz, first cycle,
+    end cycle after release)]), none by default."""
+    if not (0 < kt < 1024 and 0 < kt_trk < 1024 and 0 < lock_m <= 64 and 0 <= lock_l <= lock_m):
+        fail(f"K {kt}, K_t {kt_trk}, M {lock_m}, L {lock_l}: out of the registers' range")
     bp, dl, tab, lp = blocks["bias"], blocks["dtc"], blocks["pfd"], blocks["lpf"]
     lo, hi = lin.window(blocks["vdd"])
     coefs, _ = ring_coefs(ring)
@@ -117,7 +131,7 @@ def params(path, blocks, ring, lin, p_int, frac_word, kt, after_us, relock, sigm
                                                  blocks["divider"]["d75"] * 1e12, tab["overlap_ps"])))
     lines.append(f"{len(dl['codes'])}")
     lines += [f"{c:.6f} {d * 1e12:.6f}" for c, d in zip(dl["codes"], dl["delay"])]
-    lines.append(f"{p_int} {frac_word} {kt} {after_us} {lin.ICP_TABLE} {int(relock)}")
+    lines.append(f"{p_int} {frac_word} {kt} {after_us} {lin.ICP_TABLE} {int(relock)} {kt_trk} {lock_m} {lock_l}")
     lines.append(f"{sigma_ps:.6f} {int(seed)}")
     if entry is None:
         lines.append("0 0 1 0 0 1 0")
@@ -274,9 +288,13 @@ def calibrate(workdir, ring, vdd, vbs, step_per_code, rz, c1, c2, p_int, frac_wo
     return int(m.group(1)), int(m.group(2)), out["release_info"]
 
 
-def run(blocks, channels, kt, workdir, log=print, sigma_ps=0.0):
+def run(blocks, channels, kt, workdir, log=print, sigma_ps=0.0, lv=None, run_us=None, tag="rtl", kt_trk=KT_TRACK):
     """channels: (name, P, fraction word); returns {name: result}. sigma_ps: the per-cycle
-    error at the PFD (0: none), drawn from seed(name) on each channel."""
+    error at the PFD (0: none), drawn from seed(name) on each channel; lv: the budget's sources
+    where they enter (model/entry.py's levels) instead, from seed(tag:name), and then no spur
+    (the lock pass: every channel run_us after release). auto_relock is on everywhere (the
+    register's reset; the counting rule keeps the flag in lock)."""
+    from model import entry as ent_mod
     from model import linear as lin
     exe = build(workdir)
     ring = lin.Ring(blocks["ring_v"], blocks["ring_f"])
@@ -286,17 +304,25 @@ def run(blocks, channels, kt, workdir, log=print, sigma_ps=0.0):
     res = {}
     for name, p_int, fw in channels:
         safe = re.sub(r"[^A-Za-z0-9_.]", "_", name)
-        pfile = os.path.join(workdir, f"model_rtl_{safe}.txt")
-        tfile = os.path.join(workdir, f"model_rtl_{safe}_phase.txt")
-        spur_ch = fw in (3355, 1045221)
-        params(pfile, blocks, ring, lin, p_int, fw, kt, SPUR_RUN_US if spur_ch else RUN_US,
-               relock=not spur_ch, sigma_ps=sigma_ps, seed=seed(name))
+        pfile = os.path.join(workdir, f"model_{tag}_{safe}.txt")
+        tfile = os.path.join(workdir, f"model_{tag}_{safe}_phase.txt")
+        spur_ch = fw in (3355, 1045221) and lv is None
+        length = run_us if run_us is not None else (SPUR_RUN_US if spur_ch else RUN_US)
+        if lv is None:
+            params(pfile, blocks, ring, lin, p_int, fw, kt, length, relock=True, sigma_ps=sigma_ps, seed=seed(name),
+                   kt_trk=kt_trk)
+        else:
+            f_ch = 2 * (p_int + fw / 2 ** 20) * FREF
+            params(pfile, blocks, ring, lin, p_int, fw, kt, length, relock=True,
+                   entry=ent_mod.entry_line(lv, f_ch, seed(f"{tag}:{name}")), kt_trk=kt_trk)
         out = run_channel(exe, pfile, tfile)
         out["spur_channel"] = spur_ch
         m = re.search(r"band (\d+) icp (\d+)", out.get("release_info", ""))
         if not m:
             fail(f"the RTL loop gave no band and code on {name}")
         out["band"], out["icp"] = int(m.group(1)), int(m.group(2))
+        mt = re.search(r"icp_t (\d+)", out.get("release_info", ""))
+        out["icp_t"] = int(mt.group(1)) if mt else None
         if spur_ch:
             out["spur_dbc"], out["spur_why"], out["spur_locked"] = None, "no release", None
             if out["release_us"] is not None:
@@ -309,14 +335,22 @@ def run(blocks, channels, kt, workdir, log=print, sigma_ps=0.0):
                 if out["spur_dbc"] is not None:
                     out["spur_dbc"] = max(out["spur_dbc"], out["spur_floor_dbc"])
         res[name] = out
-        lk = f"none within {SPUR_RUN_US if spur_ch else RUN_US} us" if out["lock_us"] is None else \
+        if os.path.exists(tfile):
+            tr = np.loadtxt(tfile, ndmin=2)
+            if tr.ndim == 2 and tr.shape[1] >= 10 and np.any(tr[:, 3] == 1):
+                k = int(np.argmax(tr[:, 3] == 1))           # the first cycle with the flag high
+                out["icp_lock"] = int(tr[min(k + 1, len(tr) - 1), 9])
+            if lv is not None:
+                os.remove(tfile)
+        lk = f"none within {length} us" if out["lock_us"] is None else \
             "%.3f us after" % out["lock_us"]
         if out["release_us"] is None:
             log(f"model: RTL loop {name:18s} NO RELEASE within 1 ms: band search ended in "
                 f"{out.get('release_info', '')} (state 9 is its error state)")
             continue
-        log(f"model: RTL loop {name:18s} release at {out['release_us']:.1f} us ({out.get('release_info', '')}), "
-            f"lock {lk}, "
+        log(f"model: RTL loop {name:18s} release at {out['release_us']:.1f} us ({out.get('release_info', '')}: "
+            f"acquisition code {out['icp']}, tracking code {out['icp_t']}), lock {lk}"
+            + (f" (code in use after it {out['icp_lock']})" if out.get("icp_lock") is not None else "") + ", "
             f"g {out['g_final']:.2f}, lock flag fell {int(out['lock_drops'])} times after"
             + (f", spur {out['spur_dbc']:.1f} dBc (the tone's bin {out['spur_tone_dbc']:.1f}, the floor beside it "
                f"{out['spur_floor_dbc']:.1f}; lock flag high in {100 * out['spur_locked']:.0f} % of its window)"

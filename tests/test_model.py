@@ -237,6 +237,39 @@ for what, edit in [("unsorted", lambda t: t.update(err_ps=t["err_ps"][::-1])),
     exits(lambda: bandwidth.effective(g_, r, noise), f"effective gain on a garbled table ({what})")
 exits(lambda: bandwidth.effective(bb, r, np.full(100, np.nan)), "effective gain over errors that are not numbers")
 
+# ---- the lock rule's arithmetic (model/acquire.py, model/lockrule.py) and the rows' reading in
+# lock (model/bandwidth.py, row_figures), on hand-made inputs
+from model import acquire, lockrule  # noqa: E402
+e = np.zeros(640)
+e[:100] = 50.0
+e[300] = -25.0
+check(acquire.entry_cycle(e) == 301, f"entry into +-20 ps: {acquire.entry_cycle(e)}, not 301")
+check(acquire.entry_cycle(np.r_[np.zeros(10), 30.0]) is None, "an error outside +-20 ps at the run's end: no entry")
+cnt = np.array([10, 50, 50, 60, 60])
+big = np.array([90.0, 30.0, 10.0, 5.0, 5.0])
+one, two, at, lag = acquire.judge(cnt, big, 45, k_entry=150)
+check(bool(one) and two is not None and not two and at == 2 and abs(lag - (192 - 150) / 312.5) < 1e-9,
+      f"judge: one {one}, two {two}, at {at}, lag {lag}")
+check(acquire.judge(cnt, big, 61)[2] is None, "judge: no qualifying pair at M = 61")
+bb0 = lockrule.betabinom_cdf_below(48.0, 64 * 0.75 * 0.25)            # a binomial's variance
+p_lt = sum(math.comb(64, k) * 0.75 ** k * 0.25 ** (64 - k) for k in range(40))
+check(abs(bb0[40] / p_lt - 1) < 1e-6, f"binomial limit: P(count < 40) {bb0[40]} against {p_lt}")
+bb1 = lockrule.betabinom_cdf_below(48.0, 64.0)                        # overdispersed
+kk = np.arange(65)
+pk = np.diff(bb1)
+mean1, var1 = float(np.sum(kk * pk)), float(np.sum((kk - 48.0) ** 2 * pk))
+check(abs(mean1 - 48) < 1e-6 and abs(var1 - 64) < 1e-6 and bb1[30] > bb0[30],
+      f"beta-binomial: mean {mean1}, variance {var1}, its tail {bb1[30]} over the binomial's {bb0[30]}")
+check(abs(lockrule.P_DAY * 312.5e6 / 64 * 86400 - 1) < 1e-12, "one false loss a day in blocks of 64 at 312.5 MHz")
+rws = [dict(name="a", bw=1, icp=10), dict(name="b", bw=1, icp=12), dict(name="c", bw=1, icp=11)]
+res_ = {"a": dict(icp_lock=10, bw_td=5e6, pm_eff=60.0), "b": dict(icp_lock=30, bw_td=9e6, pm_eff=58.0)}
+cf_ = dict(every=[("a", 6e6, 65.0), ("b", 7e6, 64.0), ("c", 4.9e6, 66.0)])
+tf_, _ = bandwidth.row_figures(rws, res_, cf_)
+check(tf_["bw_min"] == 4.9e6 and tf_["bw_max"] == 7e6 and tf_["pm_min"] == 58.0 and tf_["bw_min_on"].startswith("c"),
+      f"the rows' reading: the time domain only where the loop tracked with its tracking code: {tf_}")
+check(bandwidth.row_figures(rws, res_, dict(every=[("a", 6e6, 65.0)]))[0] is None,
+      "the rows' reading: a channel without a loop gives no figure")
+
 if failures:
     print("\n".join(failures))
     sys.exit(1)

@@ -68,7 +68,7 @@ rows = linear.run(b, 1.0, 1.0, log=quiet, only=["int10"],
                   choice={"int10": (rtl["int10"]["band"], rtl["int10"]["icp"])})
 row = rows[0]
 cf = closed_form(b, row)
-res, _, _ = bandwidth.run(b, rows, rtl, None, kc, tmp, log=quiet, noise=False, only=["int10"])
+res, _, _ = bandwidth.run(b, rows, rtl, None, kc, tmp, log=quiet, noise=False, only=["int10"], kt_trk=kc)
 r = res["int10"]
 check(r["bw_td"] is not None and abs(r["bw_td"] / cf - 1) < 0.05,
       f"linear table: time-domain bandwidth {r['bw_td']} against the closed form {cf}")
@@ -78,10 +78,23 @@ check(abs(r["ratio_eff"] - 1) < 0.02, f"linear table: effective gain x{r['ratio_
 
 b2 = blocks()
 b2["pfd"]["q_fc"] = b2["pfd"]["q_fc"] * 2
-res2, _, _ = bandwidth.run(b2, rows, rtl, None, kc, os.path.join(tmp), log=quiet, noise=False, only=["int10"])
+res2, _, _ = bandwidth.run(b2, rows, rtl, None, kc, os.path.join(tmp), log=quiet, noise=False, only=["int10"],
+                           kt_trk=kc)
 want = closed_form(b, row, 2.0) / cf
 got = res2["int10"]["bw_td"] / r["bw_td"] if res2["int10"]["bw_td"] else None
 check(got is not None and abs(got / want - 1) < 0.05, f"doubled pump: bandwidth x{got} against the closed form's x{want}")
+
+# the gear shift: the loop acquires with the code at K and tracks with the code at K_t = K / 2
+rtl3 = rtl_model.run(b, [("int10", 10, 0)], kc, tmp, log=quiet, run_us=10, tag="gear", kt_trk=kc // 2)
+res3, _, _ = bandwidth.run(b, rows, rtl, None, kc, tmp, log=quiet, noise=False, only=["int10"], kt_trk=kc // 2)
+r3 = res3["int10"]
+check(r3["icp_release"] == row["icp"], f"gear: code at release {r3['icp_release']}, the acquisition code {row['icp']}")
+check(rtl3["int10"]["icp_t"] is not None and abs(rtl3["int10"]["icp_t"] / row["icp"] - 0.5) < 0.1,
+      f"gear: tracking code {rtl3['int10']['icp_t']} at K/2 against the acquisition code {row['icp']}")
+check(r3["icp_lock"] == rtl3["int10"]["icp_t"] and r3["code_changes"] == 0,
+      f"gear: code in lock {r3['icp_lock']}, tracking code {rtl3['int10']['icp_t']}")
+check(r3["bw_td"] is not None and r3["bw_td"] < 0.75 * r["bw_td"],
+      f"gear: bandwidth at K_t = K/2 {r3['bw_td']} against {r['bw_td']} at K")
 
 for what, edit in [("unsorted", lambda t: t.update(err_ps=t["err_ps"][::-1])),
                    ("a NaN", lambda t: t["q_fc"].__setitem__(4, np.nan)),
