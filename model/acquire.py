@@ -60,7 +60,7 @@ def judge(counts, largest, m, k_entry=None):
     return one, two, at, lag
 
 
-def run(blocks, chans, lv, kt, workdir, log=print, noise=True):
+def run(blocks, chans, lv, kt, workdir, log=print, noise=True, kt_trk=None):
     """chans: rows of model/linear.py; returns [(name, seed, counts, largest, entry cycle, the RTL
     flag's first cycle or None, its early-flag assertions, all its assertions, the code in use
     after the flag, the code at release)], cycles counted from release."""
@@ -75,7 +75,8 @@ def run(blocks, chans, lv, kt, workdir, log=print, noise=True):
             ent = entry.entry_line(lv, row["n"] * bandwidth.FREF, seed) if noise else None
             pfile = os.path.join(workdir, f"model_acq_{safe}_{s}.txt")
             tfile = os.path.join(workdir, f"model_acq_{safe}_{s}_phase.txt")
-            rtl_model.params(pfile, blocks, ring, linear, row["p"], fw, kt, ACQ_US, relock=False, entry=ent)
+            rtl_model.params(pfile, blocks, ring, linear, row["p"], fw, kt, ACQ_US, relock=False, entry=ent,
+                             **({} if kt_trk is None else dict(kt_trk=kt_trk)))
             o = rtl_model.run_channel(exe, pfile, tfile)
             if o["release_us"] is None:
                 log(f"model: acquisition {row['name']} seed {s}: no release")

@@ -102,6 +102,8 @@ def lockin(y, m, f):
 
 def minus3db(freqs, mags):
     """(f at -3 dB or None, peak dB): the highest crossing of 1/sqrt 2 from above."""
+    if np.any(np.asarray(mags) <= 0):
+        fail("a tone's response reads zero: the trace's phase does not resolve it")
     db = 20 * np.log10(np.asarray(mags))
     lf = np.log10(np.asarray(freqs))
     edge = None
@@ -347,7 +349,8 @@ def run(blocks, rows, rtl, lv, kt, workdir, log=print, noise=True, only=None, kt
         out[name] = res
         log(f"model: bandwidth {name:14s} (N {row['n']:.4f}, band {row['band']}, code {icp_rel} at release, "
             f"{icp_lock} in lock{'' if res['code_changes'] == 0 else ', changing %d times in lock' % res['code_changes']}): |H| "
-            + " ".join(f"{f / 1e6:g}:{20 * math.log10(x):+.2f}" for f, x in zip(TONES_HZ, mags)) + " dB")
+            + " ".join(f"{f / 1e6:g}:{20 * math.log10(x):+.2f}" if x > 0 else f"{f / 1e6:g}:none"
+                       for f, x in zip(TONES_HZ, mags)) + " dB")
         log(f"model: bandwidth {name:14s} time domain -3 dB "
             + ("none in the tones" if bw_td is None else f"{bw_td / 1e6:.3f} MHz"
                + ("" if spread is None else f" (+-{100 * spread:.1f} % from the tones' lock-in spread)"))

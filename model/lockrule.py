@@ -13,8 +13,8 @@ loop around the logic's RTL (model/loop_rtl.sv) on the channels the bench's band
   hist     at one K_t (both codes the gain step's at K_t), one long run a channel (the blocks' file of loop_rtl.sv, no trace),
            auto_relock off, the first HIST_SKIP_US after release left out: the 64-cycle
            blocks' in-window counts, HIST_BLOCKS over the channels
-  acq      the seeded acquisitions of model/acquire.py from the gain step's code at K, judged
-           for every M from 1 to 64
+  acq      the seeded acquisitions of model/acquire.py from the gain step's code at K (both
+           codes: the judged blocks are the acquisition code's), judged for every M from 8 to 64
 
 The false-loss rate at L (a block below L loses lock), in blocks of 64 reference cycles:
   rate(L) = P(count < L) fref / 64           blocks a second: 312.5 MHz / 64 = 4.8828e6
@@ -283,7 +283,7 @@ def main(argv):
     elif what == "acq":
         kc = int(argv[3]) if len(argv) > 3 else linear.k_count()
         chans, _ = bandwidth.pick(rows)
-        acq = acquire.run(blocks, chans, lv, kc, out_dir, log)
+        acq = acquire.run(blocks, chans, lv, kc, out_dir, log, kt_trk=kc)
         acquire.flag_report(acq, log)
         rep = acquire.report(acq, log, m_list=range(8, 65))
         with open(os.path.join(out_dir, "lockrule_acq.json"), "w") as f:

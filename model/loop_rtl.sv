@@ -55,6 +55,7 @@ module loop_rtl;
   real dcode[MAXP], ddel[MAXP];
   int  p_int, frac, kt, t_after_us, icp_table, relock;
   int  kt_trk, lock_m, lock_l;          // the tracking target K_t, the lock rule's M and L
+  int  hp_sh;                           // LMS's model loop: crossover near 2^-hp_sh of fref
   real sigma_ps;                        // the per-cycle error's sigma at the PFD
   longint unsigned rng;                 // its generator's state (the seed, never 0)
   longint unsigned seed_in;
@@ -135,8 +136,8 @@ module loop_rtl;
                  i_unit, rcal, tdiv, overlap_ps);
     n += $fscanf(fd, "%d\n", ndtc);
     for (i = 0; i < ndtc; i++) n += $fscanf(fd, "%e %e\n", dcode[i], ddel[i]);
-    n += $fscanf(fd, "%d %d %d %d %d %d %d %d %d\n", p_int, frac, kt, t_after_us, icp_table, relock,
-                 kt_trk, lock_m, lock_l);
+    n += $fscanf(fd, "%d %d %d %d %d %d %d %d %d %d\n", p_int, frac, kt, t_after_us, icp_table, relock,
+                 kt_trk, lock_m, lock_l, hp_sh);
     n += $fscanf(fd, "%e %d\n", sigma_ps, seed_in);
     n += $fscanf(fd, "%e %e %e %e %e %d %d\n", ring_w, pump_q, pump_icp, rz_v, pfd_ps, seed_entry, nfl);
     if (nfl < 0 || nfl > MAXFL) begin $display("MODEL-ERROR %s: %0d flicker processes", pfile, nfl); $finish; end
@@ -152,7 +153,7 @@ module loop_rtl;
       fl_b[i] = fl_sd[i] * $sqrt(1.0 - fl_a[i] * fl_a[i]);
       fl_x[i] = fl_sd[i] * gauss(S_FL);      // each process starts from its stationary spread
     end
-    if (n != 64 + 1 + 3 * npfd + 11 + 1 + 2 * ndtc + 9 + 2 + 7 + 2 * nfl + 2 + 3 * ntone || sigma_ps < 0.0 ||
+    if (n != 64 + 1 + 3 * npfd + 11 + 1 + 2 * ndtc + 10 + 2 + 7 + 2 * nfl + 2 + 3 * ntone || sigma_ps < 0.0 ||
         ring_w < 0.0 || pump_q < 0.0 || rz_v < 0.0 || pfd_ps < 0.0 || (pump_q > 0.0 && pump_icp <= 0.0) ||
         npfd < 4 || npfd > MAXP || ndtc < 2 || ndtc > MAXP) begin
       $display("MODEL-ERROR %s: %0d fields read", pfile, n);
@@ -325,7 +326,7 @@ module loop_rtl;
     forever begin
       // the ring's phase at each reference rising edge (1600 ps + k TREF), from release
       if (fd_trace != 0 && (longint'($realtime) - 1600) % 3200 == 0)
-        $fwrite(fd_trace, "%.6f %.9e %.6f %0d %0d %.5f %0d %0d %.6f %0d\n", $realtime, phi, real'(dut.g) / 256.0,
+        $fwrite(fd_trace, "%.6f %.15e %.6f %0d %0d %.5f %0d %0d %.6f %0d\n", $realtime, phi, real'(dut.g) / 256.0,
                 lock, hold, last_err, n_pair, last_ow, m_now, icp);
       if (fd_blocks != 0 && (longint'($realtime) - 1600) % 3200 == 0) begin
         b_in += (last_ow == 0); b_hold += hold; b_lock += lock;
@@ -393,6 +394,9 @@ module loop_rtl;
     // the tracking target K_t (CALT), the lock rule's M and L (LOCKR)
     write(5'h08, {22'd0, 10'(kt_trk)});
     write(5'h09, {17'd0, 7'(lock_l), 1'b0, 7'(lock_m)});
+    // LMS's model loop (MU [15:12] hp_shift) at the loop in lock with the tracking code; mu_start,
+    // mu_end and gear_log at their reset values
+    write(5'h04, {16'd0, 4'(hp_sh), 4'd7, 4'd8, 4'd0});
     write(5'h00, {29'd0, 1'(relock), (frac != 0) ? 2'd1 : 2'd0});
   end
 

@@ -63,8 +63,10 @@ FREF = 312.5e6
 # from model/lockrule.py's runs on the blocks of the clean-clone run of 35f57ae (the design
 # notes, the loop model's two codes and lock rule)
 KT_TRACK = 72           # the least spread of the effective bandwidth over tt, ss, ff, plain and doubled
-LOCK_M = 45             # the least M with no two-block flag while the error exceeds 20 ps
+LOCK_M = 36             # the least M with no two-block flag while the error exceeds 20 ps (plain loads)
 LOCK_L = 0              # no L >= 1 keeps to one false loss a day at every corner (the histograms)
+LMS_HP_SHIFT = 5        # LMS's model loop (MU hp_shift) at the tracking loop's crossover: with the
+                        # reset's 4 g settles 3 % off on the 0.9968 channels at the tracking code
 
 
 def fail(msg):
@@ -111,7 +113,7 @@ def ring_coefs(ring):
 
 
 def params(path, blocks, ring, lin, p_int, frac_word, kt, after_us, relock, sigma_ps=0.0, seed=1,
-           entry=None, tones=None, kt_trk=KT_TRACK, lock_m=LOCK_M, lock_l=LOCK_L):
+           entry=None, tones=None, kt_trk=KT_TRACK, lock_m=LOCK_M, lock_l=LOCK_L, hp_sh=LMS_HP_SHIFT):
     """The parameter file of loop_rtl.sv. kt: the gain step's target K (the acquisition code);
     kt_trk: K_t (the tracking code); lock_m, lock_l: the lock rule's M and L. sigma_ps: the
     white per-cycle error at the PFD (the rows' runs); entry: the budget's sources where they
@@ -131,7 +133,7 @@ def params(path, blocks, ring, lin, p_int, frac_word, kt, after_us, relock, sigm
                                                  blocks["divider"]["d75"] * 1e12, tab["overlap_ps"])))
     lines.append(f"{len(dl['codes'])}")
     lines += [f"{c:.6f} {d * 1e12:.6f}" for c, d in zip(dl["codes"], dl["delay"])]
-    lines.append(f"{p_int} {frac_word} {kt} {after_us} {lin.ICP_TABLE} {int(relock)} {kt_trk} {lock_m} {lock_l}")
+    lines.append(f"{p_int} {frac_word} {kt} {after_us} {lin.ICP_TABLE} {int(relock)} {kt_trk} {lock_m} {lock_l} {hp_sh}")
     lines.append(f"{sigma_ps:.6f} {int(seed)}")
     if entry is None:
         lines.append("0 0 1 0 0 1 0")
