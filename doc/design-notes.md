@@ -2323,8 +2323,77 @@ Icarus reported `$isunknown` true on a 63-bit concatenation whose parts were all
 test checks each output alone. Flops with an asynchronous reset stay unknown in simulation
 when reset is low from time 0 with no edge; the test drives reset high, then low.
 
+### Two pump codes, the gear shift and the counting lock rule (R30, R33)
+What changed. The gain step runs its successive approximation twice against the one count at
+vbs: at CAL.K (acquisition code), then at CALT.K_t (tracking code); both go to the band's
+table entry (16 bits now), and LOOP reads and, in calibration-frozen mode, writes both. The
+sequencer keeps the pair in effect (code_a, code_t): the band's entry, reloaded at every loss
+of lock outside frozen mode, or LOOP's. `icp` is loaded from the pair only: the acquisition
+code at every entry into acquisition, the tracking code at every declared lock. Lock detection
+counts in blocks of 64 from the release: a block qualifies with at least LOCKR.M cycles with
+outwin low and an fb count of 64 ± 1; the second qualifying block in a row declares lock; in
+lock a block below LOCKR.L, or the 1024-cycle fb count off by more than 2, loses it. K_t, M
+and L are registers with placeholder resets (64, 40, 24) that the model's runs replace.
+
+Cost. Band search grows by eight counts of 4355 cycles (256 settle, 4096 count, 3 of
+handshake): the gain step 74035 cycles (236.9 µs) against 39195, clamp to release 75943
+(243.0 µs). The logic grows from 811 to 938 flops and from 7325 to 8953 cells in a generic
+`yosys` synthesis (read_slang, synth -flatten; not the kit's cells): the second table (128
+flops) and its read multiplexers; the lock detector's 64-cycle flag history (64 flops) is gone.
+The flow was not run on it (42 minutes; the area and timing figures of flow-a are of the logic
+before).
+
+Bench. The lock-rule case reads M and L from LOCKR and forces outwin from the model: n clean
+cycles in every 64 give exactly n in every window of 64, so L keeps lock, L − 1 loses it,
+M − 1 never locks, M locks; 2M − 1 clean cycles in a row every 128 give two blocks in a row
+that hold 2M − 1 together, one of them at least M and never both, so one block must not lock.
+The closed-loop window cases set the window from M: a window whose share of a 4 ps rms
+reference error is M/192 never locks (share 0.192 measured, M = 40), one at half-way between
+M/64 and 1 with 1.5 ps rms locks (share 0.810, lock 1.03 µs after release, no loss in 20 µs).
+The gear-shift cases run three loss-and-relock cycles (a 0.08 V hit on vctrl) with
+auto_relock on, off and in frozen mode, and check the code in every cycle of acquisition, at
+each lock, that band search does not run and the band and table stay; an invariant checks
+every cycle outside frozen mode that `icp` is the band entry's code for the state. By hand on
+scratch copies, each caught: lock on one block (the fault), M compared with `>` (two blocks of
+M do not lock), the tracking code computed as icp/2 at lock (code 46 in lock against 35), the
+code kept across a loss (319 cycles of acquisition not at the acquisition code).
+
+### A LOOP write on the cycle of the release into frozen mode was lost
+Found by reading, while adding the second code: LOOP was taken only in the sequencer's branch
+that runs when no mode change or channel change is under way, so a LOOP write on the cycle the
+release into calibration-frozen mode took effect changed nothing. Fix: the write is taken in
+every state, and the code loaded at a release, lock or loss in the same cycle is the one just
+written (ca_nx, ct_nx).
+
+### Bench: the gear check read the code one cycle into lock
+The first gear-shift run missed one cycle in each of the nine loss-and-relock cycles: the loop
+that checks the acquisition code every cycle read `icp` after the edge that declared lock
+(already the tracking code) before it read the state again. Fix: each cycle's code is checked
+against the state it was read in.
+
+### Fault by hand: `git apply` in a folder under the worktree applied nothing
+The scratch copy for the fault lay under build/ inside the worktree; `git apply` there treats
+the paths as the worktree's and, outside the current folder, skips them without a word, so the
+first fault run was the unpatched logic (and passed). Fix: the scratch copy is patched with
+`patch -p1`, and its run checks that the patched line is there; the patch's hunk header was off
+by two lines and is mended.
+
+### The bench's lock-window case for 64 clean cycles no longer fits
+"A 2 ps window against 2 ps rms never locks" held for the rule of 64 clean cycles in a row.
+With counting it fails as it should: run as before on a scratch copy of 4f28e48, the in-window
+share was 0.655, above M/64 = 0.625, and lock was declared. The case now sets the window from
+M (above), so that it holds for the M that the model's runs choose.
+
 ### Runs
-`signoff sim signoff/ruftxsynth.toml logic --corner tt`: 27 cases, 0.45 to 0.7 minutes of wall time
+Issue 15 (commit 4f28e48): `signoff sim signoff/ruftxsynth.toml logic --out build/sim/logic1`:
+33 cases, failures 0, lock_rule_failures 0, lms_failures 0, reset_failures 0, line coverage
+99.78 % of rtl/ (one line of lms.sv not reached), 0.48 minutes of wall time, 8.08 ms of loop
+time simulated in 8.4 s. The fault (tests/faults/logic-lock-one-block.patch on a scratch copy
+of 4f28e48, the same command): lock_rule_failures 2, logic_lock_rule missed. Lint: Verilator
+`--lint-only -Wall` on rtl/ (top synth_logic) gives no warning; `yosys` reads and synthesises
+it (above). Not run: the flow, the model, settle and cycles.
+
+Before issue 15: `signoff sim signoff/ruftxsynth.toml logic --corner tt`: 27 cases, 0.45 to 0.7 minutes of wall time
 (about 0.65 core-minutes: the Verilator build with two jobs, then one run of about 4 s
 simulating 4.0 ms of loop time), line coverage 99.5 % of rtl/ (accum.sv, dtc_sync.sv and the
 logic's own files; accum_cosim.sv is the ngspice wrapper and is not compiled here).
