@@ -2384,6 +2384,23 @@ With counting it fails as it should: run as before on a scratch copy of 4f28e48,
 share was 0.655, above M/64 = 0.625, and lock was declared. The case now sets the window from
 M (above), so that it holds for the M that the model's runs choose.
 
+### What the gear shift does to the model's runs (for the model's side; model/ not changed here)
+- The model's loop (model/loop_rtl.sv) writes CAL only, so in lock it now runs at the tracking
+  code of K_t's reset 64: on the bandwidth test's hand-made corner (tests/cases/model_blocks.json)
+  codes 37 / 14 against K = 167, lock 0.41 µs after release. That test's closed form takes the
+  acquisition code, and its highest tones fell under the trace's resolution (|H| = 0, a math
+  domain error): `tests/test_model_bw.py` is a listed miss (tests/misses) until the model writes
+  CALT and reads the tracking code.
+- On that corner's table no lock-window flag is ever set, so any rule declares lock at its
+  least time (the model's assertion "lock flag after only 0 cycles within ±20 ps" fired before
+  this change too, at 64 cycles); with the gear shift that lock now also lowers the code.
+- Each run of the RTL loop pays the second pass: release at 246.3 µs against 134.8 µs; the
+  test's 20 µs bandwidth run took 1.76 s against 1.39 s (the same executable's run, one core).
+- The count's step at the tracking target: Δcount is counted to one count over 4096 cycles,
+  1/K_t of the code: 1.6 % at K_t = 64, over the budget's Δcount ±1 % (0.6 % at K = 167). A
+  K_t under 100 needs a longer count for the tracking pass (W_GAIN doubled: another 32768
+  cycles, 105 µs).
+
 ### Runs
 Issue 15 (commit 4f28e48): `signoff sim signoff/ruftxsynth.toml logic --out build/sim/logic1`:
 33 cases, failures 0, lock_rule_failures 0, lms_failures 0, reset_failures 0, line coverage
