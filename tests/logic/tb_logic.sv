@@ -678,7 +678,7 @@ module tb_logic;
         m.force_ow = 1'b1;
         m.ow_n = 0;
         cycles(100);
-        wr(A_LOOP, {16'd0, 4'd0, band + 4'd1});          // no pump current, the next band
+        wr(A_LOOP, {24'd0, 4'd0, band + 4'd1});         // no pump current, the next band
         wait_state(S_ACQ, 2100, w);
         check(w >= 0, "a wrong fb count did not lose lock");
         end_case();
@@ -761,7 +761,7 @@ module tb_logic;
         model_defaults();
         lock_channel(10, 0.0, 0, ok);
         wr(A_CTRL, 32'h6);                                // frozen, auto_relock
-        wr(A_LOOP, {16'd0, 4'd0, band + 4'd1});           // both codes 0, the next band
+        wr(A_LOOP, {24'd0, 4'd0, band + 4'd1});          // both codes 0, the next band
         begin
             int w, n_hold;
             wait_state(S_RACQ, 1200, w);
