@@ -2408,7 +2408,9 @@ Issue 15 (commit 4f28e48): `signoff sim signoff/ruftxsynth.toml logic --out buil
 time simulated in 8.4 s. The fault (tests/faults/logic-lock-one-block.patch on a scratch copy
 of 4f28e48, the same command): lock_rule_failures 2, logic_lock_rule missed. Lint: Verilator
 `--lint-only -Wall` on rtl/ (top synth_logic) gives no warning; `yosys` reads and synthesises
-it (above). Not run: the flow, the model, settle and cycles.
+it (above). Rerun on commit e7325c9 (`--out build/sim/logic2`, 0.62 minutes of wall time
+beside the fault's run): the same figures, and the fault on a scratch copy of e7325c9 again
+lock_rule_failures 2. Not run: the flow, the model, settle and cycles.
 
 Before issue 15: `signoff sim signoff/ruftxsynth.toml logic --corner tt`: 27 cases, 0.45 to 0.7 minutes of wall time
 (about 0.65 core-minutes: the Verilator build with two jobs, then one run of about 4 s
