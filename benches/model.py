@@ -24,32 +24,42 @@ Run by signoff once per corner, in $SIGNOFF_DIR, with $SIGNOFF_HEADER and $SIGNO
  5. The loop alone with g ideal (model/pll_model.sv in Verilator, model/timedomain.py), without
     noise: the time each channel takes to stay within +-20 ps for 64 cycles, the spur with g
     ideal and the DTC identity, in its log.
- 6. Beside the rows (information; the rows keep the secant of step 4 and the white noise of
-    step 3): the jitter budget's sources where they enter the RTL loop, each sized to its share
-    through the budget's loop (model/entry.py), and on the channels of least and greatest
-    linear-loop gain, one integer and one 1 MHz spur channel, a quiet and a reference-modulated
-    run on the same seeds (model/bandwidth.py): the time-domain -3 dB point and peak, the
-    linear loop on the PFD's effective gain beside it, the error's rms and autocorrelation in
-    lock, the in-window share, the 64-cycle block counts, the relay factor and K_t for 6.0 MHz;
-    and 26 seeded acquisitions on each of those channels from the gain step's code, each 64-cycle
-    block's in-window count and largest error, judged for the counting rule's M (model/acquire.py).
-    Without a budget they run without noise and say so.
+ 6. The loop in lock (R29, R30, R32): the jitter budget's sources where they enter the RTL
+    loop, each sized to its share through the budget's loop (model/entry.py); the logic writes
+    both pump codes at release (the gain step at K and at K_t) and tracks with the second from
+    its counting lock flag (K_t, M, L and LMS's model loop from model/rtl_model.py). On the
+    channels of least and greatest linear-loop gain, one integer and one 1 MHz spur channel, a
+    quiet and a reference-modulated run on the same seeds (model/bandwidth.py): the time-domain
+    -3 dB point and peak with the code in lock, the linear loop on the PFD's effective gain
+    beside it (and over the rest of the list with each channel's tracking code), the error's
+    rms and autocorrelation in lock, the in-window share, the 64-cycle block counts, the relay
+    factor and K_t for 6.0 MHz; 26 seeded acquisitions on each of those channels, each 64-cycle
+    block's in-window count and largest error judged for M, and the logic's own flag with the
+    assertion; and a lock pass over every channel with those sources for lock_us. Without a
+    budget they run without noise and say so.
 Prints, as `name = number`:
-    bw_min_mhz, bw_max_mhz    least and greatest bandwidth over the channels
-    pm_min_deg                least phase margin over the channels
-    lock_us                   band-search end to the lock flag, slowest channel: only when
-                              every channel locked within its run (30 us; 50 on the spur channels) and no flag rose before 64
-                              cycles within +-20 ps (else the flag is not what the row reads)
+    bw_min_mhz                least bandwidth over the channels: the noise-free secant of step 4
+                              on the acquisition codes (with the tracking codes it reads under
+                              bw_low at ss, and a met row is not let miss; both are logged)
+    bw_max_mhz                greatest bandwidth in lock on the tracking codes (step 6): the
+                              time-domain -3 dB point on the channels run, the effective-gain
+                              loop on the others
+    pm_min_deg                least phase margin of the effective-gain loop in lock (step 6)
+    lock_us                   band-search end to the counting lock flag, slowest channel, in
+                              the lock pass (10 us after release): only when every channel
+                              locked within it and no flag rose before 64 cycles within
+                              +-20 ps (else the flag is not what the row reads)
     frac_spur_dbc             largest 1 MHz spur over the channels at fractions 0.0032 and
                               0.9968, over the last 10 us of 50 us after band-search end: only
                               when LMS had converged on each (the lock flag is not required);
                               the larger of the tone's bin and the floor beside it
     window_err_ps             the largest |error| the lock window counts as in lock
     model_assertion_failures  assertions that failed in the time-domain models, all channels
+                              and runs (the acquisitions and the lock pass included)
     jitter_ps                 the jitter budget's ESTIMATE of the random jitter, 10 kHz-100 MHz,
                               the least-bandwidth channel's (the per-source split in the log)
     pfd_noise_ps              the budget's random per-cycle error at the PFD (sigma), which the
-                              RTL loop's runs carry
+                              first RTL pass carries
 Nothing is printed for lock_us and frac_spur_dbc without the RTL. A channel whose lock point
 falls outside the control window has no loop to judge: then no bandwidth or margin, nor a jitter
 budget, is printed at all. A failed simulation or build, or a missing or unreadable figure,

@@ -447,7 +447,7 @@ def corner_figures(blocks, rows, res, kc, log=print):
         pm = min(every, key=lambda x: x[2])
         log(f"model: linear loop on the effective gain over the list ({len(every)} channels, residue + noise part): "
             f"bw {lo[1] / 1e6:.3f} MHz ({lo[0]}) to {hi[1] / 1e6:.3f} MHz ({hi[0]}), least margin {pm[2]:.1f} deg "
-            f"({pm[0]}): information beside the rows, which keep the secant")
+            f"({pm[0]}): the rows' reading on the channels not run in the time domain")
     kts = []
     codes = {x["name"]: x["icp"] for x in rows if "bw" in x}
     for r in res.values():

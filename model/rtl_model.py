@@ -290,7 +290,8 @@ def calibrate(workdir, ring, vdd, vbs, step_per_code, rz, c1, c2, p_int, frac_wo
     return int(m.group(1)), int(m.group(2)), out["release_info"]
 
 
-def run(blocks, channels, kt, workdir, log=print, sigma_ps=0.0, lv=None, run_us=None, tag="rtl", kt_trk=KT_TRACK):
+def run(blocks, channels, kt, workdir, log=print, sigma_ps=0.0, lv=None, run_us=None, tag="rtl", kt_trk=KT_TRACK,
+        lock_m=LOCK_M):
     """channels: (name, P, fraction word); returns {name: result}. sigma_ps: the per-cycle
     error at the PFD (0: none), drawn from seed(name) on each channel; lv: the budget's sources
     where they enter (model/entry.py's levels) instead, from seed(tag:name), and then no spur
@@ -312,11 +313,11 @@ def run(blocks, channels, kt, workdir, log=print, sigma_ps=0.0, lv=None, run_us=
         length = run_us if run_us is not None else (SPUR_RUN_US if spur_ch else RUN_US)
         if lv is None:
             params(pfile, blocks, ring, lin, p_int, fw, kt, length, relock=True, sigma_ps=sigma_ps, seed=seed(name),
-                   kt_trk=kt_trk)
+                   kt_trk=kt_trk, lock_m=lock_m)
         else:
             f_ch = 2 * (p_int + fw / 2 ** 20) * FREF
             params(pfile, blocks, ring, lin, p_int, fw, kt, length, relock=True,
-                   entry=ent_mod.entry_line(lv, f_ch, seed(f"{tag}:{name}")), kt_trk=kt_trk)
+                   entry=ent_mod.entry_line(lv, f_ch, seed(f"{tag}:{name}")), kt_trk=kt_trk, lock_m=lock_m)
         out = run_channel(exe, pfile, tfile)
         out["spur_channel"] = spur_ch
         m = re.search(r"band (\d+) icp (\d+)", out.get("release_info", ""))
