@@ -2736,6 +2736,26 @@ and the assertion that the flag rises only after 64 cycles within +-20 ps never 
 model_assertion_failures: 51 / 34 / 62 (51 / 20 / 63): the loop alone's DTC identity (two or
 three a channel, as before) and the early flags above.
 
+lock_time against M (scratch runs of the rows' two RTL passes, model/rtl_model.py's run with
+lock_m = M on the block tables of build/sim/m-tt-2 and m-ss-2, commit 3f40b24's argument; the
+slowest flag over every channel, us, white-noise pass / pass with the sources where they enter,
+and the channels whose flag rose before 64 cycles within +-20 ps):
+
+| M | tt | ss |
+|---|---|---|
+| 30 | 1.437 / 1.642 | 3.075 / 2.666; early p9+0.0032, band1@6.229, p9+0.9968, band2@6.228 |
+| 33 | 2.256 / 1.642 | 3.280 / 2.666; early p9+0.0032, band1@6.229, band2@6.228 |
+| 36 | 2.666 / 2.256 | 3.485 / 3.485; early p9+0.0032 |
+| 39 | 3.280 / 2.256 | 3.485 / 3.485; early p8+0.9968, p9+0.0032, p11+0.9968 |
+| 42 | 4.304 / 3.075 | 3.690 / 3.690; early p8+0.9968, p9+0.0032 |
+| 45 | 5.123 / 3.280 | 4.714 / 4.714; early p8+0.9968, p9+0.0032 |
+| 48 | 9.834 / 4.304; early p9+0.0032, p11+0.9968 | 5.123 / 4.714; early p8+0.9968, p9+0.0032 |
+
+At tt M = 30-33 would meet lock_time (1.64 us) but lets p10+0.0032 qualify early in 2-4 of 26
+acquisitions; at ss no M reaches 2 us or avoids an early flag. The lock time is set by the
+acquisition itself on the band-edge and fractional channels (the error enters +-20 ps for good
+up to 3.9 us after release at ss) more than by M.
+
 The filter fault (tests/faults/lpf-rz-half.patch) on a patched copy of cfacf50 (build/fault-tt,
 `signoff sim ... model --corner tt`): bw_min_mhz 3.976 against bw_low's 4.5, caught (and
 pm_min_deg 51.5 under 55; bw_max_mhz 4.07; doubled loads 10.00, met).
