@@ -2753,8 +2753,9 @@ and the channels whose flag rose before 64 cycles within +-20 ps):
 
 At tt M = 30-33 would meet lock_time (1.64 us) but lets p10+0.0032 qualify early in 2-4 of 26
 acquisitions; at ss no M reaches 2 us or avoids an early flag. The lock time is set by the
-acquisition itself on the band-edge and fractional channels (the error enters +-20 ps for good
-up to 3.9 us after release at ss) more than by M.
+acquisition itself more than by M: in the bench's acquisitions the error enters +-20 ps for good
+1.1 us (median) and up to 4.8 us after release at ss, 0.84 and 3.9 us at tt, 0.40 and 0.49 us at
+ff.
 
 The filter fault (tests/faults/lpf-rz-half.patch) on a patched copy of cfacf50 (build/fault-tt,
 `signoff sim ... model --corner tt`): bw_min_mhz 3.976 against bw_low's 4.5, caught (and
