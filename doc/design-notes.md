@@ -2691,7 +2691,9 @@ the code after it (the gear shift) and the assertion that it rises only after 64
   the tracking loop.
 - **The trace's phase had 10 digits.** %.9e of a phase of 1.5e6 periods resolves 1e-3 periods
   (0.16-0.2 ps at the output): at K_t = K / 2 the highest tones' response read exactly zero and
-  the -3 dB reader took the log of zero. Fix: %.15e; the reader fails on a zero response.
+  the -3 dB reader took the log of zero. Fix: %.15e; the reader fails on a zero response. The
+  K_t sweep above ran before this fix (its highest tones carry that quantum); the bench's runs
+  after it.
 - **Long runs stopped at 1 ms.** The loop's 1 ms limit for a band search that never ends
   applied to every run, so the 5.1 ms histogram runs printed "no release". Fix: the limit
   holds only before release.
