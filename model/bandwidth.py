@@ -79,8 +79,8 @@ def read_trace(path):
     if not os.path.exists(path):
         fail(f"the RTL loop wrote no trace {path}")
     tr = np.loadtxt(path, ndmin=2)
-    if tr.ndim != 2 or tr.shape[1] < 9 or len(tr) < 100:
-        fail(f"the trace {path} is {tr.shape}, not the loop's nine columns")
+    if tr.ndim != 2 or tr.shape[1] < 10 or len(tr) < 100:
+        fail(f"the trace {path} is {tr.shape}, not the loop's ten columns")
     return tr
 
 
@@ -102,6 +102,8 @@ def lockin(y, m, f):
 
 def minus3db(freqs, mags):
     """(f at -3 dB or None, peak dB): the highest crossing of 1/sqrt 2 from above."""
+    if np.any(np.asarray(mags) <= 0):
+        fail("a tone's response reads zero: the trace's phase does not resolve it")
     db = 20 * np.log10(np.asarray(mags))
     lf = np.log10(np.asarray(freqs))
     edge = None
@@ -110,6 +112,17 @@ def minus3db(freqs, mags):
             t = (db[i] + 3.0103) / (db[i] - db[i + 1])
             edge = 10 ** (lf[i] + t * (lf[i + 1] - lf[i]))
     return edge, float(np.max(db))
+
+
+def block_counts(tr):
+    """(in-window counts, largest |e| ps) of the trace's whole 64-cycle blocks from its first row:
+    a cycle is in window when the lock window's flag (the measured table's, at that cycle's
+    error) is low; e is the PFD's error as the PFD sees it. One helper for the lock statistics
+    and the acquisitions (model/acquire.py)."""
+    nb = len(tr) // BLOCK
+    e = np.abs(tr[:nb * BLOCK, 5]).reshape(nb, BLOCK)
+    inwin = (tr[:nb * BLOCK, 7] == 0).reshape(nb, BLOCK)
+    return inwin.sum(axis=1), e.max(axis=1)
 
 
 def lock_stats(tr, k0, k1):
@@ -123,8 +136,7 @@ def lock_stats(tr, k0, k1):
     var = float(np.mean(d * d))
     rho = [float(np.mean(d[:-L] * d[L:]) / var) if var > 0 else float("nan") for L in range(1, 9)]
     inwin = seg[:, 7] == 0
-    nb = len(inwin) // BLOCK
-    counts = inwin[:nb * BLOCK].reshape(nb, BLOCK).sum(axis=1)
+    counts, _ = block_counts(seg)
     return dict(mean=float(e.mean()), rms=math.sqrt(var), rho=rho, share=float(inwin.mean()),
                 counts=counts.tolist(), skips=skips, err=d)
 
@@ -246,9 +258,10 @@ def pick(rows):
     return [next(r for r in ok if r["name"] == n) for n in names], (lo["name"], hi["name"])
 
 
-def run(blocks, rows, rtl, lv, kt, workdir, log=print, noise=True, only=None):
+def run(blocks, rows, rtl, lv, kt, workdir, log=print, noise=True, only=None, kt_trk=None):
     """The reading on the channels of pick(rows) (or those named in only) that the logic
-    released; returns ({name: result}, the bounding channels' names). noise=False runs without
+    released; returns ({name: result}, the bounding channels' names, the channels' rows).
+    noise=False runs without
     the sources (said so)."""
     exe = rtl_model.build(workdir)
     ring = linear.Ring(blocks["ring_v"], blocks["ring_f"])
@@ -283,7 +296,8 @@ def run(blocks, rows, rtl, lv, kt, workdir, log=print, noise=True, only=None):
             pfile = os.path.join(workdir, f"model_bw_{safe}_{kind}.txt")
             tfile = os.path.join(workdir, f"model_bw_{safe}_{kind}_phase.txt")
             rtl_model.params(pfile, blocks, ring, linear, row["p"], fw, kt, after_us,
-                             relock=False, entry=ent, tones=tn)
+                             relock=False, entry=ent, tones=tn,
+                             **({} if kt_trk is None else dict(kt_trk=kt_trk)))
             o = rtl_model.run_channel(exe, pfile, tfile)
             if o["release_us"] is None:
                 fail(f"the bandwidth run {kind} on {name} had no release")
@@ -318,16 +332,25 @@ def run(blocks, rows, rtl, lv, kt, workdir, log=print, noise=True, only=None):
             a, b = minus3db(TONES_HZ, lo_)[0], minus3db(TONES_HZ, hi_)[0]
             if a is not None and b is not None:
                 spread = (abs(b - a) / 2) / bw_td
+        # the pump code in use in lock (the tracking code once the flag has risen, else the
+        # acquisition code the gain step loaded at release)
+        codes = q[k_lock0:k_lock1, 9].astype(int)
+        icp_lock = int(np.bincount(codes).argmax())
+        icp_rel = int(q[0, 9])
+        row = dict(row, icp=icp_lock)
         eff = effective(blocks, row, st["err"])
         lin50 = linear_pfd(blocks, row)
         res = dict(name=name, bw_td=bw_td, peak_db=peak, spread=spread, mags=mags.tolist(), se=ses,
                    stats={k: v for k, v in st.items() if k != "err"}, err=st["err"], row=row,
                    bw_eff=None if eff is None else eff[0], pm_eff=None if eff is None else eff[1],
                    x0_eff=None if eff is None else eff[3], ratio_eff=None if eff is None else eff[4],
-                   bw_lin50=lin50, bw_secant=row["bw"])
+                   bw_lin50=lin50, bw_secant=row["bw"], icp_release=icp_rel, icp_lock=icp_lock,
+                   code_changes=int(np.sum(np.diff(codes) != 0)))
         out[name] = res
-        log(f"model: bandwidth {name:14s} (N {row['n']:.4f}, band {row['band']}, icp {row['icp']}): |H| "
-            + " ".join(f"{f / 1e6:g}:{20 * math.log10(x):+.2f}" for f, x in zip(TONES_HZ, mags)) + " dB")
+        log(f"model: bandwidth {name:14s} (N {row['n']:.4f}, band {row['band']}, code {icp_rel} at release, "
+            f"{icp_lock} in lock{'' if res['code_changes'] == 0 else ', changing %d times in lock' % res['code_changes']}): |H| "
+            + " ".join(f"{f / 1e6:g}:{20 * math.log10(x):+.2f}" if x > 0 else f"{f / 1e6:g}:none"
+                       for f, x in zip(TONES_HZ, mags)) + " dB")
         log(f"model: bandwidth {name:14s} time domain -3 dB "
             + ("none in the tones" if bw_td is None else f"{bw_td / 1e6:.3f} MHz"
                + ("" if spread is None else f" (+-{100 * spread:.1f} % from the tones' lock-in spread)"))
@@ -342,7 +365,36 @@ def run(blocks, rows, rtl, lv, kt, workdir, log=print, noise=True, only=None):
             + f"; in-window share {st['share']:.3f}; 64-cycle blocks' in-window count mean "
             f"{np.mean(st['counts']):.1f}, sd {np.std(st['counts']):.1f} over {len(st['counts'])} blocks"
             + (f"; {st['skips']} pairing skips" if st["skips"] else ""))
-    return out, bounds
+    return out, bounds, chans
+
+
+def row_figures(rows, res, cf):
+    """The rows' reading in lock (R29, R30): the time-domain -3 dB point on the channels run
+    where the loop tracked with the channel's tracking code (rows' icp), else the effective-gain
+    loop there; the effective-gain loop (residue and the corner's noise part) on every other
+    channel; the margin from the effective-gain loop (on the measured errors on the channels
+    run). Returns (dict(bw_min, bw_min_on, bw_max, bw_max_on, pm_min, pm_min_on), None) or
+    (None, why)."""
+    if not cf or not cf.get("every"):
+        return None, "no effective-gain loop over the list"
+    every = {n: (b, p) for n, b, p in cf["every"]}
+    codes = {r["name"]: r["icp"] for r in rows if "bw" in r}
+    bw, pm = {}, {}
+    for n, (b, p) in every.items():
+        bw[n], pm[n] = (b, "effective-gain loop"), p
+    for n, r in res.items():
+        if r["icp_lock"] == codes.get(n) and r["bw_td"] is not None:
+            bw[n] = (r["bw_td"], "time domain")
+        if r["pm_eff"] is not None:
+            pm[n] = r["pm_eff"]
+    missing = [r["name"] for r in rows if "bw" in r and r["name"] not in bw]
+    if missing:
+        return None, "no loop on " + ", ".join(missing)
+    lo = min(bw, key=lambda n: bw[n][0])
+    hi = max(bw, key=lambda n: bw[n][0])
+    pw = min(pm, key=lambda n: pm[n])
+    return dict(bw_min=bw[lo][0], bw_min_on=f"{lo} ({bw[lo][1]})", bw_max=bw[hi][0], bw_max_on=f"{hi} ({bw[hi][1]})",
+                pm_min=pm[pw], pm_min_on=pw), None
 
 
 def corner_figures(blocks, rows, res, kc, log=print):
@@ -395,14 +447,16 @@ def corner_figures(blocks, rows, res, kc, log=print):
         pm = min(every, key=lambda x: x[2])
         log(f"model: linear loop on the effective gain over the list ({len(every)} channels, residue + noise part): "
             f"bw {lo[1] / 1e6:.3f} MHz ({lo[0]}) to {hi[1] / 1e6:.3f} MHz ({hi[0]}), least margin {pm[2]:.1f} deg "
-            f"({pm[0]}): information beside the rows, which keep the secant")
+            f"({pm[0]}): the rows' reading on the channels not run in the time domain")
     kts = []
+    codes = {x["name"]: x["icp"] for x in rows if "bw" in x}
     for r in res.values():
-        row = r["row"]
+        row = r["row"]                  # its icp: the code in use in lock
         for share in (0.7, 1.0, 1.3):
             d = synthetic_errors(blocks, row, sigma_n * share)
             s = gain_for(blocks, row, d, 6.0e6)
-            kts.append((r["name"], share, kc * s))
+            # the code that puts it at 6.0 MHz, over the code the gain step gives at kc
+            kts.append((r["name"], share, kc * s * row["icp"] / codes.get(r["name"], row["icp"])))
     if kts:
         log("model: K_t for a 6.0 MHz effective bandwidth (the gain step's count scaled with the code that "
             "puts the effective-gain loop there; noise part x0.7 / x1 / x1.3): "
@@ -411,5 +465,5 @@ def corner_figures(blocks, rows, res, kc, log=print):
         vals = [k for _, _, k in kts]
         mid = [k for _, s, k in kts if s == 1.0]
         log(f"model: K_t spread at this corner: {min(vals):.0f}-{max(vals):.0f} (noise x1: {min(mid):.0f}-{max(mid):.0f}; "
-            f"K = {kc} today)")
+            f"the codes in the list from the gain step at {kc})")
     return dict(sigma_n=sigma_n, every=every, kts=kts)

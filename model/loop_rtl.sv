@@ -35,8 +35,8 @@
 //              clamp sets both to vbs (kmid) or vbs + icp i_unit Rcal (kstep) at once
 // Prints MODEL lines: release (band-search end), lock, the times
 // the lock flag fell after, the rms of the noise draws, the assertions; and from release, each reference cycle, the ring's
-// phase, g, lock, hold, the last PFD error (ps), the pairings' count, the last lock-window flag
-// and the reference's modulation (ps) to a file (+trace=FILE).
+// phase, g, lock, hold, the last PFD error (ps), the pairings' count, the last lock-window flag,
+// the reference's modulation (ps) and the pump code in use to a file (+trace=FILE).
 // Assertions: no UP/DN overlap (the measured table's); P + c <= 12 (p <= 4 at every fb);
 // vctrl in the window while released; the lock flag only after 64 cycles within +-20 ps.
 `timescale 1ps/1fs
@@ -54,6 +54,8 @@ module loop_rtl;
   int  ndtc;
   real dcode[MAXP], ddel[MAXP];
   int  p_int, frac, kt, t_after_us, icp_table, relock;
+  int  kt_trk, lock_m, lock_l;          // the tracking target K_t, the lock rule's M and L
+  int  hp_sh;                           // LMS's model loop: crossover near 2^-hp_sh of fref
   real sigma_ps;                        // the per-cycle error's sigma at the PFD
   longint unsigned rng;                 // its generator's state (the seed, never 0)
   longint unsigned seed_in;
@@ -81,7 +83,13 @@ module loop_rtl;
   real noise_sq = 0.0;                  // the draws' sum of squares and count, for the log
   longint noise_n = 0;
   real qtol;
-  string pfile, tfile;
+  string pfile, tfile, bfile;
+  // +blocks=FILE (the long runs of model/lockrule.py): instead of the per-cycle trace, one line
+  // a 64-cycle block from release: in-window count (the last pairing's lock-window flag low),
+  // the largest |error| (ps), cycles with the clamp holding, the least and greatest pump code
+  // in use, cycles with the lock flag high
+  int  fd_blocks = 0, b_n = 0, b_in = 0, b_hold = 0, b_lock = 0, b_cmin = 255, b_cmax = 0;
+  real b_big = 0.0;
 
   function automatic real fabs(real x);
     return x < 0.0 ? -x : x;
@@ -128,7 +136,8 @@ module loop_rtl;
                  i_unit, rcal, tdiv, overlap_ps);
     n += $fscanf(fd, "%d\n", ndtc);
     for (i = 0; i < ndtc; i++) n += $fscanf(fd, "%e %e\n", dcode[i], ddel[i]);
-    n += $fscanf(fd, "%d %d %d %d %d %d\n", p_int, frac, kt, t_after_us, icp_table, relock);
+    n += $fscanf(fd, "%d %d %d %d %d %d %d %d %d %d\n", p_int, frac, kt, t_after_us, icp_table, relock,
+                 kt_trk, lock_m, lock_l, hp_sh);
     n += $fscanf(fd, "%e %d\n", sigma_ps, seed_in);
     n += $fscanf(fd, "%e %e %e %e %e %d %d\n", ring_w, pump_q, pump_icp, rz_v, pfd_ps, seed_entry, nfl);
     if (nfl < 0 || nfl > MAXFL) begin $display("MODEL-ERROR %s: %0d flicker processes", pfile, nfl); $finish; end
@@ -144,7 +153,7 @@ module loop_rtl;
       fl_b[i] = fl_sd[i] * $sqrt(1.0 - fl_a[i] * fl_a[i]);
       fl_x[i] = fl_sd[i] * gauss(S_FL);      // each process starts from its stationary spread
     end
-    if (n != 64 + 1 + 3 * npfd + 11 + 1 + 2 * ndtc + 6 + 2 + 7 + 2 * nfl + 2 + 3 * ntone || sigma_ps < 0.0 ||
+    if (n != 64 + 1 + 3 * npfd + 11 + 1 + 2 * ndtc + 10 + 2 + 7 + 2 * nfl + 2 + 3 * ntone || sigma_ps < 0.0 ||
         ring_w < 0.0 || pump_q < 0.0 || rz_v < 0.0 || pfd_ps < 0.0 || (pump_q > 0.0 && pump_icp <= 0.0) ||
         npfd < 4 || npfd > MAXP || ndtc < 2 || ndtc > MAXP) begin
       $display("MODEL-ERROR %s: %0d fields read", pfile, n);
@@ -307,7 +316,9 @@ module loop_rtl;
   initial begin : analog
     real tau, vt, w, f, need, dt, vn;
     if (!$value$plusargs("params=%s", pfile)) begin $display("MODEL-ERROR no +params"); $finish; end
-    if (!$value$plusargs("trace=%s", tfile)) begin $display("MODEL-ERROR no +trace"); $finish; end
+    if (!$value$plusargs("trace=%s", tfile) && !$value$plusargs("blocks=%s", bfile)) begin
+      $display("MODEL-ERROR no +trace or +blocks"); $finish;
+    end
     read_params();
     if (overlap_ps != 0.0) fail($sformatf("the pump's table carries %f ps of UP/DN overlap", overlap_ps));
     tau = rz * c1 * c2 / (c1 + c2) * 1e12;       // ps
@@ -315,8 +326,18 @@ module loop_rtl;
     forever begin
       // the ring's phase at each reference rising edge (1600 ps + k TREF), from release
       if (fd_trace != 0 && (longint'($realtime) - 1600) % 3200 == 0)
-        $fwrite(fd_trace, "%.6f %.9e %.6f %0d %0d %.5f %0d %0d %.6f\n", $realtime, phi, real'(dut.g) / 256.0,
-                lock, hold, last_err, n_pair, last_ow, m_now);
+        $fwrite(fd_trace, "%.6f %.15e %.6f %0d %0d %.5f %0d %0d %.6f %0d\n", $realtime, phi, real'(dut.g) / 256.0,
+                lock, hold, last_err, n_pair, last_ow, m_now, icp);
+      if (fd_blocks != 0 && (longint'($realtime) - 1600) % 3200 == 0) begin
+        b_in += (last_ow == 0); b_hold += hold; b_lock += lock;
+        if (fabs(last_err) > b_big) b_big = fabs(last_err);
+        if (int'(icp) < b_cmin) b_cmin = int'(icp);
+        if (int'(icp) > b_cmax) b_cmax = int'(icp);
+        if (++b_n == 64) begin
+          $fwrite(fd_blocks, "%0d %.3f %0d %0d %0d %0d\n", b_in, b_big, b_hold, b_cmin, b_cmax, b_lock);
+          b_n = 0; b_in = 0; b_hold = 0; b_lock = 0; b_big = 0.0; b_cmin = 255; b_cmax = 0;
+        end
+      end
       dt = (hold && (longint'($realtime) % 1600 == 0)) ? DT_HOLD : DT;
       if (hold) begin
         vctrl = kstep ? vbs + real'(icp) * i_unit * rcal : vbs;
@@ -370,6 +391,12 @@ module loop_rtl;
     write(5'h01, {4'd0, 4'(p_int), 4'd0, 20'(frac)});
     // K, settle 2^8 cycles, tol at its reset value (64 of 512: bands at ss lie 16 % apart)
     write(5'h05, {8'd0, 8'd64, 4'd8, 2'd0, 10'(kt)});
+    // the tracking target K_t (CALT), the lock rule's M and L (LOCKR)
+    write(5'h08, {22'd0, 10'(kt_trk)});
+    write(5'h09, {17'd0, 7'(lock_l), 1'b0, 7'(lock_m)});
+    // LMS's model loop (MU [15:12] hp_shift) at the loop in lock with the tracking code; mu_start,
+    // mu_end and gear_log at their reset values
+    write(5'h04, {16'd0, 4'(hp_sh), 4'd7, 4'd8, 4'd0});
     write(5'h00, {29'd0, 1'(relock), (frac != 0) ? 2'd1 : 2'd0});
   end
 
@@ -388,8 +415,10 @@ module loop_rtl;
     if (t_release < 0.0) begin
       t_release = $realtime;
       k_rel = kref;
-      $display("MODEL release_us %f band %0d icp %0d", t_release / 1e6, band, icp);
-      fd_trace = $fopen(tfile, "w");
+      // the pump code loaded at release (the acquisition code) and the band's tracking code
+      $display("MODEL release_us %f band %0d icp %0d icp_t %0d", t_release / 1e6, band, icp, dut.u_seq.code_t);
+      if (bfile != "") fd_blocks = $fopen(bfile, "w");
+      else fd_trace = $fopen(tfile, "w");
     end
   end
 
@@ -418,7 +447,7 @@ module loop_rtl;
         if (t_lock < 0.0) $display("MODEL lock_us none");
         break;
       end
-      if ($realtime > 1e9) begin
+      if (t_release < 0.0 && $realtime > 1e9) begin
         // band search ended in its error state, or never ended
         $display("MODEL release_us none state %0d band %0d icp %0d error %0d", dut.state, band, icp, error);
         $display("MODEL lock_us none");
@@ -426,6 +455,7 @@ module loop_rtl;
       end
     end
     if (fd_trace != 0) $fclose(fd_trace);
+    if (fd_blocks != 0) $fclose(fd_blocks);
     $display("MODEL g_final %f", real'(dut.g) / 256.0);
     $display("MODEL lock_drops %0d", drops);
     if (noise_n > 0) $display("MODEL noise_rms_ps %f", $sqrt(noise_sq / real'(noise_n)));
