@@ -38,12 +38,11 @@ Run by signoff once per corner, in $SIGNOFF_DIR, with $SIGNOFF_HEADER and $SIGNO
     assertion; and a lock pass over every channel with those sources for lock_us. Without a
     budget they run without noise and say so.
 Prints, as `name = number`:
-    bw_min_mhz                least bandwidth over the channels: the noise-free secant of step 4
-                              on the acquisition codes (with the tracking codes it reads under
-                              bw_low at ss, and a met row is not let miss; both are logged)
-    bw_max_mhz                greatest bandwidth in lock on the tracking codes (step 6): the
+    bw_min_mhz                least bandwidth in lock on the tracking codes (step 6): the
                               time-domain -3 dB point on the channels run, the effective-gain
-                              loop on the others
+                              loop on the others (the noise-free secant of step 4 on the
+                              acquisition codes is logged beside it)
+    bw_max_mhz                greatest bandwidth in lock, read as bw_min_mhz
     pm_min_deg                least phase margin of the effective-gain loop in lock (step 6)
     lock_us                   band-search end to the counting lock flag, slowest channel, in
                               the lock pass (10 us after release): only when every channel
@@ -161,8 +160,7 @@ def main():
         pmw = min(rows, key=lambda r: r["pm"])
         print(f"model: the noise-free secant on the acquisition codes: least bandwidth {bw_min / 1e6:.3f} MHz on "
               f"{worst['name']}, greatest {bw_max / 1e6:.3f} MHz on {best['name']}, least margin {pm_min:.1f} deg "
-              f"on {pmw['name']}; bw_min_mhz keeps this reading (with the tracking codes it reads lower, below)")
-        print(f"bw_min_mhz = {bw_min / 1e6:.4f}")
+              f"on {pmw['name']} (the loop while it acquires; the rows read the loop in lock, below)")
     if sims is not None and figs is not None:
         w = jitter.worst_channel(rows)
         first = sims["row"]
@@ -202,13 +200,13 @@ def main():
         cf = bandwidth.corner_figures(blocks, rows_t, bw_res, rtl_model.KT_TRACK)
         tf, twhy = bandwidth.row_figures(rows_t, bw_res, cf)
         if tf is None:
-            print(f"model: NO bw_max_mhz or pm_min_deg: {twhy}")
+            print(f"model: NO bw_min_mhz, bw_max_mhz or pm_min_deg: {twhy}")
         else:
             print(f"model: with the tracking codes (the time-domain -3 dB point on {', '.join(bw_res)}, the "
                   f"effective-gain loop on the other channels): least bandwidth {tf['bw_min'] / 1e6:.3f} MHz on "
                   f"{tf['bw_min_on']}, greatest {tf['bw_max'] / 1e6:.3f} MHz on {tf['bw_max_on']}, least margin "
-                  f"{tf['pm_min']:.1f} deg on {tf['pm_min_on']} (bw_max_mhz and pm_min_deg read these; bw_min_mhz "
-                  "keeps the secant above, which bw_low meets)")
+                  f"{tf['pm_min']:.1f} deg on {tf['pm_min_on']} (bw_min_mhz, bw_max_mhz and pm_min_deg read these)")
+            print(f"bw_min_mhz = {tf['bw_min'] / 1e6:.4f}")
             print(f"bw_max_mhz = {tf['bw_max'] / 1e6:.4f}")
             print(f"pm_min_deg = {tf['pm_min']:.3f}")
         print(f"model: the bandwidth's runs (noise where it enters, reference modulation) took {time.time() - tb:.1f} s")
@@ -221,10 +219,10 @@ def main():
         sys.stdout.flush()
         t2 = time.time()
     elif not rtl:
-        print("model: no logic in the time domain: no bandwidth by reference modulation, no bw_max_mhz or "
-              "pm_min_deg (they read the time-domain loop with the tracking codes)")
+        print("model: no logic in the time domain: no bandwidth by reference modulation, no bw_min_mhz, "
+              "bw_max_mhz or pm_min_deg (they read the time-domain loop with the tracking codes)")
     else:
-        print("model: no bw_max_mhz or pm_min_deg: no channel's loop to read")
+        print("model: no bw_min_mhz, bw_max_mhz or pm_min_deg: no channel's loop to read")
     print("model: the loop alone (g ideal, no logic) in model/pll_model.sv, WITHOUT noise:")
     td = timedomain.run(blocks, rows, res_scale, cap_scale, c.dir)
     settle = [(v["settle_us"], k) for k, v in td.items()]
