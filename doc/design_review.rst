@@ -191,31 +191,31 @@ that shows it; "open" items stand on ``signoff/pending`` under the key given.
      - high
      - the bandwidth rows read from the model's time-domain loop with its noise (a small reference phase modulation, lock-in, −3 dB); the linear loop with the PFD's effective gain over the error in lock, within 15 %
      - ``bw_low``, ``bw_high``, ``phase_margin`` from the model at tt, ss, ff; the model's reference-modulation runs (``signoff sim signoff/ruftxsynth.toml model --corner C`` at 8a141bd, tt, ss, ff with doubled-load twins; the same figures in the clean-clone run of ae02abd)
-     - open (``model-bw-noise``): the time-domain reading with the noise where it enters is built and printed beside the rows: 14.1–17.4 / 10.9–15.5 / 16.8–19.2 MHz at tt / ss / ff on the four channels read (lock-in spread 0.6–2.6 %), the effective-gain linear loop within −5.0 to +4.8 % of it (relay factor 1.96–2.62); the rows still read the noise-free secant, kept until the two pump codes that meet the new reading are built (R30); ``bw_high`` and ``phase_margin`` missed
+     - fixed in its reading, open in its outcome: ``bw_low``, ``bw_high`` and ``phase_margin`` read the loop in lock on the tracking codes with the noise where it enters (time domain on four channels a corner, the effective-gain loop on the rest, within −5.1 to +7.5 % of each other): 7.09–9.09 / 5.09–8.45 / 8.35–9.95 MHz, least margin 63.0 / 61.4 / 65.0° at tt / ss / ff (model runs at K_t = 88 (``signoff sim signoff/ruftxsynth.toml model --corner C`` on a scratch tree of commit e52284c with K_t = 88, as committed after it)); ``bw_low`` and ``phase_margin`` met, ``bw_high`` missed (R31)
    * - R30
      - a tracking code computed from the gain step's code uses other DAC bits and is divided again at every relock
      - high
      - two calibrated codes a band (acquisition at K, tracking at the tracking target), both in the pump table; every entry into acquisition loads the one, every lock the other
      - the logic bench's loss-and-relock cases; ``cp`` at the tracking codes; ``offset`` at the tracking code
-     - open (``two-codes``): one code a band
+     - built in part (``two-codes``): the gain step runs its successive approximation at K = 167 and at K_t = 88 and writes both codes to the band's entry; every entry into acquisition loads the acquisition code, every lock the tracking code (the logic bench's three loss-and-relock cycles with auto_relock on, off and frozen, 33 cases passed, ``signoff sim signoff/ruftxsynth.toml logic`` after commit e52284c); the pump's finer unit current (tracking codes 12–17, not ≥ 34), the ``cp`` sweep at the tracking codes and ``settle``'s switch at the flag are not built
    * - R31
      - the relay's factor spreads ±14 % over corners and noise, so no constant tracking target closes the bandwidth budget's worst product
      - high
      - a constant target for the nominal corners, the product kept open; a closed-loop calibration of the loop gain with the PFD in it, in the background after lock
      - the model's ``bw_*`` with the noise ±30 % and with the ``offset`` bench's PFD tables
-     - open (``pfd-gain-cal``)
+     - open (``pfd-gain-cal``, ``kt-spread``, ``bw-budget-r31``): one K_t = 88, the least that keeps ``bw_low`` met; the relay factor 2.10–2.38 plain, 3.01–3.42 with doubled loads; the loop in lock reads 5.09–9.95 MHz over the corners, so ``bw_high`` misses (model runs at K_t = 88 (``signoff sim signoff/ruftxsynth.toml model --corner C`` on a scratch tree of commit e52284c with K_t = 88, as committed after it))
    * - R32
      - the model draws the budget's noise as white error at the PFD, though 99 % of its variance enters inside the loop
      - high
      - each source where it enters, seeded: the ring's as oscillator phase, the pump's and Rz's at vctrl, the rest at the PFD
      - the model's error autocorrelation and block-count histogram at each corner; ``bw_*`` and ``lock_time`` from those runs (model runs at 8a141bd, tt, ss, ff; the same figures in the clean-clone run of ae02abd)
-     - open (``model-noise-entry``, ``lock-block-histogram``): each source enters where it does in the bandwidth's runs and the acquisitions, each sized to its budget share (equal through the budget's loop at every corner); in lock the error's autocorrelation at lag 1 is 0.68–0.76 on integer channels, 0.5 on the mean of the channels, and the block count's sd 3.9–7.6 over 192 blocks a corner; the rows' own runs (``lock_us``, ``frac_spur_dbc``) still carry the white error, and the 10⁵-block histogram is not run
+     - built in the rows (``model-noise-entry`` open for the first RTL pass): the bandwidth's runs, the 104 acquisitions a corner and the lock pass that gives ``lock_us`` carry each source where it enters; in lock the error's autocorrelation at lag 1 is 0.79–0.86 on integer channels, 0.2–0.5 on the band-edge and fractional ones; the 10⁵-block histograms run outside CI (``python3 -m model.lockrule RUN/C OUT hist 72 100000``, 3.0–3.9 minutes a corner; design notes, the loop model)
    * - R33
      - a lock rule on one block of M in-window cycles flags lock in acquisition, and a loss threshold at 3σ of the count gives thousands of false losses a second
      - high
      - lock after two qualifying blocks in a row; L from a false-loss rate of at most one a day; M and L checked with doubled loads and over the ``offset`` bench's seeds
      - ≥ 100 seeded acquisitions a corner in the model; the locked block histogram over ≥ 10⁵ blocks; ``lock_time``
-     - open (``lock-rule-count``, ``lock-acq-wrap``, ``lock-block-histogram``, ``pfd-window-bisect``): the logic declares lock after 64 clean cycles in a row; the model's 104 seeded acquisitions a corner (8a141bd) give the block counts and largest errors for M: two qualifying blocks in a row flag early in 0 of 104 at M = 48 at every corner, and at M = 16–40 in 11–26 of 104 at tt, all on p10+0.0032 between wraps before LMS has settled
+     - built, open in its outcome (``lock-rule-L``, ``lock-rule-M-2x``, ``lock-within-0.4us``, ``lock-acq-wrap``, ``pfd-window-bisect``): two qualifying blocks of M = 36 in a row declare lock, L = 0 (no L ≥ 1 keeps to one false loss a day at every corner: 236 / 43.5 / 7.1 a day at L = 1), loss on the fb count; the logic bench's M / M − 1 and L / L − 1 cases pass; ``lock_time`` 2.87 µs at tt, not printed at ss and ff where the flag rises between wraps on a channel near an integer (model runs at K_t = 88 (``signoff sim signoff/ruftxsynth.toml model --corner C`` on a scratch tree of commit e52284c with K_t = 88, as committed after it))
    * - case 1
      - LMS on the 1 MHz spur channels can drive g the wrong way
      - high

@@ -62,7 +62,9 @@ FREF = 312.5e6
 # The tracking target and the counting lock rule (R30, R33), written to CALT and LOCKR; chosen
 # from model/lockrule.py's runs on the blocks of the clean-clone run of 35f57ae (the design
 # notes, the loop model's two codes and lock rule)
-KT_TRACK = 72           # the least spread of the effective bandwidth over tt, ss, ff, plain and doubled
+KT_TRACK = 88           # the least K_t whose loop in lock keeps bw_low met at tt, ss and ff: ss's least
+                        # 5.09 MHz at 88, 4.10 at 72; the K_t sweep read ss's least flat from 72 to 84
+                        # (the tracking codes' steps)
 LOCK_M = 36             # the least M with no two-block flag while the error exceeds 20 ps (plain loads)
 LOCK_L = 0              # no L >= 1 keeps to one false loss a day at every corner (the histograms)
 LMS_HP_SHIFT = 5        # LMS's model loop (MU hp_shift) at the tracking loop's crossover: with the

@@ -62,10 +62,13 @@ module regs (
     localparam logic [4:0] A_CTRL = 5'h00, A_CHAN = 5'h01, A_LOOP = 5'h02, A_G = 5'h03,
                            A_MU = 5'h04, A_CAL = 5'h05, A_BIASW = 5'h06, A_STATUS = 5'h07,
                            A_CALT = 5'h08, A_LOCKR = 5'h09;
-    // placeholders until the model's acquisitions and locked block histograms set them
-    localparam logic [9:0] KT_TRK_RESET = 10'd64;
-    localparam logic [6:0] LOCK_M_RESET = 7'd40;
-    localparam logic [6:0] LOCK_L_RESET = 7'd24;
+    // K_t: one constant for all corners from the model's loop in lock (the design notes, loop
+    // model, two pump codes); M: the least M with no two-block flag while the error exceeds
+    // 20 ps in the model's seeded acquisitions; L = 0: no L >= 1 keeps to one false loss a day
+    // over the locked block histograms, so lock is lost on the fb count alone
+    localparam logic [9:0] KT_TRK_RESET = 10'd88;
+    localparam logic [6:0] LOCK_M_RESET = 7'd36;
+    localparam logic [6:0] LOCK_L_RESET = 7'd0;
 
     logic loss_q;      // sticky loss of lock
     logic err_q;       // sticky error
@@ -115,7 +118,7 @@ module regs (
             mu_start    <= 4'd0;
             mu_end      <= 4'd8;
             gear_log    <= 4'd7;
-            hp_sh       <= 4'd4;
+            hp_sh       <= 4'd5;
             kt          <= 10'd167;
             kt_trk      <= KT_TRK_RESET;
             lock_m      <= LOCK_M_RESET;

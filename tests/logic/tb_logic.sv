@@ -209,6 +209,10 @@ module tb_logic;
     // ---------------------------------------------------------------- start-up
     int  t_rel;                     // reference cycle count at release
     real f_target;
+    // L written after reset (0: the reset's L, which loses lock on the fb count alone). The
+    // cases that lose lock by a phase hit or a slow drift write L = M / 2, so that a block
+    // count below it loses lock as a chip programmed with a non-zero L does.
+    int  l_prog;
 
     task automatic model_defaults();
         m.fscale = 1.0;
@@ -219,6 +223,7 @@ module tb_logic;
         m.ow_per = 64; m.ow_n = 0;
         for (int b = 0; b < 16; b++) m.kvr[b] = 0.30 + 0.02 * real'(b);
         m.cnt_v_dev = 0.0;
+        l_prog = 0;
     endtask
 
     // reset, program a channel and mode; no wait
@@ -229,6 +234,8 @@ module tb_logic;
         cycles(4);
         wr(A_CHAN, chan_word(pi, fr));
         wr(A_CTRL, {29'd0, 1'b1, 2'(mode)});
+        if (l_prog > 0)
+            wr(A_LOCKR, {17'd0, 7'(l_prog), 1'b0, dut.u_regs.LOCK_M_RESET});
         f_target = 2.0 * (real'(pi) + (mode == 0 ? 0.0 : fr)) * 312.5e6;
     endtask
 
@@ -485,6 +492,7 @@ module tb_logic;
         // a drift that the stored band cannot follow: relock, time-out, band search again
         begin_case("relock_after_drift");
         model_defaults();
+        l_prog = int'(dut.u_regs.LOCK_M_RESET) / 2;
         lock_channel(10, 0.0, 0, ok);
         b0 = int'(band);
         cycles(2 * CYC_US);
@@ -520,6 +528,7 @@ module tb_logic;
         // a phase hit: relock with the stored entry succeeds, no band search
         begin_case("relock_stored_entry");
         model_defaults();
+        l_prog = int'(dut.u_regs.LOCK_M_RESET) / 2;
         lock_channel(9, 0.5, 1, ok);
         cycles(20 * CYC_US);
         m.v = m.v + 0.08;                                 // a hit on vctrl
@@ -537,6 +546,7 @@ module tb_logic;
         // without auto_relock the loop stays released and locks again by itself
         begin_case("loss_without_auto_relock");
         model_defaults();
+        l_prog = int'(dut.u_regs.LOCK_M_RESET) / 2;
         lock_channel(9, 0.5, 1, ok);
         wr(A_CTRL, 32'h1);
         cycles(5 * CYC_US);
@@ -641,6 +651,18 @@ module tb_logic;
             $display("  %s: M = %0d, L = %0d of 64", cname, ml, ll);
             // every window of 64 cycles holds exactly n clean cycles when n of each 64 are clean
             m.force_ow = 1'b1;
+            if (ll == 0) begin
+                // L = 0: no block loses lock, even one with every cycle out of the window (the
+                // fb count still holds); L's edge is then checked at a written L of M / 2
+                m.ow_per = 64; m.ow_n = 64;
+                cycles(3000);
+                check(st() == S_LOCK, "L = 0: blocks with no in-window cycle lost lock");
+                m.ow_n = 0;                              // clean blocks while L is written
+                cycles(130);
+                ll = ml / 2;
+                wr(A_LOCKR, {17'd0, 7'(ll), 1'b0, 7'(ml)});
+                $display("  %s: L = %0d written for its edge", cname, ll);
+            end
             m.ow_per = 64; m.ow_n = 64 - ll;             // L in window in every block
             cycles(3000);
             check(st() == S_LOCK, "blocks of L in-window cycles lost lock");
@@ -722,6 +744,7 @@ module tb_logic;
         // auto_relock on: loss, relock with the stored entry (state 8), lock
         begin_case("gear_relock_auto");
         model_defaults();
+        l_prog = int'(dut.u_regs.LOCK_M_RESET) / 2;
         lock_channel(10, 0.0, 0, ok);
         ca = dut.u_seq.tbl_a[band];
         ct = dut.u_seq.tbl_t[band];
@@ -733,6 +756,7 @@ module tb_logic;
         // auto_relock off: loss, acquisition (state 6), lock again by itself
         begin_case("gear_relock_manual");
         model_defaults();
+        l_prog = int'(dut.u_regs.LOCK_M_RESET) / 2;
         lock_channel(9, 0.5, 1, ok);
         wr(A_CTRL, 32'h1);                                // fractional, no auto_relock
         ca = dut.u_seq.tbl_a[band];
@@ -743,6 +767,7 @@ module tb_logic;
         // calibration-frozen: LOOP writes both codes, used at once and after each loss
         begin_case("gear_relock_frozen");
         model_defaults();
+        l_prog = int'(dut.u_regs.LOCK_M_RESET) / 2;
         lock_channel(11, 0.0, 0, ok);
         wr(A_CTRL, 32'h6);                                // frozen, auto_relock
         ca = dut.u_seq.tbl_a[band] + 8'd6;

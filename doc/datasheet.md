@@ -93,15 +93,18 @@ the rule of 64 cycles in a row: the gain step's second pass (step 7) puts the re
 later, about 246.3 µs after reset by the sum, and the lock rule now counts (step 10); neither
 the model nor `settle` has been rerun with them.
 
-**Not met: lock with noise.** In the model with the jitter budget's per-cycle error at the
-detector, the lock flag rises within 30 µs of release (50 µs on the spur channels) on 0 of 23
-channels at tt, 2 of 21 at ss and 9 of 31 at ff (`model` bench, same run), so `lock_time` is not
-measured (section 6): the lock window's error window (±1.0–2.9 ps) is about the per-cycle
-error's σ (1.0–2.3 ps), and too many cycles in lock fall outside it. The transistor `settle`
-runs above have no noise source. Until this is mended, `lock` is not a dependable
-ready signal: wait at least the lock time above after STATUS reaches 6. The counting rule
-(LOCKR: M in-window cycles of 64 in two blocks in a row) is built in the RTL for this; its M and
-L are placeholders until the model's runs with the noise where it enters set them.
+**Not met: lock with noise.** With the counting rule at its reset (M = 36, L = 0) and the
+jitter budget's sources where they enter, the model's flag rose in 104 of 104 seeded
+acquisitions a corner, 1.44 / 1.64 / 1.03 µs after release (median) at tt / ss / ff and 2.87 /
+2.87 / 1.64 µs at most, 0.48–0.65 µs (median) after the error entered ±20 ps; over the channel
+list `lock_time` reads 2.87 µs at tt (band4@5.789) against 2, and at ss and ff the flag rose on
+a fractional channel near an integer (p10+0.0032, p11+0.0032, p9+0.0032) before 64 cycles
+within ±20 ps, between the fraction's wraps while g still settles (`signoff sim signoff/ruftxsynth.toml model --corner C` on a scratch tree of commit e52284c with K_t = 88, as committed after it). The lock window's error
+window (±1–3 ps) is about the per-cycle error's σ, so a block in lock holds 39–59 in-window
+cycles of 64 on average. Until this is mended, `lock` is not a dependable ready signal on those
+channels: wait 3 µs after STATUS reaches 6. L = 0 at reset: no L of 1 or more keeps to one
+false loss of lock a day at every corner (the design notes, the loop model), so lock is lost on
+the fb count alone unless LOCKR.L is written.
 
 A channel change (an accepted CHAN write, or a CTRL write that changes the fraction in use)
 reruns steps 4 to 10 from the clamp: 75943 cycles, 243.0 µs, from the clamp to the release
@@ -155,7 +158,7 @@ without a clock. Data are 32 bits; bits not listed read 0 and are ignored on a w
 | 0x04 | MU | [3:0] mu_start | rw | 0 | LMS step 2^-mu_start at release after band search |
 | | | [7:4] mu_end | rw | 8 | smallest step 2^-mu_end |
 | | | [11:8] gear_log | rw | 7 | the step halves after 2^gear_log informative cycles inside the lock window |
-| | | [15:12] hp_shift | rw | 4 | LMS's model of the loop: proportional gain 2^-hp_shift a cycle, integral 2^-(2 hp_shift + 2) |
+| | | [15:12] hp_shift | rw | 5 | LMS's model of the loop: proportional gain 2^-hp_shift a cycle, integral 2^-(2 hp_shift + 2) |
 | 0x05 | CAL | [9:0] K | rw | 167 | gain-step target of the acquisition code: drop in fb count over 4096 cycles between vbs and vbs + icp·iu·Rcal; 167 sets a 3.85 MHz crossover with Rcal = Rz/2; 0 refused |
 | | | [15:12] settle_log | rw | 8 | clamp settle wait 2^settle_log reference cycles, before each gain-step count and at band-search end |
 | | | [23:16] tol | rw | 64 | the kept band's count over 512 cycles may be this far from 512; further is a calibration error (no band reaches the channel) |
@@ -165,9 +168,9 @@ without a clock. Data are 32 bits; bits not listed read 0 and are ignored on a w
 | | | [5] loss | r, write 1 clears | 0 | sticky: lock was lost since last cleared |
 | | | [6] error | r, write 1 clears | 0 | sticky: a refused write or a calibration error (the `error` pin) |
 | | | [7] cal_error | r | 0 | band search stopped: no band reaches the channel, or the band's gain step found no gain (code 255 still short of K or K_t) or too much (code 0); vctrl stays clamped at vbs; cleared by the next accepted CTRL or CHAN write, which reruns band search |
-| 0x08 | CALT | [9:0] K_t | rw | 64 | gain-step target of the tracking code, as CAL.K; the reset value is a placeholder until the model's time-domain bandwidths set it; 0 refused |
-| 0x09 | LOCKR | [6:0] M | rw | 40 | a block of 64 cycles qualifies with at least M cycles with outwin low (and an fb count of 64 ± 1); lock after two qualifying blocks in a row |
-| | | [14:8] L | rw | 24 | in lock, a block with fewer than L cycles with outwin low loses lock; M and L at reset are placeholders until the model's acquisitions and locked block histograms set them; M = 0, M above 64 or L above M refused |
+| 0x08 | CALT | [9:0] K_t | rw | 88 | gain-step target of the tracking code, as CAL.K; 88 is the least that keeps the loop in lock at 4.5 MHz or more at tt, ss and ff (the model's time-domain bandwidths); 0 refused |
+| 0x09 | LOCKR | [6:0] M | rw | 36 | a block of 64 cycles qualifies with at least M cycles with outwin low (and an fb count of 64 ± 1); lock after two qualifying blocks in a row |
+| | | [14:8] L | rw | 0 | in lock, a block with fewer than L cycles with outwin low loses lock (0: none does; lock is lost on the fb count alone); M = 36 is the least with no two-block flag while the error exceeds 20 ps in the model's 104 seeded acquisitions a corner, L = 0 because no L of 1 or more keeps to one false loss a day (the design notes, the loop model); M = 0, M above 64 or L above M refused |
 | 0x10–0x1F | TABLE[0…15] | [7:0] acquisition code | rw | 64 | pump-table entry of band 0…15: the gain step at K writes it for the band it calibrated; every entry into acquisition loads it (outside calibration-frozen mode) |
 | | | [15:8] tracking code | rw | 32 | the gain step at K_t writes it with the acquisition code; loaded with it, and in use from each declared lock |
 

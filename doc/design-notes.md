@@ -2444,12 +2444,12 @@ M (above), so that it holds for the M that the model's runs choose.
 - Each run of the RTL loop pays the second pass: release at 246.3 µs against 134.8 µs; the
   test's 20 µs bandwidth run took 1.76 s against 1.39 s (the same executable's run, one core).
 - The count's step at the tracking target: Δcount is counted to one count over 4096 cycles,
-  1/K_t of the code: 1.6 % at K_t = 64, over the budget's Δcount ±1 % (0.6 % at K = 167). A
-  K_t under 100 needs a longer count for the tracking pass (W_GAIN doubled: another 32768
+  1/K_t of the code: 1.6 % at K_t = 64, 1.1 % at the reset's 88, over the budget's Δcount ±1 %
+  (0.6 % at K = 167). A K_t under 100 needs a longer count for the tracking pass (W_GAIN doubled: another 32768
   cycles, 105 µs).
 
 ### Runs
-Issue 15 (commit 4f28e48): `signoff sim signoff/ruftxsynth.toml logic --out build/sim/logic1`:
+The two codes and the counting rule (commit 4f28e48): `signoff sim signoff/ruftxsynth.toml logic --out build/sim/logic1`:
 33 cases, failures 0, lock_rule_failures 0, lms_failures 0, reset_failures 0, line coverage
 99.78 % of rtl/ (one line of lms.sv not reached), 0.48 minutes of wall time, 8.08 ms of loop
 time simulated in 8.4 s. The fault (tests/faults/logic-lock-one-block.patch on a scratch copy
@@ -2459,7 +2459,17 @@ it (above). Rerun on commit e7325c9 (`--out build/sim/logic2`, 0.62 minutes of w
 beside the fault's run): the same figures, and the fault on a scratch copy of e7325c9 again
 lock_rule_failures 2. Not run: the flow, the model, settle and cycles.
 
-Before issue 15: `signoff sim signoff/ruftxsynth.toml logic --corner tt`: 27 cases, 0.45 to 0.7 minutes of wall time
+With the resets the model chose (K_t 88, M 36, L 0, hp_shift 5; commit after e52284c):
+`signoff sim signoff/ruftxsynth.toml logic --out build/sim/logic-r1` missed 7 cases, 18 checks:
+at L = 0 a phase hit on vctrl (80 mV) loses no lock (the fb count holds), so the relock and
+gear-shift cases that lose lock by a hit or a slow drift saw no loss, and the lock-rule case
+computed L - 1 as -1. Fix: those cases write L = M / 2 after reset (a chip programmed with a
+non-zero L), and the lock-rule case checks at L = 0 that blocks with no in-window cycle keep
+lock, then writes L = M / 2 for L's edge. Rerun (`--out build/sim/logic-r2`): 33 cases,
+failures 0, lock_rule_failures 0, lms_failures 0, coverage 99.78 %; the fault on a scratch
+copy of that tree: lock_rule_failures 2.
+
+Before the two codes and the counting rule: `signoff sim signoff/ruftxsynth.toml logic --corner tt`: 27 cases, 0.45 to 0.7 minutes of wall time
 (about 0.65 core-minutes: the Verilator build with two jobs, then one run of about 4 s
 simulating 4.0 ms of loop time), line coverage 99.5 % of rtl/ (accum.sv, dtc_sync.sv and the
 logic's own files; accum_cosim.sv is the ngspice wrapper and is not compiled here).
@@ -2630,8 +2640,9 @@ Why the rows read as they do:
 The model's loop (model/loop_rtl.sv) writes the tracking target K_t (CALT), the lock rule's M
 and L (LOCKR) and LMS's model loop (MU hp_shift) after CAL, and prints both pump codes at
 release (the gain step's at K = 167 and at K_t); every trace row carries the code in use, so
-each run shows the gear shift at the flag. The constants are in model/rtl_model.py: K_t = 72,
-M = 36, L = 0, hp_shift = 5. They come from model/lockrule.py, a command outside CI that
+each run shows the gear shift at the flag. The constants are in model/rtl_model.py and are
+the logic's register resets (rtl/regs.sv): K_t = 88, M = 36, L = 0, hp_shift = 5 (K_t was 72
+in the runs below; why 88, under "The rows"). They come from model/lockrule.py, a command outside CI that
 reruns the model's time-domain parts from a `model` run's folder (its block tables, channels,
 jitter budget and temperature), here the six folders of the clean-clone run of 35f57ae, with
 the logic of gear cb0773c merged:
@@ -2712,12 +2723,31 @@ integer channels), so whole blocks fall outside the +-1-3 ps error window while 
 within +-20 ps. A useful L needs a wider error window (the lock window on the error, not built)
 or a loss rule over several blocks (findings for the logic and the lock window).
 
-**The rows.** `bw_max_mhz` and `pm_min_deg` now read the loop in lock on the tracking codes, with
-the noise where it enters: the time-domain -3 dB point on the four channels run where the code
-in lock was the channel's tracking code, the effective-gain loop (DTC residue and the corner's
-noise part) on the others, and the margin from the effective-gain loop. `bw_min_mhz` keeps the
-noise-free secant on the acquisition codes: with the tracking codes it reads under bw_low's
-4.5 MHz at ss (3.34 MHz in the sweep), and a met row is not let miss; both readings are printed.
+**The rows.** `bw_min_mhz`, `bw_max_mhz` and `pm_min_deg` read the loop in lock on the tracking
+codes, with the noise where it enters: the time-domain -3 dB point on the four channels run
+where the code in lock was the channel's tracking code, the effective-gain loop (DTC residue and
+the corner's noise part) on the others, and the margin from the effective-gain loop; the
+acquisition codes' noise-free secant is logged beside them (the loop while it acquires). The
+first build kept `bw_min_mhz` on that secant, because at K_t = 72 the loop in lock reads
+4.10 MHz at ss (p9+0.9968), under bw_low's 4.5, and a met row is not let miss; but a least and
+a greatest bandwidth read on two different loops judge no loop. So all three read the loop in
+lock, and K_t is the least that keeps bw_low met there. Model runs at K_t = 88 and 96 (`signoff
+sim signoff/ruftxsynth.toml model --corner C` on scratch trees of commit e52284c with KT_TRACK
+set, each corner with its doubled twin, six at once on the 8 cores):
+
+| K_t | bw_min_mhz tt / ss / ff | bw_max_mhz | pm_min_deg | lock_us | tracking codes |
+|---|---|---|---|---|---|
+| 72 (cfacf50) | 5.94 / 4.10 / 6.52 | 7.28 / 7.32 / 7.98 | 64.6 / 63.0 / 64.8 | 2.256 / none / 1.437 | 10-14 |
+| 88 | 7.09 / 5.09 / 8.35 | 9.09 / 8.45 / 9.95 | 63.0 / 61.4 / 65.0 | 2.870 / none / none | 12-17 |
+| 96 | 8.22 / 5.56 / 9.41 | 9.96 / 9.47 / 11.05 | 62.1 / 59.4 / 64.6 | none / none / 1.846 | – |
+
+With doubled loads at 88: 10.50 / 8.30 / 10.70 least, 13.61 / 12.16 / 12.89 greatest, 58.3 /
+54.9 / 63.6 deg. The sweep above (before the trace's 16 digits and hp_shift 5) read ss's least
+flat from 72 to 84 (the ss channels' tracking codes do not step there), so 88 is the least K_t
+that meets bw_low at every corner, with 13 % of margin at ss; bw_high then misses at every
+corner (8.45-9.95 MHz against 7.5, where 72 missed at ff only), and phase_margin is met at all
+three. "none": the flag rose before 64 cycles within +-20 ps on a fractional channel near an
+integer (p10+0.0032, p11+0.0032 at ss, p9+0.0032 at ff at 88), so the row is not printed.
 `lock_us` reads the counting flag in a second pass over every channel with the budget's
 sources where they enter (10 us after release; the first pass, with the white per-cycle error,
 chooses the bands and codes and gives the spur). Every channel runs with auto_relock on. The
@@ -2734,8 +2764,8 @@ the code after it (the gear shift) and the assertion that it rises only after 64
   loop whose crossover hp_shift sets, is tuned to the loop at the acquisition code. Fix: the
   model writes hp_shift = 5 (a crossover half as high): g 98.30 and -62.8 dBc on p10+0.9968,
   -47.1 to -58.0 dBc on the other 0.9968 channels (scratch runs of the loop on tt's blocks).
-  The register's reset stays 4 (the logic's); a finding for the logic: its reset should follow
-  the tracking loop.
+  The register's reset is now 5 as well (rtl/regs.sv), so the chip out of reset runs the
+  model's loop; the logic bench's LMS cases pass at 5 (logic bench run below).
 - **The trace's phase had 10 digits.** %.9e of a phase of 1.5e6 periods resolves 1e-3 periods
   (0.16-0.2 ps at the output): at K_t = K / 2 the highest tones' response read exactly zero and
   the -3 dB reader took the log of zero. Fix: %.15e; the reader fails on a zero response. The
