@@ -41,7 +41,7 @@ module regs (
     input  logic [15:0] tbl_rdata,   // pump-table entry addr[3:0]: {tracking, acquisition}
     output logic        error
 );
-    // Address map (32-bit data; the register map, section Register map of the README, gives it in full):
+    // Address map (32-bit data; the datasheet, section Register map, gives it in full):
     //   0x00 CTRL    [1:0] mode (0 integer, 1 fractional, 2 calibration-frozen), [2] auto_relock
     //   0x01 CHAN    [19:0] fraction, [27:24] P
     //   0x02 LOOP    [3:0] band, [15:8] acquisition code, [23:16] tracking code (written only
