@@ -179,7 +179,7 @@ without a clock. Data are 32 bits; bits not listed read 0 and are ignored on a w
 Corners: tt (0.70 V, 25 °C, R and C nominal), ss (0.665 V, 125 °C, R and C +20 %), ff (0.735 V,
 −40 °C, R and C −20 %); every local net 0.15 fF; the oscillator's rows over −40, 25 and 125 °C
 at each corner's devices and supply. Worst value at each corner over the row's temperatures and
-points. Source of every figure: the clean-clone run of `.ci/run` of commit ae02abd (its
+points. Source of every figure: the clean-clone run of `.ci/run` of commit c2cac4f (its
 `signoff` report), bench named in the last column. "Schematic" is a transistor bench; "model"
 is the loop model built on that corner's block runs; ✗ marks a figure that misses its limit,
 "–" a corner where the row is not measured.
@@ -207,13 +207,13 @@ is the loop model built on that corner's block runs; ✗ marks a figure that mis
 | lock_cycles_sign | ≤ 0 | 0 | 0 | 0 | met | cycles: schematic, whole loop |
 | power | ≤ 30 mW | 1.623 | – | – | met | cycles: schematic, whole loop, 7.498 GHz |
 | step_agreement | ≤ 20 % | 4.07 | 4.763 | 4.463 | met | step: whole transistor loop against the model |
-| bw_low | ≥ 4.5 MHz | 7.084 | 5.493 | 18.87 | met | model |
-| bw_high | ≤ 7.5 MHz | 17.27 ✗ | 16.24 ✗ | 23.21 ✗ | not met (c) | model |
-| phase_margin | ≥ 55 deg | 49.09 ✗ | 44.02 ✗ | 50.51 ✗ | not met (c) | model |
+| bw_low | ≥ 4.5 MHz | 7.092 | 5.087 | 8.353 | met | model, the loop in lock on the tracking codes |
+| bw_high | ≤ 7.5 MHz | 9.09 ✗ | 8.455 ✗ | 9.949 ✗ | not met (c) | model, the loop in lock on the tracking codes |
+| phase_margin | ≥ 55 deg | 62.99 | 61.42 | 64.99 | met | model, the loop in lock on the tracking codes |
 | lock_time | ≤ 2 µs | – | – | – | not measured (d) | model |
 | jitter | ≤ 5 ps rms | 1.634 | 2.175 | 0.8956 | met; an estimate | model (jitter budget, 10 kHz–100 MHz) |
 | jitter_stretch | ≤ 4 ps rms | 1.634 | 2.175 | 0.8956 | met (stretch); an estimate | model |
-| frac_spur | ≤ −35 dBc | −45.37 | −44.46 | −48.96 | met | model, after LMS |
+| frac_spur | ≤ −35 dBc | −47.88 | −46.28 | −49.71 | met | model, after LMS |
 | pump_window_lo, _hi | ≥ 0 V | 0.07, 0.065 | 0.03, 0.055 | 0.07, 0.065 | met | cp: schematic |
 | clamp_mid | ≤ 5 mV | 0.6239 | 0.8859 | 0.4405 | met | cp: schematic |
 | gain_step_error | ≤ 1 % | 0.43 | 0.465 | 0.2506 | met | cp: schematic |
@@ -222,7 +222,7 @@ is the loop model built on that corner's block runs; ✗ marks a figure that mis
 | pfd_freq_detect | ≤ 0 | 0 | 0 | 0 | met | pfdfreq: schematic |
 | divider_ptiming | ≤ 0 | 0 | 0 | 0 | met | divider: schematic |
 | logic_failures, logic_lock_rule, logic_lms | ≤ 0 | 0 | – | – | met | logic: RTL bench |
-| logic_coverage | ≥ 90 % | 99.5 | – | – | met | logic: RTL bench |
+| logic_coverage | ≥ 90 % | 99.78 | – | – | met | logic: RTL bench |
 | flow_setup, flow_hold, flow_drc | ≥ 0 ns, ≥ 0 ns, ≤ 0 | – | – | – | not measured (e) | the logic's flow (judged by hand: setup +0.0937 ns, hold +0.0176 ns, worst over the slow and fast Liberty corners; DRC not finished) |
 
 Why a row is not met or not measured (each stands on the project's pending list):
@@ -233,12 +233,16 @@ Why a row is not met or not measured (each stands on the project's pending list)
 - (b) Some seeds' detector and pump have no lock point inside the sweep (5 of 20 at tt, 1 at
   ss), and at ff the run stopped on seed 14's operating point. Over the seeds with a lock
   point: mean −1.12 / −1.38 ps, σ 0.46 / 0.69 ps at tt / ss.
-- (c) The detector's small-signal gain near zero is 2–2.8 times the pump's on fractional
-  channels, and the gain step calibrates the oscillator and pump, not the detector; the loop-gain
-  calibration with the detector in it is not built.
-- (d) With the jitter budget's per-cycle error at the detector, the model's lock flag rises on
-  0 of 23 / 2 of 21 / 11 of 31 channels at tt / ss / ff: the lock window's error window is ±1.95 / 2.89 / 1.05 ps at tt / ss / ff against a
-  detector-referred per-cycle error σ of 1.69 / 2.25 / 0.96 ps.
+- (c) Near zero the detector and pump act as a relay whose gain in lock is 2.10–2.38 times a
+  linear detector's (3.0–3.4 with doubled loads); the loop tracks on a second pump code, set
+  by the gain step at K_t = 88, the least constant that keeps bw_low met at every corner. One
+  constant cannot hold the relay's spread over corners and channels, so the greatest
+  bandwidth misses; the loop-gain calibration with the detector in it is not built.
+- (d) With the counting lock rule (M = 36, L = 0) and the jitter budget's sources where they
+  enter, the model's flag rises at 2.87 µs at tt at the latest; at ss and ff it rises on a
+  fractional channel near an integer between the fraction's wraps, before 64 cycles within
+  ±20 ps, so the row is not printed there. The lock window's error window is ±1.95 / 2.89 /
+  1.05 ps at tt / ss / ff against a detector-referred per-cycle error σ of 1.69 / 2.25 / 0.96 ps.
 - (e) The logic's OpenROAD flow is built but stands outside the sign-off run: `make finish` takes
   about 42 minutes on one thread (run flow-a of commit 24a5313). Its judge, run by hand on that
   result, gives setup slack +0.0937 / +0.3322 ns and hold +0.0633 / +0.0176 ns at the slow / fast
@@ -251,15 +255,13 @@ Why a row is not met or not measured (each stands on the project's pending list)
   widths (V4.M5.AUX.2, V2.M3.AUX.2).
   LVS is not run: the flow's `make lvs` fails as installed.
 
-The bandwidth read with the noise where it enters (information beside the rows, which keep the
-model's noise-free secant; the same run's `model` bench, four channels a corner, a 1 ps
-reference phase modulation at 14 tones and lock-in): time-domain −3 dB 14.1–17.4 / 10.9–15.5 /
-16.8–19.2 MHz at tt / ss / ff, peaking 0.9–1.8 dB; the linear loop on the detector's effective
-gain within −5.0 to +4.8 % of it, over the whole channel list 14.4–17.1 / 10.7–14.8 /
-17.0–19.8 MHz with a least phase margin of 53.6 / 50.7 / 58.9°. The detector's relay makes the
-loop's bandwidth 1.96–2.62 times that of a linear detector at the present pump codes; the
-tracking code that the architecture's revision adds is not built yet, so today's loop is about
-twice as wide as the 6 MHz it aims at.
+The bandwidth rows read the loop in lock on the tracking codes with the jitter budget's
+sources where they enter (the same run's `model` bench): the time-domain −3 dB point by a 1 ps
+reference phase modulation at 14 tones and lock-in on four channels a corner, and the linear
+loop on the detector's effective gain over the rest of the channel list, within −5.1 to +7.5 %
+of the time-domain figure where both are read: 7.09–9.09 / 5.09–8.45 / 8.35–9.95 MHz at tt /
+ss / ff. While it acquires, on the acquisition codes, the loop's noise-free secant is 7.08–17.27
+/ 5.49–16.24 / 18.87–23.21 MHz.
 
 Further figures of the same run, from the benches' logs:
 
@@ -281,11 +283,11 @@ run (generated by the project's margins script):
 | pfd_monotonic | ≥ 0.05 | −0.0517 / −0.05 (+0.00171) | −0.0506 / −0.0415 (+0.00908) | −0.0477 / −0.06 (−0.0123) |
 | pfd_gain_ratio | ≥ 0.5 | +0.755 / +0.967 (+0.212) | +1.02 / +1.26 (+0.248) | +0.61 / +0.775 (+0.165) |
 | ref_spur | ≤ −35 dBc | +89.2 / +92.2 (+2.91) | +54.7 / +64.6 (+9.82) | +79.9 / +99 (+19) |
-| bw_low | ≥ 4.5 MHz | +2.58 / +13.9 (+11.4) | +0.993 / +11 (+10) | +14.4 / +20.3 (+5.9) |
-| bw_high | ≤ 7.5 MHz | −9.77 / −17.1 (−7.37) | −8.74 / −14.9 (−6.16) | −15.7 / −21.3 (−5.55) |
-| phase_margin | ≥ 55 deg | −5.91 / −17.1 (−11.2) | −11 / −22 (−11) | −4.49 / −10.5 (−6.02) |
+| bw_low | ≥ 4.5 MHz | +2.59 / +6 (+3.41) | +0.587 / +3.8 (+3.22) | +3.85 / +6.2 (+2.35) |
+| bw_high | ≤ 7.5 MHz | −1.59 / −6.11 (−4.52) | −0.954 / −4.66 (−3.71) | −2.45 / −5.39 (−2.94) |
+| phase_margin | ≥ 55 deg | +7.99 / +3.25 (−4.74) | +6.42 / −0.091 (−6.51) | +9.99 / +8.56 (−1.43) |
 | jitter | ≤ 5 ps | +3.37 / +3.86 (+0.492) | +2.83 / +3.49 (+0.663) | +4.1 / +4.17 (+0.0654) |
-| frac_spur | ≤ −35 dBc | +10.4 / +15.6 (+5.2) | +9.46 / +9.29 (−0.165) | +14 / +9.83 (−4.13) |
+| frac_spur | ≤ −35 dBc | +12.9 / +15.4 (+2.52) | +11.3 / +10.6 (−0.645) | +14.7 / +12.7 (−2.05) |
 | dtc_inl (project row) | ≤ 1 ps | +0.62 / +0.27 | +0.62 / +0.42 | +0.64 / +0.41 |
 
 spe_mismatch and lock_time are not measured with either load, as above.
@@ -356,12 +358,14 @@ Each plot's title names the run that made it.
 
 ## 10 Not built
 
-- **Two pump codes a band.** One pump code a band today (the acquisition code at K); the
-  tracking code with a gear shift at lock, and the pump's finer unit current, are not built.
-- **Counting lock rule.** Lock is declared after 64 clean cycles in a row; the rule of two
-  blocks of at least M of 64 in-window cycles, with loss below L, is not built.
+- **Two pump codes a band: the finer pump unit.** The logic calibrates and switches both codes,
+  but the pump's unit current is not made finer, so the tracking codes are 12–17 (a code step
+  of 6–8 %, against ≥ 34 and 3 %); the transistor `settle` bench runs on the acquisition code
+  throughout and does not switch at the lock flag.
+- **A lock rule that waits for LMS between wraps**, and a lock window on the error rather than
+  on the pulse width (note d of section 6): not built.
 - **Jitter under supply ripple** (the specification, Later): not built.
-- The loop-gain calibration with the detector in it (for bw_high and phase_margin), the UP
+- The loop-gain calibration with the detector in it (for bw_high), the UP
   side of the pump in the gain step, and the pump DAC under mismatch are not built (section 6).
 - The logic's flow inside the sign-off run, and a DRC figure of the routed block (note e of
   section 6).

@@ -618,6 +618,35 @@ reruns about 11, step 7.5-9.5 when it follows the model at its corner and less w
 overlap, the shared runs of settle, cycles and refspur the rest): near 200, still over 140. No
 clean-clone run of this branch was made.
 
+The clean-clone run of c2cac4f (the block cache, the two pump codes and the counting lock rule,
+K_t = 88; empty HOME, CI=true, 8 cores, nothing else on the machine): exit 0, SIGNOFF OPEN, spec
+35 of 42 (phase_margin now met), faults 4 of 4, own tests 15 passed; `signoff run` 1415 s
+(1255 s of spec runs, 159 s of the faults' reruns; 1479 s for the whole `.ci/run`), 167.7
+core-minutes over 69 runs. Only the model's rows and the logic's coverage moved against
+ae02abd. Minutes a run (`benches/run_minutes.py` on the run's folder), with ae02abd's sums:
+
+| bench | runs | minutes a run, c2cac4f (2x beside) | sum, c2cac4f | sum, ae02abd |
+|---|---|---|---|---|
+| settle | 3 | 10.80 / 18.35 / 7.53 | 36.7 | 43.9 |
+| step | 3 | 9.27 / 8.51 / 8.75 | 26.5 | 31.3 |
+| model | 6 | 3.05 / 2.52 / 2.16 (4.56 / 4.22 / 4.51) | 21.0 | 25.9 |
+| offset | 6 | 3.59 / 3.25 / 2.21 (4.31 / 3.73 / 2.76) | 19.9 | 22.6 |
+| pfd | 6 | 1.60 / 1.64 / 1.60 (2.29 / 2.07 / 1.81) | 11.0 | 12.8 |
+| refspur | 6 | 1.24 / 1.27 / 1.42 (1.55 / 1.70 / 1.74) | 8.9 | 10.0 |
+| cycles | 3 | 2.48 / 2.27 / 2.07 | 6.8 | 11.3 |
+| ring | 9 | 0.47-1.10 | 6.7 | 9.6 |
+| pfdfreq | 3 | 2.13 / 2.15 / 1.91 | 6.2 | 6.3 |
+| divider | 3 | 1.59 / 1.60 / 1.61 | 4.8 | 6.3 |
+| dtc | 6 | 0.69-0.86 | 4.5 | 5.4 |
+| cp | 3 | 1.31 / 1.01 / 1.85 | 4.2 | 4.5 |
+| fault lpf_rz_half (the model's rerun) | 3 | about 1.4 | 4.1 | 13.7 |
+| pfdzero and the PFD fault's rerun | 6 | 0.58-0.83 | 4.3 | 3.7 |
+| logic and its two faults | 3 | 0.66-0.73 | 2.1 | 1.6 |
+| whole run | 69 | | 167.7 | 208.7 |
+
+What the cache served in this run (the benches' logs, "from the block cache" against "simulated, kept"): at each corner the step bench ran its block runs first (7 simulated) and the model read 6 of its 9 from them; refspur simulated all its own (11-12), settle read 4 of 6-7 and cycles 5 of 7 from runs that another bench had made; the filter fault's reruns read 8 of 9 at each corner (the filter's run alone simulated); the model's doubled-load twins simulated all 9 (their header carries the wire loads, and the key counts the header whole: the block cache's open item). Which bench simulates a shared run and which reads it follows signoff's order of the runs; a bench that waits on another's lock counts the wait in its minutes. settle at tt (10.8) and ss (18.4) still
+miss the 10 minutes a run (settle-time); step now runs under 10 at every corner.
+
 Earlier clean-clone runs, for the record: 37b10a8 188.8 core-minutes and 1753 s; 187148e 225.8
 and 2164 s; f03efc8 161.0 and 1724 s; 0147a95 145.3 and 1569 s; ffd2aab 213.0 and 2109 s,
 SIGNOFF FAIL (design notes, crossings).
