@@ -179,7 +179,7 @@ that shows it; "open" items stand on ``signoff/pending`` under the key given.
      - high
      - deck ≤ 400 devices; ``cycles`` judges the sign of each cycle's charge; ≤ 180 core-minutes
      - CI's wall time and cost; ``lock_cycles_sign``
-     - fixed in part: ``cycles`` judges the sign of each cycle's charge; the deck is 333 devices; the PFD fault moved to the short ``pfdzero`` bench (1.5 core-minutes for its rerun against 14.4); the clean-clone run of ae02abd cost 208.7 core-minutes and 2053 s on 8 cores against 140 for today's benches (open, ``ci-cost``; 193.5 in that of e8c0aa2, before the model's bandwidth runs); ``settle`` at ss 21.4 minutes and ``step`` 10.6 a run against 10 (open, ``settle-time``, three recorded attempts each); every bench's time-out at least three times its longest run (settle 70, step 35, model 20; settle at ss 21.7 minutes in the clean-clone run of eed7b25)
+     - fixed in part: ``cycles`` judges the sign of each cycle's charge; the deck is 333 devices; the PFD fault moved to the short ``pfdzero`` bench; the block cache runs each block run once per sign-off run, so the clean-clone run of c2cac4f cost 167.7 core-minutes and 1415 s of ``signoff run`` on 8 cores, inside the 180 in all and over the 140 for today's benches (open, ``ci-cost``; 208.7 in that of ae02abd); ``settle`` at tt and ss 10.8 and 18.4 minutes against 10 (open, ``settle-time``: three recorded attempts, and the ss run's length is the loop's acquisition from half a band step); ``step`` 8.5–9.3 minutes a run; every bench's time-out at least three times its longest run (settle 70, step 35, model 20)
    * - R28
      - the filter settles through (Rz + Rcal)·C1 between gain-step trials and after them
      - high
@@ -191,19 +191,19 @@ that shows it; "open" items stand on ``signoff/pending`` under the key given.
      - high
      - the bandwidth rows read from the model's time-domain loop with its noise (a small reference phase modulation, lock-in, −3 dB); the linear loop with the PFD's effective gain over the error in lock, within 15 %
      - ``bw_low``, ``bw_high``, ``phase_margin`` from the model at tt, ss, ff; the model's reference-modulation runs (``signoff sim signoff/ruftxsynth.toml model --corner C`` at 8a141bd, tt, ss, ff with doubled-load twins; the same figures in the clean-clone run of ae02abd)
-     - fixed in its reading, open in its outcome: ``bw_low``, ``bw_high`` and ``phase_margin`` read the loop in lock on the tracking codes with the noise where it enters (time domain on four channels a corner, the effective-gain loop on the rest, within −5.1 to +7.5 % of each other): 7.09–9.09 / 5.09–8.45 / 8.35–9.95 MHz, least margin 63.0 / 61.4 / 65.0° at tt / ss / ff (model runs at K_t = 88 (``signoff sim signoff/ruftxsynth.toml model --corner C`` on a scratch tree of commit e52284c with K_t = 88, as committed after it)); ``bw_low`` and ``phase_margin`` met, ``bw_high`` missed (R31)
+     - fixed in its reading, open in its outcome: ``bw_low``, ``bw_high`` and ``phase_margin`` read the loop in lock on the tracking codes with the noise where it enters (time domain on four channels a corner, the effective-gain loop on the rest, within −5.1 to +7.5 % of each other): 7.09–9.09 / 5.09–8.45 / 8.35–9.95 MHz, least margin 63.0 / 61.4 / 65.0° at tt / ss / ff (the clean-clone run of c2cac4f); ``bw_low`` and ``phase_margin`` met, ``bw_high`` missed (R31)
    * - R30
      - a tracking code computed from the gain step's code uses other DAC bits and is divided again at every relock
      - high
      - two calibrated codes a band (acquisition at K, tracking at the tracking target), both in the pump table; every entry into acquisition loads the one, every lock the other
      - the logic bench's loss-and-relock cases; ``cp`` at the tracking codes; ``offset`` at the tracking code
-     - built in part (``two-codes``): the gain step runs its successive approximation at K = 167 and at K_t = 88 and writes both codes to the band's entry; every entry into acquisition loads the acquisition code, every lock the tracking code (the logic bench's three loss-and-relock cycles with auto_relock on, off and frozen, 33 cases passed, ``signoff sim signoff/ruftxsynth.toml logic`` after commit e52284c); the pump's finer unit current (tracking codes 12–17, not ≥ 34), the ``cp`` sweep at the tracking codes and ``settle``'s switch at the flag are not built
+     - built in part (``two-codes``): the gain step runs its successive approximation at K = 167 and at K_t = 88 and writes both codes to the band's entry; every entry into acquisition loads the acquisition code, every lock the tracking code (the logic bench's three loss-and-relock cycles with auto_relock on, off and frozen, 33 cases passed, in the clean-clone run of c2cac4f); the pump's finer unit current (tracking codes 12–17, not ≥ 34), the ``cp`` sweep at the tracking codes and ``settle``'s switch at the flag are not built
    * - R31
      - the relay's factor spreads ±14 % over corners and noise, so no constant tracking target closes the bandwidth budget's worst product
      - high
      - a constant target for the nominal corners, the product kept open; a closed-loop calibration of the loop gain with the PFD in it, in the background after lock
      - the model's ``bw_*`` with the noise ±30 % and with the ``offset`` bench's PFD tables
-     - open (``pfd-gain-cal``, ``kt-spread``, ``bw-budget-r31``): one K_t = 88, the least that keeps ``bw_low`` met; the relay factor 2.10–2.38 plain, 3.01–3.42 with doubled loads; the loop in lock reads 5.09–9.95 MHz over the corners, so ``bw_high`` misses (model runs at K_t = 88 (``signoff sim signoff/ruftxsynth.toml model --corner C`` on a scratch tree of commit e52284c with K_t = 88, as committed after it))
+     - open (``pfd-gain-cal``, ``kt-spread``, ``bw-budget-r31``): one K_t = 88, the least that keeps ``bw_low`` met; the relay factor 2.10–2.38 plain, 3.01–3.42 with doubled loads; the loop in lock reads 5.09–9.95 MHz over the corners, so ``bw_high`` misses (the clean-clone run of c2cac4f)
    * - R32
      - the model draws the budget's noise as white error at the PFD, though 99 % of its variance enters inside the loop
      - high
@@ -215,7 +215,7 @@ that shows it; "open" items stand on ``signoff/pending`` under the key given.
      - high
      - lock after two qualifying blocks in a row; L from a false-loss rate of at most one a day; M and L checked with doubled loads and over the ``offset`` bench's seeds
      - ≥ 100 seeded acquisitions a corner in the model; the locked block histogram over ≥ 10⁵ blocks; ``lock_time``
-     - built, open in its outcome (``lock-rule-L``, ``lock-rule-M-2x``, ``lock-within-0.4us``, ``lock-acq-wrap``, ``pfd-window-bisect``): two qualifying blocks of M = 36 in a row declare lock, L = 0 (no L ≥ 1 keeps to one false loss a day at every corner: 236 / 43.5 / 7.1 a day at L = 1), loss on the fb count; the logic bench's M / M − 1 and L / L − 1 cases pass; ``lock_time`` 2.87 µs at tt, not printed at ss and ff where the flag rises between wraps on a channel near an integer (model runs at K_t = 88 (``signoff sim signoff/ruftxsynth.toml model --corner C`` on a scratch tree of commit e52284c with K_t = 88, as committed after it))
+     - built, open in its outcome (``lock-rule-L``, ``lock-rule-M-2x``, ``lock-within-0.4us``, ``lock-acq-wrap``, ``pfd-window-bisect``): two qualifying blocks of M = 36 in a row declare lock, L = 0 (no L ≥ 1 keeps to one false loss a day at every corner: 236 / 43.5 / 7.1 a day at L = 1), loss on the fb count; the logic bench's M / M − 1 and L / L − 1 cases pass; ``lock_time`` 2.87 µs at tt, not printed at ss and ff where the flag rises between wraps on a channel near an integer (the clean-clone run of c2cac4f)
    * - case 1
      - LMS on the 1 MHz spur channels can drive g the wrong way
      - high
