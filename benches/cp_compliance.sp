@@ -452,5 +452,72 @@ echo "bypass_rpar_max_ohm = $ronmax"
 echo "bypass_ron_max_ohm = $&rsw"
 echo "bypass_ron_over_rz = $&rsw_rz"
 echo "filter_leak_na = $lkfmax"
+* ---- 7. DAC at the low codes: Xs's step (kstep = 1) swept down from code 40 to 10, the
+* tracking codes (12-17) and the acquisition codes under 40 (24-34). It runs last so that no
+* analysis before it moves (every figure above is the same as without it); the DC pumps are
+* given back the state of part 2 first (UP and DN held on, the filters' sources at vdd/2).
+* A sweep's first point is a fresh operating point: at code 40 it converges at tt, ss and ff,
+* and each lower code starts from the last one's solution (a fresh point at code 1 or 20
+* failed at ff, -40 C; design notes, the cp bench's DAC at the low codes). Steps in the LSB of
+* part 2 (codes 40 .. 64) and in % of the step at the lower code, against vref of part 2
+alter @vsu[pulse] = [ $vsup $vsup 10u 1p 1p 1p 1 ]
+alter @vsub[pulse] = [ 0 0 10u 1p 1p 1p 1 ]
+alter @vsd[pulse] = [ $vsup $vsup 10u 1p 1p 1p 1 ]
+alter @vsdb[pulse] = [ 0 0 10u 1p 1p 1p 1 ]
+alter vr dc = $vmid
+alter vl dc = $vmid
+alter vks dc = $vsup
+dc vcodes 40 10 -1
+let vlv = v(vc_s)
+let slv = abs(vlv - $vref)
+let clv = v(codes)
+let nl = length(slv)
+if nl = 31
+  set lowok = 1
+else
+  set lowok = 0
+end
+if $lowok = 1
+  set ms1020 = 1e9
+  set ms1040 = 1e9
+  set mr1020 = 0
+  set mr2540 = 0
+  let k = 0
+  while k < nl - 1
+    * from code clv[k+1] up to clv[k] = clv[k+1] + 1
+    let d = slv[k] - slv[k+1]
+    let dl = d/$lsb
+    let rel = 100*abs(d)/slv[k+1]
+    let clo = clv[k+1]
+    if dl < $ms1040
+      set ms1040 = "$&dl"
+    end
+    if clo < 19.5
+      set cl = "$&clo"
+      echo "dac_step_pct_$cl = $&rel"
+      if dl < $ms1020
+        set ms1020 = "$&dl"
+      end
+      if rel > $mr1020
+        set mr1020 = "$&rel"
+      end
+    end
+    if clo > 24.5
+      if rel > $mr2540
+        set mr2540 = "$&rel"
+      end
+    end
+    let k = k + 1
+  end
+  let s10 = 1000*slv[nl-1]
+  echo "dac_step_mv_10 = $&s10"
+  * least step, signed: > 0 when monotonic over the codes
+  echo "dac_min_step_lsb_10_20 = $ms1020"
+  echo "dac_min_step_lsb_10_40 = $ms1040"
+  echo "dac_step_max_pct_10_20 = $mr1020"
+  echo "dac_step_max_pct_25_40 = $mr2540"
+else
+  echo "dac: the sweep from code 40 down to 10 did not finish; no low-code figure"
+end
 .endc
 .end
