@@ -212,9 +212,9 @@ set vref = "$&v(vc_s)"
 alter vks dc = $vsup
 * one sweep up from code 40 (a sweep's first point is a fresh operating point: at codes 1 and
 * 20 it failed at ff, -40 C, and so did a sweep down after the code-255 solution); codes below
-* 40 are not swept. It stops at code 110, above the step's 0.10 V at every corner (codes 62-94;
-* 100 at res_scale = 0.8); a last point still under 0.10 V leaves the top code unmeasured, and
-* it is not printed
+* 40 are swept down from 40 in part 7, the last analysis. It stops at code 110, above the
+* step's 0.10 V at every corner (codes 62-94; 100 at res_scale = 0.8); a last point still under
+* 0.10 V leaves the top code unmeasured, and it is not printed
 set minstep = 1e9
 set maxrel = 0
 set topcode = 0
@@ -271,7 +271,7 @@ foreach sw 1
     let k = k + 1
   end
 end
-* least step (in the LSB of codes 1..64) over the codes whose step stays within 0.10 V (the
+* least step (in the LSB of codes 40..64) over the codes whose step stays within 0.10 V (the
 * table's codes; higher the pump runs out of headroom and the step flattens): > 0 when
 * monotonic there
 echo "dac_min_step_lsb = $minstep"
@@ -280,6 +280,8 @@ if $topcode > -0.5
 else
   echo "dac: the step stays under 0.10 V up to code 110; its top code is not measured"
 end
+* dac_step_max_pct_25_60 reads the steps from codes 40 .. 59 (this sweep starts at 40); the
+* steps from 25 .. 39 are part 7's dac_step_max_pct_25_40
 echo "dac_step_max_pct_25_60 = $maxrel"
 * ---- 3. gain step (DC)
 let rc = @rref[resistance]
@@ -458,8 +460,10 @@ echo "filter_leak_na = $lkfmax"
 * given back the state of part 2 first (UP and DN held on, the filters' sources at vdd/2).
 * A sweep's first point is a fresh operating point: at code 40 it converges at tt, ss and ff,
 * and each lower code starts from the last one's solution (a fresh point at code 1 or 20
-* failed at ff, -40 C; design notes, the cp bench's DAC at the low codes). Steps in the LSB of
-* part 2 (codes 40 .. 64) and in % of the step at the lower code, against vref of part 2
+* failed at ff, -40 C). It stops at code 10, under the tracking codes: down to code 1 it also
+* converged (tt, ff) but took 0.2 minutes more a run (design notes, the cp bench's DAC at the
+* low codes). Steps in the LSB of part 2 (codes 40 .. 64) and in % of the step at the lower
+* code, against vref of part 2
 alter @vsu[pulse] = [ $vsup $vsup 10u 1p 1p 1p 1 ]
 alter @vsub[pulse] = [ 0 0 10u 1p 1p 1p 1 ]
 alter @vsd[pulse] = [ $vsup $vsup 10u 1p 1p 1p 1 ]
