@@ -1579,7 +1579,10 @@ with `signoff sim ... --corner X` while other design runs loaded the machine (lo
 
 - Nominal, the DAC is monotonic (least step 0.97 LSB, tt). Its step at codes 25–60 is 1/code:
   4.0 % at 25 against the 1.5 % budget. Only a finer LSB or a smaller oscillator gain moves
-  that (the 8-bit range must also hold the lowest gain): not changed here.
+  that (the 8-bit range must also hold the lowest gain): not changed here. Measured since
+  commit f79515b (below, the DAC at the low codes): 4.04 / 4.06 / 4.03 % over codes 25–40 at
+  tt / ss / ff, and 10.1–10.2 % over the tracking codes 10–20 against the bandwidth budget's
+  3 % at the tracking code; monotonic from code 10 up at all three.
 - Mismatch (15 mV σ a device, weak-inversion mirrors, gm/I ≈ 30 /V) makes each bit's current
   about 45 % σ: at the 31 → 32 transition the step's σ is about 16 LSB by hand. Segmenting
   into repeated units within the deck's budget (~65 devices left) cannot make that monotonic;
@@ -1599,7 +1602,10 @@ with `signoff sim ... --corner X` while other design runs loaded the machine (lo
   tt failed at code 14; itl2 = 400 did not help; with the clamp-transient pump holding from
   t = 0 (its vctrl otherwise has no DC path) ff passed and tt and ss failed at later codes and
   in the gain step's operating points. Kept: the transient pump as before, and the DAC swept
-  in two runs that both start at code 40 (40 .. 255, 40 .. 1).
+  in two runs that both start at code 40 (40 .. 1 first, then 40 .. 255: the other order
+  failed at ff). Commit eef8c09 then kept the sweep up from 40 alone, and codes under 40 went
+  unswept (pending cp-dac-low-codes) until the sweep down came back as the bench's last
+  analysis (the DAC at the low codes, below).
 - ngspice control variables: `$v1-$v0` reads a variable named "v1-"; a vector made before an
   `op` is not visible after it (new plot). Both gave stale or missing figures in the first
   runs; the bench keeps values in `set` variables with spaces around operators.
@@ -1617,7 +1623,8 @@ idle) sit on vc, forced by one source; Xs sits on a filter with hold = 1.
    vdd − 0.20 V are the plan_* figures.
 2. DAC, as the gain step sees it: Xs's step (kstep = 1, on the filter) from code 40 upwards;
    monotonic while the step stays within 0.10 V (least step in the LSB of codes 40 .. 64, the
-   highest such code), and the largest step relative to the step at codes 25 .. 60.
+   highest such code), and the largest step relative to the step at codes 25 .. 60 (the
+   sweep starts at 40, so this reads codes 40 .. 59; 25 .. 39 are part 7's).
 3. Gain step (DC): Xs at codes 25, 40 and 60, vctrl with kstep = 0 and 1; the step against
    the DN current of the same code at the same vctrl times Rcal (2.5 kΩ × res_scale, Rref):
    (vctrl1 − vctrl0) / (I_dn(vctrl1) · Rcal) − 1.
@@ -1633,6 +1640,12 @@ idle) sit on vc, forced by one source; Xs sits on a filter with hold = 1.
    gain.
 6. The filter's Rz bypass: with hold = 1, Rz parallel to the switch at vctrl = 0.20 V, vdd/2
    and vdd/2 + 0.10 V (1 µA into C1's node); with hold = 0, the filter's DC leakage there.
+7. DAC at the low codes (since commit f79515b), the last analysis: the DC pumps given back
+   part 2's state, Xs's step swept down from code 40 to 10, each code from the last one's
+   solution, against part 2's vref and LSB. The step at each code 10 .. 19 in % of the step
+   at that code (dac_step_pct_C: from C to C + 1), their largest (dac_step_max_pct_10_20) and
+   least in LSB (dac_min_step_lsb_10_20, > 0 when monotonic), the least over 10 .. 40, the
+   largest relative step over 25 .. 40, and the step at code 10 in mV.
 
 ### The `cp` bench made shorter (about 3.8 minutes a run to about 1.4)
 
@@ -1713,6 +1726,70 @@ fair comparison.
 The leakage figures are nA out of µA pumps: they move with the operating points' gmin path,
 not with the circuit. The windows, the DAC's top code, the settling times, the step and its
 ripple are unchanged at every corner.
+
+### The DAC at the low codes: the tracking codes (commit f79515b)
+
+The logic runs two pump codes a band (R30): the acquisition code (codes 24–34 over tt, ss,
+ff) and the tracking code (K_t = 88: codes 12–17). The bench swept the DAC from code 40 up
+only, so neither was checked. What changed: a sweep of Xs's code from 40 down to 10 (`dc
+vcodes 40 10 -1`), each code from the last one's solution, run as the bench's last analysis
+(part 7 of what the bench runs). Before it the DC pumps get back part 2's state (their UP
+and DN held on, which part 5's pulses had changed, and the bypass filters' sources at
+vdd/2); kstep is 1. It uses part 2's vref (kstep = 0) and LSB (codes 40 .. 64).
+
+Why last, and why down from 40:
+
+- **A fresh operating point at a low code fails at ff, −40 °C** (the failures above: a sweep
+  from code 1 or 20, or down from the code-255 solution). Cause: with little DAC current the
+  pump's loops have no unique easy operating point. Fix: the sweep's first point is code 40,
+  the fresh point that converges at every corner (it is part 2's first point too), and each
+  lower code starts from the code above it.
+- **Any analysis put before another can move its figures** (the three-pump failure above:
+  which analysis converges depends on the whole deck). Placed last, the sweep cannot move a
+  figure printed before it; every one of the 70 lines printed before it is the same to its
+  printed digit as in the clean-clone run of c2cac4f at tt, ss and ff (compared line by line).
+- **Continuation does not spare the gmin stepping.** Each code change flips DAC bits from 0 to
+  vdd in one step, and Newton from the last code's solution falls back to dynamic gmin
+  stepping at nearly every code: 28 / 25 / 30 more gmin steppings than the clean-clone run at
+  tt / ss / ff for the sweep's 31 points. The runs took 0.05–0.33 minutes more than the
+  clean-clone run's (not run side by side, so a rough cost).
+- **Down to code 1 also converged, not kept** (scratch: the same deck with `dc vcodes 40 1
+  -1`, `signoff sim ... cp --corner C --out build/scratch/to1-C` at tt and ff; ss not run):
+  monotonic to code 1 (least step 0.956 / 0.965 LSB), the step from code 1 is 100 % of
+  code 1's, and the runs took 1.73 / 2.04 minutes, over the bench's aim of about 2. The
+  tracking codes start at 12, so the bench stops at 10.
+
+Runs: `signoff sim signoff/ruftxsynth.toml cp --corner C --out build/sim/cp-C` of commit
+f79515b (tt and ff side by side, then ss; load average 1–2 on 8 cores), minutes from
+`python3 benches/run_minutes.py build/sim/cp-C --log` (signoff's printed output); before: the
+clean-clone run of c2cac4f (its run logs' start and end; ss and ff partly side by side).
+Commit b6573d9 changed only the deck's comments.
+
+| | tt before | tt after | ss before | ss after | ff before | ff after |
+|---|---|---|---|---|---|---|
+| minutes a run | 1.30 | 1.53 | 0.99 | 1.32 | 1.84 | 1.89 |
+| DAC codes swept | 40–110 | 10–110 | 40–110 | 10–110 | 40–110 | 10–110 |
+| pump_window_lo (V) | 0.07 | 0.07 | 0.03 | 0.03 | 0.07 | 0.07 |
+| pump_window_hi (V) | 0.065 | 0.065 | 0.055 | 0.055 | 0.065 | 0.065 |
+| clamp_mid (mV) | 0.623924 | 0.623924 | 0.885903 | 0.885903 | 0.440527 | 0.440527 |
+| gain_step_error (%) | 0.429957 | 0.429957 | 0.465011 | 0.465011 | 0.250581 | 0.250581 |
+| rz_bypass_ron | 0.0550618 | 0.0550618 | 0.0651058 | 0.0651058 | 0.0447847 | 0.0447847 |
+| dac_min_step_lsb (codes 40 up) | 0.921016 | 0.921016 | 0.93089 | 0.93089 | 0.933654 | 0.933654 |
+| dac_top_code_100mv | 76 | 76 | 62 | 62 | 94 | 94 |
+| dac_step_max_pct_25_60 (reads 40–59) | 2.53201 | 2.53201 | 2.53195 | 2.53195 | 2.52975 | 2.52975 |
+| dac_step_max_pct_25_40 | — | 4.03533 | — | 4.05851 | — | 4.03149 |
+| dac_step_max_pct_10_20 | — | 10.0842 | — | 10.1929 | — | 10.0618 |
+| step from code 12 / 17 (%) | — | 8.41 / 5.93 | — | 8.48 / 5.98 | — | 8.39 / 5.92 |
+| dac_min_step_lsb_10_20 | — | 0.965829 | — | 0.97884 | — | 0.969777 |
+| dac_min_step_lsb_10_40 | — | 0.955911 | — | 0.964339 | — | 0.965087 |
+| dac_step_mv_10 (mV) | — | 13.1482 | — | 15.901 | — | 10.5196 |
+| gmin steppings in the run | 43 | 71 | 40 | 65 | 49 | 79 |
+
+The step is 100/code % within 0.2 points, but for the carry into bit 4 (15 → 16: 6.41–6.50 %
+against 6.67 %): a slightly weak bit 4, still monotonic. Over the tracking codes the step is 5.9–8.5 %
+(10.1–10.2 % from code 10) against the bandwidth budget's 3 % at the tracking code, so it is
+no project row; pending dac-step carries it. The DAC under mismatch is still not simulated
+(pending dac-mismatch).
 
 ## Settling bench (`settle`)
 
