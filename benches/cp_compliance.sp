@@ -461,9 +461,9 @@ echo "filter_leak_na = $lkfmax"
 * A sweep's first point is a fresh operating point: at code 40 it converges at tt, ss and ff,
 * and each lower code starts from the last one's solution (a fresh point at code 1 or 20
 * failed at ff, -40 C). It stops at code 10, under the tracking codes: down to code 1 it also
-* converged (tt, ff) but took 0.2 minutes more a run (design notes, the cp bench's DAC at the
-* low codes: the tracking codes). Steps in the LSB of part 2 (codes 40 .. 64) and in % of the step at the lower
-* code, against vref of part 2
+* converged (tt, ff) but took 0.2 minutes more a run (design notes, the DAC at the low codes:
+* the tracking codes). Steps in the LSB of part 2 (codes 40 .. 64) and in % of the step at the
+* lower code, against vref of part 2
 alter @vsu[pulse] = [ $vsup $vsup 10u 1p 1p 1p 1 ]
 alter @vsub[pulse] = [ 0 0 10u 1p 1p 1p 1 ]
 alter @vsd[pulse] = [ $vsup $vsup 10u 1p 1p 1p 1 ]
