@@ -1763,7 +1763,9 @@ Runs: `signoff sim signoff/ruftxsynth.toml cp --corner C --out build/sim/cp-C` o
 f79515b (tt and ff side by side, then ss; load average 1–2 on 8 cores), minutes from
 `python3 benches/run_minutes.py build/sim/cp-C --log` (signoff's printed output); before: the
 clean-clone run of c2cac4f (its run logs' start and end; ss and ff partly side by side).
-Commit b6573d9 changed only the deck's comments.
+Commits b6573d9 and 071750b changed only the deck's comments; ff again on 071750b, alone
+(load average 1): 1.98 minutes, every printed line the same as on f79515b. ff is at the
+bench's aim of about 2 minutes a run.
 
 | | tt before | tt after | ss before | ss after | ff before | ff after |
 |---|---|---|---|---|---|---|
