@@ -197,7 +197,7 @@ that shows it; "open" items stand on ``signoff/pending`` under the key given.
      - high
      - two calibrated codes a band (acquisition at K, tracking at the tracking target), both in the pump table; every entry into acquisition loads the one, every lock the other
      - the logic bench's loss-and-relock cases; ``cp`` at the tracking codes; ``offset`` at the tracking code
-     - built in part (``two-codes``): the gain step runs its successive approximation at K = 167 and at K_t = 88 and writes both codes to the band's entry; every entry into acquisition loads the acquisition code, every lock the tracking code (the logic bench's three loss-and-relock cycles with auto_relock on, off and frozen, 33 cases passed, in the clean-clone run of c2cac4f); the pump's finer unit current (tracking codes 12–17, not ≥ 34), the ``cp`` sweep at the tracking codes and ``settle``'s switch at the flag are not built
+     - built in part (``two-codes``): the gain step runs its successive approximation at K = 167 and at K_t = 88 and writes both codes to the band's entry; every entry into acquisition loads the acquisition code, every lock the tracking code (the logic bench's three loss-and-relock cycles with auto_relock on, off and frozen, 33 cases passed, in the clean-clone run of c2cac4f); the ``cp`` bench's DAC sweep covers codes 10–110 at every corner, monotonic, with steps of 5.9–10.2 % at the tracking codes against 3 % (``dac-step``); the pump's finer unit current (tracking codes 12–17, not ≥ 34) and ``settle``'s switch at the flag are not built
    * - R31
      - the relay's factor spreads ±14 % over corners and noise, so no constant tracking target closes the bandwidth budget's worst product
      - high
