@@ -216,7 +216,10 @@ ring 6.7, pfdfreq 6.2, divider 4.8, dtc 4.5, cp 4.2, the filter fault's rerun of
 pfdzero 2.0 and the PFD fault's rerun of it 2.3, logic and its two faults 2.1. The block cache
 (design notes, the block cache) runs each block run once per sign-off run, so the step bench
 and the filter fault's rerun take the model's block runs: 208.7 core-minutes in the
-clean-clone run of ae02abd and 221.7 in that of 35f57ae before it. This is inside the
+clean-clone run of ae02abd and 221.7 in that of 35f57ae before it. A later clean-clone run, of 774f5a0 (the cp bench's DAC sweep
+down to code 10, and documents), gave the same value for every row, exit 0, 168.7
+core-minutes, 1434 s of `signoff run` and 1507 s for the whole `.ci/run`, settle at ss 18.4
+minutes. This is inside the
 architecture's 180 in all but misses its 140 for today's benches, and `settle` at tt and ss
 misses its 10 minutes a run: `ci-cost` and `settle-time` on `signoff/pending`. Every bench's
 time-out is at least three times its longest run (settle 70, step 35, model 20). The logic's

@@ -647,6 +647,12 @@ ae02abd. Minutes a run (`benches/run_minutes.py` on the run's folder), with ae02
 What the cache served in this run (the benches' logs, "from the block cache" against "simulated, kept"): at each corner the step bench ran its block runs first (7 simulated) and the model read 6 of its 9 from them; refspur simulated all its own (11-12), settle read 4 of 6-7 and cycles 5 of 7 from runs that another bench had made; the filter fault's reruns read 8 of 9 at each corner (the filter's run alone simulated); the model's doubled-load twins simulated all 9 (their header carries the wire loads, and the key counts the header whole: the block cache's open item). Which bench simulates a shared run and which reads it follows signoff's order of the runs; a bench that waits on another's lock counts the wait in its minutes. settle at tt (10.8) and ss (18.4) still
 miss the 10 minutes a run (settle-time); step now runs under 10 at every corner.
 
+The clean-clone run of 774f5a0 (the cp bench's DAC sweep continued down to code 10, and
+documents): exit 0, SIGNOFF OPEN, spec 35 of 42, faults 4 of 4, every row's value that of
+c2cac4f; `signoff run` 1434 s (1507 s whole), 168.7 core-minutes; settle 10.53 / 18.39 / 7.87,
+step 9.01 / 8.82 / 8.78, model 3.22 / 2.55 / 2.11 (4.13 / 3.94 / 4.16), cp 1.82 / 1.33 / 1.98
+minutes at tt / ss / ff (cp 1.31 / 1.01 / 1.85 in the run of c2cac4f).
+
 Earlier clean-clone runs, for the record: 37b10a8 188.8 core-minutes and 1753 s; 187148e 225.8
 and 2164 s; f03efc8 161.0 and 1724 s; 0147a95 145.3 and 1569 s; ffd2aab 213.0 and 2109 s,
 SIGNOFF FAIL (design notes, crossings).
