@@ -652,6 +652,11 @@ documents): exit 0, SIGNOFF OPEN, spec 35 of 42, faults 4 of 4, every row's valu
 c2cac4f; `signoff run` 1434 s (1507 s whole), 168.7 core-minutes; settle 10.53 / 18.39 / 7.87,
 step 9.01 / 8.82 / 8.78, model 3.22 / 2.55 / 2.11 (4.13 / 3.94 / 4.16), cp 1.82 / 1.33 / 1.98
 minutes at tt / ss / ff (cp 1.31 / 1.01 / 1.85 in the run of c2cac4f).
+The clean-clone run of 3d5bbf4 (documents only after 774f5a0): the same verdict and every
+row's value, 180.6 core-minutes, `signoff run` 1523 s (1592 s whole), settle 19.24 minutes at
+ss; every bench's sum 3-27 % above 774f5a0's (settle 39.5 against 36.8, offset 21.9 against
+20.3, cycles 8.7 against 7.0, divider 6.5 against 5.2) with nothing else on the machine: the
+machine's pace from run to run, which leaves the 180 without margin (ci-cost).
 
 Earlier clean-clone runs, for the record: 37b10a8 188.8 core-minutes and 1753 s; 187148e 225.8
 and 2164 s; f03efc8 161.0 and 1724 s; 0147a95 145.3 and 1569 s; ffd2aab 213.0 and 2109 s,
