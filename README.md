@@ -219,10 +219,11 @@ and the filter fault's rerun take the model's block runs: 208.7 core-minutes in 
 clean-clone run of ae02abd and 221.7 in that of 35f57ae before it. A later clean-clone run, of 774f5a0 (the cp bench's DAC sweep
 down to code 10, and documents), gave the same value for every row, exit 0, 168.7
 core-minutes, 1434 s of `signoff run` and 1507 s for the whole `.ci/run`, settle at ss 18.4
-minutes; and one of 3d5bbf4 (documents only after 774f5a0) the same values at 180.6
-core-minutes (1523 s of `signoff run`, 1592 s whole, settle at ss 19.2 minutes: every bench
-3-27 % slower on the same machine with nothing else running). So the run is about at the
-architecture's 180 in all, inside it in two runs of three and 0.6 over in the third, but misses its 140 for today's benches, and `settle` at tt and ss
+minutes; those of 3d5bbf4 and 633ea6f (documents only after 774f5a0) the same values at
+180.6 and 204.9 core-minutes (1592 s and 1817 s whole, settle at ss 19.2 and 21.8 minutes),
+every bench slower by the same share on the same machine with nothing else running: the
+machine's pace moved the cost by a fifth from run to run. So the run is about at the
+architecture's 180 in all, inside it in two runs of four and over in the others, but misses its 140 for today's benches, and `settle` at tt and ss
 misses its 10 minutes a run: `ci-cost` and `settle-time` on `signoff/pending`. Every bench's
 time-out is at least three times its longest run (settle 70, step 35, model 20). The logic's
 flow is not in this run (`signoff/flow.toml`, 42 minutes a run before its DRC). The whole-deck

@@ -657,6 +657,12 @@ row's value, 180.6 core-minutes, `signoff run` 1523 s (1592 s whole), settle 19.
 ss; every bench's sum 3-27 % above 774f5a0's (settle 39.5 against 36.8, offset 21.9 against
 20.3, cycles 8.7 against 7.0, divider 6.5 against 5.2) with nothing else on the machine: the
 machine's pace from run to run, which leaves the 180 without margin (ci-cost).
+The clean-clone run of 633ea6f (documents only after 3d5bbf4): the same again, 204.9
+core-minutes, `signoff run` 1737 s (1817 s whole), settle 21.84 minutes at ss (its time-out
+70 is 3.2 times that), step up to 9.9; nothing else ran on the machine (checked with ps after
+the run). Four runs of the same benches cost 167.7 to 204.9 core-minutes: wall minutes on
+this virtual machine move by a fifth with the host's pace, so the cost figure has that
+spread, and the budget needs a margin of that size.
 
 Earlier clean-clone runs, for the record: 37b10a8 188.8 core-minutes and 1753 s; 187148e 225.8
 and 2164 s; f03efc8 161.0 and 1724 s; 0147a95 145.3 and 1569 s; ffd2aab 213.0 and 2109 s,
