@@ -659,7 +659,7 @@ ss; every bench's sum 3-27 % above 774f5a0's (settle 39.5 against 36.8, offset 2
 machine's pace from run to run, which leaves the 180 without margin (ci-cost).
 The clean-clone run of 633ea6f (documents only after 3d5bbf4): the same again, 204.9
 core-minutes, `signoff run` 1737 s (1817 s whole), settle 21.84 minutes at ss (its time-out
-70 is 3.2 times that), step up to 9.9; nothing else ran on the machine (checked with ps after
+70 is 3.2 times that), step 10.18 minutes at its longest (over the 10 a run here); nothing else ran on the machine (checked with ps after
 the run). Four runs of the same benches cost 167.7 to 204.9 core-minutes: wall minutes on
 this virtual machine move by a fifth with the host's pace, so the cost figure has that
 spread, and the budget needs a margin of that size.
