@@ -81,11 +81,7 @@ def file_digest(path):
     st = os.stat(path)
     tag = (os.path.realpath(path), st.st_size, st.st_mtime_ns, st.st_ino)
     if tag not in _digests:
-        h = hashlib.sha256()
-        with open(path, "rb") as f:
-            for block in iter(lambda: f.read(1 << 20), b""):
-                h.update(block)
-        _digests[tag] = h.hexdigest()
+        _digests[tag] = _sha(path)
     return _digests[tag]
 
 
@@ -353,6 +349,7 @@ def deck_key(deck_path):
 # ---------------------------------------------------------------- entries
 
 def _sha(path):
+    """SHA-256 of a file's bytes, read now (an entry's files are checked afresh each time)."""
     h = hashlib.sha256()
     with open(path, "rb") as f:
         for block in iter(lambda: f.read(1 << 20), b""):
