@@ -257,5 +257,5 @@ folder (PLOTS_FROM, PLOTS_RUN).
 The specification, the architecture and the design review are the project's inputs.
 `doc/design-notes.md` keeps each design failure met, with its cause and fix, and each bench's
 minutes a corner; `doc/design_review.rst` is the table of every review finding and case with
-the run that covers it and its state; `doc/register-map.md` is the register map above.
+the run that covers it and its state.
 `doc/datasheet.md` is the datasheet for a chip team integrating the IP.
