@@ -79,6 +79,12 @@ def outputs(d):
     return {n: open(os.path.join(d, n), "rb").read() for n in ("tiny.raw", "tiny.txt")}
 
 
+def undated(files):
+    """The outputs without the raw file's "Date:" line, the one line in which a fresh simulation
+    of the same deck differs when it falls in another second."""
+    return {n: b"".join(l for l in v.splitlines(True) if not l.startswith(b"Date: ")) for n, v in files.items()}
+
+
 def cached_run(deck, counter):
     """One run through the cache; counter is a file that gets a line for each simulation."""
     d = os.path.dirname(deck)
@@ -163,7 +169,7 @@ with tempfile.TemporaryDirectory() as top:
         f.truncate(os.path.getsize(raw) // 2)
     t4, s4 = cached_run(deck, counter)
     check(count(counter) == 2 and any("not whole" in m for m in s4), "a truncated entry is simulated again")
-    check(outputs(a) == o1 and blockcache._valid(entry, key)[0] is not None,
+    check(undated(outputs(a)) == undated(o1) and blockcache._valid(entry, key)[0] is not None,
           "the rerun gives the same outputs and a whole entry")
     os.remove(os.path.join(entry, "manifest.json"))
     t5, s5 = cached_run(deck, counter)
