@@ -2,8 +2,9 @@ Design review: findings and their state
 =======================================
 
 Every finding of the design review (the first reading of the plan, the review of the first
-loop as built and the review of the revised plan) and the five cases of the second review of
-the plan, each with the case that fails, its severity, the fix (or the reason for none), the
+loop as built, the review of the revised plan, the review of the loop with its logic, model
+and corners, and the review of the loop around the relay as built) and the five cases of the
+second review of the plan, each with the case that fails, its severity, the fix (or the reason for none), the
 test or run that covers it, and its state. Severity: *high* fails a binding row on some chip
 or corner, *medium* eats a budget's margin, *low* costs time or clarity. A state names the run
 that shows it; "open" items stand on ``signoff/pending`` under the key given.
@@ -216,6 +217,72 @@ that shows it; "open" items stand on ``signoff/pending`` under the key given.
      - lock after two qualifying blocks in a row; L from a false-loss rate of at most one a day; M and L checked with doubled loads and over the ``offset`` bench's seeds
      - ≥ 100 seeded acquisitions a corner in the model; the locked block histogram over ≥ 10⁵ blocks; ``lock_time``
      - built, open in its outcome (``lock-rule-L``, ``lock-rule-M-2x``, ``lock-within-0.4us``, ``lock-acq-wrap``, ``pfd-window-bisect``): two qualifying blocks of M = 36 in a row declare lock, L = 0 (no L ≥ 1 keeps to one false loss a day at every corner: 236 / 43.5 / 7.1 a day at L = 1), loss on the fb count; the logic bench's M / M − 1 and L / L − 1 cases pass; ``lock_time`` 2.87 µs at tt, not printed at ss and ff where the flag rises between wraps on a channel near an integer (the clean-clone run of c2cac4f)
+   * - R34
+     - band search ends at vbs, up to half a band step from the lock point: the loop acquires from there, so ``settle`` locks at 1.37 µs at ss and ``lock_time`` reads 2.87 µs at tt
+     - high
+     - band search ends at the measured lock voltage (the preset) held with the Rz bypass closed, and the release restarts the divider and the accumulator in phase (R40–R42)
+     - ``lock_time`` and ``tran_lock`` at tt, ss, ff; the model's acquisitions (entry into ±20 ps); ``settle``'s minutes a run
+     - open, not built (``preset``, ``lock_time``, ``settle-time``)
+   * - R35
+     - on fractional channels near an integer the counting flag rises between wraps before 64 cycles within ±20 ps (ss and ff), so ``lock_time`` misses there
+     - high
+     - a coarse window at 20 ps of error that disqualifies a block; with the DTC's gain set before release (R43) it alone guarantees the 64 cycles
+     - the model's assertion on every channel and ≥ 100 seeded acquisitions a corner; a logic-bench case with one cycle past the coarse window
+     - open, not built (``lock-acq-wrap``, ``lock_time``: "flag before lock" at ss and ff in the clean-clone run of c2cac4f)
+   * - R36
+     - from −1 to 0 ps neither UP nor DN moves charge, so ``pfd_monotonic`` misses and some ``offset`` seeds have no lock point
+     - high
+     - an arbiter PFD: exactly one of UP or DN fires every cycle, so the charge steps across zero with no gap
+     - ``pfd_monotonic`` and ``sign_flop`` at tt, ss, ff and with doubled loads; ``spe_mismatch`` over every seed
+     - open, not built (``pfd_monotonic``, ``spe_mismatch``)
+   * - R37
+     - one K_t cannot hold the bandwidth: the gain step's secant is taken at vbs, away from the lock point, and the tracking codes 12–17 step 6–10 %
+     - high
+     - tracking codes ≥ 34 on a finer pump unit, the secant taken at the lock point (R34), and a background trim of the loop gain with the PFD in it
+     - ``bw_low``, ``bw_high``, ``phase_margin`` at tt, ss, ff; the K_t spread the model prints; the trim's convergence
+     - open, not built (``bw_high``, ``kt-spread``, ``dac-step``, ``pfd-gain-cal``)
+   * - R38
+     - the block cache hands one bench's ngspice block runs to later benches and to the faults' reruns, so a figure may come from a simulation its own bench never ran
+     - high
+     - the cache out: each figure from its own bench's simulation in that run; the cost cut by the design (R34)
+     - no cache in the tree; the clean-clone log with every block run simulated; the cost within the budget
+     - open, not built (``block-cache``, ``ci-cost``)
+   * - R39
+     - the logic's flow stands outside the sign-off run, so ``flow_setup``, ``flow_hold`` and ``flow_drc`` are not measured and the layout fault never runs in CI
+     - high
+     - the flow inside the run within its budget (for example synchronous resets behind the synchroniser: no tie cells); the kit cells' DRC markers named with their count, the layout's own at 0
+     - ``flow_setup``, ``flow_hold`` in the clean-clone run; the layout fault caught in CI
+     - open, not built (``flow_setup``, ``flow_hold``, ``flow_drc``)
+   * - R40
+     - a preset on kstep only raises vctrl, so at ss about 35 % of the range (6.69–7.14 GHz among it) would have no band
+     - high
+     - a settable clamp reference over the whole window (a monotonic voltage DAC); the preset is that reference, two-sided
+     - the model's band search on channels every 10 MHz from 5.0 to 7.5 GHz at tt, ss, ff; each band's frequency at vbs from the ring bench
+     - open, not built (``preset``)
+   * - R41
+     - a preset extrapolated from the gain step's secant leaves the ring 0.46–2.3 % fast, and a preset code on the pump DAC brings back its bits' mismatch
+     - high
+     - the preset measured by successive approximation on the reference until the 4096-cycle count meets the channel's target within 1; the gain step then runs from that base
+     - the model's preset frequency error (≤ 0.5 %) on every channel and corner; ``offset``'s loop-gain error from a preset base
+     - open, not built (``preset``)
+   * - R42
+     - restarting only the divider at release leaves the first comparison up to −550 ps off at ss (the DTC's delay at g's reset)
+     - high
+     - the release restarts the divider and the accumulator's first update on ref_d's edge
+     - the first cycle's error at release in the model and ``settle`` at every corner
+     - open, not built (``preset``)
+   * - R43
+     - waiting for LMS's last gear cannot fit 2 µs on the 1 MHz-spur channels (8.0–8.4 µs measured): g must move far from its reset
+     - high
+     - the DTC's gain set in the foreground before release to ±3 % (a modulus step paired with a DTC step, successive approximation on the sign flop); LMS starts in its last gear
+     - the model's seeded acquisitions from power-up on P = 8…11 at 0.0032 and 0.9968: ``lock_us`` ≤ 2; a logic-bench case of the DTC gain step
+     - open, not built (``dtc-gain-fg``, ``lock_time``)
+   * - R44
+     - without the cache today's benches cost 194–222 core-minutes and the flow 40–47 minutes on one thread, so the budget of 180 in all cannot hold
+     - medium
+     - today's benches ≤ 180 core-minutes, the flow and its fault ≤ 60, ≤ 60 minutes of wall time on 8 cores; benches that need the same block runs merged
+     - the clean-clone log: the cost by ``run_minutes.py`` with the flow inside and no cache
+     - open (``ci-cost``, ``block-cache``)
    * - case 1
      - LMS on the 1 MHz spur channels can drive g the wrong way
      - high

@@ -106,8 +106,8 @@ channels: wait 3 µs after STATUS reaches 6. L = 0 at reset: no L of 1 or more k
 false loss of lock a day at every corner (the design notes, the loop model), so lock is lost on
 the fb count alone unless LOCKR.L is written.
 
-A channel change (an accepted CHAN write, or a CTRL write that changes the fraction in use)
-reruns steps 4 to 10 from the clamp: 75943 cycles, 243.0 µs, from the clamp to the release
+A channel change (an accepted CHAN write of another channel, or a CTRL write that changes the
+fraction in use) reruns steps 4 to 10 from the clamp: 75943 cycles, 243.0 µs, from the clamp to the release
 (logic bench, `signoff sim signoff/ruftxsynth.toml logic --out build/sim/logic1` of commit 4f28e48). A loss of lock (a block of 64 cycles in lock with fewer than LOCKR.L cycles
 with outwin low, or an fb count over 1024 reference cycles off by more than 2) loads the
 acquisition code of the band's table entry (LOOP's in calibration-frozen mode); with
@@ -116,6 +116,18 @@ within 625 cycles (2 µs) reruns band search and the gain step; without it the l
 released and acquires (state 6). Every declared lock loads the tracking code; neither code is
 ever computed from the code in use. A calibration error (9) leaves vctrl clamped at vbs, sets
 STATUS[7] and `error`, and waits for the next accepted CTRL or CHAN write.
+
+**Temperature after band search.** The band and both pump codes hold only near the die
+temperature at which band search ran: the oscillator's frequency at a given vctrl moves with
+temperature, so a larger change after lock can move the lock point out of the control window
+(vctrl 0.20 to vdd − 0.20 V) and lose lock. With CTRL.auto_relock set, the stored band then
+fails to relock within 2 µs and band search and the gain step rerun (243 µs without a locked
+clock, as above; the logic bench's case relock_after_drift, an oscillator that slows by 15 %
+after lock, takes that path and locks again one band faster); without it the loop stays
+released on a band that cannot reach the channel. A CHAN write that changes the channel
+reruns band search at the temperature of the moment; one that writes the channel in use again
+does not, since the sequencer starts band search on a change of channel. The temperature change that a held band tolerates is not
+characterised: no run of the project moves the temperature after band search.
 
 ## 4 Modes
 
@@ -182,7 +194,8 @@ at each corner's devices and supply. Worst value at each corner over the row's t
 points. Source of every figure: the clean-clone run of `.ci/run` of commit c2cac4f (its
 `signoff` report), bench named in the last column. "Schematic" is a transistor bench; "model"
 is the loop model built on that corner's block runs; ✗ marks a figure that misses its limit,
-"–" a corner where the row is not measured.
+"–" a corner where the row is not measured, and "flag before lock" a corner where the model's
+lock flag rose before the phase error had stayed within ±20 ps for 64 cycles, a miss (d).
 
 | row | limit | tt | ss | ff | status | source |
 |---|---|---|---|---|---|---|
@@ -210,7 +223,7 @@ is the loop model built on that corner's block runs; ✗ marks a figure that mis
 | bw_low | ≥ 4.5 MHz | 7.092 | 5.087 | 8.353 | met | model, the loop in lock on the tracking codes |
 | bw_high | ≤ 7.5 MHz | 9.09 ✗ | 8.455 ✗ | 9.949 ✗ | not met (c) | model, the loop in lock on the tracking codes |
 | phase_margin | ≥ 55 deg | 62.99 | 61.42 | 64.99 | met | model, the loop in lock on the tracking codes |
-| lock_time | ≤ 2 µs | – | – | – | not measured (d) | model |
+| lock_time | ≤ 2 µs | 2.87 ✗ | flag before lock ✗ | flag before lock ✗ | not met (d) | model |
 | jitter | ≤ 5 ps rms | 1.634 | 2.175 | 0.8956 | met; an estimate | model (jitter budget, 10 kHz–100 MHz) |
 | jitter_stretch | ≤ 4 ps rms | 1.634 | 2.175 | 0.8956 | met (stretch); an estimate | model |
 | frac_spur | ≤ −35 dBc | −47.88 | −46.28 | −49.71 | met | model, after LMS |
@@ -241,8 +254,9 @@ Why a row is not met or not measured (each stands on the project's pending list)
 - (d) With the counting lock rule (M = 36, L = 0) and the jitter budget's sources where they
   enter, the model's flag rises at 2.87 µs at tt at the latest; at ss and ff it rises on a
   fractional channel near an integer between the fraction's wraps, before 64 cycles within
-  ±20 ps, so the row is not printed there. The lock window's error window is ±1.95 / 2.89 /
-  1.05 ps at tt / ss / ff against a detector-referred per-cycle error σ of 1.69 / 2.25 / 0.96 ps.
+  ±20 ps, so the model prints no time there and the row misses. The lock window's error
+  window is ±1.95 / 2.89 / 1.05 ps at tt / ss / ff against a detector-referred per-cycle error
+  σ of 1.69 / 2.25 / 0.96 ps.
 - (e) The logic's OpenROAD flow is built but stands outside the sign-off run: `make finish` takes
   about 42 minutes on one thread (run flow-a of commit 24a5313). Its judge, run by hand on that
   result, gives setup slack +0.0937 / +0.3322 ns and hold +0.0633 / +0.0176 ns at the slow / fast
@@ -286,11 +300,14 @@ run (generated by the project's margins script):
 | bw_low | ≥ 4.5 MHz | +2.59 / +6 (+3.41) | +0.587 / +3.8 (+3.22) | +3.85 / +6.2 (+2.35) |
 | bw_high | ≤ 7.5 MHz | −1.59 / −6.11 (−4.52) | −0.954 / −4.66 (−3.71) | −2.45 / −5.39 (−2.94) |
 | phase_margin | ≥ 55 deg | +7.99 / +3.25 (−4.74) | +6.42 / −0.091 (−6.51) | +9.99 / +8.56 (−1.43) |
+| lock_time | ≤ 2 µs | −0.87 / −1.08 (−0.21) | flag before lock / flag before lock | flag before lock / flag before lock |
 | jitter | ≤ 5 ps | +3.37 / +3.86 (+0.492) | +2.83 / +3.49 (+0.663) | +4.1 / +4.17 (+0.0654) |
 | frac_spur | ≤ −35 dBc | +12.9 / +15.4 (+2.52) | +11.3 / +10.6 (−0.645) | +14.7 / +12.7 (−2.05) |
 | dtc_inl (project row) | ≤ 1 ps | +0.62 / +0.27 | +0.62 / +0.42 | +0.64 / +0.41 |
 
-spe_mismatch and lock_time are not measured with either load, as above.
+spe_mismatch is not measured with either load, as above. lock_time misses with both: at tt
+2.87 µs plain and 3.08 µs doubled, against 2 µs; at ss and ff the model's lock flag rises
+before the phase error has stayed within ±20 ps for 64 cycles with either load (d).
 
 ## 7 Power
 
