@@ -22,7 +22,6 @@ import tomllib
 import run_values
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-CORNERS = run_values.CORNERS
 
 
 def limits():
@@ -33,8 +32,10 @@ def limits():
 def margin(spec, values):
     """Least margin over the values (the worst point), None if none was measured, or the
     bench's word for a figure it left out."""
-    if not values or isinstance(values, str):
-        return values or None
+    if not values:
+        return None
+    if isinstance(values, str):
+        return values
     if spec.get("min") is not None:
         return min(v - spec["min"] for v in values)
     return min(spec["max"] - v for v in values)
@@ -71,7 +72,7 @@ def main():
         lo, hi, unit = s1.get("min"), s1.get("max"), s1.get("unit", "")
         limit = (f"≥ {lo}" if lo is not None else f"≤ {hi}") + (f" {unit}" if unit else "")
         cells = []
-        for c in CORNERS:
+        for c in run_values.CORNERS:
             m1 = margin(s1, values.get(plain, {}).get(c))
             m2 = margin(s2, values.get(name, {}).get(c))
             move = fmt(m2 - m1) if isinstance(m1, float) and isinstance(m2, float) else "–"
