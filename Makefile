@@ -8,7 +8,6 @@
 #   make plots      the committed PNGs and the area table from the last sign-off run (needs
 #                   matplotlib)
 #   make flow       the logic through the stock ORFS asap7 flow (the `flow` bench, one thread)
-#   make clean-blockcache  empty the block cache of ngspice block runs (build/blockcache)
 #   make crossings  each block's shortest bench at the four crossings of the corners' conditions
 #                   (outside CI; about 120 core-minutes, two runs at a time; the design notes,
 #                   Crossings of the corners' conditions)
@@ -17,7 +16,7 @@
 CONFIG  := signoff/ruftxsynth.toml
 PYTHON  ?= python3
 
-.PHONY: all lock-tt lock-full test unit signoff pending plots clean clean-blockcache crossings flow layout-plot
+.PHONY: all lock-tt lock-full test unit signoff pending plots clean crossings flow layout-plot
 
 all: lock-tt
 
@@ -108,8 +107,3 @@ crossings:
 
 clean:
 	rm -rf build
-
-# the block cache of ngspice block runs (benches/blockcache.py) alone; `clean` removes it with
-# the rest of build/
-clean-blockcache:
-	rm -rf build/blockcache

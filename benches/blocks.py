@@ -1,18 +1,10 @@
-"""Block runs that the loop's command benches share: the corner's environment, one ngspice run,
-and the measured blocks (the clamp's levels, the ring's f(band, vctrl), the DTC's LSB), with the
-band search's arithmetic on them (counts, binary search and neighbour, the gain step).
+"""The code of the block runs that the loop's command benches have in common: the corner's
+environment, one ngspice run, and the measured blocks (the clamp's levels, the ring's
+f(band, vctrl), the DTC's LSB), with the band search's arithmetic on them (counts, binary search
+and neighbour, the gain step).
 Each command bench (`loop`, `settle`, `cycles`, `model`, `step`, `refspur`) measures its own
-blocks at its corner. Its block runs, which are pure functions of their inputs, go through the
-block cache (benches/blockcache.py): every Corner.run (the runs that print their figures: here
-the bias point, the clamp's levels, the ring's table and the DTC's LSB; the benches' own, the
-jitter budget's among them) and ngspice(..., cache=True) (the model's DTC, PFD and divider
-runs). A run whose deck, reached subcircuits, header, kit files, start-up files and ngspice
-program are byte for byte those of a run already made takes that run's log and output files:
-it is the same simulation, since ngspice -b on the same input in the same program gives the
-same output, and the key holds every input the run reads (a deck that reads anything else is
-simulated). So the benches, their corners' runs and a fault's copy of the project share a
-block run's results only where it is one and the same simulation. The benches' main
-transients (c.deck and ngspice without cache) are not cached."""
+blocks at its corner: every block run is simulated by the bench that reads it, in its own run
+folder, and no result is shared with another bench, another run or a fault's rerun."""
 import math
 import os
 import re
@@ -67,15 +59,9 @@ def env(name, default=None):
     return v
 
 
-def ngspice(deck_path, log_path, timeout_s, cache=False):
+def ngspice(deck_path, log_path, timeout_s):
     """Run one ngspice deck; a non-zero exit, an error line or an abort fails the bench.
-    The time-out is only a guard against a hung process; runs are sized by simulated time.
-    With cache, a block run that is a pure function of its inputs: its log and output files
-    from the block cache when it holds the same run, else simulated and kept there."""
-    if cache:
-        import blockcache
-        return blockcache.run(deck_path, log_path, lambda: ngspice(deck_path, log_path, timeout_s),
-                              say=lambda m: print(m, flush=True))
+    The time-out is only a guard against a hung process; runs are sized by simulated time."""
     with open(log_path, "w") as log:
         try:
             r = subprocess.run(["ngspice", "-b", deck_path], stdout=log, stderr=subprocess.STDOUT,
@@ -115,10 +101,10 @@ class Corner:
             f.write("\n.end\n")
         return path
 
-    def run(self, name, body, timeout_s=900, cache=True):
-        """A block run that prints its figures: through the block cache unless cache is False."""
+    def run(self, name, body, timeout_s=900):
+        """A block run that prints its figures."""
         path = self.deck(name, body)
-        return figures(ngspice(path, os.path.join(self.dir, name + ".log"), timeout_s, cache))
+        return figures(ngspice(path, os.path.join(self.dir, name + ".log"), timeout_s))
 
 
 def clamp_levels(c, codes):

@@ -263,7 +263,7 @@ write {raw} v(ref) v(ref_d) v(fbs) v(fb)
 .endc
 """
     path = c.deck("model_dtc", body)
-    ngspice(path, os.path.join(c.dir, "model_dtc.log"), 900, cache=True)
+    ngspice(path, os.path.join(c.dir, "model_dtc.log"), 900)
     d = read_raw(raw)
     t = d["time"]
     half = c.vdd / 2
@@ -313,7 +313,7 @@ write {raw} v(ref_d) v(fb) v(up) v(dn) v(outwin) i(vhold)
 .endc
 """
     path = c.deck("model_pfd", body)
-    ngspice(path, os.path.join(c.dir, "model_pfd.log"), 1200, cache=True)
+    ngspice(path, os.path.join(c.dir, "model_pfd.log"), 1200)
     d = read_raw(raw)
     t = d["time"]
     half = c.vdd / 2
@@ -392,7 +392,7 @@ write {raw} v(ck) v(ck2) v(xm.c1) v(xm.c2) v(fb)
 .endc
 """
     path = c.deck("model_div", body)
-    ngspice(path, os.path.join(c.dir, "model_div.log"), 900, cache=True)
+    ngspice(path, os.path.join(c.dir, "model_div.log"), 900)
     d = read_raw(raw)
     t = d["time"]
     edges = [phase.crossings(t, d[k], c.vdd / 2) for k in ("v(ck)", "v(ck2)", "v(xm.c1)", "v(xm.c2)", "v(fb)")]
