@@ -180,7 +180,7 @@ that shows it; "open" items stand on ``signoff/pending`` under the key given.
      - high
      - deck ≤ 400 devices; ``cycles`` judges the sign of each cycle's charge; ≤ 180 core-minutes
      - CI's wall time and cost; ``lock_cycles_sign``
-     - fixed in part: ``cycles`` judges the sign of each cycle's charge; the deck is 333 devices; the PFD fault moved to the short ``pfdzero`` bench; the block cache runs each block run once per sign-off run, so the clean-clone run of c2cac4f cost 167.7 core-minutes and 1415 s of ``signoff run`` on 8 cores, inside the 180 in all and over the 140 for today's benches (open, ``ci-cost``; 208.7 in that of ae02abd); ``settle`` at tt and ss 10.8 and 18.4 minutes against 10 (open, ``settle-time``: three recorded attempts, and the ss run's length is the loop's acquisition from half a band step); ``step`` 8.5–9.3 minutes a run; every bench's time-out at least three times its longest run (settle 70, step 35, model 20)
+     - fixed in part: ``cycles`` judges the sign of each cycle's charge; the deck is 333 devices; the PFD fault moved to the short ``pfdzero`` bench; with every block run simulated by its own bench (the block cache is out, R38) the clean-clone run of bdf4f83 cost 207.8 core-minutes and 2044 s of ``signoff run`` on 8 cores, over the 180 in all and the 140 for today's benches (open, ``ci-cost``; 167.7–214.5 with the cache); ``settle`` at tt and ss 11.9 and 20.9 minutes against 10 (open, ``settle-time``: three recorded attempts, and the ss run's length is the loop's acquisition from half a band step); ``step`` 9.6–9.7 minutes a run; every bench's time-out at least three times its longest run (settle 80, step 50, model 20)
    * - R28
      - the filter settles through (Rz + Rcal)·C1 between gain-step trials and after them
      - high
@@ -246,7 +246,7 @@ that shows it; "open" items stand on ``signoff/pending`` under the key given.
      - high
      - the cache out: each figure from its own bench's simulation in that run; the cost cut by the design (R34)
      - no cache in the tree; the clean-clone log with every block run simulated; the cost within the budget
-     - open, not built (``block-cache``, ``ci-cost``)
+     - fixed: benches/blockcache.py removed; every block run is simulated by the bench that reads it, and the clean-clone run of bdf4f83 gave every row the value it had with the cache, at 207.8 core-minutes (the cost stays open, ``ci-cost``)
    * - R39
      - the logic's flow stands outside the sign-off run, so ``flow_setup``, ``flow_hold`` and ``flow_drc`` are not measured and the layout fault never runs in CI
      - high
@@ -282,7 +282,7 @@ that shows it; "open" items stand on ``signoff/pending`` under the key given.
      - medium
      - today's benches ≤ 180 core-minutes, the flow and its fault ≤ 60, ≤ 60 minutes of wall time on 8 cores; benches that need the same block runs merged
      - the clean-clone log: the cost by ``run_minutes.py`` with the flow inside and no cache
-     - open (``ci-cost``, ``block-cache``)
+     - open (``ci-cost``): 207.8 core-minutes without the cache in the clean-clone run of bdf4f83; the flow stays outside the run
    * - case 1
      - LMS on the 1 MHz spur channels can drive g the wrong way
      - high

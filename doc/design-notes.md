@@ -3818,7 +3818,7 @@ the old runs' least margin between a transient's last measured edge and its stop
 periods at ss (band chain at the window's middle), 1.78-2.18 elsewhere. The PFD and pump run
 (about half the block runs) is unchanged.
 
-### The block cache: each block run made once in a sign-off run (kept)
+### The block cache: each block run made once in a sign-off run (removed in bdf4f83)
 
 The clean-clone run of 35f57ae cost 221.7 core-minutes against the architecture's 180. Of
 that, the same ngspice block runs were made several times: model/measure.py's `all_blocks`
@@ -3965,6 +3965,17 @@ A second run is a hit with byte-identical outputs and figures, from another fold
 that run's title and folder in its log; a truncated entry, and one without its manifest, are
 simulated again; two processes running one key at once simulate once; a deck with a shell
 command is never cached, and a relative include is refused.
+
+
+**Removed (commit bdf4f83).** The cache broke the project's rule that benches share no results
+and no run keeps a cache: the step bench and the filter fault's rerun printed figures from
+block runs that the model bench had simulated, and build/blockcache outlived the run (review
+finding R38). Fix: benches/blockcache.py and its test are gone; `blocks.ngspice` and
+`Corner.run` always simulate, each bench in its own run folder. The clean-clone run of bdf4f83
+gave every row the value it had with the cache (the README's tables, regenerated from it, are
+the same as from the run of 590e0df) at 207.8 core-minutes: step 9.6–9.7 minutes a run, the
+filter fault's rerun 4.5–5.0 a run (1.2 with the cache), settle 11.9 / 20.9 / 9.3. The cost
+stays over the budget (`ci-cost`); settle's and step's time-outs are 80 and 50 minutes.
 
 ## Datasheet, plots and the area estimate
 
